@@ -1,0 +1,40 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/rubato.toml
+CORNER ?= tt
+RUNS ?= build/runs
+
+.PHONY: setup loop test pytest signoff line detect closure-behavioural dr3 dr4 bench clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# the main job: the closed loop on transistors at one corner
+loop: setup
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# every test, as CI runs them
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+bench: setup
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+line:
+	$(MAKE) bench BENCH=line
+
+detect:
+	$(MAKE) bench BENCH=detect
+
+closure-behavioural: setup
+	$(PYTHON) bench/closure.py --mode cold --frequency 500e6 --folder $(RUNS)/closure
+
+clean:
+	rm -rf build

@@ -1,0 +1,280 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file into {name: (t, v)}.
+
+    Both layouts are accepted: a time column before every vector (the default)
+    and one time column for all vectors (``set wr_singlescale``). A header line
+    (``set wr_vecnames``) must name the vectors in the order given.
+    """
+    names = list(names)
+    if not names:
+        raise ValueError("no vector names given")
+
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines()]
+    lines = [tokens for tokens in lines if tokens]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    count = len(names)
+    paired = [label.lower() for name in names for label in ("time", name)]
+    single = ["time", *(name.lower() for name in names)]
+    header = None
+    if not _is_number(lines[0][0]):
+        header = [token.lower() for token in lines[0]]
+        if header not in (paired, single):
+            raise ValueError(f"{path}: header {lines[0]} does not match {names}")
+        lines = lines[1:]
+        if not lines:
+            raise ValueError(f"{path}: header but no data")
+
+    width = len(lines[0]) if header is None else len(header)
+    if width not in (2 * count, count + 1):
+        raise ValueError(f"{path}: {width} columns for {count} vectors")
+    rows = []
+    for number, tokens in enumerate(lines, start=1):
+        if len(tokens) != width:
+            raise ValueError(f"{path}: data row {number} has {len(tokens)} columns, expected {width}")
+        try:
+            rows.append([float(token) for token in tokens])
+        except ValueError:
+            raise ValueError(f"{path}: data row {number} is not numeric: {tokens}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+
+    result = {}
+    for index, name in enumerate(names):
+        if width == 2 * count:
+            t, v = data[:, 2 * index], data[:, 2 * index + 1]
+        else:
+            t, v = data[:, 0], data[:, index + 1]
+        if np.any(np.diff(t) < 0):
+            raise ValueError(f"{path}: time of {name} goes backwards")
+        result[name] = (t.copy(), v.copy())
+    if width == 2 * count:
+        reference = data[:, 0]
+        for index in range(1, count):
+            if not np.array_equal(data[:, 2 * index], reference):
+                raise ValueError(f"{path}: time columns differ")
+    return result
+
+
+def crossings(t, v, level, edge="rise"):
+    """Linear-interpolated times where v crosses level.
+
+    A sample exactly on the level counts as above it, so a waveform that
+    touches the level gives one rise and one fall, never two of a kind.
+    Returns an empty array when the level is never crossed.
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
+    t = _finite_array(t, "t")
+    v = _finite_array(v, "v")
+    if t.shape != v.shape:
+        raise ValueError(f"t has {t.size} points, v has {v.size}")
+    if t.size < 2:
+        raise ValueError("at least two points are needed")
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t goes backwards")
+    level = _time(level, "level")
+
+    above = v >= level
+    rise = np.flatnonzero(~above[:-1] & above[1:])
+    fall = np.flatnonzero(above[:-1] & ~above[1:])
+    if edge == "rise":
+        index = rise
+    elif edge == "fall":
+        index = fall
+    else:
+        index = np.sort(np.concatenate([rise, fall]))
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def tap_phase(ref_edges, tap_edges, period):
+    """Delay of each tap edge after the latest reference edge at or before it.
+
+    Only tap edges from the first to the last reference edge are used, so each
+    one has a known reference edge on both sides. The result lies in
+    [0, period) for a steady clock (phase in degrees is 360 * delay / period).
+    """
+    period = _period(period)
+    ref = _edges(ref_edges, "reference", 2)
+    tap = _edges(tap_edges, "tap", 1)
+    _check_spacing(ref, period, "reference")
+
+    inside = tap[(tap >= ref[0]) & (tap <= ref[-1])]
+    if inside.size == 0:
+        raise ValueError("no tap edge lies between the first and last reference edges")
+    previous = np.searchsorted(ref, inside, side="right") - 1
+    return inside - ref[previous]
+
+
+def static_error(tap0_edges, tap8_edges, period, start):
+    """Tap 8 minus tap 0 minus one period, for every tap-8 edge after start.
+
+    Each tap-8 edge is matched to the tap-0 edge nearest to one period before
+    it. Returns (mean, per-cycle errors).
+    """
+    period = _period(period)
+    start = _time(start, "start")
+    tap0 = _edges(tap0_edges, "tap 0", 1)
+    tap8 = _edges(tap8_edges, "tap 8", 1)
+
+    late = tap8[tap8 >= start]
+    if late.size == 0:
+        raise ValueError("no tap-8 edge after start")
+    _check_spacing(late, period, "tap 8")
+    _check_spacing(tap0[tap0 >= late[0] - 1.5 * period], period, "tap 0")
+
+    matched = _nearest(tap0, late - period, period / 2, "tap 0")
+    errors = late - matched - period
+    return float(np.mean(errors)), errors
+
+
+def duty_cycle(t, v, level, start):
+    """Duty of every whole cycle (rise to rise) that begins after start.
+
+    Returns (per-cycle duty in percent, worst |duty - 50| in percent).
+    """
+    start = _time(start, "start")
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+
+    rise = rise[rise >= start]
+    if rise.size < 2:
+        raise ValueError("fewer than two rising edges after start")
+    duties = []
+    for begin, end in zip(rise[:-1], rise[1:]):
+        high = fall[(fall > begin) & (fall < end)]
+        if high.size != 1:
+            raise ValueError(f"{high.size} falling edges in the cycle at {begin!r}")
+        duties.append(100 * (high[0] - begin) / (end - begin))
+    duties = np.array(duties)
+    return duties, float(np.max(np.abs(duties - 50)))
+
+
+def tap_spacing_error(tap_edges_list, period, start):
+    """Worst |spacing - period/8| over adjacent taps and cycles.
+
+    The chain starts from every last-tap edge after start and walks back,
+    taking at each tap the edge nearest to period/8 before the next tap's edge.
+    """
+    period = _period(period)
+    start = _time(start, "start")
+    if len(tap_edges_list) < 2:
+        raise ValueError("at least two taps are needed")
+    taps = [_edges(edges, f"tap {k}", 1) for k, edges in enumerate(tap_edges_list)]
+    step = period / 8
+
+    later = taps[-1][taps[-1] >= start]
+    if later.size == 0:
+        raise ValueError("no last-tap edge after start")
+    _check_spacing(later, period, f"tap {len(taps) - 1}")
+    worst = 0.0
+    for k in range(len(taps) - 2, -1, -1):
+        earlier = _nearest(taps[k], later - step, period / 2, f"tap {k}")
+        worst = max(worst, float(np.max(np.abs(later - earlier - step))))
+        later = earlier
+    return worst
+
+
+def skew(last_tap_edges_by_lane, start):
+    """Worst spread (latest minus earliest) of matching edges across lanes.
+
+    Lane 0 gives the cycles (its edges after start, ending half a period before
+    the end of the shortest record), and every other lane's nearest edge must
+    lie within half a period of it.
+    """
+    start = _time(start, "start")
+    if len(last_tap_edges_by_lane) < 2:
+        raise ValueError("at least two lanes are needed")
+    lanes = [_edges(edges, f"lane {k}", 2) for k, edges in enumerate(last_tap_edges_by_lane)]
+    period = float(np.median(np.diff(lanes[0])))
+
+    stop = min(lane[-1] for lane in lanes) - period / 2
+    base = lanes[0][(lanes[0] >= start) & (lanes[0] <= stop)]
+    if base.size == 0:
+        raise ValueError("no lane-0 edge after start with matching edges in every lane")
+    for k, lane in enumerate(lanes):
+        _check_spacing(lane[(lane >= base[0] - period) & (lane <= base[-1] + period)], period, f"lane {k}")
+    matched = [base] + [_nearest(lane, base, period / 2, f"lane {k}") for k, lane in enumerate(lanes[1:], start=1)]
+    matched = np.array(matched)
+    return float(np.max(matched.max(axis=0) - matched.min(axis=0)))
+
+
+def _is_number(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True
+
+
+def _finite_array(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} has a non-finite value")
+    return array
+
+
+def _edges(values, name, minimum):
+    edges = _finite_array(values, name)
+    if edges.size < minimum:
+        raise ValueError(f"{name}: {edges.size} edges, at least {minimum} needed")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: edge times must increase strictly")
+    return edges
+
+
+def _period(period):
+    period = _time(period, "period")
+    if period <= 0:
+        raise ValueError(f"period must be positive, not {period!r}")
+    return period
+
+
+def _time(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, not {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, not {value!r}")
+    return value
+
+
+def _check_spacing(edges, period, name):
+    # a missing or extra edge shows as a gap far from one period
+    gaps = np.diff(edges)
+    bad = (gaps < 0.5 * period) | (gaps > 1.5 * period)
+    if np.any(bad):
+        where = edges[np.flatnonzero(bad)[0]]
+        raise ValueError(f"{name}: edge spacing off by half a period or more near {where!r}")
+
+
+def _nearest(edges, expected, tolerance, name):
+    index = np.searchsorted(edges, expected)
+    before = edges[np.maximum(index - 1, 0)]
+    after = edges[np.minimum(index, edges.size - 1)]
+    nearest = np.where(np.abs(expected - before) <= np.abs(after - expected), before, after)
+    miss = np.abs(nearest - expected) >= tolerance
+    if np.any(miss):
+        where = expected[np.flatnonzero(miss)[0]]
+        raise ValueError(f"{name}: no edge within {tolerance!r} of {where!r}")
+    return nearest

@@ -1,0 +1,84 @@
+"""Running ngspice decks from the command benches."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# lines of an ngspice log that void a run
+FATAL = re.compile(r"(^|\s)(error|fatal|abort|singular matrix|timestep too small|"
+                   r"no such|unknown subckt|could not find)", re.IGNORECASE)
+HARMLESS = re.compile(r"(warning|note:|error\(s\) in|reltol|\bnumerr)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """The sign-off variables a command bench needs, or an error naming the first one missing."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+    values = {}
+    for name in names:
+        value = os.environ.get(name)
+        if not value:
+            raise SimulationError(f"{name} is not set")
+        values[name] = value
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not pathlib.Path(values[name]).is_file():
+            raise SimulationError(f"{name} names a missing file: {values[name]}")
+    return {
+        "header": pathlib.Path(values["SIGNOFF_HEADER"]),
+        "netlist": pathlib.Path(values["SIGNOFF_NETLIST"]),
+        "dir": pathlib.Path(values["SIGNOFF_DIR"]),
+        "corner": values["SIGNOFF_CORNER"],
+        "vdd": float(values["SIGNOFF_VDD"]),
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "25")),
+    }
+
+
+def includes(env, *netlists):
+    """The include lines of a deck: models, leaf cells, then the project's netlists."""
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'netlist' / name}" for name in netlists]
+    return "\n".join(lines)
+
+
+def run(deck_text, folder, name, expect=()):
+    """Write and run one deck in batch mode; return the measures it printed.
+
+    Every name in expect must have been measured, since a failed meas keeps an old value or none.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    result = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}; see {log}")
+    for line in result.stdout.splitlines():
+        if FATAL.search(line) and not HARMLESS.search(line):
+            raise SimulationError(f"{deck}: {line.strip()}")
+    measures = parse_measures(result.stdout)
+    missing = [key for key in expect if key not in measures]
+    if missing:
+        raise SimulationError(f"{deck}: measures missing or failed: {', '.join(missing)}")
+    return measures
+
+
+def parse_measures(text):
+    """Measures as ngspice prints them: 'name = value' at the start of a line."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    return found

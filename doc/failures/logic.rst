@@ -1,0 +1,92 @@
+Logic failures
+==============
+
+Reset never reached the logic in the bench
+------------------------------------------
+
+Seen
+   In the first ``logic_tb`` run the first case kept band 3 and locked at code
+   18 at 500 MHz, and ``retries`` read unknown. Later cases were correct.
+
+Cause
+   The bench declared ``rst_n`` low, which gives no falling edge, and its
+   ``div8`` model holds ``clk_logic`` still during reset as the transistor
+   divider does. The flops saw neither an asynchronous nor a clocked reset and
+   started from unknown values.
+
+Fix
+   The bench drops ``rst_n`` after time zero. The logic already depends on the
+   asynchronous assertion, which the documentation now states. The reset value
+   of ``band`` was changed from 3 to 0 so that every reset value is 0, and a
+   Verilator model, whose state starts at zero with no reset edge, starts in
+   the reset state.
+
+Lock delayed on a code boundary
+-------------------------------
+
+Seen
+   The preset case 60 codes above the lock point did not lock within 300 logic
+   cycles, though the window had reached the lock point. The results
+   alternated between 66 and 67.
+
+Cause
+   With the first line base delay (1.25 ns) the 500 MHz lock point sat 0.2 ps
+   from the boundary between codes 66 and 67, and the 2 ps rms decision jitter
+   made each result a coin toss. Seventeen tosses hold no three equal in a row
+   about 4 % of the time. The rule of three agreeing results is slow on a
+   boundary, which is the case that design review finding DR9 describes for
+   the replica.
+
+Fix
+   The bench line base moved to 1.24 ns so that its 500 MHz cases do not sit on
+   a boundary. A fixed limit of 400 cycles for cases with jitter failed again
+   once two more cases shifted the random stream (the 400 MHz slow-line case
+   took 404). Cases with jitter now wait up to 1500 cycles for lock, and only
+   the cases without jitter hold the exact lock time. The replica averaging
+   rule, not yet built, is the design fix for the replica.
+
+Preset code wrapped in the bench
+--------------------------------
+
+Seen
+   After the line base change the "60 codes above" preset case passed while
+   testing a preset code of 0.
+
+Cause
+   The ideal code plus 60 was 128, which the 7-bit cast wrapped to 0.
+
+Fix
+   The bench clips the preset code to 0 to 127, and the two far presets are
+   now named by their codes (127 and 0). A check that each tracking round opens
+   at the last result was added, and it catches a window shifted by one code at
+   either end.
+
+Co-simulated logic acted one cycle early and 1 ns late
+------------------------------------------------------
+
+Seen
+   In the first preset d_cosim deck ``bias_en`` rose at 83 ns, one logic cycle
+   earlier than expected and 1 ns after the clock edge.
+
+Cause
+   The deck released ``rst_n`` on a clock edge, so the synchroniser took it one
+   cycle early, and the ``delay`` parameter of d_cosim defaults to 1 ns.
+
+Fix
+   ``rst_n`` is released between clock edges and the model has ``delay=10p``.
+   ``bias_en`` then rose 98.1 ns into the run, on the third edge after release.
+
+Verilator stopped on bench warnings
+-----------------------------------
+
+Seen
+   Verilator refused to build ``logic_tb`` with TIMESCALEMOD and ZERODLY
+   warnings.
+
+Cause
+   The RTL has no timescale while the bench does, and the bench has delays
+   computed at run time.
+
+Fix
+   The build passes ``--timescale 1ns/1ps`` and ``--no-sched-zero-delay``. The
+   RTL stays without a timescale.

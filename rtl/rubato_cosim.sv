@@ -1,0 +1,25 @@
+module rubato_cosim (
+  input  logic [19:0] in_vec,
+  output logic [23:0] out_vec
+);
+
+  rubato_logic core (
+    .clk         (in_vec[0]),
+    .rst_n       (in_vec[1]),
+    .up_n        (in_vec[5:2]),
+    .dn_n        (in_vec[9:6]),
+    .preset_en   (in_vec[10]),
+    .preset_band (in_vec[12:11]),
+    .preset_code (in_vec[19:13]),
+    .bias_en     (out_vec[0]),
+    .band        (out_vec[2:1]),
+    .code_main   (out_vec[9:3]),
+    .code_rep    (out_vec[16:10]),
+    .launch_req  (out_vec[17]),
+    .lock        (out_vec[18]),
+    .oor         (out_vec[19]),
+    .state       (out_vec[23:20]),
+    .retries     ()
+  );
+
+endmodule

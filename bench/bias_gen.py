@@ -21,8 +21,8 @@ UNITS = 48
 SETTLE_TOLERANCE = 0.005
 EDGE = 0.2e-9
 BAND_SEGMENTS = [3, 2, 1, 0, 3, 0]
-BAND_SEGMENT = 0.8e-6
-ENABLE_SEGMENT = 1.2e-6
+BAND_SEGMENT = 2e-6
+ENABLE_SEGMENT = 3e-6
 LINE_UNITS = 6
 LINE_PERIOD = 8e-9
 
@@ -35,22 +35,22 @@ Xprobe_p probe_p vbp vunits vunits sky130_fd_pr__pfet_01v8 w=PW l=PL ad={PW*0.29
 """
 
 
-def starve_sizes(cells):
-    """Starving device sizes as bias_gen declares them."""
-    sizes = {}
+def cell_parameters(cells):
+    """The .param values that bias_gen declares (starving sizes, diode scale)."""
+    values = {}
     for line in (cells / "bias_gen.spice").read_text().splitlines():
         if line.startswith(".param"):
             for item in line.split()[1:]:
                 name, value = item.split("=")
-                sizes[name] = value
-    return {"NW": sizes["nstarve_w"], "NL": sizes["nstarve_l"],
-            "PW": sizes["pstarve_w"], "PL": sizes["pstarve_l"]}
+                values[name] = value
+    return values
 
 
 def probes(cells):
+    values = cell_parameters(cells)
     text = PROBES
-    for key, value in starve_sizes(cells).items():
-        text = text.replace(key, value)
+    for key, name in (("NW", "nstarve_w"), ("NL", "nstarve_l"), ("PW", "pstarve_w"), ("PL", "pstarve_l")):
+        text = text.replace(key, values[name])
     return text
 
 
@@ -69,7 +69,7 @@ def header_lines(options, title):
 
 
 def control(analysis, saved=(), wrdata=None, extra=()):
-    lines = [".control", "set num_threads=1", "option method=trap", analysis, *extra]
+    lines = [".control", "set num_threads=1", "option method=trap xmu=0.45", analysis, *extra]
     if wrdata:
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wrdata} {' '.join(saved)}"]
     lines += [".endc", ".end"]
@@ -103,8 +103,11 @@ def bands_test(options):
         found = spice.run("\n".join(lines), options.folder, f"bands_{band}",
                           expect=["total", "diode_n", "diode_p", "unit_n", "unit_p"])
         supply = found_supply(options)
-        figures[f"band{band}_n_ua"] = found["unit_n"] * 1e6
-        figures[f"band{band}_p_ua"] = found["unit_p"] * 1e6
+        scale = float(cell_parameters(options.cells)["diode_scale"])
+        figures[f"band{band}_n_ua"] = found["diode_n"] * scale * 1e6
+        figures[f"band{band}_p_ua"] = found["diode_p"] * scale * 1e6
+        figures[f"band{band}_probe_n_ua"] = found["unit_n"] * 1e6
+        figures[f"band{band}_probe_p_ua"] = found["unit_p"] * 1e6
         figures[f"band{band}_vbn"] = found["line_n"]
         figures[f"band{band}_vbp"] = found["line_p"]
         figures[f"band{band}_total_uw"] = found["total"] * supply * 1e6
@@ -168,7 +171,7 @@ def settle_test(options):
     times = [start]
     bands = [enable_band]
     time = start + ENABLE_SEGMENT
-    for band in BAND_SEGMENTS:
+    for band in ([] if options.enable_only else BAND_SEGMENTS):
         if band != bands[-1]:
             times.append(time)
             bands.append(band)
@@ -221,7 +224,8 @@ def settle_test(options):
         figures[f"{name}_final_p_ua"] = float(np.mean(unit_p[window])) * 1e6
     band_keys = [key for key in figures if key.startswith("band_") and key.count("_") == 3]
     figures["settle_enable_ns"] = figures["enable_ns"]
-    figures["settle_band_ns"] = max(figures[key] for key in band_keys)
+    if band_keys:
+        figures["settle_band_ns"] = max(figures[key] for key in band_keys)
     return figures
 
 
@@ -248,7 +252,7 @@ def line_test(options):
     code = options.code
     bits = ["vunits" if (code >> k) & 1 else "vss_units" for k in range(7)]
     figures = {}
-    for band in range(4):
+    for band in options.bands:
         levels = band_levels(band)
         lines = header_lines(options, f"bias_gen line band {band}")
         lines += [
@@ -293,7 +297,8 @@ def line_test(options):
         figures[f"unit_band{band}_ps"] = float(np.mean(delays)) * 1e12
         figures[f"unit_band{band}_rise_fall_ps"] = float(delays[0] - delays[1]) * 1e12
     for band in range(3):
-        figures[f"unit_ratio_{band + 1}_{band}"] = figures[f"unit_band{band + 1}_ps"] / figures[f"unit_band{band}_ps"]
+        if band in options.bands and band + 1 in options.bands:
+            figures[f"unit_ratio_{band + 1}_{band}"] = figures[f"unit_band{band + 1}_ps"] / figures[f"unit_band{band}_ps"]
     return figures
 
 
@@ -307,6 +312,9 @@ def main():
     parser.add_argument("--cells", type=pathlib.Path, default=spice.ROOT / "cells")
     parser.add_argument("--enable-band", type=int, default=3, choices=range(4))
     parser.add_argument("--code", type=int, default=54)
+    parser.add_argument("--bands", type=lambda text: [int(x) for x in text.split(",")], default=[0, 1, 2, 3],
+                        help="bands of the line test, e.g. 0,3")
+    parser.add_argument("--enable-only", action="store_true", help="settle: the enable step alone")
     parser.add_argument("--wire-n", default="1p", help="vbn route to 48 units")
     parser.add_argument("--wire-p", default="1p", help="vbp route to 48 units")
     options = parser.parse_args()

@@ -2,7 +2,7 @@
 """in_stage and ref_buf at one corner: usage ``in_stage.py HEADER [FOLDER]``.
 
 The clock comes from a 50 ohm source through ref_buf, which carries its full
-fan-out (nine more in_stage inputs and div8). Each output of the stage under
+fan-out (eight more in_stage inputs, div8 and the clock wire). Each output of the stage under
 test drives a delay_unit input and a tap_buf.
 """
 
@@ -21,16 +21,18 @@ STOP = 14e-9
 SAVED = ["refclk", "ck", "launch", "outp", "outn", "i(vdut)", "i(vbuf)"]
 CELLS = ["in_stage", "ref_buf", "tap_buf", "div8"]
 
-# delay_unit input stand-in: switching devices at the top of their range, driving
-# the unit's output node with full swing (starving left out)
+# delay_unit input stand-in: switching devices at the top of their range with
+# full swing (starving left out). The output node is kept small enough to settle
+# within a half period, because a node that has not settled changes the Miller
+# load and makes the first edge after an idle line look slower.
 UNIT_INPUT = """
 .subckt unit_input inp inn vdd vss
 Xpp on inp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnp on inp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpn op inn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xnn op inn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cop op vss 115f
-con on vss 115f
+cop op vss 40f
+con on vss 40f
 .ends unit_input
 """
 
@@ -68,6 +70,7 @@ def deck(header):
              f"vpad pad 0 pulse(0 {{vdd}} {FIRST_RISE - 25e-12:.4e} 50p 50p 0.95n {PERIOD:.4e})",
              "rpad pad refclk 50",
              "xbuf refclk ck vbufs 0 ref_buf",
+             "cck ck 0 20f",
              f"vlaunch lsrc 0 pwl({launch_wave()})",
              "xdrive lsrc launch vload 0 driver",
              "xdut ck launch outp outn vduts 0 in_stage",
@@ -143,9 +146,9 @@ def analyse(folder, vdd):
     figures["late_first_edge_delay_ps"] = (after(outp_rise, 8.3e-9) - after(ck_rise, 8.3e-9)) * 1e12
 
     # launch falls while in is high: the pulse stays whole, then the line stays empty
-    pulse_end = after(outp_fall, 11.0e-9) - after(ck_fall, 11.0e-9)
-    figures["last_pulse_fall_delay_ps"] = pulse_end * 1e12
-    figures["empty_outp_max_v"] = window(t, v["outp"], 11.9e-9, STOP).max()
+    last_fall = after(outp_fall, 11.0e-9)
+    figures["last_pulse_fall_delay_ps"] = (last_fall - after(ck_fall, 11.0e-9)) * 1e12
+    figures["empty_outp_max_v"] = window(t, v["outp"], last_fall + 0.3e-9, STOP).max()
 
     # steady edges with launch high
     rise_p, rise_n, fall_p, fall_n, skews = [], [], [], [], []

@@ -1,8 +1,16 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors with the co-simulated logic, started in tracking mode."""
+"""Closed loop at one corner, as the specification's two runs.
+
+The whole transistor deck runs at about 7 s of wall time per nanosecond here, so a settling run of
+about 1 us would take two hours. The bench therefore makes the split run: the settling run uses
+behavioural cells with the line fitted to this corner's transistor line runs, and a short run on
+transistors alone, started in lock, shows the decisions, the divider's count, the static error and
+the power.
+"""
 
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -15,66 +23,75 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 FREQUENCY = 500e6
-PRESET_ERROR = 3        # codes above the lock code
-CYCLES = 720            # reference cycles simulated
+PERIOD = 1 / FREQUENCY
+PRESET_ERROR = 3          # codes above the lock code
+SETTLING_CYCLES = 480     # reference cycles of the settling run
+HOLD_CYCLES = 96          # last cycles of the settling run in which lock and code_rep must hold
+LOCKED_CYCLES = 20        # reference cycles of the transistor run, two logic clock periods and more
 RESET_NS = 6.0
-WINDOW_CYCLES = 192     # last cycles used for power and static error
+PROBE_CODE = 54
+BAND_RATIO = 1.13         # the behavioural bias steps the unit delay by this per band
 
 SUPPLIES = ["clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det",
             "rep_in", "rep", "rep_tap", "bias", "lane"]
 EXCLUDED = {"lane"}
-SAVED = ["ph0", "ph8", "lock", "oor", "launch_req", "band0", "band1"]
+SAVED = ["ph0", "ph8", "lock", "oor", "launch_req"]
 SAVED += [f"cr{bit}" for bit in range(7)] + [f"cm{bit}" for bit in range(7)]
 
 
-def code_lines(prefix, code):
-    return [f"v{prefix}{bit} {prefix}{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(7)]
+def pulse(period):
+    return f"pulse(0 {{vdd}} 0.1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})"
 
 
-def line_deck(env, band, code, cycles=6):
-    """The main line alone, running at the loop's frequency, with its real loads and bias."""
-    period = 1 / FREQUENCY
-    lines = [f"line delay band {band} code {code}", spice.includes(env, "line.spice", "core.spice"),
+def bit_value(code, bit):
+    return f"{{{(code >> bit) & 1}*vdd}}"
+
+
+def first_edge_delays(env, points, name):
+    """First-edge delay of the main line, tap 0 to tap 8, from an empty line, at each (band, code)."""
+    lines = [f"main line first edge {name}", spice.includes(env, "line.spice", "core.spice"),
              "vdd vdd 0 {vdd}",
-             f"vref src 0 pulse(0 {{vdd}} 0 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
-             "rref src refclk 50",
+             f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
              "xbuf refclk ck vdd 0 ref_buf",
-             f"vb0 b0 0 {{{band & 1}*vdd}}", f"vb1 b1 0 {{{band >> 1}*vdd}}",
-             "xbias vdd b0 b1 vbn vbp vdd 0 bias_gen"]
-    lines += code_lines("c", code)
-    lines += ["xl ck vdd c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
-    lines += [f"xload{k} t{k} vdd vdd 0 tap_load" for k in range(9)]
-    last = (cycles - 1) * period
-    lines += [".options method=trap",
-              ".control", "set num_threads=1",
-              f"tran 2p {cycles * period:.4e}",
-              f"meas tran rise0 when v(t0)={{vdd/2}} rise=last",
-              f"meas tran rise8 when v(t8)={{vdd/2}} rise=last",
-              ".endc", ".end"]
-    result = spice.run("\n".join(lines), env["dir"] / "line", f"band{band}_code{code}",
-                       expect=("rise0", "rise8"))
-    delay = result["rise8"] - result["rise0"]
-    if delay < 0:
-        delay += period
-    return delay
+             "vband0 band0 0 0", "vband1 band1 0 0",
+             "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    lines += ["xline ck vdd c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
+    lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
+    lines += [".options method=trap", ".control", "set num_threads=1"]
+    for index, (band, code) in enumerate(points):
+        lines += [f"alter vband0 dc={(band & 1) * env['vdd']}",
+                  f"alter vband1 dc={(band >> 1) * env['vdd']}"]
+        lines += [f"alter vc{bit} dc={((code >> bit) & 1) * env['vdd']}" for bit in range(7)]
+        lines += [f"tran 2p {3 * PERIOD:.4e} 0 10p",
+                  f"meas tran first{index} when v(t0)={env['vdd'] / 2} rise=1",
+                  f"meas tran last{index} when v(t8)={env['vdd'] / 2} rise=1"]
+    lines += [".endc", ".end"]
+    expect = [f"first{index}" for index in range(len(points))]
+    expect += [f"last{index}" for index in range(len(points))]
+    result = spice.run("\n".join(lines), env["dir"] / "line", name, expect=expect)
+    return {point: result[f"last{index}"] - result[f"first{index}"] for index, point in enumerate(points)}
 
 
-def preset(env):
-    """Band and lock code at this corner, by the rule the logic follows."""
-    period = 1 / FREQUENCY
-    band = 0
-    for candidate in range(3, -1, -1):
-        if line_deck(env, candidate, 54) < period:
-            band = candidate
-            break
-    low, high = 0, 127
-    while low < high:
-        middle = (low + high) // 2
-        if line_deck(env, band, middle) < period:
-            low = middle + 1
-        else:
-            high = middle
-    return band, low
+def lock_point(env):
+    """Band and lock code by the logic's own rule, on the transistor line."""
+    probes = first_edge_delays(env, [(band, PROBE_CODE) for band in range(3, -1, -1)], "probe")
+    band = next((band for band in range(3, -1, -1) if probes[(band, PROBE_CODE)] < PERIOD), 0)
+    ends = first_edge_delays(env, [(band, 0), (band, 127)], "ends")
+    table = {**{(band, PROBE_CODE): probes[(band, PROBE_CODE)]}, **ends}
+
+    # the smallest late code, bracketed from a straight line through the three points
+    codes = np.array([0, PROBE_CODE, 127])
+    delays = np.array([table[(band, code)] for code in codes])
+    slope, offset = np.polyfit(codes, delays, 1)
+    estimate = int(np.clip(round((PERIOD - offset) / slope), 0, 127))
+    near = sorted({int(np.clip(estimate + step, 0, 127)) for step in range(-3, 4)})
+    table.update(first_edge_delays(env, [(band, code) for code in near], "near"))
+    late = [code for code in range(128) if (band, code) in table and table[(band, code)] >= PERIOD]
+    early = [code for code in range(128) if (band, code) in table and table[(band, code)] < PERIOD]
+    if not late or not early or min(late) - 1 not in early:
+        raise spice.SimulationError(f"band {band} does not bracket one period: {sorted(table.items())}")
+    return band, min(late), {code: table[(band, code)] for (_, code) in table if _ == band}
 
 
 def build_logic(folder):
@@ -98,114 +115,191 @@ def build_logic(folder):
     return library
 
 
-def loop_deck(env, library, band, code):
-    period = 1 / FREQUENCY
-    stop = RESET_NS * 1e-9 + CYCLES * period
-    start = stop - WINDOW_CYCLES * period
-    lines = ["rubato closed loop", spice.includes(env, "line.spice", "core.spice")]
+def fitted_cells(folder, band, unit_delay_0, span):
+    """Behavioural cells with the unit delay fitted to this corner's line runs."""
+    text = "\n".join(path.read_text() for path in sorted((spice.ROOT / "cells" / "behavioural").glob("*.spice")))
+    band1 = unit_delay_0 / BAND_RATIO ** (band - 1)
+    text, count = re.subn(r"\.param d_band1=\S+", f".param d_band1={band1:.5e}", text)
+    text, count_span = re.subn(r"(\.param .*\bspan=)\S+", rf"\g<1>{span * 127:.5f}", text)
+    if count != 1 or count_span != 1:
+        raise spice.SimulationError("the behavioural delay_unit has no d_band1 or span parameter to fit")
+    path = folder / "fitted_cells.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
 
-    # supplies, one a block
-    lines += [f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
 
-    # reference through its source impedance
-    lines += [f"vref src 0 pulse(0 {{vdd}} 0 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})",
-              "rref src refclk 50",
+def supply_lines():
+    return [f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
+
+
+def core_instance():
+    return ["xcore refclk rst_n launch_req bias_en band0 band1",
+            "+ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6",
+            "+ clk_logic up5 up6 up7 up8 dn5 dn6 dn7 dn8",
+            "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8",
+            "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]
+
+
+def settling_deck(env, cells, library, band, code):
+    """Behavioural cells, fitted line, co-simulated logic, preset tracking start."""
+    stop = RESET_NS * 1e-9 + SETTLING_CYCLES * PERIOD
+    lines = ["rubato settling run, fitted behavioural cells",
+             f".include {cells}",
+             f".include {spice.ROOT / 'netlist' / 'line.spice'}",
+             f".include {spice.ROOT / 'netlist' / 'core.spice'}",
+             ".param vdd=" + str(env["vdd"])]
+    lines += supply_lines()
+    lines += [f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
               f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})"]
 
     # preset word, read by the logic at reset release
-    preset_bits = [("pen", 1), ("pb0", band & 1), ("pb1", band >> 1)]
-    preset_bits += [(f"pc{bit}", (code >> bit) & 1) for bit in range(7)]
-    lines += [f"v{name} {name} 0 {{{value}*vdd}}" for name, value in preset_bits]
+    preset = [("pen", 1), ("pb0", band & 1), ("pb1", band >> 1)]
+    preset += [(f"pc{bit}", (code >> bit) & 1) for bit in range(7)]
+    lines += [f"v{name} {name} 0 {{{value}*vdd}}" for name, value in preset]
 
-    # logic
     inputs = [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
     inputs += [f"dn{tap}" for tap in (8, 7, 6, 5)] + [f"up{tap}" for tap in (8, 7, 6, 5)]
     inputs += ["rst_n", "clk_logic"]
     outputs = ["st3", "st2", "st1", "st0", "oor", "lock", "launch_req"]
     outputs += [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
     outputs += ["band1", "band0", "bias_en"]
-    lines += [f"aadc [{' '.join(inputs)}] [{' '.join('d_' + n for n in inputs)}] adc_logic",
-              f"alogic [{' '.join('d_' + n for n in inputs)}] [{' '.join('d_' + n for n in outputs)}]"
-              " logic",
-              f"adac [{' '.join('d_' + n for n in outputs)}] [{' '.join(outputs)}] dac_logic",
+    digital = lambda names: " ".join("d_" + name for name in names)  # noqa: E731
+    lines += [f"aadc [{' '.join(inputs)}] [{digital(inputs)}] adc_logic",
+              f"alogic [{digital(inputs)}] [{digital(outputs)}] logic",
+              f"adac [{digital(outputs)}] [{' '.join(outputs)}] dac_logic",
               ".model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              ".model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}"
+              ".model dac_logic dac_bridge out_low=0 out_high={vdd} out_undef=0"
               " input_load=1f t_rise=100p t_fall=100p",
               f".model logic d_cosim simulation=\"{library}\" delay=10p"]
-
-    # the core
-    lines += ["xcore refclk rst_n launch_req bias_en band0 band1",
-              "+ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6",
-              "+ clk_logic up5 up6 up7 up8 dn5 dn6 dn7 dn8",
-              "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8",
-              "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES[:-1]) + " vdd_lane 0 core"]
-
-    currents = [f"i(vsup_{name})" for name in SUPPLIES]
+    lines += core_instance()
     lines += [".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + " ".join(f"v({name})" for name in SAVED) + " " + " ".join(currents),
-              f"tran 5p {stop:.4e} 0 10p"]
-    lines += [f"meas tran iavg_{name} avg i(vsup_{name}) from={start:.4e} to={stop:.4e}"
-              for name in SUPPLIES]
-    lines += ["wrdata loop.txt " + " ".join(f"v({name})" for name in SAVED),
+              "save " + " ".join(f"v({name})" for name in SAVED),
+              f"tran 10p {stop:.4e} 0 20p",
+              "wrdata settling.txt " + " ".join(f"v({name})" for name in SAVED),
               ".endc", ".end"]
-    return "\n".join(lines), start, stop
+    return "\n".join(lines), stop
 
 
 def code_at(data, prefix, index, vdd):
-    return sum((1 << bit) for bit in range(7) if data[f"v({prefix}{bit})"][index] > 0.5 * vdd)
+    return sum(1 << bit for bit in range(7) if data[f"v({prefix}{bit})"][index] > 0.5 * vdd)
+
+
+def settle(env, cells, library, band, lock_code):
+    """Lock reached and held in the settling run, with the replica code it ends on."""
+    deck, stop = settling_deck(env, cells, library, band, min(127, lock_code + PRESET_ERROR))
+    spice.run(deck, env["dir"] / "settling", "settling")
+    names = [f"v({name})" for name in SAVED]
+    waves = measure.read_wrdata(env["dir"] / "settling" / "settling.txt", names)
+    axis = waves["v(lock)"][0]
+    data = {name: waves[name][1] for name in names}
+    hold_start = stop - HOLD_CYCLES * PERIOD
+
+    lock = data["v(lock)"] > 0.5 * env["vdd"]
+    rises = np.flatnonzero(lock[1:] & ~lock[:-1])
+    held = bool(lock[-1]) and len(rises) == 1 and axis[rises[0] + 1] < hold_start
+    replica = {code_at(data, "cr", index, env["vdd"]) for index in np.flatnonzero(axis >= hold_start)}
+    lock_time = axis[rises[0] + 1] - RESET_NS * 1e-9 if len(rises) else float("nan")
+    return {"held": held and len(replica) == 1, "lock_time": lock_time,
+            "code_rep": code_at(data, "cr", -1, env["vdd"])}
+
+
+def locked_deck(env, band, lock_code):
+    """Transistors alone, started in lock: replica on the lock code, main three codes late."""
+    stop = LOCKED_CYCLES * PERIOD
+    main_code = min(127, lock_code + PRESET_ERROR)
+    lines = ["rubato started in lock, transistors", spice.includes(env, "line.spice", "core.spice")]
+    lines += supply_lines()
+    lines += [f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
+              "vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vbias bias_en 0 {vdd}",
+              f"vband0 band0 0 {bit_value(band, 0)}", f"vband1 band1 0 {bit_value(band, 1)}",
+              "vlaunch launch_req 0 pwl(0 0 2.2n 0 2.3n {vdd})"]
+    lines += [f"vcm{bit} cm{bit} 0 {bit_value(main_code, bit)}" for bit in range(7)]
+    lines += [f"vcr{bit} cr{bit} 0 {bit_value(lock_code, bit)}" for bit in range(7)]
+    lines += core_instance()
+    start = 4 * PERIOD
+    powered = 1 * PERIOD
+    decisions = [f"up{tap}" for tap in (5, 6, 7, 8)] + [f"dn{tap}" for tap in (5, 6, 7, 8)]
+    lines += [".options method=trap",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(ph0) v(ph8) v(clk_logic) " + " ".join(f"v({name})" for name in decisions)
+              + " " + " ".join(f"i(vsup_{name})" for name in SUPPLIES),
+              f"tran 5p {stop:.4e} 0 10p"]
+    lines += [f"meas tran iavg_{name} avg i(vsup_{name}) from={powered:.4e} to={stop:.4e}" for name in SUPPLIES]
+    lines += [f"meas tran {name}_end find v({name}) at={stop - 0.1e-9:.4e}" for name in decisions]
+    lines += ["wrdata locked.txt v(ph0) v(ph8) v(clk_logic)", ".endc", ".end"]
+    expect = [f"iavg_{name}" for name in SUPPLIES] + [f"{name}_end" for name in decisions]
+    return "\n".join(lines), start, expect
+
+
+def locked(env, band, lock_code):
+    deck, start, expect = locked_deck(env, band, lock_code)
+    result = spice.run(deck, env["dir"] / "locked", "locked", expect=expect)
+    vdd = env["vdd"]
+    waves = measure.read_wrdata(env["dir"] / "locked" / "locked.txt", ["v(ph0)", "v(ph8)", "v(clk_logic)"])
+
+    # taps 5 to 7 are early at lock; tap 8, three codes late, must ask for less delay
+    wanted = {5: "early", 6: "early", 7: "early", 8: "late"}
+    wrong = 0
+    for tap, sign in wanted.items():
+        up_low = result[f"up{tap}_end"] < 0.5 * vdd
+        down_low = result[f"dn{tap}_end"] < 0.5 * vdd
+        read = "early" if up_low and not down_low else "late" if down_low and not up_low else "none"
+        wrong += read != sign
+
+    clock = measure.crossings(*waves["v(clk_logic)"], 0.5 * vdd, "rise")
+    count_right = len(clock) >= 2 and bool(np.all(np.abs(np.diff(clock) - 8 * PERIOD) < 0.05 * PERIOD))
+
+    rise0 = measure.crossings(*waves["v(ph0)"], 0.5 * vdd, "rise")
+    rise8 = measure.crossings(*waves["v(ph8)"], 0.5 * vdd, "rise")
+    error, _ = measure.static_error(rise0, rise8, PERIOD, start)
+    powers = {name: -result[f"iavg_{name}"] * vdd * 1e3 for name in SUPPLIES}
+    return {"wrong": wrong, "count_right": count_right, "error": error, "powers": powers}
 
 
 def main():
     wall = time.time()
     env = spice.environment()
-    vdd = env["vdd"]
-    period = 1 / FREQUENCY
 
-    band, lock_code = preset(env)
-    preset_code = min(127, lock_code + PRESET_ERROR)
-    print(f"preset: band {band}, lock code {lock_code} from line runs, start code {preset_code}")
+    band, lock_code, table = lock_point(env)
+    codes = np.array(sorted(table))
+    slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
+    span = slope / offset
+    line_wall = time.time() - wall
 
     library = build_logic(env["dir"] / "logic")
-    deck, start, stop = loop_deck(env, library, band, preset_code)
-    result = spice.run(deck, env["dir"], "loop",
-                       expect=[f"iavg_{name}" for name in SUPPLIES])
+    cells = fitted_cells(env["dir"] / "settling", band, offset, span)
+    settling = settle(env, cells, library, band, lock_code)
+    settling_wall = time.time() - wall - line_wall
 
-    names = [f"v({name})" for name in SAVED]
-    waves = measure.read_wrdata(env["dir"] / "loop.txt", names)
-    time_axis = waves["v(ph0)"][0]
-    data = {name: waves[name][1] for name in names}
-    lock = data["v(lock)"] > 0.5 * vdd
-    rising = np.flatnonzero(lock[1:] & ~lock[:-1])
-    held = bool(lock[-1]) and len(rising) == 1 and time_axis[rising[0] + 1] < start
-    window = time_axis >= start
-    replica = {code_at(data, "cr", index, vdd) for index in np.flatnonzero(window)}
-    if held and len(replica) != 1:
-        held = False
-    final_replica = code_at(data, "cr", -1, vdd)
-    lock_time = time_axis[rising[0] + 1] if len(rising) else float("nan")
+    transistors = locked(env, band, lock_code)
+    locked_wall = time.time() - wall - line_wall - settling_wall
 
-    rise0 = measure.crossings(time_axis, data["v(ph0)"], 0.5 * vdd, "rise")
-    rise8 = measure.crossings(time_axis, data["v(ph8)"], 0.5 * vdd, "rise")
-    error, _ = measure.static_error(rise0, rise8, period, start)
+    agrees = abs(settling["code_rep"] - lock_code) <= 1
+    held = settling["held"] and agrees and transistors["wrong"] == 0 and transistors["count_right"]
+    total = sum(value for name, value in transistors["powers"].items() if name not in EXCLUDED)
 
-    powers = {name: -result[f"iavg_{name}"] * vdd * 1e3 for name in SUPPLIES}
-    total = sum(value for name, value in powers.items() if name not in EXCLUDED)
-
-    print("source = schematic, bench loop, preset tracking start, "
-          f"{FREQUENCY / 1e6:.0f} MHz, {CYCLES} reference cycles")
+    print(f"source = schematic; split run at {FREQUENCY / 1e6:.0f} MHz: line runs and a {LOCKED_CYCLES}-cycle "
+          f"run on transistors, settling on behavioural cells fitted to the line runs")
     print(f"band = {band}")
     print(f"lock_code = {lock_code}")
-    print(f"preset_code = {preset_code}")
-    print(f"final_code_rep = {final_replica}")
-    print(f"lock_time_ns = {(lock_time - RESET_NS * 1e-9) * 1e9:.1f}")
+    print(f"unit_delay_code0_ps = {offset * 1e12:.2f}")
+    print(f"unit_span = {1 + 127 * span:.3f}")
+    print(f"settling_lock_held = {int(settling['held'])}")
+    print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
+    print(f"settling_code_rep = {settling['code_rep']}")
+    print(f"transistor_wrong_decisions = {transistors['wrong']}")
+    print(f"transistor_divider_count_right = {int(transistors['count_right'])}")
     for name in SUPPLIES:
-        print(f"power_{name}_mw = {powers[name]:.4f}")
+        print(f"power_{name}_mw = {transistors['powers'][name]:.4f}")
     print(f"lock_held = {int(held)}")
-    print(f"static_error_signed_ps = {error * 1e12:.2f}")
-    print(f"static_error_ps = {abs(error) * 1e12:.2f}")
+    print(f"static_error_signed_ps = {transistors['error'] * 1e12:.2f}")
+    print(f"static_error_ps = {abs(transistors['error']) * 1e12:.2f}")
     print(f"power_mw = {total:.3f}")
-    print(f"wall_s = {time.time() - wall:.0f}")
+    print(f"wall_line_s = {line_wall:.0f}")
+    print(f"wall_settling_s = {settling_wall:.0f}")
+    print(f"wall_transistor_s = {locked_wall:.0f}")
 
 
 if __name__ == "__main__":

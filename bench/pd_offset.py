@@ -13,18 +13,17 @@ REF_DELAY = 250e-12     # reference tap after the clock source, as in the core
 GUARD = 5e-12           # every offset at least this large must give the right sign
 FINE = (0.5e-12, 1e-12, 2e-12, 3e-12)
 COARSE = (5e-12, 10e-12, 30e-12, 100e-12)
+STEP = 5e-12
 
 
-def offsets(period):
-    """Offsets of fb after ref at the gate inputs: fine points near zero, then out to half a period."""
-    magnitudes = sorted(set(FINE + COARSE + (period / 4, period / 2)))
-    return [-m for m in reversed(magnitudes)] + list(magnitudes)
+def magnitudes(period):
+    """Offsets of fb from ref at the gate inputs, each taken both ways: fine near zero, out to half a period."""
+    return sorted(set(FINE + COARSE + (period / 4, period / 2)))
 
 
-def deck(env, frequency):
+def deck(env, frequency, points):
     period = 1 / frequency
-    points = offsets(period)
-    timing = detect.Protocol(period)
+    timing = detect.Protocol(period, start=period)
     lines = [f"detector offset at {frequency / 1e6:.0f} MHz", spice.includes(env), "vdd vdd 0 {vdd}"]
 
     # clock, launch_req and the reference tap, each through 50 ohm
@@ -49,18 +48,23 @@ def deck(env, frequency):
                   f"xqu{k} up_n{k} ck up{k} upb{k} vdd 0 dff",
                   f"xqd{k} dn_n{k} ck dn{k} dnb{k} vdd 0 dff"]
 
+    half = env["vdd"] / 2
+    saved = []
     measures = []
     for k in range(len(points)):
-        measures += [f"meas tran tref{k} when v(ref{k})={{vdd/2}} rise=1",
-                     f"meas tran tfb{k} when v(fb{k})={{vdd/2}} rise=1"]
+        saved += [f"v(ref{k})", f"v(fb{k})", f"v(up{k})", f"v(dn{k})", f"v(up_n{k})", f"v(dn_n{k})"]
+        after = f"td={timing.edge_one - timing.period / 2:.6e}"
+        measures += [f"meas tran tref{k} when v(ref{k})={half:.4f} rise=1 {after}",
+                     f"meas tran tfb{k} when v(fb{k})={half:.4f} rise=1 {after}"]
         for name, time in timing.samples():
             for node in (f"up{k}", f"dn{k}", f"up_n{k}", f"dn_n{k}"):
                 measures.append(f"meas tran {node}_{name} find v({node}) at={time:.6e}")
         for node in (f"up_n{k}", f"dn_n{k}"):
             measures.append(f"meas tran {node}_reset find v({node}) at={timing.reset_check:.6e}")
-    lines += [".options method=trap", ".control", "set num_threads=1",
-              f"tran 1p {timing.stop:.6e} 0 2p", *measures, ".endc", ".end"]
-    return "\n".join(lines), points, timing
+    lines += [".options method=trap", ".control", "set num_threads=1", "save " + " ".join(saved),
+              f"tran {STEP:.0e} {timing.stop:.6e} 0 {STEP:.0e}", *measures, ".endc", ".end"]
+    names = [line.split()[2] for line in measures]
+    return "\n".join(lines), timing, names
 
 
 def judge(result, points, timing, vdd):
@@ -79,14 +83,17 @@ def judge(result, points, timing, vdd):
 
 
 def threshold(rows):
-    """Arrival difference at the pd where the decision changes from early to late, or None if it changes twice."""
+    """The two arrival differences at the pd between which the decision turns from early to late.
+
+    None if the decision changes sign more than once or does not start early and end late.
+    """
     ordered = sorted(rows, key=lambda row: row["arrival"])
     reads = [row["read"] for row in ordered]
     changes = [i for i in range(1, len(reads)) if reads[i] != reads[i - 1]]
     if len(changes) != 1 or reads[0] != detect.EARLY or reads[-1] != detect.LATE:
         return None
     i = changes[0]
-    return 0.5 * (ordered[i - 1]["arrival"] + ordered[i]["arrival"])
+    return ordered[i - 1]["arrival"], ordered[i]["arrival"]
 
 
 def main():
@@ -94,25 +101,30 @@ def main():
     wrong = 0
     worst = 0.0
     for frequency in FREQUENCIES:
-        text, points, timing = deck(env, frequency)
-        expect = [f"tref{k}" for k in range(len(points))] + [f"tfb{k}" for k in range(len(points))]
-        result = spice.run(text, env["dir"], f"offset_{frequency / 1e6:.0f}", expect=expect)
-        rows = judge(result, points, timing, env["vdd"])
         mhz = f"{frequency / 1e6:.0f}"
+        rows = []
+        # one deck for each pair of offsets: copies in one transient cost more than separate runs
+        for magnitude in magnitudes(1 / frequency):
+            points = (-magnitude, magnitude)
+            text, timing, names = deck(env, frequency, points)
+            result = spice.run(text, env["dir"], f"offset_{mhz}_{magnitude * 1e12:.1f}ps", expect=names)
+            rows += judge(result, points, timing, env["vdd"])
         for row in rows:
             print(f"# {mhz} MHz offset {row['offset'] * 1e12:8.2f} ps  at pd {row['arrival'] * 1e12:8.2f} ps"
                   f"  read {detect.NAMES[row['read']]:7s} held {row['held']} reset {row['reset']}")
             if abs(row["offset"]) >= GUARD and not row["right"]:
                 wrong += 1
-        edge = threshold(rows)
-        if edge is None:
-            print(f"# {mhz} MHz: the decision changes sign more than once")
+        bracket = threshold(rows)
+        if bracket is None:
+            print(f"# {mhz} MHz: the decision does not change sign exactly once")
             wrong += 1
         else:
-            print(f"offset_{mhz}_ps = {edge * 1e12:.3f}")
-            worst = max(worst, abs(edge))
+            # the offset lies between the last early and the first late point
+            low, high = bracket
+            print(f"# {mhz} MHz: sign changes between {low * 1e12:.2f} and {high * 1e12:.2f} ps at the pd")
+            worst = max(worst, abs(low), abs(high))
     print(f"wrong_sign = {wrong}")
-    print(f"offset_ps = {worst * 1e12:.3f}")
+    print(f"offset_bound_ps = {worst * 1e12:.2f}")
     return 0
 
 

@@ -21,7 +21,7 @@ STOP = 8e-9
 CELLS = ["tap_buf", "gate", "in_stage"]
 
 # drive strength of the inp and inn drivers (1 gives about 250 ps edges at tt)
-CASES = {"equal": (1.0, 1.0), "inp_harder": (1.6, 0.8), "inn_harder": (0.8, 1.6)}
+CASES = {"equal": (1.2, 1.2), "inp_harder": (1.44, 1.0), "inn_harder": (1.0, 1.44)}
 
 # a long-channel inverter into 100 fF stands in for a delay_unit output
 DRIVER = """
@@ -123,17 +123,20 @@ def main():
     folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"tap_buf_{corner}").resolve()
     vdd = spice_vdd(header)
     print(f"corner = {corner}")
-    delays = []
+    rises, falls = [], []
     failures = 0
     for case in CASES:
         spice.run(deck(header, case), folder / case, "tap_buf")
         figures = analyse(folder / case / "waves.txt", vdd)
-        delays += [figures["delay_rise_ps"], figures["delay_fall_ps"]]
+        rises.append(figures["delay_rise_ps"])
+        falls.append(figures["delay_fall_ps"])
         for name, value in figures.items():
             print(f"{case}_{name} = {value:.4g}")
         if not 0 < figures["delay_rise_ps"] < 500 or not 0 < figures["delay_fall_ps"] < 500:
             failures += 1
-    print(f"delay_spread_ps = {max(delays) - min(delays):.4g}")
+    # change of each edge's delay over the three drive cases
+    print(f"rise_delay_spread_ps = {max(rises) - min(rises):.4g}")
+    print(f"fall_delay_spread_ps = {max(falls) - min(falls):.4g}")
     print(f"failures = {failures}")
     return 1 if failures else 0
 

@@ -11,7 +11,7 @@ DETECTOR_TAPS = (5, 6, 7, 8)
 
 @dataclass
 class Parameters:
-    bias_wait: int = 4
+    bias_wait: int = 96
     band_code: int = 54
     segments: tuple = ((0, 30), (12, 68), (44, 104), (80, 127))
     window_below: int = 7
@@ -231,7 +231,6 @@ def track_from_preset(table, f_ref, preset_code, seed, band=None, parameters=Non
     dll = Dll(table, f_ref, seed, p, band)
     dll.run.code_rep = preset_code
     dll.add_result(preset_code)
-    dll.wait(p.bias_wait)
     for _ in range(rounds):
         dll.add_result(dll.tracking_round(dll.run.results[-1]))
 

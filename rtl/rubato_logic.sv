@@ -1,5 +1,5 @@
 module rubato_logic #(
-  parameter int BIAS_WAIT     = 24,
+  parameter int BIAS_WAIT     = 96,
   parameter int RETRY_WAIT    = 1024,
   parameter int PROBE_CODE    = 54,
   parameter int SEGMENT0_LOW  = 0,

@@ -1,5 +1,5 @@
 module sequencer #(
-  parameter int BIAS_WAIT  = 24,
+  parameter int BIAS_WAIT  = 96,
   parameter int RETRY_WAIT = 1024
 ) (
   input  logic       clk,

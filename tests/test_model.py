@@ -6,7 +6,7 @@ import pytest
 from delay_table import DelayTable, synthetic
 from dll_model import Dll, Parameters, cold_start, lock_code, phase_error, pick_band, track_from_preset
 
-QUIET = Parameters(reference_jitter=0.0)
+QUIET = Parameters(reference_jitter=0.0, bias_wait=4)
 
 
 # delay table
@@ -151,15 +151,15 @@ def test_track_from_preset_noise_free(preset):
     assert run.band == 1 and run.target == 63
     assert run.results == [preset] + [63] * 6
     # bias 4 and one round of four decisions
-    assert run.settling_cycles == 8 * (4 + 12)
-    assert run.lock_cycles == 8 * (4 + 3 * 12)
+    assert run.settling_cycles == 8 * 12
+    assert run.lock_cycles == 8 * 3 * 12
     assert run.replica[:3] == [preset] * 3 and run.replica[3:] == [63] * 4
 
 
 def test_track_from_preset_on_target():
     run = track_from_preset(synthetic(), 500e6, 63, 0, parameters=QUIET, rounds=3)
     assert run.settling_cycles == 0
-    assert run.lock_cycles == 8 * (4 + 2 * 12)
+    assert run.lock_cycles == 8 * 2 * 12
 
 
 def test_track_replica_moves_only_on_three_agreeing_results():

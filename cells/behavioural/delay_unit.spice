@@ -1,35 +1,38 @@
 * behavioural stand-in
-* unit delay d0(vbn) * (1 + 0.8 * code / 127), d0 = 190 ps at vbn = 0.75 V (band 1),
-* 1.13 times longer for every 50 mV less vbn; vbp is only a load
+* unit delay d0(vbn) * (1 + 0.8 * code / 127), with d0 = 190 ps at vbn = 0.75 V (band 1)
+* and 1.13 times longer for every 50 mV less; vbp is only a load
 .subckt delay_unit inp inn outp outn b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd vss
-.func above(x,level) {0.5*(1+tanh((x-level)/0.02))}
 .param d_band1=190p vbn_band1=0.75 vbn_step=0.05 band_ratio=1.13 span=0.8
 cinp inp vss 10f
 cinn inn vss 10f
 cvbn vbn vss 5f
 cvbp vbp vss 5f
 
-* bank code, bits read at vdd/2
-bcode code vss v = above(v(b0,vss),0.5*v(vdd,vss)) + 2*above(v(b1,vss),0.5*v(vdd,vss))
-+ + 4*above(v(b2,vss),0.5*v(vdd,vss)) + 8*above(v(b3,vss),0.5*v(vdd,vss))
-+ + 16*above(v(b4,vss),0.5*v(vdd,vss)) + 32*above(v(b5,vss),0.5*v(vdd,vss))
-+ + 64*above(v(b6,vss),0.5*v(vdd,vss))
+* bank code as a voltage, 1 V a step
+gcode0 0 code b0 vss {1/vdd}
+gcode1 0 code b1 vss {2/vdd}
+gcode2 0 code b2 vss {4/vdd}
+gcode3 0 code b3 vss {8/vdd}
+gcode4 0 code b4 vss {16/vdd}
+gcode5 0 code b5 vss {32/vdd}
+gcode6 0 code b6 vss {64/vdd}
+rcode code 0 1
 
-* edges per ns; the unit stops when the bias is off
-bspeed speed vss v = above(v(vbn,vss),0.4) / (d_band1*1e9
-+ * pow(band_ratio,(vbn_band1-v(vbn,vss))/vbn_step) * (1+span*v(code,vss)/127))
+* half swings per ns; the unit stops with the bias off
+bspeed speed 0 v = 0.5*(1+tanh((v(vbn)-0.4)/0.02))
++ / (2e9*d_band1*pow(band_ratio,(vbn_band1-v(vbn))/vbn_step)*(1+span/127*v(code)))
 
-* input decision
-bin d vss v = 0.5*(1+tanh((v(inp,vss)-v(inn,vss))/0.03))
+bin d 0 v = 0.5*(1+tanh((v(inp)-v(inn))/0.01))
 
-* The ramp takes exactly one unit delay from a rail to mid-scale, then runs ten times
-* faster to the other rail, so an edge always starts from a rail and the delay does not
-* depend on the duty cycle or on the time since the last edge.
-bramp vss u i = 0.5m*v(speed,vss)*tanh((v(d,vss)-v(u,vss))/0.01)
-+ * (1+9*0.5*(1+tanh((v(d,vss)-0.5)*(v(u,vss)-0.5-0.04*(v(d,vss)-0.5))/0.002)))
-cu u vss 1p
-ru u vss 1g
+* The ramp runs at one unit delay per half swing from a rail to mid-scale and five times
+* faster beyond 0.55, so every edge starts from a rail and the delay does not depend on
+* the duty cycle or on the time since the last edge.
+brise rise 0 v = tanh((1-v(u))/0.02)*(3-2*tanh((0.55-v(u))/0.01))
+bfall fall 0 v = tanh(v(u)/0.02)*(3-2*tanh((v(u)-0.45)/0.01))
+bramp 0 u i = 1m*v(speed)*(v(d)*v(rise) - (1-v(d))*v(fall))
+cu u 0 1p
+ru u 0 1g
 
-boutp outp vss v = v(vdd,vss)*0.5*(1+tanh((v(u,vss)-0.5)/0.04))
-boutn outn vss v = v(vdd,vss)*0.5*(1-tanh((v(u,vss)-0.5)/0.04))
+eoutp outp vss u 0 {vdd}
+eoutn outn vdd u 0 {-vdd}
 .ends delay_unit

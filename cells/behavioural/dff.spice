@@ -1,22 +1,21 @@
 * behavioural stand-in
 .subckt dff d clk q qb vdd vss
-.func above(x,level) {0.5*(1+tanh((x-level)/0.02))}
-.func started() {0.5*(1+tanh((time-100p)/20p))}
 cd d vss 3f
 cclk clk vss 3f
 
-* master transparent while clk is high
-bmaster vss m i = 1p/10p*(started()*(above(v(clk,vss),0.5*v(vdd,vss))*above(v(d,vss),0.5*v(vdd,vss))
-+ + (1-above(v(clk,vss),0.5*v(vdd,vss)))*above(v(m,vss),0.5)) - v(m,vss))
-cm m vss 1p
-rm m vss 1g
+bclk high 0 v = 0.5*(1+tanh((v(clk)-vdd/2)/0.1))
+bd dhigh 0 v = 0.5*(1+tanh((v(d)-vdd/2)/0.1))
 
-* slave transparent while clk is low, 100 ps from the falling edge
-bslave vss s i = 1p/145p*(started()*((1-above(v(clk,vss),0.5*v(vdd,vss)))*above(v(m,vss),0.5)
-+ + above(v(clk,vss),0.5*v(vdd,vss))*above(v(s,vss),0.5)) - v(s,vss))
-cs s vss 1p
-rs s vss 1g
+* master tracks while clk is high
+bmaster 0 m i = 1p/10p*v(high)*(v(dhigh) - v(m))
+cm m 0 1p
+rm m 0 1g
 
-bq q vss v = v(vdd,vss)*0.5*(1+tanh((v(s,vss)-0.5)/0.04))
-bqb qb vss v = v(vdd,vss)*0.5*(1-tanh((v(s,vss)-0.5)/0.04))
+* slave tracks while clk is low, 100 ps from the falling edge
+bslave 0 s i = 1p/145p*(1-v(high))*(v(m) - v(s))
+cs s 0 1p
+rs s 0 1g
+
+bq q 0 v = vdd/2*(1+tanh((v(s)-0.5)/0.05))
+eqb qb vdd q 0 -1
 .ends dff

@@ -1,21 +1,20 @@
 * behavioural stand-in
 .subckt in_stage in launch outp outn vdd vss
-.func above(x,level) {0.5*(1+tanh((x-level)/0.02))}
-.func started() {0.5*(1+tanh((time-100p)/20p))}
 cin in vss 5f
 claunch launch vss 2f
 
+bsense high 0 v = 0.5*(1+tanh((v(in)-vdd/2)/0.1))
+
 * launch latch, transparent while in is low
-benable vss e i = 1p/15p*(started()*((1-above(v(in,vss),0.5*v(vdd,vss)))*above(v(launch,vss),0.5*v(vdd,vss))
-+ + above(v(in,vss),0.5*v(vdd,vss))*above(v(e,vss),0.5)) - v(e,vss))
-ce e vss 1p
-re e vss 1g
+blatch 0 e i = 1p/15p*(1-v(high))*(v(launch)/vdd - v(e))
+ce e 0 1p
+re e 0 1g
 
-* in and latched launch, 60 ps
-bpass vss p i = 1p/87p*(above(v(in,vss),0.5*v(vdd,vss))*above(v(e,vss),0.5) - v(p,vss))
-cp p vss 1p
-rp p vss 1g
+* in and the latched launch, exponential edge 60 ps after in
+bpass 0 p i = 1p/87p*(v(high)*v(e) - v(p))
+cp p 0 1p
+rp p 0 1g
 
-boutp outp vss v = v(vdd,vss)*0.5*(1+tanh((v(p,vss)-0.5)/0.04))
-boutn outn vss v = v(vdd,vss)*0.5*(1-tanh((v(p,vss)-0.5)/0.04))
+eoutp outp vss p 0 {vdd}
+eoutn outn vdd p 0 {-vdd}
 .ends in_stage

@@ -1,27 +1,30 @@
 * behavioural stand-in
 .subckt pd ref fb up_n dn_n vdd vss
-.func above(x,level) {0.5*(1+tanh((x-level)/0.02))}
 cref ref vss 4f
 cfb fb vss 4f
 
-* first-edge decision, each side blocked once the other has passed mid-scale,
-* both cleared only while ref and fb are low
-bup vss u i = 1p/20p*((1-(1-above(v(ref,vss),0.5*v(vdd,vss)))*(1-above(v(fb,vss),0.5*v(vdd,vss))))
-+ * (1-(1-above(v(fb,vss),0.5*v(vdd,vss))*(1-above(v(dn,vss),0.5)))*(1-above(v(u,vss),0.5))) - v(u,vss))
-cu u vss 1p
-ru u vss 1g
-bdn vss dn i = 1p/20p*((1-(1-above(v(ref,vss),0.5*v(vdd,vss)))*(1-above(v(fb,vss),0.5*v(vdd,vss))))
-+ * (1-(1-above(v(ref,vss),0.5*v(vdd,vss))*(1-above(v(u,vss),0.5)))*(1-above(v(dn,vss),0.5))) - v(dn,vss))
-cdn dn vss 1p
-rdn dn vss 1g
+bref rhigh 0 v = 0.5*(1+tanh((v(ref)-vdd/2)/0.1))
+bfb fhigh 0 v = 0.5*(1+tanh((v(fb)-vdd/2)/0.1))
+bclear clear 0 v = (1-v(rhigh))*(1-v(fhigh))
+
+* first-edge decision: each side is blocked and pulled back once the other passes
+* mid-scale, which resolves near-coincident edges; both clear only with ref and fb low
+bup 0 u i = 1p/20p*((1-v(clear))*v(fhigh)*(1-v(u))*0.5*(1-tanh((v(dn)-0.5)/0.05))
++ - (v(clear) + 0.5*(1+tanh((v(dn)-0.5)/0.05)))*v(u))
+cu u 0 1p
+ru u 0 1g
+bdn 0 dn i = 1p/20p*((1-v(clear))*v(rhigh)*(1-v(dn))*0.5*(1-tanh((v(u)-0.5)/0.05))
++ - (v(clear) + 0.5*(1+tanh((v(u)-0.5)/0.05)))*v(dn))
+cdn dn 0 1p
+rdn dn 0 1g
 
 * outputs, 80 ps in all
-bupslow vss us i = 1p/95p*(above(v(u,vss),0.5) - v(us,vss))
-cus us vss 1p
-rus us vss 1g
-bdnslow vss ds i = 1p/95p*(above(v(dn,vss),0.5) - v(ds,vss))
-cds ds vss 1p
-rds ds vss 1g
-bupn up_n vss v = v(vdd,vss)*0.5*(1-tanh((v(us,vss)-0.5)/0.04))
-bdnn dn_n vss v = v(vdd,vss)*0.5*(1-tanh((v(ds,vss)-0.5)/0.04))
+bupdelay 0 us i = 1p/95p*(v(u) - v(us))
+cus us 0 1p
+rus us 0 1g
+bdndelay 0 ds i = 1p/95p*(v(dn) - v(ds))
+cds ds 0 1p
+rds ds 0 1g
+bupn up_n 0 v = vdd/2*(1-tanh((v(us)-0.5)/0.05))
+bdnn dn_n 0 v = vdd/2*(1-tanh((v(ds)-0.5)/0.05))
 .ends pd

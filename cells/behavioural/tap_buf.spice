@@ -3,9 +3,9 @@
 cinp inp vss 4f
 cinn inn vss 4f
 
-* 80 ps from the differential crossing
-bstate vss s i = 1p/115p*(0.5*(1+tanh((v(inp,vss)-v(inn,vss))/0.03)) - v(s,vss))
-cs s vss 1p
-rs s vss 1g
-bout out vss v = v(vdd,vss)*0.5*(1+tanh((v(s,vss)-0.5)/0.04))
+* exponential edge, 80 ps from the differential crossing (ln 2 * tau)
+bstate 0 s i = 1p/115p*(0.5*(1+tanh((v(inp)-v(inn))/0.1)) - v(s))
+cs s 0 1p
+rs s 0 1g
+eout out vss s 0 {vdd}
 .ends tap_buf

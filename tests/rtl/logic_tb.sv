@@ -2,7 +2,7 @@
 
 module logic_tb;
 
-  localparam int  BIAS_WAIT   = 24;
+  localparam int  BIAS_WAIT   = 96;
   localparam int  PROBE_CODE  = 54;
   localparam real BAND_RATIO  = 1.13;
   localparam real SPAN        = 1.8;
@@ -73,6 +73,7 @@ module logic_tb;
   int  decisions = 0;
   int  round_decisions = 0;
   int  oor_entries = 0;
+  int  oor_band    = 0;
   real line_empty_time = 0.0;
   logic [6:0] history [3];
   int  history_count = 0;
@@ -296,8 +297,10 @@ module logic_tb;
   end
 
   always @(state)
-    if (rst_n && state == OOR_WAIT)
+    if (rst_n && state == OOR_WAIT) begin
       oor_entries++;
+      oor_band = int'(band);
+    end
 
   // case runner
   task automatic start(input real frequency, input real base, input logic preset, input int preset_offset,
@@ -362,8 +365,8 @@ module logic_tb;
       fail({name, ": lock claimed out of range"});
     if (!oor)
       fail({name, ": oor not raised"});
-    if (band != 2'(band_expected))
-      fail($sformatf("%s: band %0d, expected %0d", name, band, band_expected));
+    if (oor_band != band_expected)
+      fail($sformatf("%s: band %0d at the flag, expected %0d", name, oor_band, band_expected));
   endtask
 
   task automatic cold(input string name, input real frequency, input real base, input real jitter,
@@ -372,14 +375,14 @@ module logic_tb;
     start(frequency, base, 1'b0, 0, jitter, invalid);
     b = expected_band();
     if (expected_oor()) begin
-      run(2600);
+      run(2200 + 7 * (BIAS_WAIT + 4));
       check_oor(name, b);
       if (oor_entries < 2)
         fail({name, ": band search not retried"});
     end else begin
       run_until_lock();
       check_lock(name, b, ideal_code(b), (jitter == 0.0) ? 0 : 1);
-      if (jitter == 0.0 && lock_cycle > 84 + (BIAS_WAIT + 4) * (3 - b))
+      if (jitter == 0.0 && lock_cycle > 60 + BIAS_WAIT + (BIAS_WAIT + 4) * (3 - b))
         fail($sformatf("%s: lock took %0d logic cycles", name, lock_cycle));
     end
   endtask
@@ -413,7 +416,7 @@ module logic_tb;
 
     // a flagged start recovers once the reference comes into reach
     start(700.0, TYPICAL * CORNER, 1'b0, 0, 0.002, 0);
-    run(200);
+    run(100 + 5 * (BIAS_WAIT + 4));
     if (!oor)
       fail("700 MHz slow line: oor not raised");
     period = 2.0;

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Band and code sweep of one delay line at the sign-off corner.
+
+Run from the project root with the SIGNOFF_* variables set. Every deck and
+waveform goes to $SIGNOFF_DIR, and the figures go to stdout as ``name = value``.
+Delays are tap 0 to tap 8 rising edges at the tap buffer outputs, with the
+line running on a continuous 500 MHz clock.
+"""
+
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = 2e-9
+STEP = 10e-12
+FAST_END = 1.667e-9
+SLOW_END = 2.5e-9
+
+# Each code is held for a slot, and edges launched after the first two periods are timed. An
+# edge still in the line when the code changes is dropped, and at least one must arrive. The
+# band sweeps run at 250 MHz, because at 500 MHz the slowest band at code 127 swallows pulses
+# at ss_hot; the carries and the duty cycle are taken at 500 MHz.
+SWEEP = {"period": 4e-9, "periods": 3, "timed": (1, 2)}
+CLOCK = {"period": PERIOD, "periods": 5, "timed": (2, 3)}
+
+# the delay is linear in the code within 0.3 codes, so three codes give each band's table; the
+# carries of bits 4, 5 and 6 hold the largest steps and are timed with their neighbours in the
+# best band
+SWEEP_CODES = [0, 64, 127]
+CARRY_CODES = [15, 16, 31, 32, 63, 64]
+
+# starving current per band (A), the same at every corner, while cells/bias_gen.spice does not
+# exist; a diode-connected copy of each starving device turns it into vbn and vbp
+FIXTURE_CURRENT = [1.4e-3, 0.8e-3, 0.58e-3, 0.45e-3]
+STARVE_N = "w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58"
+STARVE_P = "w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6"
+# The bias generator starts from its enabled operating point with the line idle. Once the line
+# runs, vbn and vbp move by about 10 mV and settle in some 20 ns, and they move a few mV more
+# with the code, so the line starts early and the check compares slot averages. Successive
+# edges of one code still differ by a few ps for the same reason.
+LAUNCH = 2e-9
+SETTLE = 20e-9
+BIAS_DRIFT = 10e-3
+EDGE_SPREAD = 10e-12
+
+TAPS = [f"v(t{k})" for k in range(9)]
+UNITS = [f"v(xline.{side}{k})" for k in range(9) for side in "pn"]
+
+
+def bias_lines(env, band, kind):
+    vdd = env["vdd"]
+    if kind == "bias_gen":
+        return [
+            f"vband0 band0 0 {vdd if band & 1 else 0}",
+            f"vband1 band1 0 {vdd if band & 2 else 0}",
+            f"ven enable 0 {vdd}",
+            "vbias vdd_bias 0 {vdd}",
+            "xbias enable band0 band1 vbn vbp vdd_bias 0 bias_gen",
+            "cw_vbn vbn 0 20f $ wire estimate",
+            "cw_vbp vbp 0 20f $ wire estimate",
+        ]
+    current = FIXTURE_CURRENT[band]
+    return [
+        f"ibn vdd_bias vbn dc {current:.4e}",
+        f"xfixture_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 {STARVE_N}",
+        f"ibp vbp 0 dc {current:.4e}",
+        f"xfixture_p vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 {STARVE_P}",
+        "vbias vdd_bias 0 {vdd}",
+    ]
+
+
+def code_sources(codes, start, slot, vdd):
+    """One PWL source per bit, changing code at each slot boundary with 50 ps edges."""
+    lines = []
+    for bit in range(7):
+        points = []
+        level = 0.0
+        for index, code in enumerate(codes):
+            new = vdd if (code >> bit) & 1 else 0.0
+            at = start + index * slot
+            points += [f"{at:.4e} {level:g}", f"{at + 50e-12:.4e} {new:g}"]
+            level = new
+        lines.append(f"vb{bit} b{bit} 0 pwl(0 0 {' '.join(points)})")
+    return lines
+
+
+def deck(env, band, codes, kind, loaded, clock, extra_time=0.0):
+    vdd = env["vdd"]
+    period = clock["period"]
+    slot = clock["periods"] * period
+    start = SETTLE
+    stop = start + len(codes) * slot + extra_time
+    taps = " ".join(f"t{k}" for k in range(9))
+    lines = [
+        f"line band {band}",
+        spice.includes(env, "line.spice"),
+        "vdd_ck vdd_ck 0 {vdd}",
+        "vdd_in vdd_in 0 {vdd}",
+        "vdd_unit vdd_unit 0 {vdd}",
+        "vdd_tap vdd_tap 0 {vdd}",
+        "vdd_det vdd_det 0 {vdd}",
+        "vdd_lane vdd_lane 0 {vdd}",
+        *bias_lines(env, band, kind),
+        # reference clock behind 50 ohm into the reference buffer
+        f"vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
+        "rref refsrc refclk 50",
+        "xref refclk ck vdd_ck 0 ref_buf",
+        "cw_ck ck 0 20f $ wire estimate",
+        f"vlaunch launchsrc 0 pwl(0 0 {LAUNCH:.4e} 0 {LAUNCH + 50e-12:.4e} {vdd})",
+        "rlaunch launchsrc launch 50",
+        *code_sources(codes, start, slot, vdd),
+        f"xline ck launch b0 b1 b2 b3 b4 b5 b6 vbn vbp {taps} vdd_in vdd_unit vdd_tap 0 line",
+        *[f"xload{k} t{k} vdd_det vdd_lane 0 tap_load" for k in loaded],
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}",
+        f"wrdata waves.txt {' '.join(TAPS + UNITS)} v(vbn) v(vbp)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", start
+
+
+def follow(units, tap8, launch):
+    """Tap 8 time of the edge that leaves tap 0 at launch.
+
+    The edge is followed through the differential unit outputs, each the first crossing after
+    the one before, so a tap buffer in between cannot lose it. None if it has not reached tap 8
+    by the end of the run.
+    """
+    before = units[0][units[0] <= launch]
+    if before.size == 0:
+        raise RuntimeError(f"tap 0 edge at {launch:.4e} s has no unit crossing before it")
+    time = before[-1]
+    for crossings in units[1:] + [tap8]:
+        later = crossings[crossings > time]
+        if later.size == 0:
+            return None
+        time = later[0]
+    return time
+
+
+def slot_delays(waves, codes, start, clock, vdd):
+    """Line delay (tap 8 minus tap 0) for every code, from the timed edges of its slot."""
+    period = clock["period"]
+    slot = clock["periods"] * period
+    tap0 = measure.crossings(*waves["v(t0)"], vdd / 2, "rise")
+    tap8 = measure.crossings(*waves["v(t8)"], vdd / 2, "rise")
+    t = waves["v(t0)"][0]
+    units = [measure.crossings(t, waves[f"v(xline.p{k})"][1] - waves[f"v(xline.n{k})"][1], 0.0, "rise")
+             for k in range(9)]
+    delays = {}
+    for index, code in enumerate(codes):
+        begin = start + index * slot
+        found = []
+        for number in clock["timed"]:
+            window = (tap0 >= begin + number * period) & (tap0 < begin + (number + 1) * period)
+            if np.count_nonzero(window) != 1:
+                raise RuntimeError(f"code {code}: {np.count_nonzero(window)} tap-0 edges in timed period {number}")
+            launch = tap0[window][0]
+            arrival = follow(units, tap8, launch)
+            if arrival is not None and arrival < begin + slot:
+                found.append(arrival - launch)
+        if not found:
+            raise RuntimeError(f"code {code}: no timed edge reaches tap 8 before the code changes")
+        if max(found) - min(found) > EDGE_SPREAD:
+            raise RuntimeError(f"code {code}: timed edges differ by {(max(found) - min(found)) * 1e12:.2f} ps")
+        delays[code] = float(np.mean(found))
+    return delays
+
+
+def run_band(env, band, codes, kind, name, loaded, clock, extra_time=0.0):
+    text, start = deck(env, band, codes, kind, loaded, clock, extra_time)
+    slot = clock["periods"] * clock["period"]
+    folder = env["dir"] / name
+    spice.run(text, folder, "line")
+    waves = measure.read_wrdata(folder / "waves.txt", TAPS + UNITS + ["v(vbn)", "v(vbp)"])
+    for node in ("v(vbn)", "v(vbp)"):
+        t, v = waves[node]
+        means = []
+        for index in range(len(codes)):
+            inside = (t >= start + index * slot) & (t < start + (index + 1) * slot)
+            means.append(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+        drift = max(means) - min(means)
+        if drift > BIAS_DRIFT:
+            raise RuntimeError(f"{name}: {node} moves by {drift * 1e3:.1f} mV while codes are timed")
+    return slot_delays(waves, codes, start, clock, env["vdd"]), waves, start
+
+
+def crossing_code(codes, delays, target):
+    """Code (fractional) where the piecewise-linear table reaches target, extrapolated at the ends."""
+    codes = np.asarray(codes, float)
+    delays = np.asarray(delays, float)
+    if target <= delays[0]:
+        slope = (delays[1] - delays[0]) / (codes[1] - codes[0])
+        return codes[0] + (target - delays[0]) / slope
+    if target >= delays[-1]:
+        slope = (delays[-1] - delays[-2]) / (codes[-1] - codes[-2])
+        return codes[-1] + (target - delays[-1]) / slope
+    return float(np.interp(target, delays, codes))
+
+
+def band_figures(table):
+    codes = sorted(table)
+    delays = [table[code] for code in codes]
+    fast = crossing_code(codes, delays, FAST_END)
+    slow = crossing_code(codes, delays, SLOW_END)
+    spare = min(np.floor(fast), np.floor(127 - slow))
+    return {"spare": int(spare), "span": table[127] / table[0]}
+
+
+def overlap(faster, slower):
+    """Codes shared by two adjacent bands, counted in each band, the smaller of the two."""
+    codes_fast = sorted(faster)
+    codes_slow = sorted(slower)
+    in_fast = 127 - crossing_code(codes_fast, [faster[c] for c in codes_fast], slower[0])
+    in_slow = crossing_code(codes_slow, [slower[c] for c in codes_slow], faster[127])
+    return int(np.floor(min(in_fast, in_slow)))
+
+
+def duty_error(waves, begin, end, vdd):
+    worst = 0.0
+    for name in TAPS:
+        t, v = waves[name]
+        inside = (t >= begin) & (t <= end)
+        _, error = measure.duty_cycle(t[inside], v[inside], vdd / 2, begin)
+        worst = max(worst, error)
+    return worst
+
+
+def main():
+    env = spice.environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    kind = "bias_gen" if (spice.ROOT / "cells" / "bias_gen.spice").is_file() else "fixture"
+    vdd = env["vdd"]
+
+    # the band decks time taps 0 and 8 only, so only those two carry their tap loads there
+    tables = {}
+    for band in range(4):
+        tables[band], _, _ = run_band(env, band, SWEEP_CODES, kind, f"band{band}", (0, 8), SWEEP)
+    figures = {band: band_figures(table) for band, table in tables.items()}
+    best = max(range(4), key=lambda band: figures[band]["spare"])
+
+    # carries of the best band, then a long hold at the code nearest one period for the duty cycle
+    table = tables[best]
+    codes = sorted(table)
+    delays = [table[code] for code in codes]
+    lock = int(np.argmin(np.abs(np.interp(np.arange(128), codes, delays) - PERIOD)))
+    carry_codes = CARRY_CODES + [lock]
+    hold = 4 * PERIOD
+    carries, waves, start = run_band(env, best, carry_codes, kind, f"carries{best}", range(9), CLOCK,
+                                     extra_time=hold)
+    slot = CLOCK["periods"] * PERIOD
+    begin = start + (len(carry_codes) - 1) * slot + 3 * PERIOD
+    duty = duty_error(waves, begin, begin + hold + slot - 4 * PERIOD, vdd)
+
+    steps = [carries[b] - carries[a] for a, b in zip(CARRY_CODES[::2], CARRY_CODES[1::2])]
+    slopes = [(table[b] - table[a]) / (b - a) for a, b in zip(codes[:-1], codes[1:])]
+    monotonic = all(step > 0 for step in steps) and all(
+        all(np.diff([tables[band][c] for c in sorted(tables[band])]) > 0) for band in range(4))
+
+    report = env["dir"] / "line_tables.txt"
+    with report.open("w") as handle:
+        handle.write(f"bias {kind}, corner {env['corner']}, best band {best}, lock code {lock}\n")
+        for band in range(4):
+            row = " ".join(f"{code}:{tables[band][code] * 1e12:.1f}" for code in sorted(tables[band]))
+            handle.write(f"band {band} spare {figures[band]['spare']} span {figures[band]['span']:.4f} ps {row}\n")
+        row = " ".join(f"{code}:{carries[code] * 1e12:.1f}" for code in carry_codes)
+        handle.write(f"carries band {best} ps {row}\n")
+
+    results = {
+        "spare_codes": figures[best]["spare"],
+        "band_overlap_codes": min(overlap(tables[b], tables[b + 1]) for b in range(3)),
+        "duty_error_pct": duty,
+        "span": figures[best]["span"],
+        "step_ps": max(steps + slopes) * 1e12,
+        "monotonic": int(monotonic),
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, RuntimeError, ValueError, KeyError) as error:
+        print(f"line: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,320 @@
+Clocking cells
+==============
+
+Four leaf cells carry the reference clock into the core and out of the delay
+lines. ``ref_buf`` drives the ungated clock ``ck`` to every clock input of the
+core. ``in_stage`` turns ``ck`` (or a tap) into the complementary pair at the
+input of a line, gated by ``launch`` on the main line. ``tap_buf`` turns the slow
+differential edge of a tap into a full-swing phase. ``div8`` divides ``ck`` by 8
+for the logic clock.
+
+Every figure below comes from the schematic (no extracted layout), simulated
+with the testbenches in ``bench/`` at the corner named in the column heading.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - load it is sized for
+   * - ``ref_buf``
+     - ``in out vdd vss``
+     - about 80 fF (ten clock inputs and the clock wire)
+   * - ``in_stage``
+     - ``in launch outp outn vdd vss``
+     - one ``delay_unit`` input and one ``tap_buf`` on each output
+   * - ``tap_buf``
+     - ``inp inn out vdd vss``
+     - one ``gate`` input and one lane ``in_stage`` input
+   * - ``div8``
+     - ``clk rst_n out vdd vss``
+     - the logic clock input (10 fF) and its wire
+
+ref_buf
+-------
+
+Two inverters. The first is small, so the 50 ohm source sees under 10 fF. The
+second has a fan-out of about three into the 80 fF clock net. The cell has no
+wire capacitor because the core places its own estimate on ``ck``.
+
+in_stage
+--------
+
+A latch samples ``launch`` while ``in`` is low and holds it while ``in`` is high.
+Its output, buffered as ``en``, enables a nand with ``in``. The nand output
+``g`` splits into two paths of equal delay: an always-on pass gate and an
+inverter to ``outp``, and two inverters to ``outn``. A weak cross-coupled pair
+on the outputs pulls their crossings together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``launch``
+     - ``in``
+     - ``outp``
+     - ``outn``
+   * - low while ``in`` is low
+     - any
+     - 0
+     - vdd
+   * - high while ``in`` is low
+     - any
+     - ``in``
+     - not ``in``
+   * - changes while ``in`` is high
+     - high
+     - unchanged
+     - unchanged
+
+A ``launch`` that rises while ``in`` is high therefore waits for ``in`` to fall,
+and the first edge passed is always a whole rising edge. A ``launch`` that falls
+while ``in`` is high lets the current pulse end with ``in``.
+
+The stage carries most of its power in its loads. Each output drives roughly
+60 fF (the unit input, the ``tap_buf``, 5 fF of wire and its own drains), which by estimate
+accounts for about 190 uW of the 216 uW at 500 MHz.
+
+tap_buf
+-------
+
+Two input inverters, one on each input, drive the latch nodes ``a`` and ``b``,
+which a weak cross-coupled pair keeps complementary. The input pfets are 0.15 um
+long because the longer pfets of the kit have a threshold near 1 V. Two half-size
+inverters share the output. One is fed from ``b`` through an inverter and the
+other from ``a`` through an always-on pass gate of the same delay, so both inputs
+set the output edge and neither side's drive strength dominates the delay.
+
+The first stage uses small devices (1 um nfets of 0.3 um length and 2 um pfets)
+to limit the crowbar current during the 150 to 300 ps input edges.
+
+div8
+----
+
+Three true single-phase clock toggle stages in ripple. Each stage feeds its own
+output back as data, so it toggles on every rising edge of its clock, and each
+output clocks the next stage. The output passes two inverters. Since every stage
+divides on rising edges only, the duty cycle stays near 50 % at any input duty.
+
+While ``rst_n`` is low every stage holds its precharge node high (a pfet in
+parallel with the clocked precharge and a series nfet that opens the evaluation
+path) and an nfet pulls its output low, so ``out`` is 0 whether or not the clock
+runs. After release the first rising edge of ``clk`` starts the count.
+
+Testbenches
+-----------
+
+Each testbench takes the corner header as its argument, writes its decks and
+waveforms into a run folder outside the repository (the second argument, or a
+folder named after the bench and corner in the current directory), prints its
+figures as ``name = value`` and exits non-zero on a functional failure. Every
+block sits on its own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - drive
+     - load
+   * - ``bench/in_stage.py``
+     - 50 ohm source with 50 ps edges at 500 MHz into ``ref_buf``; ``launch`` from
+       a flop-sized inverter pair
+     - ``ck`` carries eight more ``in_stage`` inputs, ``div8`` and 20 fF; each
+       output drives a unit-input stand-in (4 um by 0.5 um nfet and pfet) and a
+       ``tap_buf``
+   * - ``bench/tap_buf.py``
+     - each input from a 0.3 um inverter into 100 fF, scaled for 150 to 300 ps
+       edges; equal drive, and each side 1.44 times stronger than the other
+     - one ``gate`` and one lane ``in_stage`` with ``launch`` low
+   * - ``bench/div8.py``
+     - 50 ohm source into ``ref_buf`` at 300, 400, 500, 600, 1000 and 1250 MHz;
+       ``rst_n`` released in a low phase of the clock
+     - ``ck`` carries 80 fF more; ``out`` carries 20 fF
+
+The ``in_stage`` testbench holds ``launch`` low for one rising edge, raises it in
+a low phase, drops it in a low phase, raises it in a high phase and drops it in
+a high phase. Delays are taken at half supply from ``ck``. The input capacitance
+is the charge drawn by ``in`` over a 60 ps ramp divided by the supply. The
+``tap_buf`` delay is taken from the crossing of ``inp`` and ``inn`` to ``out`` at
+half supply.
+
+Results
+-------
+
+Runs: ``bench/in_stage.py``, ``bench/tap_buf.py`` and ``bench/div8.py`` with the
+tt, ss_hot and ff_cold headers, schematic.
+
+.. list-table:: in_stage (bench/in_stage.py)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - delay, ``in`` rising to ``outp`` (ps)
+     - 177.1
+     - 235.9
+     - 134.6
+   * - delay, ``in`` falling to ``outp`` (ps)
+     - 173.9
+     - 222.7
+     - 137.2
+   * - first edge after ``launch`` rises (ps)
+     - 177.2
+     - 236.1
+     - 134.6
+   * - largest ``outp`` to ``outn`` skew at half supply (ps)
+     - 4.7
+     - 3.6
+     - 4.9
+   * - ``outp`` rise and fall, 20 to 80 % (ps)
+     - 74, 58
+     - 92, 78
+     - 62, 46
+   * - largest ``outp`` while held or after a late ``launch`` (mV)
+     - 4
+     - 5
+     - 3
+   * - power at 500 MHz with its loads (uW)
+     - 216
+     - 200
+     - 236
+   * - input capacitance of ``in`` (fF)
+     - 9.0
+     - 9.0
+     - 9.1
+
+.. list-table:: ref_buf (bench/in_stage.py)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - delay, rising and falling (ps)
+     - 116, 120
+     - 143, 147
+     - 95, 95
+   * - ``ck`` rise and fall, 20 to 80 % (ps)
+     - 80, 61
+     - 93, 80
+     - 70, 49
+   * - power at 500 MHz with its load (uW)
+     - 237
+     - 217
+     - 261
+
+.. list-table:: tap_buf (bench/tap_buf.py)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - input edges, ``inp`` rising and ``inn`` falling, 10 to 90 % (ps)
+     - 282, 259
+     - 317, 375
+     - 238, 192
+   * - delay, rising and falling, equal drive (ps)
+     - 193, 197
+     - 250, 260
+     - 155, 153
+   * - change of the rising delay over the three drive cases (ps)
+     - 4.5
+     - 12.0
+     - 12.1
+   * - change of the falling delay over the three drive cases (ps)
+     - 6.8
+     - 8.0
+     - 14.4
+   * - ``out`` rise and fall, 20 to 80 % (ps)
+     - 62, 57
+     - 74, 83
+     - 57, 42
+   * - power at 500 MHz with its load (uW)
+     - 87
+     - 81
+     - 98
+   * - input capacitance of each input (fF)
+     - 5.0
+     - 5.1
+     - 5.1
+
+.. list-table:: div8 (bench/div8.py)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - divides by 8 at 300, 400, 500, 600, 1000 and 1250 MHz
+     - yes
+     - yes
+     - yes
+   * - duty at 300 and 1250 MHz (%)
+     - 49.7, 48.7
+     - 49.6, 48.2
+     - 49.8, 49.0
+   * - first output edge after the first clock edge out of reset (ps)
+     - 504
+     - 681
+     - 383
+   * - largest error of an output period (ps)
+     - 7.8
+     - 13.6
+     - 3.8
+   * - power at 500 MHz (uW)
+     - 32.9
+     - 31.1
+     - 34.9
+
+The largest period error is the first period after release. The divider also
+divides at 1600 and 2000 MHz at ss_hot (``bench/div8.py`` at those two
+frequencies, schematic).
+
+Crossings
+---------
+
+The three testbenches were also run once outside the sign-off corners, with the
+ss models at -40 C and 1.71 V (slow and cold) and the ff models at 125 C and
+1.71 V (fast and hot at low supply), schematic. Every cell works at both, and
+``div8`` divides at every frequency, including the slowest stage holding its
+dynamic output for 6.7 ns at 300 MHz when the leakage is highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow, cold
+     - fast, hot, low supply
+   * - ``in_stage`` delay, rising and falling (ps)
+     - 217, 223
+     - 178, 176
+   * - ``in_stage`` largest ``outp`` to ``outn`` skew (ps)
+     - 8.1
+     - 2.5
+   * - ``tap_buf`` delay, rising and falling, equal drive (ps)
+     - 261, 260
+     - 188, 195
+   * - ``tap_buf`` change of the rising and falling delay over the drive cases (ps)
+     - 28.5, 30.4
+     - 2.0, 3.6
+   * - ``div8`` duty at 1250 MHz (%)
+     - 48.0
+     - 48.9
+
+At slow and cold the testbench drivers give 205 to 437 ps edges, partly outside
+the 150 to 300 ps of a unit, and the larger change of the ``tap_buf`` delay
+follows from that.
+
+Limits
+------
+
+The ``tap_buf`` power (87 uW at tt) is mostly the charge of its output load. The
+22 tap buffers of the core without lanes take about 1.9 mW, above the 1.2 mW of
+the power split. The ``in_stage`` figures use a stand-in for the ``delay_unit``
+input with 4 um2 of gate on each input, against 3.6 um2 (8 by 0.3 um pfet and
+4 by 0.3 um nfet) in the current unit, so its delay and power will change
+slightly with the real unit. Mismatch has not been simulated for these cells.

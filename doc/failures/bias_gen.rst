@@ -1,0 +1,143 @@
+bias_gen failures
+=================
+
+A resistor reference spread the wrong way
+-----------------------------------------
+
+Seen
+   A plain V/R current on res_high_po came out about 1.36 times lower at
+   ss_hot than at ff_cold. A delay_unit stand-in at constant current already
+   ran 1.66 times slower at ss_hot, so the product was near 2.2:1.
+
+Cause
+   The slow corner takes the high resistor and the high capacitor together,
+   and the resistor's temperature coefficient is positive, so every reference
+   of the form voltage over resistor adds the resistor's spread to the
+   capacitor's. Threshold voltages of long devices move only about 16 mV
+   between ss and ff at one temperature, so a Vgs/R or ΔVgs/R reference cannot
+   undo it.
+
+Fix
+   The core divides the threshold difference of a 0.15 um and a 2 um nfet by
+   the resistor. The short device's threshold follows the gate-length corner
+   (about 1.6 times larger at ss_hot than at ff_cold), which outweighs the
+   resistor. The resistor is drawn 0.35 um wide, where the width bias of the
+   slow corner lowers it and takes its spread from 1.44 to 1.36.
+
+A shunt resistor gave the core two operating points
+---------------------------------------------------
+
+Seen
+   A beta multiplier with a resistor across its diode (to mix a falling
+   Vgs/R current into the rising one) settled at 0.6 uA instead of 10 uA at
+   tt, and at other points at other corners.
+
+Cause
+   The shunt takes the diode's current, and the loop equation then has a
+   second solution where the resistor carries almost all of it.
+
+Fix
+   The shunt was dropped. The threshold-difference core needs no second term
+   because its temperature coefficient is set by the density ratio of its two
+   devices.
+
+A Vgs/R core had no headroom at 1.71 V
+--------------------------------------
+
+Seen
+   The threshold-referenced core (follower over the resistor, pfet mirror on
+   top) left its follower in triode at tt and -40 C, with its pfet diode at
+   1.14 V source-gate voltage.
+
+Cause
+   pfet_01v8 needs about 1 V at these densities. With the sense nfet's Vgs and
+   the follower's drain voltage the stack needs about 1.7 V.
+
+Fix
+   The core was abandoned in favour of the threshold-difference core, whose
+   stack is one pfet and one nfet.
+
+Start-up took 190 ns before the lines moved
+-------------------------------------------
+
+Seen
+   After ``en`` rose, nothing moved on ``vbn`` or ``vbp`` for 190 ns.
+
+Cause
+   The long core device was 800 um² of gate, charged by an 8 uA core, and the
+   band branch node carried a 256 um² sink charged by 12 uA.
+
+Fix
+   The long device went to 160 by 2 um at half the short device's density,
+   the core current rose to about 12 uA, the start-up injection device to
+   4 by 0.5 um, and the band branches to one eighth, then one quarter, of the
+   output diode current.
+
+The settling bench rang after every band step
+---------------------------------------------
+
+Seen
+   After a band step the probe current alternated by 0.45 % between adjacent
+   time points for the rest of the run, and the settle check refused the
+   segment.
+
+Cause
+   Trapezoidal integration rings without damping after the step at a PWL
+   breakpoint, and the bias node capacitance is large.
+
+Fix
+   The benches set ``xmu=0.45`` with ``method=trap``, which damps the ringing
+   without leaving the trapezoidal method.
+
+The scaled nfet diode set too much current
+------------------------------------------
+
+Seen
+   With the diodes scaled by 16 (16 um wide starving nfet, 1 um wide diode),
+   a full-size nfet held at the diode's gate voltage drew 12.7 % more than
+   16 times the diode current (16 % at ss_hot, 9 % at ff_cold).
+
+Cause
+   The narrow-width effect raises the threshold of the 1 um device. The 4.25 um
+   pfet diode is 4.7 % low for the same reason in the other direction.
+
+Fix
+   The nfet diode is drawn 1.12 times wider than a pure scale, which matches
+   the two sides at tt to 0.8 %. The corner dependence (about ±3 %) remains
+   and slightly favours ss_hot.
+
+A multiplier on a delay_unit instance loaded nothing
+----------------------------------------------------
+
+Seen
+   A load of one test subcircuit instance with ``m=48`` drew the current of
+   one device.
+
+Cause
+   ngspice applies an ``m`` on an instance of a project subcircuit to plain
+   elements inside it but not to the kit's device subcircuits nested in it.
+
+Fix
+   The settling bench places 48 separate ``delay_unit`` instances.
+
+A settling boost gained only 1.5 times
+--------------------------------------
+
+Seen
+   Boost copies of both output pairs (the rest of the full starving size)
+   joined the lines for a window of about 150 ns after ``en`` rose or a band
+   bit changed. Band steps settled in 370 ns instead of 540 ns, and enable in
+   500 ns instead of 1060 ns.
+
+Cause
+   When the window closed, the drains of the boost copies swung by 0.7 V and
+   their gate-drain capacitance kicked the band branch nodes by up to 56 mV,
+   which moved the lines by 2 to 6 % and left them to recover with the slow
+   time constant of the scaled diodes. The enable window also closed before
+   the core had started at tt.
+
+Fix
+   The boost was removed from the cell, which keeps scaled diodes alone. A
+   boost needs its copies held at the line voltage after the window (or
+   cascoded) so that closing it disturbs nothing. The trade of diode scale
+   against settling time is given in the cell's page.

@@ -1,0 +1,83 @@
+Clocking cell failures
+======================
+
+tap_buf followed the falling input
+----------------------------------
+
+Seen: the first cut of ``tap_buf`` used 0.3 um pfets in its input inverters. At tt
+the delay from the input crossing was 274 ps rising and 241 ps falling, and the
+latch nodes did not move until ``inn`` had fallen to about 0.4 V.
+
+Cause: in these models a pfet_01v8 of 0.3 um or longer conducts only 3 uA per 2 um
+at 1.0 V of gate drive, against 37 uA at 0.15 um, so its threshold is close to 1 V.
+The inverters tripped far below mid-supply and the edge waited for the falling
+input.
+
+Fix: the input pfets are 0.15 um long and twice the nfet width, which puts the trip
+point near mid-supply. The delay fell to 210 ps with rise and fall within 3 ps.
+
+in_stage rise and fall delays differed by 38 ps
+-----------------------------------------------
+
+Seen: the first cut gave 168 ps rising and 206 ps falling from ``in`` to ``outp``
+at tt.
+
+Cause: the nand that gates the clock had 1.5 um pfets, so ``g`` rose 30 ps slower
+than it fell through the series nfets.
+
+Fix: 3 um pfets and 2 um nfets in the nand, with the pass gate and the ``gn``
+inverter scaled to match. The difference is now 2 ps at tt and 12 ps at ss_hot.
+
+in_stage enable fell slowly through the pass gate
+-------------------------------------------------
+
+Seen: at ss_hot, when ``launch`` had fallen while ``in`` was high, the latch node
+``m`` took 400 ps to fall after ``in`` went low and kicked the flop-sized
+``launch`` driver up to 0.3 V.
+
+Cause: ``m`` carried both nand gates (5 um of gate) and was discharged through a
+minimum pass gate and the driver of ``launch``.
+
+Fix: the nand gates hang on a separate enable inverter driven from ``mb``, so
+``m`` carries one minimum inverter and the keeper only.
+
+in_stage first edge looked slower than the steady edges
+-------------------------------------------------------
+
+Seen: the first edge after an empty line came 3 to 4 ps later than the edges of
+a running line in ``bench/in_stage.py`` at tt.
+
+Cause: the stand-in for the ``delay_unit`` input drove 115 fF through 0.5 um
+pfets, which did not settle within a half period. Its Miller load therefore
+differed between an idle line and a running one. The same effect appeared earlier
+with a starved stand-in whose 2 um long starving pfet barely conducted.
+
+Fix: the stand-in output node is 40 fF, so it settles within a half period as a
+working unit does. The first edge and the steady edges now agree within 0.2 ps.
+The real ``delay_unit`` must be checked for the same effect once it exists, and
+the dummy unit on the reference path, whose bias is off, loads its ``in_stage``
+differently from the working first unit of the main line.
+
+div8 seemed to move in reset
+----------------------------
+
+Seen: at 300 to 500 MHz the output rose before ``rst_n`` was taken as released.
+
+Cause: the testbench released ``rst_n`` while the clock was high. The first
+stage then toggles at once and the ripple carries through all three stages, which
+is correct behaviour, but the check window still counted it as reset.
+
+Fix: the testbench releases ``rst_n`` in a low phase of the clock. Release in a
+high phase is harmless and only starts the count half a cycle earlier.
+
+tap_buf testbench drivers were too slow
+---------------------------------------
+
+Seen: bench-side current-starved drivers with a 34 by 1 um starving pfet gave
+550 to 850 ps input edges into 100 fF, far slower than the 150 to 300 ps edges of
+a unit.
+
+Cause: the same high pfet threshold at long channel lengths.
+
+Fix: the drivers are plain inverters with 0.3 um devices, scaled to give about
+270 ps edges at tt.

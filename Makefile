@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop test pytest signoff line detect closure-behavioural dr3 dr4 bench clean
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 bench clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -38,3 +38,7 @@ closure-behavioural: setup
 
 clean:
 	rm -rf build
+
+# the whole transistor deck with the logic for a few cycles: its simulation rate
+loop-whole: setup
+	LOOP_WHOLE_CYCLES=20 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)

@@ -29,7 +29,7 @@ TAPS = [5, 6, 7, 8]
 RESET_NS = 10.0
 EDGE = 60e-12           # reference rise and fall time
 DEFAULT_CYCLES = {"cold": 1900, "preset": 640}
-WINDOW_CYCLES = 150     # last cycles used for static error and power
+WINDOW_CYCLES = 150
 
 # logic ports, most significant bit first as d_cosim wants them
 LOGIC_INPUTS = ([f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
@@ -62,6 +62,9 @@ def arguments(argv=None):
                         help="model header of the corner, needed with any transistor cell")
     parser.add_argument("--folder", required=True, help="run folder (outside the repository)")
     parser.add_argument("--step", type=float, default=5e-12, help="largest time step, s")
+    parser.add_argument("--reltol", type=float, default=1e-3, help="ngspice reltol")
+    parser.add_argument("--window", type=int, default=WINDOW_CYCLES,
+                        help="last reference cycles used for static error and power")
     args = parser.parse_args(argv)
 
     if args.transistor == "all":
@@ -154,15 +157,18 @@ def line_delay(args, band, code, cycles=12):
     vdd = supply_voltage(args.header)
     rise0 = measure.crossings(axis, waves["v(t0)"][1], vdd / 2, "rise")
     rise8 = measure.crossings(axis, waves["v(t8)"][1], vdd / 2, "rise")
-    # the last tap-8 edge against the tap-0 edge that launched it, up to two periods back
-    last = rise8[-1]
-    earlier = rise0[(rise0 < last) & (rise0 > last - 2 * period - 0.5 * period)]
-    candidates = last - earlier
-    # the line is never shorter than 0.6 of a period in any band the logic can pick
-    candidates = candidates[candidates > 0.6 * period]
-    if candidates.size == 0:
-        raise ClosureError(f"no tap-8 edge after a tap-0 edge at band {band} code {code}")
-    return float(candidates.min())
+    # each of the last three tap-8 edges against the tap-0 edge that launched it; the line
+    # is taken to be longer than 0.6 of a period, which holds near any lock point
+    delays = []
+    for last in rise8[-3:]:
+        lags = last - rise0[(rise0 < last - 0.6 * period) & (rise0 > last - 2.6 * period)]
+        if lags.size == 0:
+            raise ClosureError(f"no tap-0 edge before a tap-8 edge at band {band} code {code}")
+        delays.append(float(lags.min()))
+    if max(delays) - min(delays) > 2e-12:
+        raise ClosureError(f"line delay still moving at band {band} code {code}: "
+                           + ", ".join(f"{delay * 1e12:.1f}" for delay in delays) + " ps")
+    return delays[-1]
 
 
 def find_preset(args):
@@ -191,7 +197,7 @@ def find_preset(args):
 
 def deck(args, library):
     period = 1 / args.frequency
-    start = args.stop - WINDOW_CYCLES * period
+    start = args.stop - args.window * period
     kinds = ", ".join(args.transistor) if args.transistor else "none"
     lines = [f"rubato closure, {args.mode} start, {args.frequency / 1e6:g} MHz, transistor cells: {kinds}"]
 
@@ -229,7 +235,7 @@ def deck(args, library):
               "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]
 
     currents = " ".join(f"i(vsup_{name})" for name in SUPPLIES)
-    lines += [".options method=trap",
+    lines += [f".options method=trap reltol={args.reltol:g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

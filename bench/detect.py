@@ -1,15 +1,33 @@
 #!/usr/bin/env python3
-"""First-edge decisions of the four detectors on the transistor core."""
+"""First-edge decisions of the four detectors on the transistor detection path."""
 
 import pathlib
 import sys
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 EARLY, LATE, NONE = 1, -1, 0
 NAMES = {EARLY: "early", LATE: "late", NONE: "none", None: "unread"}
 SOURCE_EDGE = 80e-12
+
+TAPS = (5, 6, 7, 8)
+SUPPLIES = ("clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det", "bias", "lane")
+SETTINGS = ((0, 0), (3, 127))   # fastest and slowest line, (band, code)
+CALIBRATION_PERIOD = 4e-9
+FREQUENCY_LIMITS = (250e6, 1.5e9)
+STEP = 20e-12
+GUARD = 5e-12                   # a tap this close to E1 is within the detector offset and not judged
+
+# Each round is one decision of all four detectors: the tap-8 delay in periods, and the phase of
+# launch_req after a rising clock edge in periods. Tap k sits near k/8 of tap 8, so the rounds put
+# every detector below one period, and the set covers 0.8 to 2.6 periods with points near 1.5
+# and 2, where a harmonic would alias. Rounds at 0.96 and 1.4 are the free-running cases: tap 5
+# leads E1 by 40 % and tap 8 lags it by 40 %.
+ROUNDS = ((0.96, 0.0), (1.2, 0.5), (1.4, 0.25), (1.8, 0.75), (2.6, 0.125), (4.16, 0.625))
 
 
 def read_decision(up, dn, vdd):
@@ -78,3 +96,224 @@ class Protocol:
         """Named times in the low phase of the clock from one period after E1 to the read."""
         times = [(f"s{n}", self.start + (n + 0.75) * self.period) for n in range(5, 18)]
         return times + [("read", self.read)]
+
+
+def write_spiceinit(folder):
+    """Skip the model checks on every instance: the kit's fets take minutes to expand without it."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+
+
+def bits(prefix, value, count):
+    return [f"v{prefix}{bit} {prefix}{bit} 0 {{{(value >> bit) & 1}*vdd}}" for bit in range(count)]
+
+
+def calibration_deck(env):
+    """Both line settings side by side, each with its own bias, timing the first edge at every tap."""
+    period = CALIBRATION_PERIOD
+    launch = 1.6 * period
+    stop = 2 * period + 9e-9
+    lines = ["line first-edge delays", spice.includes(env, "line.spice"), "vdd vdd 0 {vdd}",
+             clock_source("ref_src", period, 0.0), "rref ref_src refclk 50",
+             "xref refclk ck vdd 0 ref_buf", "cw_ck ck 0 20f $ wire estimate",
+             step_source("launch_src", launch, stop + period), "rlaunch launch_src launch 50"]
+    saved = []
+    for index, (band, code) in enumerate(SETTINGS):
+        taps = " ".join(f"t{index}_{k}" for k in range(9))
+        code_nodes = " ".join(f"c{index}_{bit}" for bit in range(7))
+        lines += bits(f"b{index}_", band, 2) + bits(f"c{index}_", code, 7)
+        lines += [f"xbias{index} vdd b{index}_0 b{index}_1 vbn{index} vbp{index} vdd 0 bias_gen",
+                  f"cw_vbn{index} vbn{index} 0 20f $ wire estimate",
+                  f"cw_vbp{index} vbp{index} 0 20f $ wire estimate",
+                  f"xline{index} ck launch {code_nodes} vbn{index} vbp{index} {taps} vdd vdd vdd 0 line"]
+        lines += [f"xload{index}_{k} t{index}_{k} vdd vdd 0 tap_load" for k in range(9)]
+        saved += [f"v(t{index}_{k})" for k in range(9)]
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
+              "wrdata calibration.txt " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines), saved, launch
+
+
+def calibrate(env):
+    """First-edge delay from tap 0 to taps 5 to 8 for each setting (None where the edge never arrives)."""
+    folder = env["dir"] / "calibration"
+    write_spiceinit(folder)
+    text, saved, launch = calibration_deck(env)
+    spice.run(text, folder, "calibration")
+    waves = measure.read_wrdata(folder / "calibration.txt", saved)
+    half = env["vdd"] / 2
+    delays = []
+    for index in range(len(SETTINGS)):
+        times = []
+        for k in range(9):
+            t, v = waves[f"v(t{index}_{k})"]
+            edges = measure.crossings(t, v, half, "rise")
+            edges = edges[edges > launch]
+            times.append(edges[0] if edges.size else None)
+        if times[0] is None:
+            raise spice.SimulationError(f"calibration: no edge at tap 0 for setting {SETTINGS[index]}")
+        delays.append({k: (times[k] - times[0] if times[k] is not None else None) for k in TAPS})
+    return delays
+
+
+def plan(delays):
+    """Frequency and setting of each round: the fastest setting that keeps the clock within its limits."""
+    rounds = []
+    for ratio, phase in ROUNDS:
+        choice = None
+        for index in sorted(range(len(SETTINGS)), key=lambda i: delays[i][8] or np.inf):
+            if delays[index][8] is None:
+                continue
+            frequency = ratio / delays[index][8]
+            if FREQUENCY_LIMITS[0] <= frequency <= FREQUENCY_LIMITS[1]:
+                choice = (index, frequency)
+                break
+        if choice is None:
+            # out of reach within the clock limits: the slowest setting at the highest clock
+            index = max(range(len(SETTINGS)), key=lambda i: delays[i][8] or 0.0)
+            choice = (index, FREQUENCY_LIMITS[1])
+        rounds.append({"target": ratio, "phase": phase, "setting": choice[0], "frequency": choice[1]})
+    return rounds
+
+
+def round_deck(env, step):
+    period = 1 / step["frequency"]
+    band, code = SETTINGS[step["setting"]]
+    request_rise = 3 * period + step["phase"] * period
+    read = request_rise + 16 * period
+    request_fall = read + 0.1 * period
+    stop = request_fall + 3 * period
+    lines = [f"first-edge round at {step['frequency'] / 1e6:.1f} MHz", spice.includes(env, "line.spice", "core.spice")]
+
+    # supplies, clock and the other loads on ck
+    lines += [f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
+    lines += ["vdd vdd 0 {vdd}", clock_source("ref_src", period, 0.0), "rref ref_src refclk 50",
+              "xref refclk ck vdd_clk 0 ref_buf", "cw_ck ck 0 20f $ wire estimate",
+              step_source("rst_src", 1.5 * period, stop + period), "rrst rst_src rst_n 50",
+              "xdiv ck rst_n clk_logic vdd_clk 0 div8", "cw_clk_logic clk_logic 0 10f $ wire estimate"]
+    # the replica and lane input stages only load ck here, held empty
+    lines += [f"xck_load{k} ck 0 ck_load{k}p ck_load{k}n vdd_lane 0 in_stage" for k in range(5)]
+
+    # bias, band and code forced
+    lines += bits("band", band, 2) + bits("cm", code, 7)
+    lines += ["xbias vdd band0 band1 vbn vbp vdd_bias 0 bias_gen",
+              "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
+
+    # launch_req as the logic drives it, behind 50 ohm
+    lines += [step_source("request_src", request_rise, request_fall), "rrequest request_src launch_req 50"]
+
+    decisions = " ".join(f"up{k}" for k in TAPS) + " " + " ".join(f"dn{k}" for k in TAPS)
+    codes = " ".join(f"cm{bit}" for bit in range(7))
+    lines += [f"xdetection ck launch_req vbn vbp {codes} {decisions}"
+              " vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det vdd_lane 0 detection"]
+    lines += [f"cload_{name} {name} 0 1f" for name in decisions.split()]
+
+    saved = ["v(ck)", "v(xdetection.launch)", "v(xdetection.arm)", "v(xdetection.m0)"]
+    for k in TAPS:
+        saved += [f"v(xdetection.m{k})", f"v(xdetection.rt{k})", f"v(xdetection.fb{k})", f"v(xdetection.ref{k})",
+                  f"v(xdetection.xd{k}.up_n)", f"v(xdetection.xd{k}.dn_n)", f"v(up{k})", f"v(dn{k})"]
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
+              "wrdata round.txt " + " ".join(saved), ".endc", ".end"]
+    times = {"period": period, "request_rise": request_rise, "read": read, "stop": stop}
+    return "\n".join(lines), saved, times
+
+
+def first_after(waves, name, level, after, edge="rise"):
+    t, v = waves[name]
+    edges = measure.crossings(t, v, level, edge)
+    edges = edges[edges > after]
+    return edges[0] if edges.size else None
+
+
+def level_at(waves, name, time):
+    t, v = waves[name]
+    return float(np.interp(time, t, v))
+
+
+def judge_round(waves, times, vdd):
+    """One row for each detector: tap delay in periods, the right and the read decision, and checks."""
+    half = vdd / 2
+    period = times["period"]
+    launch = first_after(waves, "v(xdetection.launch)", half, times["request_rise"])
+    if launch is None:
+        raise spice.SimulationError("launch never rose")
+    edge_zero = first_after(waves, "v(xdetection.m0)", half, launch)
+    if edge_zero is None:
+        raise spice.SimulationError("no first edge at tap 0")
+    t, v = waves["v(ck)"]
+    clock_rises = measure.crossings(t, v, half, "rise")
+    rows = []
+    for k in TAPS:
+        tap = first_after(waves, f"v(xdetection.m{k})", half, launch)
+        edge_one = first_after(waves, f"v(xdetection.rt{k})", half, edge_zero + period / 2)
+        if edge_one is None:
+            raise spice.SimulationError(f"no E1 at the reference tap of detector {k}")
+        ratio = np.inf if tap is None else (tap - edge_one) / period + 1
+        right = EARLY if tap is not None and tap < edge_one else LATE
+        judged = tap is None or abs(tap - edge_one) >= GUARD
+
+        up, dn = f"v(up{k})", f"v(dn{k})"
+        read = read_decision(level_at(waves, up, times["read"]), level_at(waves, dn, times["read"]), vdd)
+        # every clock high phase from one period after E1 to the read, at the flops and at the pd
+        checks = clock_rises[(clock_rises > edge_one + period) & (clock_rises < times["read"])]
+        held = all(read_decision(level_at(waves, up, s), level_at(waves, dn, s), vdd) == read
+                   and read_decision(level_at(waves, f"v(xdetection.xd{k}.up_n)", s),
+                                     level_at(waves, f"v(xdetection.xd{k}.dn_n)", s), vdd) == read
+                   for s in checks)
+        end = times["stop"] - 0.25 * period
+        reset = (min(level_at(waves, f"v(xdetection.xd{k}.up_n)", end),
+                     level_at(waves, f"v(xdetection.xd{k}.dn_n)", end)) > 0.8 * vdd
+                 and max(level_at(waves, f"v(xdetection.fb{k})", end),
+                         level_at(waves, f"v(xdetection.ref{k})", end)) < 0.2 * vdd)
+        passed = first_after(waves, f"v(xdetection.ref{k})", half, edge_zero)
+        rows.append({"tap": k, "ratio": ratio, "right": right, "read": read, "held": held, "reset": reset,
+                     "judged": judged, "samples": len(checks),
+                     "ref_gate": None if passed is None else (passed - edge_one) / period})
+    return rows
+
+
+def main():
+    env = spice.environment()
+    vdd = env["vdd"]
+    delays = calibrate(env)
+    for index, setting in enumerate(SETTINGS):
+        text = " ".join(f"tap{k} {delays[index][k] * 1e9:.3f}" if delays[index][k] is not None else f"tap{k} none"
+                        for k in TAPS)
+        print(f"# band {setting[0]} code {setting[1]}: first-edge delay from tap 0 (ns): {text}")
+
+    rows = []
+    for number, step in enumerate(plan(delays)):
+        folder = env["dir"] / f"round{number}"
+        write_spiceinit(folder)
+        text, saved, times = round_deck(env, step)
+        spice.run(text, folder, "round")
+        waves = measure.read_wrdata(folder / "round.txt", saved)
+        band, code = SETTINGS[step["setting"]]
+        for row in judge_round(waves, times, vdd):
+            row.update(number=number, frequency=step["frequency"], band=band, code=code, phase=step["phase"])
+            rows.append(row)
+            gate = "none" if row["ref_gate"] is None else f"{row['ref_gate']:.2f}"
+            print(f"# round {number} {step['frequency'] / 1e6:7.1f} MHz band {band} code {code:3d}"
+                  f" phase {step['phase']:.3f}  tap {row['tap']}: {row['ratio']:5.2f} periods,"
+                  f" right {NAMES[row['right']]}, read {NAMES[row['read']]}, held {row['held']}"
+                  f" ({row['samples']} samples), reset {row['reset']}, ref gate after E1 {gate} periods")
+
+    judged = [row for row in rows if row["judged"]]
+    wrong = sum(1 for row in judged if row["read"] != row["right"] or not row["held"] or not row["reset"])
+    unreadable = sum(1 for row in rows if row["read"] not in (EARLY, LATE))
+    print(f"wrong_decisions = {wrong}")
+    print(f"decisions = {len(judged)}")
+    if unreadable:
+        print(f"error: {unreadable} decisions unreadable", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

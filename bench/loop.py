@@ -77,21 +77,22 @@ def lock_point(env):
     """Band and lock code by the logic's own rule, on the transistor line."""
     probes = first_edge_delays(env, [(band, PROBE_CODE) for band in range(3, -1, -1)], "probe")
     band = next((band for band in range(3, -1, -1) if probes[(band, PROBE_CODE)] < PERIOD), 0)
-    ends = first_edge_delays(env, [(band, 0), (band, 127)], "ends")
-    table = {**{(band, PROBE_CODE): probes[(band, PROBE_CODE)]}, **ends}
 
-    # the smallest late code, bracketed from a straight line through the three points
-    codes = np.array([0, PROBE_CODE, 127])
-    delays = np.array([table[(band, code)] for code in codes])
-    slope, offset = np.polyfit(codes, delays, 1)
-    estimate = int(np.clip(round((PERIOD - offset) / slope), 0, 127))
-    near = sorted({int(np.clip(estimate + step, 0, 127)) for step in range(-3, 4)})
-    table.update(first_edge_delays(env, [(band, code) for code in near], "near"))
-    late = [code for code in range(128) if (band, code) in table and table[(band, code)] >= PERIOD]
-    early = [code for code in range(128) if (band, code) in table and table[(band, code)] < PERIOD]
-    if not late or not early or min(late) - 1 not in early:
-        raise spice.SimulationError(f"band {band} does not bracket one period: {sorted(table.items())}")
-    return band, min(late), {code: table[(band, code)] for (_, code) in table if _ == band}
+    # the smallest late code: a coarse grid, then every code of the bracket
+    grid = list(range(0, 128, 16)) + [127]
+    table = {code: delay for (_, code), delay in
+             first_edge_delays(env, [(band, code) for code in grid], "grid").items()}
+    late = [code for code in grid if table[code] >= PERIOD]
+    if not late or table[0] >= PERIOD:
+        raise spice.SimulationError(f"band {band} does not reach one period: {sorted(table.items())}")
+    high = min(late)
+    low = max(code for code in grid if code < high)
+    inside = list(range(low + 1, high))
+    if inside:
+        table.update({code: delay for (_, code), delay in
+                      first_edge_delays(env, [(band, code) for code in inside], "near").items()})
+    lock_code = min(code for code in range(low, high + 1) if table[code] >= PERIOD)
+    return band, lock_code, {code: table[code] for code in range(low, high + 1)}
 
 
 def build_logic(folder):
@@ -141,14 +142,10 @@ def core_instance():
             "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]
 
 
-def settling_deck(env, cells, library, band, code):
-    """Behavioural cells, fitted line, co-simulated logic, preset tracking start."""
-    stop = RESET_NS * 1e-9 + SETTLING_CYCLES * PERIOD
-    lines = ["rubato settling run, fitted behavioural cells",
-             f".include {cells}",
-             f".include {spice.ROOT / 'netlist' / 'line.spice'}",
-             f".include {spice.ROOT / 'netlist' / 'core.spice'}",
-             ".param vdd=" + str(env["vdd"])]
+def closed_loop_deck(title, includes, library, band, code, cycles, step):
+    """The core with the co-simulated logic, started in tracking mode from a preset code."""
+    stop = RESET_NS * 1e-9 + cycles * PERIOD
+    lines = [title, includes]
     lines += supply_lines()
     lines += [f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
               f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})"]
@@ -176,8 +173,8 @@ def settling_deck(env, cells, library, band, code):
     lines += [".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(f"v({name})" for name in SAVED),
-              f"tran 10p {stop:.4e} 0 20p",
-              "wrdata settling.txt " + " ".join(f"v({name})" for name in SAVED),
+              f"tran {step / 2:.3e} {stop:.4e} 0 {step:.3e}",
+              "wrdata closed_loop.txt " + " ".join(f"v({name})" for name in SAVED),
               ".endc", ".end"]
     return "\n".join(lines), stop
 
@@ -188,10 +185,15 @@ def code_at(data, prefix, index, vdd):
 
 def settle(env, cells, library, band, lock_code):
     """Lock reached and held in the settling run, with the replica code it ends on."""
-    deck, stop = settling_deck(env, cells, library, band, min(127, lock_code + PRESET_ERROR))
+    includes = "\n".join([f".include {cells}",
+                          f".include {spice.ROOT / 'netlist' / 'line.spice'}",
+                          f".include {spice.ROOT / 'netlist' / 'core.spice'}",
+                          f".param vdd={env['vdd']}"])
+    deck, stop = closed_loop_deck("rubato settling run, fitted behavioural cells", includes, library,
+                                  band, min(127, lock_code + PRESET_ERROR), SETTLING_CYCLES, 20e-12)
     spice.run(deck, env["dir"] / "settling", "settling")
     names = [f"v({name})" for name in SAVED]
-    waves = measure.read_wrdata(env["dir"] / "settling" / "settling.txt", names)
+    waves = measure.read_wrdata(env["dir"] / "settling" / "closed_loop.txt", names)
     axis = waves["v(lock)"][0]
     data = {name: waves[name][1] for name in names}
     hold_start = stop - HOLD_CYCLES * PERIOD
@@ -228,8 +230,11 @@ def locked_deck(env, band, lock_code):
               f"tran 5p {stop:.4e} 0 10p"]
     lines += [f"meas tran iavg_{name} avg i(vsup_{name}) from={powered:.4e} to={stop:.4e}" for name in SUPPLIES]
     lines += [f"meas tran {name}_end find v({name}) at={stop - 0.1e-9:.4e}" for name in decisions]
+    lines += [f"meas tran main_first when v(xcore.xdetection.m0)={env['vdd'] / 2} rise=1",
+              f"meas tran main_last when v(xcore.xdetection.m8)={env['vdd'] / 2} rise=1"]
     lines += ["wrdata locked.txt v(ph0) v(ph8) v(clk_logic)", ".endc", ".end"]
     expect = [f"iavg_{name}" for name in SUPPLIES] + [f"{name}_end" for name in decisions]
+    expect += ["main_first", "main_last"]
     return "\n".join(lines), start, expect
 
 
@@ -249,18 +254,41 @@ def locked(env, band, lock_code):
         wrong += read != sign
 
     clock = measure.crossings(*waves["v(clk_logic)"], 0.5 * vdd, "rise")
+    clock = clock[clock > start]
     count_right = len(clock) >= 2 and bool(np.all(np.abs(np.diff(clock) - 8 * PERIOD) < 0.05 * PERIOD))
 
     rise0 = measure.crossings(*waves["v(ph0)"], 0.5 * vdd, "rise")
     rise8 = measure.crossings(*waves["v(ph8)"], 0.5 * vdd, "rise")
     error, _ = measure.static_error(rise0, rise8, PERIOD, start)
     powers = {name: -result[f"iavg_{name}"] * vdd * 1e3 for name in SUPPLIES}
-    return {"wrong": wrong, "count_right": count_right, "error": error, "powers": powers}
+    return {"wrong": wrong, "count_right": count_right, "error": error, "powers": powers,
+            "main_delay": result["main_last"] - result["main_first"]}
+
+
+def whole(env, cycles):
+    """The whole transistor deck with the logic for a few cycles: its simulation rate."""
+    library = build_logic(env["dir"] / "logic")
+    includes = spice.includes(env, "line.spice", "core.spice")
+    deck, stop = closed_loop_deck("rubato closed loop, transistors", includes, library, 0, 64, cycles, 10e-12)
+    wall = time.time()
+    spice.run(deck.replace(".control", ".control\nrusage all").replace(".endc", "rusage all\n.endc"),
+              env["dir"] / "whole", "whole")
+    log = (env["dir"] / "whole" / "whole.log").read_text()
+    setup = sum(float(value) for value in re.findall(r"(?:Subckt and Param expansion|Netlist parsing) time = ([0-9.]+)", log))
+    analysis = re.findall(r"Transient analysis time = ([0-9.]+)", log)
+    if not analysis:
+        raise spice.SimulationError("no transient analysis time in the log")
+    print(f"whole_deck_setup_s = {setup:.0f}")
+    print(f"whole_deck_s_per_ns = {float(analysis[-1]) / (stop * 1e9):.2f}")
+    print(f"whole_deck_wall_s = {time.time() - wall:.0f}")
 
 
 def main():
     wall = time.time()
     env = spice.environment()
+    if os.environ.get("LOOP_WHOLE_CYCLES"):
+        whole(env, int(os.environ["LOOP_WHOLE_CYCLES"]))
+        return
 
     band, lock_code, table = lock_point(env)
     codes = np.array(sorted(table))
@@ -284,12 +312,16 @@ def main():
           f"run on transistors, settling on behavioural cells fitted to the line runs")
     print(f"band = {band}")
     print(f"lock_code = {lock_code}")
+    print(f"line_first_edge_at_lock_ps = {table[lock_code] * 1e12:.1f}")
+    if lock_code + PRESET_ERROR in table:
+        print(f"line_first_edge_at_start_ps = {table[lock_code + PRESET_ERROR] * 1e12:.1f}")
     print(f"unit_delay_code0_ps = {offset * 1e12:.2f}")
     print(f"unit_span = {1 + 127 * span:.3f}")
     print(f"settling_lock_held = {int(settling['held'])}")
     print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
     print(f"settling_code_rep = {settling['code_rep']}")
     print(f"transistor_wrong_decisions = {transistors['wrong']}")
+    print(f"main_first_edge_in_core_ps = {transistors['main_delay'] * 1e12:.1f}")
     print(f"transistor_divider_count_right = {int(transistors['count_right'])}")
     for name in SUPPLIES:
         print(f"power_{name}_mw = {transistors['powers'][name]:.4f}")

@@ -88,6 +88,7 @@ def deck(env, edge):
 
 def main():
     env = spice.environment()
+    detect.write_spiceinit(env["dir"])
     worst = 0.0
     for edge in EDGES:
         text, names = deck(env, edge)

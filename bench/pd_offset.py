@@ -98,6 +98,7 @@ def threshold(rows):
 
 def main():
     env = spice.environment()
+    detect.write_spiceinit(env["dir"])
     wrong = 0
     worst = 0.0
     for frequency in FREQUENCIES:

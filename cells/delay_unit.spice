@@ -2,13 +2,13 @@
 
 * starved inverter driving outp
 xstarve_up_p upper_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch, short for headroom
-xswitch_up_p outp inn upper_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um for mismatch, wide for the slow input edge
+xswitch_up_p outp inn upper_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um for mismatch, wider only adds load
 xswitch_down_p outp inn lower_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 um for mismatch
 xstarve_down_p lower_p vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 11.2 um2 for mismatch
 
 * starved inverter driving outn
 xstarve_up_n upper_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch, short for headroom
-xswitch_up_n outn inp upper_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um for mismatch, wide for the slow input edge
+xswitch_up_n outn inp upper_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um for mismatch, wider only adds load
 xswitch_down_n outn inp lower_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 um for mismatch
 xstarve_down_n lower_n vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 11.2 um2 for mismatch
 

@@ -128,6 +128,10 @@ monotonic (11 codes)     yes           yes           yes
 rise minus fall, line    under 4 ps    under 12 ps   under 5 ps
 =======================  ============  ============  ============
 
+The node capacitance at tt, from the charge a 0 to vdd ramp on ``outp`` draws with the next unit
+and a tap buffer input attached and the bias off (ramp deck, schematic), is 78 fF at code 0 and
+148 fF at code 127, 113 fF on average.
+
 The steps at the carries are taken from falling edges. Span against current (codes 0 and 127,
 same deck, falling edges):
 
@@ -145,17 +149,56 @@ The rising edge in these decks is the first after the operating point, where a r
 divider middle node starts at ground. That accounts for the remaining rise and fall difference,
 which is absent from the second edge of every run.
 
+Line bench
+----------
+
+``bench/line.py`` runs the whole line (``netlist/line.spice``: input stage, eight units, tap
+buffers, each tap loaded by a gate and a lane input stage) from the reference buffer, biased by
+``cells/bias_gen.spice``. Bands are swept at codes 0, 64 and 127 on a 250 MHz clock, and the
+best band's carries and the duty cycle are taken on a continuous 500 MHz clock. Schematic,
+``bench/line.py`` at each corner (8.4, 8.6 and 9.0 minutes):
+
+==================  ========  ========  ========
+figure              tt        ss_hot    ff_cold
+==================  ========  ========  ========
+best band           0         0         2
+D(0), best band     1.698 ns  2.159 ns  1.544 ns
+spare_codes         -3        -33       13
+band_overlap_codes  116       120       105
+duty_error_pct      1.93      0.90      1.72
+span                1.834     1.894     1.773
+step_ps             11.24     15.37     9.43
+monotonic           1         1         1
+==================  ========  ========  ========
+
+The bias generator used here gives about 1.05 mA in band 0 at tt (1.4 mA asked for) and bands
+only 1.02 to 1.08 apart in delay. The carries of the best band are 7.6 to 7.8 ps at tt, 6.6 to
+11.7 ps at ss_hot and 7.8 to 9.4 ps at ff_cold. The step figure is the mean step over the upper
+half of the code range, which exceeds every carry.
+
+The same band and code run 40 ps faster on the continuous 500 MHz clock than on the 250 MHz
+sweep (code 64: 2.367 against 2.407 ns). The average of vbn and vbp moves with the switching
+activity, which is the likely cause. The main line, which carries one edge per decision, and
+the running replica therefore differ at one code.
+
 Not met
 -------
 
-* Band coverage at ss_hot. With 0.3 um switching devices the unit saturates near 237 ps at
-  2 mA, so D(4) stays near 1.95 ns against 1.667 ns. A four-unit chain with 0.15 um switches
-  ran at 153 ps at 0.7 mA with room for more base load, so the length rule and this row
-  cannot both be met with this bank.
-* Span at ff_cold above 0.45 mA (1.745 at 0.5 mA) and at ss_hot below 1.4 mA (1.851 at 1 mA).
-  The non-MIM part of the node (switch gates and junctions) does not follow the capacitor
-  corner, which moves the span by about 6 % between the two corners.
-* Step at ss_hot. It scales with D(0), so it is 13 ps there while the fastest reachable
-  D(0) is 1.98 ns.
+* Band coverage at ss_hot. With 0.3 um switching devices the unit saturates near 245 ps at
+  2 mA, so the line stays near 1.96 ns at code 0 against 1.63 ns needed. A four-unit chain
+  with 0.15 um switches ran at 153 ps at 0.7 mA with room for more base load, so the length
+  rule and this row cannot both be met with this bank.
+* Band coverage at tt with the present bias generator, which gives about 1.05 mA in band 0
+  (1.4 mA asked for) and bands only 1.03 apart.
+* Span at ss_hot (1.89 to 1.92 against 1.85 at most). The switch gates and junctions do not
+  follow the capacitor corner, which moves the span by about 6 % between ss_hot and ff_cold,
+  more than the 1.75 to 1.85 window allows.
+* Step. It is the span minus one times D(0) over 127, so it exceeds 10 ps whenever D(0) is
+  above about 1.52 ns (11.2 ps on the line bench at tt, 14.5 ps at ss_hot in the
+  characterisation deck).
 * Carries at ff_cold are about half a code, because the dividers gain on bits 4 to 6 at the
   low capacitor corner. The code stays monotonic.
+* The slowest settings do not pass a continuous 500 MHz clock at ss_hot (band 0, code 127),
+  where pulses shrink to nothing along the line. In an earlier run (10 um pull-up) a tap buffer
+  fed by unit 7 also stuck high at band 3, code 127 at tt. The line bench therefore sweeps at 250 MHz and follows each edge
+  through the unit outputs.

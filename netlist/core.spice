@@ -18,29 +18,16 @@ xup up_n ck up upb vdd_det vss dff
 xdn dn_n ck dn dnb vdd_det vss dff
 .ends detector
 
-.subckt core refclk rst_n launch_req bias_en band0 band1
-+ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6
-+ clk_logic up5 up6 up7 up8 dn5 dn6 dn7 dn8
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
-+ vdd_clk vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det
-+ vdd_rep_in vdd_rep vdd_rep_tap vdd_bias vdd_lane vss
-
-* reference buffer and logic clock
-xref refclk ck vdd_clk vss ref_buf
-xdiv ck rst_n clk_logic vdd_clk vss div8
-cw_ck ck vss 20f $ wire estimate
-cw_clk_logic clk_logic vss 10f $ wire estimate
+* launch and arm, the main line and the four detectors with their reference paths
+.subckt detection ck launch_req vbn vbp cm0 cm1 cm2 cm3 cm4 cm5 cm6
++ up5 up6 up7 up8 dn5 dn6 dn7 dn8
++ vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det vdd_lane vss
 
 * launch and arm, one reference cycle apart
 xsl launch_req ck launch launchb vdd_sync vss dff
 xsa launch ck arm armb vdd_sync vss dff
 cw_launch launch vss 10f $ wire estimate
 cw_arm arm vss 10f $ wire estimate
-
-* bias
-xbias bias_en band0 band1 vbn vbp vdd_bias vss bias_gen
-cw_vbn vbn vss 20f $ wire estimate
-cw_vbp vbp vss 20f $ wire estimate
 
 * main line, gated by launch
 xmain ck launch cm0 cm1 cm2 cm3 cm4 cm5 cm6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8
@@ -68,6 +55,29 @@ xd5 ref5 fb5 ck up5 dn5 vdd_det vss detector
 xd6 ref6 fb6 ck up6 dn6 vdd_det vss detector
 xd7 ref7 fb7 ck up7 dn7 vdd_det vss detector
 xd8 ref8 fb8 ck up8 dn8 vdd_det vss detector
+.ends detection
+
+.subckt core refclk rst_n launch_req bias_en band0 band1
++ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6
++ clk_logic up5 up6 up7 up8 dn5 dn6 dn7 dn8
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
++ vdd_clk vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det
++ vdd_rep_in vdd_rep vdd_rep_tap vdd_bias vdd_lane vss
+
+* reference buffer and logic clock
+xref refclk ck vdd_clk vss ref_buf
+xdiv ck rst_n clk_logic vdd_clk vss div8
+cw_ck ck vss 20f $ wire estimate
+cw_clk_logic clk_logic vss 10f $ wire estimate
+
+* bias
+xbias bias_en band0 band1 vbn vbp vdd_bias vss bias_gen
+cw_vbn vbn vss 20f $ wire estimate
+cw_vbp vbp vss 20f $ wire estimate
+
+xdetection ck launch_req vbn vbp cm0 cm1 cm2 cm3 cm4 cm5 cm6
++ up5 up6 up7 up8 dn5 dn6 dn7 dn8
++ vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det vdd_lane vss detection
 
 * replica line, always running
 xrep ck vdd_rep_in cr0 cr1 cr2 cr3 cr4 cr5 cr6 vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8

@@ -60,3 +60,26 @@ behind bits 0 to 3 and bit 6 ran ahead of bits 4 and 5.
 Fix: every bank device is now a multiple (``m=``) of one switch and one equaliser per cell, and
 each divider middle node carries an off pfet per unit of n + 1 sized so that the carry steps
 are close to one code.
+
+Span low in the real line
+-------------------------
+
+Seen: with a 12 um pull-up switch the line span was 1.71 to 1.74 at tt, against 1.75 at least.
+
+Cause: the switch gates of the next unit are a fixed load that does not scale with the code,
+and a wider switch adds more load than speed once its input edge is slow.
+
+Fix: the pull-up switch is 8 um. The span at tt is now 1.83 to 1.84, at the cost of about 2 %
+more delay at code 0.
+
+Pulses lost at the slowest setting
+----------------------------------
+
+Seen: on a continuous 500 MHz clock at ss_hot, band 0, code 127, unit 8 crossed zero several
+times per edge and tap 8 stopped toggling.
+
+Cause: at that setting the unit output edges are longer than half a period, so each unit
+shortens the pulse until it no longer reaches the switching point of the next.
+
+Fix: none in the cell (no lock uses that setting at 500 MHz). The line bench sweeps the bands
+on a 250 MHz clock and follows each edge through the unit outputs.

@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 bench clean
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -35,6 +35,14 @@ detect:
 
 closure-behavioural: setup
 	$(PYTHON) bench/closure.py --mode cold --frequency 500e6 --folder $(RUNS)/closure
+
+# block benches at one corner, recorded in doc/
+block: setup
+	$(SIGNOFF) sim bench/blocks.toml models --corner $(CORNER)
+	$(PYTHON) bench/$(BLOCK).py build/models/$(CORNER).spice $(RUNS)/$(BLOCK)_$(CORNER)
+
+dr3: setup
+	$(SIGNOFF) sim bench/blocks.toml dr3 --corner $(CORNER)
 
 clean:
 	rm -rf build

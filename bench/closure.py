@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop with any mix of behavioural and transistor cells and the co-simulated logic.
-
-Example, behavioural cold start at 500 MHz:
-    python3 bench/closure.py --mode cold --frequency 500e6 --folder /tmp/closure
-Example, transistor delay units and bias from the preset start:
-    python3 bench/closure.py --mode preset --band 0 --code 80 --transistor delay_unit,bias_gen \\
-        --header "$SIGNOFF_HEADER" --folder /tmp/closure_unit
-"""
+"""Closed loop with any mix of behavioural and transistor cells and the co-simulated logic."""
 
 import argparse
 import os
@@ -28,7 +21,7 @@ TAPS = [5, 6, 7, 8]
 
 RESET_NS = 10.0
 EDGE = 60e-12           # reference rise and fall time
-DEFAULT_CYCLES = {"cold": 1900, "preset": 640}
+PRESET_CYCLES = 640
 WINDOW_CYCLES = 150
 
 # logic ports, most significant bit first as d_cosim wants them
@@ -82,10 +75,22 @@ def arguments(argv=None):
         parser.error("preset band must be 0..3")
     if args.code is not None and not 0 <= args.code <= 127:
         parser.error("preset code must be 0..127")
+    if args.window < 10:
+        parser.error("the window needs at least 10 cycles")
     if args.stop is None:
-        args.stop = RESET_NS * 1e-9 + DEFAULT_CYCLES[args.mode] / args.frequency
+        cycles = PRESET_CYCLES if args.mode == "preset" else cold_cycles() + args.window
+        args.stop = RESET_NS * 1e-9 + cycles / args.frequency
     args.folder = pathlib.Path(args.folder).resolve()
     return args
+
+
+def cold_cycles():
+    """Reference cycles from reset to lock with margin: four bias waits and about 80 logic cycles."""
+    text = (ROOT / "rtl" / "rubato_logic.sv").read_text()
+    match = re.search(r"parameter\s+int\s+BIAS_WAIT\s*=\s*(\d+)", text)
+    if not match:
+        raise ClosureError("rtl/rubato_logic.sv sets no BIAS_WAIT")
+    return 8 * (4 * int(match.group(1)) + 80)
 
 
 def supply_voltage(header):

@@ -16,18 +16,17 @@ SOURCE_EDGE = 80e-12
 
 TAPS = (5, 6, 7, 8)
 SUPPLIES = ("clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det", "bias", "lane")
-SETTINGS = ((0, 0), (3, 127))   # fastest and slowest line, (band, code)
-CALIBRATION_PERIOD = 4e-9
-FREQUENCY_LIMITS = (250e6, 1.5e9)
-STEP = 20e-12
-GUARD = 5e-12                   # a tap this close to E1 is within the detector offset and not judged
+SETTINGS = ((0, 0), (3, 127))   # (band, code) of the fastest and the slowest line
+FREQUENCY_LIMIT = 1.25e9
+STEP = 40e-12
+GUARD = 20e-12                  # calibrated tap this close to one period is not judged
 
 # Each round is one decision of all four detectors: the tap-8 delay in periods, and the phase of
-# launch_req after a rising clock edge in periods. Tap k sits near k/8 of tap 8, so the rounds put
-# every detector below one period, and the set covers 0.8 to 2.6 periods with points near 1.5
-# and 2, where a harmonic would alias. Rounds at 0.96 and 1.4 are the free-running cases: tap 5
-# leads E1 by 40 % and tap 8 lags it by 40 %.
-ROUNDS = ((0.96, 0.0), (1.2, 0.5), (1.4, 0.25), (1.8, 0.75), (2.6, 0.125), (4.16, 0.625))
+# launch_req after a rising clock edge in periods (the flop samples it near 0.55). Tap k sits near
+# k/8 of tap 8, so every detector sees 0.6 to 2.6 periods or more, on both sides of one period
+# and near 1.5 and 2, where a harmonic would alias. The first two rounds are the free-running
+# cases: tap 5 leads E1 by 40 % of a period, and tap 8 lags it by 40 %.
+ROUNDS = ((0.96, 0.1), (1.4, 0.3), (1.9, 0.55), (4.16, 0.8))
 
 
 def read_decision(up, dn, vdd):
@@ -110,14 +109,16 @@ def bits(prefix, value, count):
 
 
 def calibration_deck(env):
-    """Both line settings side by side, each with its own bias, timing the first edge at every tap."""
-    period = CALIBRATION_PERIOD
-    launch = 1.6 * period
-    stop = 2 * period + 9e-9
+    """Both line settings side by side, each with its own bias, passing one clock edge.
+
+    The clock rises once and stays high, so the edge travels alone and its delay does not depend
+    on the frequency.
+    """
+    launch, edge, stop = 0.3e-9, 1e-9, 9e-9
     lines = ["line first-edge delays", spice.includes(env, "line.spice"), "vdd vdd 0 {vdd}",
-             clock_source("ref_src", period, 0.0), "rref ref_src refclk 50",
+             step_source("ref_src", edge, stop + 1e-9), "rref ref_src refclk 50",
              "xref refclk ck vdd 0 ref_buf", "cw_ck ck 0 20f $ wire estimate",
-             step_source("launch_src", launch, stop + period), "rlaunch launch_src launch 50"]
+             step_source("launch_src", launch, stop + 1e-9), "rlaunch launch_src launch 50"]
     saved = []
     for index, (band, code) in enumerate(SETTINGS):
         taps = " ".join(f"t{index}_{k}" for k in range(9))
@@ -136,7 +137,7 @@ def calibration_deck(env):
 
 
 def calibrate(env):
-    """First-edge delay from tap 0 to taps 5 to 8 for each setting (None where the edge never arrives)."""
+    """First-edge delay from tap 0 to taps 5 to 8 for each setting."""
     folder = env["dir"] / "calibration"
     write_spiceinit(folder)
     text, saved, launch = calibration_deck(env)
@@ -150,40 +151,36 @@ def calibrate(env):
             t, v = waves[f"v(t{index}_{k})"]
             edges = measure.crossings(t, v, half, "rise")
             edges = edges[edges > launch]
-            times.append(edges[0] if edges.size else None)
-        if times[0] is None:
-            raise spice.SimulationError(f"calibration: no edge at tap 0 for setting {SETTINGS[index]}")
-        delays.append({k: (times[k] - times[0] if times[k] is not None else None) for k in TAPS})
+            if edges.size == 0:
+                raise spice.SimulationError(f"calibration: no edge at tap {k} for setting {SETTINGS[index]}")
+            times.append(edges[0])
+        delays.append({k: times[k] - times[0] for k in TAPS})
     return delays
 
 
 def plan(delays):
-    """Frequency and setting of each round: the fastest setting that keeps the clock within its limits."""
+    """Band, code and frequency of each round: the fastest line that keeps the clock under its limit.
+
+    Each round carries its calibrated tap delays in periods, from which the right decision follows.
+    """
     rounds = []
     for ratio, phase in ROUNDS:
-        choice = None
-        for index in sorted(range(len(SETTINGS)), key=lambda i: delays[i][8] or np.inf):
-            if delays[index][8] is None:
-                continue
-            frequency = ratio / delays[index][8]
-            if FREQUENCY_LIMITS[0] <= frequency <= FREQUENCY_LIMITS[1]:
-                choice = (index, frequency)
-                break
-        if choice is None:
-            # out of reach within the clock limits: the slowest setting at the highest clock
-            index = max(range(len(SETTINGS)), key=lambda i: delays[i][8] or 0.0)
-            choice = (index, FREQUENCY_LIMITS[1])
-        rounds.append({"target": ratio, "phase": phase, "setting": choice[0], "frequency": choice[1]})
+        index = 0 if ratio / delays[0][8] <= FREQUENCY_LIMIT else 1
+        frequency = min(ratio / delays[index][8], FREQUENCY_LIMIT)
+        band, code = SETTINGS[index]
+        nominal = {k: delays[index][k] * frequency for k in TAPS}
+        rounds.append({"phase": phase, "band": band, "code": code, "frequency": frequency, "nominal": nominal})
     return rounds
 
 
 def round_deck(env, step):
     period = 1 / step["frequency"]
-    band, code = SETTINGS[step["setting"]]
-    request_rise = 3 * period + step["phase"] * period
+    band, code = step["band"], step["code"]
+    request_rise = 2 * period + step["phase"] * period
     read = request_rise + 16 * period
     request_fall = read + 0.1 * period
-    stop = request_fall + 3 * period
+    # launch falls within a period, arm one period later, then the gates and the pd reset
+    stop = request_fall + 2 * period + 1.5e-9
     lines = [f"first-edge round at {step['frequency'] / 1e6:.1f} MHz", spice.includes(env, "line.spice", "core.spice")]
 
     # supplies, clock and the other loads on ck
@@ -213,6 +210,8 @@ def round_deck(env, step):
     for k in TAPS:
         saved += [f"v(xdetection.m{k})", f"v(xdetection.rt{k})", f"v(xdetection.fb{k})", f"v(xdetection.ref{k})",
                   f"v(xdetection.xd{k}.up_n)", f"v(xdetection.xd{k}.dn_n)", f"v(up{k})", f"v(dn{k})"]
+    # launch and arm start low, so the line starts empty and every gate and pd starts reset
+    lines += [".nodeset v(xdetection.launch)=0 v(xdetection.arm)=0"]
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
               "wrdata round.txt " + " ".join(saved), ".endc", ".end"]
@@ -232,8 +231,12 @@ def level_at(waves, name, time):
     return float(np.interp(time, t, v))
 
 
-def judge_round(waves, times, vdd):
-    """One row for each detector: tap delay in periods, the right and the read decision, and checks."""
+def judge_round(waves, times, nominal, vdd):
+    """One row for each detector: the right decision from the calibrated tap delay, the read one, and checks.
+
+    The first edge seen at the tap is kept beside it: a line that cannot carry the clock's pulses
+    loses E0 on the way, and its taps then show a later edge or none.
+    """
     half = vdd / 2
     period = times["period"]
     launch = first_after(waves, "v(xdetection.launch)", half, times["request_rise"])
@@ -251,8 +254,8 @@ def judge_round(waves, times, vdd):
         if edge_one is None:
             raise spice.SimulationError(f"no E1 at the reference tap of detector {k}")
         ratio = np.inf if tap is None else (tap - edge_one) / period + 1
-        right = EARLY if tap is not None and tap < edge_one else LATE
-        judged = tap is None or abs(tap - edge_one) >= GUARD
+        right = EARLY if nominal[k] < 1 else LATE
+        judged = abs(nominal[k] - 1) * period >= GUARD
 
         up, dn = f"v(up{k})", f"v(dn{k})"
         read = read_decision(level_at(waves, up, times["read"]), level_at(waves, dn, times["read"]), vdd)
@@ -262,14 +265,14 @@ def judge_round(waves, times, vdd):
                    and read_decision(level_at(waves, f"v(xdetection.xd{k}.up_n)", s),
                                      level_at(waves, f"v(xdetection.xd{k}.dn_n)", s), vdd) == read
                    for s in checks)
-        end = times["stop"] - 0.25 * period
+        end = times["stop"] - 0.2e-9
         reset = (min(level_at(waves, f"v(xdetection.xd{k}.up_n)", end),
                      level_at(waves, f"v(xdetection.xd{k}.dn_n)", end)) > 0.8 * vdd
                  and max(level_at(waves, f"v(xdetection.fb{k})", end),
                          level_at(waves, f"v(xdetection.ref{k})", end)) < 0.2 * vdd)
         passed = first_after(waves, f"v(xdetection.ref{k})", half, edge_zero)
-        rows.append({"tap": k, "ratio": ratio, "right": right, "read": read, "held": held, "reset": reset,
-                     "judged": judged, "samples": len(checks),
+        rows.append({"tap": k, "nominal": nominal[k], "ratio": ratio, "right": right, "read": read,
+                     "held": held, "reset": reset, "judged": judged, "samples": len(checks),
                      "ref_gate": None if passed is None else (passed - edge_one) / period})
     return rows
 
@@ -279,8 +282,7 @@ def main():
     vdd = env["vdd"]
     delays = calibrate(env)
     for index, setting in enumerate(SETTINGS):
-        text = " ".join(f"tap{k} {delays[index][k] * 1e9:.3f}" if delays[index][k] is not None else f"tap{k} none"
-                        for k in TAPS)
+        text = " ".join(f"tap{k} {delays[index][k] * 1e9:.3f}" for k in TAPS)
         print(f"# band {setting[0]} code {setting[1]}: first-edge delay from tap 0 (ns): {text}")
 
     rows = []
@@ -290,13 +292,14 @@ def main():
         text, saved, times = round_deck(env, step)
         spice.run(text, folder, "round")
         waves = measure.read_wrdata(folder / "round.txt", saved)
-        band, code = SETTINGS[step["setting"]]
-        for row in judge_round(waves, times, vdd):
+        band, code = step["band"], step["code"]
+        for row in judge_round(waves, times, step["nominal"], vdd):
             row.update(number=number, frequency=step["frequency"], band=band, code=code, phase=step["phase"])
             rows.append(row)
             gate = "none" if row["ref_gate"] is None else f"{row['ref_gate']:.2f}"
             print(f"# round {number} {step['frequency'] / 1e6:7.1f} MHz band {band} code {code:3d}"
-                  f" phase {step['phase']:.3f}  tap {row['tap']}: {row['ratio']:5.2f} periods,"
+                  f" phase {step['phase']:.1f}  tap {row['tap']}: {row['nominal']:5.2f} periods"
+                  f" ({row['ratio']:5.2f} to the first edge),"
                   f" right {NAMES[row['right']]}, read {NAMES[row['read']]}, held {row['held']}"
                   f" ({row['samples']} samples), reset {row['reset']}, ref gate after E1 {gate} periods")
 

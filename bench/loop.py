@@ -67,14 +67,21 @@ def first_edge_delays(env, points, name):
                   f"meas tran first{index} when v(t0)={env['vdd'] / 2} rise=1",
                   f"meas tran last{index} when v(t8)={env['vdd'] / 2} rise=1"]
     lines += [".endc", ".end"]
+
+    # a tap 8 that has not risen within the run is later than one period
     expect = [f"first{index}" for index in range(len(points))]
-    expect += [f"last{index}" for index in range(len(points))]
-    result = spice.run("\n".join(lines), env["dir"] / "line", name, expect=expect)
-    return {point: result[f"last{index}"] - result[f"first{index}"] for index, point in enumerate(points)}
+    may_fail = [f"last{index}" for index in range(len(points))]
+    result = spice.run("\n".join(lines), env["dir"] / "line", name, expect=expect, may_fail=may_fail)
+    return {point: result.get(f"last{index}", float("inf")) - result[f"first{index}"]
+            for index, point in enumerate(points)}
 
 
 def lock_point(env):
-    """Band and lock code by the logic's own rule, on the transistor line."""
+    """Band and lock code by the logic's own rule, on the transistor line.
+
+    Returns the band, the code, the delays of the codes around it, and whether the band brackets
+    one period at all; where it does not, the code is the end nearest to one period.
+    """
     probes = first_edge_delays(env, [(band, PROBE_CODE) for band in range(3, -1, -1)], "probe")
     band = next((band for band in range(3, -1, -1) if probes[(band, PROBE_CODE)] < PERIOD), 0)
 
@@ -83,16 +90,26 @@ def lock_point(env):
     table = {code: delay for (_, code), delay in
              first_edge_delays(env, [(band, code) for code in grid], "grid").items()}
     late = [code for code in grid if table[code] >= PERIOD]
-    if not late or table[0] >= PERIOD:
-        raise spice.SimulationError(f"band {band} does not reach one period: {sorted(table.items())}")
-    high = min(late)
-    low = max(code for code in grid if code < high)
-    inside = list(range(low + 1, high))
-    if inside:
-        table.update({code: delay for (_, code), delay in
-                      first_edge_delays(env, [(band, code) for code in inside], "near").items()})
-    lock_code = min(code for code in range(low, high + 1) if table[code] >= PERIOD)
-    return band, lock_code, {code: table[code] for code in range(low, high + 1)}
+    bracketed = bool(late) and table[0] < PERIOD
+    if bracketed:
+        high = min(late)
+        low = max(code for code in grid if code < high)
+        inside = list(range(low + 1, high))
+        if inside:
+            table.update({code: delay for (_, code), delay in
+                          first_edge_delays(env, [(band, code) for code in inside], "near").items()})
+        lock_code = min(code for code in range(low, high + 1) if table[code] >= PERIOD)
+        near = {code: table[code] for code in range(low, high + 1)}
+    else:
+        lock_code = 0 if late else 127
+        near = {code: delay for code, delay in table.items() if np.isfinite(delay)}
+
+    rows = [(probe_band, code, delay) for (probe_band, code), delay in probes.items()]
+    rows += [(band, code, delay) for code, delay in table.items()]
+    text = "band,code,delay_ps\n" + "".join(f"{b},{c},{d * 1e12:.3f}\n" for b, c, d in sorted(set(rows))
+                                             if np.isfinite(d))
+    (env["dir"] / "line_table.csv").write_text(text)
+    return band, lock_code, near, bracketed
 
 
 def build_logic(folder):
@@ -225,7 +242,8 @@ def locked_deck(env, band, lock_code):
     decisions = [f"up{tap}" for tap in (5, 6, 7, 8)] + [f"dn{tap}" for tap in (5, 6, 7, 8)]
     lines += [".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(ph0) v(ph8) v(clk_logic) " + " ".join(f"v({name})" for name in decisions)
+              "save v(ph0) v(ph8) v(clk_logic) v(xcore.xdetection.m0) v(xcore.xdetection.m8) "
+              + " ".join(f"v({name})" for name in decisions)
               + " " + " ".join(f"i(vsup_{name})" for name in SUPPLIES),
               f"tran 5p {stop:.4e} 0 10p"]
     lines += [f"meas tran iavg_{name} avg i(vsup_{name}) from={powered:.4e} to={stop:.4e}" for name in SUPPLIES]
@@ -290,15 +308,18 @@ def main():
         whole(env, int(os.environ["LOOP_WHOLE_CYCLES"]))
         return
 
-    band, lock_code, table = lock_point(env)
+    band, lock_code, table, bracketed = lock_point(env)
     codes = np.array(sorted(table))
     slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
     span = slope / offset
     line_wall = time.time() - wall
 
-    library = build_logic(env["dir"] / "logic")
-    cells = fitted_cells(env["dir"] / "settling", band, offset, span)
-    settling = settle(env, cells, library, band, lock_code)
+    # with no code of one period in reach the loop cannot lock, so only the transistor run is made
+    settling = {"held": False, "lock_time": float("nan"), "code_rep": -1}
+    if bracketed:
+        library = build_logic(env["dir"] / "logic")
+        cells = fitted_cells(env["dir"] / "settling", band, offset, span)
+        settling = settle(env, cells, library, band, lock_code)
     settling_wall = time.time() - wall - line_wall
 
     transistors = locked(env, band, lock_code)
@@ -311,15 +332,17 @@ def main():
     print(f"source = schematic; split run at {FREQUENCY / 1e6:.0f} MHz: line runs and a {LOCKED_CYCLES}-cycle "
           f"run on transistors, settling on behavioural cells fitted to the line runs")
     print(f"band = {band}")
+    print(f"period_in_reach = {int(bracketed)}")
     print(f"lock_code = {lock_code}")
-    print(f"line_first_edge_at_lock_ps = {table[lock_code] * 1e12:.1f}")
-    if lock_code + PRESET_ERROR in table:
-        print(f"line_first_edge_at_start_ps = {table[lock_code + PRESET_ERROR] * 1e12:.1f}")
+    if lock_code in table:
+        print(f"line_first_edge_at_lock_ps = {table[lock_code] * 1e12:.1f}")
     print(f"unit_delay_code0_ps = {offset * 1e12:.2f}")
     print(f"unit_span = {1 + 127 * span:.3f}")
     print(f"settling_lock_held = {int(settling['held'])}")
-    print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
-    print(f"settling_code_rep = {settling['code_rep']}")
+    if np.isfinite(settling["lock_time"]):
+        print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
+    if bracketed:
+        print(f"settling_code_rep = {settling['code_rep']}")
     print(f"transistor_wrong_decisions = {transistors['wrong']}")
     print(f"main_first_edge_in_core_ps = {transistors['main_delay'] * 1e12:.1f}")
     print(f"transistor_divider_count_right = {int(transistors['count_right'])}")

@@ -46,10 +46,11 @@ def includes(env, *netlists):
     return "\n".join(lines)
 
 
-def run(deck_text, folder, name, expect=()):
+def run(deck_text, folder, name, expect=(), may_fail=()):
     """Write and run one deck in batch mode; return the measures it printed.
 
     Every name in expect must have been measured, since a failed meas keeps an old value or none.
+    A measure in may_fail may fail without voiding the run; it is then absent from the result.
     """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -61,7 +62,10 @@ def run(deck_text, folder, name, expect=()):
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {deck}; see {log}")
+    allowed = re.compile(r"measure\s+(" + "|".join(map(re.escape, may_fail)) + r")\s") if may_fail else None
     for line in result.stdout.splitlines():
+        if allowed and allowed.search(line):
+            continue
         if FATAL.search(line) and not HARMLESS.search(line):
             raise SimulationError(f"{deck}: {line.strip()}")
     measures = parse_measures(result.stdout)

@@ -104,6 +104,10 @@ Commands
    python3 bench/closure.py --mode preset --transistor delay_unit,bias_gen \
        --header "$SIGNOFF_HEADER" --folder RUN
 
-``--transistor all`` takes every cell from ``cells/``. ``--stop`` sets the end of the run (the
-default is 1900 cycles from a cold start and 640 from a preset), and ``--step`` the largest time
-step.
+``--transistor all`` takes every cell from ``cells/``. ``--stop`` sets the end of the run. From a
+cold start the default is ``8 * (4 * BIAS_WAIT + 80)`` reference cycles plus the window, with
+``BIAS_WAIT`` read from ``rtl/rubato_logic.sv``, because the band search from band 3 to band 0
+waits four times for the bias. From a preset the default is 640 cycles. ``--window`` sets the
+cycles used for the static error and power (150), ``--step`` the largest time step (5 ps) and
+``--reltol`` the ngspice tolerance (1e-3). The script exits with 0 when lock is held, 2 when it
+is not, and 1 when a run fails.

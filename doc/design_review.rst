@@ -24,65 +24,65 @@ First review
      - breaks function
      - ``div8``, the reference paths, the replica and the lanes run from the ungated ``ref_buf``; only the
        main line's ``in_stage`` is gated by ``launch``.
-     - COVERAGE_DR1
+     - The loop bench (transistor run: the replica and the logic clock run while the main line is gated).
    * - DR2
      - A first-edge decision lasted half a period; at 1000 MHz, ss_hot, a reset at the reference's fall let a
        late tap read "early", so 915 to 1220 MHz ended in a harmonic lock.
      - breaks harmonic freedom
      - One-shot ``gate`` cells on both detector inputs pass exactly one edge each and hold high, so the
        detector holds its first decision until the logic drops ``launch``.
-     - COVERAGE_DR2
+     - Bench ``detect`` (row first_edge, tap delay 0.8 to 2.6 periods, every corner).
    * - DR3
      - Decision flops on the reference edge sampled the detector in reset.
      - breaks function
      - Decision flops sample on the falling edge of the reference while the decision is held.
-     - COVERAGE_DR3
+     - Detector and flop run ``make dr3`` (offset swept over half a period each way at 400 and 600 MHz, every corner); result in the detector page.
    * - DR4
      - A gate and extra load sat on one detector input only (about 100 ps of static error).
      - blocks static_phase_error
      - Identical ``gate`` and ``tap_buf`` on both inputs with equal loads; each detector has its own
        reference path built like the main line's input.
-     - COVERAGE_DR4
+     - Path-offset run ``make dr4`` (both inputs from one edge, every corner); result in the detector page. The loop bench prints the static error that the paths leave.
    * - DR5
      - The out-of-range flags measured the line's reach, not the frequency range.
      - blocks range, harmonic
      - Frequency monitor on ``pclk`` beside the reach test.
-     - COVERAGE_DR5
+     - Not covered yet: the frequency monitor and rows range and harmonic are not built.
    * - DR6
      - A bank LSB of one MIM cell needed a 1.8 pF node; mixed cell sizes made the code non-monotonic.
      - blocks static_phase_error
      - Every bit from the 2 by 2 um cell; bits 0 to 3 as capacitive dividers.
-     - COVERAGE_DR6
+     - Bench ``line`` prints monotonicity and the largest step at every corner. The step is 11.2 ps at tt and 15.4 ps at ss_hot, over the 10 ps budget.
    * - DR7
      - A 1.55:1 bank with four bands could not cover the corners.
      - blocks band_cover, band_overlap
      - Span 1.75 to 1.85, band ratio at most 1.14, corner spread at most 1.6:1.
-     - COVERAGE_DR7
+     - Bench ``line`` (rows band_cover, band_overlap). Not met: no band covers the range at ss_hot, and tt is 3 codes short.
    * - DR8
      - The temperature ramp pinned the code with the band kept.
      - blocks ramp rows
      - Drift at most 15 %; band chosen by the room it leaves.
-     - COVERAGE_DR8
+     - Not covered yet: the model ramp is not built. The band rule is in the logic and its bench.
    * - DR9
      - The replica rule traded ramp_error against replica_still.
      - blocks ramp_error or replica_still
      - Replica follows the average of recent locked codes with one code of hysteresis.
-     - COVERAGE_DR9
+     - Not covered yet: the averaging rule and the model rows are not built.
    * - DR10
      - The mismatch budget failed lane_skew on its own numbers.
      - blocks lane_skew
      - Unit sigma at most 2 ps; large starving devices; long switching devices.
-     - COVERAGE_DR10
+     - Not covered yet: device sizes follow the fix, and the taps and lanes benches are not built.
    * - DR11
      - The loop bench would overrun the CI budget.
      - blocks lock rows by time-out
      - Tracking-mode start from preset codes; wall time printed by every loop run.
-     - COVERAGE_DR11
+     - The loop bench prints the wall time of each of its runs; the whole-deck rate is in the loop page.
    * - DR12
      - Crowbar current left little power margin.
      - costs margin
      - Tap buffer's first stage sized for the slow edge; power measured per block.
-     - COVERAGE_DR12
+     - The loop bench prints the power of every block on its own supply.
 
 Second review
 -------------
@@ -97,32 +97,32 @@ Second review
      - Fix
      - Covered by
    * - R1
-     - COVERAGE_R1_CASE
+     - With the line free-running and tap 8 leading by 200 ps at 500 MHz, the detector releases its decision at the reference fall, when the flop samples it, so the search can discard the right half.
      - breaks function
-     - COVERAGE_R1_FIX
-     - COVERAGE_R1
+     - Every decision is a first-edge decision. One-shot gates hold both detector inputs high after their first edge, so the decision holds until the logic drops ``launch``.
+     - Fixed. Bench ``detect`` has cases with the tap leading and lagging by up to 40 % of a period and checks that every decision holds until it is read.
    * - R2
-     - COVERAGE_R2_CASE
+     - ``launch`` and ``arm`` came from logic clocked at one eighth of the reference with no retiming, so in_stage and the arm gate could select edges that are not adjacent, and a tap delay of 1.5 periods could read as under one.
      - breaks harmonic freedom
-     - COVERAGE_R2_FIX
-     - COVERAGE_R2
+     - ``launch`` is retimed by a flop on the falling reference edge and ``arm`` by a second flop one reference cycle later, both in the core.
+     - Fixed. Bench ``detect`` sweeps the arrival of ``launch_req`` across a whole reference period.
    * - R3
-     - COVERAGE_R3_CASE
+     - Moving the live replica code from 63 to 64 changes all seven bits while edges are in the line. Skewed bits can give a unit code 0 for a moment (up to 80 ps on one edge, against 25 ps).
      - blocks ramp_error
-     - COVERAGE_R3_FIX
-     - COVERAGE_R3
+     - Latch replica and lane codes at each unit from its own tap, so that all bits change between its edges.
+     - Still open, and on the pending list (``replica_code_retiming``), with its transistor bench.
    * - R4
-     - COVERAGE_R4_CASE
+     - The shared bias drives about 27 pF; 80 ns of start-up and 48 ns a band were too short, so the band search judged tap 8 on a moving bias.
      - breaks function
-     - COVERAGE_R4_FIX
-     - COVERAGE_R4
+     - The logic waits ``BIAS_WAIT`` logic cycles after enable and after every band change. The bias generator loaded by 48 units settles to 0.5 % in 1.16 us after enable and 565 ns after a band change at ss_hot, so ``BIAS_WAIT`` is 96 cycles (1.28 us at 600 MHz); the model uses the same wait.
+     - Fixed in the logic and the model. The settling is measured by the bias generator bench; a transistor cold start with lanes attached is not run yet.
    * - R5
-     - COVERAGE_R5_CASE
+     - At a 1000 to 1250 MHz reference the logic clock is 125 to 156 MHz, while the flow would be constrained for 75 MHz, and div8 was specified only to 600 MHz.
      - blocks range
-     - COVERAGE_R5_FIX
-     - COVERAGE_R5
+     - div8 divides correctly from 300 to 1250 MHz at every corner (and at 2000 MHz at ss_hot). The flow is to be constrained to 6.4 ns.
+     - Partly fixed: the div8 bench covers the divider. The flow constraint is on the pending list (``logic_flow``).
    * - R6
-     - COVERAGE_R6_CASE
+     - Two yes/no results per band (codes 0 and 127) cannot tell which band leaves the most room, so a fast part can lock with 1 % of room.
      - blocks ramp rows
-     - COVERAGE_R6_FIX
-     - COVERAGE_R6
+     - Tap 8 is measured in each band at code 54; the slowest band still early there is taken (band 0 if none), and codes 0 and 127 are checked in that band only.
+     - Fixed in the logic and the model; the logic bench checks the band of every cold start.

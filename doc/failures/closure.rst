@@ -57,3 +57,15 @@ drive and held the ramp back.
 
 Fix: the unit senses its differential input over 10 mV, so the decision switches within a
 picosecond of the crossing.
+
+Cold start at 420 MHz stopped in the band search
+------------------------------------------------
+
+Seen: the first cold start at 420 MHz ended at 1200 cycles in the second band's settling time,
+after a bias wait of 96 logic cycles instead of 24.
+
+Cause: ``BIAS_WAIT`` in ``rtl/rubato_logic.sv`` had gone from 24 to 96 logic cycles between the
+500 MHz run and this one, and the stop time had been set from the shorter wait.
+
+Fix: the default stop of a cold start is computed from ``BIAS_WAIT`` as read from the RTL, and
+each result names the ``BIAS_WAIT`` it ran with.

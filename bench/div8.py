@@ -97,7 +97,7 @@ def main():
     header = pathlib.Path(sys.argv[1]).resolve()
     corner = header.stem
     folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"div8_{corner}").resolve()
-    vdd = spice_vdd(header)
+    vdd = spice.header_vdd(header)
     print(f"corner = {corner}")
     failures = []
     for mhz in FREQUENCIES_MHZ:
@@ -115,17 +115,7 @@ def main():
             failures.append(f"{mhz} MHz: does not divide by 8")
         elif abs(figures["duty_pct"] - 50) > 5:
             failures.append(f"{mhz} MHz: duty {figures['duty_pct']:.1f} %")
-    print(f"failures = {len(failures)}")
-    for text in failures:
-        print(f"# {text}")
-    return 1 if failures else 0
-
-
-def spice_vdd(header):
-    for line in header.read_text().splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=")[1])
-    raise RuntimeError(f"{header}: no vdd")
+    return spice.report(failures)
 
 
 if __name__ == "__main__":

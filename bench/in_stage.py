@@ -207,7 +207,7 @@ def main():
     header = pathlib.Path(sys.argv[1]).resolve()
     corner = header.stem
     folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"in_stage_{corner}").resolve()
-    vdd = spice_vdd(header)
+    vdd = spice.header_vdd(header)
     spice.run(deck(header), folder, "in_stage")
     figures = analyse(folder, vdd)
     charge = spice.run(capacitance_deck(header), folder, "in_stage_cap", expect=("qrise", "qfall"))
@@ -227,17 +227,7 @@ def main():
     print(f"corner = {corner}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"failures = {len(failures)}")
-    for text in failures:
-        print(f"# {text}")
-    return 1 if failures else 0
-
-
-def spice_vdd(header):
-    for line in header.read_text().splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=")[1])
-    raise RuntimeError(f"{header}: no vdd")
+    return spice.report(failures)
 
 
 if __name__ == "__main__":

@@ -86,3 +86,19 @@ def parse_measures(text):
             except ValueError:
                 continue
     return found
+
+
+def header_vdd(header):
+    """The supply that a corner's model header sets."""
+    for line in pathlib.Path(header).read_text().splitlines():
+        if line.lower().startswith(".param vdd="):
+            return float(line.split("=")[1])
+    raise SimulationError(f"{header}: no vdd")
+
+
+def report(failures):
+    """Print the failures of a block bench; its exit status."""
+    print(f"failures = {len(failures)}")
+    for text in failures:
+        print(f"# {text}")
+    return 1 if failures else 0

@@ -121,7 +121,7 @@ def main():
     header = pathlib.Path(sys.argv[1]).resolve()
     corner = header.stem
     folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"tap_buf_{corner}").resolve()
-    vdd = spice_vdd(header)
+    vdd = spice.header_vdd(header)
     print(f"corner = {corner}")
     rises, falls = [], []
     failures = 0
@@ -139,13 +139,6 @@ def main():
     print(f"fall_delay_spread_ps = {max(falls) - min(falls):.4g}")
     print(f"failures = {failures}")
     return 1 if failures else 0
-
-
-def spice_vdd(header):
-    for line in header.read_text().splitlines():
-        if line.lower().startswith(".param vdd="):
-            return float(line.split("=")[1])
-    raise RuntimeError(f"{header}: no vdd")
 
 
 if __name__ == "__main__":

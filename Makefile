@@ -44,6 +44,9 @@ block: setup
 dr3: setup
 	$(SIGNOFF) sim bench/blocks.toml dr3 --corner $(CORNER)
 
+dr4: setup
+	$(SIGNOFF) sim bench/blocks.toml dr4 --corner $(CORNER)
+
 clean:
 	rm -rf build
 

@@ -23,10 +23,10 @@ GUARD = 20e-12                  # calibrated tap this close to one period is not
 
 # Each round is one decision of all four detectors: the tap-8 delay in periods, and the phase of
 # launch_req after a rising clock edge in periods (the flop samples it near 0.55). Tap k sits near
-# k/8 of tap 8, so every detector sees 0.6 to 2.6 periods or more, on both sides of one period
-# and near 1.5 and 2, where a harmonic would alias. The first two rounds are the free-running
-# cases: tap 5 leads E1 by 40 % of a period, and tap 8 lags it by 40 %.
-ROUNDS = ((0.96, 0.1), (1.4, 0.3), (1.9, 0.55), (4.16, 0.8))
+# k/8 of tap 8, so every detector sees 0.6 to 2.6 periods or more, on both sides of one period,
+# and the second round puts taps at 1.5 and 2 periods, where a harmonic would alias. The first
+# round is the free-running case of a tap leading E1: tap 5 leads by 40 % of a period.
+ROUNDS = ((0.96, 0.1), (2.0, 0.55), (4.16, 0.8))
 
 
 def read_decision(up, dn, vdd):
@@ -49,14 +49,14 @@ def read_decision(up, dn, vdd):
 def clock_source(name, period, delay):
     """Ideal clock source, first rising edge starting at one period plus delay; put 50 ohm behind it."""
     high = period / 2 - SOURCE_EDGE
-    return (f"v{name} {name} 0 pulse(0 {{vdd}} {period + delay:.6e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e}"
-            f" {high:.6e} {period:.6e})")
+    return (f"v{name} {name} 0 pulse(0 {{vdd}} {period + delay:.9e} {SOURCE_EDGE:.3e} {SOURCE_EDGE:.3e}"
+            f" {high:.9e} {period:.9e})")
 
 
 def step_source(name, rise, fall):
     """One pulse from rise to fall, with the clock's edges."""
     points = [(0, 0), (rise, 0), (rise + SOURCE_EDGE, 1), (fall, 1), (fall + SOURCE_EDGE, 0)]
-    text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+    text = " ".join(f"{time:.9e} {{{level}*vdd}}" for time, level in points)
     return f"v{name} {name} 0 pwl({text})"
 
 
@@ -97,13 +97,6 @@ class Protocol:
         return times + [("read", self.read)]
 
 
-def write_spiceinit(folder):
-    """Skip the model checks on every instance: the kit's fets take minutes to expand without it."""
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-
-
 def bits(prefix, value, count):
     return [f"v{prefix}{bit} {prefix}{bit} 0 {{{(value >> bit) & 1}*vdd}}" for bit in range(count)]
 
@@ -114,7 +107,7 @@ def calibration_deck(env):
     The clock rises once and stays high, so the edge travels alone and its delay does not depend
     on the frequency.
     """
-    launch, edge, stop = 0.3e-9, 1e-9, 9e-9
+    launch, edge, stop = 0.3e-9, 1e-9, 8e-9
     lines = ["line first-edge delays", spice.includes(env, "line.spice"), "vdd vdd 0 {vdd}",
              step_source("ref_src", edge, stop + 1e-9), "rref ref_src refclk 50",
              "xref refclk ck vdd 0 ref_buf", "cw_ck ck 0 20f $ wire estimate",
@@ -128,7 +121,8 @@ def calibration_deck(env):
                   f"cw_vbn{index} vbn{index} 0 20f $ wire estimate",
                   f"cw_vbp{index} vbp{index} 0 20f $ wire estimate",
                   f"xline{index} ck launch {code_nodes} vbn{index} vbp{index} {taps} vdd vdd vdd 0 line"]
-        lines += [f"xload{index}_{k} t{index}_{k} vdd vdd 0 tap_load" for k in range(9)]
+        # the tap buffers of tap 0 and tap k are alike and equally loaded, so their loads are left
+        # out: they cancel in the delay and do not reach the units
         saved += [f"v(t{index}_{k})" for k in range(9)]
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
@@ -139,7 +133,6 @@ def calibration_deck(env):
 def calibrate(env):
     """First-edge delay from tap 0 to taps 5 to 8 for each setting."""
     folder = env["dir"] / "calibration"
-    write_spiceinit(folder)
     text, saved, launch = calibration_deck(env)
     spice.run(text, folder, "calibration")
     waves = measure.read_wrdata(folder / "calibration.txt", saved)
@@ -187,7 +180,8 @@ def round_deck(env, step):
     lines += [f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
     lines += ["vdd vdd 0 {vdd}", clock_source("ref_src", period, 0.0), "rref ref_src refclk 50",
               "xref refclk ck vdd_clk 0 ref_buf", "cw_ck ck 0 20f $ wire estimate",
-              step_source("rst_src", 1.5 * period, stop + period), "rrst rst_src rst_n 50",
+              # a source corner on a clock corner stalls the time step, so rst_n moves between edges
+              step_source("rst_src", 1.3 * period, stop + period), "rrst rst_src rst_n 50",
               "xdiv ck rst_n clk_logic vdd_clk 0 div8", "cw_clk_logic clk_logic 0 10f $ wire estimate"]
     # the replica and lane input stages only load ck here, held empty
     lines += [f"xck_load{k} ck 0 ck_load{k}p ck_load{k}n vdd_lane 0 in_stage" for k in range(5)]
@@ -210,8 +204,10 @@ def round_deck(env, step):
     for k in TAPS:
         saved += [f"v(xdetection.m{k})", f"v(xdetection.rt{k})", f"v(xdetection.fb{k})", f"v(xdetection.ref{k})",
                   f"v(xdetection.xd{k}.up_n)", f"v(xdetection.xd{k}.dn_n)", f"v(up{k})", f"v(dn{k})"]
-    # launch and arm start low, so the line starts empty and every gate and pd starts reset
-    lines += [".nodeset v(xdetection.launch)=0 v(xdetection.arm)=0"]
+    # The operating point may leave either flop set, and a set launch lets a pulse into the line
+    # that is still on its way when the real launch comes. Both masters start cleared (the clock
+    # is low, so the slaves pass them), so the line starts empty and every gate and pd reset.
+    lines += [".ic v(xdetection.xsl.m)=0 v(xdetection.xsa.m)=0"]
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
               "wrdata round.txt " + " ".join(saved), ".endc", ".end"]
@@ -247,6 +243,11 @@ def judge_round(waves, times, nominal, vdd):
         raise spice.SimulationError("no first edge at tap 0")
     t, v = waves["v(ck)"]
     clock_rises = measure.crossings(t, v, half, "rise")
+    clock_falls = measure.crossings(t, v, half, "fall")
+    # launch after the falling edge that set it, and ahead of the rising edge that makes E0
+    sampled = clock_falls[clock_falls < launch][-1]
+    passed = clock_rises[clock_rises < edge_zero][-1]
+    timing = {"launch_delay": launch - sampled, "launch_lead": passed - launch}
     rows = []
     for k in TAPS:
         tap = first_after(waves, f"v(xdetection.m{k})", half, launch)
@@ -270,11 +271,11 @@ def judge_round(waves, times, nominal, vdd):
                      level_at(waves, f"v(xdetection.xd{k}.dn_n)", end)) > 0.8 * vdd
                  and max(level_at(waves, f"v(xdetection.fb{k})", end),
                          level_at(waves, f"v(xdetection.ref{k})", end)) < 0.2 * vdd)
-        passed = first_after(waves, f"v(xdetection.ref{k})", half, edge_zero)
+        gate = first_after(waves, f"v(xdetection.ref{k})", half, edge_zero)
         rows.append({"tap": k, "nominal": nominal[k], "ratio": ratio, "right": right, "read": read,
                      "held": held, "reset": reset, "judged": judged, "samples": len(checks),
-                     "ref_gate": None if passed is None else (passed - edge_one) / period})
-    return rows
+                     "ref_gate": None if gate is None else (gate - edge_one) / period})
+    return rows, timing
 
 
 def main():
@@ -288,12 +289,14 @@ def main():
     rows = []
     for number, step in enumerate(plan(delays)):
         folder = env["dir"] / f"round{number}"
-        write_spiceinit(folder)
         text, saved, times = round_deck(env, step)
         spice.run(text, folder, "round")
         waves = measure.read_wrdata(folder / "round.txt", saved)
         band, code = step["band"], step["code"]
-        for row in judge_round(waves, times, step["nominal"], vdd):
+        judged_rows, timing = judge_round(waves, times, step["nominal"], vdd)
+        print(f"# round {number}: launch {timing['launch_delay'] * 1e12:.0f} ps after the clock's falling edge,"
+              f" {timing['launch_lead'] * 1e12:.0f} ps ahead of the rising edge that made E0")
+        for row in judged_rows:
             row.update(number=number, frequency=step["frequency"], band=band, code=code, phase=step["phase"])
             rows.append(row)
             gate = "none" if row["ref_gate"] is None else f"{row['ref_gate']:.2f}"

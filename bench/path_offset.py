@@ -79,6 +79,7 @@ def deck(env, edge):
     for _, ref, fb in STAGES:
         measures += [f"meas tran t{ref} when v({ref})={half:.4f} rise=1 {after}",
                      f"meas tran t{fb} when v({fb})={half:.4f} rise=1 {after}"]
+    lines += [".ic v(xsync.m)=0 v(xarm.m)=0"]
     lines += [".options method=trap", ".control", "set num_threads=1",
               "save v(rt) v(ft) v(ref) v(fb) v(up_n) v(dn_n)",
               f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}", *measures, ".endc", ".end"]
@@ -88,7 +89,6 @@ def deck(env, edge):
 
 def main():
     env = spice.environment()
-    detect.write_spiceinit(env["dir"])
     worst = 0.0
     for edge in EDGES:
         text, names = deck(env, edge)
@@ -97,6 +97,8 @@ def main():
             difference = result[f"t{fb}"] - result[f"t{ref}"]
             print(f"# {edge * 1e12:.0f} ps input edge: fb after ref at the {stage} output"
                   f" {difference * 1e12:7.3f} ps")
+        print(f"# {edge * 1e12:.0f} ps input edge: gate delay {(result['tfb'] - result['tft']) * 1e12:.1f} ps"
+              f" (fb), {(result['tref'] - result['trt']) * 1e12:.1f} ps (ref)")
         worst = max(worst, abs(result["tfb"] - result["tref"]))
     print(f"path_offset_ps = {worst * 1e12:.3f}")
     return 0

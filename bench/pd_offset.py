@@ -14,6 +14,7 @@ GUARD = 5e-12           # every offset at least this large must give the right s
 FINE = (0.5e-12, 1e-12, 2e-12, 3e-12)
 COARSE = (5e-12, 10e-12, 30e-12, 100e-12)
 STEP = 5e-12
+SETUP_LEADS = (200e-12, 150e-12, 120e-12, 100e-12, 80e-12, 60e-12, 40e-12, 20e-12)
 
 
 def magnitudes(period):
@@ -51,19 +52,24 @@ def deck(env, frequency, points):
     half = env["vdd"] / 2
     saved = []
     measures = []
+    decided = []
     for k in range(len(points)):
         saved += [f"v(ref{k})", f"v(fb{k})", f"v(up{k})", f"v(dn{k})", f"v(up_n{k})", f"v(dn_n{k})"]
         after = f"td={timing.edge_one - timing.period / 2:.6e}"
         measures += [f"meas tran tref{k} when v(ref{k})={half:.4f} rise=1 {after}",
                      f"meas tran tfb{k} when v(fb{k})={half:.4f} rise=1 {after}"]
+        # the product falls through half its height when the winning output does
+        decided += [f"let both{k} = v(up_n{k}) * v(dn_n{k})",
+                    f"meas tran tout{k} when both{k}={half * env['vdd']:.4f} fall=1 {after}"]
         for name, time in timing.samples():
             for node in (f"up{k}", f"dn{k}", f"up_n{k}", f"dn_n{k}"):
                 measures.append(f"meas tran {node}_{name} find v({node}) at={time:.6e}")
         for node in (f"up_n{k}", f"dn_n{k}"):
             measures.append(f"meas tran {node}_reset find v({node}) at={timing.reset_check:.6e}")
+    lines += [".ic v(xsync.m)=0 v(xarm.m)=0"]
     lines += [".options method=trap", ".control", "set num_threads=1", "save " + " ".join(saved),
-              f"tran {STEP:.0e} {timing.stop:.6e} 0 {STEP:.0e}", *measures, ".endc", ".end"]
-    names = [line.split()[2] for line in measures]
+              f"tran {STEP:.0e} {timing.stop:.6e} 0 {STEP:.0e}", *measures, *decided, ".endc", ".end"]
+    names = [line.split()[2] for line in measures + decided if line.startswith("meas")]
     return "\n".join(lines), timing, names
 
 
@@ -77,8 +83,9 @@ def judge(result, points, timing, vdd):
                    for name, _ in timing.samples())
         reset = min(result[f"up_n{k}_reset"], result[f"dn_n{k}_reset"]) > 0.8 * vdd
         expected = detect.EARLY if offset < 0 else detect.LATE
+        decision = result[f"tout{k}"] - min(result[f"tref{k}"], result[f"tfb{k}"])
         rows.append({"offset": offset, "arrival": arrival, "read": read, "held": held, "reset": reset,
-                     "right": read == expected and held and reset})
+                     "decision": decision, "right": read == expected and held and reset})
     return rows
 
 
@@ -96,9 +103,49 @@ def threshold(rows):
     return ordered[i - 1]["arrival"], ordered[i]["arrival"]
 
 
+def flop_deck(env):
+    """Decision flops with data edges at falling leads before the sampling edge, at 600 MHz."""
+    period = 1 / 600e6
+    edge = 3.5 * period                     # source time of the sampled falling edge
+    lines = ["decision flop setup and clock to q", spice.includes(env), "vdd vdd 0 {vdd}",
+             detect.clock_source("ck_src", period, 0.0), "rck ck_src ck_in 50",
+             "xbuf ck_in ck vdd 0 ref_buf"]
+    for k, lead in enumerate(SETUP_LEADS):
+        lines += [detect.step_source(f"d_src{k}", edge - lead - detect.SOURCE_EDGE / 2, 10 * period),
+                  *detect.driver(f"dd{k}", f"d_src{k}", f"dmid{k}"),
+                  *detect.driver(f"de{k}", f"dmid{k}", f"d{k}"),
+                  f"xq{k} d{k} ck q{k} qb{k} vdd 0 dff", f"cq{k} q{k} 0 2f"]
+    half = env["vdd"] / 2
+    measures = [f"meas tran tck when v(ck)={half:.4f} fall=3"]
+    for k in range(len(SETUP_LEADS)):
+        measures += [f"meas tran td{k} when v(d{k})={half:.4f} rise=1",
+                     f"meas tran q{k}_after find v(q{k}) at={edge + 0.45 * period:.6e}"]
+    # the longest lead is taken at every corner, so its clock to q always exists
+    measures.append(f"meas tran tq0 when v(q0)={half:.4f} rise=1")
+    lines += [".ic " + " ".join(f"v(xq{k}.m)=0" for k in range(len(SETUP_LEADS)))]
+    lines += [".options method=trap", ".control", "set num_threads=1",
+              f"tran 2p {edge + 0.5 * period:.6e} 0 2p", *measures, ".endc", ".end"]
+    names = [line.split()[2] for line in measures]
+    return "\n".join(lines), names
+
+
+def flop_figures(env):
+    """Setup (the shortest lead of d before the clock's fall that is still taken) and clock to q there."""
+    text, names = flop_deck(env)
+    result = spice.run(text, env["dir"], "flop", expect=names)
+    taken = [k for k in range(len(SETUP_LEADS)) if result[f"q{k}_after"] > 0.8 * env["vdd"]]
+    missed = [k for k in range(len(SETUP_LEADS)) if result[f"q{k}_after"] < 0.2 * env["vdd"]]
+    if 0 not in taken or len(taken) + len(missed) != len(SETUP_LEADS):
+        raise spice.SimulationError("flop deck: the longest lead was missed, or a flop was left between levels")
+    leads = {k: result["tck"] - result[f"td{k}"] for k in range(len(SETUP_LEADS))}
+    shortest = min(taken, key=lambda k: leads[k])
+    if any(leads[k] > leads[shortest] for k in missed):
+        raise spice.SimulationError("flop deck: a longer lead was missed than one that was taken")
+    return leads[shortest], result["tq0"] - result["tck"]
+
+
 def main():
     env = spice.environment()
-    detect.write_spiceinit(env["dir"])
     wrong = 0
     worst = 0.0
     for frequency in FREQUENCIES:
@@ -111,8 +158,10 @@ def main():
             result = spice.run(text, env["dir"], f"offset_{mhz}_{magnitude * 1e12:.1f}ps", expect=names)
             rows += judge(result, points, timing, env["vdd"])
         for row in rows:
+            decision = f"{row['decision'] * 1e12:.0f} ps"
             print(f"# {mhz} MHz offset {row['offset'] * 1e12:8.2f} ps  at pd {row['arrival'] * 1e12:8.2f} ps"
-                  f"  read {detect.NAMES[row['read']]:7s} held {row['held']} reset {row['reset']}")
+                  f"  read {detect.NAMES[row['read']]:7s} held {row['held']} reset {row['reset']}"
+                  f"  output after the first input {decision}")
             if abs(row["offset"]) >= GUARD and not row["right"]:
                 wrong += 1
         bracket = threshold(rows)
@@ -124,8 +173,11 @@ def main():
             low, high = bracket
             print(f"# {mhz} MHz: sign changes between {low * 1e12:.2f} and {high * 1e12:.2f} ps at the pd")
             worst = max(worst, abs(low), abs(high))
+    setup, clock_to_q = flop_figures(env)
     print(f"wrong_sign = {wrong}")
     print(f"offset_bound_ps = {worst * 1e12:.2f}")
+    print(f"flop_setup_ps = {setup * 1e12:.0f}")
+    print(f"flop_clock_to_q_ps = {clock_to_q * 1e12:.0f}")
     return 0
 
 

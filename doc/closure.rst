@@ -111,3 +111,104 @@ waits four times for the bias. From a preset the default is 640 cycles. ``--wind
 cycles used for the static error and power (150), ``--step`` the largest time step (5 ps) and
 ``--reltol`` the ngspice tolerance (1e-3). The script exits with 0 when lock is held, 2 when it
 is not, and 1 when a run fails.
+
+Behavioural cold starts
+-----------------------
+
+Every cell behavioural, tt, no model header. The 500 MHz run was made while ``BIAS_WAIT`` in
+``rtl/rubato_logic.sv`` was 24 logic cycles, the 420 and 580 MHz runs with the present 96. Lock
+time is counted in reference cycles from the release of ``rst_n``. The static error is the mean
+over the window, and the spread is its largest minus smallest cycle.
+
+.. list-table:: Behavioural cold starts (bench ``closure``, behavioural cells, tt)
+   :header-rows: 1
+
+   * - reference
+     - ``BIAS_WAIT``
+     - band
+     - ``code_rep``
+     - lock (cycles)
+     - static error (ps)
+     - spread (ps)
+     - wall time
+   * - 500 MHz
+     - 24
+     - 0
+     - 77
+     - 1336
+     - +0.15
+     - 0.31
+     - 34 min
+   * - 420 MHz
+     - 96
+     - 2
+     - 61
+     - 2034
+     - -0.01
+     - 1.70
+     - 27 min
+   * - 580 MHz
+     - 96
+     - 0
+     - 45
+     - 3626
+     - +5.25
+     - 7.26
+     - 41 min
+
+.. code-block:: sh
+
+   python3 bench/closure.py --mode cold --frequency 500e6 --stop 3.81e-6 --folder RUN
+   python3 bench/closure.py --mode cold --frequency 420e6 --stop 5.367e-6 --window 100 --reltol 1e-2 --folder RUN
+   python3 bench/closure.py --mode cold --frequency 580e6 --stop 6.475e-6 --window 100 --reltol 1e-2 --folder RUN
+
+Every run goes through the whole sequence and holds lock with the replica on the locked code.
+At 500 MHz the band search reads tap 8 late at code 54 in bands 3, 2 and 1 and early in band 0,
+then early at code 0 and late at code 127. The coarse decision at code 127 finds taps 5 and 6
+early, which selects segment 2 (codes 44 to 104). The locking search reads codes 74, 89, 82, 78,
+76 and 77 and returns 77, the smallest late code, and two tracking rounds (77, 73, 75, 76) agree.
+
+.. list-table:: Sequence of the 500 MHz cold start (cycles from reset release)
+   :header-rows: 1
+
+   * - state
+     - from
+     - decisions
+   * - settle
+     - 19
+     - none (bias wait)
+   * - band, settle
+     - 211 to 881
+     - band 3, 2 and 1 at code 54, each followed by a bias wait
+   * - band
+     - 881
+     - band 0 at codes 54, 0 and 127
+   * - coarse
+     - 960
+     - code 127, taps 5 to 7
+   * - locking
+     - 992
+     - six decisions over codes 44 to 104
+   * - tracking
+     - 1144
+     - rounds of four decisions; lock and replica handoff at 1336
+
+The lock time is set by the bias waits. From band 3 down to band 0 the logic waits four times,
+768 reference cycles each with ``BIAS_WAIT`` = 96, so a cold start at 500 or 580 MHz locks after
+about 3600 cycles against the stretch target of 600. At 420 MHz band 2 is taken after two waits.
+
+The 420 and 580 MHz runs used ``--reltol 1e-2`` to save time. That tolerance adds numerical
+scatter to the edges of the full deck (1.7 ps and 7.3 ps of spread in the static error, against
+0.3 ps at 1e-3), and at 580 MHz the tracking result moved between codes 44 and 45 although the
+behavioural line puts code 44 about 6 ps early. Precision runs keep the default of 1e-3.
+
+Preset start
+------------
+
+From the preset band 0 and code 80 (three above lock) at 500 MHz, the first tracking round
+returns 77 and lock is declared after the third round, 314 cycles after reset, with the replica
+at 77 and a static error of +0.14 ps (spread 0.29 ps). The run of 1.29 us took 10.5 minutes.
+
+.. code-block:: sh
+
+   python3 bench/closure.py --mode preset --band 0 --code 80 --frequency 500e6 --folder RUN

@@ -69,3 +69,16 @@ Cause: ``BIAS_WAIT`` in ``rtl/rubato_logic.sv`` had gone from 24 to 96 logic cyc
 
 Fix: the default stop of a cold start is computed from ``BIAS_WAIT`` as read from the RTL, and
 each result names the ``BIAS_WAIT`` it ran with.
+
+Numerical scatter with a loose tolerance
+----------------------------------------
+
+Seen: with ``--reltol 1e-2`` the static error of the 580 MHz cold start scattered over 7.3 ps
+from cycle to cycle, and the tracking result moved between codes 44 and 45 although the line
+puts code 44 about 6 ps early.
+
+Cause: the looser Newton tolerance lets each edge's crossing move by a few picoseconds in the
+full deck, although a single line with the same tolerance repeated exactly.
+
+Fix: none needed for the result (lock held, replica still), but precision runs keep the default
+``reltol`` of 1e-3, which gave 0.3 ps of spread at 500 MHz.

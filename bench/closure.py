@@ -409,7 +409,7 @@ def main(argv=None):
     print(f"static_error_spread_ps = {(errors.max() - errors.min()) * 1e12:.2f}")
     total = 0.0
     for name in SUPPLIES:
-        power = -measures[f"iavg_{name}"] * vdd * 1e3 + 0.0
+        power = -measures[f"iavg_{name}"] * vdd * 1e3
         if name != "lane":
             total += power
         print(f"power_{name}_mw = {power:.4f}")

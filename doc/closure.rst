@@ -212,3 +212,44 @@ at 77 and a static error of +0.14 ps (spread 0.29 ps). The run of 1.29 us took 1
 .. code-block:: sh
 
    python3 bench/closure.py --mode preset --band 0 --code 80 --frequency 500e6 --folder RUN
+
+Transistor cells swapped in
+---------------------------
+
+Each run takes one cell type from ``cells/`` (schematic, tt header) and keeps the others
+behavioural, starting from the preset band 0 and code 80 at 500 MHz and stopping at 0.87 us,
+with the static error and power over the last 60 cycles. Lock is held when ``lock`` rose
+before that window and stayed high.
+
+.. code-block:: sh
+
+   python3 bench/closure.py --mode preset --band 0 --code 80 --stop 0.87e-6 --window 60 \
+       --transistor CELL --header "$SIGNOFF_HEADER" --folder RUN
+
+.. list-table:: One transistor cell type at a time (bench ``closure``, schematic and behavioural, tt, 500 MHz)
+   :header-rows: 1
+
+   * - transistor cell
+     - instances
+     - lock held
+     - lock (cycles)
+     - ``code_rep``
+     - static error (ps)
+     - power of the cell's supplies (mW)
+     - wall time
+   * - ``tap_buf``
+     - 22
+     - yes
+     - 314
+     - 80
+     - +1.08
+     - 1.39 (main 0.45, replica 0.65, ref 0.29)
+     - 31 min
+   * - ``pd``
+     - 4
+     - yes
+     - 314
+     - 77
+     - +0.14
+     - 0.007
+     - 11 min

@@ -24,7 +24,7 @@ First review
      - breaks function
      - ``div8``, the reference paths, the replica and the lanes run from the ungated ``ref_buf``; only the
        main line's ``in_stage`` is gated by ``launch``.
-     - The loop bench (transistor run: the replica and the logic clock run while the main line is gated).
+     - The loop bench's transistor run and bench ``detect``: ``div8``, the replica and the reference paths run from ``ref_buf`` while ``launch`` holds the main line empty.
    * - DR2
      - A first-edge decision lasted half a period; at 1000 MHz, ss_hot, a reset at the reference's fall let a
        late tap read "early", so 915 to 1220 MHz ended in a harmonic lock.
@@ -100,12 +100,12 @@ Second review
      - With the line free-running and tap 8 leading by 200 ps at 500 MHz, the detector releases its decision at the reference fall, when the flop samples it, so the search can discard the right half.
      - breaks function
      - Every decision is a first-edge decision. One-shot gates hold both detector inputs high after their first edge, so the decision holds until the logic drops ``launch``.
-     - Fixed. Bench ``detect`` has cases with the tap leading and lagging by up to 40 % of a period and checks that every decision holds until it is read.
+     - Fixed. Bench ``detect`` checks that every decision holds until it is read and resets after, with taps on both sides of one period; in its first round tap 5 leads E1 by 40 % of a period.
    * - R2
      - ``launch`` and ``arm`` came from logic clocked at one eighth of the reference with no retiming, so in_stage and the arm gate could select edges that are not adjacent, and a tap delay of 1.5 periods could read as under one.
      - breaks harmonic freedom
      - ``launch`` is retimed by a flop on the falling reference edge and ``arm`` by a second flop one reference cycle later, both in the core.
-     - Fixed. Bench ``detect`` sweeps the arrival of ``launch_req`` across a whole reference period.
+     - Fixed. Bench ``detect`` raises ``launch_req`` at three phases of the reference period (0.1, 0.55, where the flop samples, and 0.8) and prints the margin left before E0 for each.
    * - R3
      - Moving the live replica code from 63 to 64 changes all seven bits while edges are in the line. Skewed bits can give a unit code 0 for a moment (up to 80 ps on one edge, against 25 ps).
      - blocks ramp_error

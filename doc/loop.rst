@@ -53,4 +53,60 @@ The power excludes the lane input stages on ``vdd_lane``. The power of the logic
 Results
 -------
 
-LOOP_RESULTS
+From one ``signoff run`` of this revision (schematic, 500 MHz). Wall times are those of that run,
+with the other benches running beside it on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure (run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, lock code (line)
+     - 0, 28
+     - 0, none (2.17 ns at code 0)
+     - 1, 63
+   * - settling lock held, lock time (settling)
+     - 1, 629 ns
+     - not run
+     - 1, 629 ns
+   * - replica code at the end (settling)
+     - 28
+     - not run
+     - 62
+   * - wrong decisions, divider count (transistors)
+     - 0, right
+     - 0, right
+     - 0, right
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2033 ps
+     - 2209 ps (code 3)
+     - 2024 ps
+   * - lock_held
+     - 1
+     - 0
+     - 1
+   * - static error, tap 8 minus tap 0 minus one period (transistors)
+     - -6.99 ps
+     - +141.45 ps
+     - +2.07 ps
+   * - power without lanes (transistors)
+     - 8.51 mW
+     - 7.48 mW
+     - 9.60 mW
+   * - wall time: line, settling, transistors
+     - 841 s, 764 s, 624 s
+     - 405 s, none, 924 s
+     - 1078 s, 640 s, 657 s
+
+Power by block at tt (transistors, mW): main line units 2.23, replica units 2.39, replica tap
+buffers 0.81, main tap buffers 0.76, reference input stages 0.69, clock buffer and divider 0.38,
+bias 0.34, reference tap buffers 0.31, replica input stage 0.21, main input stage 0.20, detectors
+0.16, launch and arm flops 0.03; lane input stages 0.53 (excluded). The main line runs for the
+whole transistor run because ``launch`` stays high after the one launch, while in the loop it runs
+for about two of every three logic cycles, so its share is over-counted.
+
+The static error at tt has tap 8 early: the replica's running delay at code 28 is about 7 ps under
+one period, while the main line's first edge at the same code is 2001 ps, just late.

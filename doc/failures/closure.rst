@@ -82,3 +82,15 @@ full deck, although a single line with the same tolerance repeated exactly.
 
 Fix: none needed for the result (lock held, replica still), but precision runs keep the default
 ``reltol`` of 1e-3, which gave 0.3 ps of spread at 500 MHz.
+
+Swap runs lost without output
+-----------------------------
+
+Seen: the chain of swap runs stopped during the ``ref_buf`` run, with an empty output file and
+no ngspice log, and the ``div8`` and ``dff`` runs never started.
+
+Cause: not found. The chain script and its ngspice process were gone while other simulations
+were using about 3 GB each on the machine.
+
+Fix: the ``ref_buf`` and ``div8`` runs were started again by hand. The ``dff`` run was dropped
+for lack of time.

@@ -56,14 +56,17 @@ measures start half a period before E1.
 Reset check taken too early
 ---------------------------
 
-Seen: a ``detect`` run counted 12 decisions wrong, each with the right sign and
-held, but not reset at the end of the round.
+Seen: a ``detect`` run at tt counted 12 decisions wrong, each with the right sign
+and held, but not reset at the end of the round. After a first fix, a run at
+ss_hot counted the four decisions of one round wrong in the same way.
 
-Cause: the check came three periods after ``launch_req`` fell. The gate takes
-about 0.5 ns to clear after its enable falls, and at 707 MHz ``launch_req`` fell
-just after a sampling edge, so ``launch`` fell one period later than planned.
+Cause: the check came three periods after ``launch_req`` fell, then two periods
+and 1.5 ns after. When ``launch_req`` falls just after a sampling edge,
+``launch`` falls one period later than planned, and at ss_hot a gate takes
+0.65 ns to clear after its enable falls and the pd 0.5 ns to reset after both
+inputs are low, through its series 0.3 um pfets.
 
-Fix: the round runs two periods plus 1.5 ns past the fall of ``launch_req``, and
+Fix: the round runs two periods plus 2.5 ns past the fall of ``launch_req``, and
 the check is taken 0.2 ns before the end.
 
 Core deck spent minutes in netlist expansion

@@ -1,0 +1,69 @@
+Detector path
+=============
+
+Each of the four detectors compares the first edge of a main-line tap (5, 6, 7 or 8) with the
+reference edge E1. Both inputs pass identical one-shot ``gate`` cells, the ``pd`` decides and holds,
+and two ``dff`` cells sample its outputs on falling edges of ``ck`` until the logic reads them. The
+same ``dff`` retimes ``launch`` and ``arm`` in the core.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - cell
+     - ports
+     - design
+   * - ``pd``
+     - ``ref fb up_n dn_n vdd vss``
+     - Symmetric latch after the paper's Section 2.1. The input that rises first pulls its own node
+       low through a device enabled by the other node, and the winner holds the other node high.
+       Both nodes precharge only while both inputs are low, so the first decision holds as long as
+       either input stays high. Input and cross pairs are 1/0.3 um for matching; two inverters
+       buffer each node so that flop kickback stays off the latch.
+   * - ``gate``
+     - ``in en out vdd vss``
+     - An arm latch is set by ``en`` and a low ``in``, and cleared by ``en`` low. A fire latch, enabled
+       by the arm latch, is set by the next rising ``in`` and holds ``out`` high until ``en`` falls.
+       The timed path (``in`` to ``fire_n`` to ``out``) uses 0.3 um devices and does not pass through
+       the arm latch, so the delay does not depend on when ``en`` rose.
+   * - ``dff``
+     - ``d clk q qb vdd vss``
+     - Master-slave flop on the falling edge of ``clk``. ``clk`` drives half of the pass gates directly,
+       and ``q`` comes from the slave through one inverter, for a clock-to-output time of 145 ps at tt
+       and 182 ps at ss_hot into the 60 fF of ``launch``.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - run
+     - what it shows
+     - result (schematic)
+   * - ``make dr3`` (bench ``pd_offset.py``)
+     - ``pd`` and its flops through the protocol, offset of fb from ref swept over half a period each
+       way at 400 and 600 MHz, every offset of 5 ps or more must read with the right sign
+     - no wrong sign at tt, ss_hot and ff_cold; the decision threshold lies within 0.02 ps (tt),
+       0.72 ps (ss_hot) and 0.47 ps (ff_cold) of zero
+   * - ``make dr4`` (bench ``path_offset.py``)
+     - both detector inputs driven from one edge through identical ``tap_buf`` and ``gate`` paths
+       with their real loads, arrival difference at the ``pd``
+     - 0.05 ps (tt), 0.04 ps (ss_hot), 0.01 ps (ff_cold), against 3 ps
+   * - bench ``detect`` (row first_edge)
+     - With band and code forced to the fastest (band 0, code 0) and the slowest (band 3, code 127) line,
+       the reference frequency is set so that tap 8 lies 0.96, 2.0 and 4.16 periods after E0, so the four
+       detectors see about 0.6 to 4.2 periods on both sides of one period and at 1.5 and 2 periods;
+       ``launch_req`` rises at 0.1, 0.55 and 0.8 of a period; a tap within 20 ps of one period is not
+       judged. A decision is wrong if its sign is wrong, if it does not hold until read, or if it
+       does not reset after.
+     - 0 wrong of 12 at tt; 4 of 12 at ss_hot (right sign and held, but not reset by the end of the
+       round at 924 MHz, see the loop failure notes); ff_cold not measured in the recorded run, whose
+       simulation was stopped before it ended
+
+The DR3 runs were made before the last change of the ``dff`` (its clock-to-output path) and were not
+repeated after it; the DR4 runs used the present cells.

@@ -1,0 +1,81 @@
+Loop bench: design failures
+===========================
+
+Whole transistor deck too slow for a settling run
+-------------------------------------------------
+
+Seen: the whole core with the co-simulated logic ran 46 ns of simulated time in 322 s of transient
+analysis after 268 s of netlist expansion at tt (about 5,000 time points, 15,700 equations), so a
+settling run of about 1 us from a preset start would take about two hours a corner.
+
+Cause: about 2,900 BSIM4 devices with continuous activity on the replica, the four reference paths
+and the clock tree keep the time step short, and device evaluation dominates the time a point.
+
+Fix: the loop bench makes the specification's split run (see the loop bench page); the whole-deck
+rate stays measurable with ``make loop-whole``.
+
+A line delay taken modulo the period
+------------------------------------
+
+Seen: the first line runs gave 360 ps at code 54 and 986 ps at code 127.
+
+Cause: with a running clock, the last rise of tap 8 minus the last rise of tap 0 is the line delay
+modulo one period, and the line delay is close to one period.
+
+Fix: the line runs measure the first edge from an empty line, tap 0 to tap 8, which is also the
+delay that a first-edge decision compares with the period.
+
+Straight-line bracket of the lock code
+--------------------------------------
+
+Seen: a straight line through codes 0, 54 and 127 missed the lock code, because the first-edge delay
+at code 127 is 4.95 ns against 3.26 ns at code 126 (tt, band 0).
+
+Cause: the delay unit's last code is far off its trend (see the delay unit's failure notes).
+
+Fix: the bench brackets the period with a grid of codes 16 apart and then runs every code of the
+bracket. The anomaly itself is not mended yet.
+
+Divider count judged on the reset edge
+--------------------------------------
+
+Seen: the transistor run reported a wrong divider count although ``clk_logic`` had a period of 16 ns.
+
+Cause: ``div8`` drives its output high once as ``rst_n`` releases, and that edge was counted as a
+period.
+
+Fix: only edges after the first four reference cycles are counted.
+
+Inner node probed but not saved
+-------------------------------
+
+Seen: every loop run failed at the transistor run with "no such vector as v(xcore.xdetection.m0)".
+
+Cause: the deck's ``save`` list named only the outer nets, so the main line's tap nodes that the new
+measures probe were not kept.
+
+Fix: the two tap nodes are in the ``save`` list.
+
+Slow corner past the measure window
+-----------------------------------
+
+Seen: at ss_hot the line run stopped with "out of interval" at code 80 of band 0.
+
+Cause: tap 8 did not rise within three periods of the first edge.
+
+Fix: a tap 8 that has not risen within the run counts as later than one period, and a band that
+cannot reach one period is reported (``period_in_reach = 0``, no lock) instead of voiding the run.
+
+Running clock in the main line at the slow corner
+-------------------------------------------------
+
+Seen: bench ``detect`` at ss_hot, 924 MHz, band 0, code 0: taps 6 and 8 never rose and tap 5 rose
+3.3 periods after E0 instead of 1.27. Every decision still read late and held, but the detectors
+had not reset by the end of the round, so four decisions counted wrong.
+
+Cause: once ``launch`` is high the main ``in_stage`` passes the running clock. At ss_hot a unit's
+edges take about 400 ps, so 540 ps pulses shrink along the line and the falling edge catches E0.
+
+Fix (not made yet, listed with row first_edge): the main ``in_stage`` passes exactly one edge and
+holds its output high until ``launch`` falls, as the plan has it, so the line never carries a pulse
+train during a decision.

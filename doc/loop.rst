@@ -11,7 +11,8 @@ Why the loop runs split
 The whole transistor core (about 2,900 BSIM4 devices with the replica, four reference paths and
 every tap load) with the co-simulated logic runs at about 7 s of wall time per nanosecond of
 simulated time on one ngspice thread, after about 270 s of netlist expansion. The figures come
-from the loop bench's whole-deck mode at tt over 20 reference cycles (``make loop-whole``). From a preset start three codes off, the logic needs three tracking rounds of four
+from one run of the whole deck at tt over 20 reference cycles, made while the bench was written;
+``make loop-whole`` repeats that run with the bench's present whole-deck mode, which has not been run since. From a preset start three codes off, the logic needs three tracking rounds of four
 first-edge decisions (about 580 ns) to declare lock, and one more round to show that lock holds,
 so a settling run on transistors would take about two hours at one corner. The loop bench
 therefore makes the two runs that the specification allows in its place, and every figure it

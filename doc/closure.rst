@@ -253,3 +253,11 @@ before that window and stayed high.
      - +0.14
      - 0.007
      - 11 min
+   * - ``ref_buf``
+     - 1
+     - yes
+     - 299
+     - 77
+     - +0.15
+     - 0.23
+     - 8 min

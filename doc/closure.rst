@@ -13,8 +13,9 @@ Each stand-in has exactly the ports of its transistor cell and keeps the measure
 one-shot gates, detector decisions held until both inputs are low, flops that sample on the
 falling clock edge, and a launch latch that is transparent only while ``in`` is low. States
 are 1 pF nodes driven by B-source currents, so a delay is ``ln 2 * tau`` of a first-order
-state or the ramp of the unit. Outputs swing from ``vss`` to the ``vdd`` parameter of the
-deck. The cells draw no supply current, so the power figures of a behavioural cell are zero.
+state or the ramp of the unit. For speed every expression reads ground-referenced nodes and
+the ``vdd`` parameter of the deck, so ``vss`` must be at ground. The cells draw no supply
+current, so the power figures of a behavioural cell are zero.
 
 .. list-table::
    :header-rows: 1
@@ -261,3 +262,29 @@ before that window and stayed high.
      - +0.15
      - 0.23
      - 8 min
+   * - ``div8``
+     - 1
+     - yes
+     - 313
+     - 77
+     - +0.16
+     - 0.03
+     - 10 min
+
+Every swapped cell keeps the loop locked. With transistor tap buffers the lock moves from code
+77 to 80. The tap buffer is about 25 ps faster on a unit's ramp (taps 1 to 8) than on an input
+stage's edge (tap 0 and the ref tap), and the loop adds three codes to make up for it. The
+replica has the same difference between ``ph0`` and ``ph8``, so the static error stays at
++1.08 ps. The main line's nine tap buffers draw 0.45 mW although that line carries one edge a
+decision, which has not been explained yet.
+
+Not run yet: ``delay_unit`` with ``bias_gen``, ``in_stage``, ``gate`` and ``dff``, and the
+whole transistor core. From the ``tap_buf`` run (352 transistors, 31 minutes) a preset run
+costs about 4 minutes for every 60 transistors, so ``dff`` (240) needs about 20 minutes,
+``gate`` (440) 35, ``in_stage`` (896) 70, and ``delay_unit`` with ``bias_gen`` (912) about
+70 minutes for 0.87 us. The transistor ``bias_gen`` takes about 0.5 to 1 us to settle after
+``en`` rises, so that run needs 1.5 to 2 us.
+
+The preset search of the script (no ``--band`` or ``--code``) was checked with behavioural
+cells at 500 MHz. It picks band 0 and puts the smallest late code of the free-running line at
+78 (1999.4 ps at code 77), one above the code the closed loop settles on.

@@ -144,7 +144,7 @@ def line_delay(args, band, code, cycles=12):
              f"vband1 band1 0 {{{band >> 1}*vdd}}",
              "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen"]
     lines += [f"vcode{bit} c{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(7)]
-    lines += ["xline ck vdd c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
+    lines += ["xline ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
     lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(t0) v(t8)", f"tran {args.step:.3e} {cycles * period:.4e} 0 {args.step:.3e}",

@@ -120,7 +120,7 @@ def calibration_deck(env):
         lines += [f"xbias{index} vdd b{index}_0 b{index}_1 vbn{index} vbp{index} vdd 0 bias_gen",
                   f"cw_vbn{index} vbn{index} 0 20f $ wire estimate",
                   f"cw_vbp{index} vbp{index} 0 20f $ wire estimate",
-                  f"xline{index} ck launch {code_nodes} vbn{index} vbp{index} {taps} vdd vdd vdd 0 line"]
+                  f"xline{index} ck launch vdd {code_nodes} vbn{index} vbp{index} {taps} vdd vdd vdd 0 line"]
         # the tap buffers of tap 0 and tap k are alike and equally loaded, so their loads are left
         # out: they cancel in the delay and do not reach the units
         saved += [f"v(t{index}_{k})" for k in range(9)]
@@ -172,8 +172,10 @@ def round_deck(env, step):
     request_rise = 2 * period + step["phase"] * period
     read = request_rise + 16 * period
     request_fall = read + 0.1 * period
-    # launch falls within a period, arm one period later, then the gates and the pd reset
-    stop = request_fall + 2 * period + 1.5e-9
+    # The logic holds launch_req low for one logic cycle, eight periods, before the next round.
+    # By then launch and arm have fallen, the gates and the pd have reset and the main line,
+    # which holds its one edge until launch falls, is empty again.
+    stop = request_fall + 8 * period
     lines = [f"first-edge round at {step['frequency'] / 1e6:.1f} MHz", spice.includes(env, "line.spice", "core.spice")]
 
     # supplies, clock and the other loads on ck
@@ -184,7 +186,7 @@ def round_deck(env, step):
               step_source("rst_src", 1.3 * period, stop + period), "rrst rst_src rst_n 50",
               "xdiv ck rst_n clk_logic vdd_clk 0 div8", "cw_clk_logic clk_logic 0 10f $ wire estimate"]
     # the replica and lane input stages only load ck here, held empty
-    lines += [f"xck_load{k} ck 0 ck_load{k}p ck_load{k}n vdd_lane 0 in_stage" for k in range(5)]
+    lines += [f"xck_load{k} ck 0 0 ck_load{k}p ck_load{k}n vdd_lane 0 in_stage" for k in range(5)]
 
     # bias, band and code forced
     lines += bits("band", band, 2) + bits("cm", code, 7)
@@ -270,7 +272,8 @@ def judge_round(waves, times, nominal, vdd):
         reset = (min(level_at(waves, f"v(xdetection.xd{k}.up_n)", end),
                      level_at(waves, f"v(xdetection.xd{k}.dn_n)", end)) > 0.8 * vdd
                  and max(level_at(waves, f"v(xdetection.fb{k})", end),
-                         level_at(waves, f"v(xdetection.ref{k})", end)) < 0.2 * vdd)
+                         level_at(waves, f"v(xdetection.ref{k})", end),
+                         level_at(waves, f"v(xdetection.m{k})", end)) < 0.2 * vdd)
         gate = first_after(waves, f"v(xdetection.ref{k})", half, edge_zero)
         rows.append({"tap": k, "nominal": nominal[k], "ratio": ratio, "right": right, "read": read,
                      "held": held, "reset": reset, "judged": judged, "samples": len(checks),

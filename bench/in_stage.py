@@ -2,8 +2,10 @@
 """in_stage and ref_buf at one corner: usage ``in_stage.py HEADER [FOLDER]``.
 
 The clock comes from a 50 ohm source through ref_buf, which carries its full
-fan-out (eight more in_stage inputs, div8 and the clock wire). Each output of the stage under
-test drives a delay_unit input and a tap_buf.
+fan-out (eight more in_stage inputs, div8 and the clock wire). The stage is under test twice on
+the same launch: with once low, as in the replica, the reference paths and the lanes, and with
+once high, as at the main line's input. Each output of a stage under test drives a delay_unit
+input and a tap_buf.
 """
 
 import pathlib
@@ -18,7 +20,7 @@ import spice  # noqa: E402
 PERIOD = 2e-9
 FIRST_RISE = 0.5e-9
 STOP = 14e-9
-SAVED = ["refclk", "ck", "launch", "outp", "outn", "i(vdut)", "i(vbuf)"]
+SAVED = ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen", "i(vdut)", "i(vbuf)"]
 CELLS = ["in_stage", "ref_buf", "tap_buf", "div8"]
 
 # delay_unit input stand-in: switching devices at the top of their range with
@@ -73,12 +75,16 @@ def deck(header):
              "cck ck 0 20f",
              f"vlaunch lsrc 0 pwl({launch_wave()})",
              "xdrive lsrc launch vload 0 driver",
-             "xdut ck launch outp outn vduts 0 in_stage",
+             "xdut ck launch 0 outp outn vduts 0 in_stage",
              "xunit outp outn vload 0 unit_input",
              "xtap outp outn tap vload 0 tap_buf",
-             "ctap tap 0 8f"]
+             "ctap tap 0 8f",
+             "xonce ck launch vload oncep oncen vload 0 in_stage",
+             "xonce_unit oncep oncen vload 0 unit_input",
+             "xonce_tap oncep oncen once_tap vload 0 tap_buf",
+             "conce_tap once_tap 0 8f"]
     for k in range(8):
-        lines += [f"xfan{k} ck vload fp{k} fn{k} vload 0 in_stage", f"xfanu{k} fp{k} fn{k} vload 0 unit_input"]
+        lines += [f"xfan{k} ck vload 0 fp{k} fn{k} vload 0 in_stage", f"xfanu{k} fp{k} fn{k} vload 0 unit_input"]
     lines += ["xdiv ck vload divout vload 0 div8", "cdiv divout 0 10f",
               ".options method=trap",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -95,7 +101,7 @@ def capacitance_deck(header):
              "vdd vdd 0 {vdd}",
              "vin src 0 pwl(0 0 1n 0 1.06n {vdd} 3n {vdd} 3.06n 0)",
              "vsense src in 0",
-             "xdut in vdd outp outn vdd 0 in_stage",
+             "xdut in vdd 0 outp outn vdd 0 in_stage",
              "xunit outp outn vdd 0 unit_input",
              "xtap outp outn tap vdd 0 tap_buf", "ctap tap 0 8f",
              ".options method=trap",
@@ -116,7 +122,7 @@ def analyse(folder, vdd):
     waves = measure.read_wrdata(folder / "waves.txt", [f"v({n})" if not n.startswith("i(") else n
                                                        for n in SAVED])
     t = waves["v(ck)"][0]
-    v = {name: waves[f"v({name})"][1] for name in ["refclk", "ck", "launch", "outp", "outn"]}
+    v = {name: waves[f"v({name})"][1] for name in ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen"]}
     half = vdd / 2
     figures = {}
 
@@ -175,6 +181,24 @@ def analyse(folder, vdd):
     edge = after(ck_fall, 8.3e-9)
     figures["outp_fall_time_ps"] = (after(f20, edge) - after(f80, edge)) * 1e12
 
+    # once high: one edge after each rise of launch, held until launch falls in a low phase of in
+    once_rise = measure.crossings(t, v["oncep"], half, "rise")
+    first_once = after(once_rise, 2.1e-9)
+    figures["once_first_edge_delay_ps"] = (first_once - first_ck) * 1e12
+    figures["once_first_edge_match_ps"] = figures["once_first_edge_delay_ps"] - figures["first_edge_delay_ps"]
+    figures["once_held_outp_min_v"] = window(t, v["oncep"], first_once + 0.3e-9, 6.0e-9).min()
+    figures["once_held_outn_max_v"] = window(t, v["oncen"], first_once + 0.3e-9, 6.0e-9).max()
+    once_fall = measure.crossings(t, v["oncep"], half, "fall")
+    launch_fall = measure.crossings(t, v["launch"], half, "fall")
+    release = after(once_fall, 5.9e-9)
+    figures["once_release_delay_ps"] = (release - after(launch_fall, 5.9e-9)) * 1e12
+    figures["once_empty_outp_max_v"] = window(t, v["oncep"], release + 0.3e-9, 8.4e-9).max()
+    second_once = after(once_rise, 8.3e-9)
+    figures["once_late_first_edge_delay_ps"] = (second_once - after(ck_rise, 8.3e-9)) * 1e12
+    figures["once_held_late_outp_min_v"] = window(t, v["oncep"], second_once + 0.3e-9, 11.5e-9).min()
+    # launch fell while in was high: the stage lets go when in falls
+    figures["once_end_outp_max_v"] = window(t, v["oncep"], after(once_fall, 11.0e-9) + 0.3e-9, STOP).max()
+
     # ref_buf delay and edges at its full load
     ref_rise = measure.crossings(t, v["refclk"], half, "rise")
     ref_fall = measure.crossings(t, v["refclk"], half, "fall")
@@ -224,6 +248,14 @@ def main():
         failures.append("edge passed after launch fell")
     if figures["last_pulse_fall_delay_ps"] > 1.5 * figures["delay_fall_ps"] + 20:
         failures.append("last pulse not ended by in")
+    if abs(figures["once_first_edge_match_ps"]) > 2:
+        failures.append("first edge with once high differs from once low")
+    if figures["once_held_outp_min_v"] < 0.9 * vdd or figures["once_held_outn_max_v"] > 0.1 * vdd:
+        failures.append("once high: output not held after the first edge")
+    if figures["once_held_late_outp_min_v"] < 0.9 * vdd:
+        failures.append("once high: output not held after the late first edge")
+    if figures["once_empty_outp_max_v"] > 0.1 * vdd or figures["once_end_outp_max_v"] > 0.1 * vdd:
+        failures.append("once high: edge passed while launch was low")
     print(f"corner = {corner}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

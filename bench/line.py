@@ -114,7 +114,7 @@ def deck(env, band, codes, kind, loaded, clock, extra_time=0.0):
         f"vlaunch launchsrc 0 pwl(0 0 {LAUNCH:.4e} 0 {LAUNCH + 50e-12:.4e} {vdd})",
         "rlaunch launchsrc launch 50",
         *code_sources(codes, start, slot, vdd),
-        f"xline ck launch b0 b1 b2 b3 b4 b5 b6 vbn vbp {taps} vdd_in vdd_unit vdd_tap 0 line",
+        f"xline ck launch 0 b0 b1 b2 b3 b4 b5 b6 vbn vbp {taps} vdd_in vdd_unit vdd_tap 0 line",
         *[f"xload{k} t{k} vdd_det vdd_lane 0 tap_load" for k in loaded],
         ".options method=trap",
         ".control",

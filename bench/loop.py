@@ -56,7 +56,10 @@ def first_edge_delays(env, points, name):
              "vband0 band0 0 0", "vband1 band1 0 0",
              "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen"]
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
-    lines += ["xline ck vdd c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
+    # once high as at the main line's input; it rises after the operating point, well before the
+    # first clock edge, so the stage starts with nothing passed
+    lines += ["vonce once 0 pwl(0 0 10p {vdd})",
+              "xline ck vdd once c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
     lines += [".options method=trap", ".control", "set num_threads=1"]
     for index, (band, code) in enumerate(points):

@@ -49,7 +49,7 @@ def deck(env, edge):
               "xarm launch ck arm armb vdd 0 dff",
               "cw_launch launch 0 10f",
               "cw_arm arm 0 10f",
-              "xmain_in ck launch mainp mainn vdd 0 in_stage"]
+              "xmain_in ck launch vdd mainp mainn vdd 0 in_stage"]
     lines += [f"xother_fb{k} 0 launch other_fb{k} vdd 0 gate" for k in range(3)]
     lines += [f"xother_ref{k} 0 arm other_ref{k} vdd 0 gate" for k in range(3)]
 
@@ -65,10 +65,10 @@ def deck(env, edge):
     # two identical paths with the loads they have in the core
     lines += ["xref_tap rp rn rt vdd 0 tap_buf",
               "xref_gate rt arm ref vdd 0 gate",
-              "xref_lane rt 0 rlp rln vdd 0 in_stage",
+              "xref_lane rt 0 0 rlp rln vdd 0 in_stage",
               "xfb_tap fp fn ft vdd 0 tap_buf",
               "xfb_gate ft launch fb vdd 0 gate",
-              "xfb_lane ft 0 flp fln vdd 0 in_stage",
+              "xfb_lane ft 0 0 flp fln vdd 0 in_stage",
               "xpd ref fb up_n dn_n vdd 0 pd",
               "xup up_n ck up upb vdd 0 dff",
               "xdn dn_n ck dn dnb vdd 0 dff"]

@@ -54,7 +54,7 @@ def deck(header, case):
         "vsensep inp_src inp 0", "vsensen inn_src inn 0",
         "xdut inp inn out vdut 0 tap_buf",
         "xgate out vload gout vload 0 gate",
-        "xlane out 0 lanep lanen vload 0 in_stage",
+        "xlane out 0 0 lanep lanen vload 0 in_stage",
         ".options method=trap",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran 1p {STOP:.4e}",

@@ -44,73 +44,46 @@ in_stage
 --------
 
 A latch samples ``launch`` while ``in`` is low and holds it while ``in`` is high.
-Its output, buffered as ``en``, enables a nand with ``in``. The nand output
+Its output, buffered as ``en``, enables a gate ``g = not(en and (in or fired))``.
 ``g`` splits into two paths of equal delay: an always-on pass gate and an
 inverter to ``outp``, and two inverters to ``outn``. A weak cross-coupled pair
 on the outputs pulls their crossings together.
+
+The port ``once`` chooses what passes while the latched ``launch`` is high. With
+``once`` low, ``fired`` stays low and ``in`` passes: this is how the replica, the
+reference paths and the lanes run, with ``launch`` tied high. With ``once`` high,
+as at the main line's input, a static latch sets ``fired`` once the first rising
+edge has passed, and ``g`` then stays low until the latched ``launch`` falls. The
+main line so carries one rising edge a decision, held, and never a pulse that
+could shrink and die on its way (see the failure notes of the loop and of the
+delay unit). ``fired`` is off the timed edge: ``in`` still rises through the same
+series pair, and in both modes the cell is the same, so the main line's first
+edge and the reference paths' edges see the same delay.
 
 .. list-table::
    :header-rows: 1
 
    * - ``launch``
      - ``in``
-     - ``outp``
-     - ``outn``
+     - ``outp``, ``once`` low
+     - ``outp``, ``once`` high
    * - low while ``in`` is low
      - any
      - 0
-     - vdd
+     - 0
    * - high while ``in`` is low
      - any
      - ``in``
-     - not ``in``
+     - ``in`` until it first rises, then 1
    * - changes while ``in`` is high
      - high
      - unchanged
      - unchanged
 
-A ``launch`` that rises while ``in`` is high therefore waits for ``in`` to fall,
-and the first edge passed is always a whole rising edge. A ``launch`` that falls
-while ``in`` is high lets the current pulse end with ``in``.
-
-The stage carries most of its power in its loads. Each output drives roughly
-60 fF (the unit input, the ``tap_buf``, 5 fF of wire and its own drains), which by estimate
-accounts for about 190 uW of the 216 uW at 500 MHz.
-
-tap_buf
--------
-
-Two input inverters, one on each input, drive the latch nodes ``a`` and ``b``,
-which a weak cross-coupled pair keeps complementary. The input pfets are 0.15 um
-long because the longer pfets of the kit have a threshold near 1 V. Two half-size
-inverters share the output. One is fed from ``b`` through an inverter and the
-other from ``a`` through an always-on pass gate of the same delay, so both inputs
-set the output edge and neither side's drive strength dominates the delay.
-
-The first stage uses small devices (1 um nfets of 0.3 um length and 2 um pfets)
-to limit the crowbar current during the 150 to 300 ps input edges.
-
-div8
-----
-
-Three true single-phase clock toggle stages in ripple. Each stage feeds its own
-output back as data, so it toggles on every rising edge of its clock, and each
-output clocks the next stage. The output passes two inverters. Since every stage
-divides on rising edges only, the duty cycle stays near 50 % at any input duty.
-
-While ``rst_n`` is low every stage holds its precharge node high (a pfet in
-parallel with the clocked precharge and a series nfet that opens the evaluation
-path) and an nfet pulls its output low, so ``out`` is 0 whether or not the clock
-runs. After release the first rising edge of ``clk`` starts the count.
-
-Testbenches
------------
-
-Each testbench takes the corner header as its argument, writes its decks and
-waveforms into a run folder outside the repository (the second argument, or a
-folder named after the bench and corner in the current directory), prints its
-figures as ``name = value`` and exits non-zero on a functional failure. Every
-block sits on its own supply.
+``outn`` is the inverse of ``outp``. A ``launch`` that rises while ``in`` is high
+therefore waits for ``in`` to fall, and the first edge passed is always a whole
+rising edge. A ``launch`` that falls while ``in`` is high lets the current pulse
+(or the held edge) end with ``in``.
 
 .. list-table::
    :header-rows: 1
@@ -121,8 +94,8 @@ block sits on its own supply.
    * - ``bench/in_stage.py``
      - 50 ohm source with 50 ps edges at 500 MHz into ``ref_buf``; ``launch`` from
        a flop-sized inverter pair
-     - ``ck`` carries eight more ``in_stage`` inputs, ``div8`` and 20 fF; each
-       output drives a unit-input stand-in (4 um by 0.5 um nfet and pfet) and a
+     - ``ck`` carries the stage twice (``once`` low and high), eight more
+       ``in_stage`` inputs, ``div8`` and 20 fF; each output drives a unit-input stand-in (4 um by 0.5 um nfet and pfet) and a
        ``tap_buf``
    * - ``bench/tap_buf.py``
      - each input from a 0.3 um inverter into 100 fF, scaled for 150 to 300 ps
@@ -133,9 +106,10 @@ block sits on its own supply.
        ``rst_n`` released in a low phase of the clock
      - ``ck`` carries 80 fF more; ``out`` carries 20 fF
 
-The ``in_stage`` testbench holds ``launch`` low for one rising edge, raises it in
-a low phase, drops it in a low phase, raises it in a high phase and drops it in
-a high phase. Delays are taken at half supply from ``ck``. The input capacitance
+The ``in_stage`` testbench runs the stage twice on the same ``launch``, with
+``once`` low and with ``once`` high. It holds ``launch`` low for one rising edge,
+raises it in a low phase, drops it in a low phase, raises it in a high phase and
+drops it in a high phase. Delays are taken at half supply from ``ck``. The input capacitance
 is the charge drawn by ``in`` over a 60 ps ramp divided by the supply. The
 ``tap_buf`` delay is taken from the crossing of ``inp`` and ``inn`` to ``out`` at
 half supply.
@@ -144,9 +118,12 @@ Results
 -------
 
 Runs: ``bench/in_stage.py``, ``bench/tap_buf.py`` and ``bench/div8.py`` with the
-tt, ss_hot and ff_cold headers, schematic.
+tt, ss_hot and ff_cold headers, schematic. The ``in_stage`` and ``ref_buf`` tables come from the
+cell with the ``once`` port; the ``tap_buf`` and ``div8`` tables and the crossings below were run
+with the earlier ``in_stage`` (no ``once``, 9.0 fF input against 10.1 fF now), and were not
+run again.
 
-.. list-table:: in_stage (bench/in_stage.py)
+.. list-table:: in_stage (bench/in_stage.py, the cell with ``once``)
    :header-rows: 1
 
    * - figure
@@ -154,37 +131,48 @@ tt, ss_hot and ff_cold headers, schematic.
      - ss_hot
      - ff_cold
    * - delay, ``in`` rising to ``outp`` (ps)
-     - 177.1
-     - 235.9
-     - 134.6
+     - 185.8
+     - 247.8
+     - 140.9
    * - delay, ``in`` falling to ``outp`` (ps)
-     - 173.9
-     - 222.7
-     - 137.2
+     - 185.8
+     - 238.1
+     - 142.6
    * - first edge after ``launch`` rises (ps)
-     - 177.2
-     - 236.1
-     - 134.6
+     - 186.1
+     - 248.4
+     - 141.0
+   * - first edge with ``once`` high minus with ``once`` low (ps)
+     - 0.03
+     - 0.02
+     - 0.04
+   * - ``launch`` falling to the held ``outp`` falling, ``once`` high (ps)
+     - 347
+     - 474
+     - 263
    * - largest ``outp`` to ``outn`` skew at half supply (ps)
-     - 4.7
-     - 3.6
-     - 4.9
+     - 2.7
+     - 3.2
+     - 5.3
    * - ``outp`` rise and fall, 20 to 80 % (ps)
-     - 74, 58
-     - 92, 78
-     - 62, 46
-   * - largest ``outp`` while held or after a late ``launch`` (mV)
+     - 76, 60
+     - 93, 82
+     - 63, 47
+   * - largest ``outp`` while held empty or after a late ``launch``, both modes (mV)
      - 4
      - 5
-     - 3
-   * - power at 500 MHz with its loads (uW)
-     - 216
-     - 200
-     - 236
+     - 4
+   * - power at 500 MHz with its loads, ``once`` low (uW)
+     - 219
+     - 203
+     - 240
    * - input capacitance of ``in`` (fF)
-     - 9.0
-     - 9.0
-     - 9.1
+     - 10.1
+     - 10.2
+     - 10.2
+
+With ``once`` high the output held above 99 % of the supply from the first edge until the
+release in every run, with ``outn`` below 5 mV.
 
 .. list-table:: ref_buf (bench/in_stage.py)
    :header-rows: 1
@@ -194,17 +182,17 @@ tt, ss_hot and ff_cold headers, schematic.
      - ss_hot
      - ff_cold
    * - delay, rising and falling (ps)
-     - 116, 120
-     - 143, 147
-     - 95, 95
+     - 126, 126
+     - 154, 154
+     - 104, 100
    * - ``ck`` rise and fall, 20 to 80 % (ps)
-     - 80, 61
-     - 93, 80
-     - 70, 49
+     - 95, 68
+     - 109, 88
+     - 82, 53
    * - power at 500 MHz with its load (uW)
-     - 237
-     - 217
-     - 261
+     - 270
+     - 247
+     - 297
 
 .. list-table:: tap_buf (bench/tap_buf.py)
    :header-rows: 1

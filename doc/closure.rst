@@ -275,8 +275,9 @@ Every swapped cell keeps the loop locked. With transistor tap buffers the lock m
 77 to 80. The tap buffer is about 25 ps faster on a unit's ramp (taps 1 to 8) than on an input
 stage's edge (tap 0 and the ref tap), and the loop adds three codes to make up for it. The
 replica has the same difference between ``ph0`` and ``ph8``, so the static error stays at
-+1.08 ps. The main line's nine tap buffers draw 0.45 mW although that line carries one edge a
-decision, which has not been explained yet.
++1.08 ps. The main line's nine tap buffers drew 0.45 mW in these runs because the main input
+stage then passed the running clock while ``launch`` was high. It now passes one edge a decision
+(the clocking page), and these swap runs were not repeated with it.
 
 Not run yet: ``delay_unit`` with ``bias_gen``, ``in_stage``, ``gate`` and ``dff``, and the
 whole transistor core. From the ``tap_buf`` run (352 transistors, 31 minutes) a preset run

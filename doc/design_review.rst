@@ -23,7 +23,8 @@ First review
        the replica.
      - breaks function
      - ``div8``, the reference paths, the replica and the lanes run from the ungated ``ref_buf``; only the
-       main line's ``in_stage`` is gated by ``launch``.
+       main line's ``in_stage`` is gated by ``launch``, and it passes one edge after each rise of
+       ``launch`` and holds it until ``launch`` falls.
      - The loop bench's transistor run and bench ``detect``: ``div8``, the replica and the reference paths run from ``ref_buf`` while ``launch`` holds the main line empty.
    * - DR2
      - A first-edge decision lasted half a period; at 1000 MHz, ss_hot, a reset at the reference's fall let a

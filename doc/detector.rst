@@ -59,11 +59,15 @@ Runs
        the reference frequency is set so that tap 8 lies 0.96, 2.0 and 4.16 periods after E0, so the four
        detectors see about 0.6 to 4.2 periods on both sides of one period and at 1.5 and 2 periods;
        ``launch_req`` rises at 0.1, 0.55 and 0.8 of a period; a tap within 20 ps of one period is not
-       judged. A decision is wrong if its sign is wrong, if it does not hold until read, or if it
-       does not reset after.
-     - 0 wrong of 12 at tt; 4 of 12 at ss_hot (right sign and held, but not reset by the end of the
-       round at 924 MHz, see the loop failure notes); ff_cold not measured in the recorded run, whose
-       simulation was stopped before it ended
+       judged. A decision is wrong if its sign is wrong, if it does not hold until read, or if the
+       gates, the pd and the main line's taps are not back low (pd outputs high) eight periods after
+       ``launch_req`` falls, when the logic may raise it again.
+     - 0 wrong of 12 at tt, ss_hot and ff_cold (``signoff sim`` of bench ``detect`` at each corner,
+       with the one-edge main ``in_stage``). The first edge reached every tap within 0.03 periods
+       of its calibrated delay. At ff_cold the clock stops at 1.25 GHz, so tap 5 lies at 2.33
+       periods in the last round and tap 6 at 2.81.
 
 The DR3 runs were made before the last change of the ``dff`` (its clock-to-output path) and were not
-repeated after it; the DR4 runs used the present cells.
+repeated after it. The DR4 runs used the present cells except the main ``in_stage``, which then
+had no ``once`` port; in that bench it only loads ``ck`` and ``launch``, and the runs were not
+repeated.

@@ -54,8 +54,9 @@ The power excludes the lane input stages on ``vdd_lane``. The power of the logic
 Results
 -------
 
-From one ``signoff run`` of this revision (schematic, 500 MHz). Wall times are those of that run,
-with the other benches running beside it on 8 cores.
+From ``signoff sim`` of bench ``loop`` at each corner on this revision, with the one-edge main
+``in_stage`` (schematic, 500 MHz). Wall times are those of these runs, made side by side with up
+to seven other benches on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +69,11 @@ with the other benches running beside it on 8 cores.
    * - band, lock code (line)
      - 0, 28
      - 0, none (2.17 ns at code 0)
-     - 1, 63
+     - 1, 62
+   * - main line first edge at the lock code (line)
+     - 2003.6 ps
+     - 2166.7 ps (code 0)
+     - 2005.1 ps
    * - settling lock held, lock time (settling)
      - 1, 629 ns
      - not run
@@ -76,38 +81,41 @@ with the other benches running beside it on 8 cores.
    * - replica code at the end (settling)
      - 28
      - not run
-     - 62
+     - 61
    * - wrong decisions, divider count (transistors)
      - 0, right
      - 0, right
      - 0, right
    * - main line first edge in the core at lock + 3 (transistors)
-     - 2033 ps
+     - 2034 ps
      - 2209 ps (code 3)
-     - 2024 ps
+     - 2019 ps
    * - lock_held
      - 1
      - 0
      - 1
    * - static error, tap 8 minus tap 0 minus one period (transistors)
-     - -6.99 ps
-     - +141.45 ps
-     - +2.07 ps
+     - -3.65 ps
+     - +143.48 ps
+     - +6.32 ps
    * - power without lanes (transistors)
-     - 8.51 mW
-     - 7.48 mW
-     - 9.60 mW
+     - 5.45 mW
+     - 4.88 mW
+     - 6.05 mW
    * - wall time: line, settling, transistors
-     - 841 s, 764 s, 624 s
-     - 405 s, none, 924 s
-     - 1078 s, 640 s, 657 s
+     - 503 s, 689 s, 605 s
+     - 261 s, none, 699 s
+     - 500 s, 665 s, 627 s
 
-Power by block at tt (transistors, mW): main line units 2.23, replica units 2.39, replica tap
-buffers 0.81, main tap buffers 0.76, reference input stages 0.69, clock buffer and divider 0.38,
-bias 0.34, reference tap buffers 0.31, replica input stage 0.21, main input stage 0.20, detectors
-0.16, launch and arm flops 0.03; lane input stages 0.53 (excluded). The main line runs for the
-whole transistor run because ``launch`` stays high after the one launch, while in the loop it runs
-for about two of every three logic cycles, so its share is over-counted.
+Power by block at tt (transistors, mW): replica units 2.39, replica tap buffers 0.82, reference
+input stages 0.70, clock buffer and divider 0.39, bias 0.34, reference tap buffers 0.32, replica
+input stage 0.22, detectors 0.13, main line units 0.06, main tap buffers 0.03, launch and arm
+flops 0.03, main input stage 0.01; lane input stages 0.52 (excluded). The main line carries one
+edge in the 20 cycles and then holds it, as it does for each decision in the loop, so its share is
+small. The previous revision's main input stage passed the running clock while ``launch`` was
+high, and the same run gave 8.51 mW at tt, 2.23 mW of it in the main line's units.
 
-The static error at tt has tap 8 early: the replica's running delay at code 28 is about 7 ps under
-one period, while the main line's first edge at the same code is 2001 ps, just late.
+The static error at tt has tap 8 early: the replica's running delay at code 28 is about 4 ps under
+one period, while the main line's first edge at the same code is 2003.6 ps, just late. At ff_cold
+the settling run ended on replica code 61, one under the transistor lock code, and the transistor
+run, which starts the replica on code 62, has tap 8 6.3 ps late.

@@ -4,11 +4,11 @@
 * reference path of one detector, built like the main line's input
 * the dummy unit has its bias off, so it loads the input stage without switching
 .subckt ref_path ck arm rt rg vdd_in vdd_tap vdd_det vdd_lane vss
-xin ck vdd_in rp rn vdd_in vss in_stage
+xin ck vdd_in vss rp rn vdd_in vss in_stage
 xdummy rp rn dp dn vss vss vss vss vss vss vss vss vdd_in vdd_in vss delay_unit
 xtap rp rn rt vdd_tap vss tap_buf
 xgate rt arm rg vdd_det vss gate
-xlane rt vss lp ln vdd_lane vss in_stage
+xlane rt vss vss lp ln vdd_lane vss in_stage
 .ends ref_path
 
 * one detector with its two decision flops
@@ -29,8 +29,8 @@ xsa launch ck arm armb vdd_sync vss dff
 cw_launch launch vss 10f $ wire estimate
 cw_arm arm vss 10f $ wire estimate
 
-* main line, gated by launch
-xmain ck launch cm0 cm1 cm2 cm3 cm4 cm5 cm6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8
+* main line: one edge after each rise of launch, held until launch falls
+xmain ck launch vdd_main_in cm0 cm1 cm2 cm3 cm4 cm5 cm6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8
 + vdd_main_in vdd_main vdd_main_tap vss line
 xml0 m0 vdd_det vdd_lane vss tap_load
 xml1 m1 vdd_det vdd_lane vss tap_load
@@ -41,10 +41,10 @@ xmg5 m5 launch fb5 vdd_det vss gate
 xmg6 m6 launch fb6 vdd_det vss gate
 xmg7 m7 launch fb7 vdd_det vss gate
 xmg8 m8 launch fb8 vdd_det vss gate
-xmn5 m5 vss l5p l5n vdd_lane vss in_stage
-xmn6 m6 vss l6p l6n vdd_lane vss in_stage
-xmn7 m7 vss l7p l7n vdd_lane vss in_stage
-xmn8 m8 vss l8p l8n vdd_lane vss in_stage
+xmn5 m5 vss vss l5p l5n vdd_lane vss in_stage
+xmn6 m6 vss vss l6p l6n vdd_lane vss in_stage
+xmn7 m7 vss vss l7p l7n vdd_lane vss in_stage
+xmn8 m8 vss vss l8p l8n vdd_lane vss in_stage
 
 * reference paths and detectors
 xr5 ck arm rt5 ref5 vdd_ref_in vdd_ref_tap vdd_det vdd_lane vss ref_path
@@ -80,7 +80,7 @@ xdetection ck launch_req vbn vbp cm0 cm1 cm2 cm3 cm4 cm5 cm6
 + vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det vdd_lane vss detection
 
 * replica line, always running
-xrep ck vdd_rep_in cr0 cr1 cr2 cr3 cr4 cr5 cr6 vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
+xrep ck vdd_rep_in vss cr0 cr1 cr2 cr3 cr4 cr5 cr6 vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
 + vdd_rep_in vdd_rep vdd_rep_tap vss line
 xpl0 ph0 vdd_det vdd_lane vss tap_load
 xpl1 ph1 vdd_det vdd_lane vss tap_load
@@ -93,8 +93,8 @@ xpl7 ph7 vdd_det vdd_lane vss tap_load
 xpl8 ph8 vdd_det vdd_lane vss tap_load
 
 * lane input stages on the reference buffer
-xlane1 ck vdd_lane la1p la1n vdd_lane vss in_stage
-xlane2 ck vdd_lane la2p la2n vdd_lane vss in_stage
-xlane3 ck vdd_lane la3p la3n vdd_lane vss in_stage
-xlane4 ck vdd_lane la4p la4n vdd_lane vss in_stage
+xlane1 ck vdd_lane vss la1p la1n vdd_lane vss in_stage
+xlane2 ck vdd_lane vss la2p la2n vdd_lane vss in_stage
+xlane3 ck vdd_lane vss la3p la3n vdd_lane vss in_stage
+xlane4 ck vdd_lane vss la4p la4n vdd_lane vss in_stage
 .ends core

@@ -1,6 +1,6 @@
 * delay line: input stage, eight units, a tap buffer on every tap
-.subckt line ck launch b0 b1 b2 b3 b4 b5 b6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd_in vdd_unit vdd_tap vss
-xin ck launch p0 n0 vdd_in vss in_stage
+.subckt line ck launch once b0 b1 b2 b3 b4 b5 b6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd_in vdd_unit vdd_tap vss
+xin ck launch once p0 n0 vdd_in vss in_stage
 
 * units
 xu1 p0 n0 p1 n1 b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd_unit vss delay_unit
@@ -28,5 +28,5 @@ xt8 p8 n8 t8 vdd_tap vss tap_buf
 * the gate is held off where the tap drives no detector
 .subckt tap_load t vdd_det vdd_lane vss
 xgate t vss gout vdd_det vss gate
-xlane t vss lp ln vdd_lane vss in_stage
+xlane t vss vss lp ln vdd_lane vss in_stage
 .ends tap_load

@@ -1,7 +1,10 @@
 * behavioural stand-in
-.subckt in_stage in launch outp outn vdd vss
+* once low: in passes while the latched launch is high; once high: the first rising edge
+* after launch passes and the output holds high until the latched launch falls
+.subckt in_stage in launch once outp outn vdd vss
 cin in vss 5f
 claunch launch vss 2f
+conce once vss 1f
 
 bsense high 0 v = 0.5*(1+tanh((v(in)-vdd/2)/0.1))
 
@@ -10,8 +13,13 @@ blatch 0 e i = 1p/15p*(1-v(high))*(v(launch)/vdd - v(e))
 ce e 0 1p
 re e 0 1g
 
-* in and the latched launch, exponential edge 60 ps after in
-bpass 0 p i = 1p/87p*(v(high)*v(e) - v(p))
+* fired latch: set once the edge has passed with once high, cleared with the latched launch
+bfire 0 f i = 1p/15p*(v(e)*max(v(f), v(once)/vdd*u(v(p)-0.5)) - v(f))
+cf f 0 1p
+rf f 0 1g
+
+* in, or the fired latch, and the latched launch; exponential edge 60 ps after in
+bpass 0 p i = 1p/87p*(v(e)*max(v(high), v(f)) - v(p))
 cp p 0 1p
 rp p 0 1g
 

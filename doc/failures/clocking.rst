@@ -81,3 +81,48 @@ Cause: the same high pfet threshold at long channel lengths.
 
 Fix: the drivers are plain inverters with 0.3 um devices, scaled to give about
 270 ps edges at tt.
+
+in_stage with one edge: the series pfet slowed the falling output
+-----------------------------------------------------------------
+
+Seen: ``bench/in_stage.py`` at tt, ``once`` low, after the ``fired`` pfet went in series with
+the 3 um ``in`` pfet: ``in`` falling to ``outp`` took 205.7 ps against 177.2 ps rising (3.2 ps
+apart before), which would move every tap's duty by about 1.4 % at 500 MHz.
+
+Cause: ``g`` rises through two pfets in series where one 3 um pfet was before.
+
+Fix: the ``in`` pfet is 4 um and the ``fired`` pfet 8 um. Rising and falling now differ by
+0.04 ps at tt (185.8 ps each), 9.7 ps at ss_hot and 1.7 ps at ff_cold (``bench/in_stage.py``,
+schematic). Wider pairs (5 and 8 um, 6 and 6 um, 6 and 9 um) made the rising edge slower than
+the falling one by 12 to 26 ps at tt. The input capacitance of ``in`` rose from 9.0 to 10.1 fF.
+
+in_stage testbench judged the release of the held edge too early
+----------------------------------------------------------------
+
+Seen: ``bench/in_stage.py`` at ss_hot failed "edge passed while launch was low" for the stage
+with ``once`` high: ``outp`` was still at 0.8 V 0.6 ns after ``launch`` fell.
+
+Cause: the bench looked for an empty output from a fixed time. At ss_hot the ``launch`` driver,
+the enable latch and the ``en`` buffer take 474 ps from ``launch`` falling to ``outp`` falling, so
+the held edge was still ending.
+
+Fix: the bench prints that release delay and looks for an empty output from 0.3 ns after the
+release. Nothing in the cell changed: the next ``launch`` comes a logic cycle (eight periods)
+later.
+
+in_stage fired latch came up set with once low
+----------------------------------------------
+
+Seen: bench ``detect`` at tt and ff_cold stopped with "no E1 at the reference tap of detector 5":
+the reference paths' taps never rose.
+
+Cause: the first ``fired`` latch was ``fired_n = not(en and (gn and once or fired))``. Its hold
+branch did not include ``once``, so with ``launch`` tied high from the start (the reference paths,
+the replica, the lanes) the operating point could settle with ``fired`` high, and ``g`` then stayed
+low for good. The ``in_stage`` bench had not shown it because its stages under test start with
+``launch`` low; its eight load stages had been stuck the same way, which made ``ck`` look lighter.
+
+Fix: ``fired_n = not(en and once and (gn or fired))``, with a pfet on ``once`` that holds
+``fired_n`` high, so a stage with ``once`` low cannot hold ``fired``. Benches that tie ``launch``
+high with ``once`` high (the loop bench's first-edge line run) raise ``once`` 10 ps into the run,
+so the stage starts with nothing passed, as after a ``launch`` that rises from low in the core.

@@ -83,3 +83,31 @@ shortens the pulse until it no longer reaches the switching point of the next.
 
 Fix: none in the cell (no lock uses that setting at 500 MHz). The line bench sweeps the bands
 on a 250 MHz clock and follows each edge through the unit outputs.
+
+First edge lost at the top codes
+--------------------------------
+
+Seen: in the loop bench's first-edge line run at tt, band 0 (empty line, 500 MHz clock passed by
+the main ``in_stage``), the delay rose by about 11 ps a code up to code 126, and code 127 gave
+4.95 ns against 3.26 ns. The steps grew from code 120 (7, 22, 33, 55 and 110 ps). Runs of the
+same deck made while the cause was sought lost the first edge in band 3 from code 112 at tt and
+in band 0 from code 96 at ss_hot.
+
+Cause: the main ``in_stage`` passed the running clock, so the first edge was the leading edge of
+a 1 ns pulse. The two halves of the line are two chains of starved inverters; on a rising input
+every ``outp`` rises through its 0.3 um switch pfet, which turns on about 0.4 V later than the
+nfet. Each unit shortened the high pulse, and the first one shortened most, because every node
+starts from a rail. At code 127 the pulse no longer reached the switching point of unit 8, and the
+bench timed the next edge.
+
+Fix: the main ``in_stage`` now passes one edge after each rise of ``launch`` and holds it until
+``launch`` falls (its ``once`` port), so the first edge is a single step and no pulse can shrink.
+The loop bench's first-edge line run, called for these codes at tt, now gives 3.017, 3.037,
+3.059, 3.082, 3.093, 3.105 and 3.115 ns at codes 118, 120, 122, 124, 125, 126 and 127 of band 0,
+and 3.403, 3.428 and 3.440 ns at codes 124, 126 and 127 of band 3; at ss_hot, band 0, it gives
+3.501, 3.636, 3.752, 3.887, 4.002 and 4.111 ns at codes 88, 96, 104, 112, 120 and 127
+(schematic). The unit itself
+did not change. Wider switch pfets in their own n-well were tried first; at 12 to 16 um they kept
+the first edge to code 127 in band 3 at tt but cut the span to 1.74 and 1.67, and were dropped.
+The replica and the lanes still carry pulses, so the pulses lost at the slowest setting (above)
+still limit a running line there.

@@ -76,6 +76,11 @@ had not reset by the end of the round, so four decisions counted wrong.
 Cause: once ``launch`` is high the main ``in_stage`` passes the running clock. At ss_hot a unit's
 edges take about 400 ps, so 540 ps pulses shrink along the line and the falling edge catches E0.
 
-Fix (not made yet, listed with row first_edge): the main ``in_stage`` passes exactly one edge and
-holds its output high until ``launch`` falls, as the plan has it, so the line never carries a pulse
-train during a decision.
+Fix: the main ``in_stage`` passes exactly one edge and holds its output high until ``launch``
+falls (its ``once`` port), as the plan has it, so the line never carries a pulse train during a
+decision. The ``detect`` bench also judged the reset 1.5 ns after ``arm`` fell, while the gates
+take 0.65 ns to clear and the pd 0.5 ns to reset at ss_hot; it now judges it when the logic may
+raise ``launch_req`` again, eight periods after it fell, and checks there that the main line's taps
+are low too. With both, bench ``detect`` gives 0 wrong of 12 at tt, ss_hot and ff_cold, and the
+first edge reaches every tap within 0.03 periods of its calibrated delay (ss_hot, round 1: tap 5
+at 1.29 periods against 1.28 calibrated, where its first edge came at 3.30 before).

@@ -27,22 +27,27 @@ so no detector can see a harmonic. The replica line and the lanes run continuous
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from one `signoff run` of this
-revision's circuits and benches at the three corners (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C), 500 MHz
-unless a bench says otherwise. The loop figures come from the split run of the loop bench (line runs,
-a settling run on behavioural cells fitted at the corner, and 20 reference cycles on transistors
-started in lock); the loop page says why and which figure comes from which run.
+Every figure below comes from the schematic (no block is drawn yet), from `signoff sim` of each bench
+at each of the three corners (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C) on this
+revision's circuits and benches, 500 MHz unless a bench says otherwise. The loop figures come from the
+split run of the loop bench (line runs, a settling run on behavioural cells fitted at the corner, and
+20 reference cycles on transistors started in lock); the loop page says why and which figure comes
+from which run.
 
 | row | limit | tt | ss_hot | ff_cold | bench and run |
 |---|---|---|---|---|---|
 | lock_typical, lock | held (1) | 1 | 0 | 1 | loop: settling run and transistor run |
-| static_phase_error | at most 15 ps | 7.0 (tap 8 early) | 141 | 2.1 | loop: transistor run, replica tap 8 minus tap 0 minus one period |
-| power, lane lines excluded | at most 12 mW | 8.51 | (7.5) | (9.6) | loop: transistor run; the limit is at tt |
-| first_edge | 0 wrong decisions | 0 of 12 | 4 of 12 | not measured | detect; the ff_cold run of this revision was stopped before it ended |
+| static_phase_error | at most 15 ps | 3.7 (tap 8 early) | 143 | 6.3 | loop: transistor run, replica tap 8 minus tap 0 minus one period |
+| power, lane lines excluded | at most 12 mW | 5.45 | (4.88) | (6.05) | loop: transistor run; the limit is at tt |
+| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
 | band_cover | at least 4 codes | -3 | -33 | 12 | line |
 | band_overlap | at least 4 codes | 116 | 120 | 105 | line |
-| duty (stretch) | at most 3 % | 0.96 | 0.19 | 0.89 | line |
-| logic, logic_reset | 0 | 0, 0 | | | logic (RTL bench and Icarus reset test, no corner) |
+| duty (stretch) | at most 3 % | 1.21 | 0.49 | 0.87 | line |
+| logic, logic_reset | 0 | 0, 0 | | | logic (RTL bench and Icarus reset test, no corner; the previous revision's CI run, same logic) |
+
+At ss_hot no code of the fastest band brings the main line's first edge within one period (2.17 ns
+at code 0 against 2 ns), so the loop cannot lock there; band_cover, lock and static_phase_error stand
+in `signoff/pending` with these figures.
 
 Rows not in the table (tap spacing, lane skew, jitter, the model's rows, harmonic, the logic's flow)
 are not built yet and stand in `signoff/pending` with the cells and faults still to come. The line

@@ -20,7 +20,7 @@ import spice  # noqa: E402
 PERIOD = 2e-9
 FIRST_RISE = 0.5e-9
 STOP = 14e-9
-SAVED = ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen", "i(vdut)", "i(vbuf)"]
+SAVED = ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen", "fp0", "i(vdut)", "i(vbuf)"]
 CELLS = ["in_stage", "ref_buf", "tap_buf", "div8"]
 
 # delay_unit input stand-in: switching devices at the top of their range with
@@ -122,7 +122,7 @@ def analyse(folder, vdd):
     waves = measure.read_wrdata(folder / "waves.txt", [f"v({n})" if not n.startswith("i(") else n
                                                        for n in SAVED])
     t = waves["v(ck)"][0]
-    v = {name: waves[f"v({name})"][1] for name in ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen"]}
+    v = {name: waves[f"v({name})"][1] for name in ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen", "fp0"]}
     half = vdd / 2
     figures = {}
 
@@ -199,6 +199,11 @@ def analyse(folder, vdd):
     # launch fell while in was high: the stage lets go when in falls
     figures["once_end_outp_max_v"] = window(t, v["oncep"], after(once_fall, 11.0e-9) + 0.3e-9, STOP).max()
 
+    # a load stage with launch tied high and once low from the start, as in the replica, the
+    # reference paths and the lanes: it must pass every clock edge from the first
+    figures["tied_high_missed_edges"] = (ck_rise.size
+                                         - measure.crossings(t, v["fp0"], half, "rise").size)
+
     # ref_buf delay and edges at its full load
     ref_rise = measure.crossings(t, v["refclk"], half, "rise")
     ref_fall = measure.crossings(t, v["refclk"], half, "fall")
@@ -256,6 +261,8 @@ def main():
         failures.append("once high: output not held after the late first edge")
     if figures["once_empty_outp_max_v"] > 0.1 * vdd or figures["once_end_outp_max_v"] > 0.1 * vdd:
         failures.append("once high: edge passed while launch was low")
+    if figures["tied_high_missed_edges"] != 0:
+        failures.append("stage with launch tied high and once low does not pass the clock")
     print(f"corner = {corner}")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

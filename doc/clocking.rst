@@ -109,7 +109,9 @@ rising edge. A ``launch`` that falls while ``in`` is high lets the current pulse
 The ``in_stage`` testbench runs the stage twice on the same ``launch``, with
 ``once`` low and with ``once`` high. It holds ``launch`` low for one rising edge,
 raises it in a low phase, drops it in a low phase, raises it in a high phase and
-drops it in a high phase. Delays are taken at half supply from ``ck``. The input capacitance
+drops it in a high phase. It also counts the rising edges of one load stage whose ``launch``
+is tied high and ``once`` low from the start, as in the replica, the reference paths and the
+lanes; it must pass every clock edge. Delays are taken at half supply from ``ck``. The input capacitance
 is the charge drawn by ``in`` over a 60 ps ramp divided by the supply. The
 ``tap_buf`` delay is taken from the crossing of ``inp`` and ``inn`` to ``out`` at
 half supply.

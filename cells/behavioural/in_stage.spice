@@ -13,8 +13,9 @@ blatch 0 e i = 1p/15p*(1-v(high))*(v(launch)/vdd - v(e))
 ce e 0 1p
 re e 0 1g
 
-* fired latch: set once the edge has passed with once high, cleared with the latched launch
-bfire 0 f i = 1p/15p*(v(e)*max(v(f), v(once)/vdd*u(v(p)-0.5)) - v(f))
+* fired latch: set once the edge has passed with once high, cleared with the latched launch;
+* with once low it cannot hold, as in the transistor cell
+bfire 0 f i = 1p/15p*(v(e)*v(once)/vdd*max(v(f), u(v(p)-0.5)) - v(f))
 cf f 0 1p
 rf f 0 1g
 

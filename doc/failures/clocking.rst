@@ -126,3 +126,7 @@ Fix: ``fired_n = not(en and once and (gn or fired))``, with a pfet on ``once`` t
 ``fired_n`` high, so a stage with ``once`` low cannot hold ``fired``. Benches that tie ``launch``
 high with ``once`` high (the loop bench's first-edge line run) raise ``once`` 10 ps into the run,
 so the stage starts with nothing passed, as after a ``launch`` that rises from low in the core.
+The behavioural stand-in had the same hold term and now takes ``once`` into it too. The
+``in_stage`` bench now counts the edges of a load stage with ``launch`` tied high and ``once`` low;
+it missed 7 of 7 with the first latch (run on a copy at tt) and none with the present one at tt
+and ss_hot.

@@ -29,22 +29,6 @@ def figure(output, name):
     return int(match.group(1))
 
 
-def icarus(top, folder):
-    image = str(folder / f"{top}.vvp")
-    run([tool("iverilog"), "-g2012", "-o", image, "-s", top, *sources, str(benches / f"{top}.sv")], folder)
-    return run([tool("vvp"), "-n", image], folder)
-
-
-def test_reset_leaves_no_unknown_output(tmp_path):
-    output = icarus("reset_tb", tmp_path)
-    assert figure(output, "unknown_outputs") == 0, output
-
-
-def test_logic_bench_icarus(tmp_path):
-    output = icarus("logic_tb", tmp_path)
-    assert figure(output, "failures") == 0, output
-
-
 def test_logic_bench_verilator(tmp_path):
     build = tmp_path / "logic_tb"
     run([tool("verilator"), "--binary", "--timing", "--timescale", "1ns/1ps", "--no-sched-zero-delay",

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The logic's reset test and self-checking bench in Icarus."""
+"""The logic's bench around the model machine and its reset test, in Icarus."""
 
 import os
 import pathlib
@@ -7,42 +7,229 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass, field
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from delay_table import synthetic  # noqa: E402
+from dll_model import (BAND, OOR_WAIT, Dll, Parameters, TableEnvironment, lock_code,  # noqa: E402
+                       pick_band)
+
+PCLK_HZ = 100e6
+CONTROL_ADDRESS = 0x04
 
 
-def simulate(top, folder):
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    name: str
+    environment: object
+    cycles: int
+    parameters: Parameters = field(default_factory=Parameters)
+    writes: tuple = ()
+    seed: int = 1
+
+
+class StoppedClock:
+    """A reference that stops for a while: clk_logic makes one long cycle, decisions see the nominal period."""
+
+    def __init__(self, inner, stop_s, length_s):
+        self.inner = inner
+        self.stop_s = stop_s
+        self.length_s = length_s
+        self.pclk_hz = inner.pclk_hz
+
+    def period(self, time_s):
+        if self.stop_s <= time_s < self.stop_s + 20e-9:
+            return self.length_s / 8
+        return self.inner.period(time_s)
+
+    def early(self, band, code, time_s):
+        return self.inner.early(band, code, time_s)
+
+
+def pack(cycle):
+    return (cycle.code_main | cycle.code_rep << 7 | cycle.band << 14 | cycle.state << 16
+            | cycle.launch_req << 20 | cycle.rep_req << 21 | cycle.bias_en << 22 | cycle.lock << 23
+            | cycle.lol << 24 | cycle.oor_hi << 25 | cycle.oor_lo << 26)
+
+
+def ramp(start_hz, end_hz, from_s, to_s):
+    def frequency(time_s):
+        share = min(max((time_s - from_s) / (to_s - from_s), 0.0), 1.0)
+        return start_hz + share * (end_hz - start_hz)
+    return frequency
+
+
+def cases():
+    table = synthetic()
+    on_boundary = 1e12 / table(1, 63)
+    return [
+        Case("lock_500", TableEnvironment(table, 500e6, 11, pclk_hz=PCLK_HZ), 1200),
+        Case("preset_500", TableEnvironment(table, 500e6, 12, pclk_hz=PCLK_HZ), 600,
+             Parameters(preset=(1, 66))),
+        Case("drift", TableEnvironment(table, ramp(500e6, 510e6, 4e-6, 44e-6), 13, pclk_hz=PCLK_HZ), 4000),
+        Case("dither", TableEnvironment(table, on_boundary, 14, pclk_hz=PCLK_HZ), 4000),
+        Case("outside_650", TableEnvironment(table, 650e6, 15, pclk_hz=PCLK_HZ), 9000),
+        Case("open_650", TableEnvironment(table, 650e6, 16, pclk_hz=PCLK_HZ), 9000,
+             Parameters(monitor_open=True), ((CONTROL_ADDRESS, 0x5),)),
+        Case("no_band", TableEnvironment(synthetic(base=2100.0), 500e6, 17, pclk_hz=PCLK_HZ), 3000),
+        Case("clock_stop", StoppedClock(TableEnvironment(table, 500e6, 18, pclk_hz=PCLK_HZ), 6.4e-6, 5e-6), 1200),
+    ]
+
+
+# what each case must show on the model
+
+def first(cycles, test):
+    return next((c.index for c in cycles if test(c)), None)
+
+
+def judge(case, cycles):
+    table = case.environment.inner.table if isinstance(case.environment, StoppedClock) else case.environment.table
+    end = cycles[-1]
+    locked_at = first(cycles, lambda c: c.lock)
+    misses = []
+
+    def expect(condition, message):
+        if not condition:
+            misses.append(message)
+
+    if case.name in ("lock_500", "preset_500", "drift", "dither", "open_650"):
+        frequency = case.environment.frequency(end.time_s)
+        band = case.parameters.preset[0] if case.parameters.preset else pick_band(table, frequency)
+        expect(locked_at is not None, "no lock")
+        expect(end.lock and not end.lol and not end.oor_hi and not end.oor_lo, "not locked at the end, or a flag")
+        expect(end.band == band, f"band {end.band}, not {band}")
+        target = lock_code(table, band, frequency)
+        expect(abs(end.code_rep - target) <= 1, f"code_rep {end.code_rep}, lock code {target}")
+        if locked_at is not None:
+            expect(all(c.lock for c in cycles[locked_at - 1:]), "lock dropped")
+
+    if case.name == "drift" and locked_at is not None:
+        expect(abs(cycles[locked_at + 8].code_rep - end.code_rep) >= 2, "code_rep did not follow the drift")
+
+    if case.name == "dither" and locked_at is not None:
+        settled = cycles[locked_at + 16:]
+        moves = sum(a.code_rep != b.code_rep for a, b in zip(settled, settled[1:]))
+        codes = {c.code_main for c in settled if c.state == 4 and c.launch_req}
+        expect(moves == 0, f"code_rep moved {moves} times on a code boundary")
+        expect(len(codes) > 4, "the main code did not dither")
+
+    if case.name == "outside_650":
+        flagged = first(cycles, lambda c: c.oor_hi)
+        expect(flagged is not None and end.oor_hi and not end.lock, "no oor_hi at 650 MHz, or lock")
+        if flagged is not None:
+            expect(not any(c.lock for c in cycles[flagged - 1:]), "lock while oor_hi")
+            expect(any(c.state == OOR_WAIT for c in cycles[flagged - 1:]), "no retry wait")
+
+    if case.name == "no_band":
+        starts = sum(a.state != BAND and b.state == BAND for a, b in zip(cycles, cycles[1:]))
+        expect(locked_at is None and end.oor_hi, "lock, or no oor_hi, where no band brackets the period")
+        expect(starts >= 2, "the band search was not retried")
+
+    if case.name == "clock_stop":
+        lost = first(cycles, lambda c: c.lol)
+        expect(locked_at is not None and lost is not None and lost > locked_at, "no loss of lock after the stop")
+        expect(end.lock and end.lol, "no lock again after the stop, or the sticky bit cleared")
+
+    return misses
+
+
+# case files for the replay
+
+def write_case(case, folder):
+    dll = Dll(case.environment, case.seed, case.parameters)
+    cycles = [dll.step() for _ in range(case.cycles)]
+    edges = [0, 4 * dll.reference_ps(0)]
+    for period in dll.periods_ps:
+        edges.append(edges[-1] + period)
+
+    folder.mkdir(parents=True, exist_ok=True)
+    preset = case.parameters.preset
+    preset_word = (1 << 9 | preset[0] << 7 | preset[1]) if preset else 0
+    header = [case.cycles, dll.pclk_ps, len(dll.answers), preset_word, len(case.writes)]
+    for address, data in case.writes:
+        header += [address, data]
+    (folder / "header.mem").write_text("\n".join(f"{word:x}" for word in header) + "\n")
+    (folder / "edges.mem").write_text("\n".join(f"{edge:x}" for edge in edges) + "\n")
+    (folder / "answers.mem").write_text(
+        "\n".join(f"{sum(bool(e) << k for k, e in enumerate(answer)):x}" for answer in dll.answers) + "\n")
+    (folder / "expected.mem").write_text("\n".join(f"{pack(c):07x}" for c in cycles) + "\n")
+    return cycles
+
+
+# simulation
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not installed")
+    return path
+
+
+def execute(command, folder, log):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    with (folder / log).open("a") as handle:
+        handle.write(" ".join(command) + "\n" + result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{pathlib.Path(command[0]).name} failed: {(result.stderr or result.stdout).strip()[:400]}")
+    return result.stdout
+
+
+def compile_bench(top, folder):
     sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
     image = folder / f"{top}.vvp"
-    for command in (["iverilog", "-g2012", "-o", str(image), "-s", top, *sources,
-                     str(ROOT / "tests" / "rtl" / f"{top}.sv")],
-                    ["vvp", "-n", str(image)]):
-        if shutil.which(command[0]) is None:
-            raise RuntimeError(f"{command[0]} is not installed")
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        (folder / f"{top}.log").open("a").write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise RuntimeError(f"{command[0]} failed on {top}: {result.stderr.strip()[:400]}")
-    return result.stdout
+    execute([tool("iverilog"), "-g2012", "-o", str(image), "-s", top, *sources,
+             str(ROOT / "tests" / "rtl" / f"{top}.sv")], folder, f"{top}.log")
+    return image
 
 
 def figure(output, name):
     match = re.search(rf"^{name} = (\d+)$", output, re.MULTILINE)
     if not match:
-        raise RuntimeError(f"no '{name}' in the bench's output")
+        raise BenchError(f"no '{name}' in the bench's output")
     return int(match.group(1))
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/logic"))
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"unknown_outputs = {figure(simulate('reset_tb', folder), 'unknown_outputs')}")
-    print(f"failures = {figure(simulate('logic_tb', folder), 'failures')}")
+
+    reset_image = compile_bench("reset_tb", folder)
+    unknown = figure(execute([tool("vvp"), "-n", str(reset_image)], folder, "reset_tb.log"), "unknown_outputs")
+
+    image = compile_bench("logic_tb", folder)
+    failures = 0
+    cycles_run = 0
+    for case in cases():
+        case_folder = folder / case.name
+        cycles = write_case(case, case_folder)
+        misses = judge(case, cycles)
+        output = execute([tool("vvp"), "-n", str(image), f"+case={case_folder}"], folder, "logic_tb.log")
+        if figure(output, "cycles") != case.cycles:
+            raise BenchError(f"{case.name}: the replay stopped early")
+        mismatches = figure(output, "mismatches")
+        protocol = figure(output, "protocol_errors")
+        failures += len(misses) + mismatches + protocol
+        cycles_run += case.cycles
+        locked = first(cycles, lambda c: c.lock)
+        print(f"{case.name}: {case.cycles} cycles, lock at {locked}, band {cycles[-1].band}, "
+              f"code_rep {cycles[-1].code_rep}, rtl mismatches {mismatches}, protocol errors {protocol}, "
+              f"model misses {misses or 'none'}")
+
+    print(f"cases = {len(cases())}")
+    print(f"cycles = {cycles_run}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"failures = {failures}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RuntimeError as failure:
+    except (BenchError, ValueError) as failure:
         print(f"logic bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,187 +1,526 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields, replace
 
 import numpy as np
 
 from delay_table import BANDS, CODES, TAPS
 
 REFERENCE_PER_LOGIC = 8
-LOGIC_PER_DECISION = 3
 DETECTOR_TAPS = (5, 6, 7, 8)
+PCLK_HZ = 100e6
+
+# sequencer states, as on the logic's state output
+RESET, BAND, CHECK, LOCKING, TRACKING, OOR_WAIT = range(6)
 
 
 @dataclass
 class Parameters:
+    # register fields, at their reset values
+    enable: bool = True
+    monitor_open: bool = False
+    force_band: int | None = None
+    force_code: int | None = None
+    window_log2: int = 4
+    average_shift: int = 3
+    lol_rounds: int = 4
+    high_set: int = 3074
+    high_clear: int = 3058
+    low_set: int = 2046
+    low_clear: int = 2056
+
+    # parameters of the logic
     bias_wait: int = 96
-    band_code: int = 54
-    segments: tuple = ((0, 30), (12, 68), (44, 104), (80, 127))
-    window_below: int = 7
-    window_above: int = 8
-    agree: int = 3
+    band_wait: int = 43
     retry_wait: int = 1024
+    probe_code: int = 54
+    segments: tuple = ((0, 30), (12, 68), (44, 104), (80, 127))
+    monitor_window: int = 4096
+    watchdog: int = 256
 
-    # picoseconds; a positive offset makes the tap arrive later at its detector
-    detector_offset: tuple = (0.0, 0.0, 0.0, 0.0)
-    detector_noise: float = 0.0
-    reference_jitter: float = 2.0
-    line_jitter: float = 0.0
-
-
-@dataclass
-class Decision:
-    cycle: int
-    band: int
-    code: int
-    early: tuple
+    # preset start (band, code), held on the preset inputs from reset
+    preset: tuple | None = None
 
 
 @dataclass
-class Run:
+class Cycle:
+    index: int
+    time_s: float
     band: int
-    locked: bool = False
-    oor: bool = False
-    lock_cycles: int | None = None
-    code_rep: int | None = None
-    results: list = field(default_factory=list)
-    result_cycles: list = field(default_factory=list)
-    replica: list = field(default_factory=list)
-    replica_changes: int = 0
-    decisions: list = field(default_factory=list)
-    target: int | None = None
-    settling_cycles: int | None = None
+    code_main: int
+    code_rep: int
+    launch_req: bool
+    lock: bool
+    lol: bool
+    oor_hi: bool
+    oor_lo: bool
+    state: int
+    bias_en: bool = False
+    rep_req: bool = False
 
-    @property
-    def code(self):
-        return self.results[-1] if self.results else None
+
+@dataclass
+class Logic:
+    """Every flop of the clk_logic domain, at its reset value."""
+    reset_first: bool = False
+    reset_n: bool = False
+    captured: bool = False
+
+    # sequencer
+    state: int = RESET
+    bias_en: bool = False
+    band: int = 0
+    code_main: int = 0
+    launch_req: bool = False
+    launched: bool = False
+    second: bool = False
+    count: int = 0
+    low: int = 0
+    high: int = 0
+    round_low: int = 0
+    round_high: int = 0
+    last_result: int = 0
+    older_result: int = 0
+    results_held: int = 0
+    misses: int = 0
+    lock: bool = False
+    lol: bool = False
+    reach_hi: bool = False
+    reach_lo: bool = False
+
+    # replica
+    phase: int = 0
+    code_rep: int = 0
+    rep_req: bool = False
+    ack_first: bool = False
+    ack: bool = False
+    seeded: bool = False
+    jump: bool = False
+    jump_code: int = 0
+    average: int = 0
+
+    # frequency monitor and watchdog restart
+    window_first: bool = False
+    window_sync: bool = False
+    window_last: bool = False
+    primed: bool = False
+    flag_hi: bool = False
+    flag_lo: bool = False
+    monitor_count: int = 0
+    beat: int = 0
+    watchdog_first: bool = False
+    watchdog_sync: bool = False
+    watchdog_last: bool = False
+
+
+@dataclass
+class Watch:
+    """Every flop of the pclk domain that the loop sees, at its reset value."""
+    reset_first: bool = False
+    reset_n: bool = False
+    window_count: int = 0
+    window_toggle: bool = False
+    restart_toggle: bool = False
+    stopped: bool = False
+    idle: int = 0
+    beat_first: bool = False
+    beat_sync: bool = False
+    beat_last: bool = False
+
+
+def window_low(around, size):
+    """First code of a tracking window of size codes around a result, moved inside 0 to 127."""
+    if around + 1 < size // 2:
+        return 0
+    if around + size // 2 > CODES - 1:
+        return CODES - size
+    return around + 1 - size // 2
 
 
 class Dll:
-    """Phase-domain model of the loop, stepped in logic cycles (reference / 8).
+    """The loop logic stepped one clk_logic edge at a time, cycle for cycle as the RTL.
 
-    Every decision is a first-edge decision. The main line lets in one
-    reference edge E0, and detector k compares its tap's first edge with the
-    next reference edge E1:
-
-        early_k = E0 + D(band, code) * k/8 + offset_k + n_k  <  E1
-
-    with E1 - E0 = T + j1 - j0 (j: reference edge jitter), n_k the line and
-    detector noise. A decision takes three logic cycles.
+    Time 0 is the release of rst_n. The first clk_logic edge comes four
+    reference periods later and each next one eight periods after the last.
+    pclk rises at (j + 1/2) of its period. Both are kept in integer
+    picoseconds, and a pclk edge at the same instant as a clk_logic edge
+    samples the clk_logic flops before that edge and the other way round.
     """
 
-    def __init__(self, table, f_ref, seed, parameters=None, band=0):
-        if not f_ref > 0:
-            raise ValueError(f"reference frequency must be positive, not {f_ref!r}")
-        self.table = table
-        self.period = 1e12 / f_ref
+    def __init__(self, environment, seed, parameters=None):
+        self.environment = environment
+        self.seed = seed
         self.parameters = parameters or Parameters()
-        if len(self.parameters.detector_offset) != len(DETECTOR_TAPS):
-            raise ValueError("one detector offset per detector (taps 5, 6, 7, 8)")
-        self.random = np.random.default_rng(seed)
-        self.cycle = 0
-        self.band = band
-        self.code_main = 0
-        self.run = Run(band=band)
-
-    # timing
-
-    def wait(self, cycles):
-        self.cycle += cycles
-
-    def set_band(self, band):
-        # bias settles after every band change
-        self.band = band
-        self.run.band = band
-        self.wait(self.parameters.bias_wait)
-
-    # one first-edge decision on taps 5, 6, 7, 8
-
-    def decide(self, code):
         p = self.parameters
-        self.code_main = code
-        jitter_e0, jitter_e1 = self.random.normal(0.0, p.reference_jitter, 2)
-        unit_noise = self.random.normal(0.0, p.line_jitter / np.sqrt(TAPS), TAPS)
-        detector_noise = self.random.normal(0.0, p.detector_noise, len(DETECTOR_TAPS))
+        if p.force_band is not None and not 0 <= p.force_band < BANDS:
+            raise ValueError(f"forced band {p.force_band} outside 0 to {BANDS - 1}")
+        if p.force_code is not None and not 0 <= p.force_code < CODES:
+            raise ValueError(f"forced code {p.force_code} outside 0 to {CODES - 1}")
+        if p.preset is not None and not (0 <= p.preset[0] < BANDS and 0 <= p.preset[1] < CODES):
+            raise ValueError(f"preset {p.preset} outside the bands and codes")
+        self.pclk_ps = int(round(1e12 / environment.pclk_hz))
+        if self.pclk_ps < 2:
+            raise ValueError(f"pclk of {environment.pclk_hz} Hz is too fast")
+        self.logic = Logic()
+        self.watch = Watch()
+        self.index = 0
+        self.time_ps = 0
+        self.edge_ps = 4 * self.reference_ps(0)
+        self.pclk_index = 0
+        self.answer = (False, False, False, False)
+        self.answers = []
+        self.periods_ps = []
 
-        e0 = jitter_e0
-        e1 = self.period + jitter_e1
-        early = []
-        for index, tap in enumerate(DETECTOR_TAPS):
-            arrival = (e0 + self.table.tap(self.band, code, tap) + np.sum(unit_noise[:tap])
-                       + p.detector_offset[index] + detector_noise[index])
-            early.append(bool(arrival < e1))
+    def reference_ps(self, time_ps):
+        period = self.environment.period(time_ps * 1e-12)
+        if not period > 0:
+            raise ValueError(f"reference period {period!r} at {time_ps} ps")
+        return int(round(period * 1e12))
 
-        self.wait(LOGIC_PER_DECISION)
-        self.run.decisions.append(Decision(self.cycle, self.band, code, tuple(early)))
-        return dict(zip(DETECTOR_TAPS, early))
+    def pclk_edge_ps(self, index):
+        return index * self.pclk_ps + self.pclk_ps // 2
 
-    def early(self, code, tap=8):
-        return self.decide(code)[tap]
+    # one clk_logic edge
 
-    # start-up and band search
+    def step(self):
+        edge = self.edge_ps
+        while self.pclk_edge_ps(self.pclk_index) < edge:
+            self.watch = self.clock_watch(self.watch, self.logic)
+            self.pclk_index += 1
+        seen = self.watch
+        while self.pclk_edge_ps(self.pclk_index) == edge:
+            self.watch = self.clock_watch(self.watch, self.logic)
+            self.pclk_index += 1
 
-    def band_search(self):
+        self.index += 1
+        self.time_ps = edge
+        self.logic = self.clock_logic(self.logic, seen)
+        period = REFERENCE_PER_LOGIC * self.reference_ps(edge)
+        self.periods_ps.append(period)
+        self.edge_ps = edge + period
+        return self.cycle()
+
+    def config(self, logic):
+        # the first edge after reset sees the configuration copy at its reset value of zero
         p = self.parameters
-        early_bands = []
-        for band in range(BANDS):
-            if band != self.band:
-                self.set_band(band)
-            if self.early(p.band_code):
-                early_bands.append(band)
-        chosen = max(early_bands, default=0)
-        if chosen != self.band:
-            self.set_band(chosen)
+        if not logic.captured:
+            return replace(Parameters(), enable=False, monitor_open=False, force_band=None, force_code=None,
+                           window_log2=0, average_shift=0, lol_rounds=0,
+                           high_set=0, high_clear=0, low_set=0, low_clear=0)
+        return p
 
-        in_range = self.early(0) and not self.early(CODES - 1)
-        self.run.oor = not in_range
-        return in_range
+    def cycle(self):
+        s = self.logic
+        c = self.config(s)
+        monitor_hi = s.flag_hi and not c.monitor_open
+        monitor_lo = s.flag_lo and not c.monitor_open
+        oor_hi = s.reach_hi or monitor_hi
+        oor_lo = s.reach_lo or monitor_lo
+        return Cycle(index=self.index, time_s=self.time_ps * 1e-12, band=s.band, code_main=s.code_main,
+                     code_rep=s.code_rep, launch_req=s.launch_req, lock=s.lock and not (oor_hi or oor_lo),
+                     lol=s.lol, oor_hi=oor_hi, oor_lo=oor_lo, state=s.state, bias_en=s.bias_en,
+                     rep_req=s.rep_req)
 
-    # coarse lock: taps 5, 6, 7 at the slowest code
+    # pclk domain: monitor window and watchdog
 
-    def coarse_lock(self):
-        early = self.decide(CODES - 1)
-        count = sum(early[tap] for tap in (5, 6, 7))
-        return self.parameters.segments[count]
+    def clock_watch(self, w, logic):
+        p = self.parameters
+        n = replace(w, reset_first=True, reset_n=w.reset_first)
+        if not w.reset_n:
+            return n
 
-    # binary search for the smallest late code in low..high
+        heartbeat = bool(logic.beat & 4)
+        n.beat_first, n.beat_sync, n.beat_last = heartbeat, w.beat_first, w.beat_sync
 
-    def search(self, low, high):
-        while low < high:
-            middle = (low + high) // 2
-            if self.early(middle):
-                low = middle + 1
+        if w.window_count == p.monitor_window - 1:
+            n.window_count = 0
+            n.window_toggle = not w.window_toggle
+        else:
+            n.window_count = w.window_count + 1
+
+        if w.beat_sync != w.beat_last:
+            n.idle, n.stopped = 0, False
+        elif not w.stopped:
+            if w.idle == p.watchdog - 1:
+                n.stopped = True
+                n.restart_toggle = not w.restart_toggle
             else:
-                high = middle
-        return low
+                n.idle = w.idle + 1
+        return n
 
-    def tracking_round(self, centre):
+    # clk_logic domain
+
+    def clock_logic(self, s, watch):
+        n = replace(s, reset_first=True, reset_n=s.reset_first)
+        if not s.reset_n:
+            return n
+        c = self.config(s)
+        n.captured = True
+
+        n.watchdog_first, n.watchdog_sync, n.watchdog_last = watch.restart_toggle, s.watchdog_first, s.watchdog_sync
+        watchdog_restart = s.watchdog_sync != s.watchdog_last
+        monitor_flag = (s.flag_hi or s.flag_lo) and not c.monitor_open
+
+        events = self.sequencer(s, n, c, monitor_flag, watchdog_restart)
+        self.replica(s, n, c, *events)
+        self.frequency_monitor(s, n, c, watch)
+        return n
+
+    def sequencer(self, s, n, c, monitor_flag, watchdog_restart):
         p = self.parameters
-        width = p.window_below + p.window_above
-        low = min(max(centre - p.window_below, 0), CODES - 1 - width)
-        return self.search(low, low + width)
+        restart = False
+        early = self.answer if s.launched else (False, False, False, False)
+        tap8 = early[3]
 
-    # lock and replica
+        # binary search step: the result is the smallest code at which tap 8 reads late
+        middle = (s.low + s.high) >> 1
+        next_low, next_high = (middle + 1, s.high) if tap8 else (s.low, middle)
+        search_done = next_low >= next_high
+        found = next_high
 
-    def add_result(self, result):
-        run = self.run
-        run.results.append(result)
-        run.result_cycles.append(self.cycle * REFERENCE_PER_LOGIC)
+        size = 1 << min(max(c.window_log2, 2), 6)
+        result_low = window_low(found, size)
+        result_high = result_low + size - 1
 
-        recent = run.results[-self.parameters.agree:]
-        agreed = len(recent) == self.parameters.agree and len(set(recent)) == 1
-        if agreed and not run.locked:
-            run.locked = True
-            run.lock_cycles = self.cycle * REFERENCE_PER_LOGIC
-            run.code_rep = result
-        elif agreed and result != run.code_rep:
-            run.code_rep = result
-            run.replica_changes += 1
-        run.replica.append(run.code_rep)
+        agree = s.results_held == 2 and found == s.last_result == s.older_result
+        window_edge = found in (s.round_low, s.round_high, 0, CODES - 1)
+        lost = s.lock and window_edge and c.lol_rounds != 0 and s.misses + 1 >= c.lol_rounds
+
+        reading = c.enable and s.launched and not restart and not watchdog_restart and not monitor_flag
+        result_valid = reading and search_done and s.state in (LOCKING, TRACKING)
+        lock_event = result_valid and not s.lock and agree
+        preset_load = s.state == RESET and c.enable and p.preset is not None
+        unlocked_event = s.state != RESET and (not c.enable or restart or watchdog_restart
+                                               or (monitor_flag and s.state != OOR_WAIT)
+                                               or (result_valid and lost))
+
+        start_band = c.force_band if c.force_band is not None else 2
+        start_probe = c.force_band is None
+
+        def start_band_search(wait):
+            n.band = start_band
+            n.state = BAND if start_probe else CHECK
+            n.second = False
+            n.code_main = p.probe_code if start_probe else 0
+            n.count = wait
+
+        def open_round(low, high):
+            n.low, n.high = low, high
+            n.round_low, n.round_high = low, high
+            n.code_main = (low + high) >> 1
+
+        if not c.enable:
+            n.state, n.bias_en, n.launch_req, n.launched = RESET, False, False, False
+            n.lock, n.reach_hi, n.reach_lo, n.count = False, False, False, 0
+
+        elif s.state == RESET:
+            n.bias_en = True
+            if p.preset is not None:
+                band, code = p.preset
+                low = window_low(code, size)
+                n.band, n.state = band, TRACKING
+                open_round(low, low + size - 1)
+                n.count, n.results_held, n.misses = 0, 0, 0
+            else:
+                start_band_search(p.bias_wait - 1)
+
+        elif restart or watchdog_restart or (result_valid and lost):
+            start_band_search(p.band_wait - 1 if s.band != start_band else 0)
+            n.launch_req, n.launched, n.lock = False, False, False
+            n.results_held, n.misses = 0, 0
+            if watchdog_restart or (result_valid and lost):
+                n.lol = True
+
+        elif monitor_flag and s.state != OOR_WAIT:
+            n.state, n.launch_req, n.launched, n.lock, n.count = OOR_WAIT, False, False, False, 0
+
+        elif s.state == OOR_WAIT:
+            if s.count + 1 >= p.retry_wait:
+                n.count = 0
+                if not monitor_flag:
+                    start_band_search(p.band_wait - 1 if s.band != start_band else 0)
+            else:
+                n.count = s.count + 1
+
+        elif not s.launched:
+            # code applied; launch once the bias has settled
+            if s.count != 0:
+                n.count = s.count - 1
+            else:
+                n.launch_req = n.launched = True
+                self.answer = tuple(bool(e) for e in self.environment.early(s.band, s.code_main, self.time_ps * 1e-12))
+                if len(self.answer) != len(DETECTOR_TAPS):
+                    raise ValueError(f"early() must give {len(DETECTOR_TAPS)} answers, not {self.answer}")
+                self.answers.append(self.answer)
+
+        else:
+            # read, apply the next code and drop launch_req on the same edge
+            n.launch_req = n.launched = False
+
+            if s.state == BAND:
+                if not s.second:
+                    n.second = True
+                    n.band = 3 if tap8 else 1
+                    n.code_main = p.probe_code
+                    n.count = p.band_wait - 1
+                else:
+                    n.second = False
+                    n.state = CHECK
+                    n.code_main = 0
+                    if not tap8:
+                        n.band = s.band - 1
+                        n.count = p.band_wait - 1
+
+            elif s.state == CHECK:
+                if not s.second:
+                    if tap8:
+                        n.second, n.code_main = True, CODES - 1
+                    else:
+                        n.reach_hi, n.reach_lo, n.state, n.count = True, False, OOR_WAIT, 0
+                else:
+                    n.second = False
+                    if not tap8:
+                        segment = sum(early[:3])
+                        n.reach_hi = n.reach_lo = False
+                        n.state = LOCKING
+                        open_round(*p.segments[segment])
+                    else:
+                        n.reach_hi, n.reach_lo, n.state, n.count = False, True, OOR_WAIT, 0
+
+            elif s.state in (LOCKING, TRACKING):
+                if search_done:
+                    n.state = TRACKING
+                    open_round(result_low, result_high)
+                    n.older_result, n.last_result = s.last_result, found
+                    n.results_held = min(s.results_held + 1, 2)
+                    if agree:
+                        n.lock = True
+                    if not (s.lock and window_edge):
+                        n.misses = 0
+                    elif s.misses != 15:
+                        n.misses = s.misses + 1
+                else:
+                    n.low, n.high = next_low, next_high
+                    n.code_main = (next_low + next_high) >> 1
+
+        return result_valid, found, lock_event, unlocked_event, preset_load
+
+    def replica(self, s, n, c, result_valid, result, lock_event, unlocked_event, preset_load):
+        # the line answers rep_req within a logic cycle, because tap 0 runs eight times faster
+        n.ack_first, n.ack = s.rep_req, s.ack_first
+
+        # average of locked results in 1/256 code, one code of hysteresis either way
+        move, target = False, s.code_rep
+        if c.force_code is not None:
+            move, target = s.code_rep != c.force_code, c.force_code
+        elif s.jump:
+            move, target = True, s.jump_code
+        elif s.seeded and s.code_rep != CODES - 1 and s.average >= (s.code_rep + 1) << 8:
+            move, target = True, s.code_rep + 1
+        elif s.seeded and s.code_rep != 0 and s.average <= (s.code_rep - 1) << 8:
+            move, target = True, s.code_rep - 1
+
+        # four-phase handshake
+        if s.phase == 0:
+            if move:
+                n.code_rep, n.phase = target, 1
+                if c.force_code is None:
+                    n.jump = False
+        elif s.phase == 1:
+            n.rep_req, n.phase = True, 2
+        elif s.phase == 2:
+            if s.ack:
+                n.rep_req, n.phase = False, 3
+        elif not s.ack:
+            n.phase = 0
+
+        if lock_event:
+            n.seeded, n.jump, n.jump_code, n.average = True, True, result, result << 8
+        elif result_valid and s.lock and s.seeded:
+            # a step rounds away from zero both ways, so the average reaches a whole code from either side
+            difference = (result << 8) - s.average
+            rounding = (1 << c.average_shift) - 1 if difference > 0 else 0
+            n.average = s.average + ((difference + rounding) >> c.average_shift)
+
+        if preset_load:
+            n.jump, n.jump_code = True, self.parameters.preset[1]
+        if unlocked_event:
+            n.seeded = False
+
+    def frequency_monitor(self, s, n, c, watch):
+        n.window_first, n.window_sync, n.window_last = watch.window_toggle, s.window_first, s.window_sync
+        n.beat = (s.beat + 1) & 7
+        if s.window_sync != s.window_last:
+            n.monitor_count, n.primed = 1, True
+            if s.primed:
+                count = s.monitor_count
+                if count > c.high_set:
+                    n.flag_hi = True
+                elif count < c.high_clear:
+                    n.flag_hi = False
+                if count < c.low_set:
+                    n.flag_lo = True
+                elif count > c.low_clear:
+                    n.flag_lo = False
+        elif s.monitor_count != 0xFFFF:
+            n.monitor_count = s.monitor_count + 1
 
 
-def pick_band(table, f_ref, offset=0.0, band_code=Parameters.band_code):
-    """Band that a noise-free band search picks: the slowest still early at band_code."""
+# environment built from a delay table
+
+class TableEnvironment:
+    """Reference and main line for the machine, from a table of line delays.
+
+    A detector reports early when
+
+        j0 + D_k(b, c) + sum of unit noise + o_k + n_k  <  T + j1
+
+    with tap k at k/8 of the line delay, j0 and j1 the jitter of the two
+    reference edges, o_k a fixed detector offset and n_k detector noise, all
+    in picoseconds. frequency is in hertz, or a function of time in seconds.
+    """
+
+    def __init__(self, table, frequency, seed, reference_jitter=2.0, detector_offset=(0.0, 0.0, 0.0, 0.0),
+                 detector_noise=0.0, line_jitter=0.0, pclk_hz=PCLK_HZ):
+        if len(detector_offset) != len(DETECTOR_TAPS):
+            raise ValueError("one detector offset per detector (taps 5, 6, 7, 8)")
+        self.table = table
+        self.frequency = frequency if callable(frequency) else (lambda time_s: frequency)
+        if not self.frequency(0.0) > 0:
+            raise ValueError(f"reference frequency must be positive, not {self.frequency(0.0)!r}")
+        self.random = np.random.default_rng(seed)
+        self.reference_jitter = reference_jitter
+        self.detector_offset = tuple(detector_offset)
+        self.detector_noise = detector_noise
+        self.line_jitter = line_jitter
+        self.pclk_hz = pclk_hz
+
+    def period(self, time_s):
+        return 1.0 / self.frequency(time_s)
+
+    def early(self, band, code, time_s):
+        period = self.period(time_s) * 1e12
+        jitter_e0, jitter_e1 = self.random.normal(0.0, self.reference_jitter, 2)
+        unit_noise = self.random.normal(0.0, self.line_jitter / np.sqrt(TAPS), TAPS)
+        detector_noise = self.random.normal(0.0, self.detector_noise, len(DETECTOR_TAPS))
+        answers = []
+        for index, tap in enumerate(DETECTOR_TAPS):
+            arrival = (jitter_e0 + self.table.tap(band, code, tap) + np.sum(unit_noise[:tap])
+                       + self.detector_offset[index] + detector_noise[index])
+            answers.append(bool(arrival < period + jitter_e1))
+        return tuple(answers)
+
+
+def run(environment, seed, parameters=None, cycles=1000):
+    dll = Dll(environment, seed, parameters)
+    return dll, [dll.step() for _ in range(cycles)]
+
+
+# noise-free answers
+
+def pick_band(table, f_ref, offset=0.0, probe_code=Parameters.probe_code):
+    """Band of a noise-free two-probe search: the slowest band still early at the probe code, else band 0."""
     period = 1e12 / f_ref
-    early = [band for band in range(BANDS) if table(band, band_code) + offset < period]
-    return max(early, default=0)
+    band = 3 if table(2, probe_code) + offset < period else 1
+    return band if table(band, probe_code) + offset < period else band - 1
 
 
 def lock_code(table, band, f_ref, offset=0.0):
@@ -194,50 +533,3 @@ def lock_code(table, band, f_ref, offset=0.0):
 def phase_error(table, band, code, f_ref):
     """Static error of a line on this code, tap 8 minus tap 0 minus one period, in ps."""
     return float(table(band, code) - 1e12 / f_ref)
-
-
-def cold_start(table, f_ref, seed, parameters=None, max_cycles=8192):
-    """Run from reset until lock; lock_cycles and result_cycles are in reference cycles."""
-    dll = Dll(table, f_ref, seed, parameters)
-    p = dll.parameters
-    dll.wait(p.bias_wait)
-
-    while not dll.band_search():
-        dll.wait(p.retry_wait)
-        if dll.cycle >= max_cycles:
-            return dll.run
-        if dll.band != 0:
-            dll.set_band(0)
-
-    segment = dll.coarse_lock()
-    dll.add_result(dll.search(*segment))
-    while not dll.run.locked and dll.cycle < max_cycles:
-        dll.add_result(dll.tracking_round(dll.run.results[-1]))
-    return dll.run
-
-
-def track_from_preset(table, f_ref, preset_code, seed, band=None, parameters=None, rounds=32, tolerance=1):
-    """Start in tracking mode from a preset band and code and run a number of rounds.
-
-    The preset counts as the first result and the replica starts on it. The
-    settling time is the end of the first round from which every result stays
-    within tolerance of the noise-free lock code, in reference cycles from reset.
-    """
-    if not 0 <= preset_code < CODES:
-        raise ValueError(f"preset code {preset_code} outside 0 to {CODES - 1}")
-    p = parameters or Parameters()
-    if band is None:
-        band = pick_band(table, f_ref, p.detector_offset[-1], p.band_code)
-    dll = Dll(table, f_ref, seed, p, band)
-    dll.run.code_rep = preset_code
-    dll.add_result(preset_code)
-    for _ in range(rounds):
-        dll.add_result(dll.tracking_round(dll.run.results[-1]))
-
-    run = dll.run
-    run.target = lock_code(table, band, f_ref, p.detector_offset[-1])
-    outside = [k for k, result in enumerate(run.results) if abs(result - run.target) > tolerance]
-    settled_from = outside[-1] + 1 if outside else 0
-    if settled_from < len(run.results):
-        run.settling_cycles = run.result_cycles[settled_from]
-    return run

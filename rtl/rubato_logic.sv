@@ -1,159 +1,199 @@
 module rubato_logic #(
-  parameter int BIAS_WAIT     = 96,
-  parameter int RETRY_WAIT    = 1024,
-  parameter int PROBE_CODE    = 54,
-  parameter int SEGMENT0_LOW  = 0,
-  parameter int SEGMENT0_HIGH = 30,
-  parameter int SEGMENT1_LOW  = 12,
-  parameter int SEGMENT1_HIGH = 68,
-  parameter int SEGMENT2_LOW  = 44,
-  parameter int SEGMENT2_HIGH = 104,
-  parameter int SEGMENT3_LOW  = 80,
-  parameter int SEGMENT3_HIGH = 127,
-  parameter int WINDOW_BELOW  = 7,
-  parameter int WINDOW_ABOVE  = 8
+  parameter int BIAS_WAIT      = 96,
+  parameter int BAND_WAIT      = 43,
+  parameter int RETRY_WAIT     = 1024,
+  parameter int PROBE_CODE     = 54,
+  parameter int SEGMENT0_LOW   = 0,
+  parameter int SEGMENT0_HIGH  = 30,
+  parameter int SEGMENT1_LOW   = 12,
+  parameter int SEGMENT1_HIGH  = 68,
+  parameter int SEGMENT2_LOW   = 44,
+  parameter int SEGMENT2_HIGH  = 104,
+  parameter int SEGMENT3_LOW   = 80,
+  parameter int SEGMENT3_HIGH  = 127,
+  parameter int MONITOR_WINDOW = 4096,
+  parameter int WATCHDOG       = 256
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic [3:0] up_n,
-  input  logic [3:0] dn_n,
-  input  logic       preset_en,
-  input  logic [1:0] preset_band,
-  input  logic [6:0] preset_code,
-  output logic       bias_en,
-  output logic [1:0] band,
-  output logic [6:0] code_main,
-  output logic [6:0] code_rep,
-  output logic       launch_req,
-  output logic       lock,
-  output logic       oor,
-  output logic [3:0] state,
-  output logic [7:0] retries
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  up_n,
+  input  logic [3:0]  dn_n,
+  input  logic        preset_en,
+  input  logic [1:0]  preset_band,
+  input  logic [6:0]  preset_code,
+  input  logic        rep_ack,
+  input  logic        pclk,
+  input  logic        presetn,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [4:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic        bias_en,
+  output logic [1:0]  band,
+  output logic [6:0]  code_main,
+  output logic [6:0]  code_rep,
+  output logic        rep_req,
+  output logic        launch_req,
+  output logic        lock,
+  output logic        lol,
+  output logic        oor,
+  output logic        oor_hi,
+  output logic        oor_lo,
+  output logic [3:0]  state,
+  output logic [7:0]  retries,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr
 );
 
-  logic [1:0] reset_sync;
-  logic       reset_n;
+  logic        reset_n;
+  logic        loop_reset_n;
 
-  logic       request;
-  logic [6:0] request_code;
-  logic [3:0] request_mask;
-  logic       decision_done;
-  logic [3:0] early;
+  logic        enable;
+  logic        monitor_open;
+  logic        force_band_en;
+  logic [1:0]  force_band;
+  logic        force_code_en;
+  logic [6:0]  force_code;
+  logic [2:0]  window_log2;
+  logic [2:0]  average_shift;
+  logic [3:0]  lol_rounds;
+  logic [15:0] high_set;
+  logic [15:0] high_clear;
+  logic [15:0] low_set;
+  logic [15:0] low_clear;
+  logic        restart;
+  logic        lol_clear;
 
-  logic       band_start;
-  logic       band_request;
-  logic [6:0] band_code;
-  logic [3:0] band_mask;
-  logic       band_change;
-  logic [1:0] band_next;
-  logic       band_finished;
-  logic       band_pass;
+  logic        window_toggle;
+  logic        restart_toggle;
+  logic        stopped;
+  logic        heartbeat;
+  logic        monitor_hi;
+  logic        monitor_lo;
+  logic        watchdog_sync;
+  logic        watchdog_last;
+  logic        watchdog_restart;
 
-  logic       coarse_start;
-  logic       coarse_request;
-  logic [6:0] coarse_code;
-  logic [3:0] coarse_mask;
-  logic       coarse_finished;
-  logic [6:0] segment_low;
-  logic [6:0] segment_high;
+  logic        locked;
+  logic        reach_hi;
+  logic        reach_lo;
+  logic        result_valid;
+  logic [6:0]  result;
+  logic        lock_event;
+  logic        unlocked_event;
+  logic        preset_load;
 
-  logic       start_locking;
-  logic       start_tracking;
-  logic       search_request;
-  logic [6:0] search_code;
-  logic [3:0] search_mask;
-  logic       result_valid;
-  logic [6:0] result;
-
-  logic       history_clear;
-  logic       agree;
-  logic [6:0] agreed_code;
-
-  // reset asserts at once and releases on the clock, because div8 holds clk still during reset
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      reset_sync <= '0;
-    else
-      reset_sync <= {reset_sync[0], 1'b1};
-  end
-
-  assign reset_n = reset_sync[1];
-
-  // one requester is active at a time
-  assign request = band_request | coarse_request | search_request;
-
-  always_comb begin
-    if (band_request) begin
-      request_code = band_code;
-      request_mask = band_mask;
-    end else if (coarse_request) begin
-      request_code = coarse_code;
-      request_mask = coarse_mask;
-    end else begin
-      request_code = search_code;
-      request_mask = search_mask;
-    end
-  end
-
-  sequencer #(
-    .BIAS_WAIT  (BIAS_WAIT),
-    .RETRY_WAIT (RETRY_WAIT)
-  ) sequencer (
-    .clk             (clk),
-    .reset_n         (reset_n),
-    .preset_en       (preset_en),
-    .preset_band     (preset_band),
-    .bias_en         (bias_en),
-    .band            (band),
-    .oor             (oor),
-    .state           (state),
-    .band_start      (band_start),
-    .band_change     (band_change),
-    .band_next       (band_next),
-    .band_finished   (band_finished),
-    .band_pass       (band_pass),
-    .coarse_start    (coarse_start),
-    .coarse_finished (coarse_finished),
-    .start_locking   (start_locking),
-    .start_tracking  (start_tracking),
-    .result_valid    (result_valid),
-    .history_clear   (history_clear)
+  // reset asserts at once and releases on each clock, because div8 holds clk still during reset
+  synchroniser reset_synchroniser (
+    .clk     (clk),
+    .reset_n (rst_n),
+    .d       (1'b1),
+    .q       (reset_n)
   );
 
-  decision decision (
-    .clk        (clk),
-    .reset_n    (reset_n),
-    .request    (request),
-    .code       (request_code),
-    .mask       (request_mask),
-    .up_n       (up_n),
-    .dn_n       (dn_n),
-    .launch_req (launch_req),
-    .code_main  (code_main),
-    .done       (decision_done),
-    .early      (early),
-    .retries    (retries)
+  synchroniser loop_reset_synchroniser (
+    .clk     (pclk),
+    .reset_n (rst_n),
+    .d       (1'b1),
+    .q       (loop_reset_n)
   );
 
-  band_search #(
-    .PROBE_CODE (PROBE_CODE)
-  ) band_search (
+  // flags and lock
+  assign oor_hi = reach_hi || monitor_hi;
+  assign oor_lo = reach_lo || monitor_lo;
+  assign oor    = oor_hi || oor_lo;
+  assign lock   = locked && !oor;
+
+  register_block register_block (
+    .pclk          (pclk),
+    .presetn       (presetn),
+    .loop_reset_n  (loop_reset_n),
+    .psel          (psel),
+    .penable       (penable),
+    .pwrite        (pwrite),
+    .paddr         (paddr),
+    .pwdata        (pwdata),
+    .prdata        (prdata),
+    .pready        (pready),
+    .pslverr       (pslverr),
+    .stopped       (stopped),
     .clk           (clk),
     .reset_n       (reset_n),
-    .start         (band_start),
+    .lock          (lock),
+    .lol           (lol),
+    .oor_hi        (oor_hi),
+    .oor_lo        (oor_lo),
+    .state         (state),
     .band          (band),
-    .request       (band_request),
-    .code          (band_code),
-    .mask          (band_mask),
-    .decision_done (decision_done),
-    .tap8_early    (early[3]),
-    .band_change   (band_change),
-    .band_next     (band_next),
-    .finished      (band_finished),
-    .pass          (band_pass)
+    .code_main     (code_main),
+    .code_rep      (code_rep),
+    .enable        (enable),
+    .monitor_open  (monitor_open),
+    .force_band_en (force_band_en),
+    .force_band    (force_band),
+    .force_code_en (force_code_en),
+    .force_code    (force_code),
+    .window_log2   (window_log2),
+    .average_shift (average_shift),
+    .lol_rounds    (lol_rounds),
+    .high_set      (high_set),
+    .high_clear    (high_clear),
+    .low_set       (low_set),
+    .low_clear     (low_clear),
+    .restart       (restart),
+    .lol_clear     (lol_clear)
   );
 
-  coarse_lock #(
+  clock_watch #(
+    .WINDOW   (MONITOR_WINDOW),
+    .WATCHDOG (WATCHDOG)
+  ) clock_watch (
+    .pclk           (pclk),
+    .reset_n        (loop_reset_n),
+    .heartbeat      (heartbeat),
+    .window_toggle  (window_toggle),
+    .restart_toggle (restart_toggle),
+    .stopped        (stopped)
+  );
+
+  frequency_monitor frequency_monitor (
+    .clk           (clk),
+    .reset_n       (reset_n),
+    .window_toggle (window_toggle),
+    .monitor_open  (monitor_open),
+    .high_set      (high_set),
+    .high_clear    (high_clear),
+    .low_set       (low_set),
+    .low_clear     (low_clear),
+    .monitor_hi    (monitor_hi),
+    .monitor_lo    (monitor_lo),
+    .heartbeat     (heartbeat)
+  );
+
+  // watchdog restart, seen once clk_logic runs again
+  synchroniser watchdog_synchroniser (
+    .clk     (clk),
+    .reset_n (reset_n),
+    .d       (restart_toggle),
+    .q       (watchdog_sync)
+  );
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n)
+      watchdog_last <= 1'b0;
+    else
+      watchdog_last <= watchdog_sync;
+  end
+
+  assign watchdog_restart = watchdog_sync != watchdog_last;
+
+  sequencer #(
+    .BIAS_WAIT     (BIAS_WAIT),
+    .BAND_WAIT     (BAND_WAIT),
+    .RETRY_WAIT    (RETRY_WAIT),
+    .PROBE_CODE    (PROBE_CODE),
     .SEGMENT0_LOW  (SEGMENT0_LOW),
     .SEGMENT0_HIGH (SEGMENT0_HIGH),
     .SEGMENT1_LOW  (SEGMENT1_LOW),
@@ -162,59 +202,56 @@ module rubato_logic #(
     .SEGMENT2_HIGH (SEGMENT2_HIGH),
     .SEGMENT3_LOW  (SEGMENT3_LOW),
     .SEGMENT3_HIGH (SEGMENT3_HIGH)
-  ) coarse_lock (
-    .clk           (clk),
-    .reset_n       (reset_n),
-    .start         (coarse_start),
-    .request       (coarse_request),
-    .code          (coarse_code),
-    .mask          (coarse_mask),
-    .decision_done (decision_done),
-    .early         (early[2:0]),
-    .finished      (coarse_finished),
-    .segment_low   (segment_low),
-    .segment_high  (segment_high)
-  );
-
-  binary_search #(
-    .WINDOW_BELOW (WINDOW_BELOW),
-    .WINDOW_ABOVE (WINDOW_ABOVE)
-  ) binary_search (
-    .clk            (clk),
-    .reset_n        (reset_n),
-    .start_locking  (start_locking),
-    .segment_low    (segment_low),
-    .segment_high   (segment_high),
-    .start_tracking (start_tracking),
-    .centre         (preset_code),
-    .request        (search_request),
-    .code           (search_code),
-    .mask           (search_mask),
-    .decision_done  (decision_done),
-    .tap8_early     (early[3]),
-    .result_valid   (result_valid),
-    .result         (result)
-  );
-
-  lock_detect lock_detect (
-    .clk          (clk),
-    .reset_n      (reset_n),
-    .clear        (history_clear),
-    .result_valid (result_valid),
-    .result       (result),
-    .lock         (lock),
-    .agree        (agree),
-    .agreed_code  (agreed_code)
+  ) sequencer (
+    .clk              (clk),
+    .reset_n          (reset_n),
+    .enable           (enable),
+    .force_band_en    (force_band_en),
+    .force_band       (force_band),
+    .window_log2      (window_log2),
+    .lol_rounds       (lol_rounds),
+    .monitor_flag     (monitor_hi || monitor_lo),
+    .restart          (restart),
+    .watchdog_restart (watchdog_restart),
+    .lol_clear        (lol_clear),
+    .preset_en        (preset_en),
+    .preset_band      (preset_band),
+    .preset_code      (preset_code),
+    .up_n             (up_n),
+    .dn_n             (dn_n),
+    .bias_en          (bias_en),
+    .band             (band),
+    .code_main        (code_main),
+    .launch_req       (launch_req),
+    .lock             (locked),
+    .lol              (lol),
+    .reach_hi         (reach_hi),
+    .reach_lo         (reach_lo),
+    .state            (state),
+    .retries          (retries),
+    .result_valid     (result_valid),
+    .result           (result),
+    .lock_event       (lock_event),
+    .unlocked_event   (unlocked_event),
+    .preset_load      (preset_load)
   );
 
   replica replica (
-    .clk         (clk),
-    .reset_n     (reset_n),
-    .load        (start_tracking),
-    .load_code   (preset_code),
-    .agree       (agree),
-    .agreed_code (agreed_code),
-    .code_rep    (code_rep)
+    .clk            (clk),
+    .reset_n        (reset_n),
+    .lock           (locked),
+    .result_valid   (result_valid),
+    .result         (result),
+    .lock_event     (lock_event),
+    .unlocked_event (unlocked_event),
+    .preset_load    (preset_load),
+    .preset_code    (preset_code),
+    .force_code_en  (force_code_en),
+    .force_code     (force_code),
+    .average_shift  (average_shift),
+    .rep_ack        (rep_ack),
+    .code_rep       (code_rep),
+    .rep_req        (rep_req)
   );
 
 endmodule

@@ -1,12 +1,35 @@
-import math
-
 import numpy as np
 import pytest
 
 from delay_table import DelayTable, synthetic
-from dll_model import Dll, Parameters, cold_start, lock_code, phase_error, pick_band, track_from_preset
+from dll_model import (BAND, CHECK, LOCKING, OOR_WAIT, RESET, TRACKING, Dll, Parameters, TableEnvironment,
+                       lock_code, phase_error, pick_band, run, window_low)
 
-QUIET = Parameters(reference_jitter=0.0, bias_wait=4)
+QUIET = dict(reference_jitter=0.0)
+
+
+def quiet(frequency, table=None, **options):
+    return TableEnvironment(table or synthetic(), frequency, 0, **QUIET, **options)
+
+
+def first(cycles, test):
+    return next((c.index for c in cycles if test(c)), None)
+
+
+class Scripted:
+    """Answers from a fixed rule, for the machine's own arithmetic."""
+
+    pclk_hz = 100e6
+
+    def __init__(self, late_from, period_s=2e-9):
+        self.late_from = late_from
+        self.period_s = period_s
+
+    def period(self, time_s):
+        return self.period_s
+
+    def early(self, band, code, time_s):
+        return (True, True, True, code < self.late_from(time_s))
 
 
 # delay table
@@ -59,7 +82,7 @@ def test_table_missing_file(tmp_path):
         DelayTable.from_csv(tmp_path / "none.csv")
 
 
-# quantisation and the decision
+# environment
 
 def test_lock_code_is_smallest_late_code():
     table = synthetic()
@@ -75,137 +98,219 @@ def test_detector_offset_sign():
     # a tap arriving 10 ps late looks late one code earlier
     assert lock_code(table, 1, 500e6, offset=10.0) == 62
     assert lock_code(table, 1, 500e6, offset=-10.0) == 64
-    late_detector = Parameters(reference_jitter=0.0, detector_offset=(0.0, 0.0, 0.0, 10.0))
-    assert Dll(table, 500e6, 0, late_detector, band=1).early(62) is False
-    assert Dll(table, 500e6, 0, QUIET, band=1).early(62) is True
+    late = TableEnvironment(table, 500e6, 0, reference_jitter=0.0, detector_offset=(0.0, 0.0, 0.0, 10.0))
+    assert late.early(1, 62, 0.0)[3] is False
+    assert quiet(500e6).early(1, 62, 0.0)[3] is True
 
 
-@pytest.mark.parametrize("margin, low, high", [(0.0, 0.45, 0.55), (2.83, 0.80, 0.88), (-2.83, 0.12, 0.20), (16.0, 1.0, 1.0)])
+def test_taps_in_order():
+    # taps 5 to 8 at 5/8 to 8/8 of the line: at code 127 of band 1 (2583 ps) against 2 ns, taps 5 and 6 are early
+    assert quiet(500e6).early(1, 127, 0.0) == (True, True, False, False)
+
+
+@pytest.mark.parametrize("margin, low, high", [(0.0, 0.45, 0.55), (2.83, 0.80, 0.88), (-2.83, 0.12, 0.20),
+                                               (16.0, 1.0, 1.0)])
 def test_decision_noise_statistics(margin, low, high):
     # 2 ps rms on each of E0 and E1 is 2.83 ps rms between them
-    table = DelayTable(np.full((4, 128), 2000.0 - margin))
-    dll = Dll(table, 500e6, 5)
-    share = np.mean([dll.early(0) for _ in range(2000)])
+    environment = TableEnvironment(DelayTable(np.full((4, 128), 2000.0 - margin)), 500e6, 5)
+    share = np.mean([environment.early(0, 0, 0.0)[3] for _ in range(2000)])
     assert low <= share <= high
 
 
-def test_decision_takes_three_logic_cycles():
-    dll = Dll(synthetic(), 500e6, 0, QUIET)
-    dll.decide(10)
-    dll.decide(20)
-    assert [decision.cycle for decision in dll.run.decisions] == [3, 6]
-    assert [decision.code for decision in dll.run.decisions] == [10, 20]
+def test_environment_rejects_bad_input():
+    with pytest.raises(ValueError):
+        TableEnvironment(synthetic(), 0.0, 0)
+    with pytest.raises(ValueError):
+        TableEnvironment(synthetic(), 500e6, 0, detector_offset=(0.0, 0.0))
 
 
-# coarse lock
+# the machine
 
-@pytest.mark.parametrize("f_ref, segment", [(700e6, 0), (600e6, 1), (500e6, 2), (560e6, 2), (340e6, 3)])
-def test_coarse_segment_holds_lock_code(f_ref, segment):
-    table = synthetic()
-    band = pick_band(table, f_ref)
-    low, high = Dll(table, f_ref, 0, QUIET, band).coarse_lock()
-    assert (low, high) == QUIET.segments[segment]
-    assert low <= lock_code(table, band, f_ref) <= high
+@pytest.mark.parametrize("around, size, low", [(63, 16, 56), (3, 16, 0), (6, 16, 0), (7, 16, 0), (8, 16, 1),
+                                               (119, 16, 112), (120, 16, 112), (127, 16, 112), (63, 8, 60),
+                                               (63, 64, 32)])
+def test_window_low(around, size, low):
+    assert window_low(around, size) == low
 
-
-# cold start
 
 def test_cold_start_noise_free():
-    run = cold_start(synthetic(), 500e6, 0, QUIET)
-    assert run.locked and not run.oor
-    assert run.band == 1
-    assert run.code == 63 and run.code_rep == 63
-    # bias 4, bands 3 + 3 * (4 + 3), band change 4, code 0 and 127 checks 6,
-    # coarse 3, six search decisions 18, two tracking rounds 24 logic cycles
-    assert run.lock_cycles == 8 * 83
-    assert run.results == [63, 63, 63]
+    dll, cycles = run(quiet(500e6), 0, cycles=200)
+    # reset 3, start 1, bias wait 96, first probe read 1, band wait 43, second probe read 1,
+    # code 0 and code 127 two decisions each, six search decisions, two tracking rounds of eight
+    assert [c.index for c in cycles if c.state == BAND][0] == 4
+    assert first(cycles, lambda c: c.launch_req) == 100
+    assert first(cycles, lambda c: c.state == CHECK) == 145
+    assert first(cycles, lambda c: c.state == LOCKING) == 149
+    assert first(cycles, lambda c: c.state == TRACKING) == 161
+    assert first(cycles, lambda c: c.lock) == 177
+    end = cycles[-1]
+    assert end.band == 1 and end.code_rep == 63 and not (end.oor_hi or end.oor_lo or end.lol)
 
 
-@pytest.mark.parametrize("f_ref", [400e6, 450e6, 500e6, 550e6, 600e6])
-def test_cold_start_with_jitter(f_ref):
+def test_decision_every_two_cycles():
+    dll, cycles = run(quiet(500e6), 0, cycles=200)
+    tracking = cycles[170:200]
+    assert [c.launch_req for c in tracking] == [tracking[0].launch_req, not tracking[0].launch_req] * 15
+    # the code moves only on the edge that lowers launch_req
+    for before, after in zip(cycles, cycles[1:]):
+        if after.code_main != before.code_main or after.band != before.band:
+            assert not after.launch_req
+
+
+def test_round_opens_at_the_last_result():
+    dll, cycles = run(quiet(500e6), 0, cycles=200)
+    launched = [c.code_main for c in cycles[161:177] if c.launch_req]
+    assert launched == [63, 59, 61, 62, 63, 59, 61, 62]
+
+
+@pytest.mark.parametrize("frequency", [400e6, 450e6, 500e6, 550e6, 600e6])
+def test_two_probe_band_search(frequency):
     table = synthetic()
-    band = pick_band(table, f_ref)
-    run = cold_start(table, f_ref, 11)
-    assert run.locked and run.band == band
-    assert abs(run.code_rep - lock_code(table, band, f_ref)) <= 1
+    dll, cycles = run(quiet(frequency), 0, cycles=400)
+    assert cycles[-1].band == pick_band(table, frequency)
+    assert cycles[-1].lock
+    assert abs(cycles[-1].code_rep - lock_code(table, cycles[-1].band, frequency)) <= 0
 
 
-def test_cold_start_repeatable():
-    first = cold_start(synthetic(), 500e6, 3)
-    second = cold_start(synthetic(), 500e6, 3)
-    assert [d.early for d in first.decisions] == [d.early for d in second.decisions]
-
-
-@pytest.mark.parametrize("f_ref", [300e6, 1000e6])
-def test_out_of_reach_raises_oor(f_ref):
-    run = cold_start(synthetic(), f_ref, 0, QUIET, max_cycles=3000)
-    assert run.oor and not run.locked
-    assert run.lock_cycles is None and run.code_rep is None
-
-
-# tracking from a preset
-
-@pytest.mark.parametrize("preset", [60, 66])
-def test_track_from_preset_noise_free(preset):
-    run = track_from_preset(synthetic(), 500e6, preset, 0, parameters=QUIET, rounds=6)
-    assert run.band == 1 and run.target == 63
-    assert run.results == [preset] + [63] * 6
-    # bias 4 and one round of four decisions
-    assert run.settling_cycles == 8 * 12
-    assert run.lock_cycles == 8 * 3 * 12
-    assert run.replica[:3] == [preset] * 3 and run.replica[3:] == [63] * 4
-
-
-def test_track_from_preset_on_target():
-    run = track_from_preset(synthetic(), 500e6, 63, 0, parameters=QUIET, rounds=3)
-    assert run.settling_cycles == 0
-    assert run.lock_cycles == 8 * 2 * 12
-
-
-def test_track_replica_moves_only_on_three_agreeing_results():
-    # a period exactly on code 63 of band 1: the main code dithers between 63 and 64
+def test_pick_band_is_slowest_early_band():
     table = synthetic()
-    run = track_from_preset(table, 1e12 / table(1, 63), 60, 0, band=1, rounds=300)
-    assert run.locked and run.settling_cycles is not None
-    assert set(run.results[1:]) == {63, 64}
-    assert run.replica_changes > 0
-    locked_at = run.result_cycles.index(run.lock_cycles)
-    changes = [k for k in range(locked_at + 1, len(run.replica)) if run.replica[k] != run.replica[k - 1]]
-    assert run.replica_changes == len(changes)
-    for k in changes:
-        assert run.results[k - 2:k + 1] == [run.replica[k]] * 3
+    # band b is early at code 54 while 1702 * 1.13^b < T: 1702, 1923, 2173 and 2456 ps
+    assert pick_band(table, 1e12 / 2500) == 3
+    assert pick_band(table, 1e12 / 2200) == 2
+    assert pick_band(table, 1e12 / 2000) == 1
+    assert pick_band(table, 1e12 / 1800) == 0
+    assert pick_band(table, 1e12 / 1500) == 0
 
 
-@pytest.mark.parametrize("centre, result", [(55, 63), (54, 62), (70, 63), (71, 64)])
-def test_track_window_reach(centre, result):
-    # the window runs from centre - 7 to centre + 8, and the target is code 63
-    dll = Dll(synthetic(), 500e6, 0, QUIET, band=1)
-    assert dll.tracking_round(centre) == result
-    assert len(dll.run.decisions) == 4
+def test_unreachable_period_flags_high_and_retries():
+    dll, cycles = run(quiet(500e6, synthetic(base=2100.0)), 0, cycles=2000)
+    assert not any(c.lock for c in cycles)
+    assert cycles[-1].oor_hi and not cycles[-1].oor_lo
+    waits = [c.index for a, c in zip(cycles, cycles[1:]) if a.state != OOR_WAIT and c.state == OOR_WAIT]
+    searches = [c.index for a, c in zip(cycles, cycles[1:]) if a.state == OOR_WAIT and c.state == BAND]
+    assert len(waits) >= 2 and searches[0] - waits[0] == 1024
 
 
-def test_track_round_codes():
-    dll = Dll(synthetic(), 500e6, 0, QUIET, band=1)
-    dll.tracking_round(63)
-    assert [decision.code for decision in dll.run.decisions] == [63, 59, 61, 62]
+def test_too_slow_reference_flags_low():
+    # at 250 MHz even code 127 of band 3 (3299 ps) is early on tap 8
+    dll, cycles = run(quiet(250e6), 0, cycles=400)
+    assert cycles[-1].oor_lo and not cycles[-1].oor_hi and not cycles[-1].lock
 
 
-def test_track_window_clipped_at_the_ends():
+@pytest.mark.parametrize("frequency, high, low", [(700e6, True, False), (350e6, False, True), (500e6, False, False)])
+def test_monitor_flags(frequency, high, low):
+    dll, cycles = run(quiet(frequency), 0, cycles=int(3.2 * 40.96e-6 * frequency / 8))
+    assert (cycles[-1].oor_hi, cycles[-1].oor_lo) == (high, low)
+    assert cycles[-1].lock == (not high and not low)
+
+
+@pytest.mark.parametrize("high_set, flagged", [(2559, True), (2560, False)])
+def test_monitor_count_at_500_mhz(high_set, flagged):
+    # 4096 pclk cycles of 10 ns hold exactly 2560 clk_logic cycles of 16 ns
+    dll, cycles = run(quiet(500e6), 0, Parameters(high_set=high_set), cycles=3 * 2560)
+    assert cycles[-1].oor_hi == flagged
+    if flagged:
+        # judged at the second window end, the first is partial
+        assert 2 * 2560 <= first(cycles, lambda c: c.oor_hi) <= 2 * 2560 + 8
+
+
+def test_monitor_open_lets_the_reach_check_judge():
+    dll, cycles = run(quiet(700e6), 0, Parameters(monitor_open=True), cycles=3 * 2900)
+    assert cycles[-1].lock and not cycles[-1].oor_hi
+
+
+def moving_lock_point(step_s):
+    return Scripted(lambda time_s: 63 if time_s < step_s else 64)
+
+
+@pytest.mark.parametrize("shift, low, high", [(3, 28, 36), (4, 48, 60)])
+def test_replica_follows_the_average(shift, low, high):
+    # results move from 63 to 64 at 8 us, and the distance d to code 64 (256 at first) falls by
+    # d / 2^shift rounded up each round
+    dll, cycles = run(moving_lock_point(8e-6), 0, Parameters(average_shift=shift), cycles=2000)
+    step = first(cycles, lambda c: c.time_s >= 8e-6)
+    moved = first(cycles, lambda c: c.code_rep == 64)
+    assert cycles[step].code_rep == 63 and moved is not None
+    rounds = (moved - step) / 8
+    assert low <= rounds <= high
+    assert [c.code_rep for c in cycles[moved:]] == [64] * (len(cycles) - moved)
+
+
+def test_replica_still_on_a_boundary():
     table = synthetic()
-    dll = Dll(table, 1e12 / table(0, 3), 0, QUIET)
-    assert dll.tracking_round(1) == 3
-    assert len(dll.run.decisions) == 4
-    dll = Dll(table, 1e12 / (table(0, 127) + 1.0), 0, QUIET)
-    assert dll.tracking_round(125) == 127
-    assert len(dll.run.decisions) == 4
+    environment = TableEnvironment(table, 1e12 / table(1, 63), 3)
+    dll, cycles = run(environment, 3, cycles=5000)
+    locked = first(cycles, lambda c: c.lock)
+    settled = cycles[locked + 16:]
+    assert {c.code_main for c in settled if c.state == TRACKING and c.launch_req} >= {63, 64}
+    assert len({c.code_rep for c in settled}) == 1
 
 
-def test_track_bad_preset():
+def test_replica_handshake():
+    dll, cycles = run(quiet(500e6), 0, cycles=200)
+    moved = first(cycles, lambda c: c.code_rep != 0)
+    # code first, rep_req on the next edge, held until the acknowledge has come through two flops
+    assert [c.rep_req for c in cycles[moved - 2:moved + 5]] == [False, False, True, True, True, False, False]
+    assert cycles[moved - 2].code_rep == 0 and cycles[moved - 1].code_rep == 63
+
+
+@pytest.mark.parametrize("rounds, lost", [(2, True), (4, False)])
+def test_loss_of_lock_on_window_edges(rounds, lost):
+    # the lock point falls from 63 to 39: three rounds end on the window's low edge (56, 49, 42)
+    dll, cycles = run(Scripted(lambda time_s: 63 if time_s < 6e-6 else 39), 0, Parameters(lol_rounds=rounds),
+                      cycles=1000)
+    assert cycles[-1].lol == lost
+    restarted = any(a.state == TRACKING and c.state == BAND for a, c in zip(cycles, cycles[1:]))
+    assert restarted == lost
+    assert cycles[-1].lock and cycles[-1].code_rep == 39
+
+
+def test_watchdog_restarts_after_a_stopped_clock():
+    class Stopping(Scripted):
+        def period(self, time_s):
+            return 5e-6 / 8 if 4e-6 <= time_s < 4.016e-6 else 2e-9
+
+    dll, cycles = run(Stopping(lambda time_s: 63), 0, cycles=600)
+    gap = first(cycles, lambda c: c.time_s > 4.5e-6)
+    assert not cycles[gap - 2].lol and cycles[gap - 2].lock
+    assert cycles[gap + 3].lol and cycles[gap + 3].state == BAND
+    assert cycles[-1].lock and cycles[-1].lol
+
+
+def test_preset_start():
+    dll, cycles = run(quiet(500e6), 0, Parameters(preset=(1, 66)), cycles=100)
+    assert cycles[3].state == TRACKING and cycles[3].band == 1 and cycles[3].bias_en
+    assert cycles[3].code_main == 66
+    assert cycles[-1].lock and cycles[-1].code_rep == 63
+
+
+def test_forced_band_and_code():
+    dll, cycles = run(quiet(500e6), 0, Parameters(force_band=2, force_code=20), cycles=400)
+    assert first(cycles, lambda c: c.state == CHECK) == 4
+    assert cycles[-1].band == 2 and cycles[-1].lock and cycles[-1].code_rep == 20
+
+
+def test_disabled_stays_in_reset():
+    dll, cycles = run(quiet(500e6), 0, Parameters(enable=False), cycles=50)
+    assert all(c.state == RESET and not c.bias_en and not c.launch_req for c in cycles)
+
+
+def test_machine_rejects_bad_input():
     with pytest.raises(ValueError):
-        track_from_preset(synthetic(), 500e6, 128, 0)
+        Dll(quiet(500e6), 0, Parameters(force_band=4))
     with pytest.raises(ValueError):
-        cold_start(synthetic(), 0.0, 0)
+        Dll(quiet(500e6), 0, Parameters(preset=(1, 128)))
 
+    class Short(Scripted):
+        def early(self, band, code, time_s):
+            return (True,)
 
-def test_period_in_picoseconds():
-    assert math.isclose(Dll(synthetic(), 500e6, 0).period, 2000.0)
+    with pytest.raises(ValueError):
+        run(Short(lambda time_s: 63), 0, cycles=200)
+
+    class Stopped(Scripted):
+        def period(self, time_s):
+            return 0.0
+
+    with pytest.raises(ValueError):
+        run(Stopped(lambda time_s: 63), 0, cycles=5)

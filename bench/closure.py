@@ -25,14 +25,14 @@ PRESET_CYCLES = 640
 WINDOW_CYCLES = 150
 
 # logic ports, most significant bit first as d_cosim wants them
-LOGIC_INPUTS = ([f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
+LOGIC_INPUTS = (["pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
                 + [f"dn{tap}" for tap in reversed(TAPS)] + [f"up{tap}" for tap in reversed(TAPS)]
                 + ["rst_n", "clk_logic"])
-LOGIC_OUTPUTS = (["st3", "st2", "st1", "st0", "oor", "lock", "launch_req"]
+LOGIC_OUTPUTS = (["lol", "oor_lo", "oor_hi", "rep_req", "st3", "st2", "st1", "st0", "oor", "lock", "launch_req"]
                  + [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
                  + ["band1", "band0", "bias_en"])
-FROM_CORE = ["clk_logic", "rst_n"] + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS]
-TO_CORE = (["bias_en", "band0", "band1", "launch_req"]
+FROM_CORE = ["clk_logic", "rst_n", "rep_ack"] + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS]
+TO_CORE = (["bias_en", "band0", "band1", "launch_req", "rep_req"]
            + [f"cm{bit}" for bit in range(7)] + [f"cr{bit}" for bit in range(7)])
 RECORDED = LOGIC_OUTPUTS + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS]
 
@@ -223,7 +223,7 @@ def deck(args, library):
               f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}]"
               f" [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] logic",
               f"adac [{' '.join('d_' + name for name in TO_CORE)}] [{' '.join(TO_CORE)}] dac_logic"]
-    preset = {"pen": int(args.mode == "preset"), "pb0": args.band & 1, "pb1": args.band >> 1}
+    preset = {"pen": int(args.mode == "preset"), "pb0": args.band & 1, "pb1": args.band >> 1, "pclk": 0}
     preset.update({f"pc{bit}": (args.code >> bit) & 1 for bit in range(7)})
     lines += [f"a{name} d_{name} {'logic_one' if value else 'logic_zero'}" for name, value in preset.items()]
     lines += [".model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",

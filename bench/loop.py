@@ -171,14 +171,14 @@ def closed_loop_deck(title, includes, library, band, code, cycles, step):
               f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})"]
 
     # preset word, read by the logic at reset release
-    preset = [("pen", 1), ("pb0", band & 1), ("pb1", band >> 1)]
+    preset = [("pen", 1), ("pb0", band & 1), ("pb1", band >> 1), ("pclk", 0)]
     preset += [(f"pc{bit}", (code >> bit) & 1) for bit in range(7)]
     lines += [f"v{name} {name} 0 {{{value}*vdd}}" for name, value in preset]
 
-    inputs = [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
+    inputs = ["pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
     inputs += [f"dn{tap}" for tap in (8, 7, 6, 5)] + [f"up{tap}" for tap in (8, 7, 6, 5)]
     inputs += ["rst_n", "clk_logic"]
-    outputs = ["st3", "st2", "st1", "st0", "oor", "lock", "launch_req"]
+    outputs = ["lol", "oor_lo", "oor_hi", "rep_req", "st3", "st2", "st1", "st0", "oor", "lock", "launch_req"]
     outputs += [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
     outputs += ["band1", "band0", "bias_en"]
     digital = lambda names: " ".join("d_" + name for name in names)  # noqa: E731

@@ -2,14 +2,17 @@ Loop logic
 ==========
 
 The loop logic is synchronous SystemVerilog in ``rtl/``, written for
-sky130_fd_sc_hd and clocked by ``clk_logic`` (the ``div8`` output, 50 to 75 MHz
-in range). Every measurement it makes is a first-edge decision of the detectors
-on taps 5, 6, 7 and 8. From reset it enables the bias, picks a band, picks a
-segment of the code range from the coarse-lock taps, runs a binary search over
-that segment and then tracks with short searches around the last result. The
-replica code follows only results that three consecutive searches agree on,
-after the scheme of "A Low-Jitter Harmonic-Free All-Digital Delay-Locked Loop
-for Multi-Channel Vernier TDC" (Sensors, 2022), Sections 2.3 to 2.5.
+sky130_fd_sc_hd. The loop runs on ``clk_logic`` (the ``div8`` output, 50 to
+75 MHz in range) and the register block on the host's APB clock ``pclk``,
+which is unrelated to the reference. Every measurement the loop makes is a
+first-edge decision of the detectors on taps 5, 6, 7 and 8. From reset it
+enables the bias, finds the band with two probes, checks that the band
+reaches the reference and picks a segment of the code range from the
+coarse-lock taps, runs a binary search over that segment and then tracks with
+short searches around the last result. The replica code follows the average
+of the locked results, after the scheme of "A Low-Jitter Harmonic-Free
+All-Digital Delay-Locked Loop for Multi-Channel Vernier TDC" (Sensors, 2022),
+Sections 2.3 to 2.5, with the changes of the design review.
 
 .. list-table::
    :header-rows: 1
@@ -18,30 +21,31 @@ for Multi-Channel Vernier TDC" (Sensors, 2022), Sections 2.3 to 2.5.
    * - module
      - function
    * - ``rubato_logic``
-     - top level, reset synchroniser, decision request multiplexer
+     - top level, reset synchronisers, flags and ``lock``
    * - ``sequencer``
-     - state, ``bias_en``, ``band``, ``oor``, bias settling and retry timers
-   * - ``decision``
-     - first-edge decision control (launch, wait, read, retry), ``code_main``
-   * - ``band_search``
-     - band probe at ``PROBE_CODE`` and the reach check at codes 0 and 127
-   * - ``coarse_lock``
-     - one decision at code 127 on taps 5 to 7, segment bounds
-   * - ``binary_search``
-     - locking search over the segment, then tracking rounds
-   * - ``lock_detect``
-     - three agreeing results, ``lock``
+     - state, ``bias_en``, ``band``, decisions, band search, reach check,
+       coarse lock, binary search, tracking, lock and loss of lock
    * - ``replica``
-     - ``code_rep``
+     - replica averaging rule, ``code_rep`` and its handshake
+   * - ``frequency_monitor``
+     - ``clk_logic`` count over a ``pclk`` window, ``oor_hi`` and ``oor_lo`` of the monitor
+   * - ``clock_watch``
+     - monitor window and ``clk_logic`` watchdog on ``pclk``
+   * - ``register_block``
+     - APB registers and the crossings between ``pclk`` and ``clk_logic``
+   * - ``synchroniser``
+     - two-flop synchroniser
    * - ``rubato_cosim``
      - d_cosim wrapper with one input and one output vector
 
 Decisions
 ---------
 
-A decision takes three logic cycles. The code is loaded into ``code_main`` on
-the edge that raises ``launch_req``, when ``launch_req`` has already been low
-for at least one cycle, so the line is empty whenever the code or band moves.
+A decision takes two logic cycles. The next code (and band, when it
+changes) is applied on the edge that lowers ``launch_req``, and
+``launch_req`` rises on the following edge, so the main line is empty and
+its code has settled for one logic cycle before the launch. The result is
+read on the next edge, which also applies the code of the next decision.
 
 .. list-table::
    :header-rows: 1
@@ -50,20 +54,24 @@ for at least one cycle, so the line is empty whenever the code or band moves.
    * - edge
      - action
    * - A
-     - ``launch_req`` rises, ``code_main`` and the detector mask are loaded
+     - result of the previous decision read, ``code_main`` (and ``band``)
+       applied, ``launch_req`` falls
    * - A + 1
-     - wait while the decision flops settle
+     - ``launch_req`` rises, unless a bias wait is running
    * - A + 2
-     - ``up_n`` and ``dn_n`` are read and ``launch_req`` falls
-   * - A + 3
-     - earliest next launch
+     - ``up_n`` and ``dn_n`` read, next code applied, ``launch_req`` falls
 
 A detector has decided when exactly one of its two outputs is low. Only the
-detectors that the requester names are checked (tap 8 for band probes and
-searches, taps 5 to 7 for the coarse decision). When any of them has not decided,
-the same code is launched again at A + 3 and the saturating ``retries`` counter
-counts it. Between ``launch_req`` rising and the read there are 16 reference
-cycles, while the detectors decide within about three.
+detectors that the step needs are checked (tap 8 for the probes, the code 0
+check and the searches, all four for the code 127 check). When any of them has
+not decided, the same code is launched again two cycles later and the
+saturating ``retries`` counter counts it. Between ``launch_req`` rising and the
+read there are eight reference cycles, while the launch and arm flops and the
+detectors need about three.
+
+When the band changes, the launch waits ``BAND_WAIT`` logic cycles after the
+change instead of one, and after ``bias_en`` rises it waits ``BIAS_WAIT``
+cycles. Both are counted at 600 MHz (13.3 ns a cycle).
 
 Sequence
 --------
@@ -79,81 +87,142 @@ The ``state`` output carries the sequencer state.
      - action
    * - 0
      - reset
-     - one cycle after the reset is released; enables the bias and selects the
-       cold or the preset start
+     - after the reset and while ``enable`` is low; enables the bias and
+       selects the cold or the preset start
    * - 1
-     - settle
-     - waits ``BIAS_WAIT`` cycles after the bias is enabled and after every band change
-   * - 2
      - band
-     - band probe and reach check
+     - two band probes of tap 8 at ``PROBE_CODE``
+   * - 2
+     - check
+     - tap 8 at code 0, then taps 5 to 8 at code 127
    * - 3
-     - oor wait
-     - ``oor`` high, waits ``RETRY_WAIT`` cycles, then starts again at band 3
-   * - 4
-     - coarse
-     - coarse-lock decision
-   * - 5
      - locking
-     - binary search over the segment
-   * - 6
+     - binary search over the coarse segment
+   * - 4
      - tracking
      - tracking rounds, with and without lock
+   * - 5
+     - oor wait
+     - a range flag stands; the band search is retried after ``RETRY_WAIT`` cycles
 
 Band search
-   Band 3 (slowest) is probed first, with tap 8 at ``PROBE_CODE``. A band that
-   reads late is left for the next faster one, after a fresh bias wait. The
-   first band that reads early is kept, and band 0 is kept when none does. In
-   the kept band code 0 must read early and code 127 late. If either fails,
-   ``oor`` is raised and the search starts again at band 3 after ``RETRY_WAIT``
-   cycles. A passing check clears ``oor``.
+   The bias is enabled with band 2 selected, and the first probe reads tap 8
+   at code 54 in band 2. An early probe moves to band 3, a late one to band 1,
+   and the second probe reads that band. The kept band is the probed one if it
+   read early, otherwise the next faster one (band 2 after band 3, band 0 after
+   band 1), so the slowest band still early at code 54 is kept, or band 0 when
+   none is. The bands are monotonic, so two probes decide among four bands.
+   A kept band that differs from the probed one costs a third band wait.
 
-Coarse lock
-   One decision at code 127 reads taps 5, 6 and 7. The number of early taps
-   (0 to 3) selects the segment. A count is used rather than the pattern, so a
-   bubble cannot leave the segment undefined.
+Reach check and coarse lock
+   In the kept band, tap 8 must read early at code 0. Otherwise ``oor_hi`` is
+   raised (the reference is faster than the line can reach). Then one launch at
+   code 127 reads all four detectors. Tap 8 must read late, otherwise
+   ``oor_lo`` is raised. The number of early taps among 5, 6 and 7 (0 to 3)
+   selects the segment. A count is used rather than the pattern, so a bubble
+   cannot leave the segment undefined. A passing check clears both reach flags.
 
 Locking search
    The binary search over the segment keeps the invariant that the upper
-   bound reads late. Each decision tests the middle code, and the result is the
-   smallest code that reads late. A segment of up to 64 codes takes six
+   bound reads late. Each decision tests the middle code, and the result is
+   the smallest code that reads late. A segment of up to 64 codes takes six
    decisions.
 
 Tracking
-   After every result the next round starts on the same edge, searching the 16
-   codes from result - ``WINDOW_BELOW`` to result + ``WINDOW_ABOVE``. Near the
-   ends the window is shifted to stay inside 0 to 127 instead of being cut, so a
-   round is always four decisions and twelve logic cycles, and its first
-   decision is at the last result. A result can therefore move by at most 8
-   codes up or 7 down in one round.
+   After every result the next round opens on the same edge, over the window
+   of 2\ :sup:`n` codes from result - (2\ :sup:`n-1` - 1) to result +
+   2\ :sup:`n-1`, with n from the ``window`` field (default 4, so 7 below and
+   8 above). Near the ends the window is moved to stay inside 0 to 127 rather
+   than cut, so a round is always n decisions (eight logic cycles by default)
+   and its first decision is at the last result.
 
-Lock and replica
+Lock
    ``lock`` rises when three consecutive results (the locking result counts)
-   are equal, and on that edge ``code_rep`` takes the agreed code. After lock,
-   ``code_rep`` moves only on a later agreement of three consecutive results.
-   Before the first lock of a cold start ``code_rep`` holds 0.
+   are equal. It never stands with ``oor_hi`` or ``oor_lo``.
+
+Replica
+   At lock ``code_rep`` takes the agreed code. After that the replica follows
+   the average of the locked results, an exponential average in 1/256 of a
+   code with a step of 2\ :sup:`-m` of the difference (m from the ``average``
+   field, default 3), each step rounded away from zero. ``code_rep`` moves one
+   code up when the average reaches ``code_rep`` + 1 and one code down when it
+   reaches ``code_rep`` - 1, so a code dithering on a boundary does not move
+   it. After a whole-code step of the lock point the replica follows in about
+   32 rounds (m = 3) or 54 rounds (m = 4), counted from the step to the move in
+``tests/test_model.py``. Before the first lock of a cold
+   start ``code_rep`` holds 0, and after a loss of lock it keeps its code until
+   the next lock.
+
+Replica handshake
+   ``code_rep`` reaches each replica and lane line by a four-phase handshake.
+   The logic changes ``code_rep`` only while ``rep_req`` and its synchronised
+   ``rep_ack`` are both low, and raises ``rep_req`` on the next edge. Each line
+   synchronises ``rep_req`` with two flops on its own tap 0. Their output is
+   ``load``, during which the line register takes ``code_rep``, and is
+   returned as ``rep_ack``. The logic synchronises ``rep_ack`` with two flops,
+   lowers ``rep_req`` when it sees it high and may change ``code_rep`` again
+   once it sees it low. Tap 0 runs eight times faster than ``clk_logic``, so a
+   move takes eight logic cycles and the replica moves at most one code a
+   round.
+
+Loss of lock
+   While locked, a result on an edge of its round's window, or on code 0 or
+   127, counts a miss and any other result clears the count. ``lol_rounds``
+   consecutive misses (default 4, 0 turns the check off) drop ``lock``, set the
+   sticky ``lol`` bit and restart the loop at the band search. So does a
+   stopped ``clk_logic``. The watchdog on ``pclk`` raises ``stopped`` when the
+   logic's heartbeat (``clk_logic`` divided by 8) has not changed for
+   ``WATCHDOG`` pclk cycles, and the restart takes effect once ``clk_logic``
+   runs again. ``lol`` is cleared only by a write of 1 to its status bit or by
+   reset.
+
+Frequency monitor
+   ``clock_watch`` toggles a window bit every ``MONITOR_WINDOW`` pclk cycles
+   (4096, 40.96 us at the stated default pclk of 100 MHz). The monitor counts
+   ``clk_logic`` edges between the synchronised toggles and compares the count
+   with the limit registers. The first, partial window after reset is not
+   judged. A count above ``high_set`` raises the monitor's ``oor_hi``, which
+   clears only below ``high_clear``. A count below ``low_set`` raises its
+   ``oor_lo``, which clears only above ``low_clear``. At pclk = 100 MHz the
+   count is 4096 f\ :sub:`ref` / (8 x 100 MHz), 2560 at 500 MHz, and the
+   defaults below put the flags at 600.6 and 399.6 MHz with 0.5 % hysteresis.
+   For another pclk the limits are rescaled by the host.
+
+Range flags
+   ``oor_hi`` and ``oor_lo`` are the reach flags of the last band check ored
+   with the monitor's flags. While a monitor flag stands the sequencer leaves
+   any search for the oor wait, ``lock`` falls and the search is retried only
+   when the flag has cleared at the end of a 1024-cycle wait. After a failed
+   reach check the search is retried every 1024 cycles. The ``monitor_open``
+   bit ignores the monitor's flags, so the first-edge test alone must refuse
+   lock (the harmonic bench). The monitor needs a whole window before its first
+   verdict, so out of range a lock can be claimed for up to two windows after
+   reset before ``oor_hi`` or ``oor_lo`` takes it away.
 
 Preset start
-   When ``preset_en`` is high on the first edge after the reset is released,
-   the bias is enabled, ``band`` takes ``preset_band``, ``code_rep`` takes
+   When ``preset_en`` is high on the edge that leaves the reset state, the
+   bias is enabled, ``band`` takes ``preset_band``, ``code_rep`` takes
    ``preset_code`` and tracking starts at once with its window around
-   ``preset_code``. There is no bias wait, because the preset bench starts from
-   preset bias voltages. ``lock`` and ``oor`` stay low until three rounds agree.
-   The preset inputs must hold their value for the first three edges after the
-   reset is released.
+   ``preset_code``. There is no bias wait, because the loop bench starts from
+   preset bias voltages. ``lock`` stays low until three results agree. The
+   preset inputs must hold their value for the first four edges after the
+   reset is released. This is how the loop bench starts in tracking mode.
 
 Reset
-   ``rst_n`` resets every flop asynchronously and is released through a
-   two-flop synchroniser. The asynchronous assertion is needed because ``div8``
-   stops ``clk_logic`` while ``rst_n`` is low. Every reset value is 0, so a
-   Verilator model whose state starts at zero is already in reset.
+   ``rst_n`` resets every flop of the loop asynchronously, and is released
+   through a two-flop synchroniser in each clock domain. The asynchronous
+   assertion is needed because ``div8`` stops ``clk_logic`` while ``rst_n`` is
+   low. The loop's side of ``pclk`` (window, watchdog, crossings) is reset by
+   ``rst_n`` too, and the APB registers by ``presetn``. The first edge after
+   the release copies the registers, and the second leaves the reset state.
 
 Timing
 ------
 
-Lock times are counted in logic cycles from the release of ``rst_n``, in the
-RTL bench ``tests/rtl/logic_tb.sv`` with its behavioural line (Icarus and
-Verilator give the same figures).
+Cycle counts are from the release of ``rst_n``, with no detector noise and the
+synthetic delay table of the model, run by ``tests/test_model.py`` and
+``model/dll_model.py``. The RTL gives the same counts, because the logic bench
+replays these runs.
 
 .. list-table::
    :header-rows: 1
@@ -161,23 +230,32 @@ Verilator give the same figures).
 
    * - sequence
      - logic cycles
-   * - first launch after the bias is enabled, and after a band change
-     - ``BIAS_WAIT`` + 1
-   * - each band probed and left
-     - ``BIAS_WAIT`` + 4 (28)
-   * - tracking round
-     - 12
-   * - cold start to lock, band 3 kept, six-decision segment, no jitter
-     - 84
-   * - cold start to lock, band b kept
-     - 84 + 28 (3 - b)
+   * - reset synchroniser, register copy, start
+     - 4
+   * - enable to the first launch
+     - ``BIAS_WAIT`` (96)
+   * - band change to the next launch
+     - ``BAND_WAIT`` (43)
+   * - decision
+     - 2
+   * - tracking round (16-code window)
+     - 8
+   * - cold start to lock at 400 or 500 MHz (band 3 or 1 kept, six-decision segment)
+     - 177
+   * - cold start to lock at 600 MHz (band 0 kept after band 1, third band wait)
+     - 219
+   * - the same with the plan's waits of 23 and 12
+     - 73 and 84
    * - preset start to lock, preset three codes above the lock point
-     - 40
+     - 28
 
-A lock point within about the detector jitter of a code boundary makes the
-results dither by one code, and three equal results can then take several more
-rounds. With 2 ps rms of decision jitter the cold starts of the bench took up
-to 204 cycles.
+``BIAS_WAIT`` covers the bias generator's measured settling after enable
+(1.16 us at the worst crossing) and ``BAND_WAIT`` its measured settling to
+0.5 % after a band change (565 ns at ss_hot), both at 600 MHz. The plan's
+targets are 300 ns to 0.5 % after enable and 150 ns to 2 % after a band
+change, and the waits shrink with them. A lock point within about the
+detector jitter of a code boundary makes the results dither by one code, so
+three equal results can take several more rounds.
 
 Parameters
 ----------
@@ -190,15 +268,17 @@ Parameters
      - default
      - meaning
    * - ``BIAS_WAIT``
-     - 24
-     - logic cycles the bias settles after enable and after a band change, until
-       the bias generator's measured settling replaces it
+     - 96
+     - logic cycles from ``bias_en`` to the first launch
+   * - ``BAND_WAIT``
+     - 43
+     - logic cycles from a band change to the next launch
    * - ``RETRY_WAIT``
      - 1024
-     - logic cycles from a failed reach check to the next band search
+     - logic cycles of the oor wait
    * - ``PROBE_CODE``
      - 54
-     - code of the band probe
+     - code of the band probes
    * - ``SEGMENT0_LOW``, ``SEGMENT0_HIGH``
      - 0, 30
      - segment for no early tap
@@ -211,12 +291,223 @@ Parameters
    * - ``SEGMENT3_LOW``, ``SEGMENT3_HIGH``
      - 80, 127
      - segment for three early taps
-   * - ``WINDOW_BELOW``, ``WINDOW_ABOVE``
-     - 7, 8
-     - tracking window around the last result; a 16-code window gives four
-       decisions a round
+   * - ``MONITOR_WINDOW``
+     - 4096
+     - pclk cycles of a monitor window
+   * - ``WATCHDOG``
+     - 256
+     - pclk cycles without a heartbeat edge that count as a stopped ``clk_logic``
 
-Every segment needs its low bound below its high bound.
+Registers
+---------
+
+The registers are 32 bits wide at word addresses on APB (``paddr[4:0]``).
+``pready`` is always high and ``pslverr`` always low. Unused bits read 0, and
+an unused address reads 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 13 12 34 12 20
+
+   * - address
+     - register
+     - bits
+     - field
+     - reset
+     - access
+   * - 0x00
+     - ``ID``
+     - 31:0
+     - identifier
+     - 0x52420100
+     - read
+   * - 0x04
+     - ``CONTROL``
+     - 0
+     - ``enable``: the loop runs
+     - 1
+     - read, write
+   * -
+     -
+     - 1
+     - ``restart``: band search again
+     - 0
+     - write 1, reads 0
+   * -
+     -
+     - 2
+     - ``monitor_open``: monitor flags ignored
+     - 0
+     - read, write
+   * -
+     -
+     - 4
+     - ``force_band_en``: probes skipped, band forced
+     - 0
+     - read, write
+   * -
+     -
+     - 6:5
+     - ``force_band``
+     - 0
+     - read, write
+   * -
+     -
+     - 7
+     - ``force_code_en``: ``code_rep`` forced
+     - 0
+     - read, write
+   * -
+     -
+     - 14:8
+     - ``force_code``
+     - 0
+     - read, write
+   * - 0x08
+     - ``TRACKING``
+     - 2:0
+     - ``window``: n of a 2\ :sup:`n`-code window, 2 to 6
+     - 4
+     - read, write
+   * -
+     -
+     - 6:4
+     - ``average``: m of the averaging step 2\ :sup:`-m`
+     - 3
+     - read, write
+   * -
+     -
+     - 11:8
+     - ``lol_rounds``: misses to loss of lock, 0 off
+     - 4
+     - read, write
+   * - 0x0C
+     - ``MONITOR_HIGH``
+     - 15:0
+     - ``high_set``
+     - 3074
+     - read, write
+   * -
+     -
+     - 31:16
+     - ``high_clear``
+     - 3058
+     - read, write
+   * - 0x10
+     - ``MONITOR_LOW``
+     - 15:0
+     - ``low_set``
+     - 2046
+     - read, write
+   * -
+     -
+     - 31:16
+     - ``low_clear``
+     - 2056
+     - read, write
+   * - 0x14
+     - ``STATUS``
+     - 0
+     - ``lock`` (low while ``stopped``)
+     - 0
+     - read
+   * -
+     -
+     - 1
+     - ``lol``, sticky
+     - 0
+     - read, write 1 to clear
+   * -
+     -
+     - 2
+     - ``oor_hi``
+     - 0
+     - read
+   * -
+     -
+     - 3
+     - ``oor_lo``
+     - 0
+     - read
+   * -
+     -
+     - 4
+     - ``stopped``: watchdog
+     - 0
+     - read
+   * -
+     -
+     - 5
+     - configuration crossing busy
+     - 0
+     - read
+   * -
+     -
+     - 11:8
+     - ``state``
+     - 0
+     - read
+   * - 0x18
+     - ``CODES``
+     - 6:0
+     - ``code_main``
+     - 0
+     - read
+   * -
+     -
+     - 14:8
+     - ``code_rep``
+     - 0
+     - read
+   * -
+     -
+     - 17:16
+     - ``band``
+     - 0
+     - read
+
+A window field outside 2 to 6 acts as the nearest of them. A forced band
+skips the two probes and keeps the reach check and the coarse lock. A
+forced code holds ``code_rep`` whatever the loop does, and the loop goes on
+tracking the main line.
+
+Clock-domain crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - signal
+     - direction
+     - scheme
+   * - control, tracking and monitor fields, restart and lol clear (89 bits)
+     - pclk to clk_logic
+     - bus register held until a toggle request, synchronised in two flops, is
+       acknowledged; restart and lol clear travel as toggles on the bus
+   * - the same, at the first edge after ``rst_n``
+     - pclk to clk_logic
+     - copied directly, a quasi-static path; the host must not write the
+       registers across the release of ``rst_n``
+   * - ``lock``, ``lol``, ``oor_hi``, ``oor_lo``
+     - clk_logic to pclk
+     - two flops each
+   * - ``state``, ``band``, ``code_main``, ``code_rep``
+     - clk_logic to pclk
+     - snapshot register held until a toggle request is acknowledged
+   * - monitor window, watchdog restart
+     - pclk to clk_logic
+     - toggles, two flops and an edge detector
+   * - heartbeat
+     - clk_logic to pclk
+     - two flops
+   * - ``rep_req``, ``rep_ack``
+     - clk_logic and tap 0
+     - four-phase handshake, two flops on each side
+
+The watchdog needs pclk above 19 MHz, twice the heartbeat's 9.4 MHz at a
+600 MHz reference. The quasi-static path and every synchroniser's first flop are timing
+exceptions for the flow.
 
 Ports
 -----
@@ -236,7 +527,7 @@ Ports
    * - ``rst_n``
      - in
      - 1
-     - reset, active low, asynchronous assertion
+     - loop reset, active low, asynchronous assertion
    * - ``up_n``
      - in
      - 4
@@ -248,7 +539,7 @@ Ports
    * - ``preset_en``
      - in
      - 1
-     - preset start, sampled after the reset is released
+     - preset start
    * - ``preset_band``
      - in
      - 2
@@ -257,6 +548,26 @@ Ports
      - in
      - 7
      - code of the preset start
+   * - ``rep_ack``
+     - in
+     - 1
+     - acknowledge of the replica and lane lines
+   * - ``pclk``, ``presetn``
+     - in
+     - 1 each
+     - APB clock and register reset
+   * - ``psel``, ``penable``, ``pwrite``
+     - in
+     - 1 each
+     - APB control
+   * - ``paddr``
+     - in
+     - 5
+     - APB address
+   * - ``pwdata``
+     - in
+     - 32
+     - APB write data
    * - ``bias_en``
      - out
      - 1
@@ -273,6 +584,10 @@ Ports
      - out
      - 7
      - code of the replica and lane lines
+   * - ``rep_req``
+     - out
+     - 1
+     - request of the replica handshake
    * - ``launch_req``
      - out
      - 1
@@ -280,11 +595,19 @@ Ports
    * - ``lock``
      - out
      - 1
-     - three consecutive results agreed
+     - three results agreed and no range flag
+   * - ``lol``
+     - out
+     - 1
+     - sticky loss of lock
+   * - ``oor_hi``, ``oor_lo``
+     - out
+     - 1 each
+     - reference above or below the range
    * - ``oor``
      - out
      - 1
-     - the kept band cannot reach the reference
+     - ``oor_hi`` or ``oor_lo``
    * - ``state``
      - out
      - 4
@@ -293,12 +616,20 @@ Ports
      - out
      - 8
      - decisions repeated since reset, saturating at 255
+   * - ``prdata``, ``pready``, ``pslverr``
+     - out
+     - 32, 1, 1
+     - APB read data and response
 
 Co-simulation
 -------------
 
-``rubato_cosim`` packs the ports into ``in_vec[19:0]`` and ``out_vec[23:0]``,
-because vlnggen reorders the ports of a module. ``retries`` is not brought out.
+``rubato_cosim`` packs the ports into ``in_vec[21:0]`` and ``out_vec[27:0]``,
+because vlnggen reorders the ports of a module. The first-cut bits keep their
+places and the new signals sit above them. ``pclk`` is an input bit. The
+registers are held at their reset values (``presetn`` is ``rst_n``, no APB
+access), and ``retries`` is not brought out. The loop and closure benches tie
+``pclk`` low, so their monitor and watchdog never act.
 
 .. list-table::
    :header-rows: 1
@@ -336,41 +667,109 @@ because vlnggen reorders the ports of a module. ``retries`` is not brought out.
      - ``preset_code``
      - 19
      - ``oor``
-   * -
-     -
+   * - 20
+     - ``rep_ack``
      - 23:20
      - ``state``
+   * - 21
+     - ``pclk``
+     - 24
+     - ``rep_req``
+   * -
+     -
+     - 25
+     - ``oor_hi``
+   * -
+     -
+     - 26
+     - ``oor_lo``
+   * -
+     -
+     - 27
+     - ``lol``
 
 vlnggen names the library after its first argument that ends in ``.v``, so the
-wrapper is linked under that name in the build folder and the other sources
-follow. The build takes about 14 s and leaves ``rubato_cosim.so`` and
-``rubato_cosim_obj_dir`` in the current folder, which must be a run folder
-outside the repository::
+sources are joined into one ``rubato_cosim.v`` in the run folder. The build
+takes about 17 s and leaves ``rubato_cosim.so`` and ``rubato_cosim_obj_dir``
+in the current folder, which must be a run folder outside the repository::
 
-   ln -s RTL/rubato_cosim.sv rubato_cosim.v
-   TMPDIR=/tmp ngspice vlnggen rubato_cosim.v RTL/band_search.sv RTL/binary_search.sv \
-       RTL/coarse_lock.sv RTL/decision.sv RTL/lock_detect.sv RTL/replica.sv \
-       RTL/rubato_logic.sv RTL/sequencer.sv
+   cat RTL/*.sv > rubato_cosim.v
+   TMPDIR=/tmp ngspice vlnggen -- --top-module rubato_cosim -Wno-fatal rubato_cosim.v
 
 In a d_cosim port list the first node of each vector is its most significant
-bit. The instance therefore lists the inputs from ``preset_code[6]`` down to
-``clk`` and the outputs from ``state[3]`` down to ``bias_en``. The model's own
-output delay defaults to 1 ns and is set to 10 ps, like the bridges::
+bit. The instance therefore lists the inputs from ``pclk`` down to ``clk``
+and the outputs from ``lol`` down to ``bias_en``. The model's own output delay
+defaults to 1 ns and is set to 10 ps, like the bridges::
 
-   acore [pc6 pc5 pc4 pc3 pc2 pc1 pc0 pb1 pb0 pen dn3 dn2 dn1 dn0 up3 up2 up1 up0 rstn clk]
-   + [st3 st2 st1 st0 oor lock launch rep6 rep5 rep4 rep3 rep2 rep1 rep0
+   acore [pclk rep_ack pc6 pc5 pc4 pc3 pc2 pc1 pc0 pb1 pb0 pen dn3 dn2 dn1 dn0 up3 up2 up1 up0 rstn clk]
+   + [lol oor_lo oor_hi rep_req st3 st2 st1 st0 oor lock launch rep6 rep5 rep4 rep3 rep2 rep1 rep0
    +  main6 main5 main4 main3 main2 main1 main0 band1 band0 bias] rubato
    .model rubato d_cosim simulation="./rubato_cosim.so" delay=10p
-   .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-The shim keeps its output history in static storage, so one deck can hold only
-one instance of a given library.
+One deck was run outside the project with this library, a 62.5 MHz
+``clk_logic``, ``rst_n`` released at 50 ns and every detector output high.
+``bias_en`` rose on the fourth edge after the release (104 ns) and the first
+launch came 96 cycles later (1640 ns), as the timing table gives. The shim
+keeps its output history in static storage, so one deck can hold only one
+instance of a given library.
 
 Verification
 ------------
 
-``tests/test_rtl.py`` builds every bench in a temporary folder and fails when
-Icarus, Verilator or Yosys is missing. The benches use fixed seeds.
+The logic bench (``bench/logic.py``, bench ``logic``) closes its loops around
+the model machine of ``model/dll_model.py``. For each case Python runs the
+machine against a reference and main line built from the model's synthetic
+delay table, with 2 ps rms of seeded reference jitter, and writes the edge
+times of ``clk_logic``, the pclk period, the detector answers in launch order,
+any register writes and the expected outputs of every cycle. The
+SystemVerilog bench ``tests/rtl/logic_tb.sv`` replays them into
+``rubato_logic`` in Icarus, answers each launch from the list, models the
+replica line's synchroniser on a reference clock eight times ``clk_logic``,
+and requires ``code_main``, ``code_rep``, ``band``, ``state``, ``launch_req``,
+``rep_req``, ``bias_en``, ``lock``, ``lol``, ``oor_hi`` and ``oor_lo`` to
+equal the machine's on every edge. It also counts as a failure a band or code
+that moves with the launch, a ``code_rep`` that moves during the handshake,
+``lock`` with a range flag, and a launch count that differs from the
+machine's. Python checks what each case must show on the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - case
+     - run
+     - must show
+   * - ``lock_500``
+     - cold start at 500 MHz, 1200 cycles
+     - lock held, kept band and ``code_rep`` within one code of the ideal
+   * - ``preset_500``
+     - preset band 1, code 66, 600 cycles
+     - the same
+   * - ``drift``
+     - 500 to 510 MHz from 4 to 44 us, 4000 cycles
+     - lock held through the drift, ``code_rep`` moved and ends within one code
+   * - ``dither``
+     - reference on the boundary of codes 63 and 64 of band 1, 4000 cycles
+     - the main code dithers, ``code_rep`` never moves after lock
+   * - ``outside_650``
+     - 650 MHz, 9000 cycles
+     - ``oor_hi``, no lock from then on, oor wait
+   * - ``open_650``
+     - 650 MHz with ``monitor_open`` written over APB, 9000 cycles
+     - lock held, no flag
+   * - ``no_band``
+     - line 1.65 times slower (code 0 of band 0 at 2.1 ns) at 500 MHz, 3000 cycles
+     - ``oor_hi``, never lock, search retried
+   * - ``clock_stop``
+     - ``clk_logic`` stopped for 5 us after lock, 1200 cycles
+     - ``lol`` set, lock again
+
+``bench/logic.py`` also runs the reset test ``tests/rtl/reset_tb.sv`` in
+Icarus: 4000 cycles over a cold and a preset start, with random detector
+answers that read unknown until the first launch, line flops without reset,
+and APB reads of every address, with all 70 output bits checked on every
+cycle. ``tests/test_rtl.py`` runs the ``lock_500`` replay in Verilator and
+the synthesis, and fails when a tool is missing.
 
 .. list-table::
    :header-rows: 1
@@ -378,80 +777,26 @@ Icarus, Verilator or Yosys is missing. The benches use fixed seeds.
 
    * - test
      - what it runs
-     - result
-   * - ``reset_tb`` (Icarus)
-     - 4000 cycles over a cold and a preset start, with random detector
-       answers that read unknown until the first launch; every output bit
-       checked on every cycle
+     - result (``signoff sim signoff/rubato.toml logic`` on this machine)
+   * - ``logic_tb``
+     - the eight cases, 32000 cycles
+     - ``failures = 0``, about 10 s of wall time with the reset test
+   * - ``reset_tb``
+     - cold and preset start
      - ``unknown_outputs = 0``
-   * - ``logic_tb`` (Icarus, Verilator)
-     - 22 cases against a behavioural line, listed below
-     - ``failures = 0``
    * - synthesis (Yosys)
      - ``read_slang``, ``synth -top rubato_logic``, ``check -assert``, no latch
-     - 591 generic cells, 99 flops
+     - 2732 generic cells, 513 flops
 
-The behavioural line in ``logic_tb`` gives tap k a delay of k/8 of the line
-delay D = D0 x 1.13^band x (1 + 0.8 code / 127), with D0 = 1.24 ns (typical)
-or that value multiplied or divided by 1.26 (slow and fast lines). Each launch
-is answered through modelled launch, arm, detector and decision flops on the
-reference clock, with 2 ps rms of seeded jitter in most cases. The bench
-checks lock, ``code_rep`` against the ideal code (exact without jitter, within
-one code with it), band and ``oor``. Without jitter the lock time must equal the
-figure in the timing table or be shorter. With jitter a case waits up to 1500
-logic cycles for lock. On every cycle the bench also checks that the
-band and code move only with the line empty, ``launch_req`` stays high for two
-cycles, every bias change is followed by ``BIAS_WAIT`` cycles before a launch,
-tracking decisions follow back to back in rounds of four that open at the last
-result, ``code_rep`` moves only on three agreeing results, and ``lock`` never
-stands with ``oor``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 55 45
-
-   * - cases
-     - outcome
-   * - cold start at 400, 450, 500, 550 and 600 MHz, typical line
-     - lock in bands 3, 2, 1, 0, 0
-   * - cold start at 500 MHz, slow and fast lines; 400 MHz slow; 600 MHz fast
-     - lock
-   * - cold start at 500 MHz with 10 % of detector reads invalid
-     - lock, 5 retries
-   * - cold start at 350 and 700 MHz, typical line
-     - lock in bands 3 and 0 (the line reaches both)
-   * - cold start at 350 MHz fast line, 700 MHz slow line, 1000 MHz typical
-     - ``oor``, no lock, search retried
-   * - 700 MHz slow line, reference then moved to 500 MHz
-     - ``oor`` cleared at the retry, lock
-   * - preset start at 500 MHz, three codes above the lock point
-     - lock in 40 cycles
-   * - preset start at code 127 (500 MHz) and at code 0 (700 MHz)
-     - lock after the window walks to the lock point
-   * - lock at 500 MHz, then the line 2 % slower, then the reference 2 % faster
-     - ``code_rep`` follows
-
-Two d_cosim decks were run once with the library above, outside the project.
-With ``preset_en`` high and every detector reading early, ``bias_en`` rose on
-the third logic edge after the reset was released and tracking walked the code
-up from 66 to 127 and locked there. With ``preset_en`` low, the first launch
-came 25 logic cycles after ``bias_en``, band 3 was kept and ``oor`` rose after
-the three decisions of the band check.
+The logic fault ``band_search_wrong_half`` makes the first probe keep the
+wrong half of the bands. On a copy, the replay then gave 30655 failures.
 
 Limits
 ------
 
-Outside 400 to 600 MHz the reach check alone raises ``oor`` only where the kept
-band cannot reach the reference. The bands together span about 2.6 to 1, so at
-the typical corner the loop locks at 350 and 700 MHz. The frequency monitor
-is needed to flag those references (design review finding DR5).
-
-Not yet built
--------------
-
-The register block, the frequency monitor, loss of lock and the replica's
-averaging rule are not built. The frequency monitor's flags will join ``oor``
-in ``sequencer``, loss of lock will clear the history in ``lock_detect`` and
-restart the sequence at the band search, and the averaging rule will replace
-the agreement update in ``replica``. The register block will read ``state``,
-``band``, both codes, ``lock``, ``oor`` and ``retries``.
+The synthetic table stands in for the line benches' tables, so the bench
+checks the logic and the machine, not a corner. The configuration crossing
+after reset release, the restart and lol clear writes and the snapshot of the
+codes are exercised only by the reset test and by the ``open_650`` write,
+not checked field by field. ``BAND_WAIT`` uses the 0.5 % settling figure,
+because the bias generator's 2 % figure after a band change is not measured.

@@ -6,7 +6,7 @@ and takes every detector decision from a table of line delays. It follows the
 coarse lock, modified binary search and lock of "A Low-Jitter Harmonic-Free
 All-Digital Delay-Locked Loop for Multi-Channel Vernier TDC" (Sensors, 2022),
 Sections 2.3 to 2.5, with the first-edge measurement of this design and the
-sequence of the logic's first cut. The code is in ``model/delay_table.py`` and
+sequence of the logic. The code is in ``model/delay_table.py`` and
 ``model/dll_model.py``. Times are in picoseconds and frequencies in hertz.
 
 Line
@@ -99,133 +99,112 @@ Without noise, a search returns the smallest late code
 or 127 when no code is late. The static error of a line on code c is
 D(b, c) - T, which lies between 0 and one line step at c*.
 
-Sequence
---------
+Machine
+-------
 
-A decision takes three logic cycles. The sequence from reset is:
+``Dll`` in ``model/dll_model.py`` is the loop logic as a machine, cycle for
+cycle the same as the RTL. ``step()`` makes one ``clk_logic`` edge and returns
+a ``Cycle`` with the outputs after it. The logic's own page describes the
+sequence (two-cycle decisions, the two-probe band search, the reach check with
+the coarse taps, the locking search, tracking rounds, lock, the replica's
+averaging rule and handshake, loss of lock, the frequency monitor and the
+watchdog). The machine holds every flop of both clock domains that reaches an
+output, and the logic bench requires the RTL to give the machine's outputs on
+every edge for the machine's detector answers and clock edges.
 
-#. Enable the bias and wait ``bias_wait`` logic cycles. The same wait follows
-   every band change.
-#. Band search. Decide tap 8 at code ``band_code`` in bands 0 to 3 and keep
-   the slowest band that is early there (band 0 if none is).
-#. Range check in that band. Tap 8 must be early at code 0 and late at code
-   127. Otherwise ``oor`` is raised, and after ``retry_wait`` logic cycles the
-   band search starts again from band 0.
-#. Coarse lock. One decision at code 127. The number n of early taps among
-   5, 6 and 7 selects segment n of ``segments``.
-#. Locking mode. A binary search over the segment for the smallest late code
-   gives the first result.
-#. Tracking mode. Each round searches codes L to L + 15, with
-   L = min(max(r - 7, 0), 112) and r the previous result, in four decisions.
-   The window is moved, not shortened, at the ends of the code range, so every
-   round takes four decisions.
-#. Lock. When ``agree`` consecutive results are equal, lock is declared and
-   the replica code takes that result. After lock the replica moves only to a
-   result that ``agree`` consecutive results give.
+Time 0 is the release of ``rst_n``. The first ``clk_logic`` edge comes four
+reference periods later and each next edge eight periods after the last, with
+the period taken from the environment at the last edge. ``pclk`` rises at
+(j + 1/2) of its period. Both are kept in integer picoseconds. A ``pclk`` edge
+at the same instant as a ``clk_logic`` edge samples the ``clk_logic`` flops
+before that edge, and the other way round, as nonblocking assignments do. The
+replica and lane lines are taken to answer ``rep_req`` within one logic cycle,
+because their tap 0 runs eight times faster than ``clk_logic``.
 
-Starting from a preset (``preset_en`` in the logic) skips steps 2 to 5. The
-preset code counts as the first result, and the replica starts on it.
+The environment is the caller's. It gives ``period(time_s)`` (s),
+``early(band, code, time_s)`` (four booleans for taps 5 to 8, asked once at
+each launch with the band and code of that launch) and ``pclk_hz``. Line
+delays, offsets, noise and jitter stay in the environment. ``TableEnvironment``
+is one built from a delay table with the decision of the section above.
 
-.. list-table:: Parameters of the sequence
+.. list-table:: Fields of ``Parameters``
    :header-rows: 1
+   :widths: 35 20 45
 
-   * - parameter
+   * - field
      - default
-     - unit
-   * - ``bias_wait``
-     - 4
+     - meaning
+   * - ``enable``, ``monitor_open``
+     - True, False
+     - register bits
+   * - ``force_band``, ``force_code``
+     - None
+     - forced band or replica code, None when not forced
+   * - ``window_log2``, ``average_shift``, ``lol_rounds``
+     - 4, 3, 4
+     - tracking window 2\ :sup:`n`, averaging step 2\ :sup:`-m`, misses to loss of lock
+   * - ``high_set``, ``high_clear``, ``low_set``, ``low_clear``
+     - 3074, 3058, 2046, 2056
+     - monitor limits in ``clk_logic`` cycles a window
+   * - ``bias_wait``, ``band_wait``, ``retry_wait``
+     - 96, 43, 1024
      - logic cycles
-   * - ``band_code``
-     - 54
-     - code
-   * - ``segments``
-     - (0, 30), (12, 68), (44, 104), (80, 127)
+   * - ``probe_code``, ``segments``
+     - 54, (0, 30), (12, 68), (44, 104), (80, 127)
      - codes
-   * - ``window_below``, ``window_above``
-     - 7, 8
-     - codes
-   * - ``agree``
-     - 3
-     - results
-   * - ``retry_wait``
-     - 1024
-     - logic cycles
+   * - ``monitor_window``, ``watchdog``
+     - 4096, 256
+     - pclk cycles
+   * - ``preset``
+     - None
+     - (band, code) of a preset start
 
-With the defaults and no noise, the synthetic table at 500 MHz locks in band 1
-on code 63 after 83 logic cycles (664 reference cycles), checked by
-``tests/test_model.py``:
-
-.. list-table::
+.. list-table:: Fields of ``Cycle``
    :header-rows: 1
+   :widths: 35 65
 
-   * - step
-     - logic cycles
-   * - bias
-     - 4
-   * - band search, four decisions and three band changes
-     - 24
-   * - change to band 1
-     - 4
-   * - range check, two decisions
-     - 6
-   * - coarse lock
-     - 3
-   * - locking mode over (44, 104), six decisions
-     - 18
-   * - two tracking rounds
-     - 24
+   * - field
+     - meaning
+   * - ``index``, ``time_s``
+     - edge number from the release of ``rst_n`` (the first is 1), its time
+   * - ``band``, ``code_main``, ``code_rep``, ``launch_req``, ``rep_req``, ``bias_en``
+     - outputs of the logic
+   * - ``lock``, ``lol``, ``oor_hi``, ``oor_lo``
+     - lock, sticky loss of lock, range flags
+   * - ``state``
+     - sequencer state (``RESET``, ``BAND``, ``CHECK``, ``LOCKING``, ``TRACKING``, ``OOR_WAIT``)
 
-Functions
----------
+With no noise, the synthetic table locks at 500 MHz in band 1 on code 63 on
+edge 177 (1416 reference cycles), checked by ``tests/test_model.py``: four
+edges of reset and start, the bias wait of 96, the first probe, the band wait
+of 43, the second probe, two decisions of the code 0 check and the code 127
+read, six search decisions and two tracking rounds of eight.
 
-.. list-table::
+.. list-table:: Functions
    :header-rows: 1
    :widths: 45 55
 
    * - function
      - result
-   * - ``cold_start(table, f_ref, seed, parameters=None, max_cycles=8192)``
-     - ``Run`` from reset until lock, or until ``max_cycles`` logic cycles
-   * - ``track_from_preset(table, f_ref, preset_code, seed, band=None, parameters=None, rounds=32, tolerance=1)``
-     - ``Run`` of ``rounds`` tracking rounds from the preset; ``band=None``
-       takes the band of a noise-free band search
-   * - ``pick_band(table, f_ref, offset=0.0, band_code=54)``
-     - band of a noise-free band search
+   * - ``Dll(environment, seed, parameters=None)``, ``step()``
+     - the machine and one edge of it; ``answers`` keeps the detector answers
+       and ``periods_ps`` the ``clk_logic`` periods
+   * - ``run(environment, seed, parameters=None, cycles=1000)``
+     - the machine and its list of ``Cycle``
+   * - ``TableEnvironment(table, frequency, seed, reference_jitter=2.0, detector_offset=(0, 0, 0, 0), detector_noise=0.0, line_jitter=0.0, pclk_hz=100e6)``
+     - environment from a delay table; ``frequency`` in hertz or a function of time
+   * - ``pick_band(table, f_ref, offset=0.0, probe_code=54)``
+     - band of a noise-free two-probe band search
    * - ``lock_code(table, band, f_ref, offset=0.0)``
      - c* in that band
    * - ``phase_error(table, band, code, f_ref)``
      - D(b, c) - T in ps
 
-.. list-table:: Fields of ``Run``
-   :header-rows: 1
-
-   * - field
-     - meaning
-   * - ``locked``, ``oor``
-     - lock declared, out-of-range flag at the end of the run
-   * - ``band``, ``code``, ``code_rep``
-     - band, last result, replica code (``None`` before lock in a cold start)
-   * - ``lock_cycles``
-     - reference cycles from reset to lock (``None`` if not locked)
-   * - ``results``, ``result_cycles``, ``replica``
-     - every result, the reference cycle at which it was read, and the replica
-       code after it
-   * - ``replica_changes``
-     - replica moves after lock
-   * - ``decisions``
-     - every decision: logic cycle of the read, band, code, early flags of taps
-       5 to 8
-   * - ``target``, ``settling_cycles``
-     - from ``track_from_preset``: c*, and the reference cycle from reset at
-       which the results enter and stay within ``tolerance`` codes of c*
-       (``None`` if the last result is outside)
-
 Limits of the first cut
 -----------------------
 
 The model does not yet hold temperature, a table for each corner and
-temperature, unequal units, a frequency step, loss of lock, the frequency
-monitor or the replica's averaging. The scenarios of the specification's
+temperature or unequal units. The scenarios of the specification's
 model rows (replica still for 4096 cycles, temperature ramp, range sweep) are
 not built. A decision with no valid detector output is not modelled, because
 the model always decides.

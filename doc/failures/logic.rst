@@ -90,3 +90,60 @@ Cause
 Fix
    The build passes ``--timescale 1ns/1ps`` and ``--no-sched-zero-delay``. The
    RTL stays without a timescale.
+
+Replica average could not reach the code above
+-----------------------------------------------
+
+Seen
+   While the averaging rule was written, before its first run, the step of
+   the average was worked by hand for a lock point that moves up one code.
+   With an arithmetic shift the step is rounded down, so an average less than
+   2\ :sup:`m` / 256 of a code below the next code never moved again, and
+   ``code_rep`` could never move up. Downward steps did reach the code below.
+
+Cause
+   An arithmetic right shift rounds towards minus infinity, which favours one
+   direction.
+
+Fix
+   The step is rounded away from zero in both directions, in ``replica`` and
+   in the machine. ``tests/test_model.py`` moves the lock point up by one code
+   and checks the time the replica takes for two averaging lengths.
+
+Enable copied across clock domains without a synchroniser
+----------------------------------------------------------
+
+Seen
+   In the first draft of the register block the loop copied every register
+   field directly from the ``pclk`` domain on each cycle of the reset state, so
+   that the machine could start from the register values. A host write of
+   ``enable`` while the loop waited in the reset state could then be caught
+   between its old and new values by the flop that lets the loop start. It was
+   found by reading the draft before its first run.
+
+Cause
+   A direct copy is only safe while the source holds still, which is true
+   across the release of ``rst_n`` but not while the loop is disabled.
+
+Fix
+   The direct copy is made on the first edge after ``rst_n`` only. Every later
+   change travels on the handshake bus, which holds still until the copy is
+   acknowledged.
+
+Stale configuration replayed after reset
+----------------------------------------
+
+Seen
+   Reading the same draft: a write before the release of ``rst_n`` started a
+   transfer that the stopped loop could not acknowledge. A second write then
+   left the bus one write behind. After the release the loop copied the
+   latest registers directly, then the stale bus, then the latest again.
+
+Cause
+   The ``pclk`` side of the crossing was reset by ``presetn`` only, so a
+   transfer could be in flight across the loop's reset.
+
+Fix
+   The ``pclk`` side of the crossing is reset by ``rst_n`` (through its own
+   synchroniser), so no transfer is in flight when the loop starts, and one
+   transfer of the current registers follows the release.

@@ -13,11 +13,22 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from delay_table import synthetic  # noqa: E402
-from dll_model import (BAND, OOR_WAIT, Dll, Parameters, TableEnvironment, lock_code,  # noqa: E402
-                       pick_band)
+from dll_model import (BAND, CONTROL_ADDRESS, HIGH_ADDRESS, OOR_WAIT, RESET, STATUS_ADDRESS,  # noqa: E402
+                       TRACKING_ADDRESS, Dll, Parameters, TableEnvironment, lock_code, pick_band)
 
 PCLK_HZ = 100e6
-CONTROL_ADDRESS = 0x04
+
+# host writes of the host case: (pclk edge, address, data)
+HOST_WRITES = (
+    (1700, STATUS_ADDRESS, 0x2),
+    (2000, TRACKING_ADDRESS, 5 | 2 << 4 | 2 << 8),
+    (3000, CONTROL_ADDRESS, 0x3),
+    (4000, CONTROL_ADDRESS, 0x1 | 1 << 7 | 20 << 8),
+    (5000, CONTROL_ADDRESS, 0x1),
+    (6500, CONTROL_ADDRESS, 0x0),
+    (7000, CONTROL_ADDRESS, 0x1),
+    (7600, HIGH_ADDRESS, 2000 | 3000 << 16),
+)
 
 
 class BenchError(RuntimeError):
@@ -79,6 +90,8 @@ def cases():
              Parameters(monitor_open=True), ((CONTROL_ADDRESS, 0x5),)),
         Case("no_band", TableEnvironment(synthetic(base=2100.0), 500e6, 17, pclk_hz=PCLK_HZ), 3000),
         Case("clock_stop", StoppedClock(TableEnvironment(table, 500e6, 18, pclk_hz=PCLK_HZ), 6.4e-6, 5e-6), 1200),
+        Case("host", StoppedClock(TableEnvironment(table, 500e6, 19, pclk_hz=PCLK_HZ), 6.4e-6, 5e-6), 5400,
+             Parameters(writes=HOST_WRITES)),
     ]
 
 
@@ -136,6 +149,20 @@ def judge(case, cycles):
         expect(locked_at is not None and lost is not None and lost > locked_at, "no loss of lock after the stop")
         expect(end.lock and end.lol, "no lock again after the stop, or the sticky bit cleared")
 
+    if case.name == "host":
+        def at(time_s):
+            return next(c for c in cycles if c.time_s >= time_s)
+
+        expect(at(16.9e-6).lol and at(16.9e-6).lock, "no loss of lock after the stop, or no lock again")
+        expect(not at(17.2e-6).lol, "lol not cleared by the write")
+        restarted = [c for c in cycles if 30e-6 <= c.time_s < 30.3e-6]
+        expect(any(c.state == BAND for c in restarted), "no band search after the restart write")
+        expect(at(49e-6).code_rep == 20 and at(49e-6).lock, "code_rep not forced to 20")
+        expect(at(64e-6).code_rep == end.code_rep == lock_code(table, 1, 500e6), "code_rep did not return")
+        expect(at(66e-6).state == RESET and not at(66e-6).bias_en, "not disabled")
+        expect(at(80e-6).lock, "no lock after enable")
+        expect(end.oor_hi and not end.lock, "no oor_hi after the lower monitor limit")
+
     return misses
 
 
@@ -154,6 +181,9 @@ def write_case(case, folder):
     header = [case.cycles, dll.pclk_ps, len(dll.answers), preset_word, len(case.writes)]
     for address, data in case.writes:
         header += [address, data]
+    header.append(len(case.parameters.writes))
+    for edge, address, data in case.parameters.writes:
+        header += [edge, address, data]
     (folder / "header.mem").write_text("\n".join(f"{word:x}" for word in header) + "\n")
     (folder / "edges.mem").write_text("\n".join(f"{edge:x}" for edge in edges) + "\n")
     (folder / "answers.mem").write_text(

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field, fields, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -12,7 +12,7 @@ PCLK_HZ = 100e6
 RESET, BAND, CHECK, LOCKING, TRACKING, OOR_WAIT = range(6)
 
 
-@dataclass
+@dataclass(frozen=True)
 class Parameters:
     # register fields, at their reset values
     enable: bool = True
@@ -38,6 +38,39 @@ class Parameters:
 
     # preset start (band, code), held on the preset inputs from reset
     preset: tuple | None = None
+
+    # host writes after reset: (pclk edge from the release of rst_n, address, data)
+    writes: tuple = ()
+
+
+CONTROL_ADDRESS = 0x04
+TRACKING_ADDRESS = 0x08
+HIGH_ADDRESS = 0x0C
+LOW_ADDRESS = 0x10
+STATUS_ADDRESS = 0x14
+
+# the configuration copy at its reset value
+ZERO = Parameters(enable=False, window_log2=0, average_shift=0, lol_rounds=0,
+                  high_set=0, high_clear=0, low_set=0, low_clear=0)
+
+
+def register_write(registers, address, data):
+    """Register fields after an APB write, and whether it flips restart or lol clear."""
+    restart = lol_clear = False
+    if address == CONTROL_ADDRESS:
+        registers = replace(registers, enable=bool(data & 1), monitor_open=bool(data >> 2 & 1),
+                            force_band=(data >> 5 & 3) if data >> 4 & 1 else None,
+                            force_code=(data >> 8 & 127) if data >> 7 & 1 else None)
+        restart = bool(data >> 1 & 1)
+    elif address == TRACKING_ADDRESS:
+        registers = replace(registers, window_log2=data & 7, average_shift=data >> 4 & 7, lol_rounds=data >> 8 & 15)
+    elif address == HIGH_ADDRESS:
+        registers = replace(registers, high_set=data & 0xFFFF, high_clear=data >> 16 & 0xFFFF)
+    elif address == LOW_ADDRESS:
+        registers = replace(registers, low_set=data & 0xFFFF, low_clear=data >> 16 & 0xFFFF)
+    elif address == STATUS_ADDRESS:
+        lol_clear = bool(data >> 1 & 1)
+    return registers, restart, lol_clear
 
 
 @dataclass
@@ -110,10 +143,33 @@ class Logic:
     watchdog_sync: bool = False
     watchdog_last: bool = False
 
+    # configuration copy and its handshake
+    config: Parameters = ZERO
+    config_restart: bool = False
+    config_lol_clear: bool = False
+    request_first: bool = False
+    request_sync: bool = False
+    config_ack: bool = False
+    restart: bool = False
+    lol_clear: bool = False
+
 
 @dataclass
 class Watch:
     """Every flop of the pclk domain that the loop sees, at its reset value."""
+    # registers, reset by presetn
+    registers: Parameters = ZERO
+    restart_flip: bool = False
+    lol_clear_flip: bool = False
+
+    # reset by rst_n
+    bus: Parameters = ZERO
+    bus_restart: bool = False
+    bus_lol_clear: bool = False
+    request: bool = False
+    dirty: bool = True
+    ack_first: bool = False
+    ack_sync: bool = False
     reset_first: bool = False
     reset_n: bool = False
     window_count: int = 0
@@ -160,7 +216,8 @@ class Dll:
         if self.pclk_ps < 2:
             raise ValueError(f"pclk of {environment.pclk_hz} Hz is too fast")
         self.logic = Logic()
-        self.watch = Watch()
+        self.watch = Watch(registers=self.parameters)
+        self.writes = {edge: (address, data) for edge, address, data in self.parameters.writes}
         self.index = 0
         self.time_ps = 0
         self.edge_ps = 4 * self.reference_ps(0)
@@ -198,18 +255,9 @@ class Dll:
         self.edge_ps = edge + period
         return self.cycle()
 
-    def config(self, logic):
-        # the first edge after reset sees the configuration copy at its reset value of zero
-        p = self.parameters
-        if not logic.captured:
-            return replace(Parameters(), enable=False, monitor_open=False, force_band=None, force_code=None,
-                           window_log2=0, average_shift=0, lol_rounds=0,
-                           high_set=0, high_clear=0, low_set=0, low_clear=0)
-        return p
-
     def cycle(self):
         s = self.logic
-        c = self.config(s)
+        c = s.config
         monitor_hi = s.flag_hi and not c.monitor_open
         monitor_lo = s.flag_lo and not c.monitor_open
         oor_hi = s.reach_hi or monitor_hi
@@ -224,8 +272,22 @@ class Dll:
     def clock_watch(self, w, logic):
         p = self.parameters
         n = replace(w, reset_first=True, reset_n=w.reset_first)
+        write = self.writes.get(self.pclk_index)
+        if write is not None:
+            n.registers, restart, lol_clear = register_write(w.registers, *write)
+            n.restart_flip = w.restart_flip != restart
+            n.lol_clear_flip = w.lol_clear_flip != lol_clear
         if not w.reset_n:
             return n
+
+        # configuration bus, held until the loop acknowledges the copy
+        if w.request == w.ack_sync and w.dirty:
+            n.bus, n.bus_restart, n.bus_lol_clear = w.registers, w.restart_flip, w.lol_clear_flip
+            n.request = not w.request
+            n.dirty = write is not None
+        elif write is not None:
+            n.dirty = True
+        n.ack_first, n.ack_sync = logic.config_ack, w.ack_first
 
         heartbeat = bool(logic.beat & 4)
         n.beat_first, n.beat_sync, n.beat_last = heartbeat, w.beat_first, w.beat_sync
@@ -252,8 +314,8 @@ class Dll:
         n = replace(s, reset_first=True, reset_n=s.reset_first)
         if not s.reset_n:
             return n
-        c = self.config(s)
-        n.captured = True
+        c = s.config
+        self.register_copy(s, n, watch)
 
         n.watchdog_first, n.watchdog_sync, n.watchdog_last = watch.restart_toggle, s.watchdog_first, s.watchdog_sync
         watchdog_restart = s.watchdog_sync != s.watchdog_last
@@ -264,9 +326,26 @@ class Dll:
         self.frequency_monitor(s, n, c, watch)
         return n
 
+    def register_copy(self, s, n, watch):
+        # the first edge after reset copies the registers directly, later ones take the bus
+        n.captured = True
+        n.request_first, n.request_sync = watch.request, s.request_first
+        copy = s.request_sync != s.config_ack
+        n.restart = n.lol_clear = False
+        if not s.captured:
+            n.config, n.config_restart, n.config_lol_clear = watch.registers, watch.restart_flip, watch.lol_clear_flip
+        elif copy:
+            n.config, n.config_restart, n.config_lol_clear = watch.bus, watch.bus_restart, watch.bus_lol_clear
+            n.restart = watch.bus_restart != s.config_restart
+            n.lol_clear = watch.bus_lol_clear != s.config_lol_clear
+        if copy:
+            n.config_ack = s.request_sync
+
     def sequencer(self, s, n, c, monitor_flag, watchdog_restart):
         p = self.parameters
-        restart = False
+        restart = s.restart
+        if s.lol_clear:
+            n.lol = False
         early = self.answer if s.launched else (False, False, False, False)
         tap8 = early[3]
 

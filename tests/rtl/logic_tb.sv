@@ -8,7 +8,7 @@ module logic_tb;
   localparam int SHOWN        = 10;
 
   // case files written by the model
-  logic [63:0] header [0:4 + 2 * MOST_WRITES];
+  logic [63:0] header [0:5 + 5 * MOST_WRITES];
   logic [63:0] edges [0:MOST_CYCLES];
   logic [3:0]  answers [0:MOST_ANSWERS - 1];
   logic [31:0] expected [1:MOST_CYCLES];
@@ -17,6 +17,7 @@ module logic_tb;
   int          cycles;
   int          pclk_period;
   int          writes;
+  int          timed_writes = -1;
   int          answer_count;
   time         release_time;
 
@@ -187,6 +188,26 @@ module logic_tb;
     previous_ack = rep_ack;
   end
 
+  // host writes after the release, each with its access phase on a given pclk edge
+  initial begin
+    time access;
+    wait (release_time > 0 && timed_writes >= 0);
+    for (int w = 0; w < timed_writes; w++) begin
+      access = release_time + header[6 + 2 * writes + 3 * w] * pclk_period + pclk_period / 2;
+      #(access - pclk_period + 1 - $time);
+      psel   = 1'b1;
+      pwrite = 1'b1;
+      paddr  = header[7 + 2 * writes + 3 * w][4:0];
+      pwdata = header[8 + 2 * writes + 3 * w][31:0];
+      #(access - pclk_period / 2 - $time);
+      penable = 1'b1;
+      #(access + 1 - $time);
+      psel    = 1'b0;
+      penable = 1'b0;
+      pwrite  = 1'b0;
+    end
+  end
+
   task automatic apb_write(input logic [4:0] address, input logic [31:0] data);
     @(posedge pclk);
     psel   <= 1'b1;
@@ -219,7 +240,9 @@ module logic_tb;
     preset_band  = header[3][8:7];
     preset_code  = header[3][6:0];
     writes       = int'(header[4]);
-    if (cycles < 1 || cycles > MOST_CYCLES || writes > MOST_WRITES || pclk_period < 2) begin
+    timed_writes = int'(header[5 + 2 * writes]);
+    if (cycles < 1 || cycles > MOST_CYCLES || writes > MOST_WRITES || timed_writes > MOST_WRITES
+        || pclk_period < 2) begin
       $display("FAIL unreadable case header in %s", folder);
       $finish;
     end

@@ -244,6 +244,8 @@ def main():
             raise BenchError(f"{case.name}: the replay stopped early")
         mismatches = figure(output, "mismatches")
         protocol = figure(output, "protocol_errors")
+        if not case.parameters.writes and figure(output, "reads") == 0:
+            misses.append("no register reads")
         failures += len(misses) + mismatches + protocol
         cycles_run += case.cycles
         locked = first(cycles, lambda c: c.lock)

@@ -721,7 +721,8 @@ the model machine of ``model/dll_model.py``. For each case Python runs the
 machine against a reference and main line built from the model's synthetic
 delay table, with 2 ps rms of seeded reference jitter, and writes the edge
 times of ``clk_logic``, the pclk period, the detector answers in launch order,
-any register writes and the expected outputs of every cycle. The
+the register writes (before the release of ``rst_n``, or on a given pclk edge
+after it) and the expected outputs of every cycle. The
 SystemVerilog bench ``tests/rtl/logic_tb.sv`` replays them into
 ``rubato_logic`` in Icarus, answers each launch from the list, models the
 replica line's synchroniser on a reference clock eight times ``clk_logic``,
@@ -730,7 +731,11 @@ and requires ``code_main``, ``code_rep``, ``band``, ``state``, ``launch_req``,
 equal the machine's on every edge. It also counts as a failure a band or code
 that moves with the launch, a ``code_rep`` that moves during the handshake,
 ``lock`` with a range flag, and a launch count that differs from the
-machine's. Python checks what each case must show on the machine.
+machine's. In the cases without writes after reset the bench also reads
+``ID``, ``CODES`` and ``STATUS`` over APB every 100 pclk cycles or so, and
+each field read must equal the loop's output on one of the last 32 edges (the
+lock bit must be low while ``stopped`` is set). Python checks what each case
+must show on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -763,6 +768,13 @@ machine's. Python checks what each case must show on the machine.
    * - ``clock_stop``
      - ``clk_logic`` stopped for 5 us after lock, 1200 cycles
      - ``lol`` set, lock again
+   * - ``host``
+     - the stop above, then writes at 17 to 76 us: lol clear, window 5,
+       average 2 and ``lol_rounds`` 2, restart, forced code 20, release,
+       disable, enable, ``high_set`` of 2000; 5400 cycles
+     - ``lol`` cleared, band search after the restart, ``code_rep`` 20 while
+       forced and back to the lock code after, reset state while disabled,
+       lock after enable, ``oor_hi`` at the end
 
 ``bench/logic.py`` also runs the reset test ``tests/rtl/reset_tb.sv`` in
 Icarus: 4000 cycles over a cold and a preset start, with random detector
@@ -779,8 +791,8 @@ the synthesis, and fails when a tool is missing.
      - what it runs
      - result (``signoff sim signoff/rubato.toml logic`` on this machine)
    * - ``logic_tb``
-     - the eight cases, 32000 cycles
-     - ``failures = 0``, about 10 s of wall time with the reset test
+     - the nine cases, 37400 cycles
+     - ``failures = 0``, about 15 s of wall time with the reset test
    * - ``reset_tb``
      - cold and preset start
      - ``unknown_outputs = 0``
@@ -789,14 +801,17 @@ the synthesis, and fails when a tool is missing.
      - 2732 generic cells, 513 flops
 
 The logic fault ``band_search_wrong_half`` makes the first probe keep the
-wrong half of the bands. On a copy, the replay then gave 30655 failures.
+wrong half of the bands. Under ``signoff run signoff/rubato.toml --only
+faults`` the patched copy failed row ``logic`` with 30655 failures (eight
+cases then). That run's clean baseline, which runs every row of the
+specification, stopped after about 9 minutes without a verdict, so the faults
+check itself has not completed here.
 
 Limits
 ------
 
 The synthetic table stands in for the line benches' tables, so the bench
-checks the logic and the machine, not a corner. The configuration crossing
-after reset release, the restart and lol clear writes and the snapshot of the
-codes are exercised only by the reset test and by the ``open_650`` write,
-not checked field by field. ``BAND_WAIT`` uses the 0.5 % settling figure,
-because the bias generator's 2 % figure after a band change is not measured.
+checks the logic and the machine, not a corner. The readback of status and
+codes is checked against the loop's recent outputs, not cycle for cycle.
+``BAND_WAIT`` uses the 0.5 % settling figure, because the bias generator's 2 %
+figure after a band change is not measured.

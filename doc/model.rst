@@ -158,6 +158,11 @@ is one built from a delay table with the decision of the section above.
    * - ``preset``
      - None
      - (band, code) of a preset start
+   * - ``writes``
+     - ()
+     - host writes after reset, (pclk edge, address, data), the edge counted
+       from the release of ``rst_n``; the other register fields are the values
+       written before the release
 
 .. list-table:: Fields of ``Cycle``
    :header-rows: 1

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from delay_table import DelayTable, synthetic
-from dll_model import (BAND, CHECK, LOCKING, OOR_WAIT, RESET, TRACKING, Dll, Parameters, TableEnvironment,
-                       lock_code, phase_error, pick_band, run, window_low)
+from dll_model import (BAND, CHECK, CONTROL_ADDRESS, HIGH_ADDRESS, LOCKING, OOR_WAIT, RESET, STATUS_ADDRESS,
+                       TRACKING, TRACKING_ADDRESS, Dll, Parameters, TableEnvironment, lock_code, phase_error,
+                       pick_band, register_write, run, window_low)
 
 QUIET = dict(reference_jitter=0.0)
 
@@ -314,3 +315,28 @@ def test_machine_rejects_bad_input():
 
     with pytest.raises(ValueError):
         run(Stopped(lambda time_s: 63), 0, cycles=5)
+
+
+# host writes
+
+def test_register_write_fields():
+    data = 0x1 | 0x2 | 0x4 | 0x10 | 0x40 | 0x80 | 20 << 8
+    registers, restart, lol_clear = register_write(Parameters(), CONTROL_ADDRESS, data)
+    assert (registers.enable, registers.monitor_open, registers.force_band, registers.force_code) == (True, True, 2, 20)
+    assert restart and not lol_clear
+    registers, restart, lol_clear = register_write(Parameters(), CONTROL_ADDRESS, 0x60 | 20 << 8)
+    assert (registers.enable, registers.force_band, registers.force_code) == (False, None, None)
+    registers, _, _ = register_write(Parameters(), TRACKING_ADDRESS, 5 | 2 << 4 | 7 << 8)
+    assert (registers.window_log2, registers.average_shift, registers.lol_rounds) == (5, 2, 7)
+    registers, _, _ = register_write(Parameters(), HIGH_ADDRESS, 3000 | 2900 << 16)
+    assert (registers.high_set, registers.high_clear) == (3000, 2900)
+    registers, restart, lol_clear = register_write(Parameters(), STATUS_ADDRESS, 0x2)
+    assert registers == Parameters() and lol_clear and not restart
+
+
+def test_restart_write_restarts_the_band_search():
+    # pclk edge 3000 is at 30.005 us; the write crosses in a few logic cycles
+    dll, cycles = run(quiet(500e6), 0, Parameters(writes=((3000, CONTROL_ADDRESS, 0x3),)), cycles=2200)
+    restarted = [c for a, c in zip(cycles, cycles[1:]) if a.state == TRACKING and c.state == BAND]
+    assert len(restarted) == 1 and 30.0e-6 < restarted[0].time_s < 30.2e-6
+    assert cycles[-1].lock and not cycles[-1].lol

@@ -66,7 +66,8 @@ def test_pack_matches_the_bench_layout():
                   lol=True, oor_hi=False, oor_lo=True, state=4, bias_en=True, rep_req=False)
     # oor_lo 26, oor_hi 25, lol 24, lock 23, bias_en 22, rep_req 21, launch_req 20, state 19:16,
     # band 15:14, code_rep 13:7, code_main 6:0
-    assert logic.pack(cycle) == (1 << 26) | (1 << 24) | (1 << 22) | (1 << 20) | (4 << 16) | (2 << 14) | (0x2a << 7) | 0x55
+    expected = (1 << 26) | (1 << 24) | (1 << 22) | (1 << 20) | (4 << 16) | (2 << 14) | (0x2a << 7) | 0x55
+    assert logic.pack(cycle) == expected
     swapped = Cycle(index=1, time_s=0.0, band=2, code_main=0x2a, code_rep=0x55, launch_req=True, lock=False,
                     lol=True, oor_hi=True, oor_lo=False, state=4, bias_en=True, rep_req=False)
     assert logic.pack(swapped) != logic.pack(cycle)

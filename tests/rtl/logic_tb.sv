@@ -97,6 +97,8 @@ module logic_tb;
   int          protocol_errors = 0;
   logic [31:0] observed;
   logic [31:0] previous = '0;
+  logic [31:0] history [32];
+  int          reads = 0;
   logic        previous_ack = 1'b0;
 
   function automatic logic [31:0] pack();
@@ -186,6 +188,7 @@ module logic_tb;
     end
     previous     = observed;
     previous_ack = rep_ack;
+    history[cycle % 32] = observed;
   end
 
   // host writes after the release, each with its access phase on a given pclk edge
@@ -205,6 +208,62 @@ module logic_tb;
       psel    = 1'b0;
       penable = 1'b0;
       pwrite  = 1'b0;
+    end
+  end
+
+  // host reads in cases without timed writes; status and codes lag the loop by a few cycles
+  function automatic logic seen(input logic [31:0] value, input logic [31:0] mask);
+    for (int k = 0; k < 32; k++)
+      if ((history[k] & mask) == (value & mask))
+        return 1'b1;
+    return 1'b0;
+  endfunction
+
+  task automatic apb_read(input logic [4:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    #1;
+    psel   = 1'b1;
+    pwrite = 1'b0;
+    paddr  = address;
+    @(posedge pclk);
+    #1;
+    penable = 1'b1;
+    @(negedge pclk);
+    data = prdata;
+    @(posedge pclk);
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+  endtask
+
+  initial begin
+    logic [31:0] data;
+    logic [31:0] packed_status;
+    wait (release_time > 0 && timed_writes == 0);
+    for (int k = 0; k < 32; k++)
+      history[k] = '0;
+    forever begin
+      repeat (97) @(posedge pclk);
+      apb_read(5'h00, data);
+      if (data !== 32'h5242_0100) begin
+        protocol_errors++;
+        $display("FAIL identifier %08h", data);
+      end
+      apb_read(5'h18, data);
+      if (!seen({15'd0, data[17:16], data[14:8], data[6:0]}, 32'h0000_ffff)) begin
+        protocol_errors++;
+        $display("FAIL codes read %08h, not seen in the last 32 cycles", data);
+      end
+      apb_read(5'h14, data);
+      packed_status = {5'd0, data[3], data[2], data[1], data[0], 3'd0, data[11:8], 16'd0};
+      // the watchdog's stopped bit holds the lock bit low
+      if (!seen(packed_status, 32'h000f_0000) || !(data[4] ? !data[0] : seen(packed_status, 32'h0080_0000))
+          || !seen(packed_status, 32'h0100_0000) || !seen(packed_status, 32'h0200_0000)
+          || !seen(packed_status, 32'h0400_0000)) begin
+        protocol_errors++;
+        $display("FAIL status read %08h, not seen in the last 32 cycles", data);
+      end
+      reads++;
     end
   end
 
@@ -268,6 +327,7 @@ module logic_tb;
       $display("FAIL %0d launches against %0d answers", used_answers, answer_count);
     end
     $display("cycles = %0d", cycle);
+    $display("reads = %0d", reads);
     $display("mismatches = %0d", mismatches);
     $display("protocol_errors = %0d", protocol_errors);
     $finish;

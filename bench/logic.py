@@ -90,6 +90,9 @@ def cases():
              Parameters(monitor_open=True), ((CONTROL_ADDRESS, 0x5),)),
         Case("no_band", TableEnvironment(synthetic(base=2100.0), 500e6, 17, pclk_hz=PCLK_HZ), 3000),
         Case("clock_stop", StoppedClock(TableEnvironment(table, 500e6, 18, pclk_hz=PCLK_HZ), 6.4e-6, 5e-6), 1200),
+        Case("lol_step", TableEnvironment(table, lambda time_s: 500e6 if time_s < 8e-6 else 560e6, 20,
+                                          pclk_hz=PCLK_HZ), 2000,
+             Parameters(lol_rounds=2), ((TRACKING_ADDRESS, 4 | 3 << 4 | 2 << 8),)),
         Case("host", StoppedClock(TableEnvironment(table, 500e6, 19, pclk_hz=PCLK_HZ), 6.4e-6, 5e-6), 5400,
              Parameters(writes=HOST_WRITES)),
     ]
@@ -148,6 +151,12 @@ def judge(case, cycles):
         lost = first(cycles, lambda c: c.lol)
         expect(locked_at is not None and lost is not None and lost > locked_at, "no loss of lock after the stop")
         expect(end.lock and end.lol, "no lock again after the stop, or the sticky bit cleared")
+
+    if case.name == "lol_step":
+        lost = first(cycles, lambda c: c.lol)
+        expect(locked_at is not None and lost is not None and 8e-6 < cycles[lost - 1].time_s < 9e-6,
+               "no loss of lock within 1 us of the 12 % step")
+        expect(end.lock and end.lol and end.band == pick_band(table, 560e6), "no lock again in the new band")
 
     if case.name == "host":
         def at(time_s):

@@ -129,6 +129,14 @@ class Logic:
     jump: bool = False
     jump_code: int = 0
     average: int = 0
+    taken_lock: bool = False
+    taken_result: bool = False
+    taken_code: int = 0
+    taken_difference: int = 0
+    taken_unlock: bool = False
+    taken_preset: bool = False
+    stepped: bool = False
+    step: int = 0
 
     # frequency monitor and watchdog restart
     window_first: bool = False
@@ -511,17 +519,28 @@ class Dll:
         elif not s.ack:
             n.phase = 0
 
-        if lock_event:
-            n.seeded, n.jump, n.jump_code, n.average = True, True, result, result << 8
-        elif result_valid and s.lock and s.seeded:
-            # a step rounds away from zero both ways, so the average reaches a whole code from either side
-            difference = (result << 8) - s.average
-            rounding = (1 << c.average_shift) - 1 if difference > 0 else 0
-            n.average = s.average + ((difference + rounding) >> c.average_shift)
+        # results are taken a cycle after they are found, because tap 8 decides late in the cycle
+        n.taken_lock = lock_event
+        n.taken_result = result_valid and s.lock and s.seeded
+        n.taken_code = self.parameters.preset[1] if preset_load else result
+        n.taken_difference = (result << 8) - s.average
+        n.taken_unlock = unlocked_event
+        n.taken_preset = preset_load
 
-        if preset_load:
-            n.jump, n.jump_code = True, self.parameters.preset[1]
-        if unlocked_event:
+        # a step rounds away from zero both ways, so the average reaches a whole code from either side;
+        # it is added a cycle after it is found
+        difference = s.taken_difference
+        rounding = (1 << c.average_shift) - 1 if difference > 0 else 0
+        n.stepped, n.step = s.taken_result, (difference + rounding) >> c.average_shift
+
+        if s.taken_lock:
+            n.seeded, n.jump, n.jump_code, n.average = True, True, s.taken_code, s.taken_code << 8
+        elif s.stepped:
+            n.average = s.average + s.step
+
+        if s.taken_preset:
+            n.jump, n.jump_code = True, s.taken_code
+        if s.taken_unlock:
             n.seeded = False
 
     def frequency_monitor(self, s, n, c, watch):

@@ -28,7 +28,7 @@ module register_block (
   output logic [1:0]  force_band,
   output logic        force_code_en,
   output logic [6:0]  force_code,
-  output logic [2:0]  window_log2,
+  output logic [6:0]  window_half,
   output logic [2:0]  average_shift,
   output logic [3:0]  lol_rounds,
   output logic [15:0] high_set,
@@ -49,7 +49,7 @@ module register_block (
   localparam logic [4:0] STATUS_ADDRESS   = 5'h14;
   localparam logic [4:0] CODES_ADDRESS    = 5'h18;
 
-  localparam int CONFIG_BITS = 89;
+  localparam int CONFIG_BITS = 93;
 
   // pclk side
   logic                   enable_reg;
@@ -67,6 +67,8 @@ module register_block (
   logic [15:0]            low_clear_reg;
   logic                   restart_flip;
   logic                   lol_clear_flip;
+  logic [2:0]             window_shift;
+  logic [6:0]             window_half_now;
   logic [CONFIG_BITS-1:0] config_now;
   logic [CONFIG_BITS-1:0] config_bus;
   logic                   config_request;
@@ -93,11 +95,15 @@ module register_block (
   logic                   status_ack_sync;
   logic [19:0]            status_snapshot;
 
+  // half the tracking window, one-hot, so the loop needs no shifter on its decision path
+  assign window_shift    = (window_log2_reg < 3'd2) ? 3'd2 : (window_log2_reg > 3'd6) ? 3'd6 : window_log2_reg;
+  assign window_half_now = 7'd1 << (window_shift - 3'd1);
+
   assign config_now = {enable_reg, monitor_open_reg, force_band_en_reg, force_band_reg, force_code_en_reg,
-                       force_code_reg, window_log2_reg, average_shift_reg, lol_rounds_reg, high_set_reg,
+                       force_code_reg, window_half_now, average_shift_reg, lol_rounds_reg, high_set_reg,
                        high_clear_reg, low_set_reg, low_clear_reg, restart_flip, lol_clear_flip};
 
-  assign {enable, monitor_open, force_band_en, force_band, force_code_en, force_code, window_log2,
+  assign {enable, monitor_open, force_band_en, force_band, force_code_en, force_code, window_half,
           average_shift, lol_rounds, high_set, high_clear, low_set, low_clear} = config_copy[CONFIG_BITS-1:2];
 
   // apb

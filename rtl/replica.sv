@@ -30,7 +30,17 @@ module replica (
   logic [6:0]         jump_code;
   logic [14:0]        average;
   logic signed [15:0] difference;
-  logic signed [15:0] rounding;
+  logic [15:0]        shift_mask;
+  logic               carry;
+  logic               stepped;
+  logic signed [15:0] step;
+  logic               step_carry;
+  logic               taken_lock;
+  logic               taken_result;
+  logic [6:0]         taken_code;
+  logic signed [15:0] taken_difference;
+  logic               taken_unlock;
+  logic               taken_preset;
   logic [14:0]        up_level;
   logic [14:0]        down_level;
   logic               move;
@@ -44,10 +54,14 @@ module replica (
   );
 
   // average of locked results in 1/256 code, one code of hysteresis either way
-  assign difference = $signed({1'b0, result, 8'd0}) - $signed({1'b0, average});
+  assign difference = $signed({1'b0, result, 8'd0} + {1'b1, ~average});
 
-  // a step rounds away from zero both ways, so the average reaches a whole code from either side
-  assign rounding   = (difference > 16'sd0) ? (16'sd1 <<< average_shift) - 16'sd1 : 16'sd0;
+  // A step of the difference d, rounded away from zero both ways, so the average reaches a whole code
+  // from either side. The difference is kept as d - 1, so the rounding is a carry into the sum:
+  // ceil(d / 2^m) = ((d - 1) >> m) + 1 for d > 0, and floor(d / 2^m) = ((d - 1) >> m) + 1 when the
+  // low m bits of d - 1 are all ones, else (d - 1) >> m.
+  assign shift_mask = (16'd1 << average_shift) - 16'd1;
+  assign carry      = !taken_difference[15] || (16'(taken_difference) & shift_mask) == shift_mask;
   assign up_level   = {code_rep + 7'd1, 8'd0};
   assign down_level = {code_rep - 7'd1, 8'd0};
 
@@ -78,6 +92,15 @@ module replica (
       jump      <= 1'b0;
       jump_code <= '0;
       average   <= '0;
+      taken_lock       <= 1'b0;
+      taken_result     <= 1'b0;
+      taken_code       <= '0;
+      taken_difference <= '0;
+      taken_unlock     <= 1'b0;
+      taken_preset     <= 1'b0;
+      stepped          <= 1'b0;
+      step             <= '0;
+      step_carry       <= 1'b0;
     end else begin
       // four-phase handshake; code_rep moves only with rep_req and the acknowledge low
       case (phase)
@@ -105,21 +128,34 @@ module replica (
         end
       endcase
 
-      if (lock_event) begin
+      // results are taken a cycle after they are found, because tap 8 decides late in the cycle
+      taken_lock       <= lock_event;
+      taken_result     <= result_valid && lock && seeded;
+      taken_code       <= preset_load ? preset_code : result;
+      taken_difference <= difference;
+      taken_unlock     <= unlocked_event;
+      taken_preset     <= preset_load;
+
+      // shift, then add, a cycle each; results come at least four cycles apart
+      stepped    <= taken_result;
+      step       <= taken_difference >>> average_shift;
+      step_carry <= carry;
+
+      if (taken_lock) begin
         seeded    <= 1'b1;
         jump      <= 1'b1;
-        jump_code <= result;
-        average   <= {result, 8'd0};
-      end else if (result_valid && lock && seeded) begin
-        average <= 15'($signed({1'b0, average}) + ((difference + rounding) >>> average_shift));
+        jump_code <= taken_code;
+        average   <= {taken_code, 8'd0};
+      end else if (stepped) begin
+        average <= 15'($signed({1'b0, average}) + step + $signed({15'd0, step_carry}));
       end
 
-      if (preset_load) begin
+      if (taken_preset) begin
         jump      <= 1'b1;
-        jump_code <= preset_code;
+        jump_code <= taken_code;
       end
 
-      if (unlocked_event)
+      if (taken_unlock)
         seeded <= 1'b0;
     end
   end

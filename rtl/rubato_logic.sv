@@ -56,7 +56,7 @@ module rubato_logic #(
   logic [1:0]  force_band;
   logic        force_code_en;
   logic [6:0]  force_code;
-  logic [2:0]  window_log2;
+  logic [6:0]  window_half;
   logic [2:0]  average_shift;
   logic [3:0]  lol_rounds;
   logic [15:0] high_set;
@@ -135,7 +135,7 @@ module rubato_logic #(
     .force_band    (force_band),
     .force_code_en (force_code_en),
     .force_code    (force_code),
-    .window_log2   (window_log2),
+    .window_half   (window_half),
     .average_shift (average_shift),
     .lol_rounds    (lol_rounds),
     .high_set      (high_set),
@@ -208,7 +208,7 @@ module rubato_logic #(
     .enable           (enable),
     .force_band_en    (force_band_en),
     .force_band       (force_band),
-    .window_log2      (window_log2),
+    .window_half      (window_half),
     .lol_rounds       (lol_rounds),
     .monitor_flag     (monitor_hi || monitor_lo),
     .restart          (restart),

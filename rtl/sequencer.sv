@@ -17,7 +17,7 @@ module sequencer #(
   input  logic       enable,
   input  logic       force_band_en,
   input  logic [1:0] force_band,
-  input  logic [2:0] window_log2,
+  input  logic [6:0] window_half,
   input  logic [3:0] lol_rounds,
   input  logic       monitor_flag,
   input  logic       restart,
@@ -60,8 +60,14 @@ module sequencer #(
   logic [COUNT_WIDTH-1:0] count;
   logic [6:0]             low;
   logic [6:0]             high;
-  logic [6:0]             round_low;
-  logic [6:0]             round_high;
+  logic                   all_early;
+  logic                   all_late;
+  logic                   prepared_early_done;
+  logic                   prepared_late_done;
+  logic [6:0]             prepared_early_code;
+  logic [6:0]             prepared_late_code;
+  logic                   prepared_early_agree;
+  logic                   prepared_late_agree;
   logic [6:0]             last_result;
   logic [6:0]             older_result;
   logic [1:0]             results_held;
@@ -70,19 +76,28 @@ module sequencer #(
   logic [3:0] early;
   logic [3:0] mask;
   logic       valid;
-  logic [6:0] middle;
+  logic       early_done;
+  logic       late_done;
+  logic [6:0] early_code;
+  logic [6:0] late_code;
+  logic [20:0] early_window;
+  logic [20:0] late_window;
+  logic       early_agree;
+  logic       late_agree;
   logic [6:0] next_low;
   logic [6:0] next_high;
-  logic [6:0] found;
+  logic [6:0] next_code;
   logic       search_done;
+  logic [6:0] found;
+  logic [6:0] found_centre;
   logic [1:0] segment;
   logic [6:0] segment_low;
   logic [6:0] segment_high;
+  logic [6:0] segment_middle;
 
-  logic [2:0] window_shift;
-  logic [7:0] window_size;
   logic [6:0] result_low;
   logic [6:0] result_high;
+  logic [6:0] preset_centre;
   logic [6:0] preset_low;
   logic [6:0] preset_high;
   logic       agree;
@@ -93,37 +108,53 @@ module sequencer #(
   logic [1:0] start_band;
   logic       start_probe;
 
-  // window of 2^n codes from r - (2^(n-1) - 1) to r + 2^(n-1), moved inside 0..127 at the ends
-  assign window_shift = (window_log2 < 3'd2) ? 3'd2 : (window_log2 > 3'd6) ? 3'd6 : window_log2;
-  assign window_size  = 8'd1 << window_shift;
+  // Window of 2h codes from c - (h - 1) to c + h around a result r, its centre c moved inside 0..127 at
+  // the ends. The three outcomes are formed side by side and then selected, to keep the adders off the
+  // path through the comparisons.
+  function automatic logic [20:0] window(input logic [6:0] around, input logic [6:0] half);
+    logic [7:0] wide;
+    logic [6:0] lowest;
+    wide = 8'(around);
 
-  function automatic logic [6:0] window_low(input logic [6:0] around, input logic [7:0] size);
-    if (8'(around) + 8'd1 < (size >> 1))
-      return 7'd0;
-    else if (8'(around) + (size >> 1) > 8'd127)
-      return 7'(8'd128 - size);
+    // h - 1 and 127 - h of a one-hot h, without adders
+    for (int i = 0; i < 7; i++)
+      lowest[i] = |(half >> (i + 1));
+
+    if (around < lowest)
+      return {7'd0, lowest, 7'((8'(half) << 1) - 8'd1)};
+    else if (around > ~half)
+      return {7'(8'd128 - (8'(half) << 1)), ~half, 7'd127};
     else
-      return 7'(8'(around) + 8'd1 - (size >> 1));
+      return {7'(wide + 8'd1 - 8'(half)), around, 7'(wide + 8'(half))};
   endfunction
 
   // decision read
-  assign early  = ~up_n;
-  assign mask   = (state == CHECK && second) ? 4'b1111 : 4'b1000;
-  assign valid  = &(~mask | (up_n ^ dn_n));
-  assign middle = 7'((8'(low) + 8'(high)) >> 1);
+  assign early = ~up_n;
+  assign mask  = (state == CHECK && second) ? 4'b1111 : 4'b1000;
+  assign valid = &(~mask | (up_n ^ dn_n));
 
-  // smallest code at which tap 8 reads late
-  always_comb begin
-    next_low  = low;
-    next_high = high;
-    if (early[3])
-      next_low = middle + 7'd1;
-    else
-      next_high = middle;
-  end
+  // Both outcomes of a search step are prepared while the decision runs and held from the launch, so
+  // that tap 8 only selects one at the read. During a search code_main is the middle of low and high,
+  // and the result is the smallest code at which tap 8 reads late.
+  assign early_done   = 8'(code_main) + 8'd1 >= 8'(high);
+  assign late_done    = low >= code_main;
+  assign early_code   = 7'((8'(code_main) + 8'd1 + 8'(high)) >> 1);
+  assign late_code    = 7'((8'(low) + 8'(code_main)) >> 1);
+  assign early_window = window(high, window_half);
+  assign late_window  = window(code_main, window_half);
+  assign early_agree  = results_held == 2'd2 && high == last_result && high == older_result;
+  assign late_agree   = results_held == 2'd2 && code_main == last_result && code_main == older_result;
 
-  assign search_done = (next_low >= next_high);
-  assign found       = next_high;
+  assign next_low      = early[3] ? code_main + 7'd1 : low;
+  assign next_high     = early[3] ? high : code_main;
+  assign next_code     = early[3] ? prepared_early_code : prepared_late_code;
+  assign search_done   = early[3] ? prepared_early_done : prepared_late_done;
+  assign found         = early[3] ? high : code_main;
+  assign {result_low, found_centre, result_high} = early[3] ? early_window : late_window;
+  assign agree         = early[3] ? prepared_early_agree : prepared_late_agree;
+
+  // a result on an edge of its window (or on code 0 or 127) read early every time, or late every time
+  assign window_edge   = early[3] ? all_early : all_late;
 
   // coarse segment from the count of early taps, so a bubble still selects one
   assign segment = 2'(early[0]) + 2'(early[1]) + 2'(early[2]);
@@ -131,34 +162,33 @@ module sequencer #(
   always_comb begin
     case (segment)
       2'd0: begin
-        segment_low  = 7'(SEGMENT0_LOW);
-        segment_high = 7'(SEGMENT0_HIGH);
+        segment_low    = 7'(SEGMENT0_LOW);
+        segment_high   = 7'(SEGMENT0_HIGH);
+        segment_middle = 7'((SEGMENT0_LOW + SEGMENT0_HIGH) / 2);
       end
       2'd1: begin
-        segment_low  = 7'(SEGMENT1_LOW);
-        segment_high = 7'(SEGMENT1_HIGH);
+        segment_low    = 7'(SEGMENT1_LOW);
+        segment_high   = 7'(SEGMENT1_HIGH);
+        segment_middle = 7'((SEGMENT1_LOW + SEGMENT1_HIGH) / 2);
       end
       2'd2: begin
-        segment_low  = 7'(SEGMENT2_LOW);
-        segment_high = 7'(SEGMENT2_HIGH);
+        segment_low    = 7'(SEGMENT2_LOW);
+        segment_high   = 7'(SEGMENT2_HIGH);
+        segment_middle = 7'((SEGMENT2_LOW + SEGMENT2_HIGH) / 2);
       end
       default: begin
-        segment_low  = 7'(SEGMENT3_LOW);
-        segment_high = 7'(SEGMENT3_HIGH);
+        segment_low    = 7'(SEGMENT3_LOW);
+        segment_high   = 7'(SEGMENT3_HIGH);
+        segment_middle = 7'((SEGMENT3_LOW + SEGMENT3_HIGH) / 2);
       end
     endcase
   end
 
-  // tracking round around a result or the preset
-  assign result_low  = window_low(found, window_size);
-  assign result_high = result_low + 7'(window_size - 8'd1);
-  assign preset_low  = window_low(preset_code, window_size);
-  assign preset_high = preset_low + 7'(window_size - 8'd1);
+  // first round of a preset start
+  assign {preset_low, preset_centre, preset_high} = window(preset_code, window_half);
 
-  // lock and loss of lock
-  assign agree       = (results_held == 2'd2) && found == last_result && found == older_result;
-  assign window_edge = found == round_low || found == round_high || found == 7'd0 || found == 7'd127;
-  assign lost        = lock && window_edge && lol_rounds != 4'd0 && 5'(misses) + 5'd1 >= 5'(lol_rounds);
+  // loss of lock
+  assign lost = lock && window_edge && lol_rounds != 4'd0 && 5'(misses) + 5'd1 >= 5'(lol_rounds);
 
   // band search opens in band 2, or in the forced band with the probes skipped
   assign start_band  = force_band_en ? force_band : 2'd2;
@@ -184,8 +214,14 @@ module sequencer #(
       count        <= '0;
       low          <= '0;
       high         <= '0;
-      round_low    <= '0;
-      round_high   <= '0;
+      all_early    <= 1'b0;
+      all_late     <= 1'b0;
+      prepared_early_done  <= 1'b0;
+      prepared_late_done   <= 1'b0;
+      prepared_early_code  <= '0;
+      prepared_late_code   <= '0;
+      prepared_early_agree <= 1'b0;
+      prepared_late_agree  <= 1'b0;
       last_result  <= '0;
       older_result <= '0;
       results_held <= '0;
@@ -216,9 +252,9 @@ module sequencer #(
           state        <= TRACKING;
           low          <= preset_low;
           high         <= preset_high;
-          round_low    <= preset_low;
-          round_high   <= preset_high;
-          code_main    <= 7'((8'(preset_low) + 8'(preset_high)) >> 1);
+          all_early    <= 1'b1;
+          all_late     <= 1'b1;
+          code_main    <= preset_centre;
           count        <= '0;
           results_held <= '0;
           misses       <= '0;
@@ -229,8 +265,8 @@ module sequencer #(
           code_main <= start_probe ? 7'(PROBE_CODE) : 7'd0;
           count     <= COUNT_WIDTH'(BIAS_WAIT - 1);
         end
-      end else if (restart || watchdog_restart || (result_valid && lost)) begin
-        // loss of lock, watchdog or host restart: back to the band search
+      end else if (restart || watchdog_restart) begin
+        // watchdog or host restart: back to the band search
         band         <= start_band;
         state        <= start_probe ? BAND : CHECK;
         second       <= 1'b0;
@@ -241,7 +277,7 @@ module sequencer #(
         lock         <= 1'b0;
         results_held <= '0;
         misses       <= '0;
-        if (watchdog_restart || (result_valid && lost))
+        if (watchdog_restart)
           lol <= 1'b1;
       end else if (monitor_flag && state != OOR_WAIT) begin
         state      <= OOR_WAIT;
@@ -267,8 +303,14 @@ module sequencer #(
         if (count != '0) begin
           count <= count - 1'b1;
         end else begin
-          launch_req <= 1'b1;
-          launched   <= 1'b1;
+          launch_req           <= 1'b1;
+          launched             <= 1'b1;
+          prepared_early_done  <= early_done;
+          prepared_late_done   <= late_done;
+          prepared_early_code  <= early_code;
+          prepared_late_code   <= late_code;
+          prepared_early_agree <= early_agree;
+          prepared_late_agree  <= late_agree;
         end
       end else begin
         // read, apply the next code and drop launch_req on the same edge
@@ -318,9 +360,9 @@ module sequencer #(
                   state      <= LOCKING;
                   low        <= segment_low;
                   high       <= segment_high;
-                  round_low  <= segment_low;
-                  round_high <= segment_high;
-                  code_main  <= 7'((8'(segment_low) + 8'(segment_high)) >> 1);
+                  all_early  <= 1'b1;
+                  all_late   <= 1'b1;
+                  code_main  <= segment_middle;
                 end else begin
                   reach_hi <= 1'b0;
                   reach_lo <= 1'b1;
@@ -331,14 +373,25 @@ module sequencer #(
             end
 
             LOCKING, TRACKING: begin
-              if (search_done) begin
+              if (search_done && lost) begin
+                // loss of lock: back to the band search
+                band         <= start_band;
+                state        <= start_probe ? BAND : CHECK;
+                second       <= 1'b0;
+                code_main    <= start_probe ? 7'(PROBE_CODE) : 7'd0;
+                count        <= (band != start_band) ? COUNT_WIDTH'(BAND_WAIT - 1) : '0;
+                lock         <= 1'b0;
+                results_held <= '0;
+                misses       <= '0;
+                lol          <= 1'b1;
+              end else if (search_done) begin
                 // the next round opens on this edge
                 state        <= TRACKING;
                 low          <= result_low;
                 high         <= result_high;
-                round_low    <= result_low;
-                round_high   <= result_high;
-                code_main    <= 7'((8'(result_low) + 8'(result_high)) >> 1);
+                all_early    <= 1'b1;
+                all_late     <= 1'b1;
+                code_main    <= found_centre;
                 older_result <= last_result;
                 last_result  <= found;
                 if (results_held != 2'd2)
@@ -352,7 +405,9 @@ module sequencer #(
               end else begin
                 low       <= next_low;
                 high      <= next_high;
-                code_main <= 7'((8'(next_low) + 8'(next_high)) >> 1);
+                code_main <= next_code;
+                all_early <= all_early && early[3];
+                all_late  <= all_late && !early[3];
               end
             end
 

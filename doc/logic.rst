@@ -46,6 +46,10 @@ changes) is applied on the edge that lowers ``launch_req``, and
 ``launch_req`` rises on the following edge, so the main line is empty and
 its code has settled for one logic cycle before the launch. The result is
 read on the next edge, which also applies the code of the next decision.
+Both possible outcomes of a search step (next code, end of the search,
+agreement with the last results) are prepared from the flops while the
+decision runs and held from the launch, so tap 8 only selects one at the
+read.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +148,9 @@ Replica
    At lock ``code_rep`` takes the agreed code. After that the replica follows
    the average of the locked results, an exponential average in 1/256 of a
    code with a step of 2\ :sup:`-m` of the difference (m from the ``average``
-   field, default 3), each step rounded away from zero. ``code_rep`` moves one
+   field, default 3), each step rounded away from zero. A result is taken one
+cycle after it is found and the step is added a cycle later, which the
+results, at least four cycles apart, allow. ``code_rep`` moves one
    code up when the average reaches ``code_rep`` + 1 and one code down when it
    reaches ``code_rep`` - 1, so a code dithering on a boundary does not move
    it. After a whole-code step of the lock point the replica follows in about
@@ -481,7 +487,8 @@ Clock-domain crossings
    * - signal
      - direction
      - scheme
-   * - control, tracking and monitor fields, restart and lol clear (89 bits)
+   * - control, tracking and monitor fields, restart and lol clear (93 bits,
+       half the window as one-hot)
      - pclk to clk_logic
      - bus register held until a toggle request, synchronised in two flops, is
        acknowledged; restart and lol clear travel as toggles on the bus
@@ -762,6 +769,9 @@ must show on the machine.
    * - ``open_650``
      - 650 MHz with ``monitor_open`` written over APB, 9000 cycles
      - lock held, no flag
+   * - ``lol_step``
+     - ``lol_rounds`` 2 written before reset, reference stepped from 500 to 560 MHz at 8 us, 2000 cycles
+     - ``lol`` within 1 us of the step, lock again in the new band
    * - ``no_band``
      - line 1.65 times slower (code 0 of band 0 at 2.1 ns) at 500 MHz, 3000 cycles
      - ``oor_hi``, never lock, search retried
@@ -791,14 +801,14 @@ the synthesis, and fails when a tool is missing.
      - what it runs
      - result (``signoff sim signoff/rubato.toml logic`` on this machine)
    * - ``logic_tb``
-     - the nine cases, 37400 cycles
-     - ``failures = 0``, about 15 s of wall time with the reset test
+     - the ten cases, 39400 cycles
+     - ``failures = 0``, about 17 s of wall time with the reset test
    * - ``reset_tb``
      - cold and preset start
      - ``unknown_outputs = 0``
    * - synthesis (Yosys)
      - ``read_slang``, ``synth -top rubato_logic``, ``check -assert``, no latch
-     - 2732 generic cells, 513 flops
+     - 3031 generic cells, 567 flops
 
 The logic fault ``band_search_wrong_half`` makes the first probe keep the
 wrong half of the bands. Under ``signoff run signoff/rubato.toml --only
@@ -815,3 +825,11 @@ checks the logic and the machine, not a corner. The readback of status and
 codes is checked against the loop's recent outputs, not cycle for cycle.
 ``BAND_WAIT`` uses the 0.5 % settling figure, because the bias generator's 2 %
 figure after a band change is not measured.
+
+The stock flow has not been run. A rough timing check was run once outside
+the project: Yosys mapping (``abc -D 6400``) to the ss, 100 C, 1.60 V Liberty,
+then OpenROAD ``repair_design`` and ``repair_timing`` without placement or
+wire parasitics, with ``clk_logic`` at 6.4 ns and no derate. The worst slack
+was -0.01 ns (-1.81 ns before ``repair_timing``), on the window arithmetic
+from the window half to ``low``. The flow's 5 % derate and wires will need
+more margin than that.

@@ -153,7 +153,7 @@ Decision path far longer than a logic cycle
 
 Seen
    A rough timing check of the first complete logic (Yosys mapping to the ss,
-   100 C, 1.60 V Liberty, OpenStA without placement, ``clk_logic`` at 6.4 ns)
+   100 C, 1.60 V Liberty, OpenSTA without placement, ``clk_logic`` at 6.4 ns)
    gave 22.6 ns from a flop to ``code_main``, and 13.7 ns through the replica's
    average. After OpenROAD's buffering and sizing the worst slack was still
    -1.29 ns.

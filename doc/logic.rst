@@ -813,7 +813,8 @@ the synthesis, and fails when a tool is missing.
 The logic fault ``band_search_wrong_half`` makes the first probe keep the
 wrong half of the bands. Under ``signoff run signoff/rubato.toml --only
 faults`` the patched copy failed row ``logic`` with 30655 failures (eight
-cases then). That run's clean baseline, which runs every row of the
+cases then). ``bench/logic.py`` run on a patched copy of the current project
+gives 37626. That run's clean baseline, which runs every row of the
 specification, stopped after about 9 minutes without a verdict, so the faults
 check itself has not completed here.
 

@@ -56,10 +56,9 @@ module replica (
   // average of locked results in 1/256 code, one code of hysteresis either way
   assign difference = $signed({1'b0, result, 8'd0} + {1'b1, ~average});
 
-  // A step of the difference d, rounded away from zero both ways, so the average reaches a whole code
-  // from either side. The difference is kept as d - 1, so the rounding is a carry into the sum:
-  // ceil(d / 2^m) = ((d - 1) >> m) + 1 for d > 0, and floor(d / 2^m) = ((d - 1) >> m) + 1 when the
-  // low m bits of d - 1 are all ones, else (d - 1) >> m.
+  // a step of d / 2^m is rounded away from zero, so the average reaches a whole code from either side;
+  // d is kept as d - 1 and the rounding becomes a carry: ((d - 1) >> m) + 1 for d > 0, and for d <= 0
+  // the same when the low m bits of d - 1 are all ones, else (d - 1) >> m
   assign shift_mask = (16'd1 << average_shift) - 16'd1;
   assign carry      = !taken_difference[15] || (16'(taken_difference) & shift_mask) == shift_mask;
   assign up_level   = {code_rep + 7'd1, 8'd0};

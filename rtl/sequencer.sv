@@ -108,9 +108,9 @@ module sequencer #(
   logic [1:0] start_band;
   logic       start_probe;
 
-  // Window of 2h codes from c - (h - 1) to c + h around a result r, its centre c moved inside 0..127 at
-  // the ends. The three outcomes are formed side by side and then selected, to keep the adders off the
-  // path through the comparisons.
+  // window of 2h codes from c - (h - 1) to c + h around a result, its centre c moved inside 0..127 at
+  // the ends; the three outcomes are formed side by side and then selected, to keep the adders off the
+  // path through the comparisons
   function automatic logic [20:0] window(input logic [6:0] around, input logic [6:0] half);
     logic [7:0] wide;
     logic [6:0] lowest;
@@ -133,9 +133,9 @@ module sequencer #(
   assign mask  = (state == CHECK && second) ? 4'b1111 : 4'b1000;
   assign valid = &(~mask | (up_n ^ dn_n));
 
-  // Both outcomes of a search step are prepared while the decision runs and held from the launch, so
-  // that tap 8 only selects one at the read. During a search code_main is the middle of low and high,
-  // and the result is the smallest code at which tap 8 reads late.
+  // both outcomes of a search step are prepared while the decision runs and held from the launch, so
+  // tap 8 only selects one at the read; during a search code_main is the middle of low and high, and
+  // the result is the smallest code at which tap 8 reads late
   assign early_done   = 8'(code_main) + 8'd1 >= 8'(high);
   assign late_done    = low >= code_main;
   assign early_code   = 7'((8'(code_main) + 8'd1 + 8'(high)) >> 1);

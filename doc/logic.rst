@@ -47,9 +47,10 @@ changes) is applied on the edge that lowers ``launch_req``, and
 its code has settled for one logic cycle before the launch. The result is
 read on the next edge, which also applies the code of the next decision.
 Both possible outcomes of a search step (next code, end of the search,
-agreement with the last results) are prepared from the flops while the
-decision runs and held from the launch, so tap 8 only selects one at the
-read.
+agreement with the last results, the window around the result) are prepared
+from the flops while the decision runs and held from the launch, so tap 8
+only selects one at the read. A change of the ``window`` field therefore
+applies to the results of decisions launched after it.
 
 .. list-table::
    :header-rows: 1
@@ -802,13 +803,13 @@ the synthesis, and fails when a tool is missing.
      - result (``signoff sim signoff/rubato.toml logic`` on this machine)
    * - ``logic_tb``
      - the ten cases, 39400 cycles
-     - ``failures = 0``, about 17 s of wall time with the reset test
+     - ``failures = 0``, 14 s of wall time with the reset test
    * - ``reset_tb``
      - cold and preset start
      - ``unknown_outputs = 0``
    * - synthesis (Yosys)
      - ``read_slang``, ``synth -top rubato_logic``, ``check -assert``, no latch
-     - 3031 generic cells, 567 flops
+     - 3015 generic cells, 609 flops
 
 The logic fault ``band_search_wrong_half`` makes the first probe keep the
 wrong half of the bands. Under ``signoff run signoff/rubato.toml --only
@@ -830,7 +831,7 @@ figure after a band change is not measured.
 The stock flow has not been run. A rough timing check was run once outside
 the project: Yosys mapping (``abc -D 6400``) to the ss, 100 C, 1.60 V Liberty,
 then OpenROAD ``repair_design`` and ``repair_timing`` without placement or
-wire parasitics, with ``clk_logic`` at 6.4 ns and no derate. The worst slack
-was -0.01 ns (-1.81 ns before ``repair_timing``), on the window arithmetic
-from the window half to ``low``. The flow's 5 % derate and wires will need
-more margin than that.
+wire parasitics, with ``clk_logic`` at 6.4 ns, no derate and ``up_n`` taken
+as arriving at the clock edge. The worst slack was +0.02 ns (-1.03 ns before
+``repair_timing``), on the replica's difference after tap 8 and on the wait
+counter. The flow's 5 % derate and wires will need more margin than that.

@@ -114,6 +114,7 @@ class Logic:
     older_result: int = 0
     results_held: int = 0
     misses: int = 0
+    launch_window: int = 0
     lock: bool = False
     lol: bool = False
     reach_hi: bool = False
@@ -363,9 +364,11 @@ class Dll:
         search_done = next_low >= next_high
         found = next_high
 
+        # a result's window takes its size from the register at the launch
         size = 1 << min(max(c.window_log2, 2), 6)
-        result_low = window_low(found, size)
-        result_high = result_low + size - 1
+        launch_size = 1 << min(max(s.launch_window, 2), 6)
+        result_low = window_low(found, launch_size)
+        result_high = result_low + launch_size - 1
 
         agree = s.results_held == 2 and found == s.last_result == s.older_result
         window_edge = found in (s.round_low, s.round_high, 0, CODES - 1)
@@ -433,6 +436,7 @@ class Dll:
                 n.count = s.count - 1
             else:
                 n.launch_req = n.launched = True
+                n.launch_window = c.window_log2
                 self.answer = tuple(bool(e) for e in self.environment.early(s.band, s.code_main, self.time_ps * 1e-12))
                 if len(self.answer) != len(DETECTOR_TAPS):
                     raise ValueError(f"early() must give {len(DETECTOR_TAPS)} answers, not {self.answer}")

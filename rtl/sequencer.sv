@@ -68,6 +68,8 @@ module sequencer #(
   logic [6:0]             prepared_late_code;
   logic                   prepared_early_agree;
   logic                   prepared_late_agree;
+  logic [20:0]            prepared_early_window;
+  logic [20:0]            prepared_late_window;
   logic [6:0]             last_result;
   logic [6:0]             older_result;
   logic [1:0]             results_held;
@@ -133,9 +135,10 @@ module sequencer #(
   assign mask  = (state == CHECK && second) ? 4'b1111 : 4'b1000;
   assign valid = &(~mask | (up_n ^ dn_n));
 
-  // both outcomes of a search step are prepared while the decision runs and held from the launch, so
-  // tap 8 only selects one at the read; during a search code_main is the middle of low and high, and
-  // the result is the smallest code at which tap 8 reads late
+  // both outcomes of a search step, and the window around either result, are prepared while the
+  // decision runs and held from the launch, so tap 8 only selects one at the read; during a search
+  // code_main is the middle of low and high, and the result is the smallest code at which tap 8 reads
+  // late
   assign early_done   = 8'(code_main) + 8'd1 >= 8'(high);
   assign late_done    = low >= code_main;
   assign early_code   = 7'((8'(code_main) + 8'd1 + 8'(high)) >> 1);
@@ -150,7 +153,7 @@ module sequencer #(
   assign next_code     = early[3] ? prepared_early_code : prepared_late_code;
   assign search_done   = early[3] ? prepared_early_done : prepared_late_done;
   assign found         = early[3] ? high : code_main;
-  assign {result_low, found_centre, result_high} = early[3] ? early_window : late_window;
+  assign {result_low, found_centre, result_high} = early[3] ? prepared_early_window : prepared_late_window;
   assign agree         = early[3] ? prepared_early_agree : prepared_late_agree;
 
   // a result on an edge of its window (or on code 0 or 127) read early every time, or late every time
@@ -220,8 +223,10 @@ module sequencer #(
       prepared_late_done   <= 1'b0;
       prepared_early_code  <= '0;
       prepared_late_code   <= '0;
-      prepared_early_agree <= 1'b0;
-      prepared_late_agree  <= 1'b0;
+      prepared_early_agree  <= 1'b0;
+      prepared_late_agree   <= 1'b0;
+      prepared_early_window <= '0;
+      prepared_late_window  <= '0;
       last_result  <= '0;
       older_result <= '0;
       results_held <= '0;
@@ -309,8 +314,10 @@ module sequencer #(
           prepared_late_done   <= late_done;
           prepared_early_code  <= early_code;
           prepared_late_code   <= late_code;
-          prepared_early_agree <= early_agree;
-          prepared_late_agree  <= late_agree;
+          prepared_early_agree  <= early_agree;
+          prepared_late_agree   <= late_agree;
+          prepared_early_window <= early_window;
+          prepared_late_window  <= late_window;
         end
       end else begin
         // read, apply the next code and drop launch_req on the same edge

@@ -154,9 +154,9 @@ Decision path far longer than a logic cycle
 Seen
    A rough timing check of the first complete logic (Yosys mapping to the ss,
    100 C, 1.60 V Liberty, OpenSTA without placement, ``clk_logic`` at 6.4 ns)
-   gave 22.6 ns from a flop to ``code_main``, and 13.7 ns through the replica's
-   average. After OpenROAD's buffering and sizing the worst slack was still
-   -1.29 ns.
+   gave 22.6 ns on the longest path into the sequencer's registers, and
+   13.7 ns through the replica's average. After OpenROAD's buffering and sizing
+   the worst slack was still -1.29 ns.
 
 Cause
    The read edge ran the whole search step in series after tap 8: the middle
@@ -165,12 +165,13 @@ Cause
    shifted and added the average in the same cycle as the result.
 
 Fix
-   Both outcomes of a search step are prepared from the flops during the
-   decision and held from the launch, so tap 8 only selects one. The window
-   edges come from two flags (every answer early, every answer late) instead
-   of comparisons with the result. The three window outcomes are formed side
-   by side, from half the window carried one-hot across the crossing. The
-   replica takes a result a cycle after it is found and adds the step a cycle
-   later, with the rounding folded into the carry. The replay shows the same
-   outputs as before on every edge, except the replica's, which the machine
-   follows with the same two stages. The same check then gave -0.01 ns.
+   Both outcomes of a search step, with the window around either result, are
+   prepared from the flops during the decision and held from the launch, so
+   tap 8 only selects one. The window edges come from two flags (every answer
+   early, every answer late) instead of comparisons with the result, and the
+   three window outcomes are formed side by side from half the window, carried
+   one-hot across the crossing. The replica takes a result a cycle after it is
+   found and adds the step a cycle later, with the rounding folded into a
+   carry. The machine follows the replica's two stages and takes a result's
+   window size at the launch, as the RTL now does. The same check then gave
+   +0.02 ns (-1.03 ns before OpenROAD's timing repair).

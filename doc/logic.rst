@@ -220,8 +220,9 @@ Reset
    through a two-flop synchroniser in each clock domain. The asynchronous
    assertion is needed because ``div8`` stops ``clk_logic`` while ``rst_n`` is
    low. The loop's side of ``pclk`` (window, watchdog, crossings) is reset by
-   ``rst_n`` too, and the APB registers by ``presetn``. The first edge after
-   the release copies the registers, and the second leaves the reset state.
+   ``rst_n`` too, and the APB registers by ``presetn``. After the two edges of
+   the reset synchroniser, the next edge copies the registers and the one
+   after it leaves the reset state.
 
 Timing
 ------

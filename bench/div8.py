@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import spice  # noqa: E402
+from loop import alternation  # noqa: E402
 
 FREQUENCIES_MHZ = [300, 400, 500, 600, 1000, 1250]
 POWER_MHZ = 500
@@ -78,6 +79,8 @@ def analyse(path, vdd, frequency, release):
     # first output edge follows the first clock edge after release
     first_clock = ck_rise[ck_rise > release][0]
     figures["first_edge_delay_ps"] = (out_rise[0] - first_clock) * 1e12
+    # a load on ck that changes with the divider's state makes the clock periods alternate
+    figures["ck_alternation_ps"] = alternation(ck_rise[ck_rise > out_rise[0]]) * 1e12
     periods = np.diff(out_rise)
     figures["period_error_max_ps"] = np.abs(periods - 8 * period).max() * 1e12
     highs = [fall - rise for rise in out_rise[:-1] for fall in out_fall[(out_fall > rise)][:1]]

@@ -2,12 +2,14 @@
 """Closed loop at one corner, as the specification's two runs.
 
 The whole transistor deck runs at about 7 s of wall time per nanosecond here, so a settling run of
-about 1 us would take two hours. The bench therefore makes the split run: the settling run uses
-behavioural cells with the line fitted to this corner's transistor line runs, and a short run on
-transistors alone, started in lock, shows the decisions, the divider's count, the static error and
-the power.
+about 1.5 us would take three hours. The bench therefore makes the split run: first-edge runs of
+the transistor main line find the band and the lock code, the settling run uses behavioural cells
+with the line fitted to those runs, and a run on transistors alone, started in lock, shows the
+decisions, the divider's count, the static error and the power. The transistor deck expands while
+the line runs, and the settling and transistor runs go side by side.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -25,12 +27,17 @@ import spice  # noqa: E402
 FREQUENCY = 500e6
 PERIOD = 1 / FREQUENCY
 PRESET_ERROR = 3          # codes above the lock code
-SETTLING_CYCLES = 480     # reference cycles of the settling run
-HOLD_CYCLES = 96          # last cycles of the settling run in which lock and code_rep must hold
-LOCKED_CYCLES = 20        # reference cycles of the transistor run, two logic clock periods and more
+SETTLING_CYCLES = 784     # reference cycles of the settling run
+SETTLING_STEP = 20e-12
+STEP_CYCLE = 336          # reference cycles from reset release to the frequency step, after lock
+FREQUENCY_STEP = 0.02
+HOLD_CYCLES = 48          # cycles for which code_rep must hold after its last change
+LOCKED_CYCLES = 48        # reference cycles of the transistor run, long enough for the bias to settle
+STATIC_WINDOW = 16        # last cycles of the transistor run that give the static error
+DRIFT_LIMIT = 0.05        # ps a cycle
 RESET_NS = 6.0
 PROBE_CODE = 54
-BAND_RATIO = 1.13         # the behavioural bias steps the unit delay by this per band
+SEARCH_PERIODS = 1.6     # a first-edge run: tap 0 near 0.6 ns, tap 8 read one period later
 
 SUPPLIES = ["clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det",
             "rep_in", "rep", "rep_tap", "bias", "lane"]
@@ -47,9 +54,15 @@ def bit_value(code, bit):
     return f"{{{(code >> bit) & 1}*vdd}}"
 
 
-def first_edge_delays(env, points, name):
-    """First-edge delay of the main line, tap 0 to tap 8, from an empty line, at each (band, code)."""
-    lines = [f"main line first edge {name}", spice.includes(env, "line.spice", "core.spice"),
+def search_deck(env):
+    """The main line alone, with the band probes and the bisection decided inside ngspice.
+
+    Every run starts from an empty line and lasts until one period after tap 0 plus a margin, so
+    the first edge of tap 8 is read against one period as a detector reads it.
+    """
+    vdd = env["vdd"]
+    stop = 0.1e-9 + SEARCH_PERIODS * PERIOD
+    lines = ["main line first edge search", spice.includes(env, "line.spice", "core.spice"),
              "vdd vdd 0 {vdd}",
              f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
              "xbuf refclk ck vdd 0 ref_buf",
@@ -61,58 +74,77 @@ def first_edge_delays(env, points, name):
     lines += ["vonce once 0 pwl(0 0 10p {vdd})",
               "xline ck vdd once c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
-    lines += [".options method=trap", ".control", "set num_threads=1"]
-    for index, (band, code) in enumerate(points):
-        lines += [f"alter vband0 dc={(band & 1) * env['vdd']}",
-                  f"alter vband1 dc={(band >> 1) * env['vdd']}"]
-        lines += [f"alter vc{bit} dc={((code >> bit) & 1) * env['vdd']}" for bit in range(7)]
-        lines += [f"tran 2p {3 * PERIOD:.4e} 0 10p",
-                  f"meas tran first{index} when v(t0)={env['vdd'] / 2} rise=1",
-                  f"meas tran last{index} when v(t8)={env['vdd'] / 2} rise=1"]
-    lines += [".endc", ".end"]
 
-    # a tap 8 that has not risen within the run is later than one period
-    expect = [f"first{index}" for index in range(len(points))]
-    may_fail = [f"last{index}" for index in range(len(points))]
-    result = spice.run("\n".join(lines), env["dir"] / "line", name, expect=expect, may_fail=may_fail)
-    return {point: result.get(f"last{index}", float("inf")) - result[f"first{index}"]
-            for index, point in enumerate(points)}
+    # one first-edge run of the band and code in vectors probe_band and probe_code
+    run = ["let bit = probe_band % 2", f"alter vband0 dc = $&bit * {vdd}",
+           "let bit = floor(probe_band / 2)", f"alter vband1 dc = $&bit * {vdd}"]
+    for bit in range(7):
+        run += [f"let bit = floor(probe_code / {1 << bit}) % 2", f"alter vc{bit} dc = $&bit * {vdd}"]
+    run += ["save v(t0) v(t8)",
+            f"tran 2p {stop:.4e} 0 10p",
+            f"meas tran first when v(t0)={vdd / 2} rise=1",
+            f"let deadline = first + {PERIOD:.4e}",
+            "meas tran tap8 find v(t8) at=$&deadline",
+            f"let early = tap8 gt {vdd / 2}",
+            "wrdata edge$&runs v(t0) v(t8)",
+            "echo first_edge $&runs $&probe_band $&probe_code $&early",
+            "let runs = runs + 1"]
+
+    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "let runs = 0", "let band = 0", "let probe = 3",
+              "while probe ge 0", "let probe_band = probe", f"let probe_code = {PROBE_CODE}", *run,
+              "if early eq 1", "let band = probe", "let probe = -1", "else", "let probe = probe - 1", "end",
+              "destroy all", "end",
+              "let low = 0", "let high = 127",
+              "while low lt high", "let probe_band = band", "let probe_code = floor((low + high) / 2)", *run,
+              "if early eq 1", "let low = probe_code + 1", "else", "let high = probe_code", "end",
+              "destroy all", "end",
+              # the last code is read too when every code below it is early
+              "if low eq 127", "let probe_band = band", "let probe_code = 127", *run, "end",
+              ".endc", ".end"]
+    return "\n".join(lines)
 
 
 def lock_point(env):
-    """Band and lock code by the logic's own rule, on the transistor line.
+    """Band and lock code by the logic's own rule, from first-edge runs of the transistor line.
 
-    Returns the band, the code, the delays of the codes around it, and whether the band brackets
-    one period at all; where it does not, the code is the end nearest to one period.
+    The band is the slowest one whose tap 8 is early at the probe code (band 0 if none), and the
+    lock code the smallest late code, found by bisection. Returns the band, the code, the table of
+    every code run in that band, and whether the band brackets one period at all.
     """
-    probes = first_edge_delays(env, [(band, PROBE_CODE) for band in range(3, -1, -1)], "probe")
-    band = next((band for band in range(3, -1, -1) if probes[(band, PROBE_CODE)] < PERIOD), 0)
+    folder = env["dir"] / "line"
+    spice.run(search_deck(env), folder, "search")
+    log = (folder / "search.log").read_text()
+    runs = [tuple(int(float(value)) for value in match)
+            for match in re.findall(r"^first_edge (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)]
+    if not runs:
+        raise spice.SimulationError(f"no first-edge run in {folder / 'search.log'}")
 
-    # the smallest late code: a coarse grid, then every code of the bracket
-    grid = list(range(0, 128, 16)) + [127]
-    table = {code: delay for (_, code), delay in
-             first_edge_delays(env, [(band, code) for code in grid], "grid").items()}
-    late = [code for code in grid if table[code] >= PERIOD]
-    bracketed = bool(late) and table[0] < PERIOD
-    if bracketed:
-        high = min(late)
-        low = max(code for code in grid if code < high)
-        inside = list(range(low + 1, high))
-        if inside:
-            table.update({code: delay for (_, code), delay in
-                          first_edge_delays(env, [(band, code) for code in inside], "near").items()})
-        lock_code = min(code for code in range(low, high + 1) if table[code] >= PERIOD)
-        near = {code: table[code] for code in range(low, high + 1)}
-    else:
-        lock_code = 0 if late else 127
-        near = {code: delay for code, delay in table.items() if np.isfinite(delay)}
+    # every decision taken inside ngspice is read again from its waveforms
+    table = {}
+    for index, probe_band, code, early in runs:
+        waves = measure.read_wrdata(folder / f"edge{index}", ["v(t0)", "v(t8)"])
+        first = measure.crossings(*waves["v(t0)"], env["vdd"] / 2, "rise")
+        last = measure.crossings(*waves["v(t8)"], env["vdd"] / 2, "rise")
+        if first.size == 0:
+            raise spice.SimulationError(f"first-edge run {index}: tap 0 never rose")
+        delay = last[0] - first[0] if last.size else float("inf")
+        if (delay < PERIOD) != bool(early):
+            raise spice.SimulationError(f"first-edge run {index}: ngspice read early = {early}, "
+                                        f"the waveform gives {delay * 1e12:.2f} ps")
+        table[(probe_band, code)] = delay
 
-    rows = [(probe_band, code, delay) for (probe_band, code), delay in probes.items()]
-    rows += [(band, code, delay) for code, delay in table.items()]
-    text = "band,code,delay_ps\n" + "".join(f"{b},{c},{d * 1e12:.3f}\n" for b, c, d in sorted(set(rows))
+    band = runs[-1][1]
+    near = {code: delay for (probe_band, code), delay in table.items() if probe_band == band}
+    late = sorted(code for code, delay in near.items() if delay >= PERIOD)
+    early = [code for code, delay in near.items() if delay < PERIOD]
+    lock_code = late[0] if late else 127
+    bracketed = bool(late) and lock_code > 0 and (lock_code - 1) in early
+
+    text = "band,code,delay_ps\n" + "".join(f"{b},{c},{d * 1e12:.3f}\n" for (b, c), d in sorted(table.items())
                                              if np.isfinite(d))
     (env["dir"] / "line_table.csv").write_text(text)
-    return band, lock_code, near, bracketed
+    return band, lock_code, {code: delay for code, delay in near.items() if np.isfinite(delay)}, bracketed, len(runs)
 
 
 def build_logic(folder):
@@ -139,7 +171,10 @@ def build_logic(folder):
 def fitted_cells(folder, band, unit_delay_0, span):
     """Behavioural cells with the unit delay fitted to this corner's line runs."""
     text = "\n".join(path.read_text() for path in sorted((spice.ROOT / "cells" / "behavioural").glob("*.spice")))
-    band1 = unit_delay_0 / BAND_RATIO ** (band - 1)
+    ratio = re.findall(r"\.param d_band1=.*\bband_ratio=([0-9.]+)", text)
+    if len(ratio) != 1:
+        raise spice.SimulationError("the behavioural delay_unit has no band_ratio parameter")
+    band1 = unit_delay_0 / float(ratio[0]) ** (band - 1)
     text, count = re.subn(r"\.param d_band1=\S+", f".param d_band1={band1:.5e}", text)
     text, count_span = re.subn(r"(\.param .*\bspan=)\S+", rf"\g<1>{span * 127:.5f}", text)
     if count != 1 or count_span != 1:
@@ -162,12 +197,12 @@ def core_instance():
             "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]
 
 
-def closed_loop_deck(title, includes, library, band, code, cycles, step):
+def closed_loop_deck(title, includes, library, band, code, cycles, step, reference=None):
     """The core with the co-simulated logic, started in tracking mode from a preset code."""
     stop = RESET_NS * 1e-9 + cycles * PERIOD
     lines = [title, includes]
     lines += supply_lines()
-    lines += [f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
+    lines += [f"vref src 0 {reference or pulse(PERIOD)}", "rref src refclk 50",
               f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})"]
 
     # preset word, read by the logic at reset release
@@ -203,67 +238,222 @@ def code_at(data, prefix, index, vdd):
     return sum(1 << bit for bit in range(7) if data[f"v({prefix}{bit})"][index] > 0.5 * vdd)
 
 
+def stepped_reference(vdd, stop):
+    """The reference as a PWL source: the bench's pulse, with its frequency stepped at STEP_CYCLE."""
+    step_time = RESET_NS * 1e-9 + STEP_CYCLE * PERIOD
+    points, edge, period = [], 0.1e-9, PERIOD
+    while edge < stop:
+        if edge >= step_time:
+            period = PERIOD / (1 + FREQUENCY_STEP)
+        points += [(edge, 0), (edge + 100e-12, vdd), (edge + period / 2, vdd), (edge + period / 2 + 100e-12, 0)]
+        edge += period
+    first_stepped = next(time for time, value in points[::4] if time >= step_time)
+    text = " ".join(f"{time:.6e} {value:g}" for time, value in [(0, 0)] + points)
+    return f"pwl({text})", first_stepped
+
+
 def settle(env, cells, library, band, lock_code):
-    """Lock reached and held in the settling run, with the replica code it ends on."""
+    """The settling run: lock from the preset, then the frequency step and the lock it settles to."""
     includes = "\n".join([f".include {cells}",
                           f".include {spice.ROOT / 'netlist' / 'line.spice'}",
                           f".include {spice.ROOT / 'netlist' / 'core.spice'}",
                           f".param vdd={env['vdd']}"])
+    stop = RESET_NS * 1e-9 + SETTLING_CYCLES * PERIOD
+    reference, step_time = stepped_reference(env["vdd"], stop)
     deck, stop = closed_loop_deck("rubato settling run, fitted behavioural cells", includes, library,
-                                  band, min(127, lock_code + PRESET_ERROR), SETTLING_CYCLES, 20e-12)
+                                  band, min(127, lock_code + PRESET_ERROR), SETTLING_CYCLES, SETTLING_STEP,
+                                  reference)
     spice.run(deck, env["dir"] / "settling", "settling")
     names = [f"v({name})" for name in SAVED]
     waves = measure.read_wrdata(env["dir"] / "settling" / "closed_loop.txt", names)
     axis = waves["v(lock)"][0]
     data = {name: waves[name][1] for name in names}
-    hold_start = stop - HOLD_CYCLES * PERIOD
+    vdd = env["vdd"]
 
-    lock = data["v(lock)"] > 0.5 * env["vdd"]
+    # lock rises once before the step and holds to the end
+    lock = data["v(lock)"] > 0.5 * vdd
     rises = np.flatnonzero(lock[1:] & ~lock[:-1])
-    held = bool(lock[-1]) and len(rises) == 1 and axis[rises[0] + 1] < hold_start
-    replica = {code_at(data, "cr", index, env["vdd"]) for index in np.flatnonzero(axis >= hold_start)}
+    held = bool(lock[-1]) and len(rises) == 1 and axis[rises[0] + 1] < step_time
     lock_time = axis[rises[0] + 1] - RESET_NS * 1e-9 if len(rises) else float("nan")
-    return {"held": held and len(replica) == 1, "lock_time": lock_time,
-            "code_rep": code_at(data, "cr", -1, env["vdd"])}
+    before = code_at(data, "cr", np.searchsorted(axis, step_time) - 1, vdd)
+
+    replica = [code_at(data, "cr", index, vdd) for index in range(len(axis))]
+    stepped_period = PERIOD / (1 + FREQUENCY_STEP)
+    settling = settling_time(axis, replica, step_time, stop, HOLD_CYCLES * stepped_period)
+    return {"held": held, "lock_time": lock_time, "code_rep": before, "code_after": int(replica[-1]),
+            "settled": bool(np.isfinite(settling)), "settling_cycles": settling / stepped_period,
+            "after_lock": (step_time - RESET_NS * 1e-9 - lock_time) / PERIOD}
 
 
-def locked_deck(env, band, lock_code):
-    """Transistors alone, started in lock: replica on the lock code, main three codes late."""
-    stop = LOCKED_CYCLES * PERIOD
-    main_code = min(127, lock_code + PRESET_ERROR)
+def stepped_lock_code(offset, span):
+    """The smallest code whose fitted line delay reaches the stepped period (127 if none)."""
+    codes = np.arange(128)
+    late = np.flatnonzero(8 * offset * (1 + span * codes) >= PERIOD / (1 + FREQUENCY_STEP))
+    return int(late[0]) if late.size else 127
+
+
+def settling_time(times, codes, step, stop, hold):
+    """Time from the step to the last change of the replica code, or nan.
+
+    The loop has settled at the last change after the step, provided that the code then holds
+    for hold or longer up to stop. A code that never changes after the step has not settled.
+    """
+    times, codes = np.asarray(times, dtype=float), np.asarray(codes)
+    if times.size != codes.size or times.size < 2 or np.any(np.diff(times) < 0):
+        raise ValueError("times and codes must be equal, increasing and at least two long")
+    if not times[0] <= step <= times[-1] or stop < step:
+        raise ValueError(f"step {step!r} outside the record")
+    after = np.flatnonzero(times >= step)
+    changes = after[1:][codes[after[1:]] != codes[after[1:] - 1]]
+    if changes.size == 0 or stop - times[changes[-1]] < hold:
+        return float("nan")
+    return float(times[changes[-1]] - step)
+
+
+def model_settling(table, band, lock_code, after_lock):
+    """The model's settling time after the same preset and step, in reference cycles.
+
+    The model runs on this run's first-edge table of the band (linear between the codes run), through
+    the present phase-domain machine with its default parameters and no noise. Its step comes
+    after_lock reference cycles after its own lock, as the loop's does, so that both meet the step
+    at the same point of a tracking round.
+    """
+    sys.path.insert(0, str(spice.ROOT / "model"))
+    import dll_model  # noqa: E402
+    from delay_table import BANDS, CODES, DelayTable  # noqa: E402
+
+    codes = np.array(sorted(table))
+    delays = np.interp(np.arange(CODES), codes, np.array([table[code] for code in codes]) * 1e12)
+    if codes.size >= 2:
+        slope = np.polyfit(codes, [table[code] * 1e12 for code in codes], 1)[0]
+        delays[:codes[0]] = delays[codes[0]] - slope * (codes[0] - np.arange(codes[0]))
+        delays[codes[-1] + 1:] = delays[codes[-1]] + slope * (np.arange(codes[-1] + 1, CODES) - codes[-1])
+    grid = np.tile(delays, (BANDS, 1))
+    parameters = dll_model.Parameters(reference_jitter=0.0)
+    dll = dll_model.Dll(DelayTable(grid), FREQUENCY, seed=1, parameters=parameters, band=band)
+
+    # the step lands on the first decision at or after it
+    decide = dll.decide
+    step = []
+
+    def stepped_decide(code):
+        now = dll.cycle * dll_model.REFERENCE_PER_LOGIC
+        if not step and dll.run.locked and now >= dll.run.lock_cycles + after_lock:
+            dll.period = 1e12 / (FREQUENCY * (1 + FREQUENCY_STEP))
+            step.append(dll.run.lock_cycles + after_lock)
+        return decide(code)
+
+    dll.decide = stepped_decide
+    preset = min(127, lock_code + PRESET_ERROR)
+    dll.run.code_rep = preset
+    dll.add_result(preset)
+    while dll.cycle * dll_model.REFERENCE_PER_LOGIC < SETTLING_CYCLES:
+        dll.add_result(dll.tracking_round(dll.run.results[-1]))
+
+    if not step:
+        return float("nan")
+    return settling_time([0] + dll.run.result_cycles, [preset] + dll.run.replica, step[0],
+                         dll.cycle * dll_model.REFERENCE_PER_LOGIC, HOLD_CYCLES)
+
+
+class Waiting:
+    """An ngspice process that expands its deck at once and then waits for its commands on a pipe."""
+
+    def __init__(self, deck_text, folder, name):
+        self.folder = pathlib.Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.log = self.folder / f"{name}.log"
+        (self.folder / f"{name}.sp").write_text(deck_text)
+        with self.log.open("w") as log:
+            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
+                                            stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT)
+
+    def finish(self, commands, expect):
+        self.process.communicate("\n".join(["set noaskquit", *commands, "quit"]) + "\n")
+        text = self.log.read_text()
+        if self.process.returncode != 0:
+            raise spice.SimulationError(f"ngspice exited with {self.process.returncode}; see {self.log}")
+        for line in text.splitlines():
+            if spice.FATAL.search(line) and not spice.HARMLESS.search(line):
+                raise spice.SimulationError(f"{self.log}: {line.strip()}")
+        measures = spice.parse_measures(text)
+        missing = [key for key in expect if key not in measures]
+        if missing:
+            raise spice.SimulationError(f"{self.log}: measures missing or failed: {', '.join(missing)}")
+        return measures
+
+    def cancel(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+
+
+def locked_deck(env):
+    """Transistors alone; the codes and band are set once the search has found them."""
     lines = ["rubato started in lock, transistors", spice.includes(env, "line.spice", "core.spice")]
     lines += supply_lines()
     lines += [f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
               "vrst rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})", "vbias bias_en 0 {vdd}",
-              f"vband0 band0 0 {bit_value(band, 0)}", f"vband1 band1 0 {bit_value(band, 1)}",
+              "vband0 band0 0 0", "vband1 band1 0 0",
               "vlaunch launch_req 0 pwl(0 0 2.2n 0 2.3n {vdd})"]
-    lines += [f"vcm{bit} cm{bit} 0 {bit_value(main_code, bit)}" for bit in range(7)]
-    lines += [f"vcr{bit} cr{bit} 0 {bit_value(lock_code, bit)}" for bit in range(7)]
+    lines += [f"vcm{bit} cm{bit} 0 0" for bit in range(7)]
+    lines += [f"vcr{bit} cr{bit} 0 0" for bit in range(7)]
     lines += core_instance()
-    start = 4 * PERIOD
-    powered = 1 * PERIOD
+    lines += [".options method=trap", ".control", "set num_threads=1", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def locked_commands(env, band, lock_code):
+    """Replica on the lock code, main three codes late, then the run and its measures."""
+    vdd = env["vdd"]
+    stop = LOCKED_CYCLES * PERIOD
+    main_code = min(127, lock_code + PRESET_ERROR)
     decisions = [f"up{tap}" for tap in (5, 6, 7, 8)] + [f"dn{tap}" for tap in (5, 6, 7, 8)]
-    lines += [".options method=trap",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(ph0) v(ph8) v(clk_logic) v(xcore.xdetection.m0) v(xcore.xdetection.m8) "
-              + " ".join(f"v({name})" for name in decisions)
-              + " " + " ".join(f"i(vsup_{name})" for name in SUPPLIES),
-              f"tran 5p {stop:.4e} 0 10p"]
-    lines += [f"meas tran iavg_{name} avg i(vsup_{name}) from={powered:.4e} to={stop:.4e}" for name in SUPPLIES]
-    lines += [f"meas tran {name}_end find v({name}) at={stop - 0.1e-9:.4e}" for name in decisions]
-    lines += [f"meas tran main_first when v(xcore.xdetection.m0)={env['vdd'] / 2} rise=1",
-              f"meas tran main_last when v(xcore.xdetection.m8)={env['vdd'] / 2} rise=1"]
-    lines += ["wrdata locked.txt v(ph0) v(ph8) v(clk_logic)", ".endc", ".end"]
+    commands = [f"alter vband{bit} dc={((band >> bit) & 1) * vdd}" for bit in range(2)]
+    commands += [f"alter vcm{bit} dc={((main_code >> bit) & 1) * vdd}" for bit in range(7)]
+    commands += [f"alter vcr{bit} dc={((lock_code >> bit) & 1) * vdd}" for bit in range(7)]
+    commands += ["set wr_singlescale", "set wr_vecnames",
+                 "save v(ph0) v(ph8) v(clk_logic) v(xcore.xdetection.m0) v(xcore.xdetection.m8) "
+                 + " ".join(f"v({name})" for name in decisions)
+                 + " " + " ".join(f"i(vsup_{name})" for name in SUPPLIES),
+                 f"tran 5p {stop:.4e} 0 10p"]
+    commands += [f"meas tran iavg_{name} avg i(vsup_{name}) from={PERIOD:.4e} to={stop:.4e}" for name in SUPPLIES]
+    commands += [f"meas tran {name}_end find v({name}) at={stop - 0.1e-9:.4e}" for name in decisions]
+    commands += [f"meas tran main_first when v(xcore.xdetection.m0)={vdd / 2} rise=1",
+                 f"meas tran main_last when v(xcore.xdetection.m8)={vdd / 2} rise=1",
+                 "wrdata locked.txt v(ph0) v(ph8) v(clk_logic)"]
     expect = [f"iavg_{name}" for name in SUPPLIES] + [f"{name}_end" for name in decisions]
     expect += ["main_first", "main_last"]
-    return "\n".join(lines), start, expect
+    return commands, expect
 
 
-def locked(env, band, lock_code):
-    deck, start, expect = locked_deck(env, band, lock_code)
-    result = spice.run(deck, env["dir"] / "locked", "locked", expect=expect)
+def alternation(edges):
+    """Half the mean alternating difference of successive periods, which a steady drift cancels."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 4 or np.any(np.diff(edges) <= 0) or not np.all(np.isfinite(edges)):
+        raise ValueError("at least four increasing edges are needed")
+    periods = np.diff(edges)
+    steps = np.diff(periods)
+    steps = steps[len(steps) % 2:]
+    signs = np.where(np.arange(len(steps)) % 2 == 0, 1.0, -1.0)
+    return abs(float(np.mean(signs * steps))) / 2
+
+
+def settled_error(errors, window):
+    """Mean of the last cycles' errors and the slope of a straight line through them (a cycle)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < window or window < 3 or not np.all(np.isfinite(errors)):
+        raise ValueError(f"{errors.size} cycles of static error, {window} finite ones needed")
+    last = errors[-window:]
+    return float(np.mean(last)), abs(float(np.polyfit(np.arange(window), last, 1)[0]))
+
+
+def locked(env, waiting, band, lock_code):
+    commands, expect = locked_commands(env, band, lock_code)
+    result = waiting.finish(commands, expect)
     vdd = env["vdd"]
-    waves = measure.read_wrdata(env["dir"] / "locked" / "locked.txt", ["v(ph0)", "v(ph8)", "v(clk_logic)"])
+    waves = measure.read_wrdata(waiting.folder / "locked.txt", ["v(ph0)", "v(ph8)", "v(clk_logic)"])
+    start = 4 * PERIOD
 
     # taps 5 to 7 are early at lock; tap 8, three codes late, must ask for less delay
     wanted = {5: "early", 6: "early", 7: "early", 8: "late"}
@@ -278,12 +468,18 @@ def locked(env, band, lock_code):
     clock = clock[clock > start]
     count_right = len(clock) >= 2 and bool(np.all(np.abs(np.diff(clock) - 8 * PERIOD) < 0.05 * PERIOD))
 
+    # static error over the last cycles, judged only once its drift has died away
     rise0 = measure.crossings(*waves["v(ph0)"], 0.5 * vdd, "rise")
     rise8 = measure.crossings(*waves["v(ph8)"], 0.5 * vdd, "rise")
-    error, _ = measure.static_error(rise0, rise8, PERIOD, start)
+    _, errors = measure.static_error(rise0, rise8, PERIOD, start)
+    error, drift = settled_error(errors, STATIC_WINDOW)
+
+    tail = LOCKED_CYCLES * PERIOD - (STATIC_WINDOW + 1) * PERIOD
+    late0, late8 = rise0[rise0 > tail], rise8[rise8 > tail]
     powers = {name: -result[f"iavg_{name}"] * vdd * 1e3 for name in SUPPLIES}
-    return {"wrong": wrong, "count_right": count_right, "error": error, "powers": powers,
-            "main_delay": result["main_last"] - result["main_first"]}
+    return {"wrong": wrong, "count_right": count_right, "error": error * 1e12, "drift": drift * 1e12,
+            "errors": errors * 1e12, "alternation": max(alternation(late0), alternation(late8)) * 1e12,
+            "powers": powers, "main_delay": result["main_last"] - result["main_first"]}
 
 
 def whole(env, cycles):
@@ -304,6 +500,21 @@ def whole(env, cycles):
     print(f"whole_deck_wall_s = {time.time() - wall:.0f}")
 
 
+def timed(job, *arguments):
+    wall = time.time()
+    return job(*arguments), time.time() - wall
+
+
+def settling_job(env, band, lock_code, table):
+    library = build_logic(env["dir"] / "logic")
+    codes = np.array(sorted(table))
+    slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
+    cells = fitted_cells(env["dir"] / "settling", band, offset, slope / offset)
+    result = settle(env, cells, library, band, lock_code)
+    result.update(offset=offset, span=slope / offset)
+    return result
+
+
 def main():
     wall = time.time()
     env = spice.environment()
@@ -311,53 +522,76 @@ def main():
         whole(env, int(os.environ["LOOP_WHOLE_CYCLES"]))
         return
 
-    band, lock_code, table, bracketed = lock_point(env)
-    codes = np.array(sorted(table))
-    slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
-    span = slope / offset
-    line_wall = time.time() - wall
+    # the transistor deck expands while the line runs search for the lock code
+    waiting = Waiting(locked_deck(env), env["dir"] / "locked", "locked")
+    try:
+        band, lock_code, table, bracketed, runs = lock_point(env)
+        line_wall = time.time() - wall
 
-    # with no code of one period in reach the loop cannot lock, so only the transistor run is made
-    settling = {"held": False, "lock_time": float("nan"), "code_rep": -1}
-    if bracketed:
-        library = build_logic(env["dir"] / "logic")
-        cells = fitted_cells(env["dir"] / "settling", band, offset, span)
-        settling = settle(env, cells, library, band, lock_code)
-    settling_wall = time.time() - wall - line_wall
-
-    transistors = locked(env, band, lock_code)
-    locked_wall = time.time() - wall - line_wall - settling_wall
+        # settling and transistor runs side by side, one ngspice thread each; with no code of one
+        # period in reach the loop cannot lock, so only the transistor run is made
+        with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            transistor_job = pool.submit(timed, locked, env, waiting, band, lock_code)
+            settling = {"held": False, "lock_time": float("nan"), "code_rep": -1, "settled": False}
+            settling_wall = 0.0
+            if bracketed:
+                settling, settling_wall = pool.submit(timed, settling_job, env, band, lock_code, table).result()
+            transistors, locked_wall = transistor_job.result()
+    finally:
+        waiting.cancel()
 
     agrees = abs(settling["code_rep"] - lock_code) <= 1
     held = settling["held"] and agrees and transistors["wrong"] == 0 and transistors["count_right"]
     total = sum(value for name, value in transistors["powers"].items() if name not in EXCLUDED)
+    static_settled = transistors["drift"] < DRIFT_LIMIT
 
-    print(f"source = schematic; split run at {FREQUENCY / 1e6:.0f} MHz: line runs and a {LOCKED_CYCLES}-cycle "
+    print(f"source = schematic; split run at {FREQUENCY / 1e6:.0f} MHz: line runs, a {LOCKED_CYCLES}-cycle "
           f"run on transistors, settling on behavioural cells fitted to the line runs")
     print(f"band = {band}")
     print(f"period_in_reach = {int(bracketed)}")
     print(f"lock_code = {lock_code}")
+    print(f"line_runs = {runs}")
     if lock_code in table:
         print(f"line_first_edge_at_lock_ps = {table[lock_code] * 1e12:.1f}")
-    print(f"unit_delay_code0_ps = {offset * 1e12:.2f}")
-    print(f"unit_span = {1 + 127 * span:.3f}")
+    if bracketed:
+        print(f"unit_delay_code0_ps = {settling['offset'] * 1e12:.2f}")
+        print(f"unit_span = {1 + 127 * settling['span']:.3f}")
     print(f"settling_lock_held = {int(settling['held'])}")
     if np.isfinite(settling["lock_time"]):
         print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
     if bracketed:
         print(f"settling_code_rep = {settling['code_rep']}")
+        print(f"settling_code_rep_after_step = {settling['code_after']}")
+        expected = stepped_lock_code(settling["offset"], settling["span"])
+        settled = settling["settled"] and settling["held"] and abs(settling["code_after"] - expected) <= 1
+        print(f"settling_code_rep_expected_after_step = {expected}")
+        print(f"settling_step_settled = {int(settled)}")
+        if settled:
+            model = model_settling(table, band, lock_code, settling["after_lock"])
+            print(f"settling_cycles = {settling['settling_cycles']:.0f}")
+            print(f"model_settling_cycles = {model:.0f}")
+            if np.isfinite(model):
+                mismatch = abs(model - settling["settling_cycles"]) / settling["settling_cycles"] * 100
+                print(f"settling_mismatch_pct = {mismatch:.1f}")
     print(f"transistor_wrong_decisions = {transistors['wrong']}")
     print(f"main_first_edge_in_core_ps = {transistors['main_delay'] * 1e12:.1f}")
     print(f"transistor_divider_count_right = {int(transistors['count_right'])}")
     for name in SUPPLIES:
         print(f"power_{name}_mw = {transistors['powers'][name]:.4f}")
     print(f"lock_held = {int(held)}")
-    print(f"static_error_signed_ps = {transistors['error'] * 1e12:.2f}")
-    print(f"static_error_ps = {abs(transistors['error']) * 1e12:.2f}")
+    print(f"period_alternation_ps = {transistors['alternation']:.3f}")
+    print(f"static_drift_ps = {transistors['drift']:.3f}")
+    print(f"static_error_signed_ps = {transistors['error']:.2f}")
+    # an error that still drifts is not a static error, so the row gets no figure
+    if static_settled:
+        print(f"static_error_ps = {abs(transistors['error']):.2f}")
+    else:
+        print(f"static_error_unsettled_ps = {abs(transistors['error']):.2f}")
     print(f"power_mw = {total:.3f}")
     print(f"wall_line_s = {line_wall:.0f}")
     print(f"wall_settling_s = {settling_wall:.0f}")
     print(f"wall_transistor_s = {locked_wall:.0f}")
+    print(f"wall_total_s = {time.time() - wall:.0f}")
 
 
 if __name__ == "__main__":

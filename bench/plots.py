@@ -51,10 +51,13 @@ def transient(run, corner, output):
     axes.step(axis, replica, where="post", lw=1.5, label="code_rep")
     axes.fill_between(axis, 0, 1, where=data["v(lock)"] > 0.5 * vdd, transform=axes.get_xaxis_transform(),
                       color="green", alpha=0.12, label="lock")
+    step = (loop.RESET_NS * 1e-9 + loop.STEP_CYCLE * loop.PERIOD) * 1e9
+    axes.axvline(step, color="grey", lw=0.8, ls="--", label=f"{loop.FREQUENCY_STEP:.0%} frequency step")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("code")
-    axes.set_title(f"preset start three codes late, loop bench settling run, {corner}", fontsize=8)
-    axes.legend(fontsize=7)
+    axes.set_title(f"preset start three codes late, then a frequency step, loop bench settling run, {corner}",
+                   fontsize=8)
+    axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(output / f"lock_{corner}.png")
     plt.close(figure)

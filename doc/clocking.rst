@@ -40,6 +40,17 @@ Two inverters. The first is small, so the 50 ohm source sees under 10 fF. The
 second has a fan-out of about three into the 80 fF clock net. The cell has no
 wire capacitor because the core places its own estimate on ``ck``.
 
+div8
+----
+
+Three true single-phase toggle stages ripple from ``ck``, each clocking the next from its output,
+and an inverter pair drives ``clk_logic``. ``rst_n`` low holds every stage's output low, and the
+first stage toggles on the first rising ``ck`` after release. Two inverters sit between ``ck``
+and the first stage. The clock devices of a toggle stage load their input with a capacitance that
+depends on the stage's state, and the first stage changes state on every cycle, so on ``ck``
+itself it made every reference period alternate (see the failure notes). ``ck`` now sees one small
+inverter, the same on every edge.
+
 in_stage
 --------
 
@@ -121,9 +132,10 @@ Results
 
 Runs: ``bench/in_stage.py``, ``bench/tap_buf.py`` and ``bench/div8.py`` with the
 tt, ss_hot and ff_cold headers, schematic. The ``in_stage`` and ``ref_buf`` tables come from the
-cell with the ``once`` port; the ``tap_buf`` and ``div8`` tables and the crossings below were run
-with the earlier ``in_stage`` (no ``once``, 9.0 fF input against 10.1 fF now), and were not
-run again.
+cell with the ``once`` port; the ``tap_buf`` table and the crossings below were run with the
+earlier ``in_stage`` (no ``once``, 9.0 fF input against 10.1 fF now), and were not run again.
+The ``div8`` table comes from the divider with its clock input inverters, and the crossings'
+``div8`` figures from the divider without them.
 
 .. list-table:: in_stage (bench/in_stage.py, the cell with ``once``)
    :header-rows: 1
@@ -232,7 +244,7 @@ release in every run, with ``outn`` below 5 mV.
      - 5.1
      - 5.1
 
-.. list-table:: div8 (bench/div8.py)
+.. list-table:: div8 (bench/div8.py, the divider with its clock input inverters)
    :header-rows: 1
 
    * - figure
@@ -247,22 +259,30 @@ release in every run, with ``outn`` below 5 mV.
      - 49.7, 48.7
      - 49.6, 48.2
      - 49.8, 49.0
-   * - first output edge after the first clock edge out of reset (ps)
-     - 504
-     - 681
-     - 383
+   * - first output edge after the first clock edge out of reset, 500 MHz (ps)
+     - 593
+     - 804
+     - 451
    * - largest error of an output period (ps)
      - 7.8
-     - 13.6
+     - 13.0
      - 3.8
+   * - alternation of the ``ck`` period at 500 MHz (ps)
+     - under 0.001
+     - under 0.001
+     - under 0.001
    * - power at 500 MHz (uW)
-     - 32.9
-     - 31.1
-     - 34.9
+     - 55.5
+     - 52.0
+     - 59.5
 
-The largest period error is the first period after release. The divider also
-divides at 1600 and 2000 MHz at ss_hot (``bench/div8.py`` at those two
-frequencies, schematic).
+The clock input inverters add about 90 ps to the first output edge and about 23 uW at 500 MHz.
+The divider without them, run the same way at tt and 500 MHz, gave a first edge of 504 ps, 32.9 uW
+and 0.47 ps of alternation on ``ck``.
+
+The largest period error is the first period after release. The divider without
+the clock input inverters also divided at 1600 and 2000 MHz at ss_hot (``bench/div8.py``
+at those two frequencies, schematic); that was not run again.
 
 Crossings
 ---------

@@ -277,7 +277,8 @@ stage's edge (tap 0 and the ref tap), and the loop adds three codes to make up f
 replica has the same difference between ``ph0`` and ``ph8``, so the static error stays at
 +1.08 ps. The main line's nine tap buffers drew 0.45 mW in these runs because the main input
 stage then passed the running clock while ``launch`` was high. It now passes one edge a decision
-(the clocking page), and these swap runs were not repeated with it.
+(the clocking page), and these swap runs were not repeated with it. Nor was the ``div8`` swap
+repeated after the divider gained its two-inverter clock input.
 
 Not run yet: ``delay_unit`` with ``bias_gen``, ``in_stage``, ``gate`` and ``dff``, and the
 whole transistor core. From the ``tap_buf`` run (352 transistors, 31 minutes) a preset run

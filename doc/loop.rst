@@ -2,120 +2,194 @@ Closed-loop bench
 =================
 
 ``bench/loop.py`` is the sign-off bench ``loop``. It runs at one corner and 500 MHz, and prints the
-figures of rows lock_typical, lock, static_phase_error and power, with the power of every block
-on its own supply.
+figures of rows lock_typical, lock, static_phase_error, power and model_match, with the power of
+every block on its own supply.
 
 Why the loop runs split
 -----------------------
 
 The whole transistor core (about 2,900 BSIM4 devices with the replica, four reference paths and
 every tap load) with the co-simulated logic runs at about 7 s of wall time per nanosecond of
-simulated time on one ngspice thread, after about 270 s of netlist expansion. The figures come
-from one run of the whole deck at tt over 20 reference cycles, made while the bench was written;
-``make loop-whole`` repeats that run with the bench's present whole-deck mode, which has not been run since. From a preset start three codes off, the logic needs three tracking rounds of four
-first-edge decisions (about 580 ns) to declare lock, and one more round to show that lock holds,
-so a settling run on transistors would take about two hours at one corner. The loop bench
-therefore makes the two runs that the specification allows in its place, and every figure it
-prints names its run.
+simulated time on one ngspice thread, after about 270 s of netlist expansion. From a preset start
+three codes off, the logic needs three tracking rounds of four first-edge decisions (about 580 ns)
+to declare lock, and the frequency step needs about three more, so a settling run on transistors
+would take about three hours at one corner. The loop bench therefore makes the two runs that the
+specification allows in its place, and every figure it prints names its run. ``make loop-whole``
+measures the rate of the whole deck over 20 reference cycles.
 
 Runs
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 16 84
 
    * - run
      - what it does
    * - line
      - The main line alone on transistors (``line`` with its tap loads, the real ``bias_gen`` and
-       ``ref_buf``), first edge from an empty line, tap 0 to tap 8. Code 54 in every band picks
-       the band by the logic's rule, a grid of codes in that band brackets one period, and every
-       code of the bracket gives the lock code (the smallest late code).
+       ``ref_buf``). Each first-edge run starts from an empty line and lasts until tap 8 can be read
+       one period after tap 0, and ngspice takes each next band or code from the last result. The
+       band is the slowest one whose tap 8 is early at code 54 (band 0 if none), as the logic picks
+       it. The lock code is the smallest late code of that band, by bisection over 0 to 127: seven
+       runs, and an eighth at code 127 when every lower code is early. The bench reads every
+       decision again from the saved waveforms and stops if the two disagree.
    * - settling
-     - Every cell behavioural, with the unit delay fitted to the line run's codes of the bracket
-       (offset and slope of a straight line), and the logic co-simulated through d_cosim. The
-       logic starts in tracking mode from the preset band and the lock code plus three. The run
-       lasts 480 reference cycles; lock must rise before the last 96 and hold, with one replica
-       code, to the end, and that code must be within one of the transistor lock code.
+     - Every cell behavioural, with the unit delay fitted to the line runs of the band (a straight
+       line through their codes), and the logic co-simulated through d_cosim. The logic starts in
+       tracking mode from the preset band and the lock code plus three. At 336 reference cycles
+       after reset release, after lock, the reference frequency steps up by 2 % without a phase
+       step. The run lasts 784 reference cycles.
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
-       lock code, the main line three codes late, and one launch from the bench. It lasts 20
-       reference cycles. Taps 5, 6 and 7 must read early and tap 8 late (the correction of the
-       right sign), the logic clock must have a period of exactly eight reference cycles (the
-       right count), the static phase error is replica tap 8 minus tap 0 minus one period over
-       the last 16 cycles, and the power is the average of each supply over the last 19 cycles.
+       lock code, the main line three codes late, and one launch from the bench. It lasts 48
+       reference cycles. Its deck is expanded while the line runs search, and it runs beside the
+       settling run.
 
-``lock_held`` is 1 only when the settling run locks and holds on a code within one of the
-transistor lock code, and the transistor run has no wrong decision and the right count.
-The power excludes the lane input stages on ``vdd_lane``. The power of the logic is not in
-``power_mw``, since the logic is not synthesised yet.
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - figure
+     - run
+     - rule
+   * - ``band``, ``lock_code``
+     - line
+     - as above
+   * - ``settling_lock_held``
+     - settling
+     - ``lock`` rises once, before the step, and stays high to the end
+   * - ``settling_code_rep``
+     - settling
+     - ``code_rep`` just before the step, which must be within one of ``lock_code``
+   * - ``settling_cycles``
+     - settling
+     - reference cycles from the step to the settled point (below)
+   * - ``model_settling_cycles``, ``settling_mismatch_pct``
+     - model
+     - the model's settling time by the same rule, and its difference from ``settling_cycles``
+       in per cent of ``settling_cycles``
+   * - ``transistor_wrong_decisions``
+     - transistors
+     - taps 5, 6 and 7 must read early and tap 8 late (the correction of the right sign)
+   * - ``transistor_divider_count_right``
+     - transistors
+     - every ``clk_logic`` period after the fourth reference cycle is eight reference periods
+   * - ``static_error_ps``, ``static_drift_ps``
+     - transistors
+     - replica tap 8 minus tap 0 minus one period, mean of the last 16 cycles, and the slope of a
+       straight line fitted to those 16 cycles in ps a cycle
+   * - ``period_alternation_ps``
+     - transistors
+     - half the mean difference between successive periods taken with alternating sign, over the
+       last 16 periods of ``ph0`` and of ``ph8``, the larger of the two
+   * - ``power_mw``
+     - transistors
+     - average of each supply over cycles 2 to 48, lane input stages on ``vdd_lane`` excluded
+
+``lock_held`` is 1 only when the settling run locks and holds with ``settling_code_rep`` within
+one of the transistor lock code, and the transistor run has no wrong decision and the right count.
+The power of the logic is not in ``power_mw``, since the logic is not synthesised yet.
+
+The static error counts only once it has settled. The bias starts from its operating point with
+the lines still, and the switching of the replica moves it over the first few tens of cycles. The
+bench prints ``static_error_ps`` only when ``static_drift_ps`` is below 0.05 ps a cycle. Otherwise
+it prints the same mean as ``static_error_unsettled_ps``, and row static_phase_error has no figure
+and fails.
+
+The loop has settled after the step at the last change of ``code_rep`` after the step, provided
+that ``code_rep`` then holds for at least 48 reference cycles to the end of the run, ``lock``
+stays high, and the final code is within one of the lock code at the stepped frequency (the
+smallest code whose fitted line delay reaches the stepped period). ``settling_cycles`` counts
+stepped reference cycles from the first stepped edge to that change. Since ``code_rep`` moves only
+when three tracking results agree, it cannot change again within three rounds. A run that does not
+settle prints ``settling_step_settled = 0`` and no ``settling_cycles``, so row model_match fails.
+
+The model comparison builds a delay table of the band from this run's first-edge delays (linear
+between the codes run, and along the fitted slope beyond them), and runs the phase-domain model of
+the loop without noise from the same preset. Its step comes as many reference cycles after its own
+lock as the loop's step comes after the loop's lock, so that both meet the step at the same point of
+a tracking round. It uses the present model machine (``Dll`` with ``tracking_round``), with the
+step applied to the model's period before each decision.
 
 Results
 -------
 
-From ``signoff sim`` of bench ``loop`` at each corner on this revision, with the one-edge main
-``in_stage`` (schematic, 500 MHz). Wall times are those of these runs, made side by side with up
-to seven other benches on 8 cores.
+From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MHz), on a machine
+shared with other simulations.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 60 40
 
    * - figure (run)
      - tt
-     - ss_hot
-     - ff_cold
-   * - band, lock code (line)
-     - 0, 28
-     - 0, none (2.17 ns at code 0)
-     - 1, 62
+   * - band, lock code, first-edge runs (line)
+     - 0, 28, 11
    * - main line first edge at the lock code (line)
      - 2003.6 ps
-     - 2166.7 ps (code 0)
-     - 2005.1 ps
-   * - settling lock held, lock time (settling)
-     - 1, 629 ns
-     - not run
-     - 1, 629 ns
-   * - replica code at the end (settling)
+   * - fitted unit delay at code 0, span from code 0 to 127 (line)
+     - 211.42 ps, 1.837
+   * - lock held, lock time from reset release (settling)
+     - 1, 628.7 ns
+   * - ``code_rep`` before the step (settling)
      - 28
-     - not run
-     - 61
+   * - ``code_rep`` after the step, and the fitted lock code at the stepped frequency (settling)
+     - 24, 25
+   * - ``settling_cycles`` (settling)
+     - 266
+   * - ``model_settling_cycles``, ``settling_mismatch_pct`` (model)
+     - 266, 0.1 %
    * - wrong decisions, divider count (transistors)
      - 0, right
-     - 0, right
-     - 0, right
    * - main line first edge in the core at lock + 3 (transistors)
-     - 2034 ps
-     - 2209 ps (code 3)
-     - 2019 ps
-   * - lock_held
+     - 2034.5 ps
+   * - ``lock_held``
      - 1
-     - 0
-     - 1
-   * - static error, tap 8 minus tap 0 minus one period (transistors)
-     - -3.65 ps
-     - +143.48 ps
-     - +6.32 ps
+   * - static error, tap 8 minus tap 0 minus one period, last 16 of 48 cycles (transistors)
+     - -1.64 ps
+   * - ``static_drift_ps`` (transistors)
+     - 0.018 ps a cycle
+   * - ``period_alternation_ps`` (transistors)
+     - 0.000 ps
    * - power without lanes (transistors)
-     - 5.45 mW
-     - 4.88 mW
-     - 6.05 mW
-   * - wall time: line, settling, transistors
-     - 503 s, 689 s, 605 s
-     - 261 s, none, 699 s
-     - 500 s, 665 s, 627 s
+     - 5.381 mW
+   * - wall time: line, settling, transistors, whole bench
+     - 257 s, 3194 s, 3215 s, 3472 s
+
+The settling run locks 628.7 ns after reset release with ``code_rep`` on 28, and the step comes
+21 reference cycles later. Three tracking rounds later the results agree on 24, and ``code_rep``
+moves there 266 stepped cycles after the step (``doc/figures/lock_tt.png``). The model, on the
+same first-edge table and with its step at the same distance from its own lock, settles in 266
+cycles too. Its figure is exact to the cycle because the model and the logic run the same
+schedule of rounds and decisions. ``code_rep`` ends on 24 where the fitted line puts the lock at
+25. The behavioural line matches its fit only within 0.3 % (the closure page), about half a code
+here.
+
+The static error settles as the bias does. The errors of the 48-cycle run go from -5.87 ps at
+cycle 5 to -2.52 ps at cycle 20 and -1.52 ps at cycle 48. Over cycles 5 to 20, the window of the
+earlier 20-cycle run, the same run gives -3.75 ps with a drift of 0.21 ps a cycle; from the last 16
+cycles it gives -1.64 ps with 0.018 ps a cycle, which leaves a few tenths of a picosecond still to
+come. The periods of ``ph0`` over the last 16 cycles are 1999.999 to 2000.000 ps. With the
+divider of the previous revision the same run alternated by 0.54 ps (``ph0``: 2000.53 and
+1999.45 ps). The clocking failure notes give the cause.
 
 Power by block at tt (transistors, mW): replica units 2.39, replica tap buffers 0.82, reference
-input stages 0.70, clock buffer and divider 0.39, bias 0.34, reference tap buffers 0.32, replica
-input stage 0.22, detectors 0.13, main line units 0.06, main tap buffers 0.03, launch and arm
-flops 0.03, main input stage 0.01; lane input stages 0.52 (excluded). The main line carries one
-edge in the 20 cycles and then holds it, as it does for each decision in the loop, so its share is
-small. The previous revision's main input stage passed the running clock while ``launch`` was
-high, and the same run gave 8.51 mW at tt, 2.23 mW of it in the main line's units.
+input stages 0.70, clock buffer and divider 0.41, bias 0.34, reference tap buffers 0.32, replica
+input stage 0.22, detectors 0.12, main line units 0.03, launch and arm flops 0.02, main tap
+buffers 0.01, main input stage 0.01, and lane input stages 0.52 (excluded). The main line carries
+one edge in the run and then holds it, as it does for each decision in the loop, so its share is
+small.
 
-The static error at tt has tap 8 early: the replica's running delay at code 28 is about 4 ps under
-one period, while the main line's first edge at the same code is 2003.6 ps, just late. At ff_cold
-the settling run ended on replica code 61, one under the transistor lock code, and the transistor
-run, which starts the replica on code 62, has tap 8 6.3 ps late.
+The bench ran with load averages of 9 to 17 on eight cores, and each of its two long ngspice
+processes got about 2,400 s of processor time in its 3,200 s. The settling run is now the longest
+part. It simulates 1.57 us of the behavioural core, which alone on a quieter machine ran at
+0.82 s of processor time per nanosecond, so about 21 minutes. The earlier bench made its line,
+settling and transistor runs one after another (647, 1,049 and 635 s at tt), with a settling run
+of 480 cycles and no frequency step.
+
+ss_hot and ff_cold were not run on this revision. The previous revision's runs gave no lock at
+ss_hot (2166.7 ps at band 0, code 0) and lock on code 62 at ff_cold.

@@ -130,3 +130,23 @@ The behavioural stand-in had the same hold term and now takes ``once`` into it t
 ``in_stage`` bench now counts the edges of a load stage with ``launch`` tied high and ``once`` low;
 it missed 7 of 7 with the first latch (run on a copy at tt) and none with the present one at tt
 and ss_hot.
+
+div8 made every reference period alternate
+------------------------------------------
+
+Seen: in the loop bench's 20-cycle transistor run at tt, with an exact source, every tap's period
+alternated from cycle to cycle (``ph0``: 2000.53 and 1999.45 ps). A run of the replica line with
+``ref_buf``, ``div8`` and the bias alone (tt, schematic, 20 ns, outside the bench) gave the same on
+``ck`` itself: 0.50 ps of alternation on ``ck``, 0.56 ps on ``ph0`` and 0.54 ps on ``ph8``.
+
+Cause: the first toggle stage of ``div8`` hung four clock devices (6 um of gate) on ``ck``. Their
+gate capacitance depends on the stage's state, which changes on every cycle, so the load on
+``ck`` alternated and ``ref_buf`` delayed every other edge.
+
+Fix: two inverters (0.84/0.42 um, then 2/1 um) between ``ck`` and the first stage. ``ck`` sees the
+same small inverter on every edge, and the state-dependent load sits behind both inverters.
+With the divider alone on ``ref_buf`` (``bench/div8.py``, tt, 500 MHz, schematic) the alternation
+of ``ck`` fell from 0.47 ps to under 0.001 ps, and in the loop bench's transistor run at tt the
+periods of ``ph0`` over the last 16 cycles are 1999.999 to 2000.000 ps
+(``period_alternation_ps = 0.000``). The inverters add about 90 ps to the divider's first edge
+and 23 uW at 500 MHz.

@@ -29,12 +29,49 @@ Straight-line bracket of the lock code
 --------------------------------------
 
 Seen: a straight line through codes 0, 54 and 127 missed the lock code, because the first-edge delay
-at code 127 is 4.95 ns against 3.26 ns at code 126 (tt, band 0).
+at code 127 was 4.95 ns against 3.26 ns at code 126 (tt, band 0).
 
-Cause: the delay unit's last code is far off its trend (see the delay unit's failure notes).
+Cause: the delay unit's last code was far off its trend (see the delay unit's failure notes).
 
-Fix: the bench brackets the period with a grid of codes 16 apart and then runs every code of the
-bracket. The anomaly itself is not mended yet.
+Fix: the bench bracketed the period with a grid of codes 16 apart and then ran every code of the
+bracket. It now bisects (see the next note), which needs only a delay that rises with the code,
+as the mended unit's does up to code 127.
+
+Loop bench runs made one after another
+--------------------------------------
+
+Seen: on a clean clone CI took 41 minutes, because the loop bench made its line runs, its
+settling run and its transistor run one after another (647, 1,049 and 635 s at tt). The line
+runs were three decks of 6 ns runs: four band probes, a grid of nine codes and every code of the
+bracket, each deck with its own netlist expansion of about 40 s.
+
+Cause: every code of the bracket was run although the logic itself needs seven decisions for
+128 codes, and each run lasted three periods although the decision is taken one period after
+tap 0.
+
+Fix: one deck holds the band probes and the bisection, with ngspice choosing each next band or
+code from the last result, and every run ends 1.6 periods after the reference's first edge. At tt
+that is eleven runs (four band probes and seven codes), which took 171 s in a trial run outside
+the bench and 257 s in the bench at tt on a busy machine. The transistor deck is expanded in a
+second ngspice process while they run, and waits on a pipe for the lock code. The settling run and
+the transistor run then go side by side. The bench still took 58 minutes at tt on that machine,
+because the settling run, which now carries the frequency step, lasts 1.57 us (see the loop page).
+
+Static error read while the bias settled
+----------------------------------------
+
+Seen: the 20-cycle transistor run at tt printed -3.65 ps, the mean of its last 16 cycles, while the
+error of each cycle went from -8.9 ps at cycle 3 to -2.4 ps at cycle 19 and still moved 0.06 to
+0.15 ps a cycle at the end.
+
+Cause: the bias starts from its operating point with every line still, and the switching of the
+replica moves it. A run of the replica line with ``ref_buf``, ``div8`` and the bias alone (tt,
+schematic, 20 ns, outside the bench) showed ``vbn`` fall from 1.2396 to 1.2359 V, by a ratio of
+about 0.9 every cycle, a time constant of about ten cycles.
+
+Fix: the transistor run lasts 48 cycles, and the static error is judged only when a straight
+line through its last 16 cycles moves by less than 0.05 ps a cycle (``static_drift_ps``); an
+error that still drifts gets no figure, so its row fails.
 
 Divider count judged on the reset edge
 --------------------------------------

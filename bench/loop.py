@@ -37,7 +37,7 @@ STATIC_WINDOW = 16        # last cycles of the transistor run that give the stat
 DRIFT_LIMIT = 0.05        # ps a cycle
 RESET_NS = 6.0
 PROBE_CODE = 54
-SEARCH_PERIODS = 1.6     # a first-edge run: tap 0 near 0.6 ns, tap 8 read one period later
+SEARCH_PERIODS = 1.6      # a first-edge run: tap 0 near 0.6 ns, tap 8 read one period later
 
 SUPPLIES = ["clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det",
             "rep_in", "rep", "rep_tap", "bias", "lane"]
@@ -535,7 +535,13 @@ def main():
             settling = {"held": False, "lock_time": float("nan"), "code_rep": -1, "settled": False}
             settling_wall = 0.0
             if bracketed:
-                settling, settling_wall = pool.submit(timed, settling_job, env, band, lock_code, table).result()
+                # a failed settling run ends the transistor run too, rather than waiting for it
+                try:
+                    settling, settling_wall = pool.submit(timed, settling_job, env, band, lock_code,
+                                                          table).result()
+                except BaseException:
+                    waiting.cancel()
+                    raise
             transistors, locked_wall = transistor_job.result()
     finally:
         waiting.cancel()

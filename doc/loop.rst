@@ -191,5 +191,7 @@ part. It simulates 1.57 us of the behavioural core, which alone on a quieter mac
 settling and transistor runs one after another (647, 1,049 and 635 s at tt), with a settling run
 of 480 cycles and no frequency step.
 
-ss_hot and ff_cold were not run on this revision. The previous revision's runs gave no lock at
-ss_hot (2166.7 ps at band 0, code 0) and lock on code 62 at ff_cold.
+ss_hot was not run on this revision. A run at ff_cold was stopped unfinished after its line
+runs, with a load average of 28 on the eight cores. Its line runs gave band 1 and lock code 62
+(2005.1 ps, ten first-edge runs), as the previous revision's did. The previous revision's runs
+gave no lock at ss_hot (2166.7 ps at band 0, code 0) and lock on code 62 at ff_cold.

@@ -1,3 +1,4 @@
+import bisect
 import csv
 from pathlib import Path
 
@@ -80,3 +81,154 @@ def synthetic(base=1270.0, span=1.8, band_ratio=1.13):
     codes = np.arange(CODES)
     fastest = base * (1 + (span - 1) * codes / (CODES - 1))
     return DelayTable([band_ratio**band * fastest for band in range(BANDS)])
+
+
+# first-edge tables of the main line: taps 5 to 8, every band and code, at several temperatures
+
+DETECTOR_TAPS = (5, 6, 7, 8)
+BITS = 7
+REFERENCE_BAND = 1
+CHECK_POINTS = ((0, 85), (1, 63), (2, 42), (3, 64))
+FIT_BOUND_PS = 5.0
+
+
+def fit_points(reference_band=REFERENCE_BAND):
+    """Band and code pairs that the fit needs: codes 0 and 127 in every band, and each bit alone in one band."""
+    points = [(band, code) for band in range(BANDS) for code in (0, CODES - 1)]
+    points += [(reference_band, 1 << bit) for bit in range(BITS)]
+    return points
+
+
+def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
+    """Delays of every band and code (BANDS x CODES x taps) from the fit points.
+
+    Each bit's own weight is taken in the reference band, so a bank bit of the wrong weight
+    shows in every band. In band b the bank's share of code c is S(c) / S(127), with S the sum
+    of the weights of the bits set in c, and the band's own codes 0 and 127 fix its ends:
+
+        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * S(c) / S(127)
+    """
+    missing = [point for point in fit_points(reference_band) if point not in measured]
+    if missing:
+        raise ValueError(f"fit points missing: {missing}")
+    taps = {len(np.atleast_1d(values)) for values in measured.values()}
+    if len(taps) != 1:
+        raise ValueError("every point must give the same number of taps")
+    values = {point: np.atleast_1d(np.array(delay, dtype=float)) for point, delay in measured.items()}
+    for point, delay in values.items():
+        if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
+            raise ValueError(f"delay at band and code {point} is not positive and finite: {delay}")
+
+    base = values[(reference_band, 0)]
+    weights = np.array([values[(reference_band, 1 << bit)] - base for bit in range(BITS)])
+    codes = np.arange(CODES)
+    bits = (codes[:, None] >> np.arange(BITS)[None, :]) & 1
+    share = bits @ weights
+    full = share[CODES - 1]
+    if np.any(np.abs(full) < 1e-9):
+        raise ValueError("the bank's full weight is zero in the reference band")
+    share = share / full
+
+    table = np.empty((BANDS, CODES, len(base)))
+    for band in range(BANDS):
+        low, high = values[(band, 0)], values[(band, CODES - 1)]
+        table[band] = low + (high - low) * share
+    return table
+
+
+def fit_error(table, checks):
+    """Largest |fit - measured| (ps) over the check points and taps, and the point where it lies."""
+    if not checks:
+        raise ValueError("no check points")
+    worst, where = -1.0, None
+    for (band, code), delay in checks.items():
+        error = np.max(np.abs(table[band, code] - np.atleast_1d(np.array(delay, dtype=float))))
+        if not np.isfinite(error):
+            raise ValueError(f"check at band and code {(band, code)} is not finite")
+        if error > worst:
+            worst, where = float(error), (band, code)
+    return worst, where
+
+
+class TapTables:
+    """First-edge delays (ps) of taps 5 to 8 from tap 0, per temperature, band and code.
+
+    Between the measured temperatures the delay is interpolated linearly, and outside them
+    the tables refuse to answer.
+    """
+
+    def __init__(self, temperatures, delays):
+        temperatures = np.array(temperatures, dtype=float)
+        delays = np.array(delays, dtype=float)
+        shape = (len(temperatures), BANDS, CODES, len(DETECTOR_TAPS))
+        if temperatures.ndim != 1 or len(temperatures) < 1:
+            raise ValueError("at least one temperature")
+        if delays.shape != shape:
+            raise ValueError(f"tables must be {shape}, not {delays.shape}")
+        if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+            raise ValueError("every delay must be positive and finite")
+        if not np.all(np.isfinite(temperatures)) or len(set(temperatures)) != len(temperatures):
+            raise ValueError(f"temperatures must be finite and distinct, not {temperatures}")
+        if np.any(np.diff(delays, axis=3) <= 0):
+            raise ValueError("taps 5, 6, 7 and 8 must come in order at every band and code")
+        order = np.argsort(temperatures)
+        self.temperatures = temperatures[order]
+        self.delays = delays[order]
+        self._temperature_list = [float(value) for value in self.temperatures]
+
+    def taps(self, band, code, temperature):
+        """Delays of taps 5, 6, 7, 8 at this band, code and temperature (C)."""
+        if not 0 <= band < BANDS or not 0 <= code < CODES:
+            raise ValueError(f"band {band} or code {code} out of range")
+        low, high = self.temperatures[0], self.temperatures[-1]
+        if not low - 1e-9 <= temperature <= high + 1e-9:
+            raise ValueError(f"temperature {temperature} C outside the tables' {low:g} to {high:g} C")
+        if len(self.temperatures) == 1:
+            return self.delays[0, band, code].copy()
+        upper = min(max(bisect.bisect_left(self._temperature_list, temperature), 1), len(self.temperatures) - 1)
+        t0, t1 = self._temperature_list[upper - 1], self._temperature_list[upper]
+        weight = (temperature - t0) / (t1 - t0)
+        return (1 - weight) * self.delays[upper - 1, band, code] + weight * self.delays[upper, band, code]
+
+    def tap8(self, band, code, temperature):
+        return float(self.taps(band, code, temperature)[-1])
+
+    def to_csv(self, path):
+        with Path(path).open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["temperature_c", "band", "code", "tap", "delay_ps"])
+            for index, temperature in enumerate(self.temperatures):
+                for band in range(BANDS):
+                    for code in range(CODES):
+                        for slot, tap in enumerate(DETECTOR_TAPS):
+                            writer.writerow([f"{temperature:g}", band, code, tap,
+                                             f"{self.delays[index, band, code, slot]:.4f}"])
+
+    @classmethod
+    def from_csv(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ValueError(f"{path}: no such file")
+        rows = {}
+        with path.open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames != ["temperature_c", "band", "code", "tap", "delay_ps"]:
+                raise ValueError(f"{path}: header must be temperature_c,band,code,tap,delay_ps")
+            for row in reader:
+                try:
+                    key = (float(row["temperature_c"]), int(row["band"]), int(row["code"]), int(row["tap"]))
+                    delay = float(row["delay_ps"])
+                except (TypeError, ValueError):
+                    raise ValueError(f"{path}: bad row {row}") from None
+                if key[3] not in DETECTOR_TAPS or not (0 <= key[1] < BANDS and 0 <= key[2] < CODES):
+                    raise ValueError(f"{path}: band, code or tap out of range in {row}")
+                if key in rows:
+                    raise ValueError(f"{path}: {key} given twice")
+                rows[key] = delay
+        temperatures = sorted({key[0] for key in rows})
+        delays = np.full((len(temperatures), BANDS, CODES, len(DETECTOR_TAPS)), np.nan)
+        for (temperature, band, code, tap), delay in rows.items():
+            delays[temperatures.index(temperature), band, code, DETECTOR_TAPS.index(tap)] = delay
+        if np.any(np.isnan(delays)):
+            raise ValueError(f"{path}: {int(np.sum(np.isnan(delays)))} entries missing")
+        return cls(temperatures, delays)

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Line tables at three temperatures from transistor runs, and the model's scenarios on them."""
+
+import concurrent.futures
+import dataclasses
+import os
+import pathlib
+import re
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "model"))
+import scenarios  # noqa: E402
+import spice  # noqa: E402
+from delay_table import (BANDS, CHECK_POINTS, DETECTOR_TAPS, FIT_BOUND_PS, TapTables,  # noqa: E402
+                         fit_band_scaled, fit_error, fit_points)
+
+TEMPERATURES = (-40.0, 25.0, 125.0)
+CLOCK_PERIOD = 2e-9
+RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
+PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
+STILL_SEEDS = (1, 2, 3, 4)
+
+TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
+
+
+def first_edge_deck(env, temperature, points):
+    """The main line as the core builds it, from an empty line, one transistor run per point.
+
+    The main line carries the core's tap loads (a gate held off and a lane input stage on taps 0 to
+    4, the detector gate on launch with its detector and a lane input stage on taps 5 to 8). The
+    launch and arm flops take launch_req on the falling reference edge as in the core, and the real
+    bias generator drives vbn and vbp. Every run stops once tap 8 has risen.
+    """
+    vdd = env["vdd"]
+    half = vdd / 2
+    lines = [f"main line first edge at {temperature:g} C", spice.includes(env, "line.spice"),
+             # a later .temp replaces the header's, while an .options temp line does not
+             f".temp {temperature:g}",
+             "vsup vdd 0 {vdd}",
+             # the reference starts high, so launch rises on its first fall and E0 is its next rise
+             f"vref src 0 pulse({{vdd}} 0 0.3n 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} {CLOCK_PERIOD:.4e})",
+             "rref src refclk 50",
+             "xref refclk ck vdd 0 ref_buf",
+             "cw_ck ck 0 20f $ wire estimate",
+             "vband0 band0 0 0", "vband1 band1 0 0",
+             "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
+             "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    lines += ["vreq reqsrc 0 pwl(0 0 50p 0 100p {vdd})", "rreq reqsrc launch_req 50",
+              "xsl launch_req ck launch launchb vdd 0 dff",
+              "xsa launch ck arm armb vdd 0 dff",
+              "cw_launch launch 0 10f $ wire estimate", "cw_arm arm 0 10f $ wire estimate",
+              "xmain ck launch vdd c0 c1 c2 c3 c4 c5 c6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8 vdd vdd vdd 0 line"]
+    lines += [f"xml{tap} m{tap} vdd vdd 0 tap_load" for tap in range(5)]
+    for tap in DETECTOR_TAPS:
+        # the detector's reference input is held low, so fb carries its load and nothing fires back
+        lines += [f"xmg{tap} m{tap} launch fb{tap} vdd 0 gate",
+                  f"xmn{tap} m{tap} 0 0 l{tap}p l{tap}n vdd 0 in_stage",
+                  f"xpd{tap} 0 fb{tap} up{tap} dn{tap} vdd 0 pd"]
+    # launch and arm start low at the operating point, as after reset
+    lines += [".ic v(launch)=0 v(arm)=0", ".options method=trap", ".control", "set num_threads=1"]
+
+    for index, (band, code) in enumerate(points):
+        lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
+        lines += [f"alter vc{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(7)]
+        lines += [f"stop when v(m8) > {half}",
+                  f"tran 2p {RUN_LIMIT:.4e} 0 10p"]
+        lines += [f"meas tran p{index}_{node} when v({node})={half} rise=1" for node in TAP_NODES]
+        lines += ["destroy all", "delete all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_temperature(env, temperature, points):
+    """Tap 5 to 8 first-edge delays (ps) from tap 0 at each (band, code), at one temperature."""
+    name = f"first_edge_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    folder = env["dir"] / name
+    expect = [f"p{index}_{node}" for index in range(len(points)) for node in TAP_NODES]
+    started = time.time()
+    result = spice.run(first_edge_deck(env, temperature, points), folder, name, expect=expect)
+
+    # every run must say it was made at this temperature
+    log = (folder / f"{name}.log").read_text()
+    seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if len(seen) != len(points) or any(abs(value - temperature) > 1e-6 for value in seen):
+        raise spice.SimulationError(f"{name}: runs made at {sorted(set(seen))} C, not {temperature:g} C")
+
+    delays = {}
+    for index, point in enumerate(points):
+        start = result[f"p{index}_m0"]
+        delays[point] = [(result[f"p{index}_m{tap}"] - start) * 1e12 for tap in DETECTOR_TAPS]
+    return temperature, delays, time.time() - started
+
+
+def measure_tables(env):
+    points = fit_points() + list(CHECK_POINTS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, PROCESSES)) as pool:
+        jobs = [pool.submit(measure_temperature, env, temperature, points) for temperature in TEMPERATURES]
+        measured = [job.result() for job in jobs]
+    return measured
+
+
+def build_tables(measured):
+    """Fit every temperature's table and check it against the codes measured outright."""
+    temperatures, tables, errors = [], [], []
+    for temperature, delays, _ in measured:
+        table = fit_band_scaled(delays)
+        checks = {point: delays[point] for point in CHECK_POINTS}
+        error, where = fit_error(table, checks)
+        temperatures.append(temperature)
+        tables.append(table)
+        errors.append((error, where, temperature))
+    return TapTables(temperatures, tables), errors
+
+
+def machine():
+    """The model machine, refused unless it follows the interface that the scenarios drive."""
+    import dll_model
+
+    missing = [name for name in ("Dll", "Cycle", "Parameters") if not hasattr(dll_model, name)]
+    if missing:
+        raise MachineError(f"model/dll_model.py has no {', '.join(missing)}")
+    problems = scenarios.check_machine(dll_model.Dll, dll_model.Cycle, dll_model.Parameters)
+    if problems:
+        raise MachineError("model/dll_model.py does not follow the machine's interface: " + "; ".join(problems))
+    return dll_model.Dll, dll_model.Parameters()
+
+
+class MachineError(RuntimeError):
+    pass
+
+
+def scenario_jobs(setting):
+    jobs = []
+    for offset in scenarios.offsets():
+        signed = dataclasses.replace(setting, offset_ps=offset)
+        jobs += [("still", offset, seed, scenarios.replica_still, (dataclasses.replace(signed, seed=seed),))
+                 for seed in STILL_SEEDS]
+        jobs += [("ramp", offset, start, scenarios.ramp_run, (signed, start)) for start in scenarios.RAMP_ENDS]
+        jobs += [("lock", offset, frequency, scenarios.lock_time, (signed, frequency))
+                 for frequency in scenarios.LOCK_FREQUENCIES]
+        jobs += [("free", offset, frequency, scenarios.lock_time, (signed, frequency, False))
+                 for frequency in scenarios.LOCK_FREQUENCIES]
+        jobs += [("range", offset, frequency, scenarios.range_point, (signed, frequency))
+                 for frequency in scenarios.range_frequencies()]
+    return jobs
+
+
+def call(job):
+    kind, offset, key, function, arguments = job
+    return kind, offset, key, function(*arguments)
+
+
+def run_scenarios(setting):
+    jobs = scenario_jobs(setting)
+    # the long range points first, so the pool ends together
+    jobs.sort(key=lambda job: job[0] != "range")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, PROCESSES)) as pool:
+        return list(pool.map(call, jobs, chunksize=4))
+
+
+def number(value, digits=1):
+    return f"{value:.{digits}f}"
+
+
+def report_tables(tables, measured, errors):
+    for (temperature, _, wall), (error, where, _) in zip(measured, errors):
+        name = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
+        print(f"table_{name}_temperature_c = {temperature:g}")
+        print(f"table_{name}_wall_s = {wall:.0f}")
+        print(f"table_{name}_fit_error_ps = {error:.2f}")
+        print(f"# table at {temperature:g} C: worst fit error {error:.2f} ps at band {where[0]} code {where[1]}")
+        for band in range(BANDS):
+            low, high = tables.tap8(band, 0, temperature), tables.tap8(band, 127, temperature)
+            steps = np.diff([tables.tap8(band, code, temperature) for code in range(128)])
+            print(f"table_{name}_band{band}_tap8_code0_ps = {low:.1f}")
+            print(f"table_{name}_band{band}_tap8_code127_ps = {high:.1f}")
+            print(f"table_{name}_band{band}_largest_step_ps = {np.max(np.abs(steps)):.2f}")
+    drift = tables.tap8(1, 64, tables.temperatures[-1]) / tables.tap8(1, 64, tables.temperatures[0]) - 1
+    print(f"drift_band1_code64_pct = {100 * drift:.1f}")
+
+
+def report_scenarios(results):
+    def pick(kind):
+        return [(offset, key, value) for name, offset, key, value in results if name == kind]
+
+    still = pick("still")
+    if any(value["changes"] is None for _, _, value in still):
+        print("# replica_changes not given: a run did not lock")
+    else:
+        worst = max(still, key=lambda item: item[2]["changes"])
+        print(f"replica_changes = {worst[2]['changes']}")
+        print(f"replica_band = {worst[2]['band']}")
+        print(f"replica_code = {worst[2]['code']}")
+        print(f"replica_boundary_mhz = {worst[2]['frequency'] / 1e6:.3f}")
+    for offset, seed, value in still:
+        print(f"# replica still: offset {offset:+g} ps, seed {seed}: {value['changes']} changes, "
+              f"band {value['band']} code {value['code']}")
+
+    ramps = pick("ramp")
+    print(f"ramp_lol_flags = {sum(value['flags'] for _, _, value in ramps)}")
+    worst = max(ramps, key=lambda item: abs(item[2]["error"]))
+    print(f"ramp_error_ps = {abs(worst[2]['error']):.2f}")
+    print(f"ramp_error_signed_ps = {worst[2]['error']:.2f}")
+    for offset, start, value in ramps:
+        name = f"{'cold' if start < 0 else 'hot'}_{'plus' if offset > 0 else 'minus'}"
+        print(f"ramp_{name}_band = {value['band']}")
+        print(f"ramp_{name}_code = {value['code']}")
+        print(f"ramp_{name}_flags = {value['flags']}")
+        print(f"ramp_{name}_error_ps = {value['error']:.2f}")
+
+    points = pick("range")
+    print(f"range_errors = {sum(value['error'] for _, _, value in points)}")
+    print(f"range_points = {len(points)}")
+    for offset, frequency, value in points:
+        if value["error"] or round(frequency / 1e6) in (300, 390, 400, 600, 610, 1000, 1250):
+            print(f"# range {frequency / 1e6:.0f} MHz, offset {offset:+g} ps: lock {int(value['lock'])} "
+                  f"flag {int(value['flag'])} harmonic {int(value['harmonic'])} band {value['band']} "
+                  f"code {value['code']}{'  ERROR' if value['error'] else ''}")
+
+    counts = []
+    for kind in ("lock", "free"):
+        for offset, frequency, value in pick(kind):
+            name = f"lock_cycles_{frequency / 1e6:.0f}_{'band0' if kind == 'lock' else 'search'}_" \
+                   f"{'plus' if offset > 0 else 'minus'}"
+            if value["cycles"] is None:
+                print(f"# {name}: no lock within {scenarios.LOCK_LIMIT} logic cycles")
+                counts.append(None)
+                continue
+            counts.append(value["cycles"])
+            print(f"{name} = {value['cycles']}")
+            print(f"# {name}: band {value['band']} code {value['code']}"
+                  f"{'' if value['forced'] or kind == 'free' else ', band 0 cannot hold it, search free'}")
+    if None in counts:
+        print("# lock_cycles not given: a run did not lock")
+    else:
+        print(f"lock_cycles = {max(counts)}")
+
+
+def main():
+    started = time.time()
+    env = spice.environment()
+    dll, parameters = machine()
+
+    measured = measure_tables(env)
+    tables, errors = build_tables(measured)
+    tables.to_csv(env["dir"] / "first_edge_tables.csv")
+    measuring = time.time() - started
+
+    print(f"source = model on first-edge tables from the schematic, corner {env['corner']}")
+    report_tables(tables, measured, errors)
+    worst = max(error for error, _, _ in errors)
+    print(f"fit_error_ps = {worst:.2f}")
+    print(f"fit_bound_ps = {FIT_BOUND_PS:.1f}")
+    if worst > FIT_BOUND_PS:
+        raise ValueError(f"the fit misses a code measured outright by {worst:.2f} ps, over {FIT_BOUND_PS} ps")
+
+    setting = scenarios.Setting(tables, dll, parameters, env["temp"])
+    results = run_scenarios(setting)
+    report_scenarios(results)
+    print(f"wall_measure_s = {measuring:.0f}")
+    print(f"wall_scenarios_s = {time.time() - started - measuring:.0f}")
+    print(f"wall_total_s = {time.time() - started:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MachineError, ValueError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

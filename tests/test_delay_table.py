@@ -1,0 +1,173 @@
+import numpy as np
+import pytest
+
+from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, REFERENCE_BAND, TapTables, fit_band_scaled, fit_error,
+                         fit_points)
+
+TAP_SCALE = np.array([5, 6, 7, 8]) / 8
+BAND_BASE = [1400.0, 1560.0, 1740.0, 1940.0]
+BAND_SPAN = [1050.0, 1170.0, 1300.0, 1450.0]
+WEIGHTS = 2.0 ** np.arange(BITS)
+
+
+def bank(weights=WEIGHTS):
+    """A line whose bank adds the bits' weights, scaled to each band's span; taps at k/8."""
+    codes = np.arange(CODES)
+    share = ((codes[:, None] >> np.arange(BITS)) & 1) @ weights / np.sum(weights)
+    table = np.empty((BANDS, CODES, 4))
+    for band in range(BANDS):
+        table[band] = (BAND_BASE[band] + BAND_SPAN[band] * share)[:, None] * TAP_SCALE
+    return table
+
+
+def points_of(table, points):
+    return {point: table[point] for point in points}
+
+
+# fit
+
+def test_fit_recovers_a_bank_of_known_weights():
+    true = bank()
+    fitted = fit_band_scaled(points_of(true, fit_points()))
+    assert fitted == pytest.approx(true, abs=1e-9)
+    assert fitted[2, 100, 3] == pytest.approx(1740.0 + 1300.0 * 100 / 127)
+
+
+def test_bit_of_wrong_weight_shows():
+    weights = WEIGHTS.copy()
+    weights[5] = 16.0
+    faulty = bank(weights)
+    fitted = fit_band_scaled(points_of(faulty, fit_points()))
+    assert fitted == pytest.approx(faulty, abs=1e-9)
+
+    # bit 5 at half weight: code 32 sits below code 31 in every band
+    for band in range(BANDS):
+        assert fitted[band, 32, 3] < fitted[band, 31, 3]
+    assert np.max(np.abs(fitted - bank())) > 50
+
+
+def test_fit_uses_each_band_own_ends():
+    true = bank()
+    true[3] *= 1.05
+    fitted = fit_band_scaled(points_of(true, fit_points()))
+    assert fitted[3, 127] == pytest.approx(true[3, 127])
+    assert fitted[3, 64] == pytest.approx(true[3, 64])
+
+
+def test_fit_points_hold_each_bit_and_both_ends():
+    points = fit_points()
+    assert {(REFERENCE_BAND, 1 << bit) for bit in range(BITS)} <= set(points)
+    assert {(band, code) for band in range(BANDS) for code in (0, CODES - 1)} <= set(points)
+    assert not set(CHECK_POINTS) & set(points)
+
+
+def test_fit_error_picks_the_worst_check_in_either_order():
+    true = bank()
+    checks = points_of(true, CHECK_POINTS)
+    small, large = CHECK_POINTS[0], CHECK_POINTS[3]
+    checks[small] = checks[small] + np.array([0.0, 0.0, 0.0, 2.0])
+    checks[large] = checks[large] - np.array([7.0, 0.0, 0.0, 0.0])
+    assert fit_error(true, checks) == (pytest.approx(7.0), large)
+    reordered = dict(reversed(list(checks.items())))
+    assert fit_error(true, reordered) == (pytest.approx(7.0), large)
+
+
+def test_fit_refuses_a_missing_point():
+    measured = points_of(bank(), fit_points())
+    del measured[(REFERENCE_BAND, 16)]
+    with pytest.raises(ValueError):
+        fit_band_scaled(measured)
+
+
+@pytest.mark.parametrize("value", [np.nan, -1.0, np.inf])
+def test_fit_refuses_a_garbled_point(value):
+    measured = points_of(bank(), fit_points())
+    measured[(2, 0)] = np.array([value, 1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        fit_band_scaled(measured)
+
+
+def test_fit_error_refuses_no_checks():
+    with pytest.raises(ValueError):
+        fit_error(bank(), {})
+
+
+# tables over temperature
+
+def tables_rising():
+    base = bank()
+    return TapTables([-40, 25, 125], [base * 0.9, base, base * 1.2])
+
+
+def test_interpolation_between_tables():
+    tables = tables_rising()
+    base = bank()
+    assert tables.taps(1, 40, 25.0) == pytest.approx(base[1, 40])
+    assert tables.taps(1, 40, 75.0) == pytest.approx(base[1, 40] * 1.1)
+    assert tables.taps(1, 40, -7.5) == pytest.approx(base[1, 40] * 0.95)
+    assert tables.tap8(0, 0, 125.0) == pytest.approx(1400.0 * 1.2)
+
+
+def test_interpolation_with_temperatures_in_either_order_and_either_slope():
+    base = bank()
+    falling = TapTables([125, -40, 25], [base * 0.8, base * 1.1, base])
+    assert falling.taps(2, 10, 75.0) == pytest.approx(base[2, 10] * 0.9)
+    assert falling.taps(2, 10, -7.5) == pytest.approx(base[2, 10] * 1.05)
+    assert list(falling.temperatures) == [-40, 25, 125]
+
+
+def test_tables_refuse_outside_their_temperatures():
+    with pytest.raises(ValueError):
+        tables_rising().taps(0, 0, 126.0)
+    with pytest.raises(ValueError):
+        tables_rising().taps(0, 0, -41.0)
+
+
+@pytest.mark.parametrize("damage", ["shape", "nan", "order", "twice"])
+def test_tables_refuse_a_garbled_table(damage):
+    base = bank()
+    temperatures = [-40, 25, 125]
+    delays = np.array([base, base, base])
+    if damage == "shape":
+        delays = delays[:, :, :100]
+    elif damage == "nan":
+        delays[1, 2, 3, 0] = np.nan
+    elif damage == "order":
+        delays[0, 1, 20] = delays[0, 1, 20][::-1]
+    elif damage == "twice":
+        temperatures = [-40, 25, 25]
+    with pytest.raises(ValueError):
+        TapTables(temperatures, delays)
+
+
+def test_tables_csv_round_trip(tmp_path):
+    tables = tables_rising()
+    tables.to_csv(tmp_path / "tables.csv")
+    again = TapTables.from_csv(tmp_path / "tables.csv")
+    assert again.delays == pytest.approx(tables.delays, abs=1e-3)
+    assert list(again.temperatures) == [-40, 25, 125]
+
+
+@pytest.mark.parametrize("damage", ["missing row", "twice", "not a number", "tap 4", "header"])
+def test_tables_csv_garbled(tmp_path, damage):
+    path = tmp_path / "tables.csv"
+    tables_rising().to_csv(path)
+    lines = path.read_text().splitlines()
+    if damage == "missing row":
+        del lines[40]
+    elif damage == "twice":
+        lines[40] = lines[41]
+    elif damage == "not a number":
+        lines[40] = "-40,0,9,5,fast"
+    elif damage == "tap 4":
+        lines[40] = "-40,0,9,4,1500"
+    elif damage == "header":
+        lines[0] = "temperature,band,code,tap,delay_ps"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        TapTables.from_csv(path)
+
+
+def test_tables_missing_file(tmp_path):
+    with pytest.raises(ValueError):
+        TapTables.from_csv(tmp_path / "none.csv")

@@ -19,7 +19,7 @@ import spice  # noqa: E402
 from delay_table import (BANDS, CHECK_POINTS, DETECTOR_TAPS, FIT_BOUND_PS, TapTables,  # noqa: E402
                          fit_band_scaled, fit_error, fit_points)
 
-TEMPERATURES = (-40.0, 25.0, 125.0)
+TEMPERATURES = (125.0, 25.0, -40.0)
 CLOCK_PERIOD = 2e-9
 RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
 PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
@@ -62,8 +62,12 @@ def first_edge_deck(env, temperature, points):
         lines += [f"xmg{tap} m{tap} launch fb{tap} vdd 0 gate",
                   f"xmn{tap} m{tap} 0 0 l{tap}p l{tap}n vdd 0 in_stage",
                   f"xpd{tap} 0 fb{tap} up{tap} dn{tap} vdd 0 pd"]
-    # launch and arm start low at the operating point, as after reset
-    lines += [".ic v(launch)=0 v(arm)=0", ".options method=trap", ".control", "set num_threads=1"]
+    # The operating point of an idle line is not unique (at 125 C it settled with the input stage
+    # fired and every tap high), so the flops, the input stage and the units start as an emptied
+    # line: launch and arm low, the stage not fired, every unit's p output low.
+    empty = ["v(launch)=0", "v(arm)=0", "v(xmain.xin.m)=0", "v(xmain.xin.fired)=0"]
+    empty += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
+    lines += [".ic " + " ".join(empty), ".options method=trap", ".control", "set num_threads=1"]
 
     for index, (band, code) in enumerate(points):
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]

@@ -3,6 +3,7 @@ import csv
 from pathlib import Path
 
 import numpy as np
+import scipy.optimize
 
 BANDS = 4
 CODES = 128
@@ -99,35 +100,65 @@ def fit_points(reference_band=REFERENCE_BAND):
     return points
 
 
+def convex_weights(single, full):
+    """Weights c of the bits, and the curvature beta, of a delay that grows as X + beta X^2 with the load X.
+
+    single holds each bit's own delay step and full the step of the whole bank. Each bit then
+    weighs c with single = c + beta c^2, and beta makes C + beta C^2 = full for C the sum of c.
+    """
+    single = np.asarray(single, dtype=float)
+    if np.any(single <= 0) or not full > 0:
+        raise ValueError(f"every bit must slow the line: steps {single}, whole bank {full}")
+
+    def weights(beta):
+        if abs(beta) < 1e-18:
+            return single
+        return (np.sqrt(1 + 4 * beta * single) - 1) / (2 * beta)
+
+    def miss(beta):
+        total = np.sum(weights(beta))
+        return total + beta * total * total - full
+
+    if abs(miss(0.0)) <= 1e-9 * full:
+        return single, 0.0
+    low, high = -0.2499 / np.max(single), 1.0 / np.max(single)
+    if miss(low) * miss(high) > 0:
+        raise ValueError(f"no convex shape joins the bits' steps {single} to the whole bank's {full}")
+    beta = scipy.optimize.brentq(miss, low, high, xtol=1e-16, rtol=1e-14)
+    return weights(beta), beta
+
+
 def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
     """Delays of every band and code (BANDS x CODES x taps) from the fit points.
 
-    Each bit's own weight is taken in the reference band, so a bank bit of the wrong weight
-    shows in every band. In band b the bank's share of code c is S(c) / S(127), with S the sum
-    of the weights of the bits set in c, and the band's own codes 0 and 127 fix its ends:
+    Each bit's own step is taken in the reference band, so a bank bit of the wrong weight shows
+    in every band. The delay grows as X + beta X^2 with the bank load X, and the bits' weights
+    and beta come from the reference band's single bits and code 127. In band b the bank's
+    share of code c is that shape at X(c) over the shape at the whole bank, and the band's own
+    codes 0 and 127 fix its ends:
 
-        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * S(c) / S(127)
+        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * (X + beta X^2) / (C + beta C^2)
     """
     missing = [point for point in fit_points(reference_band) if point not in measured]
     if missing:
         raise ValueError(f"fit points missing: {missing}")
-    taps = {len(np.atleast_1d(values)) for values in measured.values()}
-    if len(taps) != 1:
-        raise ValueError("every point must give the same number of taps")
     values = {point: np.atleast_1d(np.array(delay, dtype=float)) for point, delay in measured.items()}
+    if len({len(delay) for delay in values.values()}) != 1:
+        raise ValueError("every point must give the same number of taps")
     for point, delay in values.items():
         if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
             raise ValueError(f"delay at band and code {point} is not positive and finite: {delay}")
 
     base = values[(reference_band, 0)]
-    weights = np.array([values[(reference_band, 1 << bit)] - base for bit in range(BITS)])
     codes = np.arange(CODES)
     bits = (codes[:, None] >> np.arange(BITS)[None, :]) & 1
-    share = bits @ weights
-    full = share[CODES - 1]
-    if np.any(np.abs(full) < 1e-9):
-        raise ValueError("the bank's full weight is zero in the reference band")
-    share = share / full
+    share = np.empty((CODES, len(base)))
+    for tap in range(len(base)):
+        single = [values[(reference_band, 1 << bit)][tap] - base[tap] for bit in range(BITS)]
+        full = values[(reference_band, CODES - 1)][tap] - base[tap]
+        weights, beta = convex_weights(single, full)
+        load = bits @ weights
+        share[:, tap] = (load + beta * load**2) / (load[-1] + beta * load[-1] ** 2)
 
     table = np.empty((BANDS, CODES, len(base)))
     for band in range(BANDS):

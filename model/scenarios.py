@@ -98,7 +98,8 @@ def replica_still(setting, frequency=RAMP_FREQUENCY, cycles=STILL_CYCLES):
 
     for attempt in range(3):
         period = boundary_period(setting.tables, band, code, temperature, setting.offset_ps)
-        dll = setting.dll(setting.environment(period, seed=setting.seed + 1 + attempt), seed=setting.seed + 1 + attempt)
+        seed = 1000 * setting.seed + 1 + attempt
+        dll = setting.dll(setting.environment(period, seed=seed), seed=seed)
         locked = run_to_lock(dll)
         if locked is None:
             return {"changes": None, "band": band, "code": code}

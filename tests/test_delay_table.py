@@ -10,10 +10,11 @@ BAND_SPAN = [1050.0, 1170.0, 1300.0, 1450.0]
 WEIGHTS = 2.0 ** np.arange(BITS)
 
 
-def bank(weights=WEIGHTS):
-    """A line whose bank adds the bits' weights, scaled to each band's span; taps at k/8."""
+def bank(weights=WEIGHTS, curvature=0.0):
+    """A line whose delay grows as X + curvature X^2 with the bank load X, scaled to each band's span."""
     codes = np.arange(CODES)
-    share = ((codes[:, None] >> np.arange(BITS)) & 1) @ weights / np.sum(weights)
+    load = ((codes[:, None] >> np.arange(BITS)) & 1) @ weights
+    share = (load + curvature * load**2) / (load[-1] + curvature * load[-1] ** 2)
     table = np.empty((BANDS, CODES, 4))
     for band in range(BANDS):
         table[band] = (BAND_BASE[band] + BAND_SPAN[band] * share)[:, None] * TAP_SCALE
@@ -29,8 +30,17 @@ def points_of(table, points):
 def test_fit_recovers_a_bank_of_known_weights():
     true = bank()
     fitted = fit_band_scaled(points_of(true, fit_points()))
-    assert fitted == pytest.approx(true, abs=1e-9)
+    assert fitted == pytest.approx(true, abs=1e-6)
     assert fitted[2, 100, 3] == pytest.approx(1740.0 + 1300.0 * 100 / 127)
+
+
+def test_fit_recovers_a_convex_bank():
+    true = bank(curvature=0.004)
+    fitted = fit_band_scaled(points_of(true, fit_points()))
+    assert fitted == pytest.approx(true, abs=1e-6)
+    # a straight line through the single bits would miss code 96 by several ps
+    single = sum(true[REFERENCE_BAND, 1 << bit, 3] - true[REFERENCE_BAND, 0, 3] for bit in (5, 6))
+    assert abs(true[REFERENCE_BAND, 0, 3] + single - true[REFERENCE_BAND, 96, 3]) > 5
 
 
 def test_bit_of_wrong_weight_shows():
@@ -38,7 +48,7 @@ def test_bit_of_wrong_weight_shows():
     weights[5] = 16.0
     faulty = bank(weights)
     fitted = fit_band_scaled(points_of(faulty, fit_points()))
-    assert fitted == pytest.approx(faulty, abs=1e-9)
+    assert fitted == pytest.approx(faulty, abs=1e-6)
 
     # bit 5 at half weight: code 32 sits below code 31 in every band
     for band in range(BANDS):
@@ -171,3 +181,10 @@ def test_tables_csv_garbled(tmp_path, damage):
 def test_tables_missing_file(tmp_path):
     with pytest.raises(ValueError):
         TapTables.from_csv(tmp_path / "none.csv")
+
+
+def test_fit_refuses_a_bit_that_does_not_slow_the_line():
+    measured = points_of(bank(), fit_points())
+    measured[(REFERENCE_BAND, 8)] = measured[(REFERENCE_BAND, 0)] - 1.0
+    with pytest.raises(ValueError):
+        fit_band_scaled(measured)

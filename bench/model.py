@@ -80,6 +80,28 @@ def first_edge_deck(env, temperature, points):
     return "\n".join(lines) + "\n"
 
 
+def check_temperature(log, temperature, runs):
+    """Every run of a deck must say in its log that it was made at the table's temperature."""
+    seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
+    if len(seen) != runs or any(abs(value - temperature) > 1e-6 for value in seen):
+        raise spice.SimulationError(f"{runs} runs at {temperature:g} C expected, the log shows {seen}")
+
+
+def tap_delays(result, points):
+    """Tap 5 to 8 delays (ps) after tap 0 at each point, from the measures of one deck."""
+    delays = {}
+    for index, point in enumerate(points):
+        names = [f"p{index}_m{tap}" for tap in (0, *DETECTOR_TAPS)]
+        missing = [name for name in names if name not in result]
+        if missing:
+            raise spice.SimulationError(f"measures missing: {', '.join(missing)}")
+        start = result[names[0]]
+        delays[point] = [(result[name] - start) * 1e12 for name in names[1:]]
+        if not all(0 < value < RUN_LIMIT * 1e12 for value in delays[point]):
+            raise spice.SimulationError(f"band and code {point}: tap delays {delays[point]} ps out of reach")
+    return delays
+
+
 def measure_temperature(env, temperature, points):
     """Tap 5 to 8 first-edge delays (ps) from tap 0 at each (band, code), at one temperature."""
     name = f"first_edge_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
@@ -87,18 +109,8 @@ def measure_temperature(env, temperature, points):
     expect = [f"p{index}_{node}" for index in range(len(points)) for node in TAP_NODES]
     started = time.time()
     result = spice.run(first_edge_deck(env, temperature, points), folder, name, expect=expect)
-
-    # every run must say it was made at this temperature
-    log = (folder / f"{name}.log").read_text()
-    seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
-    if len(seen) != len(points) or any(abs(value - temperature) > 1e-6 for value in seen):
-        raise spice.SimulationError(f"{name}: runs made at {sorted(set(seen))} C, not {temperature:g} C")
-
-    delays = {}
-    for index, point in enumerate(points):
-        start = result[f"p{index}_m0"]
-        delays[point] = [(result[f"p{index}_m{tap}"] - start) * 1e12 for tap in DETECTOR_TAPS]
-    return temperature, delays, time.time() - started
+    check_temperature((folder / f"{name}.log").read_text(), temperature, len(points))
+    return temperature, tap_delays(result, points), time.time() - started
 
 
 def measure_tables(env):
@@ -122,9 +134,16 @@ def build_tables(measured):
     return TapTables(temperatures, tables), errors
 
 
+class MachineError(RuntimeError):
+    pass
+
+
 def machine():
     """The model machine, refused unless it follows the interface that the scenarios drive."""
-    import dll_model
+    try:
+        import dll_model
+    except ImportError as failure:
+        raise MachineError(f"model/dll_model.py does not load: {failure}") from None
 
     missing = [name for name in ("Dll", "Cycle", "Parameters") if not hasattr(dll_model, name)]
     if missing:
@@ -133,10 +152,6 @@ def machine():
     if problems:
         raise MachineError("model/dll_model.py does not follow the machine's interface: " + "; ".join(problems))
     return dll_model.Dll, dll_model.Parameters()
-
-
-class MachineError(RuntimeError):
-    pass
 
 
 def scenario_jobs(setting):

@@ -87,6 +87,139 @@ All four detectors decide on the same pair of reference edges, so the
 reference jitter is common to them. A detector never compares against a later
 reference edge, so the model cannot lock to a harmonic.
 
+Tables from the schematic
+-------------------------
+
+The model bench (``bench/model.py``, bench ``model`` in ``signoff/rubato.toml``)
+measures its own tables on every run and keeps none. The tables give the first
+edge of taps 5, 6, 7 and 8 of the main line after tap 0, from an empty line, as
+a first-edge decision sees it. The deck holds the main line with the core's
+loads on every tap (a gate held off and a lane input stage on taps 0 to 4, the
+detector gate on ``launch`` with its detector and a lane input stage on taps 5
+to 8), the launch and arm flops on the reference buffer, and the real bias
+generator. The reference paths are left out, because they do not load the main
+line. A 500 MHz reference drives the reference buffer through 50 ohm, and each
+run stops once tap 8 has risen.
+
+The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
+process and supply and sets its own temperature with a ``.temp`` card after the
+header, which replaces the header's. One deck is run at each of -40, 25 and
+125 C, side by side (``MODEL_PROCESSES``, 3 by default, one ngspice thread
+each). The bench fails unless every run's log reports the deck's temperature,
+and it prints the temperature of each table.
+
+Each temperature takes 19 transistor runs. The fit needs 15 of them: codes 0
+and 127 in every band, and each bank bit alone in band 1. Each bit's weight is
+taken from band 1 for every band, so a bit of the wrong weight shows in the
+whole table. The delay grows slightly faster than the bank's load, so the sum
+of the single bits' steps falls short of the whole bank's step. The fit therefore takes the delay of tap k as X + βX\ :sup:`2`
+of the bank load X. The weight c\ :sub:`i` of each bit follows from its own
+step in band 1, s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`2`, and β from
+the whole bank's step in band 1, C + βC\ :sup:`2` with C the sum of the
+weights. In band b the bank's share of code c is that shape at the load X(c) of
+the bits set in c, and the band's own codes 0 and 127 fix its ends:
+
+.. math::
+
+   D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \frac{X(c) + \beta X(c)^2}{C + \beta C^2}
+
+Four codes measured outright check the fit: band 0 code 85, band 1 code 63,
+band 2 code 42 and band 3 code 64. The bench prints the worst difference at any
+tap and fails if it exceeds 5 ps, half the line step budget.
+
+Between the three temperatures the delay is interpolated linearly
+(``TapTables.taps``), and outside them the tables refuse to answer. The
+tables are written to ``first_edge_tables.csv`` in the run folder as a record,
+with the header ``temperature_c,band,code,tap,delay_ps``, and
+``TapTables.from_csv`` reads such a file back and rejects a missing, repeated
+or garbled row.
+
+Environment of the scenarios
+----------------------------
+
+``Environment`` in ``model/environment.py`` is what the machine's detectors
+see. It answers ``early(band, code, time_s)`` with the decision of the section
+above, taking D\ :sub:`k` from the tables at the temperature of that instant,
+and gives ``period(time_s)`` and ``pclk_hz``. Temperature and period are
+functions of time (``piecewise``, ``ramp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - term
+     - value
+     - source
+   * - reference jitter
+     - 2 ps rms on each edge
+     - the specification's replica row, seeded ``numpy`` generator
+   * - detector offset
+     - +3 ps and -3 ps on all four detectors
+     - not measured here. The detect and path-offset benches measured at
+       most 3 ps, so every scenario runs at both signs and the worse
+       result is taken
+   * - line noise
+     - 3 ps rms at tap 8, independent for each unit
+     - the specification's limit for random jitter at the last tap, pending
+       the jitter estimate. It stands for the detectors' own noise too
+   * - ``pclk``
+     - 100 MHz
+     - the register clock of the frequency monitor
+
+Scenarios
+---------
+
+``model/scenarios.py`` drives the machine ``Dll`` of ``model/dll_model.py``
+through the interface ``Dll(environment, seed, parameters)``, ``step()`` and
+``Cycle``, with the machine's register defaults. The bench refuses a machine
+that does not follow it. The band and replica code of a lock are read eight
+logic cycles after lock, once the replica has taken the lock result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - figure
+     - row
+     - scenario
+   * - ``replica_changes``
+     - replica_still, at most 0
+     - At the corner's temperature, a first run at 500 MHz gives the band and
+       code of lock. The reference period is then set to that code's tap 8
+       delay plus the detector offset, so the code reads early and late with
+       equal odds and the results dither between it and the next code. A run
+       from reset locks there and is watched for 4096 reference cycles. Every
+       replica code change counts, and so does a loss of lock. Four seeds, at
+       both offsets.
+   * - ``ramp_lol_flags``, ``ramp_error_ps``
+     - ramp_lol, at most 0, and ramp_error, at most 25 ps
+     - 500 MHz. The loop locks at -40 C, then the temperature goes to 125 C
+       and back in 200 us. The same again locked at 125 C. The band is the
+       machine's choice at lock. Flags are rises of ``lol`` and falls of
+       ``lock``, summed over the four runs (two ends, two offsets). The error
+       is replica tap 8 minus tap 0 minus one period on every logic cycle,
+       from the table at that instant's temperature and the replica code, and
+       the figure is the largest magnitude.
+   * - ``range_errors``
+     - range, at most 0
+     - From reset at 250 to 1250 MHz in 10 MHz steps (300, 390, 400, 600, 610,
+       1000 and 1250 MHz among them), at the corner's temperature, for 100 us,
+       two windows of the frequency monitor and a margin. From 400 to 600 MHz
+       the run must end locked with no flag, outside it flagged and unlocked.
+       A lock on any cycle with tap 8 beyond 1.5 periods is a harmonic lock.
+       Each frequency and offset that breaks a rule counts once.
+   * - ``lock_cycles``
+     - lock_time (stretch), at most 600
+     - Reference cycles from reset to the first lock at 400, 500 and 600 MHz
+       with band 0 forced (``force_band``) and the period set so that tap 8
+       of band 0's lock code lies on E1. Where band 0 cannot hold the
+       frequency the count is made with the band search free. The same counts
+       with the band search free at the nominal frequency are printed too,
+       and the figure is the worst of all.
+
+Every scenario is seeded, and every run is limited by a count of logic cycles.
+The scenarios run in up to three processes once the tables are measured.
+
 Quantisation
 ------------
 

@@ -188,3 +188,48 @@ def test_fit_refuses_a_bit_that_does_not_slow_the_line():
     measured[(REFERENCE_BAND, 8)] = measured[(REFERENCE_BAND, 0)] - 1.0
     with pytest.raises(ValueError):
         fit_band_scaled(measured)
+
+
+# reading the first-edge decks
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "bench" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_tap_delays_by_hand():
+    result = {"p0_m0": 1.0e-9, "p0_m5": 2.25e-9, "p0_m6": 2.5e-9, "p0_m7": 2.75e-9, "p0_m8": 3.0e-9,
+              "p1_m0": 1.0e-9, "p1_m5": 2.0e-9, "p1_m6": 2.2e-9, "p1_m7": 2.4e-9, "p1_m8": 2.6e-9}
+    delays = bench().tap_delays(result, [(0, 0), (3, 127)])
+    assert delays[(0, 0)] == pytest.approx([1250.0, 1500.0, 1750.0, 2000.0])
+    assert delays[(3, 127)] == pytest.approx([1000.0, 1200.0, 1400.0, 1600.0])
+
+
+@pytest.mark.parametrize("damage", ["missing", "before tap 0"])
+def test_tap_delays_refuse_a_garbled_deck(damage):
+    module = bench()
+    result = {"p0_m0": 1.0e-9, "p0_m5": 2.25e-9, "p0_m6": 2.5e-9, "p0_m7": 2.75e-9, "p0_m8": 3.0e-9}
+    if damage == "missing":
+        del result["p0_m7"]
+    else:
+        result["p0_m5"] = 0.5e-9
+    with pytest.raises(module.spice.SimulationError):
+        module.tap_delays(result, [(0, 0)])
+
+
+def test_temperature_of_every_run_is_checked():
+    module = bench()
+    log = "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n" * 2
+    module.check_temperature(log, -40.0, 2)
+    for temperature, runs in ((25.0, 2), (-40.0, 3)):
+        with pytest.raises(module.spice.SimulationError):
+            module.check_temperature(log, temperature, runs)
+    mixed = log + "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+    with pytest.raises(module.spice.SimulationError):
+        module.check_temperature(mixed, -40.0, 3)

@@ -271,7 +271,7 @@ def main():
     tables.to_csv(env["dir"] / "first_edge_tables.csv")
     measuring = time.time() - started
 
-    print(f"source = model on first-edge tables from the schematic, corner {env['corner']}")
+    print(f"# source: the model on first-edge tables from the schematic, corner {env['corner']}")
     report_tables(tables, measured, errors)
     worst = max(error for error, _, _ in errors)
     print(f"fit_error_ps = {worst:.2f}")

@@ -138,8 +138,8 @@ Environment of the scenarios
 ----------------------------
 
 ``Environment`` in ``model/environment.py`` is what the machine's detectors
-see. It answers ``early(band, code, time_s)`` with the decision of the section
-above, taking D\ :sub:`k` from the tables at the temperature of that instant,
+see. It answers ``early(band, code, time_s)`` with the first-edge decision
+given under Decision, taking D\ :sub:`k` from the tables at the temperature of that instant,
 and gives ``period(time_s)`` and ``pclk_hz``. Temperature and period are
 functions of time (``piecewise``, ``ramp``).
 

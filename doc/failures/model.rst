@@ -54,3 +54,15 @@ the whole bank's, and a linear share puts the middle codes too slow.
 Fix: the fit takes the delay as X + βX² of the bank load, with the bits' weights and β from band
 1's single bits and code 127. The same runs then missed by at most 2.2 ps (-40 C) and 2.3 ps
 (25 C), both at band 1 code 63.
+
+An idle line that started full at 125 C
+---------------------------------------
+
+Seen: at tt and 125 C the first-edge deck stopped at its first time point and every measure of
+the run failed, while the same deck at -40 and 25 C ran.
+
+Cause: the operating point of an idle main line is not unique. At 125 C it settled with the input
+stage's fired latch set and every tap high, so tap 8 was above half the supply from the start.
+
+Fix: the deck sets ``.ic`` values of an emptied line (launch and arm low, the input stage not
+fired, every unit's outputs low and high), which the operating point then holds.

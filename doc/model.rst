@@ -220,6 +220,101 @@ logic cycles after lock, once the replica has taken the lock result.
 Every scenario is seeded, and every run is limited by a count of logic cycles.
 The scenarios run in up to three processes once the tables are measured.
 
+Results
+-------
+
+The figures below come from the model on first-edge tables from the schematic,
+from ``signoff sim signoff/rubato.toml model --corner X`` on this revision's
+cells and bench with ``MODEL_PROCESSES=1``. This revision's
+``model/dll_model.py`` does not yet follow the machine interface, so the bench
+stops there with an error. These runs used the machine written for the
+complete logic, which does follow it, in its place. The ss_hot corner was not
+run.
+
+.. list-table:: Tables
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - figure
+     - tt
+     - ff_cold
+   * - worst fit error against the four check codes, any tap and temperature
+     - 2.34 ps (band 1 code 63, 25 C)
+     - 1.22 ps (band 0 code 85, 25 C)
+   * - tap 8, band 0 code 0, at -40, 25 and 125 C
+     - 1638, 1697, 1767 ps
+     - 1380, 1432, 1496 ps
+   * - tap 8, band 3 code 127, at -40, 25 and 125 C
+     - 3423, 3441, 3448 ps
+     - 2939, 2876, 2804 ps
+   * - tap 8 delay change of band 1 code 64 from -40 to 125 C
+     - 4.1 %
+     - 2.8 %
+   * - largest step of tap 8 between adjacent codes, any band, at -40, 25 and 125 C
+     - 15.3, 17.4, 22.8 ps
+     - 12.0, 13.4, 17.0 ps
+
+.. list-table:: Scenarios
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - figure
+     - limit
+     - tt
+     - ff_cold
+   * - ``replica_changes``
+     - 0
+     - 0 (band 0, codes 28 to 31, eight runs)
+     - 0 (band 1, codes 62 to 65, eight runs)
+   * - ``ramp_lol_flags``
+     - 0
+     - 0
+     - 0
+   * - ``ramp_error_ps``
+     - 25 ps
+     - 21.98 (locked at -40 C, offset -3 ps, band 0 code 34)
+     - 17.85 (locked at -40 C, offset -3 ps, band 1 code 62)
+   * - ``range_errors``
+     - 0
+     - 4 (590 and 600 MHz at both offsets)
+     - 0
+   * - ``lock_cycles`` (stretch)
+     - 600
+     - not given: no lock at 600 MHz. 400 MHz 1028, 500 MHz 1044 with band 0
+       forced, 1748 to 2580 with the band search free
+     - 2773 (600 MHz, band search free). 500 and 600 MHz 1044 with band 0
+       forced. Band 0 cannot hold 400 MHz, 1412 and 2244 with the search free
+
+The largest steps lie at the carry into bit 6 (band 3, code 63 to 64) and, at
+-40 C, at code 119 to 120 of band 3. At that carry the codes measured outright
+agree with the fit (band 1, codes 63 and 64 at tt and 25 C, 13.8 ps apart).
+Both corners are over the 10 ps line step budget there.
+
+At tt the range errors and the missing lock at 600 MHz have one cause: tap 8
+of band 0 at code 0 comes 1697 ps after tap 0 at 25 C, later than the 1667 ps
+period of 600 MHz, so no code reaches 590 or 600 MHz and the reach check flags
+them (the line bench's band_cover row). The lock counts are over 600 reference
+cycles chiefly because the machine's enable wait of 96 logic cycles is 768
+reference cycles on its own.
+
+The bench took 1270 s to measure at tt and 1479 s at ff_cold (three decks one
+after another, 387 to 607 s each, on a machine shared with other runs), and
+144 s and 121 s for the scenarios in one process. In CI the three decks and
+the scenarios run three at a time.
+
+Limits of the tables and scenarios
+----------------------------------
+
+The replica's error in the ramp is taken from the main line's first-edge table,
+so the offset of a running replica against the main line's first edge is not
+in it. Neither is the bias generator's load from the running replica and the
+reference paths, which the first-edge deck leaves out. Each band's curvature in
+the load is taken from band 1. The detector offset is a bound of both signs,
+not a measurement, and the line noise is the specification's jitter limit
+until the jitter estimate exists. The ramp runs on the band the machine
+chooses at lock, and neither each candidate band forced in turn nor a table
+with the largest step at the lock code is run.
+
 Quantisation
 ------------
 

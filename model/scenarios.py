@@ -125,26 +125,27 @@ def ramp_run(setting, start_c, frequency=RAMP_FREQUENCY, duration=RAMP_DURATION)
 
     Flags are rises of the loss-of-lock output and falls of lock. The error is replica tap 8
     minus tap 0 minus one period on every logic cycle of the ramp, from the table at that
-    instant's temperature and the replica code.
+    instant's temperature and the replica code. A loop that does not lock counts one flag, and
+    the ramp then starts at the lock limit, so the error still shows where the replica sits.
     """
     turn_c = RAMP_ENDS[1] if start_c == RAMP_ENDS[0] else RAMP_ENDS[0]
     environment = setting.environment(1 / frequency, temperature_c=start_c)
     dll = setting.dll(environment)
     locked = run_to_lock(dll)
-    if locked is None:
-        return {"flags": 1, "error": math.inf, "band": None, "code": None}
-
     start = hand_off(dll)
-    environment.temperature_c = ramp(start_c, turn_c, locked.time_s, duration)
-    flags, worst, last = 0, 0.0, start
-    while last.time_s < locked.time_s + duration:
+    flags = 0 if locked is not None else 1
+    begin = start.time_s if locked is None else locked.time_s
+
+    environment.temperature_c = ramp(start_c, turn_c, begin, duration)
+    worst, last = 0.0, start
+    while last.time_s < begin + duration:
         cycle = dll.step()
         flags += (cycle.lol and not last.lol) + (last.lock and not cycle.lock)
         error = environment.error_ps(cycle.band, cycle.code_rep, cycle.time_s)
         if abs(error) > abs(worst):
             worst = error
         last = cycle
-    return {"flags": flags, "error": worst, "band": locked.band, "code": start.code_rep}
+    return {"flags": flags, "error": worst, "band": start.band, "code": start.code_rep}
 
 
 # range sweep from reset

@@ -245,3 +245,14 @@ def test_forced_band_needs_the_field():
     with pytest.raises(ValueError):
         scenarios.with_forced_band(Plain(), 0)
     assert scenarios.with_forced_band(FakeParameters(), 0).force_band == 0
+
+
+def test_ramp_without_lock_is_a_flag_with_the_replica_error():
+    class Never(FakeDll):
+        lock_after = 10**9
+
+    tables = flat_tables({-40: 1.0, 25: 1.0, 125: 1.05})
+    result = scenarios.ramp_run(setting(Never, tables), -40.0, frequency=500e6, duration=20e-6)
+    assert result["flags"] == 1
+    # the replica sits on its reset code 0 here, whose tap 8 reaches 2100 ps at 125 C
+    assert result["error"] == pytest.approx(100.0, abs=0.01)

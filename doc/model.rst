@@ -196,7 +196,8 @@ logic cycles after lock, once the replica has taken the lock result.
      - 500 MHz. The loop locks at -40 C, then the temperature goes to 125 C
        and back in 200 us. The same again locked at 125 C. The band is the
        machine's choice at lock. Flags are rises of ``lol`` and falls of
-       ``lock``, summed over the four runs (two ends, two offsets). The error
+       ``lock``, summed over the four runs (two ends, two offsets), and a run that
+       never locks counts one. The error
        is replica tap 8 minus tap 0 minus one period on every logic cycle,
        from the table at that instant's temperature and the replica code, and
        the figure is the largest magnitude.

@@ -66,3 +66,16 @@ stage's fired latch set and every tap high, so tap 8 was above half the supply f
 
 Fix: the deck sets ``.ic`` values of an emptied line (launch and arm low, the input stage not
 fired, every unit's outputs low and high), which the operating point then holds.
+
+The fit over its bound at ss_hot
+--------------------------------
+
+Seen: at ss_hot the convex fit puts band 1 code 63 too fast by 5.9 ps at 125 C and 5.3 ps at 25 C
+(tap 8), over the bench's 5 ps bound, so the bench stops there with an error after measuring. At
+tt and ff_cold the same fit stays within 2.34 ps.
+
+Cause: not found yet. The middle of the bank at ss_hot is slower than a curve through the single
+bits and code 127 gives, and no mid code is measured in any band to pin it.
+
+Fix: not made. The bound stays at 5 ps. A mid code measured in every band (code 64, three more
+runs a temperature) with its own check codes is the next step, within the bench's time budget.

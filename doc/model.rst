@@ -229,8 +229,13 @@ from ``signoff sim signoff/rubato.toml model --corner X`` on this revision's
 cells and bench with ``MODEL_PROCESSES=1``. This revision's
 ``model/dll_model.py`` does not yet follow the machine interface, so the bench
 stops there with an error. These runs used the machine written for the
-complete logic, which does follow it, in its place. The ss_hot corner was not
-run.
+complete logic, which does follow it, in its place.
+
+At ss_hot the bench stops after measuring, because the fit misses band 1 code
+63 by 5.91 ps at 125 C (5.32 ps at 25 C, 4.20 ps at -40 C) against its 5 ps
+bound, so it gives no scenario figures there. Its tables show tap 8 of band 0
+at code 0 at 2117, 2131 and 2168 ps at -40, 25 and 125 C, later than the 2 ns
+period of 500 MHz, so the loop could not lock there on this line in any case.
 
 .. list-table:: Tables
    :header-rows: 1
@@ -298,10 +303,12 @@ them (the line bench's band_cover row). The lock counts are over 600 reference
 cycles chiefly because the machine's enable wait of 96 logic cycles is 768
 reference cycles on its own.
 
-The bench took 1270 s to measure at tt and 1479 s at ff_cold (three decks one
-after another, 387 to 607 s each, on a machine shared with other runs), and
-144 s and 121 s for the scenarios in one process. In CI the three decks and
-the scenarios run three at a time.
+The bench took 1270 s to measure at tt, 1479 s at ff_cold and 1932 s at
+ss_hot (three decks one after another, 387 to 752 s each, on a machine shared
+with other runs), and 144 s and 121 s for the scenarios in one process. In CI
+the three decks and the scenarios run three at a time, so a corner takes
+about its slowest deck and a third of the scenarios, near 14 minutes at
+ss_hot against the 15 minute budget.
 
 Limits of the tables and scenarios
 ----------------------------------

@@ -87,6 +87,242 @@ All four detectors decide on the same pair of reference edges, so the
 reference jitter is common to them. A detector never compares against a later
 reference edge, so the model cannot lock to a harmonic.
 
+Tables from the schematic
+-------------------------
+
+The model bench (``bench/model.py``, bench ``model`` in ``signoff/rubato.toml``)
+measures its own tables on every run and keeps none. The tables give the first
+edge of taps 5, 6, 7 and 8 of the main line after tap 0, from an empty line, as
+a first-edge decision sees it. The deck holds the main line with the core's
+loads on every tap (a gate held off and a lane input stage on taps 0 to 4, the
+detector gate on ``launch`` with its detector and a lane input stage on taps 5
+to 8), the launch and arm flops on the reference buffer, and the real bias
+generator. The reference paths are left out, because they do not load the main
+line. A 500 MHz reference drives the reference buffer through 50 ohm, and each
+run stops once tap 8 has risen.
+
+The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
+process and supply and sets its own temperature with a ``.temp`` card after the
+header, which replaces the header's. One deck is run at each of -40, 25 and
+125 C, side by side (``MODEL_PROCESSES``, 3 by default, one ngspice thread
+each). The bench fails unless every run's log reports the deck's temperature,
+and it prints the temperature of each table.
+
+Each temperature takes 19 transistor runs. The fit needs 15 of them: codes 0
+and 127 in every band, and each bank bit alone in band 1. Each bit's weight is
+taken from band 1 for every band, so a bit of the wrong weight shows in the
+whole table. The delay grows slightly faster than the bank's load, so the sum
+of the single bits' steps falls short of the whole bank's step. The fit therefore takes the delay of tap k as X + βX\ :sup:`2`
+of the bank load X. The weight c\ :sub:`i` of each bit follows from its own
+step in band 1, s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`2`, and β from
+the whole bank's step in band 1, C + βC\ :sup:`2` with C the sum of the
+weights. In band b the bank's share of code c is that shape at the load X(c) of
+the bits set in c, and the band's own codes 0 and 127 fix its ends:
+
+.. math::
+
+   D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \frac{X(c) + \beta X(c)^2}{C + \beta C^2}
+
+Four codes measured outright check the fit: band 0 code 85, band 1 code 63,
+band 2 code 42 and band 3 code 64. The bench prints the worst difference at any
+tap and fails if it exceeds 5 ps, half the line step budget.
+
+Between the three temperatures the delay is interpolated linearly
+(``TapTables.taps``), and outside them the tables refuse to answer. The
+tables are written to ``first_edge_tables.csv`` in the run folder as a record,
+with the header ``temperature_c,band,code,tap,delay_ps``, and
+``TapTables.from_csv`` reads such a file back and rejects a missing, repeated
+or garbled row.
+
+Environment of the scenarios
+----------------------------
+
+``Environment`` in ``model/environment.py`` is what the machine's detectors
+see. It answers ``early(band, code, time_s)`` with the first-edge decision
+given under Decision, taking D\ :sub:`k` from the tables at the temperature of that instant,
+and gives ``period(time_s)`` and ``pclk_hz``. Temperature and period are
+functions of time (``piecewise``, ``ramp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - term
+     - value
+     - source
+   * - reference jitter
+     - 2 ps rms on each edge
+     - the specification's replica row, seeded ``numpy`` generator
+   * - detector offset
+     - +3 ps and -3 ps on all four detectors
+     - not measured here. The detect and path-offset benches measured at
+       most 3 ps, so every scenario runs at both signs and the worse
+       result is taken
+   * - line noise
+     - 3 ps rms at tap 8, independent for each unit
+     - the specification's limit for random jitter at the last tap, pending
+       the jitter estimate. It stands for the detectors' own noise too
+   * - ``pclk``
+     - 100 MHz
+     - the register clock of the frequency monitor
+
+Scenarios
+---------
+
+``model/scenarios.py`` drives the machine ``Dll`` of ``model/dll_model.py``
+through the interface ``Dll(environment, seed, parameters)``, ``step()`` and
+``Cycle``, with the machine's register defaults. The bench refuses a machine
+that does not follow it. The band and replica code of a lock are read eight
+logic cycles after lock, once the replica has taken the lock result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - figure
+     - row
+     - scenario
+   * - ``replica_changes``
+     - replica_still, at most 0
+     - At the corner's temperature, a first run at 500 MHz gives the band and
+       code of lock. The reference period is then set to that code's tap 8
+       delay plus the detector offset, so the code reads early and late with
+       equal odds and the results dither between it and the next code. A run
+       from reset locks there and is watched for 4096 reference cycles. Every
+       replica code change counts, and so does a loss of lock. Four seeds, at
+       both offsets.
+   * - ``ramp_lol_flags``, ``ramp_error_ps``
+     - ramp_lol, at most 0, and ramp_error, at most 25 ps
+     - 500 MHz. The loop locks at -40 C, then the temperature goes to 125 C
+       and back in 200 us. The same again locked at 125 C. The band is the
+       machine's choice at lock. Flags are rises of ``lol`` and falls of
+       ``lock``, summed over the four runs (two ends, two offsets), and a run that
+       never locks counts one. The error
+       is replica tap 8 minus tap 0 minus one period on every logic cycle,
+       from the table at that instant's temperature and the replica code, and
+       the figure is the largest magnitude.
+   * - ``range_errors``
+     - range, at most 0
+     - From reset at 250 to 1250 MHz in 10 MHz steps (300, 390, 400, 600, 610,
+       1000 and 1250 MHz among them), at the corner's temperature, for 100 us,
+       two windows of the frequency monitor and a margin. From 400 to 600 MHz
+       the run must end locked with no flag, outside it flagged and unlocked.
+       A lock on any cycle with tap 8 beyond 1.5 periods is a harmonic lock.
+       Each frequency and offset that breaks a rule counts once.
+   * - ``lock_cycles``
+     - lock_time (stretch), at most 600
+     - Reference cycles from reset to the first lock at 400, 500 and 600 MHz
+       with band 0 forced (``force_band``) and the period set so that tap 8
+       of band 0's lock code lies on E1. Where band 0 cannot hold the
+       frequency the count is made with the band search free. The same counts
+       with the band search free at the nominal frequency are printed too,
+       and the figure is the worst of all.
+
+Every scenario is seeded, and every run is limited by a count of logic cycles.
+The scenarios run in up to three processes once the tables are measured.
+
+Results
+-------
+
+The figures below come from the model on first-edge tables from the schematic,
+from ``signoff sim signoff/rubato.toml model --corner X`` on this revision's
+cells and bench with ``MODEL_PROCESSES=1``. This revision's
+``model/dll_model.py`` does not yet follow the machine interface, so the bench
+stops there with an error. These runs used the machine written for the
+complete logic, which does follow it, in its place.
+
+At ss_hot the bench stops after measuring, because the fit misses band 1 code
+63 by 5.91 ps at 125 C (5.32 ps at 25 C, 4.20 ps at -40 C) against its 5 ps
+bound, so it gives no scenario figures there. Its tables show tap 8 of band 0
+at code 0 at 2117, 2131 and 2168 ps at -40, 25 and 125 C, later than the 2 ns
+period of 500 MHz, so the loop could not lock there on this line in any case.
+
+.. list-table:: Tables
+   :header-rows: 1
+   :widths: 46 18 18
+
+   * - figure
+     - tt
+     - ff_cold
+   * - worst fit error against the four check codes, any tap and temperature
+     - 2.34 ps (band 1 code 63, 25 C)
+     - 1.22 ps (band 0 code 85, 25 C)
+   * - tap 8, band 0 code 0, at -40, 25 and 125 C
+     - 1638, 1697, 1767 ps
+     - 1380, 1432, 1496 ps
+   * - tap 8, band 3 code 127, at -40, 25 and 125 C
+     - 3423, 3441, 3448 ps
+     - 2939, 2876, 2804 ps
+   * - tap 8 delay change of band 1 code 64 from -40 to 125 C
+     - 4.1 %
+     - 2.8 %
+   * - largest step of tap 8 between adjacent codes, any band, at -40, 25 and 125 C
+     - 15.3, 17.4, 22.8 ps
+     - 12.0, 13.4, 17.0 ps
+
+.. list-table:: Scenarios
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - figure
+     - limit
+     - tt
+     - ff_cold
+   * - ``replica_changes``
+     - 0
+     - 0 (band 0, codes 28 to 31, eight runs)
+     - 0 (band 1, codes 62 to 65, eight runs)
+   * - ``ramp_lol_flags``
+     - 0
+     - 0
+     - 0
+   * - ``ramp_error_ps``
+     - 25 ps
+     - 21.98 (locked at -40 C, offset -3 ps, band 0 code 34)
+     - 17.85 (locked at -40 C, offset -3 ps, band 1 code 62)
+   * - ``range_errors``
+     - 0
+     - 4 (590 and 600 MHz at both offsets)
+     - 0
+   * - ``lock_cycles`` (stretch)
+     - 600
+     - not given: no lock at 600 MHz. 400 MHz 1028, 500 MHz 1044 with band 0
+       forced, 1748 to 2580 with the band search free
+     - 2773 (600 MHz, band search free). 500 and 600 MHz 1044 with band 0
+       forced. Band 0 cannot hold 400 MHz, 1412 and 2244 with the search free
+
+The largest steps lie at the carry into bit 6 (band 3, code 63 to 64) and, at
+-40 C, at code 119 to 120 of band 3. At that carry the codes measured outright
+agree with the fit (band 1, codes 63 and 64 at tt and 25 C, 13.8 ps apart).
+Both corners are over the 10 ps line step budget there.
+
+At tt the range errors and the missing lock at 600 MHz have one cause: tap 8
+of band 0 at code 0 comes 1697 ps after tap 0 at 25 C, later than the 1667 ps
+period of 600 MHz, so no code reaches 590 or 600 MHz and the reach check flags
+them (the line bench's band_cover row). The lock counts are over 600 reference
+cycles chiefly because the machine's enable wait of 96 logic cycles is 768
+reference cycles on its own.
+
+The bench took 1270 s to measure at tt, 1479 s at ff_cold and 1932 s at
+ss_hot (three decks one after another, 387 to 752 s each, on a machine shared
+with other runs), and 144 s and 121 s for the scenarios in one process. In CI
+the three decks and the scenarios run three at a time, so a corner takes
+about its slowest deck and a third of the scenarios, near 14 minutes at
+ss_hot against the 15 minute budget.
+
+Limits of the tables and scenarios
+----------------------------------
+
+The replica's error in the ramp is taken from the main line's first-edge table,
+so the offset of a running replica against the main line's first edge is not
+in it. Neither is the bias generator's load from the running replica and the
+reference paths, which the first-edge deck leaves out. Each band's curvature in
+the load is taken from band 1. The detector offset is a bound of both signs,
+not a measurement, and the line noise is the specification's jitter limit
+until the jitter estimate exists. The ramp runs on the band the machine
+chooses at lock, and neither each candidate band forced in turn nor a table
+with the largest step at the lock code is run.
+
 Quantisation
 ------------
 

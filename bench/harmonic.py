@@ -32,6 +32,8 @@ RESET_TIME = 25e-9        # rst_n no earlier than this, after the write of CONTR
 PCLK_PERIOD = 10e-9
 SOURCE_EDGE = 80e-12
 STEP = 40e-12
+# the edges' steps are set by the truncation error; the largest step only paces the quiet half periods
+MAX_STEP = 100e-12
 
 SUPPLIES = ("clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det", "bias", "lane")
 TAPS = (5, 6, 7, 8)
@@ -163,7 +165,7 @@ def deck(env, library, frequency, cycles):
     # The bridges make ngspice cut trtol to 1; xtrtol keeps the 7 of the detect bench's decks, whose
     # decisions these are, and halves the time points.
     lines += [".options method=trap klu xtrtol=7", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + saved, f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}", "wrdata harmonic.txt " + saved,
+              "save " + saved, f"tran {STEP:.0e} {stop:.6e} 0 {MAX_STEP:.0e}", "wrdata harmonic.txt " + saved,
               ".endc", ".end"]
     return "\n".join(lines), release, stop
 

@@ -42,7 +42,8 @@ INPUTS = (["presetn", "pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -
 OUTPUTS = (["monitor_open", "lol", "oor_lo", "oor_hi", "rep_req", "st3", "st2", "st1", "st0", "oor", "lock",
             "launch_req"] + [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
            + ["band1", "band0", "bias_en"])
-SAVED = (["clk_logic", "rst_n", "launch_req", "xdetection.launch", "xdetection.m0", "xdetection.m8", "lock", "oor_hi", "oor_lo", "monitor_open", "band0", "band1", "vbn", "vbp"]
+SAVED = (["clk_logic", "rst_n", "launch_req", "xdetection.launch", "xdetection.m0", "xdetection.m8",
+          "lock", "oor_hi", "oor_lo", "monitor_open", "band0", "band1", "vbn", "vbp"]
          + [f"st{bit}" for bit in range(4)] + [f"cm{bit}" for bit in range(7)]
          + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS])
 STATES = {0: "reset", 1: "band", 2: "check", 3: "locking", 4: "tracking", 5: "oor wait"}
@@ -162,11 +163,11 @@ def deck(env, library, frequency, cycles):
               f".model logic d_cosim simulation=\"{library}\" delay=10p"]
 
     saved = " ".join(f"v({name})" for name in SAVED)
-    # The bridges make ngspice cut trtol to 1; xtrtol keeps the 7 of the detect bench's decks, whose
-    # decisions these are, and halves the time points.
-    lines += [".options method=trap klu xtrtol=7", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save " + saved, f"tran {STEP:.0e} {stop:.6e} 0 {MAX_STEP:.0e}", "wrdata harmonic.txt " + saved,
-              ".endc", ".end"]
+    # The bridges make ngspice cut trtol to 1. xtrtol keeps the 7 of the detect bench's decks, whose
+    # decisions these are, and takes less than half the time points.
+    lines += [".options method=trap klu xtrtol=7", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", "save " + saved, f"tran {STEP:.0e} {stop:.6e} 0 {MAX_STEP:.0e}",
+              "wrdata harmonic.txt " + saved, ".endc", ".end"]
     return "\n".join(lines), release, stop
 
 
@@ -219,13 +220,12 @@ def analyse(waves, release, vdd, flag, bias, period):
         settled_n, settled_p = bias[int(band[launched])]
         # first edge through the main line, tap 0 to tap 8, in periods; none before the read is inf
         window = lambda times: times[(times > edges[launched]) & (times < edges[index])]  # noqa: E731
-        launches, zero = window(launched_at), window(tap0)
-        eight = window(tap8)
         delay = np.inf
-        if launches.size and zero.size and eight.size:
+        zero, eight = window(tap0), window(tap8)
+        if window(launched_at).size and zero.size and eight.size:
             delay = (eight[0] - zero[0]) / period
-        decisions.append({"cycle": index + 1, "tap8": delay, "state": STATES.get(int(state[index]), str(state[index])),
-                          "band": int(band[index]), "code": int(code[index]),
+        decisions.append({"cycle": index + 1, "tap8": delay, "band": int(band[index]),
+                          "state": STATES.get(int(state[index]), str(state[index])), "code": int(code[index]),
                           "early": [bool(early[k, index]) for k in range(len(TAPS))],
                           "late": [bool(late[k, index]) for k in range(len(TAPS))], "decided": decided,
                           "bias_error": max(abs(vbn[launched] - settled_n), abs(vbp[launched] - settled_p))})

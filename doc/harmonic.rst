@@ -35,8 +35,8 @@ launches at code 0 and at code 127 of the kept band.
 
 The row therefore holds only while the main line's first-edge delay from tap 0 to tap 8 stays above
 1 ns at code 0 of band 0 and below 3.33 ns at code 127 of band 3, at tt. A line that reaches 3.33 ns
-passes the reach check at 300 MHz and locks on the fundamental, which the row counts as a lock
-claimed.
+passes the reach check at 300 MHz and starts locking on the fundamental, which the row counts as a
+wrong outcome (within the bench's run, as a flag missed).
 
 Deck
 ----
@@ -83,7 +83,7 @@ Wrapper
    :header-rows: 1
    :widths: 20 80
 
-   * - bit
+   * - item
      - use
    * - ``in_vec[22]``
      - ``presetn``, the APB reset, separate from ``rst_n``
@@ -166,7 +166,148 @@ The bench exits non-zero when a simulation fails, a vector is missing or a wavef
 Results
 -------
 
-RESULTS
+Two runs of ``signoff sim signoff/rubato.toml harmonic --corner tt`` were made (schematic, every
+block on transistors, the logic co-simulated, tt at 1.80 V and 25 C). The first, on the bench with
+a largest step of 40 ps, completed in 1346 s of wall time, with about eleven other processes on the
+machine's eight cores, and gives every figure below. The second, with the present largest step of
+100 ps, made the same 1000 MHz decisions and flag (tap 8 at 1.713 periods at code 0 of band 0
+against 1.709) in 23 minutes, but its 300 MHz run had not finished when the 30-minute time-out of
+the bench stopped it, with 13 to 18 other processes on the machine. The effect of the larger step
+on the wall time is therefore not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - figure
+     - 1000 MHz
+     - 300 MHz
+   * - band chosen (``band_F``)
+     - 0
+     - 3
+   * - decisions, undecided
+     - 3, 0
+     - 6, 0
+   * - ``oor_hi``, ``oor_lo`` on the last edge
+     - 1, 0
+     - 0, 0
+   * - first edge with the expected flag
+     - 11
+     - none
+   * - lock after the release
+     - 0
+     - 0
+   * - ``monitor_open`` held from edge
+     - 4
+     - 4
+   * - largest bias error at a launch
+     - 46.8 mV
+     - 9.8 mV
+   * - wall time of the run
+     - 796 s
+     - 1318 s
+   * - outcome
+     - right
+     - wrong, flag missed
+
+``wrong_outcomes`` = 1. The decisions, with the first-edge delay of tap 8 from tap 0 and the bias
+error at the launch:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 7 11 8 8 28 12 15
+
+   * - reference
+     - edge
+     - state
+     - band
+     - code
+     - taps 5, 6, 7, 8
+     - tap 8 (periods)
+     - bias error (mV)
+   * - 1000 MHz
+     - 6
+     - band
+     - 2
+     - 54
+     - late, late, late, late
+     - 2.374
+     - 46.8
+   * - 
+     - 8
+     - band
+     - 1
+     - 54
+     - late, late, late, late
+     - 2.362
+     - 9.4
+   * - 
+     - 10
+     - check
+     - 0
+     - 0
+     - late, late, late, late
+     - 1.709
+     - 14.6
+   * - 300 MHz
+     - 6
+     - band
+     - 2
+     - 54
+     - early, early, early, early
+     - 0.730
+     - 9.8
+   * - 
+     - 8
+     - band
+     - 3
+     - 54
+     - early, early, early, early
+     - 0.757
+     - 5.5
+   * - 
+     - 10
+     - check
+     - 3
+     - 0
+     - early, early, early, early
+     - 0.557
+     - 0.5
+   * - 
+     - 12
+     - check
+     - 3
+     - 127
+     - early, early, early, late
+     - 1.033
+     - 0.5
+   * - 
+     - 14
+     - locking
+     - 3
+     - 103
+     - early, early, early, early
+     - 0.942
+     - 0.4
+   * - 
+     - 16
+     - locking
+     - 3
+     - 115
+     - early, early, early, early
+     - 0.987
+     - 0.4
+
+At 1000 MHz every tap reads late in every decision, band 0 is kept and ``oor_hi`` rises on edge
+10, as expected. The smallest tap 8 delay is 1.71 periods, at code 0 of band 0, so the unsettled
+bias of the first probes (46.8 mV at the first launch) is far from changing a decision.
+
+At 300 MHz both probes read early and band 3 is kept, but at code 127 tap 8 reads late (1.033
+periods, 3.44 ns), so the reach check passes and the logic starts its locking search (codes 103
+and 115 read early). No flag is raised, and the outcome counts as a flag missed. The bias had
+settled to within 0.5 mV at that launch, so this is the line's reach, not the shortened waits.
+The present delay unit's slowest setting is slower than 3.33 ns at tt, and the loop would lock
+on the fundamental at 300 MHz. The row needs that setting under 3.33 ns at tt.
 
 Limits
 ------
@@ -174,3 +315,5 @@ Limits
 * The bias is not settled at the launches that follow a band change (see Bias waits).
 * ``vbn`` and ``vbp`` carry the main line alone, not the replica and lane lines.
 * The row is judged at tt only.
+* The bench's wall time exceeds 20 minutes on this machine under load (see Results), so its
+  time-out is 60 minutes.

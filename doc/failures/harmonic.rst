@@ -55,7 +55,11 @@ Seen: the first whole run at tt took 1346 s of wall time against 20 minutes. The
 Cause: both runs span about 145 reference periods, but at 300 MHz the half periods between edges
 are 1.67 ns long and were paced by the 40 ps largest step.
 
-Fix: the largest step is 100 ps. The steps at the edges are set by the truncation error.
+Fix: the largest step is now 100 ps, since the steps at the edges are set by the truncation error.
+The rerun made the same 1000 MHz decisions in 23 minutes, but its 300 MHz run had not finished
+after the bench's 30-minute time-out, with 13 to 18 other processes on the machine's eight cores
+against about eleven in the first run. The gain is not measured, the bench's time-out is now 60
+minutes, and the wall time stays open.
 
 Line reaches one period at 300 MHz
 ----------------------------------

@@ -278,3 +278,160 @@ def _nearest(edges, expected, tolerance, name):
         where = expected[np.flatnonzero(miss)[0]]
         raise ValueError(f"{name}: no edge within {tolerance!r} of {where!r}")
     return nearest
+
+
+def read_ascii_raw(path):
+    """Vectors of the first plot of an ngspice ASCII raw file, as {name: real array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError(f"{path}: not an ASCII raw file") from None
+    if count < 1 or points < 1 or values - 1 - start != count:
+        raise ValueError(f"{path}: {values - 1 - start} variables listed, header says {count}")
+    names = [line.split()[1] for line in lines[start:values - 1]]
+    flags = next((line for line in lines if line.startswith("Flags:")), "")
+    if "complex" in flags:
+        raise ValueError(f"{path}: complex data")
+
+    tokens = " ".join(lines[values:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: a value is not numeric") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point indices out of order")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    return {name: table[:, index + 1].copy() for index, name in enumerate(names)}
+
+
+def kick_sensitivity(plus, minus, charge):
+    """Edge shift per unit charge from two runs kicked with +charge and -charge.
+
+    Taking half the difference cancels the even-order part of the response.
+    """
+    plus = _finite_array(plus, "plus")
+    minus = _finite_array(minus, "minus")
+    if plus.shape != minus.shape or plus.size == 0:
+        raise ValueError(f"plus has {plus.size} edges, minus {minus.size}")
+    charge = _time(charge, "charge")
+    if charge <= 0:
+        raise ValueError(f"charge must be positive, not {charge!r}")
+    return (plus - minus) / (2 * charge)
+
+
+def instant_weights(instants):
+    """Trapezoid weights of samples at increasing instants."""
+    instants = _edges(instants, "instants", 2)
+    gaps = np.diff(instants)
+    weights = np.zeros(instants.size)
+    weights[:-1] += gaps / 2
+    weights[1:] += gaps / 2
+    return weights
+
+
+def white_variance(instants, sensitivity, density):
+    """Edge variance from white current noise of one-sided density S(tau) in A^2/Hz.
+
+    h(tau) is the edge shift per unit charge at instant tau. The noise is white far beyond the
+    clock's Nyquist frequency, so all of it folds into the band of the sampled edges:
+    var = 1/2 * integral of h^2 S over tau.
+    """
+    weights = instant_weights(instants)
+    sensitivity = _finite_array(sensitivity, "sensitivity")
+    density = _finite_array(density, "density")
+    if not sensitivity.size == density.size == weights.size:
+        raise ValueError("instants, sensitivity and density differ in length")
+    if np.any(density < 0):
+        raise ValueError("a noise density is negative")
+    return float(0.5 * np.sum(weights * sensitivity ** 2 * density))
+
+
+def coloured_variance(frequency, instants, sensitivity, density, low, high):
+    """Edge variance from current noise whose one-sided density S(f, tau) varies with the bias.
+
+    density[j] is the spectrum at instant j. The noise at every instant comes from the same
+    sources, so the instants add coherently: var = integral from low to high of
+    |sum_j w_j h_j sqrt(S_j(f)) exp(-2 pi i f tau_j)|^2 df.
+    """
+    frequency = _edges(frequency, "frequency", 2)
+    instants = _finite_array(instants, "instants")
+    weights = instant_weights(instants)
+    sensitivity = _finite_array(sensitivity, "sensitivity")
+    density = np.asarray(density, dtype=float)
+    if sensitivity.size != instants.size or density.shape != (instants.size, frequency.size):
+        raise ValueError("density must have one spectrum a instant, on the frequency grid")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("a noise density is negative or not finite")
+    phase = np.exp(-2j * np.pi * np.outer(instants - instants[0], frequency))
+    amplitude = np.abs(np.sum((weights * sensitivity)[:, None] * np.sqrt(density) * phase, axis=0))
+    return band_integral(frequency, amplitude ** 2, low, high)
+
+
+def band_integral(frequency, spectrum, low, high):
+    """Integral of a one-sided spectrum from low to high, a power law between grid points.
+
+    The grid must reach both ends of the band. A power law is exact for white and 1/f noise.
+    """
+    frequency = _edges(frequency, "frequency", 2)
+    spectrum = _finite_array(spectrum, "spectrum")
+    if spectrum.size != frequency.size:
+        raise ValueError(f"{spectrum.size} spectrum points for {frequency.size} frequencies")
+    if np.any(spectrum < 0):
+        raise ValueError("a spectrum value is negative")
+    low, high = _time(low, "low"), _time(high, "high")
+    if not 0 < low < high:
+        raise ValueError(f"band {low!r} to {high!r} is empty")
+    if frequency[0] <= 0:
+        raise ValueError("frequencies must be positive")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ValueError(f"grid {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz")
+
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate([[low], frequency[inside], [high]])
+    values = np.array([_power_law(frequency, spectrum, f) for f in grid])
+    total = 0.0
+    for f1, f2, s1, s2 in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if s1 <= 0 or s2 <= 0:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        exponent = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(exponent + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (exponent + 1) * ((f2 / f1) ** (exponent + 1) - 1)
+    return float(total)
+
+
+def _power_law(frequency, spectrum, at):
+    index = int(np.clip(np.searchsorted(frequency, at), 1, frequency.size - 1))
+    f1, f2 = frequency[index - 1], frequency[index]
+    s1, s2 = spectrum[index - 1], spectrum[index]
+    if s1 <= 0 or s2 <= 0:
+        return float(np.interp(at, [f1, f2], [s1, s2]))
+    return float(s1 * (s2 / s1) ** (math.log(at / f1) / math.log(f2 / f1)))
+
+
+def combine_jitter(own, common):
+    """Jitter of the line from per-unit parts: own noise adds in power, common noise linearly.
+
+    own and common are rms values, one a unit. Returns (total, own, common).
+    """
+    own = _finite_array(own, "own")
+    common = _finite_array(common, "common")
+    if own.size == 0 or common.size == 0:
+        raise ValueError("no units given")
+    if np.any(own < 0) or np.any(common < 0):
+        raise ValueError("an rms value is negative")
+    own_total = float(np.sqrt(np.sum(own ** 2)))
+    common_total = float(np.sum(common))
+    return float(np.hypot(own_total, common_total)), own_total, common_total

@@ -156,7 +156,7 @@ def test_combine_refuses_bad_input(own, common):
 # noise files
 
 def test_ascii_raw_reads_vectors():
-    vectors = read_ascii_raw(CASES / "noise_two_points.raw")
+    vectors = read_ascii_raw(CASES / "noise_two_points.txt")
     assert vectors["frequency"] == pytest.approx([1e4, 1e5])
     assert vectors["inoise_spectrum"] == pytest.approx([2e-11, 1e-11])
     assert vectors["onoise_spectrum"] == pytest.approx([4e-6, 3e-6])
@@ -169,7 +169,7 @@ def test_ascii_raw_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("cut", ["No. Points: 2\n", "\t2.0e-11\n", "Values:\n"])
 def test_ascii_raw_garbled_fails(tmp_path, cut):
-    text = (CASES / "noise_two_points.raw").read_text().replace(cut, "", 1)
+    text = (CASES / "noise_two_points.txt").read_text().replace(cut, "", 1)
     path = tmp_path / "bad.raw"
     path.write_text(text)
     with pytest.raises(ValueError):
@@ -177,7 +177,7 @@ def test_ascii_raw_garbled_fails(tmp_path, cut):
 
 
 def test_ascii_raw_non_numeric_fails(tmp_path):
-    text = (CASES / "noise_two_points.raw").read_text().replace("3.0e-06", "3.0e-0x")
+    text = (CASES / "noise_two_points.txt").read_text().replace("3.0e-06", "3.0e-0x")
     path = tmp_path / "bad.raw"
     path.write_text(text)
     with pytest.raises(ValueError):

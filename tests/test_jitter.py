@@ -182,3 +182,57 @@ def test_ascii_raw_non_numeric_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(ValueError):
         read_ascii_raw(path)
+
+
+# device spectra and kinds of the jitter bench
+
+def noise_vectors():
+    frequency = np.array([1e4, 1e6])
+    device = "onoise.m.xu.xup.msky130_fd_pr__pfet_01v8"
+    return {
+        "frequency": frequency,
+        "inoise_spectrum": np.array([1e-11, 1e-12]),
+        "onoise_spectrum": np.array([1e-6, 1e-7]),
+        device: np.array([5e-7, 5e-8]),
+        f"{device}.1overf": np.array([4e-7, 0.0]),
+        f"{device}.id": np.array([3e-7, 5e-8]),
+        "onoise.r.xu.xres.rbody": np.array([2e-7, 2e-8]),
+        "onoise.m.xother.xup.msky130_fd_pr__pfet_01v8": np.array([9.0, 9.0]),
+    }
+
+
+def test_device_spectra_splits_flicker_and_refers_to_current():
+    import jitter
+    frequency, spectra = jitter.device_spectra(noise_vectors(), "xu")
+    assert sorted(spectra) == ["xres", "xup"]
+    # transimpedance 1e5 ohm: 4e-7 V/rtHz of flicker is 4e-12 A/rtHz
+    assert spectra["xup"]["flicker"][0] == pytest.approx(16e-24)
+    assert spectra["xup"]["thermal"][0] == pytest.approx((25e-14 - 16e-14) / 1e10)
+    assert spectra["xup"]["thermal"][1] == pytest.approx(25e-16 / 1e10)
+    assert spectra["xres"]["flicker"] == pytest.approx([0.0, 0.0])
+    assert spectra["xres"]["thermal"][0] == pytest.approx(4e-14 / 1e10)
+
+
+def test_device_spectra_without_transfer_or_devices_fails():
+    import jitter
+    vectors = noise_vectors()
+    del vectors["inoise_spectrum"]
+    with pytest.raises(ValueError):
+        jitter.device_spectra(vectors, "xu")
+    with pytest.raises(ValueError):
+        jitter.device_spectra(noise_vectors(), "xnone")
+
+
+def test_device_kinds_by_gate():
+    import jitter
+    kinds = jitter.device_kinds(CASES / "unit_for_kinds.spice")
+    assert kinds == {"xtop": "starving_p", "xup": "switch", "xdown": "switch", "xbottom": "starving_n",
+                     "xbank": "bank"}
+
+
+def test_device_kinds_needs_the_cell(tmp_path):
+    import jitter
+    path = tmp_path / "cells.spice"
+    path.write_text((CASES / "unit_for_kinds.spice").read_text().replace("delay_unit", "other_unit"))
+    with pytest.raises(ValueError):
+        jitter.device_kinds(path)

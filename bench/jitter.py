@@ -23,17 +23,20 @@ import spice  # noqa: E402
 FREQUENCY = 500e6
 PERIOD = 1 / FREQUENCY
 STEP = 10e-12
-KICK_STEP = 2.5e-12
+KICK_STEP = 4e-12
 UNITS = 8
 LOW = 10e3
 HIGH = 250e6
 NOISE_SWEEP = "dec 10 1e4 2.6e8 1"
 
 # kicks: a triangle of this charge and half-width into one node. Each period kicks the same node
-# of every third unit, so the tap two units after a kicked unit holds its shift alone.
-CHARGE = 2e-15
+# of two units four apart, so the even tap two or three units after the first holds its shift alone.
+# The two single-ended chains of the line cross at every unit, and a tap buffer weighs its two
+# inputs unequally, so a shift is read at an even tap, where each chain drives the same input as
+# at tap 8.
+CHARGE = 1e-15
 HALF_WIDTH = 10e-12
-INSTANTS = 5
+INSTANTS = 6
 SETTLE_PERIODS = 3
 PILOT_PERIODS = 4
 LINEARITY_LIMIT = 0.1
@@ -44,7 +47,7 @@ OFFSET_CURRENT = 5e-6
 # a pin holds a node's bias point in .noise and is open at every analysed frequency
 PIN_HENRY = 1e9
 
-GROUPS = [(1, 4, 7), (2, 5, 8), (3, 6)]
+GROUPS = [(1, 5), (2, 6), (3, 7), (4, 8)]
 KINDS = ["starving_n", "starving_p", "switch", "bank"]
 MECHANISMS = ["thermal", "flicker"]
 
@@ -154,10 +157,11 @@ def transition(waves, node, centre, vdd):
 def kick_windows(waves, vdd, period_index):
     """Kick instants a node, relative to the source edge.
 
-    A charge counts from before a node starts to move until the output that it drives has
-    switched, so the window runs from half a transition before the node's 10 % point to the 90 %
-    point of the next unit's opposite output (for unit 8, of tap 8) or half a transition after its
-    own, whichever is later. Returns the windows and each node's 50 % instant.
+    A charge counts from before a node starts to move, while the device that holds it decays it,
+    until the output that it drives has switched. The window runs from one and a half transitions
+    before the node's 10 % point to the 90 % point of the next unit's opposite output (for unit 8,
+    of tap 8) or half a transition after its own, whichever is later. Returns the windows and each
+    node's 50 % instant.
     """
     chain = edge_chain(waves, vdd, period_index)
     reference = source_edge(period_index)
@@ -174,7 +178,7 @@ def kick_windows(waves, vdd, period_index):
         side, unit = node[0], int(node[1:])
         width = end - begin
         driven = spans[f"{'n' if side == 'p' else 'p'}{unit + 1}"][1] if unit < UNITS else tap_end
-        windows[node] = np.linspace(begin - width / 2, max(end + width / 2, driven), INSTANTS) - reference
+        windows[node] = np.linspace(begin - 1.5 * width, max(end + width / 2, driven), INSTANTS) - reference
         middles[node] = (begin + end) / 2 - reference
     return windows, middles, chain
 
@@ -211,6 +215,11 @@ def kick_instants(windows, plan):
     return instants
 
 
+def read_tap(unit):
+    """The first even tap at least two units after a unit, or tap 8."""
+    return min(UNITS, unit + 2 + unit % 2)
+
+
 def sensitivities(windows, plan, plus, minus):
     """h(tau) of the last tap a node (s/C), the linearity and propagation checks."""
     shifts = {key: measure.kick_sensitivity([edge[key] for edge in plus], [edge[key] for edge in minus], CHARGE)
@@ -219,7 +228,7 @@ def sensitivities(windows, plan, plus, minus):
     for number, (group, side, j) in enumerate(plan):
         before = 0.0
         for unit in GROUPS[group]:
-            after = shifts[f"t{min(unit + 2, UNITS)}"][number]
+            after = shifts[f"t{read_tap(unit)}"][number]
             table[f"{side}{unit}"][j] = after - before
             before = after
     check = len(plan)
@@ -227,7 +236,7 @@ def sensitivities(windows, plan, plus, minus):
     if single == 0:
         raise RuntimeError("the check kick on unit 3 moves the last tap by nothing")
     linearity = double / (2 * single) - 1
-    propagation = shifts["t8"][check] / shifts["t5"][check]
+    propagation = shifts["t8"][check] / shifts[f"t{read_tap(3)}"][check]
     return table, linearity, propagation
 
 

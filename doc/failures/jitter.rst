@@ -12,22 +12,27 @@ Cause: the step bounds every time point, and nine tap loads add about 270 device
 kick and time nothing.
 
 Fix: the pilot and bias offset runs use a 10 ps step (as the line bench does), the kicked runs
-2.5 ps, and only taps 0 and 8 carry a tap load. The kicked runs compare two decks with the same
-steps, and the unkicked edge before the first kick differs between them by a few femtoseconds.
+4 ps, and only taps 0 and 8 carry a tap load. The two kicked runs are the same deck but for the
+kicks' sign, and the bench prints how far their last unkicked edge differs.
 
-Kicks on every other unit
--------------------------
+Kick shifts read at the wrong tap
+---------------------------------
 
 Seen: in a trial at tt (band 0, code 64, two instants a node) the kicks went into the odd or the
-even units of a period and each unit's shift was read at the tap after the next unit. A kick on
-unit 3 late in its edge moved tap 4 by 0.05 ps and tap 8 by 0.40 ps.
+even units of a period and each unit's shift was read at the tap after the next unit. The first
+ss_hot run then read every third unit two units later and gave 0.50 ps (own 0.29, common
+0.41 ps), but its check kick on unit 3 moved tap 8 1.43 times as far as tap 5. In that run a
+2 fC kick on unit 1's ``outp`` moved taps 1, 2 and 3 by -4.08, -5.60 and -4.10 ps.
 
-Cause: a kick changes the shape of the edge as well as its time, and the shape takes more than
-one unit to settle, so the shift read one unit later was not yet the shift at tap 8.
+Cause: the line is two single-ended chains that cross at every unit (``outp`` follows ``inn`` of
+the unit before), and a tap buffer weighs its ``inp`` and ``inn`` unequally. A kick moves one
+chain only, so a tap reads it through ``inp`` at odd taps and through ``inn`` at even taps, or
+the reverse, while the shift along the chain stays the same.
 
-Fix: each period kicks every third unit, and a unit's shift is read two units later, the last
-unit of a group at tap 8 itself. The bench prints the ratio of tap 8 to tap 5 for a kick on unit 3
-at its 50 % point.
+Fix: a shift is read at an even tap, where each chain drives the same input of the tap buffer as at
+tap 8: the first even tap at least two units after the kicked unit, or tap 8. Each period kicks
+two units four apart (1 and 5, 2 and 6, 3 and 7, 4 and 8), and the check compares tap 8 with
+tap 6 for a kick on unit 3.
 
 Linearity check at the edge of the window
 -----------------------------------------
@@ -51,3 +56,17 @@ so charge on it counts until that output has risen.
 
 Fix: a node's window runs to the 90 % point of the output that it drives, or half a transition
 past its own, whichever is later.
+
+Window start and kick size
+--------------------------
+
+Seen: in the first ss_hot run the sensitivity at the first instant of a window was up to 0.83 of
+the node's largest, and a 2 fC kick moved tap 8 by up to 16.6 ps, with twice the charge giving
+2.6 % more than twice the shift.
+
+Cause: before a node moves, the device that holds it at its rail takes some 100 ps to remove a
+kick's charge, so a kick well before the transition still counts. At about 2.5 ps/fC, 2 fC is
+not a small kick.
+
+Fix: the window starts one and a half transitions before the node's 10 % point, at six instants,
+and the kick is 1 fC.

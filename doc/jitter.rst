@@ -1,0 +1,137 @@
+jitter
+======
+
+The random jitter that the replica line adds between tap 0 and tap 8 is an estimate. ngspice has no
+periodic noise analysis and its devices are silent in transient, so no simulated waveform carries
+random jitter. The bench instead measures how far the last tap's rising edge moves for a known
+charge put on each node at each instant of the edge, measures each device's noise current at the
+bias points of those instants with ``.noise``, and combines the two. Every figure on this page is
+such an estimate, from the schematic.
+
+Line and operating point
+------------------------
+
+``bench/jitter.py`` runs a whole replica line (``netlist/line.spice``: input stage with ``once``
+low, eight units, a tap buffer on every tap, a tap load on taps 0 and 8) behind the reference
+buffer on a 500 MHz clock from a 50 ohm source, biased by ``cells/bias_gen.spice``. The band and
+code are the corner's lock point, found by the loop's first-edge rule (``lock_point`` of the loop
+bench). Where no code of the chosen band reaches one period, that rule returns the code nearest to
+it, and the bench prints the line's running delay beside the figure.
+
+Sensitivity to charge
+---------------------
+
+A kick is a triangular current pulse of charge q (1 fC, 20 ps at the base) into one unit output.
+Two runs of the same deck carry the same kicks, one with +q and one with -q, so that the
+even-order part of the response cancels. The sensitivity of tap k to a kick at instant
+:math:`\tau` is
+
+.. math::
+
+   h(\tau) = \frac{t_k(+q) - t_k(-q)}{2q}.
+
+The line is two single-ended chains that cross at every unit (``outp`` follows ``inn`` of the unit
+before), and a tap buffer weighs its two inputs unequally. At an even tap each chain drives the
+same input as at tap 8, so a shift is read there. Each kicked period carries the same node
+(``outp`` or ``outn``) of two units four apart (1 and 5, 2 and 6, 3 and 7, or 4 and 8), at the
+same place in each unit's transition. The first unit's shift is read at the first even tap at
+least two units later (tap 4 or 6), which the second unit's kick does not reach, and the second
+unit's shift is tap 8 less that. A shift once made travels along its chain unchanged, which a
+check kick on unit 3 shows (tap 8 against tap 6).
+
+A kick counts before the node moves, while the device that holds it at its rail removes the
+charge, and until the output that the node drives has switched. The kicks therefore span from one
+and a half transitions before the node's 10 % point to the 90 % point of the next unit's opposite
+output (tap 8 for unit 8), or half a transition past the node's own 90 % point if that is later,
+at six instants. 48 kicked periods give the sensitivity of all sixteen outputs. A final pair of
+periods kicks unit 3's ``outp`` at its 50 % point with q and 2q, and the bench fails when the two
+shifts differ from a ratio of two by more than 10 %.
+
+Sensitivity to the bias
+-----------------------
+
+The bias nodes settle far more slowly than an edge crosses the line, and a filtered bias settles
+more slowly still, so their sensitivity is taken static. A DC current of 5 uA into ``vbn`` and, in
+a second run, into ``vbp`` moves both by a few millivolts from the operating point on. The change
+of every unit's delay against the change of the mean ``vbn`` and ``vbp`` over the last period
+gives, by a 2 by 2 solution, :math:`G_{n,k}` and :math:`G_{p,k}` (s/V) for unit k. The edge
+crosses a unit in well under the period, so the sensitivity to a bias voltage at any frequency up
+to 250 MHz is at most this static value, which the estimate uses.
+
+Sources
+-------
+
+Each kicked instant has a bias point: the voltages of the unit's inputs, outputs, ``vbn`` and
+``vbp`` at that instant, averaged over the two kicked runs so that the kick cancels. A copy of the
+unit is held there, its inputs and bias by DC sources and its outputs through 1 GH inductors, which
+fix the operating point and are open at every analysed frequency. ``.noise`` from 10 kHz to
+250 MHz with an AC current source on the kicked output gives, for every device, its output noise
+density and its flicker part. Divided by the transimpedance (the ratio of ``inoise`` to
+``onoise``), they are the device's noise current into that node, :math:`S_{th}` (all but
+flicker: channel, resistances and gate current) and :math:`S_{fl}`.
+
+The bias generator's noise comes from ``.noise`` of ``vbn`` and ``vbp`` with the whole line
+attached at its operating point, as voltage densities :math:`a_{n,d}(f)` and :math:`a_{p,d}(f)`
+for each device d of the generator and its filter.
+
+Combination
+-----------
+
+Thermal noise is white far beyond 250 MHz, and the edges, one every 2 ns, sample it, so all of it
+folds into the band from 0 to 250 MHz. For one device and one node,
+
+.. math::
+
+   \sigma_{th}^2 = \tfrac{1}{2} \int h(\tau)^2\, S_{th}(\tau)\, d\tau ,
+
+with :math:`S_{th}(\tau)` the median of the device's thermal density from 1 to 250 MHz at that
+instant. Flicker noise is slow against the edge, and the same traps make it at every instant,
+so the instants add coherently:
+
+.. math::
+
+   \sigma_{fl}^2 = \int_{10\,kHz}^{250\,MHz}
+   \Bigl| \int h(\tau) \sqrt{S_{fl}(f,\tau)}\, e^{-j 2\pi f \tau}\, d\tau \Bigr|^2 df .
+
+The integrals over :math:`\tau` are trapezoids over the six instants. Those over f take the
+spectrum as a power law between grid points, which is exact for white and 1/f noise. A unit's own
+variance is the sum over its two outputs and its devices. Units are independent, so
+
+.. math::
+
+   \sigma_{own}^2 = \sum_{k=1}^{8} \sigma_{own,k}^2 .
+
+The bias generator's noise is the same in every unit. For device d, the parts on ``vbn`` and
+``vbp`` are taken in phase (an upper bound where one device drives both), and each unit's share is
+an amplitude:
+
+.. math::
+
+   \sigma_{common,k}^2 = \sum_d \int_{10\,kHz}^{250\,MHz}
+   \bigl( |G_{n,k}|\, a_{n,d}(f) + |G_{p,k}|\, a_{p,d}(f) \bigr)^2 df ,
+   \qquad
+   \sigma_{common} = \sum_{k=1}^{8} \sigma_{common,k} .
+
+The figure of row ``jitter`` is
+
+.. math::
+
+   \sigma = \sqrt{\sigma_{own}^2 + \sigma_{common}^2} .
+
+The shares below are fractions of :math:`\sigma^2`. The common part is split between thermal and
+flicker in the ratio of its two variances.
+
+Left out
+--------
+
+* The input stage and the tap buffers, which the specification's figure of the line does not
+  include. Tap buffer 8 adds its own noise to the phase output.
+* The supply and the reference clock, which are not device noise of the line.
+* Noise on the internal nodes of a unit (between a switch and its starving device) enters only as
+  the current that it drives into the output, which is what the pinned ``.noise`` gives.
+* The bias generator's noise above 250 MHz, which the bias nodes' capacitance filters.
+
+Results
+-------
+
+RESULTS

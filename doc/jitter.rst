@@ -18,6 +18,9 @@ code are the corner's lock point, found by the loop's first-edge rule (``lock_po
 bench). Where no code of the chosen band reaches one period, that rule returns the code nearest to
 it, and the bench prints the line's running delay beside the figure.
 
+Row ``jitter`` names ss_hot alone, and ``signoff`` runs the bench only there: ``signoff sim`` of
+the bench without a corner makes one run, at ss_hot.
+
 Sensitivity to charge
 ---------------------
 
@@ -134,4 +137,55 @@ Left out
 Results
 -------
 
-RESULTS
+Schematic, ``signoff sim signoff/rubato.toml jitter --corner ss_hot`` (ss_hot, 1.71 V, 125 C), on
+this revision's cells: an estimate from simulated sensitivities and device noise, 10 kHz to
+250 MHz. The loop's rule chose band 0 and code 0, and no code of band 0 reaches one period at
+ss_hot (first edge 2.167 ns), so the line ran at its fastest setting, 2.139 ns from tap 0 to tap 8
+on the running clock against 2 ns. The figures are at that code, not at lock, and the line's edges
+there are slower than they would be at one period.
+
+==============================================  ===========  ====================================
+figure                                          ss_hot       budget of the plan
+==============================================  ===========  ====================================
+``last_tap_rms_ps``, the row's figure           0.517 ps     3 ps, the specification's limit
+``own_rms_ps``, eight units in power            0.315 ps     0.9 ps a unit, 2.5 ps a line
+``common_rms_ps``, bias generator, linear       0.410 ps     0.15 ps a unit, 1.2 ps a line
+own, largest unit                               0.121 ps
+common, largest unit                            0.062 ps
+line delay against ``vbn``                      -0.305 ps/mV
+line delay against ``vbp``                      +0.369 ps/mV
+largest sensitivity to charge                   1.57 ps/fC
+==============================================  ===========  ====================================
+
+Share of each source class in the total variance:
+
+==================  =========  =========
+source              thermal    flicker
+==================  =========  =========
+starving nfets      4.7 %      0.0 %
+starving pfets      3.6 %      0.0 %
+switches            25.7 %     3.1 %
+bank                0.0 %      0.0 %
+bias generator      34.9 %     28.0 %
+==================  =========  =========
+
+The bias generator makes 63 % of the variance although it is common to eight units, as the design
+review expected, but its part is a third of its budget. ``vbn`` carries 0.93 mV rms and ``vbp``
+0.42 mV rms from 10 kHz to 250 MHz, most of it from the two band-branch nfets (``xbnd`` and
+``xbnm``, 5.75 by 0.5 um), each about 0.40 mV of flicker and 0.36 mV of thermal noise on ``vbn``.
+The units' own noise is mostly the switches' thermal noise. The starving devices reach the
+output through the switches, which likely shield them as cascodes while the edge passes.
+
+Checks of the same run: twice the kick charge gave 2.01 % more than twice the shift, tap 8 moved
+1.009 times as far as tap 6 for a kick on unit 3, the last unkicked edge of the two kicked runs
+differed by 4.5 fs, and the sensitivity at either end of a window was at most 0.24 of the node's
+largest. The bench made 98 kicks in 50 kicked periods and took 22.7 minutes of wall time on the
+shared machine, 6.7 of them in the lock point's first-edge runs, which is more than the 15 minutes
+aimed at.
+
+.. figure:: figures/phase_noise_ss_hot.png
+
+   Phase noise at the last tap by source, from the run above (``jitter_density.csv`` of its run
+   folder, drawn by ``bench/jitter_plot.py``). Thermal noise is drawn at its folded, flat level.
+   The bias generator's lines sum each device over the units before squaring, so they total
+   0.405 ps against the 0.410 ps of the per-unit sum.

@@ -53,20 +53,23 @@ shifts differ from a ratio of two by more than 10 %.
 Sensitivity to the bias
 -----------------------
 
-The bias nodes settle far more slowly than an edge crosses the line, and a filtered bias settles
-more slowly still, so their sensitivity is taken static. A DC current of 5 uA into ``vbn`` and, in
-a second run, into ``vbp`` moves both by a few millivolts from the operating point on. The change
-of every unit's delay against the change of the mean ``vbn`` and ``vbp`` over the last period
-gives, by a 2 by 2 solution, :math:`G_{n,k}` and :math:`G_{p,k}` (s/V) for unit k. The edge
-crosses a unit in well under the period, so the sensitivity to a bias voltage at any frequency up
-to 250 MHz is at most this static value, which the estimate uses.
+A charge on ``vbn`` or ``vbp`` decays with the bias node's time constant, which a filtered bias
+makes far longer than a period, so one kicked period cannot hold its effect, and the bias
+sensitivity is taken static instead. A DC current of 5 uA into ``vbn`` and, in a second run,
+into ``vbp`` moves it from the operating point on (at ss_hot by 31 mV and 20 mV). The change of
+every unit's delay against the change of the mean ``vbn`` and ``vbp`` over the last period gives,
+by a 2 by 2 solution, :math:`G_{n,k}` and :math:`G_{p,k}` (s/V) for unit k. These are secants over
+steps of a few per cent of the starving devices' overdrive, so they may differ from the slopes
+at the operating point by a few per cent. Raising ``vbn`` or lowering ``vbp`` speeds every unit at
+every instant of its edge, so the response to a bias voltage at any frequency is at most the
+static one, which the estimate uses up to 250 MHz.
 
 Sources
 -------
 
 Each kicked instant has a bias point: the voltages of the unit's inputs, outputs, ``vbn`` and
 ``vbp`` at that instant, averaged over the two kicked runs so that the kick cancels. A copy of the
-unit is held there, its inputs and bias by DC sources and its outputs through 1 GH inductors, which
+unit is held there, its inputs and bias by DC sources and its outputs through inductors of 1e9 H, which
 fix the operating point and are open at every analysed frequency. ``.noise`` from 10 kHz to
 250 MHz with an AC current source on the kicked output gives, for every device, its output noise
 density and its flicker part. Divided by the transimpedance (the ratio of ``inoise`` to
@@ -127,8 +130,9 @@ flicker in the ratio of its two variances.
 Left out
 --------
 
-* The input stage and the tap buffers, which the specification's figure of the line does not
-  include. Tap buffer 8 adds its own noise to the phase output.
+* The input stage and the tap buffers. The plan's budget splits the figure over the eight units
+  and the bias generator, but tap buffer 8 adds its own noise to the last phase, which stands
+  in the pending list.
 * The supply and the reference clock, which are not device noise of the line.
 * Noise on the internal nodes of a unit (between a switch and its starving device) enters only as
   the current that it drives into the output, which is what the pinned ``.noise`` gives.

@@ -48,7 +48,6 @@ OFFSET_CURRENT = 5e-6
 PIN_HENRY = 1e9
 
 GROUPS = [(1, 5), (2, 6), (3, 7), (4, 8)]
-KINDS = ["starving_n", "starving_p", "switch", "bank"]
 MECHANISMS = ["thermal", "flicker"]
 
 
@@ -198,7 +197,7 @@ def kick_sources(windows, middles, plan, sign):
     check = SETTLE_PERIODS + len(plan)
     for offset, scale in ((0, 1), (1, 2)):
         kicks.setdefault("p3", []).append((source_edge(check + offset) + middles["p3"], sign * scale * CHARGE))
-    return kicks, check + 2
+    return kicks
 
 
 def tap_times(waves, vdd, periods):
@@ -428,7 +427,7 @@ def common_variances(bias, gain_n, gain_p):
     return result, frequency
 
 
-def density_table(env, own, common, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds):
+def density_table(env, own, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds):
     """Phase noise density a source class on the .noise grid, written for the figure."""
     rows = {}
     nyquist = FREQUENCY / 2
@@ -472,7 +471,7 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
 
-    band, code, table_near, bracketed = loop.lock_point(env)
+    band, code, _, bracketed = loop.lock_point(env)
     lock_wall = time.time() - wall
 
     # pilot and bias offsets side by side; the pilot is the offsets' base run
@@ -485,7 +484,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         runs = {}
         for name, sign in (("plus", 1), ("minus", -1)):
-            kicks, _ = kick_sources(windows, middles, plan, sign)
+            kicks = kick_sources(windows, middles, plan, sign)
             runs[name] = pool.submit(run_line, env, band, code, f"kick_{name}", periods, kicks, (), KICK_STEP)
         noise_future = pool.submit(bias_noise, env, band, code)
         plus_waves, minus_waves = runs["plus"].result(), runs["minus"].result()
@@ -493,9 +492,9 @@ def main():
     plus = tap_times(plus_waves, vdd, periods)
     minus = tap_times(minus_waves, vdd, periods)
     table, linearity, propagation = sensitivities(windows, plan, plus, minus)
-    floor = max(abs(a[f"t{k}"] - b[f"t{k}"]) for a, b in
-                [(edge_chain(plus_waves, vdd, SETTLE_PERIODS - 1), edge_chain(minus_waves, vdd, SETTLE_PERIODS - 1))]
-                for k in range(9))
+    quiet_plus = edge_chain(plus_waves, vdd, SETTLE_PERIODS - 1)
+    quiet_minus = edge_chain(minus_waves, vdd, SETTLE_PERIODS - 1)
+    floor = max(abs(quiet_plus[f"t{k}"] - quiet_minus[f"t{k}"]) for k in range(9))
     if abs(linearity) > LINEARITY_LIMIT:
         raise RuntimeError(f"kick response not linear: twice the charge gives {1 + linearity:.3f} times the shift")
 
@@ -519,7 +518,7 @@ def main():
     common_split = {mechanism: sum(common[(k, mechanism)] for k in range(1, UNITS + 1)) for mechanism in MECHANISMS}
     for mechanism in MECHANISMS:
         shares[f"bias_gen_{mechanism}"] = common_total ** 2 * common_split[mechanism] / sum(common_split.values())
-    density_table(env, own, common, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds)
+    density_table(env, own, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds)
 
     line_delay = chain["t8"] - chain["t0"]
     print("# source: schematic; estimate from simulated sensitivities (charge kicks, bias offsets) and "
@@ -540,6 +539,8 @@ def main():
         print(f"share_{name}_pct = {100 * shares[name] / total ** 2:.2f}")
     print(f"vbn_sensitivity_ps_per_mv = {np.sum(gain_n) * 1e9:.3f}")
     print(f"vbp_sensitivity_ps_per_mv = {np.sum(gain_p) * 1e9:.3f}")
+    print(f"vbn_offset_mv = {moves[0][0] * 1e3:.2f}")
+    print(f"vbp_offset_mv = {moves[1][1] * 1e3:.2f}")
     print(f"kick_charge_fc = {CHARGE * 1e15:.2f}")
     print(f"kicks = {sum(len(GROUPS[group]) for group, _, _ in plan) + 2}")
     print(f"kicked_periods = {len(plan) + 2}")

@@ -138,6 +138,35 @@ Left out
   the current that it drives into the output, which is what the pinned ``.noise`` gives.
 * The bias generator's noise above 250 MHz, which the bias nodes' capacitance filters.
 
+Measurement functions
+---------------------
+
+The arithmetic is in ``bench/measure.py``, with tests in ``tests/test_jitter.py``. Times are in
+seconds, charges in coulombs, densities one-sided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - function
+     - result
+   * - ``kick_sensitivity(plus, minus, charge)``
+     - edge shift per unit charge, half the difference of the +q and -q edges over q
+   * - ``instant_weights(instants)``
+     - trapezoid weights of samples at increasing instants
+   * - ``white_variance(instants, sensitivity, density)``
+     - :math:`\sigma_{th}^2` above, for a density in A\ :sup:`2`/Hz at each instant
+   * - ``coloured_variance(frequency, instants, sensitivity, density, low, high)``
+     - :math:`\sigma_{fl}^2` above, for one spectrum a instant on the frequency grid
+   * - ``band_integral(frequency, spectrum, low, high)``
+     - integral of a spectrum over a band that the grid must cover, a power law between points
+   * - ``combine_jitter(own, common)``
+     - ``(total, own, common)`` from per-unit rms values, own in power and common linearly
+   * - ``read_ascii_raw(path)``
+     - the vectors of the first plot of an ngspice ASCII raw file
+
+Each refuses a missing, empty, non-finite or negative input, and a grid that misses the band.
+
 Results
 -------
 

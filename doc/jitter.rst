@@ -174,8 +174,8 @@ Schematic, ``signoff sim signoff/rubato.toml jitter --corner ss_hot`` (ss_hot, 1
 this revision's cells: an estimate from simulated sensitivities and device noise, 10 kHz to
 250 MHz. The loop's rule chose band 0 and code 0, and no code of band 0 reaches one period at
 ss_hot (first edge 2.167 ns), so the line ran at its fastest setting, 2.139 ns from tap 0 to tap 8
-on the running clock against 2 ns. The figures are at that code, not at lock, and the line's edges
-there are slower than they would be at one period.
+on the running clock against 2 ns. The figures are at that code, not at lock, and they will change
+with the redesigned unit, which must run faster at ss_hot.
 
 ==============================================  ===========  ====================================
 figure                                          ss_hot       budget of the plan
@@ -202,8 +202,8 @@ bank                0.0 %      0.0 %
 bias generator      34.9 %     28.0 %
 ==================  =========  =========
 
-The bias generator makes 63 % of the variance although it is common to eight units, as the design
-review expected, but its part is a third of its budget. ``vbn`` carries 0.93 mV rms and ``vbp``
+The bias generator makes 63 % of the variance, as the design review warned for noise common to
+eight units, but at 0.41 ps its part is a third of its budget. ``vbn`` carries 0.93 mV rms and ``vbp``
 0.42 mV rms from 10 kHz to 250 MHz, most of it from the two band-branch nfets (``xbnd`` and
 ``xbnm``, 5.75 by 0.5 um), each about 0.40 mV of flicker and 0.36 mV of thermal noise on ``vbn``.
 The units' own noise is mostly the switches' thermal noise. The starving devices reach the

@@ -216,6 +216,15 @@ largest. The bench made 98 kicks in 50 kicked periods and took 22.7 minutes of w
 shared machine, 6.7 of them in the lock point's first-edge runs, which is more than the 15 minutes
 aimed at.
 
+The row is judged at ss_hot alone. For comparison, ``signoff sim signoff/rubato.toml jitter
+--corner tt`` on the same revision (schematic, estimate from simulated sensitivities and device
+noise) locked band 0 at code 28, 1.990 ns on the running clock, and gave 0.646 ps: own 0.236 ps,
+common 0.602 ps. The bias generator's share was 87 % there (flicker 44.4 %, thermal 42.3 %), and
+the line delay moved -0.535 ps/mV with ``vbn`` and +0.560 ps/mV with ``vbp``. Its checks: 0.49 %
+linearity error, propagation ratio 1.036, 4.6 fs between unkicked edges. That run took 35.7
+minutes, 18.7 of them in the lock point's first-edge runs, since a band that brackets one period
+adds the search through every code of its bracket.
+
 .. figure:: figures/phase_noise_ss_hot.png
 
    Phase noise at the last tap by source, from the run above (``jitter_density.csv`` of its run

@@ -19,7 +19,8 @@ bench). Where no code of the chosen band reaches one period, that rule returns t
 it, and the bench prints the line's running delay beside the figure.
 
 Row ``jitter`` names ss_hot alone, and ``signoff`` runs the bench only there: ``signoff sim`` of
-the bench without a corner makes one run, at ss_hot.
+the bench without a corner makes one run, at ss_hot. Given ``--corner tt``, ``signoff sim`` runs
+the bench at tt as well and prints the row as met or not there.
 
 Sensitivity to charge
 ---------------------

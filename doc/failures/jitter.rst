@@ -1,0 +1,72 @@
+jitter: bench failures
+======================
+
+A 1 ps time step on the whole line
+----------------------------------
+
+Seen: a replica line with a tap load on every tap, run at ss_hot with a 1 ps maximum step, simulated
+about 21 ns in 9 minutes on the shared machine, so the kicked runs alone would have taken most of
+an hour.
+
+Cause: the step bounds every time point, and nine tap loads add about 270 devices that carry no
+kick and time nothing.
+
+Fix: the pilot and bias offset runs use a 10 ps step (as the line bench does), the kicked runs
+4 ps, and only taps 0 and 8 carry a tap load. The two kicked runs are the same deck but for the
+kicks' sign, and the bench prints how far their last unkicked edge differs.
+
+Kick shifts read at the wrong tap
+---------------------------------
+
+Seen: in a trial at tt (band 0, code 64, two instants a node) the kicks went into the odd or the
+even units of a period and each unit's shift was read at the tap after the next unit. The first
+ss_hot run then read every third unit two units later and gave 0.50 ps (own 0.29, common
+0.41 ps), but its check kick on unit 3 moved tap 8 1.43 times as far as tap 5. In that run a
+2 fC kick on unit 1's ``outp`` moved taps 1, 2 and 3 by -4.08, -5.60 and -4.10 ps.
+
+Cause: the line is two single-ended chains that cross at every unit (``outp`` follows ``inn`` of
+the unit before), and a tap buffer weighs its ``inp`` and ``inn`` unequally. A kick moves one
+chain only, so a tap reads it through ``inp`` at odd taps and through ``inn`` at even taps, or
+the reverse, while the shift along the chain stays the same.
+
+Fix: a shift is read at an even tap, where each chain drives the same input of the tap buffer as at
+tap 8: the first even tap at least two units after the kicked unit, or tap 8. Each period kicks
+two units four apart (1 and 5, 2 and 6, 3 and 7, 4 and 8), and the check compares tap 8 with
+tap 6 for a kick on unit 3.
+
+Linearity check at the edge of the window
+-----------------------------------------
+
+Seen: the same trial failed its linearity check, with twice the charge giving -0.56 times the
+shift.
+
+Cause: the check kick sat at the last instant of the window, where the sensitivity is near zero
+and the shift is mostly second-order residue.
+
+Fix: the check kicks unit 3's ``outp`` at its 50 % point, where the shift is large.
+
+Window of a falling output
+--------------------------
+
+Seen: in the same trial the last kick on a falling output (``outn``, one transition width after
+its 90 % point) still moved tap 8 by a third as much as the first.
+
+Cause: a falling output drives the pfet switch of the next unit, whose rising output is slower,
+so charge on it counts until that output has risen.
+
+Fix: a node's window runs to the 90 % point of the output that it drives, or half a transition
+past its own, whichever is later.
+
+Window start and kick size
+--------------------------
+
+Seen: in the first ss_hot run the sensitivity at the first instant of a window was up to 0.83 of
+the node's largest, and a 2 fC kick moved tap 8 by up to 16.6 ps, with twice the charge giving
+2.6 % more than twice the shift.
+
+Cause: before a node moves, the device that holds it at its rail takes some 100 ps to remove a
+kick's charge, so a kick well before the transition still counts. At about 2.5 ps/fC, 2 fC is
+not a small kick.
+
+Fix: the window starts one and a half transitions before the node's 10 % point, at six instants,
+and the kick is 1 fC.

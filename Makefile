@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -53,3 +53,8 @@ clean:
 # the whole transistor deck with the logic for a few cycles: its simulation rate
 loop-whole: setup
 	LOOP_WHOLE_CYCLES=20 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+
+# the mismatch rows on 200 samples each at tt, outside CI
+JOBS ?= $(shell nproc)
+mismatch-200: setup
+	$(SIGNOFF) sim $(CONFIG) taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200

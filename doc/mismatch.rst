@@ -1,0 +1,137 @@
+Mismatch benches
+================
+
+The sign-off benches ``taps`` (``bench/taps.py``) and ``lanes`` (``bench/lanes.py``) judge rows
+tap_spacing and lane_skew. Each run of either bench is one mismatch sample: ``signoff`` writes
+the ``tt_mm`` models and the sample's seed into ``$SIGNOFF_HEADER``, and no deck sets a seed of
+its own. A sample first finds its own lock point, as the loop would, on its own main line, and
+then runs the replica line or four lane lines at that point on a continuous 500 MHz clock. The
+rows are judged at tt only, where the samples are drawn.
+
+Lock search
+-----------
+
+``bench/lock_search.py`` applies the loop's first-edge rule to the sample's main line. Every
+probe is one run of the loop bench's first-edge deck (the main line with its one-edge input
+stage, ``once`` high, the real ``bias_gen`` and ``ref_buf``, and every tap loaded as in the
+core), which gives the first edge from tap 0 to tap 8 from an empty line. A probe reads early
+when that delay is under one period.
+
+1. Band: tap 8 at code 54 picks the slowest band still early, band 0 if none. The bands are
+   monotonic, so band 2 is probed first and one more probe (band 3 or band 1) settles it.
+2. Code: the smallest late code in that band, by the logic's bisection over codes 0 to 127
+   (middle probed, an early result moves the low end past it, a late one moves the high end to
+   it), which takes seven probes. Code 127 is read in the same run as the first probe, as the
+   logic's band check reads it.
+
+The search returns the band, the code, the measured delays and whether the period is bracketed
+(the code reads late and the code below it early). When no code brackets one period, the code
+is where the bisection ends: 0 when every code reads late, 127 when none does. The benches then
+run at that code and print ``period_in_reach = 0``, so the figures are those of a loop that
+cannot lock.
+
+One sample, one draw
+--------------------
+
+ngspice draws the mismatch of each device as it expands the deck, instance by instance in the
+order of the deck. The decks of the replica and lanes therefore begin with the reference
+buffer, the bias generator and the main line with its tap loads, in the order of the first-edge
+deck, so that they carry the draws they had in the lock search. The main line stays empty
+(``launch`` low), as it is between decisions. The replica or lane lines follow it and draw
+mismatch of their own, as separate lines of the chip do. Without the main line in front, the
+first line after the bias generator would copy the main line's mismatch exactly. Each bench
+compares ``vbn`` at the operating point of its deck with ``vbn`` at the operating point of the
+lock search's last probe and fails when they differ by 1 mV or more. They agree within 1 uV
+when the draws match, and two samples differ by about 40 mV.
+
+taps
+----
+
+The replica line at the sample's band and lock code runs from the reference buffer, fed through
+50 ohm with 100 ps edges, with ``launch`` high and ``once`` low as in the core. Every tap drives
+the core's tap load (one ``gate`` held off and one lane ``in_stage``), and ``ck`` carries the
+core's 20 fF wire estimate. The run lasts six periods with a 5 ps time step, and the rising
+edges at half supply from the third period on are timed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - figure
+     - meaning
+   * - ``spacing_error_ps``
+     - row tap_spacing: the largest ``|spacing - 250 ps|`` over the eight adjacent tap pairs of
+       taps 0 to 8 and every timed cycle, untrimmed (``tap_spacing_error`` of the edge
+       measurements)
+   * - ``replica_last_tap_error_ps``
+     - the replica's tap 8 minus tap 0 minus one period, the mean over the timed cycles
+       (``static_error``). It carries the main line against the replica, since the code comes
+       from the main line
+   * - ``band``, ``lock_code``, ``period_in_reach``
+     - the lock search's result
+   * - ``main_first_edge_at_lock_ps``
+     - the main line's first edge at the lock code, from the lock search
+   * - ``wall_search_s``, ``wall_replica_s``
+     - wall time of the lock search and of the replica run
+
+The bias generator moves with the replica's activity for some 30 ns. Over that time the last tap
+moves by about 5 ps and each spacing by under 0.5 ps (a 16-period trial of sample 1), so the
+short run serves the spacing, and the last-tap error is read as that of the first 12 ns.
+
+lanes
+-----
+
+Four lane lines (``lanes`` in ``netlist/lanes.spice``) share the reference buffer, the bias
+generator and the sample's band and lock code. Each lane line (``lane_line``) is a ``line`` with
+its input stage on ``ck``, ``launch`` high and ``once`` low, eight units and a tap buffer on every
+tap, and each tap drives one lane ``in_stage``. The ``line`` instance inside ``lane_line`` is the
+one place where a lane names its line subcircuit. The run lasts six periods with a 5 ps time
+step, and ``last_tap_skew_ps`` (row lane_skew) is the largest spread, latest minus earliest, of
+one tap-8 edge across the four lanes over the cycles from the third period on (``skew`` of the
+edge measurements). The bias drift while the lines start is common to the four lanes, so it
+leaves the skew alone. The bench also prints the lock search's figures and wall times as
+``taps`` does.
+
+Results
+-------
+
+From ``signoff sim signoff/rubato.toml taps --corner tt --samples 2 -j 1`` (schematic, 500 MHz,
+2 samples). The samples locked on band 0 at codes 17 and 23 with the main line's first edge
+2004.2 and 2006.3 ps there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - sample 1
+     - sample 2
+     - limit
+   * - ``spacing_error_ps``
+     - 46.65
+     - 51.49
+     - at most 12
+   * - ``replica_last_tap_error_ps``
+     - -12.56
+     - -2.35
+     -
+   * - spacings from tap 0 to tap 8, first timed cycle (ps)
+     - 253.0, 244.6, 252.9, 263.3, 249.4, 261.4, 258.9, 203.4
+     - 238.7, 258.6, 256.8, 259.0, 250.0, 265.0, 270.6, 198.5
+     -
+
+Row tap_spacing is missed. The last pair is about 50 ps short in both samples, because unit 8
+drives its tap buffer alone while every other unit also drives the next unit's input. Without it
+the spacings of taps 0 to 7 spread with a standard deviation of 6.7 and 10.3 ps, against the
+budget's unit σ of 2 ps, so the row would still be missed on the present unit.
+
+Run time
+--------
+
+Run time to come.
+
+Runs of 200 samples
+-------------------
+
+``make mismatch-200`` runs both benches on 200 samples at tt, outside CI, on ``JOBS`` cores
+(all of them by default). It has not been run.

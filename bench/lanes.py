@@ -31,8 +31,10 @@ def deck(env, point):
              f"vband0 band0 0 {(point.band & 1) * vdd}", f"vband1 band1 0 {(point.band >> 1) * vdd}"]
     lines += [f"vc{bit} c{bit} 0 {((point.code >> bit) & 1) * vdd}" for bit in range(7)]
 
-    # main line empty, as between decisions
-    lines += lock_search.main_line_instances("0", "vdd")
+    # Lane 0 takes the main line's draws, since it follows the bias generator as the main line
+    # does in the lock search. The skew depends only on the draws of the lanes against each other,
+    # and leaving the main line out saves a fifth of the deck's 5 GB.
+    lines += lock_search.shared_instances()
     lines += [f"xlanes ck c0 c1 c2 c3 c4 c5 c6 vbn vbp {taps} vdd vdd vdd vdd 0 lanes",
               "cw_ck ck 0 20f $ wire estimate"]
 

@@ -95,16 +95,23 @@ def search(env, first_edge=None):
     return LockPoint(band, code, bracketed, delays)
 
 
-def main_line_instances(launch, once):
-    """Reference buffer, bias generator and main line with its tap loads, in the lock search's order.
+def shared_instances():
+    """Reference buffer and bias generator, first in every deck of a sample.
 
     ngspice draws mismatch instance by instance in the order of the deck, so a deck that starts
-    with these instances gives them the draws they had in the lock search. Whatever follows gets
-    draws of its own, which keeps a replica or lane line from copying the main line's mismatch.
+    with the lock search's first instances gives them the draws they had there.
     """
-    lines = ["xbuf refclk ck vdd 0 ref_buf",
-             "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
-             f"xline ck {launch} {once} c0 c1 c2 c3 c4 c5 c6 vbn vbp"
+    return ["xbuf refclk ck vdd 0 ref_buf",
+            "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen"]
+
+
+def main_line_instances(launch, once):
+    """The main line with its tap loads, next in the lock search's order.
+
+    A line placed right after the bias generator would copy the main line's draws exactly, so a
+    deck whose line must differ from the main line puts these instances in front of it.
+    """
+    lines = [f"xline ck {launch} {once} c0 c1 c2 c3 c4 c5 c6 vbn vbp"
              " m0 m1 m2 m3 m4 m5 m6 m7 m8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} m{tap} vdd vdd 0 tap_load" for tap in range(9)]
     return lines

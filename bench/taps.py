@@ -13,8 +13,8 @@ import spice  # noqa: E402
 
 PERIOD = lock_search.PERIOD
 CYCLES = 6
-# The bias drifts for some 30 ns once the replica runs, which moves the last tap by about 5 ps and
-# each spacing by under 0.5 ps, so the run is kept short and the last-tap error read with that in mind.
+# The bias moves for some 30 ns once the replica runs. That moves each spacing by under 0.5 ps but
+# the last tap by about 5 ps, so the last-tap error printed is that of the first 12 ns.
 TIMED_FROM = 3
 STEP = 5e-12
 TAPS = [f"v(r{tap})" for tap in range(9)]
@@ -30,7 +30,7 @@ def deck(env, point):
     lines += [f"vc{bit} c{bit} 0 {((point.code >> bit) & 1) * vdd}" for bit in range(7)]
 
     # main line empty, as between decisions
-    lines += lock_search.main_line_instances("0", "vdd")
+    lines += lock_search.shared_instances() + lock_search.main_line_instances("0", "vdd")
     lines += ["xrep ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp " + " ".join(f"r{tap}" for tap in range(9))
               + " vdd vdd vdd 0 line"]
     lines += [f"xrload{tap} r{tap} vdd vdd 0 tap_load" for tap in range(9)]

@@ -159,8 +159,8 @@ def test_same_draw_check(tmp_path):
         check_same_draw({"dir": tmp_path / "none"}, 1.14766)
 
 
-def test_main_line_comes_first():
-    lines = lock_search.main_line_instances("0", "vdd")
+def test_deck_order_of_the_lock_search():
+    lines = lock_search.shared_instances() + lock_search.main_line_instances("0", "vdd")
     assert [text.split()[0] for text in lines[:3]] == ["xbuf", "xbias", "xline"]
     assert lines[0].endswith("ref_buf") and lines[1].endswith("bias_gen") and lines[2].endswith("line")
     assert [text.split()[0] for text in lines[3:]] == [f"xload{tap}" for tap in range(9)]

@@ -34,15 +34,18 @@ One sample, one draw
 --------------------
 
 ngspice draws the mismatch of each device as it expands the deck, instance by instance in the
-order of the deck. The decks of the replica and lanes therefore begin with the reference
-buffer, the bias generator and the main line with its tap loads, in the order of the first-edge
-deck, so that they carry the draws they had in the lock search. The main line stays empty
-(``launch`` low), as it is between decisions. The replica or lane lines follow it and draw
-mismatch of their own, as separate lines of the chip do. Without the main line in front, the
-first line after the bias generator would copy the main line's mismatch exactly. Each bench
-compares ``vbn`` at the operating point of its deck with ``vbn`` at the operating point of the
-lock search's last probe and fails when they differ by 1 mV or more. They agree within 1 uV
-when the draws match, and two samples differ by about 40 mV.
+order of the deck. Every deck of a sample therefore begins with the reference buffer and the bias
+generator, as the first-edge deck does, so that they carry the draws they had in the lock search
+and the lines share one bias as in the chip. The first line after them takes the main line's
+draws. The replica deck puts the main line with its tap loads there, empty (``launch`` low) as it
+is between decisions, so that the replica draws mismatch of its own, as a separate line of the
+chip does. The lanes deck leaves the main line out to save memory, so lane 0 carries the main
+line's mismatch. The skew depends only on the lanes' draws against each other, which that leaves
+as random as before.
+
+Each bench compares ``vbn`` at the operating point of its deck with ``vbn`` at the operating
+point of the lock search's last probe and fails when they differ by 1 mV or more. They agree
+within 1 uV when the draws match, and two samples differ by 38 mV at band 0.
 
 taps
 ----
@@ -75,7 +78,8 @@ edges at half supply from the third period on are timed.
      - wall time of the lock search and of the replica run
 
 The bias generator moves with the replica's activity for some 30 ns. Over that time the last tap
-moves by about 5 ps and each spacing by under 0.5 ps (a 16-period trial of sample 1), so the
+moves by about 5 ps and each spacing by under 0.5 ps (a 16-period run of the replica deck on
+sample 1's header, made by hand while the bench was written), so the
 short run serves the spacing, and the last-tap error is read as that of the first 12 ns.
 
 lanes
@@ -123,12 +127,40 @@ From ``signoff sim signoff/rubato.toml taps --corner tt --samples 2 -j 1`` (sche
 Row tap_spacing is missed. The last pair is about 50 ps short in both samples, because unit 8
 drives its tap buffer alone while every other unit also drives the next unit's input. Without it
 the spacings of taps 0 to 7 spread with a standard deviation of 6.7 and 10.3 ps, against the
-budget's unit σ of 2 ps, so the row would still be missed on the present unit.
+budget's unit σ of 2 ps, so the row would still be missed on the present unit. The replica's
+last-tap error, -12.56 and -2.35 ps, is of the size that the design review expects between the
+main line and the replica of one part (about 12 ps rms).
 
 Run time
 --------
 
-Run time to come.
+``signoff`` runs a command bench once for each sample, each run in its own folder with its own
+header (the ``tt_mm`` models and ``.option seed=N`` for sample N), and starts the runs side by
+side up to the cores that ``-j`` allows. ``minutes`` in ``signoff/rubato.toml`` bounds each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - part of a sample
+     - taps
+     - lanes
+   * - lock search (nine ngspice runs)
+     - 644 s, 630 s
+     - LANES_SEARCH
+   * - replica or lanes deck
+     - 326 s, 329 s (about 2,600 devices)
+     - LANES_DECK (about 4,400 devices)
+   * - memory of the largest run
+     - about 2 GB
+     - about 4 GB
+
+These are the wall times of the runs in Results, one process at a time on a machine shared with
+other simulations. At 20 samples with three runs side by side, ``taps`` takes about 7 rounds of
+16 minutes and ``lanes`` about 7 rounds of LANES_ROUND minutes, some LANES_TOTAL hours for both
+against the 12 minutes aimed at. The rows stay in CI at that cost. Most of a sample is the lock
+search, whose nine runs each expand the kit's models for 1,300 devices (about 50 s) before 6 ns
+of simulation.
 
 Runs of 200 samples
 -------------------

@@ -45,7 +45,8 @@ as random as before.
 
 Each bench compares ``vbn`` at the operating point of its deck with ``vbn`` at the operating
 point of the lock search's last probe and fails when they differ by 1 mV or more. They agree
-within 1 uV when the draws match, and two samples differ by 38 mV at band 0.
+within 1 uV when the draws match, and samples 1 and 2 differ by 38 mV at band 0 (operating-point
+decks run by hand on their headers while the benches were written).
 
 taps
 ----
@@ -131,6 +132,24 @@ budget's unit σ of 2 ps, so the row would still be missed on the present unit. 
 last-tap error, -12.56 and -2.35 ps, is of the size that the design review expects between the
 main line and the replica of one part (about 12 ps rms).
 
+From ``signoff sim signoff/rubato.toml lanes --corner tt --samples 2 -j 1`` (schematic, 500 MHz),
+sample 2 only: the run was stopped while sample 1 was in its lock search, so the run gave no
+verdict. Sample 2 locked on band 0 at code 23, as in the taps run, and its four lanes' tap-8
+edges came 6538.4, 6540.8, 6545.1 and 6537.8 ps after the start in the first timed cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - sample 2
+     - limit
+   * - ``last_tap_skew_ps``
+     - 7.28
+     - at most 30
+
+One sample shows neither that the row holds nor that it fails over 20 samples.
+
 Run time
 --------
 
@@ -147,17 +166,17 @@ side up to the cores that ``-j`` allows. ``minutes`` in ``signoff/rubato.toml`` 
      - lanes
    * - lock search (nine ngspice runs)
      - 644 s, 630 s
-     - LANES_SEARCH
+     - 695 s
    * - replica or lanes deck
      - 326 s, 329 s (about 2,600 devices)
-     - LANES_DECK (about 4,400 devices)
-   * - memory of the largest run
+     - 818 s (about 4,400 devices)
+   * - memory of the largest run, from the 0.85 MB a device of the lanes deck's first cut
      - about 2 GB
-     - about 4 GB
+     - about 3.7 GB
 
 These are the wall times of the runs in Results, one process at a time on a machine shared with
 other simulations. At 20 samples with three runs side by side, ``taps`` takes about 7 rounds of
-16 minutes and ``lanes`` about 7 rounds of LANES_ROUND minutes, some LANES_TOTAL hours for both
+16 minutes and ``lanes`` about 7 rounds of 25 minutes, some 4.5 hours for both
 against the 12 minutes aimed at. The rows stay in CI at that cost. Most of a sample is the lock
 search, whose nine runs each expand the kit's models for 1,300 devices (about 50 s) before 6 ns
 of simulation.

@@ -82,29 +82,7 @@ def build_logic(folder):
 
 
 def run(text, folder, name, expect=()):
-    """One deck in batch mode, with the kit's model check off; the measures it printed.
-
-    The deck runs without -n so that the folder's .spiceinit is read: without ng_nomodcheck the
-    subcircuit expansion of this deck takes minutes.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise spice.SimulationError(f"ngspice exited with {result.returncode} on {deck}; see {log}")
-    for line in result.stdout.splitlines():
-        if spice.FATAL.search(line) and not spice.HARMLESS.search(line):
-            raise spice.SimulationError(f"{deck}: {line.strip()}")
-    measures = spice.parse_measures(result.stdout)
-    missing = [key for key in expect if key not in measures]
-    if missing:
-        raise spice.SimulationError(f"{deck}: measures missing: {', '.join(missing)}")
-    return measures
+    return spice.run(text, folder, name, expect=expect)
 
 
 def settled_bias(env):

@@ -46,6 +46,15 @@ def includes(env, *netlists):
     return "\n".join(lines)
 
 
+def write_spiceinit(folder):
+    """The kit's own start-up settings, in the run folder where ngspice reads them.
+
+    Without ng_nomodcheck every kit fet's 48 model bins are checked, which multiplies the time a
+    deck takes to expand by about six. ngbehavior=hsa is the kit's compatibility mode.
+    """
+    (pathlib.Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
 def run(deck_text, folder, name, expect=(), may_fail=()):
     """Write and run one deck in batch mode; return the measures it printed.
 
@@ -57,7 +66,8 @@ def run(deck_text, folder, name, expect=(), may_fail=()):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=folder,
+    write_spiceinit(folder)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log.write_text(result.stdout)
     if result.returncode != 0:

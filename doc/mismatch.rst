@@ -11,18 +11,13 @@ rows are judged at tt only, where the samples are drawn.
 Lock search
 -----------
 
-``bench/lock_search.py`` applies the loop's first-edge rule to the sample's main line. Every
-probe is one run of the loop bench's first-edge deck (the main line with its one-edge input
-stage, ``once`` high, the real ``bias_gen`` and ``ref_buf``, and every tap loaded as in the
-core), which gives the first edge from tap 0 to tap 8 from an empty line. A probe reads early
-when that delay is under one period.
-
-1. Band: tap 8 at code 54 picks the slowest band still early, band 0 if none. The bands are
-   monotonic, so band 2 is probed first and one more probe (band 3 or band 1) settles it.
-2. Code: the smallest late code in that band, by the logic's bisection over codes 0 to 127
-   (middle probed, an early result moves the low end past it, a late one moves the high end to
-   it), which takes seven probes. Code 127 is read in the same run as the first probe, as the
-   logic's band check reads it.
+``bench/lock_search.py`` applies the loop's first-edge rule to the sample's main line through
+the loop bench's own search (``lock_point`` in ``bench/loop.py``). One ngspice run holds every
+probe: the main line with its one-edge input stage, ``once`` high, the real ``bias_gen`` and
+``ref_buf``, and every tap loaded as in the core. A probe reads early when the first edge from tap
+0 to tap 8 from an empty line is under one period. The band is the slowest band still early at
+code 54 (band 0 if none), and the code the smallest late code of that band, found by bisection in
+seven probes.
 
 The search returns the band, the code, the measured delays and whether the period is bracketed
 (the code reads late and the code below it early). When no code brackets one period, the code
@@ -44,9 +39,9 @@ line's mismatch. The skew depends only on the lanes' draws against each other, w
 as random as before.
 
 Each bench compares ``vbn`` at the operating point of its deck with ``vbn`` at the operating
-point of the lock search's last probe and fails when they differ by 1 mV or more. They agree
+point of the lock search's last probe (its run at the chosen band) and fails when they differ by 1 mV or more. They agree
 within 1 uV when the draws match, and samples 1 and 2 differ by 38 mV at band 0 (operating-point
-decks run by hand on their headers while the benches were written).
+decks run on the samples' headers outside the benches).
 
 taps
 ----

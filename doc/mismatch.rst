@@ -75,7 +75,7 @@ edges at half supply from the third period on are timed.
 
 The bias generator moves with the replica's activity for some 30 ns. Over that time the last tap
 moves by about 5 ps and each spacing by under 0.5 ps (a 16-period run of the replica deck on
-sample 1's header, made by hand while the bench was written), so the
+sample 1's header, run outside the bench while it was written), so the
 short run serves the spacing, and the last-tap error is read as that of the first 12 ns.
 
 lanes

@@ -92,5 +92,5 @@ no ngspice log, and the ``div8`` and ``dff`` runs never started.
 Cause: not found. The chain script and its ngspice process were gone while other simulations
 were using about 3 GB each on the machine.
 
-Fix: the ``ref_buf`` and ``div8`` runs were started again by hand. The ``dff`` run was dropped
+Fix: the ``ref_buf`` and ``div8`` runs were started again on their own. The ``dff`` run was dropped
 for lack of time.

@@ -96,7 +96,7 @@ Replica average could not reach the code above
 
 Seen
    While the averaging rule was written, before its first run, the step of
-   the average was worked out on paper for a lock point that moves up one code.
+   the average was computed for a lock point that moves up one code.
    With an arithmetic shift the step is rounded down, so an average less than
    2\ :sup:`m` / 256 of a code below the next code never moved again, and
    ``code_rep`` could never move up. Downward steps did reach the code below.

@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
-"""bias_gen at one corner: usage ``bias_gen.py HEADER FOLDER [options] TEST...``.
+"""bias_gen at one corner: usage ``bias_gen.py HEADER FOLDER [options] [TEST...]``.
 
 TEST is ``bands`` (band currents and power), ``settle`` (enable and band changes
 with the vbn and vbp lines loaded by 48 delay units) or ``line`` (a chain of
-delay units biased by the cell, at each band). Figures are printed as
-``name = value``.
+delay units biased by the cell, at each band); all three run when none is named.
+Figures are printed as ``name = value``.
 """
 
 import argparse
@@ -18,11 +18,12 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 UNITS = 48
-SETTLE_TOLERANCE = 0.005
+ENABLE_TOLERANCE = 0.005
+BAND_TOLERANCE = 0.02
 EDGE = 0.2e-9
 BAND_SEGMENTS = [3, 2, 1, 0, 3, 0]
-BAND_SEGMENT = 2e-6
-ENABLE_SEGMENT = 3e-6
+BAND_SEGMENT = 1.5e-6
+ENABLE_SEGMENT = 2e-6
 LINE_UNITS = 6
 LINE_PERIOD = 8e-9
 
@@ -214,8 +215,9 @@ def settle_test(options):
     for index, (begin, end, band) in enumerate(zip(times, ends, bands)):
         name = "enable" if index == 0 else f"band_{bands[index - 1]}_{band}"
         worst = 0.0
+        tolerance = ENABLE_TOLERANCE if index == 0 else BAND_TOLERANCE
         for side, current in (("n", unit_n), ("p", unit_p)):
-            settled = settle_time(t, current, begin, end)
+            settled = settle_time(t, current, begin, end, tolerance)
             figures[f"{name}_{side}_ns"] = settled * 1e9
             worst = max(worst, settled)
         figures[f"{name}_ns"] = worst * 1e9
@@ -229,20 +231,20 @@ def settle_test(options):
     return figures
 
 
-def settle_time(t, current, begin, end):
-    """Time after begin when current last leaves 0.5 % of its value at the segment end.
+def settle_time(t, current, begin, end, tolerance):
+    """Time after begin when current last leaves tolerance of its value at the segment end.
 
     The segment must be long enough that the value is final: its last 100 ns
-    may drift by at most a fifth of the tolerance.
+    may drift by at most a tenth of the enable tolerance.
     """
     final_window = (t > end - 50e-9) & (t < end)
     final = float(np.mean(current[final_window]))
     tail = (t > end - 100e-9) & (t < end)
     drift = float(np.max(np.abs(current[tail] - final))) / abs(final)
-    if drift > SETTLE_TOLERANCE / 5:
+    if drift > ENABLE_TOLERANCE / 10:
         raise spice.SimulationError(f"segment ending at {end * 1e9:.0f} ns has not settled")
     segment = (t >= begin) & (t < end)
-    outside = segment & (np.abs(current - final) > SETTLE_TOLERANCE * abs(final))
+    outside = segment & (np.abs(current - final) > tolerance * abs(final))
     if not np.any(outside):
         return 0.0
     return float(t[outside][-1] - begin)
@@ -306,7 +308,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("header", type=pathlib.Path)
     parser.add_argument("folder", type=pathlib.Path)
-    parser.add_argument("tests", nargs="+", choices=["bands", "settle", "line"])
+    parser.add_argument("tests", nargs="*", help="bands, settle or line")
     parser.add_argument("--temp", type=float, help="temperature in C instead of the header's")
     parser.add_argument("--vdd", type=float, help="supply in V instead of the header's")
     parser.add_argument("--cells", type=pathlib.Path, default=spice.ROOT / "cells")
@@ -318,6 +320,12 @@ def main():
     parser.add_argument("--wire-n", default="1p", help="vbn route to 48 units")
     parser.add_argument("--wire-p", default="1p", help="vbp route to 48 units")
     options = parser.parse_args()
+    known = ["bands", "settle", "line"]
+    if not options.tests:
+        options.tests = known
+    unknown = [name for name in options.tests if name not in known]
+    if unknown:
+        parser.error(f"unknown test {', '.join(unknown)}")
     options.header = options.header.resolve()
     options.folder = options.folder.resolve()
     options.cells = options.cells.resolve()

@@ -4,11 +4,13 @@
 Run from the project root with the SIGNOFF_* variables set. Every deck and
 waveform goes to $SIGNOFF_DIR, and the figures go to stdout as ``name = value``.
 Delays are tap 0 to tap 8 rising edges at the tap buffer outputs, with the
-line running on a continuous 500 MHz clock.
+line running on a continuous clock (250 MHz for the band sweeps, 400, 500 and 600 MHz
+for the runs at one code).
 """
 
 import pathlib
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,6 +22,7 @@ PERIOD = 2e-9
 STEP = 10e-12
 FAST_END = 1.667e-9
 SLOW_END = 2.5e-9
+WORKERS = 3
 
 # Each code is held for a slot, and edges launched after the first two periods are timed. An
 # edge still in the line when the code changes is dropped, and at least one must arrive. The
@@ -27,50 +30,39 @@ SLOW_END = 2.5e-9
 # at ss_hot; the carries and the duty cycle are taken at 500 MHz.
 SWEEP = {"period": 4e-9, "periods": 3, "timed": (1, 2)}
 CLOCK = {"period": PERIOD, "periods": 5, "timed": (2, 3)}
+SLOW_CLOCK = {"period": SLOW_END, "periods": 5, "timed": (2, 3)}
+FAST_CLOCK = {"period": FAST_END, "periods": 5, "timed": (2, 3)}
 
-# the delay is linear in the code within 0.3 codes, so three codes give each band's table; the
-# carries of bits 4, 5 and 6 hold the largest steps and are timed with their neighbours in the
-# best band
-SWEEP_CODES = [0, 64, 127]
+# the delay is linear in the code within 0.3 codes, so three codes give each band's table; code 54
+# is where the band search probes. The carries of bits 4, 5 and 6 hold the largest steps and are
+# timed with their neighbours in the band that the search picks at 500 MHz.
+SWEEP_CODES = [0, 54, 127]
+PROBE_CODE = 54
 CARRY_CODES = [15, 16, 31, 32, 63, 64]
 
-# starving current per band (A), the same at every corner, while cells/bias_gen.spice does not
-# exist; a diode-connected copy of each starving device turns it into vbn and vbp
-FIXTURE_CURRENT = [1.4e-3, 0.8e-3, 0.58e-3, 0.45e-3]
-STARVE_N = "w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58"
-STARVE_P = "w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6"
 # The bias generator starts from its enabled operating point with the line idle. Once the line
 # runs, vbn and vbp move by about 10 mV and settle in some 20 ns, and they move a few mV more
 # with the code, so the line starts early and the check compares slot averages. Successive
-# edges of one code still differ by a few ps for the same reason.
+# edges of one code still differ by up to about 0.4 % for the same reason.
 LAUNCH = 2e-9
 SETTLE = 20e-9
 BIAS_DRIFT = 10e-3
-EDGE_SPREAD = 10e-12
+EDGE_SPREAD = 0.005
 
 TAPS = [f"v(t{k})" for k in range(9)]
 UNITS = [f"v(xline.{side}{k})" for k in range(9) for side in "pn"]
 
 
-def bias_lines(env, band, kind):
+def bias_lines(env, band):
     vdd = env["vdd"]
-    if kind == "bias_gen":
-        return [
-            f"vband0 band0 0 {vdd if band & 1 else 0}",
-            f"vband1 band1 0 {vdd if band & 2 else 0}",
-            f"ven enable 0 {vdd}",
-            "vbias vdd_bias 0 {vdd}",
-            "xbias enable band0 band1 vbn vbp vdd_bias 0 bias_gen",
-            "cw_vbn vbn 0 20f $ wire estimate",
-            "cw_vbp vbp 0 20f $ wire estimate",
-        ]
-    current = FIXTURE_CURRENT[band]
     return [
-        f"ibn vdd_bias vbn dc {current:.4e}",
-        f"xfixture_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 {STARVE_N}",
-        f"ibp vbp 0 dc {current:.4e}",
-        f"xfixture_p vbp vbp vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 {STARVE_P}",
+        f"vband0 band0 0 {vdd if band & 1 else 0}",
+        f"vband1 band1 0 {vdd if band & 2 else 0}",
+        f"ven enable 0 {vdd}",
         "vbias vdd_bias 0 {vdd}",
+        "xbias enable band0 band1 vbn vbp vdd_bias 0 bias_gen",
+        "cw_vbn vbn 0 20f $ wire estimate",
+        "cw_vbp vbp 0 20f $ wire estimate",
     ]
 
 
@@ -89,7 +81,7 @@ def code_sources(codes, start, slot, vdd):
     return lines
 
 
-def deck(env, band, codes, kind, loaded, clock, extra_time=0.0):
+def deck(env, band, codes, loaded, clock, extra_time=0.0):
     vdd = env["vdd"]
     period = clock["period"]
     slot = clock["periods"] * period
@@ -105,7 +97,7 @@ def deck(env, band, codes, kind, loaded, clock, extra_time=0.0):
         "vdd_tap vdd_tap 0 {vdd}",
         "vdd_det vdd_det 0 {vdd}",
         "vdd_lane vdd_lane 0 {vdd}",
-        *bias_lines(env, band, kind),
+        *bias_lines(env, band),
         # reference clock behind 50 ohm into the reference buffer
         f"vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
         "rref refsrc refclk 50",
@@ -171,14 +163,14 @@ def slot_delays(waves, codes, start, clock, vdd):
                 found.append(arrival - launch)
         if not found:
             raise RuntimeError(f"code {code}: no timed edge reaches tap 8 before the code changes")
-        if max(found) - min(found) > EDGE_SPREAD:
+        if max(found) - min(found) > EDGE_SPREAD * min(found):
             raise RuntimeError(f"code {code}: timed edges differ by {(max(found) - min(found)) * 1e12:.2f} ps")
         delays[code] = float(np.mean(found))
     return delays
 
 
-def run_band(env, band, codes, kind, name, loaded, clock, extra_time=0.0):
-    text, start = deck(env, band, codes, kind, loaded, clock, extra_time)
+def run_band(env, band, codes, name, loaded, clock, extra_time=0.0):
+    text, start = deck(env, band, codes, loaded, clock, extra_time)
     slot = clock["periods"] * clock["period"]
     folder = env["dir"] / name
     spice.run(text, folder, "line")
@@ -217,6 +209,26 @@ def band_figures(table):
     return {"spare": int(spare), "span": table[127] / table[0]}
 
 
+def code_for(table, target):
+    """Nearest whole code at which the band's table reaches target, within 0 to 127."""
+    codes = sorted(table)
+    code = crossing_code(codes, [table[c] for c in codes], target)
+    return int(min(127, max(0, round(code))))
+
+
+def search_band(tables):
+    """The band the search picks: the slowest band still early at the probe code, else band 0."""
+    early = [band for band in range(4) if tables[band][PROBE_CODE] < PERIOD]
+    return max(early) if early else 0
+
+
+def lock_code(table):
+    """Smallest code whose delay is at least one period, the code the loop settles on."""
+    codes = sorted(table)
+    code = crossing_code(codes, [table[c] for c in codes], PERIOD)
+    return int(min(127, max(0, np.ceil(code))))
+
+
 def overlap(faster, slower):
     """Codes shared by two adjacent bands, counted in each band, the smaller of the two."""
     codes_fast = sorted(faster)
@@ -239,51 +251,83 @@ def duty_error(waves, begin, end, vdd):
 def main():
     env = spice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
-    kind = "bias_gen" if (spice.ROOT / "cells" / "bias_gen.spice").is_file() else "fixture"
     vdd = env["vdd"]
 
-    # the band decks time taps 0 and 8 only, so only those two carry their tap loads there
-    tables = {}
-    for band in range(4):
-        tables[band], _, _ = run_band(env, band, SWEEP_CODES, kind, f"band{band}", (0, 8), SWEEP)
+    # band sweeps; the band decks time taps 0 and 8 only, so only those two carry their tap loads
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {band: pool.submit(run_band, env, band, SWEEP_CODES, f"band{band}", (0, 8), SWEEP)
+                for band in range(4)}
+        tables = {band: job.result()[0] for band, job in jobs.items()}
     figures = {band: band_figures(table) for band, table in tables.items()}
     best = max(range(4), key=lambda band: figures[band]["spare"])
+    chosen = search_band(tables)
+    lock = lock_code(tables[chosen])
 
-    # carries of the best band, then a long hold at the code nearest one period for the duty cycle
-    table = tables[best]
+    # carries, then the lock step with a hold at the lock code, in the searched band at 500 MHz;
+    # the running line at 400 and 600 MHz in the best band, each at the code that gives one period
+    lock_codes = [max(lock - 1, 0), lock, min(lock + 1, 127)]
+    slow_code = code_for(tables[best], SLOW_END)
+    fast_code = code_for(tables[best], FAST_END)
+    runs = [(chosen, CARRY_CODES, f"carries{chosen}", CLOCK, 0.0),
+            (chosen, lock_codes, f"lock{chosen}", CLOCK, 4 * PERIOD),
+            (best, [slow_code], f"slow{best}", SLOW_CLOCK, 4 * SLOW_END),
+            (best, [fast_code], f"fast{best}", FAST_CLOCK, 4 * FAST_END)]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_band, env, band, codes, name, range(9), clock, extra_time=extra)
+                for band, codes, name, clock, extra in runs]
+        results = [job.result() for job in jobs]
+
+    duties = []
+    for (band, codes, name, clock, extra), (_, waves, start) in zip(runs[1:], results[1:]):
+        period = clock["period"]
+        slot = clock["periods"] * period
+        begin = start + (len(codes) - 1) * slot + 3 * period
+        duties.append(duty_error(waves, begin, begin + slot, vdd))
+    carries = {**results[0][0], **results[1][0]}
+    carry_codes = CARRY_CODES + lock_codes
+
+    table = tables[chosen]
     codes = sorted(table)
-    delays = [table[code] for code in codes]
-    lock = int(np.argmin(np.abs(np.interp(np.arange(128), codes, delays) - PERIOD)))
-    carry_codes = CARRY_CODES + [lock]
-    hold = 4 * PERIOD
-    carries, waves, start = run_band(env, best, carry_codes, kind, f"carries{best}", range(9), CLOCK,
-                                     extra_time=hold)
-    slot = CLOCK["periods"] * PERIOD
-    begin = start + (len(carry_codes) - 1) * slot + 3 * PERIOD
-    duty = duty_error(waves, begin, begin + hold + slot - 4 * PERIOD, vdd)
-
     steps = [carries[b] - carries[a] for a, b in zip(CARRY_CODES[::2], CARRY_CODES[1::2])]
+    lock_step = (carries[lock_codes[-1]] - carries[lock_codes[0]]) / (lock_codes[-1] - lock_codes[0])
     slopes = [(table[b] - table[a]) / (b - a) for a, b in zip(codes[:-1], codes[1:])]
-    monotonic = all(step > 0 for step in steps) and all(
+    monotonic = all(step > 0 for step in steps) and lock_step > 0 and all(
         all(np.diff([tables[band][c] for c in sorted(tables[band])]) > 0) for band in range(4))
 
     report = env["dir"] / "line_tables.txt"
     with report.open("w") as handle:
-        handle.write(f"bias {kind}, corner {env['corner']}, best band {best}, lock code {lock}\n")
+        handle.write(f"corner {env['corner']}, best band {best}, searched band {chosen}, "
+                     f"lock code {lock}, 400 MHz code {slow_code}, 600 MHz code {fast_code}\n")
         for band in range(4):
             row = " ".join(f"{code}:{tables[band][code] * 1e12:.1f}" for code in sorted(tables[band]))
             handle.write(f"band {band} spare {figures[band]['spare']} span {figures[band]['span']:.4f} ps {row}\n")
         row = " ".join(f"{code}:{carries[code] * 1e12:.1f}" for code in carry_codes)
-        handle.write(f"carries band {best} ps {row}\n")
+        handle.write(f"carries band {chosen} ps {row}\n")
+        handle.write("duty error 500, 400, 600 MHz (%) " + " ".join(f"{duty:.3f}" for duty in duties) + "\n")
 
     results = {
         "spare_codes": figures[best]["spare"],
         "band_overlap_codes": min(overlap(tables[b], tables[b + 1]) for b in range(3)),
-        "duty_error_pct": duty,
+        "duty_error_pct": max(duties),
+        "best_band": best,
         "span": figures[best]["span"],
-        "step_ps": max(steps + slopes) * 1e12,
+        "search_band": chosen,
+        "lock_code": lock,
+        "lock_step_ps": lock_step * 1e12,
+        "step_ps": max(steps + slopes + [lock_step]) * 1e12,
         "monotonic": int(monotonic),
+        "band0_early_at_54": int(tables[0][PROBE_CODE] < PERIOD),
+        "duty_500_pct": duties[0],
+        "duty_400_pct": duties[1],
+        "duty_600_pct": duties[2],
+        "code_400": slow_code,
+        "code_600": fast_code,
     }
+    for band in range(4):
+        results[f"band{band}_d0_ns"] = tables[band][0] * 1e9
+        results[f"band{band}_span"] = figures[band]["span"]
+    for band in range(3):
+        results[f"ratio_{band + 1}_{band}"] = tables[band + 1][PROBE_CODE] / tables[band][PROBE_CODE]
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     return 0

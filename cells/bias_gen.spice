@@ -1,13 +1,17 @@
 .subckt bias_gen en band0 band1 vbn vbp vdd vss
 
 * starving devices of delay_unit
-.param nstarve_w=16 nstarve_l=0.7 pstarve_w=68 pstarve_l=0.5
+.param nstarve_w=20 nstarve_l=0.6 pstarve_w=68 pstarve_l=0.5
 
 * output diodes are the starving devices scaled down by diode_scale, at the band current
 * over diode_scale; the band branches carry a further sink_ratio less
-.param diode_scale=16 sink_ratio=4
-.param sink_w=23 sink_l=0.5 source_w=90 source_l=0.5
-.param ndiode_w={1.12*nstarve_w/diode_scale} pdiode_w={pstarve_w/diode_scale}
+.param diode_scale=4 sink_ratio=4
+.param sink_w=46 sink_l=0.5 source_w=180 source_l=0.5
+.param ndiode_w={nstarve_w/diode_scale} pdiode_w={pstarve_w/diode_scale}
+
+* band legs in units of the core pfet width: band 3 is the base leg alone, and each faster band
+* adds legs so that adjacent bands are about 1.115 apart in line delay at code 54
+.param leg_base=1.98 leg_b=0.317 leg_c=0.685 leg_d=0.109
 .param band_n_w={sink_w/sink_ratio} band_p_w={source_w/sink_ratio}
 
 * enable inverter
@@ -39,12 +43,12 @@ Xonv vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xopv vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fills the vbp line
 
 * band legs, a band bit low switches its leg on
-Xlb0 band_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ band 3 current
-Xlb1 leg_b core_p vdd vdd sky130_fd_pr__pfet_01v8 w=6.2 l=2 ad=1.798 as=1.798 pd=12.98 ps=12.98 $ band 2 step
+Xlb0 band_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_base} l=2 ad={11.6*leg_base} as={11.6*leg_base} pd={80*leg_base+0.58} ps={80*leg_base+0.58} $ band 3 current
+Xlb1 leg_b core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_b} l=2 ad={11.6*leg_b} as={11.6*leg_b} pd={80*leg_b+0.58} ps={80*leg_b+0.58} $ band 2 step
 Xsb1 band_n band0 leg_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
-Xlb2 leg_c core_p vdd vdd sky130_fd_pr__pfet_01v8 w=13.4 l=2 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ band 1 step
+Xlb2 leg_c core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_c} l=2 ad={11.6*leg_c} as={11.6*leg_c} pd={80*leg_c+0.58} ps={80*leg_c+0.58} $ band 1 step
 Xsb2 band_n band1 leg_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
-Xlb3 leg_d core_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=2 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ band 0 extra
+Xlb3 leg_d core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_d} l=2 ad={11.6*leg_d} as={11.6*leg_d} pd={80*leg_d+0.58} ps={80*leg_d+0.58} $ band 0 extra
 Xsb3 leg_e band0 leg_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
 Xsb4 band_n band1 leg_e vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
 
@@ -54,10 +58,54 @@ Xbnm band_p band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} ad={b
 Xbpd band_p band_p vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ source density, low vdsat
 
 * output branches
-Xsrc vbn band_p vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ saturated with vbn near 1.4 v
-Xdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w={ndiode_w} l={nstarve_l} ad={ndiode_w*0.29} as={ndiode_w*0.29} pd={2*(ndiode_w+0.29)} ps={2*(ndiode_w+0.29)} $ scaled starving nfet
-Xsnk vbp band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ saturated with vbp near 0.35 v
-Xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ scaled starving pfet
+Xsrc set_n band_p vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ saturated with vbn near 1 v
+Xdn set_n set_n vss vss sky130_fd_pr__nfet_01v8 w={ndiode_w} l={nstarve_l} ad={ndiode_w*0.29} as={ndiode_w*0.29} pd={2*(ndiode_w+0.29)} ps={2*(ndiode_w+0.29)} $ scaled starving nfet
+Xsnk set_p band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ saturated with vbp near 0.5 v
+Xdp set_p set_p vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ scaled starving pfet
+
+* output filters
+* the gate capacitance of every line on vbn and vbp is the filter capacitor, so the diodes'
+* noise is cut above about 100 khz; the bypass shorts each resistor while the bias settles
+Xfn set_n vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=14 $ about 100 kohm, 10 pf of starving gates
+Xfp set_p vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 $ about 50 kohm, 25 pf of starving gates
+Xbn_n set_n fast vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, small for little charge on release
+Xbn_p set_n fast_b vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, cancels the nfet's charge
+Xbp_n set_p fast vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass
+Xbp_p set_p fast_b vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass
 cwvbn vbn vss 20f $ wire estimate
 cwvbp vbp vss 20f $ wire estimate
+
+* bypass timing
+* fast is high while en is low, for about 300 ns after en rises and for about 300 ns after
+* either band bit changes; each event is compared with its own rc-delayed copy
+Xren en en_late vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 370 kohm
+Xcen en_late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
+Xsp0 early en_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xsn0 early en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xchange0 band0 change0 vdd vss bias_gen_change
+Xchange1 band1 change1 vdd vss bias_gen_change
+Xnr_p1 nor_1 early vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+Xnr_p2 nor_2 change0 nor_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+Xnr_p3 fast_b change1 nor_2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
+Xnr_n1 fast_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xnr_n2 fast_b change0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xnr_n3 fast_b change1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xfi_p fast fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xfi_n fast fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends bias_gen
+
+* high for about 300 ns after bit changes, from an exclusive or of the bit and its rc-delayed copy
+.subckt bias_gen_change bit change vdd vss
+Xr bit late vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 370 kohm
+Xc late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
+Xlp late_b late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xln late_b late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xqp late_q late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xqn late_q late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xbp bit_b bit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xbn bit_b bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xt0n bit late_b change vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes bit while late is low
+Xt0p bit late_q change vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes bit while late is low
+Xt1n bit_b late_q change vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the inverse while late is high
+Xt1p bit_b late_b change vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ passes the inverse while late is high
+.ends bias_gen_change

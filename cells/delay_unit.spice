@@ -1,16 +1,16 @@
 .subckt delay_unit inp inn outp outn b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd vss
 
 * starved inverter driving outp
-xstarve_up_p upper_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch, short for headroom
-xswitch_up_p outp inn upper_p vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um for mismatch, wider only adds load
-xswitch_down_p outp inn lower_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 um for mismatch
-xstarve_down_p lower_p vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 11.2 um2 for mismatch
+xstarve_up_p upper_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch; longer pfets have a 1 v threshold
+xswitch_up_p outp inn upper_p vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ twice the nfet, so rise and fall match
+xswitch_down_p outp inn lower_p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ wide enough that the starving device sets the edge
+xstarve_down_p lower_p vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 12 um2 for mismatch
 
 * starved inverter driving outn
-xstarve_up_n upper_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch, short for headroom
-xswitch_up_n outn inp upper_n vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.3 um for mismatch, wider only adds load
-xswitch_down_n outn inp lower_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.3 um for mismatch
-xstarve_down_n lower_n vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 11.2 um2 for mismatch
+xstarve_up_n upper_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch; longer pfets have a 1 v threshold
+xswitch_up_n outn inp upper_n vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ twice the nfet, so rise and fall match
+xswitch_down_n outn inp lower_n vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ wide enough that the starving device sets the edge
+xstarve_down_n lower_n vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 12 um2 for mismatch
 
 * inverted bits 0 to 3
 xinvert_down0 b0_bar b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
@@ -54,6 +54,9 @@ xequalise5_p plate5_p b5 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xcell6_p plate6_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xswitch6_p plate6_p b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per cell
 xequalise6_p plate6_p b6 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum, settles in about 5 ns
+xbase_p outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
+xbase_half_p outp base_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
+xbase_ground_p base_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
 cw_outp outp vss 3f $ wire estimate
 
 * bank on outn
@@ -89,5 +92,8 @@ xequalise5_n plate5_n b5 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xcell6_n plate6_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xswitch6_n plate6_n b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per cell
 xequalise6_n plate6_n b6 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum, settles in about 5 ns
+xbase_n outn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
+xbase_half_n outn base_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
+xbase_ground_n base_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
 cw_outn outn vss 3f $ wire estimate
 .ends delay_unit

@@ -2,12 +2,14 @@ bias_gen
 ========
 
 ``bias_gen`` sets the starving current of every ``delay_unit``. A reference
-core on res_high_po makes about 12 uA, four switched legs scale it to the
+core on res_high_po makes about 11 uA, four switched legs scale it to the
 selected band, and two diode-connected copies of the unit's starving devices
-carry the band current divided by ``diode_scale`` (16). Their gates are
-``vbn`` and ``vbp``, so each starving device of each unit mirrors the band
-current. With ``en`` low the core is held off, ``vbn`` is pulled to 0 and
-``vbp`` to ``vdd``, and the cell draws only leakage.
+carry the band current divided by ``diode_scale`` (4). The diode voltages reach
+``vbn`` and ``vbp`` through a resistor each, which with the gate capacitance of
+every line forms a low-pass filter for the generator's own noise. A switch
+shorts each resistor for about 300 ns after ``en`` rises or a band bit changes,
+so the lines settle at the diodes' speed. With ``en`` low the core is held off,
+``vbn`` is pulled to 0 and ``vbp`` to ``vdd``, and the cell draws only leakage.
 
 Ports
 -----
@@ -28,7 +30,7 @@ Ports
        (fastest line), band 3 the least
    * - ``vbn``
      - out
-     - gate of the starving nfets (16 by 0.7 um) of 48 units
+     - gate of the starving nfets (20 by 0.6 um) of 48 units
    * - ``vbp``
      - out
      - gate of the starving pfets (68 by 0.5 um) of 48 units
@@ -64,18 +66,39 @@ Bands
    Legs of the core's pfet mirror (2 um long) feed the band branch node. The
    base leg is always on; the leg for band 2 is switched by ``band0`` low, the
    leg for band 1 by ``band1`` low, and a small extra leg for band 0 by both
-   low, so no logic gate is needed. The legs give current steps of 1.14 to
-   1.18 between adjacent bands.
+   low, so no logic gate is needed. The legs (1.98, 0.317, 0.685 and 0.109
+   times the core pfet) give a current ratio of about 1.16 between adjacent
+   bands. That ratio was chosen from the unit's delay against current: the
+   delay falls as about I^-0.75 at tt, I^-0.9 at ff_cold and I^-0.5 at ss_hot
+   in the bands' range, so 1.16 gives adjacent bands 1.09 to 1.13 apart in line
+   delay.
+
+Corner spread
+   The core current is about 1.16 times its tt value at ss_hot and 0.76 times
+   at ff_cold. A unit at fixed current is about 1.5 times slower at ss_hot than
+   at ff_cold, so the two nearly cancel, and one band's D(0) is within a few
+   per cent between the three corners (table below). The band currents were
+   placed so that band 0 at ss_hot is early at code 54 at 500 MHz, and the band
+   search then picks band 0 or band 1 at every corner.
 
 Output branches
    The band branch current (one quarter of the diode current) is copied to a
-   sink (nfet, 23 by 0.5 um in four fingers) that feeds the pfet diode on
-   ``vbp``, and through a pfet diode to a source (pfet, 90 by 0.5 um in four
-   fingers) that feeds the nfet diode on ``vbn``. Both are sized for a small
-   saturation voltage, since ``vbp`` sits at 0.36 V and ``vbn`` leaves
-   0.4 V to ``vdd`` at band 0. The diodes are the starving devices scaled by
-   16: the pfet 4.25 by 0.5 um, the nfet 1.12 by 0.7 um, where the factor
-   1.12 corrects the narrow-width threshold shift of the small nfet at tt.
+   sink (nfet, 46 by 0.5 um in four fingers) that feeds the pfet diode, and
+   through a pfet diode to a source (pfet, 180 by 0.5 um in four fingers) that
+   feeds the nfet diode. The diodes are the starving devices scaled by 4: the
+   pfet 17 by 0.5 um, the nfet 5 by 0.6 um.
+
+Filter and bypass
+   ``vbn`` is fed through 100 kohm and ``vbp`` through 50 kohm of
+   res_xhigh_po. With 48 units the lines carry about 10 and 25 pF of starving
+   gates, so both corners are near 150 kHz and the diodes' flicker noise above
+   that is filtered. The bypass is a transmission gate across each resistor
+   (nfet 4 um, pfet 8 um), on while ``fast`` is high. ``fast`` is high while
+   ``en`` is low, while an rc-delayed copy of ``en`` (370 kohm res_xhigh_po and
+   a 22 by 22 um MIM cell) is still low, and while either band bit differs
+   from its own rc-delayed copy (an exclusive or of the bit and the delayed
+   copy). The window is about 300 ns at tt. A longer window only delays the
+   filter, and a shorter one only slows the last part of the settling.
 
 Sizes
 -----
@@ -103,26 +126,37 @@ settling. ``sink_ratio`` is the ratio of output branch to band branch.
      - 0.35 / 5.8
      - narrowest width, whose bias at ss lowers the resistance
    * - core pfets and legs
-     - 40 / 2 and fractions
+     - 40 / 2 and multiples
      - 1.1 V source-gate voltage leaves headroom at 1.71 V; 2 um for mirror
        accuracy
    * - sink, source
-     - 23 / 0.5, 90 / 0.5
-     - saturated at ``vbp`` = 0.36 V and ``vdd - vbn`` = 0.4 V
+     - 46 / 0.5, 180 / 0.5
+     - saturated at the band 0 voltages of ``vbp`` and ``vbn``
    * - diodes
-     - 1.12 / 0.7, 4.25 / 0.5
-     - starving devices scaled by 16
+     - 5 / 0.6, 17 / 0.5
+     - starving devices scaled by 4, for the settling targets
+   * - filter resistors
+     - 0.35 / 14, 0.35 / 7, res_xhigh_po
+     - about 100 and 50 kohm
+   * - bypass gates
+     - 4 and 8 / 0.15
+     - small, so that the charge released when they open moves the lines
+       by well under 0.5 %
+   * - window delays
+     - 0.35 / 50 res_xhigh_po, 22 / 22 MIM
+     - about 370 kohm and 1 pF, three of them
 
 Results
 -------
 
-All figures are schematic simulations of ``bench/bias_gen.py``; the run is
-named by its test and corner (tt is 1.80 V, ss_hot 1.71 V at 125 C, ff_cold
-1.89 V at -40 C). Band currents are the diode currents times
-``diode_scale``, the current that a starving device carries with its drain at
-its gate voltage.
+All figures are schematic. The band currents come from ``bench/bias_gen.py``
+(``make block BLOCK=bias_gen``, test ``bands``) at each corner; they are the
+diode currents times ``diode_scale``, the current that a starving device
+carries with its drain at its gate voltage. The line delays come from the line
+bench (``signoff sim signoff/rubato.toml line --corner X``), one line of eight
+units on the generator.
 
-.. list-table:: Band current per starving device (uA), test ``bands``
+.. list-table:: Band current per starving device (uA) and supply power (uW), test ``bands``
    :header-rows: 1
 
    * - corner
@@ -130,185 +164,87 @@ its gate voltage.
      - band 1
      - band 2
      - band 3
-     - power, band 0 / band 3 (uW)
+     - power, band 0 / band 3
+     - off (nA)
    * - tt
-     - 1046
-     - 888
-     - 780
-     - 670
-     - 341 / 234
-   * - tt, -40 C
-     - 1017
-     -
-     -
-     - 644
-     - 337 / 230
-   * - tt, 125 C
-     - 1099
-     -
-     -
-     - 718
-     - 354 / 245
+     - 524
+     - 449
+     - 391
+     - 337
+     - 633 / 421
+     - 1.1
    * - ss_hot
-     - 1180
-     - 1018
-     - 896
-     - 776
-     - 366 / 254
+     - 609
+     - 525
+     - 457
+     - 395
+     - 695 / 464
+     - 30.6
    * - ff_cold
-     - 808
-     - 676
-     - 595
-     - 507
-     - 281 / 192
+     - 397
+     - 338
+     - 294
+     - 253
+     - 509 / 338
+     - 0.3
 
-The p-side diode current matches the n side within 1 % at every corner. With
-``en`` low the cell draws 0.08 nA at tt, with ``vbn`` at 0 and ``vbp`` at
-``vdd``. Of the 341 uW at tt and band 0, 107 uW is the core, start-up and band
-branches and 234 uW the two diodes.
+The core current is 1.16 times its tt value at ss_hot and 0.76 times at ff_cold, and the
+bias draws 0.34 to 0.69 mW.
 
-.. list-table:: Unit delay at code 54 (ps), test ``line``, six units with tap buffers
+.. list-table:: Line D(0) in each band (ns), line bench
    :header-rows: 1
 
-   * - run
+   * - corner
      - band 0
      - band 1
      - band 2
      - band 3
    * - tt
-     - 273.5
-     - 284.0
-     - 293.7
-     - 306.8
-   * - tt, -40 C
-     - 270.3
-     -
-     -
-     - 307.9
-   * - tt, 125 C
-     - 290.9
-     -
-     -
-     - 321.4
+     - 1.326
+     - 1.481
+     - 1.645
+     - 1.842
    * - ss_hot
-     - 352.6
-     -
-     -
-     - 382.8
+     - 1.449
+     - 1.576
+     - 1.718
+     - 1.890
    * - ff_cold
-     - 229.3
-     -
-     -
-     - 285.7
+     - 1.385
+     - 1.584
+     - 1.785
+     - 2.024
 
-.. list-table:: Derived figures
+.. list-table:: Derived figures, line bench
    :header-rows: 1
 
    * - figure
      - value
-     - limit
-   * - spread ss_hot / ff_cold, band 0
-     - 1.54
-     - 1.6
-   * - spread ss_hot / ff_cold, band 3
-     - 1.34
-     - 1.6
-   * - drift -40 to 125 C at tt, band 0
-     - 7.6 %
-     - 15 %
-   * - drift -40 to 125 C at tt, band 3
-     - 4.4 %
-     - 15 %
-   * - adjacent band ratio in unit delay at tt
-     - 1.034 to 1.045
-     - 1.12 to 1.14
+     - target
+   * - one band's D(0), ss_hot over ff_cold
+     - 0.93 to 1.05 (bands 3 and 0)
+     - at most 1.5
+   * - adjacent band ratio at code 54, tt
+     - 1.107 to 1.120
+     - 1.11 to 1.12
+   * - adjacent band ratio at code 54, ss_hot
+     - 1.091 to 1.101
+     - 1.11 to 1.12
+   * - adjacent band ratio at code 54, ff_cold
+     - 1.116 to 1.139
+     - 1.11 to 1.12
+   * - band 0 early at code 54 at 500 MHz, ss_hot
+     - yes (1.887 ns)
+     - yes
 
-The band currents follow the ratio that ``delay_unit`` asked for (1.0 to
-0.65 mA), but the unit's delay moves only as about the -0.26th power of its
-current at code 54, so the band ratio in delay is a quarter of the target.
-That is a property of the unit at this current, and the band legs are to be
-resized once the unit's current range is final.
+Not run on this revision
+------------------------
 
-Settling
---------
-
-.. list-table:: Settling to 0.5 % (ns), test ``settle``, 48 units on each line
-   :header-rows: 1
-
-   * - event
-     - tt, vbn
-     - tt, vbp
-     - ss_hot, vbn
-     - ss_hot, vbp
-   * - ``en`` rises, band 3
-     - 557
-     - 1056
-     - 618
-     - 1041
-   * - band 3 to 2
-     - 182
-     - 372
-     - 222
-     - 389
-   * - band 2 to 1
-     - 150
-     - 322
-     - 192
-     - 343
-   * - band 1 to 0
-     - 163
-     - 328
-     - 194
-     - 339
-   * - band 0 to 3
-     - 270
-     - 538
-     - 328
-     - 565
-   * - band 3 to 0
-     - 212
-     - 421
-     - 256
-     - 442
-
-``BIAS_WAIT`` must cover 565 ns after a band change (390 ns if the band only
-ever moves to a neighbour) and the enable figure of the crossings below.
-
-Settling is the time after ``en`` rises, or after a band bit changes, until
-the current of a probe starving device (drain at mid-supply) stays within
-0.5 % of its final value. The lines carry 48 ``delay_unit`` instances (main,
-replica and four lanes) with static inputs, which puts their starving devices
-in triode and gives the largest gate load, plus 1 pF of wire estimate on each
-line. The logic's ``BIAS_WAIT`` must cover the larger figure at ss_hot.
-
-The time constant is the line capacitance (about 29 pF on ``vbp``) over the
-transconductance of the scaled diode, and the enable step is slew limited by
-the diode current, so both scale with ``diode_scale``. Halving it halves the
-settling times and adds about 120 uW at band 0. Full-size diodes (scale 1)
-would settle in about a sixteenth of the time but cost about 3.7 mW.
-
-Start-up was checked once at the crossings (ss at -40 C and 1.71 V, ff at
-125 C and 1.71 V) with test ``settle --enable-only``.
-
-.. list-table:: Start-up at the crossings, band 3, test ``settle --enable-only``
-   :header-rows: 1
-
-   * - run
-     - vbn settled (ns)
-     - vbp settled (ns)
-     - probe n / p (uA)
-     - off (nA)
-   * - ss, -40 C, 1.71 V
-     - 514
-     - 981
-     - 772 / 656
-     - 0.05
-   * - ff, 125 C, 1.71 V
-     - 639
-     - 1153
-     - 550 / 519
-     - 7.5
-
-Both crossings leave the zero-current state. The ff crossing settles slowest
-after enable, so ``BIAS_WAIT`` after ``en`` should cover 1.16 us; band changes
-were not run at the crossings.
+The test ``settle`` (enable and band changes with 48 units on the lines), the
+drift from -40 to 125 C at fixed code and band (test ``line`` with
+``--temp``), the start-up at the crossings and the noise of the filtered
+outputs were not run on this revision, so the settling targets (0.5 % within
+300 ns of ``en``, 2 % within 150 ns of a band change), the drift target
+(15 %) and the bias's share of the jitter budget have no figure yet. The
+filter also makes the lines drift after a change of activity (failure notes),
+which the line bench sees as a drift of a few ps between its 10 ns slots.

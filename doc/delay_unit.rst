@@ -8,8 +8,13 @@ device at ``vbn``. The two halves are mirror images, so the differential output 
 and fall delays by construction, and in a line the pull-up and pull-down edges alternate from
 unit to unit. There is no cross-coupling, because a latch slowed the unit in every trial.
 
+The switches are at the kit's minimum length and wide enough that the starving devices, not the
+switches, set the output edge. The unit delay then falls nearly in proportion to the starving
+current, so the bands of ``bias_gen`` move the line by 9 to 13 % a band.
+
 Both outputs carry the same 7-bit bank of 2 by 2 um ``sky130_fd_pr__cap_mim_m3_1`` cells
-(about 9.2 fF at tt), switched to ground by nfets. A high bit adds load.
+(about 9.2 fF at tt), switched to ground by nfets, and a base load of one and a half cells. A
+high bit adds load.
 
 Ports
 -----
@@ -30,19 +35,28 @@ Devices
 ===============================  ===============  ======================================================
 device                           W / L (um)       reason
 ===============================  ===============  ======================================================
-starving nfet, one per half      16 / 0.7         11.2 um2 for mismatch, wide enough to starve lightly
+starving nfet, one per half      20 / 0.6         12 um2 for mismatch
 starving pfet, one per half      68 / 0.5         34 um2 for mismatch; longer pfets have a 1 V threshold
-switch nfet, one per half        4 / 0.3          0.3 um for mismatch
-switch pfet, one per half        8 / 0.3          0.3 um for mismatch; wider only adds gate load
+switch nfet, one per half        7.5 / 0.15       minimum length; narrower switches limit the edge
+switch pfet, one per half        15 / 0.15        twice the nfet, so rise and fall match
 bank switch, one per cell        0.42 / 0.15      bits 4 to 6 use m = 1, 2, 4, dividers m = n + 1
 equaliser pfet, one per cell     0.42 / 0.15      bits 4 to 6, on while the bit is low
 matching pfet, per n + 1         0.9 / 0.15       off, on each divider middle node
 bit inverter, bits 0 to 3        0.42 and 0.84    static
+base cells                       2 / 2, 1 + 1/2   one cell to ground and two cells in series; set the span
 wire estimate ``cw_outp/outn``   3 fF
 ===============================  ===============  ======================================================
 
+The switch width was chosen from the unit's delay against current (``bench/unit_current.py``, an
+earlier form of the same deck, tt, schematic, codes 0 and 127, a code-latch input on every
+output). With the switch nfet at 2, 4, 6, 7.5 and 8 um (pfet twice as wide) the exponent of the
+unit delay against current between about 0.4 and 0.6 mA was 0.37, 0.60, 0.65, 0.72 and 0.76.
+Wider switches add gate load to the previous unit, which the base cells then give back, so the
+span was kept at 1.75 to 1.8 by the number of base cells. The tries are listed in the failure
+notes.
+
 The bank switches are not in the signal path. Their resistance changes a bit's weight by a few
-per cent at most, so the 0.3 um rule for switching devices is not applied to them.
+per cent at most, so they stay at minimum size.
 
 Bank
 ----
@@ -65,9 +79,9 @@ bit  cells             weight          switch
 
 Every bank device is a multiple of one switch, so each bit loses the same fraction of its
 cells to switch resistance and junctions, and the code stays binary at every corner. The
-fixed load of the dividers (about 28 fF) is the MIM part of the base load. No further base
-cells are used, because the switch gates of the next unit already make the rest of the base
-load and the span would fall below 1.75.
+fixed load of the dividers (about 28 fF) and the base cells (one cell to ground, and two cells
+in series for half a cell) make the MIM part of the base load, so the span follows the
+capacitor corner for most of the node.
 
 A bit released while its output is high would leave its free plate at ground with the output
 at vdd, and the next falling edge would push that plate below ground and make the off switch
@@ -86,119 +100,91 @@ n + 1 on each divider middle node gives the dividers the same loss, so the carri
 Bias
 ----
 
-A band is set by the drain current I of each starving device while its half switches. The
-line benches make ``vbn`` and ``vbp`` with a diode-connected copy of each starving device fed
-by I. The gate load per unit at tt is 0.18 pF on ``vbn`` and 0.52 pF on ``vbp``.
-
-=====  =========  ==================  =================
-band   I          vbn / vbp at tt     line D(0) at tt
-=====  =========  ==================  =================
-0      1.40 mA    1.354 / 0.269 V     1.558 ns
-1      0.80 mA    1.145 / 0.41 V      1.72 ns
-2      0.58 mA    1.056 / 0.47 V      1.86 ns
-3      0.45 mA    0.997 / 0.52 V      2.03 ns
-=====  =========  ==================  =================
-
-The same currents serve every corner. The delay falls slowly with current at the fast end,
-because the starving devices are nearly in triode there and the switches share the limit, so
-these currents give adjacent bands 1.08 to 1.11 apart in delay at tt and 1.12 to 1.14 at ff_cold.
-A band covers 400 to 600 MHz when the line delay at code 0 lies between about 1.40 and 1.63 ns.
-Band 0 does so at tt and band 2 at ff_cold. At ss_hot no current reaches it (2 mA gives
-1.955 ns). Values at 0.8, 0.58 and 0.45 mA are interpolated between measured currents.
+A band is set by the drain current of each starving device while its half switches.
+``bias_gen`` makes ``vbn`` and ``vbp`` with a diode-connected copy of each starving device,
+scaled by 4, and the currents of its four bands are about 1.16 apart. The unit delay falls with
+the current as about I^-0.75 at tt (0.35 to 0.65 mA), I^-0.9 at ff_cold and I^-0.5 at ss_hot,
+which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below).
 
 Results
 -------
 
-All figures are schematic. The characterisation deck is eight units and a ninth as load,
-driven by a bench-side inverter pair from a 50 ohm source, with a pair of minimum inverters
-(1/0.5 um) on every output as the tap buffer input and the bias made by the diode fixture
-above. D is the line delay (8 units) at the differential crossing, mean of rise and fall.
+All figures are schematic, from ``bench/line.py`` (``signoff sim signoff/rubato.toml line
+--corner X``) on this revision's cells with the real ``bias_gen``. The bench runs the whole line
+(``netlist/line.spice``: input stage, eight units, tap buffers, each tap loaded by a gate and a
+lane input stage) from the reference buffer. Bands are swept at codes 0, 54 and 127 on a
+250 MHz clock. The carries and the step at the lock code are taken on a continuous 500 MHz clock
+in the band that the band search picks (the slowest band early at code 54), and the duty cycle at
+every tap at 400, 500 and 600 MHz, each at the code where the best band gives one period. The
+code latches are not yet in the line, so these figures do not include their clock input.
 
-=======================  ============  ============  ============
-figure                   tt, 1.0 mA    ss_hot, 1.4   ff_cold, 0.5
-=======================  ============  ============  ============
-D(0)                     1.643 ns      2.035 ns      1.578 ns
-D(127)                   3.022 ns      3.877 ns      2.821 ns
-span D(127)/D(0)         1.838         1.905         1.788
-mean step                10.9 ps       14.5 ps       9.8 ps
-step 15 to 16            6.8 ps        7.4 ps        4.7 ps
-step 31 to 32            7.3 ps        8.7 ps        5.2 ps
-step 63 to 64            8.2 ps        10.1 ps       5.7 ps
-monotonic (11 codes)     yes           yes           yes
-rise minus fall, line    under 4 ps    under 12 ps   under 5 ps
-=======================  ============  ============  ============
+========================================  ==========  ==========  ==========
+figure                                    tt          ss_hot      ff_cold
+========================================  ==========  ==========  ==========
+best band, spare codes (band_cover)       1, 8        1, 10       1, 9
+least band overlap, codes (band_overlap)  95          99          89
+worst duty error, % (duty)                1.53        0.52        1.37
+duty error at 500 MHz, %                  1.20        0.43        0.94
+duty error at 400 MHz, %                  0.88        0.34        0.66
+duty error at 600 MHz, %                  1.53        0.52        1.37
+D(0), band 0, ns                          1.326       1.449       1.385
+D(0), band 1, ns                          1.481       1.576       1.584
+D(0), band 2, ns                          1.645       1.718       1.785
+D(0), band 3, ns                          1.842       1.890       2.024
+span D(127)/D(0), band 0                  1.735       1.725       1.692
+span D(127)/D(0), band 1                  1.733       1.732       1.674
+span D(127)/D(0), band 2                  1.729       1.736       1.659
+span D(127)/D(0), band 3                  1.723       1.741       1.649
+band 1 over band 0 at code 54             1.120       1.092       1.139
+band 2 over band 1 at code 54             1.107       1.091       1.116
+band 3 over band 2 at code 54             1.115       1.101       1.126
+band 0 early at code 54, 500 MHz          1           1           1
+band searched at 500 MHz, lock code       1, 60       0, 68       0, 81
+codes for 400 and 600 MHz (best band)     119, 21     102, 10     108, 9
+step at the lock code, ps                 15.4        11.2        18.1
+mean slope of the searched band, ps       8.6         8.3         7.5
+monotonic (sweeps and carries)            1           1           1
+========================================  ==========  ==========  ==========
 
-The node capacitance at tt, from the charge a 0 to vdd ramp on ``outp`` draws with the next unit
-and a tap buffer input attached and the bias off (ramp deck, schematic), is 78 fF at code 0 and
-148 fF at code 127, 113 fF on average.
+One band's D(0) differs by 7 % or less between ss_hot and ff_cold (band 0: 1.449 against
+1.385 ns, band 3: 1.890 against 2.024 ns), so the corner spread is far inside 1.5:1.
 
-The steps at the carries are taken from falling edges. Span against current (codes 0 and 127,
-same deck, falling edges):
+The step at the lock code is the mean of two adjacent code differences taken from a run that
+starts at the lower code, and the carries are taken in pairs of adjacent slots. Both include the
+drift of ``vbn`` and ``vbp`` while the filtered bias recovers from the start of the clock (its
+time constant in this bench is about 160 ns, against 10 ns slots), so they are not the bank's
+steps (see the failure notes). The mean slope of the searched band over all codes is below the
+10 ps budget at every corner.
 
-========  =======================================================================
-corner    current: D(0), span
-========  =======================================================================
-tt        0.4 mA: 2.117 ns, 1.886; 0.55: 1.885, 1.862; 0.7: 1.767, 1.849;
-          1.0: 1.643, 1.838; 1.4: 1.558, 1.830; 2.0: 1.490, 1.824
-ss_hot    0.7 mA: 2.267 ns, 1.917; 1.0: 2.132, 1.907; 1.4: 2.035, 1.905; 2.0: 1.955, 1.894
-ff_cold   0.3 mA: 2.122 ns, 1.841; 0.4: 1.773, 1.808; 0.5: 1.578, 1.788; 0.7: 1.378, 1.764;
-          1.0: 1.254, 1.748
-========  =======================================================================
+Carries of the searched band at 500 MHz (ps, same runs):
 
-The rising edge in these decks is the first after the operating point, where a released
-divider middle node starts at ground. That accounts for the remaining rise and fall difference,
-which is absent from the second edge of every run.
+=========  ===========  ===========  ===========
+corner     15 to 16     31 to 32     63 to 64
+=========  ===========  ===========  ===========
+tt         7.7          8.7          9.8
+ss_hot     1.1          2.3          4.1
+ff_cold    10.1         10.7         12.4
+=========  ===========  ===========  ===========
 
-Line bench
-----------
-
-``bench/line.py`` runs the whole line (``netlist/line.spice``: input stage, eight units, tap
-buffers, each tap loaded by a gate and a lane input stage) from the reference buffer, biased by
-``cells/bias_gen.spice``. Bands are swept at codes 0, 64 and 127 on a 250 MHz clock, and the
-best band's carries and the duty cycle are taken on a continuous 500 MHz clock. Schematic,
-``bench/line.py`` at each corner (8.4, 8.6 and 9.0 minutes):
-
-==================  ========  ========  ========
-figure              tt        ss_hot    ff_cold
-==================  ========  ========  ========
-best band           0         0         2
-D(0), best band     1.698 ns  2.159 ns  1.544 ns
-spare_codes         -3        -33       13
-band_overlap_codes  116       120       105
-duty_error_pct      1.93      0.90      1.72
-span                1.834     1.894     1.773
-step_ps             11.24     15.37     9.43
-monotonic           1         1         1
-==================  ========  ========  ========
-
-The bias generator used here gives about 1.05 mA in band 0 at tt (1.4 mA asked for) and bands
-only 1.02 to 1.08 apart in delay. The carries of the best band are 7.6 to 7.8 ps at tt, 6.6 to
-11.7 ps at ss_hot and 7.8 to 9.4 ps at ff_cold. The step figure is the mean step over the upper
-half of the code range, which exceeds every carry.
-
-The same band and code run 40 ps faster on the continuous 500 MHz clock than on the 250 MHz
-sweep (code 64: 2.367 against 2.407 ns). The average of vbn and vbp moves with the switching
-activity, which is the likely cause. The main line, which carries one edge per decision, and
-the running replica therefore differ at one code.
+Wall time of the line bench at one corner, with three simulations side by side on a shared
+machine: 23 minutes at ss_hot, 27 at ff_cold and 19 minutes at tt.
 
 Not met
 -------
 
-* Band coverage at ss_hot. With 0.3 um switching devices the unit saturates near 245 ps at
-  2 mA, so the line stays near 1.96 ns at code 0 against 1.63 ns needed. A four-unit chain
-  with 0.15 um switches ran at 153 ps at 0.7 mA with room for more base load, so the length
-  rule and this row cannot both be met with this bank.
-* Band coverage at tt with the present bias generator, which gives about 1.05 mA in band 0
-  (1.4 mA asked for) and bands only 1.03 apart.
-* Span at ss_hot (1.89 to 1.92 against 1.85 at most). The switch gates and junctions do not
-  follow the capacitor corner, which moves the span by about 6 % between ss_hot and ff_cold,
-  more than the 1.75 to 1.85 window allows.
-* Step. It is the span minus one times D(0) over 127, so it exceeds 10 ps whenever D(0) is
-  above about 1.52 ns (11.2 ps on the line bench at tt, 14.5 ps at ss_hot in the
-  characterisation deck).
-* Carries at ff_cold are about half a code, because the dividers gain on bits 4 to 6 at the
-  low capacitor corner. The code stays monotonic.
-* The slowest settings do not pass a continuous 500 MHz clock at ss_hot (band 0, code 127),
-  where pulses shrink to nothing along the line. In an earlier run (10 um pull-up) a tap buffer
-  fed by unit 7 also stuck high at band 3, code 127 at tt. The line bench therefore sweeps at 250 MHz and follows each edge
-  through the unit outputs.
+* Span. It is 1.72 to 1.74 at ss_hot and 1.65 to 1.69 at ff_cold against 1.75 to 1.78, and
+  1.72 to 1.73 at tt. The part of the delay that does not scale with the node (the turn-on of
+  the next unit's switches) differs between corners, and the switch gates do not follow the
+  capacitor corner.
+* Line step at the lock code. The measured figures (11.2 ps at ss_hot, 18.1 ps at ff_cold,
+  15.4 ps at tt) are dominated by the drift of the filtered bias in the bench, so the bank's
+  own step at the lock code is not measured yet. The mean slopes are 7.5 to 8.3 ps a code.
+* Exponent in bands 1 to 3. The unit delay falls as about I^-0.5 at ss_hot in the band range,
+  against at least I^-0.7.
+* Band ratio. Adjacent bands are 1.09 to 1.10 apart at ss_hot and up to 1.14 at ff_cold,
+  against 1.11 to 1.12, because one current ratio meets three different exponents.
+* Range margin for the code latches. The best band leaves 9 and 10 codes at ff_cold and ss_hot
+  (8 at tt) without the latches; their clock input (about 2 fF a node, 2 % of the node) moves each band
+  by about three codes.
+* Saturation of the starving devices while an edge passes (their operating region at the
+  output's mid-swing) has not been checked on this revision.

@@ -141,3 +141,34 @@ Fix
    boost needs its copies held at the line voltage after the window (or
    cascoded) so that closing it disturbs nothing. The trade of diode scale
    against settling time is given in the cell's page.
+
+The filtered bias drifts for a filter time constant after the line starts
+--------------------------------------------------------------------------
+
+Seen
+   With the output filters in place, the line bench at 500 MHz gave code
+   differences that disagree with the band tables: at ff_cold, band 0, 15 to
+   16 gave 10.1 ps, 64 to 80 a mean of 3.6 ps a code and 80 to 82 a mean of
+   18.1 ps a code, against a mean slope of 7.5 ps a code from code 0 to 127
+   (``signoff sim signoff/rubato.toml line --corner ff_cold``, schematic). At
+   ss_hot the carries of the same run were 1.1 to 4.1 ps and the step at the
+   lock code 11.2 ps. Two edges of one code in the 250 MHz sweeps differed by
+   up to 0.4 %.
+
+Cause
+   Each starving device couples its drain swing into ``vbn`` or ``vbp``
+   through its gate-drain capacitance. When the clock starts, or the code and
+   with it the drain waveform changes, the lines move by a few mV and return
+   with the filter's time constant (about 160 ns with one line's gates in the
+   bench, about 1 us with all 48 units), not with the diodes' few ns. The
+   bench times 10 ns slots, so the recovery adds a drift to every code
+   difference. In the product the same shift follows every change of the
+   running replica's code.
+
+Fix
+   None yet. The filter needs its own capacitance on ``vbn`` and ``vbp``, so
+   that the units' coupled charge moves the lines little, or the line bench
+   must start the clock a few time constants before it times an edge. The band
+   tables, the coverage and the overlap are read from 250 MHz sweeps whose two
+   timed edges agree within 0.5 %, so the rows stand; the step at the lock
+   code is not measured.

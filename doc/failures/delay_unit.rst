@@ -111,3 +111,48 @@ did not change. Wider switch pfets in their own n-well were tried first; at 12 t
 the first edge to code 127 in band 3 at tt but cut the span to 1.74 and 1.67, and were dropped.
 The replica and the lanes still carry pulses, so the pulses lost at the slowest setting (above)
 still limit a running line there.
+
+Minimum-length switches too narrow to let the starving devices set the edge
+---------------------------------------------------------------------------
+
+Seen: with 0.15 um switches the unit delay moved too little with the starving current. Unit
+delay against current (``bench/unit_current.py`` in an earlier form, tt, schematic, a code-latch
+input on every output, fixture diodes fed by an ideal bench current), exponent of the delay
+against current at code 0 and span D(127)/D(0):
+
+=====  ====================  ==============  ============  ==================
+try    switch n / p (um)     base cells      exponent      span
+=====  ====================  ==============  ============  ==================
+1      2 / 4                 none            0.37, 0.20    2.26 to 2.13
+2      4 / 8                 none            0.60          2.15 to 2.03
+3      4 / 8                 3               0.54          1.70
+4      6 / 12                2               0.65          1.70
+5      6 / 12                1               0.69          1.80 to 1.82
+6      8 / 16                1               0.76          1.72 to 1.74
+7      7.5 / 15              1               0.72          1.74 to 1.79
+=====  ====================  ==============  ============  ==================
+
+The exponents are taken between 0.3 and 0.8 mA (try 1: 0.3 to 0.5 and 0.5 to 0.8 mA) and
+between 0.4 and 0.65 mA for tries 3 to 7.
+
+Cause: a starved edge is slow, so the next unit's switch is only partly on while the output
+moves. A narrow switch then carries less than the starving current, and the delay follows the
+switch rather than the bias.
+
+Fix: switches of 7.5 um (n) and 15 um (p). Their gate load is part of the base load, which the
+base cells complete.
+
+Span outside 1.75 to 1.78
+-------------------------
+
+Seen: with one base cell the line span was 1.809 to 1.813 in every band at tt (line bench, band
+sweeps only, schematic). With one and a half cells and 3 % more band current it was 1.723 to
+1.735 at tt, 1.725 to 1.741 at ss_hot and 1.649 to 1.692 at ff_cold.
+
+Cause: the part of the delay that does not scale with the node capacitance (the time the next
+unit's switches take to turn on) is larger at ss_hot, at 1.71 V and 125 C, so the span falls
+there while the bank follows the capacitor corner.
+
+Fix: none in this revision. Half a base cell less would bring tt and ss_hot near 1.77 but leave
+ff_cold near 1.70, so the window cannot be met at every corner by the base load alone. The miss
+stands in the cell's page.

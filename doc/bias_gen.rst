@@ -150,7 +150,7 @@ Results
 -------
 
 All figures are schematic. The band currents come from ``bench/bias_gen.py``
-(``make block BLOCK=bias_gen``, test ``bands``) at each corner; they are the
+(test ``bands`` on the corner's header from ``make block``) at each corner; they are the
 diode currents times ``diode_scale``, the current that a starving device
 carries with its drain at its gate voltage. The line delays come from the line
 bench (``signoff sim signoff/rubato.toml line --corner X``), one line of eight

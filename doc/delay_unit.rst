@@ -104,7 +104,10 @@ A band is set by the drain current of each starving device while its half switch
 ``bias_gen`` makes ``vbn`` and ``vbp`` with a diode-connected copy of each starving device,
 scaled by 4, and the currents of its four bands are about 1.16 apart. The unit delay falls with
 the current as about I^-0.75 at tt (0.35 to 0.65 mA), I^-0.9 at ff_cold and I^-0.5 at ss_hot,
-which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below).
+which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below). On this
+revision ``bench/unit_current.py`` (tt, schematic, code 0, ``--currents 0.45,0.55 --codes 0``)
+gives a unit delay of 201.5 ps at 0.45 mA and 173.3 ps at 0.55 mA, an exponent of 0.75. The
+exponents at ss_hot and ff_cold come from the earlier form of that deck with one base cell.
 
 Results
 -------

@@ -1,0 +1,350 @@
+#!/usr/bin/env python3
+"""Code latches on transistor lines: main against replica, a live replica code change, and the
+main line's first edge after a code change."""
+
+import concurrent.futures
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+PERIOD = 2e-9
+STEP = 10e-12
+BAND = 0
+TAPS = [f"t{k}" for k in range(9)]
+
+# main against replica
+MATCH_CODE = 32
+MATCH_LAUNCH = 31.9e-9
+MATCH_WINDOW = (24e-9, 36e-9)
+
+# live replica code change: the code moves at eight instants of a period, each time through the
+# whole handshake, and the next move waits until load has fallen
+MOVE_START = 20e-9
+MOVE_EVENT = 13e-9
+MOVE_REQUEST = 2e-9
+MOVE_RELEASE = 7.5e-9
+MOVE_INSTANTS = 8
+MOVE_SKEW = 400e-12
+MOVE_CODES = (63, 64)
+
+# code settling: launch rises in a low phase of ck; the code changes one logic cycle before it and
+# 1 ns before launch falls, as the decision's new code and the fall of launch_req share a logic edge
+SETTLE_PAIRS = [(0, 127), (63, 64)]
+SETTLE_HOLD = 100e-9
+LOGIC_CYCLE = 8 * PERIOD
+LOW_PHASE = 1.9e-9
+CODE_LEAD = 1e-9
+HELD_EDGE = 4e-9
+
+CODE_EDGE = 100e-12
+CODE_SOURCE = 1e3
+
+
+def jobs():
+    return max(1, int(os.environ.get("RUBATO_JOBS", "3")))
+
+
+def bit(code, index):
+    return (code >> index) & 1
+
+
+def code_sources(prefix, changes, vdd, skews=None):
+    """One PWL source a bit behind a logic-like source resistance.
+
+    changes is a list of (time, code), the first at time 0; skews gives each bit's delay.
+    """
+    skews = skews or [0.0] * 7
+    lines = []
+    for index in range(7):
+        level = bit(changes[0][1], index) * vdd
+        points = [f"0 {level:g}"]
+        for time, code in changes[1:]:
+            new = bit(code, index) * vdd
+            if new == level:
+                continue
+            at = time + skews[index]
+            points += [f"{at:.5e} {level:g}", f"{at + CODE_EDGE:.5e} {new:g}"]
+            level = new
+        lines += [f"v{prefix}{index} {prefix}{index}_source 0 pwl({' '.join(points)})",
+                  f"r{prefix}{index} {prefix}{index}_source {prefix}{index} {CODE_SOURCE:g}"]
+    return lines
+
+
+def pulse_source(name, node, edges, vdd):
+    """A PWL logic signal behind 50 ohm, rising and falling at the given times."""
+    points = ["0 0"]
+    level = 0.0
+    for time in edges:
+        new = vdd - level
+        points += [f"{time:.5e} {level:g}", f"{time + 50e-12:.5e} {new:g}"]
+        level = new
+    return [f"v{name} {node}_source 0 pwl({' '.join(points)})", f"r{name} {node}_source {node} 50"]
+
+
+def common(env, title):
+    vdd = env["vdd"]
+    return [
+        title,
+        spice.includes(env, "line.spice"),
+        "vdd vdd 0 {vdd}",
+        f"vref refsrc 0 pulse(0 {vdd} 0.5n 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})",
+        "rref refsrc refclk 50",
+        "xref refclk ck vdd 0 ref_buf",
+        "cw_ck ck 0 20f $ wire estimate",
+        "cload_ck ck 0 40f $ the core's other clock inputs",
+        f"vband0 band0 0 {bit(BAND, 0) * vdd}",
+        f"vband1 band1 0 {bit(BAND, 1) * vdd}",
+        "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
+        "cw_vbn vbn 0 20f $ wire estimate",
+        "cw_vbp vbp 0 20f $ wire estimate",
+    ]
+
+
+def main_line(prefix, launch):
+    taps = " ".join(f"{prefix}{tap}" for tap in TAPS)
+    codes = " ".join(f"{prefix}c{index}" for index in range(7))
+    lines = [f"x{prefix}line ck {launch} {prefix}once {codes} vbn vbp {taps} vdd vdd vdd 0 line",
+             # once rises after the operating point, so the stage starts with nothing passed
+             f"v{prefix}once {prefix}once 0 pwl(0 0 10p {{vdd}})"]
+    lines += [f"x{prefix}load{tap} {prefix}{tap} vdd vdd 0 tap_load" for tap in TAPS]
+    return lines
+
+
+def replica_line(prefix):
+    taps = " ".join(f"{prefix}{tap}" for tap in TAPS)
+    codes = " ".join(f"{prefix}c{index}" for index in range(7))
+    lines = [f"x{prefix}line ck {prefix}req {codes} vbn vbp {taps} {prefix}load vdd vdd vdd 0 replica_line"]
+    lines += [f"x{prefix}load{tap} {prefix}{tap} vdd vdd 0 tap_load" for tap in TAPS]
+    return lines
+
+
+def finish(lines, stop, saved):
+    return "\n".join(lines + [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(f"v({name})" for name in saved),
+        f"tran {STEP / 2:.3e} {stop:.5e} 0 {STEP:.3e}",
+        "wrdata waves.txt " + " ".join(f"v({name})" for name in saved),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def match_deck(env):
+    vdd = env["vdd"]
+    lines = common(env, f"main against replica, band {BAND} code {MATCH_CODE}")
+    lines += main_line("m", "launch")
+    lines += pulse_source("launch", "launch", [MATCH_LAUNCH], vdd)
+    lines += code_sources("mc", [(0, MATCH_CODE)], vdd)
+    lines += replica_line("r")
+    lines += pulse_source("req", "rreq", [1e-9], vdd)
+    lines += code_sources("rc", [(0, MATCH_CODE)], vdd)
+    saved = ["mt0", "mt8", "rt0", "rt8", "rload"]
+    return finish(lines, MATCH_WINDOW[1], saved), saved
+
+
+def move_times(order):
+    """(bits change, request rises, request falls, new code) for every move of one deck.
+
+    Each deck moves the code at all eight instants, up and down in turn; the two decks take the
+    directions the other way round, so every instant sees both moves with both skews between them.
+    """
+    events = []
+    code = MOVE_CODES[0]
+    first_up = order == "bit6_first"
+    for instant in range(MOVE_INSTANTS):
+        change = MOVE_START + instant * (MOVE_EVENT + PERIOD / MOVE_INSTANTS)
+        up = (instant % 2 == 0) == first_up
+        code = MOVE_CODES[1] if up else MOVE_CODES[0]
+        events.append((change, change + MOVE_REQUEST, change + MOVE_RELEASE, code))
+    return events
+
+
+def move_deck(env, order):
+    vdd = env["vdd"]
+    skews = [MOVE_SKEW] * 6 + [0.0] if order == "bit6_first" else [0.0] * 6 + [MOVE_SKEW]
+    events = move_times(order)
+    start_code = MOVE_CODES[0] if order == "bit6_first" else MOVE_CODES[1]
+    lines = common(env, f"replica code change, {order}")
+    lines += replica_line("r")
+    changes = [(0, start_code)] + [(change, code) for change, _, _, code in events]
+    lines += code_sources("rc", changes, vdd, skews)
+    # the first request loads the starting code
+    requests = [1e-9, 8e-9]
+    for _, rise, fall, _ in events:
+        requests += [rise, fall]
+    lines += pulse_source("req", "rreq", requests, vdd)
+    saved = [f"r{tap}" for tap in TAPS] + ["rload"]
+    stop = events[-1][0] + MOVE_EVENT
+    return finish(lines, stop, saved), saved
+
+
+def settle_times(first, second):
+    """Launch edges and code changes of one settling deck, and what each first edge shows.
+
+    The first code is held from the start and the second for SETTLE_HOLD; then each code is
+    applied one logic cycle before its launch.
+    """
+    launch = SETTLE_HOLD + LOW_PHASE
+    edges = [launch]
+    changes = [(0, first)]
+    shows = [("held", first)]
+    plan = [(second, SETTLE_HOLD, "held"), (first, LOGIC_CYCLE, "changed"), (second, LOGIC_CYCLE, "changed")]
+    for code, lead, kind in plan:
+        change = launch + HELD_EDGE
+        launch = change + lead
+        edges += [change + CODE_LEAD, launch]
+        changes.append((change, code))
+        shows.append((kind, code))
+    return edges, changes, shows
+
+
+def settle_deck(env, first, second):
+    vdd = env["vdd"]
+    edges, changes, shows = settle_times(first, second)
+    lines = common(env, f"main line code settling, codes {first} and {second}")
+    lines += main_line("m", "launch")
+    lines += pulse_source("launch", "launch", edges, vdd)
+    lines += code_sources("mc", changes, vdd)
+    saved = ["mt0", "mt8"]
+    return finish(lines, edges[-1] + 3 * PERIOD, saved), saved, edges[::2], shows
+
+
+def simulate(env, name, text, saved):
+    folder = env["dir"] / name
+    spice.run(text, folder, name)
+    return measure.read_wrdata(folder / "waves.txt", [f"v({node})" for node in saved])
+
+
+def rises(waves, node, vdd):
+    return measure.crossings(*waves[f"v({node})"], vdd / 2, "rise")
+
+
+def first_after(edges, time, name):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise RuntimeError(f"{name}: no edge after {time:.4e} s")
+    return later[0]
+
+
+def match_figure(waves, vdd):
+    main0 = first_after(rises(waves, "mt0", vdd), MATCH_LAUNCH, "main tap 0")
+    main8 = first_after(rises(waves, "mt8", vdd), main0, "main tap 8")
+    load = rises(waves, "rload", vdd)
+    if load.size != 1:
+        raise RuntimeError(f"replica load rose {load.size} times, once expected")
+    mean, _ = measure.static_error(rises(waves, "rt0", vdd), rises(waves, "rt8", vdd), PERIOD, MATCH_WINDOW[0])
+    return {"main_delay": main8 - main0, "replica_delay": mean + PERIOD}
+
+
+def move_figure(waves, vdd, order):
+    events = move_times(order)
+    load_rise = rises(waves, "rload", vdd)
+    load_fall = measure.crossings(*waves["v(rload)"], vdd / 2, "fall")
+    if load_rise.size != len(events) + 1 or load_fall.size != len(events) + 1:
+        raise RuntimeError(f"load rose {load_rise.size} and fell {load_fall.size} times, "
+                           f"{len(events) + 1} expected")
+    for (change, rise, _, _), up, down in zip(events, load_rise[1:], load_fall[1:]):
+        if not rise < up < down < change + MOVE_EVENT:
+            raise RuntimeError(f"handshake of the move at {change:.4e} s out of its window")
+
+    # the delay must follow the code, so the move has really happened
+    tap0 = rises(waves, "rt0", vdd)
+    tap8 = rises(waves, "rt8", vdd)
+    settled = []
+    for change, _, _, code in events:
+        window = (change + MOVE_EVENT - 4 * PERIOD, change + MOVE_EVENT)
+        inside = tap8[(tap8 > window[0]) & (tap8 < window[1])]
+        mean, _ = measure.static_error(tap0, inside, PERIOD, window[0])
+        settled.append((code, mean + PERIOD))
+    slow = np.mean([delay for code, delay in settled if code == max(MOVE_CODES)])
+    fast = np.mean([delay for code, delay in settled if code == min(MOVE_CODES)])
+    if not 0 < slow - fast < 30e-12:
+        raise RuntimeError(f"code {max(MOVE_CODES)} is {(slow - fast) * 1e12:.1f} ps slower than "
+                           f"{min(MOVE_CODES)}; the move did not reach the line")
+
+    worst = 0.0
+    for tap in TAPS:
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(*waves[f"v(r{tap})"], vdd / 2, edge)
+            worst = max(worst, measure.edge_move(edges, PERIOD, MOVE_START - 2 * PERIOD))
+    return {"edge_move": worst, "step": slow - fast}
+
+
+def settle_figure(waves, vdd, launches, shows):
+    tap0 = rises(waves, "mt0", vdd)
+    tap8 = rises(waves, "mt8", vdd)
+    delays = []
+    for launch, (kind, code) in zip(launches, shows):
+        first = first_after(tap0, launch, "main tap 0")
+        last = first_after(tap8, first, "main tap 8")
+        delays.append((kind, code, last - first))
+    return delays
+
+
+def main():
+    env = spice.environment()
+    env["dir"].mkdir(parents=True, exist_ok=True)
+    vdd = env["vdd"]
+
+    runs = {"match": match_deck(env)}
+    for order in ("bit6_first", "bit6_last"):
+        runs[f"move_{order}"] = move_deck(env, order)
+    settle_plans = {}
+    for first, second in SETTLE_PAIRS:
+        text, saved, launches, shows = settle_deck(env, first, second)
+        runs[f"settle_{first}_{second}"] = (text, saved)
+        settle_plans[f"settle_{first}_{second}"] = (launches, shows)
+
+    # the slowest decks first, so that three processes finish together
+    order = [name for name in runs if name.startswith("move")] + [name for name in runs if not name.startswith("move")]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {name: pool.submit(simulate, env, name, *runs[name]) for name in order}
+        waves = {name: future.result() for name, future in futures.items()}
+
+    match = match_figure(waves["match"], vdd)
+    moves = {name: move_figure(waves[name], vdd, name[5:]) for name in runs if name.startswith("move")}
+    settle_error = 0.0
+    report = env["dir"] / "code_change.txt"
+    with report.open("w") as handle:
+        handle.write(f"corner {env['corner']}, band {BAND}\n")
+        handle.write(f"match code {MATCH_CODE}: main {match['main_delay'] * 1e12:.2f} ps, "
+                     f"replica {match['replica_delay'] * 1e12:.2f} ps\n")
+        for name, figure in moves.items():
+            handle.write(f"{name}: largest move {figure['edge_move'] * 1e12:.2f} ps, "
+                         f"step {figure['step'] * 1e12:.2f} ps\n")
+        for name, (launches, shows) in settle_plans.items():
+            delays = settle_figure(waves[name], vdd, launches, shows)
+            held = {code: delay for kind, code, delay in delays if kind == "held"}
+            for kind, code, delay in delays:
+                handle.write(f"{name}: {kind} code {code}: {delay * 1e12:.3f} ps\n")
+                if kind == "changed":
+                    settle_error = max(settle_error, abs(delay - held[code]))
+
+    results = {
+        "main_replica_ps": abs(match["main_delay"] - match["replica_delay"]) * 1e12,
+        "main_delay_ps": match["main_delay"] * 1e12,
+        "edge_move_ps": max(figure["edge_move"] for figure in moves.values()) * 1e12,
+        "code_step_ps": min(figure["step"] for figure in moves.values()) * 1e12,
+        "settle_error_ps": settle_error * 1e12,
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, RuntimeError, ValueError, KeyError) as error:
+        print(f"code: {error}", file=sys.stderr)
+        sys.exit(1)

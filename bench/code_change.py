@@ -20,25 +20,28 @@ TAPS = [f"t{k}" for k in range(9)]
 
 # main against replica
 MATCH_CODE = 32
-MATCH_LAUNCH = 31.9e-9
-MATCH_WINDOW = (24e-9, 36e-9)
+MATCH_LAUNCH = 21.9e-9
+MATCH_WINDOW = (14e-9, 26e-9)
 
-# live replica code change: the code moves at eight instants of a period, each time through the
-# whole handshake, and the next move waits until load has fallen
-MOVE_START = 20e-9
-MOVE_EVENT = 13e-9
-MOVE_REQUEST = 2e-9
-MOVE_RELEASE = 7.5e-9
+# live replica code change: the code moves up and down in turn at eight instants of a period,
+# each time through the whole handshake, and the next move waits until load has fallen; bit 6
+# arrives first at instants 0, 1, 4 and 5 and last at the others, so every direction meets
+# every skew twice
+MOVE_START = 10e-9
+MOVE_EVENT = 11.5e-9
+MOVE_REQUEST = 1.5e-9
+MOVE_RELEASE = 6.5e-9
 MOVE_INSTANTS = 8
 MOVE_SKEW = 400e-12
 MOVE_CODES = (63, 64)
 
-# code settling: launch rises in a low phase of ck; the code changes one logic cycle before it and
-# 1 ns before launch falls, as the decision's new code and the fall of launch_req share a logic edge
-SETTLE_PAIRS = [(0, 127), (63, 64)]
-SETTLE_HOLD = 100e-9
+# code settling: launch rises in a low phase of ck; the code changes one logic cycle before it
+# and 1 ns before launch falls, as the decision's new code and the fall of launch_req share a
+# logic edge. The held code is the one of the operating point, so it has been held longer than
+# any decision cycle.
+SETTLE_PAIRS = [(0, 127), (127, 0), (63, 64), (64, 63)]
 LOGIC_CYCLE = 8 * PERIOD
-LOW_PHASE = 1.9e-9
+FIRST_LAUNCH = 5.9e-9
 CODE_LEAD = 1e-9
 HELD_EDGE = 4e-9
 
@@ -54,17 +57,16 @@ def bit(code, index):
     return (code >> index) & 1
 
 
-def code_sources(prefix, changes, vdd, skews=None):
+def code_sources(prefix, changes, vdd):
     """One PWL source a bit behind a logic-like source resistance.
 
-    changes is a list of (time, code), the first at time 0; skews gives each bit's delay.
+    changes is a list of (time, code, skews), the first at time 0; skews gives each bit's delay.
     """
-    skews = skews or [0.0] * 7
     lines = []
     for index in range(7):
         level = bit(changes[0][1], index) * vdd
         points = [f"0 {level:g}"]
-        for time, code in changes[1:]:
+        for time, code, skews in changes[1:]:
             new = bit(code, index) * vdd
             if new == level:
                 continue
@@ -144,43 +146,38 @@ def match_deck(env):
     lines = common(env, f"main against replica, band {BAND} code {MATCH_CODE}")
     lines += main_line("m", "launch")
     lines += pulse_source("launch", "launch", [MATCH_LAUNCH], vdd)
-    lines += code_sources("mc", [(0, MATCH_CODE)], vdd)
+    lines += code_sources("mc", [(0, MATCH_CODE, None)], vdd)
     lines += replica_line("r")
     lines += pulse_source("req", "rreq", [1e-9], vdd)
-    lines += code_sources("rc", [(0, MATCH_CODE)], vdd)
+    lines += code_sources("rc", [(0, MATCH_CODE, None)], vdd)
     saved = ["mt0", "mt8", "rt0", "rt8", "rload"]
     return finish(lines, MATCH_WINDOW[1], saved), saved
 
 
-def move_times(order):
-    """(bits change, request rises, request falls, new code) for every move of one deck.
-
-    Each deck moves the code at all eight instants, up and down in turn; the two decks take the
-    directions the other way round, so every instant sees both moves with both skews between them.
-    """
+def move_times():
+    """(bits change, request rises, request falls, new code, skews) for every move."""
     events = []
-    code = MOVE_CODES[0]
-    first_up = order == "bit6_first"
     for instant in range(MOVE_INSTANTS):
         change = MOVE_START + instant * (MOVE_EVENT + PERIOD / MOVE_INSTANTS)
-        up = (instant % 2 == 0) == first_up
-        code = MOVE_CODES[1] if up else MOVE_CODES[0]
-        events.append((change, change + MOVE_REQUEST, change + MOVE_RELEASE, code))
+        code = MOVE_CODES[1] if instant % 2 == 0 else MOVE_CODES[0]
+        if instant % 4 < 2:
+            skews = [MOVE_SKEW] * 6 + [0.0]
+        else:
+            skews = [0.0] * 6 + [MOVE_SKEW]
+        events.append((change, change + MOVE_REQUEST, change + MOVE_RELEASE, code, skews))
     return events
 
 
-def move_deck(env, order):
+def move_deck(env):
     vdd = env["vdd"]
-    skews = [MOVE_SKEW] * 6 + [0.0] if order == "bit6_first" else [0.0] * 6 + [MOVE_SKEW]
-    events = move_times(order)
-    start_code = MOVE_CODES[0] if order == "bit6_first" else MOVE_CODES[1]
-    lines = common(env, f"replica code change, {order}")
+    events = move_times()
+    lines = common(env, "replica code change")
     lines += replica_line("r")
-    changes = [(0, start_code)] + [(change, code) for change, _, _, code in events]
-    lines += code_sources("rc", changes, vdd, skews)
+    changes = [(0, MOVE_CODES[0], None)] + [(change, code, skews) for change, _, _, code, skews in events]
+    lines += code_sources("rc", changes, vdd)
     # the first request loads the starting code
-    requests = [1e-9, 8e-9]
-    for _, rise, fall, _ in events:
+    requests = [1e-9, 5e-9]
+    for _, rise, fall, _, _ in events:
         requests += [rise, fall]
     lines += pulse_source("req", "rreq", requests, vdd)
     saved = [f"r{tap}" for tap in TAPS] + ["rload"]
@@ -189,29 +186,24 @@ def move_deck(env, order):
 
 
 def settle_times(first, second):
-    """Launch edges and code changes of one settling deck, and what each first edge shows.
-
-    The first code is held from the start and the second for SETTLE_HOLD; then each code is
-    applied one logic cycle before its launch.
-    """
-    launch = SETTLE_HOLD + LOW_PHASE
+    """Launch edges and code changes of one settling deck, and what each first edge shows."""
+    launch = FIRST_LAUNCH
     edges = [launch]
-    changes = [(0, first)]
+    changes = [(0, first, None)]
     shows = [("held", first)]
-    plan = [(second, SETTLE_HOLD, "held"), (first, LOGIC_CYCLE, "changed"), (second, LOGIC_CYCLE, "changed")]
-    for code, lead, kind in plan:
+    for code in (second, first):
         change = launch + HELD_EDGE
-        launch = change + lead
+        launch = change + LOGIC_CYCLE
         edges += [change + CODE_LEAD, launch]
-        changes.append((change, code))
-        shows.append((kind, code))
+        changes.append((change, code, [0.0] * 7))
+        shows.append(("changed", code))
     return edges, changes, shows
 
 
 def settle_deck(env, first, second):
     vdd = env["vdd"]
     edges, changes, shows = settle_times(first, second)
-    lines = common(env, f"main line code settling, codes {first} and {second}")
+    lines = common(env, f"main line code settling, code {first} held, then {second} and {first}")
     lines += main_line("m", "launch")
     lines += pulse_source("launch", "launch", edges, vdd)
     lines += code_sources("mc", changes, vdd)
@@ -246,14 +238,16 @@ def match_figure(waves, vdd):
     return {"main_delay": main8 - main0, "replica_delay": mean + PERIOD}
 
 
-def move_figure(waves, vdd, order):
-    events = move_times(order)
+def move_figure(waves, vdd):
+    events = move_times()
     load_rise = rises(waves, "rload", vdd)
     load_fall = measure.crossings(*waves["v(rload)"], vdd / 2, "fall")
+    # the synchroniser may come up with load high, and then it falls once before the first request
+    load_fall = load_fall[load_fall > load_rise[0]] if load_rise.size else load_fall
     if load_rise.size != len(events) + 1 or load_fall.size != len(events) + 1:
         raise RuntimeError(f"load rose {load_rise.size} and fell {load_fall.size} times, "
                            f"{len(events) + 1} expected")
-    for (change, rise, _, _), up, down in zip(events, load_rise[1:], load_fall[1:]):
+    for (change, rise, _, _, _), up, down in zip(events, load_rise[1:], load_fall[1:]):
         if not rise < up < down < change + MOVE_EVENT:
             raise RuntimeError(f"handshake of the move at {change:.4e} s out of its window")
 
@@ -261,7 +255,7 @@ def move_figure(waves, vdd, order):
     tap0 = rises(waves, "rt0", vdd)
     tap8 = rises(waves, "rt8", vdd)
     settled = []
-    for change, _, _, code in events:
+    for change, _, _, code, _ in events:
         window = (change + MOVE_EVENT - 4 * PERIOD, change + MOVE_EVENT)
         inside = tap8[(tap8 > window[0]) & (tap8 < window[1])]
         mean, _ = measure.static_error(tap0, inside, PERIOD, window[0])
@@ -276,7 +270,7 @@ def move_figure(waves, vdd, order):
     for tap in TAPS:
         for edge in ("rise", "fall"):
             edges = measure.crossings(*waves[f"v(r{tap})"], vdd / 2, edge)
-            worst = max(worst, measure.edge_move(edges, PERIOD, MOVE_START - 2 * PERIOD))
+            worst = max(worst, measure.edge_move(edges, PERIOD, MOVE_START - PERIOD / 2))
     return {"edge_move": worst, "step": slow - fast}
 
 
@@ -296,45 +290,40 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
 
-    runs = {"match": match_deck(env)}
-    for order in ("bit6_first", "bit6_last"):
-        runs[f"move_{order}"] = move_deck(env, order)
+    runs = {"move": move_deck(env), "match": match_deck(env)}
     settle_plans = {}
     for first, second in SETTLE_PAIRS:
         text, saved, launches, shows = settle_deck(env, first, second)
         runs[f"settle_{first}_{second}"] = (text, saved)
         settle_plans[f"settle_{first}_{second}"] = (launches, shows)
 
-    # the slowest decks first, so that three processes finish together
-    order = [name for name in runs if name.startswith("move")] + [name for name in runs if not name.startswith("move")]
+    # the longest decks first, so that the processes finish together
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futures = {name: pool.submit(simulate, env, name, *runs[name]) for name in order}
+        futures = {name: pool.submit(simulate, env, name, *deck) for name, deck in runs.items()}
         waves = {name: future.result() for name, future in futures.items()}
 
     match = match_figure(waves["match"], vdd)
-    moves = {name: move_figure(waves[name], vdd, name[5:]) for name in runs if name.startswith("move")}
-    settle_error = 0.0
+    move = move_figure(waves["move"], vdd)
+    delays = {name: settle_figure(waves[name], vdd, *plan) for name, plan in settle_plans.items()}
+    held = {code: delay for rows in delays.values() for kind, code, delay in rows if kind == "held"}
+    settle_error = max(abs(delay - held[code]) for rows in delays.values()
+                       for kind, code, delay in rows if kind == "changed")
+
     report = env["dir"] / "code_change.txt"
     with report.open("w") as handle:
         handle.write(f"corner {env['corner']}, band {BAND}\n")
         handle.write(f"match code {MATCH_CODE}: main {match['main_delay'] * 1e12:.2f} ps, "
                      f"replica {match['replica_delay'] * 1e12:.2f} ps\n")
-        for name, figure in moves.items():
-            handle.write(f"{name}: largest move {figure['edge_move'] * 1e12:.2f} ps, "
-                         f"step {figure['step'] * 1e12:.2f} ps\n")
-        for name, (launches, shows) in settle_plans.items():
-            delays = settle_figure(waves[name], vdd, launches, shows)
-            held = {code: delay for kind, code, delay in delays if kind == "held"}
-            for kind, code, delay in delays:
+        handle.write(f"move: largest {move['edge_move'] * 1e12:.2f} ps, step {move['step'] * 1e12:.2f} ps\n")
+        for name, rows in delays.items():
+            for kind, code, delay in rows:
                 handle.write(f"{name}: {kind} code {code}: {delay * 1e12:.3f} ps\n")
-                if kind == "changed":
-                    settle_error = max(settle_error, abs(delay - held[code]))
 
     results = {
         "main_replica_ps": abs(match["main_delay"] - match["replica_delay"]) * 1e12,
         "main_delay_ps": match["main_delay"] * 1e12,
-        "edge_move_ps": max(figure["edge_move"] for figure in moves.values()) * 1e12,
-        "code_step_ps": min(figure["step"] for figure in moves.values()) * 1e12,
+        "edge_move_ps": move["edge_move"] * 1e12,
+        "code_step_ps": move["step"] * 1e12,
         "settle_error_ps": settle_error * 1e12,
     }
     for name, value in results.items():

@@ -181,7 +181,7 @@ def move_deck(env):
         requests += [rise, fall]
     lines += pulse_source("req", "rreq", requests, vdd)
     saved = [f"r{tap}" for tap in TAPS] + ["rload"]
-    stop = events[-1][0] + MOVE_EVENT
+    stop = events[-1][0] + MOVE_EVENT + 4 * PERIOD
     return finish(lines, stop, saved), saved
 
 
@@ -256,7 +256,9 @@ def move_figure(waves, vdd):
     tap8 = rises(waves, "rt8", vdd)
     settled = []
     for change, _, _, code, _ in events:
-        window = (change + MOVE_EVENT - 4 * PERIOD, change + MOVE_EVENT)
+        # the move has passed tap 8 within about five periods of the rise of load, and the next
+        # move reaches tap 8 no sooner
+        window = (change + MOVE_EVENT, change + MOVE_EVENT + 3 * PERIOD)
         inside = tap8[(tap8 > window[0]) & (tap8 < window[1])]
         mean, _ = measure.static_error(tap0, inside, PERIOD, window[0])
         settled.append((code, mean + PERIOD))

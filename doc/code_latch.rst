@@ -61,19 +61,19 @@ on every edge, as on the replica.
 Replica and lanes
 ~~~~~~~~~~~~~~~~~
 
-The latch at unit k opens for about 100 to 200 ps just after unit k's ``outp`` rises, and takes
-the code of unit k - 1. That code changed one unit delay earlier, after unit k - 1's own rising
-edge, so it is settled when latch k opens. A new code therefore travels down the line with one
-rising edge: that edge sees the old code in every unit, and the falling edge after it and every
-later edge see the new code in every unit. No edge sees a code that is partly old and partly new.
+The latch at unit k opens just after unit k's ``outp`` rises and takes the code of unit k - 1.
+That code changed one unit delay earlier, after unit k - 1's own rising edge, so it is settled
+when latch k opens. A new code therefore travels down the line with one rising edge: that edge
+sees the old code in every unit, and the falling edge after it and every later edge see the new
+code in every unit. No edge sees a code that is partly old and partly new. The latch depends
+only on its own unit's edges, so the same timing holds for any unit delay and clock, as long as
+the bank has settled before the unit's next edge arrives at its input, half a period minus one
+unit delay after its own crossing (750 ps at tt and 500 MHz, 625 ps at lock and 600 MHz).
 
-The bank of unit k changes about 100 ps after unit k's output has crossed. Its next edge arrives
-at its input half a period after its last one, that is three unit delays later when the line is
-locked, or at least 350 ps before lock (unit delay 480 ps against a 833 ps half-period at
-600 MHz). The change must be complete by then and its charge disturbance (a bank bit that
-connects while its output is high pulls the output down through the cell) must have recovered.
-The latch depends only on its own unit's edges, so it serves unit delays of 180 to 320 ps and
-400 to 600 MHz alike.
+The bank is not settled in time. In a probe run at tt of the previous clock generator (one more
+stage before the pulse) the bank of unit 3 changed 440 ps after its ``outp`` crossed, and the
+equalisers of the released cells then have a few hundred ps before the next falling edge, far
+less than they need (see the results). The final generator was not probed.
 
 Handshake
 ~~~~~~~~~
@@ -85,7 +85,8 @@ handshake:
    then raises ``rep_req``;
 #. the line's two flops, clocked by tap 0 (falling edge), bring ``rep_req`` to ``load``;
 #. while ``load`` is high the line register is open, and ``code_rep`` passes to latch 1 once,
-   about half a period after a tap-0 edge, well clear of latch 1's pulse;
+   just after ``load`` rises (270 ps after tap 0 falls at tt and 500 MHz, so about 1 ns before
+   latch 1 next opens);
 #. ``rep_ack`` is the replica's ``load``. The logic lowers ``rep_req`` once it sees ``rep_ack``
    high, and changes ``code_rep`` again only after ``rep_ack`` has fallen.
 
@@ -112,3 +113,69 @@ output inverter                1 / 2            bit 0 drives about 25 fF of bank
                                                 under 60 ps
 wire estimate                  1 fF per clock input, 3 fF per output
 =============================  ===============  ==================================================
+
+Bench
+-----
+
+``bench/code_change.py`` (bench ``code``) runs three cases on transistors, each line biased by
+``bias_gen`` in band 0, clocked at 500 MHz from a 50 ohm source through ``ref_buf``, with a
+``tap_load`` (a gate and a lane input stage) on every tap. Codes come from PWL sources with
+100 ps edges behind 1 kohm, and ``launch`` and ``rep_req`` behind 50 ohm. The decks run side by
+side, at most ``RUBATO_JOBS`` at a time (3 unless set).
+
+================  ==================================================================================
+case              what is run and what is printed
+================  ==================================================================================
+main against      a main line and a replica line on one bias generator, both at code 32. The main
+replica (DR13)    line's first edge after ``launch`` rises at 21.9 ns, tap 0 to tap 8, against the
+                  replica's mean tap 0 to tap 8 delay from 14 to 26 ns; ``main_replica_ps`` is the
+                  absolute difference
+code change       a replica line on a continuous clock. ``code_rep`` moves 63 to 64 and back at
+(DR14)            eight instants spread over one period (one eighth of a period apart), each
+                  through the whole handshake; bit 6 arrives 400 ps ahead of bits 0 to 5 at four
+                  instants and 400 ps behind them at the other four, so each direction meets each
+                  skew twice. ``edge_move_ps`` is the largest difference between one period and
+                  the time from one rising (or falling) edge of a tap to the next, so a move of
+                  one code counts as its step, a one-cycle glitch counts in full, and the drift
+                  of the bias counts too. The bench fails if ``load`` does not
+                  rise and fall once inside each move's window, or if code 64 is not slower than
+                  code 63 by less than 30 ps
+code settling     a main line that starts at one code, launches once, then gets the other code
+                  16 ns (one logic cycle) before its next launch and 1 ns before ``launch`` falls,
+                  and then the first code again in the same way, for 0 and 127, 127 and 0, 63 and
+                  64, 64 and 63. ``settle_error_ps`` is the largest difference between the first
+                  edge after a change and the first edge of the same code at the operating point
+================  ==================================================================================
+
+The held code of the settling case is the code of the operating point, that is the line's DC
+state at that code. It stands for a code held for 100 ns; a 100 ns hold was not simulated,
+because every nanosecond of an idle line costs as much as a running one at the 10 ps time step.
+
+Results
+-------
+
+Schematic, tt only. The match and move decks ran inside ``signoff sim signoff/rubato.toml code
+--corner tt`` (two decks at a time), which reached its 30 minute limit before the settling decks
+started; their waves were measured afterwards with the bench's own functions. The settling decks
+were then run one by one from ``bench/code_change.py`` with the same header and cells. ss_hot and
+ff_cold were not run.
+
+==================================  ==========  ======  ==========================================
+figure                              tt          limit   run
+==================================  ==========  ======  ==========================================
+``main_replica_ps``                 18.2        2       match deck: main 2106.6 ps, replica 2088.4
+``edge_move_ps``                    393         15      move deck
+code 64 minus code 63, settled      6 to 7 ps           move deck, tap 8 minus tap 0
+``settle_error_ps``                 SETTLE      1       settling decks
+==================================  ==========  ======  ==========================================
+
+The replica's line delay at code 32 rose by 0.4 ps a cycle over the window, as the bias moved
+with the running line, so ``main_replica_ps`` depends a little on the window. The handshake
+worked every time: ``load`` rose 2.5 to 4.6 ns after ``rep_req`` and fell 3.6 ns after it, and
+the replica's delay followed the code (63: 2410.1 to 2411.3 ps, 64: 2416.0 to 2418.2 ps).
+
+Every large move in the move deck follows a move from 63 to 64: the first falling edge after the
+code has passed is late by 12 ps at tap 1, 37 at tap 2, 86 at tap 3 and 393 ps at tap 8, and the
+rising edge after it is late by up to 37 ps. Moves from 64 to 63 and the skew of the bits changed
+nothing that shows, since the handshake holds ``code_rep`` still while the register is open. The
+failure notes give the cause.

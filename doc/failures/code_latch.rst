@@ -41,3 +41,21 @@ the pass gates a little and disturbed the stored bits while the code at their in
 Fix: the pulse is timed from ``ck`` alone (two inverters to its start, three more to its end), and
 the ``ckb`` input drives a copy of the first stage, so both unit outputs keep the same load. Each
 bit got its own feedback inverter, so the pulse need only outlast the pass gate and one inverter.
+
+A code step moved the falling edge after it by about 50 ps a unit
+------------------------------------------------------------------
+
+Seen: on the running replica at tt (bench ``code``, schematic) every move from 63 to 64 delayed
+the next falling edge by about 50 ps in each unit, 393 ps at tap 8, and the rising edge after it
+by up to 37 ps. The moves from 64 to 63 moved no edge by more than a few ps. The code itself
+arrived whole: code 64 ran 7 ps slower than 63 once the move had passed.
+
+Cause, not yet confirmed by a run: the latch changes the bank about 400 ps after its unit's
+``outp`` has crossed, while ``outp`` is high. Bits 0 to 5 are released there with their plates
+at ground, and the equaliser pfets of the bank (0.42 um, "about 5 ns" in the delay unit's page)
+cannot bring the plates up to ``outp`` in the 600 ps before the unit's next falling edge, so the
+released cells act as still switched in on that edge, together with the new bit 6.
+
+Fix, not made: change the bank earlier after the edge, and give the delay unit equalisers that
+settle within a third of the time between edges (the delay unit is being redesigned, and this
+figure is its requirement). Until then ``code_change`` is unmet.

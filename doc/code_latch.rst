@@ -21,7 +21,7 @@ Ports
 port      direction  function
 ========  =========  ==========================================================
 ck        in         the unit's ``outp``; the latch opens just after it rises
-ckb       in         the unit's ``outn``; the same gate as ``ck``, and the end of the pulse
+ckb       in         the unit's ``outn``; the same load as ``ck``, otherwise unused
 follow    in         high: the latch is open (main line and line register)
 d0 .. d6  in         code from the unit before, or from the line register
 b0 .. b6  out        code to the unit's bank and to the next latch
@@ -42,18 +42,18 @@ its latch, a tap buffer on every tap, and a two-flop synchroniser (``dff``) cloc
 every other tap. The reference paths of the detectors carry the same extra buffer, so the input
 stage of a reference path sees the load of a line's input stage.
 
-===============  ==========================  ================  ===================
-line             unit latches (``follow``)   register opens    synchroniser input
-===============  ==========================  ================  ===================
-main             open                        always            tied low
-replica, lanes   pulse after the rising edge  while ``load``    ``rep_req``
-===============  ==========================  ================  ===================
+===============  ============================  ================  ===================
+line             unit latches (``follow``)     register opens    synchroniser input
+===============  ============================  ================  ===================
+main             open                          always            tied low
+replica, lanes   pulse after the rising edge   while ``load``    ``rep_req``
+===============  ============================  ================  ===================
 
 Main line
 ~~~~~~~~~
 
 Every latch of the main line is open, so ``code_main`` ripples through the register and the
-eight latches (about 0.6 ns at tt) as soon as the logic changes it. The logic changes
+eight latches as soon as the logic changes it. The logic changes
 ``code_main`` only between decisions and one logic cycle before ``launch`` rises, so the bank is
 settled when the launched edge enters the line. The latches still switch their clock generators
 on every edge, as on the replica.
@@ -96,23 +96,41 @@ Each lane has its own synchroniser and takes the code within a tap-0 cycle of th
 Devices
 -------
 
-=============================  ===============  ==================================================
-device                         W / L (um)       reason
-=============================  ===============  ==================================================
-``ck``, ``ckb`` inverters      0.42 / 0.84 n/p  about 1.5 fF on each unit output, trip near mid-supply
-copies on ``ckb``              as on ``ck``     keep both inputs' Miller load equal
-five delay inverters           0.42 n, 0.84 p;  two falling outputs through 0.3 um nfets set the
-                               two nfets 0.3    pulse width; pfets stay at 0.15 um, where their
-                               long             threshold is normal
-``open`` gate                  1.68 n, 1.68 and drives seven pass gates and the ``open_bar``
-                               3.36 p           inverter; ``ck`` reaches it through one inverter
-``open_bar`` inverter          0.84 / 1.68      seven pass gates
-pass, hold gates               0.42 / 0.15      minimum; the previous latch drives them
-store, feedback inverters      0.42 / 0.84      minimum; the pulse need only outlast them
-output inverter                1 / 2            bit 0 drives about 25 fF of bank switches, edge
-                                                under 60 ps
-wire estimate                  1 fF per clock input, 3 fF per output
-=============================  ===============  ==================================================
+Widths in um, every device 0.15 um long unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - width
+     - reason
+   * - ``ck``, ``ckb`` inverters
+     - n 0.42, p 0.84
+     - about 1.5 fF on each unit output, trip near mid-supply
+   * - copies on ``ckb``
+     - as on ``ck``
+     - keep the Miller load of both inputs equal
+   * - five delay inverters
+     - n 0.42, p 0.84
+     - two falling outputs through 0.3 um nfets set the pulse width; pfets stay at 0.15 um, where their threshold is normal
+   * - ``open`` gate
+     - n 1.68, p 1.68, 3.36
+     - drives seven pass gates and the ``open_bar`` inverter; ``ck`` reaches it through one inverter
+   * - ``open_bar`` inverter
+     - n 0.84, p 1.68
+     - seven pass gates
+   * - pass and hold gates
+     - n 0.42, p 0.42
+     - minimum; the previous latch drives them
+   * - store and feedback inverters
+     - n 0.42, p 0.84
+     - minimum; the pulse need only outlast them
+   * - output inverter
+     - n 1, p 2
+     - bit 0 drives about 25 fF of bank switches
+   * - wire estimates
+     -
+     - 1 fF on each clock input, 3 fF on each output
 
 Bench
 -----
@@ -171,11 +189,27 @@ code 64 minus code 63, settled      6 to 7 ps           move deck, tap 8 minus t
 
 The replica's line delay at code 32 rose by 0.4 ps a cycle over the window, as the bias moved
 with the running line, so ``main_replica_ps`` depends a little on the window. The handshake
-worked every time: ``load`` rose 2.5 to 4.6 ns after ``rep_req`` and fell 3.6 ns after it, and
+worked every time: ``load`` rose 2.3 to 4.1 ns after ``rep_req`` rose and fell 2.3 to 4.1 ns after it fell, and
 the replica's delay followed the code (63: 2410.1 to 2411.3 ps, 64: 2416.0 to 2418.2 ps).
 
 Every large move in the move deck follows a move from 63 to 64: the first falling edge after the
-code has passed is late by 12 ps at tap 1, 37 at tap 2, 86 at tap 3 and 393 ps at tap 8, and the
+code has passed is late by 12 ps at tap 1, 37 at tap 2, 86 at tap 3 and 393 ps at tap 8, at
+all four such moves, with bit 6 first and with bit 6 last, and the
 rising edge after it is late by up to 37 ps. Moves from 64 to 63 and the skew of the bits changed
 nothing that shows, since the handshake holds ``code_rep`` still while the register is open. The
 failure notes give the cause.
+
+Settling decks at tt (first edge, tap 0 to tap 8):
+
+==========================  ===========  ===========================  ===========================
+code                        held (ps)    after a change, deck 1 (ps)  after a change, deck 2 (ps)
+==========================  ===========  ===========================  ===========================
+0 (after 127)               1753.10      1750.71                      1750.57
+127 (after 0)               3173.27      3174.47                      3174.54
+SETTLE_ROWS
+==========================  ===========  ===========================  ===========================
+
+The held edge is the first edge after the operating point, 5.9 ns into the run, and the changed
+edges follow earlier edges in the same line. Part of the difference may therefore be the line's
+first edge after the operating point rather than the settling of the bank; no run separates the
+two.

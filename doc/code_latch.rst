@@ -184,7 +184,7 @@ figure                              tt          limit   run
 ``main_replica_ps``                 18.2        2       match deck: main 2106.6 ps, replica 2088.4
 ``edge_move_ps``                    393         15      move deck
 code 64 minus code 63, settled      6 to 7 ps           move deck, tap 8 minus tap 0
-``settle_error_ps``                 SETTLE      1       settling decks
+``settle_error_ps``                 2.99        1       settling decks (64 after 63)
 ==================================  ==========  ======  ==========================================
 
 The replica's line delay at code 32 rose by 0.4 ps a cycle over the window, as the bias moved
@@ -206,7 +206,8 @@ code                        held (ps)    after a change, deck 1 (ps)  after a ch
 ==========================  ===========  ===========================  ===========================
 0 (after 127)               1753.10      1750.71                      1750.57
 127 (after 0)               3173.27      3174.47                      3174.54
-SETTLE_ROWS
+63 (after 64)               2451.41      2453.24                      2453.13
+64 (after 63)               2464.86      2461.87                      2462.05
 ==========================  ===========  ===========================  ===========================
 
 The held edge is the first edge after the operating point, 5.9 ns into the run, and the changed

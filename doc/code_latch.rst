@@ -175,7 +175,7 @@ Results
 Schematic, tt only. The match and move decks ran inside ``signoff sim signoff/rubato.toml code
 --corner tt`` (two decks at a time), which reached its 30 minute limit before the settling decks
 started; their waves were measured afterwards with the bench's own functions. The settling decks
-were then run one by one from ``bench/code_change.py`` with the same header and cells. ss_hot and
+were then run two at a time from ``bench/code_change.py`` with the same header and cells. ss_hot and
 ff_cold were not run.
 
 ==================================  ==========  ======  ==========================================

@@ -234,7 +234,7 @@ def deck(args, library):
               ".model logic_zero d_pulldown"]
 
     lines += ["xcore refclk rst_n launch_req bias_en band0 band1",
-              "+ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6 vdd_sync rep_ack",
+              "+ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6",
               "+ clk_logic up5 up6 up7 up8 dn5 dn6 dn7 dn8",
               "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8",
               "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]

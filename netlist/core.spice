@@ -7,7 +7,6 @@
 xin ck vdd_in vss rp rn vdd_in vss in_stage
 xdummy rp rn dp dn vss vss vss vss vss vss vss vss vdd_in vdd_in vss delay_unit
 xtap rp rn rt vdd_tap vss tap_buf
-xsync_clock rp rn rs vdd_tap vss tap_buf $ stands for the synchroniser's clock buffer of every line
 xgate rt arm rg vdd_det vss gate
 xlane rt vss vss lp ln vdd_lane vss in_stage
 .ends ref_path
@@ -59,7 +58,7 @@ xd8 ref8 fb8 ck up8 dn8 vdd_det vss detector
 .ends detection
 
 .subckt core refclk rst_n launch_req bias_en band0 band1
-+ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6 rep_req rep_ack
++ cm0 cm1 cm2 cm3 cm4 cm5 cm6 cr0 cr1 cr2 cr3 cr4 cr5 cr6
 + clk_logic up5 up6 up7 up8 dn5 dn6 dn7 dn8
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
 + vdd_clk vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det
@@ -80,10 +79,9 @@ xdetection ck launch_req vbn vbp cm0 cm1 cm2 cm3 cm4 cm5 cm6
 + up5 up6 up7 up8 dn5 dn6 dn7 dn8
 + vdd_sync vdd_main_in vdd_main vdd_main_tap vdd_ref_in vdd_ref_tap vdd_det vdd_lane vss detection
 
-* replica line, always running; its code comes through the handshake on rep_req and rep_ack
-xrep ck rep_req cr0 cr1 cr2 cr3 cr4 cr5 cr6 vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 rep_ack
-+ vdd_rep_in vdd_rep vdd_rep_tap vss replica_line
-cw_rep_ack rep_ack vss 10f $ wire estimate
+* replica line, always running
+xrep ck vdd_rep_in vss cr0 cr1 cr2 cr3 cr4 cr5 cr6 vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8
++ vdd_rep_in vdd_rep vdd_rep_tap vss line
 xpl0 ph0 vdd_det vdd_lane vss tap_load
 xpl1 ph1 vdd_det vdd_lane vss tap_load
 xpl2 ph2 vdd_det vdd_lane vss tap_load

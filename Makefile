@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch mismatch-200
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -54,7 +54,10 @@ clean:
 loop-whole: setup
 	LOOP_WHOLE_CYCLES=20 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-# the mismatch rows on 200 samples each at tt, outside CI
+# the mismatch rows at tt, outside CI: the specification's 20 samples, and 200
 JOBS ?= $(shell nproc)
+mismatch: setup
+	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
+
 mismatch-200: setup
-	$(SIGNOFF) sim $(CONFIG) taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200
+	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200

@@ -1,12 +1,17 @@
 Mismatch benches
 ================
 
-The sign-off benches ``taps`` (``bench/taps.py``) and ``lanes`` (``bench/lanes.py``) judge rows
+The benches ``taps`` (``bench/taps.py``) and ``lanes`` (``bench/lanes.py``) measure rows
 tap_spacing and lane_skew. Each run of either bench is one mismatch sample: ``signoff`` writes
 the ``tt_mm`` models and the sample's seed into ``$SIGNOFF_HEADER``, and no deck sets a seed of
 its own. A sample first finds its own lock point, as the loop would, on its own main line, and
 then runs the replica line or four lane lines at that point on a continuous 500 MHz clock. The
 rows are judged at tt only, where the samples are drawn.
+
+Twenty samples of both benches take hours on this machine (see the run times below), so they
+run outside CI from ``bench/mismatch.toml``: ``make mismatch`` runs the specification's 20
+samples of each, and ``make mismatch-200`` runs 200. Rows tap_spacing and lane_skew stand on the
+pending list with the figures below until the benches fit CI.
 
 Lock search
 -----------
@@ -95,7 +100,7 @@ leaves the skew alone. The bench also prints the lock search's figures and wall 
 Results
 -------
 
-From ``signoff sim signoff/rubato.toml taps --corner tt --samples 2 -j 1`` (schematic, 500 MHz,
+From ``signoff sim signoff/rubato.toml taps --corner tt --samples 2 -j 1`` on the previous delay unit (0.3 um switches), made while the bench was listed there (schematic, 500 MHz,
 2 samples). The samples locked on band 0 at codes 17 and 23 with the main line's first edge
 2004.2 and 2006.3 ps there.
 
@@ -127,7 +132,7 @@ budget's unit σ of 2 ps, so the row would still be missed on the present unit. 
 last-tap error, -12.56 and -2.35 ps, is of the size that the design review expects between the
 main line and the replica of one part (about 12 ps rms).
 
-From ``signoff sim signoff/rubato.toml lanes --corner tt --samples 2 -j 1`` (schematic, 500 MHz),
+From ``signoff sim signoff/rubato.toml lanes --corner tt --samples 2 -j 1`` on the previous delay unit (0.3 um switches), made while the bench was listed there (schematic, 500 MHz),
 sample 2 only: the run was stopped while sample 1 was in its lock search, so the run gave no
 verdict. Sample 2 locked on band 0 at code 23, as in the taps run, and its four lanes' tap-8
 edges came 6538.4, 6540.8, 6545.1 and 6537.8 ps after the start in the first timed cycle.

@@ -48,32 +48,32 @@ First review
      - The out-of-range flags measured the line's reach, not the frequency range.
      - blocks range, harmonic
      - Frequency monitor on ``pclk`` beside the reach test.
-     - Not covered yet: the frequency monitor and rows range and harmonic are not built.
+     - The frequency monitor is in the logic (logic bench, a 650 MHz case), the model's range sweep (row range, every corner) and bench ``harmonic`` (tt) judge it.
    * - DR6
      - A bank LSB of one MIM cell needed a 1.8 pF node; mixed cell sizes made the code non-monotonic.
      - blocks static_phase_error
      - Every bit from the 2 by 2 um cell; bits 0 to 3 as capacitive dividers.
-     - Bench ``line`` prints monotonicity and the largest step at every corner. The step is 11.2 ps at tt and 15.4 ps at ss_hot, over the 10 ps budget.
+     - Bench ``line`` prints monotonicity and the step at the lock code at every corner. The line is monotonic at every corner; the step read at the lock code (11 to 18 ps) is taken on a drifting filtered bias and stands on the pending list.
    * - DR7
      - A 1.55:1 bank with four bands could not cover the corners.
      - blocks band_cover, band_overlap
      - Span 1.75 to 1.85, band ratio at most 1.14, corner spread at most 1.6:1.
-     - Bench ``line`` (rows band_cover, band_overlap). Not met: no band covers the range at ss_hot, and tt is 3 codes short.
+     - Bench ``line`` (rows band_cover, band_overlap), met at every corner with 0.15 um switches and bands that move the delay.
    * - DR8
      - The temperature ramp pinned the code with the band kept.
      - blocks ramp rows
      - Drift at most 15 %; band chosen by the room it leaves.
-     - Not covered yet: the model ramp is not built. The band rule is in the logic and its bench.
+     - Bench ``model`` (rows ramp_lol and ramp_error, every corner, locked at each end of the ramp). Forcing each candidate band in turn is not run yet.
    * - DR9
      - The replica rule traded ramp_error against replica_still.
      - blocks ramp_error or replica_still
      - Replica follows the average of recent locked codes with one code of hysteresis.
-     - Not covered yet: the averaging rule and the model rows are not built.
+     - The averaging rule is in the logic and the model machine (logic bench, dither case); bench ``model`` judges replica_still with the lock point on a code boundary.
    * - DR10
      - The mismatch budget failed lane_skew on its own numbers.
      - blocks lane_skew
      - Unit sigma at most 2 ps; large starving devices; long switching devices.
-     - Not covered yet: device sizes follow the fix, and the taps and lanes benches are not built.
+     - Benches ``taps`` and ``lanes``, built and run outside CI (``make mismatch``), because 20 samples take hours here. Rows tap_spacing and lane_skew are pending with their figures.
    * - DR11
      - The loop bench would overrun the CI budget.
      - blocks lock rows by time-out
@@ -115,7 +115,7 @@ Second review
    * - R4
      - The shared bias drives about 27 pF; 80 ns of start-up and 48 ns a band were too short, so the band search judged tap 8 on a moving bias.
      - breaks function
-     - The logic waits ``BIAS_WAIT`` logic cycles after enable and after every band change. The bias generator loaded by 48 units settles to 0.5 % in 1.16 us after enable and 565 ns after a band change at ss_hot, so ``BIAS_WAIT`` is 96 cycles (1.28 us at 600 MHz); the model uses the same wait.
+     - The logic waits ``BIAS_WAIT`` logic cycles after enable and ``BAND_WAIT`` after every band change. The bias generator loaded by 48 units settled to 0.5 % in 1.16 us after enable and 565 ns after a band change at ss_hot (previous bias generator), so ``BIAS_WAIT`` is 96 cycles and ``BAND_WAIT`` 43, both counted at 600 MHz; the model uses the same waits.
      - Fixed in the logic and the model. The settling is measured by the bias generator bench; a transistor cold start with lanes attached is not run yet.
    * - R5
      - At a 1000 to 1250 MHz reference the logic clock is 125 to 156 MHz, while the flow would be constrained for 75 MHz, and div8 was specified only to 600 MHz.
@@ -127,3 +127,99 @@ Second review
      - blocks ramp rows
      - Tap 8 is measured in each band at code 54; the slowest band still early there is taken (band 0 if none), and codes 0 and 127 are checked in that band only.
      - Fixed in the logic and the model; the logic bench checks the band of every cold start.
+
+Review of the revision after the first loop
+-------------------------------------------
+
+The first loop on transistors locked at tt and ff_cold but not at ss_hot. The revised plan
+(minimum-length switches, starving devices that set the current, code latches, bias settling,
+a decision every two logic cycles) was read once more by calculation. Its five findings, and the
+repairs that the review of the first loop asked for, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR13
+     - Code latches on the replica and lanes but not on the main line make the replica about 30 ps
+       slower than the main line at one code.
+     - blocks static_phase_error
+     - A ``code_latch`` at every unit of every line, so all unit outputs carry the same load.
+     - Not covered yet. The latch and the code bench were built (main against replica 18.2 ps at
+       tt on the previous unit, limit 2 ps) and are kept out of the lines until their rows are met;
+       see the pending list (``replica_code_retiming``).
+   * - DR14
+     - Latches clocked at eight phases can catch a half-changed code, and phases 5 to 8 jump
+       79 ps for a cycle.
+     - breaks function
+     - A line register on tap 0 takes ``code_rep`` through a four-phase handshake, and each unit's
+       latch takes the previous unit's code on its own edge.
+     - The logic drives ``rep_req`` and reads ``rep_ack`` (logic bench). The transistor case of the
+       code bench moved edges by 393 ps on a 63 to 64 change at tt (limit 15 ps), because the bank's
+       released cells do not settle between edges; not covered yet, on the pending list.
+   * - DR15
+     - The bias generator's noise is common to every unit and adds linearly, about 6 ps against 3.
+     - blocks jitter
+     - ``vbn`` and ``vbp`` filtered by res_xhigh_po resistors into the lines' gate capacitance, with
+       a self-timed bypass while the bias settles; the estimate runs on a whole line with the real
+       bias generator.
+     - Bench ``jitter`` (row jitter, ss_hot) prints the common and the own parts apart.
+   * - DR16
+     - Span, D(0) window and band ratio did not close at their own limits.
+     - blocks band_cover or static_phase_error
+     - Span 1.75 to 1.78, bands 1.11 to 1.12 apart, one band's corner spread at most 1.5:1, band 0
+       at ss_hot early at code 54 at 500 MHz.
+     - Bench ``line`` prints span, band ratios, D(0) of every band and whether band 0 is early at
+       code 54, at every corner. band_cover and band_overlap are met at every corner; the span
+       (1.65 to 1.74), the band ratios at ss_hot and ff_cold and the step at the lock code are not,
+       and stand on the pending list.
+   * - DR17
+     - The lock budget was exactly 600 cycles and undercounted its steps.
+     - blocks lock_time (stretch)
+     - A band wait apart from the enable wait, the code-127 check read with the coarse taps, the
+       count made in the model with band 0 chosen and the lock point on a code boundary.
+     - Bench ``model`` prints lock_cycles at 400, 500 and 600 MHz. The count is over 600 because
+       the bias waits follow the bias generator's measured settling; printed as unmet.
+   * - L1
+     - Rows logic and logic_reset were also asserted by the project's own tests.
+     - duplicate judge
+     - The two tests were removed; the Verilator run of the logic bench stays as a test.
+     - ``tests/test_rtl.py``.
+   * - L2
+     - The replica line and lanes carry a continuous clock, but the line bench swept only at 250 MHz.
+     - blocks duty
+     - The line bench runs the chosen band at 400 MHz where the line gives 2.5 ns and at 600 MHz
+       where it gives 1.667 ns, and prints the duty of every tap.
+     - Bench ``line`` (stretch row duty), every corner.
+   * - L3
+     - ``code_main`` changed on the edge that raised ``launch_req``, about 2 ns before the edge
+       entered the line.
+     - costs static error
+     - The logic applies ``code_main`` one logic cycle before ``launch_req`` rises.
+     - Logic bench (every decision). The transistor comparison against a code held 100 ns is in
+       the code bench, not yet in the lines (pending list).
+   * - L4
+     - The static error was averaged while still settling (-8.9 ps at cycle 3, -2.4 ps at
+       cycle 19).
+     - costs margin
+     - The transistor run lasts 48 cycles; the error is judged only when its cycle-to-cycle drift
+       is under 0.05 ps, and the drift is printed with it.
+     - Bench ``loop`` (``static_drift_ps``), every corner.
+   * - L5
+     - Every tap's period alternated by about 0.55 ps although the source was exact.
+     - deterministic jitter
+     - The divider's first stage loaded ``ck`` differently on alternate cycles. Two inverters now
+       isolate it.
+     - Bench ``loop`` (``period_alternation_ps``) and the div8 block bench.
+   * - L6
+     - CI took 41 minutes because the loop bench ran its runs one after another.
+     - blocks CI
+     - The lock code comes from one ngspice run that bisects; the settling and transistor runs go
+       side by side.
+     - Bench ``loop`` prints the wall time of each run.
+

@@ -42,8 +42,10 @@ def first_edge_deck(env, temperature, points):
              # a later .temp replaces the header's, while an .options temp line does not
              f".temp {temperature:g}",
              "vsup vdd 0 {vdd}",
-             # the reference starts high, so launch rises on its first fall and E0 is its next rise
-             f"vref src 0 pulse({{vdd}} 0 0.3n 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} {CLOCK_PERIOD:.4e})",
+             # The reference starts low, so the input stage's enable latch is transparent at the
+             # operating point and takes launch low; started high, the latch is bistable there and
+             # came up fired at 125 C with the delay unit of 0.15 um switches.
+             f"vref src 0 pulse(0 {{vdd}} 0.3n 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} {CLOCK_PERIOD:.4e})",
              "rref src refclk 50",
              "xref refclk ck vdd 0 ref_buf",
              "cw_ck ck 0 20f $ wire estimate",

@@ -83,19 +83,15 @@ runs a temperature) with its own check codes is the next step, within the bench'
 Input stage fired at the operating point
 ----------------------------------------
 
-Seen
-   With the delay unit of 0.15 um switches, the first-edge deck at tt and 125 C came up with the
-   main line full (every unit's ``p`` output high) although the deck's initial conditions empty
-   it, and every measure of the first run failed (``signoff sim signoff/rubato.toml model
-   --corner tt``).
+Seen: with the delay unit of 0.15 um switches, the first-edge deck at tt and 125 C came up with
+the main line full (every unit's ``p`` output high) although its initial conditions empty it, and
+every measure of the first run failed (``signoff sim signoff/rubato.toml model --corner tt``).
 
-Cause
-   The reference started high, so the input stage's enable latch was opaque at the operating
-   point. Its keeper and the fired latch are bistable there, and the solution settled with the
-   stage fired.
+Cause: the reference started high, so the input stage's enable latch was opaque at the operating
+point. Its keeper and the fired latch are bistable there, and the solution settled with the stage
+fired.
 
-Fix
-   The reference starts low. The enable latch is then transparent at the operating point and
-   takes ``launch`` low, which clears the fired latch and empties the line. The same deck then
-   started empty and gave tap 8 at 1.27 ns after tap 0 at band 0, code 0 (one run of that deck
-   outside the bench, tt, 125 C).
+Fix: the reference starts low. The enable latch is then transparent at the operating point and
+takes ``launch`` low, which clears the fired latch and empties the line. The same deck then started
+empty and gave tap 8 at 1.27 ns after tap 0 at band 0, code 0 (one run of that deck outside the
+bench, tt, 125 C).

@@ -13,6 +13,7 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -27,15 +28,17 @@ import spice  # noqa: E402
 FREQUENCY = 500e6
 PERIOD = 1 / FREQUENCY
 PRESET_ERROR = 3          # codes above the lock code
-SETTLING_CYCLES = 784     # reference cycles of the settling run
 SETTLING_STEP = 20e-12
-STEP_CYCLE = 336          # reference cycles from reset release to the frequency step, after lock
+STEP_CYCLE = 256          # reference cycles from reset release to the frequency step, after lock
 FREQUENCY_STEP = 0.02
 HOLD_CYCLES = 48          # cycles for which code_rep must hold after its last change
+MARGIN_CYCLES = 64        # one tracking round beyond the model's settling and the hold
+RECORD_CYCLES = 1024      # stepped cycles of the model's own record that sizes the settling run
 LOCKED_CYCLES = 48        # reference cycles of the transistor run, long enough for the bias to settle
 STATIC_WINDOW = 16        # last cycles of the transistor run that give the static error
 DRIFT_LIMIT = 0.05        # ps a cycle
 RESET_NS = 6.0
+PCLK_PERIOD = 10e-9
 PROBE_CODE = 54
 SEARCH_PERIODS = 1.6      # a first-edge run: tap 0 near 0.6 ns, tap 8 read one period later
 
@@ -206,9 +209,14 @@ def closed_loop_deck(title, includes, library, band, code, cycles, step, referen
               f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})"]
 
     # preset word, read by the logic at reset release
-    preset = [("pen", 1), ("pb0", band & 1), ("pb1", band >> 1), ("pclk", 0)]
+    preset = [("pen", 1), ("pb0", band & 1), ("pb1", band >> 1)]
     preset += [(f"pc{bit}", (code >> bit) & 1) for bit in range(7)]
     lines += [f"v{name} {name} 0 {{{value}*vdd}}" for name, value in preset]
+
+    # pclk runs through reset, since the registers take their reset values only on its edges; it
+    # rises half a period after the release of rst_n, as in the machine
+    offset = (RESET_NS * 1e-9 + PCLK_PERIOD / 2) % PCLK_PERIOD
+    lines += [f"vpclk pclk 0 pulse(0 {{vdd}} {offset:.4e} 100p 100p {PCLK_PERIOD / 2 - 100e-12:.4e} {PCLK_PERIOD:.4e})"]
 
     inputs = ["pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
     inputs += [f"dn{tap}" for tap in (8, 7, 6, 5)] + [f"up{tap}" for tap in (8, 7, 6, 5)]
@@ -217,7 +225,10 @@ def closed_loop_deck(title, includes, library, band, code, cycles, step, referen
     outputs += [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
     outputs += ["band1", "band0", "bias_en"]
     digital = lambda names: " ".join("d_" + name for name in names)  # noqa: E731
-    lines += [f"aadc [{' '.join(inputs)}] [{digital(inputs)}] adc_logic",
+    # the core has no rep_ack port yet, so the logic reads its own rep_req back as the line's
+    # acknowledge; the machine's line answers within a logic cycle too
+    analog = [{"rep_ack": "rep_req"}.get(name, name) for name in inputs]
+    lines += [f"aadc [{' '.join(analog)}] [{digital(inputs)}] adc_logic",
               f"alogic [{digital(inputs)}] [{digital(outputs)}] logic",
               f"adac [{digital(outputs)}] [{' '.join(outputs)}] dac_logic",
               ".model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
@@ -252,17 +263,16 @@ def stepped_reference(vdd, stop):
     return f"pwl({text})", first_stepped
 
 
-def settle(env, cells, library, band, lock_code):
+def settle(env, cells, library, band, lock_code, cycles):
     """The settling run: lock from the preset, then the frequency step and the lock it settles to."""
     includes = "\n".join([f".include {cells}",
                           f".include {spice.ROOT / 'netlist' / 'line.spice'}",
                           f".include {spice.ROOT / 'netlist' / 'core.spice'}",
                           f".param vdd={env['vdd']}"])
-    stop = RESET_NS * 1e-9 + SETTLING_CYCLES * PERIOD
+    stop = RESET_NS * 1e-9 + cycles * PERIOD
     reference, step_time = stepped_reference(env["vdd"], stop)
     deck, stop = closed_loop_deck("rubato settling run, fitted behavioural cells", includes, library,
-                                  band, min(127, lock_code + PRESET_ERROR), SETTLING_CYCLES, SETTLING_STEP,
-                                  reference)
+                                  band, min(127, lock_code + PRESET_ERROR), cycles, SETTLING_STEP, reference)
     spice.run(deck, env["dir"] / "settling", "settling")
     names = [f"v({name})" for name in SAVED]
     waves = measure.read_wrdata(env["dir"] / "settling" / "closed_loop.txt", names)
@@ -282,7 +292,7 @@ def settle(env, cells, library, band, lock_code):
     settling = settling_time(axis, replica, step_time, stop, HOLD_CYCLES * stepped_period)
     return {"held": held, "lock_time": lock_time, "code_rep": before, "code_after": int(replica[-1]),
             "settled": bool(np.isfinite(settling)), "settling_cycles": settling / stepped_period,
-            "after_lock": (step_time - RESET_NS * 1e-9 - lock_time) / PERIOD}
+            "step_time": step_time - RESET_NS * 1e-9, "cycles": cycles}
 
 
 def stepped_lock_code(offset, span):
@@ -310,50 +320,66 @@ def settling_time(times, codes, step, stop, hold):
     return float(times[changes[-1]] - step)
 
 
-def model_settling(table, band, lock_code, after_lock):
-    """The model's settling time after the same preset and step, in reference cycles.
+def model_table(table):
+    """Delays of every code from the first-edge runs of one band, in ps.
 
-    The model runs on this run's first-edge table of the band (linear between the codes run), through
-    the present phase-domain machine with its default parameters and no noise. Its step comes
-    after_lock reference cycles after its own lock, as the loop's does, so that both meet the step
-    at the same point of a tracking round.
+    Linear between the codes run, and along a straight line fitted to them beyond.
+    """
+    codes = np.array(sorted(table))
+    if codes.size < 2:
+        raise ValueError(f"{codes.size} first-edge runs in the band, two or more needed")
+    delays = np.array([table[code] for code in codes]) * 1e12
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise ValueError("first-edge delays must be positive and finite")
+    grid = np.interp(np.arange(128), codes, delays)
+    slope = np.polyfit(codes, delays, 1)[0]
+    grid[:codes[0]] = delays[0] - slope * (codes[0] - np.arange(codes[0]))
+    grid[codes[-1] + 1:] = delays[-1] + slope * (np.arange(codes[-1] + 1, 128) - codes[-1])
+    if np.any(grid <= 0):
+        raise ValueError("the fitted slope takes a delay to zero")
+    return grid
+
+
+def model_settling(table, band, preset, cycles):
+    """The machine's settling time after the loop's preset and step, in stepped reference cycles,
+    and its last replica code.
+
+    The machine runs without noise on this run's first-edge table of the band, with the reference
+    stepped by FREQUENCY_STEP at STEP_CYCLE and its record ending at cycles, both counted from the
+    release of rst_n as in the settling run. Its time 0 is that release.
     """
     sys.path.insert(0, str(spice.ROOT / "model"))
     import dll_model  # noqa: E402
-    from delay_table import BANDS, CODES, DelayTable  # noqa: E402
+    from delay_table import BANDS, DelayTable  # noqa: E402
 
-    codes = np.array(sorted(table))
-    delays = np.interp(np.arange(CODES), codes, np.array([table[code] for code in codes]) * 1e12)
-    if codes.size >= 2:
-        slope = np.polyfit(codes, [table[code] * 1e12 for code in codes], 1)[0]
-        delays[:codes[0]] = delays[codes[0]] - slope * (codes[0] - np.arange(codes[0]))
-        delays[codes[-1] + 1:] = delays[codes[-1]] + slope * (np.arange(codes[-1] + 1, CODES) - codes[-1])
-    grid = np.tile(delays, (BANDS, 1))
-    parameters = dll_model.Parameters(reference_jitter=0.0)
-    dll = dll_model.Dll(DelayTable(grid), FREQUENCY, seed=1, parameters=parameters, band=band)
+    grid = np.tile(model_table(table), (BANDS, 1))
+    step_time = STEP_CYCLE * PERIOD
+    stop = cycles * PERIOD
 
-    # the step lands on the first decision at or after it
-    decide = dll.decide
-    step = []
+    def frequency(time_s):
+        return FREQUENCY * (1 + FREQUENCY_STEP) if time_s >= step_time else FREQUENCY
 
-    def stepped_decide(code):
-        now = dll.cycle * dll_model.REFERENCE_PER_LOGIC
-        if not step and dll.run.locked and now >= dll.run.lock_cycles + after_lock:
-            dll.period = 1e12 / (FREQUENCY * (1 + FREQUENCY_STEP))
-            step.append(dll.run.lock_cycles + after_lock)
-        return decide(code)
+    environment = dll_model.TableEnvironment(DelayTable(grid), frequency, seed=1, reference_jitter=0.0)
+    dll = dll_model.Dll(environment, 1, dll_model.Parameters(preset=(band, preset)))
+    times, codes = [0.0], [0]
+    while True:
+        cycle = dll.step()
+        if cycle.time_s > stop:
+            break
+        times.append(cycle.time_s)
+        codes.append(cycle.code_rep)
 
-    dll.decide = stepped_decide
-    preset = min(127, lock_code + PRESET_ERROR)
-    dll.run.code_rep = preset
-    dll.add_result(preset)
-    while dll.cycle * dll_model.REFERENCE_PER_LOGIC < SETTLING_CYCLES:
-        dll.add_result(dll.tracking_round(dll.run.results[-1]))
+    stepped_period = PERIOD / (1 + FREQUENCY_STEP)
+    if times[-1] < step_time:
+        return float("nan"), codes[-1]
+    return settling_time(times, codes, step_time, stop, HOLD_CYCLES * stepped_period) / stepped_period, codes[-1]
 
-    if not step:
-        return float("nan")
-    return settling_time([0] + dll.run.result_cycles, [preset] + dll.run.replica, step[0],
-                         dll.cycle * dll_model.REFERENCE_PER_LOGIC, HOLD_CYCLES)
+
+def run_length(model_cycles):
+    """Reference cycles of the settling run: the model's settling, the hold and one round to spare."""
+    if not np.isfinite(model_cycles):
+        return STEP_CYCLE + RECORD_CYCLES
+    return STEP_CYCLE + min(RECORD_CYCLES, int(np.ceil(model_cycles)) + HOLD_CYCLES + MARGIN_CYCLES)
 
 
 class Waiting:
@@ -369,7 +395,11 @@ class Waiting:
                                             stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT)
 
     def finish(self, commands, expect):
-        self.process.communicate("\n".join(["set noaskquit", *commands, "quit"]) + "\n")
+        self.process.stdin.write("\n".join(["set noaskquit", *commands, "quit"]) + "\n")
+        self.process.stdin.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.processor = usage.ru_utime + usage.ru_stime
         text = self.log.read_text()
         if self.process.returncode != 0:
             raise spice.SimulationError(f"ngspice exited with {self.process.returncode}; see {self.log}")
@@ -473,13 +503,17 @@ def locked(env, waiting, band, lock_code):
     rise8 = measure.crossings(*waves["v(ph8)"], 0.5 * vdd, "rise")
     _, errors = measure.static_error(rise0, rise8, PERIOD, start)
     error, drift = settled_error(errors, STATIC_WINDOW)
+    late8 = rise8[rise8 >= start]
+    (waiting.folder / "static_error.csv").write_text(
+        "tap8_ns,error_ps\n" + "".join(f"{edge * 1e9:.4f},{value * 1e12:.3f}\n" for edge, value in zip(late8, errors)))
 
     tail = LOCKED_CYCLES * PERIOD - (STATIC_WINDOW + 1) * PERIOD
     late0, late8 = rise0[rise0 > tail], rise8[rise8 > tail]
     powers = {name: -result[f"iavg_{name}"] * vdd * 1e3 for name in SUPPLIES}
     return {"wrong": wrong, "count_right": count_right, "error": error * 1e12, "drift": drift * 1e12,
             "errors": errors * 1e12, "alternation": max(alternation(late0), alternation(late8)) * 1e12,
-            "powers": powers, "main_delay": result["main_last"] - result["main_first"]}
+            "powers": powers, "main_delay": result["main_last"] - result["main_first"],
+            "processor": waiting.processor}
 
 
 def whole(env, cycles):
@@ -510,9 +544,18 @@ def settling_job(env, band, lock_code, table):
     codes = np.array(sorted(table))
     slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
     cells = fitted_cells(env["dir"] / "settling", band, offset, slope / offset)
-    result = settle(env, cells, library, band, lock_code)
+
+    # the run ends one round after the model's settling and the hold, both on this run's table
+    preset = min(127, lock_code + PRESET_ERROR)
+    cycles = run_length(model_settling(table, band, preset, STEP_CYCLE + RECORD_CYCLES)[0])
+    result = settle(env, cells, library, band, lock_code, cycles)
     result.update(offset=offset, span=slope / offset)
     return result
+
+
+def processor_time(who):
+    usage = resource.getrusage(who)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -527,6 +570,7 @@ def main():
     try:
         band, lock_code, table, bracketed, runs = lock_point(env)
         line_wall = time.time() - wall
+        line_processor = processor_time(resource.RUSAGE_CHILDREN)
 
         # settling and transistor runs side by side, one ngspice thread each; with no code of one
         # period in reach the loop cannot lock, so only the transistor run is made
@@ -566,6 +610,7 @@ def main():
     if np.isfinite(settling["lock_time"]):
         print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
     if bracketed:
+        print(f"settling_run_cycles = {settling['cycles']}")
         print(f"settling_code_rep = {settling['code_rep']}")
         print(f"settling_code_rep_after_step = {settling['code_after']}")
         expected = stepped_lock_code(settling["offset"], settling["span"])
@@ -573,10 +618,13 @@ def main():
         print(f"settling_code_rep_expected_after_step = {expected}")
         print(f"settling_step_settled = {int(settled)}")
         if settled:
-            model = model_settling(table, band, lock_code, settling["after_lock"])
+            model, model_code = model_settling(table, band, min(127, lock_code + PRESET_ERROR),
+                                               settling["cycles"])
             print(f"settling_cycles = {settling['settling_cycles']:.0f}")
-            print(f"model_settling_cycles = {model:.0f}")
+            print(f"model_code_rep_after_step = {model_code}")
+            print(f"model_step_settled = {int(np.isfinite(model))}")
             if np.isfinite(model):
+                print(f"model_settling_cycles = {model:.0f}")
                 mismatch = abs(model - settling["settling_cycles"]) / settling["settling_cycles"] * 100
                 print(f"settling_mismatch_pct = {mismatch:.1f}")
     print(f"transistor_wrong_decisions = {transistors['wrong']}")
@@ -598,6 +646,13 @@ def main():
     print(f"wall_settling_s = {settling_wall:.0f}")
     print(f"wall_transistor_s = {locked_wall:.0f}")
     print(f"wall_total_s = {time.time() - wall:.0f}")
+
+    # processor time of the reaped ngspice, vlnggen and compiler processes, and the bench's own
+    children = processor_time(resource.RUSAGE_CHILDREN)
+    print(f"processor_line_s = {line_processor:.0f}")
+    print(f"processor_transistor_s = {transistors['processor']:.0f}")
+    print(f"processor_settling_s = {children - line_processor - transistors['processor']:.0f}")
+    print(f"processor_total_s = {children + processor_time(resource.RUSAGE_SELF):.0f}")
 
 
 if __name__ == "__main__":

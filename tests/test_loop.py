@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from loop import alternation, settled_error, settling_time
+from loop import (HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, STEP_CYCLE, alternation, model_settling,
+                  model_table, run_length, settled_error, settling_time)
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -101,3 +102,65 @@ def test_settling_time_bad_input():
         settling_time([0, 8], [1], 2, 10, 1)
     with pytest.raises(ValueError):
         settling_time([0, 8, 16], [1, 1, 2], 20, 30, 1)
+
+
+# model_table
+
+def test_model_table_known():
+    grid = model_table({10: 1.7e-9, 20: 1.8e-9})
+    assert grid[0] == pytest.approx(1600.0)
+    assert grid[15] == pytest.approx(1750.0)
+    assert grid[127] == pytest.approx(2870.0)
+
+
+def test_model_table_bad_input():
+    with pytest.raises(ValueError):
+        model_table({28: 2.0e-9})
+    with pytest.raises(ValueError):
+        model_table({10: 1.7e-9, 20: np.nan})
+    with pytest.raises(ValueError):
+        model_table({100: 0.2e-9, 110: 1.8e-9})
+
+
+# model_settling
+
+def fitted_line(unit=211.42e-12, span=0.837 / 127, codes=(54, 27, 40, 33, 30, 28, 29)):
+    return {code: 8 * unit * (1 + span * code) for code in codes}
+
+
+def test_model_settling_known():
+    # lock on 28 and 25 after the step; an average of weight 1/8 comes within one code of 25 with
+    # the ninth result after the step, and a tracking round takes 64 reference cycles
+    cycles, code = model_settling(fitted_line(), 0, 31, STEP_CYCLE + RECORD_CYCLES)
+    assert 8 * 64 < cycles < 10 * 64
+    assert code == 26
+
+
+def test_model_settling_no_move():
+    # 100 ps a code: 2 % of the period stays within the code, so the replica never moves
+    table = {code: (1000 + 100 * code) * 1e-12 for code in (0, 5, 10, 15)}
+    cycles, code = model_settling(table, 0, 13, STEP_CYCLE + RECORD_CYCLES)
+    assert np.isnan(cycles)
+    assert code == 10
+
+
+def test_model_settling_short_record():
+    assert np.isnan(model_settling(fitted_line(), 0, 31, STEP_CYCLE - 8)[0])
+
+
+def test_model_settling_bad_input():
+    with pytest.raises(ValueError):
+        model_settling({28: 2.0e-9}, 0, 31, STEP_CYCLE + RECORD_CYCLES)
+    with pytest.raises(ValueError):
+        model_settling(fitted_line(), 0, 131, STEP_CYCLE + RECORD_CYCLES)
+
+
+# run_length
+
+def test_run_length_known():
+    assert run_length(564.1) == STEP_CYCLE + 565 + HOLD_CYCLES + MARGIN_CYCLES
+
+
+def test_run_length_bounded():
+    assert run_length(float("nan")) == STEP_CYCLE + RECORD_CYCLES
+    assert run_length(5000.0) == STEP_CYCLE + RECORD_CYCLES

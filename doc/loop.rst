@@ -36,10 +36,12 @@ Runs
        decision again from the saved waveforms and stops if the two disagree.
    * - settling
      - Every cell behavioural, with the unit delay fitted to the line runs of the band (a straight
-       line through their codes), and the logic co-simulated through d_cosim. The logic starts in
-       tracking mode from the preset band and the lock code plus three. At 336 reference cycles
-       after reset release, after lock, the reference frequency steps up by 2 % without a phase
-       step. The run lasts 784 reference cycles.
+       line through their codes), and the logic co-simulated through d_cosim with ``pclk`` at
+       100 MHz. The logic starts in tracking mode from the preset band and the lock code plus
+       three. At 256 reference cycles after reset release, after lock, the reference frequency
+       steps up by 2 % without a phase step. The run ends 48 cycles (the hold) plus 64 cycles (one
+       tracking round) after the model's settling point on this run's table, and at most 1,024
+       cycles after the step.
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
        lock code, the main line three codes late, and one launch from the bench. It lasts 48
@@ -109,11 +111,41 @@ when three tracking results agree, it cannot change again within three rounds. A
 settle prints ``settling_step_settled = 0`` and no ``settling_cycles``, so row model_match fails.
 
 The model comparison builds a delay table of the band from this run's first-edge delays (linear
-between the codes run, and along the fitted slope beyond them), and runs the phase-domain model of
-the loop without noise from the same preset. Its step comes as many reference cycles after its own
-lock as the loop's step comes after the loop's lock, so that both meet the step at the same point of
-a tracking round. It uses the present model machine (``Dll`` with ``tracking_round``), with the
-step applied to the model's period before each decision.
+between the codes run, and along the fitted slope beyond them). The model machine (``Dll``) runs on
+it without noise, from the same preset on its preset inputs, with ``pclk`` at 100 MHz and the
+reference stepped by 2 % at the same instant after reset release as in the settling run. Its
+settling time is taken by the same rule over a record that ends where the settling run ends. The
+same machine, over a record of 1,024 cycles after the step, gives the settling point that sets the
+length of the settling run.
+
+Run lengths
+-----------
+
+The logic claims lock after three agreeing tracking results, and it takes its first result one
+tracking round after the preset is loaded, so a start on the lock code locks at the same cycle
+as a start three codes late (cycle 220 after reset release in the machine, with ``code_rep`` on
+the lock code at cycle 236). A step response started in lock would therefore be as long as the
+settling run itself, and the bench keeps one settling run. The step comes at cycle 256 instead
+of 336.
+
+After the step the replica code follows the average of the locked results with a weight of 1/8
+and one code of hysteresis, so it moves one code at a time. Three codes of error come within one
+code with about the ninth result after the step, about 560 cycles, and the run ends 112 cycles
+later. The settling run at tt is 933 reference cycles long, against 784 before. The logic of the
+previous revision moved ``code_rep`` straight to the agreed result.
+
+The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
+bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of
+those ramps, which it holds to a tolerance of 1 (``trtol``) whenever XSPICE devices are in the
+deck. In trials of the settling deck from the preset with the logic held in reset (see the
+failure notes), on the shared machine, 60 reference cycles took 59, 55 and 53 s of processor time
+at a largest step of 20, 50 and 100 ps, so the step limit costs little. Over 130 cycles a
+tolerance of 7 (``xtrtol``) took 71 s against 96 s. It is not used, because its effect on the
+decisions near lock has not been measured.
+
+Until the core has the ``rep_req`` and ``rep_ack`` ports, the logic in the settling run reads its
+own ``rep_req`` back as ``rep_ack``. The line's synchroniser answers within a logic cycle, so the
+handshake takes the same number of ``clk_logic`` edges as in the machine.
 
 Results
 -------

@@ -121,3 +121,20 @@ raise ``launch_req`` again, eight periods after it fell, and checks there that t
 are low too. With both, bench ``detect`` gives 0 wrong of 12 at tt, ss_hot and ff_cold, and the
 first edge reaches every tap within 0.03 periods of its calibrated delay (ss_hot, round 1: tap 5
 at 1.29 periods against 1.28 calibrated, where its first edge came at 3.30 before).
+
+Logic held in reset in the settling run
+---------------------------------------
+
+Seen: after the logic with the register block and the replica handshake came in, a behavioural
+run of 130 reference cycles from the preset never raised ``bias_en``, ``launch_req`` or a code,
+although ``clk_logic`` ran and ``rst_n`` was released. The machine raises ``bias_en`` on the third
+``clk_logic`` edge and launches within 44 cycles.
+
+Cause: the deck held ``pclk`` low. The registers take their reset values on an edge of ``presetn``
+or of ``pclk`` during reset, and in the co-simulation ``presetn`` (tied to ``rst_n``) starts low
+without an edge, so ``enable`` kept the simulator's initial 0. The replica handshake would then
+have stalled too, since the core has no ``rep_ack`` port yet and the deck left that input open.
+
+Fix: the deck runs ``pclk`` at 100 MHz from time 0, rising half a period after the release of
+``rst_n`` as in the machine, and the logic reads its own ``rep_req`` back as ``rep_ack`` until the
+core has the port.

@@ -150,8 +150,27 @@ handshake takes the same number of ``clk_logic`` edges as in the machine.
 Results
 -------
 
-From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MHz), on a machine
-shared with other simulations.
+This revision
+~~~~~~~~~~~~~
+
+From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MHz), started with a
+load average of about 12 on the eight cores from other simulations, which fell to about 6 during
+the run. The other benches were not idle.
+
+RESULTS_TABLE
+
+A trial of the first 303 cycles of the same settling deck (schematic, behavioural cells fitted at
+tt, run alone beside the bench) locked at cycle 219.2 after reset release and moved ``code_rep``
+to the preset 31 at cycle 43.2 and to 28 at cycle 235.2. The machine on the same table gives
+220, 44 and 236, so the two timelines agree to within a cycle. It took 787 s of wall time, about
+1.2 s of processor time per nanosecond, against 0.82 s for the logic of the previous revision.
+
+Previous revision
+~~~~~~~~~~~~~~~~~
+
+From ``signoff sim`` of bench ``loop`` at tt on the previous revision (schematic, 500 MHz, the
+logic before the register block and the replica handshake), on a machine shared with other
+simulations.
 
 .. list-table::
    :header-rows: 1

@@ -70,10 +70,17 @@ Figures
    * - ``settling_cycles``
      - settling
      - reference cycles from the step to the settled point (below)
+   * - ``settling_run_cycles``
+     - settling
+     - reference cycles from reset release to the end of the run
    * - ``model_settling_cycles``, ``settling_mismatch_pct``
      - model
      - the model's settling time by the same rule, and its difference from ``settling_cycles``
-       in per cent of ``settling_cycles``
+       in per cent of ``settling_cycles``; ``model_step_settled = 0`` when the model does not
+       settle in the record
+   * - ``model_code_rep_after_step``
+     - model
+     - the model's ``code_rep`` at the end of its record
    * - ``transistor_wrong_decisions``
      - transistors
      - taps 5, 6 and 7 must read early and tap 8 late (the correction of the right sign)
@@ -91,6 +98,9 @@ Figures
    * - ``power_mw``
      - transistors
      - average of each supply over cycles 2 to 48, lane input stages on ``vdd_lane`` excluded
+
+The bench also prints the wall time and the processor time of the line runs, the settling run
+(with the logic's compilation) and the transistor run, and the processor time of the whole bench.
 
 ``lock_held`` is 1 only when the settling run locks and holds with ``settling_code_rep`` within
 one of the transistor lock code, and the transistor run has no wrong decision and the right count.

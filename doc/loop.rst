@@ -11,9 +11,10 @@ Why the loop runs split
 The whole transistor core (about 2,900 BSIM4 devices with the replica, four reference paths and
 every tap load) with the co-simulated logic runs at about 7 s of wall time per nanosecond of
 simulated time on one ngspice thread, after about 270 s of netlist expansion. From a preset start
-three codes off, the logic needs three tracking rounds of four first-edge decisions (about 580 ns)
-to declare lock, and the frequency step needs about three more, so a settling run on transistors
-would take about three hours at one corner. The loop bench therefore makes the two runs that the
+three codes off, the logic declares lock after three agreeing tracking rounds of four first-edge
+decisions (about 440 ns), and the replica code needs about nine more rounds to settle after a
+2 % frequency step, so a settling run on transistors would take about three and a half hours at
+one corner. The loop bench therefore makes the two runs that the
 specification allows in its place, and every figure it prints names its run. ``make loop-whole``
 measures the rate of the whole deck over 20 reference cycles.
 

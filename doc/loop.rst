@@ -168,10 +168,74 @@ From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MH
 load average of about 12 on the eight cores from other simulations, which fell to about 6 during
 the run. The other benches were not idle.
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure (run)
+     - tt
+   * - band, lock code, first-edge runs (line)
+     - 0, 28, 11
+   * - main line first edge at the lock code (line)
+     - 2003.6 ps
+   * - fitted unit delay at code 0, span from code 0 to 127 (line)
+     - 211.42 ps, 1.837
+   * - run length from reset release (settling)
+     - 933 cycles
+   * - lock held, lock time from reset release (settling)
+     - 1, 438.3 ns
+   * - ``code_rep`` before the step (settling)
+     - 28
+   * - ``code_rep`` at the end, and the fitted lock code at the stepped frequency (settling)
+     - 25, 25
+   * - step settled (settling)
+     - 0
+   * - ``settling_cycles`` (settling)
+     - none, the step did not settle within the run
+   * - ``model_settling_cycles``, ``settling_mismatch_pct`` (model)
+     - not made, since the settling run did not settle
+   * - ``model_code_rep_after_step`` (model)
+     - not made
+   * - wrong decisions, divider count right (transistors)
+     - 0, 1
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2034.5 ps
+   * - ``lock_held``
+     - 1
+   * - static error, tap 8 minus tap 0 minus one period, last 16 of 48 cycles (transistors)
+     - -1.64 ps
+   * - ``static_drift_ps`` (transistors)
+     - 0.018 ps a cycle
+   * - ``period_alternation_ps`` (transistors)
+     - 0.000 ps
+   * - power without lanes (transistors)
+     - 5.381 mW
+   * - wall time: line, settling, transistors, whole bench
+     - 341 s, 2289 s, 2156 s, 2630 s
+   * - processor time: line, settling, transistors, whole bench
+     - 223 s, 2218 s, 2127 s, 4585 s
+
+The bench took 2,630 s of wall time (3,472 s before) and 4,585 s of processor time, so it is not
+under 20 minutes. The transistor run (2,127 s of processor time for 48 cycles) and the settling
+run (2,218 s for 933 cycles) each take about as long as the other.
+
+The settling run locked at 438.3 ns after reset release with ``code_rep`` on 28, as the machine
+predicts. After the step ``code_rep`` moved to 27, 26 and 25 at cycles 430.8, 618.9 and 931.7
+after reset release, that is 175, 363 and 676 cycles after the step. The machine on the same
+first-edge table settles 564 cycles after the step on 26, so the run, sized from it, ended 1.3
+cycles after the last move and the step counts as not settled. ``settling_cycles`` and the model
+comparison have no figure from this run, and row model_match is not measured. Both the fit and
+the first-edge table put the lock at the stepped frequency on 25. The machine's average approaches
+25 from above and leaves the code on 26, while the loop's code moved faster and reached 25, so
+the two do not follow the same results after the step. The cause has not been traced yet.
+
+The errors of the 48-cycle transistor run give the drift that a shorter run would show over its
+own last 16 cycles: 0.047 ps a cycle at 32 cycles, 0.034 at 36, 0.025 at 40 and 0.018 at 48
+(means -2.01, -1.84, -1.72 and -1.64 ps). A run of 40 cycles would meet the 0.05 ps limit with
+margin and save about a sixth of the transistor run; the bench still runs 48.
 
 A trial of the first 303 cycles of the same settling deck (schematic, behavioural cells fitted at
-tt, run alone beside the bench) locked at cycle 219.2 after reset release and moved ``code_rep``
+tt, run beside the bench) locked at cycle 219.2 after reset release and moved ``code_rep``
 to the preset 31 at cycle 43.2 and to 28 at cycle 235.2. The machine on the same table gives
 220, 44 and 236, so the two timelines agree to within a cycle. It took 787 s of wall time, about
 1.2 s of processor time per nanosecond, against 0.82 s for the logic of the previous revision.

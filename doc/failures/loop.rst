@@ -138,3 +138,16 @@ have stalled too, since the core has no ``rep_ack`` port yet and the deck left t
 Fix: the deck runs ``pclk`` at 100 MHz from time 0, rising half a period after the release of
 ``rst_n`` as in the machine, and the logic reads its own ``rep_req`` back as ``rep_ack`` until the
 core has the port.
+
+Settling run sized from the model too short
+-------------------------------------------
+
+Seen: at tt the settling run, 933 cycles long, moved ``code_rep`` from 26 to 25 1.3 cycles
+before its end, so the step counted as not settled and row model_match had no figure.
+
+Cause: the run ends 112 cycles after the machine's settling point on the first-edge table (564
+cycles after the step, on 26), but the loop's code moved faster than the machine's and went on
+to 25 at 676 cycles after the step.
+
+Fix: not made yet. The run needs a length that does not rest on the model's own settling point,
+and the difference between the loop's and the machine's results after the step needs tracing.

@@ -197,7 +197,7 @@ the run. The other benches were not idle.
    * - ``model_code_rep_after_step`` (model)
      - not made
    * - wrong decisions, divider count right (transistors)
-     - 0, 1
+     - 0, right
    * - main line first edge in the core at lock + 3 (transistors)
      - 2034.5 ps
    * - ``lock_held``
@@ -317,7 +317,7 @@ part. It simulates 1.57 us of the behavioural core, which alone on a quieter mac
 settling and transistor runs one after another (647, 1,049 and 635 s at tt), with a settling run
 of 480 cycles and no frequency step.
 
-ss_hot was not run on this revision. A run at ff_cold was stopped unfinished after its line
+ss_hot was not run on the previous revision. A run at ff_cold was stopped unfinished after its line
 runs, with a load average of 28 on the eight cores. Its line runs gave band 1 and lock code 62
 (2005.1 ps, ten first-edge runs), as the previous revision's did. The previous revision's runs
 gave no lock at ss_hot (2166.7 ps at band 0, code 0) and lock on code 62 at ff_cold.

@@ -11,9 +11,10 @@ Why the loop runs split
 The whole transistor core (about 2,900 BSIM4 devices with the replica, four reference paths and
 every tap load) with the co-simulated logic runs at about 7 s of wall time per nanosecond of
 simulated time on one ngspice thread, after about 270 s of netlist expansion. From a preset start
-three codes off, the logic needs three tracking rounds of four first-edge decisions (about 580 ns)
-to declare lock, and the frequency step needs about three more, so a settling run on transistors
-would take about three hours at one corner. The loop bench therefore makes the two runs that the
+three codes off, the logic declares lock after three agreeing tracking rounds of four first-edge
+decisions (about 440 ns), and the replica code needs about nine more rounds to settle after a
+2 % frequency step, so a settling run on transistors would take about three and a half hours at
+one corner. The loop bench therefore makes the two runs that the
 specification allows in its place, and every figure it prints names its run. ``make loop-whole``
 measures the rate of the whole deck over 20 reference cycles.
 
@@ -36,10 +37,12 @@ Runs
        decision again from the saved waveforms and stops if the two disagree.
    * - settling
      - Every cell behavioural, with the unit delay fitted to the line runs of the band (a straight
-       line through their codes), and the logic co-simulated through d_cosim. The logic starts in
-       tracking mode from the preset band and the lock code plus three. At 336 reference cycles
-       after reset release, after lock, the reference frequency steps up by 2 % without a phase
-       step. The run lasts 784 reference cycles.
+       line through their codes), and the logic co-simulated through d_cosim with ``pclk`` at
+       100 MHz. The logic starts in tracking mode from the preset band and the lock code plus
+       three. At 256 reference cycles after reset release, after lock, the reference frequency
+       steps up by 2 % without a phase step. The run ends 48 cycles (the hold) plus 64 cycles (one
+       tracking round) after the model's settling point on this run's table, and at most 1,024
+       cycles after the step.
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
        lock code, the main line three codes late, and one launch from the bench. It lasts 48
@@ -68,10 +71,17 @@ Figures
    * - ``settling_cycles``
      - settling
      - reference cycles from the step to the settled point (below)
+   * - ``settling_run_cycles``
+     - settling
+     - reference cycles from reset release to the end of the run
    * - ``model_settling_cycles``, ``settling_mismatch_pct``
      - model
      - the model's settling time by the same rule, and its difference from ``settling_cycles``
-       in per cent of ``settling_cycles``
+       in per cent of ``settling_cycles``; ``model_step_settled = 0`` when the model does not
+       settle in the record
+   * - ``model_code_rep_after_step``
+     - model
+     - the model's ``code_rep`` at the end of its record
    * - ``transistor_wrong_decisions``
      - transistors
      - taps 5, 6 and 7 must read early and tap 8 late (the correction of the right sign)
@@ -89,6 +99,9 @@ Figures
    * - ``power_mw``
      - transistors
      - average of each supply over cycles 2 to 48, lane input stages on ``vdd_lane`` excluded
+
+The bench also prints the wall time and the processor time of the line runs, the settling run
+(with the logic's compilation) and the transistor run, and the processor time of the whole bench.
 
 ``lock_held`` is 1 only when the settling run locks and holds with ``settling_code_rep`` within
 one of the transistor lock code, and the transistor run has no wrong decision and the right count.
@@ -109,17 +122,130 @@ when three tracking results agree, it cannot change again within three rounds. A
 settle prints ``settling_step_settled = 0`` and no ``settling_cycles``, so row model_match fails.
 
 The model comparison builds a delay table of the band from this run's first-edge delays (linear
-between the codes run, and along the fitted slope beyond them), and runs the phase-domain model of
-the loop without noise from the same preset. Its step comes as many reference cycles after its own
-lock as the loop's step comes after the loop's lock, so that both meet the step at the same point of
-a tracking round. It uses the present model machine (``Dll`` with ``tracking_round``), with the
-step applied to the model's period before each decision.
+between the codes run, and along the fitted slope beyond them). The model machine (``Dll``) runs on
+it without noise, from the same preset on its preset inputs, with ``pclk`` at 100 MHz and the
+reference stepped by 2 % at the same instant after reset release as in the settling run. Its
+settling time is taken by the same rule over a record that ends where the settling run ends. The
+same machine, over a record of 1,024 cycles after the step, gives the settling point that sets the
+length of the settling run.
+
+Run lengths
+-----------
+
+The logic claims lock after three agreeing tracking results, and it takes its first result one
+tracking round after the preset is loaded, so a start on the lock code locks at the same cycle
+as a start three codes late (cycle 220 after reset release in the machine, with ``code_rep`` on
+the lock code at cycle 236). A step response started in lock would therefore be as long as the
+settling run itself, and the bench keeps one settling run. The step comes at cycle 256 instead
+of 336.
+
+After the step the replica code follows the average of the locked results with a weight of 1/8
+and one code of hysteresis, so it moves one code at a time. Three codes of error come within one
+code with about the ninth result after the step, about 560 cycles, and the run ends 112 cycles
+later. The settling run at tt is 933 reference cycles long, against 784 before. The logic of the
+previous revision moved ``code_rep`` straight to the agreed result.
+
+The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
+bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of
+those ramps, which it holds to a tolerance of 1 (``trtol``) whenever XSPICE devices are in the
+deck. In trials of the settling deck from the preset with the logic held in reset (see the
+failure notes), on the shared machine, 60 reference cycles took 59, 55 and 53 s of processor time
+at a largest step of 20, 50 and 100 ps, so the step limit costs little. Over 130 cycles a
+tolerance of 7 (``xtrtol``) took 71 s against 96 s. It is not used, because its effect on the
+decisions near lock has not been measured.
+
+Until the core has the ``rep_req`` and ``rep_ack`` ports, the logic in the settling run reads its
+own ``rep_req`` back as ``rep_ack``. The line's synchroniser answers within a logic cycle, so the
+handshake takes the same number of ``clk_logic`` edges as in the machine.
 
 Results
 -------
 
-From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MHz), on a machine
-shared with other simulations.
+This revision
+~~~~~~~~~~~~~
+
+From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MHz), started with a
+load average of about 12 on the eight cores from other simulations, which fell to about 6 during
+the run. The other benches were not idle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure (run)
+     - tt
+   * - band, lock code, first-edge runs (line)
+     - 0, 28, 11
+   * - main line first edge at the lock code (line)
+     - 2003.6 ps
+   * - fitted unit delay at code 0, span from code 0 to 127 (line)
+     - 211.42 ps, 1.837
+   * - run length from reset release (settling)
+     - 933 cycles
+   * - lock held, lock time from reset release (settling)
+     - 1, 438.3 ns
+   * - ``code_rep`` before the step (settling)
+     - 28
+   * - ``code_rep`` at the end, and the fitted lock code at the stepped frequency (settling)
+     - 25, 25
+   * - step settled (settling)
+     - 0
+   * - ``settling_cycles`` (settling)
+     - none, the step did not settle within the run
+   * - ``model_settling_cycles``, ``settling_mismatch_pct`` (model)
+     - not made, since the settling run did not settle
+   * - ``model_code_rep_after_step`` (model)
+     - not made
+   * - wrong decisions, divider count right (transistors)
+     - 0, right
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2034.5 ps
+   * - ``lock_held``
+     - 1
+   * - static error, tap 8 minus tap 0 minus one period, last 16 of 48 cycles (transistors)
+     - -1.64 ps
+   * - ``static_drift_ps`` (transistors)
+     - 0.018 ps a cycle
+   * - ``period_alternation_ps`` (transistors)
+     - 0.000 ps
+   * - power without lanes (transistors)
+     - 5.381 mW
+   * - wall time: line, settling, transistors, whole bench
+     - 341 s, 2289 s, 2156 s, 2630 s
+   * - processor time: line, settling, transistors, whole bench
+     - 223 s, 2218 s, 2127 s, 4585 s
+
+The bench took 2,630 s of wall time (3,472 s before) and 4,585 s of processor time, so it is not
+under 20 minutes. The transistor run (2,127 s of processor time for 48 cycles) and the settling
+run (2,218 s for 933 cycles) each take about as long as the other.
+
+The settling run locked at 438.3 ns after reset release with ``code_rep`` on 28, as the machine
+predicts. After the step ``code_rep`` moved to 27, 26 and 25 at cycles 430.8, 618.9 and 931.7
+after reset release, that is 175, 363 and 676 cycles after the step. The machine on the same
+first-edge table settles 564 cycles after the step on 26, so the run, sized from it, ended 1.3
+cycles after the last move and the step counts as not settled. ``settling_cycles`` and the model
+comparison have no figure from this run, and row model_match is not measured. Both the fit and
+the first-edge table put the lock at the stepped frequency on 25. The machine's average approaches
+25 from above and leaves the code on 26, while the loop's code moved faster and reached 25, so
+the two do not follow the same results after the step. The cause has not been traced yet.
+
+The errors of the 48-cycle transistor run give the drift that a shorter run would show over its
+own last 16 cycles: 0.047 ps a cycle at 32 cycles, 0.034 at 36, 0.025 at 40 and 0.018 at 48
+(means -2.01, -1.84, -1.72 and -1.64 ps). A run of 40 cycles would meet the 0.05 ps limit with
+margin and save about a sixth of the transistor run; the bench still runs 48.
+
+A trial of the first 303 cycles of the same settling deck (schematic, behavioural cells fitted at
+tt, run beside the bench) locked at cycle 219.2 after reset release and moved ``code_rep``
+to the preset 31 at cycle 43.2 and to 28 at cycle 235.2. The machine on the same table gives
+220, 44 and 236, so the two timelines agree to within a cycle. It took 787 s of wall time, about
+1.2 s of processor time per nanosecond, against 0.82 s for the logic of the previous revision.
+
+Previous revision
+~~~~~~~~~~~~~~~~~
+
+From ``signoff sim`` of bench ``loop`` at tt on the previous revision (schematic, 500 MHz, the
+logic before the register block and the replica handshake), on a machine shared with other
+simulations.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +317,7 @@ part. It simulates 1.57 us of the behavioural core, which alone on a quieter mac
 settling and transistor runs one after another (647, 1,049 and 635 s at tt), with a settling run
 of 480 cycles and no frequency step.
 
-ss_hot was not run on this revision. A run at ff_cold was stopped unfinished after its line
+ss_hot was not run on the previous revision. A run at ff_cold was stopped unfinished after its line
 runs, with a load average of 28 on the eight cores. Its line runs gave band 1 and lock code 62
 (2005.1 ps, ten first-edge runs), as the previous revision's did. The previous revision's runs
 gave no lock at ss_hot (2166.7 ps at band 0, code 0) and lock on code 62 at ff_cold.

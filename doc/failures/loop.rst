@@ -121,3 +121,33 @@ raise ``launch_req`` again, eight periods after it fell, and checks there that t
 are low too. With both, bench ``detect`` gives 0 wrong of 12 at tt, ss_hot and ff_cold, and the
 first edge reaches every tap within 0.03 periods of its calibrated delay (ss_hot, round 1: tap 5
 at 1.29 periods against 1.28 calibrated, where its first edge came at 3.30 before).
+
+Logic held in reset in the settling run
+---------------------------------------
+
+Seen: after the logic with the register block and the replica handshake came in, a behavioural
+run of 130 reference cycles from the preset never raised ``bias_en``, ``launch_req`` or a code,
+although ``clk_logic`` ran and ``rst_n`` was released. The machine raises ``bias_en`` on the third
+``clk_logic`` edge and launches within 44 cycles.
+
+Cause: the deck held ``pclk`` low. The registers take their reset values on an edge of ``presetn``
+or of ``pclk`` during reset, and in the co-simulation ``presetn`` (tied to ``rst_n``) starts low
+without an edge, so ``enable`` kept the simulator's initial 0. The replica handshake would then
+have stalled too, since the core has no ``rep_ack`` port yet and the deck left that input open.
+
+Fix: the deck runs ``pclk`` at 100 MHz from time 0, rising half a period after the release of
+``rst_n`` as in the machine, and the logic reads its own ``rep_req`` back as ``rep_ack`` until the
+core has the port.
+
+Settling run sized from the model too short
+-------------------------------------------
+
+Seen: at tt the settling run, 933 cycles long, moved ``code_rep`` from 26 to 25 1.3 cycles
+before its end, so the step counted as not settled and row model_match had no figure.
+
+Cause: the run ends 112 cycles after the machine's settling point on the first-edge table (564
+cycles after the step, on 26), but the loop's code moved faster than the machine's and went on
+to 25 at 676 cycles after the step.
+
+Fix: not made yet. The run needs a length that does not rest on the model's own settling point,
+and the difference between the loop's and the machine's results after the step needs tracing.

@@ -390,6 +390,7 @@ class Waiting:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.log = self.folder / f"{name}.log"
         (self.folder / f"{name}.sp").write_text(deck_text)
+        spice.write_spiceinit(self.folder)
         with self.log.open("w") as log:
             self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
                                             stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT)

@@ -19,9 +19,13 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Four bench runs at a time: each runs up to three ngspice processes of about 1 GB, and a whole
+# transistor core takes 2.7 GB, so eight at a time ran out of the machine's 24 GB.
+SIGNOFF_JOBS ?= 4
+
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
 	done
 
 bench: setup

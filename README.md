@@ -76,10 +76,13 @@ Yosys and the SKY130 kit under `$PDK_ROOT` installed):
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages and runs the closed loop at the typical corner (`signoff sim signoff/rubato.toml loop --corner tt`) |
-| `make test` | installs the Python packages, runs pytest, then `signoff run` whole on each configuration in `signoff/` |
+| `make test` | installs the Python packages, runs pytest, then `signoff run` whole on each configuration in `signoff/`, four benches at a time (`SIGNOFF_JOBS`) |
 
-Other targets: `make line`, `make detect` (one bench at `CORNER=tt`), `make closure-behavioural`
-(the cold start on behavioural cells), `make dr3`, `make dr4` (detector offset and path offset runs).
+Other targets: `make line`, `make detect`, `make bench BENCH=name` (one bench at `CORNER=tt`),
+`make mismatch` and `make mismatch-200` (benches taps and lanes on 20 and 200 samples at tt, outside
+CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
+(detector offset and path offset runs) and `make block BLOCK=name` (a block bench, for example
+`bias_gen` or `div8`).
 
 ## Layout of the repository
 
@@ -89,7 +92,7 @@ Other targets: `make line`, `make detect` (one bench at `CORNER=tt`), `make clos
 | `cells/behavioural/` | behavioural stand-ins with the same ports |
 | `netlist/` | the line and the core, above the leaf cells |
 | `rtl/` | the logic and its d_cosim wrapper |
-| `bench/` | benches (ngspice decks driven from Python) and the edge measurements |
+| `bench/` | benches (ngspice decks driven from Python), the edge measurements, and the configurations of the block and mismatch benches run outside sign-off |
 | `model/` | the phase-domain model |
 | `tests/` | pytest tests and SystemVerilog test benches |
 | `doc/` | reference manual, design review, failure notes |

@@ -151,3 +151,22 @@ to 25 at 676 cycles after the step.
 
 Fix: not made yet. The run needs a length that does not rest on the model's own settling point,
 and the difference between the loop's and the machine's results after the step needs tracing.
+
+Main line faster in the core than in the search deck
+----------------------------------------------------
+
+Seen: with the delay unit of 0.15 um switches and the filtered bias, the loop bench's transistor
+run at tt read one decision wrong and the loop did not hold lock (``lock_held = 0``,
+``transistor_wrong_decisions = 1``, CI run of this revision). The main line's first edge in the
+whole core at code 63 of band 1 was 1973.5 ps, while the lone main-line deck of the lock-code
+search gave 2027.5 ps at the same band and code. The static error did not settle either (-13.07 ps,
+moving 0.43 ps a cycle at the end of the 48 cycles).
+
+Cause: not yet run down. The likely cause is the bias. ``vbn`` and ``vbp`` are now filtered, and in
+the core the running replica line and the reference paths load and move them, while the search deck
+has only the main line on the bias generator. The search then finds a lock code for a main line that
+is about 54 ps slower than the one in the core.
+
+Fix: none yet. The search deck must see the bias as the core does (the running replica on the same
+bias generator), or the filter needs capacitance of its own so that the switching activity does not
+move it. The row stands on the pending list.

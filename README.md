@@ -27,38 +27,46 @@ so no detector can see a harmonic. The replica line and the lanes run continuous
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim` of each bench
-at each of the three corners (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C) on this
-revision's circuits and benches, 500 MHz unless a bench says otherwise. The loop figures come from the
-split run of the loop bench (line runs, a settling run on behavioural cells fitted at the corner, and
-20 reference cycles on transistors started in lock); the loop page says why and which figure comes
+Every figure below comes from the schematic (no block is drawn yet), at the three corners of the
+specification (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C), 500 MHz unless a row
+says otherwise. The line figures come from the clean-clone CI run of this revision; the others name
+their run. The loop figures come from the split run of the loop bench (a bisecting first-edge search
+on the transistor line, a settling run on behavioural cells fitted at the corner with a 2 % frequency
+step, and 48 reference cycles on transistors started in lock); the loop page says which figure comes
 from which run.
 
-| row | limit | tt | ss_hot | ff_cold | bench and run |
+| row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| lock_typical, lock | held (1) | 1 | 0 | 1 | loop: settling run and transistor run |
-| static_phase_error | at most 15 ps | 3.7 (tap 8 early) | 143 | 6.3 | loop: transistor run, replica tap 8 minus tap 0 minus one period |
-| power, lane lines excluded | at most 12 mW | 5.45 | (4.88) | (6.05) | loop: transistor run; the limit is at tt |
-| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
-| band_cover | at least 4 codes | -3 | -33 | 12 | line |
-| band_overlap | at least 4 codes | 116 | 120 | 105 | line |
-| duty (stretch) | at most 3 % | 1.21 | 0.49 | 0.87 | line |
-| logic, logic_reset | 0 | 0, 0 | | | logic (RTL bench and Icarus reset test, no corner; the previous revision's CI run, same logic) |
+| band_cover | at least 4 codes | 8 | 9 | 9 | line (CI run) |
+| band_overlap | at least 4 codes | 95 | 99 | 89 | line (CI run) |
+| duty (stretch), 400 to 600 MHz | at most 3 % | 1.53 | 0.52 | 1.33 | line (CI run), replica on a continuous clock |
+| band and lock code at 500 MHz | | 1, 60 | 0, 67 | 0, 82 | loop, first-edge search (CI run) |
+| static_phase_error | at most 15 ps | not settled | LOOP_SS | LOOP_FF | loop, transistor run |
+| first_edge | 0 wrong decisions | DETECT_TT | 0 of 12 | DETECT_FF | detect (ss_hot: `signoff sim` on this revision outside CI) |
+| harmonic | 0 wrong outcomes | 0 | | | harmonic (`signoff sim` on this revision outside CI, 930 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
+| logic, logic_reset | 0 | 0, 0 | | | logic (10 replayed cases, 39,400 cycles; no corner) |
+| jitter | at most 3 ps rms | | JITTER | | jitter, an estimate from simulated sensitivities and device noise |
 
-At ss_hot no code of the fastest band brings the main line's first edge within one period (2.17 ns
-at code 0 against 2 ns), so the loop cannot lock there; band_cover, lock and static_phase_error stand
-in `signoff/pending` with these figures.
+At tt the static error does not settle within the transistor run: replica tap 8 minus tap 0 minus
+one period is -9.85 ps at cycle 48 and still moving 0.43 ps a cycle, because the filtered ``vbn`` and
+``vbp`` recover slowly from the change of switching activity at the start of the run. The bench
+prints no settled figure then, so the row fails and stands in `signoff/pending`. The span (1.65 to
+1.74 against 1.75 to 1.78), the band ratios at ss_hot and ff_cold (1.09 to 1.14 against 1.11 to
+1.12) and the step at the lock code (11.8 to 18.1 ps as read on the drifting bias, against 10 ps)
+are not met either (line bench, CI run).
 
-Rows not in the table (tap spacing, lane skew, jitter, the model's rows, harmonic, the logic's flow)
-are not built yet and stand in `signoff/pending` with the cells and faults still to come. The line
-step is 11.3 ps at tt and 15.4 ps at ss_hot against a budget of 10 ps (line bench).
+MODEL_PARAGRAPH
+
+Benches taps and lanes are built but run outside CI (`make mismatch`), because 20 samples of each
+take hours here; their figures on the previous delay unit are in the mismatch page. The code latch,
+the replica line register and the code-change bench were built and are kept out of the lines until
+their rows are met (see `signoff/pending`).
 
 | figure | what it shows |
 |---|---|
-| `doc/figures/tuning_tt.png` | first-edge delay of the main line against code, loop bench line run at tt (schematic) |
-| `doc/figures/lock_tt.png` | the settling run at tt: code_main, code_rep and lock from a start three codes late |
-
-The figures are made by `bench/plots.py` from the loop bench's run folder.
+| `doc/figures/tuning_tt.png` | first-edge delay of the main line against code in each band, line bench at tt (schematic), made by `bench/tuning_plot.py` |
+| `doc/figures/lock_tt.png` | the loop bench's settling run at tt on the previous delay unit: code_main, code_rep and lock from a start three codes late, and the 2 % frequency step, made by `bench/plots.py` |
+| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot on the previous delay unit (an estimate from simulated sensitivities and device noise), made by `bench/jitter_plot.py` |
 
 ## Sign-off
 

@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch mismatch-200
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch mismatch-200 model jitter
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -19,9 +19,9 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Four bench runs at a time: each runs up to three ngspice processes of about 1 GB, and a whole
+# Five bench runs at a time: each runs up to three ngspice processes of about 1 GB, and a whole
 # transistor core takes 2.7 GB, so eight at a time ran out of the machine's 24 GB.
-SIGNOFF_JOBS ?= 4
+SIGNOFF_JOBS ?= 5
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
@@ -62,6 +62,10 @@ loop-whole: setup
 JOBS ?= $(shell nproc)
 mismatch: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
+
+# the model and jitter benches, outside CI: over their time budget here
+model jitter: setup
+	$(SIGNOFF) sim bench/long.toml $@ --corner $(if $(filter jitter,$@),ss_hot,$(CORNER))
 
 mismatch-200: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200

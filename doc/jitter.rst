@@ -1,6 +1,8 @@
 jitter
 ======
 
+The bench runs outside CI from ``bench/long.toml`` (``make jitter``), because on this machine it takes longer than its time budget beside the other benches. The figures on this page come from the previous delay unit (0.3 um switches) unless a figure says otherwise.
+
 The random jitter that the replica line adds between tap 0 and tap 8 is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in transient, so no simulated waveform carries
 random jitter. The bench instead measures how far the last tap's rising edge moves for a known

@@ -1,6 +1,8 @@
 Phase-domain model
 ==================
 
+The bench runs outside CI from ``bench/long.toml`` (``make model``), because on this machine it takes longer than its time budget beside the other benches. The figures on this page come from the previous delay unit (0.3 um switches) unless a figure says otherwise.
+
 The model steps the loop one logic cycle at a time (eight reference cycles)
 and takes every detector decision from a table of line delays. It follows the
 coarse lock, modified binary search and lock of "A Low-Jitter Harmonic-Free

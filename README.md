@@ -41,21 +41,32 @@ from which run.
 | band_overlap | at least 4 codes | 95 | 99 | 89 | line (CI run) |
 | duty (stretch), 400 to 600 MHz | at most 3 % | 1.53 | 0.52 | 1.33 | line (CI run), replica on a continuous clock |
 | band and lock code at 500 MHz | | 1, 60 | 0, 67 | 0, 82 | loop, first-edge search (CI run) |
-| static_phase_error | at most 15 ps | not settled | LOOP_SS | LOOP_FF | loop, transistor run |
-| first_edge | 0 wrong decisions | DETECT_TT | 0 of 12 | DETECT_FF | detect (ss_hot: `signoff sim` on this revision outside CI) |
+| lock_typical, lock | held (1) | 0 | | | loop, settling run (locks at 438.3 ns) and transistor run (one wrong decision), CI run |
+| static_phase_error | at most 15 ps | not settled (-13.07, moving 0.43 a cycle) | | | loop, transistor run, CI run |
+| power, lane lines excluded | at most 12 mW | 6.83 | | | loop, transistor run, CI run |
+| model_match | at most 20 % | step not settled | | | loop, settling run with the 2 % step, CI run |
+| first_edge | 0 wrong decisions | 0 | 0 of 12 | | detect (tt: CI run; ss_hot: `signoff sim` on this revision outside CI) |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic (`signoff sim` on this revision outside CI, 930 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | logic, logic_reset | 0 | 0, 0 | | | logic (10 replayed cases, 39,400 cycles; no corner) |
-| jitter | at most 3 ps rms | | JITTER | | jitter, an estimate from simulated sensitivities and device noise |
 
-At tt the static error does not settle within the transistor run: replica tap 8 minus tap 0 minus
-one period is -9.85 ps at cycle 48 and still moving 0.43 ps a cycle, because the filtered ``vbn`` and
-``vbp`` recover slowly from the change of switching activity at the start of the run. The bench
-prints no settled figure then, so the row fails and stands in `signoff/pending`. The span (1.65 to
+The loop does not hold lock at tt on this revision's delay unit, although it did on the previous
+one. The main line's first edge in the whole core is about 54 ps faster than in the lone main-line
+deck of the lock-code search (1973.5 against 2027.5 ps at band 1, code 63), most likely because the
+filtered `vbn` and `vbp` move with the running replica in the core, so the transistor run reads one
+decision wrong. The static error does not settle within the transistor run either (-13.07 ps over the
+last 16 cycles, still moving 0.43 ps a cycle against 0.05), so the bench prints no settled figure.
+These rows stand in `signoff/pending`, and the loop's failure notes say what was seen. Figures left
+empty in the table were not finished when this revision was submitted (the CI run had the loop at
+ss_hot and ff_cold still running). The span (1.65 to
 1.74 against 1.75 to 1.78), the band ratios at ss_hot and ff_cold (1.09 to 1.14 against 1.11 to
 1.12) and the step at the lock code (11.8 to 18.1 ps as read on the drifting bias, against 10 ps)
 are not met either (line bench, CI run).
 
-MODEL_PARAGRAPH
+Benches model and jitter are built but run outside CI from `bench/long.toml` (`make model
+CORNER=tt`, `make jitter`), because on this machine a corner of the model bench takes longer than its
+15 minutes and the jitter bench ran past its hour beside the other benches. Their figures on the
+previous delay unit are in the model and jitter pages (jitter 0.517 ps rms at ss_hot, an estimate
+from simulated sensitivities and device noise); on this revision they were not run to completion.
 
 Benches taps and lanes are built but run outside CI (`make mismatch`), because 20 samples of each
 take hours here; their figures on the previous delay unit are in the mismatch page. The code latch,
@@ -84,11 +95,11 @@ Yosys and the SKY130 kit under `$PDK_ROOT` installed):
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages and runs the closed loop at the typical corner (`signoff sim signoff/rubato.toml loop --corner tt`) |
-| `make test` | installs the Python packages, runs pytest, then `signoff run` whole on each configuration in `signoff/`, four benches at a time (`SIGNOFF_JOBS`) |
+| `make test` | installs the Python packages, runs pytest, then `signoff run` whole on each configuration in `signoff/`, five benches at a time (`SIGNOFF_JOBS`) |
 
 Other targets: `make line`, `make detect`, `make bench BENCH=name` (one bench at `CORNER=tt`),
 `make mismatch` and `make mismatch-200` (benches taps and lanes on 20 and 200 samples at tt, outside
-CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
+CI), `make model` and `make jitter` (outside CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
 (detector offset and path offset runs) and `make block BLOCK=name` (a block bench, for example
 `bias_gen` or `div8`).
 

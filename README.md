@@ -41,9 +41,9 @@ from which run.
 | band_overlap | at least 4 codes | 95 | 99 | 89 | line (CI run) |
 | duty (stretch), 400 to 600 MHz | at most 3 % | 1.53 | 0.52 | 1.33 | line (CI run), replica on a continuous clock |
 | band and lock code at 500 MHz | | 1, 60 | 0, 67 | 0, 82 | loop, first-edge search (CI run) |
-| lock_typical, lock | held (1) | 0 | | | loop, settling run (locks at 438.3 ns) and transistor run (one wrong decision), CI run |
-| static_phase_error | at most 15 ps | not settled (-13.07, moving 0.43 a cycle) | | | loop, transistor run, CI run |
-| power, lane lines excluded | at most 12 mW | 6.83 | | | loop, transistor run, CI run |
+| lock_typical, lock | held (1) | 0 | 1 | | loop, settling run (tt locks at 438.3 ns) and transistor run (one wrong decision at tt), CI run |
+| static_phase_error | at most 15 ps | not settled (-13.07, moving 0.43 a cycle) | not settled (-25.94, moving 0.23 a cycle) | | loop, transistor run, CI run |
+| power, lane lines excluded | at most 12 mW | 6.83 | (6.97) | | loop, transistor run, CI run; the limit is at tt |
 | model_match | at most 20 % | step not settled | | | loop, settling run with the 2 % step, CI run |
 | first_edge | 0 wrong decisions | 0 | 0 of 12 | | detect (tt: CI run; ss_hot: `signoff sim` on this revision outside CI) |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic (`signoff sim` on this revision outside CI, 930 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
@@ -57,7 +57,7 @@ decision wrong. The static error does not settle within the transistor run eithe
 last 16 cycles, still moving 0.43 ps a cycle against 0.05), so the bench prints no settled figure.
 These rows stand in `signoff/pending`, and the loop's failure notes say what was seen. Figures left
 empty in the table were not finished when this revision was submitted (the CI run had the loop at
-ss_hot and ff_cold still running). The span (1.65 to
+ff_cold and detect at ff_cold still running). The span (1.65 to
 1.74 against 1.75 to 1.78), the band ratios at ss_hot and ff_cold (1.09 to 1.14 against 1.11 to
 1.12) and the step at the lock code (11.8 to 18.1 ps as read on the drifting bias, against 10 ps)
 are not met either (line bench, CI run).

@@ -188,8 +188,8 @@ def fitted_cells(folder, band, unit_delay_0, span):
     return path
 
 
-def supply_lines():
-    return [f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
+def supply_lines(off=()):
+    return [f"vsup_{name} vdd_{name} 0 {0 if name in off else '{vdd}'}" for name in SUPPLIES]
 
 
 def core_instance():
@@ -200,11 +200,11 @@ def core_instance():
             "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]
 
 
-def closed_loop_deck(title, includes, library, band, code, cycles, step, reference=None):
+def closed_loop_deck(title, includes, library, band, code, cycles, step, reference=None, off=()):
     """The core with the co-simulated logic, started in tracking mode from a preset code."""
     stop = RESET_NS * 1e-9 + cycles * PERIOD
     lines = [title, includes]
-    lines += supply_lines()
+    lines += supply_lines(off)
     lines += [f"vref src 0 {reference or pulse(PERIOD)}", "rref src refclk 50",
               f"vrst rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})"]
 
@@ -271,8 +271,11 @@ def settle(env, cells, library, band, lock_code, cycles):
                           f".param vdd={env['vdd']}"])
     stop = RESET_NS * 1e-9 + cycles * PERIOD
     reference, step_time = stepped_reference(env["vdd"], stop)
+    # The replica's input stage is unpowered, so the replica line stands still. Its edges took most
+    # of the run's time, no figure of the run reads them, and behavioural units share no bias.
     deck, stop = closed_loop_deck("rubato settling run, fitted behavioural cells", includes, library,
-                                  band, min(127, lock_code + PRESET_ERROR), cycles, SETTLING_STEP, reference)
+                                  band, min(127, lock_code + PRESET_ERROR), cycles, SETTLING_STEP, reference,
+                                  off=("rep_in",))
     spice.run(deck, env["dir"] / "settling", "settling")
     names = [f"v({name})" for name in SAVED]
     waves = measure.read_wrdata(env["dir"] / "settling" / "closed_loop.txt", names)

@@ -3,9 +3,11 @@
 * starving devices of delay_unit
 .param nstarve_w=20 nstarve_l=0.6 pstarve_w=68 pstarve_l=0.5
 
-* output diodes are the starving devices scaled down by diode_scale, at the band current
-* over diode_scale; the band branches carry a further sink_ratio less
-.param diode_scale=4 sink_ratio=4
+* output diodes are the starving devices scaled down by diode_scale, so a unit carries diode_scale
+* times the diode current; the band branches carry a further sink_ratio less. diode_scale is 4.45
+* rather than 4 because on the stiff filtered bias the units lose the speed that their own edges'
+* kicks on a bare gate line gave them (about 8 % at tt)
+.param diode_scale=4.45 sink_ratio=4
 .param sink_w=46 sink_l=0.5 source_w=180 source_l=0.5
 .param ndiode_w={nstarve_w/diode_scale} pdiode_w={pstarve_w/diode_scale}
 
@@ -64,10 +66,16 @@ Xsnk set_p band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sin
 Xdp set_p set_p vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ scaled starving pfet
 
 * output filters
-* the gate capacitance of every line on vbn and vbp is the filter capacitor, so the diodes'
-* noise is cut above about 100 khz; the bypass shorts each resistor while the bias settles
-Xfn set_n vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=14 $ about 100 kohm, 10 pf of starving gates
-Xfp set_p vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=7 $ about 50 kohm, 25 pf of starving gates
+* Each line's edges couple charge into vbn and vbp through the starving devices' gate-drain
+* capacitance. On the lines' gates alone a running replica moved the idle main line by 54 ps at
+* tt, so the filters carry capacitors of their own, about five times the lines' gates, and the
+* resistors are a tenth of the bare-gate design to keep the corner near 300 khz.
+Xfn set_n vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.4 $ about 10 kohm
+Xfp set_p vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.7 $ about 5 kohm
+Xdcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=40 $ about 50 pf, mim for no gate leakage through the resistor
+Xdcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80 $ about 100 pf to vdd, so vbp follows the supply
+
+* bypass while the bias settles
 Xbn_n set_n fast vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, small for little charge on release
 Xbn_p set_n fast_b vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, cancels the nfet's charge
 Xbp_n set_p fast vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass

@@ -4,9 +4,10 @@ bias_gen
 ``bias_gen`` sets the starving current of every ``delay_unit``. A reference
 core on res_high_po makes about 11 uA, four switched legs scale it to the
 selected band, and two diode-connected copies of the unit's starving devices
-carry the band current divided by ``diode_scale`` (4). The diode voltages reach
-``vbn`` and ``vbp`` through a resistor each, which with the gate capacitance of
-every line forms a low-pass filter for the generator's own noise. A switch
+carry the band current divided by ``diode_scale`` (4.45). The diode voltages
+reach ``vbn`` and ``vbp`` through a resistor each into a MIM capacitor, a
+low-pass filter for the generator's own noise that also holds the lines
+against the charge that every unit's edges couple into them. A switch
 shorts each resistor for about 300 ns after ``en`` rises or a band bit changes,
 so the lines settle at the diodes' speed. With ``en`` low the core is held off,
 ``vbn`` is pulled to 0 and ``vbp`` to ``vdd``, and the cell draws only leakage.
@@ -85,14 +86,17 @@ Output branches
    The band branch current (one quarter of the diode current) is copied to a
    sink (nfet, 46 by 0.5 um in four fingers) that feeds the pfet diode, and
    through a pfet diode to a source (pfet, 180 by 0.5 um in four fingers) that
-   feeds the nfet diode. The diodes are the starving devices scaled by 4: the
-   pfet 17 by 0.5 um, the nfet 5 by 0.6 um.
+   feeds the nfet diode. The diodes are the starving devices scaled by 4.45:
+   the pfet 15.3 by 0.5 um, the nfet 4.5 by 0.6 um.
 
 Filter and bypass
-   ``vbn`` is fed through 100 kohm and ``vbp`` through 50 kohm of
-   res_xhigh_po. With 48 units the lines carry about 10 and 25 pF of starving
-   gates, so both corners are near 150 kHz and the diodes' flicker noise above
-   that is filtered. The bypass is a transmission gate across each resistor
+   ``vbn`` is fed through 10 kohm and ``vbp`` through 5 kohm of
+   res_xhigh_po, into 50 pF on ``vbn`` (to ``vss``) and 100 pF on ``vbp`` (to
+   ``vdd``). With the 10 and 25 pF of starving gates of 48 units both corners
+   are near 300 kHz. The capacitors are about five times the gates, so a
+   running replica moves the idle main line by about 9 ps rather than 54 ps
+   (failure notes). They are MIM rather than MOS capacitors, whose gate leakage
+   through the resistor would pull the lines down. The bypass is a transmission gate across each resistor
    (nfet 4 um, pfet 8 um), on while ``fast`` is high. ``fast`` is high while
    ``en`` is low, while an rc-delayed copy of ``en`` (370 kohm res_xhigh_po and
    a 22 by 22 um MIM cell) is still low, and while either band bit differs
@@ -133,11 +137,14 @@ settling. ``sink_ratio`` is the ratio of output branch to band branch.
      - 46 / 0.5, 180 / 0.5
      - saturated at the band 0 voltages of ``vbp`` and ``vbn``
    * - diodes
-     - 5 / 0.6, 17 / 0.5
-     - starving devices scaled by 4, for the settling targets
+     - 4.5 / 0.6, 15.3 / 0.5
+     - starving devices scaled by 4.45, which sets the unit current
    * - filter resistors
-     - 0.35 / 14, 0.35 / 7, res_xhigh_po
-     - about 100 and 50 kohm
+     - 0.35 / 1.4, 0.35 / 0.7, res_xhigh_po
+     - about 10 and 5 kohm
+   * - filter capacitors
+     - 25 / 25 MIM, 40 and 80 cells
+     - about 50 and 100 pF, five times the lines' gates
    * - bypass gates
      - 4 and 8 / 0.15
      - small, so that the charge released when they open moves the lines

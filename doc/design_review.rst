@@ -165,9 +165,9 @@ repairs that the review of the first loop asked for, are below.
    * - DR15
      - The bias generator's noise is common to every unit and adds linearly, about 6 ps against 3.
      - blocks jitter
-     - ``vbn`` and ``vbp`` filtered by res_xhigh_po resistors into the lines' gate capacitance, with
-       a self-timed bypass while the bias settles; the estimate runs on a whole line with the real
-       bias generator.
+     - ``vbn`` and ``vbp`` filtered by res_xhigh_po resistors into MIM capacitors of 50 and 100 pF,
+       with a self-timed bypass while the bias settles; the estimate runs on a whole line with the
+       real bias generator.
      - Bench ``jitter`` (row jitter, ss_hot) prints the common and the own parts apart.
    * - DR16
      - Span, D(0) window and band ratio did not close at their own limits.
@@ -222,4 +222,13 @@ repairs that the review of the first loop asked for, are below.
      - The lock code comes from one ngspice run that bisects; the settling and transistor runs go
        side by side.
      - Bench ``loop`` prints the wall time of each run.
+   * - L7
+     - On a filter held only by the lines' gates, a running replica moved the idle main line by
+       54 ps at tt, so the loop's transistor run read a decision wrong and lock_typical was missed.
+     - breaks lock
+     - MIM capacitors of their own on ``vbn`` and ``vbp`` (about five times the lines' gates), the
+       filter resistors cut to a tenth, and the unit current raised 11 % to return the speed that
+       the lines' own kicks had given them.
+     - Block bench ``bias_activity`` at tt (``make block BLOCK=bias_activity``) and bench ``loop``
+       (``transistor_wrong_decisions``, ``main_first_edge_in_core_ps``).
 

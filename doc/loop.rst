@@ -154,6 +154,11 @@ at a largest step of 20, 50 and 100 ps, so the step limit costs little. Over 130
 tolerance of 7 (``xtrtol``) took 71 s against 96 s. It is not used, because its effect on the
 decisions near lock has not been measured.
 
+The replica line's input stage is unpowered in the settling run, so the replica stands still. Its
+edges cost most of the run's time steps, the run reads no figure from them, and behavioural units
+share no bias, so the main line's edges do not depend on it. ``code_rep`` is read from the logic's
+outputs as before.
+
 Until the core has the ``rep_req`` and ``rep_ack`` ports, the logic in the settling run reads its
 own ``rep_req`` back as ``rep_ack``. The line's synchroniser answers within a logic cycle, so the
 handshake takes the same number of ``clk_logic`` edges as in the machine.

@@ -12,6 +12,10 @@ xu6 p5 n5 p6 n6 b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd_unit vss delay_unit
 xu7 p6 n6 p7 n7 b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd_unit vss delay_unit
 xu8 p7 n7 p8 n8 b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd_unit vss delay_unit
 
+* a dummy unit and tap buffer after unit 8, so that unit 8 drives the load of units 1 to 7
+xu9 p8 n8 p9 n9 b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd_unit vss delay_unit
+xt9 p9 n9 t9 vdd_tap vss tap_buf
+
 * tap buffers
 xt0 p0 n0 t0 vdd_tap vss tap_buf
 xt1 p1 n1 t1 vdd_tap vss tap_buf

@@ -166,9 +166,40 @@ Cause
    running replica's code.
 
 Fix
-   None yet. The filter needs its own capacitance on ``vbn`` and ``vbp``, so
-   that the units' coupled charge moves the lines little, or the line bench
-   must start the clock a few time constants before it times an edge. The band
-   tables, the coverage and the overlap are read from 250 MHz sweeps whose two
-   timed edges agree within 0.5 %, so the rows stand; the step at the lock
-   code is not measured.
+   The filter now has capacitors of its own, described in the next note.
+
+The lines' speed came from their own kicks on a bare gate line
+--------------------------------------------------------------
+
+Seen
+   In the loop bench's transistor run at tt the idle main line's first edge
+   at band 1, code 63 came 1973.5 ps after tap 0, against 2027.5 ps in the
+   lone search deck, so the run read one decision wrong and lock_typical was
+   missed (CI run of the previous revision, schematic). A deck of the main
+   line and the bias generator at tt, with and without a replica line running
+   on the same ``vbn`` and ``vbp``, gave 1972.7 and 2027.4 ps: the replica's
+   first edges lifted ``vbn`` by 12 mV and lowered ``vbp`` by 12 mV within two
+   periods, and the shift then decayed with the filter's 1 us.
+
+Cause
+   With 100 and 50 kohm filters, ``vbn`` and ``vbp`` were held only by the
+   lines' own gates (3 and 9 pF in the core without lanes). The charge that the
+   starving devices' gate-drain capacitance couples in at every edge moved
+   them by several mV, so a line's delay depended on which other lines were
+   running and on how many lines shared the bias. The same coupling sped each
+   line up along its own edges: with the bias held stiff the lone main line
+   takes 2198.4 ps at the same code, 8 % slower.
+
+Fix
+   A 50 pF MIM capacitor on ``vbn`` and a 100 pF one from ``vbp`` to ``vdd``,
+   about five times the gates of six lines, with the resistors cut to 10 and
+   5 kohm so that the filter corner stays near 300 kHz. MOS capacitors were
+   tried first: their gate leakage through the resistor pulled ``vbn`` 50 mV
+   low. A replica now moves the idle main line by 9.2 ps (2189.2 against
+   2198.4 ps, same deck). The lost speed is returned by a mirror ratio
+   (``diode_scale``) of 4.45 instead of 4, which gives 2040.6 ps at 4.4 and
+   1940.1 ps at 4.7 in the same deck, so about 11 % more unit current.
+   The bench decks' operating point is reached by ngspice's transient
+   operating point, which does not settle a time constant of several
+   microseconds: with the 100 kohm resistor kept and 50 pF added, ``vbn`` came
+   up 52 mV below the generator's output.

@@ -95,8 +95,8 @@ Filter and bypass
    ``vdd``). With the 10 and 25 pF of starving gates of 48 units both corners
    are near 300 kHz. The capacitors are about five times the gates, so a
    running replica moves the idle main line by about 9 ps rather than 54 ps
-   (failure notes). They are MIM rather than MOS capacitors, whose gate leakage
-   through the resistor would pull the lines down. The bypass is a transmission gate across each resistor
+   (failure notes). They are MIM capacitors, whose value does not follow the
+   bias. The bypass is a transmission gate across each resistor
    (nfet 4 um, pfet 8 um), on while ``fast`` is high. ``fast`` is high while
    ``en`` is low, while an rc-delayed copy of ``en`` (370 kohm res_xhigh_po and
    a 22 by 22 um MIM cell) is still low, and while either band bit differs

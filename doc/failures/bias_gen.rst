@@ -179,7 +179,9 @@ Seen
    line and the bias generator at tt, with and without a replica line running
    on the same ``vbn`` and ``vbp``, gave 1972.7 and 2027.4 ps: the replica's
    first edges lifted ``vbn`` by 12 mV and lowered ``vbp`` by 12 mV within two
-   periods, and the shift then decayed with the filter's 1 us.
+   periods, and the shift then decayed with the filter's 1 us. These decks
+   have the form of block bench ``bias_activity`` and were run on the
+   schematic at tt while the filter was chosen.
 
 Cause
    With 100 and 50 kohm filters, ``vbn`` and ``vbp`` were held only by the
@@ -193,13 +195,13 @@ Cause
 Fix
    A 50 pF MIM capacitor on ``vbn`` and a 100 pF one from ``vbp`` to ``vdd``,
    about five times the gates of six lines, with the resistors cut to 10 and
-   5 kohm so that the filter corner stays near 300 kHz. MOS capacitors were
-   tried first: their gate leakage through the resistor pulled ``vbn`` 50 mV
-   low. A replica now moves the idle main line by 9.2 ps (2189.2 against
-   2198.4 ps, same deck). The lost speed is returned by a mirror ratio
-   (``diode_scale``) of 4.45 instead of 4, which gives 2040.6 ps at 4.4 and
-   1940.1 ps at 4.7 in the same deck, so about 11 % more unit current.
-   The bench decks' operating point is reached by ngspice's transient
-   operating point, which does not settle a time constant of several
-   microseconds: with the 100 kohm resistor kept and 50 pF added, ``vbn`` came
-   up 52 mV below the generator's output.
+   5 kohm so that the filter corner stays near 300 kHz. With the 100 kohm
+   resistor kept and 50 pF added (MOS or MIM), ``vbn`` came up 36 to 52 mV
+   below the generator's output, because ngspice reaches these decks'
+   operating point by its transient operating point, which does not settle a
+   time constant of several microseconds. The lost speed is returned by a
+   mirror ratio (``diode_scale``) of 4.45 instead of 4: the same deck gave
+   2040.6 ps at 4.4 and 1940.1 ps at 4.7. With 4.45 and the dummy unit after
+   unit 8, block bench ``bias_activity`` gives 2022.9 ps alone and 2015.6 ps
+   with the replica running, 7.3 ps apart (``make block BLOCK=bias_activity
+   CORNER=tt``, schematic), against 54.7 ps before.

@@ -21,7 +21,9 @@ from delay_table import (BANDS, CHECK_POINTS, DETECTOR_TAPS, FIT_BOUND_PS, TapTa
 
 TEMPERATURES = (125.0, 25.0, -40.0)
 CLOCK_PERIOD = 2e-9
+FIRST_EDGE = 0.1e-9       # the first rising reference edge starts here
 RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
+START_SPREAD_PS = 10.0    # tap 0 moves by about 1 ps with the code, and by a period with a wrong start
 PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
 STILL_SEEDS = (1, 2, 3, 4)
 
@@ -34,7 +36,8 @@ def first_edge_deck(env, temperature, points):
     The main line carries the core's tap loads (a gate held off and a lane input stage on taps 0 to
     4, the detector gate on launch with its detector and a lane input stage on taps 5 to 8). The
     launch and arm flops take launch_req on the falling reference edge as in the core, and the real
-    bias generator drives vbn and vbp. Every run stops once tap 8 has risen.
+    bias generator drives vbn and vbp. Every run starts launched, with the line empty and the
+    reference low, fires on the first rising reference edge and stops once tap 8 has risen.
     """
     vdd = env["vdd"]
     half = vdd / 2
@@ -43,9 +46,10 @@ def first_edge_deck(env, temperature, points):
              f".temp {temperature:g}",
              "vsup vdd 0 {vdd}",
              # The reference starts low, so the input stage's enable latch is transparent at the
-             # operating point and takes launch low; started high, the latch is bistable there and
-             # came up fired at 125 C with the delay unit of 0.15 um switches.
-             f"vref src 0 pulse(0 {{vdd}} 0.3n 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} {CLOCK_PERIOD:.4e})",
+             # operating point and holds the launched state; started high, the latch is bistable
+             # there and came up fired at 125 C with the delay unit of 0.15 um switches.
+             f"vref src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} "
+             f"{CLOCK_PERIOD:.4e})",
              "rref src refclk 50",
              "xref refclk ck vdd 0 ref_buf",
              "cw_ck ck 0 20f $ wire estimate",
@@ -53,7 +57,7 @@ def first_edge_deck(env, temperature, points):
              "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
              "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
-    lines += ["vreq reqsrc 0 pwl(0 0 50p 0 100p {vdd})", "rreq reqsrc launch_req 50",
+    lines += ["vreq reqsrc 0 {vdd}", "rreq reqsrc launch_req 50",
               "xsl launch_req ck launch launchb vdd 0 dff",
               "xsa launch ck arm armb vdd 0 dff",
               "cw_launch launch 0 10f $ wire estimate", "cw_arm arm 0 10f $ wire estimate",
@@ -65,11 +69,16 @@ def first_edge_deck(env, temperature, points):
                   f"xmn{tap} m{tap} 0 0 l{tap}p l{tap}n vdd 0 in_stage",
                   f"xpd{tap} 0 fb{tap} up{tap} dn{tap} vdd 0 pd"]
     # The operating point of an idle line is not unique (at 125 C it settled with the input stage
-    # fired and every tap high), so the flops, the input stage and the units start as an emptied
-    # line: launch and arm low, the stage not fired, every unit's p output low.
-    empty = ["v(launch)=0", "v(arm)=0", "v(xmain.xin.m)=0", "v(xmain.xin.fired)=0"]
-    empty += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
-    lines += [".ic " + " ".join(empty), ".options method=trap", ".control", "set num_threads=1"]
+    # fired and every tap high, and the launch flop's master kept the last run's state), so every
+    # run starts from the same launched state: the launch flop and the input stage's enable latch
+    # holding launch high, the stage not fired, every unit's p output low.
+    start = [f"v(launch)={vdd}", f"v(xsl.m)={vdd}", "v(arm)=0", "v(xsa.m)=0",
+             f"v(xmain.xin.m)={vdd}", "v(xmain.xin.fired)=0"]
+    start += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
+    # the series base cells leave a node with no path to ground, so the operating point takes the
+    # charge of the emptied line there, an even split of each output's level
+    start += [f"v(xmain.xu{unit}.base_p)=0 v(xmain.xu{unit}.base_n)={half}" for unit in range(1, 9)]
+    lines += [".ic " + " ".join(start), ".options method=trap klu", ".control", "set num_threads=1"]
 
     for index, (band, code) in enumerate(points):
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
@@ -87,6 +96,19 @@ def check_temperature(log, temperature, runs):
     seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
     if len(seen) != runs or any(abs(value - temperature) > 1e-6 for value in seen):
         raise spice.SimulationError(f"{runs} runs at {temperature:g} C expected, the log shows {seen}")
+
+
+def check_start(result, points):
+    """Every run must fire on the same reference edge, or it did not start from the same state."""
+    names = [f"p{index}_m0" for index in range(len(points))]
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise spice.SimulationError(f"measures missing: {', '.join(missing)}")
+    times = [result[name] * 1e12 for name in names]
+    if max(times) - min(times) > START_SPREAD_PS:
+        early, late = int(np.argmin(times)), int(np.argmax(times))
+        raise spice.SimulationError(f"tap 0 rose at {times[early]:.1f} ps at {points[early]} and at "
+                                    f"{times[late]:.1f} ps at {points[late]}")
 
 
 def tap_delays(result, points):
@@ -112,6 +134,7 @@ def measure_temperature(env, temperature, points):
     started = time.time()
     result = spice.run(first_edge_deck(env, temperature, points), folder, name, expect=expect)
     check_temperature((folder / f"{name}.log").read_text(), temperature, len(points))
+    check_start(result, points)
     return temperature, tap_delays(result, points), time.time() - started
 
 

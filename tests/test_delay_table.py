@@ -233,3 +233,21 @@ def test_temperature_of_every_run_is_checked():
     mixed = log + "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
     with pytest.raises(module.spice.SimulationError):
         module.check_temperature(mixed, -40.0, 3)
+
+
+def test_every_run_fires_on_the_same_edge():
+    module = bench()
+    points = [(0, 0), (1, 127), (3, 64)]
+    result = {"p0_m0": 0.5590e-9, "p1_m0": 0.5586e-9, "p2_m0": 0.5583e-9}
+    module.check_start(result, points)
+    for late in range(len(points)):
+        shifted = dict(result)
+        shifted[f"p{late}_m0"] += 2e-9
+        with pytest.raises(module.spice.SimulationError, match="tap 0 rose"):
+            module.check_start(shifted, points)
+
+
+def test_start_check_refuses_a_missing_tap_0():
+    module = bench()
+    with pytest.raises(module.spice.SimulationError, match="missing"):
+        module.check_start({"p0_m0": 0.559e-9}, [(0, 0), (1, 127)])

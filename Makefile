@@ -63,9 +63,12 @@ JOBS ?= $(shell nproc)
 mismatch: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
 
-# the model and jitter benches, outside CI: over their time budget here
-model jitter: setup
-	$(SIGNOFF) sim bench/long.toml $@ --corner $(if $(filter jitter,$@),ss_hot,$(CORNER))
+model:
+	$(MAKE) bench BENCH=model
+
+# the jitter bench, outside CI: over its time budget here
+jitter: setup
+	$(SIGNOFF) sim bench/long.toml jitter --corner ss_hot
 
 mismatch-200: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200

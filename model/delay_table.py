@@ -91,6 +91,9 @@ BITS = 7
 REFERENCE_BAND = 1
 CHECK_POINTS = ((0, 85), (1, 63), (2, 42), (3, 64))
 FIT_BOUND_PS = 5.0
+# The delay grows faster than the bank's load, by less than a square: with p = 2 every check code
+# came out 1 to 5 ps too fast at tt and ss_hot, with p = 1.5 within 0.7 ps outside band 3 code 64.
+CURVE_EXPONENT = 1.5
 
 
 def fit_points(reference_band=REFERENCE_BAND):
@@ -100,28 +103,38 @@ def fit_points(reference_band=REFERENCE_BAND):
     return points
 
 
-def convex_weights(single, full):
-    """Weights c of the bits, and the curvature beta, of a delay that grows as X + beta X^2 with the load X.
+def bank_curve(load, beta, exponent=CURVE_EXPONENT):
+    return load + beta * np.power(load, exponent)
+
+
+def convex_weights(single, full, exponent=CURVE_EXPONENT):
+    """Weights c of the bits, and the curvature beta, of a delay that grows as X + beta X^p with the load X.
 
     single holds each bit's own delay step and full the step of the whole bank. Each bit then
-    weighs c with single = c + beta c^2, and beta makes C + beta C^2 = full for C the sum of c.
+    weighs c with single = c + beta c^p, and beta makes C + beta C^p = full for C the sum of c.
     """
     single = np.asarray(single, dtype=float)
     if np.any(single <= 0) or not full > 0:
         raise ValueError(f"every bit must slow the line: steps {single}, whole bank {full}")
+    largest = float(np.max(single))
 
     def weights(beta):
         if abs(beta) < 1e-18:
             return single
-        return (np.sqrt(1 + 4 * beta * single) - 1) / (2 * beta)
+        # below beta 0 the curve turns over at the load top, so each bit's root lies under it
+        top = (-1 / (exponent * beta)) ** (1 / (exponent - 1)) if beta < 0 else 2 * largest
+        return np.array([scipy.optimize.brentq(lambda load: bank_curve(load, beta, exponent) - step, 0.0, top,
+                                               xtol=1e-12) for step in single])
 
     def miss(beta):
         total = np.sum(weights(beta))
-        return total + beta * total * total - full
+        return bank_curve(total, beta, exponent) - full
 
     if abs(miss(0.0)) <= 1e-9 * full:
         return single, 0.0
-    low, high = -0.2499 / np.max(single), 1.0 / np.max(single)
+    # the lowest beta still lifts every bit's step: its curve peaks at p / (p - 1) of the largest step
+    low = -0.999 / (exponent * (largest * exponent / (exponent - 1)) ** (exponent - 1))
+    high = 1.0 / largest ** (exponent - 1)
     if miss(low) * miss(high) > 0:
         raise ValueError(f"no convex shape joins the bits' steps {single} to the whole bank's {full}")
     beta = scipy.optimize.brentq(miss, low, high, xtol=1e-16, rtol=1e-14)
@@ -132,12 +145,12 @@ def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
     """Delays of every band and code (BANDS x CODES x taps) from the fit points.
 
     Each bit's own step is taken in the reference band, so a bank bit of the wrong weight shows
-    in every band. The delay grows as X + beta X^2 with the bank load X, and the bits' weights
+    in every band. The delay grows as X + beta X^p with the bank load X, and the bits' weights
     and beta come from the reference band's single bits and code 127. In band b the bank's
     share of code c is that shape at X(c) over the shape at the whole bank, and the band's own
     codes 0 and 127 fix its ends:
 
-        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * (X + beta X^2) / (C + beta C^2)
+        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * (X + beta X^p) / (C + beta C^p)
     """
     missing = [point for point in fit_points(reference_band) if point not in measured]
     if missing:
@@ -158,7 +171,7 @@ def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
         full = values[(reference_band, CODES - 1)][tap] - base[tap]
         weights, beta = convex_weights(single, full)
         load = bits @ weights
-        share[:, tap] = (load + beta * load**2) / (load[-1] + beta * load[-1] ** 2)
+        share[:, tap] = bank_curve(load, beta) / bank_curve(load[-1], beta)
 
     table = np.empty((BANDS, CODES, len(base)))
     for band in range(BANDS):

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, REFERENCE_BAND, TapTables, fit_band_scaled, fit_error,
-                         fit_points)
+from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, CURVE_EXPONENT, REFERENCE_BAND, TapTables, convex_weights,
+                         fit_band_scaled, fit_error, fit_points)
 
 TAP_SCALE = np.array([5, 6, 7, 8]) / 8
 BAND_BASE = [1400.0, 1560.0, 1740.0, 1940.0]
@@ -10,11 +10,11 @@ BAND_SPAN = [1050.0, 1170.0, 1300.0, 1450.0]
 WEIGHTS = 2.0 ** np.arange(BITS)
 
 
-def bank(weights=WEIGHTS, curvature=0.0):
-    """A line whose delay grows as X + curvature X^2 with the bank load X, scaled to each band's span."""
+def bank(weights=WEIGHTS, curvature=0.0, exponent=CURVE_EXPONENT):
+    """A line whose delay grows as X + curvature X^p with the bank load X, scaled to each band's span."""
     codes = np.arange(CODES)
     load = ((codes[:, None] >> np.arange(BITS)) & 1) @ weights
-    share = (load + curvature * load**2) / (load[-1] + curvature * load[-1] ** 2)
+    share = (load + curvature * load**exponent) / (load[-1] + curvature * load[-1] ** exponent)
     table = np.empty((BANDS, CODES, 4))
     for band in range(BANDS):
         table[band] = (BAND_BASE[band] + BAND_SPAN[band] * share)[:, None] * TAP_SCALE
@@ -35,7 +35,7 @@ def test_fit_recovers_a_bank_of_known_weights():
 
 
 def test_fit_recovers_a_convex_bank():
-    true = bank(curvature=0.004)
+    true = bank(curvature=0.05)
     fitted = fit_band_scaled(points_of(true, fit_points()))
     assert fitted == pytest.approx(true, abs=1e-6)
     # a straight line through the single bits would miss code 96 by several ps
@@ -251,3 +251,19 @@ def test_start_check_refuses_a_missing_tap_0():
     module = bench()
     with pytest.raises(module.spice.SimulationError, match="missing"):
         module.check_start({"p0_m0": 0.559e-9}, [(0, 0), (1, 127)])
+
+
+@pytest.mark.parametrize("beta", [0.05, -0.01])
+def test_convex_weights_by_hand(beta):
+    weights = 2.0 ** np.arange(BITS)
+    single = weights + beta * weights**1.5
+    full = weights.sum() + beta * weights.sum() ** 1.5
+    found, curvature = convex_weights(single, full)
+    assert found == pytest.approx(weights, rel=1e-9)
+    assert curvature == pytest.approx(beta, rel=1e-6)
+
+
+def test_fit_takes_the_exponent_from_the_curve():
+    square = bank(curvature=0.004, exponent=2.0)
+    fitted = fit_band_scaled(points_of(square, fit_points()))
+    assert np.max(np.abs(fitted[REFERENCE_BAND, 63] - square[REFERENCE_BAND, 63])) > 1.0

@@ -1,8 +1,6 @@
 Phase-domain model
 ==================
 
-The bench runs outside CI from ``bench/long.toml`` (``make model``), because on this machine it takes longer than its time budget beside the other benches. The figures on this page come from the previous delay unit (0.3 um switches) unless a figure says otherwise.
-
 The model steps the loop one logic cycle at a time (eight reference cycles)
 and takes every detector decision from a table of line delays. It follows the
 coarse lock, modified binary search and lock of "A Low-Jitter Harmonic-Free
@@ -100,30 +98,40 @@ loads on every tap (a gate held off and a lane input stage on taps 0 to 4, the
 detector gate on ``launch`` with its detector and a lane input stage on taps 5
 to 8), the launch and arm flops on the reference buffer, and the real bias
 generator. The reference paths are left out, because they do not load the main
-line. A 500 MHz reference drives the reference buffer through 50 ohm, and each
-run stops once tap 8 has risen.
+line. A 500 MHz reference drives the reference buffer through 50 ohm.
+
+Every run starts in the launched state with the line empty: ``launch_req`` is
+high, the launch flop and the input stage's enable latch hold ``launch`` high,
+the stage has not fired and every unit's ``p`` output is low. The reference
+starts low and its first rising edge, 0.1 ns into the run, fires the line.
+The run stops once tap 8 has risen. The operating point is pinned by ``.ic``
+values of that state, and by the charge of the emptied line on the node between
+each unit's two series base cells, which has no other path to ground. The bench
+fails unless tap 0 rose within 10 ps of the same instant in every run of a deck,
+which a run that fired on another reference edge would miss by a period.
 
 The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
 process and supply and sets its own temperature with a ``.temp`` card after the
 header, which replaces the header's. One deck is run at each of -40, 25 and
 125 C, side by side (``MODEL_PROCESSES``, 3 by default, one ngspice thread
-each). The bench fails unless every run's log reports the deck's temperature,
-and it prints the temperature of each table.
+each, with KLU). The bench fails unless every run's log reports the deck's
+temperature, and it prints the temperature of each table.
 
 Each temperature takes 19 transistor runs. The fit needs 15 of them: codes 0
 and 127 in every band, and each bank bit alone in band 1. Each bit's weight is
 taken from band 1 for every band, so a bit of the wrong weight shows in the
 whole table. The delay grows slightly faster than the bank's load, so the sum
-of the single bits' steps falls short of the whole bank's step. The fit therefore takes the delay of tap k as X + βX\ :sup:`2`
-of the bank load X. The weight c\ :sub:`i` of each bit follows from its own
-step in band 1, s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`2`, and β from
-the whole bank's step in band 1, C + βC\ :sup:`2` with C the sum of the
-weights. In band b the bank's share of code c is that shape at the load X(c) of
-the bits set in c, and the band's own codes 0 and 127 fix its ends:
+of the single bits' steps falls short of the whole bank's step. The fit
+therefore takes the delay of tap k as X + βX\ :sup:`1.5` of the bank load X.
+The weight c\ :sub:`i` of each bit follows from its own step in band 1,
+s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`1.5`, and β from the whole
+bank's step in band 1, C + βC\ :sup:`1.5` with C the sum of the weights. In
+band b the bank's share of code c is that shape at the load X(c) of the bits set
+in c, and the band's own codes 0 and 127 fix its ends:
 
 .. math::
 
-   D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \frac{X(c) + \beta X(c)^2}{C + \beta C^2}
+   D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \frac{X(c) + \beta X(c)^{1.5}}{C + \beta C^{1.5}}
 
 Four codes measured outright check the fit: band 0 code 85, band 1 code 63,
 band 2 code 42 and band 3 code 64. The bench prints the worst difference at any
@@ -227,90 +235,145 @@ Results
 -------
 
 The figures below come from the model on first-edge tables from the schematic,
-from ``signoff sim signoff/rubato.toml model --corner X`` on this revision's
-cells and bench with ``MODEL_PROCESSES=1``. This revision's
-``model/dll_model.py`` does not yet follow the machine interface, so the bench
-stops there with an error. These runs used the machine written for the
-complete logic, which does follow it, in its place.
-
-At ss_hot the bench stops after measuring, because the fit misses band 1 code
-63 by 5.91 ps at 125 C (5.32 ps at 25 C, 4.20 ps at -40 C) against its 5 ps
-bound, so it gives no scenario figures there. Its tables show tap 8 of band 0
-at code 0 at 2117, 2131 and 2168 ps at -40, 25 and 125 C, later than the 2 ns
-period of 500 MHz, so the loop could not lock there on this line in any case.
+each from one run of ``signoff sim signoff/rubato.toml model --corner X`` on
+this revision's cells, with three ngspice processes side by side on a machine
+shared with other runs (load average 9 to 17 on eight cores).
 
 .. list-table:: Tables
    :header-rows: 1
-   :widths: 46 18 18
+   :widths: 46 18 18 18
 
    * - figure
      - tt
+     - ss_hot
      - ff_cold
    * - worst fit error against the four check codes, any tap and temperature
-     - 2.34 ps (band 1 code 63, 25 C)
-     - 1.22 ps (band 0 code 85, 25 C)
+     - 3.60 ps (band 3 code 64, 125 C)
+     - 4.55 ps (band 3 code 64, 125 C)
+     - 2.68 ps (band 3 code 64, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
-     - 1638, 1697, 1767 ps
-     - 1380, 1432, 1496 ps
+     - 1379.3, 1324.5, 1270.6 ps
+     - 1587.1, 1521.0, 1453.7 ps
+     - 1377.1, 1312.0, 1274.7 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
-     - 3423, 3441, 3448 ps
-     - 2939, 2876, 2804 ps
+     - 3505.2, 3282.0, 3053.1 ps
+     - 4041.8, 3747.2, 3413.1 ps
+     - 3500.6, 3283.8, 3070.1 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
-     - 4.1 %
-     - 2.8 %
-   * - largest step of tap 8 between adjacent codes, any band, at -40, 25 and 125 C
-     - 15.3, 17.4, 22.8 ps
-     - 12.0, 13.4, 17.0 ps
+     - -11.3 %
+     - -12.8 %
+     - -10.9 %
+   * - largest step of tap 8 between adjacent codes, band 0 and band 3, at 25 C
+     - 9.82 and 14.32 ps
+     - 13.09 and 18.67 ps
+     - 8.07 and 12.17 ps
 
 .. list-table:: Scenarios
    :header-rows: 1
-   :widths: 30 14 28 28
+   :widths: 24 10 22 22 22
 
    * - figure
      - limit
      - tt
+     - ss_hot
      - ff_cold
    * - ``replica_changes``
      - 0
-     - 0 (band 0, codes 28 to 31, eight runs)
-     - 0 (band 1, codes 62 to 65, eight runs)
+     - 0 (band 1, codes 60 to 63, eight runs)
+     - 0 (band 0, codes 67 to 70, eight runs)
+     - 0 (band 0, codes 82 to 85, eight runs)
    * - ``ramp_lol_flags``
+     - 0
      - 0
      - 0
      - 0
    * - ``ramp_error_ps``
      - 25 ps
-     - 21.98 (locked at -40 C, offset -3 ps, band 0 code 34)
-     - 17.85 (locked at -40 C, offset -3 ps, band 1 code 62)
+     - 22.25 (locked at 125 C, offset -3 ps, band 1 code 76)
+     - 23.92 (locked at 125 C, offset -3 ps, band 0 code 68)
+     - 22.26 (locked at 125 C, offset -3 ps, band 1 code 79)
    * - ``range_errors``
      - 0
-     - 4 (590 and 600 MHz at both offsets)
-     - 0
+     - 0 of 202
+     - 0 of 202
+     - 0 of 202
    * - ``lock_cycles`` (stretch)
      - 600
-     - not given: no lock at 600 MHz. 400 MHz 1028, 500 MHz 1044 with band 0
-       forced, 1748 to 2580 with the band search free
-     - 2773 (600 MHz, band search free). 500 and 600 MHz 1044 with band 0
-       forced. Band 0 cannot hold 400 MHz, 1412 and 2244 with the search free
+     - 2581 (600 MHz, band search free)
+     - 2581 (600 MHz, band search free)
+     - 3157 (600 MHz, band search free)
 
-The largest steps lie at the carry into bit 6 (band 3, code 63 to 64) and, at
--40 C, at code 119 to 120 of band 3. At that carry the codes measured outright
-agree with the fit (band 1, codes 63 and 64 at tt and 25 C, 13.8 ps apart).
-Both corners are over the 10 ps line step budget there.
-
-At tt the range errors and the missing lock at 600 MHz have one cause: tap 8
-of band 0 at code 0 comes 1697 ps after tap 0 at 25 C, later than the 1667 ps
-period of 600 MHz, so no code reaches 590 or 600 MHz and the reach check flags
-them (the line bench's band_cover row). The lock counts are over 600 reference
+The line gets faster as it warms, by 11 to 13 % of band 1 code 64 from -40 to
+125 C, where the previous delay unit got 2.8 to 4.1 % slower. The ramp error is
+largest after a lock at 125 C with the -3 ps offset at every corner, and it lies
+1.1 to 2.8 ps under its limit. Every lock count is over 600 reference
 cycles chiefly because the machine's enable wait of 96 logic cycles is 768
 reference cycles on its own.
 
-The bench took 1270 s to measure at tt, 1479 s at ff_cold and 1932 s at
-ss_hot (three decks one after another, 387 to 752 s each, on a machine shared
-with other runs), and 144 s and 121 s for the scenarios in one process. In CI
-the three decks and the scenarios run three at a time, so a corner takes
-about its slowest deck and a third of the scenarios, near 14 minutes at
-ss_hot against the 15 minute budget.
+.. list-table:: Wall time
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - part
+     - tt
+     - ss_hot
+     - ff_cold
+   * - decks at -40, 25 and 125 C, side by side
+     - 348, 253, 244 s
+     - 308, 295, 292 s
+     - 509, 270, 268 s
+   * - scenarios, three processes
+     - 64 s
+     - 66 s
+     - 98 s
+   * - whole run, as ``signoff sim`` reports it
+     - 415 s
+     - 377 s
+     - 610 s
+   * - load average of the machine during the run
+     - 10 to 12
+     - 9 to 15
+     - 15 to 17
+
+The -40 C deck is the slowest, because its operating point needs gmin stepping
+in every run.
+
+A bank bit of the wrong weight
+------------------------------
+
+``tests/faults/bank_bit5_one_cell.patch`` builds bank bit 5 of the delay unit
+with one cell, the weight of bit 4, on both outputs, and the fault entry
+``bank_bit5_one_cell`` expects it to fail ramp_error. The fit takes each bit's
+weight from its own step, so the tables carry the fault: codes 32 to 63 and 96
+to 127 lose a cell, and the largest step of tap 8 between adjacent codes grows
+from 10.0 to 20.0 ps to 141.8 to 242.4 ps, while the fit still meets its bound
+(3.72 ps). A loop that tracks across such a step leaves the replica far from one
+period.
+
+.. list-table:: Fault at ss_hot
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - clean cells
+     - bit 5 with one cell
+   * - ``ramp_error_ps`` (at most 25)
+     - 23.92
+     - 174.02
+   * - ``replica_changes``, ``ramp_lol_flags``, ``range_errors``
+     - 0, 0, 0
+     - 0, 0, 0
+   * - worst fit error
+     - 4.55 ps
+     - 3.72 ps
+   * - whole run
+     - 377 s
+     - 302 s
+
+Both runs are ``signoff sim signoff/rubato.toml model --corner ss_hot``, the
+second on a copy of the project with the patch applied (model on first-edge
+tables from the schematic). The other three rows pass with the fault, so the
+entry names ramp_error alone.
 
 Limits of the tables and scenarios
 ----------------------------------
@@ -323,7 +386,9 @@ the load is taken from band 1. The detector offset is a bound of both signs,
 not a measurement, and the line noise is the specification's jitter limit
 until the jitter estimate exists. The ramp runs on the band the machine
 chooses at lock, and neither each candidate band forced in turn nor a table
-with the largest step at the lock code is run.
+with the largest step at the lock code is run. Every run fires from the
+launched state on the first reference edge rather than after a running
+reference, which moved tap 8 by 0.25 ps on three points at tt and 25 C.
 
 Quantisation
 ------------
@@ -443,11 +508,9 @@ read, six search decisions and two tracking rounds of eight.
    * - ``phase_error(table, band, code, f_ref)``
      - D(b, c) - T in ps
 
-Limits of the first cut
------------------------
+Limits of the machine
+---------------------
 
-The model does not yet hold temperature, a table for each corner and
-temperature or unequal units. The scenarios of the specification's
-model rows (replica still for 4096 cycles, temperature ramp, range sweep) are
-not built. A decision with no valid detector output is not modelled, because
-the model always decides.
+``TableEnvironment`` takes one table of equal units at one temperature. The
+scenarios use ``Environment`` on the first-edge tables instead. A decision with
+no valid detector output is not modelled, because the model always decides.

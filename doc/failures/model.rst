@@ -70,15 +70,23 @@ fired, every unit's outputs low and high), which the operating point then holds.
 The fit over its bound at ss_hot
 --------------------------------
 
-Seen: at ss_hot the convex fit puts band 1 code 63 too fast by 5.9 ps at 125 C and 5.3 ps at 25 C
-(tap 8), over the bench's 5 ps bound, so the bench stops there with an error after measuring. At
-tt and ff_cold the same fit stays within 2.34 ps.
+Seen: at ss_hot the fit put band 1 code 63 too fast by 5.9 ps at 125 C and 5.3 ps at 25 C
+(tap 8, previous delay unit), over the bench's 5 ps bound, so the bench stopped there with an
+error after measuring. On this revision the same fit missed by 5.45 ps at 125 C (``signoff sim
+signoff/rubato.toml model --corner ss_hot``, schematic), and at tt by up to 3.60 ps. Every
+check code came out too fast, at every corner and temperature, most of all in the middle of the
+bank.
 
-Cause: not found yet. The middle of the bank at ss_hot is slower than a curve through the single
-bits and code 127 gives, and no mid code is measured in any band to pin it.
+Cause: the fit took the delay as X + βX² of the bank load. The delay does grow faster than the
+load, but by less than a square, so the curve through the single bits and code 127 sagged in the
+middle.
 
-Fix: not made. The bound stays at 5 ps. A mid code measured in every band (code 64, three more
-runs a temperature) with its own check codes is the next step, within the bench's time budget.
+Fix: the fit takes X + βX\ :sup:`1.5`. On the decks of the same two runs every check code but
+one then lies within 0.7 ps. The one left is band 3 code 64, which the fit misses by 3.26, 3.85
+and 4.55 ps at -40, 25 and 125 C at ss_hot (1.96, 2.49 and 3.60 ps at tt), whatever the curve,
+because code 64 is bit 6 alone and its share of band 3's span differs from its share of band 1's.
+The bound stays at 5 ps. A bit 6 step measured in every band is the next step if the bound is
+missed.
 
 Input stage fired at the operating point
 ----------------------------------------
@@ -95,3 +103,49 @@ Fix: the reference starts low. The enable latch is then transparent at the opera
 takes ``launch`` low, which clears the fired latch and empties the line. The same deck then started
 empty and gave tap 8 at 1.27 ns after tap 0 at band 0, code 0 (one run of that deck outside the
 bench, tt, 125 C).
+
+Operating points that fell back to a transient solution
+-------------------------------------------------------
+
+Seen: at tt on this revision the -40 C deck stopped at the first time point of every run, with
+tap 8 already above half the supply, and every measure failed. The 25 C deck fired its first
+run on the second rising reference edge (tap 0 at 2759 ps) and the other 18 on the first (tap 0
+at 759 ps). Every deck's log showed "singular matrix" at ``xmain.xu1.base_p``, then failed gmin
+and source stepping, then a transient operating point (``signoff sim bench/long.toml model
+--corner tt``, before this fix).
+
+Cause: the node between each unit's two series base cells has only capacitors on it, so the
+operating point had no solution and ngspice fell back to a transient one, whose state follows
+the last run's solution. The launch flop's master was not set either, so a run could start
+launched or not.
+
+Fix: every run starts in the launched state (the launch flop and the input stage's enable latch
+holding ``launch`` high, the stage not fired, the line empty), with ``.ic`` values of that state
+and of the emptied line's charge on the base nodes, and fires on the first rising reference
+edge. The operating point then converges in every run (with gmin stepping at -40 C), and the
+bench fails unless tap 0 rose within 10 ps of the same instant in every run of a deck. On three
+points at tt and 25 C, this start moved tap 8 by +0.25 ps against a start one reference cycle
+before firing, and a launch half a period before the firing edge against one 0.5 ns before it
+moved tap 8 by under 0.01 ps.
+
+A corner over its fifteen minutes
+---------------------------------
+
+Seen: the bench ran outside CI, because one temperature's deck took about 12 minutes on a
+loaded machine. On this revision, before the fixes below, the tt decks took 7.5, 10 and over 13
+minutes at 25, 125 and -40 C on a machine shared with other runs, and the -40 C deck failed.
+
+Cause: the runs were long and the solver slow. A run that started launched fired at 0.76 ns, one
+that did not at 2.76 ns, and tap 8 follows 1.3 to 3.5 ns later. Each transient cost about 5.5 s
+of wall time per simulated nanosecond with the Sparse solver. The failing operating point at
+-40 C added a transient solution to every run.
+
+Fix: KLU (the same delays to the printed digits on three points at tt and 25 C, and 57 s against
+90 s for the deck), every run fired on the first reference edge 0.1 ns in (tap 0 at 0.56 ns),
+and an operating point that converges. A largest step of 20 ps would have saved another 30 %,
+but it moved tap 8 by up to 1.1 ps on the same points, so it stays at 10 ps. A whole corner then
+took 6.9 minutes at tt, 6.3 minutes at ss_hot and 10.2 minutes at ff_cold (``signoff sim
+signoff/rubato.toml model``, load average 9 to 17 on eight cores), and the bench is back in CI
+with 20 minutes. The -40 C deck is the slowest at every corner, 509 s against 270 s at ff_cold,
+because its operating point needs gmin stepping in every run. Skipping the direct Newton attempt
+there (``noopiter``) gave the same delays in 12 % less time on two points, and is not applied.

@@ -346,48 +346,39 @@ with one cell, the weight of bit 4, on both outputs, and the fault entry
 ``bank_bit5_one_cell`` expects it to fail ramp_error. The fit takes each bit's
 weight from its own step, so the tables carry the fault: codes 32 to 63 and 96
 to 127 lose a cell, and the largest step of tap 8 between adjacent codes grows
-to 120 to 242 ps, while the fit still meets its bound. A loop that tracks
+to 112 to 242 ps, while the fit still meets its bound. A loop that tracks
 across such a step leaves the replica far from one period.
 
-.. list-table:: Fault runs
+.. list-table:: Fault runs, clean against fault
    :header-rows: 1
-   :widths: 34 16 16 16 16
+   :widths: 12 22 22 22 22
 
-   * - figure
-     - tt, clean
-     - tt, fault
-     - ss_hot, clean
-     - ss_hot, fault
-   * - ``ramp_error_ps`` (at most 25)
-     - 22.25
-     - 166.86
-     - 23.92
-     - 174.02
-   * - ``replica_changes``, ``ramp_lol_flags``, ``range_errors``
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-     - 0, 0, 0
-   * - largest step of tap 8, any band and temperature
-     - 8.0 to 15.9 ps
-     - 119.7 to 202.6 ps
-     - 10.0 to 20.0 ps
-     - 141.8 to 242.4 ps
-   * - worst fit error
-     - 3.60 ps
-     - 2.98 ps
-     - 4.55 ps
-     - 3.72 ps
-   * - whole run
-     - 415 s
-     - 417 s
-     - 377 s
-     - 302 s
+   * - corner
+     - ``ramp_error_ps`` (at most 25)
+     - largest step of tap 8, any band and temperature
+     - worst fit error
+     - whole run
+   * - tt
+     - 22.25 against 166.86
+     - 8.0 to 15.9 against 119.7 to 202.6 ps
+     - 3.60 against 2.98 ps
+     - 415 against 417 s
+   * - ss_hot
+     - 23.92 against 174.02
+     - 10.0 to 20.0 against 141.8 to 242.4 ps
+     - 4.55 against 3.72 ps
+     - 377 against 302 s
+   * - ff_cold
+     - 22.26 against 156.34
+     - 8.1 to 13.9 against 111.6 to 190.9 ps
+     - 2.68 against 2.31 ps
+     - 610 against 533 s
 
 Every run is ``signoff sim signoff/rubato.toml model --corner X``, the fault
 runs on a copy of the project with the patch applied (model on first-edge
-tables from the schematic). The other three rows pass with the fault, so the
-entry names ramp_error alone.
+tables from the schematic). replica_still, ramp_lol and range pass with the
+fault at every corner (0 changes, 0 flags, 0 errors), so the entry names
+ramp_error alone.
 
 Limits of the tables and scenarios
 ----------------------------------

@@ -335,8 +335,8 @@ reference cycles on its own.
      - 9 to 15
      - 15 to 17
 
-The -40 C deck is the slowest, because its operating point needs gmin stepping
-in every run.
+At tt and ff_cold the -40 C deck is the slowest, because its operating point
+needs gmin stepping in every run there.
 
 A bank bit of the wrong weight
 ------------------------------

@@ -122,7 +122,8 @@ launched or not.
 Fix: every run starts in the launched state (the launch flop and the input stage's enable latch
 holding ``launch`` high, the stage not fired, the line empty), with ``.ic`` values of that state
 and of the emptied line's charge on the base nodes, and fires on the first rising reference
-edge. The operating point then converges in every run (with gmin stepping at -40 C), and the
+edge. The operating point then converges in every run (with gmin stepping at -40 C at tt and
+ff_cold), and the
 bench fails unless tap 0 rose within 10 ps of the same instant in every run of a deck. On three
 points at tt and 25 C, this start moved tap 8 by +0.25 ps against a start one reference cycle
 before firing, and a launch half a period before the firing edge against one 0.5 ns before it
@@ -146,6 +147,6 @@ and an operating point that converges. A largest step of 20 ps would have saved 
 but it moved tap 8 by up to 1.1 ps on the same points, so it stays at 10 ps. A whole corner then
 took 6.9 minutes at tt, 6.3 minutes at ss_hot and 10.2 minutes at ff_cold (``signoff sim
 signoff/rubato.toml model``, load average 9 to 17 on eight cores), and the bench is back in CI
-with 20 minutes. The -40 C deck is the slowest at every corner, 509 s against 270 s at ff_cold,
-because its operating point needs gmin stepping in every run. Skipping the direct Newton attempt
+with 20 minutes. At tt and ff_cold the -40 C deck is the slowest (509 s against 270 s at
+ff_cold), because its operating point needs gmin stepping in every run there. Skipping the direct Newton attempt
 there (``noopiter``) gave the same delays in 12 % less time on two points, and is not applied.

@@ -187,6 +187,22 @@ def tap_spacing_error(tap_edges_list, period, start):
     return worst
 
 
+def edge_move(edges, period, start):
+    """Largest move of an edge from one period after the edge before it.
+
+    Edges of one kind (rising or falling) of one tap, on a steady clock; only edges after start
+    count, and at least two must be there. A lost or extra edge is an error.
+    """
+    period = _period(period)
+    start = _time(start, "start")
+    edges = _edges(edges, "edges", 1)
+    later = edges[edges >= start]
+    if later.size < 2:
+        raise ValueError("fewer than two edges after start")
+    _check_spacing(later, period, "edges")
+    return float(np.max(np.abs(np.diff(later) - period)))
+
+
 def skew(last_tap_edges_by_lane, start):
     """Worst spread (latest minus earliest) of matching edges across lanes.
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import crossings, duty_cycle, read_wrdata, skew, static_error, tap_phase, tap_spacing_error
+from measure import (crossings, duty_cycle, edge_move, read_wrdata, skew, static_error, tap_phase,
+                     tap_spacing_error)
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -370,3 +371,51 @@ def test_skew_bad_input(change):
     start = 100e-9 if change == "late start" else 0.0
     with pytest.raises(ValueError):
         skew(edges, start)
+
+
+# edge_move
+
+def test_edge_move_one_step():
+    edges = np.arange(10) * PERIOD
+    edges[5:] += 8 * PS
+    assert edge_move(edges, PERIOD, 0.0) == pytest.approx(8 * PS)
+
+
+@pytest.mark.parametrize("moves, expected", [((3, -12), 12), ((-12, 3), 12), ((5, 0), 5)])
+def test_edge_move_worst_either_order(moves, expected):
+    edges = np.arange(12) * PERIOD
+    edges[4] += moves[0] * PS
+    edges[8] += moves[1] * PS
+    assert edge_move(edges, PERIOD, 0.0) == pytest.approx(expected * PS)
+
+
+def test_edge_move_glitch_counts_both_ways():
+    edges = np.arange(10) * PERIOD
+    edges[6] -= 40 * PS
+    assert edge_move(edges, PERIOD, 0.0) == pytest.approx(40 * PS)
+
+
+def test_edge_move_excludes_settling():
+    edges = np.arange(10) * PERIOD
+    edges[1] += 100 * PS
+    assert edge_move(edges, PERIOD, 1.5 * PERIOD) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("change", ["drop", "extra", "short", "nan", "none", "period"])
+def test_edge_move_bad_input(change):
+    edges = np.arange(10) * PERIOD
+    period, start = PERIOD, 0.0
+    if change == "drop":
+        edges = np.delete(edges, 5)
+    elif change == "extra":
+        edges = np.sort(np.append(edges, 5.3 * PERIOD))
+    elif change == "short":
+        start = 8.5 * PERIOD
+    elif change == "nan":
+        edges[3] = np.nan
+    elif change == "none":
+        edges = None
+    else:
+        period = -PERIOD
+    with pytest.raises(ValueError):
+        edge_move(edges, period, start)

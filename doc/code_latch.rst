@@ -13,7 +13,8 @@ drive one minimum inverter, whose outputs drive the nfet and the pfet gates of t
 transmission gates. The gate passes the code of the unit before into a store inverter, and an
 output inverter drives the bank and the next latch. A bit is dynamic while the latch is shut,
 which is half a period on a running line and the time from a launch to the fall of ``launch``
-on the main line (under one logic cycle).
+on the main line (under one logic cycle). If a lane's clock stops with a unit's ``outp`` high,
+that unit's bits decay until the clock returns; this was not simulated.
 
 The line register is the static ``code_register``: the same gate and inverters a bit, with a
 feedback gate that closes the loop while ``load`` is low, since ``code_rep`` may stay still for

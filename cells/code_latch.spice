@@ -1,8 +1,6 @@
 .subckt code_latch ck ckb d0 d1 d2 d3 d4 d5 d6 b0 b1 b2 b3 b4 b5 b6 vdd vss
-* open while the unit's outp (ck) is low, so the bank changes just after the unit's falling
-* edge, with outp low and outn high as on an empty main line, and has most of a half period
-* to settle. the bits are dynamic while the latch is shut, for at most half a period on a
-* running line and one decision on the main line
+* the bits are dynamic while the latch is shut: half a period on a running line, one decision
+* on the main line
 
 * clock inputs, one minimum inverter on each unit output
 Xopen_n open ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1.5 fF on outp

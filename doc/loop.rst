@@ -45,7 +45,7 @@ Runs
        cycles after the step.
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
-       lock code, the main line three codes late, and one launch from the bench. It lasts 48
+       lock code, the main line three codes late, and one launch from the bench. It lasts 32
        reference cycles. Its deck is expanded while the line runs search, and it runs beside the
        settling run.
 
@@ -98,7 +98,7 @@ Figures
        last 16 periods of ``ph0`` and of ``ph8``, the larger of the two
    * - ``power_mw``
      - transistors
-     - average of each supply over cycles 2 to 48, lane input stages on ``vdd_lane`` excluded
+     - average of each supply over cycles 2 to 32, lane input stages on ``vdd_lane`` excluded
 
 The bench also prints the wall time and the processor time of the line runs, the settling run
 (with the logic's compilation) and the transistor run, and the processor time of the whole bench.

@@ -132,6 +132,9 @@ budget's unit σ of 2 ps, so the row would still be missed on the present unit. 
 last-tap error, -12.56 and -2.35 ps, is of the size that the design review expects between the
 main line and the replica of one part (about 12 ps rms).
 
+Every line now has a dummy unit with its tap buffer after unit 8, so that unit 8 drives the same
+load as the others. The taps bench has not been run with it.
+
 From ``signoff sim signoff/rubato.toml lanes --corner tt --samples 2 -j 1`` on the previous delay unit (0.3 um switches), made while the bench was listed there (schematic, 500 MHz),
 sample 2 only: the run was stopped while sample 1 was in its lock search, so the run gave no
 verdict. Sample 2 locked on band 0 at code 23, as in the taps run, and its four lanes' tap-8

@@ -162,11 +162,46 @@ whole core at code 63 of band 1 was 1973.5 ps, while the lone main-line deck of 
 search gave 2027.5 ps at the same band and code. The static error did not settle either (-13.07 ps,
 moving 0.43 ps a cycle at the end of the 48 cycles).
 
-Cause: not yet run down. The likely cause is the bias. ``vbn`` and ``vbp`` are now filtered, and in
-the core the running replica line and the reference paths load and move them, while the search deck
-has only the main line on the bias generator. The search then finds a lock code for a main line that
-is about 54 ps slower than the one in the core.
+Cause: the filtered ``vbn`` and ``vbp`` were held only by the lines' gates, and the running
+replica's edges moved them by about 12 mV each (bias generator failure notes).
 
-Fix: none yet. The search deck must see the bias as the core does (the running replica on the same
-bias generator), or the filter needs capacitance of its own so that the switching activity does not
-move it. The row stands on the pending list.
+Fix: the filter has MIM capacitors of its own. In the loop bench at tt (``signoff sim
+signoff/rubato.toml loop --corner tt``, schematic, this revision) the main line's first edge in the
+core is 2022.1 ps at code 64, three codes above the lock code, where the search deck gives 2024.0 ps
+at code 63. The transistor run reads every decision right, and lock_typical is met.
+
+Static error of the running replica
+-----------------------------------
+
+Seen: with the bias filter mended, the same tt run settles (drift 0.019 ps a cycle over the last 16
+cycles) at a static error of -20.21 ps against 15. The main line's first edge at the lock code 61 is
+2006.7 ps, so the running replica at the same code is about 27 ps faster than the idle main line's
+first edge. The run before the filter was mended gave -13.07 ps, still moving 0.43 ps a cycle, so
+this is the second recorded attempt.
+
+Cause: not yet run down. The replica runs on a continuous clock while the main line carries one
+edge into a line that has stood still. The released cells of bits 4 to 6 are held to their output
+only by a minimum pfet, which passes a high level and not a low one, so their plates take a
+different state in a running line than in one that has stood still. In the transistor run the main
+line is at code 64, where it gives 2022.1 ps in the core against about 2032 ps in the search deck, so
+the shared bias accounts for about 10 ps and the rest, about 17 ps, is between the two lines.
+
+Fix: none yet. The main line's first edge must be timed in the state that a running line is in, or
+the released cells must be held at both levels.
+
+The model's settling against the loop's
+---------------------------------------
+
+Seen: in the same tt run the settling run settles 561 reference cycles after the 2 % step
+(``code_rep`` 60, 59, 58, 57) and the machine on the same first-edge table 820 cycles (61, 60, 59,
+58, 57), 46.1 % apart against 20 %.
+
+Cause: before the step the machine's ``code_rep`` rests one code above the loop's (61 against 60),
+so it makes one more move of the averaging rule, and each move takes 130 to 320 reference cycles.
+The same difference comes out on the straight line that the behavioural cells are fitted to
+(820 cycles), so it is not the table. The behavioural core's detectors decide about one code lower
+than the first-edge table says, most likely through the reference path's fixed behavioural delays
+against the transistor tap-to-tap rule.
+
+Fix: none yet. The behavioural reference paths need the delays of the transistor ones, or the
+machine's environment the loop's own decision offset.

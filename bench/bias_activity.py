@@ -61,12 +61,8 @@ def deck(header, vdd, replica):
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: bias_activity.py HEADER [FOLDER]")
-    header = pathlib.Path(sys.argv[1]).resolve()
+    header, folder, vdd = spice.block_arguments("bias_activity")
     corner = header.stem
-    folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"bias_activity_{corner}").resolve()
-    vdd = spice.header_vdd(header)
     expect = ["first", "last", "vbn_start", "vbn_launch", "vbp_start", "vbp_launch"]
     print(f"corner = {corner}")
 

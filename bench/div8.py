@@ -95,12 +95,8 @@ def analyse(path, vdd, frequency, release):
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: div8.py HEADER [FOLDER]")
-    header = pathlib.Path(sys.argv[1]).resolve()
+    header, folder, vdd = spice.block_arguments("div8")
     corner = header.stem
-    folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"div8_{corner}").resolve()
-    vdd = spice.header_vdd(header)
     print(f"corner = {corner}")
     failures = []
     for mhz in FREQUENCIES_MHZ:

@@ -231,12 +231,8 @@ def analyse(folder, vdd):
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: in_stage.py HEADER [FOLDER]")
-    header = pathlib.Path(sys.argv[1]).resolve()
+    header, folder, vdd = spice.block_arguments("in_stage")
     corner = header.stem
-    folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"in_stage_{corner}").resolve()
-    vdd = spice.header_vdd(header)
     spice.run(deck(header), folder, "in_stage")
     figures = analyse(folder, vdd)
     charge = spice.run(capacitance_deck(header), folder, "in_stage_cap", expect=("qrise", "qfall"))

@@ -4,6 +4,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -104,6 +105,15 @@ def header_vdd(header):
         if line.lower().startswith(".param vdd="):
             return float(line.split("=")[1])
     raise SimulationError(f"{header}: no vdd")
+
+
+def block_arguments(name):
+    """Header, run folder and supply of a block bench run as ``NAME.py HEADER [FOLDER]``."""
+    if len(sys.argv) < 2:
+        sys.exit(f"usage: {name}.py HEADER [FOLDER]")
+    header = pathlib.Path(sys.argv[1]).resolve()
+    folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"{name}_{header.stem}").resolve()
+    return header, folder, header_vdd(header)
 
 
 def report(failures):

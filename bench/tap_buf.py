@@ -116,12 +116,8 @@ def analyse(path, vdd):
 
 
 def main():
-    if len(sys.argv) < 2:
-        sys.exit("usage: tap_buf.py HEADER [FOLDER]")
-    header = pathlib.Path(sys.argv[1]).resolve()
+    header, folder, vdd = spice.block_arguments("tap_buf")
     corner = header.stem
-    folder = pathlib.Path(sys.argv[2] if len(sys.argv) > 2 else f"tap_buf_{corner}").resolve()
-    vdd = spice.header_vdd(header)
     print(f"corner = {corner}")
     rises, falls = [], []
     failures = 0

@@ -102,7 +102,7 @@ Bias
 
 A band is set by the drain current of each starving device while its half switches.
 ``bias_gen`` makes ``vbn`` and ``vbp`` with a diode-connected copy of each starving device,
-scaled by 4, and the currents of its four bands are about 1.16 apart. The unit delay falls with
+scaled by 4.45, and the currents of its four bands are about 1.16 apart. The unit delay falls with
 the current as about I^-0.75 at tt (0.35 to 0.65 mA), I^-0.9 at ff_cold and I^-0.5 at ss_hot,
 which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below). On this
 revision ``bench/unit_current.py`` (tt, schematic, code 0, ``--currents 0.45,0.55 --codes 0``)
@@ -113,10 +113,11 @@ Results
 -------
 
 All figures are schematic, from ``bench/line.py`` (``signoff sim signoff/rubato.toml line
---corner X``) on this revision's cells with the real ``bias_gen``. The bench runs the whole line
-(``netlist/line.spice``: input stage, eight units, tap buffers, each tap loaded by a gate and a
-lane input stage) from the reference buffer. Bands are swept at codes 0, 54 and 127 on a
-250 MHz clock. The carries and the step at the lock code are taken on a continuous 500 MHz clock
+--corner X``) on this revision's cells with the real ``bias_gen`` (its filter with MIM capacitors
+of its own, mirror ratio 4.45) and the dummy unit after unit 8. The bench runs the whole line
+(``netlist/line.spice``: input stage, eight units and the dummy, tap buffers, each tap loaded by a
+gate and a lane input stage) from the reference buffer. Bands are swept at codes 0, 54 and 127 on
+a 250 MHz clock. The carries and the step at the lock code are taken on a continuous 500 MHz clock
 in the band that the band search picks (the slowest band early at code 54), and the duty cycle at
 every tap at 400, 500 and 600 MHz, each at the code where the best band gives one period. The
 code latches are not yet in the line, so these figures do not include their clock input.
@@ -124,69 +125,68 @@ code latches are not yet in the line, so these figures do not include their cloc
 ========================================  ==========  ==========  ==========
 figure                                    tt          ss_hot      ff_cold
 ========================================  ==========  ==========  ==========
-best band, spare codes (band_cover)       1, 8        1, 10       1, 9
-least band overlap, codes (band_overlap)  95          99          89
-worst duty error, % (duty)                1.53        0.52        1.37
-duty error at 500 MHz, %                  1.20        0.43        0.94
-duty error at 400 MHz, %                  0.88        0.34        0.66
-duty error at 600 MHz, %                  1.53        0.52        1.37
-D(0), band 0, ns                          1.326       1.449       1.385
-D(0), band 1, ns                          1.481       1.576       1.584
-D(0), band 2, ns                          1.645       1.718       1.785
-D(0), band 3, ns                          1.842       1.890       2.024
-span D(127)/D(0), band 0                  1.735       1.725       1.692
-span D(127)/D(0), band 1                  1.733       1.732       1.674
-span D(127)/D(0), band 2                  1.729       1.736       1.659
-span D(127)/D(0), band 3                  1.723       1.741       1.649
-band 1 over band 0 at code 54             1.120       1.092       1.139
-band 2 over band 1 at code 54             1.107       1.091       1.116
-band 3 over band 2 at code 54             1.115       1.101       1.126
+best band, spare codes (band_cover)       1, 8        1, 10       1, 5
+least band overlap, codes (band_overlap)  93          97          86
+worst duty error, % (duty)                1.63        0.53        1.55
+duty error at 500 MHz, %                  1.24        0.46        0.97
+duty error at 400 MHz, %                  0.89        0.35        0.68
+duty error at 600 MHz, %                  1.63        0.53        1.55
+D(0), band 0, ns                          1.333       1.452       1.415
+D(0), band 1, ns                          1.491       1.579       1.623
+D(0), band 2, ns                          1.659       1.722       1.835
+D(0), band 3, ns                          1.865       1.901       2.103
+span D(127)/D(0), band 0                  1.714       1.714       1.673
+span D(127)/D(0), band 1                  1.726       1.730       1.678
+span D(127)/D(0), band 2                  1.736       1.746       1.681
+span D(127)/D(0), band 3                  1.745       1.761       1.683
+band 1 over band 0 at code 54             1.124       1.094       1.149
+band 2 over band 1 at code 54             1.117       1.097       1.132
+band 3 over band 2 at code 54             1.128       1.111       1.147
 band 0 early at code 54, 500 MHz          1           1           1
-band searched at 500 MHz, lock code       1, 60       0, 68       0, 81
-codes for 400 and 600 MHz (best band)     119, 21     102, 10     108, 9
-step at the lock code, ps                 15.4        11.2        18.1
-mean slope of the searched band, ps       8.6         8.3         7.5
-monotonic (sweeps and carries)            1           1           1
+band searched at 500 MHz, lock code       1, 61       0, 69       0, 79
+codes for 400 and 600 MHz (best band)     118, 21     102, 10     101, 5
+step at the lock code, ps                 8.08        7.78        5.14
+monotonic (sweeps and carries)            1           0           1
 ========================================  ==========  ==========  ==========
 
-One band's D(0) differs by 7 % or less between ss_hot and ff_cold (band 0: 1.449 against
-1.385 ns, band 3: 1.890 against 2.024 ns), so the corner spread is far inside 1.5:1.
-
-The step at the lock code is the mean of two adjacent code differences taken from a run that
-starts at the lower code, and the carries are taken in pairs of adjacent slots. Both include the
-drift of ``vbn`` and ``vbp`` while the filtered bias recovers from the start of the clock (its
-time constant in this bench is about 160 ns, against 10 ns slots), so they are not the bank's
-steps (see the failure notes). The mean slope of the searched band over all codes is below the
-10 ps budget at every corner.
+One band's D(0) differs by 11 % or less between ss_hot and ff_cold (band 0: 1.452 against
+1.415 ns, band 3: 1.901 against 2.103 ns), so the corner spread is far inside 1.5:1. The step at
+the lock code is now within the 10 ps budget at every corner. With the bias held by its own
+capacitors the slots no longer drift, and the carries show the bank itself:
 
 Carries of the searched band at 500 MHz (ps, same runs):
 
 =========  ===========  ===========  ===========
 corner     15 to 16     31 to 32     63 to 64
 =========  ===========  ===========  ===========
-tt         7.7          8.7          9.8
-ss_hot     1.1          2.3          4.1
-ff_cold    10.1         10.7         12.4
+tt         2.7          3.0          3.3
+ss_hot     -0.9         0.0          1.1
+ff_cold    3.0          3.2          3.3
 =========  ===========  ===========  ===========
 
-Wall time of the line bench at one corner, with three simulations side by side on a shared
-machine: 23 minutes at ss_hot, 27 at ff_cold and 19 minutes at tt.
+Against mean steps of 7 to 8 ps, each major carry is short by about 5 ps at tt and ff_cold and
+by about 8 ps at ss_hot, where the line is not monotonic at 15 to 16. Bits 0 to 3 together weigh
+about a step more than bit 4 relative to bits 4 to 6, whose released cells keep the junction load
+of their switch and equaliser. The bank is not mended on this revision (pending list).
+
+The runs were made one corner at a time and three corners side by side on a machine loaded to 8
+to 16, so their wall times (over 30 minutes at each corner in the side by side run) say little.
+The first side by side run of all three corners ran past the bench's 30 minutes, which are now 45.
 
 Not met
 -------
 
-* Span. It is 1.72 to 1.74 at ss_hot and 1.65 to 1.69 at ff_cold against 1.75 to 1.78, and
-  1.72 to 1.73 at tt. The part of the delay that does not scale with the node (the turn-on of
+* Span. It is 1.71 to 1.76 at ss_hot and 1.67 to 1.68 at ff_cold against 1.75 to 1.78, and
+  1.71 to 1.75 at tt. The part of the delay that does not scale with the node (the turn-on of
   the next unit's switches) differs between corners, and the switch gates do not follow the
   capacitor corner.
-* Line step at the lock code. The measured figures (11.2 ps at ss_hot, 18.1 ps at ff_cold,
-  15.4 ps at tt) are dominated by the drift of the filtered bias in the bench, so the bank's
-  own step at the lock code is not measured yet. The mean slopes are 7.5 to 8.3 ps a code.
+* Carries. The major carries are 5 to 8 ps short of a step, and at ss_hot the line is not
+  monotonic at 15 to 16 (table above).
 * Exponent in bands 1 to 3. The unit delay falls as about I^-0.5 at ss_hot in the band range,
   against at least I^-0.7.
-* Band ratio. Adjacent bands are 1.09 to 1.10 apart at ss_hot and up to 1.14 at ff_cold,
+* Band ratio. Adjacent bands are 1.09 to 1.11 apart at ss_hot and up to 1.15 at ff_cold,
   against 1.11 to 1.12, because one current ratio meets three different exponents.
-* Range margin for the code latches. The best band leaves 9 and 10 codes at ff_cold and ss_hot
+* Range margin for the code latches. The best band leaves 5 and 10 codes at ff_cold and ss_hot
   (8 at tt) without the latches; their clock input (about 2 fF a node, 2 % of the node) moves each band
   by about three codes.
 * Saturation of the starving devices while an edge passes (their operating region at the

@@ -169,7 +169,85 @@ Results
 This revision
 ~~~~~~~~~~~~~
 
-From ``signoff sim`` of bench ``loop`` at tt on this revision (schematic, 500 MHz), started with a
+From ``signoff sim`` of bench ``loop`` on this revision (schematic, 500 MHz, delay unit of
+0.15 um switches, bias filter with its own MIM capacitors, dummy unit after unit 8), one corner at
+a time on a machine loaded to 8 to 16 by other simulations. The tt run had a 48-cycle transistor
+run, the ss_hot and ff_cold runs the present 32 cycles; the tt figures over the last 16 of the
+first 32 cycles are -20.44 ps and 0.0193 ps a cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - figure (run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, lock code, first-edge runs (line)
+     - 1, 61, 10
+     - LS_BAND
+     - LF_BAND
+   * - main line first edge at the lock code (line)
+     - 2006.7 ps
+     - LS_EDGE
+     - LF_EDGE
+   * - lock held, lock time from reset release (settling)
+     - 1, 438.3 ns
+     - LS_HELD
+     - LF_HELD
+   * - ``code_rep`` before the step, after it, fitted lock code at the stepped frequency (settling)
+     - 60, 57, 56
+     - LS_CODES
+     - LF_CODES
+   * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
+     - 561, 820, 46.1 %
+     - LS_MATCH
+     - LF_MATCH
+   * - wrong decisions, divider count right (transistors)
+     - 0, right
+     - LS_WRONG
+     - LF_WRONG
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2022.1 ps
+     - LS_CORE
+     - LF_CORE
+   * - ``lock_held``
+     - 1
+     - LS_LOCK
+     - LF_LOCK
+   * - static error, last 16 cycles, and its drift (transistors)
+     - -20.21 ps, 0.019 ps a cycle
+     - LS_STATIC
+     - LF_STATIC
+   * - ``period_alternation_ps`` (transistors)
+     - 0.000 ps
+     - LS_ALT
+     - LF_ALT
+   * - power without lanes (transistors)
+     - 7.365 mW
+     - LS_POWER
+     - LF_POWER
+   * - wall time: line, settling, transistors, whole bench
+     - 265 s, 2606 s, 4293 s, 4558 s
+     - LS_WALL
+     - LF_WALL
+   * - processor time: line, settling, transistors, whole bench
+     - 217 s, 1190 s, 2664 s, 4082 s
+     - LS_CPU
+     - LF_CPU
+
+Power by supply at tt (mW): replica units 3.96, replica tap buffers 0.89, reference input stages
+0.75, bias 0.55, clock buffer and divider 0.41, reference tap buffers 0.32, replica input stage
+0.23, detectors 0.13, main line 0.11, the rest under 0.03. The bias generator's share grew with
+the mirror ratio of 4.45, and the replica's with its 11 % more current and the dummy unit.
+
+The settling run with its replica standing still took 1,190 s of processor time for 1,189 cycles,
+against 2,218 s for 933 cycles with the replica running.
+
+Earlier revision
+~~~~~~~~~~~~~~~~
+
+From ``signoff sim`` of bench ``loop`` at tt on the revision with 0.3 um switches (schematic, 500 MHz), started with a
 load average of about 12 on the eight cores from other simulations, which fell to about 6 during
 the run. The other benches were not idle.
 
@@ -245,10 +323,10 @@ to the preset 31 at cycle 43.2 and to 28 at cycle 235.2. The machine on the same
 220, 44 and 236, so the two timelines agree to within a cycle. It took 787 s of wall time, about
 1.2 s of processor time per nanosecond, against 0.82 s for the logic of the previous revision.
 
-Previous revision
-~~~~~~~~~~~~~~~~~
+First revision
+~~~~~~~~~~~~~~
 
-From ``signoff sim`` of bench ``loop`` at tt on the previous revision (schematic, 500 MHz, the
+From ``signoff sim`` of bench ``loop`` at tt on the first revision (schematic, 500 MHz, the
 logic before the register block and the replica handshake), on a machine shared with other
 simulations.
 

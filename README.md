@@ -29,49 +29,56 @@ so no detector can see a harmonic. The replica line and the lanes run continuous
 
 Every figure below comes from the schematic (no block is drawn yet), at the three corners of the
 specification (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C), 500 MHz unless a row
-says otherwise. The line figures come from the clean-clone CI run of this revision; the others name
-their run. The loop figures come from the split run of the loop bench (a bisecting first-edge search
-on the transistor line, a settling run on behavioural cells fitted at the corner with a 2 % frequency
-step, and 48 reference cycles on transistors started in lock); the loop page says which figure comes
-from which run.
+says otherwise. They come from `signoff sim signoff/rubato.toml BENCH --corner X` runs of this
+revision, one bench at one corner, made before its CI run; the CI run prints the same rows again.
+The loop figures come from the split run of the loop bench (a bisecting first-edge search on the
+transistor line, a settling run on behavioural cells fitted at the corner with a 2 % frequency
+step, and 32 reference cycles on transistors started in lock); the loop page says which figure
+comes from which run. The model figures come from the phase-domain model on first-edge tables
+measured on the schematic at -40, 25 and 125 C.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| band_cover | at least 4 codes | 8 | 9 | 9 | line (CI run) |
-| band_overlap | at least 4 codes | 95 | 99 | 89 | line (CI run) |
-| duty (stretch), 400 to 600 MHz | at most 3 % | 1.53 | 0.52 | 1.33 | line (CI run), replica on a continuous clock |
-| band and lock code at 500 MHz | | 1, 60 | 0, 67 | 0, 82 | loop, first-edge search (CI run) |
-| lock_typical, lock | held (1) | 0 | 1 | | loop, settling run (tt locks at 438.3 ns) and transistor run (one wrong decision at tt), CI run |
-| static_phase_error | at most 15 ps | not settled (-13.07, moving 0.43 a cycle) | not settled (-25.94, moving 0.23 a cycle) | | loop, transistor run, CI run |
-| power, lane lines excluded | at most 12 mW | 6.83 | (6.97) | | loop, transistor run, CI run; the limit is at tt |
-| model_match | at most 20 % | step not settled | | | loop, settling run with the 2 % step, CI run |
-| first_edge | 0 wrong decisions | 0 | 0 of 12 | | detect (tt: CI run; ss_hot: `signoff sim` on this revision outside CI) |
-| harmonic | 0 wrong outcomes | 0 | | | harmonic (`signoff sim` on this revision outside CI, 930 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
+| band_cover | at least 4 codes | 8 | 10 | 5 | line |
+| band_overlap | at least 4 codes | 93 | 97 | 86 | line |
+| duty (stretch), 400 to 600 MHz | at most 3 % | 1.63 | 0.53 | 1.55 | line, replica on a continuous clock |
+| band and lock code at 500 MHz | | 1, 61 | 0, 69 | 0, 79 | line |
+| step at the lock code | 10 ps (plan) | 8.08 | 7.78 | 5.14 | line |
+| lock_typical, lock | held (1) | 1 | LOOP_SS | LOOP_FF | loop |
+| static_phase_error | at most 15 ps | 20.21 (settled, drift 0.019 ps a cycle) | STATIC_SS | STATIC_FF | loop, transistor run |
+| power, lane lines excluded | at most 12 mW | 7.37 | POWER_SS | POWER_FF | loop, transistor run; the limit is at tt |
+| model_match | at most 20 % | 46.1 (561 against 820 cycles) | MATCH_SS | MATCH_FF | loop, settling run with the 2 % step |
+| first_edge | 0 wrong decisions | 0 of 12 | DETECT_SS | DETECT_FF | detect |
+| harmonic | 0 wrong outcomes | 0 | | | harmonic (1009 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
+| replica_still | 0 changes | MODEL_TT | 0 | MODEL_FF | model |
+| ramp_lol | 0 flags | MODEL_TT | 0 | MODEL_FF | model |
+| ramp_error | at most 25 ps | MODEL_TT | 22.97 | MODEL_FF | model |
+| range | 0 errors | MODEL_TT | 0 | MODEL_FF | model |
+| lock_time (stretch) | at most 600 cycles | MODEL_TT | 3157 | MODEL_FF | model |
 | logic, logic_reset | 0 | 0, 0 | | | logic (10 replayed cases, 39,400 cycles; no corner) |
 
-The loop does not hold lock at tt on this revision's delay unit, although it did on the previous
-one. The main line's first edge in the whole core is about 54 ps faster than in the lone main-line
-deck of the lock-code search (1973.5 against 2027.5 ps at band 1, code 63), most likely because the
-filtered `vbn` and `vbp` move with the running replica in the core, so the transistor run reads one
-decision wrong. The static error does not settle within the transistor run either (-13.07 ps over the
-last 16 cycles, still moving 0.43 ps a cycle against 0.05), so the bench prints no settled figure.
-These rows stand in `signoff/pending`, and the loop's failure notes say what was seen. Figures left
-empty in the table were not finished when this revision was submitted (the CI run had the loop at
-ff_cold and detect at ff_cold still running). The span (1.65 to
-1.74 against 1.75 to 1.78), the band ratios at ss_hot and ff_cold (1.09 to 1.14 against 1.11 to
-1.12) and the step at the lock code (11.8 to 18.1 ps as read on the drifting bias, against 10 ps)
-are not met either (line bench, CI run).
+The loop holds lock at tt again. On the previous revision a running replica moved the idle main
+line by 54 ps through the filtered bias, which was held only by the lines' gates, so the transistor
+run read a decision wrong. The bias filter now has MIM capacitors of its own (block bench
+`bias_activity` at tt: 7.3 ps). The static error settles but is missed (-20.21 ps at tt): the
+running replica is about 17 ps faster than the idle main line's first edge at the same code, which
+is not yet run down. model_match is missed because the machine's replica code rests one code above
+the loop's before the step and so makes one more move. The span (1.67 to 1.76 against 1.75 to 1.78)
+and the band ratios at ss_hot and ff_cold are not met, and on the stiff bias the bank's major
+carries are small (at ss_hot not monotonic, -0.9 ps at 15 to 16). These stand in `signoff/pending`
+with the failure notes.
 
-Benches model and jitter are built but run outside CI from `bench/long.toml` (`make model
-CORNER=tt`, `make jitter`), because on this machine a corner of the model bench takes longer than its
-15 minutes and the jitter bench ran past its hour beside the other benches. Their figures on the
-previous delay unit are in the model and jitter pages (jitter 0.517 ps rms at ss_hot, an estimate
-from simulated sensitivities and device noise); on this revision they were not run to completion.
+The jitter bench is built but runs outside CI from `bench/long.toml` (`make jitter`), because it ran
+past its hour beside the other benches; it was not run on this revision's bias filter. Its figure on
+the previous delay unit is in the jitter page (0.517 ps rms at ss_hot, an estimate from simulated
+sensitivities and device noise).
 
 Benches taps and lanes are built but run outside CI (`make mismatch`), because 20 samples of each
 take hours here; their figures on the previous delay unit are in the mismatch page. The code latch,
-the replica line register and the code-change bench were built and are kept out of the lines until
-their rows are met (see `signoff/pending`).
+the replica line register and the code-change bench are built at block level (`bench/blocks.toml`);
+on their second attempt at tt the code settles within 0.87 ps, but the main line against the
+running replica (22.33 ps) and the edge move on a code change (36.09 ps) are missed, so the lines
+carry no code latch yet (see `signoff/pending` and the code latch page).
 
 | figure | what it shows |
 |---|---|
@@ -99,7 +106,7 @@ Yosys and the SKY130 kit under `$PDK_ROOT` installed):
 
 Other targets: `make line`, `make detect`, `make bench BENCH=name` (one bench at `CORNER=tt`),
 `make mismatch` and `make mismatch-200` (benches taps and lanes on 20 and 200 samples at tt, outside
-CI), `make model` and `make jitter` (outside CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
+CI), `make model` (the model bench at `CORNER`), `make jitter` (outside CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
 (detector offset and path offset runs) and `make block BLOCK=name` (a block bench, for example
 `bias_gen` or `div8`).
 

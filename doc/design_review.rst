@@ -150,9 +150,10 @@ repairs that the review of the first loop asked for, are below.
        slower than the main line at one code.
      - blocks static_phase_error
      - A ``code_latch`` at every unit of every line, so all unit outputs carry the same load.
-     - Not covered yet. The latch and the code bench were built (main against replica 18.2 ps at
-       tt on the previous unit, limit 2 ps) and are kept out of the lines until their rows are met;
-       see the pending list (``replica_code_retiming``).
+     - Not covered yet. The latch and the code bench were built twice at block level (main against
+       replica 18.2 ps at tt on the previous unit, then 22.33 ps on this one, limit 2 ps) and are
+       kept out of the lines until their rows are met; see the pending list
+       (``replica_code_retiming``).
    * - DR14
      - Latches clocked at eight phases can catch a half-changed code, and phases 5 to 8 jump
        79 ps for a cycle.
@@ -160,8 +161,9 @@ repairs that the review of the first loop asked for, are below.
      - A line register on tap 0 takes ``code_rep`` through a four-phase handshake, and each unit's
        latch takes the previous unit's code on its own edge.
      - The logic drives ``rep_req`` and reads ``rep_ack`` (logic bench). The transistor case of the
-       code bench moved edges by 393 ps on a 63 to 64 change at tt (limit 15 ps), because the bank's
-       released cells do not settle between edges; not covered yet, on the pending list.
+       code bench moved edges by 393 ps on a 63 to 64 change at tt on the previous unit and by
+       36.09 ps on this one (limit 15 ps), because a bit set while its output is high pulls that
+       output down; not covered yet, on the pending list.
    * - DR15
      - The bias generator's noise is common to every unit and adds linearly, about 6 ps against 3.
      - blocks jitter
@@ -175,9 +177,9 @@ repairs that the review of the first loop asked for, are below.
      - Span 1.75 to 1.78, bands 1.11 to 1.12 apart, one band's corner spread at most 1.5:1, band 0
        at ss_hot early at code 54 at 500 MHz.
      - Bench ``line`` prints span, band ratios, D(0) of every band and whether band 0 is early at
-       code 54, at every corner. band_cover and band_overlap are met at every corner; the span
-       (1.65 to 1.74), the band ratios at ss_hot and ff_cold and the step at the lock code are not,
-       and stand on the pending list.
+       code 54, at every corner. band_cover and band_overlap are met at every corner, and the step
+       at the lock code (5.1 to 8.1 ps); the span (1.67 to 1.76) and the band ratios at ss_hot and
+       ff_cold are not, and stand on the pending list.
    * - DR17
      - The lock budget was exactly 600 cycles and undercounted its steps.
      - blocks lock_time (stretch)

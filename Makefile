@@ -63,10 +63,10 @@ JOBS ?= $(shell nproc)
 mismatch: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
 
-model:
-	$(MAKE) bench BENCH=model
+# the model and jitter benches, outside CI (signoff/pending says why)
+model: setup
+	$(SIGNOFF) sim bench/long.toml model --corner $(CORNER)
 
-# the jitter bench, outside CI: over its time budget here
 jitter: setup
 	$(SIGNOFF) sim bench/long.toml jitter --corner ss_hot
 

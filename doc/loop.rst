@@ -185,56 +185,56 @@ first 32 cycles are -20.44 ps and 0.0193 ps a cycle.
      - ff_cold
    * - band, lock code, first-edge runs (line)
      - 1, 61, 10
-     - LS_BAND
-     - LF_BAND
+     - 0, 69, 11
+     - 0, 79, 11
    * - main line first edge at the lock code (line)
      - 2006.7 ps
-     - LS_EDGE
-     - LF_EDGE
+     - 2002.2 ps
+     - 2006.3 ps
    * - lock held, lock time from reset release (settling)
      - 1, 438.3 ns
-     - LS_HELD
-     - LF_HELD
+     - 1, 438.3 ns
+     - 1, 438.3 ns
    * - ``code_rep`` before the step, after it, fitted lock code at the stepped frequency (settling)
      - 60, 57, 56
-     - LS_CODES
-     - LF_CODES
+     - 68, 65, 64
+     - 78, 74, 74
    * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
      - 561, 820, 46.1 %
-     - LS_MATCH
-     - LF_MATCH
+     - 688, 820, 19.1 %
+     - 817, 820, 0.4 %
    * - wrong decisions, divider count right (transistors)
      - 0, right
-     - LS_WRONG
-     - LF_WRONG
+     - 0, right
+     - 0, right
    * - main line first edge in the core at lock + 3 (transistors)
      - 2022.1 ps
-     - LS_CORE
-     - LF_CORE
+     - 2024.4 ps
+     - 2017.3 ps
    * - ``lock_held``
      - 1
-     - LS_LOCK
-     - LF_LOCK
+     - 1
+     - 1
    * - static error, last 16 cycles, and its drift (transistors)
      - -20.21 ps, 0.019 ps a cycle
-     - LS_STATIC
-     - LF_STATIC
+     - -30.34 ps, 0.005 ps a cycle
+     - -19.90 ps, 0.035 ps a cycle
    * - ``period_alternation_ps`` (transistors)
      - 0.000 ps
-     - LS_ALT
-     - LF_ALT
+     - 0.001 ps
+     - 0.001 ps
    * - power without lanes (transistors)
      - 7.365 mW
-     - LS_POWER
-     - LF_POWER
+     - 7.615 mW
+     - 7.982 mW
    * - wall time: line, settling, transistors, whole bench
      - 265 s, 2606 s, 4293 s, 4558 s
-     - LS_WALL
-     - LF_WALL
+     - 257 s, 1136 s, 1851 s, 2107 s
+     - 942 s, 1121 s, 2188 s, 3130 s
    * - processor time: line, settling, transistors, whole bench
      - 217 s, 1190 s, 2664 s, 4082 s
-     - LS_CPU
-     - LF_CPU
+     - 252 s, 1026 s, 1756 s, 3045 s
+     - 920 s, 1028 s, 2102 s, 4061 s
 
 Power by supply at tt (mW): replica units 3.96, replica tap buffers 0.89, reference input stages
 0.75, bias 0.55, clock buffer and divider 0.41, reference tap buffers 0.32, replica input stage

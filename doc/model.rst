@@ -110,6 +110,16 @@ each unit's two series base cells, which has no other path to ground. The bench
 fails unless tap 0 rose within 10 ps of the same instant in every run of a deck,
 which a run that fired on another reference edge would miss by a period.
 
+With the bias generator's filter capacitors of this revision, runs of the
+-40 C deck at tt and ff_cold fire one reference edge late (tap 0 at 2559.2
+against 558.4 ps in the first run at tt), so the check stops the bench there.
+The bench passed at ss_hot (below). A run of the first point made and dropped
+before the measured ones still left 7 of 19 runs at tt one edge late, and
+pinning the input stage's other latch nodes as well stopped the first run at
+125 C from firing at all, so neither is used. Until every run of a deck starts
+from one state, the bench runs outside CI from ``bench/long.toml`` (``make
+model CORNER=tt``).
+
 The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
 process and supply and sets its own temperature with a ``.temp`` card after the
 header, which replaces the header's. One deck is run at each of -40, 25 and

@@ -174,7 +174,8 @@ Static error of the running replica
 -----------------------------------
 
 Seen: with the bias filter mended, the same tt run settles (drift 0.019 ps a cycle over the last 16
-cycles) at a static error of -20.21 ps against 15. The main line's first edge at the lock code 61 is
+cycles) at a static error of -20.21 ps against 15, and the runs at ss_hot and ff_cold settle at
+-30.34 and -19.90 ps. The main line's first edge at the lock code 61 is
 2006.7 ps, so the running replica at the same code is about 27 ps faster than the idle main line's
 first edge. The run before the filter was mended gave -13.07 ps, still moving 0.43 ps a cycle, so
 this is the second recorded attempt.
@@ -192,7 +193,8 @@ the released cells must be held at both levels.
 The model's settling against the loop's
 ---------------------------------------
 
-Seen: in the same tt run the settling run settles 561 reference cycles after the 2 % step
+Seen: at ss_hot and ff_cold the settling times agree (19.1 and 0.4 %), but in the tt run the
+settling run settles 561 reference cycles after the 2 % step
 (``code_rep`` 60, 59, 58, 57) and the machine on the same first-edge table 820 cycles (61, 60, 59,
 58, 57), 46.1 % apart against 20 %.
 

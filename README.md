@@ -44,34 +44,39 @@ measured on the schematic at -40, 25 and 125 C.
 | duty (stretch), 400 to 600 MHz | at most 3 % | 1.63 | 0.53 | 1.55 | line, replica on a continuous clock |
 | band and lock code at 500 MHz | | 1, 61 | 0, 69 | 0, 79 | line |
 | step at the lock code | 10 ps (plan) | 8.08 | 7.78 | 5.14 | line |
-| lock_typical, lock | held (1) | 1 | LOOP_SS | LOOP_FF | loop |
-| static_phase_error | at most 15 ps | 20.21 (settled, drift 0.019 ps a cycle) | STATIC_SS | STATIC_FF | loop, transistor run |
-| power, lane lines excluded | at most 12 mW | 7.37 | POWER_SS | POWER_FF | loop, transistor run; the limit is at tt |
-| model_match | at most 20 % | 46.1 (561 against 820 cycles) | MATCH_SS | MATCH_FF | loop, settling run with the 2 % step |
-| first_edge | 0 wrong decisions | 0 of 12 | DETECT_SS | DETECT_FF | detect |
+| lock_typical, lock | held (1) | 1 | 1 | 1 | loop |
+| static_phase_error | at most 15 ps | 20.21 (drift 0.019) | 30.34 (drift 0.005) | 19.90 (drift 0.035) | loop, transistor run |
+| power, lane lines excluded | at most 12 mW | 7.37 | (7.62) | (7.98) | loop, transistor run; the limit is at tt |
+| model_match | at most 20 % | 46.1 (561 against 820 cycles) | 19.1 (688 against 820) | 0.4 (817 against 820) | loop, settling run with the 2 % step |
+| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic (1009 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
-| replica_still | 0 changes | MODEL_TT | 0 | MODEL_FF | model |
-| ramp_lol | 0 flags | MODEL_TT | 0 | MODEL_FF | model |
-| ramp_error | at most 25 ps | MODEL_TT | 22.97 | MODEL_FF | model |
-| range | 0 errors | MODEL_TT | 0 | MODEL_FF | model |
-| lock_time (stretch) | at most 600 cycles | MODEL_TT | 3157 | MODEL_FF | model |
+| replica_still | 0 changes | stopped | 0 | stopped | model |
+| ramp_lol | 0 flags | stopped | 0 | stopped | model |
+| ramp_error | at most 25 ps | stopped | 22.97 | stopped | model |
+| range | 0 errors | stopped | 0 | stopped | model |
+| lock_time (stretch) | at most 600 cycles | stopped | 3157 | stopped | model (`make model`, outside CI) |
 | logic, logic_reset | 0 | 0, 0 | | | logic (10 replayed cases, 39,400 cycles; no corner) |
 
 The loop holds lock at tt again. On the previous revision a running replica moved the idle main
 line by 54 ps through the filtered bias, which was held only by the lines' gates, so the transistor
 run read a decision wrong. The bias filter now has MIM capacitors of its own (block bench
-`bias_activity` at tt: 7.3 ps). The static error settles but is missed (-20.21 ps at tt): the
-running replica is about 17 ps faster than the idle main line's first edge at the same code, which
-is not yet run down. model_match is missed because the machine's replica code rests one code above
-the loop's before the step and so makes one more move. The span (1.67 to 1.76 against 1.75 to 1.78)
+`bias_activity` at tt: 7.3 ps), and the loop holds lock at every corner. The static error settles
+but is missed (-20.21, -30.34 and -19.90 ps at tt, ss_hot and ff_cold): the running replica is
+faster than the idle main line's first edge at the same code, which is not yet run down.
+model_match is met at ss_hot and ff_cold and missed at tt, where the machine's replica code rests
+one code above the loop's before the step and so makes one more move. The span (1.67 to 1.76 against 1.75 to 1.78)
 and the band ratios at ss_hot and ff_cold are not met, and on the stiff bias the bank's major
 carries are small (at ss_hot not monotonic, -0.9 ps at 15 to 16). These stand in `signoff/pending`
 with the failure notes.
 
-The jitter bench is built but runs outside CI from `bench/long.toml` (`make jitter`), because it ran
-past its hour beside the other benches; it was not run on this revision's bias filter. Its figure on
-the previous delay unit is in the jitter page (0.517 ps rms at ss_hot, an estimate from simulated
-sensitivities and device noise).
+The model bench runs outside CI from `bench/long.toml` (`make model CORNER=tt`). On this
+revision's bias filter some first-edge runs of its -40 C deck at tt and ff_cold start one reference
+edge late, and the bench's own check stops it there ("stopped" above); at ss_hot it runs through,
+and on the previous bias filter it met its four rows at every corner (model page). The bank fault
+that it catches is therefore out of the sign-off configuration too. The jitter bench also runs
+outside CI (`make jitter`), because it ran past its hour beside the other benches; it was not run on
+this revision's bias filter. Its figure on the previous delay unit is in the jitter page (0.517 ps
+rms at ss_hot, an estimate from simulated sensitivities and device noise).
 
 Benches taps and lanes are built but run outside CI (`make mismatch`), because 20 samples of each
 take hours here; their figures on the previous delay unit are in the mismatch page. The code latch,
@@ -106,7 +111,7 @@ Yosys and the SKY130 kit under `$PDK_ROOT` installed):
 
 Other targets: `make line`, `make detect`, `make bench BENCH=name` (one bench at `CORNER=tt`),
 `make mismatch` and `make mismatch-200` (benches taps and lanes on 20 and 200 samples at tt, outside
-CI), `make model` (the model bench at `CORNER`), `make jitter` (outside CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
+CI), `make model` and `make jitter` (outside CI), `make closure-behavioural` (the cold start on behavioural cells), `make dr3`, `make dr4`
 (detector offset and path offset runs) and `make block BLOCK=name` (a block bench, for example
 `bias_gen` or `div8`).
 

@@ -113,7 +113,8 @@ which a run that fired on another reference edge would miss by a period.
 With the bias generator's filter capacitors of this revision, runs of the
 -40 C deck at tt and ff_cold fire one reference edge late (tap 0 at 2559.2
 against 558.4 ps in the first run at tt), so the check stops the bench there.
-The bench passed at ss_hot (below). A run of the first point made and dropped
+The bench ran through at ss_hot and met its four rows there (ramp_error
+22.97 ps, ``signoff sim`` on this revision). A run of the first point made and dropped
 before the measured ones still left 7 of 19 runs at tt one edge late, and
 pinning the input stage's other latch nodes as well stopped the first run at
 125 C from firing at all, so neither is used. Until every run of a deck starts

@@ -163,6 +163,13 @@ carries with its drain at its gate voltage. The line delays come from the line
 bench (``signoff sim signoff/rubato.toml line --corner X``), one line of eight
 units on the generator.
 
+The tables below were made before this revision's filter capacitors and mirror
+ratio of 4.45 (they used 100 and 50 kohm on the lines' gates and a ratio of 4).
+On this revision only test ``bands`` was run, at tt: 581.7, 498.8, 433.8 and
+374.1 uA per starving nfet in bands 0 to 3, ``vbn`` 0.992 to 0.911 V and
+``vbp`` 0.478 to 0.550 V. Test ``settle`` was started and stopped before it
+finished, so the settling with the 150 pF added is not measured (pending list).
+
 .. list-table:: Band current per starving device (uA) and supply power (uW), test ``bands``
    :header-rows: 1
 

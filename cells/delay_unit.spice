@@ -55,8 +55,7 @@ xcell6_p plate6_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xswitch6_p plate6_p b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per cell
 xequalise6_p plate6_p b6 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum, settles in about 5 ns
 xbase_p outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
-xbase_half_p outp base_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
-xbase_ground_p base_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
+xbase_half_p outp vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ half a cell of base load (4.62 fF at tt) in one cell, so no node floats
 cw_outp outp vss 3f $ wire estimate
 
 * bank on outn
@@ -93,7 +92,6 @@ xcell6_n plate6_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
 xswitch6_n plate6_n b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per cell
 xequalise6_n plate6_n b6 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum, settles in about 5 ns
 xbase_n outn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
-xbase_half_n outn base_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
-xbase_ground_n base_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ half a cell of base load, in series
+xbase_half_n outn vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ half a cell of base load (4.62 fF at tt) in one cell, so no node floats
 cw_outn outn vss 3f $ wire estimate
 .ends delay_unit

@@ -75,9 +75,6 @@ def first_edge_deck(env, temperature, points):
     start = [f"v(launch)={vdd}", f"v(xsl.m)={vdd}", "v(arm)=0", "v(xsa.m)=0",
              f"v(xmain.xin.m)={vdd}", "v(xmain.xin.fired)=0"]
     start += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
-    # the series base cells leave a node with no path to ground, so the operating point takes the
-    # charge of the emptied line there, an even split of each output's level
-    start += [f"v(xmain.xu{unit}.base_p)=0 v(xmain.xu{unit}.base_n)={half}" for unit in range(1, 9)]
     lines += [".ic " + " ".join(start), ".options method=trap klu", ".control", "set num_threads=1"]
 
     for index, (band, code) in enumerate(points):

@@ -43,7 +43,8 @@ bank switch, one per cell        0.42 / 0.15      bits 4 to 6 use m = 1, 2, 4, d
 equaliser pfet, one per cell     0.42 / 0.15      bits 4 to 6, on while the bit is low
 matching pfet, per n + 1         0.9 / 0.15       off, on each divider middle node
 bit inverter, bits 0 to 3        0.42 and 0.84    static
-base cells                       2 / 2, 1 + 1/2   one cell to ground and two cells in series; set the span
+base cells                       2 / 2, 1.37 /    one 2 by 2 um cell and one 1.37 by 1.37 um cell to
+                                 1.37             ground (half a 2 by 2 um cell); set the span
 wire estimate ``cw_outp/outn``   3 fF
 ===============================  ===============  ======================================================
 
@@ -79,9 +80,15 @@ bit  cells             weight          switch
 
 Every bank device is a multiple of one switch, so each bit loses the same fraction of its
 cells to switch resistance and junctions, and the code stays binary at every corner. The
-fixed load of the dividers (about 28 fF) and the base cells (one cell to ground, and two cells
-in series for half a cell) make the MIM part of the base load, so the span follows the
+fixed load of the dividers (about 28 fF) and the base cells (a 2 by 2 um cell and a 1.37 by
+1.37 um cell, both to ground) make the MIM part of the base load, so the span follows the
 capacitor corner for most of the node.
+
+The half cell of base load is one small cell to ground rather than two 2 by 2 um cells in series,
+because the node between two cells in series has no DC path and no operating point solves with
+it. The small cell matches the pair at tt (4.621 against 4.623 fF in the kit's model). It is
+3.5 % larger than the pair on the high capacitor corner and 3.8 % smaller on the low one, because
+a small cell has more edge for its area. Either way the node moves by 0.2 fF or less.
 
 A bit released while its output is high would leave its free plate at ground with the output
 at vdd, and the next falling edge would push that plate below ground and make the off switch
@@ -122,30 +129,35 @@ in the band that the band search picks (the slowest band early at code 54), and 
 every tap at 400, 500 and 600 MHz, each at the code where the best band gives one period. The
 code latches are not yet in the line, so these figures do not include their clock input.
 
+The tt column comes from a run with the half cell of base load as one cell to ground. The
+ss_hot and ff_cold columns come from the previous form of the unit, with two cells in series for
+that half cell, and were not run again. At tt the change moved no figure that verification reads
+(band_cover 8 and band_overlap 93 codes before and after) and every D(0) by 1 ps or less.
+
 ========================================  ==========  ==========  ==========
 figure                                    tt          ss_hot      ff_cold
 ========================================  ==========  ==========  ==========
 best band, spare codes (band_cover)       1, 8        1, 10       1, 5
 least band overlap, codes (band_overlap)  93          97          86
-worst duty error, % (duty)                1.63        0.53        1.55
-duty error at 500 MHz, %                  1.24        0.46        0.97
-duty error at 400 MHz, %                  0.89        0.35        0.68
-duty error at 600 MHz, %                  1.63        0.53        1.55
-D(0), band 0, ns                          1.333       1.452       1.415
-D(0), band 1, ns                          1.491       1.579       1.623
-D(0), band 2, ns                          1.659       1.722       1.835
-D(0), band 3, ns                          1.865       1.901       2.103
-span D(127)/D(0), band 0                  1.714       1.714       1.673
-span D(127)/D(0), band 1                  1.726       1.730       1.678
-span D(127)/D(0), band 2                  1.736       1.746       1.681
-span D(127)/D(0), band 3                  1.745       1.761       1.683
+worst duty error, % (duty)                1.67        0.53        1.55
+duty error at 500 MHz, %                  1.25        0.46        0.97
+duty error at 400 MHz, %                  0.91        0.35        0.68
+duty error at 600 MHz, %                  1.67        0.53        1.55
+D(0), band 0, ns                          1.334       1.452       1.415
+D(0), band 1, ns                          1.492       1.579       1.623
+D(0), band 2, ns                          1.660       1.722       1.835
+D(0), band 3, ns                          1.866       1.901       2.103
+span D(127)/D(0), band 0                  1.712       1.714       1.673
+span D(127)/D(0), band 1                  1.725       1.730       1.678
+span D(127)/D(0), band 2                  1.735       1.746       1.681
+span D(127)/D(0), band 3                  1.743       1.761       1.683
 band 1 over band 0 at code 54             1.124       1.094       1.149
 band 2 over band 1 at code 54             1.117       1.097       1.132
 band 3 over band 2 at code 54             1.128       1.111       1.147
 band 0 early at code 54, 500 MHz          1           1           1
 band searched at 500 MHz, lock code       1, 61       0, 69       0, 79
 codes for 400 and 600 MHz (best band)     118, 21     102, 10     101, 5
-step at the lock code, ps                 8.08        7.78        5.14
+step at the lock code, ps                 7.92        7.78        5.14
 monotonic (sweeps and carries)            1           0           1
 ========================================  ==========  ==========  ==========
 
@@ -159,7 +171,7 @@ Carries of the searched band at 500 MHz (ps, same runs):
 =========  ===========  ===========  ===========
 corner     15 to 16     31 to 32     63 to 64
 =========  ===========  ===========  ===========
-tt         2.7          3.0          3.3
+tt         2.6          3.1          3.4
 ss_hot     -0.9         0.0          1.1
 ff_cold    3.0          3.2          3.3
 =========  ===========  ===========  ===========
@@ -171,13 +183,15 @@ of their switch and equaliser. The bank is not mended on this revision (pending 
 
 The runs were made one corner at a time and three corners side by side on a machine loaded to 8
 to 16, so their wall times (over 30 minutes at each corner in the side by side run) say little.
+The tt run with the one-cell half base took 1692 s, its three ngspice processes held to two cores
+on a machine with every other core busy.
 The first side by side run of all three corners ran past the bench's 30 minutes, which are now 45.
 
 Not met
 -------
 
 * Span. It is 1.71 to 1.76 at ss_hot and 1.67 to 1.68 at ff_cold against 1.75 to 1.78, and
-  1.71 to 1.75 at tt. The part of the delay that does not scale with the node (the turn-on of
+  1.71 to 1.74 at tt. The part of the delay that does not scale with the node (the turn-on of
   the next unit's switches) differs between corners, and the switch gates do not follow the
   capacitor corner.
 * Carries. The major carries are 5 to 8 ps short of a step, and at ss_hot the line is not

@@ -156,3 +156,26 @@ there while the bank follows the capacitor corner.
 Fix: none in this revision. Half a base cell less would bring tt and ss_hot near 1.77 but leave
 ff_cold near 1.70, so the window cannot be met at every corner by the base load alone. The miss
 stands in the cell's page.
+
+A base node without a DC path
+-----------------------------
+
+Seen: with the half cell of base load built as two 2 by 2 um cells in series, the node between
+them (``base_p``, ``base_n``) carried only capacitors. In every deck that held the unit the
+operating point stopped on a singular matrix at such a node, failed gmin and source stepping,
+and ngspice fell back to its transient operating point. In the model bench's first-edge deck the
+dummy unit's base nodes were the ones left without ``.ic`` values, and runs of its -40 C deck at
+tt and ff_cold started with the line not launched (model failure notes).
+
+Cause: a capacitor divider has no DC solution of its own. Pinning the node by ``.ic`` mended one
+deck at a time and left the others to the transient fallback.
+
+Fix: the half cell is one cell to ground, 1.37 by 1.37 um. In the kit's model (AC run of one
+cell against the pair with the corner's header) it gives 4.621 fF against 4.623 fF for the pair
+at tt, 5.816 against 5.620 fF on the high capacitor corner and 3.615 against 3.758 fF on the
+low one. The line bench at tt (``signoff sim signoff/rubato.toml line --corner tt``, schematic)
+then solved every operating point by Newton's direct iteration, with no gmin or source stepping
+and no transient fallback in any of its eight logs, and gave band_cover 8 and band_overlap 93
+codes (8 and 93 before), span 1.712 to 1.743 (1.714 to 1.745 before) and a lock code of 61 in
+band 1 (61 before). The model bench's first-edge deck at -40 C still needs dynamic gmin stepping,
+which converges in every run at tt and ff_cold.

@@ -161,9 +161,10 @@ A base node without a DC path
 -----------------------------
 
 Seen: with the half cell of base load built as two 2 by 2 um cells in series, the node between
-them (``base_p``, ``base_n``) carried only capacitors. In every deck that held the unit the
-operating point stopped on a singular matrix at such a node, failed gmin and source stepping,
-and ngspice fell back to its transient operating point. In the model bench's first-edge deck the
+them (``base_p``, ``base_n``) carried only capacitors. In the line bench's logs at tt (previous
+revision) and in the model bench's -40 C deck the operating point stopped on a singular matrix at
+such a node, failed gmin and source stepping, and ngspice fell back to its transient operating
+point. In the model bench's first-edge deck the
 dummy unit's base nodes were the ones left without ``.ic`` values, and runs of its -40 C deck at
 tt and ff_cold started with the line not launched (model failure notes).
 

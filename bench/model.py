@@ -28,6 +28,8 @@ PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
 STILL_SEEDS = (1, 2, 3, 4)
 
 TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
+BIAS_NODES = ["vbn", "vbp"]
+BIAS_TIME = 10e-12        # read before the first edge, close to the operating point
 
 
 def first_edge_deck(env, temperature, points):
@@ -75,7 +77,13 @@ def first_edge_deck(env, temperature, points):
     start = [f"v(launch)={vdd}", f"v(xsl.m)={vdd}", "v(arm)=0", "v(xsa.m)=0",
              f"v(xmain.xin.m)={vdd}", "v(xmain.xin.fired)=0"]
     start += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
-    lines += [".ic " + " ".join(start), ".options method=trap klu", ".control", "set num_threads=1"]
+    # At ff_cold Newton's direct iteration found a second solution of the bias generator in some
+    # bands, with vbn near 8 V and set_n below ground, which the filter then held through the run.
+    # The guess starts Newton near the bias, and the bench refuses a bias outside the rails.
+    guess = [f"v(vbn)={half:.4f}", f"v(vbp)={vdd / 3:.4f}", f"v(xbias.set_n)={half:.4f}",
+             f"v(xbias.set_p)={vdd / 3:.4f}"]
+    lines += [".ic " + " ".join(start), ".nodeset " + " ".join(guess),
+              ".options method=trap klu", ".control", "set num_threads=1"]
 
     for index, (band, code) in enumerate(points):
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
@@ -83,6 +91,7 @@ def first_edge_deck(env, temperature, points):
         lines += [f"stop when v(m8) > {half}",
                   f"tran 2p {RUN_LIMIT:.4e} 0 10p"]
         lines += [f"meas tran p{index}_{node} when v({node})={half} rise=1" for node in TAP_NODES]
+        lines += [f"meas tran p{index}_{node} find v({node}) at={BIAS_TIME:.4e}" for node in BIAS_NODES]
         lines += ["destroy all", "delete all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -108,6 +117,17 @@ def check_start(result, points):
                                     f"{times[late]:.1f} ps at {points[late]}")
 
 
+def check_bias(result, points, vdd):
+    """Every run must start with vbn and vbp between the rails, or its operating point is not the circuit's."""
+    for index, point in enumerate(points):
+        for node in BIAS_NODES:
+            name = f"p{index}_{node}"
+            if name not in result:
+                raise spice.SimulationError(f"measure missing: {name}")
+            if not 0.0 < result[name] < vdd:
+                raise spice.SimulationError(f"band and code {point}: {node} at {result[name]:.3f} V at the start")
+
+
 def tap_delays(result, points):
     """Tap 5 to 8 delays (ps) after tap 0 at each point, from the measures of one deck."""
     delays = {}
@@ -127,11 +147,12 @@ def measure_temperature(env, temperature, points):
     """Tap 5 to 8 first-edge delays (ps) from tap 0 at each (band, code), at one temperature."""
     name = f"first_edge_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
     folder = env["dir"] / name
-    expect = [f"p{index}_{node}" for index in range(len(points)) for node in TAP_NODES]
+    expect = [f"p{index}_{node}" for index in range(len(points)) for node in TAP_NODES + BIAS_NODES]
     started = time.time()
     result = spice.run(first_edge_deck(env, temperature, points), folder, name, expect=expect)
     check_temperature((folder / f"{name}.log").read_text(), temperature, len(points))
     check_start(result, points)
+    check_bias(result, points, env["vdd"])
     return temperature, tap_delays(result, points), time.time() - started
 
 

@@ -253,6 +253,22 @@ def test_start_check_refuses_a_missing_tap_0():
         module.check_start({"p0_m0": 0.559e-9}, [(0, 0), (1, 127)])
 
 
+def test_bias_outside_the_rails_is_refused():
+    module = bench()
+    points = [(1, 0), (2, 0)]
+    result = {"p0_vbn": 0.904, "p0_vbp": 0.648, "p1_vbn": 0.882, "p1_vbp": 0.668}
+    module.check_bias(result, points, 1.89)
+    for name, value in (("p1_vbn", 7.868), ("p0_vbp", -3.727), ("p1_vbp", 1.95)):
+        wrong = dict(result)
+        wrong[name] = value
+        with pytest.raises(module.spice.SimulationError, match="at the start"):
+            module.check_bias(wrong, points, 1.89)
+    missing = dict(result)
+    del missing["p1_vbp"]
+    with pytest.raises(module.spice.SimulationError, match="missing"):
+        module.check_bias(missing, points, 1.89)
+
+
 @pytest.mark.parametrize("beta", [0.05, -0.01])
 def test_convex_weights_by_hand(beta):
     weights = 2.0 ** np.arange(BITS)

@@ -77,13 +77,15 @@ def first_edge_deck(env, temperature, points):
     start = [f"v(launch)={vdd}", f"v(xsl.m)={vdd}", "v(arm)=0", "v(xsa.m)=0",
              f"v(xmain.xin.m)={vdd}", "v(xmain.xin.fired)=0"]
     start += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
-    # At ff_cold Newton's direct iteration found a second solution of the bias generator in some
-    # bands, with vbn near 8 V and set_n below ground, which the filter then held through the run.
-    # The guess starts Newton near the bias, and the bench refuses a bias outside the rails.
+    # At ff_cold Newton's direct iteration and gmin stepping found a second solution of the bias
+    # generator in some bands, with vbn near 8 V and set_n below ground, which the filter then held
+    # through the run. The guess starts Newton near the bias, gmin stepping is skipped so that a
+    # failed direct iteration goes on to source stepping, and the bench refuses a bias outside the
+    # rails.
     guess = [f"v(vbn)={half:.4f}", f"v(vbp)={vdd / 3:.4f}", f"v(xbias.set_n)={half:.4f}",
              f"v(xbias.set_p)={vdd / 3:.4f}"]
     lines += [".ic " + " ".join(start), ".nodeset " + " ".join(guess),
-              ".options method=trap klu", ".control", "set num_threads=1"]
+              ".options method=trap klu gminsteps=0", ".control", "set num_threads=1"]
 
     for index, (band, code) in enumerate(points):
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]

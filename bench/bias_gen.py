@@ -23,7 +23,7 @@ BAND_TOLERANCE = 0.02
 EDGE = 0.2e-9
 BAND_SEGMENTS = [3, 2, 1, 0, 3, 0]
 BAND_SEGMENT = 1.5e-6
-ENABLE_SEGMENT = 2e-6
+ENABLE_SEGMENT = 4e-6
 LINE_UNITS = 6
 LINE_PERIOD = 8e-9
 
@@ -221,6 +221,9 @@ def settle_test(options):
             figures[f"{name}_{side}_ns"] = settled * 1e9
             worst = max(worst, settled)
         figures[f"{name}_ns"] = worst * 1e9
+        if index > 0:
+            fine = max(settle_time(t, current, begin, end, ENABLE_TOLERANCE) for current in (unit_n, unit_p))
+            figures[f"{name}_fine_ns"] = fine * 1e9
         window = (t > end - 50e-9) & (t < end)
         figures[f"{name}_final_n_ua"] = float(np.mean(unit_n[window])) * 1e6
         figures[f"{name}_final_p_ua"] = float(np.mean(unit_p[window])) * 1e6
@@ -228,6 +231,7 @@ def settle_test(options):
     figures["settle_enable_ns"] = figures["enable_ns"]
     if band_keys:
         figures["settle_band_ns"] = max(figures[key] for key in band_keys)
+        figures["settle_band_fine_ns"] = max(figures[f"{key[:-3]}_fine_ns"] for key in band_keys)
     return figures
 
 
@@ -238,6 +242,8 @@ def settle_time(t, current, begin, end, tolerance):
     may drift by at most a tenth of the enable tolerance.
     """
     final_window = (t > end - 50e-9) & (t < end)
+    if not np.any(final_window) or not np.all(np.isfinite(current)):
+        raise spice.SimulationError(f"segment ending at {end * 1e9:.0f} ns has no usable samples")
     final = float(np.mean(current[final_window]))
     tail = (t > end - 100e-9) & (t < end)
     drift = float(np.max(np.abs(current[tail] - final))) / abs(final)

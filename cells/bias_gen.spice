@@ -76,18 +76,19 @@ Xdcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=40 $ about 50 pf, mim so tha
 Xdcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80 $ about 100 pf to vdd, so vbp follows the supply
 
 * bypass while the bias settles
-Xbn_n set_n fast vbn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass, small for little charge on release
-Xbn_p set_n fast_b vbn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass, cancels the nfet's charge
-Xbp_n set_p fast vbp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass
-Xbp_p set_p fast_b vbp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ bypass
+Xbn_n set_n hold vbn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the boosted current into 60 pf
+Xbn_p set_n hold_b vbn vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ equal to the nfet; at 24 um the operating point solved wrongly
+Xbp_n set_p hold vbp vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the boosted current into 125 pf
+Xbp_p set_p hold_b vbp vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ equal to the nfet
 cwvbn vbn vss 20f $ wire estimate
 cwvbp vbp vss 20f $ wire estimate
 
-* bypass timing
-* fast is high while en is low, for about 300 ns after en rises and for about 300 ns after
-* either band bit changes; each event is compared with its own rc-delayed copy
+* boost and bypass timing
+* fast is high while en is low, for about 700 ns after en rises and for about 250 ns after
+* either band bit changes; each event is compared with its own rc-delayed copy.
+* hold follows fast and stays high about 300 ns longer.
 Xren en en_late vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 370 kohm
-Xcen en_late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
+Xcen en_late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ about 3 pf, the core starts and vbp slews 1.25 v
 Xsp0 early en_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 Xsn0 early en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xchange0 band0 change0 vdd vss bias_gen_change
@@ -100,6 +101,49 @@ Xnr_n2 fast_b change0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 Xnr_n3 fast_b change1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xfi_p fast fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 Xfi_n fast fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* boost copies
+* While fast is high, eight copies of each output pair and of the band_p pair join the lines, so
+* the decaps settle at nine times the diodes' speed. The copies are switched at their gates,
+* which carry no current, so they hold the mirror ratio; a drain switch would kick band_p by
+* its gate-drain charge on release.
+.param boost=8
+Xbs_src set_n gsrc vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio*boost} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ source copies
+Xbs_tn band_p fast gsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
+Xbs_tp band_p fast_b gsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
+Xbs_off gsrc fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
+Xbd_dn set_n gdn vss vss sky130_fd_pr__nfet_01v8 w={ndiode_w} l={nstarve_l} m={boost} ad={ndiode_w*0.29} as={ndiode_w*0.29} pd={2*(ndiode_w+0.29)} ps={2*(ndiode_w+0.29)} $ nfet diode copies
+Xbd_tn set_n fast gdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
+Xbd_tp set_n fast_b gdn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
+Xbd_off gdn fast_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
+Xbk_snk set_p gsnk vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio*boost} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ sink copies
+Xbk_tn band_n fast gsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
+Xbk_tp band_n fast_b gsnk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
+Xbk_off gsnk fast_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
+Xbp_dp set_p gdp vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} m={boost} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ pfet diode copies
+Xbp_tn set_p fast gdp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
+Xbp_tp set_p fast_b gdp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
+Xbp_off gdp fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
+
+* band_p boost
+* the source copies' gates come up from vdd onto band_p, which its own diode alone would
+* recover in about 100 ns, so the band_p pair is boosted with them
+Xbb_pd band_p gsrc vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={boost} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ band_p diode copies
+Xbb_nm band_p gsnk vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={boost} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ band_n to band_p copies
+
+* hold
+* fast charges fast_late at once and the resistor drains it, so the bypass stays on after the
+* boost while the diodes take up the charge that the copies release. The resistor returns to
+* fast rather than vss, so it draws nothing while en is low.
+Xhc fast_late fast_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xrh fast_late fast vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 370 kohm
+Xch fast_late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
+Xho_p1 hold_1 fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xho_p2 hold_b fast_late hold_1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xho_n1 hold_b fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xho_n2 hold_b fast_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xhi_p hold hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+Xhi_n hold hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends bias_gen
 
 * high for about 300 ns after bit changes, from an exclusive or of the bit and its rc-delayed copy

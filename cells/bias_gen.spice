@@ -70,8 +70,8 @@ Xdp set_p set_p vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} ad={p
 * capacitance. On the lines' gates alone a running replica moved the idle main line by 54 ps at
 * tt, so the filters carry capacitors of their own, about five times the lines' gates, and the
 * resistors are a tenth of the bare-gate design to keep the corner near 300 khz.
-Xfn set_n vbn vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.4 $ about 10 kohm
-Xfp set_p vbp vss sky130_fd_pr__res_xhigh_po w=0.35 l=0.7 $ about 5 kohm
+Xfn set_n vbn vss sky130_fd_pr__res_high_po w=0.35 l=9.7 $ about 10 kohm, linear so that no operating point solves with volts across it
+Xfp set_p vbp vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ about 5 kohm
 Xdcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=40 $ about 50 pf, mim so that the value does not follow the bias
 Xdcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80 $ about 100 pf to vdd, so vbp follows the supply
 

@@ -1,6 +1,6 @@
 module harmonic_cosim #(
-  parameter int BIAS_WAIT = 96,
-  parameter int BAND_WAIT = 43
+  parameter int BIAS_WAIT = 221,
+  parameter int BAND_WAIT = 45
 ) (
   input  logic [22:0] in_vec,
   output logic [28:0] out_vec

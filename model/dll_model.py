@@ -28,8 +28,8 @@ class Parameters:
     low_clear: int = 2056
 
     # parameters of the logic
-    bias_wait: int = 96
-    band_wait: int = 43
+    bias_wait: int = 221
+    band_wait: int = 45
     retry_wait: int = 1024
     probe_code: int = 54
     segments: tuple = ((0, 30), (12, 68), (44, 104), (80, 127))

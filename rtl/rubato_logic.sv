@@ -1,6 +1,6 @@
 module rubato_logic #(
-  parameter int BIAS_WAIT      = 96,
-  parameter int BAND_WAIT      = 43,
+  parameter int BIAS_WAIT      = 221,
+  parameter int BAND_WAIT      = 45,
   parameter int RETRY_WAIT     = 1024,
   parameter int PROBE_CODE     = 54,
   parameter int SEGMENT0_LOW   = 0,

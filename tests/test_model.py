@@ -135,22 +135,22 @@ def test_window_low(around, size, low):
 
 
 def test_cold_start_noise_free():
-    dll, cycles = run(quiet(500e6), 0, cycles=200)
-    # reset 3, start 1, bias wait 96, first probe read 1, band wait 43, second probe read 1,
+    dll, cycles = run(quiet(500e6), 0, cycles=344)
+    # reset 3, start 1, bias wait 221, first probe read 1, band wait 45, second probe read 1,
     # code 0 and code 127 two decisions each, six search decisions, two tracking rounds of eight
     assert [c.index for c in cycles if c.state == BAND][0] == 4
-    assert first(cycles, lambda c: c.launch_req) == 100
-    assert first(cycles, lambda c: c.state == CHECK) == 145
-    assert first(cycles, lambda c: c.state == LOCKING) == 149
-    assert first(cycles, lambda c: c.state == TRACKING) == 161
-    assert first(cycles, lambda c: c.lock) == 177
+    assert first(cycles, lambda c: c.launch_req) == 225
+    assert first(cycles, lambda c: c.state == CHECK) == 272
+    assert first(cycles, lambda c: c.state == LOCKING) == 276
+    assert first(cycles, lambda c: c.state == TRACKING) == 288
+    assert first(cycles, lambda c: c.lock) == 304
     end = cycles[-1]
     assert end.band == 1 and end.code_rep == 63 and not (end.oor_hi or end.oor_lo or end.lol)
 
 
 def test_decision_every_two_cycles():
-    dll, cycles = run(quiet(500e6), 0, cycles=200)
-    tracking = cycles[170:200]
+    dll, cycles = run(quiet(500e6), 0, cycles=344)
+    tracking = cycles[297:327]
     assert [c.launch_req for c in tracking] == [tracking[0].launch_req, not tracking[0].launch_req] * 15
     # the code moves only on the edge that lowers launch_req
     for before, after in zip(cycles, cycles[1:]):
@@ -159,8 +159,8 @@ def test_decision_every_two_cycles():
 
 
 def test_round_opens_at_the_last_result():
-    dll, cycles = run(quiet(500e6), 0, cycles=200)
-    launched = [c.code_main for c in cycles[161:177] if c.launch_req]
+    dll, cycles = run(quiet(500e6), 0, cycles=344)
+    launched = [c.code_main for c in cycles[288:304] if c.launch_req]
     assert launched == [63, 59, 61, 62, 63, 59, 61, 62]
 
 
@@ -248,7 +248,7 @@ def test_replica_still_on_a_boundary():
 
 
 def test_replica_handshake():
-    dll, cycles = run(quiet(500e6), 0, cycles=200)
+    dll, cycles = run(quiet(500e6), 0, cycles=344)
     moved = first(cycles, lambda c: c.code_rep != 0)
     # code first, rep_req on the next edge, held until the acknowledge has come through two flops
     assert [c.rep_req for c in cycles[moved - 2:moved + 5]] == [False, False, True, True, True, False, False]
@@ -269,10 +269,10 @@ def test_loss_of_lock_on_window_edges(rounds, lost):
 def test_watchdog_restarts_after_a_stopped_clock():
     class Stopping(Scripted):
         def period(self, time_s):
-            return 5e-6 / 8 if 4e-6 <= time_s < 4.016e-6 else 2e-9
+            return 5e-6 / 8 if 6e-6 <= time_s < 6.016e-6 else 2e-9
 
-    dll, cycles = run(Stopping(lambda time_s: 63), 0, cycles=600)
-    gap = first(cycles, lambda c: c.time_s > 4.5e-6)
+    dll, cycles = run(Stopping(lambda time_s: 63), 0, cycles=700)
+    gap = first(cycles, lambda c: c.time_s > 6.5e-6)
     assert not cycles[gap - 2].lol and cycles[gap - 2].lock
     assert cycles[gap + 3].lol and cycles[gap + 3].state == BAND
     assert cycles[-1].lock and cycles[-1].lol
@@ -307,7 +307,7 @@ def test_machine_rejects_bad_input():
             return (True,)
 
     with pytest.raises(ValueError):
-        run(Short(lambda time_s: 63), 0, cycles=200)
+        run(Short(lambda time_s: 63), 0, cycles=344)
 
     class Stopped(Scripted):
         def period(self, time_s):

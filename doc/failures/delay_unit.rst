@@ -180,3 +180,82 @@ and no transient fallback in any of its eight logs, and gave band_cover 8 and ba
 codes (8 and 93 before), span 1.712 to 1.743 (1.714 to 1.745 before) and a lock code of 61 in
 band 1 (61 before). The model bench's first-edge deck at -40 C still needs dynamic gmin stepping,
 which converges in every run at tt and ff_cold.
+
+Starved outputs short of their rail after half a period
+-------------------------------------------------------
+
+Seen: on the edge train deck (``bench/edge_train.py``, tt, band 1, code 61, schematic, the line
+with its real ``bias_gen`` and tap loads, standing still for 10 ns before launch) the first edge
+took 2004.0 ps from tap 0 to tap 8, the next falling edge 1976.0 ps and every later rising edge
+1974.2 to 1974.3 ps on a 500 MHz clock. On a 250 MHz clock every edge took 2005.5 to 2006.0 ps.
+Every unit was about 4 ps faster from the second edge on, so the change was complete within one
+period and was not a drift of the bias.
+
+Cause: an output rising through the starving pfet approaches vdd with a time constant of about
+170 ps, against about 120 ps for a fall through the starving nfet. At unit 4, 600 ps after the
+input crossing, 89 mV of the remaining 120 mV lay across the starving pfet. At 500 MHz the next
+edge reaches a unit 1 ns after the last one, while the high output still lacks about 25 mV
+(1.735 V at the input crossing of the third edge, against 1.758 V before the first edge), and
+the output of the next unit still lacks about 95 mV. The falling half of each unit's
+differential edge then starts lower and crosses 7.3 ps earlier, the rising half 1.4 ps earlier.
+A line that stood still starts every edge from the rails, so the main line's first edge was about
+30 ps slower than the replica running at the same code.
+
+The exploratory variants of the same deck ruled out the other suspects (first edge minus the
+third edge, from output 0 to output 8 of the units):
+
+==============================================================  ========  ===========
+variant                                                         first     difference
+==============================================================  ========  ===========
+this revision                                                   1914.2    31.4
+ideal vbn and vbp at their operating point (exploratory)        1918.5    29.0
+lane input stage taken out of the tap loads                     1914.1    31.4
+released cells of bit 6 taken out                               1840.8    25.3
+series base cells taken out                                     1837.0    25.7
+divider of bit 1 taken out                                      1777.1    21.6
+all three of the above taken out                                1625.9    13.6
+ss_hot, band 0, code 69                                         1921.8    31.8
+==============================================================  ========  ===========
+
+The supplies of the deck are ideal, so neither the bias nor the supply carries the difference.
+Taking bank devices out makes the line faster and leaves more of the period to settle in, so the
+difference falls with the line delay, but no single bank node carries it. Two ways of restoring
+the rail were tried before the fix:
+
+==============================================================  ========  ===========
+try (both halves)                                               first     difference
+==============================================================  ========  ===========
+cross-coupled pfet from vdd to each output, 0.42 um             1950.0    27.7
+the same, 0.84 um                                               1988.3    25.2
+the same, 1.68 um                                               2068.7    22.8
+pfet from vdd to the upper node, gate the other output, 0.42    1917.7    29.1
+the same, 0.84 um                                               1922.1    27.0
+the same, 2.5 um                                                1939.8    21.4
+the same, 5 um                                                  1968.7    17.4
+5 um pfet and 2.5 um nfet to the lower node                     1918.3    10.5
+10 um pfet and 5 um nfet (fix)                                  1960.5    6.6
+10 um pfet and 10 um nfet                                       1964.9    6.4
+20 um pfet and 10 um nfet                                       2091.8    5.6
+10 um pfet and 5 um nfet, bit 6 released cells taken out        1893.1    5.3
+10 um pfet and 5 um nfet, equalisers with an nfet as well       2036.4    8.4
+==============================================================  ========  ===========
+
+The cross-coupled devices fight the start of every edge and slow the line as much as they restore
+the rail. The released cells of bit 6, whose pfet equaliser passes only a high level, carry about
+1 ps of what is left.
+
+Fix: tried, partly mended, and not yet in the cell. With a finishing pfet (10/0.15 um) from vdd to its upper node and a
+finishing nfet (5/0.15 um) from its lower node to ground in each half, both gated by the other
+output, the devices conduct once the other output has switched, which is about when the timed crossing is made, and
+they sit behind the switches, so they do not fight the next edge. At tt, band 1, code 61 the
+difference is 6.6 ps (first edge 2026.1 ps from tap 0 to tap 8), against the plan's 2 ps. Larger
+finishing devices gain little (5.6 ps at twice the size) and add gate load. At the new lock code
+the edge train deck gives 6.0 ps at tt (band 1, code 58), 10.0 ps at ss_hot (band 0, code 69) and
+4.1 ps at ff_cold (band 0, code 79), tap 0 to tap 8 (``python3 bench/edge_train.py
+build/models/tt.spice --band 1 --code 58 --stop-ns 15``, the header copied by ``signoff sim
+bench/blocks.toml models --corner tt``). The gate load lowers the span by about 0.07
+at tt (line bench, tt, schematic, the unit with the finishing devices: 1.632 to 1.687).
+This revision's cell does not carry the finishing devices yet. With them band_cover fell from 8 to
+6 spare codes at tt, and the line was not run at ss_hot and ff_cold, where ff_cold had only 5 spare
+codes before. The base load must first be set again for the lower span, and the line and loop
+benches run at every corner.

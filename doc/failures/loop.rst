@@ -190,6 +190,57 @@ the shared bias accounts for about 10 ps and the rest, about 17 ps, is between t
 Fix: none yet. The main line's first edge must be timed in the state that a running line is in, or
 the released cells must be held at both levels.
 
+Static error with the finishing devices
+---------------------------------------
+
+Seen: this is the third recorded attempt on the static error. The edge train deck
+(``bench/edge_train.py``, schematic) showed that most of the difference between the main line's
+first edge and the running replica lies in each unit's output, which does not reach its rail
+within half a period at 500 MHz (delay unit failure notes). With finishing devices tried in the
+unit the first edge and the third edge of a 500 MHz train, tap 0 to tap 8, are:
+
+=========  ===============  ==========  =========  =================  ====================
+corner     band, code       first (ps)  third      difference (ps)    before the fix
+=========  ===============  ==========  =========  =================  ====================
+tt         1, 58            2001.99     1995.97    6.02               29.8 (code 61)
+ss_hot     0, 69            2010.12     2000.09    10.03              31.8 (units 0 to 8)
+ff_cold    0, 79            1975.46     1971.32    4.14               30.51
+=========  ===============  ==========  =========  =================  ====================
+
+The first edge is launched by the input stage's running path after the line has stood still for
+10 ns. Through the main line's one-edge path (``once`` high, launch from the operating point) the
+first edge at tt, band 1, code 58 is 2003.08 ps, so the input stage adds 1.1 ps and the main line
+against the running replica is 7.1 ps there.
+
+The loop bench at tt (``signoff sim signoff/rubato.toml loop --corner tt``, schematic, the unit
+with the finishing devices and the series base cells) settles at a static error of -6.31 ps (drift 0.015 ps a cycle over the last 16 of 32
+cycles), within the specification's 15 ps, with no wrong decision in the transistor run. It did so
+in band 3 at code 10, not in band 1: the first run of the lock search read band 3 early at code 54
+(1312.0 ps, against 2442.3 ps for the same band and code in the line bench), so the search took
+band 3 and bisected to code 10 (2000.4 ps). The settling run on behavioural cells fitted to that
+band (unit span 1.035) did not lock, so lock_typical and lock are missed at tt and model_match has
+no figure. The main line's first edge in the core at code 13 was 2025.2 ps. At the loop's own
+band and code (band 3, code 10) the edge train deck gives 1998.35 ps for the first edge and
+1992.79 ps for the running line, 5.56 ps apart, which with the input stage's one-edge path agrees
+with the static error of the transistor run.
+
+Cause: the static error that is left is the 6 ps by which the running line is still faster than
+the first edge, against the plan's 2 ps. The wrong band comes from the operating point of the
+search deck's first run. Newton fails on the series base node of every unit, which has no DC path
+(``singular matrix: check node xline.xu2.base_n``), gmin and source stepping fail too, and
+ngspice's transient operating point ends with the bias generator's ``set_p`` at 4.09 V and
+``vbp`` at -3.53 V. The filter then holds ``vbp`` far too low for the whole first run, so the line
+is fast. The later runs start from the solution before and have ``vbp`` at 0.5505 V.
+
+Fix: partly, and not yet in the cell. The finishing devices cut the error from -20.21 to -6.31 ps
+at tt. A copy of the search deck with each series base pair replaced by one cell of 1.4 by 1.4 um
+to ground (exploratory) solved its operating point by Newton with ``vbp`` at 0.5505 V and read
+bands 3 and 2 late at code 54; this revision's unit has such a single base cell (delay unit
+failure notes). The finishing devices lower the span by about 0.07 and cost two spare codes of
+band_cover at tt, and neither the line nor the loop bench has run with them at ss_hot and
+ff_cold, so this revision's cell does not carry them yet and its static error is the one of the
+second attempt.
+
 The model's settling against the loop's
 ---------------------------------------
 

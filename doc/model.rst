@@ -105,21 +105,16 @@ high, the launch flop and the input stage's enable latch hold ``launch`` high,
 the stage has not fired and every unit's ``p`` output is low. The reference
 starts low and its first rising edge, 0.1 ns into the run, fires the line.
 The run stops once tap 8 has risen. The operating point is pinned by ``.ic``
-values of that state, and by the charge of the emptied line on the node between
-each unit's two series base cells, which has no other path to ground. The bench
-fails unless tap 0 rose within 10 ps of the same instant in every run of a deck,
-which a run that fired on another reference edge would miss by a period.
-
-With the bias generator's filter capacitors of this revision, runs of the
--40 C deck at tt and ff_cold fire one reference edge late (tap 0 at 2559.2
-against 558.4 ps in the first run at tt), so the check stops the bench there.
-The bench ran through at ss_hot and met its four rows there (ramp_error
-22.97 ps, ``signoff sim`` on this revision). A run of the first point made and dropped
-before the measured ones still left 7 of 19 runs at tt one edge late, and
-pinning the input stage's other latch nodes as well stopped the first run at
-125 C from firing at all, so neither is used. Until every run of a deck starts
-from one state, the bench runs outside CI from ``bench/long.toml`` (``make
-model CORNER=tt``).
+values of that state. Every node of the deck has a DC path, so the operating
+point comes from Newton's direct iteration or, where that fails (at -40 C), from
+source stepping, never from ngspice's transient fallback, whose end state does
+not hold the launched state in every run. Gmin stepping is skipped and the bias
+generator's outputs get a starting guess (``.nodeset``), because both the
+direct iteration and gmin stepping found a second solution of the bias
+generator at ff_cold, with vbn near 8 V. The bench fails unless vbn and vbp lie
+between the rails 10 ps into every run. The bench fails unless tap 0 rose within 10 ps of the same instant
+in every run of a deck, which a run that fired on another reference edge would
+miss by a period.
 
 The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
 process and supply and sets its own temperature with a ``.temp`` card after the
@@ -247,8 +242,13 @@ Results
 
 The figures below come from the model on first-edge tables from the schematic,
 each from one run of ``signoff sim signoff/rubato.toml model --corner X`` on
-this revision's cells, with three ngspice processes side by side on a machine
-shared with other runs (load average 9 to 17 on eight cores).
+this revision's cells (the half cell of base load as one cell to ground). The
+three ngspice processes of each run were held to two cores of a machine whose
+other cores were busy (load average 9 to 11 on eight cores). The tt and ss_hot
+runs were made before the deck had its Newton guess, its bias check and source
+stepping in place of gmin stepping, the ff_cold run with all three. Their bands come out in order at every
+temperature, so their operating points were the physical ones, but those two
+corners were not run again with the final deck.
 
 .. list-table:: Tables
    :header-rows: 1
@@ -259,25 +259,25 @@ shared with other runs (load average 9 to 17 on eight cores).
      - ss_hot
      - ff_cold
    * - worst fit error against the four check codes, any tap and temperature
-     - 3.60 ps (band 3 code 64, 125 C)
-     - 4.55 ps (band 3 code 64, 125 C)
-     - 2.68 ps (band 3 code 64, 125 C)
+     - 3.55 ps (band 3 code 64, 125 C)
+     - 4.43 ps (band 3 code 64, 125 C)
+     - 2.53 ps (band 3 code 64, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
-     - 1379.3, 1324.5, 1270.6 ps
-     - 1587.1, 1521.0, 1453.7 ps
-     - 1377.1, 1312.0, 1274.7 ps
+     - 1387.6, 1335.5, 1282.7 ps
+     - 1579.9, 1519.9, 1459.9 ps
+     - 1413.9, 1345.3, 1293.0 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
-     - 3505.2, 3282.0, 3053.1 ps
-     - 4041.8, 3747.2, 3413.1 ps
-     - 3500.6, 3283.8, 3070.1 ps
+     - 3479.7, 3263.4, 3038.4 ps
+     - 3956.3, 3678.4, 3364.7 ps
+     - 3552.1, 3328.7, 3074.6 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
-     - -11.3 %
-     - -12.8 %
-     - -10.9 %
+     - -11.0 %
+     - -12.0 %
+     - -12.1 %
    * - largest step of tap 8 between adjacent codes, band 0 and band 3, at 25 C
-     - 9.82 and 14.32 ps
-     - 13.09 and 18.67 ps
-     - 8.07 and 12.17 ps
+     - 9.20 and 13.49 ps
+     - 12.49 and 17.81 ps
+     - 7.61 and 11.59 ps
 
 .. list-table:: Scenarios
    :header-rows: 1
@@ -290,9 +290,9 @@ shared with other runs (load average 9 to 17 on eight cores).
      - ff_cold
    * - ``replica_changes``
      - 0
-     - 0 (band 1, codes 60 to 63, eight runs)
-     - 0 (band 0, codes 67 to 70, eight runs)
-     - 0 (band 0, codes 82 to 85, eight runs)
+     - 0 (band 1, codes 60 to 64, eight runs)
+     - 0 (band 0, codes 68 to 72, eight runs)
+     - 1 (band 0, codes 78 to 81, eight runs; offset +3 ps, seed 3, code 79)
    * - ``ramp_lol_flags``
      - 0
      - 0
@@ -300,9 +300,9 @@ shared with other runs (load average 9 to 17 on eight cores).
      - 0
    * - ``ramp_error_ps``
      - 25 ps
-     - 22.25 (locked at 125 C, offset -3 ps, band 1 code 76)
-     - 23.92 (locked at 125 C, offset -3 ps, band 0 code 68)
-     - 22.26 (locked at 125 C, offset -3 ps, band 1 code 79)
+     - 21.55 (locked at 125 C, offset -3 ps, band 1 code 77)
+     - 21.70 (locked at -40 C, offset -3 ps, band 0 code 45)
+     - 21.42 (locked at 125 C, offset -3 ps, band 1 code 78)
    * - ``range_errors``
      - 0
      - 0 of 202
@@ -310,18 +310,21 @@ shared with other runs (load average 9 to 17 on eight cores).
      - 0 of 202
    * - ``lock_cycles`` (stretch)
      - 600
-     - 2581 (600 MHz, band search free)
+     - 2820 (500 MHz, band search free)
      - 2581 (600 MHz, band search free)
      - 3157 (600 MHz, band search free)
 
-The line gets faster as it warms, by 11 to 13 % of band 1 code 64 from -40 to
-125 C, where the previous delay unit got 2.8 to 4.1 % slower. The ramp error is
-largest after a lock at 125 C with the -3 ps offset at every corner, and it lies
-1.1 to 2.8 ps under its limit. Every lock count is over 600 reference
-cycles chiefly because the machine's enable wait of 96 logic cycles is 768
-reference cycles on its own.
+The line gets faster as it warms, by 11 to 12 % of band 1 code 64 from -40 to
+125 C. The ramp error lies 3.3 to 3.6 ps under its limit at every corner.
+replica_still is missed at ff_cold: one of the eight runs (offset +3 ps, seed
+3) moved its replica code once in 4096 reference cycles at code 79 of band 0.
+The same run made the same move in the earlier ff_cold run whose band 2 and 3
+tables were wrong, so it follows from band 0, which was right in both. It was
+not analysed further on this revision.
+Every lock count is over 600 reference cycles chiefly because the machine's
+enable wait of 96 logic cycles is 768 reference cycles on its own.
 
-.. list-table:: Wall time
+.. list-table:: Wall time, two cores for three processes
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -330,31 +333,31 @@ reference cycles on its own.
      - ss_hot
      - ff_cold
    * - decks at -40, 25 and 125 C, side by side
-     - 348, 253, 244 s
-     - 308, 295, 292 s
-     - 509, 270, 268 s
+     - 680, 557, 538 s
+     - 578, 549, 572 s
+     - 711, 420, 398 s
    * - scenarios, three processes
-     - 64 s
-     - 66 s
-     - 98 s
-   * - whole run, as ``signoff sim`` reports it
-     - 415 s
-     - 377 s
-     - 610 s
-   * - load average of the machine during the run
-     - 10 to 12
-     - 9 to 15
-     - 15 to 17
+     - 127 s
+     - 125 s
+     - 113 s
+   * - whole run, as ``signoff sim`` took it
+     - 810 s
+     - 707 s
+     - 827 s
 
-At tt and ff_cold the -40 C deck is the slowest, because its operating point
-needs gmin stepping in every run there.
+No run was made with three free cores for the three processes. The -40 C
+deck is the slowest at tt, because its operating point needed dynamic gmin
+stepping in every run there (source stepping in the final deck). The 25 and
+125 C decks solve by Newton's direct iteration.
 
 A bank bit of the wrong weight
 ------------------------------
 
 ``tests/faults/bank_bit5_one_cell.patch`` builds bank bit 5 of the delay unit
-with one cell, the weight of bit 4, on both outputs, and the fault entry
-``bank_bit5_one_cell`` expects it to fail ramp_error. The fit takes each bit's
+with one cell, the weight of bit 4, on both outputs, and is meant to fail
+ramp_error. Its fault entry is not in ``signoff/rubato.toml`` on this revision,
+because it was not run on this revision's cells. The runs below were made on
+the previous bias filter (two series cells for the half base, no dummy unit). The fit takes each bit's
 weight from its own step, so the tables carry the fault: codes 32 to 63 and 96
 to 127 lose a cell, and the largest step of tap 8 between adjacent codes grows
 to 112 to 242 ps, while the fit still meets its bound. A loop that tracks
@@ -387,9 +390,9 @@ across such a step leaves the replica far from one period.
 
 Every run is ``signoff sim signoff/rubato.toml model --corner X``, the fault
 runs on a copy of the project with the patch applied (model on first-edge
-tables from the schematic). replica_still, ramp_lol and range pass with the
-fault at every corner (0 changes, 0 flags, 0 errors), so the entry names
-ramp_error alone.
+tables from the schematic, previous bias filter). replica_still, ramp_lol and
+range passed with the fault at every corner (0 changes, 0 flags, 0 errors), so
+the entry names ramp_error alone.
 
 Limits of the tables and scenarios
 ----------------------------------

@@ -150,3 +150,76 @@ signoff/rubato.toml model``, load average 9 to 17 on eight cores), and the bench
 with 20 minutes. At tt and ff_cold the -40 C deck is the slowest (509 s against 270 s at
 ff_cold), because its operating point needs gmin stepping in every run there. Skipping the direct Newton attempt
 there (``noopiter``) gave the same delays in 12 % less time on two points, and is not applied.
+
+Runs of the -40 C deck that fired a reference edge late
+-------------------------------------------------------
+
+Seen: on the revision that gave the bias generator's filter capacitors of their own and added the
+dummy unit after unit 8, runs of the -40 C deck at tt and ff_cold fired on the second rising
+reference edge instead of the first (tap 0 at 2559.2 against 558.4 ps in the first run at tt,
+``signoff sim bench/long.toml model --corner tt``), and the bench's start check stopped it. A run
+of the first point made and dropped before the measured ones still left 7 of 19 runs at tt late
+(tap 0 at 2542 against 542 ps), and ``.ic`` values on the input stage's other latch nodes stopped
+the first run at 125 C from firing.
+
+Cause: the ``.ic`` values of the base nodes between each unit's two series base cells covered
+units 1 to 8, and the dummy unit came in with the filter capacitors. The dummy unit's base nodes
+had no DC path, so every run's operating point stopped on a singular matrix at
+``xmain.xu9.base_n``, failed gmin and source stepping and fell back to ngspice's transient
+operating point. That solution did not hold the launched state of the ``.ic`` values in every
+run, and the launch flop came up empty in some. The filter capacitors were not the cause.
+
+Fix: the delay unit's half cell of base load is now one cell to ground (delay unit failure
+notes), so no node of the deck floats, and the deck sets no ``.ic`` on base nodes. The bench's
+first-edge deck, run alone at -40 C (schematic), then fired all 19 runs on the first edge at tt
+(tap 0 at 541.96 to 542.68 ps) and at ff_cold (472.19 to 473.94 ps). Every operating point there
+was solved by dynamic gmin stepping after the direct Newton iteration, with no transient
+operating point in the log.
+
+A second operating point of the bias generator at ff_cold
+---------------------------------------------------------
+
+Seen: with every node on a DC path, the first run of the bench at ff_cold (``signoff sim
+signoff/rubato.toml model --corner ff_cold``, schematic) missed all four of its rows
+(replica_changes 1, ramp_lol_flags 2, ramp_error_ps 933.60, range_errors 6). Its tables were out
+of band order: at 25 C tap 8 at code 0 came at 1346.3, 1539.1, 1063.4 and 1459.4 ps in bands 0 to
+3, and band 2 at 125 C and band 3 at -40 C were as fast. At tt and ss_hot the bands were in
+order.
+
+Cause: ngspice's direct Newton iteration converged on a second solution of the bias generator.
+A deck of the bias generator alone at ff_cold gave vbn at 7.87 V with ``set_n`` at -2.85 V in
+band 2 at 25 C, vbp at -3.73 V in band 3 at 25 C and vbn at 8.65 V in band 2 at 125 C. The filter
+capacitors (0.5 us through the filter resistors) held that bias through each run. Before the
+base node was mended, every operating point came from the transient fallback, which ramps the
+supplies and so reached the physical solution.
+
+Fix, first attempt: the deck gave Newton a starting guess (``.nodeset``) of half the supply on
+vbn and ``set_n`` and a third of the supply on vbp and ``set_p``, which it drops once the
+solution has converged. The bias generator alone then solved at the physical point in all 36
+cases of three corners, three temperatures and four bands (vbn 0.86 to 1.07 V, vbp 0.28 to
+0.81 V). The bench now reads vbn and vbp 10 ps into every run and fails unless both lie between
+the rails. In the bench at ff_cold (same command, 650 s) the 25 and 125 C decks then came out
+right, but the -40 C deck, whose direct iteration fails and goes on to gmin stepping, still
+started the three band 3 runs with vbn at 7.922 V, and the new check stopped the bench.
+
+Fix: the deck also sets ``gminsteps=0``, so a failed direct iteration goes on to source
+stepping, which ramps the supplies as the transient fallback did. On the -40 C deck at ff_cold
+with band 3 and band 2 at code 0 (the bench's deck run alone, schematic) both operating points
+came from source stepping, vbn started at 0.860 and 0.878 V, and tap 8 followed tap 0 by 2101.6
+and 1833.2 ps (1181.4 ps in band 3 before), in 49 s against 98 s with gmin stepping. The
+bench at ff_cold (same command, 827 s) then started every run with vbn and vbp between the
+rails, its -40 C operating points all came from source stepping, its bands came out in order at
+every temperature, and it met ramp_lol (0 flags), ramp_error (21.42 ps) and range (0 of 202).
+
+A replica code change at ff_cold
+--------------------------------
+
+Seen: in both runs at ff_cold above, one of the eight replica-still runs (offset +3 ps, seed 3,
+band 0 code 79, reference at 497.81 MHz) moved its replica code once in 4096 reference cycles,
+so replica_still is missed there (1 change against 0). The other seven runs at ff_cold and all
+eight at tt and ss_hot made no change.
+
+Cause: not analysed on this revision. The run dithers on the boundary of code 79 by design, and
+band 0's table was the same in both runs.
+
+Fix: none yet. This is the first recorded attempt.

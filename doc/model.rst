@@ -90,7 +90,7 @@ reference edge, so the model cannot lock to a harmonic.
 Tables from the schematic
 -------------------------
 
-The model bench (``bench/model.py``, bench ``model`` in ``signoff/rubato.toml``)
+The model bench (``bench/model.py``, bench ``model`` in ``bench/long.toml``, run outside CI by ``make model CORNER=X``)
 measures its own tables on every run and keeps none. The tables give the first
 edge of taps 5, 6, 7 and 8 of the main line after tap 0, from an empty line, as
 a first-edge decision sees it. The deck holds the main line with the core's
@@ -241,8 +241,9 @@ Results
 -------
 
 The figures below come from the model on first-edge tables from the schematic,
-each from one run of ``signoff sim signoff/rubato.toml model --corner X`` on
-this revision's cells (the half cell of base load as one cell to ground). The
+each from one run of ``signoff sim signoff/rubato.toml model --corner X`` in a
+copy of the project whose ``signoff/rubato.toml`` held the bench entry of
+``bench/long.toml`` with 20 minutes, on this revision's cells (the half cell of base load as one cell to ground). The
 three ngspice processes of each run were held to two cores of a machine whose
 other cores were busy (load average 9 to 11 on eight cores). The tt and ss_hot
 runs were made before the deck had its Newton guess, its bias check and source

@@ -90,8 +90,9 @@ reference edge, so the model cannot lock to a harmonic.
 Tables from the schematic
 -------------------------
 
-The model bench (``bench/model.py``, bench ``model`` in ``bench/long.toml``, run outside CI by ``make model CORNER=X``)
-measures its own tables on every run and keeps none. The tables give the first
+The model bench (``bench/model.py``, bench ``model`` in ``bench/long.toml``,
+run outside CI by ``make model CORNER=X``) measures its own tables on every
+run and keeps none. The tables give the first
 edge of taps 5, 6, 7 and 8 of the main line after tap 0, from an empty line, as
 a first-edge decision sees it. The deck holds the main line with the core's
 loads on every tap (a gate held off and a lane input stage on taps 0 to 4, the

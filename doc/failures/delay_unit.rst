@@ -178,5 +178,7 @@ low one. The line bench at tt (``signoff sim signoff/rubato.toml line --corner t
 then solved every operating point by Newton's direct iteration, with no gmin or source stepping
 and no transient fallback in any of its eight logs, and gave band_cover 8 and band_overlap 93
 codes (8 and 93 before), span 1.712 to 1.743 (1.714 to 1.745 before) and a lock code of 61 in
-band 1 (61 before). The model bench's first-edge deck at -40 C still needs dynamic gmin stepping,
-which converges in every run at tt and ff_cold.
+band 1 (61 before). Without the transient fallback, Newton's direct iteration and gmin stepping
+found a second solution of the bias generator at ff_cold in some bands, with vbn near 8 V (model
+failure notes). The model bench guards against it. The line, detect, loop and harmonic benches
+do not, and they were not run at ss_hot or ff_cold with this unit.

@@ -246,11 +246,12 @@ each from one run of ``signoff sim signoff/rubato.toml model --corner X`` in a
 copy of the project whose ``signoff/rubato.toml`` held the bench entry of
 ``bench/long.toml`` with 20 minutes, on this revision's cells (the half cell of base load as one cell to ground). The
 three ngspice processes of each run were held to two cores of a machine whose
-other cores were busy (load average 9 to 11 on eight cores). The tt and ss_hot
-runs were made before the deck had its Newton guess, its bias check and source
-stepping in place of gmin stepping, the ff_cold run with all three. Their bands come out in order at every
-temperature, so their operating points were the physical ones, but those two
-corners were not run again with the final deck.
+other cores were busy (load average 9 to 11 on eight cores). The tt run was made
+before the deck had its Newton guess, its bias check and source stepping in
+place of gmin stepping, and the ss_hot and ff_cold runs with all three. The tt
+bands come out in order at every temperature, so its operating points were the
+physical ones, but tt was not run again with the final deck. At ss_hot the
+final deck gave the same scenario figures as the earlier deck.
 
 .. list-table:: Tables
    :header-rows: 1
@@ -262,23 +263,23 @@ corners were not run again with the final deck.
      - ff_cold
    * - worst fit error against the four check codes, any tap and temperature
      - 3.55 ps (band 3 code 64, 125 C)
-     - 4.43 ps (band 3 code 64, 125 C)
+     - 4.48 ps (band 3 code 64, 125 C)
      - 2.53 ps (band 3 code 64, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
      - 1387.6, 1335.5, 1282.7 ps
-     - 1579.9, 1519.9, 1459.9 ps
+     - 1579.8, 1519.9, 1459.9 ps
      - 1413.9, 1345.3, 1293.0 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
      - 3479.7, 3263.4, 3038.4 ps
-     - 3956.3, 3678.4, 3364.7 ps
+     - 3956.0, 3677.8, 3363.6 ps
      - 3552.1, 3328.7, 3074.6 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
      - -11.0 %
-     - -12.0 %
+     - -12.1 %
      - -12.1 %
    * - largest step of tap 8 between adjacent codes, band 0 and band 3, at 25 C
      - 9.20 and 13.49 ps
-     - 12.49 and 17.81 ps
+     - 12.43 and 17.73 ps
      - 7.61 and 11.59 ps
 
 .. list-table:: Scenarios
@@ -336,15 +337,15 @@ enable wait of 96 logic cycles is 768 reference cycles on its own.
      - ff_cold
    * - decks at -40, 25 and 125 C, side by side
      - 680, 557, 538 s
-     - 578, 549, 572 s
+     - 478, 440, 459 s
      - 711, 420, 398 s
    * - scenarios, three processes
      - 127 s
-     - 125 s
+     - 81 s
      - 113 s
    * - whole run, as ``signoff sim`` took it
      - 810 s
-     - 707 s
+     - 562 s
      - 827 s
 
 No run was made with three free cores for the three processes. The -40 C

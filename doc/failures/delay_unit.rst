@@ -178,8 +178,14 @@ low one. The line bench at tt (``signoff sim signoff/rubato.toml line --corner t
 then solved every operating point by Newton's direct iteration, with no gmin or source stepping
 and no transient fallback in any of its eight logs, and gave band_cover 8 and band_overlap 93
 codes (8 and 93 before), span 1.712 to 1.743 (1.714 to 1.745 before) and a lock code of 61 in
-band 1 (61 before). The model bench's first-edge deck at -40 C still needs dynamic gmin stepping,
-which converges in every run at tt and ff_cold.
+band 1 (61 before). Without the transient fallback, Newton's direct iteration and gmin stepping
+found a second solution of the bias generator at ff_cold in some bands, with vbn near 8 V (model
+failure notes). The bias generator's filter resistors on res_high_po remove it. An operating-point
+deck of ``bias_gen`` with one unit, made outside the benches with this revision's cells, solved
+by Newton's direct iteration at the physical point at tt, ss_hot and ff_cold, at -40, 25 and
+125 C and in every band (vbn 0.86 to 1.07 V, vbp 0.28 to 0.81 V), where the previous bias
+generator with the same unit gave vbn at 7.89 V in band 2 and vbp at -3.73 V in band 3 at ff_cold
+and 25 C.
 
 Starved outputs short of their rail after half a period
 -------------------------------------------------------

@@ -180,7 +180,8 @@ and no transient fallback in any of its eight logs, and gave band_cover 8 and ba
 codes (8 and 93 before), span 1.712 to 1.743 (1.714 to 1.745 before) and a lock code of 61 in
 band 1 (61 before). Without the transient fallback, Newton's direct iteration and gmin stepping
 found a second solution of the bias generator at ff_cold in some bands, with vbn near 8 V (model
-failure notes). The bias generator's filter resistors on res_high_po remove it. An operating-point
+failure notes). This revision's bias generator, with its filter resistors on res_high_po, does not
+show it. An operating-point
 deck of ``bias_gen`` with one unit, made outside the benches with this revision's cells, solved
 by Newton's direct iteration at the physical point at tt, ss_hot and ff_cold, at -40, 25 and
 125 C and in every band (vbn 0.86 to 1.07 V, vbp 0.28 to 0.81 V), where the previous bias

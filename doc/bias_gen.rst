@@ -7,9 +7,10 @@ selected band, and two diode-connected copies of the unit's starving devices
 carry the band current divided by ``diode_scale`` (4.45). The diode voltages
 reach ``vbn`` and ``vbp`` through a resistor each into a MIM capacitor, a
 low-pass filter for the generator's own noise that also holds the lines
-against the charge that every unit's edges couple into them. A switch
-shorts each resistor for about 300 ns after ``en`` rises or a band bit changes,
-so the lines settle at the diodes' speed. With ``en`` low the core is held off,
+against the charge that every unit's edges couple into them. After ``en``
+rises or a band bit changes, eight switched copies of the output pairs join
+the diodes and a switch shorts each resistor, so the capacitors charge at
+nine times the diodes' speed. With ``en`` low the core is held off,
 ``vbn`` is pulled to 0 and ``vbp`` to ``vdd``, and the cell draws only leakage.
 
 Ports
@@ -90,19 +91,36 @@ Output branches
    the pfet 15.3 by 0.5 um, the nfet 4.5 by 0.6 um.
 
 Filter and bypass
-   ``vbn`` is fed through 10 kohm and ``vbp`` through 5 kohm of
-   res_xhigh_po, into 50 pF on ``vbn`` (to ``vss``) and 100 pF on ``vbp`` (to
-   ``vdd``). With the 10 and 25 pF of starving gates of 48 units both corners
-   are near 300 kHz. The capacitors are about five times the gates, so a
-   running replica moves the idle main line by about 9 ps rather than 54 ps
-   (failure notes). They are MIM capacitors, whose value does not follow the
-   bias. The bypass is a transmission gate across each resistor
-   (nfet 4 um, pfet 8 um), on while ``fast`` is high. ``fast`` is high while
-   ``en`` is low, while an rc-delayed copy of ``en`` (370 kohm res_xhigh_po and
-   a 22 by 22 um MIM cell) is still low, and while either band bit differs
-   from its own rc-delayed copy (an exclusive or of the bit and the delayed
-   copy). The window is about 300 ns at tt. A longer window only delays the
-   filter, and a shorter one only slows the last part of the settling.
+   ``vbn`` is fed through 10 kohm and ``vbp`` through 5 kohm of res_high_po,
+   into 50 pF on ``vbn`` (to ``vss``) and 100 pF on ``vbp`` (to ``vdd``). With
+   the 10 and 25 pF of starving gates of 48 units both corners are near
+   300 kHz. The capacitors are about five times the gates, so a running
+   replica moves the idle main line by about 7 ps rather than 54 ps (failure
+   notes). They are MIM capacitors, whose value does not follow the bias. The
+   resistors are res_high_po because the voltage-dependent res_xhigh_po model
+   let the solver find a false operating point with volts across them.
+
+Boost
+   While ``fast`` is high, eight copies of the source and the nfet diode join
+   ``set_n``, eight copies of the sink and the pfet diode join ``set_p``, and
+   eight copies of the band_p pair join ``band_p``. Each copy is switched at
+   its gate, which carries no current, so the copies keep the mirror ratio
+   and the boosted node settles to the same voltage nine times faster. When
+   ``fast`` falls the gates go to their rails, and the source copies' gates
+   (1440 um of pfet) kick ``vbn`` and ``vbp`` by up to a few per cent.
+
+Bypass and hold
+   A transmission gate of 12 um nfet and 12 um pfet across each resistor is
+   on while ``hold`` is high. ``hold`` follows ``fast`` and stays high about
+   300 ns longer (a pfet charges ``fast_late`` at once and 370 kohm drains it
+   into ``fast``), so the diodes take up the release kick before the
+   resistors return. ``fast`` is high while ``en`` is low, while an
+   rc-delayed copy of ``en`` (370 kohm res_xhigh_po and three 22 by 22 um MIM
+   cells) is still low, and while either band bit differs from its own
+   rc-delayed copy (one MIM cell). The windows are about 730 ns after ``en``
+   and 250 ns after a band change at tt, 1060 and 300 to 350 ns at ss_hot,
+   and 520 and 170 to 210 ns at ff_cold. The enable window is the longer
+   because the core starts late at ff_cold and ``vbp`` must slew 1.25 V.
 
 Sizes
 -----
@@ -140,18 +158,25 @@ settling. ``sink_ratio`` is the ratio of output branch to band branch.
      - 4.5 / 0.6, 15.3 / 0.5
      - starving devices scaled by 4.45, which sets the unit current
    * - filter resistors
-     - 0.35 / 1.4, 0.35 / 0.7, res_xhigh_po
-     - about 10 and 5 kohm
+     - 0.35 / 9.7, 0.35 / 4.8, res_high_po
+     - about 10 and 5 kohm, a linear model
    * - filter capacitors
      - 25 / 25 MIM, 40 and 80 cells
      - about 50 and 100 pF, five times the lines' gates
+   * - boost copies
+     - eight of each output device and of the band_p pair
+     - nine times the diodes' transconductance while the window is open
+   * - boost gate switches
+     - 1 and 2 / 0.15, pull-offs 1 / 0.15
+     - no dc current, so no drop; small, for little charge on release
    * - bypass gates
-     - 4 and 8 / 0.15
-     - small, so that the charge released when they open moves the lines
-       by well under 0.5 %
+     - 12 and 12 / 0.15
+     - carry the boosted current; at 24 um the operating point solved
+       wrongly
    * - window delays
      - 0.35 / 50 res_xhigh_po, 22 / 22 MIM
-     - about 370 kohm and 1 pF, three of them
+     - about 370 kohm, with 3 pF for ``en``, 1 pF for each band bit and 1 pF
+       for the hold
 
 Results
 -------
@@ -163,12 +188,43 @@ carries with its drain at its gate voltage. The line delays come from the line
 bench (``signoff sim signoff/rubato.toml line --corner X``), one line of eight
 units on the generator.
 
-The tables below were made before this revision's filter capacitors and mirror
+The two tables below were made before the filter capacitors and the mirror
 ratio of 4.45 (they used 100 and 50 kohm on the lines' gates and a ratio of 4).
-On this revision only test ``bands`` was run, at tt: 581.7, 498.8, 433.8 and
-374.1 uA per starving nfet in bands 0 to 3, ``vbn`` 0.992 to 0.911 V and
-``vbp`` 0.478 to 0.550 V. Test ``settle`` was started and stopped before it
-finished, so the settling with the 150 pF added is not measured (pending list).
+On this revision test ``bands`` gave these figures (``python3 bench/bias_gen.py
+build/models/X.spice FOLDER bands``, schematic). The boost copies are off at
+the operating point, so the currents are those of the cell before them.
+
+.. list-table:: Band current per starving nfet (uA), supply power and off current, test ``bands``, this revision
+   :header-rows: 1
+
+   * - corner
+     - band 0
+     - band 1
+     - band 2
+     - band 3
+     - power, band 0 / band 3 (uW)
+     - off (nA)
+   * - tt
+     - 581.7
+     - 498.8
+     - 433.8
+     - 374.1
+     - 632 / 421
+     - 1.5
+   * - ss_hot
+     - 675.2
+     - 582.1
+     - 506.6
+     - 438.2
+     - 692 / 463
+     - 52.7
+   * - ff_cold
+     - 439.8
+     - 375.0
+     - 326.3
+     - 280.5
+     - 507 / 337
+     - 0.8
 
 .. list-table:: Band current per starving device (uA) and supply power (uW), test ``bands``
    :header-rows: 1
@@ -251,14 +307,70 @@ bias draws 0.34 to 0.69 mW.
      - yes (1.887 ns)
      - yes
 
+Settling
+--------
+
+Test ``settle`` enables the cell in band 3 and then steps the band through 2,
+1, 0, 3 and 0, with 48 ``delay_unit`` instances on ``vbn`` and ``vbp`` and
+1 pF of wire on each. It reports the time after each event at which the
+current of a starving-size probe on ``vbn`` and on ``vbp`` last leaves its
+tolerance of the segment's final value (0.5 % after ``en``, 2 % and 0.5 %
+after a band change), and refuses a segment still moving at its end. The
+enable segment is 4 us and each band segment 1.5 us.
+
+The same steps were run on a reduced deck, in which the 48 units' starving
+devices are one nfet and one pfet of 96 fingers with their drains at the
+rails as in a held unit, and the segments are 6 and 3 us. It runs in about a
+minute, against tens of minutes for the block bench, and was used to choose
+the boost and the windows.
+
+.. list-table:: Settling (ns), reduced deck, schematic
+   :header-rows: 1
+
+   * - corner
+     - ``en`` to 0.5 %
+     - band change to 2 %
+     - band change to 0.5 %
+   * - tt
+     - 1092
+     - 256 to 269
+     - 261 to 395
+   * - ss_hot
+     - 2347
+     - 311 to 370
+     - 320 to 470
+   * - ff_cold
+     - 919
+     - 188 to 252
+     - 315 to 392
+   * - target
+     - 300
+     - 150
+     -
+
+BLOCK_BENCH_SETTLE
+
+The settling after a band change ends about 10 to 20 ns after the boost
+window closes: the release kick takes the ``vbn`` probe current up to a few
+per cent off, and the diodes bring it back within the hold. After ``en`` the
+kick is larger, and the error left when the hold ends decays with the
+filter's time constant. The figures follow the window lengths, and so
+the rc corner, more than the diodes.
+
+Activity
+--------
+
+Block bench ``bias_activity`` (``make block BLOCK=bias_activity CORNER=tt``,
+schematic, this revision) gave 2022.9 ps for the idle main line's first edge
+alone and 2015.6 ps with the replica running on the same bias, 7.3 ps apart,
+as before the boost. ss_hot and ff_cold were not run.
+
+DRIFT_RESULTS
+
 Not run on this revision
 ------------------------
 
-The test ``settle`` (enable and band changes with 48 units on the lines), the
-drift from -40 to 125 C at fixed code and band (test ``line`` with
-``--temp``), the start-up at the crossings and the noise of the filtered
-outputs were not run on this revision, so the settling targets (0.5 % within
-300 ns of ``en``, 2 % within 150 ns of a band change), the drift target
-(15 %) and the bias's share of the jitter budget have no figure yet. The
-filter also makes the lines drift after a change of activity (failure notes),
-which the line bench sees as a drift of a few ps between its 10 ns slots.
+The start-up at the crossings and the line test at ss_hot and ff_cold were
+not run. The bias's noise share is in the jitter page. The filter still makes
+the lines drift after a change of activity (failure notes), which the line
+bench sees as a drift of a few ps between its 10 ns slots.

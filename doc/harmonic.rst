@@ -106,8 +106,8 @@ flag seen here is the reach check's.
 Bias waits
 ----------
 
-The logic's waits (``BIAS_WAIT`` 96 and ``BAND_WAIT`` 43 logic cycles) make the search to the flag
-take 150 to 190 logic cycles, 1.5 us at 1000 MHz and 4 us at 300 MHz, which the transistor deck
+The logic's waits (``BIAS_WAIT`` 221 and ``BAND_WAIT`` 45 logic cycles) make the search to the flag
+take about 280 to 320 logic cycles by the count, 2.6 us at 1000 MHz and 7.4 us at 300 MHz, which the transistor deck
 cannot run in the bench's time. The bench therefore sets both waits to one logic cycle, so a band
 change is launched on the next edge like any other code change, and enables the bias generator
 from the operating point before ``rst_n`` is released. The decisions are neither shortened nor

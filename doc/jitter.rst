@@ -1,7 +1,7 @@
 jitter
 ======
 
-The bench runs outside CI from ``bench/long.toml`` (``make jitter``), because on this machine it takes longer than its time budget beside the other benches. The figures on this page come from the previous delay unit (0.3 um switches) unless a figure says otherwise.
+The bench runs outside CI from ``bench/long.toml`` (``make jitter``), because on this machine it takes longer than its time budget beside the other benches.
 
 The random jitter that the replica line adds between tap 0 and tap 8 is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in transient, so no simulated waveform carries
@@ -173,24 +173,22 @@ Each refuses a missing, empty, non-finite or negative input, and a grid that mis
 Results
 -------
 
-Schematic, ``signoff sim signoff/rubato.toml jitter --corner ss_hot`` (ss_hot, 1.71 V, 125 C), on
-this revision's cells: an estimate from simulated sensitivities and device noise, 10 kHz to
-250 MHz. The loop's rule chose band 0 and code 0, and no code of band 0 reaches one period at
-ss_hot (first edge 2.167 ns), so the line ran at its fastest setting, 2.139 ns from tap 0 to tap 8
-on the running clock against 2 ns. The figures are at that code, not at lock, and they will change
-with the redesigned unit, which must run faster at ss_hot.
+Schematic, ``make jitter`` (``signoff sim bench/long.toml jitter --corner ss_hot``, ss_hot,
+1.71 V, 125 C), on this revision's cells with the filtered and boosted bias generator: an estimate
+from simulated sensitivities and device noise, 10 kHz to 250 MHz. The loop's rule chose band 0 and
+code 69, and the line ran 1965.6 ps from tap 0 to tap 8 on the running clock.
 
 ==============================================  ===========  ====================================
 figure                                          ss_hot       budget of the plan
 ==============================================  ===========  ====================================
-``last_tap_rms_ps``, the row's figure           0.517 ps     3 ps, the specification's limit
-``own_rms_ps``, eight units in power            0.315 ps     0.9 ps a unit, 2.5 ps a line
-``common_rms_ps``, bias generator, linear       0.410 ps     0.15 ps a unit, 1.2 ps a line
-own, largest unit                               0.121 ps
-common, largest unit                            0.062 ps
-line delay against ``vbn``                      -0.305 ps/mV
-line delay against ``vbp``                      +0.369 ps/mV
-largest sensitivity to charge                   1.57 ps/fC
+``last_tap_rms_ps``, the row's figure           0.548 ps     3 ps, the specification's limit
+``own_rms_ps``, eight units in power            0.308 ps     0.9 ps a unit, 2.5 ps a line
+``common_rms_ps``, bias generator, linear       0.453 ps     0.15 ps a unit, 1.2 ps a line
+own, largest unit                               0.119 ps
+common, largest unit                            0.080 ps
+line delay against ``vbn``                      -1.51 ps/mV
+line delay against ``vbp``                      +2.60 ps/mV
+largest sensitivity to charge                   0.97 ps/fC
 ==============================================  ===========  ====================================
 
 Share of each source class in the total variance:
@@ -198,39 +196,33 @@ Share of each source class in the total variance:
 ==================  =========  =========
 source              thermal    flicker
 ==================  =========  =========
-starving nfets      4.7 %      0.0 %
-starving pfets      3.6 %      0.0 %
-switches            25.7 %     3.1 %
+starving nfets      13.0 %     0.7 %
+starving pfets      11.3 %     0.0 %
+switches            4.9 %      1.7 %
 bank                0.0 %      0.0 %
-bias generator      34.9 %     28.0 %
+bias generator      7.0 %      61.4 %
 ==================  =========  =========
 
-The bias generator makes 63 % of the variance, as the design review warned for noise common to
-eight units, but at 0.41 ps its part is a third of its budget. ``vbn`` carries 0.93 mV rms and ``vbp``
-0.42 mV rms from 10 kHz to 250 MHz, most of it from the two band-branch nfets (``xbnd`` and
-``xbnm``, 5.75 by 0.5 um), each about 0.40 mV of flicker and 0.36 mV of thermal noise on ``vbn``.
-The units' own noise is mostly the switches' thermal noise. The starving devices reach the
-output through the switches, which likely shield them as cascodes while the edge passes.
+The bias generator makes 68 % of the variance, almost all of it flicker below 1 MHz, which the
+filter (corner near 300 kHz) does not reach. At 0.45 ps its part is below a line's budget of
+1.2 ps but three times a unit's share of it. The boost copies are off at the operating point, so
+they add no noise here. The line is five to seven times more sensitive to ``vbn`` and ``vbp`` than on
+the previous delay unit, and the 5 uA offsets moved them by 70.9 and 40.6 mV.
 
-Checks of the same run: twice the kick charge gave 2.01 % more than twice the shift, tap 8 moved
-1.009 times as far as tap 6 for a kick on unit 3, the last unkicked edge of the two kicked runs
-differed by 4.5 fs, and the sensitivity at either end of a window was at most 0.24 of the node's
-largest. The bench made 98 kicks in 50 kicked periods and took 22.7 minutes of wall time on the
-shared machine, 6.7 of them in the lock point's first-edge runs, which is more than the 15 minutes
-aimed at.
+Checks of the same run: twice the kick charge gave 4.16 % more than twice the shift, tap 8 moved
+1.002 times as far as tap 6 for a kick on unit 3, the last unkicked edge of the two kicked runs
+differed by 0.6 fs, and the sensitivity at either end of a window was at most 0.121 of the node's
+largest. The bench made 98 kicks in 50 kicked periods and took 50.9 minutes of wall time on one
+core of the shared machine (3046 s in the bench, 422 s of them in the lock point's first-edge
+runs).
 
-The row is judged at ss_hot alone. For comparison, ``signoff sim signoff/rubato.toml jitter
---corner tt`` on the same revision (schematic, estimate from simulated sensitivities and device
-noise) locked band 0 at code 28, 1.990 ns on the running clock, and gave 0.646 ps: own 0.236 ps,
-common 0.602 ps. The bias generator's share was 87 % there (flicker 44.4 %, thermal 42.3 %), and
-the line delay moved -0.535 ps/mV with ``vbn`` and +0.560 ps/mV with ``vbp``. Its checks: 0.49 %
-linearity error, propagation ratio 1.036, 4.6 fs between unkicked edges. That run took 35.7
-minutes, 18.7 of them in the lock point's first-edge runs, since a band that brackets one period
-adds the search through every code of its bracket.
+The figures of the previous delay unit and bias generator (0.3 um switches, no filter capacitors)
+were 0.517 ps at ss_hot (own 0.315 ps, common 0.410 ps) and 0.646 ps at tt.
+
+The row is judged at ss_hot alone. The tt run was not repeated on this revision.
 
 .. figure:: figures/phase_noise_ss_hot.png
 
    Phase noise at the last tap by source, from the run above (``jitter_density.csv`` of its run
    folder, drawn by ``bench/jitter_plot.py``). Thermal noise is drawn at its folded, flat level.
-   The bias generator's lines sum each device over the units before squaring, so they total
-   0.405 ps against the 0.410 ps of the per-unit sum.
+   The bias generator's lines sum each device over the units before squaring.

@@ -241,27 +241,29 @@ replays these runs.
    * - reset synchroniser, register copy, start
      - 4
    * - enable to the first launch
-     - ``BIAS_WAIT`` (96)
+     - ``BIAS_WAIT`` (221)
    * - band change to the next launch
-     - ``BAND_WAIT`` (43)
+     - ``BAND_WAIT`` (45)
    * - decision
      - 2
    * - tracking round (16-code window)
      - 8
    * - cold start to lock at 400 or 500 MHz (band 3 or 1 kept, six-decision segment)
-     - 177
+     - 304
    * - cold start to lock at 600 MHz (band 0 kept after band 1, third band wait)
-     - 219
+     - 348
    * - the same with the plan's waits of 23 and 12
      - 73 and 84
    * - preset start to lock, preset three codes above the lock point
      - 28
 
-``BIAS_WAIT`` covers the bias generator's measured settling after enable
-(1.16 us at the worst crossing) and ``BAND_WAIT`` its measured settling to
-0.5 % after a band change (565 ns at ss_hot), both at 600 MHz. The plan's
-targets are 300 ns to 0.5 % after enable and 150 ns to 2 % after a band
-change, and the waits shrink with them. A lock point within about the
+``BIAS_WAIT`` covers the bias generator's settling to 0.5 % after enable and
+``BAND_WAIT`` its settling to 0.5 % after a band change, each at the worst
+corner (ss_hot) with 25 % margin and counted at 600 MHz: 2.35 us and 470 ns,
+so 2.93 us and 588 ns. These figures come from a reduced settling deck of the
+schematic at ss_hot (the cell page names it and gives the block bench's
+figures). The plan's targets are 300 ns to 0.5 % after enable and 150 ns to
+2 % after a band change, and the waits shrink with them. A lock point within about the
 detector jitter of a code boundary makes the results dither by one code, so
 three equal results can take several more rounds.
 
@@ -276,10 +278,10 @@ Parameters
      - default
      - meaning
    * - ``BIAS_WAIT``
-     - 96
+     - 221
      - logic cycles from ``bias_en`` to the first launch
    * - ``BAND_WAIT``
-     - 43
+     - 45
      - logic cycles from a band change to the next launch
    * - ``RETRY_WAIT``
      - 1024
@@ -826,8 +828,9 @@ Limits
 The synthetic table stands in for the line benches' tables, so the bench
 checks the logic and the machine, not a corner. The readback of status and
 codes is checked against the loop's recent outputs, not cycle for cycle.
-``BAND_WAIT`` uses the 0.5 % settling figure, because the bias generator's 2 %
-figure after a band change is not measured.
+``BAND_WAIT`` uses the 0.5 % settling figure for every band change. The plan
+lets the two probes wait only to 2 % (370 ns at ss_hot on the same reduced
+deck, 35 cycles with the margin), but the logic has a single band wait.
 
 The stock flow has not been run. A rough timing check was run once outside
 the project: Yosys mapping (``abc -D 6400``) to the ss, 100 C, 1.60 V Liberty,

@@ -466,7 +466,7 @@ is one built from a delay table with the decision of the section above.
      - 3074, 3058, 2046, 2056
      - monitor limits in ``clk_logic`` cycles a window
    * - ``bias_wait``, ``band_wait``, ``retry_wait``
-     - 96, 43, 1024
+     - 221, 45, 1024
      - logic cycles
    * - ``probe_code``, ``segments``
      - 54, (0, 30), (12, 68), (44, 104), (80, 127)
@@ -499,9 +499,9 @@ is one built from a delay table with the decision of the section above.
      - sequencer state (``RESET``, ``BAND``, ``CHECK``, ``LOCKING``, ``TRACKING``, ``OOR_WAIT``)
 
 With no noise, the synthetic table locks at 500 MHz in band 1 on code 63 on
-edge 177 (1416 reference cycles), checked by ``tests/test_model.py``: four
-edges of reset and start, the bias wait of 96, the first probe, the band wait
-of 43, the second probe, two decisions of the code 0 check and the code 127
+edge 304 (2432 reference cycles), checked by ``tests/test_model.py``: four
+edges of reset and start, the bias wait of 221, the first probe, the band wait
+of 45, the second probe, two decisions of the code 0 check and the code 127
 read, six search decisions and two tracking rounds of eight.
 
 .. list-table:: Functions

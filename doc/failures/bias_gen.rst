@@ -205,3 +205,97 @@ Fix
    unit 8, block bench ``bias_activity`` gives 2022.9 ps alone and 2015.6 ps
    with the replica running, 7.3 ps apart (``make block BLOCK=bias_activity
    CORNER=tt``, schematic), against 54.7 ps before.
+
+The filter capacitors took microseconds to charge
+-------------------------------------------------
+
+Seen
+   On the revision with 50 and 100 pF on the lines, block bench ``bias_gen``
+   (test ``settle``, ``make block BLOCK=bias_gen CORNER=tt``, schematic) was
+   stopped after 7 minutes, because a reduced deck had shown that its 2 us
+   enable segment could not settle: the unit currents were still 5 % (n) and
+   19 % (p) short of their final value at its end. The reduced deck is the
+   cell with the 48 units' starving devices as one nfet and one pfet of 96
+   fingers each, drains at their rails as in a held unit, and the settle
+   test's steps with segments of 8 and 3 us. At tt it settled to 0.5 % in
+   6.4 us after ``en`` and to 2 % in 0.74 to 1.82 us after a band change,
+   against 300 and 150 ns.
+
+Cause
+   The bypass still closed after about 250 ns, so most of the charge reached
+   the capacitors through 10 and 5 kohm. Even with the bypass on, the diodes
+   carry about 100 uA, which slews 125 pF on ``vbp`` by 1.25 V in about 1.5 us,
+   and their transconductance gives time constants of 120 ns (``vbn``) and about
+   300 ns (``vbp``) on the capacitors.
+
+Fix
+   Four tries, each run on the reduced deck at tt (schematic).
+
+   1. Windows three and eight times longer (band and enable): 0.41 to 0.89 us
+      after a band change and 5.2 us after ``en``. The diodes alone are too
+      slow.
+   2. Eight copies of each output pair switched in while ``fast`` is high, at
+      their gates, so that the mirror ratio holds: ``vbp`` settled in 35 to
+      210 ns after a band change, but ``vbn`` took 1.2 to 2.0 us. The source
+      copies' gates came up from ``vdd`` onto ``band_p`` and turned the main
+      source off until the band_p diode recovered them.
+   3. The band_p pair boosted with them and the bypass switches widened from
+      4 and 8 um to 24 um: 110 to 180 ns after most band changes, but 0.53 and
+      0.78 us after band 0 to 3, and 0.9 to 1.7 us after ``en``. Releasing the
+      copies kicks ``vbn`` and ``vbp`` by 1.5 to 7 % (the gates of the 1440 um
+      source copies swing by 0.7 V), and the bypass opened at the same
+      instant, so the kick decayed with the filter's time constant.
+   4. ``hold`` keeps the bypass on about 300 ns after the boost, so the
+      diodes take up the kick at their own speed. The enable window is made
+      three times longer, since at ff_cold the core starts late and the short
+      window closed while ``vbp`` was still slewing (3.1 us there). Reduced
+      deck: 1.09 us after ``en`` and 256 to 269 ns after a band change at tt,
+      2.30 us and 313 to 370 ns at ss_hot, 0.92 us and 188 to 252 ns at
+      ff_cold. Ramping the copies off slowly (pull-offs of 1 and 4 um length)
+      or delaying the pull-offs behind the gate switches made every figure
+      worse (0.75 to 1.5 us after a band change at tt), because the source
+      and diode copies then leave at different rates.
+
+   The fourth try is the cell. The settling stays longer than the targets:
+   the kick on release lasts into the hold, and the window lengths follow the
+   rc corner. The block bench figures are on the cell's page.
+
+The wider bypass let the operating point solve with volts across the filter
+--------------------------------------------------------------------------
+
+Seen
+   With 24 um bypass switches, the operating point of test ``bands`` at tt,
+   band 1, gave ``vbn`` 5.32 V, ``set_n`` -1.18 V and -55 mA of supply current
+   without any convergence message, and the reduced deck at ff_cold started
+   with ``vbn`` at -3.1 V and stayed there for 20 us. With 16 um the same
+   happened at tt, band 2, and with the hold resistor returned to ``vss`` at
+   ff_cold, band 3. The cell before the boost solved every band at every
+   corner.
+
+Cause
+   res_xhigh_po is modelled by a resistor whose value is an expression of its
+   own voltage. Such a resistor gives the solver a false solution with volts
+   across the short 10 kohm filter resistor, and the larger switches around
+   it made the solver land on it.
+
+Fix
+   The filter resistors are res_high_po, a linear model, at the same values
+   (0.35 by 9.7 and 0.35 by 4.8 um), and the bypass switches are 12 um. The
+   operating point then solved correctly at every band of every corner, and
+   the reduced deck's figures were unchanged (tt, schematic). The window
+   resistors stay res_xhigh_po: they are driven by logic levels and never
+   carry more than the supply.
+
+The hold resistor drew current while disabled
+---------------------------------------------
+
+Seen
+   Test ``bands`` at tt gave 4.8 uA with ``en`` low, against 1.1 nA before.
+
+Cause
+   ``fast`` is high while ``en`` is low, so the pfet that charges ``fast_late``
+   fed the hold resistor to ``vss`` continuously.
+
+Fix
+   The hold resistor returns to ``fast``, which is high whenever the pfet
+   conducts. With ``en`` low the cell drew 1.5 nA at tt.

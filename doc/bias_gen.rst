@@ -348,7 +348,12 @@ the boost and the windows.
      - 150
      -
 
-BLOCK_BENCH_SETTLE
+Block bench ``bias_gen`` test ``settle`` with the 48 delay units ran at
+ss_hot on this revision (``python3 bench/bias_gen.py build/models/ss_hot.spice
+FOLDER bands settle``, schematic): 2198 ns to 0.5 % after ``en``, 294 to
+368 ns to 2 % and 297 to 412 ns to 0.5 % after a band change, and 49.5 nA
+with ``en`` low. It took 73.5 minutes of wall time on a shared core (38.7
+minutes of processor time). tt and ff_cold were not run on the block bench.
 
 The settling after a band change ends about 10 to 20 ns after the boost
 window closes: the release kick takes the ``vbn`` probe current up to a few
@@ -365,7 +370,13 @@ schematic, this revision) gave 2022.9 ps for the idle main line's first edge
 alone and 2015.6 ps with the replica running on the same bias, 7.3 ps apart,
 as before the boost. ss_hot and ff_cold were not run.
 
-DRIFT_RESULTS
+Drift
+-----
+
+Test ``line`` with ``--temp`` (six units on the cell, band 0, code 54, tt
+models, schematic) gave 221.3 ps a unit at -40 C, 211.3 ps at 25 C and
+201.1 ps at 125 C: the line is 10.0 % slower at -40 C than at 125 C, against
+the specification's 15 %. Bands 1 to 3 and the other corners were not run.
 
 Not run on this revision
 ------------------------

@@ -204,8 +204,8 @@ bias generator      7.0 %      61.4 %
 ==================  =========  =========
 
 The bias generator makes 68 % of the variance, almost all of it flicker below 1 MHz, which the
-filter (corner near 300 kHz) does not reach. At 0.45 ps its part is below a line's budget of
-1.2 ps but three times a unit's share of it. The boost copies are off at the operating point, so
+filter (corner near 300 kHz) does not reach. Its part is within the plan's budget (0.080 ps for
+the largest unit against 0.15 ps, 0.453 ps for the line against 1.2 ps). The boost copies are off at the operating point, so
 they add no noise here. The line is five to seven times more sensitive to ``vbn`` and ``vbp`` than on
 the previous delay unit, and the 5 uA offsets moved them by 70.9 and 40.6 mV.
 

@@ -249,9 +249,9 @@ Fix
       diodes take up the kick at their own speed. The enable window is made
       three times longer, since at ff_cold the core starts late and the short
       window closed while ``vbp`` was still slewing (3.1 us there). Reduced
-      deck: 1.09 us after ``en`` and 256 to 269 ns after a band change at tt,
-      2.30 us and 313 to 370 ns at ss_hot, 0.92 us and 188 to 252 ns at
-      ff_cold. Ramping the copies off slowly (pull-offs of 1 and 4 um length)
+      deck on the final cell: 1.09 us after ``en`` and 256 to 269 ns after a
+      band change at tt, 2.35 us and 311 to 370 ns at ss_hot, 0.92 us and 188
+      to 252 ns at ff_cold. Ramping the copies off slowly (pull-offs of 1 and 4 um length)
       or delaying the pull-offs behind the gate switches made every figure
       worse (0.75 to 1.5 us after a band change at tt), because the source
       and diode copies then leave at different rates.

@@ -23,6 +23,7 @@ RESET_NS = 10.0
 EDGE = 60e-12           # reference rise and fall time
 PRESET_CYCLES = 640
 WINDOW_CYCLES = 150
+PCLK_PERIOD = 10e-9
 
 # logic ports, most significant bit first as d_cosim wants them
 LOGIC_INPUTS = (["pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
@@ -31,7 +32,7 @@ LOGIC_INPUTS = (["pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -1)] +
 LOGIC_OUTPUTS = (["lol", "oor_lo", "oor_hi", "rep_req", "st3", "st2", "st1", "st0", "oor", "lock", "launch_req"]
                  + [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
                  + ["band1", "band0", "bias_en"])
-FROM_CORE = ["clk_logic", "rst_n", "rep_ack"] + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS]
+FROM_CORE = ["clk_logic", "rst_n", "pclk", "rep_ack"] + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS]
 TO_CORE = (["bias_en", "band0", "band1", "launch_req", "rep_req"]
            + [f"cm{bit}" for bit in range(7)] + [f"cr{bit}" for bit in range(7)])
 RECORDED = LOGIC_OUTPUTS + [f"up{tap}" for tap in TAPS] + [f"dn{tap}" for tap in TAPS]
@@ -218,12 +219,19 @@ def deck(args, library):
               f"vrst rstsrc 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})",
               "rrst rstsrc rst_n 50"]
 
-    # logic with its bridges and preset word
-    lines += [f"aadc [{' '.join(FROM_CORE)}] [{' '.join('d_' + name for name in FROM_CORE)}] adc_logic",
+    # pclk runs through reset, since the registers take their reset values only on its edges; it
+    # rises half a period after the release of rst_n
+    offset = (RESET_NS * 1e-9 + PCLK_PERIOD / 2) % PCLK_PERIOD
+    lines += [f"vpclk pclk 0 pulse(0 {{vdd}} {offset:.4e} 100p 100p {PCLK_PERIOD / 2 - 100e-12:.4e} {PCLK_PERIOD:.4e})"]
+
+    # logic with its bridges and preset word; the core has no rep_ack port yet, so the logic reads
+    # its own rep_req back as the line's acknowledge
+    analog = [{"rep_ack": "rep_req"}.get(name, name) for name in FROM_CORE]
+    lines += [f"aadc [{' '.join(analog)}] [{' '.join('d_' + name for name in FROM_CORE)}] adc_logic",
               f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}]"
               f" [{' '.join('d_' + name for name in LOGIC_OUTPUTS)}] logic",
               f"adac [{' '.join('d_' + name for name in TO_CORE)}] [{' '.join(TO_CORE)}] dac_logic"]
-    preset = {"pen": int(args.mode == "preset"), "pb0": args.band & 1, "pb1": args.band >> 1, "pclk": 0}
+    preset = {"pen": int(args.mode == "preset"), "pb0": args.band & 1, "pb1": args.band >> 1}
     preset.update({f"pc{bit}": (args.code >> bit) & 1 for bit in range(7)})
     lines += [f"a{name} d_{name} {'logic_one' if value else 'logic_zero'}" for name, value in preset.items()]
     lines += [".model adc_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",

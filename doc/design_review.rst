@@ -115,7 +115,7 @@ Second review
    * - R4
      - The shared bias drives about 27 pF; 80 ns of start-up and 48 ns a band were too short, so the band search judged tap 8 on a moving bias.
      - breaks function
-     - The logic waits ``BIAS_WAIT`` logic cycles after enable and ``BAND_WAIT`` after every band change. The bias generator loaded by 48 units settled to 0.5 % in 1.16 us after enable and 565 ns after a band change at ss_hot (previous bias generator), so ``BIAS_WAIT`` is 96 cycles and ``BAND_WAIT`` 43, both counted at 600 MHz; the model uses the same waits.
+     - The logic waits ``BIAS_WAIT`` logic cycles after enable and ``BAND_WAIT`` after every band change. With its filter capacitors the bias generator needs a boost while it settles; boosted, it settled to 0.5 % in 2.35 us after enable and 470 ns after a band change at ss_hot (reduced settling deck with the 48 units' starving devices, schematic), so ``BIAS_WAIT`` is 221 cycles and ``BAND_WAIT`` 45, both counted at 600 MHz with 25 % margin; the model uses the same waits.
      - Fixed in the logic and the model. The settling is measured by the bias generator bench; a transistor cold start with lanes attached is not run yet.
    * - R5
      - At a 1000 to 1250 MHz reference the logic clock is 125 to 156 MHz, while the flow would be constrained for 75 MHz, and div8 was specified only to 600 MHz.
@@ -153,7 +153,11 @@ repairs that the review of the first loop asked for, are below.
      - Not covered yet. The latch and the code bench were built twice at block level (main against
        replica 18.2 ps at tt on the previous unit, then 22.33 ps on this one, limit 2 ps) and are
        kept out of the lines until their rows are met; see the pending list
-       (``replica_code_retiming``).
+       (``replica_code_retiming``). Apart from the latches, the main line's first edge was about
+       30 ps slower than the running replica at one code, because a starved output still lacks
+       about 25 mV of its rail half a period after its edge (edge train deck, delay unit failure
+       notes); finishing devices tried in the unit cut that to 4 to 10 ps and are not in the cell
+       yet.
    * - DR14
      - Latches clocked at eight phases can catch a half-changed code, and phases 5 to 8 jump
        79 ps for a cycle.
@@ -167,10 +171,12 @@ repairs that the review of the first loop asked for, are below.
    * - DR15
      - The bias generator's noise is common to every unit and adds linearly, about 6 ps against 3.
      - blocks jitter
-     - ``vbn`` and ``vbp`` filtered by res_xhigh_po resistors into MIM capacitors of 50 and 100 pF,
-       with a self-timed bypass while the bias settles; the estimate runs on a whole line with the
-       real bias generator.
-     - Bench ``jitter`` (row jitter, ss_hot) prints the common and the own parts apart.
+     - ``vbn`` and ``vbp`` filtered by res_high_po resistors into MIM capacitors of 50 and 100 pF,
+       with a self-timed bypass and boost while the bias settles; the estimate runs on a whole line
+       with the real bias generator.
+     - Bench ``jitter`` (row jitter, ss_hot) prints the common and the own parts apart: 0.548 ps
+       rms on this revision (own 0.308, common 0.453; ``make jitter``, outside CI, schematic), an
+       estimate from simulated sensitivities and device noise.
    * - DR16
      - Span, D(0) window and band ratio did not close at their own limits.
      - blocks band_cover or static_phase_error

@@ -29,54 +29,65 @@ so no detector can see a harmonic. The replica line and the lanes run continuous
 
 Every figure below comes from the schematic (no block is drawn yet), at the three corners of the
 specification (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C), 500 MHz unless a row
-says otherwise. They come from `signoff sim signoff/rubato.toml BENCH --corner X` runs of this
-revision, one bench at one corner, made before its CI run; the CI run prints the same rows again.
-The loop figures come from the split run of the loop bench (a bisecting first-edge search on the
+says otherwise. The line figures come from `signoff sim signoff/rubato.toml line --corner X` runs
+of this revision. The loop, detect and harmonic figures come from the same benches on the
+previous revision, whose cells differ from this one only in the unit's half base cell and the
+bias generator's settling boost (both leave the DC bias and the line delays unchanged within
+0.2 ps a unit, as the line rows show); the CI run prints every row of this revision again. The
+loop figures come from the split run of the loop bench (a bisecting first-edge search on the
 transistor line, a settling run on behavioural cells fitted at the corner with a 2 % frequency
 step, and 32 reference cycles on transistors started in lock); the loop page says which figure
 comes from which run. The model figures come from the phase-domain model on first-edge tables
-measured on the schematic at -40, 25 and 125 C.
+measured on the schematic at -40, 25 and 125 C, with the one-cell half base and the previous bias
+generator.
 
 | row | limit | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
-| band_cover | at least 4 codes | 8 | 10 | 5 | line |
+| band_cover | at least 4 codes | 8 | 9 | 5 | line |
 | band_overlap | at least 4 codes | 93 | 97 | 86 | line |
-| duty (stretch), 400 to 600 MHz | at most 3 % | 1.63 | 0.53 | 1.55 | line, replica on a continuous clock |
+| duty (stretch), 400 to 600 MHz | at most 3 % | 1.67 | 0.53 | 1.59 | line, replica on a continuous clock |
 | band and lock code at 500 MHz | | 1, 61 | 0, 69 | 0, 79 | line |
-| step at the lock code | 10 ps (plan) | 8.08 | 7.78 | 5.14 | line |
-| lock_typical, lock | held (1) | 1 | 1 | 1 | loop |
-| static_phase_error | at most 15 ps | 20.21 (drift 0.019) | 30.34 (drift 0.005) | 19.90 (drift 0.035) | loop, transistor run |
-| power, lane lines excluded | at most 12 mW | 7.37 | (7.62) | (7.98) | loop, transistor run; the limit is at tt |
-| model_match | at most 20 % | 46.1 (561 against 820 cycles) | 19.1 (688 against 820) | 0.4 (817 against 820) | loop, settling run with the 2 % step |
-| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
-| harmonic | 0 wrong outcomes | 0 | | | harmonic (1009 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
-| replica_still | 0 changes | stopped | 0 | stopped | model |
-| ramp_lol | 0 flags | stopped | 0 | stopped | model |
-| ramp_error | at most 25 ps | stopped | 22.97 | stopped | model |
-| range | 0 errors | stopped | 0 | stopped | model |
-| lock_time (stretch) | at most 600 cycles | stopped | 3157 | stopped | model (`make model`, outside CI) |
-| logic, logic_reset | 0 | 0, 0 | | | logic (10 replayed cases, 39,400 cycles; no corner) |
+| step at the lock code | 10 ps (plan) | 7.92 | 7.61 | 5.11 | line |
+| lock_typical, lock | held (1) | 1 | 1 | 1 | loop, previous revision |
+| static_phase_error | at most 15 ps | 20.21 (drift 0.019) | 30.34 (drift 0.005) | 19.90 (drift 0.035) | loop, transistor run, previous revision |
+| power, lane lines excluded | at most 12 mW | 7.37 | (7.62) | (7.98) | loop, transistor run, previous revision; the limit is at tt |
+| model_match | at most 20 % | 46.1 (561 against 820 cycles) | 19.1 (688 against 820) | 0.4 (817 against 820) | loop, settling run with the 2 % step, previous revision |
+| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect, previous revision |
+| harmonic | 0 wrong outcomes | 0 | | | harmonic (1009 s), previous revision: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
+| replica_still | 0 changes | 0 | 0 | 1 | model (`make model`, outside CI) |
+| ramp_lol | 0 flags | 0 | 0 | 0 | model |
+| ramp_error | at most 25 ps | 21.55 | 21.70 | 21.42 | model |
+| range | 0 errors | 0 of 202 | 0 of 202 | 0 of 202 | model |
+| lock_time (stretch) | at most 600 cycles | 2820 | 2581 | 3157 | model, with BIAS_WAIT 96 |
+| jitter | at most 3 ps rms | | 0.548 | | jitter (`make jitter`, outside CI), an estimate from simulated sensitivities and device noise |
+| logic, logic_reset | 0 | 0, 0 | | | logic (no corner) |
 
-The loop holds lock at tt again. On the previous revision a running replica moved the idle main
-line by 54 ps through the filtered bias, which was held only by the lines' gates, so the transistor
-run read a decision wrong. The bias filter now has MIM capacitors of its own (block bench
-`bias_activity` at tt: 7.3 ps), and the loop holds lock at every corner. The static error settles
-but is missed (-20.21, -30.34 and -19.90 ps at tt, ss_hot and ff_cold): the running replica is
-faster than the idle main line's first edge at the same code, which is not yet run down.
-model_match is met at ss_hot and ff_cold and missed at tt, where the machine's replica code rests
-one code above the loop's before the step and so makes one more move. The span (1.67 to 1.76 against 1.75 to 1.78)
-and the band ratios at ss_hot and ff_cold are not met, and on the stiff bias the bank's major
-carries are small (at ss_hot not monotonic, -0.9 ps at 15 to 16). These stand in `signoff/pending`
-with the failure notes.
+The static error settles but is missed. The edge train deck (`bench/edge_train.py`) found its
+cause: a starved output still lacks about 25 mV of its rail half a period after its edge, so the
+running replica is about 30 ps faster than the main line's first edge from a line that stood
+still. Finishing devices in the unit, gated by the other output, cut that to 6.0, 10.0 and 4.1 ps
+at tt, ss_hot and ff_cold, and the loop at tt gave -6.31 ps with them, but they lower the span by
+0.07 and were not run on the line and loop at ss_hot and ff_cold, so the cell does not carry them
+yet (loop and delay unit failure notes). model_match is met at ss_hot and ff_cold and missed at tt,
+where the machine's replica code rests one code above the loop's before the step and so makes one
+more move. The span (1.67 to 1.76 against 1.75 to 1.78) and the band ratios at ss_hot and ff_cold
+are not met, and on the stiff bias the bank's major carries are small (at ss_hot not monotonic,
+-0.9 ps at 15 to 16). These stand in `signoff/pending` with the failure notes.
 
-The model bench runs outside CI from `bench/long.toml` (`make model CORNER=tt`). On this
-revision's bias filter some first-edge runs of its -40 C deck at tt and ff_cold start one reference
-edge late, and the bench's own check stops it there ("stopped" above); at ss_hot it runs through,
-and on the previous bias filter it met its four rows at every corner (model page). The bank fault
-that it catches is therefore out of the sign-off configuration too. The jitter bench also runs
-outside CI (`make jitter`), because it ran past its hour beside the other benches; it was not run on
-this revision's bias filter. Its figure on the previous delay unit is in the jitter page (0.517 ps
-rms at ss_hot, an estimate from simulated sensitivities and device noise).
+The unit's half cell of base load is now one MIM cell to ground instead of two in series, so no
+node floats and every operating point solves by Newton. That mended the model bench's -40 C start,
+whose runs had sometimes fired a reference edge late. Without the transient fallback, the previous
+bias generator showed a second DC solution at ff_cold (vbn near 8 V); this revision's bias
+generator, with its filter resistors on res_high_po, solves at the physical point at every corner,
+temperature and band (delay unit and bias generator failure notes). The bias generator also gets a
+boost while it settles: to 0.5 % in 2.35 us after enable and 470 ns after a band change at ss_hot,
+still against the plan's 300 and 150 ns, so the logic waits `BIAS_WAIT` = 221 and `BAND_WAIT` = 45
+logic cycles and a cold start locks on logic edge 304 at 500 MHz (bias generator page).
+
+The model bench still runs outside CI from `bench/long.toml` (`make model CORNER=tt`), because at
+ff_cold one of its eight replica_still runs moves the replica code once; that miss is not analysed
+yet, and the bank fault that the bench catches is out of the sign-off configuration too. The jitter
+bench also runs outside CI (`make jitter`, about 50 minutes on one core).
 
 Benches taps and lanes are built but run outside CI (`make mismatch`), because 20 samples of each
 take hours here; their figures on the previous delay unit are in the mismatch page. The code latch,
@@ -89,7 +100,7 @@ carry no code latch yet (see `signoff/pending` and the code latch page).
 |---|---|
 | `doc/figures/tuning_tt.png` | first-edge delay of the main line against code in each band, line bench at tt (schematic), made by `bench/tuning_plot.py` |
 | `doc/figures/lock_tt.png` | the loop bench's settling run at tt on the previous delay unit: code_main, code_rep and lock from a start three codes late, and the 2 % frequency step, made by `bench/plots.py` |
-| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot on the previous delay unit (an estimate from simulated sensitivities and device noise), made by `bench/jitter_plot.py` |
+| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot on this revision's bias generator (an estimate from simulated sensitivities and device noise), made by `bench/jitter_plot.py` |
 
 ## Sign-off
 

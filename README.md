@@ -51,7 +51,7 @@ generator.
 | lock_typical, lock | held (1) | 1 | 1 | 1 | loop, previous revision |
 | static_phase_error | at most 15 ps | 20.21 (drift 0.019) | 30.34 (drift 0.005) | 19.90 (drift 0.035) | loop, transistor run, previous revision |
 | power, lane lines excluded | at most 12 mW | 7.37 | (7.62) | (7.98) | loop, transistor run, previous revision; the limit is at tt |
-| model_match | at most 20 % | 46.1 (561 against 820 cycles) | 19.1 (688 against 820) | 0.4 (817 against 820) | loop, settling run with the 2 % step, previous revision |
+| model_match | at most 20 % | 0.5 (816 against 820 cycles) | 0.5 (816 against 820) | 0.4 (817 against 820), previous revision | loop, settling run with the 2 % step; tt and ss_hot from a sign-off run of this revision stopped before its end |
 | first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect, previous revision |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic (1009 s), previous revision: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | replica_still | 0 changes | 0 | 0 | 1 | model (`make model`, outside CI) |
@@ -68,9 +68,9 @@ running replica is about 30 ps faster than the main line's first edge from a lin
 still. Finishing devices in the unit, gated by the other output, cut that to 6.0, 10.0 and 4.1 ps
 at tt, ss_hot and ff_cold, and the loop at tt gave -6.31 ps with them, but they lower the span by
 0.07 and were not run on the line and loop at ss_hot and ff_cold, so the cell does not carry them
-yet (loop and delay unit failure notes). model_match is met at ss_hot and ff_cold and missed at tt,
-where the machine's replica code rests one code above the loop's before the step and so makes one
-more move. The span (1.67 to 1.76 against 1.75 to 1.78) and the band ratios at ss_hot and ff_cold
+yet (loop and delay unit failure notes). model_match is met at tt on this revision (0.5 %), where
+it was missed on the previous one (46.1 %); the loop's settling run now takes 816 cycles after the
+step, as the machine's 820, where before it took 561 (loop page). The span (1.67 to 1.76 against 1.75 to 1.78) and the band ratios at ss_hot and ff_cold
 are not met, and on the stiff bias the bank's major carries are small (at ss_hot not monotonic,
 -0.9 ps at 15 to 16). These stand in `signoff/pending` with the failure notes.
 

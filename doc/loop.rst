@@ -169,7 +169,70 @@ Results
 This revision
 ~~~~~~~~~~~~~
 
-From ``signoff sim`` of bench ``loop`` on this revision (schematic, 500 MHz, delay unit of
+From the loop bench of the clean-clone CI run (``.ci/run``, ``signoff run``) of this revision
+(schematic, 500 MHz, the delay unit's half base in one cell, the bias generator with its settling
+boost and filter resistors on res_high_po), with the 32-cycle transistor run, five benches at a
+time on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - figure (run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, lock code, first-edge runs (line)
+     - 1, 61, 10
+     - 0, 69, 11
+     - 0, 79, 11
+   * - main line first edge at the lock code (line)
+     - 2006.7 ps
+     - 2005.1 ps
+     - 2003.9 ps
+   * - ``code_rep`` before the step, after it, fitted lock code at the stepped frequency (settling)
+     - 60, 56, 56
+     - 68, 64, 64
+     - 78, 74, 74
+   * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
+     - 816, 820, 0.5 %
+     - 816, 820, 0.5 %
+     - 817, 820, 0.4 %
+   * - wrong decisions (transistors)
+     - 0
+     - 0
+     - 0
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2023.4 ps
+     - 2026.8 ps
+     - 2012.6 ps
+   * - ``lock_held``
+     - 1
+     - 1
+     - 1
+   * - static error, last 16 cycles, and its drift (transistors)
+     - -20.36 ps, 0.018 ps a cycle
+     - -27.55 ps, 0.003 ps a cycle
+     - -22.45 ps, 0.035 ps a cycle
+   * - power without lanes (transistors)
+     - 7.357 mW
+     - 7.558 mW
+     - 7.864 mW
+   * - wall time: line, settling, transistors, whole bench
+     - 304 s, 1123 s, 1619 s, 1923 s
+     - 348 s, 1133 s, 1617 s, 1965 s
+     - 514 s, 904 s, 1634 s, 2148 s
+
+On the previous revision the settling run at tt moved ``code_rep`` from 60 to 57 after the step
+and settled in 561 cycles, against the machine's 820, so model_match was missed at tt (table
+below). On this revision it goes on to 56, the fitted lock code at the stepped frequency, as the
+machine does, and the two settle within 0.5 % of each other at every corner. The static error is
+still the second attempt's (the third attempt is in the failure notes and not in the cell).
+
+Previous revision
+~~~~~~~~~~~~~~~~~
+
+From ``signoff sim`` of bench ``loop`` on the previous revision (schematic, 500 MHz, delay unit of
 0.15 um switches, bias filter with its own MIM capacitors, dummy unit after unit 8), one corner at
 a time on a machine loaded to 8 to 16 by other simulations. The tt run had a 48-cycle transistor
 run, the ss_hot and ff_cold runs the present 32 cycles; the tt figures over the last 16 of the

@@ -29,12 +29,9 @@ so no detector can see a harmonic. The replica line and the lanes run continuous
 
 Every figure below comes from the schematic (no block is drawn yet), at the three corners of the
 specification (tt 1.80 V 25 C, ss_hot 1.71 V 125 C, ff_cold 1.89 V -40 C), 500 MHz unless a row
-says otherwise. The line figures come from `signoff sim signoff/rubato.toml line --corner X` runs
-of this revision. The loop, detect and harmonic figures come from the same benches on the
-previous revision, whose cells differ from this one only in the unit's half base cell and the
-bias generator's settling boost (both leave the DC bias and the line delays unchanged within
-0.2 ps a unit, as the line rows show); the CI run prints every row of this revision again. The
-loop figures come from the split run of the loop bench (a bisecting first-edge search on the
+says otherwise. The line, loop, detect and harmonic figures come from the clean-clone CI run of
+this revision (`.ci/run`, which runs `signoff run`); `signoff sim signoff/rubato.toml line
+--corner X` runs made before it gave the same line figures. The loop figures come from the split run of the loop bench (a bisecting first-edge search on the
 transistor line, a settling run on behavioural cells fitted at the corner with a 2 % frequency
 step, and 32 reference cycles on transistors started in lock); the loop page says which figure
 comes from which run. The model figures come from the phase-domain model on first-edge tables
@@ -48,12 +45,12 @@ generator.
 | duty (stretch), 400 to 600 MHz | at most 3 % | 1.67 | 0.53 | 1.59 | line, replica on a continuous clock |
 | band and lock code at 500 MHz | | 1, 61 | 0, 69 | 0, 79 | line |
 | step at the lock code | 10 ps (plan) | 7.92 | 7.61 | 5.11 | line |
-| lock_typical, lock | held (1) | 1 | 1 | 1 | loop, previous revision |
-| static_phase_error | at most 15 ps | 20.21 (drift 0.019) | 30.34 (drift 0.005) | 19.90 (drift 0.035) | loop, transistor run, previous revision |
-| power, lane lines excluded | at most 12 mW | 7.37 | (7.62) | (7.98) | loop, transistor run, previous revision; the limit is at tt |
-| model_match | at most 20 % | 0.5 (816 against 820 cycles) | 0.5 (816 against 820) | 0.4 (817 against 820), previous revision | loop, settling run with the 2 % step; tt and ss_hot from a sign-off run of this revision stopped before its end |
-| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect, previous revision |
-| harmonic | 0 wrong outcomes | 0 | | | harmonic (1009 s), previous revision: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
+| lock_typical, lock | held (1) | 1 | 1 | 1 | loop |
+| static_phase_error | at most 15 ps | 20.36 (drift 0.018) | 27.55 (drift 0.003) | 22.45 (drift 0.035) | loop, transistor run |
+| power, lane lines excluded | at most 12 mW | 7.36 | (7.56) | (7.86) | loop, transistor run; the limit is at tt |
+| model_match | at most 20 % | 0.5 (816 against 820 cycles) | 0.5 (816 against 820) | 0.4 (817 against 820) | loop, settling run with the 2 % step |
+| first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
+| harmonic | 0 wrong outcomes | 0 | | | harmonic (908 s): oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | replica_still | 0 changes | 0 | 0 | 1 | model (`make model`, outside CI) |
 | ramp_lol | 0 flags | 0 | 0 | 0 | model |
 | ramp_error | at most 25 ps | 21.55 | 21.70 | 21.42 | model |
@@ -68,9 +65,9 @@ running replica is about 30 ps faster than the main line's first edge from a lin
 still. Finishing devices in the unit, gated by the other output, cut that to 6.0, 10.0 and 4.1 ps
 at tt, ss_hot and ff_cold, and the loop at tt gave -6.31 ps with them, but they lower the span by
 0.07 and were not run on the line and loop at ss_hot and ff_cold, so the cell does not carry them
-yet (loop and delay unit failure notes). model_match is met at tt on this revision (0.5 %), where
-it was missed on the previous one (46.1 %); the loop's settling run now takes 816 cycles after the
-step, as the machine's 820, where before it took 561 (loop page). The span (1.67 to 1.76 against 1.75 to 1.78) and the band ratios at ss_hot and ff_cold
+yet (loop and delay unit failure notes). model_match is now met at every corner (0.5, 0.5 and
+0.4 %). On the previous revision it was missed at tt (46.1 %), where the loop's settling run
+stopped one code short of the machine's and settled in 561 cycles against 820 (loop page). The span (1.67 to 1.76 against 1.75 to 1.78) and the band ratios at ss_hot and ff_cold
 are not met, and on the stiff bias the bank's major carries are small (at ss_hot not monotonic,
 -0.9 ps at 15 to 16). These stand in `signoff/pending` with the failure notes.
 
@@ -109,6 +106,11 @@ on, at `/usr/local/bin/signoff`). It runs the benches named in `signoff/rubato.t
 locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specification's limits. Only a
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
+
+On this revision `.ci/run` on a clean clone with an empty HOME took 65 minutes on eight cores and
+ended SIGNOFF OPEN: the lock and both faults passed, 10 of 22 specification items passed, and every
+failing item is on the pending list. That is over the 30 minutes aimed at (`ci_time` on the
+pending list).
 
 ## Use
 

@@ -129,41 +129,42 @@ in the band that the band search picks (the slowest band early at code 54), and 
 every tap at 400, 500 and 600 MHz, each at the code where the best band gives one period. The
 code latches are not yet in the line, so these figures do not include their clock input.
 
-The tt column comes from a run with the half cell of base load as one cell to ground. The
-ss_hot and ff_cold columns come from the previous form of the unit, with two cells in series for
-that half cell, and were not run again. At tt the change moved no figure that verification reads
-(band_cover 8 and band_overlap 93 codes before and after) and every D(0) by 1 ps or less.
+The table comes from the line bench of the clean-clone CI run of this revision (``.ci/run``,
+schematic), with the half cell of base load as one cell to ground. Against the previous revision
+(two cells in series, the bias generator without its boost) no figure that verification reads
+moved beyond one spare code (band_cover 8, 9 and 5 against 8, 10 and 5; band_overlap and the lock
+codes the same at every corner), and every D(0) moved by 5 ps or less.
 
 ========================================  ==========  ==========  ==========
 figure                                    tt          ss_hot      ff_cold
 ========================================  ==========  ==========  ==========
-best band, spare codes (band_cover)       1, 8        1, 10       1, 5
+best band, spare codes (band_cover)       1, 8        1, 9        1, 5
 least band overlap, codes (band_overlap)  93          97          86
-worst duty error, % (duty)                1.67        0.53        1.55
+worst duty error, % (duty)                1.67        0.53        1.58
 duty error at 500 MHz, %                  1.25        0.46        0.97
-duty error at 400 MHz, %                  0.91        0.35        0.68
-duty error at 600 MHz, %                  1.67        0.53        1.55
-D(0), band 0, ns                          1.334       1.452       1.415
-D(0), band 1, ns                          1.492       1.579       1.623
-D(0), band 2, ns                          1.660       1.722       1.835
-D(0), band 3, ns                          1.866       1.901       2.103
-span D(127)/D(0), band 0                  1.712       1.714       1.673
-span D(127)/D(0), band 1                  1.725       1.730       1.678
-span D(127)/D(0), band 2                  1.735       1.746       1.681
-span D(127)/D(0), band 3                  1.743       1.761       1.683
+duty error at 400 MHz, %                  0.91        0.35        0.70
+duty error at 600 MHz, %                  1.67        0.53        1.58
+D(0), band 0, ns                          1.334       1.456       1.413
+D(0), band 1, ns                          1.492       1.582       1.620
+D(0), band 2, ns                          1.660       1.726       1.831
+D(0), band 3, ns                          1.866       1.905       2.098
+span D(127)/D(0), band 0                  1.712       1.712       1.674
+span D(127)/D(0), band 1                  1.725       1.728       1.679
+span D(127)/D(0), band 2                  1.735       1.744       1.682
+span D(127)/D(0), band 3                  1.743       1.759       1.684
 band 1 over band 0 at code 54             1.124       1.094       1.149
 band 2 over band 1 at code 54             1.117       1.097       1.132
 band 3 over band 2 at code 54             1.128       1.111       1.147
 band 0 early at code 54, 500 MHz          1           1           1
 band searched at 500 MHz, lock code       1, 61       0, 69       0, 79
-codes for 400 and 600 MHz (best band)     118, 21     102, 10     101, 5
-step at the lock code, ps                 7.92        7.78        5.14
+codes for 400 and 600 MHz (best band)     118, 21     102, 10     102, 5
+step at the lock code, ps                 7.92        7.61        5.11
 monotonic (sweeps and carries)            1           0           1
 ========================================  ==========  ==========  ==========
 
-One band's D(0) differs by 11 % or less between ss_hot and ff_cold (band 0: 1.452 against
-1.415 ns, band 3: 1.901 against 2.103 ns), so the corner spread is far inside 1.5:1. The step at
-the lock code is now within the 10 ps budget at every corner. With the bias held by its own
+One band's D(0) differs by 11 % or less between ss_hot and ff_cold (band 0: 1.456 against
+1.413 ns, band 3: 1.905 against 2.098 ns), so the corner spread is far inside 1.5:1. The step at
+the lock code is within the 10 ps budget at every corner. With the bias held by its own
 capacitors the slots no longer drift, and the carries show the bank itself:
 
 Carries of the searched band at 500 MHz (ps, same runs):
@@ -171,9 +172,9 @@ Carries of the searched band at 500 MHz (ps, same runs):
 =========  ===========  ===========  ===========
 corner     15 to 16     31 to 32     63 to 64
 =========  ===========  ===========  ===========
-tt         2.6          3.1          3.4
-ss_hot     -0.9         0.0          1.1
-ff_cold    3.0          3.2          3.3
+tt         2.6          3.0          3.3
+ss_hot     -0.9         -0.1         1.1
+ff_cold    3.1          3.1          3.4
 =========  ===========  ===========  ===========
 
 Against mean steps of 7 to 8 ps, each major carry is short by about 5 ps at tt and ff_cold and

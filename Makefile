@@ -42,14 +42,14 @@ closure-behavioural: setup
 
 # block benches at one corner, recorded in doc/
 block: setup
-	$(SIGNOFF) sim bench/blocks.toml models --corner $(CORNER)
-	$(PYTHON) bench/$(BLOCK).py build/models/$(CORNER).spice $(RUNS)/$(BLOCK)_$(CORNER)
+	$(SIGNOFF) sim bench/blocks/blocks.toml models --corner $(CORNER)
+	$(PYTHON) bench/blocks/$(BLOCK).py build/models/$(CORNER).spice $(RUNS)/$(BLOCK)_$(CORNER)
 
 dr3: setup
-	$(SIGNOFF) sim bench/blocks.toml dr3 --corner $(CORNER)
+	$(SIGNOFF) sim bench/blocks/blocks.toml dr3 --corner $(CORNER)
 
 dr4: setup
-	$(SIGNOFF) sim bench/blocks.toml dr4 --corner $(CORNER)
+	$(SIGNOFF) sim bench/blocks/blocks.toml dr4 --corner $(CORNER)
 
 clean:
 	rm -rf build

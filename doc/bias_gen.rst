@@ -181,7 +181,7 @@ settling. ``sink_ratio`` is the ratio of output branch to band branch.
 Results
 -------
 
-All figures are schematic. The band currents come from ``bench/bias_gen.py``
+All figures are schematic. The band currents come from ``bench/blocks/bias_gen.py``
 (test ``bands`` on the corner's header from ``make block``) at each corner; they are the
 diode currents times ``diode_scale``, the current that a starving device
 carries with its drain at its gate voltage. The line delays come from the line
@@ -190,7 +190,7 @@ units on the generator.
 
 The two tables below were made before the filter capacitors and the mirror
 ratio of 4.45 (they used 100 and 50 kohm on the lines' gates and a ratio of 4).
-On this revision test ``bands`` gave these figures (``python3 bench/bias_gen.py
+On this revision test ``bands`` gave these figures (``python3 bench/blocks/bias_gen.py
 build/models/X.spice FOLDER bands``, schematic). The boost copies are off at
 the operating point, so the currents are those of the cell before them.
 
@@ -349,7 +349,7 @@ the boost and the windows.
      -
 
 Block bench ``bias_gen`` test ``settle`` with the 48 delay units ran at
-ss_hot on this revision (``python3 bench/bias_gen.py build/models/ss_hot.spice
+ss_hot on this revision (``python3 bench/blocks/bias_gen.py build/models/ss_hot.spice
 FOLDER bands settle``, schematic): 2198 ns to 0.5 % after ``en``, 294 to
 368 ns to 2 % and 297 to 412 ns to 0.5 % after a band change, and 49.5 nA
 with ``en`` low. It took 73.5 minutes of wall time on a shared core (38.7

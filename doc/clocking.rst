@@ -102,17 +102,17 @@ rising edge. A ``launch`` that falls while ``in`` is high lets the current pulse
    * - testbench
      - drive
      - load
-   * - ``bench/in_stage.py``
+   * - ``bench/blocks/in_stage.py``
      - 50 ohm source with 50 ps edges at 500 MHz into ``ref_buf``; ``launch`` from
        a flop-sized inverter pair
      - ``ck`` carries the stage twice (``once`` low and high), eight more
        ``in_stage`` inputs, ``div8`` and 20 fF; each output drives a unit-input stand-in (4 um by 0.5 um nfet and pfet) and a
        ``tap_buf``
-   * - ``bench/tap_buf.py``
+   * - ``bench/blocks/tap_buf.py``
      - each input from a 0.3 um inverter into 100 fF, scaled for 150 to 300 ps
        edges; equal drive, and each side 1.44 times stronger than the other
      - one ``gate`` and one lane ``in_stage`` with ``launch`` low
-   * - ``bench/div8.py``
+   * - ``bench/blocks/div8.py``
      - 50 ohm source into ``ref_buf`` at 300, 400, 500, 600, 1000 and 1250 MHz;
        ``rst_n`` released in a low phase of the clock
      - ``ck`` carries 80 fF more; ``out`` carries 20 fF
@@ -130,14 +130,14 @@ half supply.
 Results
 -------
 
-Runs: ``bench/in_stage.py``, ``bench/tap_buf.py`` and ``bench/div8.py`` with the
+Runs: ``bench/blocks/in_stage.py``, ``bench/blocks/tap_buf.py`` and ``bench/blocks/div8.py`` with the
 tt, ss_hot and ff_cold headers, schematic. The ``in_stage`` and ``ref_buf`` tables come from the
 cell with the ``once`` port; the ``tap_buf`` table and the crossings below were run with the
 earlier ``in_stage`` (no ``once``, 9.0 fF input against 10.1 fF now), and were not run again.
 The ``div8`` table comes from the divider with its clock input inverters, and the crossings'
 ``div8`` figures from the divider without them.
 
-.. list-table:: in_stage (bench/in_stage.py, the cell with ``once``)
+.. list-table:: in_stage (bench/blocks/in_stage.py, the cell with ``once``)
    :header-rows: 1
 
    * - figure
@@ -188,7 +188,7 @@ The ``div8`` table comes from the divider with its clock input inverters, and th
 With ``once`` high the output held above 99 % of the supply from the first edge until the
 release in every run, with ``outn`` below 5 mV.
 
-.. list-table:: ref_buf (bench/in_stage.py)
+.. list-table:: ref_buf (bench/blocks/in_stage.py)
    :header-rows: 1
 
    * - figure
@@ -208,7 +208,7 @@ release in every run, with ``outn`` below 5 mV.
      - 247
      - 297
 
-.. list-table:: tap_buf (bench/tap_buf.py)
+.. list-table:: tap_buf (bench/blocks/tap_buf.py)
    :header-rows: 1
 
    * - figure
@@ -244,7 +244,7 @@ release in every run, with ``outn`` below 5 mV.
      - 5.1
      - 5.1
 
-.. list-table:: div8 (bench/div8.py, the divider with its clock input inverters)
+.. list-table:: div8 (bench/blocks/div8.py, the divider with its clock input inverters)
    :header-rows: 1
 
    * - figure
@@ -281,7 +281,7 @@ The divider without them, run the same way at tt and 500 MHz, gave a first edge 
 and 0.47 ps of alternation on ``ck``.
 
 The largest period error is the first period after release. The divider without
-the clock input inverters also divided at 1600 and 2000 MHz at ss_hot (``bench/div8.py``
+the clock input inverters also divided at 1600 and 2000 MHz at ss_hot (``bench/blocks/div8.py``
 at those two frequencies, schematic); that was not run again.
 
 Crossings

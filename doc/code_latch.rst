@@ -128,7 +128,7 @@ inverters are minimum, since they drive one latch.
 Bench
 -----
 
-``bench/code_change.py`` (bench ``code_change`` of ``bench/blocks.toml``) runs three cases on
+``bench/blocks/code_change.py`` (bench ``code_change`` of ``bench/blocks/blocks.toml``) runs three cases on
 transistors, each line biased by ``bias_gen`` in band 0, clocked at 500 MHz from a 50 ohm source
 through ``ref_buf``, with a ``tap_load`` (a gate and a lane input stage) on every tap. Codes come
 from PWL sources with 100 ps edges behind 1 kohm, and ``launch`` and ``rep_req`` behind 50 ohm.
@@ -164,7 +164,7 @@ least 100 ns.
 Results
 -------
 
-Schematic, tt, from ``signoff sim bench/blocks.toml code_change --corner tt`` on this revision's
+Schematic, tt, from ``signoff sim bench/blocks/blocks.toml code_change --corner tt`` on this revision's
 cells (the delay unit unchanged). ss_hot and ff_cold were not run, because two of the three
 rows miss at tt.
 

@@ -48,7 +48,7 @@ base cells                       2 / 2, 1.37 /    one 2 by 2 um cell and one 1.3
 wire estimate ``cw_outp/outn``   3 fF
 ===============================  ===============  ======================================================
 
-The switch width was chosen from the unit's delay against current (``bench/unit_current.py``, an
+The switch width was chosen from the unit's delay against current (``bench/blocks/unit_current.py``, an
 earlier form of the same deck, tt, schematic, codes 0 and 127, a code-latch input on every
 output). With the switch nfet at 2, 4, 6, 7.5 and 8 um (pfet twice as wide) the exponent of the
 unit delay against current between about 0.4 and 0.6 mA was 0.37, 0.60, 0.65, 0.72 and 0.76.
@@ -112,7 +112,7 @@ A band is set by the drain current of each starving device while its half switch
 scaled by 4.45, and the currents of its four bands are about 1.16 apart. The unit delay falls with
 the current as about I^-0.75 at tt (0.35 to 0.65 mA), I^-0.9 at ff_cold and I^-0.5 at ss_hot,
 which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below). On this
-revision ``bench/unit_current.py`` (tt, schematic, code 0, ``--currents 0.45,0.55 --codes 0``)
+revision ``bench/blocks/unit_current.py`` (tt, schematic, code 0, ``--currents 0.45,0.55 --codes 0``)
 gives a unit delay of 201.5 ps at 0.45 mA and 173.3 ps at 0.55 mA, an exponent of 0.75. The
 exponents at ss_hot and ff_cold come from the earlier form of that deck with one base cell.
 

@@ -224,5 +224,5 @@ The row is judged at ss_hot alone. The tt run was not repeated on this revision.
 .. figure:: figures/phase_noise_ss_hot.png
 
    Phase noise at the last tap by source, from the run above (``jitter_density.csv`` of its run
-   folder, drawn by ``bench/jitter_plot.py``). Thermal noise is drawn at its folded, flat level.
+   folder, drawn by ``doc/figures/jitter_plot.py``). Thermal noise is drawn at its folded, flat level.
    The bias generator's lines sum each device over the units before squaring.

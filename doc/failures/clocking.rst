@@ -45,7 +45,7 @@ in_stage first edge looked slower than the steady edges
 -------------------------------------------------------
 
 Seen: the first edge after an empty line came 3 to 4 ps later than the edges of
-a running line in ``bench/in_stage.py`` at tt.
+a running line in ``bench/blocks/in_stage.py`` at tt.
 
 Cause: the stand-in for the ``delay_unit`` input drove 115 fF through 0.5 um
 pfets, which did not settle within a half period. Its Miller load therefore
@@ -85,21 +85,21 @@ Fix: the drivers are plain inverters with 0.3 um devices, scaled to give about
 in_stage with one edge: the series pfet slowed the falling output
 -----------------------------------------------------------------
 
-Seen: ``bench/in_stage.py`` at tt, ``once`` low, after the ``fired`` pfet went in series with
+Seen: ``bench/blocks/in_stage.py`` at tt, ``once`` low, after the ``fired`` pfet went in series with
 the 3 um ``in`` pfet: ``in`` falling to ``outp`` took 205.7 ps against 177.2 ps rising (3.2 ps
 apart before), which would move every tap's duty by about 1.4 % at 500 MHz.
 
 Cause: ``g`` rises through two pfets in series where one 3 um pfet was before.
 
 Fix: the ``in`` pfet is 4 um and the ``fired`` pfet 8 um. Rising and falling now differ by
-0.04 ps at tt (185.8 ps each), 9.7 ps at ss_hot and 1.7 ps at ff_cold (``bench/in_stage.py``,
+0.04 ps at tt (185.8 ps each), 9.7 ps at ss_hot and 1.7 ps at ff_cold (``bench/blocks/in_stage.py``,
 schematic). Wider pairs (5 and 8 um, 6 and 6 um, 6 and 9 um) made the rising edge slower than
 the falling one by 12 to 26 ps at tt. The input capacitance of ``in`` rose from 9.0 to 10.1 fF.
 
 in_stage testbench judged the release of the held edge too early
 ----------------------------------------------------------------
 
-Seen: ``bench/in_stage.py`` at ss_hot failed "edge passed while launch was low" for the stage
+Seen: ``bench/blocks/in_stage.py`` at ss_hot failed "edge passed while launch was low" for the stage
 with ``once`` high: ``outp`` was still at 0.8 V 0.6 ns after ``launch`` fell.
 
 Cause: the bench looked for an empty output from a fixed time. At ss_hot the ``launch`` driver,
@@ -145,7 +145,7 @@ gate capacitance depends on the stage's state, which changes on every cycle, so 
 
 Fix: two inverters (0.84/0.42 um, then 2/1 um) between ``ck`` and the first stage. ``ck`` sees the
 same small inverter on every edge, and the state-dependent load sits behind both inverters.
-With the divider alone on ``ref_buf`` (``bench/div8.py``, tt, 500 MHz, schematic) the alternation
+With the divider alone on ``ref_buf`` (``bench/blocks/div8.py``, tt, 500 MHz, schematic) the alternation
 of ``ck`` fell from 0.47 ps to under 0.001 ps, and in the loop bench's transistor run at tt the
 periods of ``ph0`` over the last 16 cycles are 1999.999 to 2000.000 ps
 (``period_alternation_ps = 0.000``). The inverters add about 90 ps to the divider's first edge

@@ -94,7 +94,7 @@ two outputs is high when the code changes, and half a period is too short for it
 
 The stronger equalisers also cost span: with 0.84 um equalisers and 1.8 um divider matches the
 unit delay at code 0 rose from 185.9 to 197.3 ps and the span D(127)/D(0) fell from 1.746 to
-1.660 (``bench/unit_current.py``, tt, schematic, 0.5 mA, codes 0, 2^k and 127). The weight of
+1.660 (``bench/blocks/unit_current.py``, tt, schematic, 0.5 mA, codes 0, 2^k and 127). The weight of
 each bit, D(2^k) - D(0) a unit, stayed about binary:
 
 ===============================  =====  =====  =====  =====  ======  ======  ======

@@ -116,7 +116,7 @@ Minimum-length switches too narrow to let the starving devices set the edge
 ---------------------------------------------------------------------------
 
 Seen: with 0.15 um switches the unit delay moved too little with the starving current. Unit
-delay against current (``bench/unit_current.py`` in an earlier form, tt, schematic, a code-latch
+delay against current (``bench/blocks/unit_current.py`` in an earlier form, tt, schematic, a code-latch
 input on every output, fixture diodes fed by an ideal bench current), exponent of the delay
 against current at code 0 and span D(127)/D(0):
 
@@ -191,7 +191,7 @@ and 25 C.
 Starved outputs short of their rail after half a period
 -------------------------------------------------------
 
-Seen: on the edge train deck (``bench/edge_train.py``, tt, band 1, code 61, schematic, the line
+Seen: on the edge train deck (``bench/blocks/edge_train.py``, tt, band 1, code 61, schematic, the line
 with its real ``bias_gen`` and tap loads, standing still for 10 ns before launch) the first edge
 took 2004.0 ps from tap 0 to tap 8, the next falling edge 1976.0 ps and every later rising edge
 1974.2 to 1974.3 ps on a 500 MHz clock. On a 250 MHz clock every edge took 2005.5 to 2006.0 ps.
@@ -258,9 +258,9 @@ they sit behind the switches, so they do not fight the next edge. At tt, band 1,
 difference is 6.6 ps (first edge 2026.1 ps from tap 0 to tap 8), against the plan's 2 ps. Larger
 finishing devices gain little (5.6 ps at twice the size) and add gate load. At the new lock code
 the edge train deck gives 6.0 ps at tt (band 1, code 58), 10.0 ps at ss_hot (band 0, code 69) and
-4.1 ps at ff_cold (band 0, code 79), tap 0 to tap 8 (``python3 bench/edge_train.py
+4.1 ps at ff_cold (band 0, code 79), tap 0 to tap 8 (``python3 bench/blocks/edge_train.py
 build/models/tt.spice --band 1 --code 58 --stop-ns 15``, the header copied by ``signoff sim
-bench/blocks.toml models --corner tt``). The gate load lowers the span by about 0.07
+bench/blocks/blocks.toml models --corner tt``). The gate load lowers the span by about 0.07
 at tt (line bench, tt, schematic, the unit with the finishing devices: 1.632 to 1.687).
 This revision's cell does not carry the finishing devices yet. With them band_cover fell from 8 to
 6 spare codes at tt, and the line was not run at ss_hot and ff_cold, where ff_cold had only 5 spare

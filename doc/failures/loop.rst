@@ -194,7 +194,7 @@ Static error with the finishing devices
 ---------------------------------------
 
 Seen: this is the third recorded attempt on the static error. The edge train deck
-(``bench/edge_train.py``, schematic) showed that most of the difference between the main line's
+(``bench/blocks/edge_train.py``, schematic) showed that most of the difference between the main line's
 first edge and the running replica lies in each unit's output, which does not reach its rail
 within half a period at 500 MHz (delay unit failure notes). With finishing devices tried in the
 unit the first edge and the third edge of a 500 MHz train, tap 0 to tap 8, are:

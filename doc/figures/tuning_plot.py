@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning curves of the line bench: line delay against code for every band.
 
-usage: python3 bench/tuning_plot.py LINE_RUN_FOLDER CORNER OUTPUT_FOLDER
+usage: python3 doc/figures/tuning_plot.py LINE_RUN_FOLDER CORNER OUTPUT_FOLDER
 """
 
 import pathlib

@@ -9,7 +9,7 @@ within ACTIVITY_BOUND_PS, so that the search for the lock code on a lone main li
 import pathlib
 import sys
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 
 CELLS = ["ref_buf", "in_stage", "delay_unit", "tap_buf", "gate", "dff", "bias_gen"]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Figures of the manual from a loop bench run folder: the tuning curve and the lock transient.
 
-usage: python3 bench/plots.py RUN_FOLDER CORNER OUTPUT_FOLDER
+usage: python3 doc/figures/plots.py RUN_FOLDER CORNER OUTPUT_FOLDER
 """
 
 import csv
@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Phase noise of the last tap by source, from a jitter bench run folder.
 
-usage: python3 bench/jitter_plot.py RUN_FOLDER CORNER OUTPUT_PNG
+usage: python3 doc/figures/jitter_plot.py RUN_FOLDER CORNER OUTPUT_PNG
 """
 
 import csv
@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench"))
 import jitter  # noqa: E402
 import measure  # noqa: E402
 

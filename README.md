@@ -59,7 +59,7 @@ generator.
 | jitter | at most 3 ps rms | | 0.548 | | jitter (`make jitter`, outside CI), an estimate from simulated sensitivities and device noise |
 | logic, logic_reset | 0 | 0, 0 | | | logic (no corner) |
 
-The static error settles but is missed. The edge train deck (`bench/edge_train.py`) found its
+The static error settles but is missed. The edge train deck (`bench/blocks/edge_train.py`) found its
 cause: a starved output still lacks about 25 mV of its rail half a period after its edge, so the
 running replica is about 30 ps faster than the main line's first edge from a line that stood
 still. Finishing devices in the unit, gated by the other output, cut that to 6.0, 10.0 and 4.1 ps
@@ -88,16 +88,16 @@ bench also runs outside CI (`make jitter`, about 50 minutes on one core).
 
 Benches taps and lanes are built but run outside CI (`make mismatch`), because 20 samples of each
 take hours here; their figures on the previous delay unit are in the mismatch page. The code latch,
-the replica line register and the code-change bench are built at block level (`bench/blocks.toml`);
+the replica line register and the code-change bench are built at block level (`bench/blocks/blocks.toml`);
 on their second attempt at tt the code settles within 0.87 ps, but the main line against the
 running replica (22.33 ps) and the edge move on a code change (36.09 ps) are missed, so the lines
 carry no code latch yet (see `signoff/pending` and the code latch page).
 
 | figure | what it shows |
 |---|---|
-| `doc/figures/tuning_tt.png` | first-edge delay of the main line against code in each band, line bench at tt (schematic), made by `bench/tuning_plot.py` |
-| `doc/figures/lock_tt.png` | the loop bench's settling run at tt on the previous delay unit: code_main, code_rep and lock from a start three codes late, and the 2 % frequency step, made by `bench/plots.py` |
-| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot on this revision's bias generator (an estimate from simulated sensitivities and device noise), made by `bench/jitter_plot.py` |
+| `doc/figures/tuning_tt.png` | first-edge delay of the main line against code in each band, line bench at tt (schematic), made by `doc/figures/tuning_plot.py` |
+| `doc/figures/lock_tt.png` | the loop bench's settling run at tt on the previous delay unit: code_main, code_rep and lock from a start three codes late, and the 2 % frequency step, made by `doc/figures/plots.py` |
+| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot on this revision's bias generator (an estimate from simulated sensitivities and device noise), made by `doc/figures/jitter_plot.py` |
 
 ## Sign-off
 

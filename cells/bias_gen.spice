@@ -25,8 +25,8 @@ Xnen en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * the short device's threshold rises on slow silicon, which offsets the slower units.
 Xcpd core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vsg for headroom at 1.71 v
 Xcpm core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches the diode
-Xcns core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=40 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short and narrow, threshold follows the corner
-Xcnl core_p core_n core_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long, half the short one's density
+Xcns core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=40 mult=40 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short and narrow, threshold follows the corner
+Xcnl core_p core_n core_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=4 mult=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long, half the short one's density
 Xcr core_s vss vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ narrowest, width bias cancels part of the sheet corner
 
 * start-up
@@ -60,9 +60,9 @@ Xbnm band_p band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} ad={b
 Xbpd band_p band_p vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ source density, low vdsat
 
 * output branches
-Xsrc set_n band_p vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ saturated with vbn near 1 v
+Xsrc set_n band_p vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio} mult={sink_ratio} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ saturated with vbn near 1 v
 Xdn set_n set_n vss vss sky130_fd_pr__nfet_01v8 w={ndiode_w} l={nstarve_l} ad={ndiode_w*0.29} as={ndiode_w*0.29} pd={2*(ndiode_w+0.29)} ps={2*(ndiode_w+0.29)} $ scaled starving nfet
-Xsnk set_p band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ saturated with vbp near 0.5 v
+Xsnk set_p band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio} mult={sink_ratio} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ saturated with vbp near 0.5 v
 Xdp set_p set_p vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ scaled starving pfet
 
 * output filters
@@ -72,8 +72,8 @@ Xdp set_p set_p vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} ad={p
 * resistors are a tenth of the bare-gate design to keep the corner near 300 khz.
 Xfn set_n vbn vss sky130_fd_pr__res_high_po w=0.35 l=9.7 $ about 10 kohm, linear so that no operating point solves with volts across it
 Xfp set_p vbp vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ about 5 kohm
-Xdcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=40 $ about 50 pf, mim so that the value does not follow the bias
-Xdcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80 $ about 100 pf to vdd, so vbp follows the supply
+Xdcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=40 mult=40 $ about 50 pf, mim so that the value does not follow the bias
+Xdcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=80 mult=80 $ about 100 pf to vdd, so vbp follows the supply
 
 * bypass while the bias settles
 Xbn_n set_n hold vbn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the boosted current into 60 pf
@@ -88,7 +88,7 @@ cwvbp vbp vss 20f $ wire estimate
 * either band bit changes; each event is compared with its own rc-delayed copy.
 * hold follows fast and stays high about 300 ns longer.
 Xren en en_late vss sky130_fd_pr__res_xhigh_po w=0.35 l=50 $ about 370 kohm
-Xcen en_late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ about 3 pf, the core starts and vbp slews 1.25 v
+Xcen en_late vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 mult=3 $ about 3 pf, the core starts and vbp slews 1.25 v
 Xsp0 early en_late vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 Xsn0 early en_late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xchange0 band0 change0 vdd vss bias_gen_change
@@ -108,19 +108,19 @@ Xfi_n fast fast_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * which carry no current, so they hold the mirror ratio; a drain switch would kick band_p by
 * its gate-drain charge on release.
 .param boost=8
-Xbs_src set_n gsrc vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio*boost} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ source copies
+Xbs_src set_n gsrc vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={sink_ratio*boost} mult={sink_ratio*boost} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ source copies
 Xbs_tn band_p fast gsrc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
 Xbs_tp band_p fast_b gsrc vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
 Xbs_off gsrc fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
-Xbd_dn set_n gdn vss vss sky130_fd_pr__nfet_01v8 w={ndiode_w} l={nstarve_l} m={boost} ad={ndiode_w*0.29} as={ndiode_w*0.29} pd={2*(ndiode_w+0.29)} ps={2*(ndiode_w+0.29)} $ nfet diode copies
+Xbd_dn set_n gdn vss vss sky130_fd_pr__nfet_01v8 w={ndiode_w} l={nstarve_l} m={boost} mult={boost} ad={ndiode_w*0.29} as={ndiode_w*0.29} pd={2*(ndiode_w+0.29)} ps={2*(ndiode_w+0.29)} $ nfet diode copies
 Xbd_tn set_n fast gdn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
 Xbd_tp set_n fast_b gdn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
 Xbd_off gdn fast_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
-Xbk_snk set_p gsnk vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio*boost} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ sink copies
+Xbk_snk set_p gsnk vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={sink_ratio*boost} mult={sink_ratio*boost} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ sink copies
 Xbk_tn band_n fast gsnk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
 Xbk_tp band_n fast_b gsnk vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
 Xbk_off gsnk fast_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
-Xbp_dp set_p gdp vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} m={boost} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ pfet diode copies
+Xbp_dp set_p gdp vdd vdd sky130_fd_pr__pfet_01v8 w={pdiode_w} l={pstarve_l} m={boost} mult={boost} ad={pdiode_w*0.29} as={pdiode_w*0.29} pd={2*(pdiode_w+0.29)} ps={2*(pdiode_w+0.29)} $ pfet diode copies
 Xbp_tn set_p fast gdp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switch
 Xbp_tp set_p fast_b gdp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate switch
 Xbp_off gdp fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off
@@ -128,8 +128,8 @@ Xbp_off gdp fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * band_p boost
 * the source copies' gates come up from vdd onto band_p, which its own diode alone would
 * recover in about 100 ns, so the band_p pair is boosted with them
-Xbb_pd band_p gsrc vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={boost} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ band_p diode copies
-Xbb_nm band_p gsnk vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={boost} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ band_n to band_p copies
+Xbb_pd band_p gsrc vdd vdd sky130_fd_pr__pfet_01v8 w={band_p_w} l={source_l} m={boost} mult={boost} ad={band_p_w*0.29} as={band_p_w*0.29} pd={2*(band_p_w+0.29)} ps={2*(band_p_w+0.29)} $ band_p diode copies
+Xbb_nm band_p gsnk vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} m={boost} mult={boost} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ band_n to band_p copies
 
 * hold
 * fast charges fast_late at once and the resistor drains it, so the bypass stays on after the

@@ -28,32 +28,32 @@ xinvert_up3 b3_bar b3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 * and the code stays binary at every corner
 * bits 0 to 3 divide one cell by n + 1 (n = 16, 7, 3, 1)
 xseries0_p middle0_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground0_p middle0_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16
-xswitch0_p middle0_p b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17 $ one switch per unit of n + 1
-xmatch0_p middle0_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=17 $ off, stands for the equaliser load of bits 4 to 6
+xground0_p middle0_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=16 mult=16
+xswitch0_p middle0_p b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17 mult=17 $ one switch per unit of n + 1
+xmatch0_p middle0_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=17 mult=17 $ off, stands for the equaliser load of bits 4 to 6
 xseries1_p middle1_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground1_p middle1_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=7
-xswitch1_p middle1_p b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one switch per unit of n + 1
-xmatch1_p middle1_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=8 $ off, stands for the equaliser load of bits 4 to 6
+xground1_p middle1_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=7 mult=7
+xswitch1_p middle1_p b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ one switch per unit of n + 1
+xmatch1_p middle1_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=8 mult=8 $ off, stands for the equaliser load of bits 4 to 6
 xseries2_p middle2_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground2_p middle2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3
-xswitch2_p middle2_p b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per unit of n + 1
-xmatch2_p middle2_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4 $ off, stands for the equaliser load of bits 4 to 6
+xground2_p middle2_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=3 mult=3
+xswitch2_p middle2_p b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one switch per unit of n + 1
+xmatch2_p middle2_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4 mult=4 $ off, stands for the equaliser load of bits 4 to 6
 xseries3_p middle3_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground3_p middle3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1
-xswitch3_p middle3_p b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one switch per unit of n + 1
-xmatch3_p middle3_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2 $ off, stands for the equaliser load of bits 4 to 6
+xground3_p middle3_p vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1 mult=1
+xswitch3_p middle3_p b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one switch per unit of n + 1
+xmatch3_p middle3_p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2 mult=2 $ off, stands for the equaliser load of bits 4 to 6
 * bits 4 to 6 switch 1, 2 and 4 cells. the pfet shorts a released cell, so its free plate
 * follows the output and never swings below ground
 xcell4_p plate4_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xswitch4_p plate4_p b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one switch per cell
 xequalise4_p plate4_p b4 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles in about 5 ns
-xcell5_p plate5_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xswitch5_p plate5_p b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one switch per cell
-xequalise5_p plate5_p b5 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum, settles in about 5 ns
-xcell6_p plate6_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xswitch6_p plate6_p b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per cell
-xequalise6_p plate6_p b6 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum, settles in about 5 ns
+xcell5_p plate5_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+xswitch5_p plate5_p b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one switch per cell
+xequalise5_p plate5_p b5 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ minimum, settles in about 5 ns
+xcell6_p plate6_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
+xswitch6_p plate6_p b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one switch per cell
+xequalise6_p plate6_p b6 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ minimum, settles in about 5 ns
 xbase_p outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
 xbase_half_p outp vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ half a cell of base load (4.62 fF at tt) in one cell, so no node floats
 cw_outp outp vss 3f $ wire estimate
@@ -64,33 +64,33 @@ cw_outp outp vss 3f $ wire estimate
 * whole divider step below ground and its switch would clamp it on the next edge. the rising
 * inverted bit puts back exactly that charge.
 xseries0_n middle0_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground0_n middle0_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15
+xground0_n middle0_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15 mult=15
 xrestore0_n middle0_n b0_bar sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xswitch0_n middle0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17 $ one switch per unit of n + 1
-xmatch0_n middle0_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=17 $ off, stands for the equaliser load of bits 4 to 6
+xswitch0_n middle0_n b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=17 mult=17 $ one switch per unit of n + 1
+xmatch0_n middle0_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=17 mult=17 $ off, stands for the equaliser load of bits 4 to 6
 xseries1_n middle1_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground1_n middle1_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6
+xground1_n middle1_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=6 mult=6
 xrestore1_n middle1_n b1_bar sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xswitch1_n middle1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ one switch per unit of n + 1
-xmatch1_n middle1_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=8 $ off, stands for the equaliser load of bits 4 to 6
+xswitch1_n middle1_n b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 mult=8 $ one switch per unit of n + 1
+xmatch1_n middle1_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=8 mult=8 $ off, stands for the equaliser load of bits 4 to 6
 xseries2_n middle2_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xground2_n middle2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+xground2_n middle2_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
 xrestore2_n middle2_n b2_bar sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xswitch2_n middle2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per unit of n + 1
-xmatch2_n middle2_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4 $ off, stands for the equaliser load of bits 4 to 6
+xswitch2_n middle2_n b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one switch per unit of n + 1
+xmatch2_n middle2_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=4 mult=4 $ off, stands for the equaliser load of bits 4 to 6
 xseries3_n middle3_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xrestore3_n middle3_n b3_bar sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xswitch3_n middle3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one switch per unit of n + 1
-xmatch3_n middle3_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2 $ off, stands for the equaliser load of bits 4 to 6
+xswitch3_n middle3_n b3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one switch per unit of n + 1
+xmatch3_n middle3_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38 m=2 mult=2 $ off, stands for the equaliser load of bits 4 to 6
 xcell4_n plate4_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xswitch4_n plate4_n b4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ one switch per cell
 xequalise4_n plate4_n b4 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles in about 5 ns
-xcell5_n plate5_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xswitch5_n plate5_n b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ one switch per cell
-xequalise5_n plate5_n b5 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ minimum, settles in about 5 ns
-xcell6_n plate6_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
-xswitch6_n plate6_n b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ one switch per cell
-xequalise6_n plate6_n b6 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ minimum, settles in about 5 ns
+xcell5_n plate5_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 mult=2
+xswitch5_n plate5_n b5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ one switch per cell
+xequalise5_n plate5_n b5 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 mult=2 $ minimum, settles in about 5 ns
+xcell6_n plate6_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
+xswitch6_n plate6_n b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one switch per cell
+xequalise6_n plate6_n b6 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ minimum, settles in about 5 ns
 xbase_n outn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
 xbase_half_n outn vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ half a cell of base load (4.62 fF at tt) in one cell, so no node floats
 cw_outn outn vss 3f $ wire estimate

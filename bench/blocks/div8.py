@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""div8 at one corner: usage ``div8.py HEADER [FOLDER]``.
-
-The clock comes from a 50 ohm source through ref_buf, loaded as in the core.
-rst_n is held low for the first input cycles and then released. At every
-frequency the output must stay low in reset and then toggle exactly once every
-four input cycles.
-"""
-
 import pathlib
 import sys
 
@@ -29,26 +21,26 @@ def includes(header):
     return "\n".join([f".include {header}"] + [f".include {cells / name}.spice" for name in CELLS])
 
 
-def deck(header, frequency):
+def deck(header, frequency, step=None):
     period = 1 / frequency
     release = (RESET_CYCLES + 0.25) * period
     stop = release + (OUTPUT_PERIODS + 1.5) * 8 * period
-    step = min(1e-12, period / 500)
+    step = step or min(1e-12, period / 500)
     return "\n".join([
         f"div8 {frequency / 1e6:.0f} MHz", includes(header),
         "vbuf vbuf 0 {vdd}", "vdut vdut 0 {vdd}", "vrst vrst 0 {vdd}",
         f"vpad pad 0 pulse(0 {{vdd}} {period / 2:.4e} 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
         "rpad pad refclk 50",
         "xbuf refclk ck vbuf 0 ref_buf",
-        # the rest of the core's clock load: nine clock inputs and the spine
+        # rest of the core's clock load
         "cck ck 0 80f",
-        # rst_n from a logic-style driver, released in a low phase of the clock
+        # reset released in a low phase
         f"vrsrc rsrc 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {{vdd}})",
         "rrst rsrc rst_n 1k", "crst rst_n 0 2f",
         "xdut ck rst_n out vdut 0 div8",
-        # logic clock input and its wire
+        # logic clock input and wire
         "cout out 0 20f",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran {step:.3e} {stop:.4e}",
         "linearize ck out vdut#branch",
@@ -76,17 +68,16 @@ def analyse(path, vdd, frequency, release):
         figures["duty_pct"] = float("nan")
         return figures
 
-    # first output edge follows the first clock edge after release
     first_clock = ck_rise[ck_rise > release][0]
     figures["first_edge_delay_ps"] = (out_rise[0] - first_clock) * 1e12
-    # a load on ck that changes with the divider's state makes the clock periods alternate
+    # a state-dependent load on ck shows as alternating clock periods
     figures["ck_alternation_ps"] = alternation(ck_rise[ck_rise > out_rise[0]]) * 1e12
     periods = np.diff(out_rise)
     figures["period_error_max_ps"] = np.abs(periods - 8 * period).max() * 1e12
     highs = [fall - rise for rise in out_rise[:-1] for fall in out_fall[(out_fall > rise)][:1]]
     figures["duty_pct"] = 100 * np.mean(highs) / (8 * period)
 
-    # supply over whole output periods
+    # power over whole output periods
     time, current = waves["i(vdut)"]
     start, stop = out_rise[0], out_rise[-1]
     inside = (time >= start) & (time <= stop)

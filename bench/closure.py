@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop with any mix of behavioural and transistor cells and the co-simulated logic."""
 
 import argparse
 import os
@@ -25,7 +24,7 @@ PRESET_CYCLES = 640
 WINDOW_CYCLES = 150
 PCLK_PERIOD = 10e-9
 
-# logic ports, most significant bit first as d_cosim wants them
+# logic ports, most significant bit first for d_cosim
 LOGIC_INPUTS = (["pclk", "rep_ack"] + [f"pc{bit}" for bit in range(6, -1, -1)] + ["pb1", "pb0", "pen"]
                 + [f"dn{tap}" for tap in reversed(TAPS)] + [f"up{tap}" for tap in reversed(TAPS)]
                 + ["rst_n", "clk_logic"])
@@ -43,7 +42,8 @@ class ClosureError(RuntimeError):
 
 
 def arguments(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Closed loop with any mix of behavioural and transistor cells and the co-simulated logic.")
     parser.add_argument("--mode", choices=["cold", "preset"], default="cold")
     parser.add_argument("--band", type=int, help="preset band (default: from line runs, as the logic picks it)")
     parser.add_argument("--code", type=int, help="preset code (default: lock code from line runs plus --offset)")
@@ -86,7 +86,7 @@ def arguments(argv=None):
 
 
 def cold_cycles():
-    """Reference cycles from reset to lock with margin: four bias waits and about 80 logic cycles."""
+    """Reference cycles from reset to lock, four bias waits and about 80 logic cycles with margin."""
     text = (ROOT / "rtl" / "rubato_logic.sv").read_text()
     match = re.search(r"parameter\s+int\s+BIAS_WAIT\s*=\s*(\d+)", text)
     if not match:
@@ -105,12 +105,11 @@ def supply_voltage(header):
 
 
 def build_logic(folder):
-    """Compile the logic for d_cosim inside the run folder."""
     folder.mkdir(parents=True, exist_ok=True)
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not any(path.name == "rubato_cosim.sv" for path in sources):
         raise ClosureError("rtl/rubato_cosim.sv is missing")
-    # vlnggen names its library after a .v file, so the sources go in as one
+    # one .v file, because vlnggen names its library after it
     combined = folder / "rubato_cosim.v"
     combined.write_text("\n".join(path.read_text() for path in sources))
     command = ["ngspice", "vlnggen", "--", "--top-module", "rubato_cosim", "-Wno-fatal", combined.name]
@@ -147,7 +146,7 @@ def line_delay(args, band, code, cycles=12):
     lines += [f"vcode{bit} c{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(7)]
     lines += ["xline ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save v(t0) v(t8)", f"tran {args.step:.3e} {cycles * period:.4e} 0 {args.step:.3e}",
               "wrdata line.txt v(t0) v(t8)", ".endc", ".end"]
     folder = args.folder / "line"
@@ -163,8 +162,7 @@ def line_delay(args, band, code, cycles=12):
     vdd = supply_voltage(args.header)
     rise0 = measure.crossings(axis, waves["v(t0)"][1], vdd / 2, "rise")
     rise8 = measure.crossings(axis, waves["v(t8)"][1], vdd / 2, "rise")
-    # each of the last three tap-8 edges against the tap-0 edge that launched it; the line
-    # is taken to be longer than 0.6 of a period, which holds near any lock point
+    # the line is taken to be longer than 0.6 of a period, which holds near any lock point
     delays = []
     for last in rise8[-3:]:
         lags = last - rise0[(rise0 < last - 0.6 * period) & (rise0 > last - 2.6 * period)]
@@ -209,7 +207,7 @@ def deck(args, library):
 
     lines += includes(args)
 
-    # one source a supply
+    # supplies
     lines += [f"vsup_{name} vdd_{name} 0 {{vdd}}" for name in SUPPLIES]
 
     # reference and reset through 50 ohm
@@ -219,13 +217,13 @@ def deck(args, library):
               f"vrst rstsrc 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})",
               "rrst rstsrc rst_n 50"]
 
-    # pclk runs through reset, since the registers take their reset values only on its edges; it
-    # rises half a period after the release of rst_n
+    # pclk runs through reset because the registers take their reset values only on its edges,
+    # and it rises half a period after rst_n is released
     offset = (RESET_NS * 1e-9 + PCLK_PERIOD / 2) % PCLK_PERIOD
     lines += [f"vpclk pclk 0 pulse(0 {{vdd}} {offset:.4e} 100p 100p {PCLK_PERIOD / 2 - 100e-12:.4e} {PCLK_PERIOD:.4e})"]
 
-    # logic with its bridges and preset word; the core has no rep_ack port yet, so the logic reads
-    # its own rep_req back as the line's acknowledge
+    # logic, bridges and preset word, with rep_req read back as rep_ack because the core has no
+    # rep_ack port yet
     analog = [{"rep_ack": "rep_req"}.get(name, name) for name in FROM_CORE]
     lines += [f"aadc [{' '.join(analog)}] [{' '.join('d_' + name for name in FROM_CORE)}] adc_logic",
               f"alogic [{' '.join('d_' + name for name in LOGIC_INPUTS)}]"
@@ -248,7 +246,7 @@ def deck(args, library):
               "+ " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0 core"]
 
     currents = " ".join(f"i(vsup_{name})" for name in SUPPLIES)
-    lines += [f".options method=trap reltol={args.reltol:g}",
+    lines += [f".options method=trap klu reltol={args.reltol:g}",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -334,7 +332,7 @@ def word(changes, prefix, width, when):
 
 
 def trajectory(changes, release, frequency):
-    """One row for each decision read by the logic, and the times the state or lock changed."""
+    """One row for each decision that the logic reads."""
     reads = [moment for moment, level in changes["launch_req"] if level == 0 and moment > release]
     rows = []
     for moment in reads:
@@ -374,7 +372,7 @@ def main(argv=None):
     measures = simulate(args.folder, text)
     changes = read_vcd(args.folder / "logic.vcd")
 
-    # decisions and state trajectory
+    # decisions and states
     rows = trajectory(changes, release, args.frequency)
     print(f"{'time_ns':>9} {'cycle':>7} {'state':>9} {'band':>4} {'main':>4} {'rep':>4} "
           f"{'taps 5678':>9} {'lock':>4}")

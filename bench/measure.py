@@ -5,12 +5,7 @@ import numpy as np
 
 
 def read_wrdata(path, names):
-    """Read an ngspice wrdata file into {name: (t, v)}.
-
-    Both layouts are accepted: a time column before every vector (the default)
-    and one time column for all vectors (``set wr_singlescale``). A header line
-    (``set wr_vecnames``) must name the vectors in the order given.
-    """
+    """{name: (t, v)} from a wrdata file, with or without wr_singlescale and wr_vecnames."""
     names = list(names)
     if not names:
         raise ValueError("no vector names given")
@@ -68,12 +63,7 @@ def read_wrdata(path, names):
 
 
 def crossings(t, v, level, edge="rise"):
-    """Linear-interpolated times where v crosses level.
-
-    A sample exactly on the level counts as above it, so a waveform that
-    touches the level gives one rise and one fall, never two of a kind.
-    Returns an empty array when the level is never crossed.
-    """
+    """Interpolated times where v crosses level. A sample exactly on the level counts as above it."""
     if edge not in ("rise", "fall", "both"):
         raise ValueError(f"edge must be rise, fall or both, not {edge!r}")
     t = _finite_array(t, "t")
@@ -100,12 +90,7 @@ def crossings(t, v, level, edge="rise"):
 
 
 def tap_phase(ref_edges, tap_edges, period):
-    """Delay of each tap edge after the latest reference edge at or before it.
-
-    Only tap edges from the first to the last reference edge are used, so each
-    one has a known reference edge on both sides. The result lies in
-    [0, period) for a steady clock (phase in degrees is 360 * delay / period).
-    """
+    """Delay of each tap edge after the latest reference edge at or before it."""
     period = _period(period)
     ref = _edges(ref_edges, "reference", 2)
     tap = _edges(tap_edges, "tap", 1)
@@ -119,11 +104,7 @@ def tap_phase(ref_edges, tap_edges, period):
 
 
 def static_error(tap0_edges, tap8_edges, period, start):
-    """Tap 8 minus tap 0 minus one period, for every tap-8 edge after start.
-
-    Each tap-8 edge is matched to the tap-0 edge nearest to one period before
-    it. Returns (mean, per-cycle errors).
-    """
+    """Tap 8 minus tap 0 minus one period for every tap-8 edge after start, as (mean, errors)."""
     period = _period(period)
     start = _time(start, "start")
     tap0 = _edges(tap0_edges, "tap 0", 1)
@@ -141,10 +122,7 @@ def static_error(tap0_edges, tap8_edges, period, start):
 
 
 def duty_cycle(t, v, level, start):
-    """Duty of every whole cycle (rise to rise) that begins after start.
-
-    Returns (per-cycle duty in percent, worst |duty - 50| in percent).
-    """
+    """Duty in percent of every whole cycle after start, and the worst distance from 50."""
     start = _time(start, "start")
     rise = crossings(t, v, level, "rise")
     fall = crossings(t, v, level, "fall")
@@ -163,11 +141,7 @@ def duty_cycle(t, v, level, start):
 
 
 def tap_spacing_error(tap_edges_list, period, start):
-    """Worst |spacing - period/8| over adjacent taps and cycles.
-
-    The chain starts from every last-tap edge after start and walks back,
-    taking at each tap the edge nearest to period/8 before the next tap's edge.
-    """
+    """Worst |spacing - period/8| over adjacent taps and cycles after start."""
     period = _period(period)
     start = _time(start, "start")
     if len(tap_edges_list) < 2:
@@ -188,11 +162,7 @@ def tap_spacing_error(tap_edges_list, period, start):
 
 
 def edge_move(edges, period, start):
-    """Largest move of an edge from one period after the edge before it.
-
-    Edges of one kind (rising or falling) of one tap, on a steady clock; only edges after start
-    count, and at least two must be there. A lost or extra edge is an error.
-    """
+    """Largest move of an edge from one period after the edge before it."""
     period = _period(period)
     start = _time(start, "start")
     edges = _edges(edges, "edges", 1)
@@ -204,12 +174,7 @@ def edge_move(edges, period, start):
 
 
 def skew(last_tap_edges_by_lane, start):
-    """Worst spread (latest minus earliest) of matching edges across lanes.
-
-    Lane 0 gives the cycles (its edges after start, ending half a period before
-    the end of the shortest record), and every other lane's nearest edge must
-    lie within half a period of it.
-    """
+    """Worst spread of matching last-tap edges across lanes after start."""
     start = _time(start, "start")
     if len(last_tap_edges_by_lane) < 2:
         raise ValueError("at least two lanes are needed")
@@ -297,7 +262,7 @@ def _nearest(edges, expected, tolerance, name):
 
 
 def read_ascii_raw(path):
-    """Vectors of the first plot of an ngspice ASCII raw file, as {name: real array}."""
+    """Real vectors of the first plot of an ngspice ASCII raw file."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -331,10 +296,7 @@ def read_ascii_raw(path):
 
 
 def kick_sensitivity(plus, minus, charge):
-    """Edge shift per unit charge from two runs kicked with +charge and -charge.
-
-    Taking half the difference cancels the even-order part of the response.
-    """
+    """Edge shift per unit charge from two runs kicked with +charge and -charge."""
     plus = _finite_array(plus, "plus")
     minus = _finite_array(minus, "minus")
     if plus.shape != minus.shape or plus.size == 0:
@@ -346,7 +308,6 @@ def kick_sensitivity(plus, minus, charge):
 
 
 def instant_weights(instants):
-    """Trapezoid weights of samples at increasing instants."""
     instants = _edges(instants, "instants", 2)
     gaps = np.diff(instants)
     weights = np.zeros(instants.size)
@@ -356,11 +317,9 @@ def instant_weights(instants):
 
 
 def white_variance(instants, sensitivity, density):
-    """Edge variance from white current noise of one-sided density S(tau) in A^2/Hz.
+    """Edge variance from white current noise of one-sided density S in A^2/Hz.
 
-    h(tau) is the edge shift per unit charge at instant tau. The noise is white far beyond the
-    clock's Nyquist frequency, so all of it folds into the band of the sampled edges:
-    var = 1/2 * integral of h^2 S over tau.
+    All of it folds into the band of the sampled edges, so var = 1/2 * integral of h^2 S over tau.
     """
     weights = instant_weights(instants)
     sensitivity = _finite_array(sensitivity, "sensitivity")
@@ -373,11 +332,10 @@ def white_variance(instants, sensitivity, density):
 
 
 def coloured_variance(frequency, instants, sensitivity, density, low, high):
-    """Edge variance from current noise whose one-sided density S(f, tau) varies with the bias.
+    """Edge variance from current noise whose density follows the bias, a spectrum for each instant.
 
-    density[j] is the spectrum at instant j. The noise at every instant comes from the same
-    sources, so the instants add coherently: var = integral from low to high of
-    |sum_j w_j h_j sqrt(S_j(f)) exp(-2 pi i f tau_j)|^2 df.
+    The instants share their sources, so they add coherently:
+    var = integral of |sum_j w_j h_j sqrt(S_j(f)) exp(-2 pi i f tau_j)|^2 df.
     """
     frequency = _edges(frequency, "frequency", 2)
     instants = _finite_array(instants, "instants")
@@ -394,10 +352,7 @@ def coloured_variance(frequency, instants, sensitivity, density, low, high):
 
 
 def band_integral(frequency, spectrum, low, high):
-    """Integral of a one-sided spectrum from low to high, a power law between grid points.
-
-    The grid must reach both ends of the band. A power law is exact for white and 1/f noise.
-    """
+    """Integral of a one-sided spectrum from low to high, a power law between grid points."""
     frequency = _edges(frequency, "frequency", 2)
     spectrum = _finite_array(spectrum, "spectrum")
     if spectrum.size != frequency.size:
@@ -438,10 +393,7 @@ def _power_law(frequency, spectrum, at):
 
 
 def combine_jitter(own, common):
-    """Jitter of the line from per-unit parts: own noise adds in power, common noise linearly.
-
-    own and common are rms values, one a unit. Returns (total, own, common).
-    """
+    """Line jitter from rms parts a unit, as (total, own, common). Common noise adds linearly."""
     own = _finite_array(own, "own")
     common = _finite_array(common, "common")
     if own.size == 0 or common.size == 0:

@@ -1,5 +1,3 @@
-"""Running ngspice decks from the command benches."""
-
 import os
 import pathlib
 import re
@@ -19,7 +17,6 @@ class SimulationError(RuntimeError):
 
 
 def environment():
-    """The sign-off variables a command bench needs, or an error naming the first one missing."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
     values = {}
     for name in names:
@@ -41,27 +38,19 @@ def environment():
 
 
 def includes(env, *netlists):
-    """The include lines of a deck: models, leaf cells, then the project's netlists."""
     lines = [f".include {env['header']}", f".include {env['netlist']}"]
     lines += [f".include {ROOT / 'netlist' / name}" for name in netlists]
     return "\n".join(lines)
 
 
 def write_spiceinit(folder):
-    """The kit's own start-up settings, in the run folder where ngspice reads them.
-
-    Without ng_nomodcheck every kit fet's 48 model bins are checked, which multiplies the time a
-    deck takes to expand by about six. ngbehavior=hsa is the kit's compatibility mode.
-    """
+    # ng_nomodcheck is set because checking the 48 model bins of every kit fet made a deck
+    # about six times slower to expand
     (pathlib.Path(folder) / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
 
 def run(deck_text, folder, name, expect=(), may_fail=()):
-    """Write and run one deck in batch mode; return the measures it printed.
-
-    Every name in expect must have been measured, since a failed meas keeps an old value or none.
-    A measure in may_fail may fail without voiding the run; it is then absent from the result.
-    """
+    """Run one deck in batch mode and return its measures. Names in may_fail may fail."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -80,6 +69,8 @@ def run(deck_text, folder, name, expect=(), may_fail=()):
         if FATAL.search(line) and not HARMLESS.search(line):
             raise SimulationError(f"{deck}: {line.strip()}")
     measures = parse_measures(result.stdout)
+
+    # a failed meas keeps its old value, so every expected measure must be printed
     missing = [key for key in expect if key not in measures]
     if missing:
         raise SimulationError(f"{deck}: measures missing or failed: {', '.join(missing)}")
@@ -87,7 +78,6 @@ def run(deck_text, folder, name, expect=(), may_fail=()):
 
 
 def parse_measures(text):
-    """Measures as ngspice prints them: 'name = value' at the start of a line."""
     found = {}
     for line in text.splitlines():
         match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
@@ -100,7 +90,6 @@ def parse_measures(text):
 
 
 def header_vdd(header):
-    """The supply that a corner's model header sets."""
     for line in pathlib.Path(header).read_text().splitlines():
         if line.lower().startswith(".param vdd="):
             return float(line.split("=")[1])
@@ -108,7 +97,6 @@ def header_vdd(header):
 
 
 def block_arguments(name):
-    """Header, run folder and supply of a block bench run as ``NAME.py HEADER [FOLDER]``."""
     if len(sys.argv) < 2:
         sys.exit(f"usage: {name}.py HEADER [FOLDER]")
     header = pathlib.Path(sys.argv[1]).resolve()
@@ -117,7 +105,6 @@ def block_arguments(name):
 
 
 def report(failures):
-    """Print the failures of a block bench; its exit status."""
     print(f"failures = {len(failures)}")
     for text in failures:
         print(f"# {text}")

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""The idle main line against the running replica on one bias: usage ``bias_activity.py HEADER [FOLDER]``.
-
-The main line's first edge, launched after the replica has run for ten periods, is timed with and
-without the replica on the same vbn and vbp, at band 1 and code 63 at 500 MHz. The two must agree
-within ACTIVITY_BOUND_PS, so that the search for the lock code on a lone main line holds in the core.
-"""
 
 import pathlib
 import sys
@@ -18,6 +12,8 @@ BAND = 1
 CODE = 63
 LAUNCH_NS = 19.0
 STOP_NS = 25.0
+
+# a lock code searched on a lone main line holds in the core only within this bound
 ACTIVITY_BOUND_PS = 15.0
 
 
@@ -38,7 +34,7 @@ def deck(header, vdd, replica):
               "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
     lines += [f"vc{bit} c{bit} 0 {((CODE >> bit) & 1) * vdd}" for bit in range(7)]
 
-    # main line, one edge after launch rises
+    # main line, one edge after launch
     lines += [f"vlaunch launch 0 pwl(0 0 {LAUNCH_NS}n 0 {LAUNCH_NS + 0.1}n {{vdd}})",
               "xmain ck launch vdd c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
@@ -48,7 +44,7 @@ def deck(header, vdd, replica):
         lines += ["xrep ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 vdd vdd vdd 0 line"]
         lines += [f"xrload{tap} ph{tap} vdd vdd 0 tap_load" for tap in range(9)]
 
-    lines += [".options method=trap", ".control", "set num_threads=1",
+    lines += [".options method=trap klu", ".control", "set num_threads=1",
               f"tran 5p {STOP_NS}n 0 10p",
               f"meas tran first when v(t0)={half} rise=1",
               f"meas tran last when v(t8)={half} rise=1",

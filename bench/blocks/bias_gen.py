@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""bias_gen at one corner: usage ``bias_gen.py HEADER FOLDER [options] [TEST...]``.
-
-TEST is ``bands`` (band currents and power), ``settle`` (enable and band changes
-with the vbn and vbp lines loaded by 48 delay units) or ``line`` (a chain of
-delay units biased by the cell, at each band); all three run when none is named.
-Figures are printed as ``name = value``.
-"""
 
 import argparse
 import pathlib
@@ -27,7 +20,7 @@ ENABLE_SEGMENT = 4e-6
 LINE_UNITS = 6
 LINE_PERIOD = 8e-9
 
-# probe devices of the starving size, drains held at mid-supply
+# probes of the starving size, drains at mid-supply
 PROBES = """
 vprobe_n probe_n 0 {supply/2}
 vprobe_p probe_p 0 {supply/2}
@@ -37,7 +30,6 @@ Xprobe_p probe_p vbp vunits vunits sky130_fd_pr__pfet_01v8 w=PW l=PL ad={PW*0.29
 
 
 def cell_parameters(cells):
-    """The .param values that bias_gen declares (starving sizes, diode scale)."""
     values = {}
     for line in (cells / "bias_gen.spice").read_text().splitlines():
         if line.startswith(".param"):
@@ -70,7 +62,8 @@ def header_lines(options, title):
 
 
 def control(analysis, saved=(), wrdata=None, extra=()):
-    lines = [".control", "set num_threads=1", "option method=trap xmu=0.45", analysis, *extra]
+    solver = " klu" if analysis.startswith("tran") else ""
+    lines = [".control", "set num_threads=1", f"option method=trap xmu=0.45{solver}", analysis, *extra]
     if wrdata:
         lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {wrdata} {' '.join(saved)}"]
     lines += [".endc", ".end"]
@@ -236,15 +229,13 @@ def settle_test(options):
 
 
 def settle_time(t, current, begin, end, tolerance):
-    """Time after begin when current last leaves tolerance of its value at the segment end.
-
-    The segment must be long enough that the value is final: its last 100 ns
-    may drift by at most a tenth of the enable tolerance.
-    """
+    """Time after begin at which current last lies outside tolerance of its final value."""
     final_window = (t > end - 50e-9) & (t < end)
     if not np.any(final_window) or not np.all(np.isfinite(current)):
         raise spice.SimulationError(f"segment ending at {end * 1e9:.0f} ns has no usable samples")
     final = float(np.mean(current[final_window]))
+
+    # a segment still drifting over its last 100 ns has no final value to settle to
     tail = (t > end - 100e-9) & (t < end)
     drift = float(np.max(np.abs(current[tail] - final))) / abs(final)
     if drift > ENABLE_TOLERANCE / 10:
@@ -311,10 +302,10 @@ def line_test(options):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="bias_gen at one corner")
     parser.add_argument("header", type=pathlib.Path)
     parser.add_argument("folder", type=pathlib.Path)
-    parser.add_argument("tests", nargs="*", help="bands, settle or line")
+    parser.add_argument("tests", nargs="*", help="bands, settle or line (default: all three)")
     parser.add_argument("--temp", type=float, help="temperature in C instead of the header's")
     parser.add_argument("--vdd", type=float, help="supply in V instead of the header's")
     parser.add_argument("--cells", type=pathlib.Path, default=spice.ROOT / "cells")

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Code latches on transistor lines: main against replica, a live replica code change, and the
-main line's first edge after a code change."""
 
 import concurrent.futures
 import os
@@ -23,10 +21,9 @@ MATCH_CODE = 32
 MATCH_LAUNCH = 21.9e-9
 MATCH_WINDOW = (14e-9, 26e-9)
 
-# live replica code change: the code moves up and down in turn at eight instants of a period,
-# each time through the whole handshake, and the next move waits until load has fallen; bit 6
-# arrives first at instants 0, 1, 4 and 5 and last at the others, so every direction meets
-# every skew twice
+# live replica code change
+# bit 6 arrives first at instants 0, 1, 4 and 5 and last at the others, which gives every
+# direction every skew twice
 MOVE_START = 10e-9
 MOVE_EVENT = 9.5e-9
 MOVE_REQUEST = 0.5e-9
@@ -36,10 +33,9 @@ MOVE_SKEW = 400e-12
 MOVE_CODES = (63, 64)
 LAST_BIT = "xrline.c8_6"
 
-# code settling: launch rises in a low phase of ck; the code changes one logic cycle before the
-# next launch and 1 ns before launch falls, as the decision's new code and the fall of launch_req
-# share a logic edge. Every changed edge is compared with the same launch of a deck that holds its
-# code from the operating point, so both see the same history of launches and bias.
+# code settling
+# the code changes 1 ns before launch falls because the decision's new code and the fall of
+# launch_req share a logic edge
 SETTLE_CHANGES = [(0, 127), (63, 64)]
 LOGIC_CYCLE = 8 * PERIOD
 FIRST_LAUNCH = 5.9e-9
@@ -59,10 +55,7 @@ def bit(code, index):
 
 
 def code_sources(prefix, changes, vdd):
-    """One PWL source a bit behind a logic-like source resistance.
-
-    changes is a list of (time, code, skews), the first at time 0; skews gives each bit's delay.
-    """
+    """A PWL source for each bit behind a logic-like resistance, from (time, code, skews) changes."""
     lines = []
     for index in range(7):
         level = bit(changes[0][1], index) * vdd
@@ -80,7 +73,7 @@ def code_sources(prefix, changes, vdd):
 
 
 def pulse_source(name, node, edges, vdd):
-    """A PWL logic signal behind 50 ohm, rising and falling at the given times."""
+    """A logic signal behind 50 ohm that toggles at each of edges."""
     points = ["0 0"]
     level = 0.0
     for time in edges:
@@ -113,7 +106,7 @@ def main_line(prefix, launch):
     taps = " ".join(f"{prefix}{tap}" for tap in TAPS)
     codes = " ".join(f"{prefix}c{index}" for index in range(7))
     lines = [f"x{prefix}line ck {launch} {prefix}once {codes} vbn vbp {taps} vdd vdd vdd 0 latched_line",
-             # once rises after the operating point, so the stage starts with nothing passed
+             # once rises after the operating point to start the stage with nothing passed
              f"v{prefix}once {prefix}once 0 pwl(0 0 10p {{vdd}})"]
     lines += [f"x{prefix}load{tap} {prefix}{tap} vdd vdd 0 tap_load" for tap in TAPS]
     return lines
@@ -129,7 +122,7 @@ def replica_line(prefix):
 
 def finish(lines, stop, saved):
     return "\n".join(lines + [
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -187,7 +180,7 @@ def move_deck(env):
 
 
 def settle_times(codes):
-    """Launch edges and code changes of one settling deck; the code before each launch."""
+    """Launch edges and code changes of one settling deck."""
     launch = FIRST_LAUNCH
     edges = [launch]
     changes = [(0, codes[0], None)]
@@ -211,7 +204,7 @@ def settle_deck(env, codes):
 
 
 def settle_plans():
-    """Every settling deck: name, codes before each launch."""
+    """Codes before each launch of every settling deck, by name."""
     plans = {}
     for first, second in SETTLE_CHANGES:
         plans[f"settle_{first}_{second}"] = (first, second, first)
@@ -240,7 +233,7 @@ def first_after(edges, time, name):
 def match_figure(waves, vdd):
     main0 = first_after(rises(waves, "mt0", vdd), MATCH_LAUNCH, "main tap 0")
     main8 = first_after(rises(waves, "mt8", vdd), main0, "main tap 8")
-    # the synchroniser may come up with load high, so only its level in the window counts
+    # only the level of load in the window counts, because the synchroniser may come up with it high
     time, load = waves["v(rload)"]
     inside = (time >= MATCH_WINDOW[0]) & (time <= MATCH_WINDOW[1])
     if not inside.any() or load[inside].min() < vdd / 2:
@@ -262,8 +255,7 @@ def move_figure(waves, vdd):
         if not rise < up < down < change + MOVE_EVENT:
             raise RuntimeError(f"handshake of the move at {change:.4e} s out of its window")
 
-    # bit 6 of the last unit's latch must follow every move once, so the code has travelled the
-    # whole line
+    # every move must reach bit 6 of the last unit's latch once
     last_up = rises(waves, LAST_BIT, vdd)
     last_down = measure.crossings(*waves[f"v({LAST_BIT})"], vdd / 2, "fall")
     for change, _, _, code, _ in events:
@@ -273,8 +265,8 @@ def move_figure(waves, vdd):
         if (ups, downs) != ((1, 0) if bit(code, 6) else (0, 1)):
             raise RuntimeError(f"the move to {code} at {change:.4e} s did not reach the last unit once")
 
-    # the step of each move, from the tap 0 to tap 8 delay before the move and after it has
-    # passed, each extrapolated to the rise of load, since the filtered bias drifts meanwhile
+    # step of each move, with the line delay before and after it extrapolated to the rise of
+    # load because the filtered bias drifts meanwhile
     tap0 = rises(waves, "rt0", vdd)
     tap8 = rises(waves, "rt8", vdd)
     starts = tap0[(tap0 > MOVE_START - 4 * PERIOD) & (tap0 < tap8[-1])]
@@ -311,8 +303,7 @@ def settle_figure(waves, vdd, launches):
 
 
 def settle_error(delays, plans):
-    """Largest difference between a launch after a code change and the same launch of the deck
-    that holds that code."""
+    """Worst difference between a launch after a code change and the same launch with the code held."""
     for name, codes in plans.items():
         values = np.asarray(delays.get(name, []), dtype=float)
         if values.shape != (len(codes),) or not np.all(np.isfinite(values)) or np.any(values <= 0):

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""First edge against a pulse train on one line: usage ``edge_train.py HEADER [FOLDER] [options]``.
-
-The line stands still from the operating point until launch rises, then carries the clock. Every
-edge is followed unit by unit through the differential unit outputs, so the first edge from a line
-that stood still and the later edges of the train are timed in one run. The options build the
-exploratory variants (a cell folder with devices removed, a stiff bias in place of the filter).
-"""
 
 import argparse
 import pathlib
@@ -61,7 +54,7 @@ def deck(options, vdd):
     lines += [f"vlaunch launch 0 pwl(0 0 {launch}n 0 {launch + 0.05}n {{vdd}})",
               f"xline ck launch {once} c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
     lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 2p {options.stop_ns}n 0 5p",
               f"wrdata waves.txt {' '.join(vectors())}",
               ".endc", ".end"]
@@ -74,11 +67,9 @@ def vectors():
 
 
 def unit_times(units, taps, start):
-    """Unit output crossings of the edge that leaves unit output 0 at start, and its tap 0 and tap 8 times.
+    """Crossings of the edge leaving unit output 0 at start, at every unit output and at taps 0 and 8.
 
-    units holds the differential crossings of outputs 0 to 8, taps those of tap 0 and tap 8. Each
-    crossing is the first after the one before, and tap 0 the last crossing at or before the edge
-    plus one unit; None when the edge has not reached tap 8 by the end of the run.
+    None when the edge has not reached tap 8 by the end of the run.
     """
     if len(units) != UNITS + 1:
         raise ValueError(f"{len(units)} unit outputs, {UNITS + 1} needed")
@@ -97,7 +88,7 @@ def unit_times(units, taps, start):
 
 
 def edges(waves, vdd):
-    """Every edge of the run that reaches tap 8: its start, direction, unit delays and tap 0 to tap 8 delay."""
+    """Start, direction, unit delays and line delay of every edge that reaches tap 8."""
     t = waves["v(t0)"][0]
     units = []
     for k in range(UNITS + 1):

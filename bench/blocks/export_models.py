@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Copies the corner's model header and the cell netlist to build/models/ for the block benches."""
 
 import os
 import pathlib

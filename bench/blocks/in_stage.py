@@ -1,12 +1,4 @@
 #!/usr/bin/env python3
-"""in_stage and ref_buf at one corner: usage ``in_stage.py HEADER [FOLDER]``.
-
-The clock comes from a 50 ohm source through ref_buf, which carries its full
-fan-out (eight more in_stage inputs, div8 and the clock wire). The stage is under test twice on
-the same launch: with once low, as in the replica, the reference paths and the lanes, and with
-once high, as at the main line's input. Each output of a stage under test drives a delay_unit
-input and a tap_buf.
-"""
 
 import pathlib
 import sys
@@ -23,10 +15,9 @@ STOP = 14e-9
 SAVED = ["refclk", "ck", "launch", "outp", "outn", "oncep", "oncen", "fp0", "i(vdut)", "i(vbuf)"]
 CELLS = ["in_stage", "ref_buf", "tap_buf", "div8"]
 
-# delay_unit input stand-in: switching devices at the top of their range with
-# full swing (starving left out). The output node is kept small enough to settle
-# within a half period, because a node that has not settled changes the Miller
-# load and makes the first edge after an idle line look slower.
+# delay_unit input stand-in without starving
+# its output node is kept small enough to settle within half a period, because an unsettled
+# node changes the Miller load and makes the first edge after an idle line look slower
 UNIT_INPUT = """
 .subckt unit_input inp inn vdd vss
 Xpp on inp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -38,7 +29,7 @@ con on vss 40f
 .ends unit_input
 """
 
-# bench-side driver of launch, a small inverter pair like a flop output
+# launch driver, sized like a flop output
 DRIVER = """
 .subckt driver in out vdd vss
 Xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -86,7 +77,7 @@ def deck(header):
     for k in range(8):
         lines += [f"xfan{k} ck vload 0 fp{k} fn{k} vload 0 in_stage", f"xfanu{k} fp{k} fn{k} vload 0 unit_input"]
     lines += ["xdiv ck vload divout vload 0 div8", "cdiv divout 0 10f",
-              ".options method=trap",
+              ".options method=trap klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {STOP:.4e}",
               "linearize " + " ".join(name for name in SAVED if not name.startswith("i(")) + " vdut#branch vbuf#branch",
@@ -104,7 +95,7 @@ def capacitance_deck(header):
              "xdut in vdd 0 outp outn vdd 0 in_stage",
              "xunit outp outn vdd 0 unit_input",
              "xtap outp outn tap vdd 0 tap_buf", "ctap tap 0 8f",
-             ".options method=trap",
+             ".options method=trap klu",
              ".control", "set num_threads=1",
              "tran 1p 5n",
              "meas tran qrise integ i(vsense) from=0.9n to=2.5n",
@@ -146,12 +137,12 @@ def analyse(folder, vdd):
     figures["first_edge_delay_ps"] = (after(outp_rise, 2.1e-9) - first_ck) * 1e12
     figures["first_edge_outp_max_v"] = window(t, v["outp"], first_ck, first_ck + 0.9e-9).max()
 
-    # launch rises while in is high: nothing may pass until the next rising edge
+    # launch rising with in high passes nothing until the next rising edge
     figures["runt_outp_max_v"] = window(t, v["outp"], 6.2e-9, 8.3e-9).max()
     figures["runt_outn_min_v"] = window(t, v["outn"], 6.2e-9, 8.3e-9).min()
     figures["late_first_edge_delay_ps"] = (after(outp_rise, 8.3e-9) - after(ck_rise, 8.3e-9)) * 1e12
 
-    # launch falls while in is high: the pulse stays whole, then the line stays empty
+    # launch falling with in high keeps the pulse whole, and the line then stays empty
     last_fall = after(outp_fall, 11.0e-9)
     figures["last_pulse_fall_delay_ps"] = (last_fall - after(ck_fall, 11.0e-9)) * 1e12
     figures["empty_outp_max_v"] = window(t, v["outp"], last_fall + 0.3e-9, STOP).max()
@@ -181,7 +172,7 @@ def analyse(folder, vdd):
     edge = after(ck_fall, 8.3e-9)
     figures["outp_fall_time_ps"] = (after(f20, edge) - after(f80, edge)) * 1e12
 
-    # once high: one edge after each rise of launch, held until launch falls in a low phase of in
+    # once high, one edge after each rise of launch, held until launch falls with in low
     once_rise = measure.crossings(t, v["oncep"], half, "rise")
     first_once = after(once_rise, 2.1e-9)
     figures["once_first_edge_delay_ps"] = (first_once - first_ck) * 1e12
@@ -196,11 +187,10 @@ def analyse(folder, vdd):
     second_once = after(once_rise, 8.3e-9)
     figures["once_late_first_edge_delay_ps"] = (second_once - after(ck_rise, 8.3e-9)) * 1e12
     figures["once_held_late_outp_min_v"] = window(t, v["oncep"], second_once + 0.3e-9, 11.5e-9).min()
-    # launch fell while in was high: the stage lets go when in falls
+    # launch fell with in high, so the stage lets go when in falls
     figures["once_end_outp_max_v"] = window(t, v["oncep"], after(once_fall, 11.0e-9) + 0.3e-9, STOP).max()
 
-    # a load stage with launch tied high and once low from the start, as in the replica, the
-    # reference paths and the lanes: it must pass every clock edge from the first
+    # a load stage with launch tied high and once low, as in the replica, passes every clock edge
     figures["tied_high_missed_edges"] = (ck_rise.size
                                          - measure.crossings(t, v["fp0"], half, "rise").size)
 

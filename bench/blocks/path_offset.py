@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Arrival difference at the pd when one edge drives the reference and feedback paths."""
 
 import pathlib
 import sys
@@ -17,7 +16,7 @@ STAGES = (("tap", "rt", "ft"), ("gate", "ref", "fb"))
 
 
 def differential(name, edges, edge):
-    """A differential pair stepping at each of the given times, first up, with the given edge."""
+    """A differential pair that toggles at each of edges, rising first."""
     points_p, points_n = [(0.0, 0)], [(0.0, 1)]
     level = 0
     for time in edges:
@@ -53,7 +52,7 @@ def deck(env, edge):
     lines += [f"xother_fb{k} 0 launch other_fb{k} vdd 0 gate" for k in range(3)]
     lines += [f"xother_ref{k} 0 arm other_ref{k} vdd 0 gate" for k in range(3)]
 
-    # the reference tap runs as a clock; the feedback tap steps once, with E1
+    # reference tap as a clock, feedback tap stepping once with E1
     ref_edges = []
     time = period + REF_DELAY
     while time < stop:
@@ -62,7 +61,7 @@ def deck(env, edge):
     lines += differential("r", ref_edges, edge)
     lines += differential("f", [timing.edge_one + REF_DELAY], edge)
 
-    # two identical paths with the loads they have in the core
+    # two equal paths with their loads in the core
     lines += ["xref_tap rp rn rt vdd 0 tap_buf",
               "xref_gate rt arm ref vdd 0 gate",
               "xref_lane rt 0 0 rlp rln vdd 0 in_stage",
@@ -80,7 +79,7 @@ def deck(env, edge):
         measures += [f"meas tran t{ref} when v({ref})={half:.4f} rise=1 {after}",
                      f"meas tran t{fb} when v({fb})={half:.4f} rise=1 {after}"]
     lines += [".ic v(xsync.m)=0 v(xarm.m)=0"]
-    lines += [".options method=trap", ".control", "set num_threads=1",
+    lines += [".options method=trap klu", ".control", "set num_threads=1",
               "save v(rt) v(ft) v(ref) v(fb) v(up_n) v(dn_n)",
               f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}", *measures, ".endc", ".end"]
     names = [line.split()[2] for line in measures]

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Detector and decision flops through the first-edge protocol, offset swept over half a period."""
 
 import pathlib
 import sys
@@ -18,7 +17,7 @@ SETUP_LEADS = (200e-12, 150e-12, 120e-12, 100e-12, 80e-12, 60e-12, 40e-12, 20e-1
 
 
 def magnitudes(period):
-    """Offsets of fb from ref at the gate inputs, each taken both ways: fine near zero, out to half a period."""
+    """Offsets of fb from ref at the gate inputs, fine near zero and out to half a period."""
     return sorted(set(FINE + COARSE + (period / 4, period / 2)))
 
 
@@ -67,7 +66,7 @@ def deck(env, frequency, points):
         for node in (f"up_n{k}", f"dn_n{k}"):
             measures.append(f"meas tran {node}_reset find v({node}) at={timing.reset_check:.6e}")
     lines += [".ic v(xsync.m)=0 v(xarm.m)=0"]
-    lines += [".options method=trap", ".control", "set num_threads=1", "save " + " ".join(saved),
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "save " + " ".join(saved),
               f"tran {STEP:.0e} {timing.stop:.6e} 0 {STEP:.0e}", *measures, *decided, ".endc", ".end"]
     names = [line.split()[2] for line in measures + decided if line.startswith("meas")]
     return "\n".join(lines), timing, names
@@ -90,10 +89,7 @@ def judge(result, points, timing, vdd):
 
 
 def threshold(rows):
-    """The two arrival differences at the pd between which the decision turns from early to late.
-
-    None if the decision changes sign more than once or does not start early and end late.
-    """
+    """Arrival differences at the pd either side of the one turn from early to late, else None."""
     ordered = sorted(rows, key=lambda row: row["arrival"])
     reads = [row["read"] for row in ordered]
     changes = [i for i in range(1, len(reads)) if reads[i] != reads[i - 1]]
@@ -104,7 +100,7 @@ def threshold(rows):
 
 
 def flop_deck(env):
-    """Decision flops with data edges at falling leads before the sampling edge, at 600 MHz."""
+    """Decision flops at 600 MHz with data at falling leads before the sampling edge."""
     period = 1 / 600e6
     edge = 3.5 * period                     # source time of the sampled falling edge
     lines = ["decision flop setup and clock to q", spice.includes(env), "vdd vdd 0 {vdd}",
@@ -120,17 +116,17 @@ def flop_deck(env):
     for k in range(len(SETUP_LEADS)):
         measures += [f"meas tran td{k} when v(d{k})={half:.4f} rise=1",
                      f"meas tran q{k}_after find v(q{k}) at={edge + 0.45 * period:.6e}"]
-    # the longest lead is taken at every corner, so its clock to q always exists
+    # clock to q from the longest lead, which is taken at every corner
     measures.append(f"meas tran tq0 when v(q0)={half:.4f} rise=1")
     lines += [".ic " + " ".join(f"v(xq{k}.m)=0" for k in range(len(SETUP_LEADS)))]
-    lines += [".options method=trap", ".control", "set num_threads=1",
+    lines += [".options method=trap klu", ".control", "set num_threads=1",
               f"tran 2p {edge + 0.5 * period:.6e} 0 2p", *measures, ".endc", ".end"]
     names = [line.split()[2] for line in measures]
     return "\n".join(lines), names
 
 
 def flop_figures(env):
-    """Setup (the shortest lead of d before the clock's fall that is still taken) and clock to q there."""
+    """Setup time (the shortest lead of d that is still taken) and clock to q there."""
     text, names = flop_deck(env)
     result = spice.run(text, env["dir"], "flop", expect=names)
     taken = [k for k in range(len(SETUP_LEADS)) if result[f"q{k}_after"] > 0.8 * env["vdd"]]
@@ -151,7 +147,7 @@ def main():
     for frequency in FREQUENCIES:
         mhz = f"{frequency / 1e6:.0f}"
         rows = []
-        # one deck for each pair of offsets: copies in one transient cost more than separate runs
+        # one deck for each pair of offsets, because copies in one transient cost more than separate runs
         for magnitude in magnitudes(1 / frequency):
             points = (-magnitude, magnitude)
             text, timing, names = deck(env, frequency, points)

@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""tap_buf at one corner: usage ``tap_buf.py HEADER [FOLDER]``.
-
-Each input is driven by a bench-side inverter into a 100 fF node, like a
-delay_unit output. The output carries one gate and one lane in_stage (held
-empty, as on the line). Three cases set the strength of the two drivers:
-equal, inp driven harder, and inn driven harder.
-"""
 
 import pathlib
 import sys
@@ -20,10 +13,10 @@ PERIOD = 2e-9
 STOP = 8e-9
 CELLS = ["tap_buf", "gate", "in_stage"]
 
-# drive strength of the inp and inn drivers (1 gives about 250 ps edges at tt)
+# inp and inn drive strengths (1 gives about 250 ps edges at tt)
 CASES = {"equal": (1.2, 1.2), "inp_harder": (1.44, 1.0), "inn_harder": (1.0, 1.44)}
 
-# a long-channel inverter into 100 fF stands in for a delay_unit output
+# delay_unit output stand-in
 DRIVER = """
 .subckt driver in out vdd vss strength=1
 Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={8*strength} l=0.3 ad={2.32*strength} as={2.32*strength}
@@ -48,14 +41,14 @@ def deck(header, case):
         f"vck ckp 0 pulse(0 {{vdd}} 0.475n 50p 50p 0.95n {PERIOD:.4e})",
         f"vckb ckn 0 pulse({{vdd}} 0 0.475n 50p 50p 0.95n {PERIOD:.4e})",
         "rck ckp ckp_in 50", "rckb ckn ckn_in 50",
-        # each driver inverts, so the complement clock makes inp
+        # inverting drivers, inp from the complement clock
         f"xdp ckn_in inp_src vdrv 0 driver strength={drive_p}",
         f"xdn ckp_in inn_src vdrv 0 driver strength={drive_n}",
         "vsensep inp_src inp 0", "vsensen inn_src inn 0",
         "xdut inp inn out vdut 0 tap_buf",
         "xgate out vload gout vload 0 gate",
         "xlane out 0 0 lanep lanen vload 0 in_stage",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
         f"tran 1p {STOP:.4e}",
         "linearize inp inn out vdut#branch vsensep#branch vsensen#branch",
@@ -78,7 +71,7 @@ def analyse(path, vdd):
     start = STOP - 2 * PERIOD
     figures = {}
 
-    # delay from the input crossing (inp = inn) to the output at half supply
+    # delay from the input crossing to half supply
     difference = inp - inn
     cross_rise = measure.crossings(t, difference, 0.0, "rise")
     cross_fall = measure.crossings(t, difference, 0.0, "fall")
@@ -102,7 +95,7 @@ def analyse(path, vdd):
     figures["out_fall_time_ps"] = (after(measure.crossings(t, out, 0.2 * vdd, "fall"), edge)
                                    - after(measure.crossings(t, out, 0.8 * vdd, "fall"), edge)) * 1e12
 
-    # supply over the last two periods, and charge drawn by each input
+    # power over the last two periods, and input charge
     time, current = waves["i(vdut)"]
     inside = time >= start
     figures["power_uw"] = -np.trapezoid(current[inside], time[inside]) * vdd / (2 * PERIOD) * 1e6
@@ -130,7 +123,7 @@ def main():
             print(f"{case}_{name} = {value:.4g}")
         if not 0 < figures["delay_rise_ps"] < 500 or not 0 < figures["delay_fall_ps"] < 500:
             failures += 1
-    # change of each edge's delay over the three drive cases
+    # spread over the drive cases
     print(f"rise_delay_spread_ps = {max(rises) - min(rises):.4g}")
     print(f"fall_delay_spread_ps = {max(falls) - min(falls):.4g}")
     print(f"failures = {failures}")

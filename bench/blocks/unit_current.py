@@ -1,11 +1,4 @@
 #!/usr/bin/env python3
-"""Unit delay against starving current: usage ``unit_current.py HEADER FOLDER [options]``.
-
-Eight units of a line (input stage, tap buffers) run on a 250 MHz clock, with a clock input of a
-code latch estimated on every unit output. A diode-connected copy of each starving device, fed by
-the bench's current, makes vbn and vbp. The unit delay is taken over units 3 to 6 at the
-differential crossing, mean of rise and fall. Figures are printed as ``name = value``.
-"""
 
 import argparse
 import pathlib
@@ -24,7 +17,7 @@ NODES = [f"v(xline.{side}{k})" for k in range(9) for side in "pn"]
 STARVE_N = "w=20 l=0.6"
 STARVE_P = "w=68 l=0.5"
 
-# a minimum inverter's input stands for the code latch clock input (about 2 fF)
+# code latch clock input stand-in (about 2 fF)
 LATCH = ("xlatch_p{k}{side} latch{k}{side} xline.{side}{k} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
          "xlatch_n{k}{side} latch{k}{side} xline.{side}{k} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15")
 
@@ -49,7 +42,7 @@ def deck(options, current, code):
     lines += [f"ctap{k} t{k} 0 10f $ tap load estimate" for k in range(9)]
     lines += [LATCH.format(k=k, side=side) for k in range(1, 9) for side in "pn"]
     stop = 0.5e-9 + 2 * PERIOD + 1.5e-9
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 3p {stop:.4e} 0 3p", f"wrdata waves.txt {' '.join(NODES)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -76,7 +69,7 @@ def unit_delay(options, current, code):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Unit delay against starving current")
     parser.add_argument("header", type=pathlib.Path)
     parser.add_argument("folder", type=pathlib.Path)
     parser.add_argument("--currents", default="0.35,0.45,0.55,0.7", help="starving currents in mA")

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Phase noise of the last tap by source, from a jitter bench run folder.
-
-usage: python3 doc/figures/jitter_plot.py RUN_FOLDER CORNER OUTPUT_PNG
-"""
-
 import csv
 import pathlib
 import sys
@@ -18,6 +13,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench"))
 import jitter  # noqa: E402
 import measure  # noqa: E402
 
+USAGE = "usage: python3 doc/figures/jitter_plot.py RUN_FOLDER CORNER OUTPUT_PNG"
+
 
 def main(run, corner, output):
     path = pathlib.Path(run) / "jitter_density.csv"
@@ -28,7 +25,7 @@ def main(run, corner, output):
     table = np.array(rows[1:], dtype=float)
     frequency = table[:, 0]
 
-    # phase noise of a clock at FREQUENCY whose edges move by x: L = (2 pi f0)^2 S_x / 2
+    # phase noise from edge jitter, L = (2 pi f0)^2 S_x / 2
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     scale = (2 * np.pi * jitter.FREQUENCY) ** 2 / 2
     total = np.zeros_like(frequency)
@@ -57,5 +54,5 @@ def main(run, corner, output):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     main(*sys.argv[1:])

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the manual from a loop bench run folder: the tuning curve and the lock transient.
-
-usage: python3 doc/figures/plots.py RUN_FOLDER CORNER OUTPUT_FOLDER
-"""
-
 import csv
 import pathlib
 import sys
@@ -17,6 +12,8 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "bench"))
 import loop  # noqa: E402
 import measure  # noqa: E402
+
+USAGE = "usage: python3 doc/figures/plots.py RUN_FOLDER CORNER OUTPUT_FOLDER"
 
 
 def tuning(run, corner, output):
@@ -65,7 +62,7 @@ def transient(run, corner, output):
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     run, corner, output = pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path(sys.argv[3])
     output.mkdir(parents=True, exist_ok=True)
     tuning(run, corner, output)

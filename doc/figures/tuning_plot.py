@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Tuning curves of the line bench: line delay against code for every band.
-
-usage: python3 doc/figures/tuning_plot.py LINE_RUN_FOLDER CORNER OUTPUT_FOLDER
-"""
-
 import pathlib
 import re
 import sys
@@ -12,6 +7,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+USAGE = "usage: python3 doc/figures/tuning_plot.py LINE_RUN_FOLDER CORNER OUTPUT_FOLDER"
 
 
 def read_tables(path):
@@ -38,7 +35,7 @@ def points(text):
 
 def main():
     if len(sys.argv) != 4:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
     run, corner, output = pathlib.Path(sys.argv[1]), sys.argv[2], pathlib.Path(sys.argv[3])
     bands, carries = read_tables(run / "line_tables.txt")
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)

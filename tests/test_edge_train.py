@@ -8,11 +8,7 @@ STEP = 1e-12
 
 
 def ramp_waves(starts, unit_delay, tap_delays, stop, rising_first=True, slew=40e-12):
-    """Differential unit outputs and taps for edges launched at starts, every unit unit_delay late.
-
-    unit_delay is one figure for every edge or a list with one figure for each edge. Edges alternate in direction,
-    beginning rising when rising_first. Tap 0 and tap 8 follow their unit output by their own delay.
-    """
+    """Unit outputs and taps for edges of alternating direction launched at starts, unit_delay a unit."""
     t = np.arange(0.0, stop, STEP)
     delays = unit_delay if isinstance(unit_delay, list) else [unit_delay] * len(starts)
 

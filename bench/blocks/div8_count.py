@@ -40,8 +40,7 @@ def clock_counts(clock, output):
 def count_failures(counts, periods):
     if len(counts) < periods:
         return [f"does not divide by {RATIO}: {len(counts)} output periods, {periods} expected"]
-    wrong = [count for count in counts if count != RATIO]
-    if wrong:
+    if any(count != RATIO for count in counts):
         listed = " ".join(str(count) for count in counts)
         return [f"does not divide by {RATIO}: clock edges in each output period {listed}"]
     return []

@@ -116,6 +116,10 @@ rising edge. A ``launch`` that falls while ``in`` is high lets the current pulse
      - 50 ohm source into ``ref_buf`` at 300, 400, 500, 600, 1000 and 1250 MHz;
        ``rst_n`` released in a low phase of the clock
      - ``ck`` carries 80 fF more; ``out`` carries 20 fF
+   * - ``bench/blocks/div8_count.py``
+     - the ``div8.py`` deck at 500 MHz only, with a 40 ps step (50 steps a
+       reference cycle)
+     - as for ``div8.py``
 
 The ``in_stage`` testbench runs the stage twice on the same ``launch``, with
 ``once`` low and with ``once`` high. It holds ``launch`` low for one rising edge,
@@ -126,6 +130,18 @@ lanes; it must pass every clock edge. Delays are taken at half supply from ``ck`
 is the charge drawn by ``in`` over a 60 ps ramp divided by the supply. The
 ``tap_buf`` delay is taken from the crossing of ``inp`` and ``inn`` to ``out`` at
 half supply.
+
+The ``div8`` count bench counts the rising edges of ``ck`` between consecutive
+rising edges of ``out`` after ``rst_n`` is released. It fails with "does not
+divide by 8" unless it sees at least five output periods and every one of them
+holds exactly eight clock edges. It runs in seconds, so it is the command of
+the fault ``divider_reads_stage_two`` in ``signoff/rubato.toml``. The
+six-frequency ``div8.py`` bench is kept for characterisation.
+
+.. code-block:: sh
+
+   make block BLOCK=div8_count CORNER=tt
+   make block BLOCK=div8 CORNER=tt
 
 Results
 -------
@@ -283,6 +299,38 @@ and 0.47 ps of alternation on ``ck``.
 The largest period error is the first period after release. The divider without
 the clock input inverters also divided at 1600 and 2000 MHz at ss_hot (``bench/blocks/div8.py``
 at those two frequencies, schematic); that was not run again.
+
+The ``div8`` decks use KLU. With it, a run at tt on this revision
+(``python3 bench/blocks/div8.py`` on the tt header of ``make block``, schematic)
+gave the tt column above to the digits shown, in 248 s of wall time (247 s of
+processor time).
+
+The count bench was run at tt on this revision
+(``make block BLOCK=div8_count CORNER=tt``, schematic), on the project and on a
+copy with ``tests/faults/divider_reads_stage_two.patch`` applied. The wall time includes
+the model export of ``make block``.
+
+.. list-table:: div8 count bench (bench/blocks/div8_count.py, tt, 500 MHz)
+   :header-rows: 1
+
+   * - divider
+     - output periods
+     - clock edges in each period
+     - result
+     - wall time (s)
+     - processor time (s)
+   * - this revision
+     - 6
+     - 8
+     - passed
+     - 6.8
+     - 6.8
+   * - with the fault patch
+     - 12
+     - 4
+     - failed, "does not divide by 8"
+     - 6.6
+     - 6.9
 
 Crossings
 ---------

@@ -16,7 +16,7 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import lock_search  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -471,7 +471,8 @@ def main():
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
 
-    band, code, _, bracketed, _ = loop.lock_point(env)
+    point = lock_search.search(env)
+    band, code, bracketed = point.band, point.code, point.bracketed
     lock_wall = time.time() - wall
 
     # pilot and bias offsets side by side; the pilot is the offsets' base run

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop at one corner, as the specification's two runs.
-
-The whole transistor deck runs at about 7 s of wall time per nanosecond here, so a settling run of
-about 1.5 us would take three hours. The bench therefore makes the split run: first-edge runs of
-the transistor main line find the band and the lock code, the settling run uses behavioural cells
-with the line fitted to those runs, and a run on transistors alone, started in lock, shows the
-decisions, the divider's count, the static error and the power. The transistor deck expands while
-the line runs, and the settling and transistor runs go side by side.
-"""
-
 import concurrent.futures
 import os
 import pathlib
@@ -22,11 +12,12 @@ import time
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import lock_search  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
-FREQUENCY = 500e6
-PERIOD = 1 / FREQUENCY
+FREQUENCY = lock_search.FREQUENCY
+PERIOD = lock_search.PERIOD
 PRESET_ERROR = 3          # codes above the lock code
 SETTLING_STEP = 20e-12
 STEP_CYCLE = 256          # reference cycles from reset release to the frequency step, after lock
@@ -34,13 +25,11 @@ FREQUENCY_STEP = 0.02
 HOLD_CYCLES = 48          # cycles for which code_rep must hold after its last change
 MARGIN_CYCLES = 64        # one tracking round beyond the model's settling and the hold
 RECORD_CYCLES = 1024      # stepped cycles of the model's own record that sizes the settling run
-LOCKED_CYCLES = 32        # reference cycles of the transistor run; the drift check guards its length
-STATIC_WINDOW = 16        # last cycles of the transistor run that give the static error
+LOCKED_CYCLES = 32        # the drift check needs every one of them
+STATIC_WINDOW = 16
 DRIFT_LIMIT = 0.05        # ps a cycle
 RESET_NS = 6.0
 PCLK_PERIOD = 10e-9
-PROBE_CODE = 54
-SEARCH_PERIODS = 1.6      # a first-edge run: tap 0 near 0.6 ns, tap 8 read one period later
 
 SUPPLIES = ["clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det",
             "rep_in", "rep", "rep_tap", "bias", "lane"]
@@ -48,106 +37,7 @@ EXCLUDED = {"lane"}
 SAVED = ["ph0", "ph8", "lock", "oor", "launch_req"]
 SAVED += [f"cr{bit}" for bit in range(7)] + [f"cm{bit}" for bit in range(7)]
 
-
-def pulse(period):
-    return f"pulse(0 {{vdd}} 0.1n 100p 100p {period / 2 - 100e-12:.4e} {period:.4e})"
-
-
-def bit_value(code, bit):
-    return f"{{{(code >> bit) & 1}*vdd}}"
-
-
-def search_deck(env):
-    """The main line alone, with the band probes and the bisection decided inside ngspice.
-
-    Every run starts from an empty line and lasts until one period after tap 0 plus a margin, so
-    the first edge of tap 8 is read against one period as a detector reads it.
-    """
-    vdd = env["vdd"]
-    stop = 0.1e-9 + SEARCH_PERIODS * PERIOD
-    lines = ["main line first edge search", spice.includes(env, "line.spice", "core.spice"),
-             "vdd vdd 0 {vdd}",
-             f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
-             "xbuf refclk ck vdd 0 ref_buf",
-             "vband0 band0 0 0", "vband1 band1 0 0",
-             "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen"]
-    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
-    # once high as at the main line's input; it rises after the operating point, well before the
-    # first clock edge, so the stage starts with nothing passed
-    lines += ["vonce once 0 pwl(0 0 10p {vdd})",
-              "xline ck vdd once c0 c1 c2 c3 c4 c5 c6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd vdd vdd 0 line"]
-    lines += [f"xload{tap} t{tap} vdd vdd 0 tap_load" for tap in range(9)]
-
-    # one first-edge run of the band and code in vectors probe_band and probe_code
-    run = ["let bit = probe_band % 2", f"alter vband0 dc = $&bit * {vdd}",
-           "let bit = floor(probe_band / 2)", f"alter vband1 dc = $&bit * {vdd}"]
-    for bit in range(7):
-        run += [f"let bit = floor(probe_code / {1 << bit}) % 2", f"alter vc{bit} dc = $&bit * {vdd}"]
-    run += ["save v(t0) v(t8)",
-            f"tran 2p {stop:.4e} 0 10p",
-            f"meas tran first when v(t0)={vdd / 2} rise=1",
-            f"let deadline = first + {PERIOD:.4e}",
-            "meas tran tap8 find v(t8) at=$&deadline",
-            f"let early = tap8 gt {vdd / 2}",
-            "wrdata edge$&runs v(t0) v(t8)",
-            "echo first_edge $&runs $&probe_band $&probe_code $&early",
-            "let runs = runs + 1"]
-
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "let runs = 0", "let band = 0", "let probe = 3",
-              "while probe ge 0", "let probe_band = probe", f"let probe_code = {PROBE_CODE}", *run,
-              "if early eq 1", "let band = probe", "let probe = -1", "else", "let probe = probe - 1", "end",
-              "destroy all", "end",
-              "let low = 0", "let high = 127",
-              "while low lt high", "let probe_band = band", "let probe_code = floor((low + high) / 2)", *run,
-              "if early eq 1", "let low = probe_code + 1", "else", "let high = probe_code", "end",
-              "destroy all", "end",
-              # the last code is read too when every code below it is early
-              "if low eq 127", "let probe_band = band", "let probe_code = 127", *run, "end",
-              ".endc", ".end"]
-    return "\n".join(lines)
-
-
-def lock_point(env):
-    """Band and lock code by the logic's own rule, from first-edge runs of the transistor line.
-
-    The band is the slowest one whose tap 8 is early at the probe code (band 0 if none), and the
-    lock code the smallest late code, found by bisection. Returns the band, the code, the table of
-    every code run in that band, and whether the band brackets one period at all.
-    """
-    folder = env["dir"] / "line"
-    spice.run(search_deck(env), folder, "search")
-    log = (folder / "search.log").read_text()
-    runs = [tuple(int(float(value)) for value in match)
-            for match in re.findall(r"^first_edge (\S+) (\S+) (\S+) (\S+)\s*$", log, re.MULTILINE)]
-    if not runs:
-        raise spice.SimulationError(f"no first-edge run in {folder / 'search.log'}")
-
-    # every decision taken inside ngspice is read again from its waveforms
-    table = {}
-    for index, probe_band, code, early in runs:
-        waves = measure.read_wrdata(folder / f"edge{index}", ["v(t0)", "v(t8)"])
-        first = measure.crossings(*waves["v(t0)"], env["vdd"] / 2, "rise")
-        last = measure.crossings(*waves["v(t8)"], env["vdd"] / 2, "rise")
-        if first.size == 0:
-            raise spice.SimulationError(f"first-edge run {index}: tap 0 never rose")
-        delay = last[0] - first[0] if last.size else float("inf")
-        if (delay < PERIOD) != bool(early):
-            raise spice.SimulationError(f"first-edge run {index}: ngspice read early = {early}, "
-                                        f"the waveform gives {delay * 1e12:.2f} ps")
-        table[(probe_band, code)] = delay
-
-    band = runs[-1][1]
-    near = {code: delay for (probe_band, code), delay in table.items() if probe_band == band}
-    late = sorted(code for code, delay in near.items() if delay >= PERIOD)
-    early = [code for code, delay in near.items() if delay < PERIOD]
-    lock_code = late[0] if late else 127
-    bracketed = bool(late) and lock_code > 0 and (lock_code - 1) in early
-
-    text = "band,code,delay_ps\n" + "".join(f"{b},{c},{d * 1e12:.3f}\n" for (b, c), d in sorted(table.items())
-                                             if np.isfinite(d))
-    (env["dir"] / "line_table.csv").write_text(text)
-    return band, lock_code, {code: delay for code, delay in near.items() if np.isfinite(delay)}, bracketed, len(runs)
+pulse = lock_search.pulse
 
 
 def build_logic(folder):
@@ -213,8 +103,8 @@ def closed_loop_deck(title, includes, library, band, code, cycles, step, referen
     preset += [(f"pc{bit}", (code >> bit) & 1) for bit in range(7)]
     lines += [f"v{name} {name} 0 {{{value}*vdd}}" for name, value in preset]
 
-    # pclk runs through reset, since the registers take their reset values only on its edges; it
-    # rises half a period after the release of rst_n, as in the machine
+    # pclk runs through reset, because the registers take their reset values only on its edges,
+    # and it rises half a period after the release of rst_n as in the machine
     offset = (RESET_NS * 1e-9 + PCLK_PERIOD / 2) % PCLK_PERIOD
     lines += [f"vpclk pclk 0 pulse(0 {{vdd}} {offset:.4e} 100p 100p {PCLK_PERIOD / 2 - 100e-12:.4e} {PCLK_PERIOD:.4e})"]
 
@@ -225,8 +115,8 @@ def closed_loop_deck(title, includes, library, band, code, cycles, step, referen
     outputs += [f"cr{bit}" for bit in range(6, -1, -1)] + [f"cm{bit}" for bit in range(6, -1, -1)]
     outputs += ["band1", "band0", "bias_en"]
     digital = lambda names: " ".join("d_" + name for name in names)  # noqa: E731
-    # the core has no rep_ack port yet, so the logic reads its own rep_req back as the line's
-    # acknowledge; the machine's line answers within a logic cycle too
+    # The core has no rep_ack port yet, so the logic reads its own rep_req back. The line's own
+    # acknowledge also comes within a logic cycle.
     analog = [{"rep_ack": "rep_req"}.get(name, name) for name in inputs]
     lines += [f"aadc [{' '.join(analog)}] [{digital(inputs)}] adc_logic",
               f"alogic [{digital(inputs)}] [{digital(outputs)}] logic",
@@ -236,7 +126,7 @@ def closed_loop_deck(title, includes, library, band, code, cycles, step, referen
               " input_load=1f t_rise=100p t_fall=100p",
               f".model logic d_cosim simulation=\"{library}\" delay=10p"]
     lines += core_instance()
-    lines += [".options method=trap",
+    lines += [".options method=trap klu",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(f"v({name})" for name in SAVED),
               f"tran {step / 2:.3e} {stop:.4e} 0 {step:.3e}",
@@ -264,24 +154,28 @@ def stepped_reference(vdd, stop):
 
 
 def settle(env, cells, library, band, lock_code, cycles):
-    """The settling run: lock from the preset, then the frequency step and the lock it settles to."""
     includes = "\n".join([f".include {cells}",
                           f".include {spice.ROOT / 'netlist' / 'line.spice'}",
                           f".include {spice.ROOT / 'netlist' / 'core.spice'}",
                           f".param vdd={env['vdd']}"])
     stop = RESET_NS * 1e-9 + cycles * PERIOD
     reference, step_time = stepped_reference(env["vdd"], stop)
-    # The replica's input stage is unpowered, so the replica line stands still. Its edges took most
-    # of the run's time, no figure of the run reads them, and behavioural units share no bias.
+    # The replica's input stage is left unpowered to save time. Its edges took most of the run's
+    # steps, no figure reads them, and behavioural units share no bias.
     deck, stop = closed_loop_deck("rubato settling run, fitted behavioural cells", includes, library,
                                   band, min(127, lock_code + PRESET_ERROR), cycles, SETTLING_STEP, reference,
                                   off=("rep_in",))
     spice.run(deck, env["dir"] / "settling", "settling")
+    result = settling_figures(env["dir"] / "settling" / "closed_loop.txt", env["vdd"], step_time, stop)
+    result["cycles"] = cycles
+    return result
+
+
+def settling_figures(path, vdd, step_time, stop):
     names = [f"v({name})" for name in SAVED]
-    waves = measure.read_wrdata(env["dir"] / "settling" / "closed_loop.txt", names)
+    waves = measure.read_wrdata(path, names)
     axis = waves["v(lock)"][0]
     data = {name: waves[name][1] for name in names}
-    vdd = env["vdd"]
 
     # lock rises once before the step and holds to the end
     lock = data["v(lock)"] > 0.5 * vdd
@@ -295,7 +189,7 @@ def settle(env, cells, library, band, lock_code, cycles):
     settling = settling_time(axis, replica, step_time, stop, HOLD_CYCLES * stepped_period)
     return {"held": held, "lock_time": lock_time, "code_rep": before, "code_after": int(replica[-1]),
             "settled": bool(np.isfinite(settling)), "settling_cycles": settling / stepped_period,
-            "step_time": step_time - RESET_NS * 1e-9, "cycles": cycles}
+            "step_time": step_time - RESET_NS * 1e-9}
 
 
 def stepped_lock_code(offset, span):
@@ -385,28 +279,13 @@ def run_length(model_cycles):
     return STEP_CYCLE + min(RECORD_CYCLES, int(np.ceil(model_cycles)) + HOLD_CYCLES + MARGIN_CYCLES)
 
 
-class Waiting:
-    """An ngspice process that expands its deck at once and then waits for its commands on a pipe."""
-
-    def __init__(self, deck_text, folder, name):
-        self.folder = pathlib.Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.log = self.folder / f"{name}.log"
-        (self.folder / f"{name}.sp").write_text(deck_text)
-        spice.write_spiceinit(self.folder)
-        with self.log.open("w") as log:
-            self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True,
-                                            stdin=subprocess.PIPE, stdout=log, stderr=subprocess.STDOUT)
+class Waiting(lock_search.Session):
+    """A deck expanded at once, whose commands come in one batch once the search has ended."""
 
     def finish(self, commands, expect):
-        self.process.stdin.write("\n".join(["set noaskquit", *commands, "quit"]) + "\n")
-        self.process.stdin.close()
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.processor = usage.ru_utime + usage.ru_stime
+        self.process.stdin.write("\n".join(["set noaskquit", *commands]) + "\n")
+        self.close()
         text = self.log.read_text()
-        if self.process.returncode != 0:
-            raise spice.SimulationError(f"ngspice exited with {self.process.returncode}; see {self.log}")
         for line in text.splitlines():
             if spice.FATAL.search(line) and not spice.HARMLESS.search(line):
                 raise spice.SimulationError(f"{self.log}: {line.strip()}")
@@ -423,7 +302,6 @@ class Waiting:
 
 
 def locked_deck(env):
-    """Transistors alone; the codes and band are set once the search has found them."""
     lines = ["rubato started in lock, transistors", spice.includes(env, "line.spice", "core.spice")]
     lines += supply_lines()
     lines += [f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50",
@@ -433,7 +311,7 @@ def locked_deck(env):
     lines += [f"vcm{bit} cm{bit} 0 0" for bit in range(7)]
     lines += [f"vcr{bit} cr{bit} 0 0" for bit in range(7)]
     lines += core_instance()
-    lines += [".options method=trap", ".control", "set num_threads=1", ".endc", ".end"]
+    lines += [".options method=trap klu", ".control", "set num_threads=1", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -489,7 +367,7 @@ def locked(env, waiting, band, lock_code):
     waves = measure.read_wrdata(waiting.folder / "locked.txt", ["v(ph0)", "v(ph8)", "v(clk_logic)"])
     start = 4 * PERIOD
 
-    # taps 5 to 7 are early at lock; tap 8, three codes late, must ask for less delay
+    # three codes late, taps 5 to 7 must read early and tap 8 late
     wanted = {5: "early", 6: "early", 7: "early", 8: "late"}
     wrong = 0
     for tap, sign in wanted.items():
@@ -543,8 +421,7 @@ def timed(job, *arguments):
     return job(*arguments), time.time() - wall
 
 
-def settling_job(env, band, lock_code, table):
-    library = build_logic(env["dir"] / "logic")
+def settling_job(env, library, band, lock_code, table):
     codes = np.array(sorted(table))
     slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
     cells = fitted_cells(env["dir"] / "settling", band, offset, slope / offset)
@@ -569,24 +446,25 @@ def main():
         whole(env, int(os.environ["LOOP_WHOLE_CYCLES"]))
         return
 
-    # the transistor deck expands while the line runs search for the lock code
+    # the transistor deck expands and the logic compiles during the search
     waiting = Waiting(locked_deck(env), env["dir"] / "locked", "locked")
     try:
-        band, lock_code, table, bracketed, runs = lock_point(env)
-        line_wall = time.time() - wall
-        line_processor = processor_time(resource.RUSAGE_CHILDREN)
-
-        # settling and transistor runs side by side, one ngspice thread each; with no code of one
-        # period in reach the loop cannot lock, so only the transistor run is made
         with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+            logic = pool.submit(build_logic, env["dir"] / "logic")
+            point = lock_search.search(env)
+            line_wall = time.time() - wall
+            band, lock_code, bracketed, table = point.band, point.code, point.bracketed, point.band_delays()
+
+            # The settling and transistor runs go side by side. With no code of one period in reach
+            # the loop cannot lock, so only the transistor run is made.
             transistor_job = pool.submit(timed, locked, env, waiting, band, lock_code)
             settling = {"held": False, "lock_time": float("nan"), "code_rep": -1, "settled": False}
             settling_wall = 0.0
             if bracketed:
                 # a failed settling run ends the transistor run too, rather than waiting for it
                 try:
-                    settling, settling_wall = pool.submit(timed, settling_job, env, band, lock_code,
-                                                          table).result()
+                    settling, settling_wall = pool.submit(timed, settling_job, env, logic.result(), band,
+                                                          lock_code, table).result()
                 except BaseException:
                     waiting.cancel()
                     raise
@@ -604,7 +482,7 @@ def main():
     print(f"band = {band}")
     print(f"period_in_reach = {int(bracketed)}")
     print(f"lock_code = {lock_code}")
-    print(f"line_runs = {runs}")
+    print(f"line_runs = {len(point.runs)}")
     if lock_code in table:
         print(f"line_first_edge_at_lock_ps = {table[lock_code] * 1e12:.1f}")
     if bracketed:
@@ -640,7 +518,7 @@ def main():
     print(f"period_alternation_ps = {transistors['alternation']:.3f}")
     print(f"static_drift_ps = {transistors['drift']:.3f}")
     print(f"static_error_signed_ps = {transistors['error']:.2f}")
-    # an error that still drifts is not a static error, so the row gets no figure
+    # a drifting error is not yet static, so the row gets no figure
     if static_settled:
         print(f"static_error_ps = {abs(transistors['error']):.2f}")
     else:
@@ -651,8 +529,9 @@ def main():
     print(f"wall_transistor_s = {locked_wall:.0f}")
     print(f"wall_total_s = {time.time() - wall:.0f}")
 
-    # processor time of the reaped ngspice, vlnggen and compiler processes, and the bench's own
+    # the settling share holds the logic's compilation too
     children = processor_time(resource.RUSAGE_CHILDREN)
+    line_processor = point.processor
     print(f"processor_line_s = {line_processor:.0f}")
     print(f"processor_transistor_s = {transistors['processor']:.0f}")
     print(f"processor_settling_s = {children - line_processor - transistors['processor']:.0f}")

@@ -129,8 +129,8 @@ def fitted_line(unit=211.42e-12, span=0.837 / 127, codes=(54, 27, 40, 33, 30, 28
 
 
 def test_model_settling_known():
-    # lock on 28 and 25 after the step; an average of weight 1/8 comes within one code of 25 with
-    # the ninth result after the step, and a tracking round takes 64 reference cycles
+    # Lock is on 28, and on 25 after the step. An average of weight 1/8 comes within one code of 25
+    # with the ninth result after the step, and a tracking round takes 64 reference cycles.
     cycles, code = model_settling(fitted_line(), 0, 31, STEP_CYCLE + RECORD_CYCLES)
     assert 8 * 64 < cycles < 10 * 64
     assert code == 26

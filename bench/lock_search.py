@@ -18,8 +18,7 @@ CODES = 128
 PROBE_CODE = 54
 PREDICTIONS = 2
 FIRST_EDGE = 0.1e-9
-# A tap 8 that has not risen four periods after the first reference edge reads late and gives no
-# delay. Every code of every band rises well within three.
+# a tap 8 that has not risen by then reads late and gives no delay
 RUN_PERIODS = 4
 AGREEMENT = 0.1e-12
 POLL_S = 0.2
@@ -176,14 +175,18 @@ def run_commands(vdd, band, code, index):
     return lines
 
 
-def run_delay(waveforms, log, vdd):
-    """Tap 8 minus tap 0 from a run's waveforms, inf if tap 8 never rose, checked against the log."""
-    for line in log.splitlines():
-        # the measure of tap 8 fails when the run ends at its limit
+def check_log(text, source):
+    for line in text.splitlines():
+        # the measure of tap 8 fails when a run ends at its limit
         if re.search(r"measure\s+last\s", line):
             continue
         if spice.FATAL.search(line) and not spice.HARMLESS.search(line):
-            raise spice.SimulationError(f"first-edge run: {line.strip()}")
+            raise spice.SimulationError(f"{source}: {line.strip()}")
+
+
+def run_delay(waveforms, log, vdd):
+    """Tap 8 minus tap 0 from a run's waveforms, inf if tap 8 never rose, checked against the log."""
+    check_log(log, waveforms)
     measures = spice.parse_measures(log)
     waves = measure.read_wrdata(waveforms, ["v(t0)", "v(t8)"])
     first = measure.crossings(*waves["v(t0)"], vdd / 2, "rise")
@@ -270,6 +273,7 @@ def search(env):
 
         point = find_lock(first_edge)
         session.close()
+    check_log(session.log.read_text(), session.log)
     point.processor = session.processor
 
     (env["dir"] / "line_table.csv").write_text(

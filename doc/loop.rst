@@ -8,9 +8,13 @@ every block on its own supply.
 Why the loop runs split
 -----------------------
 
-The whole transistor core (about 2,900 BSIM4 devices with the replica, four reference paths and
-every tap load) with the co-simulated logic runs at about 7 s of wall time per nanosecond of
-simulated time on one ngspice thread, after about 270 s of netlist expansion. From a preset start
+The whole transistor core holds the main line, the replica, four reference paths and every tap
+load. Its flattened netlist contains 3,485 kit fets (1,737 nfet_01v8 and 1,748 pfet_01v8), 644
+MIM cells (cap_mim_m3_1) and 7 resistors (three res_high_po and four res_xhigh_po). Counted with
+their ``m`` multipliers they stand for 6,351 fets and 1,886 MIM cells. These counts come from
+ngspice's expanded listing (``listing e``) of the loop bench's transistor deck at tt (schematic).
+With the co-simulated logic the core ran at about 7 s of wall time per nanosecond of simulated
+time on one ngspice thread and the sparse solver, after about 270 s of netlist expansion. From a preset start
 three codes off, the logic declares lock after three agreeing tracking rounds of four first-edge
 decisions (about 440 ns), and the replica code needs about nine more rounds to settle after a
 2 % frequency step, so a settling run on transistors would take about three and a half hours at
@@ -29,12 +33,9 @@ Runs
      - what it does
    * - line
      - The main line alone on transistors (``line`` with its tap loads, the real ``bias_gen`` and
-       ``ref_buf``). Each first-edge run starts from an empty line and lasts until tap 8 can be read
-       one period after tap 0, and ngspice takes each next band or code from the last result. The
-       band is the slowest one whose tap 8 is early at code 54 (band 0 if none), as the logic picks
-       it. The lock code is the smallest late code of that band, by bisection over 0 to 127: seven
-       runs, and an eighth at code 127 when every lower code is early. The bench reads every
-       decision again from the saved waveforms and stops if the two disagree.
+       ``ref_buf``), in one ngspice process that expands the deck once and takes one first-edge
+       run at a time on a pipe. The lock search below picks every band and code from the runs
+       before it, usually five runs in all.
    * - settling
      - Every cell behavioural, with the unit delay fitted to the line runs of the band (a straight
        line through their codes), and the logic co-simulated through d_cosim with ``pclk`` at
@@ -46,8 +47,79 @@ Runs
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
        lock code, the main line three codes late, and one launch from the bench. It lasts 32
-       reference cycles. Its deck is expanded while the line runs search, and it runs beside the
+       reference cycles. Its deck is expanded while the search runs, and it runs beside the
        settling run.
+
+Lock search
+-----------
+
+``bench/lock_search.py`` finds the band and the lock code by the logic's own rule, from first-edge
+runs of the transistor main line. The loop, taps, lanes and jitter benches all call
+``lock_search.search``.
+
+A first-edge run sets the band and the code, starts with the line empty and the reference low, and
+fires on the first rising reference edge at 0.1 ns. ngspice stops the run once tap 8 has crossed
+half the supply (``stop when``). The delay is tap 8 minus tap 0 at half the supply, read from the
+run's saved waveforms, and ngspice's own measures of both crossings must agree with them within
+0.1 ps. A delay under one period reads early. A run whose tap 8 has not risen 4 periods after the
+first reference edge (8.1 ns) reads late and gives no delay.
+
+The band comes from the two probes of the logic (``rtl/sequencer.sv``, and ``pick_band`` in the
+model). Band 2 is run at code 54, then band 3 if that was early and band 1 if it was late. The
+band of the second probe is kept if it reads early, and the band below it is taken if it reads
+late.
+
+The lock code is the smallest late code of that band. The search needs code 54 of the band (the
+second probe unless the band is 0 or 2) and the end that the logic checks, code 127 when code 54
+is early and code 0 when it is late. A straight line between the nearest early run and the nearest
+late run gives the predicted code, the first code at or above one period. The predicted code must
+read late and the code below it early. When the prediction reads early, or the code below it reads
+late, these runs bound the lock code more tightly and a second prediction is made inside the new
+bound. Bisection inside the bound takes over when the second prediction misses too, when the
+delays of the band's runs do not rise with the code, or when the end run gave no delay. The result
+is always a late code whose lower neighbour has been run and read early.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - case
+     - runs
+     - result
+   * - prediction confirmed
+     - 5 (6 in band 0)
+     - lock code, ``period_in_reach = 1``
+   * - prediction early, the code above it late
+     - 5 (6 in band 0)
+     - lock code, ``period_in_reach = 1``
+   * - prediction and the code below it late, second prediction confirmed
+     - 6 or 7 (one more in band 0)
+     - lock code, ``period_in_reach = 1``
+   * - second prediction missed, delays not rising, or no delay at the end
+     - bisection inside the bound, at most 7 more
+     - lock code, ``period_in_reach = 1``
+   * - code 127 early
+     - 3 (4 in band 0)
+     - code 127, ``period_in_reach = 0``
+   * - code 0 of band 0 late
+     - 4
+     - code 0, ``period_in_reach = 0``
+
+When no code of the band reaches one period the loop cannot lock, so the settling run is not made.
+
+Every run is printed as a comment line with its band, code, delay and reading, and ``line_runs``
+gives their number. All runs of a sample are made in one ngspice process, so they share its
+mismatch draws. The deck keeps its instance order (reference buffer, bias generator, main line,
+tap loads), so the taps and lanes decks take the same draws and ``check_same_draw`` still holds
+them to the lock search's ``vbn``. The runs of the band also give the table that the settling
+run's fit and the model comparison use.
+
+Solver
+------
+
+Every transient deck of the bench runs on KLU (``.options method=trap klu``): the search deck, the
+settling run's closed-loop deck and the transistor deck. The check at tt against a copy of the
+same decks on the default sparse solver is under Results.
 
 Figures
 -------
@@ -59,9 +131,12 @@ Figures
    * - figure
      - run
      - rule
-   * - ``band``, ``lock_code``
+   * - ``band``, ``lock_code``, ``period_in_reach``
      - line
-     - as above
+     - as in Lock search
+   * - ``line_runs``
+     - line
+     - first-edge runs that the search made
    * - ``settling_lock_held``
      - settling
      - ``lock`` rises once, before the step, and stays high to the end
@@ -101,7 +176,8 @@ Figures
      - average of each supply over cycles 2 to 32, lane input stages on ``vdd_lane`` excluded
 
 The bench also prints the wall time and the processor time of the line runs, the settling run
-(with the logic's compilation) and the transistor run, and the processor time of the whole bench.
+and the transistor run, and both times of the whole bench. The logic is compiled while the search
+runs, so its processor time counts with the settling run and its wall time with neither.
 
 ``lock_held`` is 1 only when the settling run locks and holds with ``settling_code_rep`` within
 one of the transistor lock code, and the transistor run has no wrong decision and the right count.
@@ -141,9 +217,10 @@ of 336.
 
 After the step the replica code follows the average of the locked results with a weight of 1/8
 and one code of hysteresis, so it moves one code at a time. Three codes of error come within one
-code with about the ninth result after the step, about 560 cycles, and the run ends 112 cycles
-later. The settling run at tt is 933 reference cycles long, against 784 before. The logic of the
-previous revision moved ``code_rep`` straight to the agreed result.
+code with about the ninth result after the step, and the run ends 112 cycles after the machine's
+settling point. At tt the machine settles 820 cycles after the step, so the settling run is 1,189
+reference cycles long. The logic of an earlier revision moved ``code_rep`` straight to the agreed
+result.
 
 The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
 bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of
@@ -166,8 +243,121 @@ handshake takes the same number of ``clk_logic`` edges as in the machine.
 Results
 -------
 
-This revision
-~~~~~~~~~~~~~
+This revision at tt
+~~~~~~~~~~~~~~~~~~~
+
+From ``signoff sim signoff/rubato.toml loop --corner tt`` on this revision (schematic, 500 MHz),
+on the shared machine at a load average of 7 to 11 on its eight cores. The circuits are those of
+the clean-clone CI run below. Only the lock search and the solver differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - figure (run)
+     - tt
+   * - band, lock code, first-edge runs (line)
+     - 1, 61, 5
+   * - first-edge runs in order: band and code, delay (line)
+     - 2 and 54, 2172.9 ps (late); 1 and 54, 1945.6 ps (early); 1 and 127, 2576.8 ps (late);
+       1 and 61, 2006.7 ps (late); 1 and 60, 1998.6 ps (early)
+   * - fitted unit delay at code 0, span from code 0 to 127 (line)
+     - 184.95 ps, 1.742
+   * - lock held, lock time from reset release (settling)
+     - 1, 438.3 ns
+   * - ``code_rep`` before the step, after it, fitted lock code at the stepped frequency (settling)
+     - 60, 57, 56
+   * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
+     - 625, 820, 31.2 %
+   * - wrong decisions, divider count right (transistors)
+     - 0, right
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2023.4 ps
+   * - ``lock_held``
+     - 1
+   * - static error, last 16 cycles, and its drift (transistors)
+     - -20.36 ps, 0.018 ps a cycle
+   * - power without lanes (transistors)
+     - 7.358 mW
+
+The search predicted code 61 from the runs at codes 54 and 127 of band 1, and the two confirming
+runs held it. The bisection of the previous bench found the same band and code in ten runs, and
+the delays of the codes that both made agree to 1 fs.
+
+Row model_match is missed at tt (31.2 % against at most 20). The settling run now fits its
+behavioural line through codes 54, 60, 61 and 127 instead of the bisection's 31 to 63, and after
+the step ``code_rep`` stopped on 57 instead of 56 (failure notes). The same deck on the sparse
+solver gives the same figures, so KLU is not the cause.
+
+Bench time before and after the change, each from one run at tt on the same machine within the
+same hour. The run before is the previous revision's bench (a bisecting search of ten runs on the
+sparse solver), run by ``signoff sim`` from an exported copy of that revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - time (s)
+     - previous bench
+     - this revision
+   * - first-edge runs of the search
+     - 10
+     - 5
+   * - wall: line, settling, transistors, whole bench
+     - 149, 639, 1030, 1179
+     - 52, 591, 578, 643
+   * - processor: line, settling, transistors, whole bench
+     - 149, 540, 946, 1640
+     - 42, 539, 527, 1115
+
+The settling figures include the logic's compilation in both runs, except the wall time of this
+revision, in which the logic compiles during the search. The transistor run now ends before the
+settling run, so the bench's wall time is the search plus the settling run. Any further saving
+has to come from the settling deck, which KLU does not speed up (below).
+
+KLU against the sparse solver at tt, on this revision's decks. The sparse runs are local copies of
+the bench's own decks with ``klu`` taken out of the ``.options`` line, run alone with ngspice in
+batch mode. The transistor run compares the two bench runs above, whose transistor decks and
+commands differ only in the solver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - run and figure
+     - KLU
+     - sparse
+   * - first edge, band 1 code 61: delay
+     - 2006.662 ps
+     - 2006.662 ps
+   * - first edge: transient analysis, wall, processor
+     - 10.7 s, 17.2 s, 11.3 s
+     - 15.8 s, 22.8 s, 18.8 s
+   * - settling: lock time, ``code_rep`` before and after the step, ``settling_cycles``
+     - 438.3 ns (cycle 219.2), 60, 57, 625
+     - 438.3 ns (cycle 219.2), 60, 57, 625
+   * - settling: wall, processor
+     - 591 s, 539 s (bench, processor with the compilation)
+     - 609 s, 553 s
+   * - settling with the previous bench's fit: lock time, ``code_rep``, ``settling_cycles``
+     - 438.3 ns, 60 and 56, 816
+     - 438.3 ns, 60 and 56, 816
+   * - settling with the previous bench's fit: wall, processor
+     - 632 s, 576 s
+     - 639 s, 540 s (bench, both with the compilation)
+   * - transistors: static error, drift, power, main line first edge
+     - -20.36 ps, 0.018 ps a cycle, 7.358 mW, 2023.4 ps
+     - -20.36 ps, 0.018 ps a cycle, 7.357 mW, 2023.4 ps
+   * - transistors: wall, processor
+     - 578 s, 527 s
+     - 1030 s, 946 s
+
+KLU took 33 % off the transient analysis of a first-edge run and 44 % off the processor time of
+the transistor run, with the same figures. The settling deck, whose cells are behavioural and
+XSPICE, runs about as fast on either solver, and its figures do not change.
+
+Clean-clone CI run of the previous bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the loop bench of the clean-clone CI run (``.ci/run``, ``signoff run``) of this revision
 (schematic, 500 MHz, the delay unit's half base in one cell, the bias generator with its settling

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from loop import (HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, STEP_CYCLE, alternation, model_settling,
-                  model_table, run_length, settled_error, settling_time)
+from loop import (FREQUENCY_STEP, HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, SAVED, STEP_CYCLE, alternation,
+                  model_settling, model_table, run_length, settled_error, settling_figures, settling_time)
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -164,3 +164,46 @@ def test_run_length_known():
 def test_run_length_bounded():
     assert run_length(float("nan")) == STEP_CYCLE + RECORD_CYCLES
     assert run_length(5000.0) == STEP_CYCLE + RECORD_CYCLES
+
+
+# settling_figures
+
+def settling_record(path, lock_rise=440e-9, lock_fall=None, changes=((0.0, 60), (700e-9, 57), (1000e-9, 56))):
+    """A wrdata record of the settling run: lock and code_rep as given, every other vector low."""
+    times = np.arange(0.0, 2.4e-6, 1e-9)
+    lock = (times >= lock_rise) & ((times < lock_fall) if lock_fall else True)
+    codes = np.zeros(times.size, dtype=int)
+    for start, code in changes:
+        codes[times >= start] = code
+    columns = {name: np.zeros(times.size) for name in SAVED}
+    columns["lock"] = 1.8 * lock
+    for bit in range(7):
+        columns[f"cr{bit}"] = 1.8 * ((codes >> bit) & 1)
+    rows = [" ".join(f"{value:.6e}" for value in [time] + [columns[name][index] for name in SAVED])
+            for index, time in enumerate(times)]
+    path.write_text("time " + " ".join(f"v({name})" for name in SAVED) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_settling_figures_known(tmp_path):
+    result = settling_figures(settling_record(tmp_path / "run.txt"), 1.8, 518e-9, 2.39e-6)
+    assert result["held"]
+    assert result["lock_time"] == pytest.approx(434e-9, abs=1e-12)
+    assert (result["code_rep"], result["code_after"]) == (60, 56)
+    assert result["settled"]
+    assert result["settling_cycles"] == pytest.approx(482e-9 / (PERIOD / (1 + FREQUENCY_STEP)), abs=1e-6)
+
+
+def test_settling_figures_lock_lost(tmp_path):
+    result = settling_figures(settling_record(tmp_path / "run.txt", lock_fall=800e-9), 1.8, 518e-9, 2.39e-6)
+    assert not result["held"]
+
+
+def test_settling_figures_lock_after_the_step(tmp_path):
+    result = settling_figures(settling_record(tmp_path / "run.txt", lock_rise=600e-9), 1.8, 518e-9, 2.39e-6)
+    assert not result["held"]
+
+
+def test_settling_figures_missing_record(tmp_path):
+    with pytest.raises(ValueError):
+        settling_figures(tmp_path / "none.txt", 1.8, 518e-9, 2.39e-6)

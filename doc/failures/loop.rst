@@ -36,6 +36,8 @@ Cause: the delay unit's last code was far off its trend (see the delay unit's fa
 Fix: the bench bracketed the period with a grid of codes 16 apart and then ran every code of the
 bracket. It now bisects (see the next note), which needs only a delay that rises with the code,
 as the mended unit's does up to code 127.
+The predicted search of the present bench uses a straight line again, but only as a guess that
+two runs must confirm, with bisection inside the bound behind it (loop bench page).
 
 Loop bench runs made one after another
 --------------------------------------
@@ -258,3 +260,26 @@ against the transistor tap-to-tap rule.
 
 Fix: none yet. The behavioural reference paths need the delays of the transistor ones, or the
 machine's environment the loop's own decision offset.
+
+Settling run after the predicted lock search
+--------------------------------------------
+
+Seen: with the predicted lock search the settling run at tt left ``code_rep`` on 57 after the
+2 % step and settled 625 cycles after it, while the machine on the same first-edge table settled
+in 820 cycles (31.2 %, row model_match missed). The previous bench gave 56 and 816 cycles (0.5 %)
+on the same circuits (loop bench at tt, ``signoff sim``, schematic, both runs on the loop page).
+
+Cause: the settling run fits its behavioural line with a straight line through the first-edge runs
+of the band. The bisection ran codes 31 to 63, and the predicted search runs codes 54, 60, 61 and
+127, so the fit moved from 186.22 ps and a span of 1.722 to 184.95 ps and 1.742. The two fits differ
+by at most 1.1 ps of line delay over codes 54 to 64, which the run visits, yet the move from 58 to
+57 came at cycle 869 instead of 744 after reset release, and the move to 56 did not come before the
+end of the run. This was not traced further. The last move appears to sit on a decision boundary,
+where the behavioural detectors decide about one code below the table (previous note). The solver is
+not the cause: each of the two settling decks gives the same lock cycle, codes and settling count on
+KLU and on the sparse solver. Note that the previous bench's 0.5 % compared the loop's settling to
+56 with the machine's to 57.
+
+Fix: not made. The figure stands in ``signoff/pending``. A comparison that does not turn on about a
+picosecond needs the behavioural reference paths' delays or the machine's own decision offset, as in
+the previous note.

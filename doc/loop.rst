@@ -8,19 +8,20 @@ every block on its own supply.
 Why the loop runs split
 -----------------------
 
-The whole transistor core holds the main line, the replica, four reference paths and every tap
-load. Its flattened netlist contains 3,485 kit fets (1,737 nfet_01v8 and 1,748 pfet_01v8), 644
-MIM cells (cap_mim_m3_1) and 7 resistors (three res_high_po and four res_xhigh_po). Counted with
-their ``m`` multipliers they stand for 6,351 fets and 1,886 MIM cells. These counts come from
-ngspice's expanded listing (``listing e``) of the loop bench's transistor deck at tt (schematic).
-With the co-simulated logic the core ran at about 7 s of wall time per nanosecond of simulated
-time on one ngspice thread and the sparse solver, after about 270 s of netlist expansion. From a preset start
-three codes off, the logic declares lock after three agreeing tracking rounds of four first-edge
-decisions (about 440 ns), and the replica code needs about nine more rounds to settle after a
-2 % frequency step, so a settling run on transistors would take about three and a half hours at
-one corner. The loop bench therefore makes the two runs that the
-specification allows in its place, and every figure it prints names its run. ``make loop-whole``
-measures the rate of the whole deck over 20 reference cycles.
+The whole transistor core holds the main line, the replica, four reference paths and every tap load.
+Its flattened netlist contains 3,485 kit fets (1,737 nfet_01v8 and 1,748 pfet_01v8), 644 MIM cells
+(cap_mim_m3_1) and 7 resistors (three res_high_po and four res_xhigh_po). Counted with their ``m``
+multipliers they stand for 6,351 fets and 1,886 MIM cells. These counts come from ngspice's expanded
+listing (``listing e``) of the loop bench's transistor deck at tt (schematic). With the co-simulated
+logic the core ran at about 7 s of wall time per nanosecond of simulated time on one ngspice thread
+and the sparse solver, after about 270 s of netlist expansion.
+
+From a preset start three codes off, the logic declares lock after three agreeing tracking rounds of
+four first-edge decisions (about 440 ns), and the replica code needs about nine more rounds to
+settle after a 2 % frequency step, so a settling run on transistors would take about three and a
+half hours at one corner. The loop bench therefore makes the two runs that the specification allows
+in its place, and every figure it prints names its run. ``make loop-whole`` measures the rate of the
+whole deck over 20 reference cycles.
 
 Runs
 ----
@@ -69,8 +70,8 @@ model). Band 2 is run at code 54, then band 3 if that was early and band 1 if it
 band of the second probe is kept if it reads early, and the band below it is taken if it reads
 late.
 
-The lock code is the smallest late code of that band. The search needs code 54 of the band (the
-second probe unless the band is 0 or 2) and the end that the logic checks, code 127 when code 54
+The lock code is the smallest late code of that band. The search needs code 54 of the band (a
+probe has run it unless the band is 0) and the end that the logic checks, code 127 when code 54
 is early and code 0 when it is late. A straight line between the nearest early run and the nearest
 late run gives the predicted code, the first code at or above one period. The predicted code must
 read late and the code below it early. When the prediction reads early, or the code below it reads

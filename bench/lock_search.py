@@ -194,7 +194,8 @@ def run_delay(waveforms, log, vdd):
     if first.size == 0 or "first" not in measures:
         raise spice.SimulationError(f"{waveforms}: tap 0 never rose")
     if abs(first[0] - measures["first"]) > AGREEMENT:
-        raise spice.SimulationError(f"{waveforms}: tap 0 at {first[0]:.6e} s, ngspice measured {measures['first']:.6e} s")
+        raise spice.SimulationError(f"{waveforms}: tap 0 at {first[0]:.6e} s, "
+                                    f"ngspice measured {measures['first']:.6e} s")
     if last.size == 0 and "last" not in measures:
         return math.inf
     if last.size == 0 or "last" not in measures or abs(last[0] - measures["last"]) > AGREEMENT:

@@ -248,8 +248,9 @@ This revision at tt
 ~~~~~~~~~~~~~~~~~~~
 
 From ``signoff sim signoff/rubato.toml loop --corner tt`` on this revision (schematic, 500 MHz),
-on the shared machine at a load average of 7 to 11 on its eight cores. The circuits are those of
-the clean-clone CI run below. Only the lock search and the solver differ.
+on the shared machine at a load average of 6 to 8 on its eight cores. The circuits are those of
+the clean-clone CI run below. Only the lock search and the solver differ. An earlier run of the
+same decks at a load average of 7 to 11 gave the same figures and the same settling waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -292,7 +293,9 @@ solver gives the same figures, so KLU is not the cause.
 
 Bench time before and after the change, each from one run at tt on the same machine within the
 same hour. The run before is the previous revision's bench (a bisecting search of ten runs on the
-sparse solver), run by ``signoff sim`` from an exported copy of that revision.
+sparse solver), run by ``signoff sim`` from an exported copy of that revision at a load average of
+7 to 11. The earlier run of this revision, at the same load, took 643 s of wall time and 1,115 s
+of processor time.
 
 .. list-table::
    :header-rows: 1
@@ -306,10 +309,10 @@ sparse solver), run by ``signoff sim`` from an exported copy of that revision.
      - 5
    * - wall: line, settling, transistors, whole bench
      - 149, 639, 1030, 1179
-     - 52, 591, 578, 643
+     - 46, 520, 535, 581
    * - processor: line, settling, transistors, whole bench
      - 149, 540, 946, 1640
-     - 42, 539, 527, 1115
+     - 45, 524, 548, 1125
 
 The settling figures include the logic's compilation in both runs, except the wall time of this
 revision, in which the logic compiles during the search. The transistor run now ends before the
@@ -318,7 +321,8 @@ has to come from the settling deck, which KLU does not speed up (below).
 
 KLU against the sparse solver at tt, on this revision's decks. The sparse runs are local copies of
 the bench's own decks with ``klu`` taken out of the ``.options`` line, run alone with ngspice in
-batch mode. The transistor run compares the two bench runs above, whose transistor decks and
+batch mode, and the settling run with the previous bench's fit is that bench's own deck with
+``klu`` added. The transistor run compares the two bench runs above, whose transistor decks and
 commands differ only in the solver.
 
 .. list-table::
@@ -338,7 +342,7 @@ commands differ only in the solver.
      - 438.3 ns (cycle 219.2), 60, 57, 625
      - 438.3 ns (cycle 219.2), 60, 57, 625
    * - settling: wall, processor
-     - 591 s, 539 s (bench, processor with the compilation)
+     - 520 s, 524 s (bench, processor with the compilation)
      - 609 s, 553 s
    * - settling with the previous bench's fit: lock time, ``code_rep``, ``settling_cycles``
      - 438.3 ns, 60 and 56, 816
@@ -350,10 +354,10 @@ commands differ only in the solver.
      - -20.36 ps, 0.018 ps a cycle, 7.358 mW, 2023.4 ps
      - -20.36 ps, 0.018 ps a cycle, 7.357 mW, 2023.4 ps
    * - transistors: wall, processor
-     - 578 s, 527 s
+     - 535 s, 548 s
      - 1030 s, 946 s
 
-KLU took 33 % off the transient analysis of a first-edge run and 44 % off the processor time of
+KLU took 33 % off the transient analysis of a first-edge run and 42 % off the processor time of
 the transistor run, with the same figures. The settling deck, whose cells are behavioural and
 XSPICE, runs about as fast on either solver, and its figures do not change.
 

@@ -291,8 +291,8 @@ behavioural line through codes 54, 60, 61 and 127 instead of the bisection's 31 
 the step ``code_rep`` stopped on 57 instead of 56 (failure notes). The same deck on the sparse
 solver gives the same figures, so KLU is not the cause.
 
-Bench time before and after the change, each from one run at tt on the same machine within the
-same hour. The run before is the previous revision's bench (a bisecting search of ten runs on the
+The next table gives the bench's time before and after the change, from one run each at tt on the
+same machine within the same hour. The run before is the previous revision's bench (a bisecting search of ten runs on the
 sparse solver), run by ``signoff sim`` from an exported copy of that revision at a load average of
 7 to 11. The earlier run of this revision, at the same load, took 643 s of wall time and 1,115 s
 of processor time.
@@ -319,11 +319,13 @@ revision, in which the logic compiles during the search. The transistor run now 
 settling run, so the bench's wall time is the search plus the settling run. Any further saving
 has to come from the settling deck, which KLU does not speed up (below).
 
-KLU against the sparse solver at tt, on this revision's decks. The sparse runs are local copies of
-the bench's own decks with ``klu`` taken out of the ``.options`` line, run alone with ngspice in
-batch mode, and the settling run with the previous bench's fit is that bench's own deck with
-``klu`` added. The transistor run compares the two bench runs above, whose transistor decks and
-commands differ only in the solver.
+The last table compares KLU with the sparse solver at tt on the bench's decks. The first-edge rows
+come from two batch copies of this revision's search deck with one run at band 1, code 61, with
+and without ``klu``. The sparse settling run is a local copy of this revision's settling deck with
+``klu`` taken out of the ``.options`` line, and the KLU settling run with the previous bench's fit
+is that bench's own deck with ``klu`` added, both run alone with ngspice in batch mode. The
+transistor rows compare the two bench runs above, whose transistor decks and commands differ only
+in the solver.
 
 .. list-table::
    :header-rows: 1
@@ -364,10 +366,10 @@ XSPICE, runs about as fast on either solver, and its figures do not change.
 Clean-clone CI run of the previous bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From the loop bench of the clean-clone CI run (``.ci/run``, ``signoff run``) of this revision
-(schematic, 500 MHz, the delay unit's half base in one cell, the bias generator with its settling
-boost and filter resistors on res_high_po), with the 32-cycle transistor run, five benches at a
-time on eight cores.
+From the loop bench of the clean-clone CI run (``.ci/run``, ``signoff run``) made before the
+predicted search, on the circuits of this revision (schematic, 500 MHz, the delay unit's half base
+in one cell, the bias generator with its settling boost and filter resistors on res_high_po), with
+the 32-cycle transistor run, five benches at a time on eight cores.
 
 .. list-table::
    :header-rows: 1

@@ -15,7 +15,7 @@ PS = 1e-12
 
 
 def banded(delay, ratio=1.12):
-    """Band 1 delays by code from delay (ps); the other bands one ratio a band apart."""
+    """Band 1 delays by code from delay (ps), and the other bands one ratio a band apart."""
     return lambda band, code: delay(code) * ratio ** (band - 1) * PS
 
 

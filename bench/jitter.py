@@ -1,22 +1,16 @@
 #!/usr/bin/env python3
-"""Random jitter added at the replica line's last tap, estimated from charge kicks and .noise.
-
-ngspice devices are silent in transient, so no run here shows random jitter. The kicks give the
-last tap's sensitivity to charge on every unit output, DC offsets on vbn and vbp give its
-sensitivity to the bias, and .noise at the bias points of the edge gives the sources.
-"""
-
 import concurrent.futures
 import csv
 import pathlib
 import re
+import resource
 import sys
 import time
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop  # noqa: E402
+import lock_search  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -28,18 +22,27 @@ UNITS = 8
 LOW = 10e3
 HIGH = 250e6
 NOISE_SWEEP = "dec 10 1e4 2.6e8 1"
+PROCESSES = 2
 
-# kicks: a triangle of this charge and half-width into one node. Each period kicks the same node
-# of two units four apart, so the even tap two or three units after the first holds its shift alone.
-# The two single-ended chains of the line cross at every unit, and a tap buffer weighs its two
-# inputs unequally, so a shift is read at an even tap, where each chain drives the same input as
-# at tap 8.
+# kicks
 CHARGE = 1e-15
 HALF_WIDTH = 10e-12
 INSTANTS = 6
 SETTLE_PERIODS = 3
 PILOT_PERIODS = 4
 LINEARITY_LIMIT = 0.1
+STAND_IN_LIMIT = 0.1
+
+# Each kicked period carries the same node of two units four apart. The two single-ended chains
+# cross at every unit and a tap buffer weighs its inputs unequally, so a shift is read at an even
+# tap, where a chain drives the same input as at tap 8.
+GROUPS = [(1, 5), (4, 8)]
+
+# Units 2 to 7 see the same edge and load, so an interior unit that is not kicked takes the tables
+# of unit 4 or 5. Its stand-in must have the same parity, because an odd unit's chain reaches tap 8
+# through the other input of the tap buffer (unit 3 against unit 4 differs by a quarter). A check
+# kick on unit 3 tests the stand-in.
+STAND_IN = {2: 4, 6: 4, 3: 5, 7: 5}
 
 # bias offsets for the static sensitivity to vbn and vbp
 OFFSET_CURRENT = 5e-6
@@ -47,8 +50,16 @@ OFFSET_CURRENT = 5e-6
 # a pin holds a node's bias point in .noise and is open at every analysed frequency
 PIN_HENRY = 1e9
 
-GROUPS = [(1, 5), (2, 6), (3, 7), (4, 8)]
 MECHANISMS = ["thermal", "flicker"]
+
+
+def kicked_units():
+    return sorted(unit for group in GROUPS for unit in group)
+
+
+def represented(unit):
+    """Units whose own noise a kicked unit stands for."""
+    return [k for k in range(1, UNITS + 1) if STAND_IN.get(k, k) == unit]
 
 
 def line_copy(folder, kicks):
@@ -92,13 +103,31 @@ def line_deck(env, band, code, line_path, periods, extra=(), step=STEP):
              "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
              "vlaunch launch 0 {vdd}"]
     lines += [f"vc{bit} c{bit} 0 {((code >> bit) & 1) * vdd}" for bit in range(7)]
-    # once low: the replica's input stage passes the clock while launch is high
+
+    # once low, so the input stage passes every clock edge
     lines += [f"xline ck launch 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp {taps} vdd vdd vdd 0 line",
               "xload0 t0 vdd vdd 0 tap_load", "xload8 t8 vdd vdd 0 tap_load", *extra,
-              ".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {step / 2:.3e} {stop:.4e} 0 {step:.3e}",
+              ".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale",
+              "set wr_vecnames", f"tran {step / 2:.3e} {stop:.4e} 0 {step:.3e}",
               f"wrdata waves.txt {' '.join(vectors)}", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
+
+
+def solver(log):
+    """The linear solver that an ngspice log names, KLU or SPARSE."""
+    path = pathlib.Path(log)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such log")
+    found = set(re.findall(r"^Using (KLU|SPARSE \S+) as Direct Linear Solver", path.read_text(), re.MULTILINE))
+    if len(found) != 1:
+        raise ValueError(f"{path}: solvers named {sorted(found)}, expected exactly one")
+    return found.pop().split()[0]
+
+
+def require_solver(folder, name, expected):
+    used = solver(pathlib.Path(folder) / f"{name}.log")
+    if used != expected:
+        raise spice.SimulationError(f"{folder / name}.sp ran on {used}, not {expected}")
 
 
 def run_line(env, band, code, name, periods, kicks=None, extra=(), step=STEP):
@@ -106,15 +135,13 @@ def run_line(env, band, code, name, periods, kicks=None, extra=(), step=STEP):
     line_path = line_copy(folder, kicks or {})
     text, vectors = line_deck(env, band, code, line_path, periods, extra, step)
     spice.run(text, folder, "line")
+    require_solver(folder, "line", "KLU")
     return measure.read_wrdata(folder / "waves.txt", vectors)
 
 
 def edge_chain(waves, vdd, period_index):
-    """Times of one clock edge through the line, launched by the source in period_index.
-
-    Returns the differential crossing of every unit output, the rise and fall of every
-    single-ended output, and the rising edge of every tap, each the first after the one before.
-    """
+    """Times of the edge that the source launches in a period: each unit's differential crossing
+    and each tap's rise, every one the first after the one before."""
     t = waves["v(t0)"][0]
     start = source_edge(period_index)
     t0 = measure.crossings(*waves["v(t0)"], vdd / 2, "rise")
@@ -142,7 +169,7 @@ def edge_chain(waves, vdd, period_index):
 
 
 def transition(waves, node, centre, vdd):
-    """10 % and 90 % instants of a single-ended output's transition nearest to centre."""
+    """10 % and 90 % instants of a unit output's transition nearest to centre."""
     t, v = waves[f"v(xline.{node})"]
     level = {}
     for name, fraction in (("a", 0.1), ("b", 0.9)):
@@ -154,13 +181,10 @@ def transition(waves, node, centre, vdd):
 
 
 def kick_windows(waves, vdd, period_index):
-    """Kick instants a node, relative to the source edge.
+    """Kick instants of every unit output relative to the source edge, and its 50 % instant.
 
-    A charge counts from before a node starts to move, while the device that holds it decays it,
-    until the output that it drives has switched. The window runs from one and a half transitions
-    before the node's 10 % point to the 90 % point of the next unit's opposite output (for unit 8,
-    of tap 8) or half a transition after its own, whichever is later. Returns the windows and each
-    node's 50 % instant.
+    The device that holds a node at its rail decays a charge for some 100 ps, so a kick counts
+    from well before the node moves until the output that it drives has switched.
     """
     chain = edge_chain(waves, vdd, period_index)
     reference = source_edge(period_index)
@@ -168,8 +192,7 @@ def kick_windows(waves, vdd, period_index):
     for k in range(1, UNITS + 1):
         for side in "pn":
             spans[f"{side}{k}"] = transition(waves, f"{side}{k}", chain[f"c{k}"], vdd)
-    t8 = waves["v(t8)"]
-    tap_end = measure.crossings(*t8, 0.9 * vdd, "rise")
+    tap_end = measure.crossings(*waves["v(t8)"], 0.9 * vdd, "rise")
     tap_end = tap_end[tap_end > chain["t8"]][0]
     windows = {}
     middles = {}
@@ -183,21 +206,33 @@ def kick_windows(waves, vdd, period_index):
 
 
 def kick_plan():
-    """Kicked periods as (group, side, instant index); a check on unit 3 at one and two charges follows."""
+    """Kicked periods as (group, side, instant index)."""
     return [(group, side, j) for side in "pn" for group in range(len(GROUPS)) for j in range(INSTANTS)]
 
 
-def kick_sources(windows, middles, plan, sign):
+def check_instant(windows, middles):
+    """Instant index nearest to the middle of unit 3's rising output, where the check kicks go."""
+    return int(np.argmin(np.abs(windows["p3"] - middles["p3"])))
+
+
+def kick_sources(windows, plan, check, sign):
     kicks = {}
     for number, (group, side, j) in enumerate(plan):
         period_index = SETTLE_PERIODS + number
         for unit in GROUPS[group]:
             node = f"{side}{unit}"
             kicks.setdefault(node, []).append((source_edge(period_index) + windows[node][j], sign * CHARGE))
-    check = SETTLE_PERIODS + len(plan)
+
+    # check kicks on unit 3 at one and two charges
+    first = SETTLE_PERIODS + len(plan)
     for offset, scale in ((0, 1), (1, 2)):
-        kicks.setdefault("p3", []).append((source_edge(check + offset) + middles["p3"], sign * scale * CHARGE))
+        kicks.setdefault("p3", []).append((source_edge(first + offset) + windows["p3"][check],
+                                           sign * scale * CHARGE))
     return kicks
+
+
+def kick_count(plan):
+    return sum(len(GROUPS[group]) for group, _, _ in plan) + 2
 
 
 def tap_times(waves, vdd, periods):
@@ -205,12 +240,12 @@ def tap_times(waves, vdd, periods):
 
 
 def kick_instants(windows, plan):
-    """Absolute instant of every kick a node, in the order of its window."""
-    instants = {node: np.zeros(INSTANTS) for node in windows}
+    """Absolute instant of every kick on a kicked node, in window order."""
+    instants = {}
     for number, (group, side, j) in enumerate(plan):
         for unit in GROUPS[group]:
             node = f"{side}{unit}"
-            instants[node][j] = source_edge(SETTLE_PERIODS + number) + windows[node][j]
+            instants.setdefault(node, np.zeros(INSTANTS))[j] = source_edge(SETTLE_PERIODS + number) + windows[node][j]
     return instants
 
 
@@ -219,28 +254,32 @@ def read_tap(unit):
     return min(UNITS, unit + 2 + unit % 2)
 
 
-def sensitivities(windows, plan, plus, minus):
-    """h(tau) of the last tap a node (s/C), the linearity and propagation checks."""
+def sensitivities(plan, check, plus, minus):
+    """h(tau) of the last tap for each kicked node (s/C), and the check kicks' figures: the
+    linearity error, tap 8 against the read tap for unit 3, and unit 3 against its stand-in."""
     shifts = {key: measure.kick_sensitivity([edge[key] for edge in plus], [edge[key] for edge in minus], CHARGE)
               for key in [f"t{k}" for k in range(9)]}
-    table = {node: np.zeros(INSTANTS) for node in windows}
+    table = {}
     for number, (group, side, j) in enumerate(plan):
         before = 0.0
         for unit in GROUPS[group]:
             after = shifts[f"t{read_tap(unit)}"][number]
-            table[f"{side}{unit}"][j] = after - before
+            table.setdefault(f"{side}{unit}", np.zeros(INSTANTS))[j] = after - before
             before = after
-    check = len(plan)
-    single, double = shifts["t8"][check], shifts["t8"][check + 1]
+
+    first = len(plan)
+    single, double = shifts["t8"][first], shifts["t8"][first + 1]
     if single == 0:
         raise RuntimeError("the check kick on unit 3 moves the last tap by nothing")
     linearity = double / (2 * single) - 1
-    propagation = shifts["t8"][check] / shifts[f"t{read_tap(3)}"][check]
-    return table, linearity, propagation
+    propagation = single / shifts[f"t{read_tap(3)}"][first]
+    reference = table.get(f"p{STAND_IN.get(3, 3)}")
+    stand_in = single / reference[check] if reference is not None else float("nan")
+    return table, linearity, propagation, stand_in
 
 
 def bias_points(plus, minus, instants):
-    """Node voltages at each kick, the mean of the two kicked runs, so the kick itself cancels."""
+    """Node voltages at each kick, the mean of the two kicked runs, so that the kick cancels."""
     def value(node, at):
         return 0.5 * (np.interp(at, *plus[node]) + np.interp(at, *minus[node]))
     points = {}
@@ -255,9 +294,9 @@ def bias_points(plus, minus, instants):
     return points
 
 
-def unit_noise(env, code, points):
-    """.noise of one unit pinned at each bias point: each device's current into the kicked node."""
-    folder = env["dir"] / "unit_noise"
+def unit_noise(env, code, points, name):
+    """Each device's noise current into the kicked node, one unit pinned at each bias point."""
+    folder = env["dir"] / name
     vdd = env["vdd"]
     lines = ["delay unit pinned at the edge's bias points",
              f".include {env['header']}", f".include {env['netlist']}",
@@ -268,6 +307,7 @@ def unit_noise(env, code, points):
               f"lpinp pinp outp {PIN_HENRY:g}", f"lpinn pinn outn {PIN_HENRY:g}",
               "xu inp inn outp outn c0 c1 c2 c3 c4 c5 c6 vbn vbp vdd 0 delay_unit",
               "iap 0 outp dc 0 ac 1", "ian 0 outn dc 0 ac 1",
+              # sparse solver, because KLU gives wrong .noise results here
               ".options klu=0", ".control", "set num_threads=1", "set filetype=ascii"]
     names = []
     for node, rows in sorted(points.items()):
@@ -281,12 +321,13 @@ def unit_noise(env, code, points):
             names.append((node, j))
     lines += [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "unit_noise")
+    require_solver(folder, "unit_noise", "SPARSE")
     return {key: device_spectra(measure.read_ascii_raw(folder / f"{key[0]}_{key[1]}.raw"), "xu")
             for key in names}
 
 
 def device_spectra(vectors, instance, gain=None):
-    """Thermal and flicker density of each device of an instance, (A^2/Hz or V^2/Hz, one-sided).
+    """Thermal and flicker density of each device of an instance, one-sided.
 
     With gain None, output densities are referred to the input current by inoise over onoise.
     """
@@ -296,7 +337,8 @@ def device_spectra(vectors, instance, gain=None):
         if "inoise_spectrum" not in vectors or "onoise_spectrum" not in vectors:
             raise ValueError("no inoise or onoise spectrum in the noise file")
         gain = vectors["inoise_spectrum"] / vectors["onoise_spectrum"]
-    # a device's total is a vector whose name does not extend another's; its parts do (.id, .1overf)
+
+    # a device's total is the vector whose name no other extends, and its parts (.id, .1overf) extend it
     prefix = f".{instance}."
     names = {name for name in vectors if name.startswith("onoise.") and prefix in name}
     squares = {}
@@ -337,26 +379,22 @@ def device_kinds(netlist, cell="delay_unit"):
 
 
 def own_variances(windows, table, spectra, kinds):
-    """Variance of the last tap a unit, kind and mechanism, from its own devices."""
+    """Variance of the last tap for each kicked unit, device kind and mechanism."""
     result = {}
-    for node, offsets in windows.items():
+    for node, h in table.items():
         unit = int(node[1:])
-        h = table[node]
-        frequency = spectra[(node, 0)][0]
-        devices = spectra[(node, 0)][1].keys()
+        offsets = windows[node]
+        frequency, devices = spectra[(node, 0)]
         for device in devices:
-            kind = kinds.get(device, "bank")
             thermal = []
             flicker = []
             for j in range(INSTANTS):
                 grid, parts = spectra[(node, j)]
                 if not np.allclose(grid, frequency):
                     raise ValueError("noise runs differ in frequency grid")
-                upper = grid >= 1e6
-                thermal.append(float(np.median(parts[device]["thermal"][upper])))
+                thermal.append(float(np.median(parts[device]["thermal"][grid >= 1e6])))
                 flicker.append(parts[device]["flicker"])
-            key = (unit, kind)
-            entry = result.setdefault(key, {"thermal": 0.0, "flicker": 0.0})
+            entry = result.setdefault((unit, kinds.get(device, "bank")), {"thermal": 0.0, "flicker": 0.0})
             entry["thermal"] += measure.white_variance(offsets, h, thermal)
             entry["flicker"] += measure.coloured_variance(frequency, offsets, h, np.array(flicker), LOW, HIGH)
     return result
@@ -374,6 +412,7 @@ def bias_noise(env, band, code):
         lines += [f"noise v({node}) ia{node} {NOISE_SWEEP}", "setplot noise1", f"write {node}.raw", "destroy all"]
     lines += [".endc", ".end"]
     spice.run("\n".join(lines) + "\n", folder, "bias_noise")
+    require_solver(folder, "bias_noise", "SPARSE")
     result = {}
     for node in ("vbn", "vbp"):
         vectors = measure.read_ascii_raw(folder / f"{node}.raw")
@@ -381,15 +420,14 @@ def bias_noise(env, band, code):
     return result
 
 
-def bias_sensitivity(env, band, code):
-    """Unit delays' sensitivity to vbn and vbp (s/V), from DC offsets held from the operating point."""
-    runs = {"base": [], "vbn": [f"ioffset 0 vbn dc {OFFSET_CURRENT:g}"],
+def offset_runs():
+    return {"base": [], "vbn": [f"ioffset 0 vbn dc {OFFSET_CURRENT:g}"],
             "vbp": [f"ioffset 0 vbp dc {OFFSET_CURRENT:g}"]}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        futures = {name: pool.submit(run_line, env, band, code, f"offset_{name}", PILOT_PERIODS, None, extra)
-                   for name, extra in runs.items()}
-        waves = {name: future.result() for name, future in futures.items()}
-    vdd = env["vdd"]
+
+
+def bias_gains(waves, vdd):
+    """Each unit's delay against vbn and vbp (s/V), by a 2 by 2 solution over the offset runs,
+    and the offsets' moves of the two nodes."""
     last = PILOT_PERIODS - 1
     begin, end = source_edge(last), source_edge(last + 1)
     summary = {}
@@ -407,12 +445,15 @@ def bias_sensitivity(env, band, code):
     if abs(np.linalg.det(moves)) < 1e-12:
         raise RuntimeError(f"the offsets do not move vbn and vbp apart: {moves}")
     gains = np.linalg.solve(moves, shifts)
-    return gains[0], gains[1], waves["base"], moves
+    return gains[0], gains[1], moves
 
 
 def common_variances(bias, gain_n, gain_p):
-    """Per-unit rms of the bias generator's noise at the last tap, a mechanism: every unit's share of
-    one device's noise adds in amplitude, and vbn's and vbp's parts of it are taken in phase."""
+    """Each unit's variance from the bias generator's noise, a mechanism.
+
+    A device's noise on vbn and on vbp are taken in phase, and every unit's share of it adds in
+    amplitude in combine_jitter.
+    """
     frequency, devices_n = bias["vbn"]
     _, devices_p = bias["vbp"]
     result = {}
@@ -427,24 +468,26 @@ def common_variances(bias, gain_n, gain_p):
     return result, frequency
 
 
-def density_table(env, own, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds):
-    """Phase noise density a source class on the .noise grid, written for the figure."""
+def density_table(path, own, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds):
+    """Phase noise density of each source class on the .noise grid (s^2/Hz), written for the figure."""
     rows = {}
     nyquist = FREQUENCY / 2
     for (unit, kind), parts in own.items():
         rows.setdefault(f"{kind} thermal", np.zeros_like(frequency))
-        rows[f"{kind} thermal"] += parts["thermal"] / (nyquist - LOW)
-    for node, offsets in windows.items():
+        rows[f"{kind} thermal"] += len(represented(unit)) * parts["thermal"] / (nyquist - LOW)
+    for node, h in table.items():
+        offsets = windows[node]
         weights = measure.instant_weights(offsets)
         for device in spectra[(node, 0)][1]:
             amplitude = np.zeros_like(frequency, dtype=complex)
             for j in range(INSTANTS):
                 parts = spectra[(node, j)][1][device]
-                amplitude += weights[j] * table[node][j] * np.sqrt(parts["flicker"]) \
+                amplitude += weights[j] * h[j] * np.sqrt(parts["flicker"]) \
                     * np.exp(-2j * np.pi * frequency * (offsets[j] - offsets[0]))
             key = f"{kinds.get(device, 'bank')} flicker"
             rows.setdefault(key, np.zeros_like(frequency))
-            rows[key] += np.abs(amplitude) ** 2
+            rows[key] += len(represented(int(node[1:]))) * np.abs(amplitude) ** 2
+
     _, devices_n = bias["vbn"]
     _, devices_p = bias["vbp"]
     for mechanism in MECHANISMS:
@@ -454,7 +497,7 @@ def density_table(env, own, frequency, bias, gain_n, gain_p, windows, table, spe
             amplitude = amplitude + np.sum(np.abs(gain_p)) * np.sqrt(devices_p[device][mechanism])
             total += amplitude ** 2
         rows[f"bias_gen {mechanism}"] = total
-    path = env["dir"] / "jitter_density.csv"
+
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
         names = sorted(rows)
@@ -462,51 +505,73 @@ def density_table(env, own, frequency, bias, gain_n, gain_p, windows, table, spe
         for index, f in enumerate(frequency):
             if LOW * 0.999 <= f <= HIGH * 1.05:
                 writer.writerow([f"{f:.6e}"] + [f"{rows[name][index]:.6e}" for name in names])
-    return path
+
+
+def processor_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
-    wall = time.time()
+    started = time.time()
     env = spice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
+    if set(STAND_IN) & set(kicked_units()) or any(unit not in kicked_units() for unit in STAND_IN.values()):
+        raise ValueError("a stand-in unit must be kicked and a kicked unit needs none")
 
-    band, code, _, bracketed, _ = loop.lock_point(env)
-    lock_wall = time.time() - wall
+    point = lock_search.search(env)
+    band, code = point.band, point.code
+    lock_wall = time.time() - started
+    lock_cpu = processor_seconds()
 
-    # pilot and bias offsets side by side; the pilot is the offsets' base run
-    gain_n, gain_p, pilot, moves = bias_sensitivity(env, band, code)
-    windows, middles, chain = kick_windows(pilot, vdd, PILOT_PERIODS - 1)
+    # bias offsets, kicked runs and noise, two decks at a time
     plan = kick_plan()
-
-    # the two kicked runs and the bias generator's noise side by side
     periods = SETTLE_PERIODS + len(plan) + 2
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        runs = {}
-        for name, sign in (("plus", 1), ("minus", -1)):
-            kicks = kick_sources(windows, middles, plan, sign)
-            runs[name] = pool.submit(run_line, env, band, code, f"kick_{name}", periods, kicks, (), KICK_STEP)
-        noise_future = pool.submit(bias_noise, env, band, code)
-        plus_waves, minus_waves = runs["plus"].result(), runs["minus"].result()
-        bias = noise_future.result()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        offsets = {name: pool.submit(run_line, env, band, code, f"offset_{name}", PILOT_PERIODS, None, extra)
+                   for name, extra in offset_runs().items() if name != "vbp"}
+        pilot = offsets["base"].result()
+        windows, middles, chain = kick_windows(pilot, vdd, PILOT_PERIODS - 1)
+        check = check_instant(windows, middles)
+
+        kick_started = time.time()
+        kicked = {name: pool.submit(run_line, env, band, code, f"kick_{name}", periods,
+                                    kick_sources(windows, plan, check, sign), (), KICK_STEP)
+                  for name, sign in (("plus", 1), ("minus", -1))}
+        offsets["vbp"] = pool.submit(run_line, env, band, code, "offset_vbp", PILOT_PERIODS, None,
+                                     offset_runs()["vbp"])
+        bias_future = pool.submit(bias_noise, env, band, code)
+        plus_waves, minus_waves = kicked["plus"].result(), kicked["minus"].result()
+        kick_wall = time.time() - kick_started
+
+        points = bias_points(plus_waves, minus_waves, kick_instants(windows, plan))
+        noise = [pool.submit(unit_noise, env, code, {node: rows for node, rows in points.items() if node[0] == side},
+                             f"unit_noise_{side}") for side in "pn"]
+        offset_waves = {name: future.result() for name, future in offsets.items()}
+        bias = bias_future.result()
+        spectra = {**noise[0].result(), **noise[1].result()}
+
+    # sensitivities and checks
     plus = tap_times(plus_waves, vdd, periods)
     minus = tap_times(minus_waves, vdd, periods)
-    table, linearity, propagation = sensitivities(windows, plan, plus, minus)
+    table, linearity, propagation, stand_in = sensitivities(plan, check, plus, minus)
     quiet_plus = edge_chain(plus_waves, vdd, SETTLE_PERIODS - 1)
     quiet_minus = edge_chain(minus_waves, vdd, SETTLE_PERIODS - 1)
     floor = max(abs(quiet_plus[f"t{k}"] - quiet_minus[f"t{k}"]) for k in range(9))
     if abs(linearity) > LINEARITY_LIMIT:
         raise RuntimeError(f"kick response not linear: twice the charge gives {1 + linearity:.3f} times the shift")
+    if STAND_IN and not abs(stand_in - 1) <= STAND_IN_LIMIT:
+        raise RuntimeError(f"unit 3 is {stand_in:.3f} times as sensitive as unit {STAND_IN[3]}, which stands in for it")
+    gain_n, gain_p, moves = bias_gains(offset_waves, vdd)
 
-    # sources at the bias points of each node's kicked edge
-    points = bias_points(plus_waves, minus_waves, kick_instants(windows, plan))
-    spectra = unit_noise(env, code, points)
+    # own and common parts
     kinds = device_kinds(env["netlist"])
     own = own_variances(windows, table, spectra, kinds)
     common, frequency = common_variances(bias, gain_n, gain_p)
-
-    own_units = [np.sqrt(sum(sum(parts.values()) for (unit, _), parts in own.items() if unit == k))
-                 for k in range(1, UNITS + 1)]
+    kicked_own = {unit: np.sqrt(sum(sum(parts.values()) for (k, _), parts in own.items() if k == unit))
+                  for unit in kicked_units()}
+    own_units = [kicked_own[STAND_IN.get(k, k)] for k in range(1, UNITS + 1)]
     common_units = [np.sqrt(sum(common[(k, mechanism)] for mechanism in MECHANISMS)) for k in range(1, UNITS + 1)]
     total, own_total, common_total = measure.combine_jitter(own_units, common_units)
 
@@ -514,25 +579,31 @@ def main():
     shares = {}
     for (unit, kind), parts in own.items():
         for mechanism, variance in parts.items():
-            shares[f"{kind}_{mechanism}"] = shares.get(f"{kind}_{mechanism}", 0.0) + variance
+            key = f"{kind}_{mechanism}"
+            shares[key] = shares.get(key, 0.0) + len(represented(unit)) * variance
     common_split = {mechanism: sum(common[(k, mechanism)] for k in range(1, UNITS + 1)) for mechanism in MECHANISMS}
     for mechanism in MECHANISMS:
         shares[f"bias_gen_{mechanism}"] = common_total ** 2 * common_split[mechanism] / sum(common_split.values())
-    density_table(env, own, frequency, bias, gain_n, gain_p, windows, table, spectra, kinds)
+    density_table(env["dir"] / "jitter_density.csv", own, frequency, bias, gain_n, gain_p, windows, table, spectra,
+                  kinds)
 
     line_delay = chain["t8"] - chain["t0"]
     print("# source: schematic; estimate from simulated sensitivities (charge kicks, bias offsets) and "
           ".noise device densities, 10 kHz to 250 MHz; no run here has random jitter")
+    print(f"# kicked units {', '.join(map(str, kicked_units()))}; "
+          + "; ".join(f"unit {k} takes unit {unit}" for k, unit in sorted(STAND_IN.items())))
     print(f"band = {band}")
     print(f"code = {code}")
-    print(f"period_in_reach = {int(bracketed)}")
+    print(f"period_in_reach = {int(point.bracketed)}")
     print(f"line_delay_running_ps = {line_delay * 1e12:.1f}")
-    if not bracketed:
+    if not point.bracketed:
         print(f"# no code of band {band} brings the line to one period; the figures are at code {code}, "
               f"whose running delay is {line_delay * 1e12:.0f} ps against {PERIOD * 1e12:.0f} ps")
     print(f"last_tap_rms_ps = {total * 1e12:.3f}")
     print(f"own_rms_ps = {own_total * 1e12:.3f}")
     print(f"common_rms_ps = {common_total * 1e12:.3f}")
+    for unit in kicked_units():
+        print(f"own_unit{unit}_rms_ps = {kicked_own[unit] * 1e12:.4f}")
     print(f"own_unit_max_rms_ps = {max(own_units) * 1e12:.3f}")
     print(f"common_unit_max_rms_ps = {max(common_units) * 1e12:.4f}")
     for name in sorted(shares):
@@ -542,17 +613,22 @@ def main():
     print(f"vbn_offset_mv = {moves[0][0] * 1e3:.2f}")
     print(f"vbp_offset_mv = {moves[1][1] * 1e3:.2f}")
     print(f"kick_charge_fc = {CHARGE * 1e15:.2f}")
-    print(f"kicks = {sum(len(GROUPS[group]) for group, _, _ in plan) + 2}")
+    print(f"kicks = {kick_count(plan)}")
     print(f"kicked_periods = {len(plan) + 2}")
     print(f"kick_linearity_error_pct = {100 * linearity:.2f}")
     print(f"kick_propagation_ratio = {propagation:.4f}")
+    if STAND_IN:
+        print(f"stand_in_ratio = {stand_in:.4f}")
     print(f"unkicked_edge_difference_fs = {floor * 1e15:.2f}")
     peak = max(np.max(np.abs(h)) for h in table.values())
     print(f"kick_peak_sensitivity_ps_per_fc = {peak * 1e12 * 1e-15:.4f}")
     edge = max(max(abs(h[0]), abs(h[-1])) / max(np.max(np.abs(h)), 1e-30) for h in table.values())
     print(f"kick_window_edge_ratio = {edge:.3f}")
     print(f"wall_lock_s = {lock_wall:.0f}")
-    print(f"wall_s = {time.time() - wall:.0f}")
+    print(f"wall_kicked_runs_s = {kick_wall:.0f}")
+    print(f"wall_s = {time.time() - started:.0f}")
+    print(f"cpu_lock_s = {lock_cpu:.0f}")
+    print(f"cpu_s = {processor_seconds():.0f}")
     return 0
 
 

@@ -236,3 +236,93 @@ def test_device_kinds_needs_the_cell(tmp_path):
     path.write_text((CASES / "unit_for_kinds.spice").read_text().replace("delay_unit", "other_unit"))
     with pytest.raises(ValueError):
         jitter.device_kinds(path)
+
+
+# kick plan and stand-ins
+
+def test_kick_count_within_the_method():
+    import jitter
+    assert 20 <= jitter.kick_count(jitter.kick_plan()) <= 50
+    assert jitter.kick_count(jitter.kick_plan()) == 2 * len(jitter.kick_plan()) + 2
+
+
+def test_every_unit_kicked_or_stood_in_for_once():
+    import jitter
+    units = sorted(k for unit in jitter.kicked_units() for k in jitter.represented(unit))
+    assert units == list(range(1, jitter.UNITS + 1))
+    assert jitter.represented(4) == [2, 4, 6]
+    assert jitter.represented(5) == [3, 5, 7]
+    assert jitter.represented(1) == [1]
+
+
+def kicked_edges(plan, table, check_shift, propagation):
+    """Tap times of the +q and -q runs for known sensitivities (s/C) of every kicked node."""
+    import jitter
+    plus, minus = [], []
+    for number, (group, side, j) in enumerate(plan):
+        shift = np.zeros(9)
+        for unit in jitter.GROUPS[group]:
+            shift[unit:] += table[f"{side}{unit}"][j] * FC
+        plus.append({f"t{k}": 1e-9 + shift[k] for k in range(9)})
+        minus.append({f"t{k}": 1e-9 - shift[k] for k in range(9)})
+    for scale, linear in ((1, 1.0), (2, 1.04)):
+        shift = np.zeros(9)
+        shift[3:] = scale * linear * check_shift * FC
+        shift[8] = shift[6] * propagation
+        plus.append({f"t{k}": 2e-9 + shift[k] for k in range(9)})
+        minus.append({f"t{k}": 2e-9 - shift[k] for k in range(9)})
+    return plus, minus
+
+
+def test_sensitivities_recover_each_unit_of_a_period():
+    import jitter
+    plan = jitter.kick_plan()
+    rng = np.random.default_rng(1)
+    table = {f"{side}{unit}": rng.uniform(-3e3, -1e3, jitter.INSTANTS)
+             for side in "pn" for unit in jitter.kicked_units()}
+    plus, minus = kicked_edges(plan, table, -2.2e3, 1.01)
+    found, linearity, propagation, stand_in = jitter.sensitivities(plan, 2, plus, minus)
+    assert sorted(found) == sorted(table)
+    for node in table:
+        assert found[node] == pytest.approx(table[node], rel=1e-6)
+    assert linearity == pytest.approx(0.04, rel=1e-6)
+    assert propagation == pytest.approx(1.01, rel=1e-6)
+    assert stand_in == pytest.approx(-2.2e3 * 1.01 / table["p5"][2], rel=1e-6)
+
+
+def test_sensitivities_keep_the_first_and_second_unit_apart():
+    import jitter
+    plan = jitter.kick_plan()
+    table = {f"{side}{unit}": np.full(jitter.INSTANTS, -1e3 * unit) for side in "pn" for unit in jitter.kicked_units()}
+    found, _, _, _ = jitter.sensitivities(plan, 0, *kicked_edges(plan, table, -1e3, 1.0))
+    assert found["p1"][0] == pytest.approx(-1e3)
+    assert found["p5"][0] == pytest.approx(-5e3)
+    assert found["n8"][0] == pytest.approx(-8e3)
+
+
+def test_sensitivities_refuse_unequal_runs():
+    import jitter
+    plan = jitter.kick_plan()
+    table = {f"{side}{unit}": np.full(jitter.INSTANTS, -1e3) for side in "pn" for unit in jitter.kicked_units()}
+    plus, minus = kicked_edges(plan, table, -1e3, 1.0)
+    with pytest.raises(ValueError):
+        jitter.sensitivities(plan, 0, plus, minus[:-1])
+
+
+# solver named in an ngspice log
+
+def test_solver_read_from_the_log():
+    import jitter
+    assert jitter.solver(CASES / "ngspice_klu.txt") == "KLU"
+    assert jitter.solver(CASES / "ngspice_sparse.txt") == "SPARSE"
+
+
+def test_solver_needs_exactly_one(tmp_path):
+    import jitter
+    both = tmp_path / "both.txt"
+    both.write_text((CASES / "ngspice_klu.txt").read_text() + (CASES / "ngspice_sparse.txt").read_text())
+    none = tmp_path / "none.txt"
+    none.write_text((CASES / "ngspice_klu.txt").read_text().replace("Using KLU", "Using"))
+    for path in (both, none, tmp_path / "missing.txt"):
+        with pytest.raises(ValueError):
+            jitter.solver(path)

@@ -63,12 +63,13 @@ JOBS ?= $(shell nproc)
 mismatch: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
 
-# the model and jitter benches, outside CI (signoff/pending says why)
+# the model bench, outside CI (signoff/pending says why)
 model: setup
 	$(SIGNOFF) sim bench/long.toml model --corner $(CORNER)
 
+# row jitter is judged at ss_hot alone
 jitter: setup
-	$(SIGNOFF) sim bench/long.toml jitter --corner ss_hot
+	$(SIGNOFF) sim $(CONFIG) jitter --corner ss_hot
 
 mismatch-200: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""First-edge decisions of the four detectors on the transistor detection path."""
-
 import pathlib
 import sys
 
@@ -124,7 +122,7 @@ def calibration_deck(env):
         # the tap buffers of tap 0 and tap k are alike and equally loaded, so their loads are left
         # out: they cancel in the delay and do not reach the units
         saved += [f"v(t{index}_{k})" for k in range(9)]
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
               "wrdata calibration.txt " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines), saved, launch
@@ -210,7 +208,7 @@ def round_deck(env, step):
     # that is still on its way when the real launch comes. Both masters start cleared (the clock
     # is low, so the slaves pass them), so the line starts empty and every gate and pd reset.
     lines += [".ic v(xdetection.xsl.m)=0 v(xdetection.xsa.m)=0"]
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(saved), f"tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}",
               "wrdata round.txt " + " ".join(saved), ".endc", ".end"]
     times = {"period": period, "request_rise": request_rise, "read": read, "stop": stop}

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Closed loop on the transistor detection path at 1000 and 300 MHz with the frequency monitor opened."""
-
 import concurrent.futures
 import os
 import pathlib

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Band and code sweep of one delay line at the sign-off corner.
-
-Run from the project root with the SIGNOFF_* variables set. Every deck and
-waveform goes to $SIGNOFF_DIR, and the figures go to stdout as ``name = value``.
-Delays are tap 0 to tap 8 rising edges at the tap buffer outputs, with the
-line running on a continuous clock (250 MHz for the band sweeps, 400, 500 and 600 MHz
-for the runs at one code).
-"""
-
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -108,7 +99,7 @@ def deck(env, band, codes, loaded, clock, extra_time=0.0):
         *code_sources(codes, start, slot, vdd),
         f"xline ck launch 0 b0 b1 b2 b3 b4 b5 b6 vbn vbp {taps} vdd_in vdd_unit vdd_tap 0 line",
         *[f"xload{k} t{k} vdd_det vdd_lane 0 tap_load" for k in loaded],
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

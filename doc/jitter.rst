@@ -1,28 +1,26 @@
 jitter
 ======
 
-The bench runs outside CI from ``bench/long.toml`` (``make jitter``), because on this machine it takes longer than its time budget beside the other benches.
-
 The random jitter that the replica line adds between tap 0 and tap 8 is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in transient, so no simulated waveform carries
-random jitter. The bench instead measures how far the last tap's rising edge moves for a known
-charge put on each node at each instant of the edge, measures each device's noise current at the
-bias points of those instants with ``.noise``, and combines the two. Every figure on this page is
-such an estimate, from the schematic.
+random jitter. ``bench/jitter.py`` instead measures how far the last tap's rising edge moves for a
+known charge put on a unit output at a known instant of the edge, finds each device's noise current
+at the bias points of those instants with ``.noise``, and combines the two. Every figure on this page
+is such an estimate, from the schematic.
 
 Line and operating point
 ------------------------
 
-``bench/jitter.py`` runs a whole replica line (``netlist/line.spice``: input stage with ``once``
-low, eight units, a tap buffer on every tap, a tap load on taps 0 and 8) behind the reference
-buffer on a 500 MHz clock from a 50 ohm source, biased by ``cells/bias_gen.spice``. The band and
-code are the corner's lock point, found by the loop's first-edge rule (``lock_point`` of the loop
-bench). Where no code of the chosen band reaches one period, that rule returns the code nearest to
-it, and the bench prints the line's running delay beside the figure.
+The bench runs a whole replica line (``netlist/line.spice``: input stage with ``once`` low, eight
+units and the dummy unit, a tap buffer on every tap, a tap load on taps 0 and 8) behind the
+reference buffer on a 500 MHz clock from a 50 ohm source, biased by ``cells/bias_gen.spice``. The
+band and code are the corner's lock point, found by the loop's first-edge rule through
+``lock_search.search``. Where no code of the chosen band reaches one period, the rule returns the
+code nearest to it, and the bench prints the line's running delay beside the figure.
 
-Row ``jitter`` names ss_hot alone, and ``signoff`` runs the bench only there: ``signoff sim`` of
-the bench without a corner makes one run, at ss_hot. Given ``--corner tt``, ``signoff sim`` runs
-the bench at tt as well and prints the row as met or not there.
+Row ``jitter`` names ss_hot alone, and ``signoff`` runs the bench only there. The bench is part of
+``signoff/rubato.toml``, so CI runs it, and ``make jitter`` runs it alone
+(``signoff sim signoff/rubato.toml jitter --corner ss_hot``).
 
 Sensitivity to charge
 ---------------------
@@ -39,45 +37,60 @@ even-order part of the response cancels. The sensitivity of tap k to a kick at i
 The line is two single-ended chains that cross at every unit (``outp`` follows ``inn`` of the unit
 before), and a tap buffer weighs its two inputs unequally. At an even tap each chain drives the
 same input as at tap 8, so a shift is read there. Each kicked period carries the same node
-(``outp`` or ``outn``) of two units four apart (1 and 5, 2 and 6, 3 and 7, or 4 and 8), at the
-same place in each unit's transition. The first unit's shift is read at the first even tap at
-least two units later (tap 4 or 6), which the second unit's kick does not reach, and the second
-unit's shift is tap 8 less that. A shift once made travels along its chain unchanged, which a
-check kick on unit 3 shows (tap 8 against tap 6).
+(``outp`` or ``outn``) of two units four apart, units 1 and 5 or units 4 and 8, at the same place in
+each unit's transition. The first unit's shift is read at tap 4 or 6, which the second unit's kick
+does not reach, and the second unit's shift is tap 8 less that.
 
 A kick counts before the node moves, while the device that holds it at its rail removes the
 charge, and until the output that the node drives has switched. The kicks therefore span from one
 and a half transitions before the node's 10 % point to the 90 % point of the next unit's opposite
 output (tap 8 for unit 8), or half a transition past the node's own 90 % point if that is later,
-at six instants. 48 kicked periods give the sensitivity of all sixteen outputs. A final pair of
-periods kicks unit 3's ``outp`` at its 50 % point with q and 2q, and the bench fails when the two
-shifts differ from a ratio of two by more than 10 %.
+at six instants. 24 kicked periods with 48 kicks give the sensitivity of the eight outputs of
+units 1, 4, 5 and 8.
+
+Units 2 to 7 see the same input edge and drive the same load, so the interior units that are not
+kicked take the tables of a kicked interior unit of the same parity:
+
+======  ===============
+unit    takes unit
+======  ===============
+2, 6    4
+3, 7    5
+======  ===============
+
+The parity must match because an odd unit's chain reaches tap 8 through the other input of tap
+buffer 8 than an even unit's (failure notes). Unit 1 (driven by the input stage) and unit 8
+(driving the dummy unit) are always kicked.
+
+Two final periods kick unit 3's ``outp`` with q and 2q at the instant of its window nearest to its
+50 % point. The bench fails when the two shifts differ from a ratio of two by more than 10 %, or when
+unit 3's sensitivity there differs by more than 10 % from unit 5's at the same instant of its own
+window (``stand_in_ratio``). The bench makes 50 kicks in 26 kicked periods.
 
 Sensitivity to the bias
 -----------------------
 
-A charge on ``vbn`` or ``vbp`` decays with the bias node's time constant, which a filtered bias
-makes far longer than a period, so one kicked period cannot hold its effect, and the bias
-sensitivity is taken static instead. A DC current of 5 uA into ``vbn`` and, in a second run,
-into ``vbp`` moves it from the operating point on (at ss_hot by 31 mV and 20 mV). The change of
-every unit's delay against the change of the mean ``vbn`` and ``vbp`` over the last period gives,
-by a 2 by 2 solution, :math:`G_{n,k}` and :math:`G_{p,k}` (s/V) for unit k. These are secants over
-steps of a few per cent of the starving devices' overdrive, so they may differ from the slopes
-at the operating point by a few per cent. Raising ``vbn`` or lowering ``vbp`` speeds every unit at
-every instant of its edge, so the response to a bias voltage at any frequency is at most the
-static one, which the estimate uses up to 250 MHz.
+A charge on ``vbn`` or ``vbp`` decays with the bias node's time constant, which the filter makes far
+longer than a period, so one kicked period cannot hold its effect, and the bias sensitivity is
+taken static instead. A DC current of 5 uA into ``vbn`` and, in a second run, into ``vbp`` moves it
+from the operating point. The change of every unit's delay against the change of the mean ``vbn``
+and ``vbp`` over the last period gives, by a 2 by 2 solution, :math:`G_{n,k}` and :math:`G_{p,k}`
+(s/V) for unit k. These are secants over steps of a few per cent of the starving devices'
+overdrive, so they may differ from the slopes at the operating point by a few per cent. Raising
+``vbn`` or lowering ``vbp`` speeds every unit at every instant of its edge, so the response to a
+bias voltage at any frequency is at most the static one, which the estimate uses up to 250 MHz.
 
 Sources
 -------
 
-Each kicked instant has a bias point: the voltages of the unit's inputs, outputs, ``vbn`` and
+Each kicked instant has a bias point, the voltages of the unit's inputs, outputs, ``vbn`` and
 ``vbp`` at that instant, averaged over the two kicked runs so that the kick cancels. A copy of the
-unit is held there, its inputs and bias by DC sources and its outputs through inductors of 1e9 H, which
-fix the operating point and are open at every analysed frequency. ``.noise`` from 10 kHz to
-250 MHz with an AC current source on the kicked output gives, for every device, its output noise
-density and its flicker part. Divided by the transimpedance (the ratio of ``inoise`` to
-``onoise``), they are the device's noise current into that node, :math:`S_{th}` (all but
-flicker: channel, resistances and gate current) and :math:`S_{fl}`.
+unit is held there, its inputs and bias by DC sources and its outputs through inductors of 1e9 H,
+which fix the operating point and are open at every analysed frequency. ``.noise`` from 10 kHz to
+250 MHz with an AC current source on the kicked output gives the output noise density of every
+device and its flicker part. Divided by the transimpedance (the ratio of ``inoise`` to ``onoise``),
+they are the device's noise current into that node, :math:`S_{th}` (all but flicker, which covers
+the channel, resistances and gate current) and :math:`S_{fl}`.
 
 The bias generator's noise comes from ``.noise`` of ``vbn`` and ``vbp`` with the whole line
 attached at its operating point, as voltage densities :math:`a_{n,d}(f)` and :math:`a_{p,d}(f)`
@@ -104,7 +117,8 @@ so the instants add coherently:
 
 The integrals over :math:`\tau` are trapezoids over the six instants. Those over f take the
 spectrum as a power law between grid points, which is exact for white and 1/f noise. A unit's own
-variance is the sum over its two outputs and its devices. Units are independent, so
+variance is the sum over its two outputs and its devices, and a unit that is not kicked has the
+variance of the unit that it takes. Units are independent, so
 
 .. math::
 
@@ -130,12 +144,25 @@ The figure of row ``jitter`` is
 The shares below are fractions of :math:`\sigma^2`. The common part is split between thermal and
 flicker in the ratio of its two variances.
 
+Solvers and run order
+---------------------
+
+Every transient deck of the bench (the bias offsets, their base run and the two kicked runs) runs
+with ``.options klu``. The two ``.noise`` decks (the pinned unit, split into its ``outp`` and
+``outn`` points, and the bias generator) run on the sparse solver, because KLU gives wrong
+``.noise`` results in ngspice 45. The bench reads the solver that each log names and fails when a
+deck ran on the other one.
+
+At most two ngspice processes run at a time. After the lock search, the base and ``vbn`` offset
+runs go first, because the kick windows come from the base run. The two kicked runs follow side by
+side, and the ``vbp`` offset run, the bias generator's noise and the two pinned-unit decks take the
+slots as they free up. Every limit of the bench is a count (periods, instants, kicks).
+
 Left out
 --------
 
-* The input stage and the tap buffers. The plan's budget splits the figure over the eight units
-  and the bias generator, but tap buffer 8 adds its own noise to the last phase, which stands
-  in the pending list.
+* The input stage and the tap buffers. Tap buffer 8 adds its own noise to the last phase, which
+  stands in the pending list.
 * The supply and the reference clock, which are not device noise of the line.
 * Noise on the internal nodes of a unit (between a switch and its starving device) enters only as
   the current that it drives into the output, which is what the pinned ``.noise`` gives.
@@ -168,61 +195,111 @@ seconds, charges in coulombs, densities one-sided.
    * - ``read_ascii_raw(path)``
      - the vectors of the first plot of an ngspice ASCII raw file
 
-Each refuses a missing, empty, non-finite or negative input, and a grid that misses the band.
+Each refuses a missing, empty, non-finite or negative input, and a grid that misses the band. The
+tests also cover the bench's own reading: ``sensitivities`` on tap times with known shifts for every
+kicked unit, ``represented`` (every unit kicked or taken once), and ``solver`` on two ngspice logs in
+``tests/cases/``.
 
 Results
 -------
 
-Schematic, ``make jitter`` (``signoff sim bench/long.toml jitter --corner ss_hot``, ss_hot,
-1.71 V, 125 C), on this revision's cells with the filtered and boosted bias generator: an estimate
-from simulated sensitivities and device noise, 10 kHz to 250 MHz. The loop's rule chose band 0 and
-code 69, and the line ran 1965.6 ps from tap 0 to tap 8 on the running clock.
+The figures below come from ``make jitter`` on this revision (``signoff sim signoff/rubato.toml
+jitter --corner ss_hot``, ss_hot at 1.71 V and 125 C, schematic). They are an estimate from
+simulated sensitivities and device noise from 10 kHz to 250 MHz. The loop's rule chose band 0 and
+code 69, and the line ran 1968.5 ps from tap 0 to tap 8 on the running clock.
 
 ==============================================  ===========  ====================================
 figure                                          ss_hot       budget of the plan
 ==============================================  ===========  ====================================
-``last_tap_rms_ps``, the row's figure           0.548 ps     3 ps, the specification's limit
-``own_rms_ps``, eight units in power            0.308 ps     0.9 ps a unit, 2.5 ps a line
-``common_rms_ps``, bias generator, linear       0.453 ps     0.15 ps a unit, 1.2 ps a line
-own, largest unit                               0.119 ps
-common, largest unit                            0.080 ps
+``last_tap_rms_ps``, the row's figure           0.551 ps     3 ps, the specification's limit
+``own_rms_ps``, eight units in power            0.312 ps     0.9 ps a unit, 2.5 ps a line
+``common_rms_ps``, bias generator, linear       0.454 ps     0.15 ps a unit, 1.2 ps a line
+own, largest unit (unit 5)                      0.118 ps
+common, largest unit                            0.0805 ps
 line delay against ``vbn``                      -1.51 ps/mV
 line delay against ``vbp``                      +2.60 ps/mV
-largest sensitivity to charge                   0.97 ps/fC
+largest sensitivity to charge                   1.00 ps/fC
 ==============================================  ===========  ====================================
 
-Share of each source class in the total variance:
+Share of each source class in the total variance (same run):
 
 ==================  =========  =========
 source              thermal    flicker
 ==================  =========  =========
-starving nfets      13.0 %     0.7 %
-starving pfets      11.3 %     0.0 %
+starving nfets      13.2 %     0.7 %
+starving pfets      11.7 %     0.0 %
 switches            4.9 %      1.7 %
 bank                0.0 %      0.0 %
-bias generator      7.0 %      61.4 %
+bias generator      6.9 %      61.0 %
 ==================  =========  =========
 
 The bias generator makes 68 % of the variance, almost all of it flicker below 1 MHz, which the
-filter (corner near 300 kHz) does not reach. Its part is within the plan's budget (0.080 ps for
-the largest unit against 0.15 ps, 0.453 ps for the line against 1.2 ps). The boost copies are off at the operating point, so
-they add no noise here. The line is five to seven times more sensitive to ``vbn`` and ``vbp`` than on
-the previous delay unit, and the 5 uA offsets moved them by 70.9 and 40.6 mV.
+filter (corner near 300 kHz) does not reach. Its part is within the plan's budget. The boost
+copies are off at the operating point, so they add no noise here. The 5 uA offsets moved ``vbn`` and
+``vbp`` by 70.9 and 40.6 mV.
 
-Checks of the same run: twice the kick charge gave 4.16 % more than twice the shift, tap 8 moved
-1.002 times as far as tap 6 for a kick on unit 3, the last unkicked edge of the two kicked runs
-differed by 0.6 fs, and the sensitivity at either end of a window was at most 0.121 of the node's
-largest. The bench made 98 kicks in 50 kicked periods and took 50.9 minutes of wall time on one
-core of the shared machine (3046 s in the bench, 422 s of them in the lock point's first-edge
-runs).
+Checks of the same run: twice the kick charge gave 3.37 % more than twice the shift, tap 8 moved
+1.020 times as far as tap 6 for the kick on unit 3, unit 3 was 0.962 times as sensitive as unit 5
+at the same instant, the last unkicked edge of the two kicked runs differed by 0.7 fs, and the
+sensitivity at either end of a window was at most 0.091 of the node's largest.
 
-The figures of the previous delay unit and bias generator (0.3 um switches, no filter capacitors)
-were 0.517 ps at ss_hot (own 0.315 ps, common 0.410 ps) and 0.646 ps at tt.
+Kick count
+----------
 
-The row is judged at ss_hot alone. The tt run was not repeated on this revision.
+To check the stand-ins, the same bench was run once with all four pairs of units kicked (units 1 and
+5, 2 and 6, 3 and 7, 4 and 8), which is 98 kicks in 50 kicked periods, from a copy of
+``signoff/rubato.toml`` whose command sets ``GROUPS`` to the four pairs and ``STAND_IN`` to none (ss_hot,
+schematic, same lock point). The earlier form of the bench, with the same 98 kicks on the sparse
+solver, gave 0.548 ps (own 0.308, common 0.453) on this revision's cells.
+
+==============================  ===========  ===========
+figure                          50 kicks     98 kicks
+==============================  ===========  ===========
+``last_tap_rms_ps``             0.551        0.549
+``own_rms_ps``                  0.312        0.310
+``common_rms_ps``               0.454        0.454
+own, unit 1                     0.096        0.096
+own, unit 2                     (0.109)      0.110
+own, unit 3                     (0.118)      0.108
+own, unit 4                     0.109        0.109
+own, unit 5                     0.118        0.118
+own, unit 6                     (0.109)      0.121
+own, unit 7                     (0.118)      0.108
+own, unit 8                     0.103        0.103
+==============================  ===========  ===========
+
+Figures in parentheses are taken from the stand-in. A stand-in is within about 10 % of the unit
+that it replaces, and the errors partly cancel, so the own part and the figure each move by
+0.002 ps.
+
+The sensitivity of a node is concentrated in two or three of its six instants, because at ss_hot a
+window spans about 1.3 to 1.4 ns while the node's own transition takes a few hundred picoseconds.
+The trapezoids over six instants are therefore coarse, with 50 kicks as with 98.
+
+Time
+----
+
+The two runs above were made on the shared machine with other benches running (load 8 to 11 on
+eight cores). Processor time is that of the ``signoff sim`` command and every process under it. The
+earlier run's figures come from the earlier form of this page.
+
+=====================================  ==============  ==============  ====================
+figure                                 50 kicks        98 kicks        earlier, 98 kicks
+=====================================  ==============  ==============  ====================
+solver of the transient decks          KLU             KLU             sparse
+ngspice processes at a time            2               2               3
+wall time, ``signoff sim``             437 s           621 s           50.9 min
+wall time in the bench                 435 s           619 s           3046 s
+lock search, wall                      174 s           164 s           422 s
+processor time                         678 s           970 s           not recorded
+=====================================  ==============  ==============  ====================
+
+The two kicked runs took 222 s side by side in the 50-kick run. The lock search (one deck that
+bisects in ngspice) is the next largest part, and the ``.noise`` decks take seconds.
 
 .. figure:: figures/phase_noise_ss_hot.png
 
-   Phase noise at the last tap by source, from the run above (``jitter_density.csv`` of its run
-   folder, drawn by ``doc/figures/jitter_plot.py``). Thermal noise is drawn at its folded, flat level.
-   The bias generator's lines sum each device over the units before squaring.
+   Phase noise at the last tap by source, from the 50-kick run above (``jitter_density.csv`` of its
+   run folder, drawn by ``doc/figures/jitter_plot.py``). Thermal noise is drawn at its folded, flat
+   level. The bias generator's lines sum each device over the units before squaring, and a unit
+   that is not kicked counts with the unit that it takes.

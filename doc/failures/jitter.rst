@@ -70,3 +70,18 @@ not a small kick.
 
 Fix: the window starts one and a half transitions before the node's 10 % point, at six instants,
 and the kick is 1 fC.
+
+Stand-in of the other parity
+----------------------------
+
+Seen: the first run with 50 kicks kicked units 1 and 5 and units 4 and 8, and let units 2 and 3
+take unit 4's tables and units 6 and 7 unit 5's. At ss_hot (band 0, code 69) it stopped on its
+own check, with unit 3 1.258 times as sensitive as unit 4 at the same instant of its window.
+
+Cause: the two chains cross at every unit, so a kick on an odd unit reaches tap 8 through the
+other input of tap buffer 8 than a kick on an even unit. The same run gave -0.88 and -1.01 ps/fC
+at the peaks of the rising outputs of units 1 and 5 against -0.77 and -0.84 ps/fC for units 4 and
+8, and unit 3's check kick read -0.97 ps/fC.
+
+Fix: a unit takes a kicked unit of its own parity (units 2 and 6 take unit 4, units 3 and 7 take
+unit 5). The check then read unit 3 at 0.962 times unit 5.

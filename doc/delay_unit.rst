@@ -188,6 +188,15 @@ The tt run with the one-cell half base took 1692 s, its three ngspice processes 
 on a machine with every other core busy.
 The first side by side run of all three corners ran past the bench's 30 minutes, which are now 45.
 
+Every deck of the bench runs with KLU. ``signoff sim`` of the bench at tt on this revision, from a
+copy of ``signoff/rubato.toml`` that sets ``WORKERS`` to 2, gave the tt figures of the table
+(band_cover 8, band_overlap 93, duty 1.67 %, band 1 with lock code 61, step 7.92 ps at the lock
+code) in 626 s of wall time and 1098 s of processor time, with two ngspice processes at a time and a
+machine load of 8 to 10. The bench without KLU (its previous revision, run later the same way) wrote
+the same tables in 648 s of wall time and 1241 s of processor time at a load of 4 to 6, so KLU saves
+about a tenth of the processor time on these decks. The processor time of the earlier runs was not
+recorded.
+
 Not met
 -------
 

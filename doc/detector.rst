@@ -21,7 +21,7 @@ Cells
      - Symmetric latch after the paper's Section 2.1. The input that rises first pulls its own node
        low through a device enabled by the other node, and the winner holds the other node high.
        Both nodes precharge only while both inputs are low, so the first decision holds as long as
-       either input stays high. Input and cross pairs are 1/0.3 um for matching; two inverters
+       either input stays high. Input and cross pairs are 1/0.3 um for matching, and two inverters
        buffer each node so that flop kickback stays off the latch.
    * - ``gate``
      - ``in en out vdd vss``
@@ -48,7 +48,7 @@ Runs
    * - ``make dr3`` (bench ``pd_offset.py``)
      - ``pd`` and its flops through the protocol, offset of fb from ref swept over half a period each
        way at 400 and 600 MHz, every offset of 5 ps or more must read with the right sign
-     - no wrong sign at tt, ss_hot and ff_cold; the decision threshold lies within 0.02 ps (tt),
+     - no wrong sign at tt, ss_hot and ff_cold, and the decision threshold lies within 0.02 ps (tt),
        0.72 ps (ss_hot) and 0.47 ps (ff_cold) of zero
    * - ``make dr4`` (bench ``path_offset.py``)
      - both detector inputs driven from one edge through identical ``tap_buf`` and ``gate`` paths
@@ -57,9 +57,9 @@ Runs
    * - bench ``detect`` (row first_edge)
      - With band and code forced to the fastest (band 0, code 0) and the slowest (band 3, code 127) line,
        the reference frequency is set so that tap 8 lies 0.96, 2.0 and 4.16 periods after E0, so the four
-       detectors see about 0.6 to 4.2 periods on both sides of one period and at 1.5 and 2 periods;
-       ``launch_req`` rises at 0.1, 0.55 and 0.8 of a period; a tap within 20 ps of one period is not
-       judged. A decision is wrong if its sign is wrong, if it does not hold until read, or if the
+       detectors see about 0.6 to 4.2 periods on both sides of one period and at 1.5 and 2 periods.
+       ``launch_req`` rises at 0.1, 0.55 and 0.8 of a period, and a tap within 20 ps of one period is
+       not judged. A decision is wrong if its sign is wrong, if it does not hold until read, or if the
        gates, the pd and the main line's taps are not back low (pd outputs high) eight periods after
        ``launch_req`` falls, when the logic may raise it again.
      - 0 wrong of 12 at tt, ss_hot and ff_cold (``signoff sim`` of bench ``detect`` at each corner,
@@ -69,5 +69,12 @@ Runs
 
 The DR3 runs were made before the last change of the ``dff`` (its clock-to-output path) and were not
 repeated after it. The DR4 runs used the present cells except the main ``in_stage``, which then
-had no ``once`` port; in that bench it only loads ``ck`` and ``launch``, and the runs were not
+had no ``once`` port. In that bench it only loads ``ck`` and ``launch``, and the runs were not
 repeated.
+
+The decks of bench ``detect`` run with KLU. ``signoff sim signoff/rubato.toml detect --corner tt``
+on this revision gave 0 wrong of 12, as the CI run did, in 287 s of wall time and 287 s of
+processor time. The bench without KLU (its previous revision, run right after it from a copy of the
+configuration) printed the same calibrated delays and decisions in 462 s of wall time and 463 s of
+processor time. The bench runs one ngspice process at a time, and the machine was loaded to 6 to 8
+on eight cores during both runs.

@@ -64,7 +64,7 @@ load it in the core, all on transistors (schematic).
        ``vbn`` and ``vbp``
    * - logic
      - ``rubato_logic`` in the bench's wrapper, co-simulated by d_cosim (Verilator, built by
-       ``ngspice vlnggen`` in the run folder); input bridges at half the supply with 1 ps delay,
+       ``ngspice vlnggen`` in the run folder), input bridges at half the supply with 1 ps delay,
        output bridges with 100 ps edges, model delay 10 ps
    * - host
      - ``pclk`` at 100 MHz, ``presetn`` released at 0.5 ns, one APB write

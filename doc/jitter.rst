@@ -65,7 +65,8 @@ buffer 8 than an even unit's (failure notes). Unit 1 (driven by the input stage)
 Two final periods kick unit 3's ``outp`` with q and 2q at the instant of its window nearest to its
 50 % point. The bench fails when the two shifts differ from a ratio of two by more than 10 %, or when
 unit 3's sensitivity there differs by more than 10 % from unit 5's at the same instant of its own
-window (``stand_in_ratio``). The bench makes 50 kicks in 26 kicked periods.
+window (``stand_in_ratio``). The bench makes 50 kicks in 26 kicked periods, and the method takes
+20 to 50.
 
 Sensitivity to the bias
 -----------------------

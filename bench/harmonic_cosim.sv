@@ -1,6 +1,6 @@
 module harmonic_cosim #(
-  parameter int BIAS_WAIT = 221,
-  parameter int BAND_WAIT = 45
+  parameter int BIAS_WAIT,
+  parameter int BAND_WAIT
 ) (
   input  logic [22:0] in_vec,
   output logic [28:0] out_vec

@@ -13,10 +13,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 
 from delay_table import synthetic  # noqa: E402
-from dll_model import (BAND, CONTROL_ADDRESS, HIGH_ADDRESS, OOR_WAIT, RESET, STATUS_ADDRESS,  # noqa: E402
-                       TRACKING_ADDRESS, Dll, Parameters, TableEnvironment, lock_code, pick_band)
+from dll_model import (BAND, CHECK, CONTROL_ADDRESS, HIGH_ADDRESS, LOCKING, OOR_WAIT, RESET,  # noqa: E402
+                       STATUS_ADDRESS, TRACKING, TRACKING_ADDRESS, Dll, Parameters, TableEnvironment, lock_code,
+                       pick_band)
 
 PCLK_HZ = 100e6
+FORCED_BAND = 3
 
 # host writes of the host case: (pclk edge, address, data)
 HOST_WRITES = (
@@ -95,6 +97,12 @@ def cases():
              Parameters(lol_rounds=2), ((TRACKING_ADDRESS, 4 | 3 << 4 | 2 << 8),)),
         Case("host", StoppedClock(TableEnvironment(table, 500e6, 19, pclk_hz=PCLK_HZ), 6.4e-6, 5e-6), 5400,
              Parameters(writes=HOST_WRITES)),
+        Case("reach_380", TableEnvironment(synthetic(base=1000.0), 380e6, 21, pclk_hz=PCLK_HZ), 5000),
+        Case("monitor_390", TableEnvironment(table, 390e6, 22, pclk_hz=PCLK_HZ), 5000),
+        Case("band3_402", TableEnvironment(table, 402e6, 23, pclk_hz=PCLK_HZ), 1200),
+        Case("band2_430", TableEnvironment(table, 430e6, 24, pclk_hz=PCLK_HZ), 1200),
+        Case("forced_band", TableEnvironment(table, 500e6, 25, pclk_hz=PCLK_HZ), 1200,
+             Parameters(force_band=FORCED_BAND), ((CONTROL_ADDRESS, 0x1 | 1 << 4 | FORCED_BAND << 5),)),
     ]
 
 
@@ -114,7 +122,7 @@ def judge(case, cycles):
         if not condition:
             misses.append(message)
 
-    if case.name in ("lock_500", "preset_500", "drift", "dither", "open_650"):
+    if case.name in ("lock_500", "preset_500", "drift", "dither", "open_650", "band3_402", "band2_430"):
         frequency = case.environment.frequency(end.time_s)
         band = case.parameters.preset[0] if case.parameters.preset else pick_band(table, frequency)
         expect(locked_at is not None, "no lock")
@@ -158,6 +166,41 @@ def judge(case, cycles):
                "no loss of lock within 1 us of the 12 % step")
         expect(end.lock and end.lol and end.band == pick_band(table, 560e6), "no lock again in the new band")
 
+    if case.name == "band3_402":
+        expect(end.band == 3, f"band {end.band} kept at 402 MHz, not band 3")
+
+    if case.name == "band2_430":
+        probed = {c.band for c in cycles if c.state == BAND and c.launch_req}
+        expect(end.band == 2 and probed == {2, 3}, f"band {end.band} kept after probes of {sorted(probed)}, "
+                                                    "not band 2 after bands 2 and 3")
+
+    if case.name == "reach_380":
+        flagged = first(cycles, lambda c: c.oor_lo)
+        expect(flagged is not None and flagged < first(cycles, lambda c: c.time_s > 40e-6),
+               "no oor_lo from the reach check before the monitor's first verdict")
+        expect(not any(c.oor_hi for c in cycles), "oor_hi where the line falls short of the period")
+        expect(locked_at is None and end.oor_lo, "lock, or no oor_lo at the end")
+        starts = sum(a.state != BAND and b.state == BAND for a, b in zip(cycles, cycles[1:]))
+        expect(starts >= 2, "the band search was not retried")
+
+    if case.name == "monitor_390":
+        flagged = first(cycles, lambda c: c.oor_lo)
+        expect(locked_at is not None and flagged is not None and flagged > locked_at,
+               "no lock before the monitor's verdict, or no oor_lo from the monitor")
+        if flagged is not None:
+            expect(2 * 40.96e-6 < cycles[flagged - 1].time_s < 2 * 40.96e-6 + 1e-6,
+                   "oor_lo not at the end of the second monitor window")
+            expect(not any(c.lock for c in cycles[flagged - 1:]), "lock while oor_lo")
+        expect(not any(c.oor_hi for c in cycles) and end.oor_lo, "oor_hi at 390 MHz, or no oor_lo at the end")
+
+    if case.name == "forced_band":
+        expect(not any(c.state == BAND for c in cycles), "band probes with a forced band")
+        expect(all(c.band == FORCED_BAND for c in cycles if c.state in (CHECK, LOCKING, TRACKING)),
+               f"a band other than the forced band {FORCED_BAND} in use")
+        target = lock_code(table, FORCED_BAND, 500e6)
+        expect(locked_at is not None and end.lock and abs(end.code_rep - target) <= 1,
+               f"no lock in band {FORCED_BAND}, or code_rep {end.code_rep} against {target}")
+
     if case.name == "host":
         def at(time_s):
             return next(c for c in cycles if c.time_s >= time_s)
@@ -167,7 +210,9 @@ def judge(case, cycles):
         restarted = [c for c in cycles if 30e-6 <= c.time_s < 30.3e-6]
         expect(any(c.state == BAND for c in restarted), "no band search after the restart write")
         expect(at(49e-6).code_rep == 20 and at(49e-6).lock, "code_rep not forced to 20")
-        expect(at(64e-6).code_rep == end.code_rep == lock_code(table, 1, 500e6), "code_rep did not return")
+        # released from below, the replica stops at the lower edge of its hold, one code under the lock code
+        expect(at(64e-6).code_rep == end.code_rep and 0 <= lock_code(table, 1, 500e6) - end.code_rep <= 1,
+               "code_rep did not return")
         expect(at(66e-6).state == RESET and not at(66e-6).bias_en, "not disabled")
         expect(at(80e-6).lock, "no lock after enable")
         expect(end.oor_hi and not end.lock, "no oor_hi after the lower monitor limit")

@@ -323,39 +323,47 @@ def settling_time(times, codes, step, stop, hold):
     return float(times[changes[-1]] - step)
 
 
-def model_table(table):
-    """Delays of every code from the first-edge runs of one band, in ps.
+def model_table(env, band):
+    """First-edge delay of tap 8 (ps) at every code of one band, measured and fitted as the model bench does."""
+    sys.path.insert(0, str(spice.ROOT / "model"))
+    import model as model_bench  # noqa: E402
+    from delay_table import band_points, fit_band  # noqa: E402
 
-    Linear between the codes run, and along a straight line fitted to them beyond.
-    """
-    codes = np.array(sorted(table))
-    if codes.size < 2:
-        raise ValueError(f"{codes.size} first-edge runs in the band, two or more needed")
-    delays = np.array([table[code] for code in codes]) * 1e12
-    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-        raise ValueError("first-edge delays must be positive and finite")
-    grid = np.interp(np.arange(128), codes, delays)
-    slope = np.polyfit(codes, delays, 1)[0]
-    grid[:codes[0]] = delays[0] - slope * (codes[0] - np.arange(codes[0]))
-    grid[codes[-1] + 1:] = delays[-1] + slope * (np.arange(codes[-1] + 1, 128) - codes[-1])
-    if np.any(grid <= 0):
-        raise ValueError("the fitted slope takes a delay to zero")
-    return grid
+    _, measured, _ = model_bench.measure_temperature(env, env["temp"], band_points(band))
+    return fit_band(measured, band)[:, -1]
 
 
-def model_settling(table, band, preset, cycles):
+def chord(grid, code, reach=8):
+    """Unit delay at code 0 (s) and its rise a code over that delay, of the line through the fitted
+    table reach codes either side of code. The behavioural unit is linear in its code, so it follows
+    the table across the tracking window rather than at the ends of the band."""
+    grid = np.asarray(grid, dtype=float)
+    low, high = max(0, code - reach), min(len(grid) - 1, code + reach)
+    if not 0 <= code < len(grid) or high <= low:
+        raise ValueError(f"code {code} outside a table of {len(grid)} codes")
+    slope = (grid[high] - grid[low]) / (high - low)
+    start = grid[low] - slope * low
+    if not start > 0 or not slope > 0:
+        raise ValueError(f"the table around code {code} gives no rising line")
+    return start / 8 * 1e-12, slope / start
+
+
+def model_settling(grid, band, preset, cycles):
     """The machine's settling time after the loop's preset and step, in stepped reference cycles,
     and its last replica code.
 
-    The machine runs without noise on this run's first-edge table of the band, with the reference
-    stepped by FREQUENCY_STEP at STEP_CYCLE and its record ending at cycles, both counted from the
-    release of rst_n as in the settling run. Its time 0 is that release.
+    The machine runs without noise on this run's fitted table of the band (tap 8 in ps at every
+    code), with the reference stepped by FREQUENCY_STEP at STEP_CYCLE and its record ending at
+    cycles, both counted from the release of rst_n as in the settling run. Its time 0 is that release.
     """
     sys.path.insert(0, str(spice.ROOT / "model"))
     import dll_model  # noqa: E402
-    from delay_table import BANDS, DelayTable  # noqa: E402
+    from delay_table import BANDS, CODES, DelayTable  # noqa: E402
 
-    grid = np.tile(model_table(table), (BANDS, 1))
+    grid = np.asarray(grid, dtype=float)
+    if grid.shape != (CODES,):
+        raise ValueError(f"a table of {CODES} codes, not {grid.shape}")
+    grid = np.tile(grid, (BANDS, 1))
     step_time = STEP_CYCLE * PERIOD
     stop = cycles * PERIOD
 
@@ -545,15 +553,15 @@ def timed(job, *arguments):
 
 def settling_job(env, band, lock_code, table):
     library = build_logic(env["dir"] / "logic")
-    codes = np.array(sorted(table))
-    slope, offset = np.polyfit(codes, np.array([table[code] for code in codes]) / 8, 1)
-    cells = fitted_cells(env["dir"] / "settling", band, offset, slope / offset)
+    grid = model_table(env, band)
+    offset, span = chord(grid, lock_code)
+    cells = fitted_cells(env["dir"] / "settling", band, offset, span)
 
     # the run ends one round after the model's settling and the hold, both on this run's table
     preset = min(127, lock_code + PRESET_ERROR)
-    cycles = run_length(model_settling(table, band, preset, STEP_CYCLE + RECORD_CYCLES)[0])
+    cycles = run_length(model_settling(grid, band, preset, STEP_CYCLE + RECORD_CYCLES)[0])
     result = settle(env, cells, library, band, lock_code, cycles)
-    result.update(offset=offset, span=slope / offset)
+    result.update(offset=offset, span=span, model_table=grid)
     return result
 
 
@@ -622,7 +630,7 @@ def main():
         print(f"settling_code_rep_expected_after_step = {expected}")
         print(f"settling_step_settled = {int(settled)}")
         if settled:
-            model, model_code = model_settling(table, band, min(127, lock_code + PRESET_ERROR),
+            model, model_code = model_settling(settling["model_table"], band, min(127, lock_code + PRESET_ERROR),
                                                settling["cycles"])
             print(f"settling_cycles = {settling['settling_cycles']:.0f}")
             print(f"model_code_rep_after_step = {model_code}")

@@ -18,6 +18,7 @@ import scenarios  # noqa: E402
 import spice  # noqa: E402
 from delay_table import (BANDS, CHECK_POINTS, DETECTOR_TAPS, FIT_BOUND_PS, TapTables,  # noqa: E402
                          fit_band_scaled, fit_error, fit_points)
+from environment import DETECTOR_OFFSET_PS, LINE_NOISE_PS, REFERENCE_JITTER_PS  # noqa: E402
 
 TEMPERATURES = (125.0, 25.0, -40.0)
 CLOCK_PERIOD = 2e-9
@@ -25,6 +26,7 @@ FIRST_EDGE = 0.1e-9       # the first rising reference edge starts here
 RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
 START_SPREAD_PS = 10.0    # tap 0 moves by about 1 ps with the code, and by a period with a wrong start
 PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
+RAMP_ERROR_LIMIT_PS = 25.0
 STILL_SEEDS = (1, 2, 3, 4)
 
 TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
@@ -77,15 +79,7 @@ def first_edge_deck(env, temperature, points):
     start = [f"v(launch)={vdd}", f"v(xsl.m)={vdd}", "v(arm)=0", "v(xsa.m)=0",
              f"v(xmain.xin.m)={vdd}", "v(xmain.xin.fired)=0"]
     start += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
-    # At ff_cold Newton's direct iteration and gmin stepping found a second solution of the bias
-    # generator in some bands, with vbn near 8 V and set_n below ground, which the filter then held
-    # through the run. The guess starts Newton near the bias, gmin stepping is skipped so that a
-    # failed direct iteration goes on to source stepping, and the bench refuses a bias outside the
-    # rails.
-    guess = [f"v(vbn)={half:.4f}", f"v(vbp)={vdd / 3:.4f}", f"v(xbias.set_n)={half:.4f}",
-             f"v(xbias.set_p)={vdd / 3:.4f}"]
-    lines += [".ic " + " ".join(start), ".nodeset " + " ".join(guess),
-              ".options method=trap klu gminsteps=0", ".control", "set num_threads=1"]
+    lines += [".ic " + " ".join(start), ".options method=trap klu", ".control", "set num_threads=1"]
 
     for index, (band, code) in enumerate(points):
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
@@ -262,15 +256,22 @@ def report_scenarios(results):
         print(f"replica_band = {worst[2]['band']}")
         print(f"replica_code = {worst[2]['code']}")
         print(f"replica_boundary_mhz = {worst[2]['frequency'] / 1e6:.3f}")
+    margins = [value["margin"] for _, _, value in still if value["margin"] is not None]
+    if len(margins) == len(still):
+        print(f"replica_hold_margin_codes = {min(margins):.3f}")
+    else:
+        print("# replica_hold_margin_codes not given: a run did not lock")
     for offset, seed, value in still:
+        margin = "none" if value["margin"] is None else f"{value['margin']:.3f}"
         print(f"# replica still: offset {offset:+g} ps, seed {seed}: {value['changes']} changes, "
-              f"band {value['band']} code {value['code']}")
+              f"band {value['band']} code {value['code']}, closest approach to a move {margin} codes")
 
     ramps = pick("ramp")
     print(f"ramp_lol_flags = {sum(value['flags'] for _, _, value in ramps)}")
     worst = max(ramps, key=lambda item: abs(item[2]["error"]))
     print(f"ramp_error_ps = {abs(worst[2]['error']):.2f}")
     print(f"ramp_error_signed_ps = {worst[2]['error']:.2f}")
+    print(f"ramp_error_margin_ps = {RAMP_ERROR_LIMIT_PS - abs(worst[2]['error']):.2f}")
     for offset, start, value in ramps:
         name = f"{'cold' if start < 0 else 'hot'}_{'plus' if offset > 0 else 'minus'}"
         print(f"ramp_{name}_band = {value['band']}")
@@ -324,6 +325,11 @@ def main():
     if worst > FIT_BOUND_PS:
         raise ValueError(f"the fit misses a code measured outright by {worst:.2f} ps, over {FIT_BOUND_PS} ps")
 
+    print(f"reference_jitter_ps = {REFERENCE_JITTER_PS:g}")
+    print(f"line_noise_ps = {LINE_NOISE_PS:g}")
+    print(f"detector_offset_ps = {DETECTOR_OFFSET_PS:g}")
+    print(f"replica_hold_codes = {parameters.replica_hold / 256:g}")
+    print(f"replica_average_shift = {parameters.average_shift}")
     setting = scenarios.Setting(tables, dll, parameters, env["temp"])
     results = run_scenarios(setting)
     report_scenarios(results)

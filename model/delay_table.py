@@ -103,6 +103,11 @@ def fit_points(reference_band=REFERENCE_BAND):
     return points
 
 
+def band_points(band):
+    """Band and code pairs that the fit of one band alone needs: its codes 0 and 127 and each bit alone."""
+    return [(band, 0), (band, CODES - 1)] + [(band, 1 << bit) for bit in range(BITS)]
+
+
 def bank_curve(load, beta, exponent=CURVE_EXPONENT):
     return load + beta * np.power(load, exponent)
 
@@ -141,6 +146,34 @@ def convex_weights(single, full, exponent=CURVE_EXPONENT):
     return weights(beta), beta
 
 
+def checked_points(measured, needed):
+    missing = [point for point in needed if point not in measured]
+    if missing:
+        raise ValueError(f"fit points missing: {missing}")
+    values = {point: np.atleast_1d(np.array(delay, dtype=float)) for point, delay in measured.items()}
+    if len({len(delay) for delay in values.values()}) != 1:
+        raise ValueError("every point must give the same number of taps")
+    for point, delay in values.items():
+        if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
+            raise ValueError(f"delay at band and code {point} is not positive and finite: {delay}")
+    return values
+
+
+def bank_share(values, reference_band):
+    """Share of the whole bank's step at every code (CODES x taps), from one band's single bits and code 127."""
+    base = values[(reference_band, 0)]
+    codes = np.arange(CODES)
+    bits = (codes[:, None] >> np.arange(BITS)[None, :]) & 1
+    share = np.empty((CODES, len(base)))
+    for tap in range(len(base)):
+        single = [values[(reference_band, 1 << bit)][tap] - base[tap] for bit in range(BITS)]
+        full = values[(reference_band, CODES - 1)][tap] - base[tap]
+        weights, beta = convex_weights(single, full)
+        load = bits @ weights
+        share[:, tap] = bank_curve(load, beta) / bank_curve(load[-1], beta)
+    return share
+
+
 def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
     """Delays of every band and code (BANDS x CODES x taps) from the fit points.
 
@@ -152,32 +185,20 @@ def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
 
         D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * (X + beta X^p) / (C + beta C^p)
     """
-    missing = [point for point in fit_points(reference_band) if point not in measured]
-    if missing:
-        raise ValueError(f"fit points missing: {missing}")
-    values = {point: np.atleast_1d(np.array(delay, dtype=float)) for point, delay in measured.items()}
-    if len({len(delay) for delay in values.values()}) != 1:
-        raise ValueError("every point must give the same number of taps")
-    for point, delay in values.items():
-        if not np.all(np.isfinite(delay)) or np.any(delay <= 0):
-            raise ValueError(f"delay at band and code {point} is not positive and finite: {delay}")
-
-    base = values[(reference_band, 0)]
-    codes = np.arange(CODES)
-    bits = (codes[:, None] >> np.arange(BITS)[None, :]) & 1
-    share = np.empty((CODES, len(base)))
-    for tap in range(len(base)):
-        single = [values[(reference_band, 1 << bit)][tap] - base[tap] for bit in range(BITS)]
-        full = values[(reference_band, CODES - 1)][tap] - base[tap]
-        weights, beta = convex_weights(single, full)
-        load = bits @ weights
-        share[:, tap] = bank_curve(load, beta) / bank_curve(load[-1], beta)
-
-    table = np.empty((BANDS, CODES, len(base)))
+    values = checked_points(measured, fit_points(reference_band))
+    share = bank_share(values, reference_band)
+    table = np.empty((BANDS, CODES, share.shape[1]))
     for band in range(BANDS):
         low, high = values[(band, 0)], values[(band, CODES - 1)]
         table[band] = low + (high - low) * share
     return table
+
+
+def fit_band(measured, band):
+    """Delays of every code of one band (CODES x taps), the same fit on that band's own bits."""
+    values = checked_points(measured, band_points(band))
+    low, high = values[(band, 0)], values[(band, CODES - 1)]
+    return low + (high - low) * bank_share(values, band)
 
 
 def fit_error(table, checks):

@@ -1,8 +1,12 @@
+import re
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
 from delay_table import BANDS, CODES, TAPS
+
+LOGIC_TOP = Path(__file__).resolve().parent.parent / "rtl" / "rubato_logic.sv"
 
 REFERENCE_PER_LOGIC = 8
 DETECTOR_TAPS = (5, 6, 7, 8)
@@ -10,6 +14,17 @@ PCLK_HZ = 100e6
 
 # sequencer states, as on the logic's state output
 RESET, BAND, CHECK, LOCKING, TRACKING, OOR_WAIT = range(6)
+
+
+def rtl_parameter(name, path=LOGIC_TOP):
+    """An integer parameter of the logic's top level, so the machine waits exactly as the RTL does."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)\s*[,)]", path.read_text())
+    if len(found) != 1:
+        raise ValueError(f"{path} sets {name} {len(found)} times, not once")
+    return int(found[0])
 
 
 @dataclass(frozen=True)
@@ -28,8 +43,9 @@ class Parameters:
     low_clear: int = 2056
 
     # parameters of the logic
-    bias_wait: int = 221
-    band_wait: int = 45
+    bias_wait: int = rtl_parameter("BIAS_WAIT")
+    band_wait: int = rtl_parameter("BAND_WAIT")
+    replica_hold: int = rtl_parameter("REPLICA_HOLD")
     retry_wait: int = 1024
     probe_code: int = 54
     segments: tuple = ((0, 30), (12, 68), (44, 104), (80, 127))
@@ -88,6 +104,7 @@ class Cycle:
     state: int
     bias_en: bool = False
     rep_req: bool = False
+    average: int = 0
 
 
 @dataclass
@@ -127,6 +144,7 @@ class Logic:
     ack_first: bool = False
     ack: bool = False
     seeded: bool = False
+    running: bool = False
     jump: bool = False
     jump_code: int = 0
     average: int = 0
@@ -274,7 +292,7 @@ class Dll:
         return Cycle(index=self.index, time_s=self.time_ps * 1e-12, band=s.band, code_main=s.code_main,
                      code_rep=s.code_rep, launch_req=s.launch_req, lock=s.lock and not (oor_hi or oor_lo),
                      lol=s.lol, oor_hi=oor_hi, oor_lo=oor_lo, state=s.state, bias_en=s.bias_en,
-                     rep_req=s.rep_req)
+                     rep_req=s.rep_req, average=s.average)
 
     # pclk domain: monitor window and watchdog
 
@@ -498,15 +516,15 @@ class Dll:
         # the line answers rep_req within a logic cycle, because tap 0 runs eight times faster
         n.ack_first, n.ack = s.rep_req, s.ack_first
 
-        # average of locked results in 1/256 code, one code of hysteresis either way
+        down, up = self.replica_levels(s.code_rep, self.parameters.replica_hold)
         move, target = False, s.code_rep
         if c.force_code is not None:
             move, target = s.code_rep != c.force_code, c.force_code
         elif s.jump:
             move, target = True, s.jump_code
-        elif s.seeded and s.code_rep != CODES - 1 and s.average >= (s.code_rep + 1) << 8:
+        elif s.seeded and s.code_rep != CODES - 1 and s.average >= up:
             move, target = True, s.code_rep + 1
-        elif s.seeded and s.code_rep != 0 and s.average <= (s.code_rep - 1) << 8:
+        elif s.seeded and s.code_rep != 0 and s.average <= down:
             move, target = True, s.code_rep - 1
 
         # four-phase handshake
@@ -525,7 +543,7 @@ class Dll:
 
         # results are taken a cycle after they are found, because tap 8 decides late in the cycle
         n.taken_lock = lock_event
-        n.taken_result = result_valid and s.lock and s.seeded
+        n.taken_result = result_valid
         n.taken_code = self.parameters.preset[1] if preset_load else result
         n.taken_difference = (result << 8) - s.average
         n.taken_unlock = unlocked_event
@@ -535,17 +553,38 @@ class Dll:
         # it is added a cycle after it is found
         difference = s.taken_difference
         rounding = (1 << c.average_shift) - 1 if difference > 0 else 0
-        n.stepped, n.step = s.taken_result, (difference + rounding) >> c.average_shift
+        n.stepped, n.step = s.taken_result and s.running, (difference + rounding) >> c.average_shift
 
-        if s.taken_lock:
-            n.seeded, n.jump, n.jump_code, n.average = True, True, s.taken_code, s.taken_code << 8
+        # Every result from the first one after a start feeds the average. At lock the replica takes
+        # the code under the average where that lies within a code of the agreed result, else the
+        # result itself, which also restarts the average (a search that came from far away).
+        if s.taken_result and not s.running:
+            n.running, n.average = True, s.taken_code << 8
         elif s.stepped:
             n.average = s.average + s.step
 
+        if s.taken_lock:
+            near = abs(s.average - (s.taken_code << 8)) < 256
+            n.seeded, n.jump = True, True
+            n.jump_code = s.average >> 8 if near else s.taken_code
+            if not near:
+                # the step in flight was formed against the old average
+                n.average, n.stepped = s.taken_code << 8, False
         if s.taken_preset:
             n.jump, n.jump_code = True, s.taken_code
         if s.taken_unlock:
-            n.seeded = False
+            n.seeded = n.running = False
+
+    @staticmethod
+    def replica_levels(code, hold):
+        """Average (1/256 code) at or beyond which the replica moves down or up from code.
+
+        The results are the smallest late code, so their mean lies half a code above the point where
+        the line delay equals the period. The levels are centred half a code above the code for that
+        reason, and the replica keeps the code under the average.
+        """
+        centre = (code << 8) + 128
+        return centre - hold, centre + hold
 
     def frequency_monitor(self, s, n, c, watch):
         n.window_first, n.window_sync, n.window_last = watch.window_toggle, s.window_first, s.window_sync

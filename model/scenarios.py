@@ -109,13 +109,23 @@ def replica_still(setting, frequency=RAMP_FREQUENCY, cycles=STILL_CYCLES):
         band, code = last.band, last.code_rep
 
     start_code = last.code_rep
-    changes = 0
+    hold = getattr(setting.parameters, "replica_hold", None)
+    levels = getattr(setting.machine, "replica_levels", None)
+    changes, margin = 0, None
     for _ in range(math.ceil(cycles / REFERENCE_PER_LOGIC)):
         cycle = dll.step()
         changes += cycle.code_rep != last.code_rep
         changes += last.lock and not cycle.lock
+        if hold is not None and levels is not None and hasattr(cycle, "average"):
+            here = hold_margin(cycle.average, *levels(cycle.code_rep, hold))
+            margin = here if margin is None else min(margin, here)
         last = cycle
-    return {"changes": changes, "band": band, "code": start_code, "frequency": 1 / period}
+    return {"changes": changes, "band": band, "code": start_code, "frequency": 1 / period, "margin": margin}
+
+
+def hold_margin(average, down, up):
+    """Codes by which the replica's average stays inside its move levels, all in 1/256 code."""
+    return min(up - average, average - down) / 256
 
 
 # temperature ramp with the band kept

@@ -1,7 +1,8 @@
-module replica (
+module replica #(
+  parameter int HOLD
+) (
   input  logic       clk,
   input  logic       reset_n,
-  input  logic       lock,
   input  logic       result_valid,
   input  logic [6:0] result,
   input  logic       lock_event,
@@ -26,6 +27,7 @@ module replica (
   phase_t             phase;
   logic               ack;
   logic               seeded;
+  logic               running;
   logic               jump;
   logic [6:0]         jump_code;
   logic [14:0]        average;
@@ -41,10 +43,12 @@ module replica (
   logic signed [15:0] taken_difference;
   logic               taken_unlock;
   logic               taken_preset;
-  logic [14:0]        up_level;
-  logic [14:0]        down_level;
+  logic signed [16:0] up_level;
+  logic signed [16:0] down_level;
   logic               move;
   logic [6:0]         target;
+  logic signed [16:0] lock_offset;
+  logic               near;
 
   synchroniser ack_sync (
     .clk     (clk),
@@ -53,7 +57,7 @@ module replica (
     .q       (ack)
   );
 
-  // average of locked results in 1/256 code, one code of hysteresis either way
+  // average of the results in 1/256 code
   assign difference = $signed({1'b0, result, 8'd0} + {1'b1, ~average});
 
   // a step of d / 2^m is rounded away from zero, so the average reaches a whole code from either side;
@@ -61,8 +65,16 @@ module replica (
   // the same when the low m bits of d - 1 are all ones, else (d - 1) >> m
   assign shift_mask = (16'd1 << average_shift) - 16'd1;
   assign carry      = !taken_difference[15] || (16'(taken_difference) & shift_mask) == shift_mask;
-  assign up_level   = {code_rep + 7'd1, 8'd0};
-  assign down_level = {code_rep - 7'd1, 8'd0};
+
+  // The results are the smallest late code, so their mean lies half a code above the point where the
+  // line delay equals the period. The move levels are centred half a code above code_rep for that
+  // reason, HOLD either way, and the replica keeps the code under the average.
+  assign up_level   = $signed({2'b00, code_rep, 8'd128}) + $signed(17'(HOLD));
+  assign down_level = $signed({2'b00, code_rep, 8'd128}) - $signed(17'(HOLD));
+
+  // the agreed result against the average, for the first code at lock
+  assign lock_offset = $signed({2'b00, average}) - $signed({2'b00, taken_code, 8'd0});
+  assign near        = lock_offset > -17'sd256 && lock_offset < 17'sd256;
 
   always_comb begin
     move   = 1'b0;
@@ -73,10 +85,10 @@ module replica (
     end else if (jump) begin
       move   = 1'b1;
       target = jump_code;
-    end else if (seeded && code_rep != 7'd127 && average >= up_level) begin
+    end else if (seeded && code_rep != 7'd127 && $signed({2'b00, average}) >= up_level) begin
       move   = 1'b1;
       target = code_rep + 7'd1;
-    end else if (seeded && code_rep != 7'd0 && average <= down_level) begin
+    end else if (seeded && code_rep != 7'd0 && $signed({2'b00, average}) <= down_level) begin
       move   = 1'b1;
       target = code_rep - 7'd1;
     end
@@ -88,6 +100,7 @@ module replica (
       code_rep  <= '0;
       rep_req   <= 1'b0;
       seeded    <= 1'b0;
+      running   <= 1'b0;
       jump      <= 1'b0;
       jump_code <= '0;
       average   <= '0;
@@ -129,24 +142,34 @@ module replica (
 
       // results are taken a cycle after they are found, because tap 8 decides late in the cycle
       taken_lock       <= lock_event;
-      taken_result     <= result_valid && lock && seeded;
+      taken_result     <= result_valid;
       taken_code       <= preset_load ? preset_code : result;
       taken_difference <= difference;
       taken_unlock     <= unlocked_event;
       taken_preset     <= preset_load;
 
       // shift, then add, a cycle each; results come at least four cycles apart
-      stepped    <= taken_result;
+      stepped    <= taken_result && running && !(taken_lock && !near);
       step       <= taken_difference >>> average_shift;
       step_carry <= carry;
+
+      // Every result from the first one after a start feeds the average. At lock the replica takes
+      // the code under the average where that lies within a code of the agreed result, else the
+      // result itself, which also restarts the average (a search that came from far away).
+      if (taken_result && !running) begin
+        running <= 1'b1;
+        average <= {taken_code, 8'd0};
+      end else if (stepped) begin
+        average <= 15'($signed({1'b0, average}) + step + $signed({15'd0, step_carry}));
+      end
 
       if (taken_lock) begin
         seeded    <= 1'b1;
         jump      <= 1'b1;
-        jump_code <= taken_code;
-        average   <= {taken_code, 8'd0};
-      end else if (stepped) begin
-        average <= 15'($signed({1'b0, average}) + step + $signed({15'd0, step_carry}));
+        jump_code <= near ? average[14:8] : taken_code;
+        // a restarted average also drops the step in flight, formed against the old one
+        if (!near)
+          average <= {taken_code, 8'd0};
       end
 
       if (taken_preset) begin
@@ -154,8 +177,10 @@ module replica (
         jump_code <= taken_code;
       end
 
-      if (taken_unlock)
-        seeded <= 1'b0;
+      if (taken_unlock) begin
+        seeded  <= 1'b0;
+        running <= 1'b0;
+      end
     end
   end
 

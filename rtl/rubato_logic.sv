@@ -12,7 +12,8 @@ module rubato_logic #(
   parameter int SEGMENT3_LOW   = 80,
   parameter int SEGMENT3_HIGH  = 127,
   parameter int MONITOR_WINDOW = 4096,
-  parameter int WATCHDOG       = 256
+  parameter int WATCHDOG       = 256,
+  parameter int REPLICA_HOLD   = 256
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -236,10 +237,11 @@ module rubato_logic #(
     .preset_load      (preset_load)
   );
 
-  replica replica (
+  replica #(
+    .HOLD (REPLICA_HOLD)
+  ) replica (
     .clk            (clk),
     .reset_n        (reset_n),
-    .lock           (locked),
     .result_valid   (result_valid),
     .result         (result),
     .lock_event     (lock_event),

@@ -1,16 +1,16 @@
 module sequencer #(
-  parameter int BIAS_WAIT     = 221,
-  parameter int BAND_WAIT     = 45,
-  parameter int RETRY_WAIT    = 1024,
-  parameter int PROBE_CODE    = 54,
-  parameter int SEGMENT0_LOW  = 0,
-  parameter int SEGMENT0_HIGH = 30,
-  parameter int SEGMENT1_LOW  = 12,
-  parameter int SEGMENT1_HIGH = 68,
-  parameter int SEGMENT2_LOW  = 44,
-  parameter int SEGMENT2_HIGH = 104,
-  parameter int SEGMENT3_LOW  = 80,
-  parameter int SEGMENT3_HIGH = 127
+  parameter int BIAS_WAIT,
+  parameter int BAND_WAIT,
+  parameter int RETRY_WAIT,
+  parameter int PROBE_CODE,
+  parameter int SEGMENT0_LOW,
+  parameter int SEGMENT0_HIGH,
+  parameter int SEGMENT1_LOW,
+  parameter int SEGMENT1_HIGH,
+  parameter int SEGMENT2_LOW,
+  parameter int SEGMENT2_HIGH,
+  parameter int SEGMENT3_LOW,
+  parameter int SEGMENT3_HIGH
 ) (
   input  logic       clk,
   input  logic       reset_n,

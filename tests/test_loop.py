@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from loop import (HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, STEP_CYCLE, alternation, model_settling,
-                  model_table, run_length, settled_error, settling_time)
+from loop import (HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, STEP_CYCLE, alternation, chord, model_settling,
+                  run_length, settled_error, settling_time)
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -104,42 +104,51 @@ def test_settling_time_bad_input():
         settling_time([0, 8, 16], [1, 1, 2], 20, 30, 1)
 
 
-# model_table
+# chord of the fitted table
 
-def test_model_table_known():
-    grid = model_table({10: 1.7e-9, 20: 1.8e-9})
-    assert grid[0] == pytest.approx(1600.0)
-    assert grid[15] == pytest.approx(1750.0)
-    assert grid[127] == pytest.approx(2870.0)
+def test_chord_known():
+    # 1600 ps at code 0 and 10 ps a code, bent below code 10: the chord at 30 ignores the bend
+    grid = 1600.0 + 10.0 * np.arange(128)
+    grid[:10] -= 50.0
+    offset, span = chord(grid, 30)
+    assert offset == pytest.approx(200e-12)
+    assert span == pytest.approx(10.0 / 1600.0)
 
 
-def test_model_table_bad_input():
+def test_chord_at_the_ends():
+    grid = 1600.0 + 10.0 * np.arange(128)
+    assert chord(grid, 0) == pytest.approx((200e-12, 10.0 / 1600.0))
+    assert chord(grid, 127) == pytest.approx((200e-12, 10.0 / 1600.0))
+
+
+def test_chord_bad_input():
     with pytest.raises(ValueError):
-        model_table({28: 2.0e-9})
+        chord(1600.0 + 10.0 * np.arange(128), 128)
     with pytest.raises(ValueError):
-        model_table({10: 1.7e-9, 20: np.nan})
+        chord(np.full(128, 1600.0), 30)
     with pytest.raises(ValueError):
-        model_table({100: 0.2e-9, 110: 1.8e-9})
+        chord(2000.0 - 10.0 * np.arange(128), 30)
 
 
 # model_settling
 
-def fitted_line(unit=211.42e-12, span=0.837 / 127, codes=(54, 27, 40, 33, 30, 28, 29)):
-    return {code: 8 * unit * (1 + span * code) for code in codes}
+def fitted_line(unit=211.42e-12, span=0.837 / 127):
+    return 8 * unit * (1 + span * np.arange(128)) * 1e12
 
 
 def test_model_settling_known():
-    # lock on 28 and 25 after the step; an average of weight 1/8 comes within one code of 25 with
-    # the ninth result after the step, and a tracking round takes 64 reference cycles
+    # Lock on 28, and on 25 after the step. Codes 28, 27 and 26 hold down to 27.5, 26.5 and 25.5,
+    # which an average of weight 1/8 falling by three codes passes with the 2nd, 6th and 14th result
+    # after the step; a tracking round takes 64 reference cycles.
     cycles, code = model_settling(fitted_line(), 0, 31, STEP_CYCLE + RECORD_CYCLES)
-    assert 8 * 64 < cycles < 10 * 64
-    assert code == 26
+    assert 13 * 64 < cycles < 15 * 64
+    assert code == 25
 
 
 def test_model_settling_no_move():
-    # 100 ps a code: 2 % of the period stays within the code, so the replica never moves
-    table = {code: (1000 + 100 * code) * 1e-12 for code in (0, 5, 10, 15)}
-    cycles, code = model_settling(table, 0, 13, STEP_CYCLE + RECORD_CYCLES)
+    # 100 ps a code: code 10 (2005 ps) is the smallest late code at 2000 and at 1960.8 ps, so the
+    # replica never moves
+    cycles, code = model_settling(1005.0 + 100.0 * np.arange(128), 0, 13, STEP_CYCLE + RECORD_CYCLES)
     assert np.isnan(cycles)
     assert code == 10
 
@@ -150,7 +159,7 @@ def test_model_settling_short_record():
 
 def test_model_settling_bad_input():
     with pytest.raises(ValueError):
-        model_settling({28: 2.0e-9}, 0, 31, STEP_CYCLE + RECORD_CYCLES)
+        model_settling(fitted_line()[:100], 0, 31, STEP_CYCLE + RECORD_CYCLES)
     with pytest.raises(ValueError):
         model_settling(fitted_line(), 0, 131, STEP_CYCLE + RECORD_CYCLES)
 

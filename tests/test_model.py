@@ -4,7 +4,7 @@ import pytest
 from delay_table import DelayTable, synthetic
 from dll_model import (BAND, CHECK, CONTROL_ADDRESS, HIGH_ADDRESS, LOCKING, OOR_WAIT, RESET, STATUS_ADDRESS,
                        TRACKING, TRACKING_ADDRESS, Dll, Parameters, TableEnvironment, lock_code, phase_error,
-                       pick_band, register_write, run, window_low)
+                       pick_band, register_write, rtl_parameter, run, window_low)
 
 QUIET = dict(reference_jitter=0.0)
 
@@ -81,6 +81,29 @@ def test_table_csv_garbled(tmp_path, damage):
 def test_table_missing_file(tmp_path):
     with pytest.raises(ValueError):
         DelayTable.from_csv(tmp_path / "none.csv")
+
+
+# parameters read from the rtl
+
+def test_rtl_parameter(tmp_path):
+    top = tmp_path / "top.sv"
+    top.write_text("module top #(\n  parameter int BIAS_WAIT = 221,\n  parameter int BAND_WAIT   = 45\n) ();\nendmodule\n")
+    assert rtl_parameter("BIAS_WAIT", top) == 221
+    assert rtl_parameter("BAND_WAIT", top) == 45
+    assert Parameters().bias_wait == rtl_parameter("BIAS_WAIT")
+    assert Parameters().replica_hold == rtl_parameter("REPLICA_HOLD")
+
+
+@pytest.mark.parametrize("text", ["module top #(parameter int BIAS_WAIT = x) ();",
+                                  "module top #(parameter int BIAS_WAIT = 1, parameter int BIAS_WAIT = 2) ();",
+                                  "module top #(parameter int BIAS_WAITS = 1) ();", ""])
+def test_rtl_parameter_refused(tmp_path, text):
+    top = tmp_path / "top.sv"
+    top.write_text(text)
+    with pytest.raises(ValueError):
+        rtl_parameter("BIAS_WAIT", top)
+    with pytest.raises(ValueError):
+        rtl_parameter("BIAS_WAIT", tmp_path / "none.sv")
 
 
 # environment
@@ -220,21 +243,44 @@ def test_monitor_open_lets_the_reach_check_judge():
     assert cycles[-1].lock and not cycles[-1].oor_hi
 
 
-def moving_lock_point(step_s):
-    return Scripted(lambda time_s: 63 if time_s < step_s else 64)
+def moving_lock_point(step_s, after):
+    return Scripted(lambda time_s: 63 if time_s < step_s else after)
 
 
-@pytest.mark.parametrize("shift, low, high", [(3, 28, 36), (4, 48, 60)])
-def test_replica_follows_the_average(shift, low, high):
-    # results move from 63 to 64 at 8 us, and the distance d to code 64 (256 at first) falls by
-    # d / 2^shift rounded up each round
-    dll, cycles = run(moving_lock_point(8e-6), 0, Parameters(average_shift=shift), cycles=2000)
+@pytest.mark.parametrize("after, moved_to, shift, low, high", [(65, 64, 3, 10, 13), (65, 64, 4, 21, 24),
+                                                               (62, 62, 3, 5, 8), (62, 62, 4, 10, 13)])
+def test_replica_follows_the_average(after, moved_to, shift, low, high):
+    # The results move from 63 at 8 us and the distance to them falls by 1/2^shift a round. Code 63
+    # holds from 62.5 to 64.5, so a rise of two codes takes the replica one code up once 3/4 of it
+    # is covered, and a fall of one code takes it down once half of it is covered.
+    dll, cycles = run(moving_lock_point(8e-6, after), 0, Parameters(average_shift=shift), cycles=2000)
     step = first(cycles, lambda c: c.time_s >= 8e-6)
-    moved = first(cycles, lambda c: c.code_rep == 64)
+    moved = first(cycles, lambda c: c.code_rep == moved_to)
     assert cycles[step].code_rep == 63 and moved is not None
     rounds = (moved - step) / 8
     assert low <= rounds <= high
-    assert [c.code_rep for c in cycles[moved:]] == [64] * (len(cycles) - moved)
+    assert [c.code_rep for c in cycles[moved:]] == [moved_to] * (len(cycles) - moved)
+
+
+def test_replica_takes_the_code_under_the_average():
+    # the search comes down from code 80, so the average is far above the agreed 63 at lock and is
+    # restarted there
+    dll, cycles = run(moving_lock_point(1.0, 63), 0, cycles=400)
+    locked = first(cycles, lambda c: c.lock)
+    assert cycles[locked + 8].code_rep == 63 and cycles[locked + 8].average == 63 << 8
+
+    # a lock point dithering between 63 and 64 puts the average near 63.5 and the replica on 63
+    table = synthetic()
+    environment = TableEnvironment(table, 1e12 / table(1, 63), 3)
+    dll, cycles = run(environment, 3, cycles=1200)
+    locked = first(cycles, lambda c: c.lock)
+    assert {c.code_rep for c in cycles[locked + 8:]} == {63}
+
+
+@pytest.mark.parametrize("code, hold, down, up", [(63, 256, 62 * 256 + 128, 64 * 256 + 128),
+                                                  (10, 320, 10 * 256 - 192, 11 * 256 + 192)])
+def test_replica_levels(code, hold, down, up):
+    assert Dll.replica_levels(code, hold) == (down, up)
 
 
 def test_replica_still_on_a_boundary():

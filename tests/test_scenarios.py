@@ -61,6 +61,26 @@ def test_tap8_on_the_period_reads_early_half_the_time():
     assert share == pytest.approx(0.5, abs=0.04)
 
 
+@pytest.mark.parametrize("reference, line, tap, sigma", [(None, None, 8, 17 ** 0.5), (None, None, 5, 13.625 ** 0.5),
+                                                           (2.0, 0.0, 8, 8 ** 0.5), (0.0, 3.0, 8, 3.0),
+                                                           (0.0, 3.0, 5, 3.0 * (5 / 8) ** 0.5)])
+def test_decision_noise_known_answer(reference, line, tap, sigma):
+    # E0 and E1 carry 2 ps rms each and the line 3 ps rms at tap 8, its units independent, so tap k
+    # sees sqrt(2 * 2^2 + 9 k / 8) ps; a tap one sigma early reads early 84.1 % of the time, and a
+    # factor of 2 on either source moves that to between 73 and 90 %
+    slot = (5, 6, 7, 8).index(tap)
+    offsets = [0.0] * 4
+    offsets[slot] = 2000.0 - TAPS[slot] - sigma
+    noise = {}
+    if reference is not None:
+        noise["reference_jitter_ps"] = reference
+    if line is not None:
+        noise["line_noise_ps"] = line
+    environment = Environment(flat_tables(), 2.0e-9, 25.0, seed=11, detector_offset_ps=offsets, **noise)
+    share = np.mean([environment.early(0, 0, 0.0)[slot] for _ in range(20000)])
+    assert share == pytest.approx(0.8413, abs=0.012)
+
+
 def test_error_sign():
     tables = flat_tables()
     assert quiet(tables, 1.99e-9).error_ps(0, 0, 0.0) == pytest.approx(10.0)
@@ -164,6 +184,38 @@ def test_replica_still_counts_changes():
 
     result = scenarios.replica_still(setting(Moving))
     assert result["changes"] == 1
+
+
+def test_hold_margin_either_side():
+    assert scenarios.hold_margin(63 * 256 + 100, 62 * 256, 64 * 256 + 64) == pytest.approx(220 / 256)
+    assert scenarios.hold_margin(63 * 256 - 200, 62 * 256, 64 * 256 + 64) == pytest.approx(56 / 256)
+    assert scenarios.hold_margin(64 * 256 + 64, 62 * 256, 64 * 256 + 64) == 0.0
+    assert scenarios.hold_margin(64 * 256 + 100, 62 * 256, 64 * 256 + 64) < 0
+
+
+def test_replica_still_reports_the_closest_approach():
+    @dataclasses.dataclass
+    class AveragedCycle(FakeCycle):
+        average: int = 0
+
+    class Averaged(FakeDll):
+        @staticmethod
+        def replica_levels(code, hold):
+            return (code << 8) - hold, (code << 8) + hold
+
+        def step(self):
+            cycle = super().step()
+            wander = 200 if self.index == 150 else 40
+            return AveragedCycle(**dataclasses.asdict(cycle), average=(self.code << 8) - wander)
+
+    @dataclasses.dataclass
+    class HeldParameters(FakeParameters):
+        replica_hold: int = 320
+
+    result = scenarios.replica_still(scenarios.Setting(flat_tables(), Averaged, HeldParameters(), 25.0))
+    assert result["changes"] == 0
+    assert result["margin"] == pytest.approx(120 / 256)
+    assert scenarios.replica_still(setting())["margin"] is None
 
 
 def test_replica_still_puts_the_lock_code_on_the_boundary():

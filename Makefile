@@ -63,10 +63,10 @@ JOBS ?= $(shell nproc)
 mismatch: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
 
-# the model and jitter benches, outside CI (signoff/pending says why)
-model: setup
-	$(SIGNOFF) sim bench/long.toml model --corner $(CORNER)
+model:
+	$(MAKE) bench BENCH=model
 
+# the jitter bench, outside CI (signoff/pending says why)
 jitter: setup
 	$(SIGNOFF) sim bench/long.toml jitter --corner ss_hot
 

@@ -146,19 +146,30 @@ Lock
    are equal. It never stands with ``oor_hi`` or ``oor_lo``.
 
 Replica
-   At lock ``code_rep`` takes the agreed code. After that the replica follows
-   the average of the locked results, an exponential average in 1/256 of a
-   code with a step of 2\ :sup:`-m` of the difference (m from the ``average``
-   field, default 3), each step rounded away from zero. A result is taken one
-cycle after it is found and the step is added a cycle later, which the
-results, at least four cycles apart, allow. ``code_rep`` moves one
-   code up when the average reaches ``code_rep`` + 1 and one code down when it
-   reaches ``code_rep`` - 1, so a code dithering on a boundary does not move
-   it. After a whole-code step of the lock point the replica follows in about
-   32 rounds (m = 3) or 54 rounds (m = 4), counted from the step to the move in
-``tests/test_model.py``. Before the first lock of a cold
-   start ``code_rep`` holds 0, and after a loss of lock it keeps its code until
-   the next lock.
+   The replica follows an exponential average of the search results, kept in
+   1/256 of a code with a step of 2\ :sup:`-m` of the difference (m from the
+   ``average`` field, default 3), each step rounded away from zero. A result
+   is taken one cycle after it is found and the step is added a cycle later,
+   which the results, at least four cycles apart, allow. The first result
+   after a start or a loss of lock sets the average, and every later result
+   steps it, before lock as well as after.
+
+   At lock ``code_rep`` takes the code under the average (its whole part)
+   when the average lies within one code of the agreed result, and otherwise
+   the agreed result, which then also sets the average again. After that
+   ``code_rep`` moves one code up when the average reaches ``code_rep`` +
+   1/2 + h and one code down when it reaches ``code_rep`` + 1/2 - h, with h
+   from ``REPLICA_HOLD`` (256, one code). The levels sit half a code above the
+   code because a result is the smallest late code, so results that dither
+   between two codes average half a code above the lower one, and the lower
+   one is where the line delay meets the period. The replica therefore keeps
+   the code under the average with one code of hysteresis each way, and a
+   lock point that dithers on a boundary leaves the average half a code from
+   either level. A lock point that rises by two codes moves the replica one
+   code up in 11 rounds (m = 3) or 22 rounds (m = 4), and one that falls by
+   one code moves it down in 6 or 11 rounds (``tests/test_model.py``).
+   Before the first lock of a cold start ``code_rep`` holds 0, and after a
+   loss of lock it keeps its code until the next lock.
 
 Replica handshake
    ``code_rep`` reaches each replica and lane line by a four-phase handshake.
@@ -271,6 +282,10 @@ three equal results can take several more rounds.
 Parameters
 ----------
 
+The parameters are set in ``rubato_logic`` alone. ``sequencer`` and
+``replica`` declare theirs without defaults, and the model machine reads
+``BIAS_WAIT``, ``BAND_WAIT`` and ``REPLICA_HOLD`` from ``rubato_logic.sv``.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 15 55
@@ -305,6 +320,9 @@ Parameters
    * - ``MONITOR_WINDOW``
      - 4096
      - pclk cycles of a monitor window
+   * - ``REPLICA_HOLD``
+     - 256
+     - hysteresis of the replica's move levels either way, in 1/256 code
    * - ``WATCHDOG``
      - 256
      - pclk cycles without a heartbeat edge that count as a stopped ``clk_logic``
@@ -640,8 +658,8 @@ Co-simulation
 because vlnggen reorders the ports of a module. The first-cut bits keep their
 places and the new signals sit above them. ``pclk`` is an input bit. The
 registers are held at their reset values (``presetn`` is ``rst_n``, no APB
-access), and ``retries`` is not brought out. The loop and closure benches tie
-``pclk`` low, so their monitor and watchdog never act.
+access), and ``retries`` is not brought out. The loop and closure benches run
+``pclk`` at 100 MHz, so the monitor and the watchdog act in their runs too.
 
 .. list-table::
    :header-rows: 1
@@ -721,7 +739,8 @@ defaults to 1 ns and is set to 10 ps, like the bridges::
 One deck was run outside the project with this library, a 62.5 MHz
 ``clk_logic``, ``rst_n`` released at 50 ns and every detector output high.
 ``bias_en`` rose on the fourth edge after the release (104 ns) and the first
-launch came 96 cycles later (1640 ns), as the timing table gives. The shim
+launch came 96 cycles later (1640 ns), the ``BIAS_WAIT`` that the logic had
+when that deck was run. The shim
 keeps its output history in static storage, so one deck can hold only one
 instance of a given library.
 
@@ -788,8 +807,29 @@ must show on the machine.
        average 2 and ``lol_rounds`` 2, restart, forced code 20, release,
        disable, enable, ``high_set`` of 2000; 5400 cycles
      - ``lol`` cleared, band search after the restart, ``code_rep`` 20 while
-       forced and back to the lock code after, reset state while disabled,
-       lock after enable, ``oor_hi`` at the end
+       forced and back after, on the lock code or the code under it, reset
+       state while disabled, lock after enable, ``oor_hi`` at the end
+   * - ``reach_380``
+     - a line 1.27 times faster (code 127 of band 3 at 2597 ps) at 380 MHz,
+       5000 cycles
+     - ``oor_lo`` from the reach check before the monitor's first verdict,
+       never ``oor_hi``, never lock, search retried
+   * - ``monitor_390``
+     - 390 MHz, which the line reaches (band 3 kept), 5000 cycles
+     - lock, then ``oor_lo`` from the monitor at the end of its second window
+       (81.9 us), no lock after it, never ``oor_hi``
+   * - ``band3_402``
+     - 402 MHz, 1200 cycles
+     - first probe early, band 3 kept, lock held within one code of the ideal
+   * - ``band2_430``
+     - 430 MHz, 1200 cycles
+     - probes of bands 2 and 3, band 2 kept, lock held within one code of the
+       ideal
+   * - ``forced_band``
+     - band 3 forced over APB before the release of ``rst_n``, 500 MHz, 1200
+       cycles
+     - no probe, band 3 on every launch, lock within one code of band 3's
+       lock code (the search would keep band 1)
 
 ``bench/logic.py`` also runs the reset test ``tests/rtl/reset_tb.sv`` in
 Icarus: 4000 cycles over a cold and a preset start, with random detector
@@ -806,8 +846,8 @@ the synthesis, and fails when a tool is missing.
      - what it runs
      - result (``signoff sim signoff/rubato.toml logic`` on this machine)
    * - ``logic_tb``
-     - the ten cases, 39400 cycles
-     - ``failures = 0``, 14 s of wall time with the reset test
+     - the fifteen cases, 53000 cycles
+     - ``failures = 0``, LOGIC_WALL s of wall time with the reset test
    * - ``reset_tb``
      - cold and preset start
      - ``unknown_outputs = 0``
@@ -815,13 +855,47 @@ the synthesis, and fails when a tool is missing.
      - ``read_slang``, ``synth -top rubato_logic``, ``check -assert``, no latch
      - 3015 generic cells, 609 flops
 
-The logic fault ``band_search_wrong_half`` makes the first probe keep the
-wrong half of the bands. Under ``signoff run signoff/rubato.toml --only
-faults`` the patched copy failed row ``logic`` with 30655 failures (eight
-cases then). ``bench/logic.py`` run on a patched copy of the current project
-gives 37626. That run's clean baseline, which runs every row of the
-specification, stopped after about 9 minutes without a verdict, so the faults
-check itself has not completed here.
+Four wrong designs were each tried once, as an edit applied to a copy of
+the project, and each made the bench fail. None of them is in the product or
+in ``tests/faults/``. The logic fault ``band_search_wrong_half`` (the first
+probe keeps the wrong half of the bands) was run the same way on the present
+logic. Every figure is ``failures`` from ``bench/logic.py`` on the copy,
+against 0 on the clean project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 12 22
+
+   * - wrong design
+     - edit
+     - failures
+     - cases that failed
+   * - reach check with the wrong flag
+     - the failed code-127 check raises ``reach_hi`` instead of ``reach_lo``
+     - 4725
+     - ``reach_380``
+   * - low monitor flag tied off
+     - ``monitor_lo`` tied to 0 in ``frequency_monitor``
+     - 1996
+     - ``reach_380``, ``monitor_390``
+   * - first probe never moves to band 3
+     - an early first probe moves to band 2 instead of band 3
+     - 11453
+     - ``reach_380``, ``monitor_390``, ``band3_402``, ``band2_430``
+   * - forced band ignored
+     - the start band is band 2 whatever ``force_band`` holds
+     - 1197
+     - ``forced_band``
+   * - ``band_search_wrong_half``
+     - the patch in ``tests/faults/``
+     - 47730
+     - eight of the fifteen cases
+
+Design review finding DR21 found that the bench passed all four edits
+before the five cases below 400 MHz, at 402 and 430 MHz and with a forced
+band were added, because no case read the reach check's low flag, the
+monitor's low flag, an early first probe or a forced band. The ``[[fault]]`` entry of ``band_search_wrong_half`` is checked
+by ``signoff run`` with the other faults, which was not run here.
 
 Limits
 ------

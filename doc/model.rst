@@ -25,7 +25,8 @@ and one row for each of the 512 band and code pairs. ``DelayTable.from_csv``
 rejects a file with a missing, repeated or non-numeric row, and
 ``DelayTable.from_dict`` takes ``{band: 128 delays}``.
 
-Until the line benches exist, ``synthetic()`` gives a linear bank:
+``synthetic()`` gives a linear bank, which the logic bench and the unit tests
+use:
 
 .. math::
 
@@ -90,9 +91,9 @@ reference edge, so the model cannot lock to a harmonic.
 Tables from the schematic
 -------------------------
 
-The model bench (``bench/model.py``, bench ``model`` in ``bench/long.toml``,
-run outside CI by ``make model CORNER=X``) measures its own tables on every
-run and keeps none. The tables give the first
+The model bench (``bench/model.py``, bench ``model`` in
+``signoff/rubato.toml``, run alone by ``make model CORNER=X``) measures its own
+tables on every run and keeps none. The tables give the first
 edge of taps 5, 6, 7 and 8 of the main line after tap 0, from an empty line, as
 a first-edge decision sees it. The deck holds the main line with the core's
 loads on every tap (a gate held off and a lane input stage on taps 0 to 4, the
@@ -108,14 +109,12 @@ starts low and its first rising edge, 0.1 ns into the run, fires the line.
 The run stops once tap 8 has risen. The operating point is pinned by ``.ic``
 values of that state. Every node of the deck has a DC path, so the operating
 point comes from Newton's direct iteration or, where that fails (at -40 C), from
-source stepping, never from ngspice's transient fallback, whose end state does
-not hold the launched state in every run. Gmin stepping is skipped and the bias
-generator's outputs get a starting guess (``.nodeset``), because both the
-direct iteration and gmin stepping found a second solution of the bias
-generator at ff_cold, with vbn near 8 V. The bench fails unless vbn and vbp lie
-between the rails 10 ps into every run. The bench fails unless tap 0 rose within 10 ps of the same instant
-in every run of a deck, which a run that fired on another reference edge would
-miss by a period.
+dynamic gmin stepping, never from ngspice's transient fallback, whose end state
+does not hold the launched state in every run. The bench fails unless vbn and
+vbp lie between the rails 10 ps into every run, which an earlier bias generator
+missed at ff_cold on a second DC solution (model failure notes). It also fails
+unless tap 0 rose within 10 ps of the same instant in every run of a deck,
+which a run that fired on another reference edge would miss by a period.
 
 The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
 process and supply and sets its own temperature with a ``.temp`` card after the
@@ -162,26 +161,34 @@ functions of time (``piecewise``, ``ramp``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 25 45
+   :widths: 24 26 50
 
    * - term
      - value
      - source
    * - reference jitter
      - 2 ps rms on each edge
-     - the specification's replica row, seeded ``numpy`` generator
-   * - detector offset
-     - +3 ps and -3 ps on all four detectors
-     - not measured here. The detect and path-offset benches measured at
-       most 3 ps, so every scenario runs at both signs and the worse
-       result is taken
+     - the specification's replica row, from a seeded ``numpy`` generator
    * - line noise
      - 3 ps rms at tap 8, independent for each unit
-     - the specification's limit for random jitter at the last tap, pending
-       the jitter estimate. It stands for the detectors' own noise too
+     - a bound, not a measurement: the specification's limit on the random
+       jitter added at the last tap. It stands for the detectors' own noise
+       too. The bench cannot measure it, because ngspice's devices are silent
+       in a transient and benches share no results
+   * - detector offset
+     - +3 ps and -3 ps on all four detectors
+     - a bound, not a measurement: the plan's budget for the detector and its
+       gate. Every scenario runs at both signs and the worse result is taken
    * - ``pclk``
      - 100 MHz
      - the register clock of the frequency monitor
+
+The bench prints the three figures (``reference_jitter_ps``,
+``line_noise_ps``, ``detector_offset_ps``) with its results.
+``tests/test_scenarios.py`` checks the decision against its known answer: a
+tap one standard deviation early, sqrt(2 x 2\ :sup:`2` + 9k/8) ps at tap k,
+must read early in 84.1 % of 20000 decisions within 1.2 %, which a factor of
+2 on the reference jitter or on the line noise moves to between 73 and 90 %.
 
 Scenarios
 ---------
@@ -207,7 +214,8 @@ logic cycles after lock, once the replica has taken the lock result.
        equal odds and the results dither between it and the next code. A run
        from reset locks there and is watched for 4096 reference cycles. Every
        replica code change counts, and so does a loss of lock. Four seeds, at
-       both offsets.
+       both offsets. ``replica_hold_margin_codes`` is the closest that the
+       replica's average came to a move level in any of the eight runs.
    * - ``ramp_lol_flags``, ``ramp_error_ps``
      - ramp_lol, at most 0, and ramp_error, at most 25 ps
      - 500 MHz. The loop locks at -40 C, then the temperature goes to 125 C
@@ -217,7 +225,8 @@ logic cycles after lock, once the replica has taken the lock result.
        never locks counts one. The error
        is replica tap 8 minus tap 0 minus one period on every logic cycle,
        from the table at that instant's temperature and the replica code, and
-       the figure is the largest magnitude.
+       the figure is the largest magnitude. ``ramp_error_margin_ps`` is 25 ps
+       less that figure.
    * - ``range_errors``
      - range, at most 0
      - From reset at 250 to 1250 MHz in 10 MHz steps (300, 390, 400, 600, 610,
@@ -242,16 +251,10 @@ Results
 -------
 
 The figures below come from the model on first-edge tables from the schematic,
-each from one run of ``signoff sim signoff/rubato.toml model --corner X`` in a
-copy of the project whose ``signoff/rubato.toml`` held the bench entry of
-``bench/long.toml`` with 20 minutes, on this revision's cells (the half cell of base load as one cell to ground). The
-three ngspice processes of each run were held to two cores of a machine whose
-other cores were busy (load average 9 to 11 on eight cores). The tt run was made
-before the deck had its Newton guess, its bias check and source stepping in
-place of gmin stepping, and the ss_hot and ff_cold runs with all three. The tt
-bands come out in order at every temperature, so its operating points were the
-physical ones, but tt was not run again with the final deck. At ss_hot the
-final deck gave the same scenario figures as the earlier deck.
+one run of ``signoff sim signoff/rubato.toml model --corner X`` at each corner
+on this revision, one corner at a time, with the machine's replica rule of the
+logic page (one code of hold, averaging step 1/8). Other simulations shared the
+machine (load average 8 to 9 on eight cores).
 
 .. list-table:: Tables
    :header-rows: 1
@@ -262,25 +265,25 @@ final deck gave the same scenario figures as the earlier deck.
      - ss_hot
      - ff_cold
    * - worst fit error against the four check codes, any tap and temperature
-     - 3.55 ps (band 3 code 64, 125 C)
-     - 4.48 ps (band 3 code 64, 125 C)
-     - 2.53 ps (band 3 code 64, 125 C)
+     - 3.56 ps (band 3 code 64, 125 C)
+     - 4.43 ps (band 3 code 64, 125 C)
+     - 2.69 ps (band 3 code 64, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
-     - 1387.6, 1335.5, 1282.7 ps
-     - 1579.8, 1519.9, 1459.9 ps
-     - 1413.9, 1345.3, 1293.0 ps
+     - 1387.6, 1335.5, 1282.9 ps
+     - 1579.9, 1519.9, 1459.9 ps
+     - 1413.9, 1346.3, 1294.9 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
-     - 3479.7, 3263.4, 3038.4 ps
-     - 3956.0, 3677.8, 3363.6 ps
-     - 3552.1, 3328.7, 3074.6 ps
+     - 3479.7, 3263.4, 3039.1 ps
+     - 3956.3, 3678.4, 3364.7 ps
+     - 3552.1, 3330.9, 3080.0 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
      - -11.0 %
-     - -12.1 %
-     - -12.1 %
+     - -12.0 %
+     - -11.9 %
    * - largest step of tap 8 between adjacent codes, band 0 and band 3, at 25 C
      - 9.20 and 13.49 ps
-     - 12.43 and 17.73 ps
-     - 7.61 and 11.59 ps
+     - 12.49 and 17.81 ps
+     - 7.62 and 11.60 ps
 
 .. list-table:: Scenarios
    :header-rows: 1
@@ -293,9 +296,14 @@ final deck gave the same scenario figures as the earlier deck.
      - ff_cold
    * - ``replica_changes``
      - 0
-     - 0 (band 1, codes 60 to 64, eight runs)
-     - 0 (band 0, codes 68 to 72, eight runs)
-     - 1 (band 0, codes 78 to 81, eight runs; offset +3 ps, seed 3, code 79)
+     - 0 (band 1, codes 60 to 62, eight runs)
+     - 0 (band 0, codes 68 to 70, eight runs)
+     - 0 (band 0, codes 78 to 81, eight runs)
+   * - ``replica_hold_margin_codes``
+     -
+     - 0.539
+     - 0.539
+     - 0.469
    * - ``ramp_lol_flags``
      - 0
      - 0
@@ -303,9 +311,14 @@ final deck gave the same scenario figures as the earlier deck.
      - 0
    * - ``ramp_error_ps``
      - 25 ps
-     - 21.55 (locked at 125 C, offset -3 ps, band 1 code 77)
-     - 21.70 (locked at -40 C, offset -3 ps, band 0 code 45)
-     - 21.42 (locked at 125 C, offset -3 ps, band 1 code 78)
+     - 18.29 (locked at 125 C, offset -3 ps, band 1 code 76)
+     - 17.68 (locked at 125 C, offset -3 ps, band 0 code 68)
+     - 16.80 (locked at -40 C, offset -3 ps, band 0 code 79)
+   * - ``ramp_error_margin_ps``
+     -
+     - 6.71
+     - 7.32
+     - 8.20
    * - ``range_errors``
      - 0
      - 0 of 202
@@ -313,21 +326,18 @@ final deck gave the same scenario figures as the earlier deck.
      - 0 of 202
    * - ``lock_cycles`` (stretch)
      - 600
-     - 2820 (500 MHz, band search free)
-     - 2581 (600 MHz, band search free)
-     - 3157 (600 MHz, band search free)
+     - 3836 (500 MHz, band search free)
+     - 3613 (600 MHz, band search free)
+     - 4189 (600 MHz, band search free)
 
 The line gets faster as it warms, by 11 to 12 % of band 1 code 64 from -40 to
-125 C. The ramp error lies 3.3 to 3.6 ps under its limit at every corner.
-replica_still is missed at ff_cold: one of the eight runs (offset +3 ps, seed
-3) moved its replica code once in 4096 reference cycles at code 79 of band 0.
-The same run made the same move in the earlier ff_cold run whose band 2 and 3
-tables were wrong, so it follows from band 0, which was right in both. It was
-not analysed further on this revision.
-Every lock count is over 600 reference cycles chiefly because the machine's
-enable wait of 96 logic cycles is 768 reference cycles on its own.
+125 C. In the replica-still runs the average stayed at least 0.47 codes inside
+the replica's move levels. The ramp error is largest with the detector offset
+at -3 ps at every corner, and lies 6.7 to 8.2 ps under its limit. Every lock count is over 600 reference
+cycles chiefly because the enable wait of 221 logic cycles is 1768 reference
+cycles on its own.
 
-.. list-table:: Wall time, two cores for three processes
+.. list-table:: Time
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -336,22 +346,26 @@ enable wait of 96 logic cycles is 768 reference cycles on its own.
      - ss_hot
      - ff_cold
    * - decks at -40, 25 and 125 C, side by side
-     - 680, 557, 538 s
-     - 478, 440, 459 s
-     - 711, 420, 398 s
+     - 383, 300, 263 s
+     - 206, 206, 199 s
+     - 313, 185, 182 s
    * - scenarios, three processes
-     - 127 s
-     - 81 s
-     - 113 s
-   * - whole run, as ``signoff sim`` took it
-     - 810 s
-     - 562 s
-     - 827 s
+     - 56 s
+     - 33 s
+     - 33 s
+   * - whole run, wall
+     - 442 s
+     - 241 s
+     - 348 s
+   * - whole run, processor (user and system)
+     - 728 s
+     - 666 s
+     - 772 s
 
-No run was made with three free cores for the three processes. The -40 C
-deck is the slowest at tt, because its operating point needed dynamic gmin
-stepping in every run there (source stepping in the final deck). The 25 and
-125 C decks solve by Newton's direct iteration.
+The -40 C deck is the slowest at tt and ff_cold, because every operating point
+there takes dynamic gmin stepping after the direct iteration fails. Three
+processes is the pool's default (``MODEL_PROCESSES``), because the three
+temperatures' decks are the longest part and each runs on one ngspice thread.
 
 A bank bit of the wrong weight
 ------------------------------
@@ -404,13 +418,25 @@ The replica's error in the ramp is taken from the main line's first-edge table,
 so the offset of a running replica against the main line's first edge is not
 in it. Neither is the bias generator's load from the running replica and the
 reference paths, which the first-edge deck leaves out. Each band's curvature in
-the load is taken from band 1. The detector offset is a bound of both signs,
-not a measurement, and the line noise is the specification's jitter limit
-until the jitter estimate exists. The ramp runs on the band the machine
+the load is taken from band 1. The detector offset and the line noise are
+bounds, not measurements (see the environment above). The ramp runs on the band the machine
 chooses at lock, and neither each candidate band forced in turn nor a table
 with the largest step at the lock code is run. Every run fires from the
 launched state on the first reference edge rather than after a running
 reference, which moved tap 8 by 0.25 ps on three points at tt and 25 C.
+
+Fit used by the loop bench
+--------------------------
+
+The loop bench compares its settling run with the machine on the same fit.
+Once its line runs have chosen the band and the lock code, it runs the
+first-edge deck of ``bench/model.py`` at the corner's temperature on that
+band's codes 0 and 127 and each bit alone (nine runs), fits them with
+``fit_band`` of ``model/delay_table.py`` (the fit above, with the band's own
+bits as the reference), and runs the machine on tap 8 of that table. Its
+behavioural delay unit is linear in the code, so the unit's delay at code 0
+and its slope are taken from the chord of the same table between eight codes
+below and eight codes above the lock code, the tracking window.
 
 Quantisation
 ------------
@@ -445,6 +471,9 @@ at the same instant as a ``clk_logic`` edge samples the ``clk_logic`` flops
 before that edge, and the other way round, as nonblocking assignments do. The
 replica and lane lines are taken to answer ``rep_req`` within one logic cycle,
 because their tap 0 runs eight times faster than ``clk_logic``.
+``Dll.replica_levels(code, hold)`` gives the average at which the replica
+moves down or up from a code, half a code above the code and ``hold`` either
+way, and the replica-still scenario measures its margin against them.
 
 The environment is the caller's. It gives ``period(time_s)`` (s),
 ``early(band, code, time_s)`` (four booleans for taps 5 to 8, asked once at
@@ -473,7 +502,11 @@ is one built from a delay table with the decision of the section above.
      - monitor limits in ``clk_logic`` cycles a window
    * - ``bias_wait``, ``band_wait``, ``retry_wait``
      - 221, 45, 1024
-     - logic cycles
+     - logic cycles; the first two are read from ``rtl/rubato_logic.sv``
+   * - ``replica_hold``
+     - 256
+     - the replica's hysteresis either way in 1/256 code, read from
+       ``rtl/rubato_logic.sv``
    * - ``probe_code``, ``segments``
      - 54, (0, 30), (12, 68), (44, 104), (80, 127)
      - codes
@@ -499,6 +532,8 @@ is one built from a delay table with the decision of the section above.
      - edge number from the release of ``rst_n`` (the first is 1), its time
    * - ``band``, ``code_main``, ``code_rep``, ``launch_req``, ``rep_req``, ``bias_en``
      - outputs of the logic
+   * - ``average``
+     - the replica's average in 1/256 code, which the logic does not bring out
    * - ``lock``, ``lol``, ``oor_hi``, ``oor_lo``
      - lock, sticky loss of lock, range flags
    * - ``state``

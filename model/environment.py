@@ -3,10 +3,10 @@ import numpy as np
 from delay_table import DETECTOR_TAPS, TAPS
 
 REFERENCE_JITTER_PS = 2.0
-# the specification's limit for random jitter at the last tap, taken as the line's own noise
-# until the jitter estimate exists; it is spread over the eight units as independent noise
+# Bounds, not measurements: the line's noise at tap 8 is the specification's limit on the random
+# jitter added at the last tap, spread over the eight units, and the detector and gate offset is
+# the plan's budget for them, run at both signs. The model bench measures neither.
 LINE_NOISE_PS = 3.0
-# the detect and path-offset benches measured at most 3 ps, so the scenarios run at both signs
 DETECTOR_OFFSET_PS = 3.0
 PCLK_HZ = 100e6
 

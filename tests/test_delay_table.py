@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, CURVE_EXPONENT, REFERENCE_BAND, TapTables, convex_weights,
-                         fit_band_scaled, fit_error, fit_points)
+from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, CURVE_EXPONENT, REFERENCE_BAND, TapTables, band_points,
+                         convex_weights, fit_band, fit_band_scaled, fit_error, fit_points)
 
 TAP_SCALE = np.array([5, 6, 7, 8]) / 8
 BAND_BASE = [1400.0, 1560.0, 1740.0, 1940.0]
@@ -69,6 +69,35 @@ def test_fit_points_hold_each_bit_and_both_ends():
     assert {(REFERENCE_BAND, 1 << bit) for bit in range(BITS)} <= set(points)
     assert {(band, code) for band in range(BANDS) for code in (0, CODES - 1)} <= set(points)
     assert not set(CHECK_POINTS) & set(points)
+
+
+def test_one_band_fit_recovers_its_band():
+    true = bank(curvature=0.05)
+    for band in (0, 3):
+        fitted = fit_band(points_of(true, band_points(band)), band)
+        assert fitted == pytest.approx(true[band], abs=1e-6)
+        assert fitted == pytest.approx(fit_band_scaled(points_of(true, fit_points(band)), band)[band], abs=1e-9)
+
+
+def test_one_band_fit_shows_a_bit_of_wrong_weight():
+    weights = WEIGHTS.copy()
+    weights[5] = 16.0
+    fitted = fit_band(points_of(bank(weights), band_points(2)), 2)
+    assert fitted[32, 3] < fitted[31, 3]
+
+
+def test_one_band_fit_refuses_missing_and_garbled_points():
+    measured = points_of(bank(), band_points(1))
+    del measured[(1, 8)]
+    with pytest.raises(ValueError):
+        fit_band(measured, 1)
+    measured = points_of(bank(), band_points(1))
+    measured[(1, 127)] = np.array([np.nan, 1.0, 2.0, 3.0])
+    with pytest.raises(ValueError):
+        fit_band(measured, 1)
+    # another band's points do not stand in for this band's
+    with pytest.raises(ValueError):
+        fit_band(points_of(bank(), band_points(0)), 1)
 
 
 def test_fit_error_picks_the_worst_check_in_either_order():

@@ -175,3 +175,24 @@ Fix
    carry. The machine follows the replica's two stages and takes a result's
    window size at the launch, as the RTL now does. The same check then gave
    +0.02 ns (-1.03 ns before OpenROAD's timing repair).
+
+Four wrong designs passed the bench
+-----------------------------------
+
+Seen
+   Design review finding DR21 found that the logic bench passed four wrong
+   designs: the reach check raising ``oor_hi`` where it must raise ``oor_lo``,
+   the monitor's ``oor_lo`` tied off, a first probe that never moves to band
+   3, and a forced band ignored.
+
+Cause
+   Every case ran at 500 MHz or above, or with a line that no band reaches,
+   so no case read a failed code-127 check, the monitor's low flag, an early
+   first probe or a forced band.
+
+Fix
+   Five cases were added: a line too fast for 380 MHz, 390 MHz, 402 MHz
+   (band 3 kept), 430 MHz (band 2 kept after a probe of band 3) and band 3
+   forced at 500 MHz. Each of the four edits, applied to a copy of the
+   project, then failed the bench (logic page).
+

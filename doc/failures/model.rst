@@ -146,8 +146,8 @@ Fix: KLU (the same delays to the printed digits on three points at tt and 25 C, 
 and an operating point that converges. A largest step of 20 ps would have saved another 30 %,
 but it moved tap 8 by up to 1.1 ps on the same points, so it stays at 10 ps. A whole corner then
 took 6.9 minutes at tt, 6.3 minutes at ss_hot and 10.2 minutes at ff_cold (``signoff sim
-signoff/rubato.toml model``, load average 9 to 17 on eight cores), and the bench is back in CI
-with 20 minutes. At tt and ff_cold the -40 C deck is the slowest (509 s against 270 s at
+signoff/rubato.toml model`` in a copy of the project that held the bench, load average 9 to 17
+on eight cores). At tt and ff_cold the -40 C deck is the slowest (509 s against 270 s at
 ff_cold), because its operating point needs gmin stepping in every run there. Skipping the direct Newton attempt
 there (``noopiter``) gave the same delays in 12 % less time on two points, and is not applied.
 
@@ -211,15 +211,41 @@ bench at ff_cold (same command, 827 s) then started every run with vbn and vbp b
 rails, its -40 C operating points all came from source stepping, its bands came out in order at
 every temperature, and it met ramp_lol (0 flags), ramp_error (21.42 ps) and range (0 of 202).
 
+With the present bias generator, whose filter resistors on res_high_po removed the second
+solution, the guess and ``gminsteps=0`` were taken out and the bench was run once at ff_cold
+(``signoff sim signoff/rubato.toml model --corner ff_cold``, schematic, 324 s). Every -40 C
+operating point came from dynamic gmin stepping after the direct iteration, vbn and vbp started
+between 0.55 and 0.97 V in every run at every temperature, and tap 8 at code 0 came at
+1413.9, 1621.5, 1833.4 and 2101.6 ps in bands 0 to 3 at -40 C, in order and equal to the
+source-stepping run above in band 3. The deck therefore sets neither, and the bench keeps its
+check of vbn and vbp.
+
 A replica code change at ff_cold
 --------------------------------
 
 Seen: in both runs at ff_cold above, one of the eight replica-still runs (offset +3 ps, seed 3,
 band 0 code 79, reference at 497.81 MHz) moved its replica code once in 4096 reference cycles,
 so replica_still is missed there (1 change against 0). The other seven runs at ff_cold and all
-eight at tt and ss_hot made no change.
+eight at tt and ss_hot made no change. The ff_cold run of the present bias generator above gave
+the same miss.
 
-Cause: not analysed on this revision. The run dithers on the boundary of code 79 by design, and
-band 0's table was the same in both runs.
+Cause: the replica took the agreed result at lock and moved when the average of the locked
+results reached the next code either way. On a boundary the results dither between two codes
+and average half a code above the lower one, and the agreed result is either of them, so the
+average sat half a code from a move level whichever code the replica took. At ff_cold the
+line step at code 79 is about 7 ps against 4.1 ps rms of decision noise (2 ps on each reference
+edge and the 3 ps bound of the line), and the average came within reach of the level. With the
+bench's replica-still scenario run on that run's tables with seeds 1 to 30 at both offsets
+(the scenario functions of ``model/scenarios.py`` driven outside the bench), 18 of the 60 runs
+moved the replica. A wider hold or a longer average traded one row against the other: a hold
+of 1.25 codes held all 60 but took ramp_error to 25.38 ps at tt and 25.65 ps at ss_hot on the
+tables of the tt and ss_hot runs, and an average of 16 results left 3 of 200 runs moving at
+ff_cold with ramp_error up to 25.65 ps at ss_hot.
 
-Fix: none yet. This is the first recorded attempt.
+Fix, second attempt: the average runs on every result from the first one after a start, the
+replica takes the code under the average at lock, and its move levels sit half a code above the
+code, one code either way (logic page). On a boundary the average then lies half a code inside
+either level of the code the replica takes. The same outside runs of the scenarios on the three
+corners' tables gave no move in 100 runs at each corner, with the average never nearer than
+0.23 codes to a level, and ramp_error of at most 18.8 ps over five seeds. The bench's own
+figures are on the model page.

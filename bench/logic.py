@@ -65,6 +65,22 @@ class StoppedClock:
         return self.inner.early(band, code, time_s)
 
 
+class EarlyCoarseTaps:
+    """Taps 5 to 7 read early at every launch, so the coarse lock picks the top segment above the lock point."""
+
+    def __init__(self, inner):
+        self.inner = inner
+        self.table = inner.table
+        self.frequency = inner.frequency
+        self.pclk_hz = inner.pclk_hz
+
+    def period(self, time_s):
+        return self.inner.period(time_s)
+
+    def early(self, band, code, time_s):
+        return (True, True, True, self.inner.early(band, code, time_s)[3])
+
+
 def pack(cycle):
     return (cycle.code_main | cycle.code_rep << 7 | cycle.band << 14 | cycle.state << 16
             | cycle.launch_req << 20 | cycle.rep_req << 21 | cycle.bias_en << 22 | cycle.lock << 23
@@ -101,6 +117,7 @@ def cases():
         Case("monitor_390", TableEnvironment(table, 390e6, 22, pclk_hz=PCLK_HZ), 5000),
         Case("band3_402", TableEnvironment(table, 402e6, 23, pclk_hz=PCLK_HZ), 1200),
         Case("band2_430", TableEnvironment(table, 430e6, 24, pclk_hz=PCLK_HZ), 1200),
+        Case("far_segment", EarlyCoarseTaps(TableEnvironment(table, 500e6, 26, pclk_hz=PCLK_HZ)), 1200),
         Case("forced_band", TableEnvironment(table, 500e6, 25, pclk_hz=PCLK_HZ), 1200,
              Parameters(force_band=FORCED_BAND), ((CONTROL_ADDRESS, 0x1 | 1 << 4 | FORCED_BAND << 5),)),
     ]
@@ -122,7 +139,8 @@ def judge(case, cycles):
         if not condition:
             misses.append(message)
 
-    if case.name in ("lock_500", "preset_500", "drift", "dither", "open_650", "band3_402", "band2_430"):
+    if case.name in ("lock_500", "preset_500", "drift", "dither", "open_650", "band3_402", "band2_430",
+                     "far_segment"):
         frequency = case.environment.frequency(end.time_s)
         band = case.parameters.preset[0] if case.parameters.preset else pick_band(table, frequency)
         expect(locked_at is not None, "no lock")

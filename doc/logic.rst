@@ -825,6 +825,13 @@ must show on the machine.
      - 430 MHz, 1200 cycles
      - probes of bands 2 and 3, band 2 kept, lock held within one code of the
        ideal
+   * - ``far_segment``
+     - 500 MHz with taps 5 to 7 read early at every launch, so the coarse
+       lock picks the top segment and the tracking rounds walk down to the
+       lock point, 1200 cycles
+     - lock held within one code of the ideal; at lock the average lies more
+       than a code from the agreed result, so the replica takes the result and
+       the average starts again there
    * - ``forced_band``
      - band 3 forced over APB before the release of ``rst_n``, 500 MHz, 1200
        cycles
@@ -846,14 +853,14 @@ the synthesis, and fails when a tool is missing.
      - what it runs
      - result (``signoff sim signoff/rubato.toml logic`` on this machine)
    * - ``logic_tb``
-     - the fifteen cases, 53000 cycles
-     - ``failures = 0``, LOGIC_WALL s of wall time with the reset test
+     - the sixteen cases, 54200 cycles
+     - ``failures = 0``, 13 s of wall time with the reset test
    * - ``reset_tb``
      - cold and preset start
      - ``unknown_outputs = 0``
    * - synthesis (Yosys)
      - ``read_slang``, ``synth -top rubato_logic``, ``check -assert``, no latch
-     - 3015 generic cells, 609 flops
+     - 3099 generic cells, 610 flops (Yosys run alone on this revision)
 
 Four wrong designs were each tried once, as an edit applied to a copy of
 the project, and each made the bench fail. None of them is in the product or
@@ -888,8 +895,8 @@ against 0 on the clean project.
      - ``forced_band``
    * - ``band_search_wrong_half``
      - the patch in ``tests/faults/``
-     - 47730
-     - eight of the fifteen cases
+     - 48705
+     - 14 of the sixteen cases
 
 Design review finding DR21 found that the bench passed all four edits
 before the five cases below 400 MHz, at 402 and 430 MHz and with a forced

@@ -371,45 +371,43 @@ A bank bit of the wrong weight
 ------------------------------
 
 ``tests/faults/bank_bit5_one_cell.patch`` builds bank bit 5 of the delay unit
-with one cell, the weight of bit 4, on both outputs, and is meant to fail
-ramp_error. Its fault entry is not in ``signoff/rubato.toml`` on this revision,
-because it was not run on this revision's cells. The runs below were made on
-the previous bias filter (two series cells for the half base, no dummy unit). The fit takes each bit's
-weight from its own step, so the tables carry the fault: codes 32 to 63 and 96
-to 127 lose a cell, and the largest step of tap 8 between adjacent codes grows
-to 112 to 242 ps, while the fit still meets its bound. A loop that tracks
-across such a step leaves the replica far from one period.
+with one cell, the weight of bit 4, on both outputs. Its ``[[fault]]`` entry in
+``signoff/rubato.toml`` expects row ramp_error to fail. The fit takes each
+bit's weight from its own step, so the tables carry the fault: codes 32 to 63
+and 96 to 127 lose a cell, and the largest step of tap 8 between adjacent
+codes grows by a factor of about 13, while the fit still meets its bound. A
+loop that tracks across such a step leaves the replica far from one period.
 
-.. list-table:: Fault runs, clean against fault
+.. list-table:: Fault run at tt, clean against fault
    :header-rows: 1
-   :widths: 12 22 22 22 22
+   :widths: 40 30 30
 
-   * - corner
-     - ``ramp_error_ps`` (at most 25)
-     - largest step of tap 8, any band and temperature
-     - worst fit error
-     - whole run
-   * - tt
-     - 22.25 against 166.86
-     - 8.0 to 15.9 against 119.7 to 202.6 ps
-     - 3.60 against 2.98 ps
-     - 415 against 417 s
-   * - ss_hot
-     - 23.92 against 174.02
-     - 10.0 to 20.0 against 141.8 to 242.4 ps
-     - 4.55 against 3.72 ps
-     - 377 against 302 s
-   * - ff_cold
-     - 22.26 against 156.34
-     - 8.1 to 13.9 against 111.6 to 190.9 ps
-     - 2.68 against 2.31 ps
-     - 610 against 533 s
+   * - figure
+     - clean
+     - fault
+   * - ``ramp_error_ps`` (at most 25)
+     - 18.29
+     - 155.45
+   * - largest step of tap 8, any band and temperature
+     - 7.75 to 15.23 ps
+     - 115.54 to 195.41 ps
+   * - worst fit error
+     - 3.56 ps
+     - 3.11 ps
+   * - ``replica_changes``, ``ramp_lol_flags``, ``range_errors``
+     - 0, 0, 0
+     - 0, 0, 0
+   * - whole run, wall and processor
+     - 442 and 728 s
+     - 270 and 663 s
 
-Every run is ``signoff sim signoff/rubato.toml model --corner X``, the fault
-runs on a copy of the project with the patch applied (model on first-edge
-tables from the schematic, previous bias filter). replica_still, ramp_lol and
-range passed with the fault at every corner (0 changes, 0 flags, 0 errors), so
-the entry names ramp_error alone.
+Both runs are ``signoff sim signoff/rubato.toml model --corner tt`` on this
+revision, the fault run on a copy of the project with the patch applied
+(model on first-edge tables from the schematic). The fault was not run at
+ss_hot and ff_cold on this revision, and ``signoff run``, which runs the fault
+at every corner, was not run here. On the previous bias filter it failed
+ramp_error at all three corners (156.34 to 174.02 ps) and passed the other
+rows, so the entry names ramp_error alone.
 
 Limits of the tables and scenarios
 ----------------------------------
@@ -437,6 +435,18 @@ bits as the reference), and runs the machine on tap 8 of that table. Its
 behavioural delay unit is linear in the code, so the unit's delay at code 0
 and its slope are taken from the chord of the same table between eight codes
 below and eight codes above the lock code, the tracking window.
+
+One loop bench run at tt on this revision (``signoff sim signoff/rubato.toml
+loop --corner tt``, schematic, 1003 s of wall time and 1528 s of processor
+time) chose band 1 and lock code 61. The fit's tap 8 lay within 1.9 ps of the
+search's own runs at the codes that both ran (1754.6 against 1752.8 ps at code
+31, 2007.8 against 2006.7 ps at code 61). model_match was missed there: the
+settling run settled in 497 stepped reference cycles against the machine's 628
+(26.3 % against 20 %), both ending on code 57. The fit puts the lock point
+0.05 codes above the boundary of codes 60 and 61 (tap 8 at 1999.6 ps on code
+60). The machine's replica took code 61 at lock, while the settling run's
+replica held code 60 at the step and had one code less to travel (model
+failure notes). The bench was not run at ss_hot and ff_cold.
 
 Quantisation
 ------------

@@ -245,7 +245,31 @@ ff_cold with ramp_error up to 25.65 ps at ss_hot.
 Fix, second attempt: the average runs on every result from the first one after a start, the
 replica takes the code under the average at lock, and its move levels sit half a code above the
 code, one code either way (logic page). On a boundary the average then lies half a code inside
-either level of the code the replica takes. The same outside runs of the scenarios on the three
-corners' tables gave no move in 100 runs at each corner, with the average never nearer than
-0.23 codes to a level, and ramp_error of at most 18.8 ps over five seeds. The bench's own
-figures are on the model page.
+either level of the code the replica takes. The same outside runs of the scenarios, on the
+tables of this revision's three bench runs, gave no move in 100 runs at each corner, with the
+average never nearer than 0.23 codes to a level, and ramp_error of at most 18.8 ps over five
+seeds. The bench itself met replica_still at every corner (model page).
+
+Settling run against the machine at tt after the replica rule changed
+---------------------------------------------------------------------
+
+Seen: with the replica taking the code under its average and the loop bench running the machine
+on the model bench's fit, the loop bench at tt (``signoff sim signoff/rubato.toml loop --corner
+tt``, schematic) missed model_match: 497 stepped reference cycles in the settling run against
+628 in the machine, 26.3 % against 20 %. Both replicas ended on code 57. The same bench met it
+on the previous revision (816 against 820 cycles).
+
+Cause, in part: the fitted table puts tap 8 of code 60 at 1999.6 ps, 0.4 ps under the period,
+so the lock point lies 0.05 codes above the boundary of codes 60 and 61. The machine, without
+noise, found 61 on every round and its replica took 61 at lock, while the settling run's replica
+held 60 at the step. From 60 the replica has one code less to travel, and its last move within
+the record came about two rounds earlier. Why the settling run's replica held 60 was not traced:
+the chord that sets its units lies at 1997.1 ps on code 60, under the period, and the run's own
+decisions were not read back. Near a boundary the settling figure depends on which of the two
+codes the replica starts from.
+
+Fix: none yet. This is the first recorded attempt. A comparison that does not depend on the
+starting code (the machine started from the settling run's own code at the step, or a lock
+point placed away from a boundary) is the next step; it needs the loop bench's comparison, not
+the model.
+

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""The logic's bench around the model machine and its reset test, in Icarus."""
-
 import os
 import pathlib
 import re

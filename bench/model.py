@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Line tables at three temperatures from transistor runs, and the model's scenarios on them."""
-
 import concurrent.futures
 import dataclasses
 import os
@@ -35,14 +33,7 @@ BIAS_TIME = 10e-12        # read before the first edge, close to the operating p
 
 
 def first_edge_deck(env, temperature, points):
-    """The main line as the core builds it, from an empty line, one transistor run per point.
-
-    The main line carries the core's tap loads (a gate held off and a lane input stage on taps 0 to
-    4, the detector gate on launch with its detector and a lane input stage on taps 5 to 8). The
-    launch and arm flops take launch_req on the falling reference edge as in the core, and the real
-    bias generator drives vbn and vbp. Every run starts launched, with the line empty and the
-    reference low, fires on the first rising reference edge and stops once tap 8 has risen.
-    """
+    """The main line as the core loads it, from an empty line, one transistor run per point."""
     vdd = env["vdd"]
     half = vdd / 2
     lines = [f"main line first edge at {temperature:g} C", spice.includes(env, "line.spice"),

@@ -63,9 +63,8 @@ JOBS ?= $(shell nproc)
 mismatch: setup
 	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
 
-# the model bench, outside CI (signoff/pending says why)
-model: setup
-	$(SIGNOFF) sim bench/long.toml model --corner $(CORNER)
+model:
+	$(MAKE) bench BENCH=model
 
 # row jitter is judged at ss_hot alone
 jitter: setup

@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch mismatch-200 model jitter
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200 model jitter
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -58,11 +58,6 @@ clean:
 loop-whole: setup
 	LOOP_WHOLE_CYCLES=20 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
 
-# the mismatch rows at tt, outside CI: the specification's 20 samples, and 200
-JOBS ?= $(shell nproc)
-mismatch: setup
-	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 20 -j $(JOBS) --out build/signoff/mismatch
-
 # the model and jitter benches, outside CI (signoff/pending says why)
 model: setup
 	$(SIGNOFF) sim bench/long.toml model --corner $(CORNER)
@@ -70,5 +65,7 @@ model: setup
 jitter: setup
 	$(SIGNOFF) sim bench/long.toml jitter --corner ss_hot
 
+# the mismatch rows on 200 samples at tt, outside CI; a lanes sample needs about 3 GB
+MISMATCH_JOBS ?= 2
 mismatch-200: setup
-	$(SIGNOFF) sim bench/mismatch.toml taps lanes --corner tt --samples 200 -j $(JOBS) --out build/signoff/mismatch-200
+	$(SIGNOFF) sim $(CONFIG) taps lanes --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/signoff/mismatch-200

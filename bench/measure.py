@@ -163,10 +163,16 @@ def duty_cycle(t, v, level, start):
 
 
 def tap_spacing_error(tap_edges_list, period, start):
-    """Worst |spacing - period/8| over adjacent taps and cycles.
+    """Worst |spacing - period/8| over adjacent taps and cycles."""
+    return float(np.max(np.abs(tap_spacings(tap_edges_list, period, start) - _period(period) / 8)))
+
+
+def tap_spacings(tap_edges_list, period, start):
+    """Spacing of every adjacent tap pair in every cycle, one row a cycle and one column a pair.
 
     The chain starts from every last-tap edge after start and walks back,
     taking at each tap the edge nearest to period/8 before the next tap's edge.
+    Column k holds tap k+1 minus tap k.
     """
     period = _period(period)
     start = _time(start, "start")
@@ -179,12 +185,12 @@ def tap_spacing_error(tap_edges_list, period, start):
     if later.size == 0:
         raise ValueError("no last-tap edge after start")
     _check_spacing(later, period, f"tap {len(taps) - 1}")
-    worst = 0.0
+    columns = []
     for k in range(len(taps) - 2, -1, -1):
         earlier = _nearest(taps[k], later - step, period / 2, f"tap {k}")
-        worst = max(worst, float(np.max(np.abs(later - earlier - step))))
+        columns.append(later - earlier)
         later = earlier
-    return worst
+    return np.array(columns[::-1]).T
 
 
 def edge_move(edges, period, start):
@@ -225,6 +231,29 @@ def skew(last_tap_edges_by_lane, start):
     matched = [base] + [_nearest(lane, base, period / 2, f"lane {k}") for k, lane in enumerate(lanes[1:], start=1)]
     matched = np.array(matched)
     return float(np.max(matched.max(axis=0) - matched.min(axis=0)))
+
+
+def edge_shift(reference, moved, period, start):
+    """Largest move of an edge between two runs of one waveform, either way.
+
+    Every reference edge after start is matched to the nearest edge of the other run, which must
+    lie within a quarter period of it, and the other run may have no edge between them that is
+    not matched.
+    """
+    period = _period(period)
+    start = _time(start, "start")
+    reference = _edges(reference, "reference", 1)
+    moved = _edges(moved, "moved", 1)
+
+    base = reference[reference >= start]
+    if base.size == 0:
+        raise ValueError("no reference edge after start")
+    _check_spacing(base, period, "reference")
+    matched = _nearest(moved, base, period / 4, "moved")
+    inside = moved[(moved >= base[0] - period / 4) & (moved <= base[-1] + period / 4)]
+    if inside.size != base.size:
+        raise ValueError(f"moved: {inside.size} edges against {base.size} in the reference")
+    return float(np.max(np.abs(matched - base)))
 
 
 def _is_number(token):

@@ -1,14 +1,8 @@
-* lane line: a line whose every tap drives one input stage of the lane's receiver
+* lane line as the lanes bench times it: a line with the lane input stage on tap 8 only
+* the input stages on taps 0 to 7 load only their own tap buffers, which tap 8 does not pass
+* through, so they are left out to save 1,280 kit instances in four lanes (mismatch page)
 .subckt lane_line ck b0 b1 b2 b3 b4 b5 b6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd_in vdd_unit vdd_tap vdd_lane vss
 xline ck vdd_in vss b0 b1 b2 b3 b4 b5 b6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd_in vdd_unit vdd_tap vss line
-xs0 t0 vss vss s0p s0n vdd_lane vss in_stage
-xs1 t1 vss vss s1p s1n vdd_lane vss in_stage
-xs2 t2 vss vss s2p s2n vdd_lane vss in_stage
-xs3 t3 vss vss s3p s3n vdd_lane vss in_stage
-xs4 t4 vss vss s4p s4n vdd_lane vss in_stage
-xs5 t5 vss vss s5p s5n vdd_lane vss in_stage
-xs6 t6 vss vss s6p s6n vdd_lane vss in_stage
-xs7 t7 vss vss s7p s7n vdd_lane vss in_stage
 xs8 t8 vss vss s8p s8n vdd_lane vss in_stage
 .ends lane_line
 

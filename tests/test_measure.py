@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure import (crossings, duty_cycle, edge_move, read_wrdata, skew, static_error, tap_phase,
-                     tap_spacing_error)
+from measure import (crossings, duty_cycle, edge_move, edge_shift, read_wrdata, skew, static_error,
+                     tap_phase, tap_spacing_error, tap_spacings)
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -323,6 +323,31 @@ def test_tap_spacing_bad_input(change):
         tap_spacing_error(taps, PERIOD, start)
 
 
+def test_tap_spacings_per_pair():
+    taps = line_taps(np.array([0, 0, 0, 7, 7, 7, 3, 3, 3]) * PS)
+    spacings = tap_spacings(taps, PERIOD, 4e-9)
+    assert spacings.shape == (9, 8)
+    assert spacings[0] == pytest.approx(np.array([250, 250, 257, 250, 250, 246, 250, 250]) * PS, abs=1e-16)
+    assert np.ptp(spacings, axis=0) == pytest.approx(np.zeros(8), abs=1e-16)
+
+
+def test_tap_spacings_short_first_pair():
+    taps = line_taps(np.array([100, 0, 0, 0, 0, 0, 0, 0, 0]) * PS)
+    spacings = tap_spacings(taps, PERIOD, 4e-9)
+    assert spacings[:, 0] == pytest.approx(np.full(9, 150 * PS), abs=1e-16)
+    assert spacings[:, 1:] == pytest.approx(np.full((9, 7), 250 * PS), abs=1e-16)
+    assert tap_spacing_error(taps, PERIOD, 4e-9) == pytest.approx(100 * PS, abs=1e-16)
+
+
+def test_tap_spacings_one_row_a_timed_cycle():
+    taps = line_taps([0] * 9)
+    taps[8] = taps[8] + np.where(np.arange(10) == 6, 9 * PS, 0.0)
+    spacings = tap_spacings(taps, PERIOD, taps[8][4] - 1e-12)
+    assert spacings.shape == (6, 8)
+    assert spacings[2, 7] == pytest.approx(259 * PS, abs=1e-16)
+    assert spacings[[0, 1, 3, 4, 5], 7] == pytest.approx(np.full(5, 250 * PS), abs=1e-16)
+
+
 # skew
 
 def lanes(offsets, cycles=10):
@@ -419,3 +444,53 @@ def test_edge_move_bad_input(change):
         period = -PERIOD
     with pytest.raises(ValueError):
         edge_move(edges, period, start)
+
+
+# edge_shift
+
+def test_edge_shift_known():
+    edges = 0.6e-9 + np.arange(6) * PERIOD
+    assert edge_shift(edges, edges + 0.05 * PS, PERIOD, 0.0) == pytest.approx(0.05 * PS, abs=1e-18)
+    assert edge_shift(edges, edges - 0.05 * PS, PERIOD, 0.0) == pytest.approx(0.05 * PS, abs=1e-18)
+    assert edge_shift(edges, edges, PERIOD, 0.0) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("moves, expected", [((0.3, -1.2), 1.2), ((-1.2, 0.3), 1.2), ((2.0, 0.0), 2.0)])
+def test_edge_shift_worst_either_order(moves, expected):
+    edges = 0.6e-9 + np.arange(6) * PERIOD
+    moved = edges.copy()
+    moved[2] += moves[0] * PS
+    moved[4] += moves[1] * PS
+    assert edge_shift(edges, moved, PERIOD, 0.0) == pytest.approx(expected * PS, abs=1e-18)
+    assert edge_shift(moved, edges, PERIOD, 0.0) == pytest.approx(expected * PS, abs=1e-18)
+
+
+def test_edge_shift_excludes_settling():
+    edges = 0.6e-9 + np.arange(6) * PERIOD
+    moved = edges.copy()
+    moved[1] += 30 * PS
+    moved[3] += 0.02 * PS
+    assert edge_shift(edges, moved, PERIOD, 3 * PERIOD) == pytest.approx(0.02 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("change", ["drop", "extra", "far", "late start", "nan", "none", "period"])
+def test_edge_shift_bad_input(change):
+    edges = 0.6e-9 + np.arange(6) * PERIOD
+    moved = edges.copy()
+    period, start = PERIOD, 0.0
+    if change == "drop":
+        moved = np.delete(moved, 3)
+    elif change == "extra":
+        moved = np.sort(np.append(moved, edges[3] + 0.1 * PERIOD))
+    elif change == "far":
+        moved[2] += 0.3 * PERIOD
+    elif change == "late start":
+        start = 20e-9
+    elif change == "nan":
+        moved[1] = np.nan
+    elif change == "none":
+        moved = None
+    else:
+        period = 0.0
+    with pytest.raises(ValueError):
+        edge_shift(edges, moved, period, start)

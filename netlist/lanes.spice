@@ -1,6 +1,6 @@
-* lane line as the lanes bench times it: a line with the lane input stage on tap 8 only
-* the input stages on taps 0 to 7 load only their own tap buffers, which tap 8 does not pass
-* through, so they are left out to save 1,280 kit instances in four lanes (mismatch page)
+* lane line as the lanes bench times it, with a lane input stage on tap 8 only
+* the input stages of taps 0 to 7 are left out to save 1,280 kit instances in four lanes. They
+* load only their own tap buffers, and with them tap 8 moved by 0.004 ps.
 .subckt lane_line ck b0 b1 b2 b3 b4 b5 b6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd_in vdd_unit vdd_tap vdd_lane vss
 xline ck vdd_in vss b0 b1 b2 b3 b4 b5 b6 vbn vbp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdd_in vdd_unit vdd_tap vss line
 xs8 t8 vss vss s8p s8n vdd_lane vss in_stage

@@ -19,9 +19,9 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Five bench runs at a time: each runs up to three ngspice processes of about 1 GB, and a whole
-# transistor core takes 2.7 GB, so eight at a time ran out of the machine's 24 GB.
-SIGNOFF_JOBS ?= 5
+# one bench run a core; the heaviest mix, three loop benches with a 2.8 GB core each beside the
+# three line benches and two taps samples, needs about 19 GB of the machine's 24 GB
+SIGNOFF_JOBS ?= 8
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

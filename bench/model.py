@@ -23,7 +23,6 @@ CLOCK_PERIOD = 2e-9
 FIRST_EDGE = 0.1e-9       # the first rising reference edge starts here
 RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
 START_SPREAD_PS = 10.0    # tap 0 moves by about 1 ps with the code, and by a period with a wrong start
-PROCESSES = int(os.environ.get("MODEL_PROCESSES", "3"))
 RAMP_ERROR_LIMIT_PS = 25.0
 STILL_SEEDS = (1, 2, 3, 4)
 
@@ -31,9 +30,18 @@ TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
 BIAS_NODES = ["vbn", "vbp"]
 BIAS_TIME = 10e-12        # read before the first edge, close to the operating point
 
+# deck count from free memory
+DECK_GB = 1.3             # one deck peaked at 1.12 GB resident
+# Two benches that start within seconds of each other both count memory that neither has taken
+# yet, and only the reserve stands between them and the machine's limit.
+RESERVE_GB = 4.0
+FEWEST_DECKS = len(TEMPERATURES)
+MOST_DECKS = 9
 
-def first_edge_deck(env, temperature, points):
-    """The main line as the core loads it, from an empty line, one transistor run per point."""
+
+def first_edge_deck(env, temperature, runs):
+    """The main line as the core loads it, from an empty line, one transistor run for each
+    (index, (band, code)) of runs, its measures named by the index."""
     vdd = env["vdd"]
     half = vdd / 2
     lines = [f"main line first edge at {temperature:g} C", spice.includes(env, "line.spice"),
@@ -72,7 +80,7 @@ def first_edge_deck(env, temperature, points):
     start += [f"v(xmain.p{tap})=0 v(xmain.n{tap})={vdd}" for tap in range(9)]
     lines += [".ic " + " ".join(start), ".options method=trap klu", ".control", "set num_threads=1"]
 
-    for index, (band, code) in enumerate(points):
+    for index, (band, code) in runs:
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
         lines += [f"alter vc{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(7)]
         lines += [f"stop when v(m8) > {half}",
@@ -130,25 +138,121 @@ def tap_delays(result, points):
     return delays
 
 
-def measure_temperature(env, temperature, points):
-    """Tap 5 to 8 first-edge delays (ps) from tap 0 at each (band, code), at one temperature."""
+def available_gb(meminfo="/proc/meminfo"):
+    """MemAvailable of the machine in GB."""
+    try:
+        text = pathlib.Path(meminfo).read_text()
+    except OSError as failure:
+        raise spice.SimulationError(f"free memory not readable: {failure}") from None
+    match = re.search(r"^MemAvailable:\s+(\d+) kB$", text, re.MULTILINE)
+    if not match:
+        raise spice.SimulationError(f"{meminfo} gives no MemAvailable")
+    return int(match.group(1)) / 2**20
+
+
+def deck_count(free_gb):
+    """First-edge decks to run side by side with free_gb of memory free."""
+    if not free_gb >= 0:
+        raise ValueError(f"free memory {free_gb!r} GB")
+    fits = int((free_gb - RESERVE_GB) // DECK_GB)
+    return min(MOST_DECKS, max(FEWEST_DECKS, fits))
+
+
+def process_count(setting=None, meminfo="/proc/meminfo"):
+    """Processes for the decks and the scenarios, and the free memory (GB) they came from, or None
+    when MODEL_PROCESSES sets them."""
+    if setting is None:
+        setting = os.environ.get("MODEL_PROCESSES", "")
+    if setting.strip():
+        try:
+            count = int(setting)
+        except ValueError:
+            raise ValueError(f"MODEL_PROCESSES={setting!r} is not a whole number") from None
+        if not FEWEST_DECKS <= count <= MOST_DECKS:
+            raise ValueError(f"MODEL_PROCESSES={count} outside {FEWEST_DECKS} to {MOST_DECKS}")
+        return count, None
+    free = available_gb(meminfo)
+    return deck_count(free), free
+
+
+def split_points(points, parts):
+    """Deal the points in turn into parts, each point with its index in points."""
+    if isinstance(parts, bool) or not isinstance(parts, int) or not 1 <= parts <= len(points):
+        raise ValueError(f"{len(points)} points cannot be split into {parts!r} decks")
+    return [[(index, points[index]) for index in range(part, len(points), parts)] for part in range(parts)]
+
+
+def deck_plan(temperatures, points, decks):
+    """(temperature, runs) of every deck: the decks shared evenly over the temperatures, and any
+    left over given to the coldest, whose operating points take gmin stepping."""
+    if len(set(temperatures)) != len(temperatures) or not 1 <= len(temperatures) <= decks:
+        raise ValueError(f"{decks!r} decks cannot cover the temperatures {list(temperatures)}")
+    shares = {temperature: decks // len(temperatures) for temperature in temperatures}
+    for temperature in sorted(temperatures)[:decks % len(temperatures)]:
+        shares[temperature] += 1
+    return [(temperature, runs) for temperature in temperatures
+            for runs in split_points(points, shares[temperature])]
+
+
+def deck_name(temperature, part, parts):
     name = f"first_edge_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+    return name if parts == 1 else f"{name}_{part + 1}"
+
+
+def measure_deck(env, temperature, runs, name):
     folder = env["dir"] / name
-    expect = [f"p{index}_{node}" for index in range(len(points)) for node in TAP_NODES + BIAS_NODES]
+    expect = [f"p{index}_{node}" for index, _ in runs for node in TAP_NODES + BIAS_NODES]
     started = time.time()
-    result = spice.run(first_edge_deck(env, temperature, points), folder, name, expect=expect)
-    check_temperature((folder / f"{name}.log").read_text(), temperature, len(points))
-    check_start(result, points)
-    check_bias(result, points, env["vdd"])
-    return temperature, tap_delays(result, points), time.time() - started
+    result = spice.run(first_edge_deck(env, temperature, runs), folder, name, expect=expect)
+    check_temperature((folder / f"{name}.log").read_text(), temperature, len(runs))
+    return result, time.time() - started
 
 
-def measure_tables(env):
-    points = fit_points() + list(CHECK_POINTS)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, PROCESSES)) as pool:
-        jobs = [pool.submit(measure_temperature, env, temperature, points) for temperature in TEMPERATURES]
-        measured = [job.result() for job in jobs]
+def temperature_delays(temperature, decks, points, vdd):
+    """(temperature, delays, wall) from the (runs, measures, wall) of every deck run at one
+    temperature, checked as one set and timed by its slowest deck."""
+    merged, covered = {}, []
+    for runs, result, _ in decks:
+        for index, _ in runs:
+            merged.update({name: value for name, value in result.items() if name.startswith(f"p{index}_")})
+            covered.append(index)
+    if sorted(covered) != list(range(len(points))):
+        raise spice.SimulationError(f"the decks at {temperature:g} C ran points {sorted(covered)}, "
+                                    f"not each of the {len(points)} once")
+    check_start(merged, points)
+    check_bias(merged, points, vdd)
+    return temperature, tap_delays(merged, points), max(wall for _, _, wall in decks)
+
+
+def measure_decks(env, plan, points, processes):
+    """Run the decks of a plan side by side, and give (temperature, delays, wall) for each temperature."""
+    temperatures = list(dict.fromkeys(temperature for temperature, _ in plan))
+    counts = {temperature: [other for other, _ in plan].count(temperature) for temperature in temperatures}
+    names, seen = [], []
+    for temperature, _ in plan:
+        names.append(deck_name(temperature, seen.count(temperature), counts[temperature]))
+        seen.append(temperature)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
+        jobs = [pool.submit(measure_deck, env, temperature, runs, name)
+                for (temperature, runs), name in zip(plan, names)]
+        done = [job.result() for job in jobs]
+
+    measured = []
+    for temperature in temperatures:
+        decks = [(runs, result, wall) for (other, runs), (result, wall) in zip(plan, done) if other == temperature]
+        measured.append(temperature_delays(temperature, decks, points, env["vdd"]))
     return measured
+
+
+def measure_temperature(env, temperature, points):
+    """Tap 5 to 8 first-edge delays (ps) from tap 0 at each (band, code), at one temperature, in one deck."""
+    return measure_decks(env, deck_plan([temperature], points, 1), points, 1)[0]
+
+
+def measure_tables(env, processes):
+    points = fit_points() + list(CHECK_POINTS)
+    return measure_decks(env, deck_plan(TEMPERATURES, points, processes), points, processes)
 
 
 def build_tables(measured):
@@ -205,11 +309,11 @@ def call(job):
     return kind, offset, key, function(*arguments)
 
 
-def run_scenarios(setting):
+def run_scenarios(setting, processes):
     jobs = scenario_jobs(setting)
     # the long range points first, so the pool ends together
     jobs.sort(key=lambda job: job[0] != "range")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, PROCESSES)) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, processes)) as pool:
         return list(pool.map(call, jobs, chunksize=4))
 
 
@@ -302,13 +406,19 @@ def main():
     started = time.time()
     env = spice.environment()
     dll, parameters = machine()
+    processes, free = process_count()
 
-    measured = measure_tables(env)
+    measured = measure_tables(env, processes)
     tables, errors = build_tables(measured)
     tables.to_csv(env["dir"] / "first_edge_tables.csv")
     measuring = time.time() - started
 
     print(f"# source: the model on first-edge tables from the schematic, corner {env['corner']}")
+    print(f"deck_processes = {processes}")
+    if free is None:
+        print("# deck_processes set by MODEL_PROCESSES")
+    else:
+        print(f"# deck_processes from {free:.1f} GB of memory free at the start")
     report_tables(tables, measured, errors)
     worst = max(error for error, _, _ in errors)
     print(f"fit_error_ps = {worst:.2f}")
@@ -322,7 +432,7 @@ def main():
     print(f"replica_hold_codes = {parameters.replica_hold / 256:g}")
     print(f"replica_average_shift = {parameters.average_shift}")
     setting = scenarios.Setting(tables, dll, parameters, env["temp"])
-    results = run_scenarios(setting)
+    results = run_scenarios(setting, processes)
     report_scenarios(results)
     print(f"wall_measure_s = {measuring:.0f}")
     print(f"wall_scenarios_s = {time.time() - started - measuring:.0f}")

@@ -113,15 +113,16 @@ dynamic gmin stepping, never from ngspice's transient fallback, whose end state
 does not hold the launched state in every run. The bench fails unless vbn and
 vbp lie between the rails 10 ps into every run, which an earlier bias generator
 missed at ff_cold on a second DC solution (model failure notes). It also fails
-unless tap 0 rose within 10 ps of the same instant in every run of a deck,
-which a run that fired on another reference edge would miss by a period.
+unless tap 0 rose within 10 ps of the same instant in every run at a
+temperature, over all its decks, which a run that fired on another reference
+edge would miss by a period.
 
 The deck includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` at the corner's
 process and supply and sets its own temperature with a ``.temp`` card after the
-header, which replaces the header's. One deck is run at each of -40, 25 and
-125 C, side by side (``MODEL_PROCESSES``, 3 by default, one ngspice thread
-each, with KLU). The bench fails unless every run's log reports the deck's
-temperature, and it prints the temperature of each table.
+header, which replaces the header's. The runs of -40, 25 and 125 C are dealt
+over three to nine decks, which run side by side on one ngspice thread each,
+with KLU (run time below). The bench fails unless every run's log reports its
+deck's temperature, and it prints the temperature of each table.
 
 Each temperature takes 19 transistor runs. The fit needs 15 of them: codes 0
 and 127 in every band, and each bank bit alone in band 1. Each bit's weight is
@@ -245,7 +246,8 @@ logic cycles after lock, once the replica has taken the lock result.
        and the figure is the worst of all.
 
 Every scenario is seeded, and every run is limited by a count of logic cycles.
-The scenarios run in up to three processes once the tables are measured.
+The scenarios run in a pool of as many processes as there are decks, once the
+tables are measured.
 
 Results
 -------
@@ -345,7 +347,7 @@ cycles on its own.
      - tt
      - ss_hot
      - ff_cold
-   * - decks at -40, 25 and 125 C, side by side
+   * - one deck at each of -40, 25 and 125 C, side by side
      - 383, 300, 263 s
      - 206, 206, 199 s
      - 313, 185, 182 s
@@ -363,9 +365,78 @@ cycles on its own.
      - 772 s
 
 The -40 C deck is the slowest at tt and ff_cold, because every operating point
-there takes dynamic gmin stepping after the direct iteration fails. Three
-processes is the pool's default (``MODEL_PROCESSES``), because the three
-temperatures' decks are the longest part and each runs on one ngspice thread.
+there takes dynamic gmin stepping after the direct iteration fails.
+
+The bench deals the 19 runs of each temperature in turn over several decks and
+runs all decks side by side. The number of decks is the memory free when
+the bench starts (``MemAvailable`` in ``/proc/meminfo``) less a reserve of 4 GB,
+divided by 1.3 GB a deck and held between 3 and 9. One deck peaked at 1.12 GB
+resident (1,172,164 kB in the tt run with one deck each). ``MODEL_PROCESSES`` sets the number instead, within
+the same range. The decks are shared evenly over the temperatures, and any left
+over go to -40 C first and then to 25 C. The scenario pool has the same number
+of processes, and the bench prints it as ``deck_processes``. Note that two
+benches which start within a few seconds of each other both count memory that
+neither has taken yet, and only the reserve covers them.
+
+The operating point of a run does not depend on the run before it in its deck,
+so the split changes no figure. The bench fails unless the decks of a
+temperature hold each of its 19 runs exactly once. At tt the split run below
+gave the same initial transient solution at every node of all 57 runs, the
+same 399 measures and the same table file (``first_edge_tables.csv``) as the
+run with one deck at each temperature, and so every figure other than the
+times. The two ff_cold runs agreed in the same way.
+
+.. list-table:: Run time, one deck at each temperature against the split
+   :header-rows: 1
+   :widths: 28 8 24 12 14 14
+
+   * - run
+     - decks
+     - slowest deck at -40, 25 and 125 C
+     - scenarios
+     - whole run, wall
+     - whole run, processor
+   * - tt, one deck each
+     - 3
+     - 211, 162, 147 s
+     - 32 s
+     - 246 s
+     - 615 s
+   * - tt, split
+     - 8
+     - 94, 74, 87 s
+     - 17 s
+     - 112 s
+     - 613 s
+   * - ff_cold, one deck each
+     - 3
+     - 338, 159, 161 s
+     - 33 s
+     - 373 s
+     - 755 s
+   * - ff_cold, split
+     - 8
+     - 128, 87, 103 s
+     - 15 s
+     - 144 s
+     - 733 s
+   * - tt, bank fault, split
+     - 8
+     - 83, 65, 76 s
+     - 12 s
+     - 96 s
+     - 573 s
+
+Every run is one ``signoff sim signoff/rubato.toml model --corner X`` alone
+(model on first-edge tables from the schematic), timed with ``/usr/bin/time``
+(processor time is user and system time of the run and its children). The
+one-deck runs used the revision before the split. The split runs set
+``MODEL_PROCESSES=8`` to leave room for other simulations, one or two of which
+shared the machine whenever it was checked during these runs. With the 20 GB
+free at their start the bench would have chosen 9 decks. The fault run used
+a copy of the project with ``tests/faults/bank_bit5_one_cell.patch`` applied
+and failed ramp_error with 155.45 ps. Nine decks, ss_hot and ``signoff run``
+were not run with the split.
 
 A bank bit of the wrong weight
 ------------------------------

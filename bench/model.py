@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import sys
+import threading
 import time
 
 import numpy as np
@@ -32,11 +33,13 @@ BIAS_TIME = 10e-12        # read before the first edge, close to the operating p
 
 # deck count from free memory
 DECK_GB = 1.3             # one deck peaked at 1.12 GB resident
-# Two benches that start within seconds of each other both count memory that neither has taken
-# yet, and only the reserve stands between them and the machine's limit.
 RESERVE_GB = 4.0
 FEWEST_DECKS = len(TEMPERATURES)
 MOST_DECKS = 9
+# Benches that start together all count memory that none has taken yet, so a deck beyond the
+# fewest starts only once the deck before it has expanded and the memory is still free.
+EXPANSION_S = 8.0
+POLL_S = 1.0
 
 
 def first_edge_deck(env, temperature, runs):
@@ -199,7 +202,38 @@ def deck_name(temperature, part, parts):
     return name if parts == 1 else f"{name}_{part + 1}"
 
 
-def measure_deck(env, temperature, runs, name):
+class Admission:
+    """Lets FEWEST_DECKS decks run at once, and more only while the machine has memory for them."""
+
+    def __init__(self, meminfo="/proc/meminfo"):
+        self.meminfo = meminfo
+        self.condition = threading.Condition()
+        self.running = 0
+        self.started = -float("inf")
+
+    def room(self):
+        return (time.monotonic() - self.started >= EXPANSION_S
+                and available_gb(self.meminfo) - RESERVE_GB >= DECK_GB)
+
+    def __enter__(self):
+        with self.condition:
+            while self.running >= FEWEST_DECKS and not self.room():
+                self.condition.wait(timeout=POLL_S)
+            self.running += 1
+            self.started = time.monotonic()
+        return self
+
+    def __exit__(self, kind, value, trace):
+        with self.condition:
+            self.running -= 1
+            self.condition.notify_all()
+        return False
+
+
+def measure_deck(env, temperature, runs, name, admission=None):
+    if admission is not None:
+        with admission:
+            return measure_deck(env, temperature, runs, name)
     folder = env["dir"] / name
     expect = [f"p{index}_{node}" for index, _ in runs for node in TAP_NODES + BIAS_NODES]
     started = time.time()
@@ -233,10 +267,12 @@ def measure_decks(env, plan, points, processes):
         names.append(deck_name(temperature, seen.count(temperature), counts[temperature]))
         seen.append(temperature)
 
+    # one deck of each temperature in turn, coldest first, so the first decks admitted cover all three
+    order = sorted(range(len(plan)), key=lambda index: (seen[:index].count(seen[index]), seen[index]))
+    admission = Admission()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
-        jobs = [pool.submit(measure_deck, env, temperature, runs, name)
-                for (temperature, runs), name in zip(plan, names)]
-        done = [job.result() for job in jobs]
+        jobs = {index: pool.submit(measure_deck, env, *plan[index], names[index], admission) for index in order}
+        done = [jobs[index].result() for index in range(len(plan))]
 
     measured = []
     for temperature in temperatures:

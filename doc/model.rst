@@ -374,9 +374,17 @@ divided by 1.3 GB a deck and held between 3 and 9. One deck peaked at 1.12 GB
 resident (1,172,164 kB in the tt run with one deck each). ``MODEL_PROCESSES`` sets the number instead, within
 the same range. The decks are shared evenly over the temperatures, and any left
 over go to -40 C first and then to 25 C. The scenario pool has the same number
-of processes, and the bench prints it as ``deck_processes``. Note that two
-benches which start within a few seconds of each other both count memory that
-neither has taken yet, and only the reserve covers them.
+of processes, and the bench prints it as ``deck_processes``. Three decks, one a
+temperature and the coldest first, start at once. Each further deck starts only
+8 s after the deck before it, once that one has expanded, and only while the
+memory free still exceeds the reserve by a deck, so model benches that start
+together at several corners do not all count the same free memory. Otherwise it
+waits for a deck of its own bench to end.
+
+With that admission the bench at tt took 118 s of wall time with 9 decks
+(``signoff sim signoff/rubato.toml model --corner tt``, schematic, with three
+other ngspice processes on the machine) and printed the same figures as the
+runs below.
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a

@@ -216,7 +216,7 @@ def test_setting_outside_the_range_fails(setting):
 def fake_decks(monkeypatch, late_deck=None):
     names = []
 
-    def measure_deck(env, temperature, runs, name):
+    def measure_deck(env, temperature, runs, name, admission=None):
         names.append(name)
         start = 2.559e-9 if name == late_deck else 0.559e-9
         result = {}
@@ -251,3 +251,74 @@ def test_one_temperature_keeps_its_single_deck(monkeypatch):
     temperature, delays, wall = module.measure_temperature({"vdd": 1.8}, 25.0, POINTS[:9])
     assert names == ["first_edge_p25c"]
     assert temperature == 25.0 and wall == 10.0 and list(delays) == POINTS[:9]
+
+
+# admission of decks beyond the fewest
+
+def meminfo(path, free_gb):
+    path.write_text(f"MemTotal:       24000000 kB\nMemAvailable:   {int(free_gb * 2**20)} kB\n")
+    return path
+
+
+def test_decks_are_admitted_coldest_first_one_temperature_at_a_time(monkeypatch):
+    names = fake_decks(monkeypatch)
+    module.measure_decks({"vdd": 1.8}, module.deck_plan((125.0, 25.0, -40.0), POINTS, 6), POINTS, 1)
+    assert names == ["first_edge_m40c_1", "first_edge_p25c_1", "first_edge_p125c_1",
+                     "first_edge_m40c_2", "first_edge_p25c_2", "first_edge_p125c_2"]
+
+
+def test_fewest_decks_enter_without_memory(tmp_path, monkeypatch):
+    monkeypatch.setattr(module, "EXPANSION_S", 0.0)
+    admission = module.Admission(meminfo(tmp_path / "meminfo", 0.5))
+    entered = [admission.__enter__() for _ in range(module.FEWEST_DECKS)]
+    assert admission.running == module.FEWEST_DECKS == len(entered)
+
+
+def test_a_deck_beyond_the_fewest_waits_for_memory_or_a_finished_deck(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(module, "EXPANSION_S", 0.0)
+    monkeypatch.setattr(module, "POLL_S", 0.01)
+    admission = module.Admission(meminfo(tmp_path / "meminfo", module.RESERVE_GB + 0.5 * module.DECK_GB))
+    for _ in range(module.FEWEST_DECKS):
+        admission.__enter__()
+    extra = threading.Thread(target=admission.__enter__)
+    extra.start()
+    extra.join(0.2)
+    assert extra.is_alive() and admission.running == module.FEWEST_DECKS
+    admission.__exit__(None, None, None)
+    extra.join(1.0)
+    assert not extra.is_alive() and admission.running == module.FEWEST_DECKS
+
+
+def test_a_deck_beyond_the_fewest_enters_with_memory_free(tmp_path, monkeypatch):
+    monkeypatch.setattr(module, "EXPANSION_S", 0.0)
+    admission = module.Admission(meminfo(tmp_path / "meminfo", module.RESERVE_GB + 2 * module.DECK_GB))
+    for _ in range(module.FEWEST_DECKS + 1):
+        admission.__enter__()
+    assert admission.running == module.FEWEST_DECKS + 1
+
+
+def test_a_deck_beyond_the_fewest_waits_for_the_last_one_to_expand(tmp_path, monkeypatch):
+    import threading
+    monkeypatch.setattr(module, "EXPANSION_S", 0.3)
+    monkeypatch.setattr(module, "POLL_S", 0.01)
+    admission = module.Admission(meminfo(tmp_path / "meminfo", module.RESERVE_GB + 9 * module.DECK_GB))
+    for _ in range(module.FEWEST_DECKS):
+        admission.__enter__()
+    extra = threading.Thread(target=admission.__enter__)
+    extra.start()
+    extra.join(0.1)
+    assert extra.is_alive()
+    extra.join(1.0)
+    assert not extra.is_alive() and admission.running == module.FEWEST_DECKS + 1
+
+
+def test_admission_fails_without_a_memory_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(module, "EXPANSION_S", 0.0)
+    path = tmp_path / "meminfo"
+    path.write_text("MemTotal: 1 kB\n")
+    admission = module.Admission(path)
+    for _ in range(module.FEWEST_DECKS):
+        admission.__enter__()
+    with pytest.raises(module.spice.SimulationError):
+        admission.__enter__()

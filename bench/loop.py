@@ -18,6 +18,8 @@ import spice  # noqa: E402
 
 FREQUENCY = lock_search.FREQUENCY
 PERIOD = lock_search.PERIOD
+CODES = lock_search.CODES
+TAPS = 8
 PRESET_ERROR = 3          # codes above the lock code
 SETTLING_STEP = 20e-12
 STEP_CYCLE = 256          # reference cycles from reset release to the frequency step, after lock
@@ -30,11 +32,18 @@ STATIC_WINDOW = 16
 DRIFT_LIMIT = 0.05        # ps a cycle
 RESET_NS = 6.0
 PCLK_PERIOD = 10e-9
+CALIBRATION_STEP = 0.5e-12
+CALIBRATION_ROUNDS = 3
+CALIBRATION_TOLERANCE = 0.05e-12
+DECISION_STOP = 5.5e-9
+# A preset start launches 8 reference cycles after bias_en, when the behavioural bias with its
+# own 10 kohm filter is still 0.1 % of a line delay slow. The model's line has no bias to settle.
+FILTER_RESISTANCE = 1e3
 
 SUPPLIES = ["clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det",
             "rep_in", "rep", "rep_tap", "bias", "lane"]
 EXCLUDED = {"lane"}
-SAVED = ["ph0", "ph8", "lock", "oor", "launch_req"]
+SAVED = ["ph0", "ph8", "lock", "oor", "launch_req", "up8", "dn8"]
 SAVED += [f"cr{bit}" for bit in range(7)] + [f"cm{bit}" for bit in range(7)]
 
 pulse = lock_search.pulse
@@ -61,17 +70,27 @@ def build_logic(folder):
     return library
 
 
-def fitted_cells(folder, band, unit_delay_0, span):
-    """Behavioural cells with the unit delay fitted to this corner's line runs."""
+def fitted_cells(folder, band, unit_delays):
+    """Behavioural cells whose unit delay in this band follows unit_delays (s, one a code)."""
+    unit_delays = np.asarray(unit_delays, dtype=float)
+    if unit_delays.shape != (CODES,) or not np.all(np.isfinite(unit_delays)) or np.any(unit_delays <= 0):
+        raise ValueError(f"one positive unit delay a code is needed, not {unit_delays.shape}")
     text = "\n".join(path.read_text() for path in sorted((spice.ROOT / "cells" / "behavioural").glob("*.spice")))
     ratio = re.findall(r"\.param d_band1=.*\bband_ratio=([0-9.]+)", text)
     if len(ratio) != 1:
         raise spice.SimulationError("the behavioural delay_unit has no band_ratio parameter")
-    band1 = unit_delay_0 / float(ratio[0]) ** (band - 1)
-    text, count = re.subn(r"\.param d_band1=\S+", f".param d_band1={band1:.5e}", text)
-    text, count_span = re.subn(r"(\.param .*\bspan=)\S+", rf"\g<1>{span * 127:.5f}", text)
-    if count != 1 or count_span != 1:
-        raise spice.SimulationError("the behavioural delay_unit has no d_band1 or span parameter to fit")
+    band1 = unit_delays[0] / float(ratio[0]) ** (band - 1)
+    text, count = re.subn(r"\.param d_band1=\S+", f".param d_band1={band1:.6e}", text)
+
+    # the code factor becomes a table, eight codes a line
+    points = [f"{code},{delay / unit_delays[0]:.8f}" for code, delay in enumerate(unit_delays)]
+    rows = [", ".join(points[start:start + 8]) for start in range(0, CODES, 8)]
+    table = "bfactor factor 0 v = pwl(v(code),\n+ " + ",\n+ ".join(rows) + ")"
+    text, count_factor = re.subn(r"^bfactor factor 0 v = .*$", lambda _: table, text, flags=re.MULTILINE)
+    text, count_filter = re.subn(r"\.param filter_resistance=\S+", f".param filter_resistance={FILTER_RESISTANCE:g}",
+                                 text)
+    if count != 1 or count_factor != 1 or count_filter != 1:
+        raise spice.SimulationError("the behavioural cells lack d_band1, the code factor or the bias filter to fit")
     path = folder / "fitted_cells.spice"
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -139,16 +158,25 @@ def code_at(data, prefix, index, vdd):
     return sum(1 << bit for bit in range(7) if data[f"v({prefix}{bit})"][index] > 0.5 * vdd)
 
 
+def reference_edges(stop):
+    """Rising edges (s) of the settling run's reference, its frequency stepped at STEP_CYCLE."""
+    step_time = RESET_NS * 1e-9 + STEP_CYCLE * PERIOD
+    edges, edge = [], lock_search.FIRST_EDGE
+    while edge < stop:
+        edges.append(edge)
+        edge += PERIOD / (1 + FREQUENCY_STEP) if edge >= step_time else PERIOD
+    return np.array(edges)
+
+
 def stepped_reference(vdd, stop):
     """The reference as a PWL source: the bench's pulse, with its frequency stepped at STEP_CYCLE."""
     step_time = RESET_NS * 1e-9 + STEP_CYCLE * PERIOD
-    points, edge, period = [], 0.1e-9, PERIOD
-    while edge < stop:
-        if edge >= step_time:
-            period = PERIOD / (1 + FREQUENCY_STEP)
-        points += [(edge, 0), (edge + 100e-12, vdd), (edge + period / 2, vdd), (edge + period / 2 + 100e-12, 0)]
-        edge += period
-    first_stepped = next(time for time, value in points[::4] if time >= step_time)
+    edges = reference_edges(stop)
+    points = []
+    for edge, after in zip(edges, np.append(edges[1:], 2 * edges[-1] - edges[-2])):
+        half = (after - edge) / 2
+        points += [(edge, 0), (edge + 100e-12, vdd), (edge + half, vdd), (edge + half + 100e-12, 0)]
+    first_stepped = float(edges[edges >= step_time][0])
     text = " ".join(f"{time:.6e} {value:g}" for time, value in [(0, 0)] + points)
     return f"pwl({text})", first_stepped
 
@@ -166,12 +194,13 @@ def settle(env, cells, library, band, lock_code, cycles):
                                   band, min(127, lock_code + PRESET_ERROR), cycles, SETTLING_STEP, reference,
                                   off=("rep_in",))
     spice.run(deck, env["dir"] / "settling", "settling")
-    result = settling_figures(env["dir"] / "settling" / "closed_loop.txt", env["vdd"], step_time, stop)
+    result = settling_figures(env["dir"] / "settling" / "closed_loop.txt", env["vdd"], step_time, stop,
+                              reference_edges(stop))
     result["cycles"] = cycles
     return result
 
 
-def settling_figures(path, vdd, step_time, stop):
+def settling_figures(path, vdd, step_time, stop, edges):
     names = [f"v({name})" for name in SAVED]
     waves = measure.read_wrdata(path, names)
     axis = waves["v(lock)"][0]
@@ -189,14 +218,44 @@ def settling_figures(path, vdd, step_time, stop):
     settling = settling_time(axis, replica, step_time, stop, HOLD_CYCLES * stepped_period)
     return {"held": held, "lock_time": lock_time, "code_rep": before, "code_after": int(replica[-1]),
             "settled": bool(np.isfinite(settling)), "settling_cycles": settling / stepped_period,
-            "step_time": step_time - RESET_NS * 1e-9}
+            "step_time": step_time - RESET_NS * 1e-9, "decisions": decisions(axis, data, vdd, edges)}
 
 
-def stepped_lock_code(offset, span):
-    """The smallest code whose fitted line delay reaches the stepped period (127 if none)."""
-    codes = np.arange(128)
-    late = np.flatnonzero(8 * offset * (1 + span * codes) >= PERIOD / (1 + FREQUENCY_STEP))
-    return int(late[0]) if late.size else 127
+def decisions(axis, data, vdd, edges):
+    """Tap 8 decisions of the logic's launches: code_main, the period from E0 to E1 (s) and
+    whether tap 8 read early (None when the detector held neither answer).
+
+    E0 is the first reference edge after launch_req rises, because the launch flop takes the
+    falling edge between. The detector is read just before launch_req falls, as the logic reads it.
+    """
+    axis, edges = np.asarray(axis, dtype=float), np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("at least two rising reference edges, in order")
+    request = data["v(launch_req)"] > 0.5 * vdd
+    rises = np.flatnonzero(request[1:] & ~request[:-1]) + 1
+    falls = np.flatnonzero(~request[1:] & request[:-1]) + 1
+    found = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        first = np.searchsorted(edges, axis[rise])
+        if first + 1 >= edges.size:
+            break
+        period = edges[first + 1] - edges[first]
+        if first > 0 and axis[rise] - edges[first - 1] >= (edges[first] - edges[first - 1]) / 2:
+            raise ValueError(f"launch_req rose {axis[rise]:.4e} s, after the falling reference edge")
+        read = later[0] - 1
+        up, down = data["v(up8)"][read] > 0.5 * vdd, data["v(dn8)"][read] > 0.5 * vdd
+        early = None if up == down else bool(down)
+        found.append((code_at(data, "cm", rise, vdd), period, early))
+    return found
+
+
+def off_table(found, grid):
+    """Decisions that differ from the table (tap 8 in ps at every code): early below the period."""
+    grid = np.asarray(grid, dtype=float)
+    return sum(early is None or early != bool(grid[code] * 1e-12 < period) for code, period, early in found)
 
 
 def settling_time(times, codes, step, stop, hold):
@@ -227,19 +286,104 @@ def model_table(env, band):
     return fit_band(measured, band)[:, -1]
 
 
-def chord(grid, code, reach=8):
-    """Unit delay at code 0 (s) and its rise a code over that delay, of the line through the fitted
-    table reach codes either side of code. The behavioural unit is linear in its code, so it follows
-    the table across the tracking window rather than at the ends of the band."""
+def table_lock_code(grid, period):
+    """The smallest code whose tap 8 delay in the table (ps) reaches period (s), 127 if none."""
     grid = np.asarray(grid, dtype=float)
-    low, high = max(0, code - reach), min(len(grid) - 1, code + reach)
-    if not 0 <= code < len(grid) or high <= low:
-        raise ValueError(f"code {code} outside a table of {len(grid)} codes")
-    slope = (grid[high] - grid[low]) / (high - low)
-    start = grid[low] - slope * low
-    if not start > 0 or not slope > 0:
-        raise ValueError(f"the table around code {code} gives no rising line")
-    return start / 8 * 1e-12, slope / start
+    if grid.shape != (CODES,) or not np.all(np.isfinite(grid)):
+        raise ValueError(f"a finite table of {CODES} codes, not {grid.shape}")
+    late = np.flatnonzero(grid >= period * 1e12)
+    return int(late[0]) if late.size else CODES - 1
+
+
+def decision_codes(grid):
+    """The codes either side of the table's lock point before and after the step, the only codes
+    at which a tap 8 decision of the settling run can go either way."""
+    points = [table_lock_code(grid, PERIOD), table_lock_code(grid, PERIOD / (1 + FREQUENCY_STEP))]
+    return sorted({code for point in points for code in (point - 1, point) if 0 <= code < CODES})
+
+
+def table_margin(grid):
+    """How near (ps) the table comes to the period before or after the step at a decision code."""
+    periods = (PERIOD, PERIOD / (1 + FREQUENCY_STEP))
+    return float(min(abs(grid[code] - period * 1e12) for code in decision_codes(grid) for period in periods))
+
+
+def decision_deck(cells, vdd, band, codes):
+    """Main line, reference paths and detectors on behavioural cells, one launch a code.
+
+    launch rises on the falling edge at 1.1 ns, so E0 is the rising edge at 2.1 ns and the
+    reference gates pass E1 at 4.1 ns. Each run gives the first passed edge of tap 8 and of the
+    reference path of detector 8.
+    """
+    half = vdd / 2
+    lines = ["behavioural detection, first edge", f".include {cells}",
+             f".include {spice.ROOT / 'netlist' / 'line.spice'}", f".include {spice.ROOT / 'netlist' / 'core.spice'}",
+             f".param vdd={vdd}", "vdd vdd 0 {vdd}",
+             f"vref src 0 {pulse(PERIOD)}", "rref src refclk 50", "xbuf refclk ck vdd 0 ref_buf",
+             "vband0 band0 0 0", "vband1 band1 0 0", "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
+             "vreq launch_req 0 pwl(0 0 0.5n 0 0.6n {vdd})"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    lines += ["xdetection ck launch_req vbn vbp c0 c1 c2 c3 c4 c5 c6 up5 up6 up7 up8 dn5 dn6 dn7 dn8",
+              "+ vdd vdd vdd vdd vdd vdd vdd vdd 0 detection",
+              ".options method=trap", ".control", "set num_threads=1"]
+    for index, code in enumerate(codes):
+        lines += [f"alter vband{bit} dc={((band >> bit) & 1) * vdd}" for bit in range(2)]
+        lines += [f"alter vc{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(7)]
+        lines += [f"tran 1p {DECISION_STOP:.3e} 0 {CALIBRATION_STEP:.3e}",
+                  f"meas tran c{index}_main when v(xdetection.fb8)={half} rise=1",
+                  f"meas tran c{index}_reference when v(xdetection.ref8)={half} rise=1",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decision_delays(env, cells, band, codes, name):
+    """The line delay (s) at which detector 8 would turn over, at each code: the period less the
+    lead of tap 8's gated edge over the reference's."""
+    expect = [f"c{index}_{side}" for index in range(len(codes)) for side in ("main", "reference")]
+    result = spice.run(decision_deck(cells, env["vdd"], band, codes), env["dir"] / "calibration", name,
+                       expect=expect)
+    delays = np.array([PERIOD - (result[f"c{index}_reference"] - result[f"c{index}_main"])
+                       for index in range(len(codes))])
+    if not np.all(np.abs(delays - PERIOD) < 0.5 * PERIOD):
+        raise spice.SimulationError(f"detector 8 did not see both edges of one decision: {delays}")
+    return delays
+
+
+def corrected(unit_delays, codes, measured, targets):
+    """Unit delays moved by an eighth of each code's miss (s), the misses joined linearly between
+    the codes run and held beyond them."""
+    unit_delays = np.asarray(unit_delays, dtype=float)
+    codes, measured, targets = (np.asarray(value, dtype=float) for value in (codes, measured, targets))
+    if codes.ndim != 1 or codes.size == 0 or measured.shape != codes.shape or targets.shape != codes.shape:
+        raise ValueError("one measured and one target delay for every code")
+    if np.any(np.diff(codes) <= 0) or not np.all(np.isfinite(measured)) or not np.all(np.isfinite(targets)):
+        raise ValueError("codes must rise and every delay must be finite")
+    miss = np.interp(np.arange(unit_delays.size), codes, targets - measured)
+    return unit_delays + miss / TAPS
+
+
+def calibrate(env, band, grid):
+    """Behavioural cells on which detector 8 turns over at the table's delay at every decision code.
+
+    The first guess puts an eighth of the table's tap 8 delay in each unit, and every round
+    corrects it by the misses of detection runs at the decision codes.
+    """
+    grid = np.asarray(grid, dtype=float)
+    codes = decision_codes(grid)
+    targets = grid[codes] * 1e-12
+    unit_delays = grid * 1e-12 / TAPS
+    folder = env["dir"] / "settling"
+    for attempt in range(1, CALIBRATION_ROUNDS + 1):
+        cells = fitted_cells(folder, band, unit_delays)
+        measured = decision_delays(env, cells, band, codes, f"round{attempt}")
+        worst = float(np.max(np.abs(measured - targets)))
+        if worst <= CALIBRATION_TOLERANCE:
+            return {"cells": cells, "unit_delays": unit_delays, "codes": codes, "line_error": worst,
+                    "rounds": attempt}
+        unit_delays = corrected(unit_delays, codes, measured, targets)
+    raise spice.SimulationError(f"the behavioural line misses the table by {worst * 1e12:.3f} ps after "
+                                f"{CALIBRATION_ROUNDS} rounds at codes {codes}")
 
 
 def model_settling(grid, band, preset, cycles):
@@ -429,16 +573,15 @@ def timed(job, *arguments):
     return job(*arguments), time.time() - wall
 
 
-def settling_job(env, library, band, lock_code, table):
+def settling_job(env, library, band, lock_code):
     grid = model_table(env, band)
-    offset, span = chord(grid, lock_code)
-    cells = fitted_cells(env["dir"] / "settling", band, offset, span)
+    calibration = calibrate(env, band, grid)
 
     # the run ends one round after the model's settling and the hold, both on this run's table
     preset = min(127, lock_code + PRESET_ERROR)
     cycles = run_length(model_settling(grid, band, preset, STEP_CYCLE + RECORD_CYCLES)[0])
-    result = settle(env, cells, library, band, lock_code, cycles)
-    result.update(offset=offset, span=span, model_table=grid)
+    result = settle(env, calibration["cells"], library, band, lock_code, cycles)
+    result.update(calibration, model_table=grid)
     return result
 
 
@@ -472,7 +615,7 @@ def main():
                 # a failed settling run ends the transistor run too, rather than waiting for it
                 try:
                     settling, settling_wall = pool.submit(timed, settling_job, env, logic.result(), band,
-                                                          lock_code, table).result()
+                                                          lock_code).result()
                 except BaseException:
                     waiting.cancel()
                     raise
@@ -494,8 +637,15 @@ def main():
     if lock_code in table:
         print(f"line_first_edge_at_lock_ps = {table[lock_code] * 1e12:.1f}")
     if bracketed:
-        print(f"unit_delay_code0_ps = {settling['offset'] * 1e12:.2f}")
-        print(f"unit_span = {1 + 127 * settling['span']:.3f}")
+        grid, unit_delays = settling["model_table"], settling["unit_delays"]
+        stepped = PERIOD / (1 + FREQUENCY_STEP)
+        print(f"table_lock_code = {table_lock_code(grid, PERIOD)}")
+        print(f"table_lock_code_after_step = {table_lock_code(grid, stepped)}")
+        print(f"table_margin_ps = {table_margin(grid):.2f}")
+        print(f"unit_delay_code0_ps = {unit_delays[0] * 1e12:.2f}")
+        print(f"unit_span = {unit_delays[-1] / unit_delays[0]:.3f}")
+        print(f"calibration_rounds = {settling['rounds']}")
+        print(f"settling_line_error_ps = {settling['line_error'] * 1e12:.3f}")
     print(f"settling_lock_held = {int(settling['held'])}")
     if np.isfinite(settling["lock_time"]):
         print(f"settling_lock_time_ns = {settling['lock_time'] * 1e9:.1f}")
@@ -503,13 +653,14 @@ def main():
         print(f"settling_run_cycles = {settling['cycles']}")
         print(f"settling_code_rep = {settling['code_rep']}")
         print(f"settling_code_rep_after_step = {settling['code_after']}")
-        expected = stepped_lock_code(settling["offset"], settling["span"])
+        expected = table_lock_code(grid, stepped)
         settled = settling["settled"] and settling["held"] and abs(settling["code_after"] - expected) <= 1
         print(f"settling_code_rep_expected_after_step = {expected}")
         print(f"settling_step_settled = {int(settled)}")
+        print(f"settling_tap8_decisions = {len(settling['decisions'])}")
+        print(f"settling_decisions_off_table = {off_table(settling['decisions'], grid)}")
         if settled:
-            model, model_code = model_settling(settling["model_table"], band, min(127, lock_code + PRESET_ERROR),
-                                               settling["cycles"])
+            model, model_code = model_settling(grid, band, min(127, lock_code + PRESET_ERROR), settling["cycles"])
             print(f"settling_cycles = {settling['settling_cycles']:.0f}")
             print(f"model_code_rep_after_step = {model_code}")
             print(f"model_step_settled = {int(np.isfinite(model))}")

@@ -1,8 +1,12 @@
+import re
+
 import numpy as np
 import pytest
 
-from loop import (FREQUENCY_STEP, HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, SAVED, STEP_CYCLE, alternation, chord,
-                  model_settling, run_length, settled_error, settling_figures, settling_time)
+import spice
+from loop import (FREQUENCY_STEP, HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, SAVED, STEP_CYCLE, alternation, corrected,
+                  decision_codes, decisions, fitted_cells, model_settling, off_table, reference_edges, run_length,
+                  settled_error, settling_figures, settling_time, stepped_reference, table_lock_code, table_margin)
 
 PERIOD = 2e-9
 PS = 1e-12
@@ -104,30 +108,193 @@ def test_settling_time_bad_input():
         settling_time([0, 8, 16], [1, 1, 2], 20, 30, 1)
 
 
-# chord of the fitted table
+# table lock code and decision codes
 
-def test_chord_known():
-    # 1600 ps at code 0 and 10 ps a code, bent below code 10: the chord at 30 ignores the bend
-    grid = 1600.0 + 10.0 * np.arange(128)
-    grid[:10] -= 50.0
-    offset, span = chord(grid, 30)
-    assert offset == pytest.approx(200e-12)
-    assert span == pytest.approx(10.0 / 1600.0)
+def stepped_grid():
+    """8 ps a code from 1540 ps: codes 53 (1964) and 58 (2004) are the first at or above the two periods."""
+    return 1540.0 + 8.0 * np.arange(128)
 
 
-def test_chord_at_the_ends():
-    grid = 1600.0 + 10.0 * np.arange(128)
-    assert chord(grid, 0) == pytest.approx((200e-12, 10.0 / 1600.0))
-    assert chord(grid, 127) == pytest.approx((200e-12, 10.0 / 1600.0))
+def test_table_lock_code_known():
+    assert table_lock_code(stepped_grid(), PERIOD) == 58
+    assert table_lock_code(stepped_grid(), PERIOD / (1 + FREQUENCY_STEP)) == 53
 
 
-def test_chord_bad_input():
+def test_table_lock_code_either_side_of_the_period():
+    grid = stepped_grid()
+    grid[57] = 1999.99
+    assert table_lock_code(grid, PERIOD) == 58
+    grid[57] = 2000.01
+    assert table_lock_code(grid, PERIOD) == 57
+
+
+def test_table_lock_code_out_of_reach():
+    assert table_lock_code(np.full(128, 1500.0), PERIOD) == 127
+
+
+def test_table_lock_code_bad_input():
     with pytest.raises(ValueError):
-        chord(1600.0 + 10.0 * np.arange(128), 128)
+        table_lock_code(stepped_grid()[:100], PERIOD)
+    grid = stepped_grid()
+    grid[3] = np.nan
     with pytest.raises(ValueError):
-        chord(np.full(128, 1600.0), 30)
+        table_lock_code(grid, PERIOD)
+
+
+def test_decision_codes_known():
+    assert decision_codes(stepped_grid()) == [52, 53, 57, 58]
+
+
+def test_decision_codes_shared_and_clipped():
+    # one code a period: both lock points fall on code 1, and code 0 is its only neighbour
+    grid = 1950.0 + 100.0 * np.arange(128)
+    assert decision_codes(grid) == [0, 1]
+
+
+def test_table_margin_known():
+    # 1964 ps against 1960.78 ps after the step is the nearest
+    assert table_margin(stepped_grid()) == pytest.approx(1964.0 - 2000.0 / 1.02)
+    grid = stepped_grid()
+    grid[57] = 1999.6
+    assert table_margin(grid) == pytest.approx(0.4)
+
+
+# calibration of the behavioural line
+
+def test_corrected_known():
+    units = np.full(128, 200e-12)
+    result = corrected(units, [55, 56, 60, 61], np.array([1960.0, 1968.0, 2001.0, 2010.0]) * PS,
+                       np.array([1956.0, 1964.0, 1999.0, 2008.0]) * PS)
+    # misses of -4, -4, -2 and -2 ps, an eighth in every unit, joined linearly and held beyond
+    assert result[0] == pytest.approx(199.5e-12)
+    assert result[58] == pytest.approx(200e-12 - 3e-12 / 8)
+    assert result[127] == pytest.approx(199.75e-12)
+
+
+def test_corrected_sign():
+    units = np.full(128, 200e-12)
+    assert corrected(units, [60], [1990 * PS], [2000 * PS])[60] == pytest.approx(200e-12 + 10e-12 / 8)
+    assert corrected(units, [60], [2010 * PS], [2000 * PS])[60] == pytest.approx(200e-12 - 10e-12 / 8)
+
+
+def test_corrected_bad_input():
+    units = np.full(128, 200e-12)
     with pytest.raises(ValueError):
-        chord(2000.0 - 10.0 * np.arange(128), 30)
+        corrected(units, [60, 55], [1.0, 1.0], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        corrected(units, [55, 60], [1.0], [1.0, 1.0])
+    with pytest.raises(ValueError):
+        corrected(units, [55, 60], [1.0, np.nan], [1.0, 1.0])
+
+
+def factors(text):
+    """Code factors of the fitted delay unit's table, read back from the cells' text."""
+    body = text[text.index("bfactor factor 0 v = pwl(v(code),"):]
+    body = body[:body.index(")\n")].split("pwl(v(code),")[1].replace("+", " ").replace("\n", " ")
+    values = [float(value) for value in body.split(",")]
+    return dict(zip(values[0::2], values[1::2]))
+
+
+def test_fitted_cells_known(tmp_path):
+    units = 190e-12 * (1 + 0.006 * np.arange(128))
+    text = fitted_cells(tmp_path, 0, units).read_text()
+    table = factors(text)
+    assert len(table) == 128
+    assert table[0] == pytest.approx(1.0)
+    assert table[100] == pytest.approx(1.6, abs=1e-7)
+    # band 0 is one band ratio (1.114) slower than band 1 at the same vbn step
+    assert re.search(r"\.param d_band1=(\S+)", text).group(1) == f"{190e-12 / 1.114 ** -1:.6e}"
+    assert "1+span/127*v(code)" not in text
+    assert ".param filter_resistance=1000\n" in text
+
+
+def test_fitted_cells_bad_input(tmp_path):
+    with pytest.raises(ValueError):
+        fitted_cells(tmp_path, 1, np.full(100, 200e-12))
+    with pytest.raises(ValueError):
+        fitted_cells(tmp_path, 1, np.r_[np.full(127, 200e-12), -1.0])
+
+
+@pytest.mark.parametrize("cell, old, new", [("delay_unit", "bfactor factor 0 v", "bother factor 0 v"),
+                                             ("bias_gen", ".param filter_resistance", "* .param filter")])
+def test_fitted_cells_without_a_fitted_line(tmp_path, monkeypatch, cell, old, new):
+    cells = tmp_path / "root" / "cells" / "behavioural"
+    cells.mkdir(parents=True)
+    for name in ("delay_unit", "bias_gen"):
+        source = (spice.ROOT / "cells" / "behavioural" / f"{name}.spice").read_text()
+        (cells / f"{name}.spice").write_text(source.replace(old, new) if name == cell else source)
+    monkeypatch.setattr(spice, "ROOT", tmp_path / "root")
+    with pytest.raises(spice.SimulationError):
+        fitted_cells(tmp_path / "out", 1, np.full(128, 200e-12))
+
+
+# reference of the settling run
+
+def test_reference_edges_known():
+    edges = reference_edges(2e-6)
+    step = edges[np.searchsorted(edges, 6e-9 + STEP_CYCLE * PERIOD)]
+    assert np.diff(edges[edges < step]) == pytest.approx(np.full(np.sum(edges < step) - 1, PERIOD))
+    assert np.diff(edges[edges >= step]) == pytest.approx(np.full(np.sum(edges >= step) - 1, PERIOD / 1.02))
+    assert step == pytest.approx(0.1e-9 + 259 * PERIOD)
+
+
+def test_stepped_reference_matches_its_edges():
+    text, first = stepped_reference(1.8, 1e-6)
+    values = [float(value) for value in text[4:-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rises = times[1:][(levels[1:] == 1.8) & (levels[:-1] == 0)] - 100e-12
+    # the source's times carry seven digits
+    assert rises == pytest.approx(reference_edges(1e-6), abs=1e-13)
+    assert first == pytest.approx(0.1e-9 + 259 * PERIOD)
+
+
+# tap 8 decisions of the settling run
+
+def decision_record(reads, codes=(60, 56, 58), vdd=1.8):
+    """launch_req high from 0.3 to 8 ns after every 16th reference edge, code_main and the detector as given."""
+    edges = reference_edges(120e-9)
+    axis = np.arange(0.0, 110e-9, 10e-12)
+    data = {f"v({name})": np.zeros(axis.size) for name in SAVED}
+    for number, (read, code) in enumerate(zip(reads, codes)):
+        start = edges[16 * number + 1] + 0.3e-9
+        window = (axis >= start) & (axis < start + 8e-9)
+        data["v(launch_req)"][window] = vdd
+        for bit in range(7):
+            data[f"v(cm{bit})"][window] = vdd * ((code >> bit) & 1)
+        hold = (axis >= start + 4e-9) & (axis < start + 9e-9)
+        data["v(up8)"][hold] = vdd * (read in ("late", "both"))
+        data["v(dn8)"][hold] = vdd * (read in ("early", "both"))
+    return axis, data, edges
+
+
+def test_decisions_known():
+    axis, data, edges = decision_record(["late", "early", None])
+    found = decisions(axis, data, 1.8, edges)
+    assert [(code, early) for code, _, early in found] == [(60, False), (56, True), (58, None)]
+    assert [period for _, period, _ in found] == pytest.approx([PERIOD] * 3)
+
+
+def test_decisions_both_held():
+    axis, data, edges = decision_record(["both"], codes=(60,))
+    assert decisions(axis, data, 1.8, edges)[0][2] is None
+
+
+def test_decisions_bad_input():
+    axis, data, edges = decision_record(["late"], codes=(60,))
+    with pytest.raises(ValueError):
+        decisions(axis, data, 1.8, edges[::-1])
+    late = {name: values.copy() for name, values in data.items()}
+    late["v(launch_req)"] = np.roll(late["v(launch_req)"], 120)
+    with pytest.raises(ValueError):
+        decisions(axis, late, 1.8, edges)
+
+
+def test_off_table_known():
+    grid = stepped_grid()
+    found = [(57, PERIOD, True), (58, PERIOD, False), (53, PERIOD / 1.02, False), (52, PERIOD / 1.02, True)]
+    assert off_table(found, grid) == 0
+    assert off_table([(57, PERIOD, False), (58, PERIOD, True)], grid) == 2
+    assert off_table([(57, PERIOD, None)], grid) == 1
 
 
 # model_settling
@@ -195,7 +362,7 @@ def settling_record(path, lock_rise=440e-9, lock_fall=None, changes=((0.0, 60), 
 
 
 def test_settling_figures_known(tmp_path):
-    result = settling_figures(settling_record(tmp_path / "run.txt"), 1.8, 518e-9, 2.39e-6)
+    result = settling_figures(settling_record(tmp_path / "run.txt"), 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
     assert result["held"]
     assert result["lock_time"] == pytest.approx(434e-9, abs=1e-12)
     assert (result["code_rep"], result["code_after"]) == (60, 56)
@@ -204,15 +371,15 @@ def test_settling_figures_known(tmp_path):
 
 
 def test_settling_figures_lock_lost(tmp_path):
-    result = settling_figures(settling_record(tmp_path / "run.txt", lock_fall=800e-9), 1.8, 518e-9, 2.39e-6)
+    result = settling_figures(settling_record(tmp_path / "run.txt", lock_fall=800e-9), 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
     assert not result["held"]
 
 
 def test_settling_figures_lock_after_the_step(tmp_path):
-    result = settling_figures(settling_record(tmp_path / "run.txt", lock_rise=600e-9), 1.8, 518e-9, 2.39e-6)
+    result = settling_figures(settling_record(tmp_path / "run.txt", lock_rise=600e-9), 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
     assert not result["held"]
 
 
 def test_settling_figures_missing_record(tmp_path):
     with pytest.raises(ValueError):
-        settling_figures(tmp_path / "none.txt", 1.8, 518e-9, 2.39e-6)
+        settling_figures(tmp_path / "none.txt", 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))

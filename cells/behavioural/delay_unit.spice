@@ -18,9 +18,12 @@ gcode5 0 code b5 vss {32/vdd}
 gcode6 0 code b6 vss {64/vdd}
 rcode code 0 1
 
+* delay against code 0
+bfactor factor 0 v = 1+span/127*v(code)
+
 * half swings per ns; the unit stops with the bias off
 bspeed speed 0 v = 0.5*(1+tanh((v(vbn)-0.4)/0.02))
-+ / (2e9*d_band1*pow(band_ratio,(vbn_band1-v(vbn))/vbn_step)*(1+span/127*v(code)))
++ / (2e9*d_band1*pow(band_ratio,(vbn_band1-v(vbn))/vbn_step)*v(factor))
 
 bin d 0 v = 0.5*(1+tanh((v(inp)-v(inn))/0.01))
 

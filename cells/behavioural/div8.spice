@@ -7,11 +7,13 @@ crst rst_n vss 2f
 bclk high 0 v = 0.5*(1+tanh((v(clk)-vdd/2)/0.1))
 brun run 0 v = 0.5*(1+tanh((v(rst_n)-vdd/2)/0.1))
 
-* masters track while clk is low
-bm0 0 m0 i = 1p/15p*(v(run)*(1-v(high))*(1-v(q3) - v(m0)) - (1-v(run))*v(m0))
-bm1 0 m1 i = 1p/15p*(v(run)*(1-v(high))*(v(q0) - v(m1)) - (1-v(run))*v(m1))
-bm2 0 m2 i = 1p/15p*(v(run)*(1-v(high))*(v(q1) - v(m2)) - (1-v(run))*v(m2))
-bm3 0 m3 i = 1p/15p*(v(run)*(1-v(high))*(v(q2) - v(m3)) - (1-v(run))*v(m3))
+* Masters track while clk is low, each toward its input decided at mid-scale. A stage that only
+* followed its input kept a level near mid-scale going round the ring, and the output then
+* crossed at whatever time that level set.
+bm0 0 m0 i = 1p/15p*(v(run)*(1-v(high))*(0.5*(1-tanh((v(q3)-0.5)/0.05)) - v(m0)) - (1-v(run))*v(m0))
+bm1 0 m1 i = 1p/15p*(v(run)*(1-v(high))*(0.5*(1+tanh((v(q0)-0.5)/0.05)) - v(m1)) - (1-v(run))*v(m1))
+bm2 0 m2 i = 1p/15p*(v(run)*(1-v(high))*(0.5*(1+tanh((v(q1)-0.5)/0.05)) - v(m2)) - (1-v(run))*v(m2))
+bm3 0 m3 i = 1p/15p*(v(run)*(1-v(high))*(0.5*(1+tanh((v(q2)-0.5)/0.05)) - v(m3)) - (1-v(run))*v(m3))
 
 * slaves track while clk is high
 bq0 0 q0 i = 1p/30p*(v(run)*v(high)*(v(m0) - v(q0)) - (1-v(run))*v(q0))

@@ -3,13 +3,16 @@ import re
 import numpy as np
 import pytest
 
+import loop
 import spice
 from loop import (FREQUENCY_STEP, HOLD_CYCLES, MARGIN_CYCLES, RECORD_CYCLES, SAVED, STEP_CYCLE, alternation, corrected,
-                  decision_codes, decisions, fitted_cells, model_settling, off_table, reference_edges, run_length,
-                  settled_error, settling_figures, settling_time, stepped_reference, table_lock_code, table_margin)
+                  decision_codes, decision_deck, decision_delays, decisions, fitted_cells, model_settling, off_table,
+                  reference_edges, run_length, settled_error, settling_figures, settling_time, stepped_reference,
+                  table_lock_code, table_margin)
 
 PERIOD = 2e-9
 PS = 1e-12
+EDGES = reference_edges(2.39e-6)
 
 
 def edges(cycles, swing=0.0, trend=0.0):
@@ -228,6 +231,74 @@ def test_fitted_cells_without_a_fitted_line(tmp_path, monkeypatch, cell, old, ne
         fitted_cells(tmp_path / "out", 1, np.full(128, 200e-12))
 
 
+def test_decision_deck_known():
+    deck = decision_deck("cells.spice", 1.8, 2, [55, 60])
+    assert deck.count("\ntran ") == 2
+    # band 2 and code 60 (0111100)
+    assert "alter vband0 dc=0.0\nalter vband1 dc=1.8\n" in deck
+    bits = [0.0, 0.0, 1.8, 1.8, 1.8, 1.8, 0.0]
+    assert "".join(f"alter vc{bit} dc={value}\n" for bit, value in enumerate(bits)) in deck
+    assert "meas tran c1_main when v(xdetection.fb8)=0.9 rise=1" in deck
+
+
+def fake_run(measures):
+    def run(deck, folder, name, expect=()):
+        missing = [key for key in expect if key not in measures]
+        if missing:
+            raise spice.SimulationError(f"measures missing: {missing}")
+        return measures
+    return run
+
+
+def test_decision_delays_known(tmp_path, monkeypatch):
+    # the main gate passes tap 8 40.07 ps before the reference gate passes E1
+    monkeypatch.setattr(spice, "run", fake_run({"c0_main": 4.36920e-9, "c0_reference": 4.40927e-9}))
+    delays = decision_delays({"dir": tmp_path, "vdd": 1.8}, "cells.spice", 1, [55], "round1")
+    assert delays[0] == pytest.approx(1959.93e-12, abs=1e-16)
+
+
+def test_decision_delays_late_main(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", fake_run({"c0_main": 4.44927e-9, "c0_reference": 4.40927e-9}))
+    delays = decision_delays({"dir": tmp_path, "vdd": 1.8}, "cells.spice", 1, [62], "round1")
+    assert delays[0] == pytest.approx(2040.0e-12, abs=1e-16)
+
+
+def test_decision_delays_bad_input(tmp_path, monkeypatch):
+    env = {"dir": tmp_path, "vdd": 1.8}
+    monkeypatch.setattr(spice, "run", fake_run({"c0_main": 4.36920e-9}))
+    with pytest.raises(spice.SimulationError):
+        decision_delays(env, "cells.spice", 1, [55], "round1")
+    # a reference edge a whole period after the main one is not one decision
+    monkeypatch.setattr(spice, "run", fake_run({"c0_main": 2.3692e-9, "c0_reference": 4.40927e-9}))
+    with pytest.raises(spice.SimulationError):
+        decision_delays(env, "cells.spice", 1, [55], "round1")
+
+
+def fake_calibration(monkeypatch, offsets):
+    """A behavioural line whose detector turns over at eight units plus the next of offsets (s)."""
+    line = {}
+    monkeypatch.setattr(loop, "fitted_cells", lambda folder, band, units: line.update(units=units))
+    monkeypatch.setattr(loop, "decision_delays",
+                        lambda env, cells, band, codes, name: 8 * line["units"][codes] + next(offsets))
+
+
+def test_calibrate_known(tmp_path, monkeypatch):
+    grid = stepped_grid()
+    fake_calibration(monkeypatch, iter([5.6e-12] * 3))
+    result = loop.calibrate({"dir": tmp_path, "vdd": 1.8}, 1, grid)
+    assert result["codes"] == [52, 53, 57, 58]
+    assert result["rounds"] == 2
+    assert result["line_error"] < 1e-18
+    assert result["unit_delays"][57] == pytest.approx((grid[57] * 1e-12 - 5.6e-12) / 8)
+
+
+def test_calibrate_never_within_tolerance(tmp_path, monkeypatch):
+    # a detector whose offset moves by more than the tolerance from round to round
+    fake_calibration(monkeypatch, iter([5.6e-12, 1.0e-12, 0.5e-12]))
+    with pytest.raises(spice.SimulationError):
+        loop.calibrate({"dir": tmp_path, "vdd": 1.8}, 1, stepped_grid())
+
+
 # reference of the settling run
 
 def test_reference_edges_known():
@@ -362,7 +433,7 @@ def settling_record(path, lock_rise=440e-9, lock_fall=None, changes=((0.0, 60), 
 
 
 def test_settling_figures_known(tmp_path):
-    result = settling_figures(settling_record(tmp_path / "run.txt"), 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
+    result = settling_figures(settling_record(tmp_path / "run.txt"), 1.8, 518e-9, 2.39e-6, EDGES)
     assert result["held"]
     assert result["lock_time"] == pytest.approx(434e-9, abs=1e-12)
     assert (result["code_rep"], result["code_after"]) == (60, 56)
@@ -371,15 +442,15 @@ def test_settling_figures_known(tmp_path):
 
 
 def test_settling_figures_lock_lost(tmp_path):
-    result = settling_figures(settling_record(tmp_path / "run.txt", lock_fall=800e-9), 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
+    result = settling_figures(settling_record(tmp_path / "run.txt", lock_fall=800e-9), 1.8, 518e-9, 2.39e-6, EDGES)
     assert not result["held"]
 
 
 def test_settling_figures_lock_after_the_step(tmp_path):
-    result = settling_figures(settling_record(tmp_path / "run.txt", lock_rise=600e-9), 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
+    result = settling_figures(settling_record(tmp_path / "run.txt", lock_rise=600e-9), 1.8, 518e-9, 2.39e-6, EDGES)
     assert not result["held"]
 
 
 def test_settling_figures_missing_record(tmp_path):
     with pytest.raises(ValueError):
-        settling_figures(tmp_path / "none.txt", 1.8, 518e-9, 2.39e-6, reference_edges(2.39e-6))
+        settling_figures(tmp_path / "none.txt", 1.8, 518e-9, 2.39e-6, EDGES)

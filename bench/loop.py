@@ -629,7 +629,7 @@ def main():
     static_settled = transistors["drift"] < DRIFT_LIMIT
 
     print(f"source = schematic; split run at {FREQUENCY / 1e6:.0f} MHz: line runs, a {LOCKED_CYCLES}-cycle "
-          f"run on transistors, settling on behavioural cells fitted to the line runs")
+          f"run on transistors, settling on behavioural cells calibrated to the model bench's table")
     print(f"band = {band}")
     print(f"period_in_reach = {int(bracketed)}")
     print(f"lock_code = {lock_code}")

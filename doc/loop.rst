@@ -17,7 +17,7 @@ logic the core ran at about 7 s of wall time per nanosecond of simulated time on
 and the sparse solver, after about 270 s of netlist expansion.
 
 From a preset start three codes off, the logic declares lock after three agreeing tracking rounds of
-four first-edge decisions (about 440 ns), and the replica code needs about nine more rounds to
+four first-edge decisions (about 440 ns), and the replica code needs about ten more rounds to
 settle after a 2 % frequency step, so a settling run on transistors would take about three and a
 half hours at one corner. The loop bench therefore makes the two runs that the specification allows
 in its place, and every figure it prints names its run. ``make loop-whole`` measures the rate of the
@@ -37,14 +37,20 @@ Runs
        ``ref_buf``), in one ngspice process that expands the deck once and takes one first-edge
        run at a time on a pipe. The lock search below picks every band and code from the runs
        before it, usually five runs in all.
+   * - table
+     - Nine first-edge runs of the band on transistors in the model bench's deck (codes 0 and 127
+       and each bit alone), fitted as the model bench fits them. The settling run's behavioural
+       line and the model comparison both take this table (below).
+   * - calibration
+     - First-edge decisions of the behavioural main line, reference paths and detectors, which
+       fit the behavioural unit to the table (below), usually eight short runs in two decks.
    * - settling
-     - Every cell behavioural, with the unit delay fitted to the line runs of the band (a straight
-       line through their codes), and the logic co-simulated through d_cosim with ``pclk`` at
-       100 MHz. The logic starts in tracking mode from the preset band and the lock code plus
-       three. At 256 reference cycles after reset release, after lock, the reference frequency
-       steps up by 2 % without a phase step. The run ends 48 cycles (the hold) plus 64 cycles (one
-       tracking round) after the model's settling point on this run's table, and at most 1,024
-       cycles after the step.
+     - Every cell behavioural, with the calibrated unit, and the logic co-simulated through
+       d_cosim with ``pclk`` at 100 MHz. The logic starts in tracking mode from the preset band
+       and the lock code plus three. At 256 reference cycles after reset release, after lock,
+       the reference frequency steps up by 2 % without a phase step. The run ends 48 cycles (the
+       hold) plus 64 cycles (one tracking round) after the model's settling point on the table,
+       and at most 1,024 cycles after the step.
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
        lock code, the main line three codes late, and one launch from the bench. It lasts 32
@@ -112,15 +118,56 @@ Every run is printed as a comment line with its band, code, delay and reading, a
 gives their number. All runs of a sample are made in one ngspice process, so they share its
 mismatch draws. The deck keeps its instance order (reference buffer, bias generator, main line,
 tap loads), so the taps and lanes decks take the same draws and ``check_same_draw`` still holds
-them to the lock search's ``vbn``. The runs of the band also give the table that the settling
-run's fit and the model comparison use.
+them to the lock search's ``vbn``. The settling run and the model comparison do not use these
+runs. They take the table below.
+
+Behavioural line
+----------------
+
+The settling run and the model comparison share one table of the band, the tap 8 delay at every
+code. It is made as the model bench makes its tables: the bench's first-edge deck of the main line
+on transistors (``bench/model.py``) runs codes 0 and 127 of the band and each bank bit alone, nine
+runs at the corner's temperature, and ``delay_table.fit_band`` fits the bank's shape to them.
+
+The behavioural unit's delay follows this table code by code. Its code factor, which in
+``cells/behavioural/delay_unit.spice`` is linear, is replaced in the run's copy of the cells by a
+piecewise-linear table of the code (``fitted_cells``), so the behavioural line steps as unevenly
+as the fit does. An eighth of the table's tap 8 delay in each unit is only a first guess, for two
+reasons:
+
+- The behavioural cells follow their own formulas only within about 0.3 %. At tt, converged runs of
+  the line gave 2.3 ps more tap 8 delay than eight units of the formula.
+- Detector 8 turns over 3.3 ps before tap 8 minus tap 0 reaches the period. Its reference gate is
+  armed while the reference tap is still falling from the cycle before, so the gate's hold node
+  starts at about 0.04 of its swing and passes E1 sooner than the main gate passes tap 8.
+
+The bench therefore calibrates the line at the codes either side of the table's lock point before
+and after the step (``decision_codes``, four codes at most). A calibration deck holds the
+behavioural ``detection`` block of the core with its reference buffer and bias, raises
+``launch_req`` once, and reads when the main and reference gates of detector 8 pass their edges.
+The delay at which the detector would turn over is the period less the lead of the main gate's
+edge over the reference gate's. Every round moves each unit by an eighth of the miss at each code,
+joined linearly between the codes run and held beyond them, until every code is within 0.05 ps
+of the table, with three rounds at most. The calibration runs use a largest time step of 0.5 ps,
+with which they come within 0.04 ps of runs at 0.25 ps. The delay does not depend on the period,
+since runs of the same code at the period and at the stepped period differ by 0.012 ps.
+
+The settling run's copy of the behavioural bias generator has a filter of 1 kΩ instead of
+10 kΩ. With the preset start the logic launches eight reference cycles after ``bias_en``, and with
+10 kΩ and the units' loads the bias settles with about 6 ns, so the first launch at tt came 154 ps
+late and the second 0.77 ps late. The model's line has no bias to settle.
+
+The behavioural divider's stages decide their inputs at mid-scale, so ``clk_logic`` follows each
+rising edge of ``ck`` by the same 164 ps and every launch comes at the same point of its reference
+cycle (failure notes).
 
 Solver
 ------
 
-Every transient deck of the bench runs on KLU (``.options method=trap klu``): the search deck, the
-settling run's closed-loop deck and the transistor deck. The check at tt against a copy of the
-same decks on the default sparse solver is under Results.
+The search deck, the table's first-edge deck, the settling run's closed-loop deck and the
+transistor deck run on KLU (``.options method=trap klu``). The calibration deck, whose cells are
+all behavioural, runs on the default sparse solver. The check at tt against a copy of the decks
+of that time on the sparse solver is under Results.
 
 Figures
 -------
@@ -138,6 +185,18 @@ Figures
    * - ``line_runs``
      - line
      - first-edge runs that the search made
+   * - ``table_lock_code``, ``table_lock_code_after_step``
+     - table
+     - the smallest code whose tap 8 delay in the table reaches the period, and the stepped period
+   * - ``table_margin_ps``
+     - table
+     - how near the table comes to either period at the decision codes
+   * - ``unit_delay_code0_ps``, ``unit_span``
+     - calibration
+     - the calibrated unit's delay at code 0, and its delay at code 127 over that at code 0
+   * - ``calibration_rounds``, ``settling_line_error_ps``
+     - calibration
+     - rounds of the calibration, and the largest miss of the last round at the decision codes
    * - ``settling_lock_held``
      - settling
      - ``lock`` rises once, before the step, and stays high to the end
@@ -150,6 +209,10 @@ Figures
    * - ``settling_run_cycles``
      - settling
      - reference cycles from reset release to the end of the run
+   * - ``settling_tap8_decisions``, ``settling_decisions_off_table``
+     - settling
+     - tap 8 decisions of the run, and those that differ from the table at their period (E0 to
+       E1) or that the detector did not hold
    * - ``model_settling_cycles``, ``settling_mismatch_pct``
      - model
      - the model's settling time by the same rule, and its difference from ``settling_cycles``
@@ -192,19 +255,23 @@ and fails.
 
 The loop has settled after the step at the last change of ``code_rep`` after the step, provided
 that ``code_rep`` then holds for at least 48 reference cycles to the end of the run, ``lock``
-stays high, and the final code is within one of the lock code at the stepped frequency (the
-smallest code whose fitted line delay reaches the stepped period). ``settling_cycles`` counts
-stepped reference cycles from the first stepped edge to that change. Since ``code_rep`` moves only
-when three tracking results agree, it cannot change again within three rounds. A run that does not
-settle prints ``settling_step_settled = 0`` and no ``settling_cycles``, so row model_match fails.
+stays high, and the final code is within one of ``table_lock_code_after_step``.
+``settling_cycles`` counts stepped reference cycles from the first stepped edge to that change.
+``code_rep`` moves by one code at a time and at most once a tracking result (Run lengths). A run
+that does not settle prints ``settling_step_settled = 0`` and no ``settling_cycles``, so row
+model_match fails.
 
-The model comparison builds a delay table of the band from this run's first-edge delays (linear
-between the codes run, and along the fitted slope beyond them). The model machine (``Dll``) runs on
-it without noise, from the same preset on its preset inputs, with ``pclk`` at 100 MHz and the
-reference stepped by 2 % at the same instant after reset release as in the settling run. Its
-settling time is taken by the same rule over a record that ends where the settling run ends. The
-same machine, over a record of 1,024 cycles after the step, gives the settling point that sets the
-length of the settling run.
+The model machine (``Dll``) runs without noise on the table of the band (``TableEnvironment``),
+from the same preset on its preset inputs, with ``pclk`` at 100 MHz and the reference stepped by
+2 % at the same instant after reset release as in the settling run. Its settling time is taken by
+the same rule over a record that ends where the settling run ends. The same machine, over a record
+of 1,024 cycles after the step, gives the settling point that sets the length of the settling run.
+
+A tap 8 decision of the settling run is read from ``up8`` and ``dn8`` just before ``launch_req``
+falls, as the logic reads it. Its E0 is the first reference edge after ``launch_req`` rises,
+because the launch flop takes the falling edge between, and its period runs from E0 to the next
+edge of the stepped reference. Every decision must agree with the table at that period, since the
+machine decides on the table in the same way.
 
 Run lengths
 -----------
@@ -216,12 +283,20 @@ the lock code at cycle 236). A step response started in lock would therefore be 
 settling run itself, and the bench keeps one settling run. The step comes at cycle 256 instead
 of 336.
 
-After the step the replica code follows the average of the locked results with a weight of 1/8
-and one code of hysteresis, so it moves one code at a time. Three codes of error come within one
-code with about the ninth result after the step, and the run ends 112 cycles after the machine's
-settling point. At tt the machine settles 820 cycles after the step, so the settling run is 1,189
-reference cycles long. The logic of an earlier revision moved ``code_rep`` straight to the agreed
-result.
+The replica code follows a running average of the search results, which every result moves by
+1/8 of its distance from the average. The average runs from the first result after the start, and
+at lock the replica takes its whole part. The results are the smallest late code, so their mean
+lies half a code above the point where the line delay equals the period. The replica therefore
+moves down by one code when the average falls to its code minus one half, and up when the
+average rises to its code plus one and a half (``REPLICA_HOLD`` 256, in 1/256 code, in
+``rtl/rubato_logic.sv``).
+
+The average approaches the results geometrically, so the last move of a step response comes
+late. On the tt table of this revision the machine locks on 61 and reaches 57 at 628 cycles after
+the step, but its move to 56, the lock code at the stepped period, comes only 1,140 cycles after
+the step, beyond the record of 1,024 cycles. Both runs are therefore timed to their move to 57,
+and the settling run ends 112 cycles after the machine's settling point, 997 reference cycles
+after reset release.
 
 The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
 bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of
@@ -231,6 +306,15 @@ failure notes), on the shared machine, 60 reference cycles took 59, 55 and 53 s 
 at a largest step of 20, 50 and 100 ps, so the step limit costs little. Over 130 cycles a
 tolerance of 7 (``xtrtol``) took 71 s against 96 s. It is not used, because its effect on the
 decisions near lock has not been measured.
+
+A decision of the settling run carries some time-step error. The calibration deck run with the
+settling deck's step and tolerance gave delays 0.06 to 0.22 ps above its 0.5 ps runs, over eight
+shifts of the reference by 1.37 ps, at codes 56 and 60 of the tt table. A relative tolerance of
+1e-4 holds that spread within 0.01 ps and 3e-4 within 0.05 ps. On copies of the tt settling deck,
+1e-4 took 918 s against 491 s for the default tolerance run beside it, and 3e-4 had covered 97 %
+of the run after about 610 s, when the default run beside it had finished in 475 s. Neither is
+used. The bench prints ``table_margin_ps`` and ``settling_decisions_off_table`` at every corner
+instead, so a decision that the time step turns over shows as a miss.
 
 The replica line's input stage is unpowered in the settling run, so the replica stands still. Its
 edges cost most of the run's time steps, the run reads no figure from them, and behavioural units
@@ -244,13 +328,112 @@ handshake takes the same number of ``clk_logic`` edges as in the machine.
 Results
 -------
 
-This revision at tt
-~~~~~~~~~~~~~~~~~~~
+This revision
+~~~~~~~~~~~~~
 
-From ``signoff sim signoff/rubato.toml loop --corner tt`` on this revision (schematic, 500 MHz),
-on the shared machine at a load average of 6 to 8 on its eight cores. The circuits are those of
-the clean-clone CI run below. Only the lock search and the solver differ. An earlier run of the
-same decks at a load average of 7 to 11 gave the same figures and the same settling waveforms.
+From ``signoff sim signoff/rubato.toml loop --corner X`` on this revision (schematic, 500 MHz),
+one corner at a time on the shared machine, with the calibrated behavioural line and the divider
+that decides at mid-scale.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - figure (run)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - band, lock code, first-edge runs (line)
+     - 1, 61, 5
+     - 0, 69, 6
+     - 0, 79, 6
+   * - main line first edge at the lock code (line)
+     - 2006.7 ps
+     - 2005.1 ps
+     - 2003.9 ps
+   * - lock code of the table before and after the step, ``table_margin_ps`` (table)
+     - 61 and 56, 0.45 ps
+     - 69 and 64, 1.01 ps
+     - 79 and 74, 1.56 ps
+   * - calibrated unit at code 0, ``unit_span`` (calibration)
+     - 186.09 ps, 1.728
+     - 181.72 ps, 1.712
+     - 176.09 ps, 1.677
+   * - miss of the first guess, rounds, ``settling_line_error_ps`` (calibration)
+     - 5.6 to 5.7 ps, 2, 0.010 ps
+     - 6.1 to 6.2 ps, 2, 0.010 ps
+     - 5.2 to 5.3 ps, 2, 0.007 ps
+   * - lock held, lock time from reset release (settling)
+     - 1, 438.4 ns
+     - 1, 438.4 ns
+     - 1, 438.4 ns
+   * - ``code_rep`` before the step and after it (settling)
+     - 61, 57
+     - 69, 65
+     - 79, 75
+   * - tap 8 decisions, those off the table (settling)
+     - 61, 0
+     - 61, 0
+     - 61, 0
+   * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
+     - 627, 628, 0.2 %
+     - 627, 628, 0.2 %
+     - 627, 628, 0.2 %
+   * - ``model_code_rep_after_step``
+     - 57
+     - 65
+     - 75
+   * - wrong decisions, divider count right (transistors)
+     - 0, right
+     - 0, right
+     - 0, right
+   * - main line first edge in the core at lock + 3 (transistors)
+     - 2023.4 ps
+     - 2026.8 ps
+     - 2012.6 ps
+   * - ``lock_held``
+     - 1
+     - 1
+     - 1
+   * - ``static_error_ps``, ``static_drift_ps`` (transistors)
+     - 20.36 ps, 0.018 ps a cycle
+     - 27.55 ps, 0.003 ps a cycle
+     - 22.45 ps, 0.035 ps a cycle
+   * - ``power_mw`` (transistors)
+     - 7.358 mW
+     - 7.558 mW
+     - 7.864 mW
+   * - wall time: line, settling, transistors, whole bench
+     - 54, 619, 486, 673 s
+     - 58, 622, 508, 680 s
+     - 89, 616, 485, 705 s
+   * - processor time: line, settling, transistors, whole bench
+     - 53, 625, 500, 1185 s
+     - 57, 627, 519, 1209 s
+     - 88, 623, 497, 1214 s
+
+The settling share of the times includes the table's nine first-edge runs on transistors, the
+calibration and the logic's compilation. Every row of the bench is met at every corner except static_phase_error,
+whose error is that of the second recorded attempt (failure notes). At each corner the settling
+run made the machine's launches on the machine's codes, and the two step responses end on the
+code above the lock code of the table at the stepped period, for the reason given under Run
+lengths.
+
+Earlier runs of this revision at tt missed model_match, by 26.3 % (497 against 628 cycles) with
+the table's chord as the behavioural line, and by 31.2 % (625 against 820) with a straight line
+through the search's runs (below). A run with the calibrated line and the previous divider met it
+by 0.5 % (625 against 628), and the first run at ss_hot with that divider stopped on a launch at
+the falling reference edge (failure notes).
+
+Predicted search and KLU at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs were made before the table came from the model bench, while the settling run still
+fitted a straight line through the search's first-edge runs. From ``signoff sim
+signoff/rubato.toml loop --corner tt`` (schematic, 500 MHz), on the shared machine at a load
+average of 6 to 8 on its eight cores. The circuits are those of the clean-clone CI run below. Only
+the lock search and the solver differ. An earlier run of the same decks at a load average of 7 to
+11 gave the same figures and the same settling waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -286,10 +469,10 @@ The search predicted code 61 from the runs at codes 54 and 127 of band 1, and th
 runs held it. The bisection of the previous bench found the same band and code in ten runs, and
 the delays of the codes that both made agree to 1 fs.
 
-Row model_match is missed at tt (31.2 % against at most 20). The settling run now fits its
+Row model_match was missed at tt (31.2 % against at most 20). That settling run fitted its
 behavioural line through codes 54, 60, 61 and 127 instead of the bisection's 31 to 63, and after
 the step ``code_rep`` stopped on 57 instead of 56 (failure notes). The same deck on the sparse
-solver gives the same figures, so KLU is not the cause.
+solver gave the same figures, so KLU was not the cause.
 
 The next table gives the bench's time before and after the change, from one run each at tt on the
 same machine within the same hour. The run before is the previous revision's bench (a bisecting search of ten runs on the

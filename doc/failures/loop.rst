@@ -151,8 +151,10 @@ Cause: the run ends 112 cycles after the machine's settling point on the first-e
 cycles after the step, on 26), but the loop's code moved faster than the machine's and went on
 to 25 at 676 cycles after the step.
 
-Fix: not made yet. The run needs a length that does not rest on the model's own settling point,
-and the difference between the loop's and the machine's results after the step needs tracing.
+Fix: the difference was traced to the behavioural line and divider (Settling run against the
+machine's table and Behavioural divider off its clock edge, below). With both mended the settling
+run makes the machine's launches on the machine's codes at every corner, so a length taken from
+the machine's settling point holds the loop's last move too. The length still rests on the machine.
 
 Main line faster in the core than in the search deck
 ----------------------------------------------------
@@ -258,8 +260,8 @@ The same difference comes out on the straight line that the behavioural cells ar
 than the first-edge table says, most likely through the reference path's fixed behavioural delays
 against the transistor tap-to-tap rule.
 
-Fix: none yet. The behavioural reference paths need the delays of the transistor ones, or the
-machine's environment the loop's own decision offset.
+Fix: the behavioural line is now calibrated against the table through the detector itself
+(Settling run against the machine's table, below).
 
 Settling run after the predicted lock search
 --------------------------------------------
@@ -280,6 +282,64 @@ not the cause: each of the two settling decks gives the same lock cycle, codes a
 KLU and on the sparse solver. Note that the previous bench's 0.5 % compared the loop's settling to
 56 with the machine's to 57.
 
-Fix: not made. The figure stands in ``signoff/pending``. A comparison that does not turn on about a
-picosecond needs the behavioural reference paths' delays or the machine's own decision offset, as in
-the previous note.
+Fix: made with the calibrated behavioural line (next note).
+
+Settling run against the machine's table
+----------------------------------------
+
+Seen: after the loop took its table from the model bench's fit and gave the behavioural unit the
+chord of that fit over 8 codes either side of the lock code, the tt run settled 497 cycles after
+the step against the machine's 628 (26.3 %, ``signoff sim`` of bench ``loop``, schematic). Its
+``code_rep`` rested on 60 before the step, the machine's on 61, and both ended on 57. An earlier
+state of the same revision gave 31.2 % (625 against 820 cycles).
+
+Cause: the settling run's tap 8 decisions did not follow the table. The table puts code 60 of
+band 1 at 1999.55 ps, 0.45 ps under the period, and the settling run read it late in every round,
+so its results were 60 where the machine's were 61. A copy of the settling deck that also saved
+``up8``, ``dn8``, taps 0 and 8 and both gates of detector 8, set against the machine's launches on
+the same table, and first-edge runs of the behavioural main line and of its detection block at
+the codes around both lock points, gave four effects:
+
+- Detector 8 turned over 3.3 ps early. Its reference gate passed E1 57.7 ps after its input and
+  the main gate passed tap 8 61.0 ps after its input, because ``arm`` rises while the reference tap
+  is still falling from the cycle before, and the gate's hold node starts at about 0.04 of its swing.
+- At a converged step (0.5 ps) the behavioural line was 2.3 ps slower than eight units of its
+  formula, and the chord ran up to 2.7 ps below the fit around the lock code, because the fit
+  steps unevenly with the bank's bits.
+- The first decisions came before the behavioural bias had settled. With a preset the logic
+  launches eight reference cycles after ``bias_en``, and the behavioural bias settles with about
+  6 ns, so the first launch (code 64) came 154 ps late and the second (code 60) 0.77 ps late. With
+  the other effects removed, this alone read code 60 late in the first round, lock came one round
+  later, after the step, and ``settling_lock_held`` was 0 (diagnostic copy of the deck).
+- The time step moved decisions by tenths of a picosecond. First-edge runs of the line alone
+  moved by up to 15 ps at a largest step of 10 ps without XSPICE devices (``trtol`` 7), and by
+  0.06 to 0.22 ps in the detection deck at the settling run's 20 ps and ``trtol`` 1.
+
+Fix: the behavioural unit follows the table code by code, and detection runs of the behavioural
+core calibrate it at the codes either side of both lock points until detector 8 turns over within
+0.05 ps of the table. At tt the first guess missed by 5.61 to 5.69 ps and one correction left 0.01
+ps. The settling run's behavioural bias filter is 1 kΩ. The bench prints every tap 8 decision that
+differs from the table. With these changes all 61 decisions of a tt run agreed with the table, the
+run's launches and codes were those of the machine, and the two settled within 0.5 % (625 against
+628 cycles).
+
+Behavioural divider off its clock edge
+--------------------------------------
+
+Seen: in that tt run two ``clk_logic`` edges after the step came about 0.6 reference cycles early
+(at cycles 289.8 and 673.2 after reset release, diagnostic copy of the deck), and every later
+launch with them. The first run of the bench at ss_hot with the calibrated line stopped on its
+own check: ``launch_req`` rose at 554.38 ns, 0.50 of a period after its reference edge, where the
+launch flop can take either falling edge.
+
+Cause: the behavioural ``div8``'s stages only followed their inputs, so a level between the rails
+went round the Johnson ring for good. A deck of ``ref_buf`` and ``div8`` alone with the settling
+run's stepped reference showed stages at 0.50, 0.85 and 0.97 of the supply and ``clk_logic``
+rising 9 to 721 ps after ``ck`` instead of about 150 ps, and 21 of its 50 periods were more than
+0.01 of a reference period off eight periods of their reference. Where the level reached the last stage, the output crossed half the supply at whatever
+time that level set.
+
+Fix: each master tracks its input decided at mid-scale, so every stage is at a rail after one
+clock. In the same deck ``clk_logic`` then rises 164 ps after ``ck`` at every edge, and only the
+period across the step is off eight periods (7.94). The next tt run settled in 627 cycles against
+the machine's 628 (0.2 %), and every launch came 0.17 of a period after its reference edge.

@@ -36,8 +36,9 @@ CALIBRATION_STEP = 0.5e-12
 CALIBRATION_ROUNDS = 3
 CALIBRATION_TOLERANCE = 0.05e-12
 DECISION_STOP = 5.5e-9
-# A preset start launches 8 reference cycles after bias_en, when the behavioural bias with its
-# own 10 kohm filter is still 0.1 % of a line delay slow. The model's line has no bias to settle.
+# A preset start launches 8 reference cycles after bias_en, before the behavioural bias with its
+# own 10 kohm filter has settled (154 ps slow at the first launch at tt). The model's line has no
+# bias to settle.
 FILTER_RESISTANCE = 1e3
 
 SUPPLIES = ["clk", "sync", "main_in", "main", "main_tap", "ref_in", "ref_tap", "det",

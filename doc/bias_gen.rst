@@ -366,9 +366,10 @@ Activity
 --------
 
 Block bench ``bias_activity`` (``make block BLOCK=bias_activity CORNER=tt``,
-schematic, this revision) gave 2022.9 ps for the idle main line's first edge
-alone and 2015.6 ps with the replica running on the same bias, 7.3 ps apart,
-as before the boost. ss_hot and ff_cold were not run.
+schematic, this revision, with KLU and with the sparse solver alike) gave 2024.0 ps
+for the idle main line's first edge alone and 2016.7 ps with the replica running on
+the same bias, 7.3 ps apart, as before the boost. An earlier run gave 2022.9 and
+2015.6 ps, the same difference. ss_hot and ff_cold were not run.
 
 Drift
 -----

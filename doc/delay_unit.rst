@@ -113,8 +113,10 @@ scaled by 4.45, and the currents of its four bands are about 1.16 apart. The uni
 the current as about I^-0.75 at tt (0.35 to 0.65 mA), I^-0.9 at ff_cold and I^-0.5 at ss_hot,
 which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below). On this
 revision ``bench/blocks/unit_current.py`` (tt, schematic, code 0, ``--currents 0.45,0.55 --codes 0``)
-gives a unit delay of 201.5 ps at 0.45 mA and 173.3 ps at 0.55 mA, an exponent of 0.75. The
-exponents at ss_hot and ff_cold come from the earlier form of that deck with one base cell.
+gave a unit delay of 201.5 ps at 0.45 mA and 173.3 ps at 0.55 mA, an exponent of 0.75. Run again
+at 0.55 mA alone with KLU and with the sparse solver, it gives 174.1 ps with both, and the 0.45 mA
+point was not run again. The exponents at ss_hot and ff_cold come from the earlier form of that
+deck with one base cell.
 
 Results
 -------

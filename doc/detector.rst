@@ -48,8 +48,10 @@ Runs
    * - ``make dr3`` (bench ``pd_offset.py``)
      - ``pd`` and its flops through the protocol, offset of fb from ref swept over half a period each
        way at 400 and 600 MHz, every offset of 5 ps or more must read with the right sign
-     - no wrong sign at tt, ss_hot and ff_cold, and the decision threshold lies within 0.02 ps (tt),
-       0.72 ps (ss_hot) and 0.47 ps (ff_cold) of zero
+     - no wrong sign at tt, ss_hot and ff_cold, and the decision threshold lies within 0.72 ps
+       (ss_hot) and 0.47 ps (ff_cold) of zero; at tt an earlier run gave 0.02 ps and the run of
+       this revision (with KLU and with the sparse solver alike) 0.47 ps, which is the grid of the
+       fine offsets
    * - ``make dr4`` (bench ``path_offset.py``)
      - both detector inputs driven from one edge through identical ``tap_buf`` and ``gate`` paths
        with their real loads, arrival difference at the ``pd``

@@ -50,7 +50,7 @@ Runs
        and the lock code plus three. At 256 reference cycles after reset release, after lock,
        the reference frequency steps up by 2 % without a phase step. The run ends 48 cycles (the
        hold) plus 64 cycles (one tracking round) after the model's settling point on the table,
-       and at most 1,024 cycles after the step.
+       and at most 2,048 cycles after the step.
    * - transistors
      - The whole core on transistors alone, started in lock: bias enabled, the replica on the
        lock code, the main line three codes late, and one launch from the bench. It lasts 32
@@ -265,7 +265,7 @@ The model machine (``Dll``) runs without noise on the table of the band (``Table
 from the same preset on its preset inputs, with ``pclk`` at 100 MHz and the reference stepped by
 2 % at the same instant after reset release as in the settling run. Its settling time is taken by
 the same rule over a record that ends where the settling run ends. The same machine, over a record
-of 1,024 cycles after the step, gives the settling point that sets the length of the settling run.
+of 2,048 cycles after the step, gives the settling point that sets the length of the settling run.
 
 A tap 8 decision of the settling run is read from ``up8`` and ``dn8`` just before ``launch_req``
 falls, as the logic reads it. Its E0 is the first reference edge after ``launch_req`` rises,
@@ -293,10 +293,12 @@ average rises to its code plus one and a half (``REPLICA_HOLD`` 256, in 1/256 co
 
 The average approaches the results geometrically, so the last move of a step response comes
 late. On the tt table of this revision the machine locks on 61 and reaches 57 at 628 cycles after
-the step, but its move to 56, the lock code at the stepped period, comes only 1,140 cycles after
-the step, beyond the record of 1,024 cycles. Both runs are therefore timed to their move to 57,
-and the settling run ends 112 cycles after the machine's settling point, 997 reference cycles
-after reset release.
+the step, and its move to 56, the lock code at the stepped period, comes 1,140 cycles after the
+step. The model's record therefore runs 2,048 cycles after the step, and the settling run ends
+112 cycles after the machine's settling point, 1,509 reference cycles after reset release at tt.
+With a record of 1,024 cycles both runs stopped on 57 and were timed to that move (627 against 628
+cycles at every corner, in the runs under Earlier runs below), which the step response had not
+finished.
 
 The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
 bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of

@@ -19,9 +19,10 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# one bench run a core; the heaviest mix, three loop benches with a 2.8 GB core each beside the
-# three line benches and two taps samples, needs about 19 GB of the machine's 24 GB
-SIGNOFF_JOBS ?= 8
+# Seven bench runs at a time: the first seven, three loop benches of up to 4.2 GB each (the
+# search, the 2.8 GB core and the table's deck) beside three line benches of three 0.7 GB decks
+# and a taps sample, need about 20 GB of the machine's 24 GB.
+SIGNOFF_JOBS ?= 7
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -67,13 +67,18 @@ First review
    * - DR9
      - The replica rule traded ramp_error against replica_still.
      - blocks ramp_error or replica_still
-     - Replica follows the average of recent locked codes with one code of hysteresis.
-     - The averaging rule is in the logic and the model machine (logic bench, dither case); bench ``model`` judges replica_still with the lock point on a code boundary.
+     - Replica follows the average of the search results and moves one code when the average leaves
+       levels centred half a code above its code by one code either way (DR21).
+     - The rule is in the logic and the model machine (logic bench, dither and far-segment cases);
+       bench ``model`` judges replica_still and ramp_error at every corner in CI with the lock
+       point on a code boundary.
    * - DR10
      - The mismatch budget failed lane_skew on its own numbers.
      - blocks lane_skew
      - Unit sigma at most 2 ps; large starving devices; long switching devices.
-     - Benches ``taps`` and ``lanes``, built and run outside CI (``make mismatch``), because 20 samples take hours here. Rows tap_spacing and lane_skew are pending with their figures.
+     - Benches ``taps`` and ``lanes``, 20 samples at tt in CI. lane_skew is met (6.16 to 18.36 ps);
+       tap_spacing is missed (36.78 to 58.72 ps), by tap 0 (DR30) and by a tap buffer spread of
+       6 to 10 ps against the 1.5 ps budgeted, and stands on the pending list.
    * - DR11
      - The loop bench would overrun the CI budget.
      - blocks lock rows by time-out
@@ -174,9 +179,9 @@ repairs that the review of the first loop asked for, are below.
      - ``vbn`` and ``vbp`` filtered by res_high_po resistors into MIM capacitors of 50 and 100 pF,
        with a self-timed bypass and boost while the bias settles; the estimate runs on a whole line
        with the real bias generator.
-     - Bench ``jitter`` (row jitter, ss_hot) prints the common and the own parts apart: 0.548 ps
-       rms on this revision (own 0.308, common 0.453; ``make jitter``, outside CI, schematic), an
-       estimate from simulated sensitivities and device noise.
+     - Bench ``jitter`` (row jitter, ss_hot, in CI) prints the common and the own parts apart:
+       0.551 ps rms in the clean-clone CI run of this revision (own 0.312, common 0.454,
+       schematic), an estimate from simulated sensitivities and device noise.
    * - DR16
      - Span, D(0) window and band ratio did not close at their own limits.
      - blocks band_cover or static_phase_error
@@ -227,8 +232,8 @@ repairs that the review of the first loop asked for, are below.
    * - L6
      - CI took 41 minutes because the loop bench ran its runs one after another.
      - blocks CI
-     - The lock code comes from one ngspice run that bisects; the settling and transistor runs go
-       side by side.
+     - The settling and transistor runs go side by side. The lock code now comes from a predicted
+       search in one ngspice session (DR23).
      - Bench ``loop`` prints the wall time of each run.
    * - L7
      - On a filter held only by the lines' gates, a running replica moved the idle main line by
@@ -240,3 +245,70 @@ repairs that the review of the first loop asked for, are below.
      - Block bench ``bias_activity`` at tt (``make block BLOCK=bias_activity``) and bench ``loop``
        (``transistor_wrong_decisions``, ``main_first_edge_in_core_ps``).
 
+Review of the corners
+---------------------
+
+The second revision locked at every corner, and the plan was read once more against its runs, with
+short decks on the schematic where a finding needed a figure. The findings that concern the
+benches, the model and the logic are below. Those of the launch, the tap 0 path and the code
+latches (DR18 to DR20, DR25 to DR28) are not taken into the design yet and stand on the pending
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - The replica's hold rule left half a code of margin against dither (18 of 60 model runs moved
+       it on an ff_cold-like table), the model used a constant 3 ps line noise and detector offset,
+       and the logic bench passed four wrong designs.
+     - blocks replica_still
+     - The average runs on every result from the start, the replica takes its whole part at lock,
+       and the move levels are centred half a code above the replica code, one code either way.
+       Line noise and detector offset are set to the specification's 3 ps jitter limit and the
+       plan's 3 ps detector budget as bounds, and stated. Logic bench cases at 380, 390, 402 and
+       430 MHz and with a forced band.
+     - Bench ``model`` at every corner in CI: replica_still 0 with a hold margin of 0.539, 0.539
+       and 0.469 codes, ramp_error 18.29, 17.68 and 16.80 ps at tt, ss_hot and ff_cold. Each of the
+       four wrong designs fails the logic bench (logic page).
+   * - DR22
+     - Mismatch between the main and the replica line was in no row.
+     - hides a risk
+     - The taps bench prints the replica's last-tap error for each sample with the code found on the
+       sample's own main line.
+     - Bench ``taps``, 20 samples at tt in CI: mean -23.69 ps, standard deviation 6.82 ps (mismatch
+       page).
+   * - DR23
+     - Rows judged outside CI were never met, and CI took 65 minutes without them.
+     - blocks sign-off of seven rows
+     - KLU on every transient deck, never on ``.noise``; lock points predicted from the bench's own
+       first-edge runs and confirmed by the code below (4 to 6 runs against 10 or 11); the model
+       bench's decks split by the free memory; the jitter bench at 50 kicks; a count-only divider
+       bench for the divider fault; seven bench runs at a time.
+     - The clean-clone CI run of this revision judges every row built so far in 46 min 12 s on 8
+       cores (README).
+   * - DR29
+     - The harmonic bench was estimated at about 90 minutes of processor time.
+     - refuted
+     - None. It starts from a preset band with the monitor opened and short waits.
+     - Bench ``harmonic`` took 554 s in the clean-clone CI run of this revision.
+   * - DR30
+     - Tap 0 comes from the input stage, whose sharp edge makes its tap buffer about 100 ps faster
+       than one on a starved unit's edge, so phase 0 sits apart.
+     - blocks tap_spacing
+     - A dummy unit 0 on the same bias in every line and reference path. Not built yet.
+     - Not covered yet. Bench ``taps`` shows it in every sample (tap 0 to tap 1 at 286.8 to
+       308.7 ps); pending list.
+   * - DR31
+     - Kit devices written with ``m=N`` carried the mismatch of one device, since the kit's mismatch
+       divides by the square root of l·w·mult.
+     - makes mismatch rows pessimistic
+     - ``mult=N`` beside every ``m=N`` in the bias generator and the delay unit, with the same
+       nominal.
+     - Benches ``taps`` and ``lanes``: every one of the 20 samples brackets one period in band 0 or
+       1 at codes 55 to 83, with the main line's first edge at the lock code 2000.3 to 2007.5 ps.

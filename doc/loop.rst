@@ -333,9 +333,11 @@ Results
 This revision
 ~~~~~~~~~~~~~
 
-From ``signoff sim signoff/rubato.toml loop --corner X`` on this revision (schematic, 500 MHz),
-one corner at a time on the shared machine, with the calibrated behavioural line and the divider
-that decides at mid-scale.
+From bench ``loop`` in the clean-clone CI run of this revision (``signoff run``, schematic,
+500 MHz), beside six other bench runs on the eight cores, with the calibrated behavioural line, the
+divider that decides at mid-scale and the model's record of 2,048 cycles after the step. The miss
+of the first guess comes from ``signoff sim signoff/rubato.toml loop --corner X`` runs of the same
+decks with the record of 1,024 cycles, which the bench does not print.
 
 .. list-table::
    :header-rows: 1
@@ -370,21 +372,21 @@ that decides at mid-scale.
      - 1, 438.4 ns
      - 1, 438.4 ns
    * - ``code_rep`` before the step and after it (settling)
-     - 61, 57
-     - 69, 65
-     - 79, 75
+     - 61, 56
+     - 69, 64
+     - 79, 74
    * - tap 8 decisions, those off the table (settling)
-     - 61, 0
-     - 61, 0
-     - 61, 0
+     - 94, 0
+     - 94, 0
+     - 94, 0
    * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
-     - 627, 628, 0.2 %
-     - 627, 628, 0.2 %
-     - 627, 628, 0.2 %
+     - 1139, 1140, 0.1 %
+     - 1139, 1140, 0.1 %
+     - 1139, 1140, 0.1 %
    * - ``model_code_rep_after_step``
-     - 57
-     - 65
-     - 75
+     - 56
+     - 64
+     - 74
    * - wrong decisions, divider count right (transistors)
      - 0, right
      - 0, right
@@ -406,22 +408,23 @@ that decides at mid-scale.
      - 7.558 mW
      - 7.864 mW
    * - wall time: line, settling, transistors, whole bench
-     - 54, 619, 486, 673 s
-     - 58, 622, 508, 680 s
-     - 89, 616, 485, 705 s
+     - 82, 1129, 760, 1211 s
+     - 98, 1126, 731, 1224 s
+     - 231, 1110, 730, 1342 s
    * - processor time: line, settling, transistors, whole bench
-     - 53, 625, 500, 1185 s
-     - 57, 627, 519, 1209 s
-     - 88, 623, 497, 1214 s
+     - 40, 855, 499, 1402 s
+     - 48, 848, 480, 1382 s
+     - 142, 880, 514, 1546 s
 
 The settling share of the times includes the table's nine first-edge runs on transistors, the
 calibration and the logic's compilation. Every row of the bench is met at every corner except static_phase_error,
 whose error is that of the second recorded attempt (failure notes). At each corner the settling
-run made the machine's launches on the machine's codes, and the two step responses end on the
-code above the lock code of the table at the stepped period, for the reason given under Run
-lengths.
+run made the machine's launches on the machine's codes, and both step responses end on the lock
+code of the table at the stepped period.
 
-Earlier runs of this revision at tt missed model_match, by 26.3 % (497 against 628 cycles) with
+With the record of 1,024 cycles, ``signoff sim`` runs at each corner stopped both step responses
+one code above it and gave 627 against 628 cycles (0.2 %) at every corner, with the same lock,
+static error and power. Earlier runs of this revision at tt missed model_match, by 26.3 % (497 against 628 cycles) with
 the table's chord as the behavioural line, and by 31.2 % (625 against 820) with a straight line
 through the search's runs (below). A run with the calibrated line and the previous divider met it
 by 0.5 % (625 against 628), and the first run at ss_hot with that divider stopped on a launch at

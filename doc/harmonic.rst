@@ -166,14 +166,9 @@ The bench exits non-zero when a simulation fails, a vector is missing or a wavef
 Results
 -------
 
-Two runs of ``signoff sim signoff/rubato.toml harmonic --corner tt`` were made (schematic, every
-block on transistors, the logic co-simulated, tt at 1.80 V and 25 C). The first, on the bench with
-a largest step of 40 ps, completed in 1346 s of wall time, with about eleven other processes on the
-machine's eight cores, and gives every figure below. The second, with the present largest step of
-100 ps, made the same 1000 MHz decisions and flag (tap 8 at 1.713 periods at code 0 of band 0
-against 1.709) in 23 minutes, but its 300 MHz run had not finished when the 30-minute time-out of
-the bench stopped it, with 13 to 18 other processes on the machine. The effect of the larger step
-on the wall time is therefore not measured.
+From bench ``harmonic`` in the clean-clone CI run of this revision (``signoff run``, schematic,
+every block on transistors, the logic co-simulated, tt at 1.80 V and 25 C), with the two
+references side by side beside other bench runs on the eight cores. The bench took 554 s.
 
 .. list-table::
    :header-rows: 1
@@ -184,16 +179,16 @@ on the wall time is therefore not measured.
      - 300 MHz
    * - band chosen (``band_F``)
      - 0
-     - 3
+     - 1
    * - decisions, undecided
      - 3, 0
-     - 6, 0
+     - 4, 0
    * - ``oor_hi``, ``oor_lo`` on the last edge
      - 1, 0
-     - 0, 0
+     - 0, 1
    * - first edge with the expected flag
      - 11
-     - none
+     - 13
    * - lock after the release
      - 0
      - 0
@@ -201,16 +196,16 @@ on the wall time is therefore not measured.
      - 4
      - 4
    * - largest bias error at a launch
-     - 46.8 mV
-     - 9.8 mV
+     - 147.5 mV
+     - 93.2 mV
    * - wall time of the run
-     - 796 s
-     - 1318 s
+     - 352 s
+     - 530 s
    * - outcome
      - right
-     - wrong, flag missed
+     - right
 
-``wrong_outcomes`` = 1. The decisions, with the first-edge delay of tap 8 from tap 0 and the bias
+``wrong_outcomes`` = 0. The decisions, with the first-edge delay of tap 8 from tap 0 and the bias
 error at the launch:
 
 .. list-table::
@@ -231,83 +226,68 @@ error at the launch:
      - 2
      - 54
      - late, late, late, late
-     - 2.374
-     - 46.8
-   * - 
+     - 2.230
+     - 11.6
+   * -
      - 8
      - band
      - 1
      - 54
      - late, late, late, late
-     - 2.362
-     - 9.4
-   * - 
+     - 3.435
+     - 105.9
+   * -
      - 10
      - check
      - 0
      - 0
      - late, late, late, late
-     - 1.709
-     - 14.6
+     - 2.479
+     - 147.5
    * - 300 MHz
      - 6
      - band
      - 2
      - 54
-     - early, early, early, early
-     - 0.730
-     - 9.8
-   * - 
+     - early, early, late, late
+     - 1.155
+     - 93.2
+   * -
      - 8
      - band
-     - 3
+     - 1
      - 54
      - early, early, early, early
-     - 0.757
-     - 5.5
-   * - 
+     - 0.719
+     - 63.4
+   * -
      - 10
      - check
-     - 3
+     - 1
      - 0
      - early, early, early, early
-     - 0.557
-     - 0.5
-   * - 
+     - 0.474
+     - 21.6
+   * -
      - 12
      - check
-     - 3
+     - 1
      - 127
-     - early, early, early, late
-     - 1.033
-     - 0.5
-   * - 
-     - 14
-     - locking
-     - 3
-     - 103
      - early, early, early, early
-     - 0.942
-     - 0.4
-   * - 
-     - 16
-     - locking
-     - 3
-     - 115
-     - early, early, early, early
-     - 0.987
-     - 0.4
+     - 0.790
+     - 8.3
 
 At 1000 MHz every tap reads late in every decision, band 0 is kept and ``oor_hi`` rises on edge
-10, as expected. The smallest tap 8 delay is 1.71 periods, at code 0 of band 0, so the unsettled
-bias of the first probes (46.8 mV at the first launch) is far from changing a decision.
+11, as expected.
 
-At 300 MHz both probes read early and band 3 is kept, but at code 127 tap 8 reads late (1.033
-periods, 3.44 ns), so the reach check passes and the logic starts its locking search (codes 103
-and 115 read early). No flag is raised, and the outcome counts as a flag missed. The bias had
-settled to within 0.5 mV at that launch, so this is the line's reach, not the shortened waits.
-The present delay unit's slowest setting is slower than 3.33 ns at tt, and the loop would lock
-on the fundamental at 300 MHz. The row needs that setting under 3.33 ns at tt.
+At 300 MHz the outcome is right, but the band search did not decide on a settled bias. The probe
+of band 2 at code 54 read late (tap 8 at 1.155 periods) with ``vbn`` 93.2 mV from its settled value,
+because the bench shortens the bias waits (see Bias waits), so band 1 was kept, and both its codes
+read early, so ``oor_lo`` rose. On a settled bias band 2 at code 54 would read early, and the search
+would keep band 3, whose tap 8 at code 127 is 3263 ps at 25 C in the model bench's table of the
+same run, against the period of 3333 ps, so ``oor_lo`` would rise there as well, with 70 ps to
+spare. The line's reach at 300 MHz therefore holds the row with little margin, and the shortened
+waits are on the pending list (``harmonic_bias_waits``).
 
 Limits
 ------
@@ -315,5 +295,4 @@ Limits
 * The bias is not settled at the launches that follow a band change (see Bias waits).
 * ``vbn`` and ``vbp`` carry the main line alone, not the replica and lane lines.
 * The row is judged at tt only.
-* The bench's wall time exceeds 20 minutes on this machine under load (see Results), so its
-  time-out is 60 minutes.
+* The bench's time-out is 60 minutes, for a machine under load.

@@ -29,18 +29,20 @@ specification's 20 samples of each.
 Lock search
 -----------
 
-``search`` in ``bench/lock_search.py`` applies the loop's first-edge rule to the sample's main line
-through the loop bench's own search (``lock_point`` in ``bench/loop.py``). One ngspice run holds the
-main line with its one-edge input stage, the real ``bias_gen`` and ``ref_buf``, and every tap loaded
-as in the core. Inside that run ngspice probes the bands at code 54 and then bisects the code of the
-chosen band, each probe a first-edge run from an empty line. A probe reads early when the first edge
-from tap 0 to tap 8 is under one period. The band is the slowest band still early at code 54 (band 0
-if none), and the lock code the smallest late code of that band. Every decision is read again from
-the probe's waveforms after the run.
+``search`` in ``bench/lock_search.py`` applies the loop's first-edge rule to the sample's main line,
+with the same search as the loop bench. One ngspice session holds the main line with its one-edge
+input stage, the real ``bias_gen`` and ``ref_buf``, and every tap loaded as in the core, and takes
+its first-edge runs one at a time. A run reads early when the first edge from tap 0 to tap 8 is
+under one period. The band comes from the logic's two probes at code 54 (band 2, then band 3 or
+band 1), the slowest band still early (band 0 if none). The lock code, the smallest late code of
+that band, is predicted on a straight line between code 54 and the far end of the band and
+confirmed by the code below it, with bisection inside what the runs bound where the prediction
+misses twice. Every decision is read from the run's waveforms and checked against ngspice's own
+measures. The samples of the CI run took 4 to 6 runs each.
 
 The search returns the band, the code, the measured delays and whether the period is bracketed (the
-code reads late and the code below it early). When no code brackets one period, the code is where
-the bisection ends (0 when every code reads late, 127 when none does). The benches then run at that
+code reads late and the code below it early). When no code brackets one period, the code is 0 when
+every code reads late and 127 when none does. The benches then run at that
 code and print ``period_in_reach = 0``, so the figures are those of a loop that cannot lock.
 
 One sample, one draw
@@ -326,15 +328,21 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
      - about 2,400
      - about 3,700
 
-Both benches together took 9,383 s of processor time for 20 samples each, about 20 minutes of the
+In the clean-clone CI run of this revision, with the predicted search and seven bench runs at a
+time, every sample found the same band and lock code and gave the same spacing error, last-tap
+error and skew as in the runs above. The 20 taps samples took 1,859 s of processor time (71 to
+111 s a sample, 72 to 197 s of wall time) and the 20 lanes samples 2,582 s (92 to 162 s a sample,
+93 to 284 s of wall time), at the same peak memory.
+
+The runs above, made with the bisecting search, took 9,383 s of processor time for 20 samples each, about 20 minutes of the
 machine's eight cores if nothing else ran. On the previous revision a sample took about 16 minutes
 (taps) and 25 minutes with 4 GB (lanes), when the lock search made nine ngspice runs and the decks
 ran without KLU for six periods. The lock search is now about two thirds of a sample. In CI, where
-``signoff run`` takes five bench runs at a time, five lanes samples side by side need about 11 GB.
+``signoff run`` takes seven bench runs at a time, seven lanes samples side by side need about 15 GB.
 
 Runs of 200 samples
 -------------------
 
-``make mismatch-200`` runs both benches on 200 samples at tt, outside CI, with two samples side
-by side (``MISMATCH_JOBS``). It has not been run. At the sample times above it takes about 13
-hours.
+``make mismatch-200`` runs both benches on 200 samples at tt, beyond the specification's 20, with
+two samples side by side (``MISMATCH_JOBS``). It has not been run. At the sample times of the CI
+run below it takes about 12 hours of processor time.

@@ -207,7 +207,9 @@ Results
 The figures below come from ``make jitter`` on this revision (``signoff sim signoff/rubato.toml
 jitter --corner ss_hot``, ss_hot at 1.71 V and 125 C, schematic). They are an estimate from
 simulated sensitivities and device noise from 10 kHz to 250 MHz. The loop's rule chose band 0 and
-code 69, and the line ran 1968.5 ps from tap 0 to tap 8 on the running clock.
+code 69, and the line ran 1968.5 ps from tap 0 to tap 8 on the running clock. Bench ``jitter`` in
+the clean-clone CI run of this revision gave the same figures (0.551 ps, own 0.312 ps, common
+0.454 ps, 50 kicks in 26 periods) in 497 s of wall time beside other bench runs.
 
 ==============================================  ===========  ====================================
 figure                                          ss_hot       budget of the plan

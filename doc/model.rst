@@ -384,7 +384,12 @@ waits for a deck of its own bench to end.
 With that admission the bench at tt took 118 s of wall time with 9 decks
 (``signoff sim signoff/rubato.toml model --corner tt``, schematic, with three
 other ngspice processes on the machine) and printed the same figures as the
-runs below.
+runs below. In the clean-clone CI run of this revision the three corners
+started within 15 s of each other beside the jitter bench and lanes samples,
+took 7, 5 and 3 decks (tt, ss_hot, ff_cold) and 384, 400 and 537 s, and gave
+the figures of the runs below. The bank fault's check then ran the bench at
+the three corners one after another, with 9 decks each, in 164, 146 and 166 s
+(ramp_error 155.45, 161.10 and 147.23 ps against 25).
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a

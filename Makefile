@@ -66,7 +66,7 @@ model:
 jitter: setup
 	$(SIGNOFF) sim $(CONFIG) jitter --corner ss_hot
 
-# the mismatch rows on 200 samples at tt, outside CI; a lanes sample needs about 3 GB
+# the mismatch rows on 200 samples at tt, beyond the 20 that CI runs; a lanes sample needs about 2.1 GB
 MISMATCH_JOBS ?= 2
 mismatch-200: setup
 	$(SIGNOFF) sim $(CONFIG) taps lanes --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/signoff/mismatch-200

@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200 model jitter
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200 model jitter crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -70,3 +70,9 @@ jitter: setup
 MISMATCH_JOBS ?= 2
 mismatch-200: setup
 	$(SIGNOFF) sim $(CONFIG) taps lanes --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/signoff/mismatch-200
+
+# band cover and overlap at the crossings of the supply, temperature and passive ranges (slow and
+# cold, fast and hot at low supply, passives against transistors), beyond the three corners
+CROSSINGS_JOBS ?= 2
+crossings: setup
+	$(SIGNOFF) run bench/crossings.toml -j $(CROSSINGS_JOBS)

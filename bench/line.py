@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import pathlib
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -239,7 +240,26 @@ def duty_error(waves, begin, end, vdd):
     return worst
 
 
+def sweep_figures(tables, figures, best):
+    results = {
+        "spare_codes": figures[best]["spare"],
+        "band_overlap_codes": min(overlap(tables[b], tables[b + 1]) for b in range(3)),
+        "best_band": best,
+        "span": figures[best]["span"],
+    }
+    for band in range(4):
+        results[f"band{band}_d0_ns"] = tables[band][0] * 1e9
+        results[f"band{band}_span"] = figures[band]["span"]
+        results[f"band{band}_spare"] = figures[band]["spare"]
+    for band in range(3):
+        results[f"ratio_{band + 1}_{band}"] = tables[band + 1][PROBE_CODE] / tables[band][PROBE_CODE]
+    return results
+
+
 def main():
+    parser = argparse.ArgumentParser(description="line bench")
+    parser.add_argument("--sweep", action="store_true", help="band sweeps alone: band cover and overlap")
+    options = parser.parse_args()
     env = spice.environment()
     env["dir"].mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
@@ -251,6 +271,10 @@ def main():
         tables = {band: job.result()[0] for band, job in jobs.items()}
     figures = {band: band_figures(table) for band, table in tables.items()}
     best = max(range(4), key=lambda band: figures[band]["spare"])
+    if options.sweep:
+        for name, value in sweep_figures(tables, figures, best).items():
+            print(f"{name} = {value:.4g}")
+        return 0
     chosen = search_band(tables)
     lock = lock_code(tables[chosen])
 
@@ -296,12 +320,9 @@ def main():
         handle.write(f"carries band {chosen} ps {row}\n")
         handle.write("duty error 500, 400, 600 MHz (%) " + " ".join(f"{duty:.3f}" for duty in duties) + "\n")
 
-    results = {
-        "spare_codes": figures[best]["spare"],
-        "band_overlap_codes": min(overlap(tables[b], tables[b + 1]) for b in range(3)),
+    results = sweep_figures(tables, figures, best)
+    results.update({
         "duty_error_pct": max(duties),
-        "best_band": best,
-        "span": figures[best]["span"],
         "search_band": chosen,
         "lock_code": lock,
         "lock_step_ps": lock_step * 1e12,
@@ -313,12 +334,7 @@ def main():
         "duty_600_pct": duties[2],
         "code_400": slow_code,
         "code_600": fast_code,
-    }
-    for band in range(4):
-        results[f"band{band}_d0_ns"] = tables[band][0] * 1e9
-        results[f"band{band}_span"] = figures[band]["span"]
-    for band in range(3):
-        results[f"ratio_{band + 1}_{band}"] = tables[band + 1][PROBE_CODE] / tables[band][PROBE_CODE]
+    })
     for name, value in results.items():
         print(f"{name} = {value:.4g}")
     return 0

@@ -12,8 +12,9 @@
 .param ndiode_w={nstarve_w/diode_scale} pdiode_w={pstarve_w/diode_scale}
 
 * band legs in units of the core pfet width: band 3 is the base leg alone, and each faster band
-* adds legs so that adjacent bands are about 1.115 apart in line delay at code 54
-.param leg_base=1.98 leg_b=0.317 leg_c=0.685 leg_d=0.109
+* adds legs so that adjacent band currents are 1.14 apart, close enough for the line's window
+* at the smallest span (ss with low passives, hot)
+.param leg_base=2.5708 leg_b=0.3599 leg_c=0.7702 leg_d=0.1078
 .param band_n_w={sink_w/sink_ratio} band_p_w={source_w/sink_ratio}
 
 * enable inverter
@@ -21,13 +22,16 @@ Xpen en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 Xnen en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control
 
 * reference core
-* the current is the threshold difference of a short and a long nfet over the resistor.
-* the short device's threshold rises on slow silicon, which offsets the slower units.
+* the current is the threshold difference of a short and a long nfet over the resistor and a
+* triode nfet in series. the short device's threshold rises on slow silicon. the triode share
+* rises on slow silicon and when hot, and it dilutes the resistor, whose corner moves with the
+* bank's capacitors and would otherwise add to their spread.
 Xcpd core_p core_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low vsg for headroom at 1.71 v
 Xcpm core_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches the diode
-Xcns core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=40 mult=40 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short and narrow, threshold follows the corner
-Xcnl core_p core_n core_s vss sky130_fd_pr__nfet_01v8 w=40 l=2 m=4 mult=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long, half the short one's density
-Xcr core_s vss vss sky130_fd_pr__res_high_po w=0.35 l=5.8 $ narrowest, width bias cancels part of the sheet corner
+Xcns core_n core_n vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=20 mult=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ short and narrow, threshold follows the corner
+Xcnl core_p core_n core_s vss sky130_fd_pr__nfet_01v8 w=40 l=1 m=8 mult=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ long, a quarter of the short one's density sets the temperature coefficient
+Xcr core_s core_m vss sky130_fd_pr__res_high_po w=0.35 l=8 $ narrowest, width bias cancels part of the sheet corner
+Xcmr core_m vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ triode, about half the core resistance at tt
 
 * start-up
 Xsps kick core_p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ outruns the load above half current

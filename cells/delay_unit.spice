@@ -54,8 +54,6 @@ xequalise5_p plate5_p b5 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xcell6_p plate6_p outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
 xswitch6_p plate6_p b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one switch per cell
 xequalise6_p plate6_p b6 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ minimum, settles in about 5 ns
-xbase_p outp vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
-xbase_half_p outp vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ half a cell of base load (4.62 fF at tt) in one cell, so no node floats
 cw_outp outp vss 3f $ wire estimate
 
 * bank on outn
@@ -91,7 +89,5 @@ xequalise5_n plate5_n b5 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 xcell6_n plate6_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4 mult=4
 xswitch6_n plate6_n b6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ one switch per cell
 xequalise6_n plate6_n b6 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 mult=4 $ minimum, settles in about 5 ns
-xbase_n outn vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ base load, sets the span
-xbase_half_n outn vss sky130_fd_pr__cap_mim_m3_1 w=1.37 l=1.37 $ half a cell of base load (4.62 fF at tt) in one cell, so no node floats
 cw_outn outn vss 3f $ wire estimate
 .ends delay_unit

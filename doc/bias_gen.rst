@@ -2,8 +2,8 @@ bias_gen
 ========
 
 ``bias_gen`` sets the starving current of every ``delay_unit``. A reference
-core on res_high_po makes about 11 uA, four switched legs scale it to the
-selected band, and two diode-connected copies of the unit's starving devices
+core on res_high_po and a triode nfet makes about 7.4 uA, four switched legs
+scale it to the selected band, and two diode-connected copies of the unit's starving devices
 carry the band current divided by ``diode_scale`` (4.45). The diode voltages
 reach ``vbn`` and ``vbp`` through a resistor each into a MIM capacitor, a
 low-pass filter for the generator's own noise that also holds the lines
@@ -45,15 +45,19 @@ Design
 
 Reference core
    A current loop of two nfets and a pfet mirror sets
-   ``I R = Vgs(short) - Vgs(long)``. The short device is 40 fingers of 0.6 by
-   0.15 um, the long one 160 by 2 um at half its density, and R is
-   res_high_po 0.35 by 5.8 um (about 6 kohm). The difference of the two
-   thresholds is about 75 mV at tt. Its gate-length corner makes it about
-   1.6 times larger at ss_hot than at ff_cold, so the core current rises at
-   the slow corner although the resistor is 1.36 times higher there. A plain
-   V/R reference spreads the other way (see the failure notes). The density
-   ratio of the two devices sets the temperature coefficient, chosen so that
-   the current rises about 8 % from -40 to 125 C.
+   ``I (R + Rm) = Vgs(short) - Vgs(long)``. The short device is 20 fingers of
+   0.6 by 0.15 um, the long one 320 by 1 um at a quarter of its density, R is
+   res_high_po 0.35 by 8 um (about 9.3 kohm) and Rm a 1 by 2 um nfet with its
+   gate at ``vdd``, in triode. At tt the loop carries 7.4 uA with 126 mV
+   across the two, half of it across the nfet. The line's delay follows the
+   bank's MIM capacitance over this current, and the kit's corners take the
+   resistor and the capacitor high or low together, so a current of the form
+   voltage over resistor alone adds the two spreads. The triode nfet
+   dilutes the resistor's share, and its resistance rises at the slow corner
+   and when hot, where the threshold difference of the short device rises.
+   The density ratio then sets the temperature coefficient: at tt the core
+   current falls about 7 % from -40 to 125 C, which leaves the line 4.6 %
+   slower at 125 C (Drift below).
 
 Start-up
    A pfet sensing the core's pfet gate pulls ``kick`` up once the core runs at
@@ -68,20 +72,22 @@ Bands
    Legs of the core's pfet mirror (2 um long) feed the band branch node. The
    base leg is always on; the leg for band 2 is switched by ``band0`` low, the
    leg for band 1 by ``band1`` low, and a small extra leg for band 0 by both
-   low, so no logic gate is needed. The legs (1.98, 0.317, 0.685 and 0.109
-   times the core pfet) give a current ratio of about 1.16 between adjacent
-   bands. That ratio was chosen from the unit's delay against current: the
-   delay falls as about I^-0.75 at tt, I^-0.9 at ff_cold and I^-0.5 at ss_hot
-   in the bands' range, so 1.16 gives adjacent bands 1.09 to 1.13 apart in line
-   delay.
+   low, so no logic gate is needed. The legs (2.571, 0.360, 0.770 and 0.108
+   times the core pfet) give a current ratio of 1.13 to 1.15 between adjacent
+   bands. The ratio is set by the line's window at the smallest span: with
+   ss transistors, low passives and 125 C the span is about 1.7, so one band
+   covers D(0) over a window only about 1.09 wide, and adjacent bands 1.09 to
+   1.10 apart in line delay there still leave no gap.
 
 Corner spread
-   The core current is about 1.16 times its tt value at ss_hot and 0.76 times
-   at ff_cold. A unit at fixed current is about 1.5 times slower at ss_hot than
-   at ff_cold, so the two nearly cancel, and one band's D(0) is within a few
-   per cent between the three corners (table below). The band currents were
-   placed so that band 0 at ss_hot is early at code 54 at 500 MHz, and the band
-   search then picks band 0 or band 1 at every corner.
+   The band currents are nearly the same at every corner (table below): band
+   0 carries 471 uA at ss_hot, 497 uA at tt and 489 uA at ff_cold, and 524
+   and 409 uA at the two crossings where the passives sit against the
+   transistors. The line still spreads with the capacitor corner and the
+   transistors' own speed, from a band 0 D(0) of 1.11 ns at ff_cold to 1.50
+   ns at ss_hot (line bench), and the band and the span of the unit cover
+   that spread at the three corners and at the four crossings (delay unit
+   page).
 
 Output branches
    The band branch current (one quarter of the diode current) is copied to a
@@ -137,16 +143,20 @@ settling. ``sink_ratio`` is the ratio of output branch to band branch.
      - W / L (um)
      - reason
    * - core short nfet
-     - 0.6 / 0.15, 40 fingers
+     - 0.6 / 0.15, 20 fingers
      - threshold follows the gate-length corner; narrow fingers widen the
-       difference to about 75 mV; 3.6 um² in total for mismatch
+       difference; 1.8 um² in total, whose mismatch moves every line alike
    * - core long nfet
-     - 160 / 2
-     - low threshold; half the short device's density sets the temperature
-       coefficient
+     - 320 / 1
+     - low threshold; a quarter of the short device's density sets the
+       temperature coefficient
    * - core resistor
-     - 0.35 / 5.8
+     - 0.35 / 8
      - narrowest width, whose bias at ss lowers the resistance
+   * - core triode nfet
+     - 1 / 2, gate at ``vdd``
+     - half the core's resistance at tt; follows the transistor corner and
+       temperature instead of the resistor corner
    * - core pfets and legs
      - 40 / 2 and multiples
      - 1.1 V source-gate voltage leaves headroom at 1.71 V; 2 um for mirror

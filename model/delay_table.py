@@ -89,17 +89,25 @@ def synthetic(base=1270.0, span=1.8, band_ratio=1.13):
 DETECTOR_TAPS = (5, 6, 7, 8)
 BITS = 7
 REFERENCE_BAND = 1
-CHECK_POINTS = ((0, 85), (1, 63), (2, 42), (3, 64))
+# the reference band measures the eight levels of bits 4 to 6 outright, and each of bits 0 to 3 alone
+UPPER_BITS = 3
+LOWER_BITS = BITS - UPPER_BITS
+# every band but the reference gives its own bend at this code, bit 6 alone
+CURVE_CODE = 64
+CHECK_POINTS = ((0, 85), (1, 63), (2, 42), (3, 106))
 FIT_BOUND_PS = 5.0
-# The delay grows faster than the bank's load, by less than a square: with p = 2 every check code
-# came out 1 to 5 ps too fast at tt and ss_hot, with p = 1.5 within 0.7 ps outside band 3 code 64.
+# the one-band fit takes the delay as X + beta X^p of the bank load X, which grows faster than the
+# load by less than a square
 CURVE_EXPONENT = 1.5
 
 
 def fit_points(reference_band=REFERENCE_BAND):
-    """Band and code pairs that the fit needs: codes 0 and 127 in every band, and each bit alone in one band."""
+    """Band and code pairs that the fit needs: codes 0 and 127 in every band, in the reference band
+    each lower bit alone and each level of the upper bits, and code 64 in the other bands."""
     points = [(band, code) for band in range(BANDS) for code in (0, CODES - 1)]
-    points += [(reference_band, 1 << bit) for bit in range(BITS)]
+    points += [(reference_band, 1 << bit) for bit in range(LOWER_BITS)]
+    points += [(reference_band, level << LOWER_BITS) for level in range(1, 1 << UPPER_BITS)]
+    points += [(band, CURVE_CODE) for band in range(BANDS) if band != reference_band]
     return points
 
 
@@ -174,28 +182,72 @@ def bank_share(values, reference_band):
     return share
 
 
+def reference_share(values, reference_band):
+    """Share of the whole bank's step at every code (CODES x taps) in the reference band.
+
+    The eight levels M(u) of the upper bits are measured. The lower bits add S(u) F(l), where
+    F(l) shares their whole step by their own single steps. A cell's weight grows with the load
+    beside it, so codes with several bits set are slower than the sum of the single bits, and
+    the lower bits' whole step S(u) grows with the level as the upper bits' own steps
+    dM(u) = M(u + 1) - M(u) do, from the sum of their single steps at level 0 to code 127 at
+    level 7 (dM(7) continues dM(5) and dM(6) in a straight line):
+
+        D(16 u + l) = M(u) + S(u) F(l)
+        S(u) = S(0) + (S(7) - S(0)) (dM(u) - dM(0)) / (dM(7) - dM(0))
+    """
+    size = 1 << LOWER_BITS
+    base, top = values[(reference_band, 0)], values[(reference_band, CODES - 1)]
+    upper = np.array([base] + [values[(reference_band, level * size)] for level in range(1, 1 << UPPER_BITS)])
+    single = np.array([values[(reference_band, 1 << bit)] - base for bit in range(LOWER_BITS)])
+    if np.any(single <= 0) or np.any(top <= upper[-1]) or np.any(upper[-1] <= base):
+        raise ValueError("every lower bit, the upper bits and code 127 must slow the line")
+    lower = (np.arange(size)[:, None] >> np.arange(LOWER_BITS)[None, :]) & 1
+    fraction = (lower @ single) / single.sum(axis=0)
+
+    rise = np.diff(upper, axis=0)
+    rise = np.vstack([rise, 2 * rise[-1] - rise[-2]])
+    growth = rise[-1] - rise[0]
+    levels = np.arange(1 << UPPER_BITS)[:, None] / ((1 << UPPER_BITS) - 1) * np.ones_like(growth)
+    # upper steps that do not grow leave the level's share to a straight line
+    flat = np.abs(growth) <= 1e-9 * np.abs(rise[0])
+    shape = np.where(flat, levels, (rise - rise[0]) / np.where(flat, 1.0, growth))
+    bottom, last = single.sum(axis=0), top - upper[-1]
+    steps = bottom + (last - bottom) * shape
+
+    codes = np.arange(CODES)
+    delay = upper[codes // size] + steps[codes // size] * fraction[codes % size]
+    return (delay - base) / (top - base)
+
+
 def fit_band_scaled(measured, reference_band=REFERENCE_BAND):
     """Delays of every band and code (BANDS x CODES x taps) from the fit points.
 
-    Each bit's own step is taken in the reference band, so a bank bit of the wrong weight shows
-    in every band. The delay grows as X + beta X^p with the bank load X, and the bits' weights
-    and beta come from the reference band's single bits and code 127. In band b the bank's
-    share of code c is that shape at X(c) over the shape at the whole bank, and the band's own
-    codes 0 and 127 fix its ends:
+    The reference band gives the bank's share s(c) of the whole step at every code, so a bank
+    bit of the wrong weight shows in every band. A slower band carries less current and its
+    delay bends more with the load, so each other band warps that share by its own k(b), which
+    meets its own code 64, and its own codes 0 and 127 fix its ends:
 
-        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) * (X + beta X^p) / (C + beta C^p)
+        D(b, c) = D(b, 0) + (D(b, 127) - D(b, 0)) (s + k(b) s (1 - s))
     """
     values = checked_points(measured, fit_points(reference_band))
-    share = bank_share(values, reference_band)
+    share = reference_share(values, reference_band)
     table = np.empty((BANDS, CODES, share.shape[1]))
     for band in range(BANDS):
         low, high = values[(band, 0)], values[(band, CODES - 1)]
-        table[band] = low + (high - low) * share
+        warped = share
+        if band != reference_band:
+            middle = share[CURVE_CODE]
+            bend = ((values[(band, CURVE_CODE)] - low) / (high - low) - middle) / (middle * (1 - middle))
+            if not np.all(np.abs(bend) < 1):
+                raise ValueError(f"band {band} bends by {bend} at code {CURVE_CODE}, beyond a monotonic warp")
+            warped = share + bend * share * (1 - share)
+        table[band] = low + (high - low) * warped
     return table
 
 
 def fit_band(measured, band):
-    """Delays of every code of one band (CODES x taps), the same fit on that band's own bits."""
+    """Delays of every code of one band (CODES x taps) on the curve X + beta X^p of the bank load,
+    from the band's own single bits and code 127."""
     values = checked_points(measured, band_points(band))
     low, high = values[(band, 0)], values[(band, CODES - 1)]
     return low + (high - low) * bank_share(values, band)

@@ -33,7 +33,7 @@ def test_one_part_is_the_whole_list_in_order():
     assert module.split_points(POINTS, 1) == [list(enumerate(POINTS))]
 
 
-@pytest.mark.parametrize("parts", [0, -1, 20, 2.0, True, None])
+@pytest.mark.parametrize("parts", [0, -1, len(POINTS) + 1, 2.0, True, None])
 def test_split_refuses_a_bad_count(parts):
     with pytest.raises(ValueError):
         module.split_points(POINTS, parts)

@@ -56,8 +56,8 @@ Reference core
    dilutes the resistor's share, and its resistance rises at the slow corner
    and when hot, where the threshold difference of the short device rises.
    The density ratio then sets the temperature coefficient: at tt the core
-   current falls about 7 % from -40 to 125 C, which leaves the line 4.6 %
-   slower at 125 C (Drift below).
+   current falls from 8.1 to 6.8 uA and the band current by 8 % from -40 to
+   125 C, which leaves the line 4.6 % slower at 125 C (Drift below).
 
 Start-up
    A pfet sensing the core's pfet gate pulls ``kick`` up once the core runs at
@@ -192,17 +192,11 @@ Results
 -------
 
 All figures are schematic. The band currents come from ``bench/blocks/bias_gen.py``
-(test ``bands`` on the corner's header from ``make block``) at each corner; they are the
-diode currents times ``diode_scale``, the current that a starving device
-carries with its drain at its gate voltage. The line delays come from the line
-bench (``signoff sim signoff/rubato.toml line --corner X``), one line of eight
-units on the generator.
-
-The two tables below were made before the filter capacitors and the mirror
-ratio of 4.45 (they used 100 and 50 kohm on the lines' gates and a ratio of 4).
-On this revision test ``bands`` gave these figures (``python3 bench/blocks/bias_gen.py
-build/models/X.spice FOLDER bands``, schematic). The boost copies are off at
-the operating point, so the currents are those of the cell before them.
+(test ``bands``) on the corner's header, written by ``make block`` for the three
+corners and by ``signoff sim bench/crossings.toml models --corner X`` for the
+crossings. They are the diode currents times ``diode_scale``, the current that a
+starving device carries with its drain at its gate voltage. The boost copies are
+off at the operating point.
 
 .. list-table:: Band current per starving nfet (uA), supply power and off current, test ``bands``, this revision
    :header-rows: 1
@@ -215,107 +209,58 @@ the operating point, so the currents are those of the cell before them.
      - power, band 0 / band 3 (uW)
      - off (nA)
    * - tt
-     - 581.7
-     - 498.8
-     - 433.8
-     - 374.1
-     - 632 / 421
+     - 497.0
+     - 433.6
+     - 383.2
+     - 336.3
+     - 534 / 370
      - 1.5
    * - ss_hot
-     - 675.2
-     - 582.1
-     - 506.6
-     - 438.2
-     - 692 / 463
-     - 52.7
+     - 470.5
+     - 412.1
+     - 364.3
+     - 320.4
+     - 475 / 331
+     - 56.0
    * - ff_cold
-     - 439.8
-     - 375.0
-     - 326.3
-     - 280.5
-     - 507 / 337
+     - 489.2
+     - 425.2
+     - 375.9
+     - 329.2
+     - 558 / 387
+     - 0.8
+   * - ss, 1.71 V, -40 C, high passives
+     - 526.7
+     - 458.4
+     - 404.7
+     - 354.4
+     - 547 / 379
+     - 0.4
+   * - ff, 1.71 V, 125 C, low passives
+     - 429.4
+     - 378.9
+     - 335.7
+     - 295.8
+     - 434 / 306
+     - 484.8
+   * - ss, 1.71 V, 125 C, low passives
+     - 523.9
+     - 459.0
+     - 405.9
+     - 357.0
+     - 530 / 369
+     - 56.0
+   * - ff, 1.89 V, -40 C, high passives
+     - 409.1
+     - 355.3
+     - 314.1
+     - 275.0
+     - 467 / 324
      - 0.8
 
-.. list-table:: Band current per starving device (uA) and supply power (uW), test ``bands``
-   :header-rows: 1
-
-   * - corner
-     - band 0
-     - band 1
-     - band 2
-     - band 3
-     - power, band 0 / band 3
-     - off (nA)
-   * - tt
-     - 524
-     - 449
-     - 391
-     - 337
-     - 633 / 421
-     - 1.1
-   * - ss_hot
-     - 609
-     - 525
-     - 457
-     - 395
-     - 695 / 464
-     - 30.6
-   * - ff_cold
-     - 397
-     - 338
-     - 294
-     - 253
-     - 509 / 338
-     - 0.3
-
-The core current is 1.16 times its tt value at ss_hot and 0.76 times at ff_cold, and the
-bias draws 0.34 to 0.69 mW.
-
-.. list-table:: Line D(0) in each band (ns), line bench
-   :header-rows: 1
-
-   * - corner
-     - band 0
-     - band 1
-     - band 2
-     - band 3
-   * - tt
-     - 1.326
-     - 1.481
-     - 1.645
-     - 1.842
-   * - ss_hot
-     - 1.449
-     - 1.576
-     - 1.718
-     - 1.890
-   * - ff_cold
-     - 1.385
-     - 1.584
-     - 1.785
-     - 2.024
-
-.. list-table:: Derived figures, line bench
-   :header-rows: 1
-
-   * - figure
-     - value
-     - target
-   * - one band's D(0), ss_hot over ff_cold
-     - 0.93 to 1.05 (bands 3 and 0)
-     - at most 1.5
-   * - adjacent band ratio at code 54, tt
-     - 1.107 to 1.120
-     - 1.11 to 1.12
-   * - adjacent band ratio at code 54, ss_hot
-     - 1.091 to 1.101
-     - 1.11 to 1.12
-   * - adjacent band ratio at code 54, ff_cold
-     - 1.116 to 1.139
-     - 1.11 to 1.12
-   * - band 0 early at code 54 at 500 MHz, ss_hot
-     - yes (1.887 ns)
-     - yes
+Band 0 carries 409 to 527 uA over the three corners and the crossings, and the
+bias draws 0.31 to 0.56 mW. The line delays that these currents give, and the
+band cover at each corner and crossing, are on the delay unit page.
 
 Settling
 --------
@@ -358,8 +303,15 @@ the boost and the windows.
      - 150
      -
 
+The table above and the block bench run below were made with the previous
+reference core, a threshold difference over res_high_po alone. With this
+revision's core the enable step alone (band 3, 6 us) on a reduced deck of the
+same form gave 1173, 2207 and 678 ns to 0.5 % at tt, ss_hot and ff_cold,
+against 1143, 2380 and 716 ns for the previous core in the same deck
+(schematic). The band steps were not run again.
+
 Block bench ``bias_gen`` test ``settle`` with the 48 delay units ran at
-ss_hot on this revision (``python3 bench/blocks/bias_gen.py build/models/ss_hot.spice
+ss_hot on the previous core (``python3 bench/blocks/bias_gen.py build/models/ss_hot.spice
 FOLDER bands settle``, schematic): 2198 ns to 0.5 % after ``en``, 294 to
 368 ns to 2 % and 297 to 412 ns to 0.5 % after a band change, and 49.5 nA
 with ``en`` low. It took 73.5 minutes of wall time on a shared core (38.7
@@ -376,7 +328,8 @@ Activity
 --------
 
 Block bench ``bias_activity`` (``make block BLOCK=bias_activity CORNER=tt``,
-schematic, this revision, with KLU and with the sparse solver alike) gave 2024.0 ps
+schematic, on the previous reference core and the unit with its base load, with
+KLU and with the sparse solver alike) gave 2024.0 ps
 for the idle main line's first edge alone and 2016.7 ps with the replica running on
 the same bias, 7.3 ps apart, as before the boost. An earlier run gave 2022.9 and
 2015.6 ps, the same difference. ss_hot and ff_cold were not run.
@@ -385,14 +338,18 @@ Drift
 -----
 
 Test ``line`` with ``--temp`` (six units on the cell, band 0, code 54, tt
-models, schematic) gave 221.3 ps a unit at -40 C, 211.3 ps at 25 C and
-201.1 ps at 125 C: the line is 10.0 % slower at -40 C than at 125 C, against
-the specification's 15 %. Bands 1 to 3 and the other corners were not run.
+models, schematic, this revision) gave 203.6 ps a unit at -40 C, 208.1 ps at
+25 C and 213.0 ps at 125 C: the line is 4.6 % slower at 125 C than at -40 C,
+against the design target of at most 15 %. Bands 1 to 3 and the other corners
+were not run on this test. The model bench's tables give the drift of band 1
+code 64 at every corner (model page).
 
 Not run on this revision
 ------------------------
 
-The start-up at the crossings and the line test at ss_hot and ff_cold were
-not run. The bias's noise share is in the jitter page. The filter still makes
-the lines drift after a change of activity (failure notes), which the line
-bench sees as a drift of a few ps between its 10 ns slots.
+The start-up was run in transient only at tt, ss_hot and ff_cold (the reduced
+enable deck above). At the four crossings only an operating point of the cell
+shows it released (``kick`` high). The line test at ss_hot and ff_cold was not
+run. The bias's noise share is in the jitter page. The filter still makes the
+lines drift after a change of activity (failure notes), which the line bench
+sees as a drift of a few ps between its 10 ns slots.

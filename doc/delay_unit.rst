@@ -13,8 +13,8 @@ switches, set the output edge. The unit delay then falls nearly in proportion to
 current, so the bands of ``bias_gen`` move the line by 9 to 13 % a band.
 
 Both outputs carry the same 7-bit bank of 2 by 2 um ``sky130_fd_pr__cap_mim_m3_1`` cells
-(about 9.2 fF at tt), switched to ground by nfets, and a base load of one and a half cells. A
-high bit adds load.
+(about 9.2 fF at tt), switched to ground by nfets. A high bit adds load. The unit carries no base
+load of its own, so the bank spans as much of the delay as it can (span below).
 
 Ports
 -----
@@ -43,8 +43,6 @@ bank switch, one per cell        0.42 / 0.15      bits 4 to 6 use m = 1, 2, 4, d
 equaliser pfet, one per cell     0.42 / 0.15      bits 4 to 6, on while the bit is low
 matching pfet, per n + 1         0.9 / 0.15       off, on each divider middle node
 bit inverter, bits 0 to 3        0.42 and 0.84    static
-base cells                       2 / 2, 1.37 /    one 2 by 2 um cell and one 1.37 by 1.37 um cell to
-                                 1.37             ground (half a 2 by 2 um cell); set the span
 wire estimate ``cw_outp/outn``   3 fF
 ===============================  ===============  ======================================================
 
@@ -52,9 +50,8 @@ The switch width was chosen from the unit's delay against current (``bench/block
 earlier form of the same deck, tt, schematic, codes 0 and 127, a code-latch input on every
 output). With the switch nfet at 2, 4, 6, 7.5 and 8 um (pfet twice as wide) the exponent of the
 unit delay against current between about 0.4 and 0.6 mA was 0.37, 0.60, 0.65, 0.72 and 0.76.
-Wider switches add gate load to the previous unit, which the base cells then give back, so the
-span was kept at 1.75 to 1.8 by the number of base cells. The tries are listed in the failure
-notes.
+Wider switches add gate load to the previous unit and narrow the span. The tries are listed in
+the failure notes.
 
 The bank switches are not in the signal path. Their resistance changes a bit's weight by a few
 per cent at most, so they stay at minimum size.
@@ -80,15 +77,16 @@ bit  cells             weight          switch
 
 Every bank device is a multiple of one switch, so each bit loses the same fraction of its
 cells to switch resistance and junctions, and the code stays binary at every corner. The
-fixed load of the dividers (about 28 fF) and the base cells (a 2 by 2 um cell and a 1.37 by
-1.37 um cell, both to ground) make the MIM part of the base load, so the span follows the
-capacitor corner for most of the node.
+fixed load of the dividers (about 28 fF) is the MIM part of the node at code 0. The rest is
+the next unit's switch gates, the junctions and the tap load, which do not follow the capacitor
+corner, so the span is widest with high capacitors and cold (2.05 at ff, -40 C with high
+passives) and narrowest with low capacitors and hot (1.67 at ss, 125 C with low passives).
 
-The half cell of base load is one small cell to ground rather than two 2 by 2 um cells in series,
-because the node between two cells in series has no DC path and no operating point solves with
-it. The small cell matches the pair at tt (4.621 against 4.623 fF in the kit's model). It is
-3.5 % larger than the pair on the high capacitor corner and 3.8 % smaller on the low one, because
-a small cell has more edge for its area. Either way the node moves by 0.2 fF or less.
+A cell's weight grows with the load beside it, because its switch hides less of it behind a
+slower edge. Codes with several of bits 4 to 6 set are therefore slower than a smooth curve
+through the single bits' steps gives, by up to 10.9 ps (band 3, code 112, ss_hot at 125 C, one
+first-edge deck of the model bench's form, schematic), so the model measures those levels
+outright (model page).
 
 A bit released while its output is high would leave its free plate at ground with the output
 at vdd, and the next falling edge would push that plate below ground and make the off switch
@@ -109,14 +107,22 @@ Bias
 
 A band is set by the drain current of each starving device while its half switches.
 ``bias_gen`` makes ``vbn`` and ``vbp`` with a diode-connected copy of each starving device,
-scaled by 4.45, and the currents of its four bands are about 1.16 apart. The unit delay falls with
-the current as about I^-0.75 at tt (0.35 to 0.65 mA), I^-0.9 at ff_cold and I^-0.5 at ss_hot,
-which gives adjacent bands 1.09 to 1.14 apart in line delay at code 54 (table below). On this
-revision ``bench/blocks/unit_current.py`` (tt, schematic, code 0, ``--currents 0.45,0.55 --codes 0``)
-gave a unit delay of 201.5 ps at 0.45 mA and 173.3 ps at 0.55 mA, an exponent of 0.75. Run again
-at 0.55 mA alone with KLU and with the sparse solver, it gives 174.1 ps with both, and the 0.45 mA
-point was not run again. The exponents at ss_hot and ff_cold come from the earlier form of that
-deck with one base cell.
+scaled by 4.45, and the currents of its four bands are 1.13 to 1.15 apart. On this revision
+``bench/blocks/unit_current.py`` (``--currents 0.35,0.45,0.55 --codes 0,127``, schematic) gave
+these exponents of the unit delay against current, which put adjacent bands 1.09 to 1.13 apart
+in line delay at code 54 (table below):
+
+==========  ================  ================  ==================
+corner      0.35 to 0.45 mA   0.45 to 0.55 mA   span at 0.45 mA
+==========  ================  ================  ==================
+tt          0.80              0.74 to 0.78      1.876
+ss_hot      0.73 to 0.74      0.63 to 0.69      1.901
+ff_cold     0.88 to 0.89      0.82 to 0.90      1.810
+==========  ================  ================  ==================
+
+The first figure of each pair is at code 0 and the second at code 127. Bands 1 to 3 carry 320
+to 434 uA at the three corners (bias generator page), where the delay falls at least as
+I^-0.73.
 
 Results
 -------

@@ -124,24 +124,33 @@ over three to nine decks, which run side by side on one ngspice thread each,
 with KLU (run time below). The bench fails unless every run's log reports its
 deck's temperature, and it prints the temperature of each table.
 
-Each temperature takes 19 transistor runs. The fit needs 15 of them: codes 0
-and 127 in every band, and each bank bit alone in band 1. Each bit's weight is
-taken from band 1 for every band, so a bit of the wrong weight shows in the
-whole table. The delay grows slightly faster than the bank's load, so the sum
-of the single bits' steps falls short of the whole bank's step. The fit
-therefore takes the delay of tap k as X + βX\ :sup:`1.5` of the bank load X.
-The weight c\ :sub:`i` of each bit follows from its own step in band 1,
-s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`1.5`, and β from the whole
-bank's step in band 1, C + βC\ :sup:`1.5` with C the sum of the weights. In
-band b the bank's share of code c is that shape at the load X(c) of the bits set
-in c, and the band's own codes 0 and 127 fix its ends:
+Each temperature takes 26 transistor runs. The fit needs 22 of them: codes 0
+and 127 in every band, in band 1 each of bits 0 to 3 alone and the seven levels
+16, 32, ... 112 of bits 4 to 6, and code 64 in bands 0, 2 and 3. A cell's
+weight grows with the load beside it (delay unit page), so codes with several
+bits set are slower than a smooth curve through the single bits' steps, and
+band 1 measures the levels M(u) of the upper bits outright. The lower bits add
+S(u)F(l), where F(l) shares their whole step by their own single steps, and
+their whole step grows with the level as the upper bits' own steps
+dM(u) = M(u + 1) - M(u) do, from the sum of their single steps at level 0 to
+code 127 at level 7 (dM(7) continues dM(5) and dM(6) in a straight line):
 
 .. math::
 
-   D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \frac{X(c) + \beta X(c)^{1.5}}{C + \beta C^{1.5}}
+   D_k(1, 16u + l) = M_k(u) + S_k(u) F_k(l), \qquad
+   S(u) = S(0) + \left(S(7) - S(0)\right) \frac{dM(u) - dM(0)}{dM(7) - dM(0)}
+
+Band 1's share s(c) of its whole step carries a bit of the wrong weight into
+every band. A slower band carries less current and its delay bends more with
+the load, so band b warps that share by its own k(b), which meets its own code
+64, and its own codes 0 and 127 fix its ends:
+
+.. math::
+
+   D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \left(s + k(b)\, s (1 - s)\right)
 
 Four codes measured outright check the fit: band 0 code 85, band 1 code 63,
-band 2 code 42 and band 3 code 64. The bench prints the worst difference at any
+band 2 code 42 and band 3 code 106. The bench prints the worst difference at any
 tap and fails if it exceeds 5 ps, half the line step budget.
 
 Between the three temperatures the delay is interpolated linearly
@@ -456,8 +465,8 @@ A bank bit of the wrong weight
 
 ``tests/faults/bank_bit5_one_cell.patch`` builds bank bit 5 of the delay unit
 with one cell, the weight of bit 4, on both outputs. Its ``[[fault]]`` entry in
-``signoff/rubato.toml`` expects row ramp_error to fail. The fit takes each
-bit's weight from its own step, so the tables carry the fault: codes 32 to 63
+``signoff/rubato.toml`` expects row ramp_error to fail. The fit measures the
+levels of bits 4 to 6 outright, so the tables carry the fault: codes 32 to 63
 and 96 to 127 lose a cell, and the largest step of tap 8 between adjacent
 codes grows by a factor of about 13, while the fit still meets its bound. A
 loop that tracks across such a step leaves the replica far from one period.
@@ -514,8 +523,13 @@ The loop bench compares its settling run with the machine on the same fit.
 Once its line runs have chosen the band and the lock code, it runs the
 first-edge deck of ``bench/model.py`` at the corner's temperature on that
 band's codes 0 and 127 and each bit alone (nine runs), fits them with
-``fit_band`` of ``model/delay_table.py`` (the fit above, with the band's own
-bits as the reference), and runs the machine on tap 8 of that table. Its
+``fit_band`` of ``model/delay_table.py``, and runs the machine on tap 8 of that
+table. ``fit_band`` takes the delay as X + βX\ :sup:`1.5` of the bank load X,
+with each bit's weight c\ :sub:`i` from its own step,
+s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`1.5`, and β from the whole
+bank's step. Near the lock code, within the tracking window, it follows the
+band's own runs (below), while away from it it misses codes with several
+upper bits set as the single-bit curve does. Its
 behavioural delay unit is linear in the code, so the unit's delay at code 0
 and its slope are taken from the chord of the same table between eight codes
 below and eight codes above the lock code, the tracking window.

@@ -89,12 +89,14 @@ def synthetic(base=1270.0, span=1.8, band_ratio=1.13):
 DETECTOR_TAPS = (5, 6, 7, 8)
 BITS = 7
 REFERENCE_BAND = 1
-# the reference band measures the eight levels of bits 4 to 6 outright, and each of bits 0 to 3 alone
+# the reference band measures the eight levels of bits 4 to 6 outright, each of bits 0 to 3 alone, and
+# bits 0 to 3 together on the middle level
 UPPER_BITS = 3
 LOWER_BITS = BITS - UPPER_BITS
+MIDDLE_LEVEL = 3
 # every band but the reference gives its own bend at this code, bit 6 alone
 CURVE_CODE = 64
-CHECK_POINTS = ((0, 85), (1, 63), (2, 42), (3, 106))
+CHECK_POINTS = ((0, 85), (1, 95), (2, 42), (3, 106))
 FIT_BOUND_PS = 5.0
 # the one-band fit takes the delay as X + beta X^p of the bank load X, which grows faster than the
 # load by less than a square
@@ -103,10 +105,12 @@ CURVE_EXPONENT = 1.5
 
 def fit_points(reference_band=REFERENCE_BAND):
     """Band and code pairs that the fit needs: codes 0 and 127 in every band, in the reference band
-    each lower bit alone and each level of the upper bits, and code 64 in the other bands."""
+    each lower bit alone, each level of the upper bits and the middle level's top, and code 64 in the
+    other bands."""
     points = [(band, code) for band in range(BANDS) for code in (0, CODES - 1)]
     points += [(reference_band, 1 << bit) for bit in range(LOWER_BITS)]
     points += [(reference_band, level << LOWER_BITS) for level in range(1, 1 << UPPER_BITS)]
+    points += [(reference_band, ((MIDDLE_LEVEL + 1) << LOWER_BITS) - 1)]
     points += [(band, CURVE_CODE) for band in range(BANDS) if band != reference_band]
     return points
 
@@ -188,31 +192,28 @@ def reference_share(values, reference_band):
     The eight levels M(u) of the upper bits are measured. The lower bits add S(u) F(l), where
     F(l) shares their whole step by their own single steps. A cell's weight grows with the load
     beside it, so codes with several bits set are slower than the sum of the single bits, and
-    the lower bits' whole step S(u) grows with the level as the upper bits' own steps
-    dM(u) = M(u + 1) - M(u) do, from the sum of their single steps at level 0 to code 127 at
-    level 7 (dM(7) continues dM(5) and dM(6) in a straight line):
+    the lower bits' whole step S(u) grows with the level. It is measured on the middle level and
+    at the top (code 127), taken as the sum of the single steps at level 0, and interpolated
+    linearly in u between them:
 
         D(16 u + l) = M(u) + S(u) F(l)
-        S(u) = S(0) + (S(7) - S(0)) (dM(u) - dM(0)) / (dM(7) - dM(0))
     """
     size = 1 << LOWER_BITS
+    levels = 1 << UPPER_BITS
     base, top = values[(reference_band, 0)], values[(reference_band, CODES - 1)]
-    upper = np.array([base] + [values[(reference_band, level * size)] for level in range(1, 1 << UPPER_BITS)])
+    upper = np.array([base] + [values[(reference_band, level * size)] for level in range(1, levels)])
     single = np.array([values[(reference_band, 1 << bit)] - base for bit in range(LOWER_BITS)])
-    if np.any(single <= 0) or np.any(top <= upper[-1]) or np.any(upper[-1] <= base):
-        raise ValueError("every lower bit, the upper bits and code 127 must slow the line")
+    middle = values[(reference_band, (MIDDLE_LEVEL + 1) * size - 1)] - upper[MIDDLE_LEVEL]
+    if np.any(single <= 0) or np.any(middle <= 0) or np.any(top <= upper[-1]):
+        raise ValueError("every lower bit and the lower bits together must slow the line on every level")
     lower = (np.arange(size)[:, None] >> np.arange(LOWER_BITS)[None, :]) & 1
     fraction = (lower @ single) / single.sum(axis=0)
 
-    rise = np.diff(upper, axis=0)
-    rise = np.vstack([rise, 2 * rise[-1] - rise[-2]])
-    growth = rise[-1] - rise[0]
-    levels = np.arange(1 << UPPER_BITS)[:, None] / ((1 << UPPER_BITS) - 1) * np.ones_like(growth)
-    # upper steps that do not grow leave the level's share to a straight line
-    flat = np.abs(growth) <= 1e-9 * np.abs(rise[0])
-    shape = np.where(flat, levels, (rise - rise[0]) / np.where(flat, 1.0, growth))
-    bottom, last = single.sum(axis=0), top - upper[-1]
-    steps = bottom + (last - bottom) * shape
+    known = np.array([0, MIDDLE_LEVEL, levels - 1])
+    steps = np.empty_like(upper)
+    for tap in range(upper.shape[1]):
+        steps[:, tap] = np.interp(np.arange(levels), known,
+                                  [single[:, tap].sum(), middle[tap], top[tap] - upper[-1, tap]])
 
     codes = np.arange(CODES)
     delay = upper[codes // size] + steps[codes // size] * fraction[codes % size]

@@ -299,3 +299,54 @@ Cause
 Fix
    The hold resistor returns to ``fast``, which is high whenever the pfet
    conducts. With ``en`` low the cell drew 1.5 nA at tt.
+
+The line missed its range where the passives sit against the transistors
+------------------------------------------------------------------------
+
+Seen
+   The line bench's band sweeps at the crossings of the supply, temperature
+   and passive ranges (``make crossings``, schematic) gave band_cover -70
+   codes at ss, 1.71 V, 125 C with low resistors and capacitors, and -36
+   codes at ff, 1.89 V, -40 C with high ones. Slow and cold gave 9 codes and
+   fast and hot at 1.71 V gave 6. At the first crossing the slowest band
+   reached only 2.080 ns at code 127, and at the second the fastest band
+   started at 2.196 ns at code 0. The band 0 current was 881 and 335 uA
+   there, against 440 to 675 uA at the three corners.
+
+Cause
+   The core's current was a threshold difference over res_high_po, and the
+   line's delay follows the bank's MIM capacitance over that current. The
+   kit's corners move the resistor and the capacitor together, so every
+   reference of the form voltage over resistor adds the two spreads. The
+   short device's gate-length corner had been sized to cancel both at ss_hot
+   and ff_cold, and where the passives move against the transistors the two
+   corners added instead of cancelling. No current that falls with the
+   resistor can follow the capacitor, so the bank and the bands also had to
+   cover more than the 1.5:1 spread that they were sized for.
+
+Fix
+   Three tries, each on the band sweeps of the line bench's decks at the
+   three corners, the four crossings and tt at -40 and 125 C (schematic).
+
+   1. The base load taken out of the unit, with the old reference: the span
+      rose to about 1.86 at tt, but ss with low passives still missed by 100
+      codes, because its band 0 current stayed far above its need.
+   2. Bits 0 to 3 built from 1.37 by 1.37 um cells with no base load, and a
+      triode nfet in series with the core resistor: every case covered by 18
+      codes or more, but the span of 2.1 at tt gave an 11 ps step, the
+      model's fit of the bank missed by 7.7 ps with cells of two sizes, and
+      band 3 at code 127 reached 3.39 ns at tt, beyond the 3.33 ns of
+      300 MHz, where the harmonic bench relies on the line falling short of
+      the period.
+   3. All cells 2 by 2 um and no base load (span about 1.86 at tt), the
+      triode core at its first sizes: every case covered, but the triode's
+      mobility made the current fall with temperature, band 0 at code 0 grew
+      32 % slower from -40 to 125 C in the model bench's table at ff_cold, and
+      the model's ramp lost lock there (ramp_error 948.97 ps).
+
+   The cell is the third try with the density ratio of the core set for the
+   temperature (the band current falls about 8 % from -40 to 125 C at tt) and
+   bands 1.14 apart in current, so that the window at the smallest span still
+   tiles. ``make crossings`` then gives band_cover 19, 13, 11 and 13 codes at
+   slow and cold, fast and hot, and the two passive crossings (SIGNOFF PASS),
+   and band 0 carries 409 to 527 uA over the three corners and the crossings.

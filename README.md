@@ -132,7 +132,8 @@ Other targets: `make line`, `make detect`, `make model`, `make bench BENCH=name`
 200 samples at tt, beyond the specification's 20), `make closure-behavioural` (the cold start on
 behavioural cells), `make dr3`, `make dr4` (detector offset and path offset runs) and
 `make block BLOCK=name` (a block bench of `bench/blocks/`, for example `bias_gen`, `div8` or the
-divider's count bench `div8_count`).
+divider's count bench `div8_count`) and `make crossings` (the line's band sweeps at the four
+crossings of the supply, temperature and passive ranges, `signoff run bench/crossings.toml`).
 
 ## Layout of the repository
 

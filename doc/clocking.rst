@@ -300,15 +300,21 @@ The largest period error is the first period after release. The divider without
 the clock input inverters also divided at 1600 and 2000 MHz at ss_hot (``bench/blocks/div8.py``
 at those two frequencies, schematic); that was not run again.
 
-The ``div8`` decks use KLU. With it, a run at tt on this revision
-(``python3 bench/blocks/div8.py`` on the tt header of ``make block``, schematic)
+The ``div8`` decks use KLU. With it, a run at tt on the previous revision (commit
+a775859, before the reference core and the delay unit's base load changed), with
+``python3 bench/blocks/div8.py`` on the tt header of ``make block`` (schematic),
 gave the tt column above to the digits shown, in 248 s of wall time (247 s of
-processor time).
+processor time). The ``div8`` bench was not run on this revision.
 
-The count bench was run at tt on this revision
-(``make block BLOCK=div8_count CORNER=tt``, schematic), on the project and on a
+The count bench was run at tt on the previous revision (commit a775859), with
+``make block BLOCK=div8_count CORNER=tt`` (schematic), on the project and on a
 copy with ``tests/faults/divider_reads_stage_two.patch`` applied. The wall time includes
-the model export of ``make block``.
+the model export of ``make block``. In the clean-clone CI run of this revision the
+fault ``divider_reads_stage_two`` ran the same command on a copy with that patch
+applied (schematic), and the bench gave the output periods, clock edges and failure
+of the patched row below, so the fault was caught. Its wall and processor times
+are not in the output of that run. The count bench on the unpatched divider is not part of
+that run and was not run on this revision.
 
 .. list-table:: div8 count bench (bench/blocks/div8_count.py, tt, 500 MHz)
    :header-rows: 1
@@ -319,7 +325,7 @@ the model export of ``make block``.
      - result
      - wall time (s)
      - processor time (s)
-   * - this revision
+   * - unpatched
      - 6
      - 8
      - passed
@@ -371,8 +377,10 @@ Limits
 ------
 
 The ``tap_buf`` power (87 uW at tt) is mostly the charge of its output load. The
-22 tap buffers of the core without lanes take about 1.9 mW, above the 1.2 mW of
-the power split. The ``in_stage`` figures use a stand-in for the ``delay_unit``
-input with 4 um2 of gate on each input, against 3.6 um2 (8 by 0.3 um pfet and
-4 by 0.3 um nfet) in the current unit, so its delay and power will change
-slightly with the real unit. Mismatch has not been simulated for these cells.
+22 tap buffers of the core without lanes take about 1.9 mW at that figure, above
+the 1.2 mW that the three tap buffer supplies draw in the transistor run of bench
+``loop`` at tt (clean-clone CI run of this revision, schematic). The ``in_stage``
+figures use a stand-in for the ``delay_unit`` input with 4 um2 of gate on each
+input, against 3.6 um2 (8 by 0.3 um pfet and 4 by 0.3 um nfet) in the current
+unit, so its delay and power will change slightly with the real unit. Mismatch
+has not been simulated for these cells.

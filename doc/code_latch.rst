@@ -88,8 +88,9 @@ handshake:
 #. while ``load`` is high the register is open. ``load`` rises at a fixed time after a falling
    edge of tap 0 (about 0.28 ns at tt), so the register's output changes just after unit 1's
    latch has opened, and latch 1 passes it about 0.34 ns after unit 1's falling edge (tt,
-   band 0, code 63, exploratory deck of the failure notes). Each later latch passes it about
-   0.2 to 0.3 ns after its own unit's falling edge;
+   band 0, code 63, schematic, exploratory deck of the failure notes, made on an earlier
+   revision, commit f8d1a71). Each later latch passes it about 0.2 to 0.3 ns after its own
+   unit's falling edge;
 #. ``rep_ack`` is the replica's ``load``. The logic lowers ``rep_req`` once it sees ``rep_ack``
    high, and changes ``code_rep`` again only after ``rep_ack`` has fallen.
 
@@ -164,9 +165,10 @@ least 100 ns.
 Results
 -------
 
-Schematic, tt, from ``signoff sim bench/blocks/blocks.toml code_change --corner tt`` on this revision's
-cells (the delay unit unchanged). ss_hot and ff_cold were not run, because two of the three
-rows miss at tt.
+Schematic, tt, from ``signoff sim bench/blocks/blocks.toml code_change --corner tt``, made on an
+earlier revision (commit f8d1a71), before several changes of the delay unit and the bias
+generator, among them the reference core and the delay unit's base load. The bench was not run on
+this revision. ss_hot and ff_cold were not run, because two of the three rows miss at tt.
 
 ==================================  ======  =====  ==============================================
 figure                              tt      limit  run
@@ -199,4 +201,5 @@ The main line's edge is faster than the running replica because both share the f
 which the main line's edge kicks, and every move on the replica makes the rising edge after it
 early because a set bit pulls the high output down. The failure notes give both causes and the
 exploratory decks that mend them (1.19 ps for the first with about 20 pF on ``vbn`` and ``vbp``,
-5.2 ps for the second with a bank on each output changed while that output is low).
+5.2 ps for the second with a bank on each output changed while that output is low), made on the
+same earlier revision (schematic, tt).

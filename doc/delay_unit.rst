@@ -138,88 +138,100 @@ every tap at 400, 500 and 600 MHz, each at the code where the best band gives on
 code latches are not yet in the line, so these figures do not include their clock input.
 
 The table comes from the line bench of the clean-clone CI run of this revision (``.ci/run``,
-schematic), with the half cell of base load as one cell to ground. Against the previous revision
-(two cells in series, the bias generator without its boost) no figure that verification reads
-moved beyond one spare code (band_cover 8, 9 and 5 against 8, 10 and 5; band_overlap and the lock
-codes the same at every corner), and every D(0) moved by 5 ps or less.
+schematic). The bench took 553, 477 and 489 s of wall time at tt, ss_hot and ff_cold, beside
+other bench runs.
 
 ========================================  ==========  ==========  ==========
 figure                                    tt          ss_hot      ff_cold
 ========================================  ==========  ==========  ==========
-best band, spare codes (band_cover)       1, 8        1, 9        1, 5
-least band overlap, codes (band_overlap)  93          97          86
-worst duty error, % (duty)                1.67        0.53        1.58
-duty error at 500 MHz, %                  1.25        0.46        0.97
-duty error at 400 MHz, %                  0.91        0.35        0.70
-duty error at 600 MHz, %                  1.67        0.53        1.58
-D(0), band 0, ns                          1.334       1.456       1.413
-D(0), band 1, ns                          1.492       1.582       1.620
-D(0), band 2, ns                          1.660       1.726       1.831
-D(0), band 3, ns                          1.866       1.905       2.098
-span D(127)/D(0), band 0                  1.712       1.712       1.674
-span D(127)/D(0), band 1                  1.725       1.728       1.679
-span D(127)/D(0), band 2                  1.735       1.744       1.682
-span D(127)/D(0), band 3                  1.743       1.759       1.684
-band 1 over band 0 at code 54             1.124       1.094       1.149
-band 2 over band 1 at code 54             1.117       1.097       1.132
-band 3 over band 2 at code 54             1.128       1.111       1.147
-band 0 early at code 54, 500 MHz          1           1           1
-band searched at 500 MHz, lock code       1, 61       0, 69       0, 79
-codes for 400 and 600 MHz (best band)     118, 21     102, 10     102, 5
-step at the lock code, ps                 7.92        7.61        5.11
+best band, spare codes (band_cover)       2, 12       0, 16       3, 11
+least band overlap, codes (band_overlap)  99          101         94
+worst duty error, % (duty)                1.89        0.64        1.85
+duty error at 500 MHz, %                  1.38        0.51        1.10
+duty error at 400 MHz, %                  0.96        0.33        0.77
+duty error at 600 MHz, %                  1.89        0.64        1.85
+D(0), band 0, ns                          1.259       1.501       1.107
+D(0), band 1, ns                          1.395       1.644       1.244
+D(0), band 2, ns                          1.536       1.797       1.383
+D(0), band 3, ns                          1.706       1.980       1.554
+span D(127)/D(0), band 0                  1.858       1.904       1.779
+span D(127)/D(0), band 1                  1.871       1.923       1.786
+span D(127)/D(0), band 2                  1.881       1.937       1.791
+span D(127)/D(0), band 3                  1.890       1.947       1.796
+band 1 over band 0 at code 54             1.114       1.103       1.128
+band 2 over band 1 at code 54             1.105       1.100       1.114
+band 3 over band 2 at code 54             1.115       1.109       1.126
+band 0 early at code 54, 500 MHz          1           0           1
+band searched at 500 MHz, lock code       1, 65       0, 49       2, 73
+codes for 400 and 600 MHz (best band)     91, 13      95, 16      97, 12
+step at the lock code, ps                 8.81        9.56        8.13
+largest step, ps                          9.72        11.0        8.69
 monotonic (sweeps and carries)            1           0           1
 ========================================  ==========  ==========  ==========
 
-One band's D(0) differs by 11 % or less between ss_hot and ff_cold (band 0: 1.456 against
-1.413 ns, band 3: 1.905 against 2.098 ns), so the corner spread is far inside 1.5:1. The step at
-the lock code is within the 10 ps budget at every corner. With the bias held by its own
-capacitors the slots no longer drift, and the carries show the bank itself:
+Band 0's D(0) runs from 1.107 ns at ff_cold to 1.501 ns at ss_hot, a spread of 1.36:1, and the
+bands and the span cover it with 11 codes or more to spare. At ss_hot no band is early at code
+54, so the band search keeps band 0 by its default and locks below code 54. The step at the lock
+code is within the 10 ps budget at every corner, and the largest step of the searched band's
+table reaches 11.0 ps at ss_hot.
 
 Carries of the searched band at 500 MHz (ps, same runs):
 
 =========  ===========  ===========  ===========
 corner     15 to 16     31 to 32     63 to 64
 =========  ===========  ===========  ===========
-tt         2.6          3.0          3.3
-ss_hot     -0.9         -0.1         1.1
-ff_cold    3.1          3.1          3.4
+tt         2.8          3.3          4.5
+ss_hot     -1.1         0.1          1.4
+ff_cold    3.3          3.6          3.8
 =========  ===========  ===========  ===========
 
-Against mean steps of 7 to 8 ps, each major carry is short by about 5 ps at tt and ff_cold and
+Against mean steps of 8 to 10 ps, each major carry is short by about 5 ps at tt and ff_cold and
 by about 8 ps at ss_hot, where the line is not monotonic at 15 to 16. Bits 0 to 3 together weigh
 about a step more than bit 4 relative to bits 4 to 6, whose released cells keep the junction load
 of their switch and equaliser. The bank is not mended on this revision (pending list).
 
-The runs were made one corner at a time and three corners side by side on a machine loaded to 8
-to 16, so their wall times (over 30 minutes at each corner in the side by side run) say little.
-The tt run with the one-cell half base took 1692 s, its three ngspice processes held to two cores
-on a machine with every other core busy.
-The first side by side run of all three corners ran past the bench's 30 minutes, which are now 45.
+Crossings
+---------
 
-Every deck of the bench runs with KLU. ``signoff sim`` of the bench at tt on this revision, from a
-copy of ``signoff/rubato.toml`` that sets ``WORKERS`` to 2, gave the tt figures of the table
-(band_cover 8, band_overlap 93, duty 1.67 %, band 1 with lock code 61, step 7.92 ps at the lock
-code) in 626 s of wall time and 1098 s of processor time, with two ngspice processes at a time and a
-machine load of 8 to 10. The bench without KLU (its previous revision, run later the same way) wrote
-the same tables in 648 s of wall time and 1241 s of processor time at a load of 4 to 6, so KLU saves
-about a tenth of the processor time on these decks. The processor time of the earlier runs was not
-recorded.
+The specification's ranges of supply, temperature and passives allow four crossings beyond the
+three corners: slow and cold (ss, 1.71 V, -40 C, high passives), fast and hot at low supply (ff,
+1.71 V, 125 C, low passives), and the passives against the transistors (ss, 1.71 V, 125 C, low
+passives, and ff, 1.89 V, -40 C, high passives). ``make crossings`` runs the line bench's band
+sweeps there (``bench/line.py --sweep`` under ``bench/crossings.toml``, outside sign-off) and
+judges band_cover and band_overlap against the specification's four codes. On this revision it
+ended SIGNOFF PASS (schematic):
+
+========================================  ==========  ==========  ==========  ==========
+figure                                    ss, -40 C   ff, 125 C   ss, 125 C   ff, -40 C
+                                          high        low         low         high
+========================================  ==========  ==========  ==========  ==========
+best band, spare codes (band_cover)       0, 19       2, 13       3, 11       0, 13
+least band overlap, codes (band_overlap)  101         94          98          97
+D(0), band 0, ns                          1.458       1.260       1.209       1.507
+D(0), band 3, ns                          1.948       1.737       1.565       2.146
+span D(127)/D(0), best band               1.963       1.723       1.711       2.041
+adjacent bands at code 54                 1.101 to    1.112 to    1.092 to    1.118 to
+                                          1.111       1.122       1.102       1.134
+========================================  ==========  ==========  ==========  ==========
+
+The smallest span, 1.667 to 1.711, comes with low capacitors and heat (ss, 125 C), where one band
+covers a D(0) window only about 1.09 wide. Adjacent bands lie 1.09 to 1.10 apart there, so the
+windows still overlap.
+
+Every deck of the bench runs with KLU.
 
 Not met
 -------
 
-* Span. It is 1.71 to 1.76 at ss_hot and 1.67 to 1.68 at ff_cold against 1.75 to 1.78, and
-  1.71 to 1.74 at tt. The part of the delay that does not scale with the node (the turn-on of
-  the next unit's switches) differs between corners, and the switch gates do not follow the
-  capacitor corner.
+* Span. It is 1.86 to 1.89 at tt, 1.90 to 1.95 at ss_hot and 1.78 to 1.80 at ff_cold, above the
+  plan's 1.75 to 1.78, because the unit carries no base load so that a band covers the period
+  at the crossings. The step at the lock code stays within 10 ps.
 * Carries. The major carries are 5 to 8 ps short of a step, and at ss_hot the line is not
   monotonic at 15 to 16 (table above).
-* Exponent in bands 1 to 3. The unit delay falls as about I^-0.5 at ss_hot in the band range,
-  against at least I^-0.7.
-* Band ratio. Adjacent bands are 1.09 to 1.11 apart at ss_hot and up to 1.15 at ff_cold,
-  against 1.11 to 1.12, because one current ratio meets three different exponents.
-* Range margin for the code latches. The best band leaves 5 and 10 codes at ff_cold and ss_hot
-  (8 at tt) without the latches; their clock input (about 2 fF a node, 2 % of the node) moves each band
-  by about three codes.
+* Band ratio. Adjacent bands are 1.10 to 1.11 apart at ss_hot and up to 1.13 at ff_cold, against
+  the plan's 1.11 to 1.12, because one current ratio meets three different exponents.
+* Range margin for the code latches. The best band leaves 12, 16 and 11 codes at tt, ss_hot and
+  ff_cold, and 11 at the tightest crossing, without the latches. Their clock input (about 2 fF a
+  node) moves each band by about three codes.
 * Saturation of the starving devices while an edge passes (their operating region at the
   output's mid-swing) has not been checked on this revision.

@@ -53,7 +53,7 @@ First review
      - A bank LSB of one MIM cell needed a 1.8 pF node; mixed cell sizes made the code non-monotonic.
      - blocks static_phase_error
      - Every bit from the 2 by 2 um cell; bits 0 to 3 as capacitive dividers.
-     - Bench ``line`` prints monotonicity and the step at the lock code at every corner. The line is monotonic at every corner; the step read at the lock code (11 to 18 ps) is taken on a drifting filtered bias and stands on the pending list.
+     - Bench ``line`` prints monotonicity and the step at the lock code at every corner. In the clean-clone CI run of this revision the line is monotonic at tt and ff_cold but not at ss_hot (codes 15 to 16, -1.1 ps), and the step at the lock code is 8.1 to 9.6 ps; the carries stand on the pending list.
    * - DR7
      - A 1.55:1 bank with four bands could not cover the corners.
      - blocks band_cover, band_overlap
@@ -76,9 +76,9 @@ First review
      - The mismatch budget failed lane_skew on its own numbers.
      - blocks lane_skew
      - Unit sigma at most 2 ps; large starving devices; long switching devices.
-     - Benches ``taps`` and ``lanes``, 20 samples at tt in CI. lane_skew is met (6.16 to 18.36 ps);
-       tap_spacing is missed (36.78 to 58.72 ps), by tap 0 (DR30) and by a tap buffer spread of
-       6 to 10 ps against the 1.5 ps budgeted, and stands on the pending list.
+     - Benches ``taps`` and ``lanes``, 20 samples at tt in CI. lane_skew is met (3.93 to 23.05 ps);
+       tap_spacing is missed (43.36 to 64.68 ps), by tap 0 (DR30) and by a spread of 7.1 ps in
+       pairs 1 to 7, and stands on the pending list.
    * - DR11
      - The loop bench would overrun the CI budget.
      - blocks lock rows by time-out
@@ -156,7 +156,7 @@ repairs that the review of the first loop asked for, are below.
      - blocks static_phase_error
      - A ``code_latch`` at every unit of every line, so all unit outputs carry the same load.
      - Not covered yet. The latch and the code bench were built twice at block level (main against
-       replica 18.2 ps at tt on the previous unit, then 22.33 ps on this one, limit 2 ps) and are
+       replica 18.2 ps and then 22.33 ps at tt on two earlier units, limit 2 ps) and are
        kept out of the lines until their rows are met; see the pending list
        (``replica_code_retiming``). Apart from the latches, the main line's first edge was about
        30 ps slower than the running replica at one code, because a starved output still lacks
@@ -170,8 +170,8 @@ repairs that the review of the first loop asked for, are below.
      - A line register on tap 0 takes ``code_rep`` through a four-phase handshake, and each unit's
        latch takes the previous unit's code on its own edge.
      - The logic drives ``rep_req`` and reads ``rep_ack`` (logic bench). The transistor case of the
-       code bench moved edges by 393 ps on a 63 to 64 change at tt on the previous unit and by
-       36.09 ps on this one (limit 15 ps), because a bit set while its output is high pulls that
+       code bench moved edges by 393 ps and then 36.09 ps on a 63 to 64 change at tt on two
+       earlier units (limit 15 ps), because a bit set while its output is high pulls that
        output down; not covered yet, on the pending list.
    * - DR15
      - The bias generator's noise is common to every unit and adds linearly, about 6 ps against 3.
@@ -180,7 +180,7 @@ repairs that the review of the first loop asked for, are below.
        with a self-timed bypass and boost while the bias settles; the estimate runs on a whole line
        with the real bias generator.
      - Bench ``jitter`` (row jitter, ss_hot, in CI) prints the common and the own parts apart:
-       0.551 ps rms in the clean-clone CI run of this revision (own 0.312, common 0.454,
+       0.723 ps rms in the clean-clone CI run of this revision (own 0.449, common 0.566,
        schematic), an estimate from simulated sensitivities and device noise.
    * - DR16
      - Span, D(0) window and band ratio did not close at their own limits.
@@ -188,9 +188,10 @@ repairs that the review of the first loop asked for, are below.
      - Span 1.75 to 1.78, bands 1.11 to 1.12 apart, one band's corner spread at most 1.5:1, band 0
        at ss_hot early at code 54 at 500 MHz.
      - Bench ``line`` prints span, band ratios, D(0) of every band and whether band 0 is early at
-       code 54, at every corner. band_cover and band_overlap are met at every corner, and the step
-       at the lock code (5.1 to 8.1 ps); the span (1.67 to 1.76) and the band ratios at ss_hot and
-       ff_cold are not, and stand on the pending list.
+       code 54, at every corner. band_cover and band_overlap are met at every corner and at the
+       four crossings, and the step at the lock code (8.1 to 9.6 ps); the span (1.78 to 1.95, above
+       the plan's range since DR32), the band ratios at ss_hot and ff_cold, and band 0 early at
+       code 54 at ss_hot are not, and stand on the pending list.
    * - DR17
      - The lock budget was exactly 600 cycles and undercounted its steps.
      - blocks lock_time (stretch)
@@ -273,15 +274,15 @@ list.
        Line noise and detector offset are set to the specification's 3 ps jitter limit and the
        plan's 3 ps detector budget as bounds, and stated. Logic bench cases at 380, 390, 402 and
        430 MHz and with a forced band.
-     - Bench ``model`` at every corner in CI: replica_still 0 with a hold margin of 0.539, 0.539
-       and 0.469 codes, ramp_error 18.29, 17.68 and 16.80 ps at tt, ss_hot and ff_cold. Each of the
+     - Bench ``model`` at every corner in CI: replica_still 0 with a hold margin of 0.582, 0.504
+       and 0.504 codes, ramp_error 13.49, 15.93 and 15.37 ps at tt, ss_hot and ff_cold. Each of the
        four wrong designs fails the logic bench (logic page).
    * - DR22
      - Mismatch between the main and the replica line was in no row.
      - hides a risk
      - The taps bench prints the replica's last-tap error for each sample with the code found on the
        sample's own main line.
-     - Bench ``taps``, 20 samples at tt in CI: mean -23.69 ps, standard deviation 6.82 ps (mismatch
+     - Bench ``taps``, 20 samples at tt in CI: mean -32.66 ps, standard deviation 13.15 ps (mismatch
        page).
    * - DR23
      - Rows judged outside CI were never met, and CI took 65 minutes without them.
@@ -290,25 +291,31 @@ list.
        first-edge runs and confirmed by the code below (4 to 6 runs against 10 or 11); the model
        bench's decks split by the free memory; the jitter bench at 50 kicks; a count-only divider
        bench for the divider fault; seven bench runs at a time.
-     - The clean-clone CI run of this revision judges every row built so far in 46 min 12 s on 8
+     - The clean-clone CI run of this revision judges every row built so far in 34 min 34 s on 8
        cores (README).
    * - DR29
      - The harmonic bench was estimated at about 90 minutes of processor time.
      - refuted
      - None. It starts from a preset band with the monitor opened and short waits.
-     - Bench ``harmonic`` took 554 s in the clean-clone CI run of this revision.
+     - Bench ``harmonic`` took 357 s in the clean-clone CI run of this revision.
    * - DR30
      - Tap 0 comes from the input stage, whose sharp edge makes its tap buffer about 100 ps faster
        than one on a starved unit's edge, so phase 0 sits apart.
      - blocks tap_spacing
      - A dummy unit 0 on the same bias in every line and reference path. Not built yet.
-     - Not covered yet. Bench ``taps`` shows it in every sample (tap 0 to tap 1 at 286.8 to
-       308.7 ps); pending list.
+     - Not covered yet. Bench ``taps`` shows it in every sample (tap 0 to tap 1 at 293.3 to
+       314.6 ps); pending list.
    * - DR31
      - Kit devices written with ``m=N`` carried the mismatch of one device, since the kit's mismatch
        divides by the square root of l·w·mult.
      - makes mismatch rows pessimistic
      - ``mult=N`` beside every ``m=N`` in the bias generator and the delay unit, with the same
        nominal.
-     - Benches ``taps`` and ``lanes``: every one of the 20 samples brackets one period in band 0 or
-       1 at codes 55 to 83, with the main line's first edge at the lock code 2000.3 to 2007.5 ps.
+     - Benches ``taps`` and ``lanes``: every one of the 20 samples brackets one period in band 0,
+       1 or 2 at codes 56 to 78, with the main line's first edge at the lock code 2000.7 to
+       2010.7 ps (taps).
+   * - DR32
+     - Passives against transistors: no band covered the period (-70 and -36 codes).
+     - blocks band_cover
+     - Triode nfet in the reference core, no base load, bands 1.14 apart.
+     - ``make crossings``: 19, 13, 11 and 13 codes.

@@ -49,9 +49,10 @@ Runs
      - ``pd`` and its flops through the protocol, offset of fb from ref swept over half a period each
        way at 400 and 600 MHz, every offset of 5 ps or more must read with the right sign
      - no wrong sign at tt, ss_hot and ff_cold, and the decision threshold lies within 0.72 ps
-       (ss_hot) and 0.47 ps (ff_cold) of zero; at tt an earlier run gave 0.02 ps and the run of
-       this revision (with KLU and with the sparse solver alike) 0.47 ps, which is the grid of the
-       fine offsets
+       (ss_hot) and 0.47 ps (ff_cold) of zero. At tt an earlier run gave 0.02 ps, and a run with
+       the cells of the previous revision (commit a775859, before the reference core and the delay
+       unit's base load changed) gave 0.47 ps with KLU and with the sparse solver alike, which is
+       the grid of the fine offsets
    * - ``make dr4`` (bench ``path_offset.py``)
      - both detector inputs driven from one edge through identical ``tap_buf`` and ``gate`` paths
        with their real loads, arrival difference at the ``pd``
@@ -64,19 +65,23 @@ Runs
        not judged. A decision is wrong if its sign is wrong, if it does not hold until read, or if the
        gates, the pd and the main line's taps are not back low (pd outputs high) eight periods after
        ``launch_req`` falls, when the logic may raise it again.
-     - 0 wrong of 12 at tt, ss_hot and ff_cold (``signoff sim`` of bench ``detect`` at each corner,
-       with the one-edge main ``in_stage``). The first edge reached every tap within 0.03 periods
-       of its calibrated delay. At ff_cold the clock stops at 1.25 GHz, so tap 5 lies at 2.33
-       periods in the last round and tap 6 at 2.81.
+     - 0 wrong of 12 at tt, ss_hot and ff_cold (bench ``detect`` at each corner in the clean-clone
+       CI run of this revision, with the one-edge main ``in_stage``). The first edge reached every
+       tap within 0.03 periods of its calibrated delay. At tt and ff_cold the clock stops at
+       1.25 GHz, so in the last round tap 8 lies at 4.04 periods at tt and at 3.49 at ff_cold, and
+       tap 5 at 2.57 and 2.22 periods.
 
-The DR3 runs were made before the last change of the ``dff`` (its clock-to-output path) and were not
-repeated after it. The DR4 runs used the present cells except the main ``in_stage``, which then
-had no ``once`` port. In that bench it only loads ``ck`` and ``launch``, and the runs were not
-repeated.
+The DR3 runs at ss_hot and ff_cold and the earlier run at tt were made before the last change of
+the ``dff`` (its clock-to-output path), and those at ss_hot and ff_cold were not repeated after
+it. The DR4 runs used the present cells except the main ``in_stage``, which then had no ``once``
+port. In that bench it only loads ``ck`` and ``launch``, and the runs were not repeated. The DR3
+and DR4 decks hold neither the delay unit nor the bias generator, and neither bench was run on
+this revision.
 
 The decks of bench ``detect`` run with KLU. ``signoff sim signoff/rubato.toml detect --corner tt``
-on this revision gave 0 wrong of 12, as the CI run did, in 287 s of wall time and 287 s of
-processor time. The bench without KLU (its previous revision, run right after it from a copy of the
-configuration) printed the same calibrated delays and decisions in 462 s of wall time and 463 s of
-processor time. The bench runs one ngspice process at a time, and the machine was loaded to 6 to 8
-on eight cores during both runs.
+with the cells of the previous revision (commit a775859, before the reference core and the delay
+unit's base load changed) gave 0 wrong of 12 in 287 s of wall time and 287 s of processor time.
+The bench without KLU (the bench's earlier configuration, run right after it from a copy) printed
+the same calibrated delays and decisions in 462 s of wall time and 463 s of processor time. The
+bench runs one ngspice process at a time, and the machine was loaded to 6 to 8 on eight cores
+during both runs.

@@ -204,24 +204,23 @@ kicked unit, ``represented`` (every unit kicked or taken once), and ``solver`` o
 Results
 -------
 
-The figures below come from ``make jitter`` on this revision (``signoff sim signoff/rubato.toml
-jitter --corner ss_hot``, ss_hot at 1.71 V and 125 C, schematic). They are an estimate from
-simulated sensitivities and device noise from 10 kHz to 250 MHz. The loop's rule chose band 0 and
-code 69, and the line ran 1968.5 ps from tap 0 to tap 8 on the running clock. Bench ``jitter`` in
-the clean-clone CI run of this revision gave the same figures (0.551 ps, own 0.312 ps, common
-0.454 ps, 50 kicks in 26 periods) in 497 s of wall time beside other bench runs.
+The figures below come from bench ``jitter`` in the clean-clone CI run of this revision (ss_hot at
+1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked periods in 355 s of wall time beside
+other bench runs. They are an estimate from simulated sensitivities and device noise from 10 kHz to
+250 MHz. The loop's rule chose band 0 and code 49, and the line ran 1952.8 ps from tap 0 to tap 8 on
+the running clock.
 
 ==============================================  ===========  ====================================
 figure                                          ss_hot       budget of the plan
 ==============================================  ===========  ====================================
-``last_tap_rms_ps``, the row's figure           0.551 ps     3 ps, the specification's limit
-``own_rms_ps``, eight units in power            0.312 ps     0.9 ps a unit, 2.5 ps a line
-``common_rms_ps``, bias generator, linear       0.454 ps     0.15 ps a unit, 1.2 ps a line
-own, largest unit (unit 5)                      0.118 ps
-common, largest unit                            0.0805 ps
-line delay against ``vbn``                      -1.51 ps/mV
-line delay against ``vbp``                      +2.60 ps/mV
-largest sensitivity to charge                   1.00 ps/fC
+``last_tap_rms_ps``, the row's figure           0.723 ps     3 ps, the specification's limit
+``own_rms_ps``, eight units in power            0.449 ps     0.9 ps a unit, 2.5 ps a line
+``common_rms_ps``, bias generator, linear       0.566 ps     0.15 ps a unit, 1.2 ps a line
+own, largest unit (unit 5)                      0.169 ps
+common, largest unit                            0.101 ps
+line delay against ``vbn``                      -2.16 ps/mV
+line delay against ``vbp``                      +3.74 ps/mV
+largest sensitivity to charge                   1.40 ps/fC
 ==============================================  ===========  ====================================
 
 Share of each source class in the total variance (same run):
@@ -229,31 +228,33 @@ Share of each source class in the total variance (same run):
 ==================  =========  =========
 source              thermal    flicker
 ==================  =========  =========
-starving nfets      13.2 %     0.7 %
-starving pfets      11.7 %     0.0 %
-switches            4.9 %      1.7 %
+starving nfets      18.6 %     1.1 %
+starving pfets      15.1 %     0.0 %
+switches            3.0 %      0.7 %
 bank                0.0 %      0.0 %
-bias generator      6.9 %      61.0 %
+bias generator      7.5 %      53.9 %
 ==================  =========  =========
 
-The bias generator makes 68 % of the variance, almost all of it flicker below 1 MHz, which the
+The bias generator makes 61 % of the variance, almost all of it flicker below 1 MHz, which the
 filter (corner near 300 kHz) does not reach. Its part is within the plan's budget. The boost
 copies are off at the operating point, so they add no noise here. The 5 uA offsets moved ``vbn`` and
-``vbp`` by 70.9 and 40.6 mV.
+``vbp`` by 72.2 and 42.1 mV.
 
-Checks of the same run: twice the kick charge gave 3.37 % more than twice the shift, tap 8 moved
-1.020 times as far as tap 6 for the kick on unit 3, unit 3 was 0.962 times as sensitive as unit 5
-at the same instant, the last unkicked edge of the two kicked runs differed by 0.7 fs, and the
-sensitivity at either end of a window was at most 0.091 of the node's largest.
+Checks of the same run: twice the kick charge gave 2.93 % more than twice the shift, tap 8 moved
+1.031 times as far as tap 6 for the kick on unit 3, unit 3 was 0.955 times as sensitive as unit 5
+at the same instant, the last unkicked edge of the two kicked runs differed by 0.4 fs, and the
+sensitivity at either end of a window was at most 0.116 of the node's largest.
 
 Kick count
 ----------
 
-To check the stand-ins, the same bench was run once with all four pairs of units kicked (units 1 and
-5, 2 and 6, 3 and 7, 4 and 8), which is 98 kicks in 50 kicked periods, from a copy of
-``signoff/rubato.toml`` whose command sets ``GROUPS`` to the four pairs and ``STAND_IN`` to none (ss_hot,
-schematic, same lock point). The earlier form of the bench, with the same 98 kicks on the sparse
-solver, gave 0.548 ps (own 0.308, common 0.453) on this revision's cells.
+To check the stand-ins, the bench was run on the previous revision (commit a775859, before the
+reference core and the delay unit's base load changed) once as ``make jitter`` with 50 kicks and
+once with all four pairs of units kicked (units 1 and 5, 2 and 6, 3 and 7, 4 and 8), which is 98
+kicks in 50 kicked periods, from a copy of ``signoff/rubato.toml`` whose command sets ``GROUPS`` to
+the four pairs and ``STAND_IN`` to none (ss_hot, schematic, same lock point, band 0 and code 69).
+The earlier form of the bench, with the same 98 kicks on the sparse solver, gave 0.548 ps (own
+0.308, common 0.453) on the same cells. The comparison has not been repeated on this revision.
 
 ==============================  ===========  ===========
 figure                          50 kicks     98 kicks
@@ -275,16 +276,16 @@ Figures in parentheses are taken from the stand-in. A stand-in is within about 1
 that it replaces, and the errors partly cancel, so the own part and the figure each move by
 0.002 ps.
 
-The sensitivity of a node is concentrated in two or three of its six instants, because at ss_hot a
-window spans about 1.3 to 1.4 ns while the node's own transition takes a few hundred picoseconds.
-The trapezoids over six instants are therefore coarse, with 50 kicks as with 98.
+The sensitivity of a node is concentrated in two or three of its six instants, because in those
+runs at ss_hot a window spans about 1.3 to 1.4 ns while the node's own transition takes a few
+hundred picoseconds. The trapezoids over six instants are therefore coarse, with 50 kicks as with 98.
 
 Time
 ----
 
-The two runs above were made on the shared machine with other benches running (load 8 to 11 on
-eight cores). Processor time is that of the ``signoff sim`` command and every process under it. The
-earlier run's figures come from the earlier form of this page.
+The two runs of the previous revision above were made on the shared machine with other benches
+running (load 8 to 11 on eight cores). Processor time is that of the ``signoff sim`` command and
+every process under it. The earlier run's figures come from the earlier form of this page.
 
 =====================================  ==============  ==============  ====================
 figure                                 50 kicks        98 kicks        earlier, 98 kicks
@@ -302,7 +303,8 @@ bisects in ngspice) is the next largest part, and the ``.noise`` decks take seco
 
 .. figure:: figures/phase_noise_ss_hot.png
 
-   Phase noise at the last tap by source, from the 50-kick run above (``jitter_density.csv`` of its
-   run folder, drawn by ``doc/figures/jitter_plot.py``). Thermal noise is drawn at its folded, flat
-   level. The bias generator's lines sum each device over the units before squaring, and a unit
-   that is not kicked counts with the unit that it takes.
+   Phase noise at the last tap by source, from the jitter bench of the clean-clone CI run of this
+   revision (``jitter_density.csv`` of its run folder, drawn by ``doc/figures/jitter_plot.py``; an
+   estimate from simulated sensitivities and device noise, schematic). Thermal noise is drawn at its folded, flat level. The bias
+   generator's lines sum each device over the units before squaring, and a unit that is not kicked
+   counts with the unit that it takes.

@@ -272,9 +272,12 @@ replays these runs.
 ``BAND_WAIT`` its settling to 0.5 % after a band change, each at the worst
 corner (ss_hot) with 25 % margin and counted at 600 MHz: 2.35 us and 470 ns,
 so 2.93 us and 588 ns. These figures come from a reduced settling deck of the
-schematic at ss_hot. The block bench with 48 delay units, run at ss_hot
-afterwards, gave 2.20 us and 412 ns (cell page), so the waits hold 34 % and
-46 % over it. The plan's targets are 300 ns to 0.5 % after enable and 150 ns to
+schematic at ss_hot, run with the previous reference core (a threshold
+difference over res_high_po alone). The block bench with 48 delay units, run at
+ss_hot afterwards on the same core, gave 2.20 us and 412 ns, so the waits
+hold 34 % and 46 % over it. With this revision's core only the enable step was
+run again, on the reduced deck, and the block bench was not run (bias generator
+page, Settling). The plan's targets are 300 ns to 0.5 % after enable and 150 ns to
 2 % after a band change, and the waits shrink with them. A lock point within about the
 detector jitter of a code boundary makes the results dither by one code, so
 three equal results can take several more rounds.

@@ -9,19 +9,22 @@ Why the loop runs split
 -----------------------
 
 The whole transistor core holds the main line, the replica, four reference paths and every tap load.
-Its flattened netlist contains 3,485 kit fets (1,737 nfet_01v8 and 1,748 pfet_01v8), 644 MIM cells
-(cap_mim_m3_1) and 7 resistors (three res_high_po and four res_xhigh_po). Counted with their ``m``
-multipliers they stand for 6,351 fets and 1,886 MIM cells. These counts come from ngspice's expanded
-listing (``listing e``) of the loop bench's transistor deck at tt (schematic). With the co-simulated
-logic the core ran at about 7 s of wall time per nanosecond of simulated time on one ngspice thread
-and the sparse solver, after about 270 s of netlist expansion.
+On the previous revision (commit a775859, before the reference core and the delay unit's base load
+changed), its flattened netlist contained 3,485 kit fets (1,737 nfet_01v8 and 1,748 pfet_01v8),
+644 MIM cells (cap_mim_m3_1) and 7 resistors (three res_high_po and four res_xhigh_po). Counted with
+their ``m`` multipliers they stood for 6,351 fets and 1,886 MIM cells. These counts come from
+ngspice's expanded listing (``listing e``) of the loop bench's transistor deck at tt on that
+revision (schematic), and they were not taken again on this revision. With the co-simulated logic
+that core ran at about 7 s of wall time per nanosecond of simulated time on one ngspice thread and
+the sparse solver, after about 270 s of netlist expansion.
 
 From a preset start three codes off, the logic declares lock after three agreeing tracking rounds of
-four first-edge decisions (about 440 ns), and the replica code needs about ten more rounds to
-settle after a 2 % frequency step, so a settling run on transistors would take about three and a
-half hours at one corner. The loop bench therefore makes the two runs that the specification allows
-in its place, and every figure it prints names its run. ``make loop-whole`` measures the rate of the
-whole deck over 20 reference cycles.
+four first-edge decisions (about 440 ns). After a 2 % frequency step the replica code settles about
+1,140 reference cycles later, about 18 tracking rounds (settling run at tt in the clean-clone CI run
+of this revision, below), so a settling run of about 1,500 cycles on transistors would take about
+six hours at one corner at the rate above. The loop bench therefore makes the two runs that the
+specification allows in its place, and every figure it prints names its run. ``make loop-whole``
+measures the rate of the whole deck over 20 reference cycles.
 
 Runs
 ----
@@ -292,13 +295,15 @@ average rises to its code plus one and a half (``REPLICA_HOLD`` 256, in 1/256 co
 ``rtl/rubato_logic.sv``).
 
 The average approaches the results geometrically, so the last move of a step response comes
-late. On the tt table of this revision the machine locks on 61 and reaches 57 at 628 cycles after
-the step, and its move to 56, the lock code at the stepped period, comes 1,140 cycles after the
-step. The model's record therefore runs 2,048 cycles after the step, and the settling run ends
-112 cycles after the machine's settling point, 1,509 reference cycles after reset release at tt.
-With a record of 1,024 cycles both runs stopped on 57 and were timed to that move (627 against 628
-cycles at every corner, in the runs under Earlier runs below), which the step response had not
-finished.
+late. On the tt table of this revision the machine locks on 65, and its move to 60, the lock code
+at the stepped period, comes 1,140 cycles after the step (bench loop in the clean-clone CI run of
+this revision). The model's record therefore runs 2,048 cycles after the step, and the settling run
+ends 112 cycles after the machine's settling point, 1,509 reference cycles after reset release at
+tt. On the tt table of the previous revision (commit a775859, before the reference core and the
+delay unit's base load changed) the machine locked on 61 and reached 57, one code above the lock
+code at the stepped period, 628 cycles after the step. With a record of 1,024 cycles both runs of
+that revision stopped on 57 and were timed to that move (627 against 628 cycles at every corner, in
+the ``signoff sim`` runs under Results), which the step response had not finished.
 
 The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
 bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of
@@ -309,14 +314,15 @@ at a largest step of 20, 50 and 100 ps, so the step limit costs little. Over 130
 tolerance of 7 (``xtrtol``) took 71 s against 96 s. It is not used, because its effect on the
 decisions near lock has not been measured.
 
-A decision of the settling run carries some time-step error. The calibration deck run with the
-settling deck's step and tolerance gave delays 0.06 to 0.22 ps above its 0.5 ps runs, over eight
-shifts of the reference by 1.37 ps, at codes 56 and 60 of the tt table. A relative tolerance of
-1e-4 holds that spread within 0.01 ps and 3e-4 within 0.05 ps. On copies of the tt settling deck,
-1e-4 took 918 s against 491 s for the default tolerance run beside it, and 3e-4 had covered 97 %
-of the run after about 610 s, when the default run beside it had finished in 475 s. Neither is
-used. The bench prints ``table_margin_ps`` and ``settling_decisions_off_table`` at every corner
-instead, so a decision that the time step turns over shows as a miss.
+A decision of the settling run carries some time-step error. On the previous revision (commit
+a775859), the calibration deck run with the settling deck's step and tolerance gave delays 0.06 to
+0.22 ps above its 0.5 ps runs, over eight shifts of the reference by 1.37 ps, at codes 56 and 60 of
+that revision's tt table. A relative tolerance of 1e-4 held that spread within 0.01 ps and 3e-4
+within 0.05 ps. On copies of that revision's tt settling deck, 1e-4 took 918 s against 491 s for the
+default tolerance run beside it, and 3e-4 had covered 97 % of the run after about 610 s, when the
+default run beside it had finished in 475 s. Neither is used. The bench prints ``table_margin_ps``
+and ``settling_decisions_off_table`` at every corner instead, so a decision that the time step turns
+over shows as a miss.
 
 The replica line's input stage is unpowered in the settling run, so the replica stands still. Its
 edges cost most of the run's time steps, the run reads no figure from them, and behavioural units
@@ -335,9 +341,7 @@ This revision
 
 From bench ``loop`` in the clean-clone CI run of this revision (``signoff run``, schematic,
 500 MHz), beside six other bench runs on the eight cores, with the calibrated behavioural line, the
-divider that decides at mid-scale and the model's record of 2,048 cycles after the step. The miss
-of the first guess comes from ``signoff sim signoff/rubato.toml loop --corner X`` runs of the same
-decks with the record of 1,024 cycles, which the bench does not print.
+divider that decides at mid-scale and the model's record of 2,048 cycles after the step.
 
 .. list-table::
    :header-rows: 1
@@ -348,87 +352,93 @@ decks with the record of 1,024 cycles, which the bench does not print.
      - ss_hot
      - ff_cold
    * - band, lock code, first-edge runs (line)
-     - 1, 61, 5
-     - 0, 69, 6
-     - 0, 79, 6
+     - 1, 65, 5
+     - 0, 49, 6
+     - 2, 72, 5
    * - main line first edge at the lock code (line)
-     - 2006.7 ps
-     - 2005.1 ps
-     - 2003.9 ps
+     - 2006.4 ps
+     - 2002.7 ps
+     - 2000.3 ps
    * - lock code of the table before and after the step, ``table_margin_ps`` (table)
-     - 61 and 56, 0.45 ps
-     - 69 and 64, 1.01 ps
-     - 79 and 74, 1.56 ps
+     - 65 and 60, 1.63 ps
+     - 49 and 45, 1.21 ps
+     - 72 and 68, 1.80 ps
    * - calibrated unit at code 0, ``unit_span`` (calibration)
-     - 186.09 ps, 1.728
-     - 181.72 ps, 1.712
-     - 176.09 ps, 1.677
-   * - miss of the first guess, rounds, ``settling_line_error_ps`` (calibration)
-     - 5.6 to 5.7 ps, 2, 0.010 ps
-     - 6.1 to 6.2 ps, 2, 0.010 ps
-     - 5.2 to 5.3 ps, 2, 0.007 ps
+     - 173.91 ps, 1.875
+     - 187.40 ps, 1.906
+     - 172.41 ps, 1.795
+   * - rounds, ``settling_line_error_ps`` (calibration)
+     - 2, 0.010 ps
+     - 2, 0.011 ps
+     - 2, 0.007 ps
    * - lock held, lock time from reset release (settling)
      - 1, 438.4 ns
      - 1, 438.4 ns
      - 1, 438.4 ns
    * - ``code_rep`` before the step and after it (settling)
-     - 61, 56
-     - 69, 64
-     - 79, 74
+     - 65, 60
+     - 49, 45
+     - 72, 68
    * - tap 8 decisions, those off the table (settling)
      - 94, 0
-     - 94, 0
-     - 94, 0
+     - 86, 0
+     - 86, 0
    * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
      - 1139, 1140, 0.1 %
-     - 1139, 1140, 0.1 %
-     - 1139, 1140, 0.1 %
+     - 1011, 1012, 0.1 %
+     - 1011, 1012, 0.1 %
    * - ``model_code_rep_after_step``
-     - 56
-     - 64
-     - 74
+     - 60
+     - 45
+     - 68
    * - wrong decisions, divider count right (transistors)
      - 0, right
      - 0, right
      - 0, right
    * - main line first edge in the core at lock + 3 (transistors)
-     - 2023.4 ps
-     - 2026.8 ps
-     - 2012.6 ps
+     - 2029.2 ps
+     - 2031.3 ps
+     - 2014.9 ps
    * - ``lock_held``
      - 1
      - 1
      - 1
    * - ``static_error_ps``, ``static_drift_ps`` (transistors)
-     - 20.36 ps, 0.018 ps a cycle
-     - 27.55 ps, 0.003 ps a cycle
-     - 22.45 ps, 0.035 ps a cycle
+     - 27.34 ps, 0.017 ps a cycle
+     - 41.74 ps, 0.001 ps a cycle
+     - 31.82 ps, 0.037 ps a cycle
    * - ``power_mw`` (transistors)
-     - 7.358 mW
-     - 7.558 mW
-     - 7.864 mW
+     - 6.934 mW
+     - 6.555 mW
+     - 7.341 mW
    * - wall time: line, settling, transistors, whole bench
-     - 82, 1129, 760, 1211 s
-     - 98, 1126, 731, 1224 s
-     - 231, 1110, 730, 1342 s
+     - 61, 884, 582, 945 s
+     - 72, 837, 552, 909 s
+     - 151, 865, 571, 1016 s
    * - processor time: line, settling, transistors, whole bench
-     - 40, 855, 499, 1402 s
-     - 48, 848, 480, 1382 s
-     - 142, 880, 514, 1546 s
+     - 29, 671, 370, 1076 s
+     - 36, 628, 357, 1026 s
+     - 85, 694, 407, 1191 s
 
 The settling share of the times includes the table's nine first-edge runs on transistors, the
-calibration and the logic's compilation. Every row of the bench is met at every corner except static_phase_error,
-whose error is that of the second recorded attempt (failure notes). At each corner the settling
-run made the machine's launches on the machine's codes, and both step responses end on the lock
-code of the table at the stepped period.
+calibration and the logic's compilation. Every row of the bench is met at every corner except
+static_phase_error, which is missed at every corner. The unit does not carry the finishing devices
+of the third recorded attempt, and the running replica is faster than the main line's first edge
+(failure notes). At each corner the settling run made the machine's launches on the machine's
+codes, and both step responses end on the lock code of the table at the stepped period.
 
-With the record of 1,024 cycles, ``signoff sim`` runs at each corner stopped both step responses
-one code above it and gave 627 against 628 cycles (0.2 %) at every corner, with the same lock,
-static error and power. Earlier runs of this revision at tt missed model_match, by 26.3 % (497 against 628 cycles) with
-the table's chord as the behavioural line, and by 31.2 % (625 against 820) with a straight line
-through the search's runs (below). A run with the calibrated line and the previous divider met it
-by 0.5 % (625 against 628), and the first run at ss_hot with that divider stopped on a launch at
-the falling reference edge (failure notes).
+The bench does not print the miss of the first guess of the calibration. On the previous revision
+(commit a775859, before the reference core and the delay unit's base load changed), ``signoff sim
+signoff/rubato.toml loop --corner X`` runs of the same decks with the record of 1,024 cycles gave a
+miss of 5.6 to 5.7 ps at tt, 6.1 to 6.2 ps at ss_hot and 5.2 to 5.3 ps at ff_cold. Those runs
+stopped both step responses one code above the lock code of the table at the stepped period and
+gave 627 against 628 cycles (0.2 %) at every corner, with the lock, static error and power of that
+revision's clean-clone CI run. Earlier runs on that revision at tt missed model_match, by 26.3 %
+(497 against 628 cycles) with the table's chord as the behavioural line, and by 31.2 % (625 against
+820) with a straight line through the search's runs (below). A run with the calibrated line and the
+previous divider met it by 0.5 % (625 against 628), and the first run at ss_hot with that divider
+stopped on a launch at the falling reference edge (failure notes). None of these runs was repeated
+on this revision.
 
 Predicted search and KLU at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -436,9 +446,10 @@ Predicted search and KLU at tt
 These runs were made before the table came from the model bench, while the settling run still
 fitted a straight line through the search's first-edge runs. From ``signoff sim
 signoff/rubato.toml loop --corner tt`` (schematic, 500 MHz), on the shared machine at a load
-average of 6 to 8 on its eight cores. The circuits are those of the clean-clone CI run below. Only
-the lock search and the solver differ. An earlier run of the same decks at a load average of 7 to
-11 gave the same figures and the same settling waveforms.
+average of 6 to 8 on its eight cores. The circuits are those of the previous revision (commit
+a775859, before the reference core and the delay unit's base load changed), as in the clean-clone
+CI run below. Only the lock search and the solver differ. An earlier run of the same decks at a load
+average of 7 to 11 gave the same figures and the same settling waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -480,10 +491,10 @@ the step ``code_rep`` stopped on 57 instead of 56 (failure notes). The same deck
 solver gave the same figures, so KLU was not the cause.
 
 The next table gives the bench's time before and after the change, from one run each at tt on the
-same machine within the same hour. The run before is the previous revision's bench (a bisecting search of ten runs on the
-sparse solver), run by ``signoff sim`` from an exported copy of that revision at a load average of
-7 to 11. The earlier run of this revision, at the same load, took 643 s of wall time and 1,115 s
-of processor time.
+same machine within the same hour. The run before is the previous bench (a bisecting search of ten
+runs on the sparse solver), run by ``signoff sim`` from an exported copy of the revision that carried
+it, at a load average of 7 to 11. The earlier run of the predicted search, at the same load, took
+643 s of wall time and 1,115 s of processor time.
 
 .. list-table::
    :header-rows: 1
@@ -491,7 +502,7 @@ of processor time.
 
    * - time (s)
      - previous bench
-     - this revision
+     - predicted search
    * - first-edge runs of the search
      - 10
      - 5
@@ -502,14 +513,14 @@ of processor time.
      - 149, 540, 946, 1640
      - 45, 524, 548, 1125
 
-The settling figures include the logic's compilation in both runs, except the wall time of this
-revision, in which the logic compiles during the search. The transistor run now ends before the
-settling run, so the bench's wall time is the search plus the settling run. Any further saving
+The settling figures include the logic's compilation in both runs, except the wall time of the
+predicted search, in which the logic compiles during the search. The transistor run now ends before
+the settling run, so the bench's wall time is the search plus the settling run. Any further saving
 has to come from the settling deck, which KLU does not speed up (below).
 
 The last table compares KLU with the sparse solver at tt on the bench's decks. The first-edge rows
-come from two batch copies of this revision's search deck with one run at band 1, code 61, with
-and without ``klu``. The sparse settling run is a local copy of this revision's settling deck with
+come from two batch copies of the predicted search's deck with one run at band 1, code 61, with
+and without ``klu``. The sparse settling run is a local copy of that bench's settling deck with
 ``klu`` taken out of the ``.options`` line, and the KLU settling run with the previous bench's fit
 is that bench's own deck with ``klu`` added, both run alone with ngspice in batch mode. The
 transistor rows compare the two bench runs above, whose transistor decks and commands differ only
@@ -555,9 +566,10 @@ Clean-clone CI run of the previous bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the loop bench of the clean-clone CI run (``.ci/run``, ``signoff run``) made before the
-predicted search, on the circuits of this revision (schematic, 500 MHz, the delay unit's half base
-in one cell, the bias generator with its settling boost and filter resistors on res_high_po), with
-the 32-cycle transistor run, five benches at a time on eight cores.
+predicted search, on the circuits of the previous revision (commit a775859, before the reference
+core and the delay unit's base load changed), schematic, at 500 MHz, with the 32-cycle transistor
+run, five benches at a time on eight cores. Those circuits had the delay unit's half base in one
+cell, and the bias generator with its settling boost and filter resistors on res_high_po.
 
 .. list-table::
    :header-rows: 1
@@ -608,16 +620,18 @@ the 32-cycle transistor run, five benches at a time on eight cores.
      - 348 s, 1133 s, 1617 s, 1965 s
      - 514 s, 904 s, 1634 s, 2148 s
 
-On the previous revision the settling run at tt moved ``code_rep`` from 60 to 57 after the step
-and settled in 561 cycles, against the machine's 820, so model_match was missed at tt (table
-below). On this revision it goes on to 56, the fitted lock code at the stepped frequency, as the
-machine does, and the two settle within 0.5 % of each other at every corner. The static error is
-still the second attempt's (the third attempt is in the failure notes and not in the cell).
+On the revision with the series base cells the settling run at tt moved ``code_rep`` from 60 to 57
+after the step and settled in 561 cycles, against the machine's 820, so model_match was missed at
+tt (table below). On the circuits of commit a775859 it went on to 56, the fitted lock code at the
+stepped frequency, as the machine did, and the two settled within 0.5 % of each other at every
+corner. The static error of that run is the second attempt's (the third attempt is in the failure
+notes and not in the cell).
 
-Previous revision
-~~~~~~~~~~~~~~~~~
+Revision with the series base cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff sim`` of bench ``loop`` on the previous revision (schematic, 500 MHz, delay unit of
+From ``signoff sim`` of bench ``loop`` on the revision with the series base cells in the delay unit
+and the bias generator without its settling boost (schematic, 500 MHz, delay unit of
 0.15 um switches, bias filter with its own MIM capacitors, dummy unit after unit 8), one corner at
 a time on a machine loaded to 8 to 16 by other simulations. The tt run had a 48-cycle transistor
 run, the ss_hot and ff_cold runs the present 32 cycles; the tt figures over the last 16 of the

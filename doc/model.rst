@@ -124,21 +124,20 @@ over three to nine decks, which run side by side on one ngspice thread each,
 with KLU (run time below). The bench fails unless every run's log reports its
 deck's temperature, and it prints the temperature of each table.
 
-Each temperature takes 26 transistor runs. The fit needs 22 of them: codes 0
-and 127 in every band, in band 1 each of bits 0 to 3 alone and the seven levels
-16, 32, ... 112 of bits 4 to 6, and code 64 in bands 0, 2 and 3. A cell's
-weight grows with the load beside it (delay unit page), so codes with several
-bits set are slower than a smooth curve through the single bits' steps, and
-band 1 measures the levels M(u) of the upper bits outright. The lower bits add
-S(u)F(l), where F(l) shares their whole step by their own single steps, and
-their whole step grows with the level as the upper bits' own steps
-dM(u) = M(u + 1) - M(u) do, from the sum of their single steps at level 0 to
-code 127 at level 7 (dM(7) continues dM(5) and dM(6) in a straight line):
+Each temperature takes 27 transistor runs. The fit needs 23 of them: codes 0
+and 127 in every band, in band 1 each of bits 0 to 3 alone, the seven levels
+16, 32, ... 112 of bits 4 to 6 and code 63, and code 64 in bands 0, 2 and 3. A
+cell's weight grows with the load beside it (delay unit page), so codes with
+several bits set are slower than a smooth curve through the single bits' steps,
+and band 1 measures the levels M(u) of the upper bits outright. The lower bits
+add S(u)F(l), where F(l) shares their whole step by their own single steps. Their
+whole step S(u) grows with the level, so it is taken as the sum of their single
+steps on level 0, measured on level 3 (code 63 against 48) and at the top (code
+127 against 112), and interpolated linearly in u between them:
 
 .. math::
 
-   D_k(1, 16u + l) = M_k(u) + S_k(u) F_k(l), \qquad
-   S(u) = S(0) + \left(S(7) - S(0)\right) \frac{dM(u) - dM(0)}{dM(7) - dM(0)}
+   D_k(1, 16u + l) = M_k(u) + S_k(u) F_k(l)
 
 Band 1's share s(c) of its whole step carries a bit of the wrong weight into
 every band. A slower band carries less current and its delay bends more with
@@ -149,7 +148,7 @@ the load, so band b warps that share by its own k(b), which meets its own code
 
    D_k(b, c) = D_k(b, 0) + \left(D_k(b, 127) - D_k(b, 0)\right) \left(s + k(b)\, s (1 - s)\right)
 
-Four codes measured outright check the fit: band 0 code 85, band 1 code 63,
+Four codes measured outright check the fit: band 0 code 85, band 1 code 95,
 band 2 code 42 and band 3 code 106. The bench prints the worst difference at any
 tap and fails if it exceeds 5 ps, half the line step budget.
 
@@ -262,10 +261,9 @@ Results
 -------
 
 The figures below come from the model on first-edge tables from the schematic,
-one run of ``signoff sim signoff/rubato.toml model --corner X`` at each corner
-on this revision, one corner at a time, with the machine's replica rule of the
-logic page (one code of hold, averaging step 1/8). Other simulations shared the
-machine (load average 8 to 9 on eight cores).
+in the model bench of the clean-clone CI run of this revision (``.ci/run``),
+with the machine's replica rule of the logic page (one code of hold, averaging
+step 1/8). Other bench runs shared the machine.
 
 .. list-table:: Tables
    :header-rows: 1
@@ -276,25 +274,25 @@ machine (load average 8 to 9 on eight cores).
      - ss_hot
      - ff_cold
    * - worst fit error against the four check codes, any tap and temperature
-     - 3.56 ps (band 3 code 64, 125 C)
-     - 4.43 ps (band 3 code 64, 125 C)
-     - 2.69 ps (band 3 code 64, 125 C)
+     - 1.32 ps (band 3 code 106, 125 C)
+     - 1.91 ps (band 3 code 106, 125 C)
+     - 0.99 ps (band 3 code 106, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
-     - 1387.6, 1335.5, 1282.9 ps
-     - 1579.9, 1519.9, 1459.9 ps
-     - 1413.9, 1346.3, 1294.9 ps
+     - 1224.1, 1260.6, 1302.5 ps
+     - 1460.7, 1490.3, 1505.3 ps
+     - 1108.2, 1150.8, 1233.3 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
-     - 3479.7, 3263.4, 3039.1 ps
-     - 3956.3, 3678.4, 3364.7 ps
-     - 3552.1, 3330.9, 3080.0 ps
+     - 3187.6, 3235.1, 3301.4 ps
+     - 3923.7, 3940.3, 3895.1 ps
+     - 2797.2, 2877.9, 2992.0 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
-     - -11.0 %
-     - -12.0 %
-     - -11.9 %
+     - +4.0 %
+     - +0.2 %
+     - +7.8 %
    * - largest step of tap 8 between adjacent codes, band 0 and band 3, at 25 C
-     - 9.20 and 13.49 ps
-     - 12.49 and 17.81 ps
-     - 7.62 and 11.60 ps
+     - 10.95 and 15.30 ps
+     - 15.59 and 21.54 ps
+     - 7.89 and 11.33 ps
 
 .. list-table:: Scenarios
    :header-rows: 1
@@ -307,14 +305,14 @@ machine (load average 8 to 9 on eight cores).
      - ff_cold
    * - ``replica_changes``
      - 0
-     - 0 (band 1, codes 60 to 62, eight runs)
-     - 0 (band 0, codes 68 to 70, eight runs)
-     - 0 (band 0, codes 78 to 81, eight runs)
+     - 0 (band 1, codes 64 to 66, eight runs)
+     - 0 (band 0, codes 48 to 50, eight runs)
+     - 0 (band 2, codes 71 to 74, eight runs)
    * - ``replica_hold_margin_codes``
      -
-     - 0.539
-     - 0.539
-     - 0.469
+     - 0.582
+     - 0.504
+     - 0.504
    * - ``ramp_lol_flags``
      - 0
      - 0
@@ -322,14 +320,14 @@ machine (load average 8 to 9 on eight cores).
      - 0
    * - ``ramp_error_ps``
      - 25 ps
-     - 18.29 (locked at 125 C, offset -3 ps, band 1 code 76)
-     - 17.68 (locked at 125 C, offset -3 ps, band 0 code 68)
-     - 16.80 (locked at -40 C, offset -3 ps, band 0 code 79)
+     - 13.49 (locked at -40 C, offset -3 ps, band 1 code 69)
+     - 15.93 (locked at 125 C, offset -3 ps, band 0 code 49)
+     - 15.37 (locked at -40 C, offset -3 ps, band 2 code 73)
    * - ``ramp_error_margin_ps``
      -
-     - 6.71
-     - 7.32
-     - 8.20
+     - 11.51
+     - 9.07
+     - 9.63
    * - ``range_errors``
      - 0
      - 0 of 202
@@ -337,18 +335,18 @@ machine (load average 8 to 9 on eight cores).
      - 0 of 202
    * - ``lock_cycles`` (stretch)
      - 600
-     - 3836 (500 MHz, band search free)
-     - 3613 (600 MHz, band search free)
-     - 4189 (600 MHz, band search free)
+     - 3805 (600 MHz, band search free)
+     - 3612 (500 MHz, band search free)
+     - 3612 (500 MHz, band search free)
 
-The line gets faster as it warms, by 11 to 12 % of band 1 code 64 from -40 to
-125 C. In the replica-still runs the average stayed at least 0.47 codes inside
+The line gets slower as it warms, by 0.2 to 7.8 % of band 1 code 64 from -40 to
+125 C. In the replica-still runs the average stayed at least 0.50 codes inside
 the replica's move levels. The ramp error is largest with the detector offset
-at -3 ps at every corner, and lies 6.7 to 8.2 ps under its limit. Every lock count is over 600 reference
-cycles chiefly because the enable wait of 221 logic cycles is 1768 reference
-cycles on its own.
+at -3 ps at every corner, and lies 9.1 to 11.5 ps under its limit. Every lock
+count is over 600 reference cycles chiefly because the enable wait of 221 logic
+cycles is 1768 reference cycles on its own.
 
-.. list-table:: Time
+.. list-table:: Time, one deck a temperature, previous revision (19 runs a temperature)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -376,7 +374,7 @@ cycles on its own.
 The -40 C deck is the slowest at tt and ff_cold, because every operating point
 there takes dynamic gmin stepping after the direct iteration fails.
 
-The bench deals the 19 runs of each temperature in turn over several decks and
+The bench deals the 27 runs of each temperature in turn over several decks and
 runs all decks side by side. The number of decks is the memory free when
 the bench starts (``MemAvailable`` in ``/proc/meminfo``) less a reserve of 4 GB,
 divided by 1.3 GB a deck and held between 3 and 9. One deck peaked at 1.12 GB
@@ -390,23 +388,22 @@ memory free still exceeds the reserve by a deck, so model benches that start
 together at several corners do not all count the same free memory. Otherwise it
 waits for a deck of its own bench to end.
 
-With that admission the bench at tt took 118 s of wall time with 9 decks
-(``signoff sim signoff/rubato.toml model --corner tt``, schematic, with three
-other ngspice processes on the machine) and printed the same figures as the
-runs below. In the clean-clone CI run of this revision the three corners
-started within 15 s of each other beside the jitter bench and lanes samples,
-took 7, 5 and 3 decks (tt, ss_hot, ff_cold) and 384, 400 and 537 s, and gave
-the figures of the runs below. The bank fault's check then ran the bench at
-the three corners one after another, with 9 decks each, in 164, 146 and 166 s
-(ramp_error 155.45, 161.10 and 147.23 ps against 25).
+On the previous revision, with 19 runs a temperature, the bench at tt took
+118 s of wall time with 9 decks (``signoff sim signoff/rubato.toml model
+--corner tt``, schematic, with three other ngspice processes on the machine).
+In the clean-clone CI run of this revision the three corners took 6, 4 and 3
+decks (tt, ss_hot, ff_cold) and 329, 358 and 445 s beside other bench runs, and
+gave the figures above. The bank fault's check then ran the bench at the three
+corners one after another, with 9 decks each, in 173, 149 and 121 s (ramp_error
+181.15, 155.10 and 165.08 ps against 25).
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a
-temperature hold each of its 19 runs exactly once. At tt the split run below
-gave the same initial transient solution at every node of all 57 runs, the
-same 399 measures and the same table file (``first_edge_tables.csv``) as the
-run with one deck at each temperature, and so every figure other than the
-times. The two ff_cold runs agreed in the same way.
+temperature hold each of its runs exactly once. On the previous revision at tt
+the split run gave the same initial transient solution at every node of all 57
+runs, the same 399 measures and the same table file
+(``first_edge_tables.csv``) as the run with one deck at each temperature, and so
+every figure other than the times. The two ff_cold runs agreed in the same way.
 
 .. list-table:: Run time, one deck at each temperature against the split
    :header-rows: 1
@@ -471,36 +468,37 @@ and 96 to 127 lose a cell, and the largest step of tap 8 between adjacent
 codes grows by a factor of about 13, while the fit still meets its bound. A
 loop that tracks across such a step leaves the replica far from one period.
 
-.. list-table:: Fault run at tt, clean against fault
+.. list-table:: Fault runs, clean against fault, clean-clone CI run of this revision
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 34 22 22 22
 
    * - figure
-     - clean
-     - fault
-   * - ``ramp_error_ps`` (at most 25)
-     - 18.29
-     - 155.45
-   * - largest step of tap 8, any band and temperature
-     - 7.75 to 15.23 ps
-     - 115.54 to 195.41 ps
-   * - worst fit error
-     - 3.56 ps
-     - 3.11 ps
-   * - ``replica_changes``, ``ramp_lol_flags``, ``range_errors``
-     - 0, 0, 0
-     - 0, 0, 0
-   * - whole run, wall and processor
-     - 442 and 728 s
-     - 270 and 663 s
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``ramp_error_ps`` (at most 25), clean and fault
+     - 13.49 and 181.15
+     - 15.93 and 155.10
+     - 15.37 and 165.08
+   * - largest step of tap 8, any band and temperature, clean
+     - 10.66 to 15.93 ps
+     - 12.88 to 21.76 ps
+     - 7.89 to 15.73 ps
+   * - the same, fault
+     - 139.34 to 205.36 ps
+     - 180.91 to 256.31 ps
+     - 111.19 to 171.50 ps
+   * - worst fit error, clean and fault
+     - 1.32 and 1.19 ps
+     - 1.91 and 2.26 ps
+     - 0.99 and 1.36 ps
 
-Both runs are ``signoff sim signoff/rubato.toml model --corner tt`` on this
-revision, the fault run on a copy of the project with the patch applied
-(model on first-edge tables from the schematic). The fault was not run at
-ss_hot and ff_cold on this revision, and ``signoff run``, which runs the fault
-at every corner, was not run here. On the previous bias filter it failed
-ramp_error at all three corners (156.34 to 174.02 ps) and passed the other
-rows, so the entry names ramp_error alone.
+The clean runs are the model bench of the clean-clone CI run of this revision,
+and the fault runs are that run's fault check, which applies the patch to a
+copy and runs the bench at every corner (model on first-edge tables from the
+schematic). The fault leaves ``replica_changes``, ``ramp_lol_flags`` and
+``range_errors`` at 0 at every corner and fails ramp_error alone, so the entry
+names ramp_error alone.
 
 Limits of the tables and scenarios
 ----------------------------------
@@ -508,8 +506,8 @@ Limits of the tables and scenarios
 The replica's error in the ramp is taken from the main line's first-edge table,
 so the offset of a running replica against the main line's first edge is not
 in it. Neither is the bias generator's load from the running replica and the
-reference paths, which the first-edge deck leaves out. Each band's curvature in
-the load is taken from band 1. The detector offset and the line noise are
+reference paths, which the first-edge deck leaves out. Each band other than
+band 1 takes band 1's shape of the bank and its own bend at code 64. The detector offset and the line noise are
 bounds, not measurements (see the environment above). The ramp runs on the band the machine
 chooses at lock, and neither each candidate band forced in turn nor a table
 with the largest step at the lock code is run. Every run fires from the
@@ -527,14 +525,15 @@ band's codes 0 and 127 and each bit alone (nine runs), fits them with
 table. ``fit_band`` takes the delay as X + βX\ :sup:`1.5` of the bank load X,
 with each bit's weight c\ :sub:`i` from its own step,
 s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`1.5`, and β from the whole
-bank's step. Near the lock code, within the tracking window, it follows the
-band's own runs (below), while away from it it misses codes with several
-upper bits set as the single-bit curve does. Its
+bank's step. In the clean-clone CI run of this revision its table put the lock
+code where the search's own runs did at every corner (codes 65, 49 and 72 at
+tt, ss_hot and ff_cold). Away from the lock code it misses codes with several
+upper bits set, as the single-bit curve does (model failure notes). Its
 behavioural delay unit is linear in the code, so the unit's delay at code 0
 and its slope are taken from the chord of the same table between eight codes
 below and eight codes above the lock code, the tracking window.
 
-One loop bench run at tt on this revision (``signoff sim signoff/rubato.toml
+One loop bench run at tt on an earlier revision (``signoff sim signoff/rubato.toml
 loop --corner tt``, schematic, 1003 s of wall time and 1528 s of processor
 time) chose band 1 and lock code 61. The fit's tap 8 lay within 1.9 ps of the
 search's own runs at the codes that both ran (1754.6 against 1752.8 ps at code

@@ -350,3 +350,8 @@ Fix
    tiles. ``make crossings`` then gives band_cover 19, 13, 11 and 13 codes at
    slow and cold, fast and hot, and the two passive crossings (SIGNOFF PASS),
    and band 0 carries 409 to 527 uA over the three corners and the crossings.
+   In the clean-clone CI run of this revision the running replica's static
+   error against the reference grew to -27.34, -41.74 and -31.82 ps at tt,
+   ss_hot and ff_cold, from -20.36, -27.55 and -22.45 ps on the previous
+   unit and bias (loop bench, schematic). Why the running line's lead grew is
+   not run down, and the row stays on the pending list.

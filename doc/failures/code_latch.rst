@@ -105,7 +105,7 @@ equalisers 0.84, matches 1.8     0.9    2.0    4.1    8.3    15.5    31.4    64.
 ===============================  =====  =====  =====  =====  ======  ======  ======
 
 The wider devices were taken back out, since they did not mend the edge move and cost the span
-that its own row already misses. The delay unit of this revision is unchanged.
+that its own row already misses. The delay unit was left as it was then.
 
 Fix, tried in an exploratory deck only: each side's bank changes while its own output is low,
 where a released or a set cell moves no charge. The delay unit's ``outn`` bank and its four bit

@@ -153,9 +153,10 @@ Cause: the part of the delay that does not scale with the node capacitance (the 
 unit's switches take to turn on) is larger at ss_hot, at 1.71 V and 125 C, so the span falls
 there while the bank follows the capacitor corner.
 
-Fix: none in this revision. Half a base cell less would bring tt and ss_hot near 1.77 but leave
-ff_cold near 1.70, so the window cannot be met at every corner by the base load alone. The miss
-stands in the cell's page.
+Fix: none at the time. Half a base cell less would bring tt and ss_hot near 1.77 but leave
+ff_cold near 1.70, so the window cannot be met at every corner by the base load alone. The base
+load was later taken out altogether so that the bands cover the crossings (bias_gen failure
+notes), and the span now lies above the plan's window (cell's page).
 
 A base node without a DC path
 -----------------------------
@@ -262,7 +263,7 @@ the edge train deck gives 6.0 ps at tt (band 1, code 58), 10.0 ps at ss_hot (ban
 build/models/tt.spice --band 1 --code 58 --stop-ns 15``, the header copied by ``signoff sim
 bench/blocks/blocks.toml models --corner tt``). The gate load lowers the span by about 0.07
 at tt (line bench, tt, schematic, the unit with the finishing devices: 1.632 to 1.687).
-This revision's cell does not carry the finishing devices yet. With them band_cover fell from 8 to
-6 spare codes at tt, and the line was not run at ss_hot and ff_cold, where ff_cold had only 5 spare
-codes before. The base load must first be set again for the lower span, and the line and loop
-benches run at every corner.
+The cell does not carry the finishing devices. With them band_cover fell from 8 to 6 spare codes
+at tt on the unit of that time, and the line was not run at ss_hot and ff_cold, where ff_cold had
+only 5 spare codes then. They have not been tried on the unit without base load, whose line and
+loop benches must then run at every corner.

@@ -239,11 +239,11 @@ is fast. The later runs start from the solution before and have ``vbp`` at 0.550
 Fix: partly, and not yet in the cell. The finishing devices cut the error from -20.21 to -6.31 ps
 at tt. A copy of the search deck with each series base pair replaced by one cell of 1.4 by 1.4 um
 to ground (exploratory) solved its operating point by Newton with ``vbp`` at 0.5505 V and read
-bands 3 and 2 late at code 54; this revision's unit has such a single base cell (delay unit
-failure notes). The finishing devices lower the span by about 0.07 and cost two spare codes of
-band_cover at tt, and neither the line nor the loop bench has run with them at ss_hot and
-ff_cold, so this revision's cell does not carry them yet and its static error is the one of the
-second attempt.
+bands 3 and 2 late at code 54; the unit of that revision took such a single base cell (delay unit
+failure notes), and the present unit has no base load. The finishing devices lower the span by
+about 0.07 and cost two spare codes of band_cover at tt, and neither the line nor the loop bench
+has run with them at ss_hot and ff_cold, so the cell does not carry them and its static error is
+that of the unit without them (pending list).
 
 The model's settling against the loop's
 ---------------------------------------

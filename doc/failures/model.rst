@@ -273,3 +273,25 @@ starting code (the machine started from the settling run's own code at the step,
 point placed away from a boundary) is the next step; it needs the loop bench's comparison, not
 the model.
 
+
+The table fit missed codes with several upper bits set
+------------------------------------------------------
+
+Seen: with the delay unit's base load taken out, the model bench at ss_hot refused its table:
+band 3 code 64, the check code of the fit on band 1's single bits, missed by 7.98 ps at 125 C
+against the 5 ps bound. With a curvature of its own in every band the check at band 3 code 96
+still missed by 5.41 ps. A first-edge deck of the bench's form at ss_hot and 125 C, run on
+codes 0, 16, ... 112 and 127 of every band, showed the single-bit fit 2.9 to 6.5 ps too fast at
+codes 48, 80, 96 and 112 of band 1 itself, and 10.9 ps in band 3 at code 112. The previous cell
+gave 7.8 ps there, where no check code looked.
+
+Cause: a cell's weight grows with the load beside it, because its switch hides less of it behind
+a slower edge, so codes with several bits set are slower than a smooth curve through the single
+bits gives. No curvature of one exponent fits both the single bits and their sums.
+
+Fix: band 1 measures the eight levels of bits 4 to 6 outright and the whole step of bits 0 to 3
+on level 3 (code 63), and each other band warps band 1's share by its own code 64 (model page).
+A first form that took the lower bits' step from the upper bits' own steps refused the table of
+the bank fault at ss_hot (10.30 ps at band 3 code 106), so the step is measured. In the
+clean-clone CI run of this revision the fit meets every check within 1.91 ps at every corner and
+temperature, and the bank fault's tables fail ramp_error at every corner.

@@ -38,44 +38,49 @@ phase-domain model on first-edge tables that the model bench measures on the sch
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| band_cover | at least 4 codes | 8 | 9 | 5 | line |
-| band_overlap | at least 4 codes | 93 | 97 | 86 | line |
-| duty (stretch), 400 to 600 MHz | at most 3 % | 1.67 | 0.53 | 1.59 | line, replica on a continuous clock |
-| band and lock code | | 1, 61 | 0, 69 | 0, 79 | loop, 5, 6 and 6 first-edge runs |
-| step at the lock code | 10 ps (plan) | 7.92 | 7.61 | 5.11 | line |
+| band_cover | at least 4 codes | 12 | 16 | 11 | line |
+| band_overlap | at least 4 codes | 99 | 101 | 94 | line |
+| duty (stretch), 400 to 600 MHz | at most 3 % | 1.89 | 0.64 | 1.85 | line, replica on a continuous clock |
+| band and lock code | | 1, 65 | 0, 49 | 2, 72 | loop, 5, 6 and 5 first-edge runs |
+| step at the lock code | 10 ps (plan) | 8.81 | 9.56 | 8.13 | line |
 | lock_typical, lock | held (1) | 1 | 1 | 1 | loop |
-| static_phase_error | at most 15 ps | 20.36 (drift 0.018) | 27.55 (drift 0.003) | 22.45 (drift 0.035) | loop, transistor run |
-| power, lane lines excluded | at most 12 mW | 7.36 | (7.56) | (7.86) | loop, transistor run; the limit is at tt |
-| model_match | at most 20 % | 0.1 (1139 against 1140 cycles) | 0.1 | 0.1 | loop, settling run with the 2 % step |
-| tap_spacing, 20 samples | at most 12 ps | 36.78 to 58.72 | | | taps |
-| lane_skew, 20 samples | at most 30 ps | 6.16 to 18.36 | | | lanes |
-| replica last-tap error, 20 samples | (DR22) | mean -23.69, sd 6.82 | | | taps |
-| jitter | at most 3 ps rms | | 0.551 | | jitter, an estimate from simulated sensitivities and device noise |
+| static_phase_error | at most 15 ps | 27.34 (drift 0.017) | 41.74 (drift 0.001) | 31.82 (drift 0.037) | loop, transistor run |
+| power, lane lines excluded | at most 12 mW | 6.93 | (6.56) | (7.34) | loop, transistor run; the limit is at tt |
+| model_match | at most 20 % | 0.1 (1139 cycles) | 0.1 | 0.1 | loop, settling run with the 2 % step |
+| tap_spacing, 20 samples | at most 12 ps | 43.36 to 64.68 | | | taps |
+| lane_skew, 20 samples | at most 30 ps | 3.93 to 23.05 | | | lanes |
+| replica last-tap error, 20 samples | (DR22) | mean -32.66, sd 13.15 | | | taps |
+| jitter | at most 3 ps rms | | 0.723 | | jitter, an estimate from simulated sensitivities and device noise |
 | replica_still | 0 changes | 0 | 0 | 0 | model |
 | ramp_lol | 0 flags | 0 | 0 | 0 | model |
-| ramp_error | at most 25 ps | 18.29 | 17.68 | 16.80 | model |
+| ramp_error | at most 25 ps | 13.49 | 15.93 | 15.37 | model |
 | range | 0 errors | 0 of 202 | 0 of 202 | 0 of 202 | model |
-| lock_time (stretch) | at most 600 cycles | 3836 | 3613 | 4189 | model |
+| lock_time (stretch) | at most 600 cycles | 3805 | 3612 | 3612 | model |
 | first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | logic, logic_reset | 0 | 0, 0 | | | logic, 16 cases (no corner) |
 
-Two binding rows are missed. The static error settles but is 20 to 28 ps, because the main line's
+At the four crossings that the supply, temperature and passive ranges allow beyond the three
+corners (slow and cold, fast and hot at low supply, and the passives against the transistors both
+ways) `make crossings` gives band_cover 19, 13, 11 and 13 codes and band_overlap 94 to 101 codes
+(schematic, outside CI, delay unit page).
+
+Two binding rows are missed. The static error settles but is 27 to 42 ps, because the main line's
 first edge is launched into a line that stood still while the replica runs, and a starved output
-still lacks about 25 mV of its rail half a period after its edge, so the running replica is 20 to
-30 ps faster (loop and delay unit failure notes). The tap spacing misses in every sample, chiefly at
-tap 0 to tap 1 (286.8 to 308.7 ps), because tap 0 is taken from the input stage, whose sharp edge
-makes its tap buffer about 90 ps faster, and also because the tap buffers spread by 6 to 10 ps
-between samples (mismatch page). Both stand in `signoff/pending` with their causes. The span of the
-unit (1.67 to 1.76 against 1.75 to 1.78), the band ratios at ss_hot and ff_cold and the bias
-generator's settling (2.35 us after enable at ss_hot against 300 ns) are also unmet there. The
-lock-time stretch row is missed because the enable wait of 221 logic cycles, set from that
-settling, is 1,768 reference cycles on its own.
+still lacks part of its rail half a period after its edge, so the running replica is faster (loop
+and delay unit failure notes). The tap spacing misses in every sample, chiefly at tap 0 to tap 1
+(293.3 to 314.6 ps), because tap 0 is taken from the input stage, whose sharp edge makes its tap
+buffer faster, and also because the pairs after it spread by 7 ps between samples (mismatch
+page). Both stand in `signoff/pending` with their causes. The span of the unit (1.78 to 1.95,
+above the plan's 1.75 to 1.78 so that the bands cover the crossings), the band ratios at ss_hot
+and ff_cold and the bias generator's settling (2.21 us after enable at ss_hot against 300 ns) are
+also unmet there. The lock-time stretch row is missed because the enable wait of 221 logic
+cycles, set from that settling, is 1,768 reference cycles on its own.
 
 The replica moves one code when the average of the search results leaves levels centred half a
 code above its code by one code either way, so it holds still through 4,096 cycles with 2 ps rms
-reference jitter at every corner, with 0.47 to 0.54 codes to spare, and the ramp error stays 6.7 to
-8.2 ps under its limit (model page). The model's line noise and detector offset are set to the
+reference jitter at every corner, with 0.50 to 0.58 codes to spare, and the ramp error stays 9.1 to
+11.5 ps under its limit (model page). The model's line noise and detector offset are set to the
 specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
 
 The code latch, the replica line register and the code-change bench are built at block level
@@ -85,9 +90,9 @@ missed, so the lines carry no code latch yet (see `signoff/pending` and the code
 
 | figure | what it shows |
 |---|---|
-| `doc/figures/tuning_tt.png` | first-edge delay of the main line against code in each band, line bench at tt (schematic), made by `doc/figures/tuning_plot.py` |
+| `doc/figures/tuning_tt.png` | delay of the main line against code in each band, line bench at tt in the clean-clone CI run of this revision (schematic), made by `doc/figures/tuning_plot.py` |
 | `doc/figures/lock_tt.png` | the loop bench's settling run at tt in the clean-clone CI run of this revision: code_main, code_rep and lock from a start three codes late, and the 2 % frequency step, made by `doc/figures/plots.py` |
-| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot on this revision (an estimate from simulated sensitivities and device noise), made by `doc/figures/jitter_plot.py` |
+| `doc/figures/phase_noise_ss_hot.png` | phase noise at the last tap by source, jitter bench at ss_hot in the clean-clone CI run of this revision (an estimate from simulated sensitivities and device noise), made by `doc/figures/jitter_plot.py` |
 
 ## Sign-off
 
@@ -97,8 +102,8 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision `.ci/run` on a clean clone with an empty HOME took 46 min 12 s on eight cores
-(2,772 s, seven bench runs at a time) and ended SIGNOFF OPEN: pytest passed 511 tests, the lock and
+On this revision `.ci/run` on a clean clone with an empty HOME took 34 min 34 s on eight cores
+(2,073 s, seven bench runs at a time) and ended SIGNOFF OPEN: pytest passed 516 tests, the lock and
 all three faults passed, 16 of 22 specification items passed, and every failing item is on the
 pending list. Every row of the specification built so far is judged in it. That is over the
 30 minutes aimed at (`ci_time` on the pending list). The wall time of each bench in that run, with
@@ -106,16 +111,16 @@ its runs beside each other:
 
 | bench | runs | wall time of each run |
 |---|---|---|
-| line | 3 corners | 661 to 733 s |
-| loop | 3 corners | 1211 to 1342 s |
-| taps | 20 samples at tt | 72 to 197 s |
-| lanes | 20 samples at tt | 93 to 284 s |
-| jitter | ss_hot | 498 s |
-| model | 3 corners | 384 to 537 s |
-| detect | 3 corners | 333 to 511 s |
-| harmonic | tt | 555 s |
-| logic | once | 13 s |
-| faults | bank (model at 3 corners one after another), logic, divider | 315 s in all |
+| line | 3 corners | 477 to 553 s |
+| loop | 3 corners | 909 to 1016 s |
+| taps | 20 samples at tt | 61 to 150 s |
+| lanes | 20 samples at tt | 80 to 148 s |
+| jitter | ss_hot | 355 s |
+| model | 3 corners | 329 to 447 s |
+| detect | 3 corners | 301 to 389 s |
+| harmonic | tt | 357 s |
+| logic | once | 6 s |
+| faults | bank (model at 3 corners one after another), logic, divider | 272 s in all |
 
 ## Use
 
@@ -143,7 +148,7 @@ crossings of the supply, temperature and passive ranges, `signoff run bench/cros
 | `cells/behavioural/` | behavioural stand-ins with the same ports |
 | `netlist/` | the line and the core, above the leaf cells |
 | `rtl/` | the logic and its d_cosim wrapper |
-| `bench/` | sign-off benches (ngspice decks driven from Python), the lock search and the edge measurements |
+| `bench/` | sign-off benches (ngspice decks driven from Python), the lock search, the edge measurements, and `crossings.toml`, the line bench at the crossings outside sign-off |
 | `bench/blocks/` | block characterisation decks and their configuration, run outside sign-off |
 | `model/` | the phase-domain model |
 | `tests/` | pytest tests and SystemVerilog test benches |

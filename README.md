@@ -105,9 +105,10 @@ the pending list.
 On this revision `.ci/run` on a clean clone with an empty HOME took 34 min 34 s on eight cores
 (2,073 s, seven bench runs at a time) and ended SIGNOFF OPEN: pytest passed 516 tests, the lock and
 all three faults passed, 16 of 22 specification items passed, and every failing item is on the
-pending list. Every row of the specification built so far is judged in it. That is over the
-30 minutes aimed at (`ci_time` on the pending list). The wall time of each bench in that run, with
-its runs beside each other:
+pending list. Every row of the specification built so far is judged in it. A second clean-clone
+run after the documents were brought up to date gave the same figures in 30 min 28 s. Both are over
+the 30 minutes aimed at (`ci_time` on the pending list). The wall time of each bench in the first
+run, with its runs beside each other:
 
 | bench | runs | wall time of each run |
 |---|---|---|

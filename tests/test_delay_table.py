@@ -350,3 +350,10 @@ def test_fit_refuses_a_band_curvature_that_no_shape_meets(code_64):
     measured[(2, 64)] = np.full(4, code_64)
     with pytest.raises(ValueError):
         fit_band_scaled(measured)
+
+
+def test_fit_refuses_lower_bits_that_do_not_slow_the_middle_level():
+    measured = points_of(bank(), fit_points())
+    measured[(REFERENCE_BAND, 63)] = measured[(REFERENCE_BAND, 48)]
+    with pytest.raises(ValueError, match="slow the line"):
+        fit_band_scaled(measured)

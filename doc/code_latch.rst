@@ -129,7 +129,8 @@ inverters are minimum, since they drive one latch.
 Bench
 -----
 
-``bench/blocks/code_change.py`` (bench ``code_change`` of ``bench/blocks/blocks.toml``) runs three cases on
+``bench/code_change.py`` (bench ``code_change`` of ``signoff/rubato.toml``, rows main_replica,
+code_change and code_settling at every corner) runs three cases on
 transistors, each line biased by ``bias_gen`` in band 0, clocked at 500 MHz from a 50 ohm source
 through ``ref_buf``, with a ``tap_load`` (a gate and a lane input stage) on every tap. Codes come
 from PWL sources with 100 ps edges behind 1 kohm, and ``launch`` and ``rep_req`` behind 50 ohm.
@@ -149,8 +150,9 @@ code change       a replica line on a continuous clock. ``code_rep`` moves 63 to
                   skew twice. ``edge_move_ps`` is the largest difference between one period and
                   the time from one rising (or falling) edge of a tap to the next, so a move of
                   one code counts as its step and a one-cycle glitch counts in full. The bench fails
-                  if ``load`` does not rise and fall once inside each move's window, or if code 64
-                  is not slower than code 63 by less than 30 ps
+                  if ``load`` does not rise and fall once inside each move's window, or if a move
+                  does not reach bit 6 of the last unit's latch exactly once. It prints the step
+                  from code 63 to 64 as ``code_step_ps`` and does not check it
 code settling     a main line launched three times, 20 ns apart, with the code changed one logic
                   cycle (16 ns) before the second and the third launch and 1 ns before ``launch``
                   falls: 0, 127, 0 in one deck and 63, 64, 63 in another. Each first edge after a
@@ -165,41 +167,45 @@ least 100 ns.
 Results
 -------
 
-Schematic, tt, from ``signoff sim bench/blocks/blocks.toml code_change --corner tt``, made on an
-earlier revision (commit f8d1a71), before several changes of the delay unit and the bias
-generator, among them the reference core and the delay unit's base load. The bench was not run on
-this revision. ss_hot and ff_cold were not run, because two of the three rows miss at tt.
+Schematic, from bench ``code_change`` (``signoff sim signoff/rubato.toml code_change --corner X``
+on this revision, the same decks that CI runs). Each corner took about 3 minutes of wall time
+with all eight decks at once (895 s of processor time at tt).
 
-==================================  ======  =====  ==============================================
-figure                              tt      limit  run
-==================================  ======  =====  ==============================================
-``main_replica_ps``                 22.33   2      match deck: main 1573.74 ps, replica 1596.07 ps
-``edge_move_ps``                    36.09   15     move deck, tap 8, the rising edge after a move
-``code_step_ps``                    8.36           move deck, tap 0 to tap 8, mean of both ways
-``settle_error_ps``                 0.87    1      settling decks, 127 after 0
-==================================  ======  =====  ==============================================
+==================================  ======  ======  =======  =====
+figure                              tt      ss_hot  ff_cold  limit
+==================================  ======  ======  =======  =====
+``main_replica_ps``                 4.25    26.56   0.47     2
+``edge_move_ps``                    38.47   334.75  9.61     15
+``code_step_ps``                    9.54    -111.79 4.18
+``settle_error_ps``                 1.83    2.02    0.52     1
+==================================  ======  ======  =======  =====
 
-The run took 40 min 36 s of wall time and 4522 s of processor time with two decks at a time
-(match deck about 11 min, move deck about 16 min, each settling deck about 7 min).
+At tt the main line's first edge is 1496.17 ps against the replica's 1491.92 ps at code 32, and
+at ss_hot 1801.15 against 1774.59 ps. At ss_hot the move from code 63 to 64 makes the replica
+faster by 111.79 ps, and its largest edge move is 334.75 ps. Its cause is not run down.
 
-Settling decks (first edge, tap 0 to tap 8, at the launch after the change):
+Settling decks at tt (first edge, tap 0 to tap 8, at the launch after the change):
 
 ================  ==================  =====================
 code              after a change      held (ps)
 ================  ==================  =====================
-127 after 0       2355.003            2355.869
-0 after 127       1361.028            1361.108
-64 after 63       1850.857            1851.153
-63 after 64       1849.158            1849.310
+127 after 0       2320.541            2320.550
+0 after 127       1235.809            1237.641
+64 after 63       1769.172            1770.715
+63 after 64       1765.658            1765.877
 ================  ==================  =====================
 
-A held code's first edge moves by 0.7 to 3.7 ps from one launch to the next (code 127: 2352.13,
-2355.87, 2358.28 ps), as the filtered bias drifts from the operating point, so a comparison with
+A held code's first edge moves by up to 1.0 ps from one launch to the next (code 0: 1238.60,
+1237.67, 1237.64 ps), as the filtered bias drifts from the operating point, so a comparison with
 the first launch alone would have read that drift as settling.
 
-The main line's edge is faster than the running replica because both share the filtered bias,
-which the main line's edge kicks, and every move on the replica makes the rising edge after it
-early because a set bit pulls the high output down. The failure notes give both causes and the
+On the earlier revision of commit f8d1a71, with the delay unit's base load and the previous
+reference core, the same bench at tt gave 22.33, 36.09, 8.36 and 0.87 ps for the four figures.
+
+On the earlier revision the main line's edge was faster than the running replica, because both
+share the filtered bias, which the main line's edge kicks. On this revision it is slower at tt and
+ss_hot, and why is not run down. Every move on the replica makes the rising edge after it early,
+because a set bit pulls the high output down. The failure notes give both causes and the
 exploratory decks that mend them (1.19 ps for the first with about 20 pF on ``vbn`` and ``vbp``,
 5.2 ps for the second with a bank on each output changed while that output is low), made on the
-same earlier revision (schematic, tt).
+earlier revision of commit f8d1a71 (schematic, tt).

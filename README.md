@@ -83,10 +83,11 @@ reference jitter at every corner, with 0.50 to 0.58 codes to spare, and the ramp
 11.5 ps under its limit (model page). The model's line noise and detector offset are set to the
 specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
 
-The code latch, the replica line register and the code-change bench are built at block level
-(`bench/blocks/blocks.toml`); on their second attempt at tt the code settles within 0.87 ps, but the
-main line against the running replica (22.33 ps) and the edge move on a code change (36.09 ps) are
-missed, so the lines carry no code latch yet (see `signoff/pending` and the code latch page).
+The code latch and the replica line register are built at block level, and bench `code_change`
+judges them in CI with rows of the project's own (main_replica at most 2 ps, code_change at most
+15 ps, code_settling at most 1 ps). They miss at tt and ss_hot (4.25, 38.47 and 1.83 ps at tt) and
+are met at ff_cold, so the lines carry no code latch yet (see `signoff/pending` and the code latch
+page).
 
 | figure | what it shows |
 |---|---|

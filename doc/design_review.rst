@@ -291,7 +291,7 @@ list.
        first-edge runs and confirmed by the code below (4 to 6 runs against 10 or 11); the model
        bench's decks split by the free memory; the jitter bench at 50 kicks; a count-only divider
        bench for the divider fault; seven bench runs at a time.
-     - The clean-clone CI run of this revision judges every row built so far in 34 min 34 s on 8
+     - The clean-clone CI run of this revision judges every row built so far in 38 min 28 s on 8
        cores (README).
    * - DR29
      - The harmonic bench was estimated at about 90 minutes of processor time.

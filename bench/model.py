@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 import scenarios  # noqa: E402
 import spice  # noqa: E402
-from delay_table import (BANDS, CHECK_POINTS, DETECTOR_TAPS, FIT_BOUND_PS, TapTables,  # noqa: E402
-                         fit_band_scaled, fit_error, fit_points)
+from delay_table import (BANDS, CHECK_POINTS, DETECTOR_TAPS, FIT_BOUND_PS, PointTable,  # noqa: E402
+                         TapTables, fit_band_scaled, fit_error, fit_points)
 from environment import DETECTOR_OFFSET_PS, LINE_NOISE_PS, REFERENCE_JITTER_PS  # noqa: E402
 
 TEMPERATURES = (125.0, 25.0, -40.0)
@@ -25,6 +25,12 @@ FIRST_EDGE = 0.1e-9       # the first rising reference edge starts here
 RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
 START_SPREAD_PS = 10.0    # tap 0 moves by about 1 ps with the code, and by a period with a wrong start
 RAMP_ERROR_LIMIT_PS = 25.0
+# The running replica is timed on its fourth rising edge, when it has run for three periods, and
+# that edge must agree with the one before it. The replica stops a little after its fourth edge at
+# tap 8 is due: three periods after its first one, and a margin for a line that runs slower.
+RUNNING_RISE = 4
+RUNNING_SETTLED_PS = 1.0
+RUNNING_MARGIN = 0.3e-9
 STILL_SEEDS = (1, 2, 3, 4)
 
 TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
@@ -95,11 +101,72 @@ def first_edge_deck(env, temperature, runs):
     return "\n".join(lines) + "\n"
 
 
-def check_temperature(log, temperature, runs):
-    """Every run of a deck must say in its log that it was made at the table's temperature."""
+def running_deck(env, temperature, runs):
+    """The replica line as the core runs it, on a continuous 500 MHz reference, one transistor run
+    for each (index, (band, code)) of runs. Each run starts from a still line, halts at the first
+    edge at tap 8 and then runs on for three more periods, and its rises RUNNING_RISE - 1 and
+    RUNNING_RISE are measured (named q and p by the index)."""
+    vdd = env["vdd"]
+    half = vdd / 2
+    lines = [f"replica line running at {temperature:g} C", spice.includes(env, "line.spice"),
+             f".temp {temperature:g}",
+             "vsup vdd 0 {vdd}",
+             f"vref src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} "
+             f"{CLOCK_PERIOD:.4e})",
+             "rref src refclk 50",
+             "xref refclk ck vdd 0 ref_buf",
+             "cw_ck ck 0 20f $ wire estimate",
+             "vband0 band0 0 0", "vband1 band1 0 0",
+             "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
+             "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
+    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    # as the core has it: launch high and once low, so the input stage passes every reference edge,
+    # and a tap load on every tap
+    lines += ["xrep ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8 vdd vdd vdd 0 line"]
+    lines += [f"xrl{tap} m{tap} vdd vdd 0 tap_load" for tap in range(9)]
+    start = [f"v(xrep.p{tap})=0 v(xrep.n{tap})={vdd}" for tap in range(9)]
+    lines += [".ic " + " ".join(start), ".options method=trap klu", ".control", "set num_threads=1"]
+
+    for index, (band, code) in runs:
+        lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
+        lines += [f"alter vc{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(7)]
+        lines += [f"stop when v(m8) > {half}",
+                  f"tran 2p {RUN_LIMIT + (RUNNING_RISE - 1) * CLOCK_PERIOD:.4e} 0 10p",
+                  "let first_tap8 = time[length(time) - 1]",
+                  f"let running_stop = first_tap8 + {(RUNNING_RISE - 1) * CLOCK_PERIOD + RUNNING_MARGIN:.4e}",
+                  "delete all",
+                  "stop when time > $&running_stop",
+                  "resume"]
+        for node in TAP_NODES:
+            lines += [f"meas tran q{index}_{node} when v({node})={half} rise={RUNNING_RISE - 1}",
+                      f"meas tran p{index}_{node} when v({node})={half} rise={RUNNING_RISE}"]
+        lines += [f"meas tran p{index}_{node} find v({node}) at={BIAS_TIME:.4e}" for node in BIAS_NODES]
+        lines += ["destroy all", "delete all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_running(result, runs):
+    """Every running run must have settled: its last two rises at tap 8 the same line delay."""
+    for index, point in runs:
+        names = [f"{prefix}{index}_{node}" for prefix in "qp" for node in ("m0", "m8")]
+        missing = [name for name in names if name not in result]
+        if missing:
+            raise spice.SimulationError(f"measures missing: {', '.join(missing)}")
+        before = result[f"q{index}_m8"] - result[f"q{index}_m0"]
+        last = result[f"p{index}_m8"] - result[f"p{index}_m0"]
+        if abs(last - before) * 1e12 > RUNNING_SETTLED_PS:
+            raise spice.SimulationError(f"band and code {point}: the running replica moved by "
+                                        f"{(last - before) * 1e12:.2f} ps between its last two rises")
+
+
+def check_temperature(log, temperature, runs, per_run=1):
+    """Every run of a deck must say in its log that it was made at the table's temperature (a
+    running run says it twice, once more when it resumes after its first edge)."""
     seen = [float(value) for value in re.findall(r"Doing analysis at TEMP = ([-+0-9.eE]+)", log)]
-    if len(seen) != runs or any(abs(value - temperature) > 1e-6 for value in seen):
-        raise spice.SimulationError(f"{runs} runs at {temperature:g} C expected, the log shows {seen}")
+    if len(seen) != runs * per_run or any(abs(value - temperature) > 1e-6 for value in seen):
+        raise spice.SimulationError(f"{runs} runs at {temperature:g} C expected ({per_run} analyses each), "
+                                    f"the log shows {seen}")
 
 
 def check_start(result, points):
@@ -197,8 +264,8 @@ def deck_plan(temperatures, points, decks):
             for runs in split_points(points, shares[temperature])]
 
 
-def deck_name(temperature, part, parts):
-    name = f"first_edge_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
+def deck_name(temperature, part, parts, kind="first_edge"):
+    name = f"{kind}_{temperature:+.0f}c".replace("+", "p").replace("-", "m")
     return name if parts == 1 else f"{name}_{part + 1}"
 
 
@@ -230,15 +297,22 @@ class Admission:
         return False
 
 
-def measure_deck(env, temperature, runs, name, admission=None):
+DECKS = {"first_edge": first_edge_deck, "running": running_deck}
+
+
+def measure_deck(env, temperature, runs, name, admission=None, kind="first_edge"):
     if admission is not None:
         with admission:
-            return measure_deck(env, temperature, runs, name)
+            return measure_deck(env, temperature, runs, name, kind=kind)
     folder = env["dir"] / name
-    expect = [f"p{index}_{node}" for index, _ in runs for node in TAP_NODES + BIAS_NODES]
+    prefixes = "pq" if kind == "running" else "p"
+    expect = [f"{prefix}{index}_{node}" for index, _ in runs for node in TAP_NODES for prefix in prefixes]
+    expect += [f"p{index}_{node}" for index, _ in runs for node in BIAS_NODES]
     started = time.time()
-    result = spice.run(first_edge_deck(env, temperature, runs), folder, name, expect=expect)
-    check_temperature((folder / f"{name}.log").read_text(), temperature, len(runs))
+    result = spice.run(DECKS[kind](env, temperature, runs), folder, name, expect=expect)
+    check_temperature((folder / f"{name}.log").read_text(), temperature, len(runs), 2 if kind == "running" else 1)
+    if kind == "running":
+        check_running(result, runs)
     return result, time.time() - started
 
 
@@ -258,20 +332,20 @@ def temperature_delays(temperature, decks, points, vdd):
     return temperature, tap_delays(merged, points), max(wall for _, _, wall in decks)
 
 
-def measure_decks(env, plan, points, processes):
+def measure_decks(env, plan, points, processes, kind="first_edge"):
     """Run the decks of a plan side by side, and give (temperature, delays, wall) for each temperature."""
     temperatures = list(dict.fromkeys(temperature for temperature, _ in plan))
     counts = {temperature: [other for other, _ in plan].count(temperature) for temperature in temperatures}
     names, seen = [], []
     for temperature, _ in plan:
-        names.append(deck_name(temperature, seen.count(temperature), counts[temperature]))
+        names.append(deck_name(temperature, seen.count(temperature), counts[temperature], kind))
         seen.append(temperature)
 
     # one deck of each temperature in turn, coldest first, so the first decks admitted cover all three
     order = sorted(range(len(plan)), key=lambda index: (seen[:index].count(seen[index]), seen[index]))
     admission = Admission()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
-        jobs = {index: pool.submit(measure_deck, env, *plan[index], names[index], admission) for index in order}
+        jobs = {index: pool.submit(measure_deck, env, *plan[index], names[index], admission, kind) for index in order}
         done = [jobs[index].result() for index in range(len(plan))]
 
     measured = []
@@ -287,8 +361,15 @@ def measure_temperature(env, temperature, points):
 
 
 def measure_tables(env, processes):
+    """First-edge delays of the main line at the points of the fit and the checks."""
     points = fit_points() + list(CHECK_POINTS)
     return measure_decks(env, deck_plan(TEMPERATURES, points, processes), points, processes)
+
+
+def measure_running(env, points, processes):
+    """Running delays of the replica line at points, at every temperature of the tables."""
+    decks = min(processes, len(TEMPERATURES) * len(points))
+    return measure_decks(env, deck_plan(TEMPERATURES, points, decks), points, decks, kind="running")
 
 
 def build_tables(measured):
@@ -357,21 +438,45 @@ def number(value, digits=1):
     return f"{value:.{digits}f}"
 
 
-def report_tables(tables, measured, errors):
+def report_tables(tables, measured, errors, prefix="table", what="table"):
     for (temperature, _, wall), (error, where, _) in zip(measured, errors):
         name = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
-        print(f"table_{name}_temperature_c = {temperature:g}")
-        print(f"table_{name}_wall_s = {wall:.0f}")
-        print(f"table_{name}_fit_error_ps = {error:.2f}")
-        print(f"# table at {temperature:g} C: worst fit error {error:.2f} ps at band {where[0]} code {where[1]}")
+        print(f"{prefix}_{name}_temperature_c = {temperature:g}")
+        print(f"{prefix}_{name}_wall_s = {wall:.0f}")
+        print(f"{prefix}_{name}_fit_error_ps = {error:.2f}")
+        print(f"# {what} at {temperature:g} C: worst fit error {error:.2f} ps at band {where[0]} code {where[1]}")
         for band in range(BANDS):
             low, high = tables.tap8(band, 0, temperature), tables.tap8(band, 127, temperature)
             steps = np.diff([tables.tap8(band, code, temperature) for code in range(128)])
-            print(f"table_{name}_band{band}_tap8_code0_ps = {low:.1f}")
-            print(f"table_{name}_band{band}_tap8_code127_ps = {high:.1f}")
-            print(f"table_{name}_band{band}_largest_step_ps = {np.max(np.abs(steps)):.2f}")
+            print(f"{prefix}_{name}_band{band}_tap8_code0_ps = {low:.1f}")
+            print(f"{prefix}_{name}_band{band}_tap8_code127_ps = {high:.1f}")
+            print(f"{prefix}_{name}_band{band}_largest_step_ps = {np.max(np.abs(steps)):.2f}")
     drift = tables.tap8(1, 64, tables.temperatures[-1]) / tables.tap8(1, 64, tables.temperatures[0]) - 1
-    print(f"drift_band1_code64_pct = {100 * drift:.1f}")
+    print(f"{'drift' if prefix == 'table' else prefix + '_drift'}_band1_code64_pct = {100 * drift:.1f}")
+
+
+def running_table(measured):
+    """The running replica's tap 8 table from its decks' (temperature, delays, wall)."""
+    return PointTable([temperature for temperature, _, _ in measured],
+                      [{point: values[-1] for point, values in delays.items()} for _, delays, _ in measured])
+
+
+def report_running(first, running, measured):
+    """The running replica against the main line's first edge at every point the ramps visit."""
+    print(f"running_points = {len(running.points)}")
+    print("# running replica, tap 8 (ps), at the band and codes that the ramps visit: "
+          + ", ".join(f"{band}/{code}" for band, code in running.points))
+    worst = None
+    for temperature, _, wall in measured:
+        name = f"{temperature:+.0f}".replace("+", "p").replace("-", "m")
+        print(f"running_{name}_wall_s = {wall:.0f}")
+        for band, code in running.points:
+            offset = running.tap8(band, code, temperature) - first.tap8(band, code, temperature)
+            print(f"# {temperature:g} C, band {band} code {code}: running {running.tap8(band, code, temperature):.2f}, "
+                  f"first edge {first.tap8(band, code, temperature):.2f}, running minus first {offset:.2f}")
+            if worst is None or abs(offset) > abs(worst):
+                worst = offset
+    print(f"running_minus_first_worst_ps = {worst:.2f}")
 
 
 def report_scenarios(results):
@@ -403,6 +508,10 @@ def report_scenarios(results):
     print(f"ramp_error_ps = {abs(worst[2]['error']):.2f}")
     print(f"ramp_error_signed_ps = {worst[2]['error']:.2f}")
     print(f"ramp_error_margin_ps = {RAMP_ERROR_LIMIT_PS - abs(worst[2]['error']):.2f}")
+    first = max(ramps, key=lambda item: abs(item[2]["first_edge_error"]))
+    print(f"ramp_error_first_edge_table_ps = {abs(first[2]['first_edge_error']):.2f}")
+    print("# ramp_error_first_edge_table_ps: the same paths read on the main line's first-edge table, "
+          "which a running replica does not follow")
     for offset, start, value in ramps:
         name = f"{'cold' if start < 0 else 'hot'}_{'plus' if offset > 0 else 'minus'}"
         print(f"ramp_{name}_band = {value['band']}")
@@ -449,7 +558,8 @@ def main():
     tables.to_csv(env["dir"] / "first_edge_tables.csv")
     measuring = time.time() - started
 
-    print(f"# source: the model on first-edge tables from the schematic, corner {env['corner']}")
+    print(f"# source: the model on tables from the schematic, corner {env['corner']}: the main line's "
+          f"first edge for the detectors, the running replica at 500 MHz for the last-tap error")
     print(f"deck_processes = {processes}")
     if free is None:
         print("# deck_processes set by MODEL_PROCESSES")
@@ -469,9 +579,26 @@ def main():
     print(f"replica_average_shift = {parameters.average_shift}")
     setting = scenarios.Setting(tables, dll, parameters, env["temp"])
     results = run_scenarios(setting, processes)
+    scenario_time = time.time() - started - measuring
+
+    # The replica copies code_rep and never feeds the detectors, so the ramps' paths do not depend
+    # on its table: the points they visit are known before the replica is run, and only those are.
+    ramps = [value for kind, _, _, value in results if kind == "ramp"]
+    points = sorted({point for value in ramps for point in scenarios.ramp_points(value["path"])})
+    if not points:
+        raise ValueError("the ramps visit no replica code")
+    running_started = time.time()
+    measured_running = measure_running(env, points, processes)
+    running = running_table(measured_running)
+    running.to_csv(env["dir"] / "running_tables.csv")
+    for value in ramps:
+        value["error"] = scenarios.ramp_error(value["path"], running)
+        value["first_edge_error"] = scenarios.ramp_error(value["path"], tables)
+    report_running(tables, running, measured_running)
     report_scenarios(results)
     print(f"wall_measure_s = {measuring:.0f}")
-    print(f"wall_scenarios_s = {time.time() - started - measuring:.0f}")
+    print(f"wall_scenarios_s = {scenario_time:.0f}")
+    print(f"wall_running_s = {time.time() - running_started:.0f}")
     print(f"wall_total_s = {time.time() - started:.0f}")
 
 

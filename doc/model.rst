@@ -199,6 +199,36 @@ tap one standard deviation early, sqrt(2 x 2\ :sup:`2` + 9k/8) ps at tap k,
 must read early in 84.1 % of 20000 decisions within 1.2 %, which a factor of
 2 on the reference jitter or on the line noise moves to between 73 and 90 %.
 
+Running replica
+---------------
+
+The replica runs on every reference edge, and a running line is faster than
+the first edge of a line that stood still: a unit's outputs have not reached
+their rails half a period after each edge, its bank's released nodes sit where
+the edges leave them rather than where leakage puts them, and the running line
+loads the bias. So the ramp's last-tap error is not read from the first-edge
+table. The replica copies ``code_rep`` and never feeds the detectors, so the
+ramps' paths (band, replica code, temperature and period on every logic cycle)
+do not depend on its delays. The bench runs the ramps on the first-edge tables,
+collects every band and code that a path visits, and measures the replica line
+at exactly those points at -40, 25 and 125 C (``measure_running``).
+
+The running deck holds the replica line as the core has it (``launch`` high and
+``once`` low, a tap load on every tap) on the same reference buffer and bias
+generator as the first-edge deck, on a continuous 500 MHz reference. Each run
+starts from a still line, halts at the first edge at tap 8, and runs on for
+three more periods (``stop when`` and ``resume``). The delay is tap 8 after
+tap 0 on the fourth rising edge, and the bench fails unless the third edge
+gives the same delay within 1 ps, so that the line has settled into running.
+``PointTable`` holds these delays and interpolates linearly between the three
+temperatures; it refuses a point that was not measured. The tables are written
+to ``running_tables.csv`` beside the first-edge tables, and the bench prints
+the running replica against the first edge at every point and temperature.
+
+The slow part of the running line's load on the bias, which settles with the
+filter's time constant of about 0.5 us (bias generator page), is not in a run
+of four periods.
+
 Scenarios
 ---------
 
@@ -233,9 +263,11 @@ logic cycles after lock, once the replica has taken the lock result.
        ``lock``, summed over the four runs (two ends, two offsets), and a run that
        never locks counts one. The error
        is replica tap 8 minus tap 0 minus one period on every logic cycle,
-       from the table at that instant's temperature and the replica code, and
-       the figure is the largest magnitude. ``ramp_error_margin_ps`` is 25 ps
-       less that figure.
+       from the running replica's table (Running replica, below) at that
+       instant's temperature and the replica code, and the figure is the
+       largest magnitude. ``ramp_error_margin_ps`` is 25 ps less that figure,
+       and ``ramp_error_first_edge_table_ps`` reads the same paths on the main
+       line's first-edge table, which the replica does not follow.
    * - ``range_errors``
      - range, at most 0
      - From reset at 250 to 1250 MHz in 10 MHz steps (300, 390, 400, 600, 610,
@@ -462,43 +494,20 @@ A bank bit of the wrong weight
 
 ``tests/faults/bank_bit5_one_cell.patch`` builds bank bit 5 of the delay unit
 with one cell, the weight of bit 4, on both outputs. Its ``[[fault]]`` entry in
-``signoff/rubato.toml`` expects row ramp_error to fail. The fit measures the
-levels of bits 4 to 6 outright, so the tables carry the fault: codes 32 to 63
-and 96 to 127 lose a cell, and the largest step of tap 8 between adjacent
-codes grows by a factor of about 13, while the fit still meets its bound. A
-loop that tracks across such a step leaves the replica far from one period.
+``signoff/rubato.toml`` runs the block bench ``bank_weights`` (``make block
+BLOCK=bank_weights CORNER=tt``), which times the main line's first edge at
+band 1 and 25 C with none and each of bits 4, 5 and 6 set alone, and fails
+unless each of those steps is 1.6 to 2.4 times the one before it. Clean, the
+ratios are 2.02 and 2.03 at tt, 2.03 and 2.05 at ss_hot and 2.01 and 2.02 at
+ff_cold (``python3 bench/blocks/bank_weights.py build/models/X.spice``,
+schematic, this revision's unit before the finishing devices); with the patch
+at tt bit 5 weighs 1.00 of bit 4, and the bench prints "bank bit 5 weighs".
 
-.. list-table:: Fault runs, clean against fault, clean-clone CI run of this revision
-   :header-rows: 1
-   :widths: 34 22 22 22
-
-   * - figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - ``ramp_error_ps`` (at most 25), clean and fault
-     - 13.49 and 181.15
-     - 15.93 and 155.10
-     - 15.37 and 165.08
-   * - largest step of tap 8, any band and temperature, clean
-     - 10.66 to 15.93 ps
-     - 12.88 to 21.76 ps
-     - 7.89 to 15.73 ps
-   * - the same, fault
-     - 139.34 to 205.36 ps
-     - 180.91 to 256.31 ps
-     - 111.19 to 171.50 ps
-   * - worst fit error, clean and fault
-     - 1.32 and 1.19 ps
-     - 1.91 and 2.26 ps
-     - 0.99 and 1.36 ps
-
-The clean runs are the model bench of the clean-clone CI run of this revision,
-and the fault runs are that run's fault check, which applies the patch to a
-copy and runs the bench at every corner (model on first-edge tables from the
-schematic). The fault leaves ``replica_changes``, ``ramp_lol_flags`` and
-``range_errors`` at 0 at every corner and fails ramp_error alone, so the entry
-names ramp_error alone.
+The entry named row ramp_error before. The model's fit measures the levels of
+bits 4 to 6 outright, so its tables carry such a fault, and a loop that tracks
+across the wrong step left the replica 155 to 181 ps from one period. Since the
+ramp error is read from the running replica's table, the clean copy misses
+ramp_error at every corner too, so that row can no longer show the fault.
 
 Limits of the tables and scenarios
 ----------------------------------

@@ -350,3 +350,46 @@ class TapTables:
         if np.any(np.isnan(delays)):
             raise ValueError(f"{path}: {int(np.sum(np.isnan(delays)))} entries missing")
         return cls(temperatures, delays)
+
+
+class PointTable:
+    """Tap 8 delays (ps) of the running replica at the (band, code) points measured outright, at
+    each temperature. Between the measured temperatures the delay is interpolated linearly; a
+    point that was not measured, or a temperature outside them, gets no answer."""
+
+    def __init__(self, temperatures, delays):
+        temperatures = [float(value) for value in temperatures]
+        if len(temperatures) < 1 or len(set(temperatures)) != len(temperatures):
+            raise ValueError(f"temperatures must be distinct, not {temperatures}")
+        if len(delays) != len(temperatures):
+            raise ValueError("one set of delays for each temperature")
+        points = set(delays[0])
+        if not points or any(set(each) != points for each in delays):
+            raise ValueError("every temperature must hold the same points")
+        for each in delays:
+            for (band, code), delay in each.items():
+                if not 0 <= band < BANDS or not 0 <= code < CODES:
+                    raise ValueError(f"band {band} or code {code} out of range")
+                if not np.isfinite(delay) or delay <= 0:
+                    raise ValueError(f"band {band} code {code}: delay {delay} ps")
+        order = sorted(range(len(temperatures)), key=temperatures.__getitem__)
+        self.temperatures = [temperatures[index] for index in order]
+        self.delays = [dict(delays[index]) for index in order]
+        self.points = sorted(points)
+
+    def tap8(self, band, code, temperature):
+        if (band, code) not in self.delays[0]:
+            raise ValueError(f"band {band} code {code} was not measured")
+        low, high = self.temperatures[0], self.temperatures[-1]
+        if not low - 1e-9 <= temperature <= high + 1e-9:
+            raise ValueError(f"temperature {temperature} C outside the table's {low:g} to {high:g} C")
+        values = [each[(band, code)] for each in self.delays]
+        return float(np.interp(temperature, self.temperatures, values))
+
+    def to_csv(self, path):
+        with Path(path).open("w", newline="") as handle:
+            writer = csv.writer(handle)
+            writer.writerow(["temperature_c", "band", "code", "tap", "delay_ps"])
+            for temperature, each in zip(self.temperatures, self.delays):
+                for (band, code), delay in sorted(each.items()):
+                    writer.writerow([f"{temperature:g}", band, code, 8, f"{delay:.4f}"])

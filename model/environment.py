@@ -40,7 +40,10 @@ class Environment:
 
     with D_k the table's first-edge delay of tap k, j0 and j1 the jitter of the edges E0 and
     E1, u the noise of each unit and o_k the detector's offset (positive when the tap arrives
-    late). Times are in picoseconds inside, and period() is in seconds as the machine asks.
+    late). The replica's last-tap error is not taken from D_8: a running line is faster than the
+    first edge of a line that stood still, so the error comes from a table of the running replica
+    (scenarios.ramp_error). Times are in picoseconds inside, and period() is in seconds as the
+    machine asks.
     """
 
     def __init__(self, tables, period_s, temperature_c, seed, reference_jitter_ps=REFERENCE_JITTER_PS,
@@ -76,7 +79,3 @@ class Environment:
         noise = units[[tap - 1 for tap in DETECTOR_TAPS]]
         arrival = jitter_e0 + self.delays_ps(band, code, time_s) + noise + self.detector_offset_ps
         return tuple(bool(value) for value in arrival < period + jitter_e1)
-
-    def error_ps(self, band, code, time_s):
-        """Replica tap 8 minus tap 0 minus one period, from the table, at this code and instant."""
-        return float(self.delays_ps(band, code, time_s)[-1] - self.period(time_s) * 1e12)

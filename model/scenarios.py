@@ -133,10 +133,11 @@ def hold_margin(average, down, up):
 def ramp_run(setting, start_c, frequency=RAMP_FREQUENCY, duration=RAMP_DURATION):
     """Lock at start_c, then ramp to the other end and back in duration.
 
-    Flags are rises of the loss-of-lock output and falls of lock. The error is replica tap 8
-    minus tap 0 minus one period on every logic cycle of the ramp, from the table at that
-    instant's temperature and the replica code. A loop that does not lock counts one flag, and
-    the ramp then starts at the lock limit, so the error still shows where the replica sits.
+    Flags are rises of the loss-of-lock output and falls of lock. The path holds the band, the
+    replica code, the temperature and the period (ps) on every logic cycle of the ramp, and
+    ramp_error() turns it into the last-tap error from a table of the running replica. A loop
+    that does not lock counts one flag, and the ramp then starts at the lock limit, so the error
+    still shows where the replica sits.
     """
     turn_c = RAMP_ENDS[1] if start_c == RAMP_ENDS[0] else RAMP_ENDS[0]
     environment = setting.environment(1 / frequency, temperature_c=start_c)
@@ -147,18 +148,31 @@ def ramp_run(setting, start_c, frequency=RAMP_FREQUENCY, duration=RAMP_DURATION)
     begin = start.time_s if locked is None else locked.time_s
 
     environment.temperature_c = ramp(start_c, turn_c, begin, duration)
-    worst, last = 0.0, start
+    path, last = [], start
     while last.time_s < begin + duration:
         cycle = dll.step()
         flags += (cycle.lol and not last.lol) + (last.lock and not cycle.lock)
-        error = environment.error_ps(cycle.band, cycle.code_rep, cycle.time_s)
+        path.append((cycle.band, cycle.code_rep, environment.temperature(cycle.time_s),
+                     environment.period(cycle.time_s) * 1e12))
+        last = cycle
+    return {"flags": flags, "path": path, "band": start.band, "code": start.code_rep}
+
+
+def ramp_points(path):
+    """The (band, replica code) pairs that a ramp's path visits."""
+    return sorted({(band, code) for band, code, _, _ in path})
+
+
+def ramp_error(path, replica):
+    """Worst replica tap 8 minus tap 0 minus one period along a path, from the running replica's
+    table, signed."""
+    worst = 0.0
+    for band, code, temperature, period_ps in path:
+        error = replica.tap8(band, code, temperature) - period_ps
         if abs(error) > abs(worst):
             worst = error
-        last = cycle
-    return {"flags": flags, "error": worst, "band": start.band, "code": start.code_rep}
+    return worst
 
-
-# range sweep from reset
 
 def range_frequencies():
     steps = [250e6 + 10e6 * index for index in range(101)]

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, CURVE_EXPONENT, REFERENCE_BAND, TapTables, band_points,
-                         convex_weights, fit_band, fit_band_scaled, fit_error, fit_points)
+from delay_table import (BANDS, BITS, CODES, CHECK_POINTS, CURVE_EXPONENT, REFERENCE_BAND, PointTable, TapTables,
+                         band_points, convex_weights, fit_band, fit_band_scaled, fit_error, fit_points)
 
 TAP_SCALE = np.array([5, 6, 7, 8]) / 8
 BAND_BASE = [1400.0, 1560.0, 1740.0, 1940.0]
@@ -357,3 +357,32 @@ def test_fit_refuses_lower_bits_that_do_not_slow_the_middle_level():
     measured[(REFERENCE_BAND, 63)] = measured[(REFERENCE_BAND, 48)]
     with pytest.raises(ValueError, match="slow the line"):
         fit_band_scaled(measured)
+
+
+# running replica table
+
+def test_point_table_interpolates_in_temperature_and_refuses_the_rest(tmp_path):
+    table = PointTable([125, -40, 25], [{(1, 60): 1980.0, (1, 61): 1990.0},
+                                        {(1, 60): 1930.0, (1, 61): 1940.0},
+                                        {(1, 60): 1960.0, (1, 61): 1970.0}])
+    assert table.points == [(1, 60), (1, 61)]
+    assert table.tap8(1, 60, -40) == pytest.approx(1930.0)
+    assert table.tap8(1, 60, 75) == pytest.approx(1970.0)
+    assert table.tap8(1, 61, -7.5) == pytest.approx(1955.0)
+    with pytest.raises(ValueError):
+        table.tap8(1, 62, 25)
+    with pytest.raises(ValueError):
+        table.tap8(1, 60, 126)
+    table.to_csv(tmp_path / "running.csv")
+    assert (tmp_path / "running.csv").read_text().splitlines()[1] == "-40,1,60,8,1930.0000"
+
+
+@pytest.mark.parametrize("delays", [
+    [{(1, 60): 1930.0}, {(1, 61): 1960.0}],
+    [{(1, 60): 1930.0}, {(1, 60): -1.0}],
+    [{(4, 60): 1930.0}, {(4, 60): 1960.0}],
+    [{}, {}],
+])
+def test_point_table_refuses_uneven_or_bad_points(delays):
+    with pytest.raises(ValueError):
+        PointTable([-40, 25], delays)

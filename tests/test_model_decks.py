@@ -216,7 +216,7 @@ def test_setting_outside_the_range_fails(setting):
 def fake_decks(monkeypatch, late_deck=None):
     names = []
 
-    def measure_deck(env, temperature, runs, name, admission=None):
+    def measure_deck(env, temperature, runs, name, admission=None, kind="first_edge"):
         names.append(name)
         start = 2.559e-9 if name == late_deck else 0.559e-9
         result = {}

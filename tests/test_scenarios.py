@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import scenarios
-from delay_table import BANDS, CODES, TapTables
+from delay_table import BANDS, CODES, PointTable, TapTables
 from environment import Environment, piecewise, ramp
 
 TAPS = np.array([1250.0, 1500.0, 1750.0, 2000.0])
@@ -83,8 +83,20 @@ def test_decision_noise_known_answer(reference, line, tap, sigma):
 
 def test_error_sign():
     tables = flat_tables()
-    assert quiet(tables, 1.99e-9).error_ps(0, 0, 0.0) == pytest.approx(10.0)
-    assert quiet(tables, 2.01e-9).error_ps(0, 0, 0.0) == pytest.approx(-10.0)
+    assert scenarios.ramp_error([(0, 0, 25.0, 1990.0)], tables) == pytest.approx(10.0)
+    assert scenarios.ramp_error([(0, 0, 25.0, 2010.0)], tables) == pytest.approx(-10.0)
+
+
+def test_ramp_error_reads_the_replica_table_not_the_first_edge():
+    first = flat_tables()
+    running = PointTable([-40, 25, 125], [{(1, 60): 1970.0}, {(1, 60): 1960.0}, {(1, 60): 1980.0}])
+    result = scenarios.ramp_run(setting(tables=first), -40.0, frequency=500e6, duration=20e-6)
+    assert scenarios.ramp_points(result["path"]) == [(1, 60)]
+    # the path passes 25 C, where the running replica is 40 ps short of the period
+    assert scenarios.ramp_error(result["path"], running) == pytest.approx(-40.0, abs=0.01)
+    assert scenarios.ramp_error(result["path"], first) == pytest.approx(0.0)
+    with pytest.raises(ValueError):
+        scenarios.ramp_error([(1, 61, 25.0, 2000.0)], running)
 
 
 def test_ramp_goes_there_and_back():
@@ -228,13 +240,13 @@ def test_ramp_error_is_worst_at_the_slow_end_from_either_start():
     for start in (-40.0, 125.0):
         result = scenarios.ramp_run(setting(tables=tables), start, frequency=500e6, duration=20e-6)
         assert result["flags"] == 0
-        assert result["error"] == pytest.approx(30.0, abs=0.01)
+        assert scenarios.ramp_error(result["path"], tables) == pytest.approx(30.0, abs=0.01)
 
 
 def test_ramp_error_keeps_a_negative_sign():
     tables = flat_tables({-40: 0.98, 25: 1.0, 125: 1.005})
     result = scenarios.ramp_run(setting(tables=tables), 125.0, frequency=500e6, duration=20e-6)
-    assert result["error"] == pytest.approx(-40.0, abs=0.01)
+    assert scenarios.ramp_error(result["path"], tables) == pytest.approx(-40.0, abs=0.01)
 
 
 def test_ramp_counts_a_lost_lock():
@@ -307,4 +319,4 @@ def test_ramp_without_lock_is_a_flag_with_the_replica_error():
     result = scenarios.ramp_run(setting(Never, tables), -40.0, frequency=500e6, duration=20e-6)
     assert result["flags"] == 1
     # the replica sits on its reset code 0 here, whose tap 8 reaches 2100 ps at 125 C
-    assert result["error"] == pytest.approx(100.0, abs=0.01)
+    assert scenarios.ramp_error(result["path"], tables) == pytest.approx(100.0, abs=0.01)

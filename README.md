@@ -53,7 +53,7 @@ phase-domain model on first-edge tables that the model bench measures on the sch
 | jitter | at most 3 ps rms | | 0.723 | | jitter, an estimate from simulated sensitivities and device noise |
 | replica_still | 0 changes | 0 | 0 | 0 | model |
 | ramp_lol | 0 flags | 0 | 0 | 0 | model |
-| ramp_error | at most 25 ps | 13.49 | 15.93 | 15.37 | model |
+| ramp_error | at most 25 ps | missed: 60.83 | missed: 55.97 | missed: 81.61 | model, running replica's table (signoff sim at each corner) |
 | range | 0 errors | 0 of 202 | 0 of 202 | 0 of 202 | model |
 | lock_time (stretch) | at most 600 cycles | 3805 | 3612 | 3612 | model |
 | first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
@@ -65,10 +65,11 @@ corners (slow and cold, fast and hot at low supply, and the passives against the
 ways) `make crossings` gives band_cover 19, 13, 11 and 13 codes and band_overlap 94 to 101 codes
 (schematic, outside CI, delay unit page).
 
-Two binding rows are missed. The static error settles but is 27 to 42 ps, because the main line's
+Three binding rows are missed. The static error settles but is 27 to 42 ps, because the main line's
 first edge is launched into a line that stood still while the replica runs, and a starved output
 still lacks part of its rail half a period after its edge, so the running replica is faster (loop
-and delay unit failure notes). The tap spacing misses in every sample, chiefly at tap 0 to tap 1
+and delay unit failure notes). For the same reason the ramp error, read from a table of the running
+replica at the codes the ramps visit, is 56 to 82 ps. The tap spacing misses in every sample, chiefly at tap 0 to tap 1
 (293.3 to 314.6 ps), because tap 0 is taken from the input stage, whose sharp edge makes its tap
 buffer faster, and also because the pairs after it spread by 7 ps between samples (mismatch
 page). Both stand in `signoff/pending` with their causes. The span of the unit (1.78 to 1.95,
@@ -79,8 +80,8 @@ cycles, set from that settling, is 1,768 reference cycles on its own.
 
 The replica moves one code when the average of the search results leaves levels centred half a
 code above its code by one code either way, so it holds still through 4,096 cycles with 2 ps rms
-reference jitter at every corner, with 0.50 to 0.58 codes to spare, and the ramp error stays 9.1 to
-11.5 ps under its limit (model page). The model's line noise and detector offset are set to the
+reference jitter at every corner, with 0.50 to 0.58 codes to spare, and the ramp error, taken from a table of the
+running replica, misses its limit at every corner (model page and `signoff/pending`). The model's line noise and detector offset are set to the
 specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
 
 The code latch and the replica line register are built at block level, and bench `code_change`
@@ -138,8 +139,9 @@ Other targets: `make line`, `make detect`, `make model`, `make bench BENCH=name`
 `CORNER=tt`), `make jitter` (the jitter bench at ss_hot), `make mismatch-200` (benches taps and lanes on
 200 samples at tt, beyond the specification's 20), `make closure-behavioural` (the cold start on
 behavioural cells), `make dr3`, `make dr4` (detector offset and path offset runs) and
-`make block BLOCK=name` (a block bench of `bench/blocks/`, for example `bias_gen`, `div8` or the
-divider's count bench `div8_count`) and `make crossings` (the line's band sweeps at the four
+`make block BLOCK=name` (a block bench of `bench/blocks/`, for example `bias_gen`, `div8`, the
+divider's count bench `div8_count` or the bank's upper-bit weights `bank_weights`, the last two
+also the divider and bank faults' checks) and `make crossings` (the line's band sweeps at the four
 crossings of the supply, temperature and passive ranges, `signoff run bench/crossings.toml`).
 
 ## Layout of the repository

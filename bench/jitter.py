@@ -294,17 +294,23 @@ def bias_points(plus, minus, instants):
     return points
 
 
-def unit_noise(env, code, points, name):
-    """Each device's noise current into the kicked node, one unit pinned at each bias point."""
-    folder = env["dir"] / name
+def unit_noise_deck(env, code, points):
+    """The .noise deck of one output's bias points, and the (node, instant) of each analysis."""
     vdd = env["vdd"]
     lines = ["delay unit pinned at the edge's bias points",
              f".include {env['header']}", f".include {env['netlist']}",
              "vdd vdd 0 {vdd}"]
     lines += [f"vc{bit} c{bit} 0 {((code >> bit) & 1) * vdd}" for bit in range(7)]
+    sides = {node[0] for node in points}
+    if len(sides) != 1:
+        raise ValueError(f"one output per noise deck, not {sorted(sides)}")
+    kicked = "outp" if sides == {"p"} else "outn"
+    other = "outn" if kicked == "outp" else "outp"
+    # the other output is held at AC too: its devices' noise reaches the edge through its own
+    # kick table, and left open it would be counted again through the finishing devices' gates
     lines += ["vinp inp 0 0", "vinn inn 0 0", "vbiasn vbn 0 0", "vbiasp vbp 0 0",
-              "vpinp pinp 0 0", "vpinn pinn 0 0",
-              f"lpinp pinp outp {PIN_HENRY:g}", f"lpinn pinn outn {PIN_HENRY:g}",
+              f"vpin{kicked[3]} pin{kicked[3]} 0 0", f"vpin{other[3]} {other} 0 0",
+              f"lpin{kicked[3]} pin{kicked[3]} {kicked} {PIN_HENRY:g}",
               "xu inp inn outp outn c0 c1 c2 c3 c4 c5 c6 vbn vbp vdd 0 delay_unit",
               "iap 0 outp dc 0 ac 1", "ian 0 outn dc 0 ac 1",
               # sparse solver, because KLU gives wrong .noise results here
@@ -320,7 +326,14 @@ def unit_noise(env, code, points, name):
                       "setplot noise1", f"write {node}_{j}.raw", "destroy all"]
             names.append((node, j))
     lines += [".endc", ".end"]
-    spice.run("\n".join(lines) + "\n", folder, "unit_noise")
+    return "\n".join(lines) + "\n", names
+
+
+def unit_noise(env, code, points, name):
+    """Each device's noise current into the kicked node, one unit pinned at each bias point."""
+    folder = env["dir"] / name
+    deck, names = unit_noise_deck(env, code, points)
+    spice.run(deck, folder, "unit_noise")
     require_solver(folder, "unit_noise", "SPARSE")
     return {key: device_spectra(measure.read_ascii_raw(folder / f"{key[0]}_{key[1]}.raw"), "xu")
             for key in names}

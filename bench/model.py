@@ -25,12 +25,10 @@ FIRST_EDGE = 0.1e-9       # the first rising reference edge starts here
 RUN_LIMIT = 14e-9         # a tap 8 later than this is a failed run
 START_SPREAD_PS = 10.0    # tap 0 moves by about 1 ps with the code, and by a period with a wrong start
 RAMP_ERROR_LIMIT_PS = 25.0
-# The running replica is timed on its fourth rising edge, when it has run for three periods, and
-# that edge must agree with the one before it. The replica stops a little after its fourth edge at
-# tap 8 is due: three periods after its first one, and a margin for a line that runs slower.
+# running replica: timed on its fourth rise, which must agree with the third
 RUNNING_RISE = 4
 RUNNING_SETTLED_PS = 1.0
-RUNNING_MARGIN = 0.3e-9
+RUNNING_MARGIN = 0.3e-9    # past the fourth rise at tap 8, for a line that runs slower
 STILL_SEEDS = (1, 2, 3, 4)
 
 TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
@@ -92,6 +90,7 @@ def first_edge_deck(env, temperature, runs):
     for index, (band, code) in runs:
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
         lines += [f"alter vc{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(7)]
+        # halt at the first edge at tap 8, then run three periods more
         lines += [f"stop when v(m8) > {half}",
                   f"tran 2p {RUN_LIMIT:.4e} 0 10p"]
         lines += [f"meas tran p{index}_{node} when v({node})={half} rise=1" for node in TAP_NODES]
@@ -103,9 +102,8 @@ def first_edge_deck(env, temperature, runs):
 
 def running_deck(env, temperature, runs):
     """The replica line as the core runs it, on a continuous 500 MHz reference, one transistor run
-    for each (index, (band, code)) of runs. Each run starts from a still line, halts at the first
-    edge at tap 8 and then runs on for three more periods, and its rises RUNNING_RISE - 1 and
-    RUNNING_RISE are measured (named q and p by the index)."""
+    for each (index, (band, code)) of runs; rises RUNNING_RISE - 1 and RUNNING_RISE are named q
+    and p."""
     vdd = env["vdd"]
     half = vdd / 2
     lines = [f"replica line running at {temperature:g} C", spice.includes(env, "line.spice"),
@@ -120,8 +118,7 @@ def running_deck(env, temperature, runs):
              "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
              "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
     lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
-    # as the core has it: launch high and once low, so the input stage passes every reference edge,
-    # and a tap load on every tap
+    # launch high and once low, as in the core
     lines += ["xrep ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8 vdd vdd vdd 0 line"]
     lines += [f"xrl{tap} m{tap} vdd vdd 0 tap_load" for tap in range(9)]
     start = [f"v(xrep.p{tap})=0 v(xrep.n{tap})={vdd}" for tap in range(9)]
@@ -130,6 +127,7 @@ def running_deck(env, temperature, runs):
     for index, (band, code) in runs:
         lines += [f"alter vband0 dc={(band & 1) * vdd}", f"alter vband1 dc={(band >> 1) * vdd}"]
         lines += [f"alter vc{bit} dc={((code >> bit) & 1) * vdd}" for bit in range(7)]
+        # halt at the first edge at tap 8, then run three periods more
         lines += [f"stop when v(m8) > {half}",
                   f"tran 2p {RUN_LIMIT + (RUNNING_RISE - 1) * CLOCK_PERIOD:.4e} 0 10p",
                   "let first_tap8 = time[length(time) - 1]",

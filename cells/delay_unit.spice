@@ -5,8 +5,8 @@ xstarve_up_p upper_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=
 xswitch_up_p outp inn upper_p vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ twice the nfet, so rise and fall match
 xswitch_down_p outp inn lower_p vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ wide enough that the starving device sets the edge
 xstarve_down_p lower_p vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 12 um2 for mismatch
-xfinish_up_p upper_p outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ on once outn has fallen: brings outp nearer its rail within half a period, so a running line starts its edges nearer where a still one does; twice the size gained 0.03 ps (edge train, tt)
-xfinish_down_p lower_p outn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ on once outn has risen, half the pfet; both sit behind the switches, so they never fight the next edge
+xfinish_up_p upper_p outn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pulls outp to its rail once outn is low, so a running line starts its edges near where a still one does
+xfinish_down_p lower_p outn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half the pfet; behind the switch, so it never fights the next edge
 
 * starved inverter driving outn
 xstarve_up_n upper_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=68 l=0.5 ad=19.72 as=19.72 pd=136.6 ps=136.6 $ 34 um2 for mismatch; longer pfets have a 1 v threshold

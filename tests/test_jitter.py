@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import jitter
+
 from measure import (band_integral, coloured_variance, combine_jitter, crossings, instant_weights,
                      kick_sensitivity, read_ascii_raw, white_variance)
 
@@ -326,3 +328,25 @@ def test_solver_needs_exactly_one(tmp_path):
     for path in (both, none, tmp_path / "missing.txt"):
         with pytest.raises(ValueError):
             jitter.solver(path)
+
+
+# noise decks
+
+ROW = {"inp": 0.01, "inn": 1.70, "vbn": 0.98, "vbp": 0.54, "outp": 0.05, "outn": 1.56}
+
+
+@pytest.mark.parametrize("side, kicked, other", [("p", "outp", "outn"), ("n", "outn", "outp")])
+def test_noise_deck_holds_the_other_output_at_ac(side, kicked, other):
+    env = {"vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    deck, names = jitter.unit_noise_deck(env, 47, {f"{side}4": [ROW, ROW]})
+    lines = deck.splitlines()
+    assert names == [(f"{side}4", 0), (f"{side}4", 1)]
+    assert f"vpin{other[3]} {other} 0 0" in lines
+    assert f"lpin{kicked[3]} pin{kicked[3]} {kicked} 1e+09" in lines
+    assert not any(line.startswith(f"lpin{other[3]}") for line in lines)
+    assert deck.count(f"noise v({kicked}) ia{kicked[3]}") == 2
+
+
+def test_noise_deck_takes_one_output():
+    with pytest.raises(ValueError):
+        jitter.unit_noise_deck({"vdd": 1.8, "header": "h", "netlist": "n"}, 47, {"p4": [ROW], "n4": [ROW]})

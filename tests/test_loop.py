@@ -205,8 +205,8 @@ def test_fitted_cells_known(tmp_path):
     assert len(table) == 128
     assert table[0] == pytest.approx(1.0)
     assert table[100] == pytest.approx(1.6, abs=1e-7)
-    # band 1 is one band ratio (1.11) slower than band 0, one vbn step apart
-    assert re.search(r"\.param d_band1=(\S+)", text).group(1) == f"{190e-12 / 1.11 ** -1:.6e}"
+    # band 1 is one band ratio (1.10) slower than band 0, one vbn step apart
+    assert re.search(r"\.param d_band1=(\S+)", text).group(1) == f"{190e-12 / 1.10 ** -1:.6e}"
     assert "1+span/127*v(code)" not in text
     assert ".param filter_resistance=1000\n" in text
 

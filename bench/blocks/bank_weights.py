@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Weights of the bank's upper bits: the main line's first edge, tap 0 to tap 8, at band 1 and
-25 C, with each of bits 4, 5 and 6 set alone and with none. Bits 4 to 6 switch 1, 2 and 4 cells,
-so each step doubles the one before it."""
 import pathlib
 import sys
 
@@ -12,8 +9,8 @@ import spice  # noqa: E402
 BAND = 1
 TEMPERATURE = 25.0
 UPPER_BITS = (4, 5, 6)
-# Each cell has its own switch and equaliser, so every bit loses the same share of its cells and
-# the ratio of two steps is 2: 2.01 to 2.05 at tt, ss_hot and ff_cold (this bench, schematic).
+# bits 4 to 6 switch 1, 2 and 4 cells, each with its own switch, so each step doubles the one
+# before it (2.01 to 2.05 at tt, ss_hot and ff_cold, schematic)
 RATIO_LOW, RATIO_HIGH = 1.6, 2.4
 
 

@@ -2,7 +2,7 @@
 * unit delay d0(vbn) * (1 + span * code / 127), with d0 = d_band1 at vbn = 0.75 V (band 1)
 * and band_ratio times longer for every 50 mV less; vbp is only a load
 .subckt delay_unit inp inn outp outn b0 b1 b2 b3 b4 b5 b6 vbn vbp vdd vss
-.param d_band1=174p vbn_band1=0.75 vbn_step=0.05 band_ratio=1.11 span=0.875
+.param d_band1=182p vbn_band1=0.75 vbn_step=0.05 band_ratio=1.10 span=0.778
 cinp inp vss 10f
 cinn inn vss 10f
 cvbn vbn vss 5f

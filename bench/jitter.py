@@ -384,7 +384,8 @@ def device_kinds(netlist, cell="delay_unit"):
         if len(tokens) < 6 or not tokens[0].lower().startswith("x") or "fet" not in tokens[5]:
             continue
         gate = tokens[2].lower()
-        kind = {"vbn": "starving_n", "vbp": "starving_p", "inp": "switch", "inn": "switch"}.get(gate, "bank")
+        kind = {"vbn": "starving_n", "vbp": "starving_p", "inp": "switch", "inn": "switch",
+                "outp": "finishing", "outn": "finishing"}.get(gate, "bank")
         kinds[tokens[0].lower()] = kind
     if not {"starving_n", "starving_p", "switch"} <= set(kinds.values()):
         raise ValueError(f"{cell}: no starving or switching device found by its gate")

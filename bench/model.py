@@ -46,12 +46,9 @@ EXPANSION_S = 8.0
 POLL_S = 1.0
 
 
-def first_edge_deck(env, temperature, runs):
-    """The main line as the core loads it, from an empty line, one transistor run for each
-    (index, (band, code)) of runs, its measures named by the index."""
-    vdd = env["vdd"]
-    half = vdd / 2
-    lines = [f"main line first edge at {temperature:g} C", spice.includes(env, "line.spice"),
+def deck_head(env, title, temperature):
+    """Reference buffer on a 500 MHz reference, the bias generator and the code sources."""
+    lines = [title, spice.includes(env, "line.spice"),
              # a later .temp replaces the header's, while an .options temp line does not
              f".temp {temperature:g}",
              "vsup vdd 0 {vdd}",
@@ -66,7 +63,15 @@ def first_edge_deck(env, temperature, runs):
              "vband0 band0 0 0", "vband1 band1 0 0",
              "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
              "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
-    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    return lines + [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+
+
+def first_edge_deck(env, temperature, runs):
+    """The main line as the core loads it, from an empty line, one transistor run for each
+    (index, (band, code)) of runs, its measures named by the index."""
+    vdd = env["vdd"]
+    half = vdd / 2
+    lines = deck_head(env, f"main line first edge at {temperature:g} C", temperature)
     lines += ["vreq reqsrc 0 {vdd}", "rreq reqsrc launch_req 50",
               "xsl launch_req ck launch launchb vdd 0 dff",
               "xsa launch ck arm armb vdd 0 dff",
@@ -106,18 +111,7 @@ def running_deck(env, temperature, runs):
     and p."""
     vdd = env["vdd"]
     half = vdd / 2
-    lines = [f"replica line running at {temperature:g} C", spice.includes(env, "line.spice"),
-             f".temp {temperature:g}",
-             "vsup vdd 0 {vdd}",
-             f"vref src 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} "
-             f"{CLOCK_PERIOD:.4e})",
-             "rref src refclk 50",
-             "xref refclk ck vdd 0 ref_buf",
-             "cw_ck ck 0 20f $ wire estimate",
-             "vband0 band0 0 0", "vband1 band1 0 0",
-             "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
-             "cw_vbn vbn 0 20f $ wire estimate", "cw_vbp vbp 0 20f $ wire estimate"]
-    lines += [f"vc{bit} c{bit} 0 0" for bit in range(7)]
+    lines = deck_head(env, f"replica line running at {temperature:g} C", temperature)
     # launch high and once low, as in the core
     lines += ["xrep ck vdd 0 c0 c1 c2 c3 c4 c5 c6 vbn vbp m0 m1 m2 m3 m4 m5 m6 m7 m8 vdd vdd vdd 0 line"]
     lines += [f"xrl{tap} m{tap} vdd vdd 0 tap_load" for tap in range(9)]

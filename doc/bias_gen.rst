@@ -57,7 +57,8 @@ Reference core
    and when hot, where the threshold difference of the short device rises.
    The density ratio then sets the temperature coefficient: at tt the core
    current falls from 8.1 to 6.8 uA and the band current by 8 % from -40 to
-   125 C, which leaves the line 4.6 % slower at 125 C (Drift below).
+   125 C, which left a line of the unit before the finishing devices 4.6 %
+   slower at 125 C (Drift below).
 
 Start-up
    A pfet sensing the core's pfet gate pulls ``kick`` up once the core runs at
@@ -74,20 +75,23 @@ Bands
    leg for band 1 by ``band1`` low, and a small extra leg for band 0 by both
    low, so no logic gate is needed. The legs (2.571, 0.360, 0.770 and 0.108
    times the core pfet) give a current ratio of 1.13 to 1.15 between adjacent
-   bands. The ratio is set by the line's window at the smallest span: with
-   ss transistors, low passives and 125 C the span is about 1.7, so one band
-   covers D(0) over a window only about 1.09 wide, and adjacent bands 1.09 to
-   1.10 apart in line delay there still leave no gap.
+   bands. The ratio is set by the line's window at the smallest span. With
+   ss transistors, low passives and 125 C the unit before the finishing
+   devices had a span of about 1.7, so one band covered D(0) over a window
+   only about 1.09 wide, and adjacent bands 1.09 to 1.10 apart in line delay
+   there still left no gap. The crossings were not run with the finishing
+   devices.
 
 Corner spread
    The band currents are nearly the same at every corner (table below): band
    0 carries 471 uA at ss_hot, 497 uA at tt and 489 uA at ff_cold, and 524
    and 409 uA at the two crossings where the passives sit against the
    transistors. The line still spreads with the capacitor corner and the
-   transistors' own speed, from a band 0 D(0) of 1.11 ns at ff_cold to 1.50
-   ns at ss_hot (line bench), and the band and the span of the unit cover
-   that spread at the three corners and at the four crossings (delay unit
-   page).
+   transistors' own speed, from a band 0 D(0) of 1.134 ns at ff_cold to
+   1.574 ns at ss_hot (line bench in the clean-clone CI run of this
+   revision). The bands and the span of the unit cover that spread at the
+   three corners in that run. At the four crossings the cover was shown on
+   the unit before the finishing devices only (delay unit page).
 
 Output branches
    The band branch current (one quarter of the diode current) is copied to a
@@ -101,10 +105,12 @@ Filter and bypass
    into 50 pF on ``vbn`` (to ``vss``) and 100 pF on ``vbp`` (to ``vdd``). With
    the 10 and 25 pF of starving gates of 48 units both corners are near
    300 kHz. The capacitors are about five times the gates, so a running
-   replica moves the idle main line by about 7 ps rather than 54 ps (failure
-   notes). They are MIM capacitors, whose value does not follow the bias. The
-   resistors are res_high_po because the voltage-dependent res_xhigh_po model
-   let the solver find a false operating point with volts across them.
+   replica moved the idle main line by about 7 ps rather than 54 ps on the
+   previous reference core and the unit with its base load (Activity below
+   and failure notes). They are MIM capacitors, whose value does not follow
+   the bias. The resistors are res_high_po because the voltage-dependent
+   res_xhigh_po model let the solver find a false operating point with volts
+   across them.
 
 Boost
    While ``fast`` is high, eight copies of the source and the nfet diode join
@@ -311,8 +317,9 @@ against 1143, 2380 and 716 ns for the previous core in the same deck
 (schematic). The band steps were not run again.
 
 Block bench ``bias_gen`` test ``settle`` with the 48 delay units ran at
-ss_hot on the previous core (``python3 bench/blocks/bias_gen.py build/models/ss_hot.spice
-FOLDER bands settle``, schematic): 2198 ns to 0.5 % after ``en``, 294 to
+ss_hot on the previous core and the unit with its base load
+(``python3 bench/blocks/bias_gen.py build/models/ss_hot.spice FOLDER bands settle``,
+schematic): 2198 ns to 0.5 % after ``en``, 294 to
 368 ns to 2 % and 297 to 412 ns to 0.5 % after a band change, and 49.5 nA
 with ``en`` low. It took 73.5 minutes of wall time on a shared core (38.7
 minutes of processor time). tt and ff_cold were not run on the block bench.
@@ -338,18 +345,20 @@ Drift
 -----
 
 Test ``line`` with ``--temp`` (six units on the cell, band 0, code 54, tt
-models, schematic, this revision) gave 203.6 ps a unit at -40 C, 208.1 ps at
-25 C and 213.0 ps at 125 C: the line is 4.6 % slower at 125 C than at -40 C,
-against the design target of at most 15 %. Bands 1 to 3 and the other corners
-were not run on this test. The model bench's tables give the drift of band 1
-code 64 at every corner (model page).
+models, schematic, on this reference core and the unit before the finishing
+devices) gave 203.6 ps a unit at -40 C, 208.1 ps at 25 C and 213.0 ps at
+125 C, so the line was 4.6 % slower at 125 C than at -40 C, against the design
+target of at most 15 %. Bands 1 to 3, the other corners and the unit with the
+finishing devices were not run on this test. The model bench's tables give the
+drift of band 1 code 64 at every corner (model page).
 
 Not run on this revision
 ------------------------
 
 The start-up was run in transient only at tt, ss_hot and ff_cold (the reduced
 enable deck above). At the four crossings only an operating point of the cell
-shows it released (``kick`` high). The line test at ss_hot and ff_cold was not
-run. The bias's noise share is in the jitter page. The filter still makes the
-lines drift after a change of activity (failure notes), which the line bench
-sees as a drift of a few ps between its 10 ns slots.
+shows it released (``kick`` high). The line test was not run with the
+finishing devices, nor at ss_hot and ff_cold. The bias's noise share is in the
+jitter page. The filter still makes the lines drift after a change of activity
+(failure notes), which the line bench sees as a drift of a few ps between its
+10 ns slots.

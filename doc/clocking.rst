@@ -310,11 +310,11 @@ The count bench was run at tt on the previous revision (commit a775859), with
 ``make block BLOCK=div8_count CORNER=tt`` (schematic), on the project and on a
 copy with ``tests/faults/divider_reads_stage_two.patch`` applied. The wall time includes
 the model export of ``make block``. In the clean-clone CI run of this revision the
-fault ``divider_reads_stage_two`` ran the same command on a copy with that patch
-applied (schematic), and the bench gave the output periods, clock edges and failure
-of the patched row below, so the fault was caught. Its wall and processor times
-are not in the output of that run. The count bench on the unpatched divider is not part of
-that run and was not run on this revision.
+fault check of ``divider_reads_stage_two`` ran the same command on the clean project
+and on a copy with that patch applied (schematic). The bench gave the output periods,
+clock edges and results of both rows below, so the fault was caught. The wall and
+processor times in the table come from the run on the previous revision, because the
+output of the CI run holds none.
 
 .. list-table:: div8 count bench (bench/blocks/div8_count.py, tt, 500 MHz)
    :header-rows: 1

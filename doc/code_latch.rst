@@ -99,7 +99,7 @@ handshake:
 Devices
 -------
 
-Widths in um, every device 0.15 um long. The latch has 46 devices against the unit's 44.
+Widths in um, every device 0.15 um long. The latch has 46 devices against the unit's 48.
 
 .. list-table::
    :header-rows: 1
@@ -167,45 +167,49 @@ least 100 ns.
 Results
 -------
 
-Schematic, from bench ``code_change`` (``signoff sim signoff/rubato.toml code_change --corner X``
-on this revision, the same decks that CI runs). Each corner took about 3 minutes of wall time
-with all eight decks at once (895 s of processor time at tt).
+Schematic, from bench ``code_change`` in the clean-clone CI run of this revision (rows
+main_replica, code_change and code_settling of ``signoff/rubato.toml``).
 
 ==================================  ======  ======  =======  =====
 figure                              tt      ss_hot  ff_cold  limit
 ==================================  ======  ======  =======  =====
-``main_replica_ps``                 4.25    26.56   0.47     2
-``edge_move_ps``                    38.47   334.75  9.61     15
-``code_step_ps``                    9.54    -111.79 4.18
-``settle_error_ps``                 1.83    2.02    0.52     1
+``main_replica_ps``                 0.2051  6.387   0.7081   2
+``edge_move_ps``                    12.62   236.8   8.339    15
+``code_step_ps``                    5.345   -112.5  3.948
+``settle_error_ps``                 2.287   2.534   1.352    1
 ==================================  ======  ======  =======  =====
 
-At tt the main line's first edge is 1496.17 ps against the replica's 1491.92 ps at code 32, and
-at ss_hot 1801.15 against 1774.59 ps. At ss_hot the move from code 63 to 64 makes the replica
-faster by 111.79 ps, and its largest edge move is 334.75 ps. Its cause is not run down.
+At code 32 the main line's first edge is 1552.19 ps against the replica's 1551.99 ps at tt,
+1842.21 against 1835.83 ps at ss_hot and 1312.26 against 1312.97 ps at ff_cold. At ss_hot code 64
+makes the replica faster than code 63, and neither that step nor the largest edge move there is
+run down.
 
 Settling decks at tt (first edge, tap 0 to tap 8, at the launch after the change):
 
 ================  ==================  =====================
 code              after a change      held (ps)
 ================  ==================  =====================
-127 after 0       2320.541            2320.550
-0 after 127       1235.809            1237.641
-64 after 63       1769.172            1770.715
-63 after 64       1765.658            1765.877
+127 after 0       2315.954            2315.953
+0 after 127       1309.066            1311.353
+64 after 63       1803.795            1805.631
+63 after 64       1800.361            1800.929
 ================  ==================  =====================
 
-A held code's first edge moves by up to 1.0 ps from one launch to the next (code 0: 1238.60,
-1237.67, 1237.64 ps), as the filtered bias drifts from the operating point, so a comparison with
+A held code's first edge moves by up to 1.3 ps from one launch to the next (code 0: 1312.67,
+1311.39, 1311.35 ps), as the filtered bias drifts from the operating point, so a comparison with
 the first launch alone would have read that drift as settling.
 
 On the earlier revision of commit f8d1a71, with the delay unit's base load and the previous
 reference core, the same bench at tt gave 22.33, 36.09, 8.36 and 0.87 ps for the four figures.
 
 On the earlier revision the main line's edge was faster than the running replica, because both
-share the filtered bias, which the main line's edge kicks. On this revision it is slower at tt and
-ss_hot, and why is not run down. Every move on the replica makes the rising edge after it early,
-because a set bit pulls the high output down. The failure notes give both causes and the
-exploratory decks that mend them (1.19 ps for the first with about 20 pF on ``vbn`` and ``vbp``,
-5.2 ps for the second with a bank on each output changed while that output is low), made on the
-earlier revision of commit f8d1a71 (schematic, tt).
+share the filtered bias, which the main line's edge kicks. The delay unit's finishing devices bring
+each output nearer its rail within half a period, so the running replica starts its edges nearer
+where the still main line does. On this revision the main line is slower at tt and ss_hot and
+faster at ff_cold, and why it is slower at ss_hot by more than the limit is not run down.
+Every move on the replica makes the rising edge after it early, because a set bit pulls the high
+output down. The failure notes give both causes and the exploratory decks that mend them (1.19 ps
+for the first with about 20 pF on ``vbn`` and ``vbp``, 5.2 ps for the second with a bank on each
+output changed while that output is low), made on the earlier revision of commit f8d1a71
+(schematic, tt). On this revision the largest move is on a rising edge at tt and ss_hot but on a
+falling edge at ff_cold, which the second cause does not explain.

@@ -6,11 +6,20 @@ The unit is a pair of current-starved inverters. ``outp`` is the starved inverse
 starving device at ``vbp``, a pfet and an nfet switch driven by the input, and an nfet starving
 device at ``vbn``. The two halves are mirror images, so the differential output has equal rise
 and fall delays by construction, and in a line the pull-up and pull-down edges alternate from
-unit to unit. There is no cross-coupling, because a latch slowed the unit in every trial.
+unit to unit. The halves are not cross-coupled into a latch, because a latch slowed the unit in
+every trial.
 
 The switches are at the kit's minimum length and wide enough that the starving devices, not the
 switches, set the output edge. The unit delay then falls nearly in proportion to the starving
-current, so the bands of ``bias_gen`` move the line by 9 to 13 % a band.
+current, so the bands of ``bias_gen`` move the line by 8 to 12 % a band.
+
+Each half also has a finishing pfet from ``vdd`` to its upper node and a finishing nfet from its
+lower node to ground, both gated by the other output and in parallel with the starving devices.
+Once the other output has switched, they bring the output close to its rail within half a period,
+so a running line starts each edge near where a still line does. They sit behind the switches, so
+the switch that the next edge turns off cuts them from the output and they do not fight that edge.
+They couple the halves only through their gates, and each output is still set by its own input,
+so they form no latch.
 
 Both outputs carry the same 7-bit bank of 2 by 2 um ``sky130_fd_pr__cap_mim_m3_1`` cells
 (about 9.2 fF at tt), switched to ground by nfets. A high bit adds load. The unit carries no base
@@ -43,6 +52,13 @@ bank switch, one per cell        0.42 / 0.15      bits 4 to 6 use m = 1, 2, 4, d
 equaliser pfet, one per cell     0.42 / 0.15      bits 4 to 6, on while the bit is low
 matching pfet, per n + 1         0.9 / 0.15       off, on each divider middle node
 bit inverter, bits 0 to 3        0.42 and 0.84    static
+finishing pfet, one per half     10 / 0.15        from vdd to the upper node, gate at the other output,
+                                                  pulls the output to vdd once the other output has
+                                                  switched, so a running line starts each edge near
+                                                  where a still line does
+finishing nfet, one per half     5 / 0.15         from the lower node to ground, gate at the other
+                                                  output, sits behind the switch, so it never fights
+                                                  the next edge
 wire estimate ``cw_outp/outn``   3 fF
 ===============================  ===============  ======================================================
 
@@ -80,13 +96,13 @@ cells to switch resistance and junctions, and the code stays binary at every cor
 fixed load of the dividers (about 28 fF) is the MIM part of the node at code 0. The rest is
 the next unit's switch gates, the junctions and the tap load, which do not follow the capacitor
 corner, so the span is widest with high capacitors and cold (2.05 at ff, -40 C with high
-passives) and narrowest with low capacitors and hot (1.67 at ss, 125 C with low passives).
+passives) and narrowest with low capacitors and hot (1.56 at ss, 125 C with low passives).
 
 A cell's weight grows with the load beside it, because its switch hides less of it behind a
 slower edge. Codes with several of bits 4 to 6 set are therefore slower than a smooth curve
 through the single bits' steps gives, by up to 10.9 ps (band 3, code 112, ss_hot at 125 C, one
-first-edge deck of the model bench's form, schematic), so the model measures those levels
-outright (model page).
+first-edge deck of the model bench's form, schematic, on the unit before the finishing devices),
+so the model measures those levels outright (model page).
 
 A bit released while its output is high would leave its free plate at ground with the output
 at vdd, and the next falling edge would push that plate below ground and make the off switch
@@ -107,10 +123,9 @@ Bias
 
 A band is set by the drain current of each starving device while its half switches.
 ``bias_gen`` makes ``vbn`` and ``vbp`` with a diode-connected copy of each starving device,
-scaled by 4.45, and the currents of its four bands are 1.13 to 1.15 apart. On this revision
-``bench/blocks/unit_current.py`` (``--currents 0.35,0.45,0.55 --codes 0,127``, schematic) gave
-these exponents of the unit delay against current, which put adjacent bands 1.09 to 1.13 apart
-in line delay at code 54 (table below):
+scaled by 4.45, and the currents of its four bands are 1.13 to 1.15 apart. On the unit before the
+finishing devices ``bench/blocks/unit_current.py`` (``--currents 0.35,0.45,0.55 --codes 0,127``,
+schematic) gave these exponents of the unit delay against current:
 
 ==========  ================  ================  ==================
 corner      0.35 to 0.45 mA   0.45 to 0.55 mA   span at 0.45 mA
@@ -121,8 +136,9 @@ ff_cold     0.88 to 0.89      0.82 to 0.90      1.810
 ==========  ================  ================  ==================
 
 The first figure of each pair is at code 0 and the second at code 127. Bands 1 to 3 carry 320
-to 434 uA at the three corners (bias generator page), where the delay falls at least as
-I^-0.73.
+to 434 uA at the three corners (bias generator page), where the delay of that unit fell at least
+as I^-0.73. With the finishing devices the line bench puts adjacent bands 1.09 to 1.11 apart in
+line delay at code 54 (Results).
 
 Results
 -------
@@ -138,57 +154,59 @@ every tap at 400, 500 and 600 MHz, each at the code where the best band gives on
 code latches are not yet in the line, so these figures do not include their clock input.
 
 The table comes from the line bench of the clean-clone CI run of this revision (``.ci/run``,
-schematic). The bench took 553, 477 and 489 s of wall time at tt, ss_hot and ff_cold, beside
+schematic). The bench took 486, 466 and 513 s of wall time at tt, ss_hot and ff_cold, beside
 other bench runs.
 
 ========================================  ==========  ==========  ==========
 figure                                    tt          ss_hot      ff_cold
 ========================================  ==========  ==========  ==========
-best band, spare codes (band_cover)       2, 12       0, 16       3, 11
-least band overlap, codes (band_overlap)  99          101         94
-worst duty error, % (duty)                1.89        0.64        1.85
-duty error at 500 MHz, %                  1.38        0.51        1.10
-duty error at 400 MHz, %                  0.96        0.33        0.77
-duty error at 600 MHz, %                  1.89        0.64        1.85
-D(0), band 0, ns                          1.259       1.501       1.107
-D(0), band 1, ns                          1.395       1.644       1.244
-D(0), band 2, ns                          1.536       1.797       1.383
-D(0), band 3, ns                          1.706       1.980       1.554
-span D(127)/D(0), band 0                  1.858       1.904       1.779
-span D(127)/D(0), band 1                  1.871       1.923       1.786
-span D(127)/D(0), band 2                  1.881       1.937       1.791
-span D(127)/D(0), band 3                  1.890       1.947       1.796
-band 1 over band 0 at code 54             1.114       1.103       1.128
-band 2 over band 1 at code 54             1.105       1.100       1.114
-band 3 over band 2 at code 54             1.115       1.109       1.126
+best band, spare codes (band_cover)       1, 9        0, 10       3, 16
+least band overlap, codes (band_overlap)  98          101         95
+worst duty error, % (duty)                1.24        0.52        0.90
+duty error at 500 MHz, %                  1.00        0.43        0.75
+duty error at 400 MHz, %                  0.80        0.35        0.60
+duty error at 600 MHz, %                  1.24        0.52        0.90
+D(0), band 0, ns                          1.329       1.574       1.134
+D(0), band 1, ns                          1.456       1.707       1.254
+D(0), band 2, ns                          1.586       1.847       1.372
+D(0), band 3, ns                          1.740       2.013       1.515
+span D(127)/D(0), band 0                  1.756       1.773       1.717
+span D(127)/D(0), band 1                  1.778       1.799       1.738
+span D(127)/D(0), band 2                  1.798       1.823       1.758
+span D(127)/D(0), band 3                  1.820       1.848       1.778
+band 1 over band 0 at code 54             1.104       1.094       1.114
+band 2 over band 1 at code 54             1.097       1.092       1.102
+band 3 over band 2 at code 54             1.105       1.099       1.112
 band 0 early at code 54, 500 MHz          1           0           1
-band searched at 500 MHz, lock code       1, 65       0, 49       2, 73
-codes for 400 and 600 MHz (best band)     91, 13      95, 16      97, 12
-step at the lock code, ps                 8.81        9.56        8.13
-largest step, ps                          9.72        11.0        8.69
+band searched at 500 MHz, lock code       1, 62       0, 47       2, 78
+codes for 400 and 600 MHz (best band)     117, 24     98, 10      106, 17
+step at the lock code, ps                 8.89        4.85        8.32
+largest step, ps                          9.06        9.91        8.32
 monotonic (sweeps and carries)            1           0           1
 ========================================  ==========  ==========  ==========
 
-Band 0's D(0) runs from 1.107 ns at ff_cold to 1.501 ns at ss_hot, a spread of 1.36:1, and the
-bands and the span cover it with 11 codes or more to spare. At ss_hot no band is early at code
+Band 0's D(0) runs from 1.134 ns at ff_cold to 1.574 ns at ss_hot, a spread of 1.39:1, and the
+bands and the span cover it with 9 codes or more to spare. At ss_hot no band is early at code
 54, so the band search keeps band 0 by its default and locks below code 54. The step at the lock
-code is within the 10 ps budget at every corner, and the largest step of the searched band's
-table reaches 11.0 ps at ss_hot.
+code and the largest step of the searched band's table are within the 10 ps budget at every
+corner. The step at the lock code is the mean of the steps on either side of it, and at ss_hot
+it is only 4.85 ps because the lock code (47) sits below the carry to code 48, which adds 0.9 ps.
 
 Carries of the searched band at 500 MHz (ps, same runs):
 
 =========  ===========  ===========  ===========
 corner     15 to 16     31 to 32     63 to 64
 =========  ===========  ===========  ===========
-tt         2.8          3.3          4.5
-ss_hot     -1.1         0.1          1.4
-ff_cold    3.3          3.6          3.8
+tt         3.7          4.3          4.8
+ss_hot     -0.8         0.2          1.5
+ff_cold    5.1          5.4          5.6
 =========  ===========  ===========  ===========
 
-Against mean steps of 8 to 10 ps, each major carry is short by about 5 ps at tt and ff_cold and
-by about 8 ps at ss_hot, where the line is not monotonic at 15 to 16. Bits 0 to 3 together weigh
-about a step more than bit 4 relative to bits 4 to 6, whose released cells keep the junction load
-of their switch and equaliser. The bank is not mended on this revision (pending list).
+Against mean steps of 8 to 10 ps, each major carry is short by about 3 ps at ff_cold, 4 to 5 ps
+at tt and 8 to 10 ps at ss_hot, where the line is not monotonic at 15 to 16. Against bits 4 to 6,
+whose released cells keep the junction load of their switch and equaliser, bits 0 to 3 together
+weigh about a third of a step too much at ff_cold, about half a step at tt and about a whole step
+at ss_hot. The bank is not mended on this revision (pending list).
 
 Crossings
 ---------
@@ -199,39 +217,47 @@ three corners: slow and cold (ss, 1.71 V, -40 C, high passives), fast and hot at
 passives, and ff, 1.89 V, -40 C, high passives). ``make crossings`` runs the line bench's band
 sweeps there (``bench/line.py --sweep`` under ``bench/crossings.toml``, outside sign-off) and
 judges band_cover and band_overlap against the specification's four codes. On this revision it
-ended SIGNOFF PASS (schematic):
+ended SIGNOFF FAIL (schematic), because band_cover left 3 codes at ff, 125 C with low passives:
 
 ========================================  ==========  ==========  ==========  ==========
 figure                                    ss, -40 C   ff, 125 C   ss, 125 C   ff, -40 C
                                           high        low         low         high
 ========================================  ==========  ==========  ==========  ==========
-best band, spare codes (band_cover)       0, 19       2, 13       3, 11       0, 13
-least band overlap, codes (band_overlap)  101         94          98          97
-D(0), band 0, ns                          1.458       1.260       1.209       1.507
-D(0), band 3, ns                          1.948       1.737       1.565       2.146
-span D(127)/D(0), best band               1.963       1.723       1.711       2.041
-adjacent bands at code 54                 1.101 to    1.112 to    1.092 to    1.118 to
-                                          1.111       1.122       1.102       1.134
+best band, spare codes (band_cover)       0, 7        2, 3        3, 4        0, 14
+least band overlap, codes (band_overlap)  100         96          98          98
+D(0), band 0, ns                          1.586       1.313       1.305       1.498
+D(0), band 3, ns                          2.091       1.704       1.635       2.045
+span D(127)/D(0), best band               1.838       1.625       1.614       1.987
+adjacent bands at code 54                 1.098 to    1.094 to    1.083 to    1.109 to
+                                          1.108       1.101       1.091       1.123
 ========================================  ==========  ==========  ==========  ==========
 
-The smallest span, 1.667 to 1.711, comes with low capacitors and heat (ss, 125 C), where one band
-covers a D(0) window only about 1.09 wide. Adjacent bands lie 1.09 to 1.10 apart there, so the
-windows still overlap.
+The smallest spans come with low capacitors and heat, 1.557 to 1.614 at ss, 125 C and 1.599 to
+1.638 at ff, 125 C. There the best band leaves 4 and 3 codes to spare, so band_cover meets the
+specification's four codes exactly at ss, 125 C and misses them by one at ff, 125 C. The bands
+overlap by 96 codes or more at every crossing.
 
 Every deck of the bench runs with KLU.
 
 Not met
 -------
 
-* Span. It is 1.86 to 1.89 at tt, 1.90 to 1.95 at ss_hot and 1.78 to 1.80 at ff_cold, above the
-  plan's 1.75 to 1.78, because the unit carries no base load so that a band covers the period
+* Span. It is 1.756 to 1.820 at tt, 1.773 to 1.848 at ss_hot and 1.717 to 1.778 at ff_cold,
+  against the plan's 1.75 to 1.78. Bands 2 and 3 at tt and bands 1 to 3 at ss_hot are above the
+  plan's range, and bands 0 and 1 at ff_cold are below it. The best band is within it at every
+  corner (1.778, 1.773 and 1.778). The unit carries no base load so that a band covers the period
   at the crossings. The step at the lock code stays within 10 ps.
-* Carries. The major carries are 5 to 8 ps short of a step, and at ss_hot the line is not
-  monotonic at 15 to 16 (table above).
-* Band ratio. Adjacent bands are 1.10 to 1.11 apart at ss_hot and up to 1.13 at ff_cold, against
-  the plan's 1.11 to 1.12, because one current ratio meets three different exponents.
-* Range margin for the code latches. The best band leaves 12, 16 and 11 codes at tt, ss_hot and
-  ff_cold, and 11 at the tightest crossing, without the latches. Their clock input (about 2 fF a
+* Carries. The major carries are about 3 to 10 ps short of the mean step, and at ss_hot the line
+  is not monotonic at 15 to 16 (table above).
+* Band ratio. Adjacent bands are 1.097 to 1.105 apart at tt, 1.092 to 1.099 at ss_hot and 1.102
+  to 1.114 at ff_cold, against the plan's 1.11 to 1.12, because one current ratio meets three
+  different exponents.
+* Band cover at the crossings. At ff, 125 C with low passives the best band leaves 3 codes
+  against the specification's four, and at ss, 125 C with low passives exactly four (Crossings).
+  The span is smallest at these two crossings (1.557 to 1.638), so a band covers the fewest
+  periods there. This is not mended on this revision.
+* Range margin for the code latches. The best band leaves 9, 10 and 16 codes at tt, ss_hot and
+  ff_cold, and 3 at the tightest crossing, without the latches. Their clock input (about 2 fF a
   node) moves each band by about three codes.
 * Saturation of the starving devices while an edge passes (their operating region at the
   output's mid-swing) has not been checked on this revision.

@@ -68,8 +68,8 @@ Runs
      - 0 wrong of 12 at tt, ss_hot and ff_cold (bench ``detect`` at each corner in the clean-clone
        CI run of this revision, with the one-edge main ``in_stage``). The first edge reached every
        tap within 0.03 periods of its calibrated delay. At tt and ff_cold the clock stops at
-       1.25 GHz, so in the last round tap 8 lies at 4.04 periods at tt and at 3.49 at ff_cold, and
-       tap 5 at 2.57 and 2.22 periods.
+       1.25 GHz, so in the last round tap 8 lies at 3.96 periods at tt and at 3.37 at ff_cold, and
+       tap 5 at 2.50 and 2.14 periods.
 
 The DR3 runs at ss_hot and ff_cold and the earlier run at tt were made before the last change of
 the ``dff`` (its clock-to-output path), and those at ss_hot and ff_cold were not repeated after

@@ -168,7 +168,7 @@ Results
 
 From bench ``harmonic`` in the clean-clone CI run of this revision (``signoff run``, schematic,
 every block on transistors, the logic co-simulated, tt at 1.80 V and 25 C), with the two
-references side by side beside other bench runs on the eight cores. The bench took 357 s.
+references side by side beside other bench runs on the eight cores. The bench took 565 s.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +199,8 @@ references side by side beside other bench runs on the eight cores. The bench to
      - 147.5 mV
      - 93.2 mV
    * - wall time of the run
-     - 241 s
-     - 348 s
+     - 375 s
+     - 553 s
    * - outcome
      - right
      - right
@@ -226,31 +226,31 @@ error at the launch:
      - 2
      - 54
      - late, late, late, late
-     - 2.218
-     - 6.9
+     - 2.204
+     - 6.8
    * -
      - 8
      - band
      - 1
      - 54
      - late, late, late, late
-     - 3.493
-     - 102.2
+     - 3.142
+     - 102.4
    * -
      - 10
      - check
      - 0
      - 0
      - late, late, late, late
-     - 2.557
+     - 2.268
      - 147.5
    * - 300 MHz
      - 6
      - band
      - 2
      - 54
-     - early, early, late, late
-     - 1.182
+     - early, early, early, late
+     - 1.018
      - 93.2
    * -
      - 8
@@ -258,7 +258,7 @@ error at the launch:
      - 1
      - 54
      - early, early, early, early
-     - 0.720
+     - 0.691
      - 62.2
    * -
      - 10
@@ -266,7 +266,7 @@ error at the launch:
      - 1
      - 0
      - early, early, early, early
-     - 0.445
+     - 0.453
      - 17.7
    * -
      - 12
@@ -274,20 +274,20 @@ error at the launch:
      - 1
      - 127
      - early, early, early, early
-     - 0.799
+     - 0.783
      - 5.8
 
 At 1000 MHz every tap reads late in every decision, band 0 is kept and ``oor_hi`` rises on edge
 11, as expected.
 
 At 300 MHz the outcome is right, but the band search did not decide on a settled bias. The probe
-of band 2 at code 54 read late (tap 8 at 1.182 periods) with ``vbn`` 93.2 mV from its settled value,
+of band 2 at code 54 read late (tap 8 at 1.018 periods) with ``vbn`` 93.2 mV from its settled value,
 because the bench shortens the bias waits (see Bias waits), so band 1 was kept, and both its codes
-read early, so ``oor_lo`` rose. On a settled bias band 2 at code 54 would read early, and the search
-would keep band 3, whose tap 8 at code 127 is 3235.1 ps at 25 C in the model bench's table of the
-same run, against the period of 3333 ps, so ``oor_lo`` would rise there as well, with 98 ps to
-spare. The line's reach at 300 MHz therefore holds the row with little margin, and the shortened
-waits are on the pending list (``harmonic_bias_waits``).
+read early, so ``oor_lo`` rose. On a settled bias band 2 at code 54 would read early (tap 8 at
+2117.6 ps at 25 C in the model bench's table of the same run), and the search would keep band 3,
+whose tap 8 at code 127 is 3172.2 ps in that table, against the period of 3333 ps, so ``oor_lo``
+would rise there as well, with 161 ps to spare. The shortened waits are on the pending list
+(``harmonic_bias_waits``).
 
 Limits
 ------

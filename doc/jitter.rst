@@ -86,8 +86,10 @@ Sources
 
 Each kicked instant has a bias point, the voltages of the unit's inputs, outputs, ``vbn`` and
 ``vbp`` at that instant, averaged over the two kicked runs so that the kick cancels. A copy of the
-unit is held there, its inputs and bias by DC sources and its outputs through inductors of 1e9 H,
-which fix the operating point and are open at every analysed frequency. ``.noise`` from 10 kHz to
+unit is held there, its inputs, bias and other output by DC sources and the kicked output through
+an inductor of 1e9 H, which fixes the operating point and is open at every analysed frequency. The
+other output is held at AC too, because the finishing devices of the kicked half take it at their
+gates, and its own devices' noise is already counted through its own kick table. ``.noise`` from 10 kHz to
 250 MHz with an AC current source on the kicked output gives the output noise density of every
 device and its flicker part. Divided by the transimpedance (the ratio of ``inoise`` to ``onoise``),
 they are the device's noise current into that node, :math:`S_{th}` (all but flicker, which covers
@@ -204,23 +206,23 @@ kicked unit, ``represented`` (every unit kicked or taken once), and ``solver`` o
 Results
 -------
 
-The figures below come from bench ``jitter`` in the clean-clone CI run of this revision (ss_hot at
-1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked periods in 355 s of wall time beside
-other bench runs. They are an estimate from simulated sensitivities and device noise from 10 kHz to
-250 MHz. The loop's rule chose band 0 and code 49, and the line ran 1952.8 ps from tap 0 to tap 8 on
-the running clock.
+The figures below come from bench ``jitter`` on this revision (``signoff sim signoff/rubato.toml
+jitter --corner ss_hot``, ss_hot at 1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked
+periods in 167 s of wall time. They are an estimate from simulated sensitivities and device noise
+from 10 kHz to 250 MHz. The loop's rule chose band 0 and code 47, and the line ran 1995.3 ps from
+tap 0 to tap 8 on the running clock.
 
 ==============================================  ===========  ====================================
 figure                                          ss_hot       budget of the plan
 ==============================================  ===========  ====================================
-``last_tap_rms_ps``, the row's figure           0.723 ps     3 ps, the specification's limit
-``own_rms_ps``, eight units in power            0.449 ps     0.9 ps a unit, 2.5 ps a line
-``common_rms_ps``, bias generator, linear       0.566 ps     0.15 ps a unit, 1.2 ps a line
-own, largest unit (unit 5)                      0.169 ps
-common, largest unit                            0.101 ps
-line delay against ``vbn``                      -2.16 ps/mV
-line delay against ``vbp``                      +3.74 ps/mV
-largest sensitivity to charge                   1.40 ps/fC
+``last_tap_rms_ps``, the row's figure           0.703 ps     3 ps, the specification's limit
+``own_rms_ps``, eight units in power            0.409 ps     0.9 ps a unit, 2.5 ps a line
+``common_rms_ps``, bias generator, linear       0.572 ps     0.15 ps a unit, 1.2 ps a line
+own, largest unit (unit 5)                      0.151 ps
+common, largest unit                            0.093 ps
+line delay against ``vbn``                      -2.08 ps/mV
+line delay against ``vbp``                      +4.07 ps/mV
+largest sensitivity to charge                   1.30 ps/fC
 ==============================================  ===========  ====================================
 
 Share of each source class in the total variance (same run):
@@ -228,22 +230,23 @@ Share of each source class in the total variance (same run):
 ==================  =========  =========
 source              thermal    flicker
 ==================  =========  =========
-starving nfets      18.6 %     1.1 %
-starving pfets      15.1 %     0.0 %
-switches            3.0 %      0.7 %
+starving nfets      9.7 %      0.6 %
+starving pfets      13.9 %     0.0 %
+switches            3.6 %      0.8 %
+finishing devices   4.4 %      0.8 %
 bank                0.0 %      0.0 %
-bias generator      7.5 %      53.9 %
+bias generator      8.3 %      57.9 %
 ==================  =========  =========
 
-The bias generator makes 61 % of the variance, almost all of it flicker below 1 MHz, which the
+The bias generator makes 66 % of the variance, almost all of it flicker below 1 MHz, which the
 filter (corner near 300 kHz) does not reach. Its part is within the plan's budget. The boost
 copies are off at the operating point, so they add no noise here. The 5 uA offsets moved ``vbn`` and
-``vbp`` by 72.2 and 42.1 mV.
+``vbp`` by 72.3 and 42.2 mV.
 
-Checks of the same run: twice the kick charge gave 2.93 % more than twice the shift, tap 8 moved
-1.031 times as far as tap 6 for the kick on unit 3, unit 3 was 0.955 times as sensitive as unit 5
-at the same instant, the last unkicked edge of the two kicked runs differed by 0.4 fs, and the
-sensitivity at either end of a window was at most 0.116 of the node's largest.
+Checks of the same run: twice the kick charge gave 1.92 % less than twice the shift, tap 8 moved
+1.017 times as far as tap 6 for the kick on unit 3, unit 3 was 1.008 times as sensitive as unit 5
+at the same instant, the last unkicked edge of the two kicked runs differed by 0.36 fs, and the
+sensitivity at either end of a window was at most 0.042 of the node's largest.
 
 Kick count
 ----------

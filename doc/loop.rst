@@ -9,7 +9,7 @@ Why the loop runs split
 -----------------------
 
 The whole transistor core holds the main line, the replica, four reference paths and every tap load.
-On the previous revision (commit a775859, before the reference core and the delay unit's base load
+On an earlier revision (commit a775859, before the reference core and the delay unit's base load
 changed), its flattened netlist contained 3,485 kit fets (1,737 nfet_01v8 and 1,748 pfet_01v8),
 644 MIM cells (cap_mim_m3_1) and 7 resistors (three res_high_po and four res_xhigh_po). Counted with
 their ``m`` multipliers they stood for 6,351 fets and 1,886 MIM cells. These counts come from
@@ -20,11 +20,11 @@ the sparse solver, after about 270 s of netlist expansion.
 
 From a preset start three codes off, the logic declares lock after three agreeing tracking rounds of
 four first-edge decisions (about 440 ns). After a 2 % frequency step the replica code settles about
-1,140 reference cycles later, about 18 tracking rounds (settling run at tt in the clean-clone CI run
-of this revision, below), so a settling run of about 1,500 cycles on transistors would take about
-six hours at one corner at the rate above. The loop bench therefore makes the two runs that the
-specification allows in its place, and every figure it prints names its run. ``make loop-whole``
-measures the rate of the whole deck over 20 reference cycles.
+1,010 reference cycles later, about 16 tracking rounds (settling run at tt in the clean-clone CI run
+of this revision, below), so a settling run of about 1,400 cycles on transistors would take about
+five and a half hours at one corner at the rate above. The loop bench therefore makes the two runs
+that the specification allows in its place, and every figure it prints names its run.
+``make loop-whole`` measures the rate of the whole deck over 20 reference cycles.
 
 Runs
 ----
@@ -232,8 +232,9 @@ Figures
      - every ``clk_logic`` period after the fourth reference cycle is eight reference periods
    * - ``static_error_ps``, ``static_drift_ps``
      - transistors
-     - replica tap 8 minus tap 0 minus one period, mean of the last 16 cycles, and the slope of a
-       straight line fitted to those 16 cycles in ps a cycle
+     - replica tap 8 minus tap 0 minus one period, mean of the last 16 cycles without its sign
+       (``static_error_signed_ps`` keeps the sign), and the slope of a straight line fitted to
+       those 16 cycles in ps a cycle
    * - ``period_alternation_ps``
      - transistors
      - half the mean difference between successive periods taken with alternating sign, over the
@@ -295,15 +296,16 @@ average rises to its code plus one and a half (``REPLICA_HOLD`` 256, in 1/256 co
 ``rtl/rubato_logic.sv``).
 
 The average approaches the results geometrically, so the last move of a step response comes
-late. On the tt table of this revision the machine locks on 65, and its move to 60, the lock code
-at the stepped period, comes 1,140 cycles after the step (bench loop in the clean-clone CI run of
-this revision). The model's record therefore runs 2,048 cycles after the step, and the settling run
-ends 112 cycles after the machine's settling point, 1,509 reference cycles after reset release at
-tt. On the tt table of the previous revision (commit a775859, before the reference core and the
-delay unit's base load changed) the machine locked on 61 and reached 57, one code above the lock
-code at the stepped period, 628 cycles after the step. With a record of 1,024 cycles both runs of
-that revision stopped on 57 and were timed to that move (627 against 628 cycles at every corner, in
-the ``signoff sim`` runs under Results), which the step response had not finished.
+late. On the tt table of this revision the machine locks on 62, and its move to 58, the lock code
+at the stepped period, comes 1,012 cycles after the step (bench loop in the clean-clone CI run of
+this revision). The model's record runs 2,048 cycles after the step, well past that move and the
+48-cycle hold after it, and the settling run ends 112 cycles after the machine's settling point,
+1,381 reference cycles after reset release at every corner. On the tt table of an earlier revision
+(commit a775859, before the reference core and the delay unit's base load changed) the machine
+locked on 61 and reached 57, one code above the lock code at the stepped period, 628 cycles after
+the step. With a record of 1,024 cycles both runs of that revision stopped on 57 and were timed to
+that move (627 against 628 cycles at every corner, in the ``signoff sim`` runs under Results),
+which the step response had not finished.
 
 The behavioural deck keeps its largest time step of 20 ps. Its unit ramps, tap buffers and
 bridges have edges of 100 ps and more, and ngspice takes its steps from the truncation error of
@@ -314,7 +316,7 @@ at a largest step of 20, 50 and 100 ps, so the step limit costs little. Over 130
 tolerance of 7 (``xtrtol``) took 71 s against 96 s. It is not used, because its effect on the
 decisions near lock has not been measured.
 
-A decision of the settling run carries some time-step error. On the previous revision (commit
+A decision of the settling run carries some time-step error. On an earlier revision (commit
 a775859), the calibration deck run with the settling deck's step and tolerance gave delays 0.06 to
 0.22 ps above its 0.5 ps runs, over eight shifts of the reference by 1.37 ps, at codes 56 and 60 of
 that revision's tt table. A relative tolerance of 1e-4 held that spread within 0.01 ps and 3e-4
@@ -352,82 +354,90 @@ divider that decides at mid-scale and the model's record of 2,048 cycles after t
      - ss_hot
      - ff_cold
    * - band, lock code, first-edge runs (line)
-     - 1, 65, 5
-     - 0, 49, 6
-     - 2, 72, 5
+     - 1, 62, 5
+     - 0, 47, 6
+     - 2, 78, 5
    * - main line first edge at the lock code (line)
-     - 2006.4 ps
-     - 2002.7 ps
-     - 2000.3 ps
+     - 2003.1 ps
+     - 2005.5 ps
+     - 2008.3 ps
    * - lock code of the table before and after the step, ``table_margin_ps`` (table)
-     - 65 and 60, 1.63 ps
-     - 49 and 45, 1.21 ps
-     - 72 and 68, 1.80 ps
+     - 62 and 58, 3.24 ps
+     - 47 and 43, 0.63 ps
+     - 77 and 73, 0.74 ps
    * - calibrated unit at code 0, ``unit_span`` (calibration)
-     - 173.91 ps, 1.875
-     - 187.40 ps, 1.906
-     - 172.41 ps, 1.795
+     - 181.68 ps, 1.780
+     - 196.53 ps, 1.773
+     - 171.20 ps, 1.759
    * - rounds, ``settling_line_error_ps`` (calibration)
+     - 2, 0.009 ps
      - 2, 0.010 ps
-     - 2, 0.011 ps
      - 2, 0.007 ps
    * - lock held, lock time from reset release (settling)
      - 1, 438.4 ns
      - 1, 438.4 ns
      - 1, 438.4 ns
    * - ``code_rep`` before the step and after it (settling)
-     - 65, 60
-     - 49, 45
-     - 72, 68
+     - 62, 58
+     - 47, 43
+     - 77, 73
    * - tap 8 decisions, those off the table (settling)
-     - 94, 0
      - 86, 0
+     - 86, 3
      - 86, 0
    * - ``settling_cycles``, ``model_settling_cycles``, ``settling_mismatch_pct``
-     - 1139, 1140, 0.1 %
      - 1011, 1012, 0.1 %
+     - 883, 1012, 14.6 %
      - 1011, 1012, 0.1 %
    * - ``model_code_rep_after_step``
-     - 60
-     - 45
-     - 68
+     - 58
+     - 43
+     - 73
    * - wrong decisions, divider count right (transistors)
      - 0, right
      - 0, right
      - 0, right
    * - main line first edge in the core at lock + 3 (transistors)
-     - 2029.2 ps
-     - 2031.3 ps
-     - 2014.9 ps
+     - 2022.1 ps
+     - 2028.2 ps
+     - 2022.0 ps
    * - ``lock_held``
      - 1
      - 1
      - 1
    * - ``static_error_ps``, ``static_drift_ps`` (transistors)
-     - 27.34 ps, 0.017 ps a cycle
-     - 41.74 ps, 0.001 ps a cycle
-     - 31.82 ps, 0.037 ps a cycle
+     - 3.21 ps, 0.014 ps a cycle
+     - 3.21 ps, 0.007 ps a cycle
+     - 2.13 ps, 0.025 ps a cycle
    * - ``power_mw`` (transistors)
-     - 6.934 mW
-     - 6.555 mW
-     - 7.341 mW
+     - 7.421 mW
+     - 6.995 mW
+     - 7.967 mW
    * - wall time: line, settling, transistors, whole bench
-     - 61, 884, 582, 945 s
-     - 72, 837, 552, 909 s
-     - 151, 865, 571, 1016 s
+     - 57, 774, 536, 830 s
+     - 69, 767, 521, 836 s
+     - 87, 802, 560, 889 s
    * - processor time: line, settling, transistors, whole bench
-     - 29, 671, 370, 1076 s
-     - 36, 628, 357, 1026 s
-     - 85, 694, 407, 1191 s
+     - 28, 573, 332, 937 s
+     - 34, 572, 322, 933 s
+     - 44, 615, 370, 1034 s
 
 The settling share of the times includes the table's nine first-edge runs on transistors, the
-calibration and the logic's compilation. Every row of the bench is met at every corner except
-static_phase_error, which is missed at every corner. The unit does not carry the finishing devices
-of the third recorded attempt, and the running replica is faster than the main line's first edge
-(failure notes). At each corner the settling run made the machine's launches on the machine's
-codes, and both step responses end on the lock code of the table at the stepped period.
+calibration and the logic's compilation. Every row of the bench is met at every corner. The static
+error is small because the delay unit's finishing devices bring each output near its rail within
+half a period, so the running replica starts its edges close to where the still main line starts
+its first edge. The replica's tap 8 comes early at tt and ss_hot and late at ff_cold
+(``static_error_signed_ps``).
 
-The bench does not print the miss of the first guess of the calibration. On the previous revision
+At ff_cold the table puts the lock one code below the search, so ``code_rep`` rests one code below
+``lock_code`` before the step, within the one code that ``settling_code_rep`` allows. At tt and
+ff_cold every tap 8 decision of the settling run agrees with the table. At ss_hot, where the table
+comes nearest the period at the decision codes, three decisions differ from it and the settling run
+settles before the machine, within the specification's 20 %. Those three decisions have not been
+examined further. At every corner both step responses end on the lock code of the table at the
+stepped period. The settling run at tt is drawn in ``doc/figures/lock_tt.png``.
+
+The bench does not print the miss of the first guess of the calibration. On an earlier revision
 (commit a775859, before the reference core and the delay unit's base load changed), ``signoff sim
 signoff/rubato.toml loop --corner X`` runs of the same decks with the record of 1,024 cycles gave a
 miss of 5.6 to 5.7 ps at tt, 6.1 to 6.2 ps at ss_hot and 5.2 to 5.3 ps at ff_cold. Those runs
@@ -446,7 +456,7 @@ Predicted search and KLU at tt
 These runs were made before the table came from the model bench, while the settling run still
 fitted a straight line through the search's first-edge runs. From ``signoff sim
 signoff/rubato.toml loop --corner tt`` (schematic, 500 MHz), on the shared machine at a load
-average of 6 to 8 on its eight cores. The circuits are those of the previous revision (commit
+average of 6 to 8 on its eight cores. The circuits are those of an earlier revision (commit
 a775859, before the reference core and the delay unit's base load changed), as in the clean-clone
 CI run below. Only the lock search and the solver differ. An earlier run of the same decks at a load
 average of 7 to 11 gave the same figures and the same settling waveforms.
@@ -566,7 +576,7 @@ Clean-clone CI run of the previous bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 From the loop bench of the clean-clone CI run (``.ci/run``, ``signoff run``) made before the
-predicted search, on the circuits of the previous revision (commit a775859, before the reference
+predicted search, on the circuits of an earlier revision (commit a775859, before the reference
 core and the delay unit's base load changed), schematic, at 500 MHz, with the 32-cycle transistor
 run, five benches at a time on eight cores. Those circuits had the delay unit's half base in one
 cell, and the bias generator with its settling boost and filter resistors on res_high_po.
@@ -624,8 +634,7 @@ On the revision with the series base cells the settling run at tt moved ``code_r
 after the step and settled in 561 cycles, against the machine's 820, so model_match was missed at
 tt (table below). On the circuits of commit a775859 it went on to 56, the fitted lock code at the
 stepped frequency, as the machine did, and the two settled within 0.5 % of each other at every
-corner. The static error of that run is the second attempt's (the third attempt is in the failure
-notes and not in the cell).
+corner. That run's static error is that of a delay unit without the finishing devices.
 
 Revision with the series base cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -833,12 +842,11 @@ simulations.
 
 The settling run locks 628.7 ns after reset release with ``code_rep`` on 28, and the step comes
 21 reference cycles later. Three tracking rounds later the results agree on 24, and ``code_rep``
-moves there 266 stepped cycles after the step (``doc/figures/lock_tt.png``). The model, on the
-same first-edge table and with its step at the same distance from its own lock, settles in 266
-cycles too. Its figure is exact to the cycle because the model and the logic run the same
-schedule of rounds and decisions. ``code_rep`` ends on 24 where the fitted line puts the lock at
-25. The behavioural line matches its fit only within 0.3 % (the closure page), about half a code
-here.
+moves there 266 stepped cycles after the step. The model, on the same first-edge table and with its
+step at the same distance from its own lock, settles in 266 cycles too. Its figure is exact to the
+cycle because the model and the logic run the same schedule of rounds and decisions. ``code_rep``
+ends on 24 where the fitted line puts the lock at 25. The behavioural line matches its fit only
+within 0.3 % (the closure page), about half a code here.
 
 The static error settles as the bias does. The errors of the 48-cycle run go from -5.87 ps at
 cycle 5 to -2.52 ps at cycle 20 and -1.52 ps at cycle 48. Over cycles 5 to 20, the window of the

@@ -66,7 +66,10 @@ own beside the main line, so the lanes deck says nothing about the main line aga
 
 Each bench compares ``vbn`` at the operating point of its deck with ``vbn`` at the last operating
 point of the lock search and fails when they differ by 1 mV or more. They agree within 1 uV when the
-draws match, and two samples differ by tens of mV.
+draws match. In the clean-clone CI run of this revision ``vbn`` of the samples of one band spread
+over 20.8 mV (7 samples in band 0) and 18.9 mV (12 samples in band 1), but 6 of the 88 pairs of
+samples in one band lie within 1 mV of each other, so the check catches most draws that do not
+match, not every one.
 
 taps
 ----
@@ -169,49 +172,49 @@ Results: taps
 
 The figures below come from the clean-clone CI run of this revision (schematic, 500 MHz, seven bench
 runs at a time). Every sample bracketed one period (``period_in_reach = 1``), in band 0, 1 or 2,
-with the main line's first edge 2000.7 to 2010.7 ps at the lock code. Error is
+with the main line's first edge 2000.5 to 2008.5 ps at the lock code. Error is
 ``spacing_error_ps``, last tap is ``replica_last_tap_error_ps``, and the wall time is that of the
-lock search and of the replica run. Every sample peaked at 1,463 or 1,464 MB.
+lock search and of the replica run. Every sample peaked at 1,520 or 1,521 MB.
 
 ======  ====  ====  ========  ========  =========  ========  =========
 sample  band  code  error     tap 0-1   last tap   wall (s)  processor
                     (ps)      (ps)      (ps)                 (s)
 ======  ====  ====  ========  ========  =========  ========  =========
-1       1     66    51.41     301.4     -9.61      62 + 81   78
-2       1     56    54.96     304.9     -54.21     54 + 79   79
-3       1     69    49.18     299.2     -26.91     63 + 87   76
-4       1     60    57.87     307.8     -42.04     52 + 56   70
-5       1     69    51.47     301.5     -35.59     41 + 54   68
-6       1     56    48.98     299.0     -11.78     47 + 53   70
-7       2     65    60.06     310.0     -31.97     43 + 50   71
-8       0     66    47.54     297.5     -41.68     45 + 48   76
-9       1     71    53.11     303.1     -39.89     47 + 45   75
-10      1     65    51.27     301.3     -30.62     39 + 41   68
-11      1     57    58.37     308.4     -54.79     29 + 39   66
-12      1     59    59.62     309.6     -34.30     27 + 41   68
-13      0     78    46.77     296.8     -21.33     31 + 41   71
-14      1     70    48.08     298.1     -24.51     27 + 41   67
-15      1     72    49.78     299.8     -23.02     28 + 39   66
-16      0     74    43.36     293.3     -35.91     32 + 37   69
-17      1     66    51.57     301.5     -43.30     25 + 37   61
-18      1     65    59.55     309.5     -30.78     25 + 37   62
-19      1     59    48.72     298.7     -48.76     25 + 36   61
-20      1     57    64.68     314.6     -12.21     25 + 40   64
+1       1     63    35.30     285.3     -5.19      51 + 84   70
+2       0     73    37.87     287.9     -23.28     46 + 68   73
+3       1     66    40.83     290.8     3.30       57 + 87   71
+4       1     59    35.37     285.4     -7.00      52 + 58   67
+5       1     66    38.58     288.6     -6.34      37 + 50   66
+6       0     76    33.94     283.9     2.81       44 + 48   66
+7       2     61    36.73     286.7     -12.20     33 + 50   61
+8       0     62    36.48     286.5     -12.01     41 + 50   67
+9       1     69    40.71     290.7     0.20       40 + 37   61
+10      1     60    37.66     287.7     -3.22      26 + 39   61
+11      0     76    37.03     287.0     0.79       27 + 37   63
+12      1     57    48.97     298.9     -1.37      23 + 38   60
+13      0     77    36.45     286.4     -0.72      26 + 35   60
+14      1     69    37.77     287.8     -7.95      21 + 37   58
+15      1     69    44.39     294.4     -3.11      21 + 35   55
+16      0     70    40.01     290.0     -18.39     25 + 37   61
+17      1     62    47.24     297.2     6.21       22 + 35   56
+18      1     62    39.90     289.9     0.00       22 + 38   59
+19      1     60    34.19     284.2     2.63       21 + 36   57
+20      0     74    38.47     288.5     -3.78      25 + 40   64
 ======  ====  ====  ========  ========  =========  ========  =========
 
-Row tap_spacing is missed in every sample, at 43.36 to 64.68 ps against 12 ps. The worst pair is tap
-0 to tap 1 in all 20 samples, at 293.3 to 314.6 ps. Tap 0 comes from the input stage, whose sharp
+Row tap_spacing is missed in every sample, at 33.94 to 48.97 ps against 12 ps. The worst pair is tap
+0 to tap 1 in all 20 samples, at 283.9 to 298.9 ps. Tap 0 comes from the input stage, whose sharp
 edge makes its tap buffer faster than a buffer on a starved unit's edge. The loop trims tap 0 to tap
 8 to one period, so the eight units are trimmed short by that difference and phase 0 sits apart
 (failure notes).
 
 The pairs after it also spread more than the budget allows. Over the 20 samples each of pairs 1 to 7
-has a standard deviation of 5.3 to 7.4 ps (7.1 ps pooled over the seven pairs), against about 3 ps
-from the mismatch budget's unit σ of 2 ps and tap buffer σ of 1.5 ps. Within each sample, the worst
-of pairs 1 to 7 lies 5.4 to 17.6 ps from the mean of those seven pairs, and more than 12 ps in 10 of
-the 20 samples, so the row would still be missed in some samples with tap 0 in step. Tap 7 to tap 8
-(229.5 to 252.3 ps) lies within the spread of the other pairs, so the dummy unit after unit 8 gives
-unit 8 its load.
+has a standard deviation of 4.8 to 6.0 ps (5.4 ps over the 140 spacings of the seven pairs taken
+together), against about 3 ps from the mismatch budget's unit σ of 2 ps and tap buffer σ of 1.5 ps.
+Within each sample, the worst of pairs 1 to 7 lies 3.8 to 17.5 ps from the mean of those seven
+pairs, and more than 12 ps in 2 of the 20 samples (samples 6 and 13), so the row would still be
+missed in some samples with tap 0 in step. Tap 7 to tap 8 (232.3 to 251.3 ps) lies within the spread
+of the other pairs, so the dummy unit after unit 8 gives unit 8 its load.
 
 On the previous revision (commit a775859, before the reference core and the delay unit's base load
 changed), the spread was found to arise after the units' outputs. The replica deck of that revision
@@ -240,68 +243,70 @@ buffer delay.
      - 6-7
      - 7-8
    * - mean
-     - 302.8
-     - 231.0
-     - 240.4
-     - 239.5
-     - 235.9
-     - 239.0
-     - 238.0
-     - 240.8
+     - 288.9
+     - 245.9
+     - 242.3
+     - 241.2
+     - 244.9
+     - 244.2
+     - 245.3
+     - 243.0
    * - standard deviation
-     - 5.5
-     - 6.6
+     - 4.0
+     - 5.7
+     - 4.9
      - 5.3
-     - 6.4
-     - 7.2
-     - 7.1
-     - 5.6
-     - 7.4
+     - 4.8
+     - 6.0
+     - 4.9
+     - 5.0
 
-The replica's last-tap error with the code found on the sample's own main line has a mean of -32.66
-ps and a standard deviation of 13.15 ps over the 20 samples (-54.79 to -9.61 ps). The mean is of the
-size of a running line's lead over the first edge of a line that stood still (about 30 ps, delay
-unit failure notes). The spread is the mismatch of the replica against the main line, with the
-code's quantisation. Measured against the main line's first edge at the same code in place of the
-period, the replica's tap 0 to tap 8 has a mean of -38.40 ps and a standard deviation of 12.43 ps.
+The replica's last-tap error with the code found on the sample's own main line has a mean of -4.43
+ps and a standard deviation of 7.47 ps over the 20 samples (-23.28 to 6.21 ps). The mean is small
+because the delay unit's finishing devices make a running line start its edges close to where a
+line that stood still does. The spread is the mismatch of the replica against the main line, with
+the code's quantisation. Measured against the main line's first edge at the same code in place of
+the period, the replica's tap 0 to tap 8 has a mean of -8.82 ps and a standard deviation of 6.51 ps.
+This is close to the running replica's lead over the first edge in the model bench's table of the
+same run at tt and 25 C (8.89 to 10.48 ps at band 1, codes 61 to 67).
 
 Results: lanes
 --------------
 
 The figures below come from the clean-clone CI run of this revision (schematic, 500 MHz, seven bench
 runs at a time). Each sample found the same band and lock code as in the taps run, and every sample
-peaked at 2,103 or 2,104 MB.
+peaked at 2,217 or 2,218 MB.
 
 ======  ====  ====  ========  =====================================  =========  =========
 sample  band  code  skew      first timed tap-8 edge, lanes 0 to 3   wall (s)   processor
                     (ps)      (ps after the start)                              (s)
 ======  ====  ====  ========  =====================================  =========  =========
-1       1     66    23.05     4505.2, 4500.4, 4523.4, 4519.2         28 + 58    85
-2       1     56    8.87      4500.8, 4496.0, 4494.9, 4503.8         32 + 58    89
-3       1     69    20.92     4506.2, 4523.3, 4512.1, 4502.4         26 + 57    82
-4       1     60    13.54     4507.3, 4503.8, 4507.2, 4517.3         25 + 57    82
-5       1     69    22.34     4511.6, 4515.7, 4493.4, 4511.5         26 + 56    82
-6       1     56    13.10     4504.9, 4515.2, 4502.1, 4513.4         27 + 57    82
-7       2     65    3.93      4503.2, 4503.1, 4505.5, 4507.0         26 + 56    81
-8       0     66    17.55     4512.5, 4510.3, 4507.0, 4495.0         31 + 58    89
-9       1     71    18.15     4516.2, 4513.6, 4503.4, 4498.0         29 + 57    85
-10      1     65    22.80     4512.3, 4505.4, 4528.2, 4519.3         24 + 56    79
-11      1     57    4.90      4501.2, 4502.4, 4498.9, 4497.5         25 + 57    82
-12      1     59    12.59     4502.4, 4499.8, 4510.0, 4497.4         25 + 56    80
-13      0     78    13.22     4514.8, 4513.1, 4520.7, 4507.4         28 + 55    82
-14      1     70    6.41      4507.2, 4510.1, 4503.6, 4507.7         24 + 55    79
-15      1     72    7.16      4521.5, 4514.3, 4516.7, 4521.1         25 + 56    80
-16      0     74    8.08      4512.0, 4515.5, 4509.2, 4507.4         29 + 57    85
-17      1     66    9.49      4503.0, 4509.0, 4499.5, 4505.1         25 + 61    81
-18      1     65    7.76      4506.0, 4511.0, 4512.5, 4504.7         24 + 89    82
-19      1     59    14.24     4508.5, 4494.3, 4494.7, 4496.3         25 + 92    82
-20      1     57    14.55     4496.4, 4510.9, 4509.8, 4505.4         25 + 123   85
+1       1     63    11.95     4535.5, 4541.1, 4533.3, 4545.3         25 + 62    86
+2       0     73    23.84     4536.8, 4524.2, 4512.9, 4519.3         31 + 64    94
+3       1     66    8.65      4544.7, 4547.4, 4553.4, 4545.3         26 + 63    88
+4       1     59    13.32     4547.3, 4550.5, 4537.1, 4539.2         26 + 61    87
+5       1     66    13.00     4538.8, 4542.2, 4535.2, 4529.2         27 + 63    90
+6       0     76    6.09      4545.7, 4545.1, 4551.2, 4545.5         31 + 64    95
+7       2     61    11.21     4536.1, 4537.4, 4532.5, 4526.2         27 + 63    89
+8       0     62    1.15      4541.7, 4540.5, 4541.3, 4541.6         32 + 62    94
+9       1     69    12.26     4539.4, 4548.8, 4540.1, 4551.6         27 + 63    90
+10      1     60    11.39     4535.7, 4547.1, 4537.7, 4541.1         27 + 64    90
+11      0     76    12.94     4544.9, 4552.5, 4539.6, 4547.6         32 + 62    93
+12      1     57    14.96     4539.2, 4550.9, 4547.7, 4536.0         27 + 62    88
+13      0     77    9.87      4542.4, 4540.5, 4532.5, 4540.6         31 + 61    91
+14      1     69    4.62      4542.9, 4538.3, 4541.4, 4539.5         27 + 61    88
+15      1     69    11.29     4544.0, 4539.0, 4534.1, 4545.3         26 + 62    88
+16      0     70    8.09      4535.5, 4527.4, 4533.5, 4527.5         31 + 62    91
+17      1     62    11.70     4551.9, 4550.6, 4540.7, 4540.2         26 + 70    88
+18      1     62    4.56      4536.8, 4533.2, 4532.2, 4534.7         26 + 89    87
+19      1     60    19.44     4543.0, 4546.9, 4530.1, 4549.6         26 + 124   89
+20      0     74    9.88      4541.1, 4538.8, 4540.3, 4531.2         39 + 138   97
 ======  ====  ====  ========  =====================================  =========  =========
 
-Row lane_skew is met in every sample, at 3.93 to 23.05 ps against 30 ps. The four lanes' tap-8 edges
-spread about their sample's mean with a pooled standard deviation of 6.5 ps, a little above the
-budget's line σ of 6 ps. Lane 0 carries the main line's draws (see above), so these figures compare
-the main line's mismatch with that of three other lines.
+Row lane_skew is met in every sample, at 1.15 to 23.84 ps against 30 ps. The four lanes' first timed
+tap-8 edges spread about their sample's mean with a pooled standard deviation of 5.5 ps, a little
+below the budget's line σ of 6 ps. Lane 0 carries the main line's draws (see above), so these
+figures compare the main line's mismatch with that of three other lines.
 
 Run time
 --------
@@ -320,34 +325,34 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
      - taps, previous revision
      - lanes, previous revision
    * - lock search (wall)
-     - 25 to 63 s
-     - 24 to 32 s
+     - 21 to 57 s
+     - 25 to 39 s
      - 131 to 213 s
      - 119 to 193 s
    * - replica or lanes deck (wall)
-     - 36 to 87 s
-     - 55 to 123 s
+     - 35 to 87 s
+     - 61 to 138 s
      - 54 to 86 s
      - 73 to 114 s
    * - processor time
-     - 61 to 79 s
-     - 79 to 89 s
+     - 55 to 73 s
+     - 86 to 97 s
      - 181 to 254 s
      - 205 to 269 s
    * - peak memory
-     - 1,463 to 1,464 MB
-     - 2,103 to 2,104 MB
+     - 1,520 to 1,521 MB
+     - 2,217 to 2,218 MB
      - 1,463 MB
      - 2,103 MB
    * - kit instances in the replica or lanes deck
-     - about 2,300
-     - about 3,600
+     - about 2,400
+     - about 3,700
      - about 2,400
      - about 3,700
 
 The columns for this revision come from its clean-clone CI run, with the predicted search and seven
-bench runs at a time. Its 20 taps samples took 1,386 s of processor time and its 20 lanes samples
-1,654 s, about 6 minutes of the machine's eight cores if nothing else ran.
+bench runs at a time. Its 20 taps samples took 1,256 s of processor time and its 20 lanes samples
+1,803 s, about 6.5 minutes of the machine's eight cores if nothing else ran.
 
 The columns for the previous revision come from runs of
 ``signoff sim signoff/rubato.toml taps --corner tt --samples 20 -j 2``, and the same for ``lanes``,
@@ -358,11 +363,12 @@ a sample. These runs have not been repeated on this revision.
 
 On an earlier revision, whose lock search made nine ngspice runs and whose decks ran without KLU for
 six periods, a sample took about 16 minutes (taps) and 25 minutes with 4 GB (lanes). In CI, where
-``signoff run`` takes seven bench runs at a time, seven lanes samples side by side need about 15 GB.
+``signoff run`` takes seven bench runs at a time, seven lanes samples side by side need about
+15.5 GB.
 
 Runs of 200 samples
 -------------------
 
 ``make mismatch-200`` runs both benches on 200 samples at tt, beyond the specification's 20, with
 two samples side by side (``MISMATCH_JOBS``). It has not been run. At the sample times of the
-clean-clone CI run of this revision it takes about 8 hours of processor time.
+clean-clone CI run of this revision it takes about 8.5 hours of processor time.

@@ -293,7 +293,8 @@ Results
 -------
 
 The figures below come from the model on first-edge tables from the schematic,
-in the model bench of the clean-clone CI run of this revision (``.ci/run``),
+with the ramp error from the running replica's table, in the model bench of the
+clean-clone CI run of this revision (``.ci/run``),
 with the machine's replica rule of the logic page (one code of hold, averaging
 step 1/8). Other bench runs shared the machine.
 
@@ -306,25 +307,25 @@ step 1/8). Other bench runs shared the machine.
      - ss_hot
      - ff_cold
    * - worst fit error against the four check codes, any tap and temperature
-     - 1.32 ps (band 3 code 106, 125 C)
-     - 1.91 ps (band 3 code 106, 125 C)
-     - 0.99 ps (band 3 code 106, 125 C)
+     - 0.79 ps (band 3 code 106, 25 C)
+     - 1.37 ps (band 3 code 106, 125 C)
+     - 0.54 ps (band 3 code 106, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
-     - 1224.1, 1260.6, 1302.5 ps
-     - 1460.7, 1490.3, 1505.3 ps
-     - 1108.2, 1150.8, 1233.3 ps
+     - 1311.3, 1331.4, 1339.8 ps
+     - 1590.1, 1598.5, 1578.4 ps
+     - 1136.2, 1163.6, 1226.1 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
-     - 3187.6, 3235.1, 3301.4 ps
-     - 3923.7, 3940.3, 3895.1 ps
-     - 2797.2, 2877.9, 2992.0 ps
+     - 3195.0, 3172.2, 3063.6 ps
+     - 3973.0, 3919.1, 3726.2 ps
+     - 2698.9, 2685.2, 2611.9 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
-     - +4.0 %
-     - +0.2 %
-     - +7.8 %
+     - -1.8 %
+     - -4.4 %
+     - +1.5 %
    * - largest step of tap 8 between adjacent codes, band 0 and band 3, at 25 C
-     - 10.95 and 15.30 ps
-     - 15.59 and 21.54 ps
-     - 7.89 and 11.33 ps
+     - 10.09 and 14.17 ps
+     - 14.62 and 20.28 ps
+     - 7.06 and 10.07 ps
 
 .. list-table:: Scenarios
    :header-rows: 1
@@ -337,14 +338,14 @@ step 1/8). Other bench runs shared the machine.
      - ff_cold
    * - ``replica_changes``
      - 0
-     - 0 (band 1, codes 64 to 66, eight runs)
-     - 0 (band 0, codes 48 to 50, eight runs)
-     - 0 (band 2, codes 71 to 74, eight runs)
+     - 0 (band 1, codes 61 to 63, eight runs)
+     - 0 (band 0, codes 46 to 48, eight runs)
+     - 0 (band 2, codes 76 to 78, eight runs)
    * - ``replica_hold_margin_codes``
      -
-     - 0.582
      - 0.504
-     - 0.504
+     - 0.543
+     - 0.469
    * - ``ramp_lol_flags``
      - 0
      - 0
@@ -352,14 +353,24 @@ step 1/8). Other bench runs shared the machine.
      - 0
    * - ``ramp_error_ps``
      - 25 ps
-     - 13.49 (locked at -40 C, offset -3 ps, band 1 code 69)
-     - 15.93 (locked at 125 C, offset -3 ps, band 0 code 49)
-     - 15.37 (locked at -40 C, offset -3 ps, band 2 code 73)
+     - 24.51 (offset +3 ps, band 1, locked at -40 C on code 62 and at 125 C on code 67)
+     - 24.86 (locked at 125 C, offset +3 ps, band 0 code 46)
+     - 15.86 (offset +3 ps, band 2 code 76, locked at either end)
    * - ``ramp_error_margin_ps``
      -
-     - 11.51
-     - 9.07
-     - 9.63
+     - 0.49
+     - 0.14
+     - 9.14
+   * - ``ramp_error_first_edge_table_ps``
+     -
+     - 12.45
+     - 15.83
+     - 10.85
+   * - running replica less the first edge, tap 8, widest at the codes the ramps visit
+     -
+     - -13.73 ps (7 codes)
+     - -11.91 ps (8 codes)
+     - -9.60 ps (3 codes)
    * - ``range_errors``
      - 0
      - 0 of 202
@@ -367,16 +378,22 @@ step 1/8). Other bench runs shared the machine.
      - 0 of 202
    * - ``lock_cycles`` (stretch)
      - 600
-     - 3805 (600 MHz, band search free)
-     - 3612 (500 MHz, band search free)
-     - 3612 (500 MHz, band search free)
+     - 3260 (400 MHz band search free, and 500 MHz)
+     - 3612 (400 and 500 MHz, band search free)
+     - 3837 (600 MHz, band search free)
 
-The line gets slower as it warms, by 0.2 to 7.8 % of band 1 code 64 from -40 to
-125 C. In the replica-still runs the average stayed at least 0.50 codes inside
-the replica's move levels. The ramp error is largest with the detector offset
-at -3 ps at every corner, and lies 9.1 to 11.5 ps under its limit. Every lock
-count is over 600 reference cycles chiefly because the enable wait of 221 logic
-cycles is 1768 reference cycles on its own.
+From -40 to 125 C band 1 code 64 gets 1.8 and 4.4 % faster at tt and ss_hot
+and 1.5 % slower at ff_cold. In the replica-still runs the average stayed at
+least 0.47 codes inside the replica's move levels. The ramp error is largest
+with the detector offset at +3 ps at every corner. It meets its limit with
+0.49 ps to spare at tt and 0.14 ps at ss_hot, because the running replica is
+9.6 to 13.7 ps faster than the main line's first edge in the bench's decks,
+which adds to the 10.9 to 15.8 ps that the same paths give on the first-edge
+table. At the loop bench's lock code at tt (band 1 code 62, 25 C) the running
+replica of the model bench's deck is 4.53 ps short of one period, against the
+loop bench's static error of 3.21 ps (loop page). Every lock count is over
+600 reference cycles chiefly because the enable wait of 221 logic cycles is
+1768 reference cycles on its own.
 
 .. list-table:: Time, one deck a temperature, previous revision (19 runs a temperature)
    :header-rows: 1
@@ -423,11 +440,9 @@ waits for a deck of its own bench to end.
 On the previous revision, with 19 runs a temperature, the bench at tt took
 118 s of wall time with 9 decks (``signoff sim signoff/rubato.toml model
 --corner tt``, schematic, with three other ngspice processes on the machine).
-In the clean-clone CI run of this revision the three corners took 6, 4 and 3
-decks (tt, ss_hot, ff_cold) and 329, 358 and 445 s beside other bench runs, and
-gave the figures above. The bank fault's check then ran the bench at the three
-corners one after another, with 9 decks each, in 173, 149 and 121 s (ramp_error
-181.15, 155.10 and 165.08 ps against 25).
+In the clean-clone CI run of this revision the three corners took 7, 5 and 3
+decks (tt, ss_hot, ff_cold) and 502, 563 and 634 s beside other bench runs, of
+which the running replica took 193, 246 and 108 s, and gave the figures above.
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a
@@ -498,24 +513,20 @@ with one cell, the weight of bit 4, on both outputs. Its ``[[fault]]`` entry in
 BLOCK=bank_weights CORNER=tt``), which times the main line's first edge at
 band 1 and 25 C with none and each of bits 4, 5 and 6 set alone, and fails
 unless each of those steps is 1.6 to 2.4 times the one before it. Clean, the
-ratios are 2.02 and 2.03 at tt, 2.03 and 2.05 at ss_hot and 2.01 and 2.02 at
+ratios are 2.02 and 2.03 at tt, 2.03 and 2.04 at ss_hot and 2.02 and 2.03 at
 ff_cold (``python3 bench/blocks/bank_weights.py build/models/X.spice``,
-schematic, this revision's unit before the finishing devices); with the patch
-at tt bit 5 weighs 1.00 of bit 4, and the bench prints "bank bit 5 weighs".
-
-The entry named row ramp_error before. The model's fit measures the levels of
-bits 4 to 6 outright, so its tables carry such a fault, and a loop that tracks
-across the wrong step left the replica 155 to 181 ps from one period. Since the
-ramp error is read from the running replica's table, the clean copy misses
-ramp_error at every corner too, so that row can no longer show the fault.
+schematic). The fault's check in the clean-clone CI run of this revision ran it
+on the patched copy at tt, where bit 5 weighs 1.00 of bit 4 and the bench
+prints "bank bit 5 weighs". The ramp error cannot show this fault, because it
+is read at the codes that the ramps visit and its margin is thin.
 
 Limits of the tables and scenarios
 ----------------------------------
 
-The replica's error in the ramp is taken from the main line's first-edge table,
-so the offset of a running replica against the main line's first edge is not
-in it. Neither is the bias generator's load from the running replica and the
-reference paths, which the first-edge deck leaves out. Each band other than
+The running replica's table holds the four periods after a still line, not the
+slow part of the running line's load on the bias. The first-edge deck leaves
+out the running replica and the reference paths beside the main line on the
+bias. Each band other than
 band 1 takes band 1's shape of the bank and its own bend at code 64. The detector offset and the line noise are
 bounds, not measurements (see the environment above). The ramp runs on the band the machine
 chooses at lock, and neither each candidate band forced in turn nor a table
@@ -535,8 +546,8 @@ table. ``fit_band`` takes the delay as X + βX\ :sup:`1.5` of the bank load X,
 with each bit's weight c\ :sub:`i` from its own step,
 s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`1.5`, and β from the whole
 bank's step. In the clean-clone CI run of this revision its table put the lock
-code where the search's own runs did at every corner (codes 65, 49 and 72 at
-tt, ss_hot and ff_cold). Away from the lock code it misses codes with several
+code where the search's own runs did at tt and ss_hot (codes 62 and 47) and one
+code lower at ff_cold (77 against 78). Away from the lock code it misses codes with several
 upper bits set, as the single-bit curve does (model failure notes). Its
 behavioural delay unit is linear in the code, so the unit's delay at code 0
 and its slope are taken from the chord of the same table between eight codes

@@ -2,8 +2,8 @@ import pytest
 
 from bank_weights import BAND, weight_failures
 
-# steps of bits 4, 5 and 6 at tt from the bank weights bench (schematic): 146.33, 295.85, 601.50 ps
-CLEAN = {(BAND, 0): 1396.86, (BAND, 16): 1543.19, (BAND, 32): 1692.71, (BAND, 64): 1998.36}
+# steps of bits 4, 5 and 6 at tt from the bank weights bench (schematic): 136.27, 275.89, 560.58 ps
+CLEAN = {(BAND, 0): 1459.05, (BAND, 16): 1595.32, (BAND, 32): 1734.94, (BAND, 64): 2019.63}
 
 
 def test_binary_upper_bits_pass():

@@ -229,7 +229,7 @@ def test_device_kinds_by_gate():
     import jitter
     kinds = jitter.device_kinds(CASES / "unit_for_kinds.spice")
     assert kinds == {"xtop": "starving_p", "xup": "switch", "xdown": "switch", "xbottom": "starving_n",
-                     "xbank": "bank"}
+                     "xfinish": "finishing", "xbank": "bank"}
 
 
 def test_device_kinds_needs_the_cell(tmp_path):

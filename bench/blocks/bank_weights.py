@@ -10,7 +10,7 @@ BAND = 1
 TEMPERATURE = 25.0
 UPPER_BITS = (4, 5, 6)
 # bits 4 to 6 switch 1, 2 and 4 cells, each with its own switch, so each step doubles the one
-# before it (2.01 to 2.05 at tt, ss_hot and ff_cold, schematic)
+# before it (2.02 to 2.04 at tt, ss_hot and ff_cold, schematic)
 RATIO_LOW, RATIO_HIGH = 1.6, 2.4
 
 

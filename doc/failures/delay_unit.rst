@@ -252,18 +252,66 @@ The cross-coupled devices fight the start of every edge and slow the line as muc
 the rail. The released cells of bit 6, whose pfet equaliser passes only a high level, carry about
 1 ps of what is left.
 
-Fix: tried, partly mended, and not yet in the cell. With a finishing pfet (10/0.15 um) from vdd to its upper node and a
-finishing nfet (5/0.15 um) from its lower node to ground in each half, both gated by the other
-output, the devices conduct once the other output has switched, which is about when the timed crossing is made, and
-they sit behind the switches, so they do not fight the next edge. At tt, band 1, code 61 the
-difference is 6.6 ps (first edge 2026.1 ps from tap 0 to tap 8), against the plan's 2 ps. Larger
-finishing devices gain little (5.6 ps at twice the size) and add gate load. At the new lock code
-the edge train deck gives 6.0 ps at tt (band 1, code 58), 10.0 ps at ss_hot (band 0, code 69) and
-4.1 ps at ff_cold (band 0, code 79), tap 0 to tap 8 (``python3 bench/blocks/edge_train.py
+Fix: partly, on the unit of that time, and the cell did not take the devices then. With a
+finishing pfet (10/0.15 um) from vdd to its upper node and a finishing nfet (5/0.15 um) from its
+lower node to ground in each half, both gated by the other output, the devices conduct once the
+other output has switched, which is about when the timed crossing is made, and they sit behind
+the switches, so they do not fight the next edge. At tt, band 1, code 61 the difference was
+6.6 ps (first edge 2026.1 ps from tap 0 to tap 8), against the plan's 2 ps. Larger finishing
+devices gained little (5.6 ps at twice the size) and added gate load. At the lock code of that
+time the edge train deck gave 6.0 ps at tt (band 1, code 58), 10.0 ps at ss_hot (band 0, code 69)
+and 4.1 ps at ff_cold (band 0, code 79), tap 0 to tap 8 (``python3 bench/blocks/edge_train.py
 build/models/tt.spice --band 1 --code 58 --stop-ns 15``, the header copied by ``signoff sim
-bench/blocks/blocks.toml models --corner tt``). The gate load lowers the span by about 0.07
-at tt (line bench, tt, schematic, the unit with the finishing devices: 1.632 to 1.687).
-The cell does not carry the finishing devices. With them band_cover fell from 8 to 6 spare codes
-at tt on the unit of that time, and the line was not run at ss_hot and ff_cold, where ff_cold had
-only 5 spare codes then. They have not been tried on the unit without base load, whose line and
-loop benches must then run at every corner.
+bench/blocks/blocks.toml models --corner tt``). The gate load lowered the span by about 0.07 at
+tt (line bench, tt, schematic: 1.632 to 1.687), and band_cover fell from 8 to 6 spare codes at tt
+on the unit of that time, which had its base load. The unit without base load takes them (next
+note).
+
+Running replica faster than the first edge without the base load
+----------------------------------------------------------------
+
+Seen: with the running replica's table in the model bench (bench ``model``, ``signoff sim`` at each
+corner, schematic, the unit without base load and without finishing devices), ramp_error was
+60.83, 55.97 and 81.61 ps at tt, ss_hot and ff_cold against 25 ps, and the running replica was
+24 to 97 ps faster than the main line's first edge at the codes the ramps visit, most at 125 C
+(55 to 71 ps at tt). On the edge train deck the first edge less the running rise was 32.2 ps at tt
+(band 1, code 59), 78.4 ps at ss_hot (band 0, code 69) and 9.0 ps at ff_cold (band 0, code 79).
+
+Cause: as in the note above, the running outputs have not reached their rails half a period after
+each edge, and without the base load the unit is faster and its tails longer against the period.
+At 125 C a released divider middle node also starts the first edge where leakage left it, about
+1.79 V with the output low at tt, so its next rise forward-biases the matching pfet's drain, while a
+running line leaves it near 1.4 V.
+
+Tries, first edge less the running rise on the edge train deck (``bench/blocks/edge_train.py``,
+schematic, new devices without junction areas), tt band 1 code 59 or 61, ss_hot band 0 code 69
+or 43:
+
+=========================================================================  =========  ===========
+try                                                                        tt (ps)    ss_hot (ps)
+=========================================================================  =========  ===========
+finishing pfet 10 um and nfet 5 um (fix)                                   6.2 (59)   22.4 (69)
+the fix with ideal vbn and vbp at their operating point (exploratory)      4.1 (59)   20.4 (69)
+finishing pfet 20 um and nfet 10 um                                        6.2 (59)   17.8 (69)
+the fix with an ideal 20 Mohm from each divider middle node to its output             19.0 (69)
+no finishing devices, the same 20 Mohm                                                74.1 (69)
+the fix                                                                    6.6 (61)   8.5 (43)
+the fix with switches of 20 and 10 um                                      9.0 (61)   9.4 (43)
+the fix with equalisers of 1 um                                            8.1 (61)   8.6 (43)
+the fix with equalisers of 2 um                                            10.5 (61)  11.5 (43)
+=========================================================================  =========  ===========
+
+The 20 Mohm resistors are exploratory, and no such resistor is drawn. The finishing devices take
+most of the difference. Larger finishing devices, wider switches and wider equalisers add load and
+gain little or lose. Anchoring the divider middle nodes gains about
+3 ps at ss_hot. The bias carries about 2 ps. An idle main line on the same bias as the running
+replica (running deck of the model bench, tt, 25 C, band 1 code 60) moved the replica by 0.4 ps.
+
+Fix: the unit carries the finishing devices of 10 and 5 um in each half, with their junction
+areas. In the clean-clone CI run of f789b61 the running replica was 9.6 to 13.7 ps faster than the
+main line's first edge at the codes the ramps visit, ramp_error was 24.51, 24.86 and 15.86 ps at
+tt, ss_hot and ff_cold, and the static error 3.21, 3.21 and 2.13 ps. The span at tt fell to 1.756
+to 1.820, band_cover was 9, 10 and 16 codes, and the jitter bench of that run read 4.392 ps at
+ss_hot through a double count in its noise deck (jitter failure notes); with the deck mended it
+reads 0.703 ps. The ramp error meets its limit by 0.49 and 0.14 ps at tt and ss_hot, so the
+offset that is left (about 9 ps at the lock codes) is not yet mended.

@@ -85,3 +85,23 @@ at the peaks of the rising outputs of units 1 and 5 against -0.77 and -0.84 ps/f
 
 Fix: a unit takes a kicked unit of its own parity (units 2 and 6 take unit 4, units 3 and 7 take
 unit 5). The check then read unit 3 at 0.962 times unit 5.
+
+The other half counted twice through the finishing devices
+----------------------------------------------------------
+
+Seen: with the finishing devices in the unit, bench ``jitter`` in the clean-clone CI run of
+f789b61 gave 4.392 ps at ss_hot against 0.723 ps before, own 4.354 ps, with every kicked unit
+near 1.6 ps. In the pinned ``.noise`` deck of ``outp`` the starving nfet of the ``outn`` half gave
+3.65e-21 A2/Hz at one instant, a hundred times any device of the ``outp`` half, which before gave
+nothing into ``outp``.
+
+Cause: both outputs were pinned through 1e9 H, open at every analysed frequency. The finishing
+devices of the ``outp`` half take ``outn`` at their gates, so the ``outn`` half's noise reached
+``outp`` through them, with the static impedance of a floating ``outn``. Its effect on the edge
+is already in the ``outn`` tables, which the kicks measure in the running line.
+
+Fix: the deck of each output holds the other output with its source directly. On the unit before
+the finishing devices the bench gives 0.723 ps either way, with every share the same (``signoff
+sim signoff/rubato.toml jitter --corner ss_hot``, schematic). With the finishing devices it gives
+0.703 ps. The finishing devices are now a class of their own among the shares.
+

@@ -236,14 +236,15 @@ ngspice's transient operating point ends with the bias generator's ``set_p`` at 
 ``vbp`` at -3.53 V. The filter then holds ``vbp`` far too low for the whole first run, so the line
 is fast. The later runs start from the solution before and have ``vbp`` at 0.5505 V.
 
-Fix: partly, and not yet in the cell. The finishing devices cut the error from -20.21 to -6.31 ps
+Fix: partly at that time. The finishing devices cut the error from -20.21 to -6.31 ps
 at tt. A copy of the search deck with each series base pair replaced by one cell of 1.4 by 1.4 um
 to ground (exploratory) solved its operating point by Newton with ``vbp`` at 0.5505 V and read
 bands 3 and 2 late at code 54; the unit of that revision took such a single base cell (delay unit
-failure notes), and the present unit has no base load. The finishing devices lower the span by
-about 0.07 and cost two spare codes of band_cover at tt, and neither the line nor the loop bench
-has run with them at ss_hot and ff_cold, so the cell does not carry them and its static error is
-that of the unit without them (pending list).
+failure notes). The unit without base load then took the static error back to -27.34, -41.74 and
+-31.82 ps without finishing devices. With the finishing devices in that unit (delay unit failure
+notes, running replica without the base load) the clean-clone CI run of f789b61 gave -3.21, -3.21
+and +2.13 ps at tt, ss_hot and ff_cold, at the lock codes that the search predicts (band 1 code 62,
+band 0 code 47, band 2 code 78), within the specification's 15 ps.
 
 The model's settling against the loop's
 ---------------------------------------

@@ -293,5 +293,26 @@ Fix: band 1 measures the eight levels of bits 4 to 6 outright and the whole step
 on level 3 (code 63), and each other band warps band 1's share by its own code 64 (model page).
 A first form that took the lower bits' step from the upper bits' own steps refused the table of
 the bank fault at ss_hot (10.30 ps at band 3 code 106), so the step is measured. In the
-clean-clone CI run of this revision the fit meets every check within 1.91 ps at every corner and
-temperature, and the bank fault's tables fail ramp_error at every corner.
+clean-clone CI run of ce3f5e1 the fit met every check within 1.91 ps at every corner and
+temperature, and the bank fault's tables failed ramp_error at every corner.
+
+
+The ramp error read from the first-edge table
+---------------------------------------------
+
+Seen: bench ``model`` gave ramp_error 13.49, 15.93 and 15.37 ps at tt, ss_hot and ff_cold, while
+the loop bench gave a static error of 27 to 42 ps, replica against the reference, at constant
+temperature.
+
+Cause: the error in the ramp was replica tap 8 less one period from the main line's first-edge
+table. The replica runs on every reference edge, and a running line is faster than the first edge
+of a line that stood still (delay unit failure notes), so that offset was never in the figure.
+
+Fix: the bench measures the running replica at every band and code that the ramps visit, at the
+three temperatures of the tables, and reads the error there (model page). On the unit without
+finishing devices it gave 60.83, 55.97 and 81.61 ps (``signoff sim`` at each corner, schematic),
+and the same paths on the first-edge table 13.49, 15.93 and 15.37 ps. The row then missed at
+every corner until the finishing devices were added to the unit. The bank fault's entry, which
+named this row, runs the block bench ``bank_weights`` instead, because the clean copy missed the
+row too.
+

@@ -34,61 +34,67 @@ figures come from the loop bench's split run: a first-edge search on the transis
 run on behavioural cells calibrated to the model bench's table at the corner with a 2 % frequency step,
 and 32 reference cycles on transistors started in lock (loop page). The model figures come from the
 phase-domain model on first-edge tables that the model bench measures on the schematic at -40, 25 and
-125 C in the same run.
+125 C in the same run, and the ramp error from a table of the running replica that it measures at
+the codes the ramps visit.
 
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| band_cover | at least 4 codes | 12 | 16 | 11 | line |
-| band_overlap | at least 4 codes | 99 | 101 | 94 | line |
-| duty (stretch), 400 to 600 MHz | at most 3 % | 1.89 | 0.64 | 1.85 | line, replica on a continuous clock |
-| band and lock code | | 1, 65 | 0, 49 | 2, 72 | loop, 5, 6 and 5 first-edge runs |
-| step at the lock code | 10 ps (plan) | 8.81 | 9.56 | 8.13 | line |
+| band_cover | at least 4 codes | 9 | 10 | 16 | line |
+| band_overlap | at least 4 codes | 98 | 101 | 95 | line |
+| duty (stretch), 400 to 600 MHz | at most 3 % | 1.24 | 0.52 | 0.90 | line, replica on a continuous clock |
+| band and lock code | | 1, 62 | 0, 47 | 2, 78 | loop, 5, 6 and 5 first-edge runs |
+| step at the lock code | 10 ps (plan) | 8.89 | 4.85 | 8.32 | line |
 | lock_typical, lock | held (1) | 1 | 1 | 1 | loop |
-| static_phase_error | at most 15 ps | 27.34 (drift 0.017) | 41.74 (drift 0.001) | 31.82 (drift 0.037) | loop, transistor run |
-| power, lane lines excluded | at most 12 mW | 6.93 | (6.56) | (7.34) | loop, transistor run; the limit is at tt |
-| model_match | at most 20 % | 0.1 (1139 cycles) | 0.1 | 0.1 | loop, settling run with the 2 % step |
-| tap_spacing, 20 samples | at most 12 ps | 43.36 to 64.68 | | | taps |
-| lane_skew, 20 samples | at most 30 ps | 3.93 to 23.05 | | | lanes |
-| replica last-tap error, 20 samples | (DR22) | mean -32.66, sd 13.15 | | | taps |
-| jitter | at most 3 ps rms | | 0.723 | | jitter, an estimate from simulated sensitivities and device noise |
+| static_phase_error | at most 15 ps | 3.21 (drift 0.014) | 3.21 (drift 0.007) | 2.13 (drift 0.025) | loop, transistor run |
+| power, lane lines excluded | at most 12 mW | 7.42 | (7.00) | (7.97) | loop, transistor run; the limit is at tt |
+| model_match | at most 20 % | 0.1 (1011 cycles) | 14.6 | 0.1 | loop, settling run with the 2 % step |
+| tap_spacing, 20 samples | at most 12 ps | 33.94 to 48.97 | | | taps |
+| lane_skew, 20 samples | at most 30 ps | 1.15 to 23.84 | | | lanes |
+| replica last-tap error, 20 samples | (DR22) | mean -4.43, sd 7.47 | | | taps |
+| jitter | at most 3 ps rms | | 0.703 | | jitter, an estimate from simulated sensitivities and device noise |
 | replica_still | 0 changes | 0 | 0 | 0 | model |
 | ramp_lol | 0 flags | 0 | 0 | 0 | model |
-| ramp_error | at most 25 ps | missed: 60.83 | missed: 55.97 | missed: 81.61 | model, running replica's table (signoff sim at each corner) |
+| ramp_error | at most 25 ps | 24.51 | 24.86 | 15.86 | model, running replica's table |
 | range | 0 errors | 0 of 202 | 0 of 202 | 0 of 202 | model |
-| lock_time (stretch) | at most 600 cycles | 3805 | 3612 | 3612 | model |
+| lock_time (stretch) | at most 600 cycles | 3260 | 3612 | 3837 | model |
 | first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | logic, logic_reset | 0 | 0, 0 | | | logic, 16 cases (no corner) |
 
 At the four crossings that the supply, temperature and passive ranges allow beyond the three
 corners (slow and cold, fast and hot at low supply, and the passives against the transistors both
-ways) `make crossings` gives band_cover 19, 13, 11 and 13 codes and band_overlap 94 to 101 codes
-(schematic, outside CI, delay unit page).
+ways) `make crossings` gives band_cover 7, 3, 4 and 14 codes and band_overlap 96 to 100 codes
+(schematic, outside CI, delay unit page). The fast and hot crossing with low passives misses the
+specification's four codes by one, because the finishing devices' gate load narrows the span
+(`signoff/pending`).
 
-Three binding rows are missed. The static error settles but is 27 to 42 ps, because the main line's
-first edge is launched into a line that stood still while the replica runs, and a starved output
-still lacks part of its rail half a period after its edge, so the running replica is faster (loop
-and delay unit failure notes). For the same reason the ramp error, read from a table of the running
-replica at the codes the ramps visit, is 56 to 82 ps. The tap spacing misses in every sample, chiefly at tap 0 to tap 1
-(293.3 to 314.6 ps), because tap 0 is taken from the input stage, whose sharp edge makes its tap
-buffer faster, and also because the pairs after it spread by 7 ps between samples (mismatch
-page). Both stand in `signoff/pending` with their causes. The span of the unit (1.78 to 1.95,
-above the plan's 1.75 to 1.78 so that the bands cover the crossings), the band ratios at ss_hot
-and ff_cold and the bias generator's settling (2.21 us after enable at ss_hot against 300 ns) are
-also unmet there. The lock-time stretch row is missed because the enable wait of 221 logic
-cycles, set from that settling, is 1,768 reference cycles on its own.
+One binding row is missed. The tap spacing misses in every sample, chiefly at tap 0 to tap 1
+(283.9 to 298.9 ps against a mean of 243.8 ps for the other pairs), because tap 0 is taken from the
+input stage, whose sharp edge makes its tap buffer faster, and also because the pairs after it
+spread by 5.4 ps between samples (mismatch page). It stands in `signoff/pending` with its cause.
+The band ratios (1.09 to 1.11 against the plan's 1.11 to 1.12), the span of some bands (1.72 to
+1.85 against the plan's 1.75 to 1.78) and the bias generator's settling (2.21 us after enable at
+ss_hot against 300 ns) are also unmet there. The lock-time stretch row is missed
+because the enable wait of 221 logic cycles, set from that settling, is 1,768 reference cycles on
+its own.
+
+Each unit has finishing devices that pull its outputs to their rails once the other output has
+switched, so the replica, running on every reference edge, starts its edges near where the main
+line's first edge starts from a line that stood still. The static error is 2 to 3 ps. The ramp
+error, read from a table of the running replica, meets its limit with 0.49 ps to spare at tt and
+0.14 ps at ss_hot, where the running replica is 9 to 14 ps faster than the main line's first edge
+in the model bench's decks (model page).
 
 The replica moves one code when the average of the search results leaves levels centred half a
 code above its code by one code either way, so it holds still through 4,096 cycles with 2 ps rms
-reference jitter at every corner, with 0.50 to 0.58 codes to spare, and the ramp error, taken from a table of the
-running replica, misses its limit at every corner (model page and `signoff/pending`). The model's line noise and detector offset are set to the
+reference jitter at every corner, with 0.47 to 0.54 codes to spare (model page). The model's line noise and detector offset are set to the
 specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
 
 The code latch and the replica line register are built at block level, and bench `code_change`
 judges them in CI with rows of the project's own (main_replica at most 2 ps, code_change at most
-15 ps, code_settling at most 1 ps). They miss at tt and ss_hot (4.25, 38.47 and 1.83 ps at tt) and
-are met at ff_cold, so the lines carry no code latch yet (see `signoff/pending` and the code latch
-page).
+15 ps, code_settling at most 1 ps). main_replica and code_change are met at tt and ff_cold and
+missed at ss_hot, and code_settling is missed at every corner (2.29, 2.53 and 1.35 ps), so the lines
+carry no code latch yet (see `signoff/pending` and the code latch page).
 
 | figure | what it shows |
 |---|---|

@@ -358,9 +358,12 @@ def measure_tables(env, processes):
     return measure_decks(env, deck_plan(TEMPERATURES, points, processes), points, processes)
 
 
-def measure_running(env, points, processes):
-    """Running delays of the replica line at points, at every temperature of the tables."""
-    decks = min(processes, len(TEMPERATURES) * len(points))
+def measure_running(env, points):
+    """Running delays of the replica line at points, at every temperature of the tables, one deck a
+    temperature."""
+    # the running decks come once the other benches of a sign-off run have grown, so they take
+    # no more than the decks that need no free memory
+    decks = FEWEST_DECKS
     return measure_decks(env, deck_plan(TEMPERATURES, points, decks), points, decks, kind="running")
 
 
@@ -580,7 +583,7 @@ def main():
     if not points:
         raise ValueError("the ramps visit no replica code")
     running_started = time.time()
-    measured_running = measure_running(env, points, processes)
+    measured_running = measure_running(env, points)
     running = running_table(measured_running)
     running.to_csv(env["dir"] / "running_tables.csv")
     for value in ramps:

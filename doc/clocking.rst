@@ -300,20 +300,20 @@ The largest period error is the first period after release. The divider without
 the clock input inverters also divided at 1600 and 2000 MHz at ss_hot (``bench/blocks/div8.py``
 at those two frequencies, schematic); that was not run again.
 
-The ``div8`` decks use KLU. With it, a run at tt on the previous revision (commit
+The ``div8`` decks use KLU. With it, a run at tt on an earlier revision (commit
 a775859, before the reference core and the delay unit's base load changed), with
 ``python3 bench/blocks/div8.py`` on the tt header of ``make block`` (schematic),
 gave the tt column above to the digits shown, in 248 s of wall time (247 s of
 processor time). The ``div8`` bench was not run on this revision.
 
-The count bench was run at tt on the previous revision (commit a775859), with
+The count bench was run at tt on an earlier revision (commit a775859), with
 ``make block BLOCK=div8_count CORNER=tt`` (schematic), on the project and on a
 copy with ``tests/faults/divider_reads_stage_two.patch`` applied. The wall time includes
 the model export of ``make block``. In the clean-clone CI run of this revision the
 fault check of ``divider_reads_stage_two`` ran the same command on the clean project
 and on a copy with that patch applied (schematic). The bench gave the output periods,
 clock edges and results of both rows below, so the fault was caught. The wall and
-processor times in the table come from the run on the previous revision, because the
+processor times in the table come from the run on revision a775859, because the
 output of the CI run holds none.
 
 .. list-table:: div8 count bench (bench/blocks/div8_count.py, tt, 500 MHz)

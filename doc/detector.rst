@@ -50,7 +50,7 @@ Runs
        way at 400 and 600 MHz, every offset of 5 ps or more must read with the right sign
      - no wrong sign at tt, ss_hot and ff_cold, and the decision threshold lies within 0.72 ps
        (ss_hot) and 0.47 ps (ff_cold) of zero. At tt an earlier run gave 0.02 ps, and a run with
-       the cells of the previous revision (commit a775859, before the reference core and the delay
+       the cells of an earlier revision (commit a775859, before the reference core and the delay
        unit's base load changed) gave 0.47 ps with KLU and with the sparse solver alike, which is
        the grid of the fine offsets
    * - ``make dr4`` (bench ``path_offset.py``)
@@ -79,7 +79,7 @@ and DR4 decks hold neither the delay unit nor the bias generator, and neither be
 this revision.
 
 The decks of bench ``detect`` run with KLU. ``signoff sim signoff/rubato.toml detect --corner tt``
-with the cells of the previous revision (commit a775859, before the reference core and the delay
+with the cells of an earlier revision (commit a775859, before the reference core and the delay
 unit's base load changed) gave 0 wrong of 12 in 287 s of wall time and 287 s of processor time.
 The bench without KLU (the bench's earlier configuration, run right after it from a copy) printed
 the same calibrated delays and decisions in 462 s of wall time and 463 s of processor time. The

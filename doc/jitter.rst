@@ -251,7 +251,7 @@ sensitivity at either end of a window was at most 0.042 of the node's largest.
 Kick count
 ----------
 
-To check the stand-ins, the bench was run on the previous revision (commit a775859, before the
+To check the stand-ins, the bench was run on an earlier revision (commit a775859, before the
 reference core and the delay unit's base load changed) once as ``make jitter`` with 50 kicks and
 once with all four pairs of units kicked (units 1 and 5, 2 and 6, 3 and 7, 4 and 8), which is 98
 kicks in 50 kicked periods, from a copy of ``signoff/rubato.toml`` whose command sets ``GROUPS`` to
@@ -286,7 +286,7 @@ hundred picoseconds. The trapezoids over six instants are therefore coarse, with
 Time
 ----
 
-The two runs of the previous revision above were made on the shared machine with other benches
+The two runs of revision a775859 above were made on the shared machine with other benches
 running (load 8 to 11 on eight cores). Processor time is that of the ``signoff sim`` command and
 every process under it. The earlier run's figures come from the earlier form of this page.
 

@@ -122,7 +122,7 @@ from the second period on (``skew`` of the edge measurements). The bias drift wh
 is common to the four lanes, so it leaves the skew alone. The bench also prints each lane's first
 timed tap-8 edge, the lock search's figures, wall times, processor time and memory as ``taps`` does.
 
-The input stages of taps 0 to 7 were checked on the previous revision (commit a775859, before the
+The input stages of taps 0 to 7 were checked on an earlier revision (commit a775859, before the
 reference core and the delay unit's base load changed) with
 ``python3 bench/lanes.py --input-stages``, run on sample 1's header and cell netlist as written by
 that revision's 2-sample taps run (see Run length), with the ``SIGNOFF_`` variables set by hand.
@@ -135,7 +135,7 @@ timed from the third period. The check has not been repeated on this revision.
    :header-rows: 1
    :widths: 40 30 30
 
-   * - sample 1 (band 1, code 66), previous revision
+   * - sample 1 (band 1, code 66), revision a775859
      - without the 32 input stages
      - with them
    * - ``last_tap_skew_ps``
@@ -156,7 +156,7 @@ The move is under the 0.1 ps allowed, so the input stages stay out.
 Run length
 ----------
 
-The 2-sample runs of each bench were made on the previous revision (commit a775859, before the
+The 2-sample runs of each bench were made on an earlier revision (commit a775859, before the
 reference core and the delay unit's base load changed) with six-period decks timed from the third
 period (``signoff sim signoff/rubato.toml taps --corner tt --samples 2 -j 2``, and ``lanes`` with
 ``-j 1``). In those runs the first cycle comes from lines that stood still. Its spacings differ from
@@ -216,7 +216,7 @@ pairs, and more than 12 ps in 2 of the 20 samples (samples 6 and 13), so the row
 missed in some samples with tap 0 in step. Tap 7 to tap 8 (232.3 to 251.3 ps) lies within the spread
 of the other pairs, so the dummy unit after unit 8 gives unit 8 its load.
 
-On the previous revision (commit a775859, before the reference core and the delay unit's base load
+On an earlier revision (commit a775859, before the reference core and the delay unit's base load
 changed), the spread was found to arise after the units' outputs. The replica deck of that revision
 was run again on samples 1 and 19 with each unit's ``outp`` and ``outn`` saved as well (outside
 the bench, on the samples' headers and cell netlists from that revision's 20-sample run, at their
@@ -322,8 +322,8 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
    * - part of a sample
      - taps, this revision
      - lanes, this revision
-     - taps, previous revision
-     - lanes, previous revision
+     - taps, revision a775859
+     - lanes, revision a775859
    * - lock search (wall)
      - 21 to 57 s
      - 25 to 39 s
@@ -354,9 +354,9 @@ The columns for this revision come from its clean-clone CI run, with the predict
 bench runs at a time. Its 20 taps samples took 1,256 s of processor time and its 20 lanes samples
 1,803 s, about 6.5 minutes of the machine's eight cores if nothing else ran.
 
-The columns for the previous revision come from runs of
+The columns for revision a775859 come from runs of
 ``signoff sim signoff/rubato.toml taps --corner tt --samples 20 -j 2``, and the same for ``lanes``,
-made on the previous revision (commit a775859, before the reference core and the delay unit's base
+made on an earlier revision (commit a775859, before the reference core and the delay unit's base
 load changed) with the bisecting search and two samples side by side. They took 41 min of wall time
 each and 9,383 s of processor time for the two benches, and the lock search was about two thirds of
 a sample. These runs have not been repeated on this revision.

@@ -211,7 +211,9 @@ table. The replica copies ``code_rep`` and never feeds the detectors, so the
 ramps' paths (band, replica code, temperature and period on every logic cycle)
 do not depend on its delays. The bench runs the ramps on the first-edge tables,
 collects every band and code that a path visits, and measures the replica line
-at exactly those points at -40, 25 and 125 C (``measure_running``).
+at exactly those points at -40, 25 and 125 C (``measure_running``), in one deck a
+temperature, because they come when the other benches of a sign-off run have grown and must
+leave room for the code bench's decks.
 
 The running deck holds the replica line as the core has it (``launch`` high and
 ``once`` low, a tap load on every tap) on the same reference buffer and bias
@@ -395,7 +397,7 @@ loop bench's static error of 3.21 ps (loop page). Every lock count is over
 600 reference cycles chiefly because the enable wait of 221 logic cycles is
 1768 reference cycles on its own.
 
-.. list-table:: Time, one deck a temperature, previous revision (19 runs a temperature)
+.. list-table:: Time, one deck a temperature, an earlier revision (19 runs a temperature)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -437,7 +439,7 @@ memory free still exceeds the reserve by a deck, so model benches that start
 together at several corners do not all count the same free memory. Otherwise it
 waits for a deck of its own bench to end.
 
-On the previous revision, with 19 runs a temperature, the bench at tt took
+On an earlier revision, with 19 runs a temperature, the bench at tt took
 118 s of wall time with 9 decks (``signoff sim signoff/rubato.toml model
 --corner tt``, schematic, with three other ngspice processes on the machine).
 In the clean-clone CI run of this revision the three corners took 7, 5 and 3
@@ -446,7 +448,7 @@ which the running replica took 193, 246 and 108 s, and gave the figures above.
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a
-temperature hold each of its runs exactly once. On the previous revision at tt
+temperature hold each of its runs exactly once. On that earlier revision at tt
 the split run gave the same initial transient solution at every node of all 57
 runs, the same 399 measures and the same table file
 (``first_edge_tables.csv``) as the run with one deck at each temperature, and so

@@ -154,7 +154,7 @@ every tap at 400, 500 and 600 MHz, each at the code where the best band gives on
 code latches are not yet in the line, so these figures do not include their clock input.
 
 The table comes from the line bench of the clean-clone CI run of this revision (``.ci/run``,
-schematic). The bench took 486, 466 and 513 s of wall time at tt, ss_hot and ff_cold, beside
+schematic). The bench took 444, 439 and 464 s of wall time at tt, ss_hot and ff_cold, beside
 other bench runs.
 
 ========================================  ==========  ==========  ==========

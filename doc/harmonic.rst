@@ -168,7 +168,7 @@ Results
 
 From bench ``harmonic`` in the clean-clone CI run of this revision (``signoff run``, schematic,
 every block on transistors, the logic co-simulated, tt at 1.80 V and 25 C), with the two
-references side by side beside other bench runs on the eight cores. The bench took 565 s.
+references side by side beside other bench runs on the eight cores. The bench took 535 s.
 
 .. list-table::
    :header-rows: 1
@@ -199,8 +199,8 @@ references side by side beside other bench runs on the eight cores. The bench to
      - 147.5 mV
      - 93.2 mV
    * - wall time of the run
-     - 375 s
-     - 553 s
+     - 354 s
+     - 523 s
    * - outcome
      - right
      - right

@@ -206,9 +206,9 @@ kicked unit, ``represented`` (every unit kicked or taken once), and ``solver`` o
 Results
 -------
 
-The figures below come from bench ``jitter`` on this revision (``signoff sim signoff/rubato.toml
-jitter --corner ss_hot``, ss_hot at 1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked
-periods in 167 s of wall time. They are an estimate from simulated sensitivities and device noise
+The figures below come from bench ``jitter`` in the clean-clone CI run of this revision (ss_hot at
+1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked periods in 309 s of wall time beside
+other bench runs. They are an estimate from simulated sensitivities and device noise
 from 10 kHz to 250 MHz. The loop's rule chose band 0 and code 47, and the line ran 1995.3 ps from
 tap 0 to tap 8 on the running clock.
 

@@ -414,13 +414,13 @@ divider that decides at mid-scale and the model's record of 2,048 cycles after t
      - 6.995 mW
      - 7.967 mW
    * - wall time: line, settling, transistors, whole bench
-     - 57, 774, 536, 830 s
-     - 69, 767, 521, 836 s
-     - 87, 802, 560, 889 s
+     - 56, 767, 523, 823 s
+     - 62, 746, 506, 808 s
+     - 81, 794, 545, 875 s
    * - processor time: line, settling, transistors, whole bench
-     - 28, 573, 332, 937 s
-     - 34, 572, 322, 933 s
-     - 44, 615, 370, 1034 s
+     - 28, 575, 342, 949 s
+     - 32, 565, 324, 926 s
+     - 42, 619, 374, 1040 s
 
 The settling share of the times includes the table's nine first-edge runs on transistors, the
 calibration and the logic's compilation. Every row of the bench is met at every corner. The static

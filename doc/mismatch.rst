@@ -174,32 +174,32 @@ The figures below come from the clean-clone CI run of this revision (schematic, 
 runs at a time). Every sample bracketed one period (``period_in_reach = 1``), in band 0, 1 or 2,
 with the main line's first edge 2000.5 to 2008.5 ps at the lock code. Error is
 ``spacing_error_ps``, last tap is ``replica_last_tap_error_ps``, and the wall time is that of the
-lock search and of the replica run. Every sample peaked at 1,520 or 1,521 MB.
+lock search and of the replica run. Every sample peaked at 1,521 MB.
 
 ======  ====  ====  ========  ========  =========  ========  =========
 sample  band  code  error     tap 0-1   last tap   wall (s)  processor
                     (ps)      (ps)      (ps)                 (s)
 ======  ====  ====  ========  ========  =========  ========  =========
-1       1     63    35.30     285.3     -5.19      51 + 84   70
-2       0     73    37.87     287.9     -23.28     46 + 68   73
-3       1     66    40.83     290.8     3.30       57 + 87   71
-4       1     59    35.37     285.4     -7.00      52 + 58   67
-5       1     66    38.58     288.6     -6.34      37 + 50   66
-6       0     76    33.94     283.9     2.81       44 + 48   66
-7       2     61    36.73     286.7     -12.20     33 + 50   61
-8       0     62    36.48     286.5     -12.01     41 + 50   67
-9       1     69    40.71     290.7     0.20       40 + 37   61
-10      1     60    37.66     287.7     -3.22      26 + 39   61
-11      0     76    37.03     287.0     0.79       27 + 37   63
-12      1     57    48.97     298.9     -1.37      23 + 38   60
-13      0     77    36.45     286.4     -0.72      26 + 35   60
-14      1     69    37.77     287.8     -7.95      21 + 37   58
-15      1     69    44.39     294.4     -3.11      21 + 35   55
-16      0     70    40.01     290.0     -18.39     25 + 37   61
-17      1     62    47.24     297.2     6.21       22 + 35   56
-18      1     62    39.90     289.9     0.00       22 + 38   59
-19      1     60    34.19     284.2     2.63       21 + 36   57
-20      0     74    38.47     288.5     -3.78      25 + 40   64
+1       1     63    35.30     285.3     -5.19      56 + 72   69
+2       0     73    37.87     287.9     -23.28     42 + 80   71
+3       1     66    40.83     290.8     3.30       57 + 82   69
+4       1     59    35.37     285.4     -7.00      45 + 48   67
+5       1     66    38.58     288.6     -6.34      38 + 58   68
+6       0     76    33.94     283.9     2.81       44 + 47   71
+7       2     61    36.73     286.7     -12.20     34 + 50   66
+8       0     62    36.48     286.5     -12.01     54 + 52   75
+9       1     69    40.71     290.7     0.20       39 + 41   67
+10      1     60    37.66     287.7     -3.22      33 + 43   69
+11      0     76    37.03     287.0     0.79       37 + 39   71
+12      1     57    48.97     298.9     -1.37      25 + 36   61
+13      0     77    36.45     286.4     -0.72      25 + 34   58
+14      1     69    37.77     287.8     -7.95      21 + 36   57
+15      1     69    44.39     294.4     -3.11      21 + 37   57
+16      0     70    40.01     290.0     -18.39     26 + 39   65
+17      1     62    47.24     297.2     6.21       25 + 39   64
+18      1     62    39.90     289.9     0.00       26 + 40   65
+19      1     60    34.19     284.2     2.63       24 + 38   62
+20      0     74    38.47     288.5     -3.78      31 + 36   67
 ======  ====  ====  ========  ========  =========  ========  =========
 
 Row tap_spacing is missed in every sample, at 33.94 to 48.97 ps against 12 ps. The worst pair is tap
@@ -281,26 +281,26 @@ peaked at 2,217 or 2,218 MB.
 sample  band  code  skew      first timed tap-8 edge, lanes 0 to 3   wall (s)   processor
                     (ps)      (ps after the start)                              (s)
 ======  ====  ====  ========  =====================================  =========  =========
-1       1     63    11.95     4535.5, 4541.1, 4533.3, 4545.3         25 + 62    86
-2       0     73    23.84     4536.8, 4524.2, 4512.9, 4519.3         31 + 64    94
-3       1     66    8.65      4544.7, 4547.4, 4553.4, 4545.3         26 + 63    88
-4       1     59    13.32     4547.3, 4550.5, 4537.1, 4539.2         26 + 61    87
-5       1     66    13.00     4538.8, 4542.2, 4535.2, 4529.2         27 + 63    90
-6       0     76    6.09      4545.7, 4545.1, 4551.2, 4545.5         31 + 64    95
-7       2     61    11.21     4536.1, 4537.4, 4532.5, 4526.2         27 + 63    89
-8       0     62    1.15      4541.7, 4540.5, 4541.3, 4541.6         32 + 62    94
-9       1     69    12.26     4539.4, 4548.8, 4540.1, 4551.6         27 + 63    90
-10      1     60    11.39     4535.7, 4547.1, 4537.7, 4541.1         27 + 64    90
-11      0     76    12.94     4544.9, 4552.5, 4539.6, 4547.6         32 + 62    93
-12      1     57    14.96     4539.2, 4550.9, 4547.7, 4536.0         27 + 62    88
-13      0     77    9.87      4542.4, 4540.5, 4532.5, 4540.6         31 + 61    91
-14      1     69    4.62      4542.9, 4538.3, 4541.4, 4539.5         27 + 61    88
-15      1     69    11.29     4544.0, 4539.0, 4534.1, 4545.3         26 + 62    88
-16      0     70    8.09      4535.5, 4527.4, 4533.5, 4527.5         31 + 62    91
-17      1     62    11.70     4551.9, 4550.6, 4540.7, 4540.2         26 + 70    88
-18      1     62    4.56      4536.8, 4533.2, 4532.2, 4534.7         26 + 89    87
-19      1     60    19.44     4543.0, 4546.9, 4530.1, 4549.6         26 + 124   89
-20      0     74    9.88      4541.1, 4538.8, 4540.3, 4531.2         39 + 138   97
+1       1     63    11.95     4535.5, 4541.1, 4533.3, 4545.3         25 + 56    81
+2       0     73    23.84     4536.8, 4524.2, 4512.9, 4519.3         27 + 58    85
+3       1     66    8.65      4544.7, 4547.4, 4553.4, 4545.3         22 + 56    78
+4       1     59    13.32     4547.3, 4550.5, 4537.1, 4539.2         21 + 58    79
+5       1     66    13.00     4538.8, 4542.2, 4535.2, 4529.2         22 + 59    80
+6       0     76    6.09      4545.7, 4545.1, 4551.2, 4545.5         27 + 59    86
+7       2     61    11.21     4536.1, 4537.4, 4532.5, 4526.2         24 + 59    83
+8       0     62    1.15      4541.7, 4540.5, 4541.3, 4541.6         28 + 58    86
+9       1     69    12.26     4539.4, 4548.8, 4540.1, 4551.6         23 + 59    82
+10      1     60    11.39     4535.7, 4547.1, 4537.7, 4541.1         24 + 61    84
+11      0     76    12.94     4544.9, 4552.5, 4539.6, 4547.6         28 + 59    87
+12      1     57    14.96     4539.2, 4550.9, 4547.7, 4536.0         23 + 59    81
+13      0     77    9.87      4542.4, 4540.5, 4532.5, 4540.6         27 + 59    86
+14      1     69    4.62      4542.9, 4538.3, 4541.4, 4539.5         24 + 58    81
+15      1     69    11.29     4544.0, 4539.0, 4534.1, 4545.3         23 + 59    82
+16      0     70    8.09      4535.5, 4527.4, 4533.5, 4527.5         28 + 59    86
+17      1     62    11.70     4551.9, 4550.6, 4540.7, 4540.2         24 + 91    85
+18      1     62    4.56      4536.8, 4533.2, 4532.2, 4534.7         23 + 107   83
+19      1     60    19.44     4543.0, 4546.9, 4530.1, 4549.6         21 + 112   82
+20      0     74    9.88      4541.1, 4538.8, 4540.3, 4531.2         52 + 128   94
 ======  ====  ====  ========  =====================================  =========  =========
 
 Row lane_skew is met in every sample, at 1.15 to 23.84 ps against 30 ps. The four lanes' first timed
@@ -326,21 +326,21 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
      - lanes, revision a775859
    * - lock search (wall)
      - 21 to 57 s
-     - 25 to 39 s
+     - 21 to 52 s
      - 131 to 213 s
      - 119 to 193 s
    * - replica or lanes deck (wall)
-     - 35 to 87 s
-     - 61 to 138 s
+     - 34 to 82 s
+     - 56 to 128 s
      - 54 to 86 s
      - 73 to 114 s
    * - processor time
-     - 55 to 73 s
-     - 86 to 97 s
+     - 57 to 75 s
+     - 78 to 94 s
      - 181 to 254 s
      - 205 to 269 s
    * - peak memory
-     - 1,520 to 1,521 MB
+     - 1,521 MB
      - 2,217 to 2,218 MB
      - 1,463 MB
      - 2,103 MB
@@ -351,8 +351,8 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
      - about 3,700
 
 The columns for this revision come from its clean-clone CI run, with the predicted search and seven
-bench runs at a time. Its 20 taps samples took 1,256 s of processor time and its 20 lanes samples
-1,803 s, about 6.5 minutes of the machine's eight cores if nothing else ran.
+bench runs at a time. Its 20 taps samples took 1,319 s of processor time and its 20 lanes samples
+1,671 s, about 6.2 minutes of the machine's eight cores if nothing else ran.
 
 The columns for revision a775859 come from runs of
 ``signoff sim signoff/rubato.toml taps --corner tt --samples 20 -j 2``, and the same for ``lanes``,
@@ -371,4 +371,4 @@ Runs of 200 samples
 
 ``make mismatch-200`` runs both benches on 200 samples at tt, beyond the specification's 20, with
 two samples side by side (``MISMATCH_JOBS``). It has not been run. At the sample times of the
-clean-clone CI run of this revision it takes about 8.5 hours of processor time.
+clean-clone CI run of this revision it takes about 8.3 hours of processor time.

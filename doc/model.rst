@@ -443,8 +443,9 @@ On an earlier revision, with 19 runs a temperature, the bench at tt took
 118 s of wall time with 9 decks (``signoff sim signoff/rubato.toml model
 --corner tt``, schematic, with three other ngspice processes on the machine).
 In the clean-clone CI run of this revision the three corners took 7, 5 and 3
-decks (tt, ss_hot, ff_cold) and 502, 563 and 634 s beside other bench runs, of
-which the running replica took 193, 246 and 108 s, and gave the figures above.
+first-edge decks (tt, ss_hot, ff_cold) and 466, 527 and 554 s beside other bench
+runs, of which the running replica's three decks took 192, 214 and 89 s, and
+gave the figures above.
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a

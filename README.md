@@ -110,26 +110,27 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision `.ci/run` on a clean clone with an empty HOME took 38 min 28 s on eight cores
-(seven bench runs at a time; sign-off spec phase 2,021 s, faults 271 s) and ended SIGNOFF OPEN:
-pytest passed 517 tests, the lock and all three faults passed, 16 of 25 specification items passed,
+On this revision `.ci/run` on a clean clone with an empty HOME took 34 min 23 s on eight cores
+(seven bench runs at a time; sign-off spec phase 2,016 s, faults 32 s) and ended SIGNOFF OPEN:
+pytest passed 529 tests, the lock and all three faults passed, 17 of 25 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
-in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The wall time of each
-bench in that run, with its runs beside each other (from the first to the last file each run wrote):
+in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
+read every 30 s over ten minutes of that run, reached 23.5 of the machine's 24.1 GB. The wall time of each bench in that run, with its
+runs beside each other (from the first to the last file each run wrote):
 
 | bench | runs | wall time of each run |
 |---|---|---|
-| line | 3 corners | 460 to 531 s |
-| loop | 3 corners | 852 to 943 s |
-| taps | 20 samples at tt | 61 to 138 s |
-| lanes | 20 samples at tt | 82 to 149 s |
-| jitter | ss_hot | 338 s |
-| model | 3 corners | 247 to 465 s |
-| detect | 3 corners | 277 to 445 s |
-| harmonic | tt | 494 s |
-| code_change | 3 corners, two decks at a time each | 547 to 595 s |
-| logic | once | 8 s |
-| faults | bank (model at 3 corners one after another), logic, divider | 271 s in all |
+| line | 3 corners | 439 to 464 s |
+| loop | 3 corners | 808 to 875 s |
+| taps | 20 samples at tt | 57 to 139 s |
+| lanes | 20 samples at tt | 79 to 181 s |
+| jitter | ss_hot | 309 s |
+| model | 3 corners | 467 to 554 s |
+| detect | 3 corners | 279 to 466 s |
+| harmonic | tt | 535 s |
+| code_change | 3 corners, two decks at a time each | 557 to 589 s |
+| logic | once | 7 s |
+| faults | bank (bank_weights at tt), logic, divider | 32 s in all |
 
 ## Use
 

@@ -72,7 +72,6 @@ mismatch-200: setup
 	$(SIGNOFF) sim $(CONFIG) taps lanes --corner tt --samples 200 -j $(MISMATCH_JOBS) --out build/signoff/mismatch-200
 
 # band cover and overlap at the crossings of the supply, temperature and passive ranges (slow and
-# cold, fast and hot at low supply, passives against transistors), beyond the three corners
-CROSSINGS_JOBS ?= 2
+# cold, fast and hot at low supply, passives against transistors), bench crossings alone
 crossings: setup
-	$(SIGNOFF) run bench/crossings.toml -j $(CROSSINGS_JOBS)
+	$(SIGNOFF) sim signoff/rubato.toml crossings --corner tt

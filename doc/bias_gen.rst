@@ -199,8 +199,8 @@ Results
 
 All figures are schematic. The band currents come from ``bench/blocks/bias_gen.py``
 (test ``bands``) on the corner's header, written by ``make block`` for the three
-corners and by ``signoff sim bench/crossings.toml models --corner X`` for the
-crossings. They are the diode currents times ``diode_scale``, the current that a
+corners and, for the crossings, by a sign-off configuration of the crossings as
+corners that this revision no longer keeps (bench ``crossings`` now writes their headers). They are the diode currents times ``diode_scale``, the current that a
 starving device carries with its drain at its gate voltage. The boost copies are
 off at the operating point.
 

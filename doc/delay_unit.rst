@@ -214,10 +214,14 @@ Crossings
 The specification's ranges of supply, temperature and passives allow four crossings beyond the
 three corners: slow and cold (ss, 1.71 V, -40 C, high passives), fast and hot at low supply (ff,
 1.71 V, 125 C, low passives), and the passives against the transistors (ss, 1.71 V, 125 C, low
-passives, and ff, 1.89 V, -40 C, high passives). ``make crossings`` runs the line bench's band
-sweeps there (``bench/line.py --sweep`` under ``bench/crossings.toml``, outside sign-off) and
-judges band_cover and band_overlap against the specification's four codes. On this revision it
-ended SIGNOFF FAIL (schematic), because band_cover left 3 codes at ff, 125 C with low passives:
+passives, and ff, 1.89 V, -40 C, high passives). Bench ``crossings`` (``bench/crossings.py``,
+in ``signoff/rubato.toml``, so CI runs it) writes each crossing's model header from the typical
+corner's, runs the line bench's band sweeps there (``bench/line.py --sweep``) one crossing at a
+time, and prints the least spare codes and overlap, which rows crossing_band_cover and
+crossing_band_overlap judge against the specification's four codes. ``make crossings`` runs it
+alone. The table comes from the same sweeps run under a sign-off configuration of the crossings
+as corners, whose headers equal the bench's line for line (schematic). band_cover leaves 3 codes
+at ff, 125 C with low passives, so crossing_band_cover is missed:
 
 ========================================  ==========  ==========  ==========  ==========
 figure                                    ss, -40 C   ff, 125 C   ss, 125 C   ff, -40 C

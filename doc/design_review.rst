@@ -318,7 +318,7 @@ list.
      - Passives against transistors: no band covered the period (-70 and -36 codes).
      - blocks band_cover
      - Triode nfet in the reference core, no base load, bands 1.14 apart.
-     - ``make crossings``: 7, 3, 4 and 14 codes with the finishing devices (DR33); 3 is short of four, on the pending list.
+     - Bench ``crossings`` in CI: 7, 3, 4 and 14 codes with the finishing devices (DR33); 3 is short of four, on the pending list.
    * - DR33
      - The ramp error came from the first-edge table; the running replica missed by 56 to 82 ps.
      - blocks ramp_error

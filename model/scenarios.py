@@ -174,6 +174,8 @@ def ramp_error(path, replica):
     return worst
 
 
+# range sweep from reset
+
 def range_frequencies():
     steps = [250e6 + 10e6 * index for index in range(101)]
     extra = [300e6, 390e6, 400e6, 600e6, 610e6, 1000e6, 1250e6]

@@ -63,10 +63,10 @@ the codes the ramps visit.
 
 At the four crossings that the supply, temperature and passive ranges allow beyond the three
 corners (slow and cold, fast and hot at low supply, and the passives against the transistors both
-ways) `make crossings` gives band_cover 7, 3, 4 and 14 codes and band_overlap 96 to 100 codes
-(schematic, outside CI, delay unit page). The fast and hot crossing with low passives misses the
-specification's four codes by one, because the finishing devices' gate load narrows the span
-(`signoff/pending`).
+ways) the line's band sweeps give band_cover 7, 3, 4 and 14 codes and band_overlap 96 to 100 codes
+(schematic, delay unit page). Bench `crossings` judges them in CI as rows crossing_band_cover and
+crossing_band_overlap. The fast and hot crossing with low passives misses the specification's four
+codes by one, because the finishing devices' gate load narrows the span (`signoff/pending`).
 
 One binding row is missed. The tap spacing misses in every sample, chiefly at tap 0 to tap 1
 (283.9 to 298.9 ps against a mean of 243.8 ps for the other pairs), because tap 0 is taken from the
@@ -148,8 +148,8 @@ Other targets: `make line`, `make detect`, `make model`, `make bench BENCH=name`
 behavioural cells), `make dr3`, `make dr4` (detector offset and path offset runs) and
 `make block BLOCK=name` (a block bench of `bench/blocks/`, for example `bias_gen`, `div8`, the
 divider's count bench `div8_count` or the bank's upper-bit weights `bank_weights`, the last two
-also the divider and bank faults' checks) and `make crossings` (the line's band sweeps at the four
-crossings of the supply, temperature and passive ranges, `signoff run bench/crossings.toml`).
+also the divider and bank faults' checks) and `make crossings` (bench `crossings` alone: the line's band sweeps at the four
+crossings of the supply, temperature and passive ranges).
 
 ## Layout of the repository
 
@@ -159,7 +159,7 @@ crossings of the supply, temperature and passive ranges, `signoff run bench/cros
 | `cells/behavioural/` | behavioural stand-ins with the same ports |
 | `netlist/` | the line and the core, above the leaf cells |
 | `rtl/` | the logic and its d_cosim wrapper |
-| `bench/` | sign-off benches (ngspice decks driven from Python), the lock search, the edge measurements, and `crossings.toml`, the line bench at the crossings outside sign-off |
+| `bench/` | sign-off benches (ngspice decks driven from Python), the lock search, the edge measurements |
 | `bench/blocks/` | block characterisation decks and their configuration, run outside sign-off |
 | `model/` | the phase-domain model |
 | `tests/` | pytest tests and SystemVerilog test benches |

@@ -19,10 +19,9 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Seven bench runs at a time: the first seven, three loop benches of up to 4.2 GB each (the
-# search, the 2.8 GB core and the table's deck) beside three line benches of three 0.7 GB decks
-# and a taps sample, need about 20 GB of the machine's 24 GB.
-SIGNOFF_JOBS ?= 7
+# Five bench runs at a time: with seven, the model bench's decks beside the lanes and code
+# benches' decks ran the machine's 24 GB out of memory in two clean-clone CI runs.
+SIGNOFF_JOBS ?= 5
 
 signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -363,8 +363,8 @@ a sample. These runs have not been repeated on this revision.
 
 On an earlier revision, whose lock search made nine ngspice runs and whose decks ran without KLU for
 six periods, a sample took about 16 minutes (taps) and 25 minutes with 4 GB (lanes). In CI, where
-``signoff run`` takes seven bench runs at a time, seven lanes samples side by side need about
-15.5 GB.
+``signoff run`` takes five bench runs at a time, five lanes samples side by side need about
+11 GB.
 
 Runs of 200 samples
 -------------------

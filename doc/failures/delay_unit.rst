@@ -313,5 +313,7 @@ main line's first edge at the codes the ramps visit, ramp_error was 24.51, 24.86
 tt, ss_hot and ff_cold, and the static error 3.21, 3.21 and 2.13 ps. The span at tt fell to 1.756
 to 1.820, band_cover was 9, 10 and 16 codes, and the jitter bench of that run read 4.392 ps at
 ss_hot through a double count in its noise deck (jitter failure notes); with the deck mended it
-reads 0.703 ps. The ramp error meets its limit by 0.49 and 0.14 ps at tt and ss_hot, so the
+reads 0.703 ps. At the crossing of ff, 1.71 V, 125 C with low passives the narrower span leaves
+3 codes of band_cover against four (13 before), which is not mended. The ramp error meets its
+limit by 0.49 and 0.14 ps at tt and ss_hot, so the
 offset that is left (about 9 ps at the lock codes) is not yet mended.

@@ -316,3 +316,19 @@ every corner until the finishing devices were added to the unit. The bank fault'
 named this row, runs the block bench ``bank_weights`` instead, because the clean copy missed the
 row too.
 
+
+Running decks ran a CI run out of memory
+----------------------------------------
+
+Seen: the clean-clone CI run of 1cbba71 ended SIGNOFF OPEN, but the kernel killed the code bench's
+tt deck for memory, so rows main_replica, code_change and code_settling had no figure at tt. At
+that instant ten model-bench decks of about 1.1 GB ran: the running decks of tt and ss_hot (four
+and five) and one first-edge deck of ff_cold, beside the code, lanes and taps decks.
+
+Cause: the running decks were dealt over as many decks as the first-edge tables, chosen from the
+memory free when the bench started. They start once the other benches of the run have grown.
+
+Fix: the running replica takes one deck a temperature, which the admission lets in without free
+memory anyway. The runs of 5a4cc0e and d3c6839 had no kill, and the memory in use, read every 30 s
+over ten minutes of the 5a4cc0e run, reached 23.5 of 24.1 GB.
+

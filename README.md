@@ -140,7 +140,7 @@ Yosys and the SKY130 kit under `$PDK_ROOT` installed):
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages and runs the closed loop at the typical corner (`signoff sim signoff/rubato.toml loop --corner tt`) |
-| `make test` | installs the Python packages, runs pytest, then `signoff run` whole on each configuration in `signoff/`, seven benches at a time (`SIGNOFF_JOBS`) |
+| `make test` | installs the Python packages, runs pytest, then `signoff run` whole on each configuration in `signoff/`, five benches at a time (`SIGNOFF_JOBS`) |
 
 Other targets: `make line`, `make detect`, `make model`, `make bench BENCH=name` (one bench at
 `CORNER=tt`), `make jitter` (the jitter bench at ss_hot), `make mismatch-200` (benches taps and lanes on

@@ -110,12 +110,13 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision `.ci/run` on a clean clone with an empty HOME took 34 min 23 s on eight cores
-(seven bench runs at a time; sign-off spec phase 2,016 s, faults 32 s) and ended SIGNOFF OPEN:
-pytest passed 529 tests, the lock and all three faults passed, 17 of 25 specification items passed,
+On this revision (commit 6773302) `.ci/run` on a clean clone with an empty HOME took 36 min 23 s on
+eight cores (five bench runs at a time; sign-off spec phase 2,137 s, faults 31 s) and ended SIGNOFF
+OPEN: pytest passed 533 tests, the lock and all three faults passed, 18 of 27 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
 in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
-read every 30 s over ten minutes of that run, reached 23.5 of the machine's 24.1 GB. The wall time of each bench in that run, with its
+read every 30 s over ten minutes of the earlier run of 5a4cc0e with seven bench runs at a time, reached
+23.5 of the machine's 24.1 GB. The wall time of each bench in the run of 5a4cc0e, with its
 runs beside each other (from the first to the last file each run wrote):
 
 | bench | runs | wall time of each run |

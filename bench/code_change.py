@@ -83,7 +83,7 @@ def pulse_source(name, node, edges, vdd):
     return [f"v{name} {node}_source 0 pwl({' '.join(points)})", f"r{name} {node}_source {node} 50"]
 
 
-def common(env, title):
+def common(env, title, band=BAND):
     vdd = env["vdd"]
     return [
         title,
@@ -94,8 +94,8 @@ def common(env, title):
         "xref refclk ck vdd 0 ref_buf",
         "cw_ck ck 0 20f $ wire estimate",
         "cload_ck ck 0 40f $ the core's other clock inputs",
-        f"vband0 band0 0 {bit(BAND, 0) * vdd}",
-        f"vband1 band1 0 {bit(BAND, 1) * vdd}",
+        f"vband0 band0 0 {bit(band, 0) * vdd}",
+        f"vband1 band1 0 {bit(band, 1) * vdd}",
         "xbias vdd band0 band1 vbn vbp vdd 0 bias_gen",
         "cw_vbn vbn 0 20f $ wire estimate",
         "cw_vbp vbp 0 20f $ wire estimate",

@@ -61,10 +61,10 @@ xequalise6_p plate6_p b6 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.121
 cw_outp outp vss 3f $ wire estimate
 
 * bank on outn
-* one ground cell of each divider returns to the inverted bit instead of vss. outn is high
-* while the main line is empty and codes change, so a released middle node would start a
-* whole divider step below ground and its switch would clamp it on the next edge. the rising
-* inverted bit puts back exactly that charge.
+* one ground cell of each divider returns to the inverted bit instead of vss. its rising edge
+* puts back the charge of a middle node released while outn is high. the outp dividers have
+* no such cells, and the main line changes codes while outp is high, so a released outp middle
+* node is pushed below ground on the next falling edge (bench bank)
 xseries0_n middle0_n outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xground0_n middle0_n vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=15 mult=15
 xrestore0_n middle0_n b0_bar sky130_fd_pr__cap_mim_m3_1 w=2 l=2

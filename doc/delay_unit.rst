@@ -106,13 +106,15 @@ so the model measures those levels outright (model page).
 
 A bit released while its output is high would leave its free plate at ground with the output
 at vdd, and the next falling edge would push that plate below ground and make the off switch
-conduct. The main line is held with ``outn`` high while codes change, so this would hit the
-first edge after every code change. Two measures prevent it:
+conduct. Bits 4 to 6 have an equaliser pfet from the plate to the output, on while the bit is
+low, so a released cell is shorted and its plate follows the output (it settles in about 5 ns).
+On the ``outn`` side one ground cell of each divider returns to the inverted bit, whose rising
+edge at release puts back the charge that the middle node lacks.
 
-* bits 4 to 6 have an equaliser pfet from the plate to the output, on while the bit is low,
-  so a released cell is shorted and its plate follows the output (it settles in about 5 ns);
-* on the ``outn`` side one ground cell of each divider returns to the inverted bit, whose
-  rising edge at release puts back the charge that the middle node was missing.
+The logic changes codes while the main line holds its first edge, with ``outp`` high, and the
+``outp`` dividers have no such cells. A released middle node also rests near vdd at the
+operating point, at the leakage balance of its off switch and its matching pfet, and follows the
+output's swing from there. The bank's nodes therefore leave the rails (Bank voltages below).
 
 The equalisers load bits 4 to 6 by about 9 % of a cell. An off pfet of 0.9 um per unit of
 n + 1 on each divider middle node gives the dividers the same loss, so the carries at codes
@@ -208,6 +210,34 @@ whose released cells keep the junction load of their switch and equaliser, bits 
 weigh about a third of a step too much at ff_cold, about half a step at tt and about a whole step
 at ss_hot. The bank is not mended on this revision (pending list).
 
+Bank voltages
+-------------
+
+Bench ``bank`` (``bench/bank.py``) runs the core's main line from the operating point with codes
+applied as the logic applies them, on the logic edge that drops ``launch_req`` one logic cycle
+after raising it, with ``launch`` a reference period later. The codes go 0, 127, 0, 63, 64 and 63.
+It also runs the line on a continuous 500 MHz clock at codes 0 and 96, from the operating point.
+Both are in band 0 with the real ``bias_gen`` and the taps loaded as in the core. The bench takes
+every device of ``delay_unit`` with a terminal on a middle node, a plate or a code bit, and prints
+the largest voltage across two terminals of any of them in the nine units. Row
+bank_device_voltage holds that figure to the kit's 1.95 V for the 1.8 V devices. Row
+bank_node_excursion holds the furthest any of their nodes goes past a rail to 0.3 V. Both are missed
+at every corner. The table comes from the clean-clone CI run of this revision (schematic):
+
+==========================================  ==========  ==========  ==========
+figure                                      tt          ss_hot      ff_cold
+==========================================  ==========  ==========  ==========
+largest voltage across a bank device, V     2.521       2.364       2.621
+furthest past a rail, V                     0.721       0.654       0.731
+the same two in the running line, V         2.451,      2.308,      2.043,
+                                            0.651       0.598       0.153
+==========================================  ==========  ==========  ==========
+
+In the main line the worst node is ``middle3_p``, pushed below ground on the first falling edge
+after 127 to 0. In the running line at tt and ss_hot it is the same node, lifted above vdd on the
+first rising edge. At ff_cold, where the node rests nearer mid-supply, the worst is ``b3_bar``, kicked
+above vdd through the restore cell. The tries to mend it are in the failure notes.
+
 Crossings
 ---------
 
@@ -263,5 +293,7 @@ Not met
 * Range margin for the code latches. The best band leaves 9, 10 and 16 codes at tt, ss_hot and
   ff_cold, and 3 at the tightest crossing, without the latches. Their clock input (about 2 fF a
   node) moves each band by about three codes.
+* Bank voltages. The bank's nodes leave the rails by up to 0.73 V, and a bank device carries up
+  to 2.62 V against the kit's 1.95 V (Bank voltages).
 * Saturation of the starving devices while an edge passes (their operating region at the
   output's mid-swing) has not been checked on this revision.

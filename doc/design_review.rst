@@ -324,3 +324,8 @@ list.
      - blocks ramp_error
      - Finishing devices in each unit half; the model reads a running replica table.
      - Bench ``model``: 24.51, 24.86 and 15.86 ps.
+   * - DR34
+     - Released ``outp`` divider nodes leave the rails by 0.73 V; bank devices carry 2.62 V.
+     - exceeds device range
+     - None; the best try worsened the static error by over a tenth.
+     - Bench ``bank``, rows bank_device_voltage and bank_node_excursion (pending).

@@ -317,3 +317,65 @@ reads 0.703 ps. At the crossing of ff, 1.71 V, 125 C with low passives the narro
 3 codes of band_cover against four (13 before), which is not mended. The ramp error meets its
 limit by 0.49 and 0.14 ps at tt and ss_hot, so the
 offset that is left (about 9 ps at the lock codes) is not yet mended.
+
+Bank nodes outside the operating range of the 1.8 V devices
+-----------------------------------------------------------
+
+Seen: bench ``bank`` (band 0, schematic) put 2.521, 2.364 and 2.621 V across the matching pfet of
+bit 3 on ``outp`` at tt, ss_hot and ff_cold, against the kit's 1.95 V for V_DS, V_GS and V_BS of
+nfet_01v8 and pfet_01v8. The middle node ``middle3_p`` went 0.65 to 0.73 V below ground in the main
+line and 0.6 V above vdd in the running line.
+
+Cause: two faults on the ``outp`` dividers. The logic changes codes on the edge that drops
+``launch_req``, while the main line holds its first edge with ``outp`` high, so a released middle
+node is left at ground under a high output, and the next falling edge pushes it one divider step
+below ground. The restore cells that put that charge back sit on ``outn`` only. Apart from that,
+a released middle node floats at the leakage balance of its off switch and its matching pfet,
+whose source is at vdd. That pfet leaks 200 to 1,500 times more than the nfet at 125 C (1.5 nA
+against 4.3 pA for 0.42/0.15 um at tt), so the node rests near vdd at the operating point even
+with its output low, and the next rising edge lifts it half a swing above vdd (bit 3). At -40 C
+the simulator's junction conductances set the node near vdd/2, and bit 3 still reaches 2.01 V
+in the running line at ff_cold.
+
+Attempts (bench ``bank``, ``bench/blocks/edge_train.py`` for the first-edge delay at code 0 and
+``signoff sim`` of benches line and loop, all schematic, on a work copy of the unit). Each try
+after the second keeps the restore cells on both sides and the matching pfets' sources on the bit,
+so that a released node sees no channel to vdd:
+
+======================================================================  ==========================================
+try                                                                     result
+======================================================================  ==========================================
+matching pfets' sources on their output, restore cells on both sides    middle nodes within 0.1 V of the rails;
+                                                                        code-0 delay 18 % longer (band 1, tt),
+                                                                        span 1.663
+restore cells on both sides                                             2.451 V at tt: the nodes still rest near
+                                                                        vdd at the operating point
+a tie on every divider: pfet 0.42/0.15 from the middle node to its      1.965, 1.94 and 2.04 V, from set plates of
+output with its gate at vdd, and nfet 0.42/0.3 to the output with its   bits 4 to 6 (0.17 V below ground through
+gate at ground                                                          their switches) and a dip of bit 3 when
+                                                                        it is set
+the same with every bank switch at 0.84 um                              1.906, 1.848 and 1.972 V; code-0 delay
+                                                                        5.5 % longer (band 1, tt)
+the same with bit inverters of 1 um (nfet) and 0.3 um (pfet), to delay  ``b3_bar`` 0.16 V below ground at ff_cold
+the restore edge
+the same with restore cells on ``outp`` only                            ``b3_bar`` 2.03 V at ff_cold, kicked by a
+                                                                        middle node that nothing cancels
+ties on bits 2 and 3 only (nfet to ground), switches of bits 4 to 6 at  1.915, 1.853 and 1.972 V; code-0 delay
+0.84 um and of bit 3 at 1.68 um                                         3.4 % longer (band 0, tt), band_cover 3
+                                                                        codes at ss_hot
+ties on bits 2 and 3 only (nfet to ground), switches of bits 4 to 6 at  1.942, 1.902 and 2.040 V; band_cover 12
+0.5 um                                                                  and 7 codes at tt and ss_hot; static
+                                                                        error 2.56, 4.32 and 0.70 ps
+======================================================================  ==========================================
+
+The three figures of a try are at tt, ss_hot and ff_cold. In every try the rising edge of unit 1's ``outp`` overshoots vdd by about 60 mV, so any bank device
+between that output and a rail carries about 1.95 V at ff_cold (1.89 V supply). This comes from the
+inverter, not the bank, and it was the same with the finishing devices removed (1.962 V).
+
+Fix: none. The last try met both rows at tt and ss_hot and cut the ff_cold figure to 2.040 V, but
+it moved the static error at ss_hot from 3.21 to 4.32 ps. Its replica still ran 0.25 to 0.5 ps
+nearer the main line's first edge than before at every corner (static error minus the first edge's
+residue at the lock code: -8.22 against -8.71 ps at ss_hot). The lock code moved from 47 to 44, and
+the first edge's residue there fell from 5.5 to 3.9 ps within a step of 4.85 ps. That try is left
+out because it worsens the static error by more than a tenth, and the unit is unchanged. Both rows
+stay on the pending list.

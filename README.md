@@ -60,6 +60,8 @@ the codes the ramps visit.
 | first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | logic, logic_reset | 0 | 0, 0 | | | logic, 16 cases (no corner) |
+| bank_device_voltage | at most 1.95 V | 2.521 | 2.364 | 2.621 | bank, main line with codes applied as the logic applies them and running line |
+| bank_node_excursion | at most 0.3 V | 0.721 | 0.654 | 0.731 | bank |
 
 At the four crossings that the supply, temperature and passive ranges allow beyond the three
 corners (slow and cold, fast and hot at low supply, and the passives against the transistors both
@@ -95,6 +97,13 @@ judges them in CI with rows of the project's own (main_replica at most 2 ps, cod
 15 ps, code_settling at most 1 ps). main_replica and code_change are met at tt and ff_cold and
 missed at ss_hot, and code_settling is missed at every corner (2.29, 2.53 and 1.35 ps), so the lines
 carry no code latch yet (see `signoff/pending` and the code latch page).
+
+Bench `bank` holds the delay unit's bank to the operating range of the kit's 1.8 V devices, with
+rows bank_device_voltage (at most 1.95 V across any two terminals) and bank_node_excursion (at most
+0.3 V past a rail). Both are missed at every corner. A released divider middle node on `outp` is
+left at ground under a high output when the logic changes codes, and it rests near vdd at the
+operating point, so it swings from 0.73 V below ground to 0.65 V above vdd. The unit is not mended
+on this revision (delay unit page and `signoff/pending`).
 
 | figure | what it shows |
 |---|---|

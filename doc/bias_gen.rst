@@ -133,6 +133,10 @@ Bypass and hold
    and 250 ns after a band change at tt, 1060 and 300 to 350 ns at ss_hot,
    and 520 and 170 to 210 ns at ff_cold. The enable window is the longer
    because the core starts late at ff_cold and ``vbp`` must slew 1.25 V.
+   These lengths hold after ``en`` has been low long enough to discharge the
+   rc-delayed copy. After a short disable that copy is still partly high when
+   ``en`` returns, so the enable window is short or absent and the
+   generator settles later than after a long disable.
 
 Sizes
 -----

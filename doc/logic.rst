@@ -268,8 +268,9 @@ replays these runs.
    * - preset start to lock, preset three codes above the lock point
      - 28
 
-``BIAS_WAIT`` covers the bias generator's settling to 0.5 % after enable and
-``BAND_WAIT`` its settling to 0.5 % after a band change, each at the worst
+``BIAS_WAIT`` covers the bias generator's settling to 0.5 % after enable, but
+only when ``en`` has been low long enough to discharge the enable window's rc
+delay, and ``BAND_WAIT`` its settling to 0.5 % after a band change, each at the worst
 corner (ss_hot) with 25 % margin and counted at 600 MHz: 2.35 us and 470 ns,
 so 2.93 us and 588 ns. These figures come from a reduced settling deck of the
 schematic at ss_hot, run with the previous reference core (a threshold
@@ -282,6 +283,11 @@ page, Settling). The plan's targets are 300 ns to 0.5 % after enable and 150 ns 
 2 % after a band change, and the waits shrink with them. A lock point within about the
 detector jitter of a code boundary makes the results dither by one code, so
 three equal results can take several more rounds.
+
+After a short disable the enable window is short or absent, so the generator
+settles later than ``BIAS_WAIT`` at every corner and the first band probes are
+made on an unsettled bias. The low time that is long enough has not been
+measured.
 
 Parameters
 ----------

@@ -13,8 +13,8 @@ import measure  # noqa: E402
 import spice  # noqa: E402
 
 PERIOD = 2e-9
-STEP = 10e-12
 BAND = 0
+# eight units and the dummy after them
 UNITS = 9
 
 # main line from the operating point, codes applied as the logic applies them: on the logic edge
@@ -83,7 +83,7 @@ def bank_devices(devices):
 
 
 def node_vector(node, unit, ports, codes):
-    """Saved vector or fixed level of a local node of unit (1 is the first), None for a rail."""
+    """Saved vector of a local node of unit (1 is the first), None for a rail."""
     if node in RAILS:
         return None
     outside = {"inp": f"xline.p{unit - 1}", "inn": f"xline.n{unit - 1}",

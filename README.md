@@ -119,9 +119,9 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision (commit 6773302) `.ci/run` on a clean clone with an empty HOME took 36 min 23 s on
-eight cores (five bench runs at a time; sign-off spec phase 2,137 s, faults 31 s) and ended SIGNOFF
-OPEN: pytest passed 533 tests, the lock and all three faults passed, 18 of 27 specification items passed,
+On this revision (commit 1eba1d8) `.ci/run` on a clean clone with an empty HOME took 39 min 34 s on
+eight cores (five bench runs at a time; sign-off spec phase 2,327 s, faults 31 s) and ended SIGNOFF
+OPEN: pytest passed 546 tests, the lock and all three faults passed, 18 of 29 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
 in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
 read every 30 s over ten minutes of the earlier run of 5a4cc0e with seven bench runs at a time, reached
@@ -140,6 +140,7 @@ runs beside each other (from the first to the last file each run wrote):
 | harmonic | tt | 535 s |
 | code_change | 3 corners, two decks at a time each | 557 to 589 s |
 | logic | once | 7 s |
+| bank | 3 corners, two decks at a time each (run of 1eba1d8) | 218 to 221 s |
 | faults | bank (bank_weights at tt), logic, divider | 32 s in all |
 
 ## Use

@@ -321,7 +321,7 @@ offset that is left (about 9 ps at the lock codes) is not yet mended.
 Bank nodes outside the operating range of the 1.8 V devices
 -----------------------------------------------------------
 
-Seen: bench ``bank`` (band 0, schematic) put 2.521, 2.364 and 2.621 V across the matching pfet of
+Seen: bench ``bank`` (band 0, schematic, in the clean-clone CI run of 1eba1d8) put 2.521, 2.364 and 2.621 V across the matching pfet of
 bit 3 on ``outp`` at tt, ss_hot and ff_cold, against the kit's 1.95 V for V_DS, V_GS and V_BS of
 nfet_01v8 and pfet_01v8. The middle node ``middle3_p`` went 0.65 to 0.73 V below ground in the main
 line and 0.6 V above vdd in the running line.

@@ -30,6 +30,7 @@ RUNNING_RISE = 4
 RUNNING_SETTLED_PS = 1.0
 RUNNING_MARGIN = 0.3e-9    # past the fourth rise at tap 8, for a line that runs slower
 STILL_SEEDS = (1, 2, 3, 4)
+BOUNDARY_FIRST_SEED = 101
 
 TAP_NODES = ["m0"] + [f"m{tap}" for tap in DETECTOR_TAPS]
 BIAS_NODES = ["vbn", "vbp"]
@@ -413,6 +414,9 @@ def scenario_jobs(setting):
                  for frequency in scenarios.LOCK_FREQUENCIES]
         jobs += [("range", offset, frequency, scenarios.range_point, (signed, frequency))
                  for frequency in scenarios.range_frequencies()]
+    for index, offset in enumerate(scenarios.BOUNDARY_OFFSETS_PS):
+        seeds = [BOUNDARY_FIRST_SEED + scenarios.BOUNDARY_SEEDS * index + run for run in range(scenarios.BOUNDARY_SEEDS)]
+        jobs += [("boundary", offset, seed, scenarios.replica_boundary, (setting, offset, seed)) for seed in seeds]
     return jobs
 
 
@@ -496,6 +500,23 @@ def report_scenarios(results):
         margin = "none" if value["margin"] is None else f"{value['margin']:.3f}"
         print(f"# replica still: offset {offset:+g} ps, seed {seed}: {value['changes']} changes, "
               f"band {value['band']} code {value['code']}, closest approach to a move {margin} codes")
+
+    boundary = pick("boundary")
+    if any(value["changes"] is None for _, _, value in boundary):
+        print("# replica_boundary_changes not given: a run did not lock")
+    else:
+        print(f"replica_boundary_changes = {sum(value['changes'] for _, _, value in boundary)}")
+        print(f"replica_boundary_runs = {len(boundary)}")
+        print(f"replica_boundary_moved_runs = {sum(value['changes'] > 0 for _, _, value in boundary)}")
+        margins = [value["margin"] for _, _, value in boundary]
+        if None not in margins:
+            print(f"replica_boundary_hold_margin_codes = {min(margins):.3f}")
+        for offset in scenarios.BOUNDARY_OFFSETS_PS:
+            runs = [(seed, value) for at, seed, value in boundary if at == offset]
+            moved = [seed for seed, value in runs if value["changes"]]
+            points = sorted({(value["band"], value["code"]) for _, value in runs})
+            print(f"# replica boundary {offset:+.1f} ps from band and code {points}: moved in {len(moved)} of "
+                  f"{len(runs)} runs{' (seeds ' + ', '.join(map(str, moved)) + ')' if moved else ''}")
 
     ramps = pick("ramp")
     print(f"ramp_lol_flags = {sum(value['flags'] for _, _, value in ramps)}")

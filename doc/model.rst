@@ -257,6 +257,18 @@ logic cycles after lock, once the replica has taken the lock result.
        replica code change counts, and so does a loss of lock. Four seeds, at
        both offsets. ``replica_hold_margin_codes`` is the closest that the
        replica's average came to a move level in any of the eight runs.
+   * - ``replica_boundary_changes``
+     - replica_still_boundary, at most 0
+     - At the corner's temperature with 2 ps rms reference jitter alone (no
+       line noise, no detector offset), a first run at 500 MHz gives the band
+       and code of lock. The reference period is then set to that code's tap 8
+       delay plus 0, 0.3 or 0.6 ps either way, so the results dither between
+       it and the next code with nearly equal odds. Sixteen runs from reset at
+       each period lock there and are watched for 4096 reference cycles, and
+       the figure is the sum of their replica code changes, a loss of lock
+       counting as one. ``replica_boundary_moved_runs`` counts the runs that
+       changed and ``replica_boundary_hold_margin_codes`` is the closest
+       approach to a move level.
    * - ``ramp_lol_flags``, ``ramp_error_ps``
      - ramp_lol, at most 0, and ramp_error, at most 25 ps
      - 500 MHz. The loop locks at -40 C, then the temperature goes to 125 C

@@ -105,6 +105,7 @@ class Cycle:
     bias_en: bool = False
     rep_req: bool = False
     average: int = 0
+    levels: tuple | None = None
 
 
 @dataclass
@@ -292,7 +293,8 @@ class Dll:
         return Cycle(index=self.index, time_s=self.time_ps * 1e-12, band=s.band, code_main=s.code_main,
                      code_rep=s.code_rep, launch_req=s.launch_req, lock=s.lock and not (oor_hi or oor_lo),
                      lol=s.lol, oor_hi=oor_hi, oor_lo=oor_lo, state=s.state, bias_en=s.bias_en,
-                     rep_req=s.rep_req, average=s.average)
+                     rep_req=s.rep_req, average=s.average,
+                     levels=self.replica_levels(s.code_rep, self.parameters.replica_hold))
 
     # pclk domain: monitor window and watchdog
 

@@ -16,6 +16,8 @@ RANGE_TIME = 100e-6           # two windows of the frequency monitor at 100 MHz 
 RANGE_LOW, RANGE_HIGH = 400e6, 600e6
 HARMONIC = 1.5                # a lock with tap 8 beyond this many periods is on a harmonic
 LOCK_FREQUENCIES = (400e6, 500e6, 600e6)
+BOUNDARY_OFFSETS_PS = (-0.6, -0.3, 0.0, 0.3, 0.6)
+BOUNDARY_SEEDS = 16
 
 
 @dataclasses.dataclass
@@ -28,9 +30,9 @@ class Setting:
     offset_ps: float = 0.0
     seed: int = 1
 
-    def environment(self, period_s, temperature_c=None, seed=None):
+    def environment(self, period_s, temperature_c=None, seed=None, **noise):
         return Environment(self.tables, period_s, self.temperature_c if temperature_c is None else temperature_c,
-                           self.seed if seed is None else seed, detector_offset_ps=(self.offset_ps,) * 4)
+                           self.seed if seed is None else seed, detector_offset_ps=(self.offset_ps,) * 4, **noise)
 
     def dll(self, environment, seed=None, parameters=None):
         return self.machine(environment, self.seed if seed is None else seed,
@@ -109,18 +111,51 @@ def replica_still(setting, frequency=RAMP_FREQUENCY, cycles=STILL_CYCLES):
         band, code = last.band, last.code_rep
 
     start_code = last.code_rep
-    hold = getattr(setting.parameters, "replica_hold", None)
-    levels = getattr(setting.machine, "replica_levels", None)
+    changes, margin = watch_replica(dll, last, cycles)
+    return {"changes": changes, "band": band, "code": start_code, "frequency": 1 / period, "margin": margin}
+
+
+def watch_replica(dll, last, cycles):
+    """Replica code changes and losses of lock over the given reference cycles after last, and the
+    closest that the replica's average came to a move level (codes, None where the machine does not
+    show its average and levels)."""
     changes, margin = 0, None
     for _ in range(math.ceil(cycles / REFERENCE_PER_LOGIC)):
         cycle = dll.step()
         changes += cycle.code_rep != last.code_rep
         changes += last.lock and not cycle.lock
-        if hold is not None and levels is not None and hasattr(cycle, "average"):
-            here = hold_margin(cycle.average, *levels(cycle.code_rep, hold))
+        if getattr(cycle, "levels", None) is not None and hasattr(cycle, "average"):
+            here = hold_margin(cycle.average, *cycle.levels)
             margin = here if margin is None else min(margin, here)
         last = cycle
-    return {"changes": changes, "band": band, "code": start_code, "frequency": 1 / period, "margin": margin}
+    return changes, margin
+
+
+def replica_boundary(setting, offset_ps, seed, frequency=RAMP_FREQUENCY, cycles=STILL_CYCLES):
+    """Replica code changes once locked, with the lock point offset_ps from a code's first-edge delay.
+
+    Reference jitter is the only noise and the detectors have no offset. A first run at the
+    nominal frequency gives the band and code of lock, and the reference period is then set to
+    that code's tap 8 delay plus offset_ps, so the results dither between it and the next code
+    with nearly equal odds. A second run from reset locks there and is watched for the given
+    reference cycles. A loss of lock counts as a change.
+    """
+    temperature = setting.temperature_c
+    alone = {"line_noise_ps": 0.0}
+    plain = dataclasses.replace(setting, offset_ps=0.0)
+    dll = plain.dll(plain.environment(1 / frequency, seed=seed, **alone), seed=seed)
+    if run_to_lock(dll) is None:
+        return {"changes": None, "band": None, "code": None, "margin": None}
+    first = hand_off(dll)
+    band, code = first.band, first.code_rep
+
+    period = boundary_period(setting.tables, band, code, temperature, offset_ps)
+    dll = plain.dll(plain.environment(period, seed=seed, **alone), seed=seed)
+    if run_to_lock(dll) is None:
+        return {"changes": None, "band": band, "code": code, "margin": None}
+    last = hand_off(dll)
+    changes, margin = watch_replica(dll, last, cycles)
+    return {"changes": changes, "band": band, "code": code, "replica_code": last.code_rep, "margin": margin}
 
 
 def hold_margin(average, down, up):

@@ -209,25 +209,51 @@ def test_replica_still_reports_the_closest_approach():
     @dataclasses.dataclass
     class AveragedCycle(FakeCycle):
         average: int = 0
+        levels: tuple | None = None
 
     class Averaged(FakeDll):
-        @staticmethod
-        def replica_levels(code, hold):
-            return (code << 8) - hold, (code << 8) + hold
-
         def step(self):
             cycle = super().step()
             wander = 200 if self.index == 150 else 40
-            return AveragedCycle(**dataclasses.asdict(cycle), average=(self.code << 8) - wander)
+            # the levels are not in force while the replica holds after lock, so no approach counts
+            levels = None if self.index < 40 else ((self.code << 8) - 320, (self.code << 8) + 320)
+            if self.index == 30:
+                wander = 310
+            return AveragedCycle(**dataclasses.asdict(cycle), average=(self.code << 8) - wander, levels=levels)
 
-    @dataclasses.dataclass
-    class HeldParameters(FakeParameters):
-        replica_hold: int = 320
-
-    result = scenarios.replica_still(scenarios.Setting(flat_tables(), Averaged, HeldParameters(), 25.0))
+    result = scenarios.replica_still(scenarios.Setting(flat_tables(), Averaged, FakeParameters(), 25.0))
     assert result["changes"] == 0
     assert result["margin"] == pytest.approx(120 / 256)
     assert scenarios.replica_still(setting())["margin"] is None
+
+
+def test_replica_boundary_puts_the_lock_point_near_the_code_with_reference_jitter_alone():
+    class Recording(FakeDll):
+        environments = []
+
+        def __init__(self, environment, seed, parameters=None):
+            super().__init__(environment, seed, parameters)
+            self.environments.append(environment)
+
+    result = scenarios.replica_boundary(setting(Recording, offset=3.0), 0.3, 7)
+    assert (result["changes"], result["band"], result["code"]) == (0, 1, 60)
+    assert len(Recording.environments) == 2
+    watched = Recording.environments[-1]
+    # tap 8 of the flat tables is 2000 ps at every code
+    assert watched.period(0.0) == pytest.approx(2000.3e-12)
+    assert watched.reference_jitter_ps == 2.0 and watched.line_noise_ps == 0.0
+    assert list(watched.detector_offset_ps) == [0.0] * 4
+    assert scenarios.replica_boundary(setting(Recording), -0.3, 7)["code"] == 60
+    assert Recording.environments[-1].period(0.0) == pytest.approx(1999.7e-12)
+
+
+def test_replica_boundary_counts_changes():
+    class Moving(FakeDll):
+        def code_rep(self):
+            return self.code + (self.index > 300)
+
+    assert scenarios.replica_boundary(setting(Moving), 0.0, 1)["changes"] == 1
+    assert scenarios.replica_boundary(setting(), 0.0, 1)["changes"] == 0
 
 
 def test_replica_still_puts_the_lock_code_on_the_boundary():

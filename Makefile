@@ -4,7 +4,7 @@ CONFIG := signoff/rubato.toml
 CORNER ?= tt
 RUNS ?= build/runs
 
-.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200 model jitter crossings
+.PHONY: setup loop loop-whole test pytest signoff line detect closure-behavioural dr3 dr4 block bench clean mismatch-200 model replica-sweep jitter crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -60,6 +60,12 @@ loop-whole: setup
 
 model:
 	$(MAKE) bench BENCH=model
+
+# replica still with the period swept over a code step either side of the lock code's delay, 21
+# periods of REPLICA_SEEDS seeds, on the tables of a model bench run at one corner
+REPLICA_SEEDS ?= 32
+replica-sweep: model
+	$(PYTHON) bench/replica_sweep.py build/signoff/rubato.sim.model/spec/model/$(CORNER) --seeds $(REPLICA_SEEDS)
 
 # row jitter is judged at ss_hot alone
 jitter: setup

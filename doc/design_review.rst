@@ -329,3 +329,8 @@ list.
      - exceeds device range
      - None; the best try worsened the static error by over a tenth.
      - Bench ``bank``, rows bank_device_voltage and bank_node_excursion (pending).
+   * - DR35
+     - A lock point on a code's delay moved the replica after lock in up to 6 of 16 runs.
+     - blocks replica_still
+     - Levels a code outside the code while the average settles, then centred on it.
+     - Bench ``model``, row replica_still_boundary; ``make replica-sweep``.

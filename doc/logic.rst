@@ -156,18 +156,37 @@ Replica
 
    At lock ``code_rep`` takes the code under the average (its whole part)
    when the average lies within one code of the agreed result, and otherwise
-   the agreed result, which then also sets the average again. After that
-   ``code_rep`` moves one code up when the average reaches ``code_rep`` +
-   1/2 + h and one code down when it reaches ``code_rep`` + 1/2 - h, with h
-   from ``REPLICA_HOLD`` (256, one code). The levels sit half a code above the
-   code because a result is the smallest late code, so results that dither
-   between two codes average half a code above the lower one, and the lower
-   one is where the line delay meets the period. The replica therefore keeps
-   the code under the average with one code of hysteresis each way, and a
-   lock point that dithers on a boundary leaves the average half a code from
-   either level. A lock point that rises by two codes moves the replica one
-   code up in 11 rounds (m = 3) or 22 rounds (m = 4), and one that falls by
-   one code moves it down in 6 or 11 rounds (``tests/test_model.py``).
+   the agreed result, which then also sets the average again. Once the average
+   has settled, ``code_rep`` moves one code up when the average reaches
+   ``code_rep`` + 1/2 + h and one code down when it reaches ``code_rep`` + 1/2
+   - h, with h from ``REPLICA_HOLD`` (256, one code). The levels sit half a
+   code above the code because a result is the smallest late code, so results
+   that dither between two codes average half a code above the lower one, and
+   the lower one is where the line delay meets the period. The replica
+   therefore keeps the code under the average with one code of hysteresis
+   each way.
+
+   The code taken at lock comes from an average of a few results, which can
+   lie half a code or more from the mean that the average settles to. For
+   2\ :sup:`m + s` results after lock (s from ``REPLICA_SETTLE``, 2, so 32
+   results at m = 3) the levels therefore lie h outside the code, at
+   ``code_rep`` - h and ``code_rep`` + 255/256 + h. The average at the end of
+   that time, kept within ``code_rep`` to ``code_rep`` + 255/256, is the
+   anchor, and until the first move after lock the levels are the anchor plus
+   and minus h. Any move that is not the lock's own, a forced one included,
+   returns the replica to the levels of its code. A lock point that stays
+   where the average settled leaves it a whole code from either first level,
+   wherever that point lies within a code, and a step during the settling
+   still moves the replica once the average has left the code by h.
+
+   With the results steady on a whole code at lock, the first move comes once
+   a rise of two codes is half covered (7 rounds at m = 3, 12 at m = 4) or a
+   fall of one code is wholly covered (31 or 53 rounds), which the rounding
+   away from zero lets the average reach. From code 64 with the results
+   steady on 65, a rise of two codes moves it up once a quarter is covered (4
+   or 6 rounds) and a fall of two codes moves it down once three quarters are
+   covered (11 or 21 rounds) (``tests/test_model.py``).
+
    Before the first lock of a cold start ``code_rep`` holds 0, and after a
    loss of lock it keeps its code until the next lock.
 
@@ -294,7 +313,8 @@ Parameters
 
 The parameters are set in ``rubato_logic`` alone. ``sequencer`` and
 ``replica`` declare theirs without defaults, and the model machine reads
-``BIAS_WAIT``, ``BAND_WAIT`` and ``REPLICA_HOLD`` from ``rubato_logic.sv``.
+``BIAS_WAIT``, ``BAND_WAIT``, ``REPLICA_HOLD`` and ``REPLICA_SETTLE`` from
+``rubato_logic.sv``.
 
 .. list-table::
    :header-rows: 1
@@ -333,6 +353,10 @@ The parameters are set in ``rubato_logic`` alone. ``sequencer`` and
    * - ``REPLICA_HOLD``
      - 256
      - hysteresis of the replica's move levels either way, in 1/256 code
+   * - ``REPLICA_SETTLE``
+     - 2
+     - results after lock before the anchor is taken, as 2\ :sup:`m + s`
+       with m from the ``average`` field
    * - ``WATCHDOG``
      - 256
      - pclk cycles without a heartbeat edge that count as a stopped ``clk_logic``

@@ -293,7 +293,9 @@ at lock the replica takes its whole part. The results are the smallest late code
 lies half a code above the point where the line delay equals the period. The replica therefore
 moves down by one code when the average falls to its code minus one half, and up when the
 average rises to its code plus one and a half (``REPLICA_HOLD`` 256, in 1/256 code, in
-``rtl/rubato_logic.sv``).
+``rtl/rubato_logic.sv``). For 32 results after lock its levels lie a whole code outside its code,
+and until its first move after that they are centred on the settled average (logic page), so a
+step soon after lock moves the replica once the average has left its code by a whole code.
 
 The average approaches the results geometrically, so the last move of a step response comes
 late. On the tt table of this revision the machine locks on 62, and its move to 58, the lock code

@@ -357,9 +357,19 @@ step 1/8). Other bench runs shared the machine.
      - 0 (band 2, codes 76 to 78, eight runs)
    * - ``replica_hold_margin_codes``
      -
-     - 0.504
-     - 0.543
-     - 0.469
+     - 0.617
+     - 0.414
+     - 0.551
+   * - ``replica_boundary_changes``
+     - 0
+     - 0 (band 1, codes 61 and 62, 80 runs)
+     - 0 (band 0, codes 46 and 47, 80 runs)
+     - 0 (band 2, codes 76 to 78, 80 runs)
+   * - ``replica_boundary_hold_margin_codes``
+     -
+     - 0.074
+     - 0.195
+     - 0.074
    * - ``ramp_lol_flags``
      - 0
      - 0
@@ -398,7 +408,11 @@ step 1/8). Other bench runs shared the machine.
 
 From -40 to 125 C band 1 code 64 gets 1.8 and 4.4 % faster at tt and ss_hot
 and 1.5 % slower at ff_cold. In the replica-still runs the average stayed at
-least 0.47 codes inside the replica's move levels. The ramp error is largest
+least 0.41 codes inside the replica's move levels. In the boundary runs it
+came closest, 0.074 to 0.27 codes, in the runs that locked one code above the
+code under the settled mean, the case that moved the replica before its levels
+were held a code outside the code while the average settles (logic page). The
+ramp error is largest
 with the detector offset at +3 ps at every corner. It meets its limit with
 0.49 ps to spare at tt and 0.14 ps at ss_hot, because the running replica is
 9.6 to 13.7 ps faster than the main line's first edge in the bench's decks,
@@ -613,9 +627,11 @@ at the same instant as a ``clk_logic`` edge samples the ``clk_logic`` flops
 before that edge, and the other way round, as nonblocking assignments do. The
 replica and lane lines are taken to answer ``rep_req`` within one logic cycle,
 because their tap 0 runs eight times faster than ``clk_logic``.
-``Dll.replica_levels(code, hold)`` gives the average at which the replica
-moves down or up from a code, half a code above the code and ``hold`` either
-way, and the replica-still scenario measures its margin against them.
+``Dll.replica_levels(code, hold, anchor)`` gives the average at which the
+replica moves down or up from a code, centred half a code above the code, or
+on the anchor where one is given, and ``hold`` either way. Each ``Cycle``
+carries the levels in force on that cycle (logic page), and the replica-still
+scenarios measure their margin against them.
 
 The environment is the caller's. It gives ``period(time_s)`` (s),
 ``early(band, code, time_s)`` (four booleans for taps 5 to 8, asked once at
@@ -649,6 +665,10 @@ is one built from a delay table with the decision of the section above.
      - 256
      - the replica's hysteresis either way in 1/256 code, read from
        ``rtl/rubato_logic.sv``
+   * - ``replica_settle``
+     - 2
+     - s of the 2\ :sup:`m + s` results after lock before the anchor is
+       taken, read from ``rtl/rubato_logic.sv``
    * - ``probe_code``, ``segments``
      - 54, (0, 30), (12, 68), (44, 104), (80, 127)
      - codes

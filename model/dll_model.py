@@ -46,6 +46,7 @@ class Parameters:
     bias_wait: int = rtl_parameter("BIAS_WAIT")
     band_wait: int = rtl_parameter("BAND_WAIT")
     replica_hold: int = rtl_parameter("REPLICA_HOLD")
+    replica_settle: int = rtl_parameter("REPLICA_SETTLE")
     retry_wait: int = 1024
     probe_code: int = 54
     segments: tuple = ((0, 30), (12, 68), (44, 104), (80, 127))
@@ -149,6 +150,9 @@ class Logic:
     jump: bool = False
     jump_code: int = 0
     average: int = 0
+    anchor: int = 0
+    anchored: bool = False
+    settling: int = 0
     taken_lock: bool = False
     taken_result: bool = False
     taken_code: int = 0
@@ -293,8 +297,7 @@ class Dll:
         return Cycle(index=self.index, time_s=self.time_ps * 1e-12, band=s.band, code_main=s.code_main,
                      code_rep=s.code_rep, launch_req=s.launch_req, lock=s.lock and not (oor_hi or oor_lo),
                      lol=s.lol, oor_hi=oor_hi, oor_lo=oor_lo, state=s.state, bias_en=s.bias_en,
-                     rep_req=s.rep_req, average=s.average,
-                     levels=self.replica_levels(s.code_rep, self.parameters.replica_hold))
+                     rep_req=s.rep_req, average=s.average, levels=self.levels(s))
 
     # pclk domain: monitor window and watchdog
 
@@ -518,16 +521,17 @@ class Dll:
         # the line answers rep_req within a logic cycle, because tap 0 runs eight times faster
         n.ack_first, n.ack = s.rep_req, s.ack_first
 
-        down, up = self.replica_levels(s.code_rep, self.parameters.replica_hold)
         move, target = False, s.code_rep
         if c.force_code is not None:
             move, target = s.code_rep != c.force_code, c.force_code
         elif s.jump:
             move, target = True, s.jump_code
-        elif s.seeded and s.code_rep != CODES - 1 and s.average >= up:
-            move, target = True, s.code_rep + 1
-        elif s.seeded and s.code_rep != 0 and s.average <= down:
-            move, target = True, s.code_rep - 1
+        elif s.seeded:
+            down, up = self.levels(s)
+            if s.code_rep != CODES - 1 and s.average >= up:
+                move, target = True, s.code_rep + 1
+            elif s.code_rep != 0 and s.average <= down:
+                move, target = True, s.code_rep - 1
 
         # four-phase handshake
         if s.phase == 0:
@@ -559,7 +563,8 @@ class Dll:
 
         # Every result from the first one after a start feeds the average. At lock the replica takes
         # the code under the average where that lies within a code of the agreed result, else the
-        # result itself, which also restarts the average (a search that came from far away).
+        # result itself, which also restarts the average (a search that came from far away). The
+        # settling count and the anchor follow, and any other move ends both.
         if s.taken_result and not s.running:
             n.running, n.average = True, s.taken_code << 8
         elif s.stepped:
@@ -569,23 +574,43 @@ class Dll:
             near = abs(s.average - (s.taken_code << 8)) < 256
             n.seeded, n.jump = True, True
             n.jump_code = s.average >> 8 if near else s.taken_code
+            n.anchored, n.settling = False, 1 << (c.average_shift + self.parameters.replica_settle)
             if not near:
                 # the step in flight was formed against the old average
                 n.average, n.stepped = s.taken_code << 8, False
+        elif s.phase == 0 and move and (c.force_code is not None or not s.jump):
+            n.anchored, n.settling = False, 0
+        elif s.settling and s.stepped:
+            n.settling = s.settling - 1
+            if s.settling == 1:
+                low = s.code_rep << 8
+                n.anchored, n.anchor = True, min(max(n.average, low), low + 255)
         if s.taken_preset:
             n.jump, n.jump_code = True, s.taken_code
         if s.taken_unlock:
-            n.seeded = n.running = False
+            n.seeded = n.running = n.anchored = False
+            n.settling = 0
+
+    def levels(self, s):
+        """The replica's move levels (1/256 code): while the average settles after lock, a whole hold
+        outside the code; then, until the first move, around the anchor; else around the code."""
+        hold = self.parameters.replica_hold
+        if s.settling:
+            return (s.code_rep << 8) - hold, (s.code_rep << 8) + 255 + hold
+        return self.replica_levels(s.code_rep, hold, s.anchor if s.anchored else None)
 
     @staticmethod
-    def replica_levels(code, hold):
+    def replica_levels(code, hold, anchor=None):
         """Average (1/256 code) at or beyond which the replica moves down or up from code.
 
         The results are the smallest late code, so their mean lies half a code above the point where
         the line delay equals the period. The levels are centred half a code above the code for that
-        reason, and the replica keeps the code under the average.
+        reason, and the replica keeps the code under the average. Before the first move after lock
+        they are centred on the anchor, the settled average kept within the code, because the code
+        taken at lock comes from an average of a few results, which can lie half a code or more
+        from the mean that it settles to.
         """
-        centre = (code << 8) + 128
+        centre = (code << 8) + 128 if anchor is None else anchor
         return centre - hold, centre + hold
 
     def frequency_monitor(self, s, n, c, watch):

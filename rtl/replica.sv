@@ -1,5 +1,6 @@
 module replica #(
-  parameter int HOLD
+  parameter int HOLD,
+  parameter int SETTLE_SHIFT
 ) (
   input  logic       clk,
   input  logic       reset_n,
@@ -43,6 +44,14 @@ module replica #(
   logic signed [15:0] taken_difference;
   logic               taken_unlock;
   logic               taken_preset;
+  logic [14:0]        anchor;
+  logic               anchored;
+  logic [9:0]         settling;
+  logic [14:0]        next_average;
+  logic [14:0]        code_low;
+  logic [14:0]        code_high;
+  logic signed [16:0] centre;
+  logic               ends_hold;
   logic signed [16:0] up_level;
   logic signed [16:0] down_level;
   logic               move;
@@ -68,9 +77,17 @@ module replica #(
 
   // The results are the smallest late code, so their mean lies half a code above the point where the
   // line delay equals the period. The move levels are centred half a code above code_rep for that
-  // reason, HOLD either way, and the replica keeps the code under the average.
-  assign up_level   = $signed({2'b00, code_rep, 8'd128}) + $signed(17'(HOLD));
-  assign down_level = $signed({2'b00, code_rep, 8'd128}) - $signed(17'(HOLD));
+  // reason, HOLD either way, and the replica keeps the code under the average. The code taken at lock
+  // comes from an average of a few results, which can lie half a code or more from the mean that it
+  // settles to. While the average settles the levels therefore lie HOLD outside the code, and until
+  // the first move after that they are centred on the settled average, kept within the code (anchor).
+  assign next_average = 15'($signed({1'b0, average}) + step + $signed({15'd0, step_carry}));
+  assign code_low     = {code_rep, 8'd0};
+  assign code_high    = {code_rep, 8'hFF};
+  assign centre       = anchored ? $signed({2'b00, anchor}) : $signed({2'b00, code_rep, 8'd128});
+  assign up_level     = (settling != '0 ? $signed({2'b00, code_high}) : centre) + $signed(17'(HOLD));
+  assign down_level   = (settling != '0 ? $signed({2'b00, code_low}) : centre) - $signed(17'(HOLD));
+  assign ends_hold    = phase == IDLE && move && (force_code_en || !jump);
 
   // the agreed result against the average, for the first code at lock
   assign lock_offset = $signed({2'b00, average}) - $signed({2'b00, taken_code, 8'd0});
@@ -110,6 +127,9 @@ module replica #(
       taken_difference <= '0;
       taken_unlock     <= 1'b0;
       taken_preset     <= 1'b0;
+      anchor           <= '0;
+      anchored         <= 1'b0;
+      settling         <= '0;
       stepped          <= 1'b0;
       step             <= '0;
       step_carry       <= 1'b0;
@@ -155,21 +175,33 @@ module replica #(
 
       // Every result from the first one after a start feeds the average. At lock the replica takes
       // the code under the average where that lies within a code of the agreed result, else the
-      // result itself, which also restarts the average (a search that came from far away).
+      // result itself, which also restarts the average (a search that came from far away). The
+      // settling count and the anchor follow, and any other move ends both.
       if (taken_result && !running) begin
         running <= 1'b1;
         average <= {taken_code, 8'd0};
       end else if (stepped) begin
-        average <= 15'($signed({1'b0, average}) + step + $signed({15'd0, step_carry}));
+        average <= next_average;
       end
 
       if (taken_lock) begin
         seeded    <= 1'b1;
         jump      <= 1'b1;
         jump_code <= near ? average[14:8] : taken_code;
+        anchored  <= 1'b0;
+        settling  <= 10'd1 << (4'(average_shift) + 4'(SETTLE_SHIFT));
         // a restarted average also drops the step in flight, formed against the old one
         if (!near)
           average <= {taken_code, 8'd0};
+      end else if (ends_hold) begin
+        anchored <= 1'b0;
+        settling <= '0;
+      end else if (settling != '0 && stepped) begin
+        settling <= settling - 10'd1;
+        if (settling == 10'd1) begin
+          anchored <= 1'b1;
+          anchor   <= next_average < code_low ? code_low : next_average > code_high ? code_high : next_average;
+        end
       end
 
       if (taken_preset) begin
@@ -178,8 +210,10 @@ module replica #(
       end
 
       if (taken_unlock) begin
-        seeded  <= 1'b0;
-        running <= 1'b0;
+        seeded   <= 1'b0;
+        running  <= 1'b0;
+        anchored <= 1'b0;
+        settling <= '0;
       end
     end
   end

@@ -13,7 +13,8 @@ module rubato_logic #(
   parameter int SEGMENT3_HIGH  = 127,
   parameter int MONITOR_WINDOW = 4096,
   parameter int WATCHDOG       = 256,
-  parameter int REPLICA_HOLD   = 256
+  parameter int REPLICA_HOLD   = 256,
+  parameter int REPLICA_SETTLE = 2
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -238,7 +239,8 @@ module rubato_logic #(
   );
 
   replica #(
-    .HOLD (REPLICA_HOLD)
+    .HOLD         (REPLICA_HOLD),
+    .SETTLE_SHIFT (REPLICA_SETTLE)
   ) replica (
     .clk            (clk),
     .reset_n        (reset_n),

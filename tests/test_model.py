@@ -92,6 +92,7 @@ def test_rtl_parameter(tmp_path):
     assert rtl_parameter("BAND_WAIT", top) == 45
     assert Parameters().bias_wait == rtl_parameter("BIAS_WAIT")
     assert Parameters().replica_hold == rtl_parameter("REPLICA_HOLD")
+    assert Parameters().replica_settle == rtl_parameter("REPLICA_SETTLE")
 
 
 @pytest.mark.parametrize("text", ["module top #(parameter int BIAS_WAIT = x) ();",
@@ -243,29 +244,95 @@ def test_monitor_open_lets_the_reach_check_judge():
     assert cycles[-1].lock and not cycles[-1].oor_hi
 
 
-def moving_lock_point(step_s, after):
-    return Scripted(lambda time_s: 63 if time_s < step_s else after)
+def moving_lock_point(*steps):
+    """Results of 63 from reset, then each (time, code) from its time on."""
+    def late_from(time_s):
+        code = 63
+        for at, after in steps:
+            if time_s >= at:
+                code = after
+        return code
+    return Scripted(late_from)
 
 
-@pytest.mark.parametrize("after, moved_to, shift, low, high", [(65, 64, 3, 10, 13), (65, 64, 4, 21, 24),
-                                                               (62, 62, 3, 5, 8), (62, 62, 4, 10, 13)])
-def test_replica_follows_the_average(after, moved_to, shift, low, high):
-    # The results move from 63 at 8 us and the distance to them falls by 1/2^shift a round. Code 63
-    # holds from 62.5 to 64.5, so a rise of two codes takes the replica one code up once 3/4 of it
-    # is covered, and a fall of one code takes it down once half of it is covered.
-    dll, cycles = run(moving_lock_point(8e-6, after), 0, Parameters(average_shift=shift), cycles=2000)
-    step = first(cycles, lambda c: c.time_s >= 8e-6)
+@pytest.mark.parametrize("shift", [3, 4])
+def test_replica_levels_while_the_average_settles(shift):
+    # results of 63 throughout: the replica takes 63 at lock, its levels lie one code outside code 63
+    # for 4 << shift results, and then centre on the settled average, 63.0, one code either way
+    dll, cycles = run(moving_lock_point(), 0, Parameters(average_shift=shift), cycles=1200)
+    locked = first(cycles, lambda c: c.lock)
+    anchored = first(cycles, lambda c: c.index > locked + 8 and c.levels == (62 * 256, 64 * 256))
+    assert cycles[locked + 8].code_rep == 63 and cycles[locked + 8].levels == (62 * 256, 64 * 256 + 255)
+    assert (anchored - locked) / 8 == pytest.approx(4 << shift, abs=2)
+    assert {c.code_rep for c in cycles[locked + 8:]} == {63}
+
+
+def test_a_move_while_the_average_settles_ends_the_hold():
+    # the lock point falls from 63 to 58 a round after lock: the replica leaves 63 once the average
+    # reaches 62.0 and then steps down on the levels of its code, half a code above it either side
+    dll, cycles = run(moving_lock_point((5.5e-6, 58)), 0, cycles=1200)
+    locked = first(cycles, lambda c: c.lock)
+    left = first(cycles, lambda c: c.index > locked + 8 and c.code_rep == 62)
+    crossed = first(cycles, lambda c: c.index > locked + 8 and c.average <= 62 * 256)
+    assert cycles[locked].time_s < 5.5e-6 and left is not None
+    assert 0 < left - crossed <= 2
+    assert cycles[left].levels == (61 * 256 + 128, 63 * 256 + 128)
+    assert cycles[-1].code_rep == 58
+
+
+@pytest.mark.parametrize("after, moved_to, shift, low, high", [(65, 64, 3, 6, 8), (65, 64, 4, 11, 13),
+                                                               (62, 62, 3, 30, 32), (62, 62, 4, 52, 54)])
+def test_first_move_from_the_settled_average(after, moved_to, shift, low, high):
+    # The results move from 63 at 16 us and the distance to them falls by 1/2^shift a round. Until its
+    # first move code 63 holds from 62.0 to 64.0, so a rise of two codes takes the replica one code up
+    # once half of it is covered, and a fall of one code takes it down once all of it is covered,
+    # which the rounding away from zero lets the average reach.
+    dll, cycles = run(moving_lock_point((16e-6, after)), 0, Parameters(average_shift=shift), cycles=2500)
+    step = first(cycles, lambda c: c.time_s >= 16e-6)
     moved = first(cycles, lambda c: c.code_rep == moved_to)
-    assert cycles[step].code_rep == 63 and moved is not None
+    assert cycles[step].code_rep == 63 and cycles[step].levels == (62 * 256, 64 * 256) and moved is not None
     rounds = (moved - step) / 8
     assert low <= rounds <= high
     assert [c.code_rep for c in cycles[moved:]] == [moved_to] * (len(cycles) - moved)
 
 
+@pytest.mark.parametrize("after, moved_to, shift, low, high", [(67, 65, 3, 3, 5), (67, 65, 4, 5, 7),
+                                                               (63, 63, 3, 10, 12), (63, 63, 4, 20, 22)])
+def test_replica_follows_the_average(after, moved_to, shift, low, high):
+    # After its first move (to 64, with the results at 65 from 16 us) code 64 holds from 63.5 to 65.5.
+    # From 56 us a rise of two codes takes the replica up once a quarter of it is covered, and a fall
+    # of two codes takes it down once three quarters of it are covered.
+    dll, cycles = run(moving_lock_point((16e-6, 65), (56e-6, after)), 0, Parameters(average_shift=shift),
+                      cycles=4500)
+    step = first(cycles, lambda c: c.time_s >= 56e-6)
+    moved = first(cycles, lambda c: c.index > step and c.code_rep == moved_to)
+    assert cycles[step].code_rep == 64 and cycles[step].levels == (63 * 256 + 128, 65 * 256 + 128)
+    assert moved is not None
+    rounds = (moved - step) / 8
+    assert low <= rounds <= high
+
+
+def test_replica_keeps_a_code_taken_on_a_run_of_one_result():
+    # Three results of 64 give lock on 64, and later results average 63.4. Code 64 with its levels
+    # half a code above it would step down to 63 once the average passed 63.5; centred on the settled
+    # average, kept within code 64 at 64.0, they hold it.
+    def late_from(time_s):
+        if time_s < 6e-6:
+            return 64
+        return 63 if int(time_s / 128e-9) % 5 in (0, 2, 4) else 64
+
+    dll, cycles = run(Scripted(late_from), 0, cycles=3000)
+    locked = first(cycles, lambda c: c.lock)
+    settled = cycles[locked + 8:]
+    assert {c.code_rep for c in settled} == {64}
+    assert min(c.average for c in settled[300:]) < 63 * 256 + 128
+    assert cycles[-1].levels == (63 * 256, 65 * 256)
+
+
 def test_replica_takes_the_code_under_the_average():
     # the search comes down from code 80, so the average is far above the agreed 63 at lock and is
     # restarted there
-    dll, cycles = run(moving_lock_point(1.0, 63), 0, cycles=400)
+    dll, cycles = run(moving_lock_point(), 0, cycles=400)
     locked = first(cycles, lambda c: c.lock)
     assert cycles[locked + 8].code_rep == 63 and cycles[locked + 8].average == 63 << 8
 
@@ -277,10 +344,11 @@ def test_replica_takes_the_code_under_the_average():
     assert {c.code_rep for c in cycles[locked + 8:]} == {63}
 
 
-@pytest.mark.parametrize("code, hold, down, up", [(63, 256, 62 * 256 + 128, 64 * 256 + 128),
-                                                  (10, 320, 10 * 256 - 192, 11 * 256 + 192)])
-def test_replica_levels(code, hold, down, up):
-    assert Dll.replica_levels(code, hold) == (down, up)
+@pytest.mark.parametrize("code, hold, anchor, down, up", [(63, 256, None, 62 * 256 + 128, 64 * 256 + 128),
+                                                          (10, 320, None, 10 * 256 - 192, 11 * 256 + 192),
+                                                          (63, 256, 63 * 256 + 40, 62 * 256 + 40, 64 * 256 + 40)])
+def test_replica_levels(code, hold, anchor, down, up):
+    assert Dll.replica_levels(code, hold, anchor) == (down, up)
 
 
 def test_replica_still_on_a_boundary():

@@ -196,3 +196,54 @@ Fix
    forced at 500 MHz. Each of the four edits, applied to a copy of the
    project, then failed the bench (logic page).
 
+
+Replica stepped once after a lock on a code's delay
+---------------------------------------------------
+
+Seen
+   With 2 ps rms reference jitter alone and the period within 0.6 ps of the
+   lock code's first-edge delay, the replica code changed once within 4096
+   reference cycles of lock in 15, 6 and 11 of 80 runs at tt, ss_hot and
+   ff_cold (bench model's replica_still_boundary scenario on the first-edge
+   tables of the model bench runs of the revision before the fix, model).
+   Row replica_still, whose lock points sat mid-way between the levels, never
+   showed it.
+
+Cause
+   At lock the replica took the code under an average of the few results
+   since the start, and its levels sat half a code above that code, one code
+   either way. Where the lock point lies on a code's delay the results dither
+   between two codes and their mean settles near the upper edge of the lower
+   code, so a lock-time average a little above it put the replica one code
+   high with the mean just past its lower level.
+
+Fix
+   Three tries, each on the same tables.
+
+   1. Levels centred on the average at lock until the first move. The
+      boundary runs held, but a sweep across a whole code at tt moved the
+      replica in 12 of 1056 runs with the lock point mid-code, because the
+      lock-time average still carries the approach from the first search
+      result, up to a code from the agreed one.
+   2. No move at all for 2\ :sup:`m + 2` results after lock, then levels
+      centred on the settled average kept within the code. Three of 3104
+      sweep runs moved, but the loop bench's step response on the tt table
+      (the machine's settling run, noise-free) settled 2036 cycles after the
+      step instead of 1012 and ended on 60 rather than 58, because the 2 %
+      step lands inside the hold.
+   3. Kept: for those results the levels lie a whole code outside the code
+      and any move ends the hold, then the anchored levels of try 2. The
+      step response settles 1012 cycles after the step as before, the ramp
+      errors stay at 24.51, 24.86 and 15.86 ps, and the row's 80 runs a
+      corner hold, those that locked one code above the code under the
+      settled mean (the case that failed) with 0.074 to 0.27 codes to spare
+      (bench model at each corner on this revision, model).
+
+   ``bench/replica_sweep.py`` on the same tables, 21 periods across a code step
+   either side of the lock code's delay with 96 seeds each (2016 runs a
+   corner, where ``make replica-sweep`` runs 32), moved the replica in one run
+   at each corner. In each the loop had locked on three results of a code
+   that later results seldom give (65 where they average 64.2 at tt), and the
+   replica returned to the code under the average once that left its code by
+   a whole code. The median of the closest approach to a level was 0.72 to
+   0.74 codes, and the least in a run that held 0.016 codes.

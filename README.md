@@ -53,6 +53,7 @@ the codes the ramps visit.
 | replica last-tap error, 20 samples | (DR22) | mean -4.43, sd 7.47 | | | taps |
 | jitter | at most 3 ps rms | | 0.703 | | jitter, an estimate from simulated sensitivities and device noise |
 | replica_still | 0 changes | 0 | 0 | 0 | model |
+| replica_still_boundary | 0 changes | 0 | 0 | 0 | model, 80 runs within 0.6 ps of a code's delay, reference jitter alone |
 | ramp_lol | 0 flags | 0 | 0 | 0 | model |
 | ramp_error | at most 25 ps | 24.51 | 24.86 | 15.86 | model, running replica's table |
 | range | 0 errors | 0 of 202 | 0 of 202 | 0 of 202 | model |
@@ -88,9 +89,17 @@ error, read from a table of the running replica, meets its limit with 0.49 ps to
 in the model bench's decks (model page).
 
 The replica moves one code when the average of the search results leaves levels centred half a
-code above its code by one code either way, so it holds still through 4,096 cycles with 2 ps rms
-reference jitter at every corner, with 0.47 to 0.54 codes to spare (model page). The model's line noise and detector offset are set to the
-specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
+code above its code by one code either way. The code that it takes at lock comes from an average
+of a few results, so for 32 results after lock its levels lie a whole code outside its code, and
+until its first move after that they are centred on the settled average (logic page). In the
+model bench it holds still through 4,096 cycles with 2 ps rms reference jitter at every corner,
+in the eight runs of replica_still with 0.41 to 0.62 codes to spare and in the 80 runs of
+replica_still_boundary, whose periods lie within 0.6 ps of the lock code's delay, with 0.074 to
+0.195 codes to spare. `make replica-sweep` sweeps the period over a code step either side of that
+delay. With `REPLICA_SEEDS=96` (21 periods, 2,016 runs) on the tables of this revision's model bench
+runs it moved the replica once at each corner, each time after a lock on three results of a code
+that later results seldom give (logic failure notes). The model's line noise and detector offset are set to the specification's 3 ps jitter
+limit and the plan's 3 ps detector budget, as bounds.
 
 The code latch and the replica line register are built at block level, and bench `code_change`
 judges them in CI with rows of the project's own (main_replica at most 2 ps, code_change at most
@@ -155,7 +164,9 @@ Yosys and the SKY130 kit under `$PDK_ROOT` installed):
 
 Other targets: `make line`, `make detect`, `make model`, `make bench BENCH=name` (one bench at
 `CORNER=tt`), `make jitter` (the jitter bench at ss_hot), `make mismatch-200` (benches taps and lanes on
-200 samples at tt, beyond the specification's 20), `make closure-behavioural` (the cold start on
+200 samples at tt, beyond the specification's 20), `make replica-sweep` (bench `model`, then the replica still with the period swept over a code step
+either side of the lock code's delay, `REPLICA_SEEDS` seeds at each of 21 periods),
+`make closure-behavioural` (the cold start on
 behavioural cells), `make dr3`, `make dr4` (detector offset and path offset runs) and
 `make block BLOCK=name` (a block bench of `bench/blocks/`, for example `bias_gen`, `div8`, the
 divider's count bench `div8_count` or the bank's upper-bit weights `bank_weights`, the last two

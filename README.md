@@ -128,9 +128,9 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision (commit 1eba1d8) `.ci/run` on a clean clone with an empty HOME took 39 min 34 s on
-eight cores (five bench runs at a time; sign-off spec phase 2,327 s, faults 31 s) and ended SIGNOFF
-OPEN: pytest passed 546 tests, the lock and all three faults passed, 18 of 29 specification items passed,
+On this revision (commit 39f8a43) `.ci/run` on a clean clone with an empty HOME took 54 min 57 s on
+eight cores (five bench runs at a time; sign-off spec phase 3,220 s, faults 55 s) and ended SIGNOFF
+OPEN: pytest passed 562 tests, the lock and all three faults passed, 19 of 30 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
 in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
 read every 30 s over ten minutes of the earlier run of 5a4cc0e with seven bench runs at a time, reached
@@ -144,7 +144,7 @@ runs beside each other (from the first to the last file each run wrote):
 | taps | 20 samples at tt | 57 to 139 s |
 | lanes | 20 samples at tt | 79 to 181 s |
 | jitter | ss_hot | 309 s |
-| model | 3 corners | 467 to 554 s |
+| model | 3 corners (run of 39f8a43, with row replica_still_boundary) | 497 to 638 s |
 | detect | 3 corners | 279 to 466 s |
 | harmonic | tt | 535 s |
 | code_change | 3 corners, two decks at a time each | 557 to 589 s |

@@ -511,6 +511,8 @@ def report_scenarios(results):
         margins = [value["margin"] for _, _, value in boundary]
         if None not in margins:
             print(f"replica_boundary_hold_margin_codes = {min(margins):.3f}")
+        else:
+            print("# replica_boundary_hold_margin_codes not given: the machine shows no levels")
         for offset in scenarios.BOUNDARY_OFFSETS_PS:
             runs = [(seed, value) for at, seed, value in boundary if at == offset]
             moved = [seed for seed, value in runs if value["changes"]]

@@ -49,10 +49,13 @@ def main():
     temperature = corner_temperature(folder / "header.spice")
 
     # the lock code at the nominal frequency sets the step that the periods cover
-    found = scenarios.replica_boundary(scenarios.Setting(tables, Dll, Parameters(), temperature), 0.0, FIND_SEED)
-    if found["changes"] is None:
+    setting = scenarios.Setting(tables, Dll, Parameters(), temperature)
+    dll = setting.dll(setting.environment(1 / scenarios.RAMP_FREQUENCY, seed=FIND_SEED, line_noise_ps=0.0),
+                      seed=FIND_SEED)
+    if scenarios.run_to_lock(dll) is None:
         raise ValueError("no lock at 500 MHz")
-    band, code = found["band"], found["code"]
+    found = scenarios.hand_off(dll)
+    band, code = found.band, found.code_rep
     step = tables.tap8(band, code + 1, temperature) - tables.tap8(band, code, temperature)
 
     jobs = [(tables_path, temperature, offset, FIRST_SEED + arguments.seeds * index + run_index)
@@ -71,6 +74,8 @@ def main():
     print(f"sweep_changes = {sum(value['changes'] for _, _, value in results)}")
     print(f"sweep_moved_runs = {sum(value['changes'] > 0 for _, _, value in results)}")
     held = sorted(value["margin"] for _, _, value in results if not value["changes"])
+    if not held:
+        raise ValueError("the replica moved in every run")
     print(f"sweep_hold_margin_least_codes = {held[0]:.3f}")
     print(f"sweep_hold_margin_median_codes = {held[len(held) // 2]:.3f}")
     print(f"sweep_held_under_0p3_codes = {sum(margin < 0.3 for margin in held)}")

@@ -218,7 +218,8 @@ Cause
    high with the mean just past its lower level.
 
 Fix
-   Three tries, each on the same tables.
+   Three tries, each on the same tables (model). The sweeps of tries 1 and 2
+   were exploratory scripts of the boundary scenario, not kept.
 
    1. Levels centred on the average at lock until the first move. The
       boundary runs held, but a sweep across a whole code at tt moved the

@@ -128,8 +128,8 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision (commit 39f8a43) `.ci/run` on a clean clone with an empty HOME took 54 min 57 s on
-eight cores (five bench runs at a time; sign-off spec phase 3,220 s, faults 55 s) and ended SIGNOFF
+On this revision (commit c943e04) `.ci/run` on a clean clone with an empty HOME took 48 min 18 s on
+eight cores (five bench runs at a time; sign-off spec phase 2,817 s, faults 60 s) and ended SIGNOFF
 OPEN: pytest passed 562 tests, the lock and all three faults passed, 19 of 30 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
 in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
@@ -144,7 +144,7 @@ runs beside each other (from the first to the last file each run wrote):
 | taps | 20 samples at tt | 57 to 139 s |
 | lanes | 20 samples at tt | 79 to 181 s |
 | jitter | ss_hot | 309 s |
-| model | 3 corners (run of 39f8a43, with row replica_still_boundary) | 497 to 638 s |
+| model | 3 corners (run of c943e04, with row replica_still_boundary) | 396 to 483 s |
 | detect | 3 corners | 279 to 466 s |
 | harmonic | tt | 535 s |
 | code_change | 3 corners, two decks at a time each | 557 to 589 s |

@@ -11,10 +11,11 @@
 .param sink_w=46 sink_l=0.5 source_w=180 source_l=0.5
 .param ndiode_w={nstarve_w/diode_scale} pdiode_w={pstarve_w/diode_scale}
 
-* band legs in units of the core pfet width: band 3 is the base leg alone, and each faster band
-* adds legs so that adjacent band currents are 1.14 apart, close enough for the line's window
-* at the smallest span (ss with low passives, hot)
-.param leg_base=2.5708 leg_b=0.3599 leg_c=0.7702 leg_d=0.1078
+* band legs in units of the core pfet width, band 3 the base leg alone
+* bands 3, 1 and 0 are about 1.29 and 1.14 apart in current. band 2 sits 1.11 above band 3
+* rather than midway, because at ff, 1.71 v, 125 c with low passives the span is near its
+* smallest, and only about 1.06 to 1.13 times band 3's current leaves four codes at each end
+.param leg_base=2.5708 leg_b=0.2773 leg_c=0.7702 leg_d=0.2010
 .param band_n_w={sink_w/sink_ratio} band_p_w={source_w/sink_ratio}
 
 * enable inverter

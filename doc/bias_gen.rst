@@ -73,14 +73,16 @@ Bands
    Legs of the core's pfet mirror (2 um long) feed the band branch node. The
    base leg is always on; the leg for band 2 is switched by ``band0`` low, the
    leg for band 1 by ``band1`` low, and a small extra leg for band 0 by both
-   low, so no logic gate is needed. The legs (2.571, 0.360, 0.770 and 0.108
-   times the core pfet) give a current ratio of 1.13 to 1.15 between adjacent
-   bands. The ratio is set by the line's window at the smallest span. With
-   ss transistors, low passives and 125 C the unit before the finishing
-   devices had a span of about 1.7, so one band covered D(0) over a window
-   only about 1.09 wide, and adjacent bands 1.09 to 1.10 apart in line delay
-   there still left no gap. The crossings were not run with the finishing
-   devices.
+   low, so no logic gate is needed. The legs are 2.571, 0.277, 0.770 and
+   0.201 times the core pfet. Band 1 carries about 1.29 times the current of
+   band 3 and band 0 1.13 to 1.15 times that of band 1, while band 2 carries
+   1.11 times that of band 3 rather than about the geometric mean. A band leaves four
+   codes at each end of the period only while its D(0) lies in a window
+   that narrows with the span. At ff, 1.71 V, 125 C with low passives the
+   span is about 1.63 and the window only about 1.05 wide, against 1.08 to
+   1.12 between adjacent bands in line delay, so the bands cannot tile it
+   there, and band 2 is placed in it. The band 0 leg makes up band 0's
+   current.
 
 Corner spread
    The band currents are nearly the same at every corner (table below): band
@@ -90,8 +92,7 @@ Corner spread
    transistors' own speed, from a band 0 D(0) of 1.134 ns at ff_cold to
    1.574 ns at ss_hot (line bench in the clean-clone CI run of this
    revision). The bands and the span of the unit cover that spread at the
-   three corners in that run. At the four crossings the cover was shown on
-   the unit before the finishing devices only (delay unit page).
+   three corners and the four crossings in that run (delay unit page).
 
 Output branches
    The band branch current (one quarter of the diode current) is copied to a
@@ -203,8 +204,7 @@ Results
 
 All figures are schematic. The band currents come from ``bench/blocks/bias_gen.py``
 (test ``bands``) on the corner's header, written by ``make block`` for the three
-corners and, for the crossings, by a sign-off configuration of the crossings as
-corners that this revision no longer keeps (bench ``crossings`` now writes their headers). They are the diode currents times ``diode_scale``, the current that a
+corners and by bench ``crossings`` for the crossings. They are the diode currents times ``diode_scale``, the current that a
 starving device carries with its drain at its gate voltage. The boost copies are
 off at the operating point.
 
@@ -219,51 +219,51 @@ off at the operating point.
      - power, band 0 / band 3 (uW)
      - off (nA)
    * - tt
-     - 497.0
+     - 496.9
      - 433.6
-     - 383.2
+     - 373.1
      - 336.3
      - 534 / 370
      - 1.5
    * - ss_hot
-     - 470.5
+     - 470.8
      - 412.1
-     - 364.3
+     - 354.7
      - 320.4
      - 475 / 331
      - 56.0
    * - ff_cold
-     - 489.2
+     - 488.9
      - 425.2
-     - 375.9
+     - 366.0
      - 329.2
-     - 558 / 387
+     - 557 / 387
      - 0.8
    * - ss, 1.71 V, -40 C, high passives
-     - 526.7
+     - 526.5
      - 458.4
-     - 404.7
+     - 393.8
      - 354.4
      - 547 / 379
      - 0.4
    * - ff, 1.71 V, 125 C, low passives
-     - 429.4
-     - 378.9
-     - 335.7
+     - 429.6
+     - 379.0
+     - 327.1
      - 295.8
      - 434 / 306
      - 484.8
    * - ss, 1.71 V, 125 C, low passives
-     - 523.9
+     - 524.2
      - 459.0
-     - 405.9
+     - 395.1
      - 357.0
      - 530 / 369
      - 56.0
    * - ff, 1.89 V, -40 C, high passives
-     - 409.1
+     - 408.7
      - 355.3
-     - 314.1
+     - 305.8
      - 275.0
      - 467 / 324
      - 0.8

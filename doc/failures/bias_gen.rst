@@ -355,3 +355,35 @@ Fix
    ss_hot and ff_cold, from -20.36, -27.55 and -22.45 ps on the previous
    unit and bias (loop bench, schematic). Why the running line's lead grew is
    not run down, and the row stays on the pending list.
+
+Three codes to spare at ff, 1.71 V, 125 C with low passives
+------------------------------------------------------------
+
+Seen
+   Bench ``crossings`` (``signoff sim signoff/rubato.toml crossings --corner
+   tt``, schematic, the revision before the fix) left 3 codes of band_cover
+   at ff, 1.71 V, 125 C with low passives, against the specification's four,
+   and 7, 4 and 14 codes at the other three crossings. Band 2 ran from
+   1555.3 ps at code 0 to 2527.5 ps at code 127, so it reached 2.5 ns only
+   three codes from its end, and band 3 started at 1703.7 ps, beyond
+   1.667 ns. The unit before the finishing devices left 13 codes there.
+
+Cause
+   The finishing devices' gate load narrowed band 2's span there from 1.723
+   to 1.625. A band leaves four codes at each end only while its D(0) lies in
+   a window, which at that span is about 1557 to 1635 ps, 1.05 wide. Bands
+   1.14 apart in current were 1.09 to 1.10 apart in line delay there, so
+   they could not tile the window, and band 2 lay just below it.
+
+Fix
+   Band 2's leg is cut from 0.360 to 0.277 times the core pfet, so band 2
+   carries 1.11 times band 3's current instead of 1.14 and its D(0) there is
+   1584.5 ps, near the middle of the window. The band 0 leg grows from 0.108
+   to 0.201 and makes up band 0's current within 0.09 % at the three corners
+   and the four crossings (test ``bands``). Bands 1 and 3 are unchanged. The
+   same bench then gave 7, 10, 4 and 14 codes, and a first try with the band
+   0 leg at 0.190, which left band 0 0.27 % low at tt, gave 10 codes there as
+   well. The window is still narrower than the step between adjacent bands
+   wherever the span is that small, so a crossing whose window falls between
+   two bands can still miss. At ss, 1.71 V, 125 C with low passives band 3
+   leaves exactly four codes.

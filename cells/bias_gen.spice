@@ -12,10 +12,10 @@
 .param ndiode_w={nstarve_w/diode_scale} pdiode_w={pstarve_w/diode_scale}
 
 * band legs in units of the core pfet width, band 3 the base leg alone
-* bands 3, 1 and 0 are about 1.29 and 1.14 apart in current. band 2 sits 1.11 above band 3
-* rather than midway, because at ff, 1.71 v, 125 c with low passives the span is near its
-* smallest, and only about 1.06 to 1.13 times band 3's current leaves four codes at each end
-.param leg_base=2.5708 leg_b=0.2773 leg_c=0.7702 leg_d=0.2010
+* bands 3, 1 and 0 are about 1.29 and 1.14 apart in current. band 2 has a leg of its own, 1.11
+* above band 3 rather than midway, because at ff, 1.71 v, 125 c with low passives the span is near
+* its smallest, and only about 1.06 to 1.13 times band 3's current leaves four codes at each end
+.param leg_base=2.5708 leg_b=0.3599 leg_c=0.7702 leg_d=0.1083 leg_f=0.2773
 .param band_n_w={sink_w/sink_ratio} band_p_w={source_w/sink_ratio}
 
 * enable inverter
@@ -49,15 +49,19 @@ Xopb band_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xonv vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the vbn line
 Xopv vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fills the vbp line
 
-* band legs, a band bit low switches its leg on
+* band legs
+* band 1 on band1 low, band 0 on both bits low, band 2 on band0 low and band1 high
 Xlb0 band_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_base} l=2 ad={11.6*leg_base} as={11.6*leg_base} pd={80*leg_base+0.58} ps={80*leg_base+0.58} $ band 3 current
-Xlb1 leg_b core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_b} l=2 ad={11.6*leg_b} as={11.6*leg_b} pd={80*leg_b+0.58} ps={80*leg_b+0.58} $ band 2 step
-Xsb1 band_n band0 leg_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
+Xlb1 leg_b core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_b} l=2 ad={11.6*leg_b} as={11.6*leg_b} pd={80*leg_b+0.58} ps={80*leg_b+0.58} $ band 0 step
+Xsb1 leg_e band0 leg_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
 Xlb2 leg_c core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_c} l=2 ad={11.6*leg_c} as={11.6*leg_c} pd={80*leg_c+0.58} ps={80*leg_c+0.58} $ band 1 step
 Xsb2 band_n band1 leg_c vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
-Xlb3 leg_d core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_d} l=2 ad={11.6*leg_d} as={11.6*leg_d} pd={80*leg_d+0.58} ps={80*leg_d+0.58} $ band 0 extra
+Xlb3 leg_d core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_d} l=2 ad={11.6*leg_d} as={11.6*leg_d} pd={80*leg_d+0.58} ps={80*leg_d+0.58} $ band 0 step
 Xsb3 leg_e band0 leg_d vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
 Xsb4 band_n band1 leg_e vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
+Xlb4 leg_f core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_f} l=2 ad={11.6*leg_f} as={11.6*leg_f} pd={80*leg_f+0.58} ps={80*leg_f+0.58} $ band 2 step
+Xsb5 leg_g band0 leg_f vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop
+Xsb6 band_n band1 leg_g vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes about 2 ua with its source near 0.7 v
 
 * band branches
 Xbnd band_n band_n vss vss sky130_fd_pr__nfet_01v8 w={band_n_w} l={sink_l} ad={band_n_w*0.29} as={band_n_w*0.29} pd={2*(band_n_w+0.29)} ps={2*(band_n_w+0.29)} $ sink density, low vdsat

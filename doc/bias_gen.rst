@@ -71,18 +71,19 @@ Start-up
 
 Bands
    Legs of the core's pfet mirror (2 um long) feed the band branch node. The
-   base leg is always on; the leg for band 2 is switched by ``band0`` low, the
-   leg for band 1 by ``band1`` low, and a small extra leg for band 0 by both
-   low, so no logic gate is needed. The legs are 2.571, 0.277, 0.770 and
-   0.201 times the core pfet. Band 1 carries about 1.29 times the current of
+   base leg is always on. The leg for band 1 is switched by ``band1`` low,
+   two legs for band 0 by both bits low through a shared pair of pfets, and
+   the leg for band 2 by ``band0`` low through a pfet and ``band1`` high
+   through an nfet, so no logic gate is needed. The legs are 2.571 (base),
+   0.770 (band 1), 0.360 and 0.108 (band 0) and 0.277 (band 2) times the
+   core pfet. Band 1 carries about 1.29 times the current of
    band 3 and band 0 1.13 to 1.15 times that of band 1, while band 2 carries
    1.11 times that of band 3 rather than about the geometric mean. A band leaves four
    codes at each end of the period only while its D(0) lies in a window
    that narrows with the span. At ff, 1.71 V, 125 C with low passives the
    span is about 1.63 and the window only about 1.05 wide, against 1.08 to
    1.12 between adjacent bands in line delay, so the bands cannot tile it
-   there, and band 2 is placed in it. The band 0 leg makes up band 0's
-   current.
+   there, and band 2 is placed in it.
 
 Corner spread
    The band currents are nearly the same at every corner (table below): band
@@ -172,6 +173,10 @@ settling. ``sink_ratio`` is the ratio of output branch to band branch.
      - 40 / 2 and multiples
      - 1.1 V source-gate voltage leaves headroom at 1.71 V; 2 um for mirror
        accuracy
+   * - band switches
+     - 4 / 0.15 pfets, 1 / 0.15 nfet
+     - a few mV of drop, and the nfet passes band 2's leg (about 2 uA)
+       while ``band1`` is high
    * - sink, source
      - 46 / 0.5, 180 / 0.5
      - saturated at the band 0 voltages of ``vbp`` and ``vbn``
@@ -219,49 +224,49 @@ off at the operating point.
      - power, band 0 / band 3 (uW)
      - off (nA)
    * - tt
-     - 496.9
+     - 497.0
      - 433.6
      - 373.1
      - 336.3
      - 534 / 370
      - 1.5
    * - ss_hot
-     - 470.8
+     - 470.5
      - 412.1
      - 354.7
      - 320.4
      - 475 / 331
      - 56.0
    * - ff_cold
-     - 488.9
+     - 489.2
      - 425.2
      - 366.0
      - 329.2
-     - 557 / 387
+     - 558 / 387
      - 0.8
    * - ss, 1.71 V, -40 C, high passives
-     - 526.5
+     - 526.7
      - 458.4
      - 393.8
      - 354.4
      - 547 / 379
      - 0.4
    * - ff, 1.71 V, 125 C, low passives
-     - 429.6
-     - 379.0
-     - 327.1
-     - 295.8
+     - 429.4
+     - 378.9
+     - 327.2
+     - 296.0
      - 434 / 306
-     - 484.8
+     - 485.0
    * - ss, 1.71 V, 125 C, low passives
-     - 524.2
+     - 523.9
      - 459.0
      - 395.1
      - 357.0
      - 530 / 369
      - 56.0
    * - ff, 1.89 V, -40 C, high passives
-     - 408.7
+     - 409.1
      - 355.3
      - 305.8
      - 275.0

@@ -125,7 +125,8 @@ Bias
 
 A band is set by the drain current of each starving device while its half switches.
 ``bias_gen`` makes ``vbn`` and ``vbp`` with a diode-connected copy of each starving device,
-scaled by 4.45, and the currents of its four bands are 1.13 to 1.15 apart. On the unit before the
+scaled by 4.45. Band 1 carries about 1.29 times the current of band 3 and band 0 about 1.14 times
+that of band 1, and band 2 is placed 1.11 above band 3 for the crossings (Crossings below). On the unit before the
 finishing devices ``bench/blocks/unit_current.py`` (``--currents 0.35,0.45,0.55 --codes 0,127``,
 schematic) gave these exponents of the unit delay against current:
 
@@ -249,27 +250,28 @@ in ``signoff/rubato.toml``, so CI runs it) writes each crossing's model header f
 corner's, runs the line bench's band sweeps there (``bench/line.py --sweep``) one crossing at a
 time, and prints the least spare codes and overlap, which rows crossing_band_cover and
 crossing_band_overlap judge against the specification's four codes. ``make crossings`` runs it
-alone. The table comes from the same sweeps run under a sign-off configuration of the crossings
-as corners, whose headers equal the bench's line for line (schematic). band_cover leaves 3 codes
-at ff, 125 C with low passives, so crossing_band_cover is missed:
+alone. The table comes from bench ``crossings`` in the clean-clone CI run of this revision
+(schematic):
 
 ========================================  ==========  ==========  ==========  ==========
 figure                                    ss, -40 C   ff, 125 C   ss, 125 C   ff, -40 C
                                           high        low         low         high
 ========================================  ==========  ==========  ==========  ==========
-best band, spare codes (band_cover)       0, 7        2, 3        3, 4        0, 14
-least band overlap, codes (band_overlap)  100         96          98          98
+best band, spare codes (band_cover)       0, 7        2, 9        3, 4        0, 14
+least band overlap, codes (band_overlap)  97          92          94          96
 D(0), band 0, ns                          1.586       1.313       1.305       1.498
-D(0), band 3, ns                          2.091       1.704       1.635       2.045
-span D(127)/D(0), best band               1.838       1.625       1.614       1.987
-adjacent bands at code 54                 1.098 to    1.094 to    1.083 to    1.109 to
-                                          1.108       1.101       1.091       1.123
+D(0), band 2, ns                          1.937       1.584       1.535       1.877
+D(0), band 3, ns                          2.091       1.703       1.635       2.045
+span D(127)/D(0), best band               1.838       1.628       1.614       1.987
+adjacent bands at code 54                 1.085 to    1.079 to    1.071 to    1.096 to
+                                          1.121       1.115       1.102       1.135
 ========================================  ==========  ==========  ==========  ==========
 
 The smallest spans come with low capacitors and heat, 1.557 to 1.614 at ss, 125 C and 1.599 to
-1.638 at ff, 125 C. There the best band leaves 4 and 3 codes to spare, so band_cover meets the
-specification's four codes exactly at ss, 125 C and misses them by one at ff, 125 C. The bands
-overlap by 96 codes or more at every crossing.
+1.638 at ff, 125 C. There a band leaves four codes at each end only while its D(0) lies in a
+window about 1.05 wide, narrower than the step between adjacent bands, so the bands cannot tile
+it. Band 2 is placed in that window at ff, 125 C, where it leaves 9 codes, and band 3 leaves
+exactly four at ss, 125 C. The bands overlap by 92 codes or more at every crossing.
 
 Every deck of the bench runs with KLU.
 
@@ -286,13 +288,9 @@ Not met
 * Band ratio. Adjacent bands are 1.097 to 1.105 apart at tt, 1.092 to 1.099 at ss_hot and 1.102
   to 1.114 at ff_cold, against the plan's 1.11 to 1.12, because one current ratio meets three
   different exponents.
-* Band cover at the crossings. At ff, 125 C with low passives the best band leaves 3 codes
-  against the specification's four, and at ss, 125 C with low passives exactly four (Crossings).
-  The span is smallest at these two crossings (1.557 to 1.638), so a band covers the fewest
-  periods there. This is not mended on this revision.
 * Range margin for the code latches. The best band leaves 9, 10 and 16 codes at tt, ss_hot and
-  ff_cold, and 3 at the tightest crossing, without the latches. Their clock input (about 2 fF a
-  node) moves each band by about three codes.
+  ff_cold, and 4 at the tightest crossing (ss, 125 C with low passives), without the latches.
+  Their clock input (about 2 fF a node) moves each band by about three codes.
 * Bank voltages. The bank's nodes leave the rails by up to 0.73 V, and a bank device carries up
   to 2.62 V against the kit's 1.95 V (Bank voltages).
 * Saturation of the starving devices while an edge passes (their operating region at the

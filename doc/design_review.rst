@@ -318,7 +318,7 @@ list.
      - Passives against transistors: no band covered the period (-70 and -36 codes).
      - blocks band_cover
      - Triode nfet in the reference core, no base load, bands 1.14 apart.
-     - Bench ``crossings`` in CI: 7, 3, 4 and 14 codes with the finishing devices (DR33); 3 is short of four, on the pending list.
+     - Bench ``crossings`` in CI, with the finishing devices (DR33) and band 2 placed (DR36).
    * - DR33
      - The ramp error came from the first-edge table; the running replica missed by 56 to 82 ps.
      - blocks ramp_error
@@ -334,3 +334,8 @@ list.
      - blocks replica_still
      - Levels a code outside the code while the average settles, then centred on it.
      - Bench ``model``, row replica_still_boundary; ``make replica-sweep``.
+   * - DR36
+     - At ff, 1.71 V, 125 C with low passives the finishing devices' load left 3 codes.
+     - blocks crossing_band_cover
+     - Band 2 cut to 1.11 times band 3's current, into that window.
+     - Bench ``crossings``: 7, 9, 4 and 14 codes.

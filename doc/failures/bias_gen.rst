@@ -361,7 +361,7 @@ Three codes to spare at ff, 1.71 V, 125 C with low passives
 
 Seen
    Bench ``crossings`` (``signoff sim signoff/rubato.toml crossings --corner
-   tt``, schematic, the revision before the fix) left 3 codes of band_cover
+   tt``, schematic, on a84b68d) left 3 codes of band_cover
    at ff, 1.71 V, 125 C with low passives, against the specification's four,
    and 7, 4 and 14 codes at the other three crossings. Band 2 ran from
    1555.3 ps at code 0 to 2527.5 ps at code 127, so it reached 2.5 ns only
@@ -376,14 +376,31 @@ Cause
    they could not tile the window, and band 2 lay just below it.
 
 Fix
-   Band 2's leg is cut from 0.360 to 0.277 times the core pfet, so band 2
-   carries 1.11 times band 3's current instead of 1.14 and its D(0) there is
-   1584.5 ps, near the middle of the window. The band 0 leg grows from 0.108
-   to 0.201 and makes up band 0's current within 0.09 % at the three corners
-   and the four crossings (test ``bands``). Bands 1 and 3 are unchanged. The
-   same bench then gave 7, 10, 4 and 14 codes, and a first try with the band
-   0 leg at 0.190, which left band 0 0.27 % low at tt, gave 10 codes there as
-   well. The window is still narrower than the step between adjacent bands
-   wherever the span is that small, so a crossing whose window falls between
-   two bands can still miss. At ss, 1.71 V, 125 C with low passives band 3
-   leaves exactly four codes.
+   Band 2 has a leg of its own, 0.277 times the core pfet, switched on by
+   ``band0`` low through a pfet and ``band1`` high through an nfet. The leg
+   that band 2 shared with band 0 (0.360) is now switched with band 0's
+   extra leg through their pair of pfets, so band 2 carries 1.11 times band
+   3's current instead of 1.14, and its D(0) at that crossing is 1584.1 ps,
+   near the middle of the window. Bands 1 and 3 keep their legs, band 0's
+   extra leg grows from 0.1078 to 0.1083 for the drop of the shared pair,
+   and test ``bands`` gives the currents of bands 0, 1 and 3 within
+   0.003 %, 0.013 % and 0.06 %
+   of the previous cell at the three corners at -40, 25 and 125 C and at the
+   crossings. Band 3 moves most at ff and 125 C, where about 10 nA more
+   leaks into the band branch, most of it through the pair of pfets that
+   both band 0 legs now share (an operating point at ff, 1.71 V, 125 C with
+   low passives). Bench ``crossings`` then gave 7, 9, 4 and 14 codes in the
+   clean-clone CI run of this revision.
+
+   A first try cut the shared leg to 0.277 and grew band 0's extra leg from
+   0.108 to 0.201 to make up band 0's current. The kit's pfet carries a
+   different current per micron at those widths, so band 0 still moved by
+   -0.09 to +0.06 % over the corners and crossings, by about -0.05 % at
+   -40 C and +0.05 % at 125 C. In the clean-clone CI run of that revision
+   (e9831c5) ramp_error at ss_hot, which runs in band 0, rose from 24.86 to
+   25.01 ps against 25, and that try is not kept.
+
+   The window is still narrower than the step between adjacent bands
+   wherever the span is that small, so a crossing whose window falls
+   between two bands can still miss. At ss, 1.71 V, 125 C with low passives
+   band 3 leaves exactly four codes.

@@ -66,10 +66,12 @@ the codes the ramps visit.
 
 At the four crossings that the supply, temperature and passive ranges allow beyond the three
 corners (slow and cold, fast and hot at low supply, and the passives against the transistors both
-ways) the line's band sweeps give band_cover 7, 3, 4 and 14 codes and band_overlap 96 to 100 codes
-(schematic, delay unit page). Bench `crossings` judges them in CI as rows crossing_band_cover and
-crossing_band_overlap. The fast and hot crossing with low passives misses the specification's four
-codes by one, because the finishing devices' gate load narrows the span (`signoff/pending`).
+ways) the line's band sweeps give band_cover 7, 9, 4 and 14 codes and band_overlap 92 to 97 codes
+(bench `crossings` in the clean-clone CI run of this revision, schematic, delay unit page). Bench
+`crossings` judges them in CI as rows crossing_band_cover and crossing_band_overlap. With low
+passives and heat the span is smallest, and a band's window there is narrower than the step
+between bands, so band 2 is placed in the window of the fast crossing (bias generator page), and
+the slow crossing meets the four codes exactly.
 
 One binding row is missed. The tap spacing misses in every sample, chiefly at tap 0 to tap 1
 (283.9 to 298.9 ps against a mean of 243.8 ps for the other pairs), because tap 0 is taken from the

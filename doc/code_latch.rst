@@ -173,14 +173,14 @@ main_replica, code_change and code_settling of ``signoff/rubato.toml``).
 ==================================  ======  ======  =======  =====
 figure                              tt      ss_hot  ff_cold  limit
 ==================================  ======  ======  =======  =====
-``main_replica_ps``                 0.2051  6.387   0.7081   2
+``main_replica_ps``                 0.205   6.387   0.7081   2
 ``edge_move_ps``                    12.62   236.8   8.339    15
-``code_step_ps``                    5.345   -112.5  3.948
+``code_step_ps``                    5.346   -112.5  3.948
 ``settle_error_ps``                 2.287   2.534   1.352    1
 ==================================  ======  ======  =======  =====
 
-At code 32 the main line's first edge is 1552.19 ps against the replica's 1551.99 ps at tt,
-1842.21 against 1835.83 ps at ss_hot and 1312.26 against 1312.97 ps at ff_cold. At ss_hot code 64
+At code 32 the main line's first edge is 1552.20 ps against the replica's 1552.00 ps at tt,
+1842.22 against 1835.84 ps at ss_hot and 1312.26 against 1312.97 ps at ff_cold. At ss_hot code 64
 makes the replica faster than code 63, and neither that step nor the largest edge move there is
 run down.
 
@@ -189,14 +189,14 @@ Settling decks at tt (first edge, tap 0 to tap 8, at the launch after the change
 ================  ==================  =====================
 code              after a change      held (ps)
 ================  ==================  =====================
-127 after 0       2315.954            2315.953
-0 after 127       1309.066            1311.353
-64 after 63       1803.795            1805.631
-63 after 64       1800.361            1800.929
+127 after 0       2315.965            2315.965
+0 after 127       1309.072            1311.358
+64 after 63       1803.799            1805.640
+63 after 64       1800.369            1800.941
 ================  ==================  =====================
 
-A held code's first edge moves by up to 1.3 ps from one launch to the next (code 0: 1312.67,
-1311.39, 1311.35 ps), as the filtered bias drifts from the operating point, so a comparison with
+A held code's first edge moves by up to 1.3 ps from one launch to the next (code 0: 1312.68,
+1311.40, 1311.36 ps), as the filtered bias drifts from the operating point, so a comparison with
 the first launch alone would have read that drift as settling.
 
 On the earlier revision of commit f8d1a71, with the delay unit's base load and the previous

@@ -140,7 +140,7 @@ ff_cold     0.88 to 0.89      0.82 to 0.90      1.810
 
 The first figure of each pair is at code 0 and the second at code 127. Bands 1 to 3 carry 320
 to 434 uA at the three corners (bias generator page), where the delay of that unit fell at least
-as I^-0.73. With the finishing devices the line bench puts adjacent bands 1.09 to 1.11 apart in
+as I^-0.73. With the finishing devices the line bench puts adjacent bands 1.08 to 1.13 apart in
 line delay at code 54 (Results).
 
 Results
@@ -157,34 +157,34 @@ every tap at 400, 500 and 600 MHz, each at the code where the best band gives on
 code latches are not yet in the line, so these figures do not include their clock input.
 
 The table comes from the line bench of the clean-clone CI run of this revision (``.ci/run``,
-schematic). The bench took 444, 439 and 464 s of wall time at tt, ss_hot and ff_cold, beside
+schematic). The bench took 435, 417 and 454 s of wall time at tt, ss_hot and ff_cold, beside
 other bench runs.
 
 ========================================  ==========  ==========  ==========
 figure                                    tt          ss_hot      ff_cold
 ========================================  ==========  ==========  ==========
 best band, spare codes (band_cover)       1, 9        0, 10       3, 16
-least band overlap, codes (band_overlap)  98          101         95
+least band overlap, codes (band_overlap)  95          97          93
 worst duty error, % (duty)                1.24        0.52        0.90
 duty error at 500 MHz, %                  1.00        0.43        0.75
 duty error at 400 MHz, %                  0.80        0.35        0.60
 duty error at 600 MHz, %                  1.24        0.52        0.90
 D(0), band 0, ns                          1.329       1.574       1.134
 D(0), band 1, ns                          1.456       1.707       1.254
-D(0), band 2, ns                          1.586       1.847       1.372
+D(0), band 2, ns                          1.616       1.880       1.399
 D(0), band 3, ns                          1.740       2.013       1.515
 span D(127)/D(0), band 0                  1.756       1.773       1.717
 span D(127)/D(0), band 1                  1.778       1.799       1.738
-span D(127)/D(0), band 2                  1.798       1.823       1.758
+span D(127)/D(0), band 2                  1.803       1.828       1.762
 span D(127)/D(0), band 3                  1.820       1.848       1.778
 band 1 over band 0 at code 54             1.104       1.094       1.114
-band 2 over band 1 at code 54             1.097       1.092       1.102
-band 3 over band 2 at code 54             1.105       1.099       1.112
+band 2 over band 1 at code 54             1.119       1.113       1.125
+band 3 over band 2 at code 54             1.083       1.078       1.089
 band 0 early at code 54, 500 MHz          1           0           1
-band searched at 500 MHz, lock code       1, 62       0, 47       2, 78
+band searched at 500 MHz, lock code       1, 62       0, 47       2, 73
 codes for 400 and 600 MHz (best band)     117, 24     98, 10      106, 17
-step at the lock code, ps                 8.89        4.85        8.32
-largest step, ps                          9.06        9.91        8.32
+step at the lock code, ps                 8.89        4.85        8.52
+largest step, ps                          9.06        9.91        8.52
 monotonic (sweeps and carries)            1           0           1
 ========================================  ==========  ==========  ==========
 
@@ -200,9 +200,9 @@ Carries of the searched band at 500 MHz (ps, same runs):
 =========  ===========  ===========  ===========
 corner     15 to 16     31 to 32     63 to 64
 =========  ===========  ===========  ===========
-tt         3.7          4.3          4.8
-ss_hot     -0.8         0.2          1.5
-ff_cold    5.1          5.4          5.6
+tt         3.7          4.3          4.7
+ss_hot     -0.9         0.2          1.5
+ff_cold    5.2          5.4          5.7
 =========  ===========  ===========  ===========
 
 Against mean steps of 8 to 10 ps, each major carry is short by about 3 ps at ff_cold, 4 to 5 ps
@@ -285,9 +285,9 @@ Not met
   at the crossings. The step at the lock code stays within 10 ps.
 * Carries. The major carries are about 3 to 10 ps short of the mean step, and at ss_hot the line
   is not monotonic at 15 to 16 (table above).
-* Band ratio. Adjacent bands are 1.097 to 1.105 apart at tt, 1.092 to 1.099 at ss_hot and 1.102
-  to 1.114 at ff_cold, against the plan's 1.11 to 1.12, because one current ratio meets three
-  different exponents.
+* Band ratio. Adjacent bands are 1.083 to 1.119 apart at tt, 1.078 to 1.113 at ss_hot and 1.089
+  to 1.125 at ff_cold, against the plan's 1.11 to 1.12. Band 2 lies nearer band 3 than band 1,
+  because it is placed for the crossings (bias generator page).
 * Range margin for the code latches. The best band leaves 9, 10 and 16 codes at tt, ss_hot and
   ff_cold, and 4 at the tightest crossing (ss, 125 C with low passives), without the latches.
   Their clock input (about 2 fF a node) moves each band by about three codes.

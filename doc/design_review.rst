@@ -53,7 +53,7 @@ First review
      - A bank LSB of one MIM cell needed a 1.8 pF node; mixed cell sizes made the code non-monotonic.
      - blocks static_phase_error
      - Every bit from the 2 by 2 um cell; bits 0 to 3 as capacitive dividers.
-     - Bench ``line`` prints monotonicity and the step at the lock code at every corner. In the clean-clone CI run of this revision the line is monotonic at tt and ff_cold but not at ss_hot (codes 15 to 16, -1.1 ps), and the step at the lock code is 8.1 to 9.6 ps; the carries stand on the pending list.
+     - Bench ``line`` prints monotonicity and the step at the lock code at every corner. In the clean-clone CI run of this revision the line is monotonic at tt and ff_cold but not at ss_hot (codes 15 to 16, -0.9 ps), and the step at the lock code is 4.85 to 8.89 ps; the carries stand on the pending list.
    * - DR7
      - A 1.55:1 bank with four bands could not cover the corners.
      - blocks band_cover, band_overlap
@@ -180,7 +180,7 @@ repairs that the review of the first loop asked for, are below.
        with a self-timed bypass and boost while the bias settles; the estimate runs on a whole line
        with the real bias generator.
      - Bench ``jitter`` (row jitter, ss_hot, in CI) prints the common and the own parts apart:
-       0.723 ps rms in the clean-clone CI run of this revision (own 0.449, common 0.566,
+       0.703 ps rms in the clean-clone CI run of this revision (own 0.409, common 0.572,
        schematic), an estimate from simulated sensitivities and device noise.
    * - DR16
      - Span, D(0) window and band ratio did not close at their own limits.
@@ -282,7 +282,7 @@ list.
      - hides a risk
      - The taps bench prints the replica's last-tap error for each sample with the code found on the
        sample's own main line.
-     - Bench ``taps``, 20 samples at tt in CI: mean -32.66 ps, standard deviation 13.15 ps (mismatch
+     - Bench ``taps``, 20 samples at tt in CI: mean -1.35 ps, standard deviation 7.43 ps (mismatch
        page).
    * - DR23
      - Rows judged outside CI were never met, and CI took 65 minutes without them.
@@ -290,30 +290,30 @@ list.
      - KLU on every transient deck, never on ``.noise``; lock points predicted from the bench's own
        first-edge runs and confirmed by the code below (4 to 6 runs against 10 or 11); the model
        bench's decks split by the free memory; the jitter bench at 50 kicks; a count-only divider
-       bench for the divider fault; seven bench runs at a time.
-     - The clean-clone CI run of this revision judges every row built so far in 38 min 28 s on 8
+       bench for the divider fault; five bench runs at a time.
+     - The clean-clone CI run of this revision judges every row built so far in 48 min 26 s on 8
        cores (README).
    * - DR29
      - The harmonic bench was estimated at about 90 minutes of processor time.
      - refuted
      - None. It starts from a preset band with the monitor opened and short waits.
-     - Bench ``harmonic`` took 357 s in the clean-clone CI run of this revision.
+     - Bench ``harmonic`` took 523 s in the clean-clone CI run of this revision.
    * - DR30
      - Tap 0 comes from the input stage, whose sharp edge makes its tap buffer about 100 ps faster
        than one on a starved unit's edge, so phase 0 sits apart.
      - blocks tap_spacing
      - A dummy unit 0 on the same bias in every line and reference path. Not built yet.
-     - Not covered yet. Bench ``taps`` shows it in every sample (tap 0 to tap 1 at 293.3 to
-       314.6 ps); pending list.
+     - Not covered yet. Bench ``taps`` shows it in every sample (tap 0 to tap 1 at 281.1 to
+       297.3 ps); pending list.
    * - DR31
      - Kit devices written with ``m=N`` carried the mismatch of one device, since the kit's mismatch
        divides by the square root of l·w·mult.
      - makes mismatch rows pessimistic
      - ``mult=N`` beside every ``m=N`` in the bias generator and the delay unit, with the same
        nominal.
-     - Benches ``taps`` and ``lanes``: every one of the 20 samples brackets one period in band 0,
-       1 or 2 at codes 56 to 78, with the main line's first edge at the lock code 2000.7 to
-       2010.7 ps (taps).
+     - Benches ``taps`` and ``lanes``: every one of the 20 samples brackets one period in band 0
+       or 1 at codes 57 to 79, with the main line's first edge at the lock code 2000.2 to
+       2008.4 ps (taps).
    * - DR32
      - Passives against transistors: no band covered the period (-70 and -36 codes).
      - blocks band_cover
@@ -323,7 +323,7 @@ list.
      - The ramp error came from the first-edge table; the running replica missed by 56 to 82 ps.
      - blocks ramp_error
      - Finishing devices in each unit half; the model reads a running replica table.
-     - Bench ``model``: 24.51, 24.86 and 15.86 ps.
+     - Bench ``model``: 24.50, 24.84 and 16.63 ps.
    * - DR34
      - Released ``outp`` divider nodes leave the rails by 0.73 V; bank devices carry 2.62 V.
      - exceeds device range

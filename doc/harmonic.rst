@@ -168,7 +168,7 @@ Results
 
 From bench ``harmonic`` in the clean-clone CI run of this revision (``signoff run``, schematic,
 every block on transistors, the logic co-simulated, tt at 1.80 V and 25 C), with the two
-references side by side beside other bench runs on the eight cores. The bench took 535 s.
+references side by side beside other bench runs on the eight cores. The bench took 523 s.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +196,11 @@ references side by side beside other bench runs on the eight cores. The bench to
      - 4
      - 4
    * - largest bias error at a launch
-     - 147.5 mV
-     - 93.2 mV
+     - 145.7 mV
+     - 88.9 mV
    * - wall time of the run
-     - 354 s
-     - 523 s
+     - 270 s
+     - 514 s
    * - outcome
      - right
      - right
@@ -227,14 +227,14 @@ error at the launch:
      - 54
      - late, late, late, late
      - 2.204
-     - 6.8
+     - 10.7
    * -
      - 8
      - band
      - 1
      - 54
      - late, late, late, late
-     - 3.142
+     - 3.126
      - 102.4
    * -
      - 10
@@ -242,24 +242,24 @@ error at the launch:
      - 0
      - 0
      - late, late, late, late
-     - 2.268
-     - 147.5
+     - 2.248
+     - 145.7
    * - 300 MHz
      - 6
      - band
      - 2
      - 54
      - early, early, early, late
-     - 1.018
-     - 93.2
+     - 1.016
+     - 88.9
    * -
      - 8
      - band
      - 1
      - 54
      - early, early, early, early
-     - 0.691
-     - 62.2
+     - 0.694
+     - 63.3
    * -
      - 10
      - check
@@ -281,10 +281,10 @@ At 1000 MHz every tap reads late in every decision, band 0 is kept and ``oor_hi`
 11, as expected.
 
 At 300 MHz the outcome is right, but the band search did not decide on a settled bias. The probe
-of band 2 at code 54 read late (tap 8 at 1.018 periods) with ``vbn`` 93.2 mV from its settled value,
+of band 2 at code 54 read late (tap 8 at 1.016 periods) with ``vbn`` 88.9 mV from its settled value,
 because the bench shortens the bias waits (see Bias waits), so band 1 was kept, and both its codes
 read early, so ``oor_lo`` rose. On a settled bias band 2 at code 54 would read early (tap 8 at
-2117.6 ps at 25 C in the model bench's table of the same run), and the search would keep band 3,
+2161.4 ps at 25 C in the model bench's table of the same run), and the search would keep band 3,
 whose tap 8 at code 127 is 3172.2 ps in that table, against the period of 3333 ps, so ``oor_lo``
 would rise there as well, with 161 ps to spare. The shortened waits are on the pending list
 (``harmonic_bias_waits``).

@@ -207,7 +207,7 @@ Results
 -------
 
 The figures below come from bench ``jitter`` in the clean-clone CI run of this revision (ss_hot at
-1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked periods in 309 s of wall time beside
+1.71 V and 125 C, schematic), which made 50 kicks in 26 kicked periods in 372 s of wall time beside
 other bench runs. They are an estimate from simulated sensitivities and device noise
 from 10 kHz to 250 MHz. The loop's rule chose band 0 and code 47, and the line ran 1995.3 ps from
 tap 0 to tap 8 on the running clock.
@@ -245,7 +245,7 @@ copies are off at the operating point, so they add no noise here. The 5 uA offse
 
 Checks of the same run: twice the kick charge gave 1.92 % less than twice the shift, tap 8 moved
 1.017 times as far as tap 6 for the kick on unit 3, unit 3 was 1.008 times as sensitive as unit 5
-at the same instant, the last unkicked edge of the two kicked runs differed by 0.36 fs, and the
+at the same instant, the last unkicked edge of the two kicked runs differed by 0.28 fs, and the
 sensitivity at either end of a window was at most 0.042 of the node's largest.
 
 Kick count

@@ -344,8 +344,8 @@ This revision
 ~~~~~~~~~~~~~
 
 From bench ``loop`` in the clean-clone CI run of this revision (``signoff run``, schematic,
-500 MHz), beside six other bench runs on the eight cores, with the calibrated behavioural line, the
-divider that decides at mid-scale and the model's record of 2,048 cycles after the step.
+500 MHz), which ran five bench runs at a time on the eight cores, with the calibrated behavioural
+line, the divider that decides at mid-scale and the model's record of 2,048 cycles after the step.
 
 .. list-table::
    :header-rows: 1
@@ -358,22 +358,22 @@ divider that decides at mid-scale and the model's record of 2,048 cycles after t
    * - band, lock code, first-edge runs (line)
      - 1, 62, 5
      - 0, 47, 6
-     - 2, 78, 5
+     - 2, 72, 5
    * - main line first edge at the lock code (line)
      - 2003.1 ps
      - 2005.5 ps
-     - 2008.3 ps
+     - 2000.8 ps
    * - lock code of the table before and after the step, ``table_margin_ps`` (table)
      - 62 and 58, 3.24 ps
-     - 47 and 43, 0.63 ps
-     - 77 and 73, 0.74 ps
+     - 47 and 43, 0.62 ps
+     - 72 and 68, 1.94 ps
    * - calibrated unit at code 0, ``unit_span`` (calibration)
      - 181.68 ps, 1.780
      - 196.53 ps, 1.773
-     - 171.20 ps, 1.759
+     - 174.66 ps, 1.763
    * - rounds, ``settling_line_error_ps`` (calibration)
-     - 2, 0.009 ps
      - 2, 0.010 ps
+     - 2, 0.011 ps
      - 2, 0.007 ps
    * - lock held, lock time from reset release (settling)
      - 1, 438.4 ns
@@ -382,7 +382,7 @@ divider that decides at mid-scale and the model's record of 2,048 cycles after t
    * - ``code_rep`` before the step and after it (settling)
      - 62, 58
      - 47, 43
-     - 77, 73
+     - 72, 68
    * - tap 8 decisions, those off the table (settling)
      - 86, 0
      - 86, 3
@@ -394,7 +394,7 @@ divider that decides at mid-scale and the model's record of 2,048 cycles after t
    * - ``model_code_rep_after_step``
      - 58
      - 43
-     - 73
+     - 68
    * - wrong decisions, divider count right (transistors)
      - 0, right
      - 0, right
@@ -402,42 +402,41 @@ divider that decides at mid-scale and the model's record of 2,048 cycles after t
    * - main line first edge in the core at lock + 3 (transistors)
      - 2022.1 ps
      - 2028.2 ps
-     - 2022.0 ps
+     - 2018.8 ps
    * - ``lock_held``
      - 1
      - 1
      - 1
    * - ``static_error_ps``, ``static_drift_ps`` (transistors)
      - 3.21 ps, 0.014 ps a cycle
-     - 3.21 ps, 0.007 ps a cycle
-     - 2.13 ps, 0.025 ps a cycle
+     - 3.20 ps, 0.007 ps a cycle
+     - 5.38 ps, 0.026 ps a cycle
    * - ``power_mw`` (transistors)
      - 7.421 mW
-     - 6.995 mW
-     - 7.967 mW
+     - 6.996 mW
+     - 7.869 mW
    * - wall time: line, settling, transistors, whole bench
-     - 56, 767, 523, 823 s
-     - 62, 746, 506, 808 s
-     - 81, 794, 545, 875 s
+     - 57, 775, 576, 832 s
+     - 61, 763, 565, 824 s
+     - 58, 643, 457, 701 s
    * - processor time: line, settling, transistors, whole bench
-     - 28, 575, 342, 949 s
-     - 32, 565, 324, 926 s
-     - 42, 619, 374, 1040 s
+     - 31, 666, 468, 1171 s
+     - 35, 659, 461, 1161 s
+     - 53, 647, 467, 1172 s
 
 The settling share of the times includes the table's nine first-edge runs on transistors, the
 calibration and the logic's compilation. Every row of the bench is met at every corner. The static
 error is small because the delay unit's finishing devices bring each output near its rail within
 half a period, so the running replica starts its edges close to where the still main line starts
-its first edge. The replica's tap 8 comes early at tt and ss_hot and late at ff_cold
-(``static_error_signed_ps``).
+its first edge. The replica's tap 8 comes early at every corner (``static_error_signed_ps``).
 
-At ff_cold the table puts the lock one code below the search, so ``code_rep`` rests one code below
-``lock_code`` before the step, within the one code that ``settling_code_rep`` allows. At tt and
-ff_cold every tap 8 decision of the settling run agrees with the table. At ss_hot, where the table
-comes nearest the period at the decision codes, three decisions differ from it and the settling run
-settles before the machine, within the specification's 20 %. Those three decisions have not been
-examined further. At every corner both step responses end on the lock code of the table at the
-stepped period. The settling run at tt is drawn in ``doc/figures/lock_tt.png``.
+At every corner the table puts the lock on the search's code, so ``code_rep`` rests on
+``lock_code`` before the step. At tt and ff_cold every tap 8 decision of the settling run agrees
+with the table. At ss_hot, where the table comes nearest the period at the decision codes, three
+decisions differ from it and the settling run settles before the machine, within the
+specification's 20 %. Those three decisions have not been examined further. At every corner both
+step responses end on the lock code of the table at the stepped period. The settling run at tt of
+that run is drawn in ``doc/figures/lock_tt.png``.
 
 The bench does not print the miss of the first guess of the calibration. On an earlier revision
 (commit a775859, before the reference core and the delay unit's base load changed), ``signoff sim

@@ -67,7 +67,7 @@ own beside the main line, so the lanes deck says nothing about the main line aga
 Each bench compares ``vbn`` at the operating point of its deck with ``vbn`` at the last operating
 point of the lock search and fails when they differ by 1 mV or more. They agree within 1 uV when the
 draws match. In the clean-clone CI run of this revision ``vbn`` of the samples of one band spread
-over 20.8 mV (7 samples in band 0) and 18.9 mV (12 samples in band 1), but 6 of the 88 pairs of
+over 1.9 mV (2 samples in band 0) and 30.6 mV (18 samples in band 1), but 10 of the 154 pairs of
 samples in one band lie within 1 mV of each other, so the check catches most draws that do not
 match, not every one.
 
@@ -170,51 +170,52 @@ repeated on this revision.
 Results: taps
 -------------
 
-The figures below come from the clean-clone CI run of this revision (schematic, 500 MHz, seven bench
-runs at a time). Every sample bracketed one period (``period_in_reach = 1``), in band 0, 1 or 2,
-with the main line's first edge 2000.5 to 2008.5 ps at the lock code. Error is
+The figures below come from the clean-clone CI run of this revision (schematic, 500 MHz, five bench
+runs at a time). Every sample bracketed one period (``period_in_reach = 1``), in band 0 or 1,
+with the main line's first edge 2000.2 to 2008.4 ps at the lock code. Error is
 ``spacing_error_ps``, last tap is ``replica_last_tap_error_ps``, and the wall time is that of the
-lock search and of the replica run. Every sample peaked at 1,521 MB.
+lock search and of the replica run. Every sample peaked at 1,523 or 1,524 MB.
 
 ======  ====  ====  ========  ========  =========  ========  =========
 sample  band  code  error     tap 0-1   last tap   wall (s)  processor
                     (ps)      (ps)      (ps)                 (s)
 ======  ====  ====  ========  ========  =========  ========  =========
-1       1     63    35.30     285.3     -5.19      56 + 72   69
-2       0     73    37.87     287.9     -23.28     42 + 80   71
-3       1     66    40.83     290.8     3.30       57 + 82   69
-4       1     59    35.37     285.4     -7.00      45 + 48   67
-5       1     66    38.58     288.6     -6.34      38 + 58   68
-6       0     76    33.94     283.9     2.81       44 + 47   71
-7       2     61    36.73     286.7     -12.20     34 + 50   66
-8       0     62    36.48     286.5     -12.01     54 + 52   75
-9       1     69    40.71     290.7     0.20       39 + 41   67
-10      1     60    37.66     287.7     -3.22      33 + 43   69
-11      0     76    37.03     287.0     0.79       37 + 39   71
-12      1     57    48.97     298.9     -1.37      25 + 36   61
-13      0     77    36.45     286.4     -0.72      25 + 34   58
-14      1     69    37.77     287.8     -7.95      21 + 36   57
-15      1     69    44.39     294.4     -3.11      21 + 37   57
-16      0     70    40.01     290.0     -18.39     26 + 39   65
-17      1     62    47.24     297.2     6.21       25 + 39   64
-18      1     62    39.90     289.9     0.00       26 + 40   65
-19      1     60    34.19     284.2     2.63       24 + 38   62
-20      0     74    38.47     288.5     -3.78      31 + 36   67
+1       1     62    40.90     290.9     4.58       31 + 65   95
+2       1     57    38.14     288.1     -15.73     39 + 70   109
+3       1     64    47.33     297.3     3.33       49 + 54   102
+4       1     66    41.79     291.8     -4.49      41 + 54   94
+5       1     68    40.40     290.4     2.65       29 + 51   79
+6       1     58    46.50     296.5     7.77       31 + 45   76
+7       1     79    41.97     292.0     -0.79      26 + 44   69
+8       0     66    42.21     292.2     -11.22     28 + 43   71
+9       1     65    42.89     292.9     14.73      27 + 39   65
+10      1     62    37.83     287.8     -1.51      32 + 42   74
+11      1     60    39.28     289.3     4.78       28 + 39   66
+12      1     60    36.06     286.1     -5.76      29 + 40   68
+13      1     65    35.81     285.8     0.04       23 + 43   65
+14      1     72    35.86     285.9     -5.09      24 + 44   68
+15      1     64    31.12     281.1     -12.98     28 + 42   70
+16      1     58    45.64     295.6     3.02       25 + 41   66
+17      1     58    40.93     290.9     -1.60      24 + 43   66
+18      0     74    40.13     290.1     -6.13      29 + 42   70
+19      1     64    44.29     294.3     4.61       21 + 37   58
+20      1     70    41.84     291.8     -7.25      23 + 36   58
 ======  ====  ====  ========  ========  =========  ========  =========
 
-Row tap_spacing is missed in every sample, at 33.94 to 48.97 ps against 12 ps. The worst pair is tap
-0 to tap 1 in all 20 samples, at 283.9 to 298.9 ps. Tap 0 comes from the input stage, whose sharp
+Row tap_spacing is missed in every sample, at 31.12 to 47.33 ps against 12 ps. The worst pair is tap
+0 to tap 1 in all 20 samples, at 281.1 to 297.3 ps. Tap 0 comes from the input stage, whose sharp
 edge makes its tap buffer faster than a buffer on a starved unit's edge. The loop trims tap 0 to tap
 8 to one period, so the eight units are trimmed short by that difference and phase 0 sits apart
 (failure notes).
 
 The pairs after it also spread more than the budget allows. Over the 20 samples each of pairs 1 to 7
-has a standard deviation of 4.8 to 6.0 ps (5.4 ps over the 140 spacings of the seven pairs taken
+has a standard deviation of 3.0 to 5.6 ps (4.4 ps over the 140 spacings of the seven pairs taken
 together), against about 3 ps from the mismatch budget's unit σ of 2 ps and tap buffer σ of 1.5 ps.
-Within each sample, the worst of pairs 1 to 7 lies 3.8 to 17.5 ps from the mean of those seven
-pairs, and more than 12 ps in 2 of the 20 samples (samples 6 and 13), so the row would still be
-missed in some samples with tap 0 in step. Tap 7 to tap 8 (232.3 to 251.3 ps) lies within the spread
-of the other pairs, so the dummy unit after unit 8 gives unit 8 its load.
+Within each sample, the worst of pairs 1 to 7 lies 3.3 to 10.3 ps from the mean of those seven
+pairs, under 12 ps in all 20 samples. With tap 0 in step, the spread of pairs 1 to 7 alone would
+therefore not miss the row in these samples, though sample 1 comes within 1.7 ps of it. Tap 7 to
+tap 8 (236.8 to 253.1 ps) lies within the spread of the other pairs, so the dummy unit after unit 8
+gives unit 8 its load.
 
 On an earlier revision (commit a775859, before the reference core and the delay unit's base load
 changed), the spread was found to arise after the units' outputs. The replica deck of that revision
@@ -243,70 +244,71 @@ buffer delay.
      - 6-7
      - 7-8
    * - mean
-     - 288.9
-     - 245.9
-     - 242.3
-     - 241.2
+     - 290.5
+     - 242.9
+     - 244.8
      - 244.9
-     - 244.2
-     - 245.3
-     - 243.0
+     - 242.2
+     - 243.7
+     - 243.9
+     - 245.8
    * - standard deviation
      - 4.0
-     - 5.7
-     - 4.9
-     - 5.3
-     - 4.8
-     - 6.0
-     - 4.9
-     - 5.0
+     - 3.9
+     - 5.6
+     - 4.2
+     - 3.6
+     - 3.0
+     - 4.4
+     - 5.1
 
-The replica's last-tap error with the code found on the sample's own main line has a mean of -4.43
-ps and a standard deviation of 7.47 ps over the 20 samples (-23.28 to 6.21 ps). The mean is small
+The replica's last-tap error with the code found on the sample's own main line has a mean of -1.35
+ps and a standard deviation of 7.43 ps over the 20 samples (-15.73 to 14.73 ps). The mean is small
 because the delay unit's finishing devices make a running line start its edges close to where a
 line that stood still does. The spread is the mismatch of the replica against the main line, with
 the code's quantisation. Measured against the main line's first edge at the same code in place of
-the period, the replica's tap 0 to tap 8 has a mean of -8.82 ps and a standard deviation of 6.51 ps.
-This is close to the running replica's lead over the first edge in the model bench's table of the
-same run at tt and 25 C (8.89 to 10.48 ps at band 1, codes 61 to 67).
+the period, the replica's tap 0 to tap 8 has a mean of -6.08 ps and a standard deviation of 7.59 ps.
+This lead of 6.08 ps is 2.8 ps short of the running replica's lead over the first edge in the model
+bench's table of the same run at tt and 25 C (8.89 to 10.48 ps at band 1, codes 61 to 67). The
+shortfall is less than twice the standard error of a mean over 20 samples (1.7 ps).
 
 Results: lanes
 --------------
 
-The figures below come from the clean-clone CI run of this revision (schematic, 500 MHz, seven bench
+The figures below come from the clean-clone CI run of this revision (schematic, 500 MHz, five bench
 runs at a time). Each sample found the same band and lock code as in the taps run, and every sample
-peaked at 2,217 or 2,218 MB.
+peaked at 2,220 MB.
 
 ======  ====  ====  ========  =====================================  =========  =========
 sample  band  code  skew      first timed tap-8 edge, lanes 0 to 3   wall (s)   processor
                     (ps)      (ps after the start)                              (s)
 ======  ====  ====  ========  =====================================  =========  =========
-1       1     63    11.95     4535.5, 4541.1, 4533.3, 4545.3         25 + 56    81
-2       0     73    23.84     4536.8, 4524.2, 4512.9, 4519.3         27 + 58    85
-3       1     66    8.65      4544.7, 4547.4, 4553.4, 4545.3         22 + 56    78
-4       1     59    13.32     4547.3, 4550.5, 4537.1, 4539.2         21 + 58    79
-5       1     66    13.00     4538.8, 4542.2, 4535.2, 4529.2         22 + 59    80
-6       0     76    6.09      4545.7, 4545.1, 4551.2, 4545.5         27 + 59    86
-7       2     61    11.21     4536.1, 4537.4, 4532.5, 4526.2         24 + 59    83
-8       0     62    1.15      4541.7, 4540.5, 4541.3, 4541.6         28 + 58    86
-9       1     69    12.26     4539.4, 4548.8, 4540.1, 4551.6         23 + 59    82
-10      1     60    11.39     4535.7, 4547.1, 4537.7, 4541.1         24 + 61    84
-11      0     76    12.94     4544.9, 4552.5, 4539.6, 4547.6         28 + 59    87
-12      1     57    14.96     4539.2, 4550.9, 4547.7, 4536.0         23 + 59    81
-13      0     77    9.87      4542.4, 4540.5, 4532.5, 4540.6         27 + 59    86
-14      1     69    4.62      4542.9, 4538.3, 4541.4, 4539.5         24 + 58    81
-15      1     69    11.29     4544.0, 4539.0, 4534.1, 4545.3         23 + 59    82
-16      0     70    8.09      4535.5, 4527.4, 4533.5, 4527.5         28 + 59    86
-17      1     62    11.70     4551.9, 4550.6, 4540.7, 4540.2         24 + 91    85
-18      1     62    4.56      4536.8, 4533.2, 4532.2, 4534.7         23 + 107   83
-19      1     60    19.44     4543.0, 4546.9, 4530.1, 4549.6         21 + 112   82
-20      0     74    9.88      4541.1, 4538.8, 4540.3, 4531.2         52 + 128   94
+1       1     62    13.47     4540.9, 4536.3, 4549.8, 4548.4         22 + 68    89
+2       1     57    11.49     4543.8, 4532.3, 4534.7, 4534.9         26 + 67    92
+3       1     64    12.03     4544.0, 4539.6, 4551.7, 4543.8         23 + 66    88
+4       1     66    11.85     4538.9, 4537.0, 4548.8, 4543.3         25 + 65    90
+5       1     68    8.36      4544.3, 4541.0, 4542.6, 4549.3         28 + 65    93
+6       1     58    12.58     4541.2, 4539.1, 4540.1, 4551.7         26 + 57    83
+7       1     79    5.56      4540.2, 4545.8, 4543.4, 4544.7         24 + 65    89
+8       0     66    6.15      4542.9, 4539.9, 4541.0, 4536.8         25 + 65    90
+9       1     65    20.03     4546.5, 4544.6, 4564.6, 4552.5         24 + 64    87
+10      1     62    10.26     4536.8, 4540.4, 4541.7, 4531.5         25 + 66    90
+11      1     60    9.27      4541.6, 4540.7, 4535.3, 4544.6         24 + 66    89
+12      1     60    18.08     4536.1, 4527.1, 4536.1, 4545.2         25 + 65    90
+13      1     65    6.94      4545.0, 4544.5, 4542.4, 4549.3         24 + 64    88
+14      1     72    13.98     4539.9, 4548.5, 4552.3, 4553.9         20 + 68    87
+15      1     64    10.38     4538.5, 4539.9, 4536.0, 4546.3         25 + 68    92
+16      1     58    8.53      4546.2, 4551.9, 4545.4, 4543.4         24 + 72    96
+17      1     58    11.79     4548.6, 4541.0, 4550.6, 4552.7         25 + 72    96
+18      0     74    1.53      4536.0, 4537.2, 4537.5, 4536.6         23 + 77    99
+19      1     64    9.15      4542.2, 4544.5, 4544.6, 4535.4         24 + 69    92
+20      1     70    8.58      4540.8, 4533.9, 4540.9, 4532.3         26 + 156   113
 ======  ====  ====  ========  =====================================  =========  =========
 
-Row lane_skew is met in every sample, at 1.15 to 23.84 ps against 30 ps. The four lanes' first timed
-tap-8 edges spread about their sample's mean with a pooled standard deviation of 5.5 ps, a little
-below the budget's line σ of 6 ps. Lane 0 carries the main line's draws (see above), so these
-figures compare the main line's mismatch with that of three other lines.
+Row lane_skew is met in every sample, at 1.53 to 20.03 ps against 30 ps. The four lanes' first timed
+tap-8 edges spread about their sample's mean with a pooled standard deviation of 5.0 ps, below the
+budget's line σ of 6 ps. Lane 0 carries the main line's draws (see above), so these figures compare
+the main line's mismatch with that of three other lines.
 
 Run time
 --------
@@ -325,23 +327,23 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
      - taps, revision a775859
      - lanes, revision a775859
    * - lock search (wall)
-     - 21 to 57 s
-     - 21 to 52 s
+     - 21 to 49 s
+     - 20 to 28 s
      - 131 to 213 s
      - 119 to 193 s
    * - replica or lanes deck (wall)
-     - 34 to 82 s
-     - 56 to 128 s
+     - 36 to 70 s
+     - 57 to 156 s
      - 54 to 86 s
      - 73 to 114 s
    * - processor time
-     - 57 to 75 s
-     - 78 to 94 s
+     - 58 to 109 s
+     - 83 to 113 s
      - 181 to 254 s
      - 205 to 269 s
    * - peak memory
-     - 1,521 MB
-     - 2,217 to 2,218 MB
+     - 1,523 to 1,524 MB
+     - 2,220 MB
      - 1,463 MB
      - 2,103 MB
    * - kit instances in the replica or lanes deck
@@ -350,9 +352,9 @@ run at a time. ``minutes`` in ``signoff/rubato.toml`` bounds each sample's run a
      - about 2,400
      - about 3,700
 
-The columns for this revision come from its clean-clone CI run, with the predicted search and seven
-bench runs at a time. Its 20 taps samples took 1,319 s of processor time and its 20 lanes samples
-1,671 s, about 6.2 minutes of the machine's eight cores if nothing else ran.
+The columns for this revision come from its clean-clone CI run, with the predicted search and five
+bench runs at a time. Its 20 taps samples took 1,489 s of processor time and its 20 lanes samples
+1,833 s, about 6.9 minutes of the machine's eight cores if nothing else ran.
 
 The columns for revision a775859 come from runs of
 ``signoff sim signoff/rubato.toml taps --corner tt --samples 20 -j 2``, and the same for ``lanes``,
@@ -371,4 +373,4 @@ Runs of 200 samples
 
 ``make mismatch-200`` runs both benches on 200 samples at tt, beyond the specification's 20, with
 two samples side by side (``MISMATCH_JOBS``). It has not been run. At the sample times of the
-clean-clone CI run of this revision it takes about 8.3 hours of processor time.
+clean-clone CI run of this revision it takes about 9.2 hours of processor time.

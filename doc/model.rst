@@ -323,15 +323,15 @@ step 1/8). Other bench runs shared the machine.
    * - worst fit error against the four check codes, any tap and temperature
      - 0.79 ps (band 3 code 106, 25 C)
      - 1.37 ps (band 3 code 106, 125 C)
-     - 0.54 ps (band 3 code 106, 125 C)
+     - 0.53 ps (band 3 code 106, 125 C)
    * - tap 8, band 0 code 0, at -40, 25 and 125 C
      - 1311.3, 1331.4, 1339.8 ps
-     - 1590.1, 1598.5, 1578.4 ps
+     - 1590.2, 1598.5, 1578.4 ps
      - 1136.2, 1163.6, 1226.1 ps
    * - tap 8, band 3 code 127, at -40, 25 and 125 C
-     - 3195.0, 3172.2, 3063.6 ps
-     - 3973.0, 3919.1, 3726.2 ps
-     - 2698.9, 2685.2, 2611.9 ps
+     - 3195.0, 3172.2, 3063.2 ps
+     - 3973.0, 3919.1, 3726.1 ps
+     - 2698.9, 2685.2, 2610.9 ps
    * - tap 8 delay change of band 1 code 64 from -40 to 125 C
      - -1.8 %
      - -4.4 %
@@ -354,17 +354,17 @@ step 1/8). Other bench runs shared the machine.
      - 0
      - 0 (band 1, codes 61 to 63, eight runs)
      - 0 (band 0, codes 46 to 48, eight runs)
-     - 0 (band 2, codes 76 to 78, eight runs)
+     - 0 (band 2 codes 71 to 73 and band 3 code 55, eight runs)
    * - ``replica_hold_margin_codes``
      -
      - 0.617
      - 0.414
-     - 0.551
+     - 0.566
    * - ``replica_boundary_changes``
      - 0
      - 0 (band 1, codes 61 and 62, 80 runs)
      - 0 (band 0, codes 46 and 47, 80 runs)
-     - 0 (band 2, codes 76 to 78, 80 runs)
+     - 0 (band 2, codes 72 and 73, 80 runs)
    * - ``replica_boundary_hold_margin_codes``
      -
      - 0.074
@@ -377,24 +377,24 @@ step 1/8). Other bench runs shared the machine.
      - 0
    * - ``ramp_error_ps``
      - 25 ps
-     - 24.51 (offset +3 ps, band 1, locked at -40 C on code 62 and at 125 C on code 67)
-     - 24.86 (locked at 125 C, offset +3 ps, band 0 code 46)
-     - 15.86 (offset +3 ps, band 2 code 76, locked at either end)
+     - 24.50 (offset +3 ps, band 1, locked at -40 C on code 62 and at 125 C on code 67)
+     - 24.84 (locked at 125 C, offset +3 ps, band 0 code 46)
+     - 16.63 (offset +3 ps, band 2, locked at -40 C on code 72 and at 125 C on code 71)
    * - ``ramp_error_margin_ps``
      -
-     - 0.49
-     - 0.14
-     - 9.14
+     - 0.50
+     - 0.16
+     - 8.37
    * - ``ramp_error_first_edge_table_ps``
      -
-     - 12.45
-     - 15.83
-     - 10.85
+     - 15.29
+     - 17.73
+     - 14.77
    * - running replica less the first edge, tap 8, widest at the codes the ramps visit
      -
      - -13.73 ps (7 codes)
-     - -11.91 ps (8 codes)
-     - -9.60 ps (3 codes)
+     - -11.92 ps (8 codes)
+     - -14.18 ps (3 codes)
    * - ``range_errors``
      - 0
      - 0 of 202
@@ -403,25 +403,25 @@ step 1/8). Other bench runs shared the machine.
    * - ``lock_cycles`` (stretch)
      - 600
      - 3260 (400 MHz band search free, and 500 MHz)
-     - 3612 (400 and 500 MHz, band search free)
-     - 3837 (600 MHz, band search free)
+     - 3612 (500 MHz, band search free)
+     - 3932 (500 MHz, band search free)
 
 From -40 to 125 C band 1 code 64 gets 1.8 and 4.4 % faster at tt and ss_hot
 and 1.5 % slower at ff_cold. In the replica-still runs the average stayed at
-least 0.41 codes inside the replica's move levels. In the boundary runs it
-came closest, 0.074 to 0.27 codes, in the runs that locked one code above the
-code under the settled mean, the case that moved the replica before its levels
-were held a code outside the code while the average settles (logic page). The
-ramp error is largest
-with the detector offset at +3 ps at every corner. It meets its limit with
-0.49 ps to spare at tt and 0.14 ps at ss_hot, because the running replica is
-9.6 to 13.7 ps faster than the main line's first edge in the bench's decks,
-which adds to the 10.9 to 15.8 ps that the same paths give on the first-edge
-table. At the loop bench's lock code at tt (band 1 code 62, 25 C) the running
-replica of the model bench's deck is 4.53 ps short of one period, against the
-loop bench's static error of 3.21 ps (loop page). Every lock count is over
-600 reference cycles chiefly because the enable wait of 221 logic cycles is
-1768 reference cycles on its own.
+least 0.41 codes inside the replica's move levels. At ff_cold one of them
+(offset -3 ps, seed 3) locked in band 3 rather than band 2. In the boundary
+runs the average came closest, 0.074 to 0.195 codes, and no run moved the
+replica. The bench prints the closest approach of each corner but not the run
+that gave it. The ramp error is largest with the detector offset at +3 ps at
+every corner. It meets its limit with 0.50 ps to spare at tt and 0.16 ps at
+ss_hot, because the running replica is 8.5 to 14.2 ps faster than the main
+line's first edge at the points that the ramps visit, which adds to the 14.8 to
+17.7 ps that the same paths give on the first-edge table. At the loop bench's
+lock code at tt (band 1 code 62, 25 C) the running replica of the model bench's
+deck is 4.53 ps short of one period, against the loop bench's static error of
+3.21 ps (loop page). Every lock count is over 600 reference cycles chiefly
+because the enable wait of 221 logic cycles is 1768 reference cycles on its
+own.
 
 .. list-table:: Time, one deck a temperature, an earlier revision (19 runs a temperature)
    :header-rows: 1
@@ -468,10 +468,11 @@ waits for a deck of its own bench to end.
 On an earlier revision, with 19 runs a temperature, the bench at tt took
 118 s of wall time with 9 decks (``signoff sim signoff/rubato.toml model
 --corner tt``, schematic, with three other ngspice processes on the machine).
-In the clean-clone CI run of this revision the three corners took 7, 5 and 3
-first-edge decks (tt, ss_hot, ff_cold) and 466, 527 and 554 s beside other bench
-runs, of which the running replica's three decks took 192, 214 and 89 s, and
-gave the figures above.
+In the clean-clone CI run of this revision the three corners took 9, 9 and 6
+first-edge decks (tt, ss_hot, ff_cold), with 16.7, 16.7 and 12.6 GB of memory
+free at the start, and 486, 493 and 479 s of wall time (``wall_total_s``)
+beside other bench runs, of which the running replica's three decks took 158,
+163 and 83 s, and gave the figures above.
 
 The operating point of a run does not depend on the run before it in its deck,
 so the split changes no figure. The bench fails unless the decks of a
@@ -575,8 +576,8 @@ table. ``fit_band`` takes the delay as X + βX\ :sup:`1.5` of the bank load X,
 with each bit's weight c\ :sub:`i` from its own step,
 s\ :sub:`i` = c\ :sub:`i` + βc\ :sub:`i`\ :sup:`1.5`, and β from the whole
 bank's step. In the clean-clone CI run of this revision its table put the lock
-code where the search's own runs did at tt and ss_hot (codes 62 and 47) and one
-code lower at ff_cold (77 against 78). Away from the lock code it misses codes with several
+code where the search's own runs did at every corner (codes 62, 47 and 72 at
+tt, ss_hot and ff_cold). Away from the lock code it misses codes with several
 upper bits set, as the single-bit curve does (model failure notes). Its
 behavioural delay unit is linear in the code, so the unit's delay at code 0
 and its slope are taken from the chord of the same table between eight codes

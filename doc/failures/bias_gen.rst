@@ -390,7 +390,14 @@ Fix
    leaks into the band branch, most of it through the pair of pfets that
    both band 0 legs now share (an operating point at ff, 1.71 V, 125 C with
    low passives). Bench ``crossings`` then gave 7, 9, 4 and 14 codes in the
-   clean-clone CI run of this revision.
+   clean-clone CI run of this revision. In that run the misses on the
+   pending list kept their figures or improved: tap_spacing 31.12 to 47.33
+   ps against 33.94 to 48.97 ps (new mismatch draws, since ngspice draws in
+   deck order and the cell has three more devices), and bank_device_voltage
+   and bank_node_excursion as before. At ff_cold, where band 2 is the band
+   searched at 500 MHz, the lock code moved from 78 to 72, the static error
+   from 2.13 to 5.38 ps against 15 ps and the ramp error from 15.86 to
+   16.63 ps against 25 ps.
 
    A first try cut the shared leg to 0.277 and grew band 0's extra leg from
    0.108 to 0.201 to make up band 0's current. The kit's pfet carries a

@@ -238,7 +238,7 @@ Fix
       errors stay at 24.51, 24.86 and 15.86 ps, and the row's 80 runs a
       corner hold, those that locked one code above the code under the
       settled mean (the case that failed) with 0.074 to 0.27 codes to spare
-      (bench model at each corner on this revision, model).
+      (bench model at each corner on 39f8a43, model).
 
    ``bench/replica_sweep.py`` on the same tables, 21 periods across a code step
    either side of the lock code's delay with 96 seeds each (2016 runs a
@@ -247,4 +247,7 @@ Fix
    that later results seldom give (65 where they average 64.2 at tt), and the
    replica returned to the code under the average once that left its code by
    a whole code. The median of the closest approach to a level was 0.72 to
-   0.74 codes, and the least in a run that held 0.016 codes.
+   0.74 codes, and the least in a run that held 0.016 codes. On the tables of
+   the clean-clone CI run of 5ec6286, where band 2 carries less current, the
+   same sweep moved the replica in one run at tt and one at ss_hot and in
+   none at ff_cold, and the least margin in a run that held was 0.027 codes.

@@ -40,24 +40,24 @@ the codes the ramps visit.
 | row | limit | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
 | band_cover | at least 4 codes | 9 | 10 | 16 | line |
-| band_overlap | at least 4 codes | 98 | 101 | 95 | line |
+| band_overlap | at least 4 codes | 95 | 97 | 93 | line |
 | duty (stretch), 400 to 600 MHz | at most 3 % | 1.24 | 0.52 | 0.90 | line, replica on a continuous clock |
-| band and lock code | | 1, 62 | 0, 47 | 2, 78 | loop, 5, 6 and 5 first-edge runs |
-| step at the lock code | 10 ps (plan) | 8.89 | 4.85 | 8.32 | line |
+| band and lock code | | 1, 62 | 0, 47 | 2, 72 | loop, 5, 6 and 5 first-edge runs |
+| step at the lock code | 10 ps (plan) | 8.89 | 4.85 | 8.52 | line |
 | lock_typical, lock | held (1) | 1 | 1 | 1 | loop |
-| static_phase_error | at most 15 ps | 3.21 (drift 0.014) | 3.21 (drift 0.007) | 2.13 (drift 0.025) | loop, transistor run |
-| power, lane lines excluded | at most 12 mW | 7.42 | (7.00) | (7.97) | loop, transistor run; the limit is at tt |
+| static_phase_error | at most 15 ps | 3.21 (drift 0.014) | 3.20 (drift 0.007) | 5.38 (drift 0.026) | loop, transistor run |
+| power, lane lines excluded | at most 12 mW | 7.42 | (7.00) | (7.87) | loop, transistor run; the limit is at tt |
 | model_match | at most 20 % | 0.1 (1011 cycles) | 14.6 | 0.1 | loop, settling run with the 2 % step |
-| tap_spacing, 20 samples | at most 12 ps | 33.94 to 48.97 | | | taps |
-| lane_skew, 20 samples | at most 30 ps | 1.15 to 23.84 | | | lanes |
-| replica last-tap error, 20 samples | (DR22) | mean -4.43, sd 7.47 | | | taps |
+| tap_spacing, 20 samples | at most 12 ps | 31.12 to 47.33 | | | taps |
+| lane_skew, 20 samples | at most 30 ps | 1.53 to 20.03 | | | lanes |
+| replica last-tap error, 20 samples | (DR22) | mean -1.35, sd 7.43 | | | taps |
 | jitter | at most 3 ps rms | | 0.703 | | jitter, an estimate from simulated sensitivities and device noise |
 | replica_still | 0 changes | 0 | 0 | 0 | model |
 | replica_still_boundary | 0 changes | 0 | 0 | 0 | model, 80 runs within 0.6 ps of a code's delay, reference jitter alone |
 | ramp_lol | 0 flags | 0 | 0 | 0 | model |
-| ramp_error | at most 25 ps | 24.51 | 24.86 | 15.86 | model, running replica's table |
+| ramp_error | at most 25 ps | 24.50 | 24.84 | 16.63 | model, running replica's table |
 | range | 0 errors | 0 of 202 | 0 of 202 | 0 of 202 | model |
-| lock_time (stretch) | at most 600 cycles | 3260 | 3612 | 3837 | model |
+| lock_time (stretch) | at most 600 cycles | 3260 | 3612 | 3932 | model |
 | first_edge | 0 wrong decisions | 0 of 12 | 0 of 12 | 0 of 12 | detect |
 | harmonic | 0 wrong outcomes | 0 | | | harmonic: oor_hi at 1000 MHz, oor_lo at 300 MHz, no lock |
 | logic, logic_reset | 0 | 0, 0 | | | logic, 16 cases (no corner) |
@@ -74,10 +74,10 @@ between bands, so band 2 is placed in the window of the fast crossing (bias gene
 the slow crossing meets the four codes exactly.
 
 One binding row is missed. The tap spacing misses in every sample, chiefly at tap 0 to tap 1
-(283.9 to 298.9 ps against a mean of 243.8 ps for the other pairs), because tap 0 is taken from the
+(281.1 to 297.3 ps against a mean of 244.0 ps for the other pairs), because tap 0 is taken from the
 input stage, whose sharp edge makes its tap buffer faster, and also because the pairs after it
-spread by 5.4 ps between samples (mismatch page). It stands in `signoff/pending` with its cause.
-The band ratios (1.09 to 1.11 against the plan's 1.11 to 1.12), the span of some bands (1.72 to
+spread by 4.4 ps between samples (mismatch page). It stands in `signoff/pending` with its cause.
+The band ratios (1.08 to 1.13 against the plan's 1.11 to 1.12), the span of some bands (1.72 to
 1.85 against the plan's 1.75 to 1.78) and the bias generator's settling (2.21 us after enable at
 ss_hot against 300 ns) are also unmet there. The lock-time stretch row is missed
 because the enable wait of 221 logic cycles, set from that settling, is 1,768 reference cycles on
@@ -85,10 +85,11 @@ its own.
 
 Each unit has finishing devices that pull its outputs to their rails once the other output has
 switched, so the replica, running on every reference edge, starts its edges near where the main
-line's first edge starts from a line that stood still. The static error is 2 to 3 ps. The ramp
-error, read from a table of the running replica, meets its limit with 0.49 ps to spare at tt and
-0.14 ps at ss_hot, where the running replica is 9 to 14 ps faster than the main line's first edge
-in the model bench's decks (model page).
+line's first edge starts from a line that stood still. In the loop bench's transistor run, started
+in lock at the table's lock code, the static error is 3.2 to 5.4 ps. The ramp error, read from a
+table of the running replica, meets its limit with 0.50 ps to spare at tt and 0.16 ps at ss_hot,
+where the running replica is 8.5 to 14.2 ps faster than the main line's first edge in the model
+bench's decks (model page).
 
 The replica moves one code when the average of the search results leaves levels centred half a
 code above its code by one code either way. The code that it takes at lock comes from an average
@@ -98,9 +99,9 @@ model bench it holds still through 4,096 cycles with 2 ps rms reference jitter a
 in the eight runs of replica_still with 0.41 to 0.62 codes to spare and in the 80 runs of
 replica_still_boundary, whose periods lie within 0.6 ps of the lock code's delay, with 0.074 to
 0.195 codes to spare. `make replica-sweep` sweeps the period over a code step either side of that
-delay. With `REPLICA_SEEDS=96` (21 periods, 2,016 runs) on the tables of this revision's model bench
-runs it moved the replica once at each corner, each time after a lock on three results of a code
-that later results seldom give (logic failure notes). The model's line noise and detector offset are set to the specification's 3 ps jitter
+delay. With `REPLICA_SEEDS=96` (21 periods, 2,016 runs) on the tables of the model bench runs in the
+clean-clone CI run of this revision it moved the replica in one run at tt and one at ss_hot, and in
+none at ff_cold (logic failure notes). The model's line noise and detector offset are set to the specification's 3 ps jitter
 limit and the plan's 3 ps detector budget, as bounds.
 
 The code latch and the replica line register are built at block level, and bench `code_change`
@@ -130,29 +131,30 @@ locked limits file `signoff/rubato.limits.toml`, an unchanged copy of the specif
 report whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
-On this revision (commit c943e04) `.ci/run` on a clean clone with an empty HOME took 48 min 18 s on
-eight cores (five bench runs at a time; sign-off spec phase 2,817 s, faults 60 s) and ended SIGNOFF
-OPEN: pytest passed 562 tests, the lock and all three faults passed, 19 of 30 specification items passed,
+On this revision (commit 5ec6286) `.ci/run` on a clean clone with an empty HOME took 48 min 26 s on
+eight cores (five bench runs at a time; sign-off spec phase 2,838 s, faults 45 s) and ended SIGNOFF
+OPEN: pytest passed 562 tests, the lock and all three faults passed, 20 of 30 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
 in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
 read every 30 s over ten minutes of the earlier run of 5a4cc0e with seven bench runs at a time, reached
-23.5 of the machine's 24.1 GB. The wall time of each bench in the run of 5a4cc0e, with its
-runs beside each other (from the first to the last file each run wrote):
+23.5 of the machine's 24.1 GB. The wall time of each bench in the run of 5ec6286, with its runs
+beside each other (from the sign-off's command file of each run to its log):
 
 | bench | runs | wall time of each run |
 |---|---|---|
-| line | 3 corners | 439 to 464 s |
-| loop | 3 corners | 808 to 875 s |
-| taps | 20 samples at tt | 57 to 139 s |
-| lanes | 20 samples at tt | 79 to 181 s |
-| jitter | ss_hot | 309 s |
-| model | 3 corners (run of c943e04, with row replica_still_boundary) | 396 to 483 s |
-| detect | 3 corners | 279 to 466 s |
-| harmonic | tt | 535 s |
-| code_change | 3 corners, two decks at a time each | 557 to 589 s |
-| logic | once | 7 s |
-| bank | 3 corners, two decks at a time each (run of 1eba1d8) | 218 to 221 s |
-| faults | bank (bank_weights at tt), logic, divider | 32 s in all |
+| line | 3 corners | 417 to 454 s |
+| loop | 3 corners | 701 to 833 s |
+| taps | 20 samples at tt | 59 to 110 s |
+| lanes | 20 samples at tt | 84 to 183 s |
+| jitter | ss_hot | 372 s |
+| model | 3 corners | 480 to 494 s |
+| detect | 3 corners | 215 to 341 s |
+| harmonic | tt | 523 s |
+| crossings | tt (the four crossings one after another) | 471 s |
+| code_change | 3 corners, two decks at a time each | 630 to 670 s |
+| logic | once | 6 s |
+| bank | 3 corners, two decks at a time each | 200 to 226 s |
+| faults | bank (bank_weights at tt), logic, divider | 45 s in all |
 
 ## Use
 

@@ -72,7 +72,8 @@ Start-up
 Bands
    Legs of the core's pfet mirror (2 um long) feed the band branch node. The
    base leg is always on. The leg for band 1 is switched by ``band1`` low,
-   two legs for band 0 by both bits low through a shared pair of pfets, and
+   two legs for band 0 by both bits low (a ``band0`` pfet each and one
+   shared ``band1`` pfet), and
    the leg for band 2 by ``band0`` low through a pfet and ``band1`` high
    through an nfet, so no logic gate is needed. The legs are 2.571 (base),
    0.770 (band 1), 0.360 and 0.108 (band 0) and 0.277 (band 2) times the

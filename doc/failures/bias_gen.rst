@@ -378,17 +378,16 @@ Cause
 Fix
    Band 2 has a leg of its own, 0.277 times the core pfet, switched on by
    ``band0`` low through a pfet and ``band1`` high through an nfet. The leg
-   that band 2 shared with band 0 (0.360) is now switched with band 0's
-   extra leg through their pair of pfets, so band 2 carries 1.11 times band
+   that band 2 shared with band 0 (0.360) now passes its ``band0`` pfet into
+   the ``band1`` pfet of band 0's extra leg, so band 2 carries 1.11 times band
    3's current instead of 1.14, and its D(0) at that crossing is 1584.1 ps,
    near the middle of the window. Bands 1 and 3 keep their legs, band 0's
-   extra leg grows from 0.1078 to 0.1083 for the drop of the shared pair,
+   extra leg grows from 0.1078 to 0.1083 for the drop of that shared pfet,
    and test ``bands`` gives the currents of bands 0, 1 and 3 within
-   0.003 %, 0.013 % and 0.06 %
-   of the previous cell at the three corners at -40, 25 and 125 C and at the
+   0.003 %, 0.013 % and 0.06 % of the previous cell at the three corners at -40, 25 and 125 C and at the
    crossings. Band 3 moves most at ff and 125 C, where about 10 nA more
-   leaks into the band branch, most of it through the pair of pfets that
-   both band 0 legs now share (an operating point at ff, 1.71 V, 125 C with
+   leaks into the band branch, most of it through the off ``band1`` pfet
+   that both band 0 legs now share (an operating point at ff, 1.71 V, 125 C with
    low passives). Bench ``crossings`` then gave 7, 9, 4 and 14 codes in the
    clean-clone CI run of this revision. In that run the misses on the
    pending list kept their figures or improved: tap_spacing 31.12 to 47.33

@@ -274,9 +274,8 @@ list.
        Line noise and detector offset are set to the specification's 3 ps jitter limit and the
        plan's 3 ps detector budget as bounds, and stated. Logic bench cases at 380, 390, 402 and
        430 MHz and with a forced band.
-     - Bench ``model`` at every corner in CI: replica_still 0 with a hold margin of 0.582, 0.504
-       and 0.504 codes, ramp_error 13.49, 15.93 and 15.37 ps at tt, ss_hot and ff_cold. Each of the
-       four wrong designs fails the logic bench (logic page).
+     - Bench ``model`` at every corner in CI, rows replica_still and ramp_error (model page). Each
+       of the four wrong designs fails the logic bench (logic page).
    * - DR22
      - Mismatch between the main and the replica line was in no row.
      - hides a risk
@@ -333,7 +332,7 @@ list.
      - A lock point on a code's delay moved the replica after lock in up to 6 of 16 runs.
      - blocks replica_still
      - Levels a code outside the code while the average settles, then centred on it.
-     - Bench ``model``, row replica_still_boundary; ``make replica-sweep``.
+     - Bench ``model``, row replica_still_boundary. ``make replica-sweep`` still moves it once in 2,016 runs at tt and ss_hot.
    * - DR36
      - At ff, 1.71 V, 125 C with low passives the finishing devices' load left 3 codes.
      - blocks crossing_band_cover

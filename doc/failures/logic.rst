@@ -251,3 +251,8 @@ Fix
    the clean-clone CI run of 5ec6286, where band 2 carries less current, the
    same sweep moved the replica in one run at tt and one at ss_hot and in
    none at ff_cold, and the least margin in a run that held was 0.027 codes.
+   Both moves are of the same kind: lock took 65 at tt where the average
+   settled at 64.3, and 48 at ss_hot where it settled at 47.2, and the
+   replica stepped down once (periods 1.8 ps under code 64's delay and
+   3.5 ps under code 47's). The row's lock points do not show it, so the
+   figure of the row holds only at the lock points run.

@@ -95,14 +95,16 @@ The replica moves one code when the average of the search results leaves levels 
 code above its code by one code either way. The code that it takes at lock comes from an average
 of a few results, so for 32 results after lock its levels lie a whole code outside its code, and
 until its first move after that they are centred on the settled average (logic page). In the
-model bench it holds still through 4,096 cycles with 2 ps rms reference jitter at every corner,
-in the eight runs of replica_still with 0.41 to 0.62 codes to spare and in the 80 runs of
-replica_still_boundary, whose periods lie within 0.6 ps of the lock code's delay, with 0.074 to
-0.195 codes to spare. `make replica-sweep` sweeps the period over a code step either side of that
-delay. With `REPLICA_SEEDS=96` (21 periods, 2,016 runs) on the tables of the model bench runs in the
-clean-clone CI run of this revision it moved the replica in one run at tt and one at ss_hot, and in
-none at ff_cold (logic failure notes). The model's line noise and detector offset are set to the specification's 3 ps jitter
-limit and the plan's 3 ps detector budget, as bounds.
+model bench it holds still through 4,096 cycles at the lock points run at each corner: in the eight
+runs of replica_still with 0.41 to 0.62 codes to spare, and in the 80 runs of
+replica_still_boundary (2 ps rms reference jitter alone, periods within 0.6 ps of the lock code's
+delay) with 0.074 to 0.195 codes to spare. Other lock points can move it. `make replica-sweep`
+sweeps the period over a code step either side of that delay; with `REPLICA_SEEDS=96` (21 periods,
+2,016 runs a corner) on the tables of the model bench runs in the clean-clone CI run of 5ec6286 it
+moved the replica in one run at tt and one at ss_hot, and in none at ff_cold. In each, lock had
+taken the code above the one under the settled average, and the replica stepped down once after
+lock (logic failure notes). Such a run fails the row. The model's line noise and detector offset
+are set to the specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
 
 The code latch and the replica line register are built at block level, and bench `code_change`
 judges them in CI with rows of the project's own (main_replica at most 2 ps, code_change at most

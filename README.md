@@ -137,7 +137,10 @@ On this revision (commit 5ec6286) `.ci/run` on a clean clone with an empty HOME 
 eight cores (five bench runs at a time; sign-off spec phase 2,838 s, faults 45 s) and ended SIGNOFF
 OPEN: pytest passed 562 tests, the lock and all three faults passed, 20 of 30 specification items passed,
 and every failing item is on the pending list. Every row of the specification built so far is judged
-in it. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
+in it. Two later runs, of cb0ae1b and 6e3dadd, which change only documents, gave the same judged values
+in 47 min 24 s and 58 min 6 s (spec phase 2,766 and 3,401 s; in the second the loop runs took 745 to
+884 s and the code_change runs 773 to 816 s), so the time moves by minutes between runs of the same
+code. That is over the 30 minutes aimed at (`ci_time` on the pending list). The memory in use,
 read every 30 s over ten minutes of the earlier run of 5a4cc0e with seven bench runs at a time, reached
 23.5 of the machine's 24.1 GB. The wall time of each bench in the run of 5ec6286, with its runs
 beside each other (from the sign-off's command file of each run to its log):

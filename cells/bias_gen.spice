@@ -51,7 +51,7 @@ Xopv vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 * band legs
 * band 1 on band1 low, band 0 on both bits low, band 2 on band0 low and band1 high
-* band 0 keeps two legs, because one leg of their total width carries another current per micron
+* band 0 keeps two legs: one leg of their total width gives another current per micron in the kit's models
 Xlb0 band_n core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_base} l=2 ad={11.6*leg_base} as={11.6*leg_base} pd={80*leg_base+0.58} ps={80*leg_base+0.58} $ band 3 current
 Xlb1 leg_b core_p vdd vdd sky130_fd_pr__pfet_01v8 w={40*leg_b} l=2 ad={11.6*leg_b} as={11.6*leg_b} pd={80*leg_b+0.58} ps={80*leg_b+0.58} $ band 0 step
 Xsb1 leg_e band0 leg_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small drop

@@ -73,9 +73,8 @@ Bands
    Legs of the core's pfet mirror (2 um long) feed the band branch node. The
    base leg is always on. The leg for band 1 is switched by ``band1`` low,
    two legs for band 0 by both bits low (a ``band0`` pfet each and one
-   shared ``band1`` pfet), and
-   the leg for band 2 by ``band0`` low through a pfet and ``band1`` high
-   through an nfet, so no logic gate is needed. The legs are 2.571 (base),
+   shared ``band1`` pfet), and the leg for band 2 by ``band0`` low through a
+   pfet and ``band1`` high through an nfet, so no logic gate is needed. The legs are 2.571 (base),
    0.770 (band 1), 0.360 and 0.108 (band 0) and 0.277 (band 2) times the
    core pfet. Band 1 carries about 1.29 times the current of
    band 3 and band 0 1.13 to 1.15 times that of band 1, while band 2 carries

@@ -415,8 +415,8 @@ replica. These margins hold at the lock points run. ``make replica-sweep``
 spreads the lock point over a code step either side of the lock code's delay,
 and on the tables of the clean-clone CI run of 5ec6286 it moved the replica
 once in 2,016 runs at tt and at ss_hot, where lock had taken the code above
-the one under the settled average; such a run fails the row (logic failure
-notes). The bench prints the closest approach of each corner but not the run
+the one under the settled average; a run like those at a lock point that a
+row ran would fail that row (logic failure notes). The bench prints the closest approach of each corner but not the run
 that gave it. The ramp error is largest with the detector offset at +3 ps at
 every corner. It meets its limit with 0.50 ps to spare at tt and 0.16 ps at
 ss_hot, because the running replica is 8.5 to 14.2 ps faster than the main

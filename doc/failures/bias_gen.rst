@@ -384,11 +384,11 @@ Fix
    near the middle of the window. Bands 1 and 3 keep their legs, band 0's
    extra leg grows from 0.1078 to 0.1083 for the drop of that shared pfet,
    and test ``bands`` gives the currents of bands 0, 1 and 3 within
-   0.003 %, 0.013 % and 0.06 % of the previous cell at the three corners at -40, 25 and 125 C and at the
-   crossings. Band 3 moves most at ff and 125 C, where about 10 nA more
-   leaks into the band branch, most of it through the off ``band1`` pfet
-   that both band 0 legs now share (an operating point at ff, 1.71 V, 125 C with
-   low passives). Bench ``crossings`` then gave 7, 9, 4 and 14 codes in the
+   0.003 %, 0.013 % and 0.06 % of the previous cell at the three corners
+   at -40, 25 and 125 C and at the crossings. Band 3 moves most at ff and
+   125 C, where about 10 nA more leaks into the band branch, most of it
+   through the off ``band1`` pfet that both band 0 legs now share (an
+   operating point at ff, 1.71 V, 125 C with low passives). Bench ``crossings`` then gave 7, 9, 4 and 14 codes in the
    clean-clone CI run of this revision. In that run the misses on the
    pending list kept their figures or improved: tap_spacing 31.12 to 47.33
    ps against 33.94 to 48.97 ps (new mismatch draws, since ngspice draws in

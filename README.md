@@ -101,10 +101,10 @@ replica_still_boundary (2 ps rms reference jitter alone, periods within 0.6 ps o
 delay) with 0.074 to 0.195 codes to spare. Other lock points can move it. `make replica-sweep`
 sweeps the period over a code step either side of that delay; with `REPLICA_SEEDS=96` (21 periods,
 2,016 runs a corner) on the tables of the model bench runs in the clean-clone CI run of 5ec6286 it
-moved the replica in one run at tt and one at ss_hot, and in none at ff_cold. In each, lock had
-taken the code above the one under the settled average, and the replica stepped down once after
-lock (logic failure notes). Such a run fails the row. The model's line noise and detector offset
-are set to the specification's 3 ps jitter limit and the plan's 3 ps detector budget, as bounds.
+moved the replica in one run at tt and one at ss_hot, and in none at ff_cold (model page, logic
+failure notes); a run like those at a lock point that a row ran would fail that row. The model's
+line noise and detector offset are set to the specification's 3 ps jitter limit and the plan's 3 ps
+detector budget, as bounds.
 
 The code latch and the replica line register are built at block level, and bench `code_change`
 judges them in CI with rows of the project's own (main_replica at most 2 ps, code_change at most
